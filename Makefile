@@ -1,0 +1,34 @@
+PYTHON := .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv loop test signoff check plots clean
+
+all: venv cosim
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+include rtl/cosim.mk
+
+# MAIN JOB
+loop: all
+	signoff sim signoff/pll.toml loop --corner tt --out build/loop
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+check: test signoff
+
+plots: all
+	$(PYTHON) -m model.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it and reported only faults they could
+show. A second reading of the plan and the specification added cases 13 to 16.
+The table keeps each failing case, its severity, the fix taken (or the reason
+for none) and the run or test that covers it. "Not built yet" marks a test that
+belongs to a part of the design that does not exist yet; each such part has a
+row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The acquisition gear (32 and 256 times tracking) puts the PI zero at
+       4 MHz and limit-cycles with 110 to 400 ps peaks. At the shift to
+       tracking the integral word is up to 4 codes off, and the phase runs out
+       by 1 to 6 ns, with slips at most shift instants.
+     - Breaks the ramp rows, risks cold start and lock
+     - A ladder of five stable gears, integral multiplier at most twice the
+       proportional one, 64 cycles each, with the integral word loaded with
+       the rung's mean at each step down. Hops enter at a lower rung.
+     - Ladder sequence and mean loading in ``tests/test_rtl.py`` and
+       ``tests/test_loop_model.py``. Model gear-shift sweep: not built yet.
+   * - 2
+     - Up to two cycles of latency were allowed. One cycle is already D = 2
+       in the thesis's stability limit, and D = 3 gives 39.5 deg at 5 MHz.
+     - Breaks phase margin
+     - Exactly one cycle of latency. The model uses D = 2 plus the settling
+       of ``vring``.
+     - Latency test in ``tests/test_rtl.py`` and the two-sample test in
+       ``tests/test_loop_model.py``. Planted fault on the retiming edge: not
+       built yet.
+   * - 3
+     - With gains as plain shifts one shift moves the bandwidth 2 to 3 times,
+       and a fixed setting spreads 1.7 to 4.4 MHz over temperature.
+     - Risks both bandwidth rows and phase margin
+     - Gains are a 3-bit mantissa and a shift, and the DAC's fine range is a
+       fixed share of the ring current. Scaling by the learnt band step was
+       dropped (case 15).
+     - Gain encoding in ``tests/test_rtl.py``. Model bandwidth at three
+       temperatures per corner: not built yet.
+   * - 4
+     - At 40 % overlap a target near mid-code is out of reach of both
+       neighbours, and the frequency loop resolves the band step only to
+       36 codes.
+     - Breaks the ramp rows at the first hop
+     - 60 % overlap target. The step is measured with the detector loop,
+       averaging the tracking word over 128 cycles in both bands.
+     - Logic bench sweep of the target across the band: not built yet.
+   * - 5
+     - The re-centring error had no budget. Band steps differ by 3 to 5 %,
+       MIM mismatch at the major carry is about 6 codes, and a band switch
+       ahead of ``vring`` settling adds 48 ps a ns.
+     - Breaks the ramp rows
+     - A 4-code budget, the next step predicted with s/(1 + s), band and code
+       on one edge with ``vring`` settled in 0.3 ns, MIM units of at least
+       2 x 2 um. A thermometer bank was not taken because the specification
+       names a binary bank.
+     - ``dco`` bench prints the largest and smallest band step. Model sweep of
+       the re-centring error: not built yet.
+   * - 6
+     - ``HOP_MARGIN`` had no bound, so a legal value made the bands
+       ping-pong.
+     - Risks the ramp rows
+     - Reset value 16, clamped to (255 - step - 24) / 2, hop checks held off
+       until the ladder ends.
+     - Logic bench with a one-third-overlap table: not built yet.
+   * - 7
+     - In lock the divided edge sits near the reference edge, where the edge
+       count was sampled, so the slip test fired every other cycle.
+     - Risks lock and cold start
+     - The synchroniser's first flop is clocked on the falling edge of
+       ``ref_clk``.
+     - Falling-edge flop and a +-300 ps jittered edge in ``tests/test_rtl.py``.
+       Randomly resolving synchroniser model: not built yet.
+   * - 8
+     - The noiseless transistor loop recovers from a phase step at a slew
+       rate set by the step, while the linear model halves any step in 2 to
+       3 cycles, so they cannot agree within 20 %.
+     - Breaks ``model_agreement``
+     - Compare with the noiseless, bit-exact time-domain model started from
+       the same presets, on a 30 to 100 ps step.
+     - ``loop`` bench phase steps: not built yet.
+   * - 9
+     - A 5-bit bank spans at most 2.1 to 1 in capacitance, while the ring's
+       spread at a fixed code over the oscillator rows' conditions is 2.0 to
+       2.9 to 1.
+     - Risks the three oscillator rows
+     - A 6-bit bank, sized from the spread measured at the extreme
+       conditions.
+     - ``dco`` bench at the four extreme conditions, recorded in the
+       datasheet notes (``doc/oscillator.rst``).
+   * - 10
+     - The ``loop`` bench would repeat block measurements before a long
+       transistor run and exceed the default 30-minute limit.
+     - Risks CI by time-out
+     - ``loop`` measures only the presets, and its ``minutes`` is set with a
+       reason.
+     - ``loop`` timed once at each corner, in ``doc/loop.rst``.
+   * - 11
+     - The noise shaper's error is 0.29 code rms and raises the detector's rms
+       error by about 20 %.
+     - Minor
+     - Budgeted at 1.4 ps and carried inside the model's loop.
+     - Model case with ring noise off: not built yet.
+   * - 12
+     - The cold-start budget counted neither the gear hand-over nor the two
+       retries.
+     - Risks ``cold_start``
+     - Re-budgeted at 18.4 us.
+     - Model cold start with two forced retries: not built yet.
+   * - 13
+     - The frequency loop leaves the phase up to 5 ns off, and the ladder
+       cannot remove it. In the time-domain model, from 21 starts across a
+       reference period with the frequency correct, 13 need over 2000 cycles
+       and two never settle.
+     - Breaks ``cold_start``
+     - Before the ladder, the divided edge is moved by single output periods
+       through ``ratio`` until ``lead`` flips. In the model this settles every
+       start within 80 cycles.
+     - ``python -m model.review_cases``. Logic: not built yet, since the
+       frequency loop is not built.
+   * - 14
+     - A band hop with the permitted 4-code error overshoots 100 ps. In the
+       model, entering at the third rung gives 161 ps noiseless and 216 ps
+       with ring noise; tracking gear alone gives 2.2 ns.
+     - Breaks the ramp peak rows
+     - Hops enter the ladder at the second rung (43 ps noiseless, 82 ps with
+       noise), and a boundary crossed again reuses its learnt step unscaled.
+     - ``python -m model.review_cases``. Logic: not built yet.
+   * - 15
+     - Scaling both gains by the learnt band step moves the bandwidth with the
+       ratio, because a band step in hertz goes with the square of the
+       frequency while a DAC code is a fixed share of it. In the model, at the
+       budget's noise, 2.74 MHz at ratio 10 becomes 1.94 MHz at ratio 8.
+     - Breaks ``bandwidth_low``
+     - No band-step scaling of the gains. Without it the bandwidth is the same
+       at every ratio.
+     - ``python -m model.review_cases``. Model bandwidth over ratios 8, 9 and
+       10: not built yet.
+   * - 16
+     - On an end band the band-step measurement can ask for band 64 or -1.
+       A wrapped band jumps to the far end of the bank.
+     - Breaks cold start on a fast or slow part
+     - ``band`` saturates at 0 and 63. On an end band the step is measured
+       towards the inner neighbour.
+     - Band saturation in ``tests/test_rtl.py``. End-band cases in the logic
+       bench: not built yet.

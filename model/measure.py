@@ -1,0 +1,146 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    return t, v
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, by linear interpolation between points."""
+    t, v = _checked(t, v)
+    above = v >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    v0, v1 = v[index], v[index + 1]
+    share = (level - v0) / (v1 - v0)
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, start=None, stop=None):
+    """Mean frequency from the rising crossings inside [start, stop]."""
+    edges = crossings(t, v, level)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising edges found, three or more are needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+@dataclass
+class PhaseTrack:
+    times: np.ndarray       # reference edge times
+    error: np.ndarray       # reference edge minus nearest divided edge, s (positive: divided edge early)
+    counts: np.ndarray      # divided edges within half a period of each reference edge
+
+
+def phase_track(ref_edges, div_edges):
+    """Phase error at each reference edge, and the divided edges counted within half a period of it.
+
+    The count windows are centred on the reference edges, since in lock the divided
+    edge sits next to the reference edge and a window edge there would count 0 and 2.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size < 2 or div_edges.size < 1:
+        raise MeasureError("too few edges to track the phase")
+    position = np.searchsorted(div_edges, ref_edges)
+    before = div_edges[np.clip(position - 1, 0, div_edges.size - 1)]
+    after = div_edges[np.clip(position, 0, div_edges.size - 1)]
+    nearest = np.where(np.abs(ref_edges - before) <= np.abs(after - ref_edges), before, after)
+    middle = 0.5 * (ref_edges[1:] + ref_edges[:-1])
+    bounds = np.concatenate(([2 * ref_edges[0] - middle[0]], middle, [2 * ref_edges[-1] - middle[-1]]))
+    counts = np.diff(np.searchsorted(div_edges, bounds))
+    return PhaseTrack(ref_edges, ref_edges - nearest, counts)
+
+
+@dataclass
+class LockVerdict:
+    locked: bool
+    reason: str
+    flag_rise: float        # time at which the logic's lock flag rose, nan if never
+    window_cycles: int
+    peak_error: float       # largest phase error magnitude in the window, s
+    mean_error: float
+    lead_share: float       # share of window cycles with lead = 1
+
+
+def lock_verdict(track, flag_t, flag_v, lead_at_ref, level, bound, hold_cycles):
+    """Whether the loop reached lock and held it to the end.
+
+    Locked means: the logic's flag rose and never fell again, at least hold_cycles
+    reference cycles follow its rise, every one of them has exactly one divided edge
+    and a phase error within bound, and lead took both values among them.
+    """
+    flag_t, flag_v = _checked(flag_t, flag_v)
+    lead_at_ref = np.asarray(lead_at_ref, dtype=float)
+    if lead_at_ref.shape != track.times.shape:
+        raise MeasureError("one lead sample is needed at each reference edge")
+    rises = crossings(flag_t, flag_v, level, rising=True)
+    falls = crossings(flag_t, flag_v, level, rising=False)
+    none = LockVerdict(False, "", float("nan"), 0, float("nan"), float("nan"), float("nan"))
+    if flag_v[-1] < level:
+        none.reason = "lock flag low at the end"
+        return none
+    rise = rises[-1] if rises.size else flag_t[0]
+    if falls.size and falls[-1] > rise:
+        none.reason = "lock flag fell after it rose"
+        return none
+    window = track.times > rise
+    cycles = int(np.count_nonzero(window))
+    error = track.error[window]
+    lead = lead_at_ref[window] > level
+    verdict = LockVerdict(False, "", float(rise), cycles, float(np.max(np.abs(error))) if error.size else float("nan"),
+                          float(np.mean(error)) if error.size else float("nan"), float(np.mean(lead)) if lead.size else float("nan"))
+    if cycles < hold_cycles:
+        verdict.reason = f"lock held {cycles} cycles, {hold_cycles} needed"
+    elif np.any(track.counts[window] != 1):
+        verdict.reason = "cycle slip after lock"
+    elif verdict.peak_error > bound:
+        verdict.reason = f"phase error {verdict.peak_error * 1e12:.1f} ps beyond {bound * 1e12:.1f} ps"
+    elif lead.all() or not lead.any():
+        verdict.reason = "lead took one value only"
+    else:
+        verdict.locked, verdict.reason = True, "locked and held"
+    return verdict
+
+
+def sample_at(t, v, times):
+    """Values of v at the given times, by linear interpolation."""
+    t, v = _checked(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("sample time outside the waveform")
+    return np.interp(times, t, v)
+
+
+def average_power(t, current, volts, start, stop):
+    """Mean power delivered by a supply source over [start, stop].
+
+    ngspice gives a source's current into its positive node, so a supply that
+    delivers power reads negative; the result is positive for delivered power.
+    """
+    t, current = _checked(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("power window outside the waveform")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    values = np.interp(grid, t, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return -volts * charge / (stop - start)

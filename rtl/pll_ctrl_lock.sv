@@ -1,0 +1,39 @@
+// Lock detector over windows of 128 reference cycles.
+module pll_ctrl_lock (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic tracking,
+    input  logic lead,
+    input  logic slip,
+    output logic locked
+);
+
+  localparam logic [7:0] ONES_MIN = 8'd48;  // |ones - zeros| <= 32
+  localparam logic [7:0] ONES_MAX = 8'd80;
+
+  logic [6:0] cycle;
+  logic [7:0] ones;
+  logic [7:0] ones_next;
+
+  assign ones_next = ones + {7'd0, lead};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cycle  <= '0;
+      ones   <= '0;
+      locked <= 1'b0;
+    end else if (!tracking || slip) begin
+      cycle  <= '0;
+      ones   <= '0;
+      locked <= 1'b0;
+    end else begin
+      cycle <= cycle + 7'd1;
+      if (cycle == 7'd127) begin
+        ones   <= '0;
+        locked <= ones_next >= ONES_MIN && ones_next <= ONES_MAX;
+      end else begin
+        ones <= ones_next;
+      end
+    end
+
+endmodule

@@ -1,0 +1,88 @@
+// Register block in the reference clock domain.
+module pll_ctrl_regs (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [3:0] addr,
+    input  logic [7:0] wdata,
+    input  logic       we,
+    output logic [7:0] rdata,
+
+    output logic       enable,
+    output logic       preset,
+    output logic       hop_enable,
+    output logic [2:0] ratio,
+    output logic [7:0] band_preset,
+    output logic [7:0] code_preset,
+    output logic [7:0] gain_p,
+    output logic [7:0] gain_i,
+    output logic [7:0] hop_margin,
+
+    input  logic [7:0] status,
+    input  logic [5:0] band,
+    input  logic [7:0] code
+);
+
+  localparam logic [3:0] CTRL        = 4'd0;
+  localparam logic [3:0] BAND_PRESET = 4'd1;
+  localparam logic [3:0] CODE_PRESET = 4'd2;
+  localparam logic [3:0] GAIN_P      = 4'd3;
+  localparam logic [3:0] GAIN_I      = 4'd4;
+  localparam logic [3:0] HOP_MARGIN  = 4'd5;
+  localparam logic [3:0] STATUS      = 4'd6;
+  localparam logic [3:0] BAND        = 4'd7;
+  localparam logic [3:0] CODE        = 4'd8;
+
+  logic [4:0] ctrl;  // hop_en, preset, ratio, enable
+  logic [1:0] ratio_select;
+
+  // REGISTERS
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ctrl        <= '0;
+      band_preset <= 8'd32;
+      code_preset <= 8'd128;
+      gain_p      <= {5'd8, 3'd6};  // 0.375 code
+      gain_i      <= {5'd3, 3'd6};  // 0.0117 code
+      hop_margin  <= 8'd16;
+    end else if (we) begin
+      case (addr)
+        CTRL:        ctrl        <= wdata[4:0];
+        BAND_PRESET: band_preset <= wdata;
+        CODE_PRESET: code_preset <= wdata;
+        GAIN_P:      gain_p      <= wdata;
+        GAIN_I:      gain_i      <= wdata;
+        HOP_MARGIN:  hop_margin  <= wdata;
+        default:     ;
+      endcase
+    end
+
+  assign enable     = ctrl[0];
+  assign preset     = ctrl[3];
+  assign hop_enable = ctrl[4];
+  assign ratio_select = ctrl[2:1];
+
+  // DIVIDER PROGRAM
+  // The unused ratio field value 3 selects 10, like 2.
+  always_comb
+    case (ratio_select)
+      2'd0:    ratio = 3'b000;
+      2'd1:    ratio = 3'b001;
+      default: ratio = 3'b010;
+    endcase
+
+  // READ BACK
+  always_comb
+    case (addr)
+      CTRL:        rdata = {3'd0, ctrl};
+      BAND_PRESET: rdata = band_preset;
+      CODE_PRESET: rdata = code_preset;
+      GAIN_P:      rdata = gain_p;
+      GAIN_I:      rdata = gain_i;
+      HOP_MARGIN:  rdata = hop_margin;
+      STATUS:      rdata = status;
+      BAND:        rdata = {2'd0, band};
+      CODE:        rdata = code;
+      default:     rdata = '0;
+    endcase
+
+endmodule

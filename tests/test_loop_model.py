@@ -1,0 +1,237 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import loop_model as lm
+from model import review_cases
+
+STEP = 3.90625e-12          # 0.1 x 1 GHz / 256 codes x (10 ns)^2 / 10
+GAIN_2_CODES = (13 << 3) | 1
+GAIN_EIGHTH_CODE = (9 << 3) | 1
+
+
+def stepped(error, settling=0.0, cycles=4):
+    parameters = lm.Parameters(gain_p=lm.register_gain(GAIN_2_CODES), gain_i=lm.register_gain(GAIN_EIGHTH_CODE),
+                               settling=settling)
+    loop = lm.Loop(parameters, code=128, error=error)
+    loop.start_ladder(lm.TRACKING)
+    return loop.run(cycles)
+
+
+# GAINS AND SCALES
+def test_register_gains():
+    assert lm.register_gain(lm.GAIN_P_RESET) == 1536
+    assert lm.register_gain(lm.GAIN_I_RESET) == 48
+    assert lm.register_gain(GAIN_2_CODES) == 2 << 12
+    assert lm.register_gain(GAIN_EIGHTH_CODE) == 512
+    assert lm.Parameters().code_step == pytest.approx(STEP, rel=1e-12, abs=0)
+    assert lm.Parameters(ratio=8).code_step == pytest.approx(STEP, rel=1e-12, abs=0)
+    assert lm.Parameters(ratio=8, kdco=0.39e6).code_step == pytest.approx(0.39e6 * 1e-16 / 8, rel=1e-12, abs=0)
+
+
+def test_ring_sigma_of_a_known_phase_noise():
+    assert lm.ring_sigma(-95) == pytest.approx(1.7783e-12, rel=1e-4, abs=0)
+    assert lm.ring_sigma(-89) == pytest.approx(2 * lm.ring_sigma(-95), rel=3e-3, abs=0)
+
+
+# FILTER, LATENCY AND SIGN
+def test_phase_step_first_cycle_response():
+    trace = stepped(50e-12)
+    assert list(trace.code[:2]) == [128, 125]
+    assert trace.word[1] == 128 * 4096 - 512 - 8192
+    assert trace.error[1] == trace.error[0] == 50e-12
+    assert trace.error[2] == pytest.approx(50e-12 - 3 * STEP, abs=1e-18)
+
+    settled = stepped(50e-12, settling=0.3e-9)
+    assert settled.error[2] == pytest.approx(50e-12 - 0.97 * 3 * STEP, abs=1e-18)
+    assert settled.error[3] - settled.error[2] == pytest.approx((0.03 * -3 + 0.97 * (settled.code[2] - 128)) * STEP, abs=1e-18)
+
+
+@pytest.mark.parametrize("error, direction", [(20e-12, -1), (-20e-12, 1)])
+def test_positive_phase_error_moves_the_code_down(error, direction):
+    trace = stepped(error)
+    assert trace.lead[0] == (error > 0)
+    assert np.sign(trace.code[1] - 128) == direction
+    assert np.sign(trace.error[2] - trace.error[1]) == -np.sign(error)
+
+
+@pytest.mark.parametrize("offset", [30e-12, -30e-12])
+def test_detector_offset_moves_the_lock_point(offset):
+    assert lm.Loop(lm.Parameters(offset=offset), error=-offset / 2).run(1).lead[0] == (offset > 0)
+    loop = lm.Loop(lm.Parameters(offset=offset))
+    loop.start_ladder(lm.TRACKING)
+    loop.run(500)
+    assert np.mean(loop.run(500).error) == pytest.approx(-offset, abs=5e-12)
+
+
+@pytest.mark.parametrize("code, direction", [(130, 1), (126, -1)])
+def test_a_fast_oscillator_moves_the_divided_edge_early(code, direction):
+    loop = lm.Loop(lm.Parameters(settling=0.0), code=code, centre=128)
+    trace = loop.run(3)
+    assert np.diff(trace.error) == pytest.approx([direction * 2 * STEP] * 2, abs=1e-18)
+
+
+@pytest.mark.parametrize("settling", [0.0, 0.3e-9])
+def test_latency_is_two_samples(settling):
+    early = stepped(0.1e-12, settling, cycles=6)
+    late = stepped(-0.1e-12, settling, cycles=6)
+    response = (early.error - early.error[0]) - (late.error - late.error[0])
+    assert response[:2] == pytest.approx([0, 0], abs=1e-20)
+    assert [early.code[0], late.code[0]] == [128, 128]
+    assert [early.code[1], late.code[1]] == [125, 130]
+    assert response[2] == pytest.approx(-(1 - settling / 10e-9) * 5 * STEP, abs=1e-18)
+
+
+def test_noise_shaper_keeps_the_mean_of_the_word():
+    parameters = lm.Parameters(gain_p=0, gain_i=0)
+    word = round(128.3 * 4096)
+    loop = lm.Loop(parameters, code=128, centre=128.3, integral=word)
+    loop.start_ladder(lm.TRACKING)
+    trace = loop.run(4097)
+    codes = trace.code[1:]
+    assert set(codes) == {128, 129}
+    assert codes.sum() * 4096 == 4096 * word - loop.residue
+
+
+def test_word_and_code_saturate_at_the_rails():
+    low = lm.Loop(lm.Parameters(kdco=1.0), code=1, error=1e-9)
+    low.start_ladder(0)
+    trace = low.run(20)
+    assert trace.word.min() == 0 and trace.code[-1] == 0 and low.integral == 0
+    high = lm.Loop(lm.Parameters(kdco=1.0), code=254, error=-1e-9)
+    high.start_ladder(0)
+    trace = high.run(20)
+    assert trace.word.max() == lm.WORD_MAX and trace.code[-1] == 255 and high.integral == lm.WORD_MAX
+
+
+# GEAR LADDER
+def test_ladder_multipliers_and_lengths():
+    parameters = lm.Parameters(kdco=1.0)
+    loop = lm.Loop(parameters, code=200, error=1e-9)
+    loop.start_ladder(0)
+    trace = loop.run(401)
+    assert trace.lead.all()
+    assert trace.rung[0] == lm.HOLD
+    assert list(trace.rung[1:]) == [0] * 64 + [1] * 64 + [2] * 64 + [3] * 64 + [4] * 144
+    for rung, (mult_p, mult_i) in enumerate(lm.LADDER):
+        begin = 1 + rung * 64
+        inside = np.diff(trace.word[begin:begin + 64])
+        assert (inside == -48 * mult_i).all()
+        if rung:
+            mean = int(trace.word[begin - 32:begin].sum()) >> 5
+            assert trace.word[begin] == mean - 48 * mult_i - 1536 * mult_p
+    assert lm.LADDER == ((16, 32), (8, 16), (4, 8), (2, 4), (1, 1))
+
+
+def test_ladder_entered_at_the_third_rung():
+    loop = lm.Loop(lm.Parameters(kdco=1.0), code=200, error=1e-9)
+    loop.start_ladder(2)
+    trace = loop.run(201)
+    assert list(trace.rung[1:]) == [2] * 64 + [3] * 64 + [4] * 72
+
+
+def test_held_loop_does_not_update():
+    loop = lm.Loop(lm.Parameters(), code=128, error=1e-9)
+    trace = loop.run(10)
+    assert (trace.rung == lm.HOLD).all() and (trace.code == 128).all()
+
+
+# SLIPS AND DIVIDER
+@pytest.mark.parametrize("code", [138, 118])
+def test_slip_counts_of_a_free_running_oscillator(code):
+    loop = lm.Loop(lm.Parameters(settling=0.0), code=code, centre=128)
+    trace = loop.run(400)
+    assert trace.reference_slips == 2
+    assert trace.output_slips == 15
+    assert np.abs(trace.error).max() <= 5e-9
+
+
+def test_one_cycle_at_another_modulus_moves_one_output_period():
+    loop = lm.Loop(lm.Parameters(ratio=10))
+    trace = loop.run(3, ratio=[11, 10, 9])
+    assert loop.error == pytest.approx(0.0, abs=1e-18)
+    assert trace.error[1:] == pytest.approx([-1e-9, -1e-9], abs=1e-18)
+    loop = lm.Loop(lm.Parameters(ratio=8))
+    assert loop.run(2, ratio=9).error[1] == pytest.approx(-1.25e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("ratio, start", [(10, 3.5e-9), (10, -2.2e-9), (8, -2.2e-9), (8, 4.4e-9)])
+def test_alignment_ends_within_one_output_period(ratio, start):
+    loop = lm.Loop(lm.Parameters(ratio=ratio), error=start)
+    trace, steps = review_cases.align(loop)
+    assert 0 < abs(loop.error) <= 10e-9 / ratio + 1e-15
+    assert steps <= ratio
+    assert (trace.code == 128).all()
+
+
+# LINEARISED LOOP
+def test_linear_loop_reaches_the_stability_limit_at_unit_gain():
+    # Proportional gain only, D = 2: 1 + g z^-2 / (1 - z^-1) puts both poles on the unit circle at g = 1.
+    parameters = lm.Parameters(gain_i=0, settling=0.0)
+    sigma = math.sqrt(2 / math.pi) * parameters.gain_p / 4096 * parameters.code_step
+    assert lm.linear_loop(parameters, sigma).phase_margin == pytest.approx(0.0, abs=0.5)
+    assert lm.linear_loop(parameters, 2 * sigma).phase_margin > 25
+
+
+def test_integral_path_alone_crosses_over_where_its_gain_is_one():
+    # |1 - z^-1|^2 = g at crossover for the integral path of gain g a cycle.
+    parameters = lm.Parameters(gain_p=0, settling=0.0)
+    gain = math.sqrt(2 / math.pi) / 4e-12 * 48 / 4096 * STEP
+    linear = lm.linear_loop(parameters, 4e-12)
+    assert linear.crossover == pytest.approx(math.asin(math.sqrt(gain) / 2) / (math.pi * 10e-9), rel=2e-3)
+    assert linear.phase_margin < 0
+
+
+def test_settling_costs_its_delay_in_phase_margin():
+    prompt = lm.linear_loop(lm.Parameters(settling=0.0), 4e-12)
+    slow = lm.linear_loop(lm.Parameters(settling=2e-9), 4e-12)
+    assert prompt.phase_margin - slow.phase_margin == pytest.approx(360 * prompt.crossover * 2e-9, rel=0.15)
+
+
+def test_linear_bandwidth_follows_the_proportional_gain():
+    single = lm.linear_loop(lm.Parameters(), 6e-12)
+    double = lm.linear_loop(lm.Parameters(gain_p=2 * 1536, gain_i=96), 6e-12)
+    assert single.bandwidth == pytest.approx(math.sqrt(2 / math.pi) / 6e-12 * 0.375 * STEP / (2 * math.pi * 10e-9))
+    assert double.bandwidth == pytest.approx(2 * single.bandwidth)
+    assert lm.linear_loop(lm.Parameters(), 12e-12).bandwidth == pytest.approx(single.bandwidth / 2)
+
+
+# NOISE
+def test_ring_noise_is_seeded_and_of_the_given_size():
+    parameters = lm.Parameters(ring_sigma=2e-12, seed=7, gain_p=0, gain_i=0)
+    first = lm.Loop(parameters).run(4000)
+    second = lm.Loop(parameters).run(4000)
+    assert (first.error == second.error).all()
+    assert np.std(np.diff(first.error)) == pytest.approx(2e-12, rel=0.05, abs=0)
+
+
+# GARBLED INPUT
+@pytest.mark.parametrize("settings", [
+    {"ratio": 7}, {"ratio": 11}, {"ratio": 10.0}, {"ratio": True}, {"gain_p": -1}, {"gain_i": -48}, {"gain_p": 1.5},
+    {"settling": -1e-12}, {"settling": 6e-9}, {"kdco": 0.0}, {"kdco": math.nan}, {"ring_sigma": -1e-12},
+    {"offset": 6e-9}, {"fine_range": 0.0}, {"seed": -1},
+])
+def test_garbled_parameters_raise(settings):
+    with pytest.raises(lm.ModelError):
+        lm.Parameters(**settings)
+
+
+def test_garbled_inputs_raise():
+    for value in (256, -1, 3.0, True):
+        with pytest.raises(lm.ModelError):
+            lm.register_gain(value)
+    with pytest.raises(lm.ModelError):
+        lm.Loop(code=256)
+    with pytest.raises(lm.ModelError):
+        lm.Loop(error=6e-9)
+    with pytest.raises(lm.ModelError):
+        lm.Loop(integral=1 << 20)
+    loop = lm.Loop()
+    for cycles, ratio in ((0, None), (2, 7), (2, [10]), (2, [10, 16]), (1.5, None)):
+        with pytest.raises(lm.ModelError):
+            loop.run(cycles, ratio=ratio)
+    with pytest.raises(lm.ModelError):
+        loop.start_ladder(5)
+    with pytest.raises(lm.ModelError):
+        lm.linear_loop(lm.Parameters(), 0.0)

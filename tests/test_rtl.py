@@ -1,0 +1,524 @@
+import random
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+CASES = ROOT / "tests" / "cases"
+RTL_MODULES = [
+    "pll_ctrl",
+    "pll_ctrl_regs",
+    "pll_ctrl_seq",
+    "pll_ctrl_filter",
+    "pll_ctrl_lock",
+    "pll_ctrl_gray_count",
+    "pll_ctrl_edge_sync",
+    "pll_ctrl_reset_sync",
+]
+
+PERIOD = 10000  # ps, as in rtl_tb.sv
+WORD_MAX = (1 << 20) - 1
+IDLE, WAKE, LADDER, TRACK = 0, 1, 2, 3
+GEAR_SHIFTS = [(4, 5), (3, 4), (2, 3), (1, 2), (0, 0)]  # (proportional, integral) multipliers as shifts
+
+CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE = range(9)
+RESET_VALUES = {CTRL: 0, BAND_PRESET: 32, CODE_PRESET: 128, GAIN_P: 8 << 3 | 6, GAIN_I: 3 << 3 | 6,
+                HOP_MARGIN: 16, STATUS: 0, BAND: 0, CODE: 0}
+
+# Cycles from the CTRL write that enables the loop
+BIAS_ON = 1
+FIRST_FILTER = 66
+RUNG = 64
+FIRST_TRACK = FIRST_FILTER + 4 * RUNG
+FIELDS = ("code", "band", "ratio", "bias_en", "locked", "cal_fail", "rdata")
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def gain_register(mantissa, shift):
+    return shift << 3 | mantissa
+
+
+def ctrl_register(enable=1, ratio=2, preset=1, hop_enable=0):
+    return hop_enable << 4 | preset << 3 | ratio << 1 | enable
+
+
+# REFERENCE MODEL
+def gray(value):
+    return value ^ (value >> 1)
+
+
+def from_gray(value):
+    result = 0
+    while value:
+        result ^= value
+        value >>= 1
+    return result
+
+
+def saturate(value):
+    return min(max(value, 0), WORD_MAX)
+
+
+def gain_step(register, multiplier_shift):
+    return (register & 7) << ((register >> 3) + multiplier_shift)
+
+
+def filter_update(integral, residue, lead, step_p, step_i):
+    sign = -1 if lead else 1
+    integral = saturate(integral + sign * step_i)
+    word = saturate(integral + sign * step_p)
+    shaped = word + residue
+    return integral, word, shaped & 0xFFF, min(shaped >> 12, 255)
+
+
+class Model:
+    """Cycle model of pll_ctrl, written from its equations."""
+
+    def __init__(self):
+        self.stages = 0
+        self.reset()
+
+    def reset(self):
+        self.ctrl = RESET_VALUES[CTRL]
+        self.band_preset = RESET_VALUES[BAND_PRESET]
+        self.code_preset = RESET_VALUES[CODE_PRESET]
+        self.gain_p = RESET_VALUES[GAIN_P]
+        self.gain_i = RESET_VALUES[GAIN_I]
+        self.hop_margin = RESET_VALUES[HOP_MARGIN]
+        self.enable_q = 0
+        self.state = IDLE
+        self.bias_en = 0
+        self.band = 0
+        self.cal_fail = 0
+        self.count = 0
+        self.gear = 0
+        self.integral = 0
+        self.residue = 0
+        self.code = 0
+        self.total = 0
+        self.div_count = 0
+        self.capture = 0
+        self.synced = 0
+        self.count_prev = 0
+        self.window = 0
+        self.ones = 0
+        self.locked = 0
+
+    @property
+    def released(self):
+        return self.stages >> 1 & 1
+
+    def falling_edge(self, rst_n):
+        if not rst_n:
+            self.stages = 0
+            self.reset()
+        self.capture = gray(self.div_count) if self.released else 0
+
+    def div_edge(self):
+        if self.released:
+            self.div_count = (self.div_count + 1) % 256
+
+    def rising_edge(self, rst_n, we, addr, wdata, lead):
+        if self.released:
+            self.clock(we, addr, wdata, lead)
+        if rst_n:
+            self.stages = (self.stages << 1 | 1) & 3
+
+    def clock(self, we, addr, wdata, lead):
+        enable = self.ctrl & 1
+        preset = self.ctrl >> 3 & 1
+        start = enable and not self.enable_q
+        count_now = from_gray(self.synced)
+        slip = (count_now - self.count_prev) % 256 != 1
+        tracking = self.state == TRACK
+        load = self.state == IDLE and start and preset
+        run = self.state in (LADDER, TRACK)
+        average = self.state == LADDER and self.count >= 32
+        step_down = self.state == LADDER and self.count == 63
+        shift_p, shift_i = GEAR_SHIFTS[self.gear]
+        integral, word, residue, code = filter_update(
+            self.integral, self.residue, lead,
+            gain_step(self.gain_p, shift_p), gain_step(self.gain_i, shift_i))
+        band_preset = self.band_preset
+        code_preset = self.code_preset
+
+        if we:
+            if addr == CTRL:
+                self.ctrl = wdata & 0x1F
+            elif addr == BAND_PRESET:
+                self.band_preset = wdata
+            elif addr == CODE_PRESET:
+                self.code_preset = wdata
+            elif addr == GAIN_P:
+                self.gain_p = wdata
+            elif addr == GAIN_I:
+                self.gain_i = wdata
+            elif addr == HOP_MARGIN:
+                self.hop_margin = wdata
+
+        state = self.state
+        self.enable_q = enable
+        if not enable:
+            self.state, self.bias_en, self.count, self.gear = IDLE, 0, 0, 0
+        elif state == IDLE:
+            if start:
+                self.count, self.gear = 0, 0
+                if preset:
+                    self.state, self.bias_en, self.cal_fail = WAKE, 1, 0
+                    self.band = min(band_preset, 63)
+                else:
+                    self.cal_fail = 1
+        elif state == WAKE:
+            if self.count == 63:
+                self.state = LADDER
+            self.count = (self.count + 1) % 64
+        elif state == LADDER:
+            if self.count == 63:
+                self.gear += 1
+                if self.gear == 4:
+                    self.state = TRACK
+            self.count = (self.count + 1) % 64
+
+        if load:
+            self.integral, self.residue, self.code, self.total = code_preset << 12, 0, code_preset, 0
+        elif run:
+            self.integral = (self.total + word) >> 5 if step_down else integral
+            self.residue, self.code = residue, code
+            if step_down:
+                self.total = 0
+            elif average:
+                self.total += word
+
+        self.synced, self.count_prev = self.capture, count_now
+
+        if not tracking or slip:
+            self.window, self.ones, self.locked = 0, 0, 0
+        else:
+            if self.window == 127:
+                self.locked = int(48 <= self.ones + lead <= 80)
+                self.ones = 0
+            else:
+                self.ones += lead
+            self.window = (self.window + 1) % 128
+
+    def outputs(self, addr):
+        registers = {
+            CTRL: self.ctrl, BAND_PRESET: self.band_preset, CODE_PRESET: self.code_preset,
+            GAIN_P: self.gain_p, GAIN_I: self.gain_i, HOP_MARGIN: self.hop_margin,
+            STATUS: self.state << 2 | self.cal_fail << 1 | self.locked, BAND: self.band, CODE: self.code,
+        }
+        ratio = {0: 0b000, 1: 0b001}.get(self.ctrl >> 1 & 3, 0b010)
+        return (self.code, self.band, ratio, self.bias_en, self.locked, self.cal_fail, registers.get(addr, 0))
+
+
+# STIMULUS
+class Stimulus:
+    def __init__(self):
+        self.lines = []
+
+    def cycle(self, lead=0, we=0, addr=STATUS, wdata=0, rst_n=1, edges=1, offset=100):
+        assert offset != 0 and abs(offset) < 4000, "divided edges must not coincide with ref edges"
+        self.lines.append((rst_n, we, addr, wdata, lead, edges, offset))
+        return len(self.lines) - 1
+
+    def reset(self, cycles=4):
+        """Reset, then wait for the reset synchroniser to release."""
+        for _ in range(cycles):
+            self.cycle(rst_n=0)
+        self.run([0, 0, 0])
+
+    def write(self, addr, data):
+        return self.cycle(we=1, addr=addr, wdata=data)
+
+    def run(self, leads, addr=STATUS, **kwargs):
+        return [self.cycle(lead=lead, addr=addr, **kwargs) for lead in leads]
+
+    def start(self, band=20, code=100, ctrl=ctrl_register(), gain_p=None, gain_i=None):
+        """Reset, program and enable; returns the index of the CTRL write."""
+        self.reset()
+        self.write(BAND_PRESET, band)
+        self.write(CODE_PRESET, code)
+        if gain_p is not None:
+            self.write(GAIN_P, gain_p)
+        if gain_i is not None:
+            self.write(GAIN_I, gain_i)
+        return self.write(CTRL, ctrl)
+
+    def expected(self):
+        events = []
+        for k, (rst_n, we, addr, wdata, lead, edges, offset) in enumerate(self.lines):
+            events.append((k * PERIOD, 0, k))
+            events.append((k * PERIOD + PERIOD // 2, 2, k))
+            for j in range(edges):
+                events.append((k * PERIOD + PERIOD // 2 + offset + 2000 * j, 1, k))
+        events.sort()
+        model = Model()
+        trace = []
+        for _, kind, k in events:
+            rst_n, we, addr, wdata, lead, _, _ = self.lines[k]
+            if kind == 0:
+                model.falling_edge(rst_n)
+            elif kind == 1:
+                model.div_edge()
+            else:
+                model.rising_edge(rst_n, we, addr, wdata, lead)
+                trace.append(model.outputs(addr))
+        return trace
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    iverilog = tool("iverilog")
+    tool("vvp")
+    sources = [CASES / "rtl_tb.sv"] + [RTL / f"{name}.sv" for name in RTL_MODULES]
+    for source in sources:
+        assert source.is_file(), f"missing {source}"
+    folder = tmp_path_factory.mktemp("rtl_tb")
+    binary = folder / "rtl_tb.vvp"
+    result = subprocess.run([iverilog, "-g2012", "-s", "rtl_tb", "-o", str(binary)] + [str(s) for s in sources],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return binary
+
+
+def simulate(testbench, stimulus, name):
+    folder = testbench.parent
+    stimulus_path = folder / f"{name}.stim"
+    trace_path = folder / f"{name}.trace"
+    stimulus_path.write_text("".join(" ".join(str(v) for v in line) + "\n" for line in stimulus.lines))
+    result = subprocess.run(["vvp", "-n", str(testbench), f"+stimulus={stimulus_path}", f"+trace={trace_path}"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    trace = []
+    for line in trace_path.read_text().splitlines():
+        fields = line.split()
+        assert len(fields) == 1 + len(FIELDS) and fields[0] == str(len(trace)), f"bad trace line: {line}"
+        assert all(re.fullmatch(r"\d+", f) for f in fields), f"unknown value in trace: {line}"
+        trace.append(tuple(int(f) for f in fields[1:]))
+    assert len(trace) == len(stimulus.lines), "trace is short"
+    expected = stimulus.expected()
+    for k, (seen, wanted) in enumerate(zip(trace, expected)):
+        if seen != wanted:
+            difference = {f: (s, w) for f, s, w in zip(FIELDS, seen, wanted) if s != w}
+            pytest.fail(f"{name}: cycle {k} differs from the model, (rtl, model): {difference}")
+    return [dict(zip(FIELDS, values)) for values in trace]
+
+
+# RESET
+def test_reset_leaves_no_unknown_output(tmp_path):
+    iverilog = tool("iverilog")
+    tool("vvp")
+    sources = [CASES / "rtl_reset_tb.sv"] + [RTL / f"{name}.sv" for name in RTL_MODULES]
+    binary = tmp_path / "reset.vvp"
+    result = subprocess.run([iverilog, "-g2012", "-s", "rtl_reset_tb", "-o", str(binary)] + [str(s) for s in sources],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.M))
+    assert int(figures["reset_checks"]) > 400, result.stdout
+    assert figures["reset_unknowns"] == "0", result.stdout
+
+
+# REGISTERS AND PRESET START
+def test_registers_and_preset_start(testbench):
+    stimulus = Stimulus()
+    stimulus.reset()
+    reads = [stimulus.cycle(addr=addr) for addr in range(16)]
+    write = stimulus.start(band=20, code=100)
+    rng = random.Random(7)
+    stimulus.run([int(rng.random() < 0.4) for _ in range(FIRST_FILTER + 4 * RUNG + 200)], addr=STATUS)
+    stimulus.run([0] * 3, addr=BAND)
+    stimulus.run([0] * 3, addr=CODE)
+    trace = simulate(testbench, stimulus, "preset_start")
+
+    for addr, k in enumerate(reads):
+        assert trace[k]["rdata"] == RESET_VALUES.get(addr, 0), f"reset value of register {addr}"
+
+    assert trace[write]["bias_en"] == 0
+    on = trace[write + BIAS_ON]
+    assert (on["bias_en"], on["band"], on["code"], on["ratio"]) == (1, 20, 100, 0b010)
+    for k in range(write + BIAS_ON, write + FIRST_FILTER):
+        assert (trace[k]["band"], trace[k]["code"]) == (20, 100), f"code moved during bias start at {k}"
+    assert trace[write + FIRST_FILTER]["code"] != 100
+    assert trace[write + BIAS_ON]["rdata"] >> 2 & 7 == WAKE
+    assert trace[write + FIRST_FILTER]["rdata"] >> 2 & 7 == LADDER
+    assert trace[write + FIRST_TRACK]["rdata"] >> 2 & 7 == TRACK
+    assert trace[-4]["rdata"] == 20 and trace[-1]["rdata"] == trace[-1]["code"]
+
+
+# FILTER
+def test_proportional_ladder_and_latency(testbench):
+    # One code of proportional gain and no integral gain: the code is the
+    # preset plus or minus the rung's multiplier, set by the lead of the same
+    # edge. Alternating leads keep the rung mean at the preset.
+    stimulus = Stimulus()
+    write = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0))
+    stimulus.run([0] * (FIRST_FILTER - 1))
+    stimulus.run([k % 2 for k in range(4 * RUNG)])
+    rng = random.Random(3)
+    stimulus.run([rng.randrange(2) for _ in range(200)])
+    leads = [line[4] for line in stimulus.lines]
+    trace = simulate(testbench, stimulus, "proportional_ladder")
+
+    for k in range(write, write + FIRST_FILTER):
+        assert trace[k]["code"] == (100 if k > write else 0)
+    for rung, multiplier in enumerate([16, 8, 4, 2, 1]):
+        first = write + FIRST_FILTER + rung * RUNG
+        for k in range(first, first + RUNG):
+            assert trace[k]["code"] == 100 + (-multiplier if leads[k] else multiplier), \
+                f"rung {rung}, cycle {k - first}"
+
+
+def test_integral_ladder_and_mean_loading(testbench):
+    # An integral gain of 1/32 code and a steady lead = 0: the code ramps by
+    # 32/32, 16/32, 8/32 and 4/32 code a cycle down the ladder, and each step
+    # down loads the mean of the rung's last 32 words.
+    stimulus = Stimulus()
+    write = stimulus.start(code=20, gain_p=gain_register(0, 0), gain_i=gain_register(1, 7))
+    stimulus.run([0] * (FIRST_FILTER + 4 * RUNG + 40))
+    trace = simulate(testbench, stimulus, "integral_ladder")
+
+    first = write + FIRST_FILTER
+    assert [trace[first + n]["code"] for n in range(RUNG)] == [21 + n for n in range(RUNG)]
+    # Mean of 53 to 84 is 68.5; the first step of rung 1 adds 0.5
+    assert trace[first + RUNG]["code"] == 69
+    ramp = [trace[first + RUNG + n]["code"] for n in range(RUNG)]
+    assert ramp[2] - ramp[0] == 1 and ramp[-1] - ramp[0] == 32
+
+
+def test_code_saturates_at_both_rails(testbench):
+    for name, code, lead, rail in (("rail_high", 250, 0, 255), ("rail_low", 5, 1, 0)):
+        stimulus = Stimulus()
+        write = stimulus.start(code=code)
+        stimulus.run([lead] * (FIRST_FILTER + 200))
+        stimulus.run([1 - lead] * 32)
+        trace = simulate(testbench, stimulus, name)
+        codes = [t["code"] for t in trace[write + FIRST_FILTER:]]
+        assert len(codes) == 233
+        assert all(c == rail for c in codes[20:201])
+        # Leaving the rail steps from the rail, not from a wrapped word
+        assert all(abs(c - rail) <= 3 for c in codes[201:]) and codes[-1] != rail
+
+
+def test_filter_matches_model_for_random_gains(testbench):
+    # Shifts up to 31 reach the rails in one step; gains also change mid-run
+    rng = random.Random(5)
+    stimulus = Stimulus()
+    for _ in range(6):
+        stimulus.start(code=rng.randrange(256), gain_p=rng.randrange(256), gain_i=rng.randrange(256))
+        bias = rng.random()
+        stimulus.run([int(rng.random() < bias) for _ in range(FIRST_FILTER + 3 * RUNG)], addr=CODE)
+        stimulus.write(rng.choice([GAIN_P, GAIN_I]), rng.randrange(256))
+        stimulus.run([int(rng.random() < 0.5) for _ in range(2 * RUNG)], addr=CODE)
+    trace = simulate(testbench, stimulus, "random_gains")
+    assert len({t["code"] for t in trace}) > 20
+
+
+def test_band_saturates(testbench):
+    stimulus = Stimulus()
+    starts = []
+    for band in (200, 63, 0, 64):
+        starts.append(stimulus.start(band=band))
+        stimulus.run([0] * 4)
+    trace = simulate(testbench, stimulus, "band_saturation")
+    assert [trace[k + BIAS_ON]["band"] for k in starts] == [63, 63, 0, 63]
+
+
+# LOCK
+def test_lock_rises_after_window_and_falls_on_slip(testbench):
+    rng = random.Random(11)
+    stimulus = Stimulus()
+    write = stimulus.start()
+    stimulus.run([0] * (FIRST_FILTER - 1))
+    stimulus.run([k % 2 for k in range(4 * RUNG)])
+
+    # Divided edge jittering across the ref edge, balanced leads
+    def balanced(cycles, **kwargs):
+        return [stimulus.cycle(lead=k % 2, offset=rng.choice([-1, 1]) * rng.randrange(10, 300), **kwargs)
+                for k in range(cycles)]
+
+    balanced(300)
+    missing = stimulus.cycle(lead=1, edges=0)
+    balanced(200)
+    extra = stimulus.cycle(lead=0, edges=2)
+    balanced(130)
+    unbalanced = stimulus.run([1] * 100 + [0] * 28)
+    balanced(140)
+    trace = simulate(testbench, stimulus, "lock")
+
+    locked = [t["locked"] for t in trace]
+    track = write + FIRST_TRACK
+    assert not any(locked[:track + 127])
+    assert locked[track + 127] == 1
+    assert all(locked[track + 127:missing])
+    for slip in (missing, extra):
+        fall = locked.index(0, slip)
+        assert fall - slip <= 3, "slip not seen"
+        rise = locked.index(1, fall)
+        assert rise - fall == 128
+    # A window of 100 ones and 28 zeros drops the flag at its end
+    assert unbalanced[0] == rise + 1
+    end = unbalanced[-1]
+    assert all(locked[rise:end]) and locked[end] == 0
+    assert locked.index(1, end) == end + 128
+
+
+# SEQUENCER
+def test_start_without_preset_fails_and_ratio(testbench):
+    stimulus = Stimulus()
+    stimulus.reset()
+    ratios = []
+    for ratio in range(4):
+        ratios.append(stimulus.write(CTRL, ctrl_register(enable=0, ratio=ratio, preset=0)))
+    failed = stimulus.write(CTRL, ctrl_register(preset=0))
+    stimulus.run([0] * 10)
+    stimulus.write(CTRL, ctrl_register(enable=0))
+    stimulus.run([0] * 2)
+    restart = stimulus.write(CTRL, ctrl_register())
+    stimulus.run([0] * 100)
+    stopped = stimulus.write(CTRL, ctrl_register(enable=0))
+    stimulus.run([0] * 3)
+    trace = simulate(testbench, stimulus, "no_preset")
+
+    assert [trace[k]["ratio"] for k in ratios] == [0b000, 0b001, 0b010, 0b010]
+    after = trace[failed + 1]
+    assert (after["cal_fail"], after["bias_en"], after["rdata"]) == (1, 0, 0b0010)
+    assert all(t["cal_fail"] and not t["bias_en"] for t in trace[failed + 1:restart])
+    assert trace[restart + 1]["cal_fail"] == 0 and trace[restart + 1]["bias_en"] == 1
+    assert trace[stopped + 2]["bias_en"] == 0 and trace[stopped + 2]["rdata"] >> 2 & 7 == IDLE
+
+
+# CO-SIMULATION
+def test_cosim_smoke_deck():
+    make = tool("make")
+    ngspice = tool("ngspice")
+    tool("verilator")
+    deck = CASES / "cosim_smoke.spice"
+    assert deck.is_file()
+    result = subprocess.run([make, "-C", str(ROOT), "-f", "rtl/cosim.mk", "cosim"],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (ROOT / "build" / "cosim" / "pll_ctrl_cosim.so").is_file()
+
+    result = subprocess.run([ngspice, "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "mismatched" not in result.stdout + result.stderr
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    expected = {
+        "bias_en_before": 0, "bias_en_after": 1, "band_start": 20, "code_start": 100, "ratio_start": 2,
+        "code_wake_end": 100, "code_lead_low": 106, "code_before": 106, "code_after": 94, "code_step": -12,
+        "band_end": 20,
+    }
+    for name, value in expected.items():
+        assert name in figures, f"{name} missing from the deck's output"
+        assert figures[name] == pytest.approx(value, abs=0.01), name
