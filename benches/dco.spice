@@ -1,0 +1,139 @@
+dco: band and fine-code sweep of the oscillator
+
+* A set band bit switches its capacitors in, so band 0 is the fastest and
+* band 63 the slowest.
+
+.param vdd=1.8
+.param t0=20n tseg=20n tedge=50p rsrc=500 quarter=0 vring0=1.1
+
+* SUPPLIES
+vdac vdda_dac 0 {vdd}
+vring vdda_ring 0 {vdd}
+vaux vdd_aux 0 {vdd}
+
+* LOGIC DRIVE
+ven en_src 0 {vdd}
+ren en_src en_in {rsrc}
+xen en_in 0 0 vdd_aux vdd_aux en sky130_fd_sc_hd__buf_2
+
+* Code 0 and 255 alternate in pairs against the band steps, so that band and
+* code never change on the same edge.
+vcode code_src 0 pulse(0 {vdd} {t0+tseg} {tedge} {tedge} {2*tseg-tedge} {4*tseg})
+rc0 code_src c_in0 {rsrc}
+rc1 code_src c_in1 {rsrc}
+rc2 code_src c_in2 {rsrc}
+rc3 code_src c_in3 {rsrc}
+rc4 code_src c_in4 {rsrc}
+rc5 code_src c_in5 {rsrc}
+rc6 code_src c_in6 {rsrc}
+rc7 code_src c_in7 {rsrc}
+xc0 c_in0 0 0 vdd_aux vdd_aux d0 sky130_fd_sc_hd__buf_2
+xc1 c_in1 0 0 vdd_aux vdd_aux d1 sky130_fd_sc_hd__buf_2
+xc2 c_in2 0 0 vdd_aux vdd_aux d2 sky130_fd_sc_hd__buf_2
+xc3 c_in3 0 0 vdd_aux vdd_aux d3 sky130_fd_sc_hd__buf_2
+xc4 c_in4 0 0 vdd_aux vdd_aux d4 sky130_fd_sc_hd__buf_2
+xc5 c_in5 0 0 vdd_aux vdd_aux d5 sky130_fd_sc_hd__buf_2
+xc6 c_in6 0 0 vdd_aux vdd_aux d6 sky130_fd_sc_hd__buf_2
+xc7 c_in7 0 0 vdd_aux vdd_aux d7 sky130_fd_sc_hd__buf_2
+
+* Band bit k is bit k of the segment number divided by two, and the top two
+* bits select the quarter of the bank.
+vb0 b_src0 0 pulse(0 {vdd} {t0+2*tseg} {tedge} {tedge} {2*tseg-tedge} {4*tseg})
+vb1 b_src1 0 pulse(0 {vdd} {t0+4*tseg} {tedge} {tedge} {4*tseg-tedge} {8*tseg})
+vb2 b_src2 0 pulse(0 {vdd} {t0+8*tseg} {tedge} {tedge} {8*tseg-tedge} {16*tseg})
+vb3 b_src3 0 pulse(0 {vdd} {t0+16*tseg} {tedge} {tedge} {16*tseg-tedge} {32*tseg})
+vb4 b_src4 0 {vdd*(quarter-2*floor(quarter/2))}
+vb5 b_src5 0 {vdd*floor(quarter/2)}
+rb0 b_src0 b_in0 {rsrc}
+rb1 b_src1 b_in1 {rsrc}
+rb2 b_src2 b_in2 {rsrc}
+rb3 b_src3 b_in3 {rsrc}
+rb4 b_src4 b_in4 {rsrc}
+rb5 b_src5 b_in5 {rsrc}
+xb0 b_in0 0 0 vdd_aux vdd_aux b0 sky130_fd_sc_hd__buf_2
+xb1 b_in1 0 0 vdd_aux vdd_aux b1 sky130_fd_sc_hd__buf_2
+xb2 b_in2 0 0 vdd_aux vdd_aux b2 sky130_fd_sc_hd__buf_2
+xb3 b_in3 0 0 vdd_aux vdd_aux b3 sky130_fd_sc_hd__buf_2
+xb4 b_in4 0 0 vdd_aux vdd_aux b4 sky130_fd_sc_hd__buf_2
+xb5 b_in5 0 0 vdd_aux vdd_aux b5 sky130_fd_sc_hd__buf_2
+
+* OSCILLATOR
+xbias en pbias vdda_dac 0 bias_gen
+xdac pbias d0 d1 d2 d3 d4 d5 d6 d7 vring vdda_dac 0 dco_dac
+xring vring b0 b1 b2 b3 b4 b5 dco_clk vdda_ring 0 dco_ring
+
+* LOADS
+* Output buffer into the converter clock tree, and the divider's first cell
+* dividing by two.
+xout dco_clk clk_out vdd_aux 0 clk_buffer
+cload clk_out 0 1p
+xdiv dco_clk vdd_aux 0 f0 mod0 vdd_aux 0 div_cell
+cf0 f0 0 25f
+cwire dco_clk 0 10f
+
+* One ring node is held low to start the ring, and vring at its running value
+* so that the start couples no step into pbias.
+.ic v(xring.n1)=0 v(vring)={vring0}
+
+.option method=trap
+
+.control
+set num_threads=1
+
+* PROBE
+* Band 0 and code 0 hold until the first code edge at 40 ns.
+tran 20p 38n
+let vth = mean(v(vdda_ring)) / 2
+meas tran pa when v(dco_clk)=$&vth rise=1 td=24n
+meas tran pb when v(dco_clk)=$&vth rise=2 td=24n
+let probe_cycles = floor((37n - pa) / (pb - pa))
+let probe_rises = probe_cycles + 1
+meas tran pn when v(dco_clk)=$&vth rise=$&probe_rises td=24n
+meas tran vring_run avg v(vring) from=24n to=37n
+let f_fast = probe_cycles / (pn - pa)
+set vth = "$&vth"
+set f_fast = "$&f_fast"
+alterparam vring0=$&vring_run
+echo "quarter t0 tseg tsettle vth" > dco_segments.txt
+
+* SWEEP
+* Each quarter of the bank runs as a transient of its own, timed from the
+* frequency at its fast end. Every period then gets about 50 steps, and every
+* segment settles for half a nanosecond and one period of its slowest band
+* and leaves one and a half periods to measure. Within a quarter the slowest
+* band runs above half the fastest in the first and above 0.6 times in the
+* others, and code 255 at up to 1.15 times code 0. model.dco_figures measures
+* the bands from the waves and the timing written here.
+foreach quarter 0 1 2 3
+  let f_fast = $f_fast
+  let slow = 1.4
+  if $quarter = 0
+    let slow = 2
+  end
+  if $quarter = 1
+    let slow = 1.6
+  end
+  let tsettle = 0.5n + slow / f_fast
+  let tseg = 1e-11 * ceil((tsettle + 1.5 * slow / f_fast) / 1e-11)
+  let tstep = 1 / (50 * 1.15 * f_fast)
+  let tstop = 20n + 32 * tseg + 0.2n
+  let tlast = tstop - 0.2n - 2.5 * slow / f_fast
+  set tsettle = "$&tsettle"
+  set tseg = "$&tseg"
+  set tlast = "$&tlast"
+  alterparam tseg=$&tseg
+  alterparam quarter=$quarter
+  reset
+  tran $&tstep $&tstop 0 $&tstep
+  wrdata dco_wave{$quarter}.txt v(dco_clk)
+  echo "$quarter 20e-9 $tseg $tsettle $vth" >> dco_segments.txt
+
+* The last band here, at code 0, times the next quarter.
+  meas tran ta when v(dco_clk)=$vth rise=1 td=$tlast
+  meas tran tb when v(dco_clk)=$vth rise=2 td=$tlast
+  let f_next = 1 / (tb - ta)
+  set f_fast = "$&f_next"
+end
+.endc
+
+.end

@@ -1,0 +1,198 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 64
+CODES = (0, 255)
+QUARTERS = 4
+SEGMENTS = 32
+SEGMENT_FILE = "dco_segments.txt"
+WAVE_FILE = "dco_wave{}.txt"
+TABLE_FILE = "dco_table.txt"
+
+
+class FigureError(ValueError):
+    pass
+
+
+# BENCH OUTPUT
+
+def read_segments(path):
+    """Timing of each quarter's transient, as written by the dco bench: {quarter: (t0, tseg, tsettle, vth)}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["quarter", "t0", "tseg", "tsettle", "vth"]:
+        raise FigureError(f"{path} does not begin with the header 'quarter t0 tseg tsettle vth'")
+    found = {}
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            quarter, values = int(words[0]), tuple(float(word) for word in words[1:])
+        except (ValueError, IndexError):
+            raise FigureError(f"{path}, line {number}: '{' '.join(words)}' is not a quarter and four numbers") from None
+        if len(values) != 4 or not all(math.isfinite(value) and value > 0 for value in values):
+            raise FigureError(f"{path}, line {number}: the timing must be four positive numbers")
+        t0, tseg, tsettle, _ = values
+        if not 0 <= quarter < QUARTERS or quarter in found:
+            raise FigureError(f"{path}, line {number}: quarter {quarter} is outside the bank or given twice")
+        if tsettle >= tseg:
+            raise FigureError(f"{path}, line {number}: the settling time leaves no window to measure")
+        found[quarter] = values
+    if len(found) != QUARTERS:
+        raise FigureError(f"{path}: quarters {sorted(set(range(QUARTERS)) - set(found))} are missing")
+    return found
+
+
+def read_wave(path):
+    """Time and voltage columns of an ngspice wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FigureError(f"{path}: {error}") from None
+    if data.shape[1] != 2 or data.shape[0] < 2:
+        raise FigureError(f"{path} must hold two columns, time and voltage, over two rows or more")
+    t, v = data[:, 0], data[:, 1]
+    if not np.isfinite(data).all():
+        raise FigureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise FigureError(f"{path}: time does not increase")
+    return t, v
+
+
+# MEASUREMENT
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level upwards (rising) or downwards, interpolated linearly."""
+    above = v >= level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    share = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def segment_frequency(t, v, level, start, stop):
+    """Mean frequency in [start, stop] from the rising and the falling crossings together.
+
+    Taking both edges lets a window of one and a half periods hold a whole period,
+    and cancels a slow drift of the duty cycle.
+    """
+    if stop > t[-1] + 1e-12 or start < t[0]:
+        raise FigureError(f"the window {start:.4g} to {stop:.4g} s lies outside the wave")
+    cycles = span = 0.0
+    for rising in (True, False):
+        edges = crossings(t, v, level, rising)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size >= 2:
+            cycles += edges.size - 1
+            span += edges[-1] - edges[0]
+    if cycles == 0:
+        raise FigureError(f"no whole period between {start:.4g} and {stop:.4g} s")
+    return cycles / span
+
+
+def measure_table(segments, waves):
+    """Frequencies in MHz of every band at code 0 and 255 from read_segments and read_wave.
+
+    Segment k of quarter q holds band 16 q + k // 2, at code 255 when k + k // 2 is odd.
+    """
+    table = np.full((BANDS, len(CODES)), np.nan)
+    for quarter in range(QUARTERS):
+        t0, tseg, tsettle, level = segments[quarter]
+        t, v = waves[quarter]
+        for segment in range(SEGMENTS):
+            local = segment // 2
+            band = SEGMENTS // 2 * quarter + local
+            column = (segment + local) % 2
+            start = t0 + segment * tseg + tsettle
+            stop = t0 + (segment + 1) * tseg
+            table[band, column] = segment_frequency(t, v, level, start, stop) / 1e6
+    return table
+
+
+# TABLE
+
+def read_table(path):
+    """Frequencies in MHz as a (BANDS, 2) array, column 0 at code 0 and column 1 at code 255."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["band", "code", "f_mhz"]:
+        raise FigureError(f"{path} does not begin with the header 'band code f_mhz'")
+    table = np.full((BANDS, len(CODES)), np.nan)
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            band, code, value = int(words[0]), int(words[1]), float(words[2])
+        except (ValueError, IndexError):
+            raise FigureError(f"{path}, line {number}: '{' '.join(words)}' is not a band, a code and a frequency") from None
+        if len(words) != 3 or not 0 <= band < BANDS or code not in CODES:
+            raise FigureError(f"{path}, line {number}: band {band} code {code} is outside the sweep")
+        if not math.isfinite(value) or value <= 0:
+            raise FigureError(f"{path}, line {number}: frequency {value} is not a positive number")
+        column = CODES.index(code)
+        if not math.isnan(table[band, column]):
+            raise FigureError(f"{path}, line {number}: band {band} code {code} is given twice")
+        table[band, column] = value
+    if np.isnan(table).any():
+        band, column = np.argwhere(np.isnan(table))[0]
+        raise FigureError(f"{path}: band {band} code {CODES[column]} is missing")
+    return table
+
+
+def write_table(path, table):
+    lines = ["band code f_mhz"] + [f"{band} {code} {table[band, column]:.3f}"
+                                   for band in range(BANDS) for column, code in enumerate(CODES)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def figures(table):
+    """Coverage, overlap and band step of a band table.
+
+    A band's fine range runs from code 0 to code 255. The overlap of two adjacent
+    bands is the intersection of their fine ranges over the narrower one, and the
+    band step is the distance between their mid-code frequencies in codes of the
+    mean fine slope. A step is positive when the higher band is the slower one.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.shape != (BANDS, len(CODES)) or not np.isfinite(table).all():
+        raise FigureError(f"the table must be {BANDS} bands by {len(CODES)} codes of finite frequencies")
+    low, high = table[:, 0], table[:, 1]
+    fine = high - low
+    if (fine <= 0).any():
+        band = int(np.argmax(fine <= 0))
+        raise FigureError(f"band {band}: code 255 is not above code 0 ({low[band]:g} and {high[band]:g} MHz)")
+    middle = (low + high) / 2
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    overlap = shared / np.minimum(fine[:-1], fine[1:])
+    slope = (fine[:-1] + fine[1:]) / 2 / (CODES[1] - CODES[0])
+    step = (middle[:-1] - middle[1:]) / slope
+    share = fine / middle * 100
+    return {
+        "f_low_mhz": float(low.min()),
+        "f_high_mhz": float(high.max()),
+        "overlap_min": float(overlap.min()),
+        "band_step_max_codes": float(step.max()),
+        "band_step_min_codes": float(step.min()),
+        "fine_range_pct": float(share.min()),
+        "fine_range_max_pct": float(share.max()),
+    }
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    segments = read_segments(folder / SEGMENT_FILE)
+    waves = [read_wave(folder / WAVE_FILE.format(quarter)) for quarter in range(QUARTERS)]
+    table = measure_table(segments, waves)
+    write_table(folder / TABLE_FILE, table)
+    for name, value in figures(table).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

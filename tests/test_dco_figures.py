@@ -1,0 +1,213 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import dco_figures
+
+CASES = Path(__file__).parent / "cases"
+LINEAR = CASES / "dco_table_linear.txt"
+
+
+def linear_table():
+    """Band b spans 1000 - 10 b to 1025 - 10 b MHz, as in the linear case file."""
+    low = 1000.0 - 10.0 * np.arange(64)
+    return np.column_stack([low, low + 25.0])
+
+
+def test_linear_table_reads_in_band_order():
+    assert dco_figures.read_table(LINEAR) == pytest.approx(linear_table())
+
+
+def test_linear_table_figures():
+    found = dco_figures.figures(dco_figures.read_table(LINEAR))
+    assert found["f_low_mhz"] == pytest.approx(370.0)
+    assert found["f_high_mhz"] == pytest.approx(1025.0)
+    assert found["overlap_min"] == pytest.approx(0.6)
+    assert found["band_step_max_codes"] == pytest.approx(102.0)
+    assert found["band_step_min_codes"] == pytest.approx(102.0)
+    assert found["fine_range_pct"] == pytest.approx(100 * 25 / 1012.5)
+    assert found["fine_range_max_pct"] == pytest.approx(100 * 25 / 382.5)
+
+
+def test_reversed_band_order_gives_negative_steps():
+    found = dco_figures.figures(linear_table()[::-1])
+    assert found["band_step_max_codes"] == pytest.approx(-102.0)
+    assert found["band_step_min_codes"] == pytest.approx(-102.0)
+    assert found["overlap_min"] == pytest.approx(0.6)
+
+
+def test_swapped_codes_fail():
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.figures(linear_table()[:, ::-1])
+
+
+@pytest.mark.parametrize("band", [5, 60])
+def test_worst_pair_is_found_wherever_it_lies(band):
+    table = linear_table()
+    table[band + 1] -= 10.0
+    found = dco_figures.figures(table)
+    assert found["overlap_min"] == pytest.approx(0.2)
+    assert found["band_step_max_codes"] == pytest.approx(204.0)
+    assert found["band_step_min_codes"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("band", [3, 58])
+def test_extremes_are_found_wherever_they_lie(band):
+    table = linear_table()
+    table[band] = [200.0, 1500.0]
+    found = dco_figures.figures(table)
+    assert found["f_low_mhz"] == pytest.approx(200.0)
+    assert found["f_high_mhz"] == pytest.approx(1500.0)
+
+
+def garble(tmp_path, edit):
+    lines = LINEAR.read_text().splitlines()
+    path = tmp_path / "dco_table.txt"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[1:],                                   # no header
+    lambda lines: lines[:-1],                                  # a band's code missing
+    lambda lines: lines + [lines[5]],                          # a line twice
+    lambda lines: lines[:7] + ["3 0 abc"] + lines[8:],         # not a number
+    lambda lines: lines[:7] + ["3 0 nan"] + lines[8:],         # not finite
+    lambda lines: lines[:7] + ["3 0 -950"] + lines[8:],        # negative
+    lambda lines: lines[:7] + ["3 128 950"] + lines[8:],       # code outside the sweep
+    lambda lines: lines[:7] + ["64 0 950"] + lines[8:],        # band outside the bank
+    lambda lines: lines[:7] + ["3 0 950 1"] + lines[8:],       # extra column
+    lambda lines: [],                                          # empty
+])
+def test_garbled_tables_fail(tmp_path, edit):
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.read_table(garble(tmp_path, edit))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.read_table(tmp_path / "dco_table.txt")
+
+
+def test_figures_need_the_whole_bank():
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.figures(linear_table()[:32])
+
+
+def test_written_table_reads_back(tmp_path):
+    dco_figures.write_table(tmp_path / "dco_table.txt", linear_table())
+    assert dco_figures.read_table(tmp_path / "dco_table.txt") == pytest.approx(linear_table())
+
+
+# MEASUREMENT FROM THE BENCH'S WAVES
+
+T0, TSEG, TSETTLE, VTH = 40e-9, 8e-9, 3e-9, 0.9
+
+
+def bench_output(folder, table, step=5e-12):
+    """The files the bench would write for a band table, with a sine at each segment's frequency."""
+    lines = ["quarter t0 tseg tsettle vth"]
+    for quarter in range(4):
+        lines.append(f"{quarter} {T0} {TSEG} {TSETTLE} {VTH}")
+        t = np.arange(0, T0 + 32 * TSEG + 1e-9, step)
+        f = np.full_like(t, table[16 * quarter, 0] * 1e6)
+        for segment in range(32):
+            band, column = 16 * quarter + segment // 2, (segment + segment // 2) % 2
+            f[t >= T0 + segment * TSEG] = table[band, column] * 1e6
+        phase = np.concatenate([[0], np.cumsum(f[:-1] * step)])
+        v = VTH * (1 + np.sin(2 * np.pi * phase))
+        np.savetxt(folder / f"dco_wave{quarter}.txt", np.column_stack([t, v]))
+    (folder / "dco_segments.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def measured(folder):
+    segments = dco_figures.read_segments(folder / "dco_segments.txt")
+    waves = [dco_figures.read_wave(folder / f"dco_wave{quarter}.txt") for quarter in range(4)]
+    return dco_figures.measure_table(segments, waves)
+
+
+def test_segment_frequency_of_a_known_sine():
+    t = np.arange(0, 20e-9, 2e-12)
+    v = 0.9 * (1 + np.sin(2 * np.pi * 1.234e9 * t))
+    assert dco_figures.segment_frequency(t, v, 0.9, 5e-9, 8e-9) == pytest.approx(1.234e9, rel=1e-5)
+
+
+def test_segment_frequency_needs_a_period():
+    t = np.arange(0, 20e-9, 2e-12)
+    v = 0.9 * (1 + np.sin(2 * np.pi * 0.1e9 * t))
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.segment_frequency(t, v, 0.9, 2e-9, 6e-9)
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.segment_frequency(t, v, 0.9, 15e-9, 25e-9)
+
+
+def test_waves_give_the_table_back(tmp_path):
+    found = measured(bench_output(tmp_path, linear_table()))
+    assert found == pytest.approx(linear_table(), rel=2e-4)
+
+
+def test_codes_and_bands_land_in_their_places(tmp_path):
+    table = linear_table()
+    table[20] = [800.0, 812.5]
+    table[21] = [790.0, 802.5]
+    found = measured(bench_output(tmp_path, table))
+    assert found[20] == pytest.approx([800.0, 812.5], rel=2e-4)
+    assert found[21] == pytest.approx([790.0, 802.5], rel=2e-4)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("quarter t0", "quarters t0"),            # header
+    lambda text: text.rsplit("\n", 2)[0] + "\n",                    # a quarter missing
+    lambda text: text + "2 4e-08 8e-09 3e-09 0.9\n",                 # a quarter twice
+    lambda text: text.replace("3e-09 0.9", "9e-09 0.9", 1),          # no window left
+    lambda text: text.replace("3e-09 0.9", "3e-09 nan", 1),          # not finite
+])
+def test_garbled_segments_fail(tmp_path, edit):
+    bench_output(tmp_path, linear_table())
+    path = tmp_path / "dco_segments.txt"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.read_segments(path)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda data: data[::-1],                   # time backwards
+    lambda data: data[:, :1],                  # one column
+    lambda data: np.where(data == data[100, 1], np.nan, data),     # not finite
+])
+def test_garbled_waves_fail(tmp_path, edit):
+    t = np.arange(0, 2e-9, 5e-12)
+    np.savetxt(tmp_path / "wave.txt", edit(np.column_stack([t, np.sin(1e10 * t)])))
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.read_wave(tmp_path / "wave.txt")
+
+
+def test_short_wave_fails(tmp_path):
+    bench_output(tmp_path, linear_table())
+    path = tmp_path / "dco_wave3.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:50000]) + "\n")
+    with pytest.raises(dco_figures.FigureError):
+        measured(tmp_path)
+
+
+def test_command_prints_figures(tmp_path):
+    bench_output(tmp_path, linear_table())
+    root = Path(__file__).parent.parent
+    done = subprocess.run([sys.executable, "-m", "model.dco_figures", str(tmp_path)], cwd=root,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    found = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(found["overlap_min"]) == pytest.approx(0.6, abs=1e-3)
+    assert float(found["f_low_mhz"]) == pytest.approx(370, rel=1e-4)
+    assert (tmp_path / "dco_table.txt").is_file()
+
+
+def test_command_fails_without_the_waves(tmp_path):
+    root = Path(__file__).parent.parent
+    done = subprocess.run([sys.executable, "-m", "model.dco_figures", str(tmp_path)], cwd=root,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
