@@ -28,7 +28,9 @@ signoff: all
 check: test signoff
 
 plots: all
-	$(PYTHON) -m model.plots
+	signoff sim signoff/pll.toml dco --corner tt --at temp=27 --at vdd=1.8 --out build/plots/dco
+	signoff sim signoff/pll.toml loop --corner tt --out build/plots/loop
+	$(PYTHON) -m model.plots build/plots/dco build/plots/loop
 
 clean:
 	rm -rf build

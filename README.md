@@ -1,0 +1,85 @@
+# toki-sampler
+
+toki-sampler is a 1 GHz sampling-clock IP for the data converters on SKY130
+mixed-signal chips. It is an integer-N bang-bang digital PLL that makes an
+800, 900 or 1000 MHz clock from a 100 MHz reference, at transistor level at
+1.8 V over -40 to 125 C. A StrongARM detector compares the reference with the
+divided clock once a reference cycle, and a proportional-integral filter in the
+logic sets the fine current of a three-stage ring oscillator through an 8-bit
+DAC. A 6-bit bank of MIM capacitors sets the band.
+
+```
+                 +--------+  lead   +-----------+  code[7:0]  +---------+  vring  +----------+ dco_clk +------------+
+ ref 100 MHz --->| bbpd   |-------->| pll_ctrl  |------------>| dco_dac |-------->| dco_ring |-------->| clk_buffer |---> clk_out
+       |         +--------+         | (logic,   |  band[5:0]  +---------+         |          |    |    +------------+     1 pF
+       |            ^ div           |  ref_clk) |-------------------------------->|          |    |
+       +----------- | ------------->|           |  ratio[2:0]        ^ pbias      +----------+    |
+        ref_clk     |        div_clk|           |-------------+  +----------+                     |
+                    |          +--->+-----------+             |  | bias_gen |                     |
+                    |          |                              v  +----------+                     |
+                    +----------+-------------------------- divider (3 x div_cell) <--------------+
+```
+
+## Results
+
+Figures come from `signoff` runs of the schematic (no layout is drawn yet).
+"Pending" rows are listed with their reason in `signoff/pending`.
+
+| Specification row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| Lowest band frequency (`dco_lowest`) | at most 800 MHz | 596 MHz worst (ff_cold, -40 C, 1.89 V) | `dco` bench, 3 corners x 6 conditions, schematic | met |
+| Highest band frequency (`dco_highest`) | at least 1000 MHz | 1291 MHz worst (ss_hot, -40 C, 1.71 V) | `dco` bench, as above | met |
+| Adjacent-band overlap (`dco_overlap`) | at least 0.333 of the fine range | 0.625 worst (ss_hot) | `dco` bench, as above | met |
+| Detector static phase error (`detector_offset`) | within 25 ps | 1.83 ps worst (ss_hot) | `bbpd` bench, 3 corners, schematic | met on the schematic; extracted detector not built |
+| Detector error, mean +-3 sigma (`detector_offset_3sigma`) | within 25 ps | -5.25 to +7.53 ps worst (ss_hot, 30 samples) | `bbpd` bench, 30 mismatch samples a corner, schematic | met on the schematic; extracted detector not built |
+| Lock at typical (`lock_typical`) | locked | LOCK_FIGURE | `loop` bench at tt, whole transistor loop with the logic through `d_cosim`, schematic | LOCK_STATUS |
+| Lock at every corner (`lock_corners`) | locked | behavioural settling run only at ss_hot and ff_cold | `loop` bench | pending |
+| Analog power (`analog_power`) | under 20 mW | POWER_FIGURE | `loop` bench at tt, schematic | POWER_STATUS |
+| Model against transistors on a phase step (`model_agreement`) | within 20 % | not measured | `loop` bench | pending |
+| Cold start (`cold_start`) | within 20 us | not measured | `model` bench, not built | pending |
+| Phase margin (`phase_margin`) | at least 50 deg | not measured | `model` bench, not built | pending |
+| Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | not measured | `model` bench, not built | pending |
+| Integrated jitter, estimate (`jitter`) | at most 12 ps rms (stretch 9) | not measured | `model` bench, not built | pending |
+| Temperature ramp slips and peak error (`ramp_*`) | no slip, under 100 ps | not measured | `model` bench, not built | pending |
+| Logic bench (`logic_bench`) | no failure | not measured | cocotb bench, not built | pending |
+| Outputs unknown after reset (`logic_reset`) | none | 0 of 467 checks in the Icarus reset test (pytest), not yet a signoff bench | `tests/test_rtl.py` | pending |
+| Logic flow rows (`flow_*`, `setup_*`, `hold_*`, `logic_power`) | no violation, no negative slack, 5 % derate | not measured | OpenROAD flow, not built | pending |
+| Total power (goal) | under 20 mW | not measured | needs the logic's power from the flow | pending |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this machine
+(`signoff help`). It runs every bench at the corners of the specification and
+holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a
+run whose last line is SIGNOFF PASS is signed off. Every row that is not met
+yet, and every part of the specification not built yet, is listed with its
+reason in `signoff/pending`, which CI prints.
+
+## Set-up
+
+On a fresh machine of this kind (sky130A under `$PDK_ROOT`, ngspice 45,
+Verilator, Icarus Verilog and `signoff` on the path), two commands do all the
+set-up:
+
+| Command | What it does |
+|---|---|
+| `make loop` | Builds the Python environment and the co-simulated logic, then runs the whole transistor loop at typical and prints `locked` |
+| `make check` | The test command: the project's pytest tests, then `signoff run` on each configuration in `signoff/` |
+
+`make plots` regenerates the figures in `doc/figures/` from fresh runs at
+typical. `bash .ci/run` is what CI runs: it installs what it needs, runs
+`make check` and prints `signoff/pending`.
+
+CI_TIME
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit per block, and the parents `divider.spice` and `pll_core.spice` |
+| `benches/` | ngspice testbenches `dco`, `bbpd` and `divider` |
+| `rtl/` | Controller logic in SystemVerilog and its co-simulation wrapper |
+| `model/` | Python: the `loop` bench script, measurements, the time-domain loop model and plots |
+| `tests/` | pytest tests, with inputs in `tests/cases/` |
+| `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `doc/` | Design notes, the design review, design failures and figures |
