@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import crossings
+
 BANDS = 64
 CODES = (0, 255)
 QUARTERS = 4
@@ -67,14 +69,6 @@ def read_wave(path):
 
 
 # MEASUREMENT
-
-def crossings(t, v, level, rising):
-    """Times at which v crosses level upwards (rising) or downwards, interpolated linearly."""
-    above = v >= level
-    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
-    share = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + share * (t[index + 1] - t[index])
-
 
 def segment_frequency(t, v, level, start, stop):
     """Mean frequency in [start, stop] from the rising and the falling crossings together.
