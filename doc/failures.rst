@@ -90,3 +90,23 @@ Phase margin off by 360 degrees
 The linear model's phase margin jumped by 360 deg when the low-frequency phase
 sat just past -180 deg. The unwrapped phase is now anchored at its lowest
 frequency.
+
+Transistor loop does not lock at typical
+----------------------------------------
+
+The first whole transistor run at tt (``model/loop.py``, 4250 s) never raised
+the lock flag. The ladder's phase wandered by up to 300 ps and, once in
+tracking gear, the phase ran to +1.5 ns with ``lead`` held at 1. The same
+logic and detector around a fitted XSPICE oscillator lock in 3.84 us, so the
+difference lies in the transistor oscillator's dynamics: ``vring`` settles a
+code step in 0.8 ns (phase-equivalent) rather than 0.3 ns, the last 2 to 3 %
+of each step settles over about 20 ns through the bias line, and the ring was
+still drifting 60 cycles after enable. The large code swings of the upper
+rungs then leave a rung mean that is not the neutral code of tracking gear,
+and tracking gear is too weak to pull the error back.
+
+Not fixed yet. The fixes to try, in order: make ``vring`` settle within
+0.3 ns and cut the bias-line tail (a smaller ``pbias`` filter resistor, or a
+cascoded DAC unit), lengthen the bias wait to cover the ring's settling, and
+carry the loop model's latency from the measured settling so that the rung
+gains keep their margin.

@@ -64,12 +64,12 @@ core on this machine, with other runs sharing it.
      - Wall time
    * - tt
      - whole transistor loop
-     - TT_PRESET
-     - TT_START
-     - TT_LOCKTIME
-     - TT_ERRORS
-     - TT_LOCKED
-     - TT_WALL
+     - 13, 104 (corrected to 84)
+     - 57.35
+     - never rose
+     - not held
+     - 0
+     - 4250 s
    * - ss_hot
      - behavioural settling run
      - 6, 148
@@ -87,7 +87,9 @@ core on this machine, with other runs sharing it.
      - 1 (behavioural)
      - 605 s
 
-The behavioural runs at ss_hot and ff_cold come from the CI run of
+The typical run was made with ``model/loop.py`` on the committed cells, run
+outside ``signoff`` with the same header and netlist so that it could run past
+the time limit of the moment. The behavioural runs at ss_hot and ff_cold come from the CI run of
 ``signoff run signoff/pll.toml``. The lock flag rises 3.84 us after the first
 decision at every corner, because the ladder and the lock window have fixed
 lengths (4 x 64 + 128 cycles).
@@ -98,3 +100,19 @@ start and loop run) with about 520 kit devices, and each time point costs 4 to
 12 ms, so the typical corner takes close to an hour. This is why the other
 corners run the behavioural settling run.
 
+
+Lock transient at typical
+-------------------------
+
+.. image:: figures/lock_transient.png
+
+The transistor loop does not lock yet. The open-loop start showed the ring
+still slowing 60 cycles after enable (the drift moved from -30 to -55 ps a
+cycle over the fitted window), so the start error came out at 57 ps rather
+than 200 ps. Through the ladder the phase wandered by up to 300 ps with the
+code swinging between 77 and 95, against the few tens of ps that the
+behavioural loop shows with the same logic. After the last step down the
+integral word sat about 3 codes above the ring's neutral code, and tracking
+gear (0.375 code proportional, 0.0117 code integral) let the phase run to
++1.5 ns with ``lead`` at 1 in 99 % of the cycles. No cycle slipped. The
+behavioural loop at typical, with the same presets, locked in 3.84 us.

@@ -28,7 +28,7 @@ def lock_transient(folder):
     figure, (phase, code) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     phase.plot(time_us, table["phase_error_ps"], lw=0.8)
     phase.set_ylabel("phase error (ps)")
-    phase.set_ylim(-300, 300)
+    phase.set_ylim(-3000, 3000)
     phase.grid(alpha=0.3)
     code.step(time_us, table["code"], where="post", lw=0.8)
     code.set_ylabel("DAC code")

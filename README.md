@@ -32,9 +32,9 @@ Figures come from `signoff` runs of the schematic (no layout is drawn yet).
 | Adjacent-band overlap (`dco_overlap`) | at least 0.333 of the fine range | 0.625 worst (ss_hot) | `dco` bench, as above | met |
 | Detector static phase error (`detector_offset`) | within 25 ps | 1.83 ps worst (ss_hot) | `bbpd` bench, 3 corners, schematic | met on the schematic; extracted detector not built |
 | Detector error, mean +-3 sigma (`detector_offset_3sigma`) | within 25 ps | -5.25 to +7.53 ps worst (ss_hot, 30 samples) | `bbpd` bench, 30 mismatch samples a corner, schematic | met on the schematic; extracted detector not built |
-| Lock at typical (`lock_typical`) | locked | LOCK_FIGURE | `loop` bench at tt, whole transistor loop with the logic through `d_cosim`, schematic | LOCK_STATUS |
+| Lock at typical (`lock_typical`) | locked | 0: the phase ran to +1.5 ns in tracking gear and the lock flag never rose | `loop` bench at tt, whole transistor loop with the logic through `d_cosim`, schematic | not met, pending |
 | Lock at every corner (`lock_corners`) | locked | behavioural settling run only at ss_hot and ff_cold | `loop` bench | pending |
-| Analog power (`analog_power`) | under 20 mW | POWER_FIGURE | `loop` bench at tt, schematic | POWER_STATUS |
+| Analog power (`analog_power`) | under 20 mW | not measured, since it is taken over locked cycles | `loop` bench at tt, schematic | pending |
 | Model against transistors on a phase step (`model_agreement`) | within 20 % | not measured | `loop` bench | pending |
 | Cold start (`cold_start`) | within 20 us | not measured | `model` bench, not built | pending |
 | Phase margin (`phase_margin`) | at least 50 deg | not measured | `model` bench, not built | pending |
