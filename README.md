@@ -70,11 +70,12 @@ set-up:
 typical. `bash .ci/run` is what CI runs: it installs what it needs, runs
 `make check` and prints `signoff/pending`.
 
-One run of `.ci/run` on this 8-core machine was started at 10:43 on an
-earlier commit. Installation, the build and the tests took about 3 minutes,
-the `dco` and `bbpd` benches about 20, and the run is then held by the
-transistor loop at typical, which took 71 minutes on one core when run alone
-(56 of them for the loop run), so a whole run takes about 90 minutes.
+One clean-clone run of `.ci/run` on this 8-core machine took 87 minutes of
+wall time (214 CPU minutes). Installation, the build and the tests took about
+3 minutes, the `dco` and `bbpd` benches about 20, and the rest is the whole
+transistor loop at typical on one core. That run was of an earlier commit, in
+which `lock_typical` and `analog_power` were not yet listed as pending, so it
+ended SIGNOFF FAIL on those two rows alone.
 
 ## Layout
 
