@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv loop test signoff check plots clean
+.PHONY: all venv loop loop-behavioural test signoff check plots clean
 
 all: venv cosim
 
@@ -17,6 +17,13 @@ include rtl/cosim.mk
 # MAIN JOB
 loop: all
 	signoff sim signoff/pll.toml loop --corner tt --out build/loop
+
+# FALLBACK
+# The settling run with the oscillator and divider fitted to the preset run,
+# which the specification allows where a transistor run is too long.
+CORNER ?= tt
+loop-behavioural: all
+	LOOP_CORE=behavioural signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/loop-behavioural-$(CORNER)
 
 # TESTS
 test: all

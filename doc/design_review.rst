@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could
 show. A second reading of the plan and the specification added cases 13 to 16.
-The table keeps each failing case, its severity, the fix taken (or the reason
+The first transistor loop, which did not lock, was reviewed in the same way
+and gave cases 17 to 26. Case 27 was found while repairing it. The table keeps each failing case, its severity, the fix taken (or the reason
 for none) and the run or test that covers it. "Not built yet" marks a test that
 belongs to a part of the design that does not exist yet; each such part has a
 row in ``signoff/pending``.
@@ -125,7 +126,9 @@ row in ``signoff/pending``.
      - Breaks ``cold_start``
      - Before the ladder, the divided edge is moved by single output periods
        through ``ratio`` until ``lead`` flips. In the model this settles every
-       start within 80 cycles.
+       start within 80 cycles. With the step-up rule of case 24 the ladder
+       alone now settles all 21 starts, the worst in 254 cycles, so the
+       alignment saves about 1.7 us of cold start rather than rescuing it.
      - ``python -m model.review_cases``. Logic: not built yet, since the
        frequency loop is not built.
    * - 14
@@ -154,3 +157,84 @@ row in ``signoff/pending``.
        towards the inner neighbour.
      - Band saturation in ``tests/test_rtl.py``. End-band cases in the logic
        bench: not built yet.
+   * - 17
+     - The loop decks ran with ``bypass=1``. At a fixed code the ring's
+       frequency wandered by 1.5 MHz rms (4 codes) over 25 ns windows, ten
+       times the tracking gear's proportional step, and the loop never locked.
+     - Breaks both lock rows and ``model_agreement``
+     - No bypass and the default ``reltol`` in every loop deck, with
+       ``.options klu``. ``xtrtol=7`` keeps ngspice from tightening the
+       time step for the XSPICE devices.
+     - ``loop`` bench: wander at a fixed code in its open-loop segment, at
+       every corner, stopping the run above 0.1 code.
+   * - 18
+     - The bench simulated about 6.5 us in three runs of the whole core and
+       took 71 minutes at tt.
+     - Keeps ``lock_corners`` on the fallback and CI past its aim
+     - Presets from one run of ring, DAC and bias, and one transient of the
+       whole loop that ngspice runs on a pipe, stopped and altered as it
+       goes. The preset start enters the ladder at rung 4.
+     - ``loop`` bench prints its transistor time and wall time at every
+       corner.
+   * - 19
+     - After the last step down the integral word sat 3 codes from the
+       neutral code, and tracking gear let the phase run out 1.5 ns.
+     - Breaks ``lock_typical``
+     - A rung steps down only after a balanced window. See cases 22 and 24.
+     - Guard tests in ``tests/test_rtl.py`` and ``tests/test_loop_model.py``.
+   * - 20
+     - The model's oscillator settled a code change in 0.3 ns, the transistor
+       ring in about 0.8 ns with a slower tail.
+     - Risks ``model_agreement`` and ``phase_margin``
+     - The ``loop`` bench measures the equivalent delay of a 16-code step in
+       its preset run, and the model takes it.
+     - ``code_delay_ns`` and ``step_error_pct`` of the ``loop`` bench.
+   * - 21
+     - The ring reached 0.1 % of its frequency 0.4 us after the bias enable
+       at tt, and was still rising at ss_hot after 0.5 us.
+     - Risks lock at the slow corner
+     - The loop bench starts from the powered-down core and waits the reset
+       value of ``WAKE_CYCLES``, 64 cycles.
+     - ``open_loop_settling_ns`` of the ``loop`` bench at every corner.
+   * - 22
+     - The lead count alone passes a rung that is still slewing through zero,
+       and hands over a wrong mean.
+     - Breaks both lock rows
+     - The window also needs at least four sign changes of ``lead``.
+     - Slewing-window test in ``tests/test_rtl.py``.
+   * - 23
+     - A preset start straight into tracking has no guard, and runs out
+       70 ps to 1.2 ns for 1 to 3 codes of error.
+     - Breaks both lock rows
+     - The first rung of a preset start is 1 to 4; larger values give 4.
+     - First-rung test in ``tests/test_rtl.py``.
+   * - 24
+     - Repeating a failed rung raised ``cal_fail`` on a rung that was still
+       converging.
+     - Breaks lock and cold start
+     - A failed window goes up a rung. ``cal_fail`` rises only after four
+       failed windows at rung 1.
+     - Step-up and ``cal_fail`` tests in ``tests/test_rtl.py`` and
+       ``tests/test_loop_model.py``.
+   * - 25
+     - Every start, a preset one too, measured the band step before
+       ``locked``: 8.3 us of transistor time.
+     - Breaks both lock rows by time-out
+     - ``STEP_PRESET`` holds the step for a preset start, and ``WAKE_CYCLES``
+       sets the wait. The band-step measurement is not built yet.
+     - ``loop`` bench transistor time.
+   * - 26
+     - Hops entering at rung 3 peak at 130 to 190 ps on a 4-code error.
+     - Breaks the ramp peak rows
+     - Hops enter at rung 2.
+     - Not built yet (drift tracking).
+   * - 27
+     - The open plate of a cleared band bit floated. Its voltage, and the
+       frequency by up to 2 permil, depended on the band history, so a
+       preset measured after a search did not hold for a loop started from
+       its operating point, and every band change left a tail of hundreds of
+       ns.
+     - Risks both lock rows and the hop transient
+     - A weak lvt PMOS holds each open plate at ``vring``.
+     - ``dco`` bench rows, and the preset check and ``start_error_ps`` of the
+       ``loop`` bench.

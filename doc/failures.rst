@@ -73,9 +73,9 @@ Transistor loop past its time limit
 The first whole transistor runs stopped at the 45-minute limit. ngspice kept
 every node of about 520 devices for every time point, 2.8 GB, and XSPICE's
 presence and a loaded machine slowed each step further. The deck now saves
-only the vectors it measures, uses ``bypass=1`` and ``reltol=2e-3``, and the
-limit is 100 minutes for the typical corner. Other corners run the
-behavioural settling run.
+only the vectors it measures. At the time we also set ``bypass=1`` and
+``reltol=2e-3`` to gain speed, which turned out to be the cause of the next
+failure.
 
 Model tests too loose
 ---------------------
@@ -94,19 +94,38 @@ frequency.
 Transistor loop does not lock at typical
 ----------------------------------------
 
-The first whole transistor run at tt (``model/loop.py``, 4250 s) never raised
-the lock flag. The ladder's phase wandered by up to 300 ps and, once in
-tracking gear, the phase ran to +1.5 ns with ``lead`` held at 1. The same
-logic and detector around a fitted XSPICE oscillator lock in 3.84 us, so the
-difference lies in the transistor oscillator's dynamics: ``vring`` settles a
-code step in 0.8 ns (phase-equivalent) rather than 0.3 ns, the last 2 to 3 %
-of each step settles over about 20 ns through the bias line, and the ring was
-still drifting 60 cycles after enable. The large code swings of the upper
-rungs then leave a rung mean that is not the neutral code of tracking gear,
-and tracking gear is too weak to pull the error back.
+The first whole transistor run at tt never raised the lock flag. The ladder's
+phase wandered by up to 300 ps and, once in tracking gear, the phase ran to
++1.5 ns with ``lead`` held at 1. The same logic and detector around a fitted
+XSPICE oscillator locked in 3.84 us.
 
-Not fixed yet. The fixes to try, in order: make ``vring`` settle within
-0.3 ns and cut the bias-line tail (a smaller ``pbias`` filter resistor, or a
-cascoded DAC unit), lengthen the bias wait to cover the ring's settling, and
-carry the loop model's latency from the measured settling so that the rung
-gains keep their margin.
+The cause was the simulator, not the loop. With ``bypass=1`` the ring's
+frequency at a fixed code wandered between 892.8 and 900.3 MHz over 25 ns
+windows, about 4 codes rms, which is ten times the tracking gear's
+proportional step. With the default ``reltol`` and no bypass it held within
+0.02 MHz. Every loop deck now uses ``.options klu``, ``method=trap``, the
+default ``reltol`` and no bypass, and the ``loop`` bench measures the wander
+at a fixed code in its open-loop segment and stops above 0.1 code.
+
+A rung that had not settled still handed its mean to the next one. The ladder
+now steps down only after a window of balanced and alternating decisions, and
+a failed window goes up a rung.
+
+Band plates left floating
+-------------------------
+
+A cleared band bit left the bottom plate of its capacitors floating. The
+plate's voltage was set by the operating point and then drifted with
+leakage and with the junction of the open switch. At tt (band 13, code 84) the
+frequency read 1.2 permil low 25 ns after the ring started and still 0.25
+permil low after 150 ns. After one bit was switched off and on again its
+plates restarted from 0 V and held the frequency about 1 permil (2.5 codes)
+low for the 175 ns that we simulated after it. A preset measured after other bands had been
+visited therefore did not hold for a loop that started from the operating
+point.
+
+Each open plate is now held at ``vring`` through a weak lvt PMOS (about
+60 kohm, against 10 kohm for the plate at 1 GHz). The frequency is within 0.1
+permil 75 ns after the start and within 0.02 permil 75 ns after a band
+change. The held plates sit at about 0.9 V, which lowers the junction
+capacitance, and the ring at that band and code runs 1 % faster.

@@ -19,7 +19,9 @@ Registers
      - Reset
    * - 0
      - ``CTRL``
-     - enable [0], ratio [2:1] (0: 8, 1: 9, 2: 10), preset [3], hop enable [4]
+     - enable [0], ratio [2:1] (0: 8, 1: 9, 2: 10), preset [3], hop enable [4],
+       first rung of a preset start [7:5] (0 and 1: rung 1, 2 to 4: that
+       rung, 5 to 7: rung 4)
      - 0
    * - 1
      - ``BAND_PRESET``
@@ -49,6 +51,18 @@ Registers
      - ``BAND``, ``CODE``
      - read back
      - 0
+   * - 9
+     - ``WAKE_CYCLES``
+     - bias wait of a preset start in reference cycles, 0 runs as 1
+     - 64
+   * - 10
+     - ``STEP_PRESET``
+     - band step in DAC codes for a preset start, stored for drift tracking
+     - 0
+   * - 11 to 15
+     - unused
+     - read 0
+     - 0
 
 Operation
 ---------
@@ -56,11 +70,28 @@ Operation
 Writing ``CTRL`` with enable and preset set starts the loop from the preset
 band and code. On the next edge ``bias_en`` rises, the band and code take the
 presets, and the integral word is loaded with ``CODE_PRESET``. The sequencer
-waits 64 cycles for the bias and the ring to settle, and then runs the
-detector loop down a ladder of gears. Each rung lasts 64 cycles and multiplies
-the proportional and integral gains by 16 and 32, 8 and 16, 4 and 8, and 2 and
-4, after which tracking runs at 1 and 1. At each step down the integral word
-is loaded with the mean filter word of the rung's last 32 cycles.
+waits ``WAKE_CYCLES`` cycles for the bias and the ring to settle, so the first
+filter update comes ``WAKE_CYCLES`` + 2 cycles after the edge that writes
+``CTRL`` (66 with the reset value). It then runs the detector loop on a ladder
+of gears, entered at the rung that ``CTRL`` names. Rungs 1 to 4 multiply the
+proportional and integral gains by 16 and 32, 8 and 16, 4 and 8, and 2 and 4,
+and tracking runs at 1 and 1. A preset start never enters tracking directly.
+
+Each rung runs windows of 64 cycles. Over the last 32 cycles of a window the
+sequencer sums the filter word for the rung mean, counts the cycles with
+``lead`` at 1, and counts the changes of ``lead`` from one cycle to the next,
+the first cycle of the 32 only setting the previous value. The window passes
+when ``lead`` was 1 in 8 to 24 cycles and changed at least 4 times. A settled
+rung limit-cycles about four leads and four lags, whereas a rung still slewing
+through zero can meet the lead count alone and would hand over a wrong mean,
+so both counts are required.
+
+A passing window steps down one rung and loads the integral word with the
+rung mean. After rung 4 comes tracking. A failing window steps up one rung and
+starts a new window without loading the mean, so the integral word runs on. We
+go up rather than repeat the rung because a rung entered several codes off
+swings for longer than one window while it converges, and a second window
+would fail as well.
 
 The filter word has 8 integer and 12 fractional bits and saturates at both
 rails. A lead decision (divided edge early) lowers the word. A first-order
@@ -75,6 +106,11 @@ synchronised divided-edge count advanced by exactly one every cycle. A slip
 clears it at once. The first flop of the count's synchroniser is clocked on
 the falling edge of ``ref_clk``, 5 ns away from the divided edge in lock.
 
+At rung 1 a failing window stays at rung 1. Four failing windows in a row there
+raise ``cal_fail``, hold the code, lower ``bias_en`` and return the sequencer
+to ``IDLE``, where it waits for enable to be written low and then high again.
+A passing window at any rung clears the count.
+
 Not built yet
 -------------
 
@@ -84,7 +120,8 @@ in ``signoff/pending`` and must follow these rules when they are built:
 - Band search and frequency loop as in the plan. Before the ladder, the
   divided edge is moved by single output periods through ``ratio`` until
   ``lead`` flips, because the frequency loop leaves the phase up to a
-  reference period off and the ladder cannot remove it.
+  reference period off and the ladder alone takes up to 254 cycles to remove
+  it, against 80 with the alignment.
 - Band-step measurement. ``band`` never wraps. On an end band the step is
   measured towards the inner neighbour.
 - Drift tracking. A hop enters the ladder at the second rung, since the third

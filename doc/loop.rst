@@ -6,113 +6,82 @@ ngspice decks from the corner's models (``$SIGNOFF_HEADER``) and the cells'
 schematics (``$SIGNOFF_NETLIST``). The whole loop is ``pll_core`` (reference
 buffer, bias, DAC, ring, divider, detector, output buffer into 1 pF, and the
 kit ``buf_2`` cells that carry the logic's outputs), closed through the
-controller RTL co-simulated with ``d_cosim`` and Verilator. The reference is a
-100 MHz PWL source with 50 ps edges behind 50 ohm. Decks use ``method=trap``
-with a 19.7 ps maximum step, about 50 steps a ring period.
+controller RTL co-simulated with ``d_cosim`` and Verilator. Every block is
+transistors at every corner. The reference is a 100 MHz pulse with 50 ps
+edges behind 50 ohm.
+
+Both runs of the bench are single transients that ngspice runs on a pipe. The
+script stops a transient at a time or a condition, reads what has been
+simulated, alters a source and resumes, so no part of the loop is simulated
+twice. Decks use ``.options klu``, ``method=trap``, the default ``reltol``,
+no bypass and a 19.7 ps maximum step, about 50 steps a ring period. XSPICE
+devices make ngspice cut ``trtol`` from 7 to 1, which took the loop's mean
+step to 11 ps. ``xtrtol=7`` keeps the analog default, so the loop integrates
+the ring exactly as the preset run and the ``dco`` bench do, and the open-loop
+segment checks that the ring holds its frequency.
 
 Procedure
 ---------
 
-1. Presets. One transient steps the core's band and code every 20 ns with the
-   bias settled in the operating point. A fit of 1/f against band at code 128
-   picks three bands, and the band whose code for the target lies nearest
-   mid-code is taken.
-2. Open-loop start. The logic is reset, the preset registers and ``CTRL``
-   (enable, preset, ratio 10) are written through a ``d_source``, and the run
-   stops just before the first loop decision. The free-running phase drift over
-   the last 15 reference cycles corrects the preset code by the band's slope
-   and predicts the phase at the first decision.
-3. Loop run. The same deck is run again with the reference edges from two
-   cycles before the first decision shifted, so that the divided edge leads by
-   200 ps at that decision. The run goes through the 64-cycle bias wait, the
-   four ladder rungs, the 128-cycle lock window and 64 cycles beyond.
-4. Verdict. ``locked`` is 1 when the logic's lock flag rose and never fell,
-   at least 64 reference cycles follow its rise, each of them has exactly one
-   divided edge within half a period and a phase error within 100 ps, and
-   ``lead`` takes both values. The analog power is the mean power of the
-   ``vdda`` supply over the locked cycles.
+1. Presets. The ring, DAC and bias, loaded by the divider and the output
+   buffer, start from their operating point with the bias enabled. Band and
+   code are set by DC sources that the script alters as the run goes. A
+   six-step binary search at mid-code finds the highest band still above
+   1 GHz. In that band and the next, codes 96 and 160 give the code gain, and
+   the band whose code for 1 GHz lies nearer mid-code is kept. The preset is
+   checked once and corrected if it is a code or more off. Each point is
+   measured over 10 ns, after 30 ns for a band change or 12 ns for a code
+   change. Last, a 16-code step gives the equivalent delay of a code change,
+   the phase that the ring loses against an instant step over the change of
+   frequency, for the model.
+2. Start. The whole loop starts from its operating point under reset, with
+   the bias off, as the logic leaves it, and one ring node held low. A burst
+   of seven reference edges 0.5 ns apart releases the reset and writes
+   ``BAND_PRESET``, ``CODE_PRESET``, ``WAKE_CYCLES`` = 64 and ``CTRL`` (enable,
+   ratio 10, preset, first rung 4). The 100 MHz reference follows from 10 ns.
+   An operating point with the bias already on would need the logic's
+   outputs forced during the reset, which no ideal source may do, and holding
+   the bias nodes through the burst alone did not help: the enable circuit
+   shuts the multiplier within the burst, and the ring took 150 ns to recover.
+3. Open-loop segment. While the logic waits for the bias, the code is fixed.
+   The script stops three reference cycles before the first decision and
+   measures the settling time from ``bias_en`` (the output frequency in 10 ns
+   windows within 0.1 % of the last window), and the wander at a fixed code:
+   the rms scatter of the frequency in the last four 30 ns windows about a
+   straight line, in codes of the measured code gain. The line takes out what
+   is left of the bias start. The windows span whole reference periods,
+   because the ring's period carries a small pattern at the reference and
+   divider rate that 25 ns windows alias into up to 0.12 code of scatter at
+   ff_cold, against 0.02 code in 30 ns windows. The run stops with an error
+   above 0.1 code.
+4. Start phase. The divided edge at the first decision is extrapolated from
+   the last eight divided edges, and the reference is moved in two halves,
+   each inside a low phase of both the old and the new waveform, so that the
+   divided edge leads the reference by 50 ps at the first decision.
+5. Ladder and lock. The run resumes until ``locked`` rises, or for at most the
+   ladder's rung 4 and one failed window gone up to rung 3 and back, plus the
+   128-cycle lock window.
+6. Phase step. 32 cycles after the flag rises, the reference is delayed by
+   100 ps, and the run ends 40 cycles after the step.
 
-The phase error is measured at the detector's inputs, as the reference edge
-time minus the nearest divided edge time, so a positive error means the
-divided edge is early.
+``locked`` is 1 when the logic's lock flag rose and never fell to the end of
+the run, at least 32 reference cycles follow its rise before the step, each
+of them has exactly one divided edge within half a period and a phase error
+within 100 ps, ``lead`` takes both values among them, and every cycle after
+the step still has exactly one divided edge. The phase error is measured at
+the detector's inputs, as the reference edge time minus the nearest divided
+edge time, so a positive error means the divided edge is early. The analog
+power is the mean power of the ``vdda`` supply from the flag's rise to the
+end.
 
-At ss_hot and ff_cold the bench runs the behavioural settling run that the
-specification allows where a transistor run takes over 30 minutes: the ring
-and divider are replaced by an XSPICE oscillator and divider fitted to that
-corner's preset measurement, and the reference buffer, detector and logic stay
-as they are. Its figures carry the prefix ``behavioural_``. The second part of
-that fallback, ten reference cycles on transistors alone started in lock, is
-not built yet, so ``lock_corners`` stays pending.
-
-Results
--------
-
-These figures come from the schematic. The loop is noiseless, so its phase
-error is the bang-bang dither and not random jitter. Wall times are for one
-core on this machine, with other runs sharing it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Run
-     - Preset band, code
-     - Start error (ps)
-     - Lock flag after the first decision (us)
-     - Peak and mean error while held (ps)
-     - Locked
-     - Wall time
-   * - tt
-     - whole transistor loop
-     - 13, 104 (corrected to 84)
-     - 57.35
-     - never rose
-     - not held
-     - 0
-     - 4250 s
-   * - ss_hot
-     - behavioural settling run
-     - 6, 148
-     - 200.30
-     - 3.84
-     - 23.19, -19.80
-     - 1 (behavioural)
-     - 503 s
-   * - ff_cold
-     - behavioural settling run
-     - 29, 142
-     - 200.73
-     - 3.84
-     - 12.20, -7.79
-     - 1 (behavioural)
-     - 605 s
-
-The typical run was made with ``model/loop.py`` on the committed cells, run
-outside ``signoff`` with the same header and netlist so that it could run past
-the time limit of the moment. The behavioural runs at ss_hot and ff_cold come from the CI run of
-``signoff run signoff/pll.toml``. The lock flag rises 3.84 us after the first
-decision at every corner, because the ladder and the lock window have fixed
-lengths (4 x 64 + 128 cycles).
-
-The plan budgeted the transistor loop at 10 us of simulated time and 15
-minutes a corner. Our run simulates about 6.5 us (preset search, open-loop
-start and loop run) with about 520 kit devices, and each time point costs 4 to
-12 ms, so the typical corner takes close to an hour. This is why the other
-corners run the behavioural settling run.
-
-
-Lock transient at typical
--------------------------
-
-.. image:: figures/lock_transient.png
-
-The transistor loop does not lock yet. The open-loop start showed the ring
-still slowing 60 cycles after enable (the drift moved from -30 to -55 ps a
-cycle over the fitted window), so the start error came out at 57 ps rather
-than 200 ps. Through the ladder the phase wandered by up to 300 ps with the
-code swinging between 77 and 95, against the few tens of ps that the
-behavioural loop shows with the same logic. After the last step down the
-integral word sat about 3 codes above the ring's neutral code, and tracking
-gear (0.375 code proportional, 0.0117 code integral) let the phase run to
-+1.5 ns with ``lead`` at 1 in 99 % of the cycles. No cycle slipped. The
-behavioural loop at typical, with the same presets, locked in 3.84 us.
+The step's half-recovery time is the number of reference cycles from the
+first delayed edge until the error has come back by half the step from its
+mean over the 16 cycles before it. The noiseless time-domain model of
+``model/loop_model.py``, bit-exact with the logic's filter and ladder, is
+started from the same preset code, the measured code gain, the measured start
+error and the rung the logic starts at. Its oscillator settles a code change
+with the delay measured in the preset run plus 0.1 ns for the bridge and kit
+buffer. It is stepped at the same cycle, and ``step_error_pct`` is the
+difference of the two half-recovery times over the model's. We use the
+largest step that the comparison allows, because the bang-bang limit cycle's
+phase at the step moves the half-recovery time by up to two cycles.

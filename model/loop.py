@@ -1,44 +1,71 @@
 import os
-import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, raw
+from . import loop_model, measure, raw
+from .session import Session, SessionError
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
 
 REF_PERIOD = 10e-9
 REF_EDGE = 50e-12
-REF_START = 5e-9
 RATIO = 10
 RATIO_FIELD = {8: 0, 9: 1, 10: 2}
 RATIO_BITS = {8: (0, 0, 0), 9: (1, 0, 0), 10: (0, 1, 0)}       # p0 p1 p2
 MAX_STEP = 19.7e-12           # off the 10 ns grid, so no step lands a rounding error short of a breakpoint
 
-START_ERROR = 200e-12         # divided edge early at the first loop decision
-WAIT_CYCLES = 64
-ENABLE_EDGE = 7               # the CTRL write lands on this reference edge
-FIRST_DECISION = ENABLE_EDGE + 1 + WAIT_CYCLES
-SHIFT_EDGE = FIRST_DECISION - 2
-SETTLED_EDGES = 15            # free-running edges fitted before the phase is set
-RING_RAMP_EDGES = 12          # half the cycles the bias and ring take to settle after enable
-HOLD_CYCLES = 64
+# PRESET RUN
+RING_START = 60e-9            # ring start from the operating point
+BAND_SETTLE = 30e-9           # after a band change, for the open plates
+CODE_SETTLE = 12e-9           # after a code change alone
+SPAN = 10e-9                  # measured part of each step
+SLOPE_CODES = (96, 160)
+CODE_STEP = 16                # for the equivalent delay of a code change
+STEP_SETTLED = 30e-9
+
+# LOOP RUN
+BURST_PERIOD = 0.5e-9
+BURST_START = 0.5e-9
+BURST_EDGES = 7               # two to release reset, four register writes, one to start
+REF_START = 10e-9             # first edge of the 100 MHz reference
+WAKE_CYCLES = 64               # the reset value; covers the bias start at ss_hot
+FIRST_RUNG = 4
+FIRST_DECISION = BURST_EDGES - 1 + WAKE_CYCLES    # reference edge whose comparison the filter takes first
+CHECK_EDGE = FIRST_DECISION - 3
+START_ERROR = 50e-12          # divided edge early at the first decision
+LADDER_CYCLES = 3 * 64        # rung 4, and one failed window gone up to rung 3 and back
+LOCK_WINDOW = 128
+HOLD_CYCLES = 32
+# The largest step of the comparison: the half-recovery time then spans about
+# 25 cycles, and the limit cycle's phase at the step moves it by 2 at most.
+STEP = 100e-12                # reference delayed, so the divided edge reads early
+RECOVERY_CYCLES = 40
+BASELINE_CYCLES = 16
 LOCK_BOUND = 100e-12
-RUN_CYCLES = ENABLE_EDGE + 1 + WAIT_CYCLES + 4 * 64 + 128 + HOLD_CYCLES + 20
+LOGIC_TO_DAC = 0.1e-9         # bridge edge and kit buffer between the code register and the DAC inputs
+# Windows of whole reference periods: the ring's period carries a small
+# pattern at the reference and divider rate, which 25 ns windows alias into
+# scatter of up to 0.1 code at ff_cold.
+WANDER_WINDOW = 30e-9
+WANDER_WINDOWS = 4            # the last 120 ns before the check
+WANDER_LIMIT = 0.1            # codes
+SETTLE_WINDOW = 10e-9
+SETTLE_TOLERANCE = 1e-3
 
-TRANSISTOR_CORNERS = {"tt"}
-
-SEGMENT = 20e-9
-RING_START = 300e-9           # the bias and ring take about 200 ns to settle from the operating point
-
-LOOP_VECTORS = ["v(ref_clk)", "v(div)", "v(lead)", "v(locked)", "v(bias_en)", "i(vdda)"] + [f"v(code{bit})" for bit in range(8)]
+LOOP_VECTORS = ["v(ref_src)", "v(ref_clk)", "v(div)", "v(lead)", "v(locked)", "v(bias_en)", "v(clk_out)", "i(vdda)"] \
+    + [f"v(code{bit})" for bit in range(8)]
 
 # REGISTERS
-CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I = 0, 1, 2, 3, 4
+CTRL, BAND_PRESET, CODE_PRESET, WAKE = 0, 1, 2, 9
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def environment():
@@ -49,153 +76,239 @@ def environment():
 
 
 def deck_head(title, setting):
-    return "\n".join([
+    # No bypass and the default reltol: bypass made the ring's frequency at a
+    # fixed code wander by four codes, ten times the tracking step. XSPICE
+    # devices would cut trtol to 1 and the step to 11 ps; xtrtol keeps the
+    # analog default of 7, so the loop integrates the ring as the preset run
+    # and the dco bench do.
+    return [
         title,
         f'.include "{setting["header"]}"',
         f'.include "{setting["netlist"]}"',
         f'.include "{ROOT / "cells" / "divider.spice"}"',
         f'.include "{ROOT / "cells" / "pll_core.spice"}"',
-        # Bypass and a looser reltol cut the run by a third; the loop's phase
-        # steps are picoseconds, far above the error they add
-        ".option method=trap bypass=1 reltol=2e-3",
-        "vdda vdda 0 dc {vdd}",
-    ])
+        ".options klu",
+        ".option method=trap xtrtol=7",
+        f"vdda vdda 0 dc {setting['vdd']}",
+    ]
 
 
-def run_ngspice(folder, name, text):
-    (folder / f"{name}.spice").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or any(word in output for word in ("Error", "aborted", "singular matrix", "source stepping failed")):
-        sys.exit(f"loop: ngspice failed in {name}; see {folder / (name + '.log')}")
-    return raw.read(folder / f"{name}.raw")
-
-
-def pwl_bits(name_of, values_by_segment, vdd, start, segment):
-    """PWL sources stepping a bus through one value each segment, edges of 50 ps."""
-    lines = []
-    width = len(name_of)
-    for bit in range(width):
-        points = []
-        for index, value in enumerate(values_by_segment):
-            level = vdd * ((value >> bit) & 1)
-            at = start + index * segment
-            points += [f"{at:.6e} {points[-1].split()[1] if points else level}", f"{at + REF_EDGE:.6e} {level}"]
-        lines.append(f"v{name_of[bit]} {name_of[bit]} 0 pwl({' '.join(points)})")
-    return lines
+def level(bit, vdd):
+    return vdd if bit else 0.0
 
 
 # PRESETS
-def frequencies(setting, folder, name, points):
-    """Oscillator frequency at each (band, code), with the transistor core and its kit buffers."""
+@dataclass
+class Presets:
+    band: int
+    code: int
+    frequency: float          # at band and code, Hz
+    per_code: float           # Hz a code in that band
+    code_delay: float         # equivalent delay of a code change at the DAC inputs, s
+    transistor_time: float
+
+
+def preset_deck(setting, band, code):
     vdd = float(setting["vdd"])
-    codes = [f"code{bit}" for bit in range(8)]
-    bands = [f"band{bit}" for bit in range(6)]
-    # The first segment still reads about 0.5 % low, so it is run twice
-    points = [points[0]] + list(points)
-    stop = RING_START + len(points) * SEGMENT
-    lines = [deck_head(f"preset search {name}", setting), "cload clk_out 0 1p"]
-    lines += pwl_bits(codes, [code for _, code in points], vdd, RING_START, SEGMENT)
-    lines += pwl_bits(bands, [band for band, _ in points], vdd, RING_START, SEGMENT)
-    lines += [f"vratio{bit} ratio{bit} 0 dc {vdd * value}" for bit, value in enumerate(RATIO_BITS[RATIO])]
-    # The bias settles in the operating point and a held node starts the ring.
-    # vring is held near its running value too: left free, the stalled ring lets
-    # it rise to the supply, the DAC sources fall into triode and pbias takes
-    # tens of ns to recover, which read 7 % fast.
-    lines += [f"ven bias_en 0 dc {vdd}", "vref ref_in 0 dc 0", ".ic v(xcore.xring.n1)=0 v(xcore.vring)=1.1",
-              "xcore ref_in ref_clk div lead " + " ".join(codes + bands) + " ratio0 ratio1 ratio2 bias_en clk_out vdda 0 pll_core",
-              ".save v(clk_out) v(div)",
-              ".control", "set filetype=binary", f"tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP}",
-              f"write {name}.raw v(clk_out) v(div)", "quit", ".endc", ".end", ""]
-    wave = run_ngspice(folder, name, "\n".join(lines))
-    found = []
-    for index in range(1, len(points)):
-        begin = RING_START + index * SEGMENT
-        found.append(measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, begin + SEGMENT / 2, begin + SEGMENT))
-    return np.array(found)
+    lines = deck_head("presets: ring, DAC and bias", setting)
+    # The script steps these sources as it searches, so each drives its gates
+    # through 1 kohm, which gives an edge of tens of ps as a kit buffer would
+    # and no step for the integrator to resolve.
+    for bit in range(8):
+        lines += [f"vd{bit} d{bit}_source 0 dc {level(code >> bit & 1, vdd)}", f"rd{bit} d{bit}_source d{bit} 1k"]
+    for bit in range(6):
+        lines += [f"vb{bit} b{bit}_source 0 dc {level(band >> bit & 1, vdd)}", f"rb{bit} b{bit}_source b{bit} 1k"]
+    lines += [f"vp{bit} p{bit} 0 dc {level(value, vdd)}" for bit, value in enumerate(RATIO_BITS[RATIO])]
+    lines += [
+        f"ven en 0 dc {vdd}",
+        "xbias en pbias vdda 0 bias_gen",
+        "xdac pbias d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
+        "xring vring b0 b1 b2 b3 b4 b5 dco_clk vdda 0 dco_ring",
+        "xdiv dco_clk p0 p1 p2 div vdda 0 divider",
+        "xout dco_clk clk_out vdda 0 clk_buffer",
+        "cload clk_out 0 1p",
+        # Wire estimates as in pll_core
+        "cw_dco dco_clk 0 10f",
+        "cw_pbias pbias 0 10f",
+        "cw_vring vring 0 5f",
+        # A held node starts the ring from its operating point
+        ".ic v(xring.n1)=0",
+        ".save v(clk_out)",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
-def choose_preset(setting, folder, target):
-    """Band and code for the target frequency: a fit of 1/f against band, then the code within the band."""
-    probe = [0, 21, 42, 63]
-    first = frequencies(setting, folder, "preset_bands", [(band, 128) for band in probe])
-    slope, offset = np.polyfit(probe, 1 / first, 1)
-    guess = int(np.clip(round((1 / target - offset) / slope), 1, 62))
-    slower = 1 if slope > 0 else -1         # the band direction that lowers the frequency
-    for attempt in range(3):
-        candidates = [guess - 1, guess, guess + 1]
-        grid = [(band, code) for band in candidates for code in (0, 128, 255)]
-        second = frequencies(setting, folder, f"preset_codes{attempt}", grid).reshape(3, 3)
-        if np.any(np.diff(second, axis=1) <= 0):
-            sys.exit(f"loop: frequency does not rise with code in bands {candidates}: {(second / 1e6).round(1).tolist()} MHz")
-        best = None
-        for band, row in zip(candidates, second):
-            if row[0] < target < row[2]:
-                code = np.interp(target, row, [0, 128, 255])
-                if best is None or abs(code - 128) < abs(best[1] - 128):
-                    best = (band, code)
-        if best is not None:
-            break
-        guess = int(np.clip(guess + (3 * slower if second.min() > target else -3 * slower), 1, 62))
-    if best is None:
-        sys.exit(f"loop: no band near {guess} reaches {target / 1e6:.1f} MHz: {(second / 1e6).round(1).tolist()} MHz")
-    return best[0], int(round(best[1])), candidates, second
+class PresetSearch:
+    """Band and code for the target, searched in one transient that is altered as it runs."""
+
+    def __init__(self, session, vdd, band, code):
+        self.session = session
+        self.vdd = vdd
+        self.band = band
+        self.code = code
+        self.table = {}
+
+    def set(self, band, code):
+        lines = []
+        for bit in range(6):
+            if (band ^ self.band) >> bit & 1:
+                lines.append(f"alter vb{bit} dc = {level(band >> bit & 1, self.vdd)}")
+        for bit in range(8):
+            if (code ^ self.code) >> bit & 1:
+                lines.append(f"alter vd{bit} dc = {level(code >> bit & 1, self.vdd)}")
+        if lines:
+            self.session.command(*lines)
+        self.band, self.code = band, code
+
+    def frequency(self, band, code):
+        if (band, code) in self.table:
+            return self.table[band, code]
+        settle = BAND_SETTLE if band != self.band else CODE_SETTLE
+        self.set(band, code)
+        start = self.session.now() + settle
+        self.session.run_to(start + SPAN)
+        wave = self.session.vectors(["v(clk_out)"])
+        edges = measure.crossings(wave["time"], wave["v(clk_out)"], self.vdd / 2)
+        found = measure.window_frequencies(edges, start, start + SPAN, SPAN)[0]
+        self.table[band, code] = found
+        return found
 
 
-# LOOP DECK
+def choose_preset(frequency, target):
+    """Band and code for the target from frequency(band, code), which falls with band and rises with code.
+
+    The band comes from a binary search at mid-code, as the sequencer runs it: the
+    highest band still above the target. Of that band and the next, the one whose
+    code for the target lies nearer mid-code is kept, with the code from a straight
+    line through two codes, checked once and corrected if it is a code or more off.
+    """
+    band = 0
+    for bit in reversed(range(6)):
+        if frequency(band | 1 << bit, 128) > target:
+            band |= 1 << bit
+    if frequency(band, 128) < target:
+        raise BenchError(f"band 0 runs at {frequency(0, 128) / 1e6:.1f} MHz at mid-code, below the target")
+
+    best = None
+    for candidate in sorted({band, min(band + 1, 63)}):
+        low, high = (frequency(candidate, code) for code in SLOPE_CODES)
+        per_code = (high - low) / (SLOPE_CODES[1] - SLOPE_CODES[0])
+        if per_code <= 0:
+            raise BenchError(f"frequency does not rise with code in band {candidate}")
+        code = SLOPE_CODES[0] + (target - low) / per_code
+        if best is None or abs(code - 128) < abs(best[1] - 128):
+            best = (candidate, code, per_code)
+    band, code, per_code = best
+    if not -0.5 < code < 255.5:
+        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz within its codes: best band {band}, code {code:.1f}")
+
+    code = int(round(code))
+    error = (target - frequency(band, code)) / per_code
+    if abs(error) >= 1:
+        code = int(np.clip(code + round(error), 0, 255))
+    return band, code, per_code
+
+
+def measure_presets(setting, folder, target):
+    vdd = float(setting["vdd"])
+    deck = folder / "presets.spice"
+    deck.write_text(preset_deck(setting, 32, 128))
+    with Session(deck, folder, "presets.log") as session:
+        session.start(f"tran {MAX_STEP} 2u 0 {MAX_STEP}", RING_START - SPAN - BAND_SETTLE)
+        search = PresetSearch(session, vdd, 32, 128)
+        band, code, per_code = choose_preset(search.frequency, target)
+        found = search.frequency(band, code)
+
+        # CODE STEP
+        at = session.now()
+        search.set(band, code + CODE_STEP if code + CODE_STEP <= 255 else code - CODE_STEP)
+        session.run_to(at + STEP_SETTLED + 2 * SPAN)
+        wave = session.vectors(["v(clk_out)"])
+        edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2)
+        delay = measure.step_delay(edges, at, at - SPAN, at + STEP_SETTLED, at + STEP_SETTLED + 2 * SPAN)
+        elapsed = session.now()
+    return Presets(band, code, found, per_code, delay, elapsed)
+
+
+# LOOP RUN
+def burst_edges():
+    return BURST_START + BURST_PERIOD * np.arange(BURST_EDGES)
+
+
 def register_stimulus(path, band, code):
-    """d_source file: reset, then register writes that set the presets and start the loop."""
-    writes = [(BAND_PRESET, band), (CODE_PRESET, code), (CTRL, 1 | (RATIO_FIELD[RATIO] << 1) | (1 << 3))]
-    rows = [(0.0, 0, 0, 0, 0)]
-    rows.append((REF_START + 1.5 * REF_PERIOD, 1, 0, 0, 0))
-    first = ENABLE_EDGE - len(writes) + 1
+    """d_source file: reset, then the writes that set the presets and start the loop, one a burst edge.
+
+    Inputs change in the low half of the burst clock, away from the edges that the logic
+    sees through the reference buffer.
+    """
+    edges = burst_edges()
+    ctrl = 1 | RATIO_FIELD[RATIO] << 1 | 1 << 3 | FIRST_RUNG << 5
+    writes = [(BAND_PRESET, band), (CODE_PRESET, code), (WAKE, WAKE_CYCLES), (CTRL, ctrl)]
+    rows = [(0.0, 0, 0, 0, 0), (edges[0] - BURST_PERIOD / 2, 1, 0, 0, 0)]
     for index, (address, value) in enumerate(writes):
-        at = REF_START + (first + index - 0.5) * REF_PERIOD
-        rows.append((at, 1, 1, address, value))
-    rows.append((REF_START + (ENABLE_EDGE + 0.5) * REF_PERIOD, 1, 0, 0, 0))
+        rows.append((edges[index + 1] + BURST_PERIOD / 2, 1, 1, address, value))
+    rows.append((edges[len(writes) + 1] + BURST_PERIOD / 2, 1, 0, 0, 0))
     lines = []
     for at, reset, write, address, value in rows:
-        bits = [reset, write] + [(address >> bit) & 1 for bit in range(4)] + [(value >> bit) & 1 for bit in range(8)]
+        bits = [reset, write] + [address >> bit & 1 for bit in range(4)] + [value >> bit & 1 for bit in range(8)]
         lines.append(f"{at:.6e} " + " ".join(f"{bit}s" for bit in bits))
     path.write_text("\n".join(lines) + "\n")
 
 
-def reference_source(edges, vdd):
+def burst_source(vdd):
     points = ["0 0"]
-    for edge in edges:
+    for edge in burst_edges():
         points += [f"{edge - REF_EDGE / 2:.6e} 0", f"{edge + REF_EDGE / 2:.6e} {vdd}",
-                   f"{edge + REF_PERIOD / 2 - REF_EDGE / 2:.6e} {vdd}", f"{edge + REF_PERIOD / 2 + REF_EDGE / 2:.6e} 0"]
-    return "vrefsrc ref_src 0 pwl(" + " ".join(points) + ")"
+                   f"{edge + BURST_PERIOD / 2 - REF_EDGE / 2:.6e} {vdd}", f"{edge + BURST_PERIOD / 2 + REF_EDGE / 2:.6e} 0"]
+    return "vburst ref_src ref_clock pwl(" + " ".join(points) + ")"
 
 
-def transistor_core(vdd, tuning):
+def clock_pulse(vdd, delay):
+    """Parameters of the reference pulse whose rising edges cross mid-swing at REF_START + delay + k periods."""
+    return (f"0 {vdd} {REF_START + delay - REF_EDGE / 2:.6e} {REF_EDGE:.6e} {REF_EDGE:.6e} "
+            f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e}")
+
+
+def reference_edge(index, delay=0.0):
+    """Source edge time of reference edge index, counting the burst first."""
+    if index < BURST_EDGES:
+        return float(burst_edges()[index])
+    return REF_START + delay + (index - BURST_EDGES) * REF_PERIOD
+
+
+def transistor_core(vdd, presets):
     codes = " ".join(f"code{bit}" for bit in range(8))
     bands = " ".join(f"band{bit}" for bit in range(6))
-    return ["xcore ref_in ref_clk div lead " + codes + " " + bands + " ratio0 ratio1 ratio2 bias_en clk_out vdda 0 pll_core",
-            "cload clk_out 0 1p"]
+    return [
+        f"xcore ref_in ref_clk div lead {codes} {bands} ratio0 ratio1 ratio2 bias_en clk_out vdda 0 pll_core",
+        "cload clk_out 0 1p",
+        # The core starts powered down, as the logic's reset leaves it, and a
+        # held node starts the ring once the bias comes up.
+        ".ic v(xcore.xring.n1)=0",
+    ]
 
 
-def behavioural_core(vdd, tuning):
-    """Reference buffer and detector on transistors, oscillator and divider fitted to the transistor oscillator."""
+def behavioural_core(vdd, presets):
+    """Reference buffer and detector on transistors, oscillator and divider fitted to the preset run."""
     control = " + ".join(f"{2 ** bit}*v(code{bit})" for bit in range(8))
-    codes, frequencies = tuning
+    ends = [presets.frequency + (code - presets.code) * presets.per_code for code in (0, 255)]
     return [
         "xrefbuf ref_in 0 0 vdda vdda ref_clk sky130_fd_sc_hd__clkbuf_4",
         "xpd ref_clk div lead vdda 0 bbpd",
         "cw_div div 0 10f",
         "cw_ref ref_clk 0 10f",
         f"bcontrol control 0 v=({control})/{vdd}",
-        f".model oscillator d_osc(cntl_array=[{' '.join(map(str, codes))}] freq_array=[{' '.join(f'{f:.6e}' for f in frequencies)}]"
+        f".model oscillator d_osc(cntl_array=[0 255] freq_array=[{ends[0]:.6e} {ends[1]:.6e}]"
         " duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)",
         "aosc control d_dco oscillator",
         f".model divide d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=0 rise_delay=1p fall_delay=1p)",
         "adiv d_dco d_divided divide",
-        "adivout [d_divided] [div] to_analog",
+        "adivout [d_divided d_dco] [div clk_out] to_analog",
     ]
 
 
-def loop_deck(setting, name, edges, stop, stimulus, core, tuning):
+def loop_deck(setting, stimulus, presets, core=transistor_core):
     vdd = float(setting["vdd"])
     # d_cosim takes its vectors most significant bit first
     inputs = [f"d_w{bit}" for bit in reversed(range(8))] + [f"d_a{bit}" for bit in reversed(range(4))] + ["d_we", "d_rstn", "d_lead", "d_div", "d_ref"]
@@ -203,11 +316,12 @@ def loop_deck(setting, name, edges, stop, stimulus, core, tuning):
     outputs += [f"d_p{bit}" for bit in reversed(range(3))] + [f"d_c{bit}" for bit in reversed(range(8))] + [f"d_b{bit}" for bit in reversed(range(6))]
     analog = [f"code{bit}" for bit in range(8)] + [f"band{bit}" for bit in range(6)] + [f"ratio{bit}" for bit in range(3)] + ["bias_en", "locked"]
     digital = [f"d_c{bit}" for bit in range(8)] + [f"d_b{bit}" for bit in range(6)] + [f"d_p{bit}" for bit in range(3)] + ["d_bias_en", "d_locked"]
-    lines = [
-        deck_head(f"transistor loop {name}", setting),
-        reference_source(edges, vdd),
+    title = "transistor loop" if core is transistor_core else "loop with a fitted oscillator and divider"
+    lines = deck_head(title, setting) + [
+        burst_source(vdd),
+        f"vclock ref_clock 0 pulse({clock_pulse(vdd, 0.0)})",
         "rref ref_src ref_in 50",
-        *core(vdd, tuning),
+        *core(vdd, presets),
         f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
         f'.model registers d_source(input_file="{stimulus}")',
@@ -216,34 +330,121 @@ def loop_deck(setting, name, edges, stop, stimulus, core, tuning):
         "areg [d_rstn d_we d_a0 d_a1 d_a2 d_a3 d_w0 d_w1 d_w2 d_w3 d_w4 d_w5 d_w6 d_w7] registers",
         f"actrl [{' '.join(inputs)}] [{' '.join(outputs)}] control",
         f"aout [{' '.join(digital)}] [{' '.join(analog)}] to_analog",
-        # Keeping only these vectors saves gigabytes over a 6 us run
         ".save " + " ".join(LOOP_VECTORS),
-        ".control", "set filetype=binary", f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-        f"write {name}.raw " + " ".join(LOOP_VECTORS),
-        "quit", ".endc", ".end", "",
+        ".end",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n"
 
 
-def free_run(setting, folder, stimulus, core, tuning):
-    """Run the start with the loop open. Return the predicted phase error at the first decision and the drift a cycle."""
+def shift_reference(session, vdd, old, new, edge):
+    """Move the reference from delay old to new inside a low phase of both waveforms after source edge time edge.
+
+    A move of under half a period always leaves such an interval, so no edge is lost
+    or doubled.
+    """
+    move = new - old
+    if abs(move) >= REF_PERIOD / 2 - 0.5e-9:
+        raise BenchError(f"reference move of {move * 1e9:.2f} ns is too close to half a period")
+    low_from = edge + REF_PERIOD / 2 + max(move, 0.0)
+    low_to = edge + REF_PERIOD + min(move, 0.0)
+    session.run_to(0.5 * (low_from + low_to))
+    session.command(f"alter @vclock[pulse] = [ {clock_pulse(vdd, new)} ]")
+
+
+@dataclass
+class LoopResult:
+    wave: dict
+    delay: float              # reference delay after the start shift
+    step_at: float            # source time of the first stepped reference edge, nan without a step
+    settling: float
+    wander: float
+    start_prediction: float   # phase error predicted for the first decision
+    transistor_time: float
+
+
+def loop_run(setting, folder, presets, core=transistor_core):
     vdd = float(setting["vdd"])
-    edges = REF_START + REF_PERIOD * np.arange(SHIFT_EDGE)
-    stop = edges[-1] + REF_PERIOD / 2
-    wave = run_ngspice(folder, "loop_start", loop_deck(setting, "loop_start", edges, stop, stimulus, core, tuning))
-    ref = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2)
-    div = measure.crossings(wave["time"], wave["v(div)"], vdd / 2)
-    fitted = ref[-SETTLED_EDGES:]
-    track = measure.phase_track(fitted, div)
-    periods = np.diff(div[div > fitted[0] - REF_PERIOD])
-    if periods.size < SETTLED_EDGES - 1 or np.any(np.abs(periods / REF_PERIOD - 1) > 0.1):
-        sys.exit(f"loop: the free-running divided period is not within 10 % of the reference: {(periods * 1e9).round(3).tolist()} ns")
-    cycle = np.arange(fitted.size)
-    drift, error = np.polyfit(cycle, np.unwrap(track.error, period=REF_PERIOD), 1)
-    if ref.size != SHIFT_EDGE:
-        sys.exit(f"loop: {ref.size} reference edges in the start run, {SHIFT_EDGE} expected")
-    decision = FIRST_DECISION - (ref.size - SETTLED_EDGES)
-    return error + drift * decision, drift
+    stimulus = folder / "registers.txt"
+    register_stimulus(stimulus, presets.band, presets.code)
+    deck = folder / "loop.spice"
+    deck.write_text(loop_deck(setting, stimulus, presets, core))
+    decision = reference_edge(FIRST_DECISION)
+    last = decision + (LADDER_CYCLES + LOCK_WINDOW + 4) * REF_PERIOD
+    with Session(deck, folder, "loop.log") as session:
+        # OPEN-LOOP SEGMENT
+        check = reference_edge(CHECK_EDGE) + 1e-9
+        session.start(f"tran {MAX_STEP} {last + (HOLD_CYCLES + RECOVERY_CYCLES + 4) * REF_PERIOD:.6e} 0 {MAX_STEP}", check)
+        wave = session.vectors(["v(ref_src)", "v(ref_clk)", "v(div)", "v(bias_en)", "v(clk_out)"], "open_loop.raw")
+        t = wave["time"]
+        enable = measure.crossings(t, wave["v(bias_en)"], vdd / 2)
+        if enable.size != 1:
+            raise BenchError(f"bias_en rose {enable.size} times in the open-loop segment")
+        output = measure.crossings(t, wave["v(clk_out)"], vdd / 2)
+        settling = measure.settling_time(output, enable[0], SETTLE_WINDOW, SETTLE_TOLERANCE)
+        windows = measure.window_frequencies(output, t[-1] - WANDER_WINDOWS * WANDER_WINDOW, t[-1], WANDER_WINDOW)
+        wander = measure.wander(windows, presets.per_code)
+        if wander > WANDER_LIMIT:
+            raise BenchError(f"ring wander at a fixed code {wander:.3f} codes rms, above {WANDER_LIMIT}")
+
+        # START PHASE
+        source = measure.crossings(t, wave["v(ref_src)"], vdd / 2)
+        buffered = measure.crossings(t, wave["v(ref_clk)"], vdd / 2)
+        regular = source[source > REF_START - REF_PERIOD / 4]
+        if regular.size < 3 or buffered.size < source.size:
+            raise BenchError("too few reference edges in the open-loop segment")
+        buffer_delay = float(np.median(buffered[-regular.size:] - regular))
+        divided = measure.crossings(t, wave["v(div)"], vdd / 2)
+        at = decision + buffer_delay
+        nearest, period = measure.predicted_edge(divided, at, 8)
+        shift = (START_ERROR - (at - nearest) + period / 2) % period - period / 2
+        half = shift / 2
+        shift_reference(session, vdd, 0.0, half, reference_edge(CHECK_EDGE))
+        shift_reference(session, vdd, half, shift, reference_edge(CHECK_EDGE + 1, half))
+
+        # LADDER AND LOCK
+        session.run_to(last, f"v(locked) > {vdd / 2}")
+        step_at = float("nan")
+        if session.values(["v(locked)"], index=-1)["v(locked)"] > vdd / 2:
+            rise = session.now()
+            hold_end = rise + HOLD_CYCLES * REF_PERIOD
+            edge = REF_START + shift + np.ceil((hold_end - REF_START - shift) / REF_PERIOD) * REF_PERIOD
+            shift_reference(session, vdd, shift, shift + STEP, edge)
+            step_at = edge + REF_PERIOD + STEP
+            session.run_to(step_at + RECOVERY_CYCLES * REF_PERIOD)
+        transistor_time = session.now()
+        wave = session.vectors(LOOP_VECTORS, "loop.raw")
+    return LoopResult(wave, shift, step_at, settling, wander, START_ERROR, transistor_time)
+
+
+# VERDICT
+def step_half_recovery(track, step_at, baseline_cycles):
+    """Reference cycles from the first stepped edge until the phase error has recovered half the step."""
+    after = np.flatnonzero(track.times >= step_at)
+    if after.size == 0 or after[0] < baseline_cycles:
+        raise measure.MeasureError("no stepped reference edge, or too few edges before it")
+    first = after[0]
+    baseline = float(np.mean(track.error[first - baseline_cycles:first]))
+    recovered = np.flatnonzero(track.error[first:] - baseline < STEP / 2)
+    if recovered.size == 0:
+        raise measure.MeasureError("the phase error never recovered half the step")
+    return int(recovered[0]), baseline
+
+
+def model_step(presets, start_error, step_cycle):
+    """Half-recovery of the noiseless, bit-exact time-domain model started from the same presets."""
+    target = RATIO / REF_PERIOD
+    settling = min(max(presets.code_delay + LOGIC_TO_DAC, 0.0), REF_PERIOD / 2)
+    parameters = loop_model.Parameters(ratio=RATIO, kdco=float(presets.per_code), settling=settling)
+    centre = presets.code + (target - presets.frequency) / presets.per_code
+    model = loop_model.Loop(parameters, code=presets.code, centre=float(centre), error=float(start_error))
+    model.start_ladder(FIRST_RUNG - 1)
+    before = model.run(step_cycle)
+    model.step_reference(STEP)
+    after = model.run(RECOVERY_CYCLES)
+    error = np.concatenate([before.error, after.error])
+    track = measure.PhaseTrack(REF_PERIOD * np.arange(error.size), error, np.ones(error.size, dtype=int))
+    cycles, _ = step_half_recovery(track, REF_PERIOD * (step_cycle - 0.3), BASELINE_CYCLES)
+    return cycles
 
 
 def main():
@@ -252,65 +453,85 @@ def main():
     vdd = float(setting["vdd"])
     clock = time.monotonic()
     target = RATIO / REF_PERIOD
+    if not COSIM.is_file():
+        sys.exit(f"loop: {COSIM} is missing; run make cosim")
 
-    # A whole transistor run takes about an hour a corner here, so corners other
-    # than typical run the specification's fallback settling run instead
-    behavioural = "--behavioural" in sys.argv[1:] or setting["corner"] not in TRANSISTOR_CORNERS
-    print(f"loop run: {'behavioural oscillator and divider, fitted at this corner' if behavioural else 'whole transistor loop'}")
-    core = behavioural_core if behavioural else transistor_core
-    band, code, candidates, table = choose_preset(setting, folder, target)
-    tuning = ([0, 128, 255], table[candidates.index(band)])
-    print(f"preset_band = {band}")
-    print(f"preset_code = {code}")
+    # The fitted oscillator is the specification's fallback, kept as a make
+    # target, and its figures never carry the names that the rows judge.
+    behavioural = os.environ.get("LOOP_CORE") == "behavioural"
+    prefix = "behavioural_" if behavioural else ""
 
-    # The open-loop start gives the true drift. The preset code is corrected by
-    # the table's slope, and the phase prediction by the change of drift over
-    # the cycles after the ring's start.
-    stimulus = folder / "registers.txt"
-    register_stimulus(stimulus, band, code)
-    predicted, drift = free_run(setting, folder, stimulus, core, tuning)
-    slope = (tuning[1][-1] - tuning[1][0]) / (tuning[0][-1] - tuning[0][0])
-    per_code = REF_PERIOD * slope / target
-    corrected = int(np.clip(code + round(-drift / per_code), 0, 255))
-    predicted += (corrected - code) * per_code * (FIRST_DECISION - ENABLE_EDGE - 1 - RING_RAMP_EDGES)
-    print(f"free_drift_ps = {drift * 1e12:.3f}")
-    print(f"preset_code_corrected = {corrected}")
-    register_stimulus(stimulus, band, corrected)
-    # Kept within -0.4 and +0.6 periods, so no reference half-period falls under 3 ns
-    shift = (START_ERROR - predicted + 0.4 * REF_PERIOD) % REF_PERIOD - 0.4 * REF_PERIOD
+    def show(name, value):
+        print(f"{prefix}{name} = {value}")
 
-    edges = REF_START + REF_PERIOD * np.arange(RUN_CYCLES)
-    edges[SHIFT_EDGE:] += shift
-    stop = edges[-1] + REF_PERIOD / 2
-    wave = run_ngspice(folder, "loop", loop_deck(setting, "loop", edges, stop, stimulus, core, tuning))
+    print(f"loop run: {'oscillator and divider fitted to the preset run' if behavioural else 'whole transistor loop'}")
+    try:
+        presets = measure_presets(setting, folder, target)
+        print(f"preset_band = {presets.band}")
+        print(f"preset_code = {presets.code}")
+        print(f"preset_error_codes = {(target - presets.frequency) / presets.per_code:.3f}")
+        print(f"code_gain_mhz = {presets.per_code / 1e6:.4f}")
+        print(f"code_delay_ns = {presets.code_delay * 1e9:.3f}")
+        result = loop_run(setting, folder, presets, behavioural_core if behavioural else transistor_core)
+    except (BenchError, SessionError, measure.MeasureError, raw.RawError) as error:
+        sys.exit(f"loop: {error}")
+    report(setting, presets, result, show, behavioural)
+    print(f"wall_time_s = {time.monotonic() - clock:.0f}")
 
+
+def report(setting, presets, result, show, behavioural):
+    folder = Path(setting["dir"])
+    vdd = float(setting["vdd"])
+    show("open_loop_settling_ns", f"{result.settling * 1e9:.1f}")
+    show("open_loop_wander_codes", f"{result.wander:.4f}")
+
+    wave = result.wave
     t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref_clk)"], vdd / 2)
-    div = measure.crossings(t, wave["v(div)"], vdd / 2)
-    ref = ref[ref < t[-1] - REF_PERIOD / 2]
-    track = measure.phase_track(ref, div)
-    lead = measure.sample_at(t, wave["v(lead)"], ref)
-    verdict = measure.lock_verdict(track, t, wave["v(locked)"], lead, vdd / 2, LOCK_BOUND, HOLD_CYCLES)
-    start = FIRST_DECISION
-    codes = sum((measure.sample_at(t, wave[f"v(code{bit})"], ref + REF_PERIOD / 2) > vdd / 2).astype(int) << bit for bit in range(8))
+    try:
+        ref = measure.crossings(t, wave["v(ref_clk)"], vdd / 2)
+        ref = ref[(ref > REF_START - REF_PERIOD / 4) & (ref < t[-1] - REF_PERIOD / 2)]
+        div = measure.crossings(t, wave["v(div)"], vdd / 2)
+        track = measure.phase_track(ref, div)
+        lead = measure.sample_at(t, wave["v(lead)"], ref)
+        # The error bound holds up to the step, and through the step the flag
+        # must stay up with one divided edge a cycle.
+        stepped = np.flatnonzero(track.times >= result.step_at - 0.3 * REF_PERIOD) if np.isfinite(result.step_at) else []
+        end = stepped[0] if len(stepped) else ref.size
+        before = measure.PhaseTrack(track.times[:end], track.error[:end], track.counts[:end])
+        verdict = measure.lock_verdict(before, t, wave["v(locked)"], lead[:end], vdd / 2, LOCK_BOUND, HOLD_CYCLES)
+        if verdict.locked and np.any(track.counts[end:] != 1):
+            verdict.locked, verdict.reason = False, "cycle slip after the phase step"
+        codes = sum((measure.sample_at(t, wave[f"v(code{bit})"], ref + REF_PERIOD / 2) > vdd / 2).astype(int) << bit
+                    for bit in range(8))
+    except measure.MeasureError as error:
+        sys.exit(f"loop: {error}")
     table = np.column_stack([np.arange(ref.size), ref * 1e9, track.error * 1e12, track.counts, lead > vdd / 2, codes])
     np.savetxt(folder / "loop_track.csv", table, delimiter=",", fmt=["%d", "%.4f", "%.3f", "%d", "%d", "%d"],
                header="cycle,time_ns,phase_error_ps,divided_edges,lead,code", comments="")
 
-    # A behavioural run is a fallback and never reports as the transistor loop
-    prefix = "behavioural_" if behavioural else ""
-    print(f"{prefix}start_error_ps = {track.error[start] * 1e12:.2f}")
+    start = FIRST_DECISION - BURST_EDGES
+    show("start_error_ps", f"{track.error[start] * 1e12:.2f}")
     print(f"lock verdict: {verdict.reason}")
-    print(f"{prefix}locked = {int(verdict.locked)}")
+    show("locked", int(verdict.locked))
     if verdict.locked:
-        print(f"{prefix}lock_time_us = {(verdict.flag_rise - ref[start]) * 1e6:.3f}")
-        print(f"{prefix}held_cycles = {verdict.window_cycles}")
-        print(f"{prefix}held_peak_error_ps = {verdict.peak_error * 1e12:.2f}")
-        print(f"{prefix}held_mean_error_ps = {verdict.mean_error * 1e12:.2f}")
-    if verdict.locked and not behavioural:
-        power = measure.average_power(t, wave["i(vdda)"], vdd, verdict.flag_rise, ref[-1])
-        print(f"analog_power_mw = {power * 1e3:.3f}")
-    print(f"wall_time_s = {time.monotonic() - clock:.0f}")
+        show("lock_time_us", f"{(verdict.flag_rise - ref[start]) * 1e6:.3f}")
+        show("held_cycles", verdict.window_cycles)
+        show("held_peak_error_ps", f"{verdict.peak_error * 1e12:.2f}")
+        show("held_mean_error_ps", f"{verdict.mean_error * 1e12:.2f}")
+        if not behavioural:
+            power = measure.average_power(t, wave["i(vdda)"], vdd, verdict.flag_rise, ref[-1])
+            show("analog_power_mw", f"{power * 1e3:.3f}")
+        try:
+            cycles, _ = step_half_recovery(track, result.step_at - 0.3 * REF_PERIOD, BASELINE_CYCLES)
+            step_cycle = int(np.flatnonzero(track.times >= result.step_at - 0.3 * REF_PERIOD)[0]) - start
+            predicted = model_step(presets, track.error[start], step_cycle)
+        except (measure.MeasureError, loop_model.ModelError) as error:
+            sys.exit(f"loop: phase step not measured: {error}")
+        show("step_ps", f"{STEP * 1e12:.0f}")
+        show("step_half_recovery_cycles", cycles)
+        show("model_half_recovery_cycles", predicted)
+        show("step_error_pct", f"{100 * abs(cycles - predicted) / max(predicted, 1):.1f}")
+    show("transistor_time_us", f"{(result.transistor_time + presets.transistor_time) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

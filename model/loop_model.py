@@ -23,6 +23,12 @@ MEAN_CYCLES = 32
 TRACKING = len(LADDER) - 1
 HOLD = -1
 
+# Window guard over the last MEAN_CYCLES of a rung
+LEADS_MIN = 8
+LEADS_MAX = 24
+CHANGES_MIN = 4
+MISSES_MAX = 4                      # failed windows in a row at rung 1 that raise cal_fail
+
 RATIOS = (8, 9, 10)
 DIVIDER_MODULI = range(8, 16)      # 8 + p0 + 2 p1 + 4 p2
 
@@ -112,6 +118,7 @@ class Trace:
     ratio: np.ndarray       # divider modulus of the period that starts at that edge
     reference_slips: int    # wraps past half a reference period
     output_slips: int       # moves of one whole output period
+    cal_fail: bool = False  # the ladder gave up at rung 1 and the loop holds
 
 
 class Loop:
@@ -136,6 +143,11 @@ class Loop:
         self.rung = HOLD
         self.rung_cycle = 0
         self.mean_sum = 0
+        self.window_leads = 0
+        self.window_changes = 0
+        self.prior_lead = False
+        self.misses = 0
+        self.cal_fail = False
         self.reference_slips = 0
         self.output_slips = 0
         self.random = np.random.default_rng(self.parameters.seed)
@@ -144,9 +156,23 @@ class Loop:
         self.rung = _whole("rung", rung, 0, TRACKING)
         self.rung_cycle = 0
         self.mean_sum = 0
+        self.window_leads = 0
+        self.window_changes = 0
+        self.misses = 0
+        self.cal_fail = False
 
     def hold(self):
         self.rung = HOLD
+
+    def step_reference(self, delay):
+        """Delay the reference edges from here on; a positive delay reads as an early divided edge."""
+        delay = _real("delay", delay, -REF_PERIOD / 2, REF_PERIOD / 2)
+        self.error += delay
+        self.unwrapped += delay
+        if self.error >= REF_PERIOD / 2:
+            self.error -= REF_PERIOD
+        elif self.error < -REF_PERIOD / 2:
+            self.error += REF_PERIOD
 
     def reset_slips(self):
         self.reference_slips = 0
@@ -177,6 +203,8 @@ class Loop:
         code, previous, centre = self.code, self.previous_code, self.centre
         integral, word, residue = self.integral, self.word, self.residue
         rung, rung_cycle, mean_sum = self.rung, self.rung_cycle, self.mean_sum
+        window_leads, window_changes, prior_lead = self.window_leads, self.window_changes, self.prior_lead
+        misses, cal_fail = self.misses, self.cal_fail
         lead = self.lead
         error, unwrapped, anchor = self.error, self.unwrapped, self.anchor
         reference_slips, output_slips = self.reference_slips, self.output_slips
@@ -184,6 +212,9 @@ class Loop:
 
         for k in range(cycles):
             # LOGIC EDGE
+            # lead here is the decision of the previous edge, which the logic
+            # samples on this one, so the window guard counts the same lead as
+            # the filter uses.
             previous = code
             used = HOLD
             if rung != HOLD and lead is not None:
@@ -198,10 +229,22 @@ class Loop:
                 if rung < TRACKING:
                     if rung_cycle >= RUNG_CYCLES - MEAN_CYCLES:
                         mean_sum += word
+                        window_leads += int(lead)
+                        if rung_cycle > RUNG_CYCLES - MEAN_CYCLES:
+                            window_changes += int(lead != prior_lead)
+                    prior_lead = lead
                     rung_cycle += 1
                     if rung_cycle == RUNG_CYCLES:
-                        integral = mean_sum // MEAN_CYCLES
-                        rung, rung_cycle, mean_sum = rung + 1, 0, 0
+                        if LEADS_MIN <= window_leads <= LEADS_MAX and window_changes >= CHANGES_MIN:
+                            integral = mean_sum // MEAN_CYCLES
+                            rung, misses = rung + 1, 0
+                        elif rung > 0:
+                            rung -= 1
+                        else:
+                            misses += 1
+                            if misses == MISSES_MAX:
+                                rung, misses, cal_fail = HOLD, 0, True
+                        rung_cycle, mean_sum, window_leads, window_changes = 0, 0, 0, 0
 
             # DETECTOR
             lead = error + p.offset > 0
@@ -233,18 +276,21 @@ class Loop:
         self.code, self.previous_code = code, previous
         self.integral, self.word, self.residue = integral, word, residue
         self.rung, self.rung_cycle, self.mean_sum = rung, rung_cycle, mean_sum
+        self.window_leads, self.window_changes, self.prior_lead = window_leads, window_changes, prior_lead
+        self.misses, self.cal_fail = misses, cal_fail
         self.lead = lead
         self.error, self.unwrapped, self.anchor = error, unwrapped, anchor
         self.reference_slips, self.output_slips = reference_slips, output_slips
         return Trace(np.array(out["error"]), np.array(out["lead"], dtype=bool), np.array(out["code"]),
-                     np.array(out["word"]), np.array(out["rung"]), np.array(moduli), reference_slips, output_slips)
+                     np.array(out["word"]), np.array(out["rung"]), np.array(moduli), reference_slips, output_slips,
+                     cal_fail)
 
 
 def join(traces):
-    """One trace of consecutive runs, with the slip counts of the last."""
+    """One trace of consecutive runs, with the slip counts and cal_fail of the last."""
     return Trace(*(np.concatenate([getattr(trace, name) for trace in traces])
                    for name in ("error", "lead", "code", "word", "rung", "ratio")),
-                 traces[-1].reference_slips, traces[-1].output_slips)
+                 traces[-1].reference_slips, traces[-1].output_slips, traces[-1].cal_fail)
 
 
 def settle_cycles(error, bound):

@@ -144,3 +144,102 @@ def average_power(t, current, volts, start, stop):
     values = np.interp(grid, t, current)
     charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
     return -volts * charge / (stop - start)
+
+
+def window_frequencies(edges, start, stop, window):
+    """Mean frequency in each whole window of the given length from start to stop, from rising edge times.
+
+    Each window's frequency is its edge count less one over the span of its first and last edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
+        raise MeasureError("edge times must be finite and increasing")
+    # A rounding error of the window sum must not drop the last window
+    count = int((stop - start) / window + 1e-6) if window > 0 else 0
+    if count < 1:
+        raise MeasureError("no whole window between start and stop")
+    found = []
+    for index in range(count):
+        inside = edges[(edges >= start + index * window) & (edges < start + (index + 1) * window)]
+        if inside.size < 3:
+            raise MeasureError(f"window {index} holds {inside.size} edges, three or more are needed")
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(found)
+
+
+def wander(frequencies, per_code):
+    """Rms deviation of window frequencies from their least-squares line, in codes of per_code hertz.
+
+    The line takes out the ring's slow settling, so what is left is the window-to-window
+    scatter that a loop would have to chase.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 3 or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("three or more finite window frequencies are needed")
+    if not per_code > 0:
+        raise MeasureError("the code step must be positive")
+    index = np.arange(frequencies.size)
+    residual = frequencies - np.polyval(np.polyfit(index, frequencies, 1), index)
+    return float(np.sqrt(np.mean(residual ** 2)) / per_code)
+
+
+def settling_time(edges, start, window, tolerance):
+    """Time from start until the frequency over consecutive windows stays within tolerance of the last window.
+
+    tolerance is relative. A window with fewer than three edges, as before a ring
+    starts, counts as outside. Returns 0 when the first window is already inside.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
+        raise MeasureError("edge times must be finite and increasing")
+    count = int((edges[-1] - start) / window + 1e-6) if edges.size else 0
+    if count < 2:
+        raise MeasureError("the edges span less than two windows after start")
+    frequencies = np.zeros(count)
+    for index in range(count):
+        inside = edges[(edges >= start + index * window) & (edges < start + (index + 1) * window)]
+        if inside.size >= 3:
+            frequencies[index] = (inside.size - 1) / (inside[-1] - inside[0])
+    if frequencies[-1] == 0:
+        raise MeasureError("the last window holds fewer than three edges")
+    outside = np.flatnonzero(np.abs(frequencies / frequencies[-1] - 1) > tolerance)
+    return 0.0 if outside.size == 0 else float((outside[-1] + 1) * window)
+
+
+def predicted_edge(edges, at, fitted):
+    """Divided edge nearest the time at, extrapolated from a straight line through the last fitted edges."""
+    edges = np.asarray(edges, dtype=float)
+    if fitted < 3 or edges.size < fitted:
+        raise MeasureError(f"{edges.size} edges, {max(fitted, 3)} needed for the fit")
+    recent = edges[-fitted:]
+    if np.any(np.diff(recent) <= 0):
+        raise MeasureError("edge times must increase")
+    period, first = np.polyfit(np.arange(fitted), recent, 1)
+    count = np.rint((at - first) / period)
+    return float(first + count * period), float(period)
+
+
+def step_delay(edges, at, before, settled, stop):
+    """Equivalent delay of a frequency step applied at the time at, from rising edge times.
+
+    Straight lines of edge time against edge count are fitted over [before, at) and
+    [settled, stop]. The delay is the phase that the settled line has lost against an
+    instant step at the time at, over the frequency change, so a first-order response
+    of time constant tau gives tau.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
+        raise MeasureError("edge times must be finite and increasing")
+    count = np.arange(edges.size)
+    first = (edges >= before) & (edges < at)
+    last = (edges >= settled) & (edges <= stop)
+    if first.sum() < 3 or last.sum() < 3:
+        raise MeasureError("three edges or more are needed before the step and after it has settled")
+    period_before, start_before = np.polyfit(count[first], edges[first], 1)
+    period_after, start_after = np.polyfit(count[last], edges[last], 1)
+    f_before, f_after = 1 / period_before, 1 / period_after
+    if abs(f_after / f_before - 1) < 1e-5:
+        raise MeasureError("the frequency did not step")
+    # phase in cycles: (t - start) * f on each line
+    ideal = (at - start_before) * f_before
+    return float(((ideal - (at - start_after) * f_after) / (f_after - f_before)))

@@ -90,9 +90,10 @@ def case_phase_after_frequency_loop():
     # LADDER STRAIGHT AFTER THE FREQUENCY LOOP
     ladder = [cold_start(parameters, start, LADDER_RUN, aligned=False)[0] for start in COLD_STARTS]
     ladder_worst, ladder_unsettled = settling(ladder)
-    in_ladder = [abs(start) for start, trace in zip(COLD_STARTS, ladder)
-                 if (lm.settle_cycles(trace.error, SETTLE_BOUND) or math.inf) <= LADDER_CYCLES]
-    late = sum((lm.settle_cycles(trace.error, SETTLE_BOUND) or math.inf) > ALIGNED_RUN for trace in ladder)
+    cycles = [lm.settle_cycles(trace.error, SETTLE_BOUND) for trace in ladder]
+    cycles = [math.inf if settled is None else settled for settled in cycles]
+    in_ladder = [abs(start) for start, settled in zip(COLD_STARTS, cycles) if settled <= LADDER_CYCLES]
+    late = sum(settled > ALIGNED_RUN for settled in cycles)
     excursion = max(np.abs(trace.code[:LADDER_CYCLES] - 128).max() for trace in ladder)
     show("case1_ladder_worst_settle_cycles", ladder_worst)
     show("case1_ladder_unsettled_of_21", ladder_unsettled)

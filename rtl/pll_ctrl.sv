@@ -19,6 +19,8 @@ module pll_ctrl (
   logic       rst_ref_n;
   logic       enable;
   logic       preset;
+  logic [2:0] first_rung;
+  logic [7:0] wake_cycles;
   logic [7:0] band_preset;
   logic [7:0] code_preset;
   logic [7:0] gain_p;
@@ -29,6 +31,7 @@ module pll_ctrl (
   logic       load;
   logic       run;
   logic       average;
+  logic       window_end;
   logic       step_down;
   logic       tracking;
   logic [7:0] div_gray;
@@ -54,12 +57,15 @@ module pll_ctrl (
       .enable     (enable),
       .preset     (preset),
       .hop_enable (),             // stored for drift tracking
+      .first_rung (first_rung),
       .ratio      (ratio),
       .band_preset(band_preset),
       .code_preset(code_preset),
       .gain_p     (gain_p),
       .gain_i     (gain_i),
       .hop_margin (),
+      .wake_cycles(wake_cycles),
+      .step_preset(),             // stored for drift tracking
       .status     (status),
       .band       (band),
       .code       (code)
@@ -71,7 +77,10 @@ module pll_ctrl (
       .rst_n      (rst_ref_n),
       .enable     (enable),
       .preset     (preset),
+      .first_rung (first_rung),
+      .wake_cycles(wake_cycles),
       .band_preset(band_preset),
+      .lead       (lead),
       .bias_en    (bias_en),
       .band       (band),
       .cal_fail   (cal_fail),
@@ -80,6 +89,7 @@ module pll_ctrl (
       .load       (load),
       .run        (run),
       .average    (average),
+      .window_end (window_end),
       .step_down  (step_down),
       .tracking   (tracking)
   );
@@ -96,6 +106,7 @@ module pll_ctrl (
       .gain_p     (gain_p),
       .gain_i     (gain_i),
       .average    (average),
+      .window_end (window_end),
       .step_down  (step_down),
       .code       (code)
   );

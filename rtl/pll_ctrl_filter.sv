@@ -10,6 +10,7 @@ module pll_ctrl_filter (
     input  logic [7:0] gain_p,       // shift[7:3], mantissa[2:0]
     input  logic [7:0] gain_i,
     input  logic       average,
+    input  logic       window_end,
     input  logic       step_down,
     output logic [7:0] code
 );
@@ -89,7 +90,7 @@ module pll_ctrl_filter (
       integral <= step_down ? total_next[WORD_BITS+4:5] : integral_next;
       residue  <= shaped[FRACTION_BITS-1:0];
       code     <= shaped[WORD_BITS] ? 8'hff : shaped[WORD_BITS-1:FRACTION_BITS];
-      if (step_down) total <= '0;
+      if (window_end) total <= '0;
       else if (average) total <= total_next;
     end
 

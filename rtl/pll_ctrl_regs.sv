@@ -10,12 +10,15 @@ module pll_ctrl_regs (
     output logic       enable,
     output logic       preset,
     output logic       hop_enable,
+    output logic [2:0] first_rung,
     output logic [2:0] ratio,
     output logic [7:0] band_preset,
     output logic [7:0] code_preset,
     output logic [7:0] gain_p,
     output logic [7:0] gain_i,
     output logic [7:0] hop_margin,
+    output logic [7:0] wake_cycles,
+    output logic [7:0] step_preset,
 
     input  logic [7:0] status,
     input  logic [5:0] band,
@@ -31,8 +34,10 @@ module pll_ctrl_regs (
   localparam logic [3:0] STATUS      = 4'd6;
   localparam logic [3:0] BAND        = 4'd7;
   localparam logic [3:0] CODE        = 4'd8;
+  localparam logic [3:0] WAKE_CYCLES = 4'd9;
+  localparam logic [3:0] STEP_PRESET = 4'd10;
 
-  logic [4:0] ctrl;  // hop_en, preset, ratio, enable
+  logic [7:0] ctrl;  // first rung, hop_en, preset, ratio, enable
   logic [1:0] ratio_select;
 
   // REGISTERS
@@ -44,14 +49,18 @@ module pll_ctrl_regs (
       gain_p      <= {5'd8, 3'd6};  // 0.375 code
       gain_i      <= {5'd3, 3'd6};  // 0.0117 code
       hop_margin  <= 8'd16;
+      wake_cycles <= 8'd64;
+      step_preset <= 8'd0;
     end else if (we) begin
       case (addr)
-        CTRL:        ctrl        <= wdata[4:0];
+        CTRL:        ctrl        <= wdata;
         BAND_PRESET: band_preset <= wdata;
         CODE_PRESET: code_preset <= wdata;
         GAIN_P:      gain_p      <= wdata;
         GAIN_I:      gain_i      <= wdata;
         HOP_MARGIN:  hop_margin  <= wdata;
+        WAKE_CYCLES: wake_cycles <= wdata;
+        STEP_PRESET: step_preset <= wdata;
         default:     ;
       endcase
     end
@@ -59,6 +68,7 @@ module pll_ctrl_regs (
   assign enable     = ctrl[0];
   assign preset     = ctrl[3];
   assign hop_enable = ctrl[4];
+  assign first_rung = ctrl[7:5];
   assign ratio_select = ctrl[2:1];
 
   // DIVIDER PROGRAM
@@ -73,7 +83,7 @@ module pll_ctrl_regs (
   // READ BACK
   always_comb
     case (addr)
-      CTRL:        rdata = {3'd0, ctrl};
+      CTRL:        rdata = ctrl;
       BAND_PRESET: rdata = band_preset;
       CODE_PRESET: rdata = code_preset;
       GAIN_P:      rdata = gain_p;
@@ -82,6 +92,8 @@ module pll_ctrl_regs (
       STATUS:      rdata = status;
       BAND:        rdata = {2'd0, band};
       CODE:        rdata = code;
+      WAKE_CYCLES: rdata = wake_cycles;
+      STEP_PRESET: rdata = step_preset;
       default:     rdata = '0;
     endcase
 

@@ -106,29 +106,113 @@ def test_word_and_code_saturate_at_the_rails():
 
 
 # GEAR LADDER
+GROUPS = ([1] * 4 + [0] * 4) * 8
+
+
+def steered(leads, rung):
+    """Loop with a negligible code gain whose updates see the given leads.
+
+    The divided edge sits half an output period from the reference edge, and
+    one cycle of modulus 9 or 11 moves it to the other side.
+    """
+    loop = lm.Loop(lm.Parameters(kdco=1.0), code=200, error=0.5e-9 if leads[0] else -0.5e-9)
+    loop.start_ladder(rung)
+    moduli = [10 + before - after for before, after in zip(leads, leads[1:])] + [10, 10]
+    trace = loop.run(len(leads) + 1, ratio=moduli)
+    assert list(trace.lead[:-1]) == [bool(lead) for lead in leads]
+    return loop, trace
+
+
 def test_ladder_multipliers_and_lengths():
-    parameters = lm.Parameters(kdco=1.0)
-    loop = lm.Loop(parameters, code=200, error=1e-9)
-    loop.start_ladder(0)
-    trace = loop.run(401)
-    assert trace.lead.all()
+    loop, trace = steered(GROUPS * 5, 0)
     assert trace.rung[0] == lm.HOLD
-    assert list(trace.rung[1:]) == [0] * 64 + [1] * 64 + [2] * 64 + [3] * 64 + [4] * 144
+    assert list(trace.rung[1:]) == [0] * 64 + [1] * 64 + [2] * 64 + [3] * 64 + [4] * 64
     for rung, (mult_p, mult_i) in enumerate(lm.LADDER):
         begin = 1 + rung * 64
-        inside = np.diff(trace.word[begin:begin + 64])
-        assert (inside == -48 * mult_i).all()
+        words = trace.word[begin:begin + 64].reshape(8, 8)
+        assert (np.diff(words[:, :4]) == -48 * mult_i).all()
+        assert (np.diff(words[:, 4:]) == 48 * mult_i).all()
         if rung:
             mean = int(trace.word[begin - 32:begin].sum()) >> 5
             assert trace.word[begin] == mean - 48 * mult_i - 1536 * mult_p
     assert lm.LADDER == ((16, 32), (8, 16), (4, 8), (2, 4), (1, 1))
+    assert not loop.cal_fail
 
 
 def test_ladder_entered_at_the_third_rung():
-    loop = lm.Loop(lm.Parameters(kdco=1.0), code=200, error=1e-9)
-    loop.start_ladder(2)
-    trace = loop.run(201)
+    _, trace = steered(GROUPS * 3 + [1] * 8, 2)
     assert list(trace.rung[1:]) == [2] * 64 + [3] * 64 + [4] * 72
+
+
+GUARD_CASES = {
+    # leads of the last 32 cycles, lead of cycle 31, passes
+    "leads_8": ([0] * 10 + [1] * 4 + [0] * 10 + [1] * 4 + [0] * 4, 0, True),
+    "leads_7": ([0] * 10 + [1] * 4 + [0] * 10 + [1] * 3 + [0] * 5, 0, False),
+    "leads_24": ([1] * 10 + [0] * 4 + [1] * 10 + [0] * 4 + [1] * 4, 1, True),
+    "leads_25": ([1] * 10 + [0] * 4 + [1] * 11 + [0] * 3 + [1] * 4, 1, False),
+    "changes_4": ([0] * 6 + [1] * 8 + [0] * 8 + [1] * 8 + [0] * 2, 0, True),
+    "changes_3": ([0] * 8 + [1] * 8 + [0] * 8 + [1] * 8, 0, False),
+    "change_at_cycle_32": ([0] * 8 + [1] * 8 + [0] * 8 + [1] * 8, 1, False),
+    "lead_at_cycle_63": ([0] * 4 + [1] * 3 + [0] * 4 + [1] * 4 + [0] * 16 + [1], 0, True),
+}
+
+
+@pytest.mark.parametrize("last, before, passes", GUARD_CASES.values(), ids=GUARD_CASES.keys())
+def test_window_guard_limits(last, before, passes):
+    assert len(last) == 32
+    _, trace = steered([before] * 32 + last + [0], 1)
+    assert trace.rung[65] == (2 if passes else 0)
+
+
+def test_balanced_rung_steps_down_with_the_mean():
+    _, trace = steered(GROUPS + [1], 1)
+    mean = int(trace.word[33:65].sum()) >> 5
+    assert list(trace.rung[1:]) == [1] * 64 + [2]
+    assert trace.word[65] == mean - 48 * 8 - 1536 * 4
+
+
+def test_slewing_rung_steps_up_without_the_mean():
+    # 13 leads then 19 lags meet the lead count with a single sign change
+    _, trace = steered([0, 1] * 16 + [1] * 13 + [0] * 19 + [1], 2)
+    assert list(trace.rung[1:]) == [2] * 64 + [1]
+    integral = trace.word[64] - 1536 * 4
+    assert trace.word[65] == integral - 48 * 16 - 1536 * 8
+    assert int(trace.word[33:65].sum()) >> 5 != integral
+
+
+def test_off_balance_rung_steps_up_to_cal_fail():
+    loop = lm.Loop(lm.Parameters(kdco=1.0), code=200, error=1e-9)
+    loop.start_ladder(3)
+    trace = loop.run(1 + 7 * 64 + 20)
+    assert trace.lead.all()
+    assert list(trace.rung[1:]) == [3] * 64 + [2] * 64 + [1] * 64 + [0] * 256 + [lm.HOLD] * 20
+    assert trace.cal_fail and loop.cal_fail
+    assert (trace.code[7 * 64:] == trace.code[7 * 64]).all()
+    loop.start_ladder(0)
+    assert not loop.cal_fail and not loop.run(2).cal_fail
+
+
+def test_a_pass_clears_the_rung_1_failures():
+    failed = [1] * 64
+    loop, trace = steered(failed * 3 + GROUPS + failed * 4, 0)
+    assert not trace.cal_fail
+    assert list(trace.rung[1::64]) == [0, 0, 0, 0, 1, 0, 0, 0]
+    loop, trace = steered(failed * 3 + GROUPS + failed * 5, 0)
+    assert trace.cal_fail and trace.rung[-1] == 0 and loop.rung == lm.HOLD
+
+
+@pytest.mark.parametrize("error", [100e-12, -100e-12])
+@pytest.mark.parametrize("codes_off", [1, -1])
+def test_start_at_rung_4_reaches_tracking(error, codes_off):
+    loop = lm.Loop(lm.Parameters(), code=128, centre=128 + codes_off, error=error)
+    loop.start_ladder(3)
+    trace = loop.run(1 + 6 * 64)
+    tracking = np.flatnonzero(trace.rung == lm.TRACKING)
+    assert tracking.size and tracking[0] <= 1 + 4 * 64
+    assert (trace.rung[tracking[0]:] == lm.TRACKING).all()
+    assert not trace.cal_fail
+    settled = lm.settle_cycles(trace.error, 20e-12)
+    assert settled is not None and settled <= 4 * 64
 
 
 def test_held_loop_does_not_update():
@@ -235,3 +319,14 @@ def test_garbled_inputs_raise():
         loop.start_ladder(5)
     with pytest.raises(lm.ModelError):
         lm.linear_loop(lm.Parameters(), 0.0)
+
+
+def test_reference_step_moves_the_error_and_wraps():
+    loop = lm.Loop(lm.Parameters(), code=128, error=20e-12)
+    loop.step_reference(50e-12)
+    assert loop.error == pytest.approx(70e-12, abs=1e-18)
+    edge = lm.Loop(lm.Parameters(), code=128, error=lm.REF_PERIOD / 2 - 10e-12)
+    edge.step_reference(30e-12)
+    assert edge.error == pytest.approx(-lm.REF_PERIOD / 2 + 20e-12, abs=1e-18)
+    with pytest.raises(lm.ModelError):
+        loop.step_reference(lm.REF_PERIOD)

@@ -129,3 +129,95 @@ def test_raw_file_cut_short_fails(ngspice, tmp_path):
     text.write_text("Title: x\nNo. Variables: 2\n")
     with pytest.raises(raw.RawError):
         raw.read(text)
+
+
+# OPEN-LOOP SEGMENT
+def edges_of(frequency_at, start, stop):
+    edges = [start]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + 1 / frequency_at(edges[-1]))
+    return np.array(edges)
+
+
+def test_window_frequencies_of_a_stepped_clock():
+    edges = edges_of(lambda t: 1.0e9 if t < 50e-9 else 1.002e9, 0.0, 100e-9)
+    found = measure.window_frequencies(edges, 0.0, 100e-9, 25e-9)
+    assert found == pytest.approx([1.0e9, 1.0e9, 1.002e9, 1.002e9], rel=2e-5)
+
+
+def test_window_frequencies_need_edges_in_every_window():
+    with pytest.raises(measure.MeasureError):
+        measure.window_frequencies(np.array([0.0, 1e-9, 2e-9]), 0.0, 50e-9, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_frequencies(np.array([0.0, 2e-9, 1e-9, 3e-9]), 0.0, 3e-9, 3e-9)
+
+
+def test_wander_removes_the_trend_and_reads_in_codes():
+    per_code = 0.4e6
+    ramp = 1e9 + 0.1e6 * np.arange(8)
+    assert measure.wander(ramp, per_code) == pytest.approx(0.0, abs=1e-9)
+    # A symmetric pattern about the middle window has no linear part to remove
+    scatter = ramp + per_code * np.array([0.2, -0.2, -0.2, 0.2, 0.2, -0.2, -0.2, 0.2])
+    assert measure.wander(scatter, per_code) == pytest.approx(0.2, rel=1e-6)
+    assert measure.wander(scatter, 2 * per_code) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_wander_needs_three_finite_windows():
+    with pytest.raises(measure.MeasureError):
+        measure.wander([1e9, 1e9], 0.4e6)
+    with pytest.raises(measure.MeasureError):
+        measure.wander([1e9, np.nan, 1e9], 0.4e6)
+
+
+def test_settling_time_of_a_late_step():
+    edges = edges_of(lambda t: 0.99e9 if t < 42e-9 else 1.0e9, 0.0, 200e-9)
+    assert measure.settling_time(edges, 0.0, 10e-9, 1e-3) == pytest.approx(50e-9)
+    assert measure.settling_time(edges, 0.0, 10e-9, 0.02) == 0.0
+    early = edges_of(lambda t: 0.99e9 if t < 12e-9 else 1.0e9, 0.0, 200e-9)
+    assert measure.settling_time(early, 0.0, 10e-9, 1e-3) == pytest.approx(20e-9)
+
+
+def test_settling_time_counts_a_stopped_ring_as_unsettled():
+    late = edges_of(lambda t: 1.0e9, 35e-9, 200e-9)
+    assert measure.settling_time(late, 0.0, 10e-9, 1e-3) == pytest.approx(30e-9)
+    assert measure.settling_time(late, -20e-9, 10e-9, 1e-3) == pytest.approx(50e-9)
+
+
+def test_settling_time_needs_two_windows():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(np.arange(12) * 1e-9, 0.0, 10e-9, 1e-3)
+
+
+def test_predicted_edge_extrapolates_the_period():
+    edges = 3e-9 + 10.02e-9 * np.arange(20)
+    at, period = measure.predicted_edge(edges, 300e-9, 8)
+    assert period == pytest.approx(10.02e-9, rel=1e-9)
+    assert at == pytest.approx(3e-9 + 30 * 10.02e-9, abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.predicted_edge(edges[:2], 300e-9, 8)
+
+
+def stepped_edges(f0, f1, at, tau, stop=120e-9):
+    """Edges of a clock whose frequency steps from f0 to f1 at the time at with a first-order response."""
+    t = np.linspace(0, stop, 2_000_001)
+    later = np.clip(t - at, 0, None)
+    phase = f0 * t + (f1 - f0) * (later - tau * (1 - np.exp(-later / tau)))
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+def test_step_delay_of_a_first_order_response():
+    at = 40e-9
+    for f0, f1 in ((1.0e9, 1.004e9), (1.004e9, 1.0e9)):
+        for tau in (0.8e-9, 2e-9):
+            edges = stepped_edges(f0, f1, at, tau)
+            assert measure.step_delay(edges, at, 10e-9, at + 30e-9, 120e-9) == pytest.approx(tau, rel=0.01)
+    instant = stepped_edges(1.0e9, 1.004e9, at, 1e-15)
+    assert measure.step_delay(instant, at, 10e-9, at + 30e-9, 120e-9) == pytest.approx(0.0, abs=0.01e-9)
+
+
+def test_step_delay_needs_a_step_and_edges():
+    edges = np.arange(100) * 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.step_delay(edges, 40e-9, 10e-9, 60e-9, 99e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_delay(edges, 40e-9, 39.5e-9, 60e-9, 99e-9)

@@ -25,15 +25,20 @@ WORD_MAX = (1 << 20) - 1
 IDLE, WAKE, LADDER, TRACK = 0, 1, 2, 3
 GEAR_SHIFTS = [(4, 5), (3, 4), (2, 3), (1, 2), (0, 0)]  # (proportional, integral) multipliers as shifts
 
-CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE = range(9)
+CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET = range(11)
 RESET_VALUES = {CTRL: 0, BAND_PRESET: 32, CODE_PRESET: 128, GAIN_P: 8 << 3 | 6, GAIN_I: 3 << 3 | 6,
-                HOP_MARGIN: 16, STATUS: 0, BAND: 0, CODE: 0}
+                HOP_MARGIN: 16, STATUS: 0, BAND: 0, CODE: 0, WAKE_CYCLES: 64, STEP_PRESET: 0}
 
 # Cycles from the CTRL write that enables the loop
 BIAS_ON = 1
 FIRST_FILTER = 66
 RUNG = 64
 FIRST_TRACK = FIRST_FILTER + 4 * RUNG
+MULTIPLIERS = [16, 8, 4, 2, 1]     # proportional, by gear
+
+# Window guard
+LEADS_MIN, LEADS_MAX, CHANGES_MIN = 8, 24, 4
+MISSES_MAX = 4
 FIELDS = ("code", "band", "ratio", "bias_en", "locked", "cal_fail", "rdata")
 
 
@@ -47,8 +52,16 @@ def gain_register(mantissa, shift):
     return shift << 3 | mantissa
 
 
-def ctrl_register(enable=1, ratio=2, preset=1, hop_enable=0):
-    return hop_enable << 4 | preset << 3 | ratio << 1 | enable
+def ctrl_register(enable=1, ratio=2, preset=1, hop_enable=0, first_rung=0):
+    return first_rung << 5 | hop_enable << 4 | preset << 3 | ratio << 1 | enable
+
+
+def first_filter(wake_cycles):
+    return max(wake_cycles, 1) + 2
+
+
+def state_of(entry):
+    return entry["rdata"] >> 2 & 7
 
 
 # REFERENCE MODEL
@@ -94,6 +107,8 @@ class Model:
         self.gain_p = RESET_VALUES[GAIN_P]
         self.gain_i = RESET_VALUES[GAIN_I]
         self.hop_margin = RESET_VALUES[HOP_MARGIN]
+        self.wake_cycles = RESET_VALUES[WAKE_CYCLES]
+        self.step_preset = RESET_VALUES[STEP_PRESET]
         self.enable_q = 0
         self.state = IDLE
         self.bias_en = 0
@@ -101,6 +116,10 @@ class Model:
         self.cal_fail = 0
         self.count = 0
         self.gear = 0
+        self.misses = 0
+        self.lead_q = 0
+        self.leads = 0
+        self.changes = 0
         self.integral = 0
         self.residue = 0
         self.code = 0
@@ -136,6 +155,8 @@ class Model:
     def clock(self, we, addr, wdata, lead):
         enable = self.ctrl & 1
         preset = self.ctrl >> 3 & 1
+        first_gear = min(max((self.ctrl >> 5) - 1, 0), 3)
+        wake_last = max(self.wake_cycles - 1, 0)
         start = enable and not self.enable_q
         count_now = from_gray(self.synced)
         slip = (count_now - self.count_prev) % 256 != 1
@@ -143,7 +164,11 @@ class Model:
         load = self.state == IDLE and start and preset
         run = self.state in (LADDER, TRACK)
         average = self.state == LADDER and self.count >= 32
-        step_down = self.state == LADDER and self.count == 63
+        window_end = self.state == LADDER and self.count == 63
+        leads = self.leads + lead
+        changes = self.changes + int(lead != self.lead_q and self.count > 32)
+        balanced = LEADS_MIN <= leads <= LEADS_MAX and changes >= CHANGES_MIN
+        step_down = window_end and balanced
         shift_p, shift_i = GEAR_SHIFTS[self.gear]
         integral, word, residue, code = filter_update(
             self.integral, self.residue, lead,
@@ -153,7 +178,7 @@ class Model:
 
         if we:
             if addr == CTRL:
-                self.ctrl = wdata & 0x1F
+                self.ctrl = wdata
             elif addr == BAND_PRESET:
                 self.band_preset = wdata
             elif addr == CODE_PRESET:
@@ -164,6 +189,13 @@ class Model:
                 self.gain_i = wdata
             elif addr == HOP_MARGIN:
                 self.hop_margin = wdata
+            elif addr == WAKE_CYCLES:
+                self.wake_cycles = wdata
+            elif addr == STEP_PRESET:
+                self.step_preset = wdata
+
+        self.lead_q = lead
+        self.leads, self.changes = (leads, changes) if average and not window_end else (0, 0)
 
         state = self.state
         self.enable_q = enable
@@ -171,29 +203,40 @@ class Model:
             self.state, self.bias_en, self.count, self.gear = IDLE, 0, 0, 0
         elif state == IDLE:
             if start:
-                self.count, self.gear = 0, 0
+                self.count, self.misses = 0, 0
                 if preset:
-                    self.state, self.bias_en, self.cal_fail = WAKE, 1, 0
+                    self.state, self.bias_en, self.cal_fail, self.gear = WAKE, 1, 0, first_gear
                     self.band = min(band_preset, 63)
                 else:
                     self.cal_fail = 1
         elif state == WAKE:
-            if self.count == 63:
-                self.state = LADDER
-            self.count = (self.count + 1) % 64
+            if self.count >= wake_last:
+                self.state, self.count = LADDER, 0
+            else:
+                self.count += 1
         elif state == LADDER:
-            if self.count == 63:
-                self.gear += 1
-                if self.gear == 4:
-                    self.state = TRACK
-            self.count = (self.count + 1) % 64
+            if not window_end:
+                self.count += 1
+            else:
+                self.count = 0
+                if balanced:
+                    self.misses = 0
+                    self.gear += 1
+                    if self.gear == 4:
+                        self.state = TRACK
+                elif self.gear > 0:
+                    self.gear -= 1
+                elif self.misses < MISSES_MAX - 1:
+                    self.misses += 1
+                else:
+                    self.state, self.bias_en, self.cal_fail, self.gear, self.misses = IDLE, 0, 1, 0, 0
 
         if load:
             self.integral, self.residue, self.code, self.total = code_preset << 12, 0, code_preset, 0
         elif run:
             self.integral = (self.total + word) >> 5 if step_down else integral
             self.residue, self.code = residue, code
-            if step_down:
+            if window_end:
                 self.total = 0
             elif average:
                 self.total += word
@@ -215,6 +258,7 @@ class Model:
             CTRL: self.ctrl, BAND_PRESET: self.band_preset, CODE_PRESET: self.code_preset,
             GAIN_P: self.gain_p, GAIN_I: self.gain_i, HOP_MARGIN: self.hop_margin,
             STATUS: self.state << 2 | self.cal_fail << 1 | self.locked, BAND: self.band, CODE: self.code,
+            WAKE_CYCLES: self.wake_cycles, STEP_PRESET: self.step_preset,
         }
         ratio = {0: 0b000, 1: 0b001}.get(self.ctrl >> 1 & 3, 0b010)
         return (self.code, self.band, ratio, self.bias_en, self.locked, self.cal_fail, registers.get(addr, 0))
@@ -242,7 +286,7 @@ class Stimulus:
     def run(self, leads, addr=STATUS, **kwargs):
         return [self.cycle(lead=lead, addr=addr, **kwargs) for lead in leads]
 
-    def start(self, band=20, code=100, ctrl=ctrl_register(), gain_p=None, gain_i=None):
+    def start(self, band=20, code=100, ctrl=ctrl_register(), gain_p=None, gain_i=None, wake_cycles=None):
         """Reset, program and enable; returns the index of the CTRL write."""
         self.reset()
         self.write(BAND_PRESET, band)
@@ -251,6 +295,8 @@ class Stimulus:
             self.write(GAIN_P, gain_p)
         if gain_i is not None:
             self.write(GAIN_I, gain_i)
+        if wake_cycles is not None:
+            self.write(WAKE_CYCLES, wake_cycles)
         return self.write(CTRL, ctrl)
 
     def expected(self):
@@ -356,6 +402,26 @@ def test_registers_and_preset_start(testbench):
     assert trace[-4]["rdata"] == 20 and trace[-1]["rdata"] == trace[-1]["code"]
 
 
+def test_wake_and_step_registers_read_back(testbench):
+    stimulus = Stimulus()
+    stimulus.reset()
+    resets = [stimulus.cycle(addr=addr) for addr in (WAKE_CYCLES, STEP_PRESET, CTRL)]
+    stimulus.write(WAKE_CYCLES, 0xA5)
+    stimulus.write(STEP_PRESET, 0x5A)
+    stimulus.write(CTRL, 0xF6)
+    for addr in range(11, 16):
+        stimulus.write(addr, 0xFF)
+    reads = [stimulus.cycle(addr=addr) for addr in range(16)]
+    trace = simulate(testbench, stimulus, "wake_and_step_registers")
+
+    assert [trace[k]["rdata"] for k in resets] == [64, 0, 0]
+    seen = {addr: trace[k]["rdata"] for addr, k in enumerate(reads)}
+    assert (seen[WAKE_CYCLES], seen[STEP_PRESET], seen[CTRL]) == (0xA5, 0x5A, 0xF6)
+    assert all(seen[addr] == 0 for addr in range(11, 16))
+    assert seen[HOP_MARGIN] == 16 and seen[STATUS] == 0
+    assert trace[reads[0]]["bias_en"] == 0
+
+
 # FILTER
 def test_proportional_ladder_and_latency(testbench):
     # One code of proportional gain and no integral gain: the code is the
@@ -380,23 +446,33 @@ def test_proportional_ladder_and_latency(testbench):
 
 
 def test_integral_ladder_and_mean_loading(testbench):
-    # An integral gain of 1/32 code and a steady lead = 0: the code ramps by
-    # 32/32, 16/32, 8/32 and 4/32 code a cycle down the ladder, and each step
-    # down loads the mean of the rung's last 32 words.
+    # An integral gain of 1/32 code. Each rung ramps up for 32 cycles, by
+    # 32/32, 16/32, 8/32 and 4/32 code a cycle, and then swings in groups of
+    # four lags and four leads, which passes the guard. Each step down loads
+    # the mean of the rung's last 32 words.
     stimulus = Stimulus()
     write = stimulus.start(code=20, gain_p=gain_register(0, 0), gain_i=gain_register(1, 7))
-    stimulus.run([0] * (FIRST_FILTER + 4 * RUNG + 40))
+    stimulus.run([0] * (FIRST_FILTER - 1))
+    stimulus.run(([0] * 32 + ([0] * 4 + [1] * 4) * 4) * 4 + [0] * 40)
     trace = simulate(testbench, stimulus, "integral_ladder")
 
     first = write + FIRST_FILTER
-    assert [trace[first + n]["code"] for n in range(RUNG)] == [21 + n for n in range(RUNG)]
-    # Mean of 53 to 84 is 68.5; the first step of rung 1 adds 0.5
-    assert trace[first + RUNG]["code"] == 69
-    ramp = [trace[first + RUNG + n]["code"] for n in range(RUNG)]
-    assert ramp[2] - ramp[0] == 1 and ramp[-1] - ramp[0] == 32
+    codes = [t["code"] for t in trace[first:]]
+    assert codes[:RUNG] == list(range(21, 53)) + [53, 54, 55, 56, 55, 54, 53, 52] * 4
+    # Rungs 2, 3 and 4 start from means of 54, 71 and 79.5 plus a first step of 0.5, 0.25 and 0.125
+    assert codes[RUNG] == 54 and codes[RUNG + 31] == 70
+    assert codes[2 * RUNG] == 71 and codes[2 * RUNG + 31] == 79
+    assert codes[3 * RUNG] == 79
+    # The words of each swing sum to whole codes, so the shaped codes sum to the same
+    for rung, mean in ((1, 71), (2, 79.5), (3, 83.75)):
+        assert sum(codes[rung * RUNG + 32:(rung + 1) * RUNG]) == 32 * mean
+    assert [state_of(trace[first + n * RUNG - 1]) for n in range(1, 5)] == [LADDER] * 3 + [TRACK]
+    assert state_of(trace[first + 4 * RUNG - 2]) == LADDER
 
 
 def test_code_saturates_at_both_rails(testbench):
+    # A lead held at one level fails every window, so the loop stays at rung 1
+    # with steps of 6 and 0.375 codes.
     for name, code, lead, rail in (("rail_high", 250, 0, 255), ("rail_low", 5, 1, 0)):
         stimulus = Stimulus()
         write = stimulus.start(code=code)
@@ -407,7 +483,9 @@ def test_code_saturates_at_both_rails(testbench):
         assert len(codes) == 233
         assert all(c == rail for c in codes[20:201])
         # Leaving the rail steps from the rail, not from a wrapped word
-        assert all(abs(c - rail) <= 3 for c in codes[201:]) and codes[-1] != rail
+        assert 5 <= abs(codes[201] - rail) <= 7
+        assert abs(codes[-1] - codes[201]) in (11, 12)
+        assert trace[-1]["cal_fail"] == 0 and trace[-1]["bias_en"] == 1
 
 
 def test_filter_matches_model_for_random_gains(testbench):
@@ -496,6 +574,170 @@ def test_start_without_preset_fails_and_ratio(testbench):
     assert all(t["cal_fail"] and not t["bias_en"] for t in trace[failed + 1:restart])
     assert trace[restart + 1]["cal_fail"] == 0 and trace[restart + 1]["bias_en"] == 1
     assert trace[stopped + 2]["bias_en"] == 0 and trace[stopped + 2]["rdata"] >> 2 & 7 == IDLE
+
+
+def test_short_wake_and_start_at_rung_4(testbench):
+    # With one code of proportional gain and no integral gain, the code is the
+    # preset plus or minus the rung's multiplier.
+    stimulus = Stimulus()
+    write = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0), wake_cycles=16,
+                           ctrl=ctrl_register(first_rung=4))
+    stimulus.run([0] * 17)
+    stimulus.run([k % 2 for k in range(RUNG + 20)])
+    leads = [line[4] for line in stimulus.lines]
+    trace = simulate(testbench, stimulus, "short_wake")
+
+    first = write + 18
+    assert trace[write + 1]["bias_en"] == 1 and state_of(trace[write + 1]) == WAKE
+    assert all(trace[k]["code"] == 100 for k in range(write + 1, first))
+    assert state_of(trace[first - 2]) == WAKE and state_of(trace[first - 1]) == LADDER
+    for k in range(first, first + RUNG):
+        assert trace[k]["code"] == 100 + (-2 if leads[k] else 2), f"rung 4, cycle {k - first}"
+    assert state_of(trace[first + RUNG]) == TRACK
+    for k in range(first + RUNG, len(trace)):
+        assert trace[k]["code"] == 100 + (-1 if leads[k] else 1), f"tracking, cycle {k - first - RUNG}"
+
+
+def test_wake_of_zero_runs_as_one(testbench):
+    stimulus = Stimulus()
+    writes = {}
+    for wake in (0, 1, 2, 255):
+        writes[wake] = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0),
+                                      wake_cycles=wake)
+        stimulus.run([0] * (first_filter(wake) + 3))
+    trace = simulate(testbench, stimulus, "wake_zero")
+
+    assert first_filter(0) == first_filter(1) == 3
+    for wake, write in writes.items():
+        first = write + first_filter(wake)
+        assert [trace[k]["code"] for k in (first - 1, first)] == [100, 116], f"wake {wake}"
+        assert [state_of(trace[k]) for k in (first - 2, first - 1)] == [WAKE, LADDER], f"wake {wake}"
+
+
+def test_first_rung_field(testbench):
+    stimulus = Stimulus()
+    writes = {}
+    for field in range(8):
+        writes[field] = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0),
+                                       ctrl=ctrl_register(first_rung=field))
+        stimulus.run([0] * (FIRST_FILTER + 1), addr=CTRL)
+    trace = simulate(testbench, stimulus, "first_rung")
+
+    gears = [0, 0, 1, 2, 3, 3, 3, 3]
+    for field, write in writes.items():
+        first = write + FIRST_FILTER
+        assert trace[first]["rdata"] == ctrl_register(first_rung=field)
+        assert trace[first - 1]["code"] == 100
+        assert trace[first]["code"] == 100 + MULTIPLIERS[gears[field]], f"field {field}"
+
+
+# GEAR LADDER
+def alternating(cycles):
+    return [k % 2 for k in range(cycles)]
+
+
+def test_slewing_window_steps_up_and_balanced_window_steps_down(testbench):
+    # With a proportional gain of 1 code and an integral gain of 1/16 code,
+    # rung 2 steps by 8 and 1 codes and rung 1 by 16 and 2, so every word is
+    # whole.
+    stimulus = Stimulus()
+    write = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(1, 8),
+                           ctrl=ctrl_register(first_rung=2))
+    stimulus.run([0] * (FIRST_FILTER - 1))
+    stimulus.run(alternating(32) + [1] * 13 + [0] * 19)
+    stimulus.run(alternating(32) + ([0] * 4 + [1] * 4) * 4)
+    stimulus.run([0] * 4)
+    trace = simulate(testbench, stimulus, "slewing_window")
+
+    first = write + FIRST_FILTER
+    codes = [t["code"] for t in trace[first:]]
+    assert codes[0] == 109
+    # The slewing window of 13 leads and one sign change fails. The integral
+    # word runs on from 106, where the mean of 96.875 would give 114 next.
+    assert codes[RUNG - 1] == 114
+    assert codes[RUNG] == 108 + 16
+    # Groups of four give 16 leads and 7 sign changes and pass, so the mean of
+    # 110 is loaded in place of the integral word of 106
+    assert codes[2 * RUNG - 1] == 106 - 16
+    assert codes[2 * RUNG] == 111 + 8
+    assert all(state_of(t) == LADDER and t["cal_fail"] == 0 for t in trace[first:])
+
+
+GUARD_CASES = [
+    # name, leads of the last 32 cycles, lead of cycle 31, passes
+    ("leads_8", [0] * 10 + [1] * 4 + [0] * 10 + [1] * 4 + [0] * 4, 0, True),
+    ("leads_7", [0] * 10 + [1] * 4 + [0] * 10 + [1] * 3 + [0] * 5, 0, False),
+    ("leads_24", [1] * 10 + [0] * 4 + [1] * 10 + [0] * 4 + [1] * 4, 1, True),
+    ("leads_25", [1] * 10 + [0] * 4 + [1] * 11 + [0] * 3 + [1] * 4, 1, False),
+    ("changes_4", [0] * 6 + [1] * 8 + [0] * 8 + [1] * 8 + [0] * 2, 0, True),
+    ("changes_3", [0] * 8 + [1] * 8 + [0] * 8 + [1] * 8, 0, False),
+    ("change_at_cycle_32", [0] * 8 + [1] * 8 + [0] * 8 + [1] * 8, 1, False),
+    ("lead_at_cycle_63", [0] * 4 + [1] * 3 + [0] * 4 + [1] * 4 + [0] * 16 + [1], 0, True),
+]
+
+
+def test_guard_limits(testbench):
+    # Proportional gain only, so a pass gives the rung-3 step of 4 codes about
+    # the loaded mean and a failure the rung-1 step of 16 about the preset.
+    stimulus = Stimulus()
+    writes = []
+    for _, last, before, _ in GUARD_CASES:
+        writes.append(stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0),
+                                     ctrl=ctrl_register(first_rung=2)))
+        stimulus.run([0] * (FIRST_FILTER - 1))
+        stimulus.run([before] * 32 + last + [0] * 2)
+    trace = simulate(testbench, stimulus, "guard_limits")
+
+    for (name, last, _, passes), write in zip(GUARD_CASES, writes):
+        assert len(last) == 32, name
+        leads = sum(last)
+        next_window = write + FIRST_FILTER + RUNG
+        mean = 100 + (32 - 2 * leads) / 4
+        assert trace[next_window]["code"] == (mean + 4 if passes else 116), name
+
+
+def test_off_balance_rung_steps_up_to_cal_fail(testbench):
+    stimulus = Stimulus()
+    write = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0),
+                           ctrl=ctrl_register(first_rung=4))
+    stimulus.run([1] * (FIRST_FILTER - 1 + 7 * RUNG + 10))
+    stimulus.write(CTRL, ctrl_register(enable=0))
+    stimulus.run([1] * 2)
+    restart = stimulus.write(CTRL, ctrl_register())
+    stimulus.run([1] * 3)
+    trace = simulate(testbench, stimulus, "cal_fail")
+
+    first = write + FIRST_FILTER
+    end = first + 7 * RUNG - 1
+    for window, step in enumerate([2, 4, 8, 16, 16, 16, 16]):
+        codes = {trace[k]["code"] for k in range(first + window * RUNG, first + (window + 1) * RUNG)}
+        assert codes == {100 - step}, f"window {window}"
+    assert not any(t["cal_fail"] for t in trace[write:end])
+    assert all(t["bias_en"] for t in trace[write + 1:end])
+    assert state_of(trace[end - 1]) == LADDER
+    assert (trace[end]["cal_fail"], trace[end]["bias_en"], trace[end]["rdata"]) == (1, 0, 0b00010)
+    assert all(t["cal_fail"] and not t["bias_en"] and t["code"] == 84 for t in trace[end:restart + 1])
+    assert all(state_of(t) == IDLE for t in trace[end:end + 10])
+    assert (trace[restart + 1]["cal_fail"], trace[restart + 1]["bias_en"]) == (0, 1)
+    assert state_of(trace[restart + 1]) == WAKE
+
+
+def test_a_pass_clears_the_rung_1_failures(testbench):
+    # Three failures at rung 1, a pass, a failure at rung 2, then four more
+    # failures at rung 1 before cal_fail rises.
+    stimulus = Stimulus()
+    write = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0))
+    stimulus.run([1] * (FIRST_FILTER - 1))
+    failed = [1] * RUNG
+    stimulus.run(failed * 3 + alternating(RUNG) + failed * 5 + [1] * 4)
+    trace = simulate(testbench, stimulus, "pass_clears")
+
+    first = write + FIRST_FILTER
+    steps = [trace[first + window * RUNG]["code"] for window in range(9)]
+    assert steps == [84, 84, 84, 116, 92, 84, 84, 84, 84]
+    end = first + 9 * RUNG - 1
+    assert not any(t["cal_fail"] for t in trace[write:end])
+    assert trace[end]["cal_fail"] == 1 and state_of(trace[end]) == IDLE
 
 
 # CO-SIMULATION
