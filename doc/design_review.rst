@@ -98,14 +98,14 @@ row in ``signoff/pending``.
      - A 6-bit bank, sized from the spread measured at the extreme
        conditions.
      - ``dco`` bench at the four extreme conditions, recorded in the
-       datasheet notes (``doc/oscillator.rst``).
+       oscillator notes (Extreme conditions before the bank was fixed).
    * - 10
      - The ``loop`` bench would repeat block measurements before a long
        transistor run and exceed the default 30-minute limit.
      - Risks CI by time-out
      - ``loop`` measures only the presets, and its ``minutes`` is set with a
        reason.
-     - ``loop`` timed once at each corner, in ``doc/loop.rst``.
+     - ``loop`` bench wall time at each corner, in the closed-loop notes.
    * - 11
      - The noise shaper's error is 0.29 code rms and raises the detector's rms
        error by about 20 %.

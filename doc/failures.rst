@@ -109,7 +109,31 @@ at a fixed code in its open-loop segment and stops above 0.1 code.
 
 A rung that had not settled still handed its mean to the next one. The ladder
 now steps down only after a window of balanced and alternating decisions, and
-a failed window goes up a rung.
+a failed window goes up a rung. The whole transistor loop now locks at tt,
+ss_hot and ff_cold.
+
+Bias held through a fast start
+------------------------------
+
+To save the bias wait, we tried to start the loop from an operating point with
+the bias nodes held at their enabled values and to write the registers on a
+burst of reference edges 0.5 ns apart. The logic's reset holds ``bias_en``
+low during the burst, and 3.5 ns were enough for the enable circuit to shut
+the multiplier. The ring fell to 333 MHz and was still 1 % slow 150 ns after
+the enable, so the wait could not be cut to 16 or 20 cycles as planned. The
+loop now starts powered down, as a preset start on the chip does, and waits
+the reset value of ``WAKE_CYCLES``.
+
+Phase step against the model
+----------------------------
+
+With a 100 ps step the transistor loop recovered half the step in 25, 19 and
+30 cycles at tt, ss_hot and ff_cold, and the time-domain model from the same
+presets in 25, 26 and 24. The 20 % limit is missed at ss_hot and ff_cold.
+The limit cycle's phase at the step accounts for up to 2 cycles. A likely
+cause of the rest, not yet checked, is that the model takes the code gain
+averaged over codes 96 to 160, while the locked loop dithers over a few codes
+whose local step can differ. Not fixed yet.
 
 Band plates left floating
 -------------------------

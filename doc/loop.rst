@@ -42,7 +42,8 @@ Procedure
    An operating point with the bias already on would need the logic's
    outputs forced during the reset, which no ideal source may do, and holding
    the bias nodes through the burst alone did not help: the enable circuit
-   shuts the multiplier within the burst, and the ring took 150 ns to recover.
+   shuts the multiplier within the burst, and the ring was still 1 % slow
+   150 ns after the enable.
 3. Open-loop segment. While the logic waits for the bias, the code is fixed.
    The script stops three reference cycles before the first decision and
    measures the settling time from ``bias_en`` (the output frequency in 10 ns
@@ -85,3 +86,68 @@ buffer. It is stepped at the same cycle, and ``step_error_pct`` is the
 difference of the two half-recovery times over the model's. We use the
 largest step that the comparison allows, because the bang-bang limit cycle's
 phase at the step moves the half-recovery time by up to two cycles.
+
+Results
+-------
+
+These figures come from the CI run of ``signoff run signoff/pll.toml`` on
+the schematic, with the three corners side by side on an 8-core machine. The
+loop is noiseless, so its phase error is the bang-bang dither and not random
+jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Preset band, code
+     - Code gain (MHz), code delay (ns)
+     - Settling after enable (ns), wander (code rms)
+     - Start error (ps)
+     - Lock after first decision (us)
+     - Peak, mean error while held (ps)
+     - Analog power (mW)
+     - Half-recovery, transistors and model (cycles)
+     - Wall time (s)
+   * - tt
+     - 14, 126
+     - 0.4287, 0.873
+     - 330, 0.042
+     - 49.1
+     - 1.92
+     - 9.9, 5.1
+     - 7.38
+     - 25, 25
+     - 3276
+   * - ss_hot
+     - 6, 104
+     - 0.4226, 1.017
+     - 430, 0.042
+     - 51.7
+     - 1.92
+     - 7.6, 3.4
+     - 6.43
+     - 19, 26
+     - 3001
+   * - ff_cold
+     - 29, 127
+     - 0.4419, 0.745
+     - 260, 0.029
+     - 48.0
+     - 1.92
+     - 7.2, 1.9
+     - 8.52
+     - 30, 24
+     - 3889
+
+Every corner passed rung 4's first window and locked after 64 + 128 cycles.
+Each run simulated 3.74 to 3.76 us of transistor time, of which 0.41 to 0.46
+us is the preset run of ring, DAC and bias alone. The model agrees with the
+transistors on the step at tt and misses by 25 to 27 % at the other two
+corners, which is open in ``signoff/pending``.
+
+In scratch runs of the same bench before the start error was cut from 100 to
+50 ps, rung 4's first window failed at tt and ss_hot, the ladder went up to
+rung 3 and back, and lock came 3.2 us after the first decision with 4.6 us of
+transistor time.
+
+.. image:: figures/lock_transient.png

@@ -42,25 +42,32 @@ an overlap of at least a third of the fine range.
      - Fine range (%)
    * - tt
      - 398 to 425
-     - 1516 to 1616
-     - 0.683 to 0.690
-     - 23.6 to 83.2
-     - 10.28 to 11.36
+     - 1524 to 1644
+     - 0.614 to 0.644
+     - 8.9 to 100.0
+     - 10.10 to 12.22
    * - ss_hot
-     - 291 to 322
-     - 1291 to 1380
-     - 0.625 to 0.629
-     - 25.3 to 99.2
-     - 10.45 to 11.58
+     - 291 to 321
+     - 1324 to 1407
+     - 0.575 to 0.590
+     - 15.2 to 108.8
+     - 10.24 to 12.21
    * - ff_cold
-     - 549 to 596
-     - 1749 to 2004
-     - 0.732 to 0.742
-     - 21.2 to 70.4
-     - 10.03 to 11.21
+     - 548 to 596
+     - 1747 to 2025
+     - 0.657 to 0.683
+     - 10.5 to 90.0
+     - 9.90 to 11.99
+
+These are the runs after the open plates were held at ``vring`` (Design
+failures, band plates left floating), made with ``signoff sim signoff/pll.toml dco`` at each
+corner. The held plates sit at about 0.9 V rather than floating near 0.5 V,
+so the open capacitance is lower and the top band runs 2 to 3 % faster than
+before. The largest band step grew accordingly, and the least overlap fell
+from 0.625 to 0.575 at ss_hot.
 
 Note that an extracted ring can run at 0.45 to 0.8 of its schematic, so the
-23 % margin on the top frequency at ss, -40 C and 1.71 V may not survive
+32 % margin on the top frequency at ss, -40 C and 1.71 V may not survive
 extraction. About 12 % more ring current (0.25 mW) would restore it.
 
 Extreme conditions before the bank was fixed
@@ -108,7 +115,9 @@ The top step is now 3.0 to 4.4 %.
 Behavioural fit at typical
 --------------------------
 
-Measured at tt, 27 C and 1.8 V with settled scratch decks of the schematic.
+Measured at tt, 27 C and 1.8 V with settled scratch decks of the schematic,
+before the open band plates were held at ``vring``. The held plates raise
+these frequencies by about 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -149,5 +158,7 @@ Open items
   and ``vring`` averaged over a period reaches 90 % in 1.04 ns. Measured as an
   equivalent phase delay from the logic's edge it is 0.80 ns, so the target is
   not met. The last 2 to 3 % settles in about 20 ns through the bias line.
+  The ``loop`` bench measures this delay at every corner from the DAC inputs
+  and the model takes it, so the comparison with the transistors carries it.
 - With the bias disabled the restorer rests at its trip point and draws about
   140 uA. The ring has no enable of its own.

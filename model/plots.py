@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import dco_figures
+from . import dco_figures, loop
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc" / "figures"
@@ -22,8 +22,10 @@ def one_file(folder, name):
 
 def lock_transient(folder):
     table = np.genfromtxt(one_file(folder, "loop_track.csv"), delimiter=",", names=True)
+    # From the first decision; before it the bias and ring are still starting
+    table = table[loop.FIRST_DECISION - loop.BURST_EDGES:]
     if table.size < 10:
-        sys.exit("plots: the loop track holds fewer than ten cycles")
+        sys.exit("plots: the loop track holds fewer than ten cycles after the first decision")
     time_us = table["time_ns"] / 1e3
     figure, (phase, code) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     phase.plot(time_us, table["phase_error_ps"], lw=0.8)
@@ -35,7 +37,7 @@ def lock_transient(folder):
     code.set_ylabel("DAC code")
     code.set_xlabel("time (us)")
     code.grid(alpha=0.3)
-    phase.set_title("Transistor loop at tt, 1000 MHz (schematic, noiseless)", fontsize=9)
+    phase.set_title("Whole transistor loop at tt, 1000 MHz, loop bench (schematic, noiseless)", fontsize=9)
     figure.tight_layout()
     figure.savefig(FIGURES / "lock_transient.png")
 

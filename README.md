@@ -23,28 +23,41 @@ DAC. A 6-bit bank of MIM capacitors sets the band.
 ## Results
 
 Figures come from `signoff` runs of the schematic (no layout is drawn yet).
-"Pending" rows are listed with their reason in `signoff/pending`.
+"Pending" rows are listed with their reason in `signoff/pending`. The loop
+runs are noiseless, so their phase errors are the bang-bang dither and not
+random jitter.
 
 | Specification row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | Lowest band frequency (`dco_lowest`) | at most 800 MHz | 596 MHz worst (ff_cold, -40 C, 1.89 V) | `dco` bench, 3 corners x 6 conditions, schematic | met |
-| Highest band frequency (`dco_highest`) | at least 1000 MHz | 1291 MHz worst (ss_hot, -40 C, 1.71 V) | `dco` bench, as above | met |
-| Adjacent-band overlap (`dco_overlap`) | at least 0.333 of the fine range | 0.625 worst (ss_hot) | `dco` bench, as above | met |
+| Highest band frequency (`dco_highest`) | at least 1000 MHz | 1324 MHz worst (ss_hot, -40 C, 1.71 V) | `dco` bench, as above | met |
+| Adjacent-band overlap (`dco_overlap`) | at least 0.333 of the fine range | 0.575 worst (ss_hot, 125 C, 1.71 V) | `dco` bench, as above | met |
 | Detector static phase error (`detector_offset`) | within 25 ps | 1.83 ps worst (ss_hot) | `bbpd` bench, 3 corners, schematic | met on the schematic; extracted detector not built |
 | Detector error, mean +-3 sigma (`detector_offset_3sigma`) | within 25 ps | -5.25 to +7.53 ps worst (ss_hot, 30 samples) | `bbpd` bench, 30 mismatch samples a corner, schematic | met on the schematic; extracted detector not built |
-| Lock at typical (`lock_typical`) | locked | 0: the phase ran to +1.5 ns in tracking gear and the lock flag never rose | `loop` bench at tt, whole transistor loop with the logic through `d_cosim`, schematic | not met, pending |
-| Lock at every corner (`lock_corners`) | locked | behavioural settling run only at ss_hot and ff_cold | `loop` bench | pending |
-| Analog power (`analog_power`) | under 20 mW | not measured, since it is taken over locked cycles | `loop` bench at tt, schematic | pending |
-| Model against transistors on a phase step (`model_agreement`) | within 20 % | not measured | `loop` bench | pending |
+| Lock at typical (`lock_typical`) | locked | 1: locked 1.92 us after the first decision from a 49 ps start error, held within 9.9 ps | `loop` bench at tt, whole transistor loop with the logic through `d_cosim`, schematic | met |
+| Lock at every corner (`lock_corners`) | locked | 1 at tt, ss_hot and ff_cold, each in 1.92 us | `loop` bench, whole transistor loop at tt, ss_hot and ff_cold, schematic | met |
+| Analog power (`analog_power`) | under 20 mW | 7.38 mW (6.43 at ss_hot, 8.52 at ff_cold) | `loop` bench at tt, over the locked cycles, schematic | met |
+| Model against transistors on a phase step (`model_agreement`) | within 20 % | 0.0 % at tt, 26.9 % at ss_hot, 25.0 % at ff_cold | `loop` bench: 100 ps step, half-recovery of the transistors against the noiseless time-domain model | not met at two corners, pending (attempt 1 of 3) |
 | Cold start (`cold_start`) | within 20 us | not measured | `model` bench, not built | pending |
 | Phase margin (`phase_margin`) | at least 50 deg | not measured | `model` bench, not built | pending |
 | Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | not measured | `model` bench, not built | pending |
 | Integrated jitter, estimate (`jitter`) | at most 12 ps rms (stretch 9) | not measured | `model` bench, not built | pending |
 | Temperature ramp slips and peak error (`ramp_*`) | no slip, under 100 ps | not measured | `model` bench, not built | pending |
 | Logic bench (`logic_bench`) | no failure | not measured | cocotb bench, not built | pending |
-| Outputs unknown after reset (`logic_reset`) | none | 0 of 467 checks in the Icarus reset test (pytest), not yet a signoff bench | `tests/test_rtl.py` | pending |
+| Outputs unknown after reset (`logic_reset`) | none | 0 in the Icarus reset test (pytest), not yet a signoff bench | `tests/test_rtl.py` | pending |
 | Logic flow rows (`flow_*`, `setup_*`, `hold_*`, `logic_power`) | no violation, no negative slack, 5 % derate | not measured | OpenROAD flow, not built | pending |
 | Total power (goal) | under 20 mW | not measured | needs the logic's power from the flow | pending |
+
+The `loop` bench at each corner, from the CI run below (whole transistor
+loop, schematic, noiseless):
+
+| Corner | Preset band, code | Start error (ps) | Lock after the first decision (us) | Peak error while held (ps) | Analog power (mW) | Step half-recovery, transistors and model (cycles) | Transistor time (us) | Wall time (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14, 126 | 49.1 | 1.92 | 9.9 | 7.38 | 25, 25 | 3.75 | 55 |
+| ss_hot | 6, 104 | 51.7 | 1.92 | 7.6 | 6.43 | 19, 26 | 3.76 | 50 |
+| ff_cold | 29, 127 | 48.0 | 1.92 | 7.2 | 8.52 | 30, 24 | 3.74 | 65 |
+
+![Lock transient at tt](doc/figures/lock_transient.png)
 
 ## Sign-off
 
@@ -70,12 +83,17 @@ set-up:
 typical. `bash .ci/run` is what CI runs: it installs what it needs, runs
 `make check` and prints `signoff/pending`.
 
-One clean-clone run of `.ci/run` on this 8-core machine took 87 minutes of
-wall time (214 CPU minutes). Installation, the build and the tests took about
-3 minutes, the `dco` and `bbpd` benches about 20, and the rest is the whole
-transistor loop at typical on one core. That run was of an earlier commit, in
-which `lock_typical` and `analog_power` were not yet listed as pending, so it
-ended SIGNOFF FAIL on those two rows alone.
+One clean-clone run of `.ci/run` on this 8-core machine, with an empty HOME,
+took 97 minutes of wall time (408 CPU minutes). Installation, the build and
+the tests took about 3 minutes and the `dco` and `bbpd` benches about 32. The
+three corners of the whole transistor loop then ran side by side for 50 to 65
+minutes. That run ended SIGNOFF FAIL on `model_agreement` alone, which was
+then listed as pending; the run was not repeated after that change.
+
+`make loop-behavioural CORNER=ss_hot` runs the fallback settling run that the
+specification allows, with the oscillator and divider fitted to the preset run
+of that corner. Its figures carry the prefix `behavioural_` and no row judges
+them.
 
 ## Layout
 
