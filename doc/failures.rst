@@ -130,10 +130,16 @@ Phase step against the model
 With a 100 ps step the transistor loop recovered half the step in 25, 19 and
 30 cycles at tt, ss_hot and ff_cold, and the time-domain model from the same
 presets in 25, 26 and 24. The 20 % limit is missed at ss_hot and ff_cold.
-The limit cycle's phase at the step accounts for up to 2 cycles. A likely
-cause of the rest, not yet checked, is that the model takes the code gain
-averaged over codes 96 to 160, while the locked loop dithers over a few codes
-whose local step can differ. Not fixed yet.
+The limit cycle's phase at the step accounts for up to 2 cycles. The model
+takes the code gain averaged over codes 96 to 160, while the locked loop
+dithers over a few codes. A ring-only run of every second code within 6 of
+each lock code showed the DAC's local step to be uneven. At ff_cold the
+two-code steps run from 0.28 to 0.63 MHz a code against an average of 0.436,
+and the lowest lies across codes 125 to 127 where the loop locks, which fits
+the slower recovery there. At ss_hot they run from 0.40 to 0.47 against
+0.421, which does not explain the faster recovery. The binary LSB weights,
+made of series stacks of the unit source, are the likely source of the
+unevenness. Not fixed yet.
 
 Band plates left floating
 -------------------------
