@@ -27,6 +27,11 @@ SPAN = 10e-9                  # measured part of each step
 SLOPE_CODES = (96, 160)
 CODE_STEP = 16                # for the equivalent delay of a code change
 STEP_SETTLED = 30e-9
+# Single-code steps of the DAC scatter by up to 2 to 1 about the mean slope
+# where the binary LSBs carry, and the phase step's recovery dithers the code
+# over one code below the lock point, so the model takes its gain there.
+LOCAL_CODES = (-2, -1, 0, 1)  # about the preset code
+LOCAL_SPAN = 30e-9            # whole divider periods
 
 # LOOP RUN
 BURST_PERIOD = 0.5e-9
@@ -106,6 +111,7 @@ class Presets:
     per_code: float           # Hz a code in that band
     code_delay: float         # equivalent delay of a code change at the DAC inputs, s
     transistor_time: float
+    local: dict = None        # {code: Hz} about the preset code, in LOCAL_SPAN windows
 
 
 def preset_deck(setting, band, code):
@@ -161,17 +167,18 @@ class PresetSearch:
             self.session.command(*lines)
         self.band, self.code = band, code
 
-    def frequency(self, band, code):
-        if (band, code) in self.table:
+    def frequency(self, band, code, span=SPAN):
+        if span == SPAN and (band, code) in self.table:
             return self.table[band, code]
         settle = BAND_SETTLE if band != self.band else CODE_SETTLE
         self.set(band, code)
         start = self.session.now() + settle
-        self.session.run_to(start + SPAN)
+        self.session.run_to(start + span)
         wave = self.session.vectors(["v(clk_out)"])
         edges = measure.crossings(wave["time"], wave["v(clk_out)"], self.vdd / 2)
-        found = measure.window_frequencies(edges, start, start + SPAN, SPAN)[0]
-        self.table[band, code] = found
+        found = measure.window_frequencies(edges, start, start + span, span)[0]
+        if span == SPAN:
+            self.table[band, code] = found
         return found
 
 
@@ -227,8 +234,51 @@ def measure_presets(setting, folder, target):
         wave = session.vectors(["v(clk_out)"])
         edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2)
         delay = measure.step_delay(edges, at, at - SPAN, at + STEP_SETTLED, at + STEP_SETTLED + 2 * SPAN)
+
+        # LOCAL GAIN
+        at = session.now()
+        search.set(band, code + LOCAL_CODES[0])
+        session.run_to(at + STEP_SETTLED)
+        local = {}
+        for offset in LOCAL_CODES:
+            near = code + offset
+            if 0 <= near <= 255:
+                local[near] = search.frequency(band, near, LOCAL_SPAN)
         elapsed = session.now()
-    return Presets(band, code, found, per_code, delay, elapsed)
+    return Presets(band, code, found, per_code, delay, elapsed, local)
+
+
+def local_gain(local, target, direction):
+    """Centre code and Hz a code over the one code that the recovery from a phase step crosses.
+
+    local maps consecutive codes to frequencies, and the curve between them is taken
+    as straight. The centre is where it crosses target, nearest the middle of the
+    table, and direction (-1 or +1) is the way the code moves as the loop recovers.
+    """
+    if direction not in (-1, 1):
+        raise BenchError(f"direction {direction!r} is not -1 or +1")
+    codes = sorted(local) if local else []
+    if len(codes) < 2 or any(b - a != 1 for a, b in zip(codes, codes[1:])):
+        raise BenchError(f"the local table needs two or more consecutive codes, got {codes}")
+    frequencies = np.array([local[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(frequencies)):
+        raise BenchError("the local table holds a frequency that is not a number")
+    middle = (codes[0] + codes[-1]) / 2
+    centres = []
+    for index in range(len(codes) - 1):
+        low, high = frequencies[index], frequencies[index + 1]
+        if low != high and min(low, high) <= target <= max(low, high):
+            centres.append(codes[index] + (target - low) / (high - low))
+    if not centres:
+        raise BenchError(f"the local table from code {codes[0]} to {codes[-1]} never crosses {target / 1e6:.3f} MHz")
+    centre = min(centres, key=lambda code: abs(code - middle))
+    other = centre + direction
+    if not codes[0] <= other <= codes[-1]:
+        raise BenchError(f"the local table ends before code {other:.2f}")
+    gain = (np.interp(other, codes, frequencies) - target) / direction
+    if gain <= 0:
+        raise BenchError(f"the frequency falls with code between {min(centre, other):.2f} and {max(centre, other):.2f}")
+    return float(centre), float(gain)
 
 
 # LOOP RUN
@@ -434,9 +484,10 @@ def model_step(presets, start_error, step_cycle):
     """Half-recovery of the noiseless, bit-exact time-domain model started from the same presets."""
     target = RATIO / REF_PERIOD
     settling = min(max(presets.code_delay + LOGIC_TO_DAC, 0.0), REF_PERIOD / 2)
-    parameters = loop_model.Parameters(ratio=RATIO, kdco=float(presets.per_code), settling=settling)
-    centre = presets.code + (target - presets.frequency) / presets.per_code
-    model = loop_model.Loop(parameters, code=presets.code, centre=float(centre), error=float(start_error))
+    # A delayed reference reads as an early divided edge, so the code falls as the loop recovers
+    centre, gain = local_gain(presets.local, target, -1 if STEP > 0 else 1)
+    parameters = loop_model.Parameters(ratio=RATIO, kdco=gain, settling=settling)
+    model = loop_model.Loop(parameters, code=presets.code, centre=centre, error=float(start_error))
     model.start_ladder(FIRST_RUNG - 1)
     before = model.run(step_cycle)
     model.step_reference(STEP)
@@ -472,6 +523,7 @@ def main():
         print(f"preset_error_codes = {(target - presets.frequency) / presets.per_code:.3f}")
         print(f"code_gain_mhz = {presets.per_code / 1e6:.4f}")
         print(f"code_delay_ns = {presets.code_delay * 1e9:.3f}")
+        print("local_mhz = " + " ".join(f"{code}:{f / 1e6:.4f}" for code, f in sorted(presets.local.items())))
         result = loop_run(setting, folder, presets, behavioural_core if behavioural else transistor_core)
     except (BenchError, SessionError, measure.MeasureError, raw.RawError) as error:
         sys.exit(f"loop: {error}")
@@ -525,7 +577,7 @@ def report(setting, presets, result, show, behavioural):
             cycles, _ = step_half_recovery(track, result.step_at - 0.3 * REF_PERIOD, BASELINE_CYCLES)
             step_cycle = int(np.flatnonzero(track.times >= result.step_at - 0.3 * REF_PERIOD)[0]) - start
             predicted = model_step(presets, track.error[start], step_cycle)
-        except (measure.MeasureError, loop_model.ModelError) as error:
+        except (measure.MeasureError, loop_model.ModelError, BenchError) as error:
             sys.exit(f"loop: phase step not measured: {error}")
         show("step_ps", f"{STEP * 1e12:.0f}")
         show("step_half_recovery_cycles", cycles)

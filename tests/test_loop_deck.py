@@ -121,3 +121,34 @@ def test_half_recovery_counts_cycles_from_the_step():
         loop.step_half_recovery(late, times[30] - 1e-9, 12)
     with pytest.raises(measure.MeasureError):
         loop.step_half_recovery(track, times[5], 12)
+
+
+# LOCAL GAIN
+LOCAL = {10: 999.0e6, 11: 999.4e6, 12: 1000.2e6, 13: 1000.5e6}
+
+
+def test_local_gain_takes_the_code_below_the_centre_when_the_code_falls():
+    centre, gain = loop.local_gain(LOCAL, 1000e6, -1)
+    assert centre == pytest.approx(11.75)
+    assert gain == pytest.approx(0.7e6)
+
+
+def test_local_gain_takes_the_code_above_when_the_code_rises():
+    centre, gain = loop.local_gain(LOCAL, 1000e6, 1)
+    assert centre == pytest.approx(11.75)
+    assert gain == pytest.approx(0.425e6)
+
+
+@pytest.mark.parametrize("table, target", [
+    ({10: 999.0e6, 12: 1000.2e6, 13: 1000.5e6}, 1000e6),
+    ({10: 999.0e6, 11: float("nan"), 12: 1000.2e6}, 1000e6),
+    (LOCAL, 1001e6),
+    ({10: 999.0e6, 11: 999.9e6}, 999.8e6),
+    ({10: 1000.4e6, 11: 999.6e6, 12: 999.2e6}, 1000e6),
+    ({10: 1000.6e6, 11: 1000.2e6, 12: 999.8e6, 13: 1000.4e6}, 1000e6),
+    ({}, 1000e6),
+    (None, 1000e6),
+])
+def test_local_gain_fails_on_a_garbled_table(table, target):
+    with pytest.raises(loop.BenchError):
+        loop.local_gain(table, target, -1)
