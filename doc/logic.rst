@@ -41,11 +41,13 @@ Registers
      - mantissa 6, shift 3 (0.0117 code)
    * - 5
      - ``HOP_MARGIN``
-     - stored for drift tracking
+     - distance from a rail in codes that starts a hop, clamped by the logic
+       to (255 - step - 24) / 2
      - 16
    * - 6
      - ``STATUS``
-     - locked [0], cal_fail [1], sequencer state [4:2], hop count [7:5] (reads 0)
+     - locked [0], cal_fail [1], sequencer state [4:2], hop count [7:5]
+       (drift hops since the start, modulo 8)
      - 0
    * - 7, 8
      - ``BAND``, ``CODE``
@@ -57,74 +59,213 @@ Registers
      - 64
    * - 10
      - ``STEP_PRESET``
-     - band step in DAC codes for a preset start, stored for drift tracking
+     - band step in DAC codes for drift tracking until one is learnt, 0 for
+       none
      - 0
    * - 11 to 15
      - unused
      - read 0
      - 0
 
-Operation
----------
+Sequencer states
+----------------
+
+``STATUS`` reads the state as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Name
+     - Filter
+   * - 0
+     - ``IDLE``
+     - held
+   * - 1
+     - ``WAKE``
+     - held
+   * - 2
+     - ``LADDER``
+     - rungs 1 to 4
+   * - 3
+     - ``TRACK``
+     - tracking gains
+   * - 4
+     - ``SEARCH``
+     - held at mid-code
+   * - 5
+     - ``FREQ``
+     - frequency-loop gears
+   * - 6
+     - ``ALIGN``
+     - word held, the code dithers about the integral word
+   * - 7
+     - ``MEASURE``
+     - tracking gains, word averaged
+
+Cold start
+----------
+
+Writing ``CTRL`` with enable set and preset clear starts the loop from
+nothing. On the next edge ``bias_en`` rises, the band goes to 32 and the code
+to 128, and the sequencer waits 64 cycles for the bias and the ring.
+
+The band search then decides the six bank bits from the top. Setting a bit
+switches capacitance in, so band 0 is the fastest and band 63 the slowest. A
+trial band runs for 8 settling cycles and then counts divided edges over 64
+cycles, 72 cycles a bit. A count above 64 means the trial still runs faster
+than the target and keeps its bit. The search therefore ends on the slowest
+band that is faster than the target at mid-code.
+
+The frequency loop works on the difference between the divided and the
+reference edge counts, which is the phase error quantised to one reference
+period. Until that difference first moves, the code is forced to 255 for 32
+cycles and then to 0, so that it moves within a few tens of cycles whatever
+the band. The first move sets the threshold, and three sliding gears with
+fixed steps follow it:
+
+- 32 cycles with a proportional step of 128 codes and an integral step of 4,
+- 48 cycles with 32 and 1,
+- 64 cycles with 8 and 1/4.
+
+In each gear the integral word converges in about 32 cycles while the code
+chatters about the threshold. The integral word of the last gear is handed
+on. An integral word at code 0 (band too fast) or 255 (band too slow) at the
+end of the first gear or of the last ends the attempt. The band then moves by
+one towards the target and the loop starts again, twice at most. ``cal_fail``
+rises when a railed loop has no band left to move to or has used its two
+retries, when the count has not moved after 256 cycles, or when the count
+difference ends outside 0 and 1. ``cal_fail`` lowers ``bias_en`` and returns
+the sequencer to ``IDLE``.
+
+The frequency loop locks the divided edge near the falling reference edge,
+up to half a reference period from where the detector works. Before the
+ladder the divided edge is therefore moved by single output periods through
+``ratio``. The filter is held, and ``lead`` is read three edges after each
+move, when the decision of the second reference edge after it arrives. The
+first reading picks the direction. A late edge (``lead`` at 0) is moved
+earlier with modulus N - 1 until ``lead`` reads 1, and an early one later
+with N + 1 until it reads 0. At N = 8 there is no modulus 7, so a late edge
+is moved later round the reference period until it reads early and then
+late. After 15 moves the ladder starts anyway. The ladder then starts at rung
+1.
+
+Band-step measurement
+---------------------
+
+Drift tracking needs the band step in codes. After the ladder of a cold start
+the sequencer averages the filter word over 128 cycles in tracking gear. It
+then moves to the neighbouring band on the side of the target, band + 1 when
+the mean is below mid-code and band - 1 otherwise. On band 63 it always moves
+to 62, and on band 0 to 1. No step is known yet, so the frequency loop finds
+the code in the neighbour, the divided edge is aligned again, and the ladder
+starts at rung 2. After the ladder a second 128-cycle average is taken, and
+the difference of the two means is the step. The loop stays in the
+neighbour.
+
+When the frequency loop rails in the neighbour, which happens on an end band
+whose inner neighbour cannot reach the target, the loop returns to the band it
+left with the integral word loaded with the first mean, aligns, runs the ladder
+from rung 2 and tracks without a learnt step. ``STEP_PRESET``, if not 0, then
+stands in for it.
+
+A preset start skips the measurement and takes its step from
+``STEP_PRESET``.
+
+Preset start
+------------
 
 Writing ``CTRL`` with enable and preset set starts the loop from the preset
 band and code. On the next edge ``bias_en`` rises, the band and code take the
 presets, and the integral word is loaded with ``CODE_PRESET``. The sequencer
 waits ``WAKE_CYCLES`` cycles for the bias and the ring to settle, so the first
 filter update comes ``WAKE_CYCLES`` + 2 cycles after the edge that writes
-``CTRL`` (66 with the reset value). It then runs the detector loop on a ladder
-of gears, entered at the rung that ``CTRL`` names. Rungs 1 to 4 multiply the
-proportional and integral gains by 16 and 32, 8 and 16, 4 and 8, and 2 and 4,
-and tracking runs at 1 and 1. A preset start never enters tracking directly.
+``CTRL`` (66 with the reset value). It then runs the ladder from the rung
+that ``CTRL`` names. A preset start never enters tracking directly.
 
-Each rung runs windows of 64 cycles. Over the last 32 cycles of a window the
-sequencer sums the filter word for the rung mean, counts the cycles with
-``lead`` at 1, and counts the changes of ``lead`` from one cycle to the next,
-the first cycle of the 32 only setting the previous value. The window passes
-when ``lead`` was 1 in 8 to 24 cycles and changed at least 4 times. A settled
-rung limit-cycles about four leads and four lags, whereas a rung still slewing
-through zero can meet the lead count alone and would hand over a wrong mean,
-so both counts are required.
+The transistor loop runs this start. Its outputs are recorded cycle by cycle
+in ``tests/cases/preset_start_trace.txt`` for a fixed pseudo-random ``lead``
+sequence and a steady divided clock, and the logic must reproduce them
+exactly.
+
+Gear ladder
+-----------
+
+Rungs 1 to 4 multiply the proportional and integral gains by 16 and 32, 8
+and 16, 4 and 8, and 2 and 4, and tracking runs at 1 and 1. Each rung runs
+windows of 64 cycles. Over the last 32 cycles of a window the sequencer sums
+the filter word for the rung mean, counts the cycles with ``lead`` at 1, and
+counts the changes of ``lead`` from one cycle to the next, the first cycle of
+the 32 only setting the previous value. The window passes when ``lead`` was 1
+in 8 to 24 cycles and changed at least 4 times. A settled rung limit-cycles
+about four leads and four lags, whereas a rung still slewing through zero can
+meet the lead count alone and would hand over a wrong mean, so both counts
+are required.
 
 A passing window steps down one rung and loads the integral word with the
-rung mean. After rung 4 comes tracking. A failing window steps up one rung and
-starts a new window without loading the mean, so the integral word runs on. We
-go up rather than repeat the rung because a rung entered several codes off
-swings for longer than one window while it converges, and a second window
-would fail as well.
+rung mean. After rung 4 comes tracking, or an average of the step
+measurement when one is due. A failing window steps up one rung and starts a
+new window without loading the mean, so the integral word runs on. We go up
+rather than repeat the rung because a rung entered several codes off swings
+for longer than one window while it converges, and a second window would
+fail as well. At rung 1 a failing window stays at rung 1, and four failing
+windows in a row there raise ``cal_fail``. A passing window at any rung
+clears the count.
+
+Filter
+------
 
 The filter word has 8 integer and 12 fractional bits and saturates at both
-rails. A lead decision (divided edge early) lowers the word. A first-order
-noise shaper requantises the word to the 8-bit code. ``lead`` is retimed by the
-detector on the falling edge of ``ref``, sampled on the next rising edge, and
-the code register loads on that same edge, so a decision shows in the phase
-two reference samples after it was made.
+rails. A lead decision (divided edge early) lowers the word. In the frequency
+loop the decision is instead a count difference above the threshold. A
+first-order noise shaper requantises the word to the 8-bit code. ``lead`` is
+retimed by the detector on the falling edge of ``ref``, sampled on the next
+rising edge, and the code register loads on that same edge, so a decision
+shows in the phase two reference samples after it was made. The gains are
+never scaled by the band step, because that would move the bandwidth with
+the ratio.
+
+Drift tracking
+--------------
+
+In tracking the filter word is also averaged over back-to-back blocks of 128
+cycles. With the hop-enable bit of ``CTRL`` set and a step known, the
+tracker hops when the integer part of the integral word is below the margin
+(band + 1) or above 255 minus the margin (band - 1). The margin is
+``HOP_MARGIN`` clamped to (255 - step - 24) / 2, so that a re-centred word
+always lands clear of the opposite margin. Hop checks run only in tracking,
+so they are held off until a ladder has ended.
+
+On the edge that changes the band the integral word and the code move by the
+predicted step. The prediction is the last learnt step when the hop crosses
+the boundary it was learnt on. One band further along it is scaled by
+s/(1 + s), the change of a binary bank's step from band to band, with s the
+step's share of the frequency taken as step / 2570 (a fine range of 10 % over
+255 codes). The ladder then starts at rung 2, and after it a 128-cycle average
+gives the step again from the means either side of the hop.
+
+Lock
+----
 
 ``locked`` is evaluated over back-to-back windows of 128 tracking cycles. It
 rises at the end of a window in which lead was 1 for 48 to 80 cycles and the
-synchronised divided-edge count advanced by exactly one every cycle. A slip
-clears it at once. The first flop of the count's synchroniser is clocked on
-the falling edge of ``ref_clk``, 5 ns away from the divided edge in lock.
+synchronised divided-edge count advanced by exactly one every cycle. An
+unbalanced window clears it. Through a hop the flag holds until the loop
+tracks again. The first flop of the count's synchroniser is clocked on the
+falling edge of ``ref_clk``, 5 ns away from the divided edge in lock.
 
-At rung 1 a failing window stays at rung 1. Four failing windows in a row there
-raise ``cal_fail``, hold the code, lower ``bias_en`` and return the sequencer
-to ``IDLE``, where it waits for enable to be written low and then high again.
-A passing window at any rung clears the count.
+A slip of the edge count while ``locked`` is high is a loss of lock. The flag
+falls at once and the sequencer starts the ladder again at rung 1 from the
+same band and integral word.
 
-Not built yet
--------------
+Model
+-----
 
-A start without preset sets ``cal_fail`` and stays idle. The parts below are
-in ``signoff/pending`` and must follow these rules when they are built:
-
-- Band search and frequency loop as in the plan. Before the ladder, the
-  divided edge is moved by single output periods through ``ratio`` until
-  ``lead`` flips, because the frequency loop leaves the phase up to a
-  reference period off and the ladder alone takes up to 254 cycles to remove
-  it, against 80 with the alignment.
-- Band-step measurement. ``band`` never wraps. On an end band the step is
-  measured towards the inner neighbour.
-- Drift tracking. A hop enters the ladder at the second rung, since the third
-  rung overshoots 100 ps on a 4-code re-centring error. A boundary crossed
-  again reuses its learnt step unscaled. The tracking gains are never scaled by
-  the learnt band step, because that moves the bandwidth with the ratio.
+``model.loop_model`` holds a cycle model of this logic that is bit-exact
+with the RTL (``Controller``), and runs it around an oscillator table with the
+divider, the detector and its offset, a seeded random walk of the ring and the
+DAC settling (``ClosedLoop``). ``cold_start`` and ``ramp`` are its entry
+points. ``tests/test_sequencer.py`` replays the model's logic inputs through
+the RTL in Icarus and compares every output in every cycle through a cold
+start, two forced retries, a start with no band for the target, both end
+bands, a hop and a loss of lock.

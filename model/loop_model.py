@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from numba import njit
 
 REF_PERIOD = 10e-9
 REF_FREQUENCY = 1 / REF_PERIOD
@@ -76,6 +77,8 @@ class Parameters:
     ring_sigma: float = 0.0                         # random walk a reference cycle, s
     offset: float = 0.0                             # detector offset, s, positive reads as early
     seed: int = 1
+    hop_margin: int = 16                            # HOP_MARGIN, codes
+    step_preset: int = 0                            # STEP_PRESET, band step in codes, 0 for none
 
     def __post_init__(self):
         if isinstance(self.ratio, bool) or not isinstance(self.ratio, (int, np.integer)) or self.ratio not in RATIOS:
@@ -89,6 +92,8 @@ class Parameters:
         _real("ring_sigma", self.ring_sigma, 0.0, REF_PERIOD / 10)
         _real("offset", self.offset, -REF_PERIOD / 2, REF_PERIOD / 2)
         _whole("seed", self.seed, 0)
+        _whole("hop_margin", self.hop_margin, 0, 255)
+        _whole("step_preset", self.step_preset, 0, 255)
 
     @property
     def target(self):
@@ -341,3 +346,768 @@ def linear_loop(parameters, sigma, points=20000):
     else:
         crossover = margin = math.nan
     return Linear(detector, proportional / (2 * math.pi * REF_PERIOD), closed_loop, crossover, margin)
+
+
+# CONTROLLER
+# A cycle model of the logic, written as the RTL is, with every register in
+# one integer array so that Numba can run it inside the closed loop.
+REGISTER_NAMES = ("CTRL", "BAND_PRESET", "CODE_PRESET", "GAIN_P", "GAIN_I", "HOP_MARGIN", "STATUS", "BAND", "CODE",
+                  "WAKE_CYCLES", "STEP_PRESET")
+CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET = range(11)
+HOP_MARGIN_RESET = 16
+WAKE_CYCLES_RESET = 64
+STEP_PRESET_RESET = 0
+
+# Sequencer states, as read in STATUS
+IDLE, WAKE, LADDER_STATE, TRACK, SEARCH, FREQ, ALIGN, MEASURE = range(8)
+
+# Band search
+COLD_WAKE_LAST = 63
+COUNT_FIRST = 8
+COUNT_LAST = 71
+EDGES_TARGET = 64
+
+# Frequency loop
+FORCE_HIGH_LAST = 31
+FIRST_GEAR_LAST = 31
+SECOND_GEAR_LAST = 79
+ENGAGE_LAST = 255
+SLIDE_LAST = 143
+RETRIES_MAX = 2
+FREQUENCY_STEPS = ((1 << 19, 1 << 14), (1 << 17, 1 << 12), (1 << 15, 1 << 10))   # (proportional, integral) LSBs
+
+# Alignment
+ALIGN_READ = 3
+ALIGN_LIMIT = 15
+
+# Drift tracking
+BLOCK_CYCLES = 128
+CLEARANCE = 24
+SHARE, SHARE_SHIFT = 51, 17     # s / (1 + s) of a step is close to step / 2570 codes
+
+# Lock
+LOCK_WINDOW = 128
+ONES_MIN, ONES_MAX = 48, 80
+
+(R_CTRL, R_BAND_PRESET, R_CODE_PRESET, R_GAIN_P, R_GAIN_I, R_HOP_MARGIN, R_WAKE, R_STEP_PRESET,
+ R_ENABLE_Q, R_STATE, R_BIAS_EN, R_BAND, R_CAL_FAIL, R_COUNT, R_GEAR, R_MISSES, R_COLD, R_BIT, R_EDGES, R_RETRIES,
+ R_ENGAGED, R_ERROR, R_ALIGN_STEPS, R_ALIGN_FIRST, R_ALIGN_LATER, R_SEEN_EARLY, R_RATIO_STEP, R_MEASURE_PENDING,
+ R_LEARN_PENDING, R_HOPPING, R_HOPS, R_LEAD_Q, R_LEADS, R_CHANGES,
+ R_INTEGRAL, R_RESIDUE, R_CODE, R_TOTAL,
+ R_BLOCK, R_BLOCK_TOTAL, R_MEAN_LAST, R_MEAN_VALID, R_MEAN_BEFORE, R_STEP, R_STEP_VALID, R_BOUNDARY,
+ R_BOUNDARY_VALID, R_CROSSING, R_CROSSING_UP,
+ R_SYNCED, R_COUNT_PREV, R_LOCK_CYCLE, R_ONES, R_LOCKED,
+ R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, STATE_SIZE) = range(59)
+
+
+def controller_reset():
+    """Register array of the logic just after reset."""
+    s = np.zeros(STATE_SIZE, dtype=np.int64)
+    s[R_BAND_PRESET] = 32
+    s[R_CODE_PRESET] = 128
+    s[R_GAIN_P] = GAIN_P_RESET
+    s[R_GAIN_I] = GAIN_I_RESET
+    s[R_HOP_MARGIN] = HOP_MARGIN_RESET
+    s[R_WAKE] = WAKE_CYCLES_RESET
+    s[R_STEP_PRESET] = STEP_PRESET_RESET
+    return s
+
+
+@njit(cache=True)
+def _from_gray(value):
+    result = 0
+    while value:
+        result ^= value
+        value >>= 1
+    return result
+
+
+@njit(cache=True)
+def _gain_step(register, gear_shift):
+    shift = (register >> 3) + gear_shift
+    if shift > 21:
+        shift = 21
+    return (register & 7) << shift
+
+
+@njit(cache=True)
+def _move(value, step, down):
+    if down:
+        return 0 if step > value else value - step
+    return min(value + step, WORD_MAX)
+
+
+@njit(cache=True)
+def _predict(s, crossed):
+    step = s[R_STEP]
+    if not s[R_BOUNDARY_VALID] or crossed == s[R_BOUNDARY]:
+        return step
+    correction = ((step * (step >> FRACTION_BITS) * SHARE) >> SHARE_SHIFT) & WORD_MAX
+    if crossed > s[R_BOUNDARY]:
+        return (step - correction) & WORD_MAX
+    return (step + correction) & WORD_MAX
+
+
+@njit(cache=True)
+def _ratio(s):
+    select = s[R_CTRL] >> 1 & 3
+    base = select if select < 2 else 2
+    if s[R_RATIO_STEP] == 2:
+        return (base + 1) & 7
+    if s[R_RATIO_STEP] == 1:
+        return (base - 1) & 7
+    return base
+
+
+@njit(cache=True)
+def _read(s, addr):
+    if addr == CTRL:
+        return s[R_CTRL]
+    if addr == BAND_PRESET:
+        return s[R_BAND_PRESET]
+    if addr == CODE_PRESET:
+        return s[R_CODE_PRESET]
+    if addr == GAIN_P:
+        return s[R_GAIN_P]
+    if addr == GAIN_I:
+        return s[R_GAIN_I]
+    if addr == HOP_MARGIN:
+        return s[R_HOP_MARGIN]
+    if addr == STATUS:
+        return s[R_HOPS] << 5 | s[R_STATE] << 2 | s[R_CAL_FAIL] << 1 | s[R_LOCKED]
+    if addr == BAND:
+        return s[R_BAND]
+    if addr == CODE:
+        return s[R_CODE]
+    if addr == WAKE_CYCLES:
+        return s[R_WAKE]
+    if addr == STEP_PRESET:
+        return s[R_STEP_PRESET]
+    return 0
+
+
+@njit(cache=True)
+def _clock(s, we, addr, wdata, lead, capture):
+    """One rising edge of ref_clk. capture is the Gray count taken on the falling edge before it."""
+    ctrl = s[R_CTRL]
+    enable = ctrl & 1
+    preset = ctrl >> 3 & 1
+    hop_enable = ctrl >> 4 & 1
+    first_rung = ctrl >> 5
+    ratio_select = ctrl >> 1 & 3
+    state = s[R_STATE]
+    count = s[R_COUNT]
+    band = s[R_BAND]
+    gear = s[R_GEAR]
+    engaged = s[R_ENGAGED]
+    error = s[R_ERROR]
+    integral = s[R_INTEGRAL]
+    level = integral >> FRACTION_BITS
+    hopping = s[R_HOPPING] == 1
+
+    # EDGE COUNT
+    count_now = _from_gray(s[R_SYNCED])
+    advance = (count_now - s[R_COUNT_PREV]) & 255
+    slip = advance != 1
+    start = enable and not s[R_ENABLE_Q]
+
+    # FILTER CONTROL
+    freq = state == FREQ
+    run = state == LADDER_STATE or state == TRACK or state == MEASURE or freq or state == ALIGN
+    average = state == LADDER_STATE and count >= 32
+    window_end = state == LADDER_STATE and count == RUNG_CYCLES - 1
+    tracking = state == TRACK
+    averaging = state == TRACK or state == MEASURE
+    if freq:
+        filter_gear = 5 if not engaged or count <= FIRST_GEAR_LAST else 6 if count <= SECOND_GEAR_LAST else 7
+        decision = (error > 0) if engaged else count > FORCE_HIGH_LAST
+    else:
+        filter_gear = gear
+        decision = lead == 1
+    hold_integral = (freq and not engaged) or state == ALIGN
+    hold_proportional = state == ALIGN
+
+    # LOOP FILTER
+    if filter_gear >= 5:
+        step_p, step_i = FREQUENCY_STEPS[filter_gear - 5]
+    elif filter_gear == 4:
+        step_p, step_i = _gain_step(s[R_GAIN_P], 0), _gain_step(s[R_GAIN_I], 0)
+    else:
+        step_p, step_i = _gain_step(s[R_GAIN_P], 4 - filter_gear), _gain_step(s[R_GAIN_I], 5 - filter_gear)
+    if hold_proportional:
+        step_p = 0
+    if hold_integral:
+        step_i = 0
+    integral_next = _move(integral, step_i, decision)
+    word = _move(integral_next, step_p, decision)
+    shaped = word + s[R_RESIDUE]
+    rung_total = s[R_TOTAL] + word
+
+    # WINDOW GUARD
+    window_leads = s[R_LEADS] + lead
+    window_changes = s[R_CHANGES] + (1 if lead != s[R_LEAD_Q] and (count & 31) != 0 else 0)
+    balanced = LEADS_MIN <= window_leads <= LEADS_MAX and window_changes >= CHANGES_MIN
+    step_down = window_end and balanced
+
+    # DRIFT TRACKING
+    block_total = s[R_BLOCK_TOTAL] + word
+    block_end = averaging and s[R_BLOCK] == BLOCK_CYCLES - 1
+    block_mean = block_total >> 7
+    step_up = _predict(s, band)
+    step_back = _predict(s, (band - 1) & 63)
+    room = 255 - (s[R_STEP] >> FRACTION_BITS)
+    margin = 0 if room < CLEARANCE else min((room - CLEARANCE) >> 1, s[R_HOP_MARGIN])
+    near_low = level < margin
+    near_high = level > 255 - margin
+
+    # SEQUENCER DECISIONS
+    edges_next = (s[R_EDGES] + advance) & 511
+    faster = edges_next > EDGES_TARGET
+    band_decided = band if faster else band & ~(1 << s[R_BIT]) & 63
+    delta = 3 if advance > 3 else advance
+    error_next = min(max(error + delta - 1, -32), 31)
+    fll_start = state == SEARCH and count == COUNT_LAST and s[R_BIT] == 0
+    railed = level == 0 or level == 255
+    fll_check = freq and engaged == 1 and (count == SLIDE_LAST or (count == FIRST_GEAR_LAST and railed))
+    fll_good = not railed and (error == 0 or error == 1)
+    fll_timeout = freq and engaged == 0 and error == 0 and count == ENGAGE_LAST
+    probe = s[R_PROBE] == 1
+    later_now = (lead == 1 or ratio_select == 0) if s[R_ALIGN_FIRST] else s[R_ALIGN_LATER] == 1
+    seen_now = s[R_SEEN_EARLY] == 1 or lead == 1
+    aligned = (seen_now and lead == 0) if later_now else lead == 1
+    toward_up = False if band == 63 else True if band == 0 else not (block_mean >> 19)
+    hop_now = (tracking and hop_enable == 1 and s[R_STEP_VALID] == 1
+               and ((near_low and band != 63) or (near_high and band != 0)))
+    relock = s[R_LOCKED] == 1 and slip and (tracking or state == MEASURE or state == LADDER_STATE)
+    go = enable == 1 and not relock
+    fll_retry = (fll_check and not probe and s[R_RETRIES] != RETRIES_MAX
+                 and ((level == 0 and band != 63) or (level == 255 and band != 0)))
+    fll_return = probe and ((fll_check and not fll_good) or fll_timeout)
+    measure_end = go and state == MEASURE and block_end
+    move = (measure_end and not s[R_LEARN_PENDING]) or (go and hop_now)
+    move_up = toward_up if state == MEASURE else near_low
+    learn = measure_end and s[R_LEARN_PENDING] == 1
+    load = False
+    load_word = 0
+    if enable and state == IDLE and start:
+        load = True
+        load_word = s[R_CODE_PRESET] << FRACTION_BITS if preset else 128 << FRACTION_BITS
+    elif go and (fll_start or fll_retry or (state == MEASURE and move)):
+        load = True
+        load_word = 128 << FRACTION_BITS
+    elif go and fll_return:
+        load = True
+        load_word = s[R_MEAN_BEFORE]
+    elif move:
+        load = True
+        load_word = min(integral + step_up, WORD_MAX) if move_up else max(integral - step_back, 0)
+    difference = block_mean - s[R_MEAN_BEFORE] if s[R_CROSSING_UP] else s[R_MEAN_BEFORE] - block_mean
+
+    s[R_LEAD_Q] = lead
+    if average and not window_end:
+        s[R_LEADS], s[R_CHANGES] = window_leads, window_changes
+    else:
+        s[R_LEADS], s[R_CHANGES] = 0, 0
+
+    # SEQUENCER
+    s[R_ENABLE_Q] = enable
+    s[R_RATIO_STEP] = 0
+    if not enable:
+        s[R_STATE], s[R_BIAS_EN], s[R_COUNT], s[R_GEAR] = IDLE, 0, 0, 0
+        s[R_HOPPING], s[R_MEASURE_PENDING], s[R_LEARN_PENDING], s[R_PROBE] = 0, 0, 0, 0
+    elif relock:
+        s[R_STATE], s[R_COUNT], s[R_GEAR], s[R_MISSES] = LADDER_STATE, 0, 0, 0
+        s[R_HOPPING], s[R_LEARN_PENDING] = 0, 0
+    elif state == IDLE:
+        if start:
+            s[R_COUNT], s[R_MISSES], s[R_HOPS] = 0, 0, 0
+            s[R_STATE], s[R_BIAS_EN], s[R_CAL_FAIL] = WAKE, 1, 0
+            s[R_HOPPING], s[R_LEARN_PENDING] = 0, 0
+            if preset:
+                s[R_COLD] = 0
+                s[R_BAND] = min(s[R_BAND_PRESET], 63)
+                s[R_GEAR] = 0 if first_rung <= 1 else min(first_rung - 1, 3)
+                s[R_MEASURE_PENDING] = 0
+            else:
+                s[R_COLD], s[R_BAND], s[R_GEAR], s[R_BIT], s[R_EDGES], s[R_RETRIES] = 1, 32, 0, 5, 0, 0
+                s[R_MEASURE_PENDING] = 1
+    elif state == WAKE:
+        wake_last = COLD_WAKE_LAST if s[R_COLD] else max(s[R_WAKE] - 1, 0)
+        s[R_COUNT] = count + 1
+        if count >= wake_last:
+            s[R_STATE] = SEARCH if s[R_COLD] else LADDER_STATE
+            s[R_COUNT], s[R_EDGES] = 0, 0
+    elif state == SEARCH:
+        s[R_COUNT] = count + 1
+        if count >= COUNT_FIRST:
+            s[R_EDGES] = edges_next
+        if count == COUNT_LAST:
+            s[R_COUNT], s[R_EDGES] = 0, 0
+            if s[R_BIT] == 0:
+                s[R_STATE], s[R_BAND], s[R_ENGAGED], s[R_ERROR] = FREQ, band_decided, 0, 0
+            else:
+                s[R_BAND] = band_decided | 1 << (s[R_BIT] - 1)
+                s[R_BIT] -= 1
+    elif state == FREQ:
+        s[R_COUNT] = (count + 1) & 255
+        s[R_ERROR] = error_next
+        if not engaged and error != 0:
+            s[R_ENGAGED], s[R_COUNT] = 1, 0
+            if error < 0:
+                s[R_ERROR] = error_next + 1
+        if fll_check or fll_timeout:
+            s[R_COUNT], s[R_ENGAGED] = 0, 0
+            if fll_retry:
+                s[R_BAND] = band + 1 if level == 0 else band - 1
+                s[R_RETRIES] += 1
+                s[R_ERROR] = 0
+            elif fll_check and fll_good:
+                s[R_STATE], s[R_ALIGN_STEPS], s[R_ALIGN_FIRST], s[R_SEEN_EARLY] = ALIGN, 0, 1, 0
+                s[R_ENTRY_GEAR] = s[R_PROBE]
+            elif fll_return:
+                s[R_STATE], s[R_ALIGN_STEPS], s[R_ALIGN_FIRST], s[R_SEEN_EARLY] = ALIGN, 0, 1, 0
+                s[R_ENTRY_GEAR] = 1
+                s[R_BAND] = band - 1 if s[R_CROSSING_UP] else band + 1
+                s[R_PROBE], s[R_LEARN_PENDING] = 0, 0
+            else:
+                s[R_STATE], s[R_BIAS_EN], s[R_CAL_FAIL] = IDLE, 0, 1
+    elif state == ALIGN:
+        s[R_COUNT] = count + 1
+        if count == ALIGN_READ:
+            s[R_ALIGN_FIRST], s[R_ALIGN_LATER], s[R_SEEN_EARLY], s[R_COUNT] = 0, int(later_now), int(seen_now), 0
+            if aligned or s[R_ALIGN_STEPS] == ALIGN_LIMIT:
+                s[R_STATE], s[R_GEAR], s[R_MISSES], s[R_PROBE] = LADDER_STATE, s[R_ENTRY_GEAR], 0, 0
+            else:
+                s[R_RATIO_STEP] = 2 if later_now else 1
+                s[R_ALIGN_STEPS] += 1
+    elif state == LADDER_STATE:
+        s[R_COUNT] = count + 1
+        if window_end:
+            s[R_COUNT] = 0
+            if balanced:
+                s[R_MISSES] = 0
+                s[R_GEAR] = gear + 1
+                if gear == TRACKING - 1:
+                    pending = s[R_MEASURE_PENDING] or s[R_LEARN_PENDING]
+                    s[R_STATE] = MEASURE if pending else TRACK
+                    s[R_HOPPING] = 1 if s[R_HOPPING] and s[R_LEARN_PENDING] else 0
+            elif gear != 0:
+                s[R_GEAR] = gear - 1
+            elif s[R_MISSES] == MISSES_MAX - 1:
+                s[R_STATE], s[R_BIAS_EN], s[R_CAL_FAIL], s[R_GEAR], s[R_MISSES] = IDLE, 0, 1, 0, 0
+            else:
+                s[R_MISSES] += 1
+    elif state == MEASURE:
+        if block_end:
+            if s[R_LEARN_PENDING]:
+                s[R_STATE], s[R_LEARN_PENDING], s[R_HOPPING] = TRACK, 0, 0
+            else:
+                s[R_STATE], s[R_COUNT], s[R_ENGAGED], s[R_ERROR], s[R_PROBE] = FREQ, 0, 0, 0, 1
+                s[R_MEASURE_PENDING], s[R_LEARN_PENDING] = 0, 1
+                s[R_BAND] = band + 1 if toward_up else band - 1
+    elif state == TRACK:
+        if hop_now:
+            s[R_STATE], s[R_COUNT], s[R_GEAR], s[R_MISSES] = LADDER_STATE, 0, 1, 0
+            s[R_BAND] = band + 1 if near_low else band - 1
+            s[R_HOPPING] = 1
+            s[R_LEARN_PENDING] = 1 if s[R_MEAN_VALID] or block_end else 0
+            s[R_HOPS] = (s[R_HOPS] + 1) & 7
+            s[R_MOVES] += 1
+
+    # LOOP FILTER REGISTERS
+    if load:
+        s[R_INTEGRAL], s[R_RESIDUE], s[R_CODE], s[R_TOTAL] = load_word, 0, load_word >> FRACTION_BITS, 0
+    elif run:
+        s[R_INTEGRAL] = (rung_total >> 5) & WORD_MAX if step_down else integral_next
+        s[R_RESIDUE] = shaped & FRACTION_MASK
+        s[R_CODE] = CODE_MAX if shaped >> 20 else shaped >> FRACTION_BITS
+        if window_end:
+            s[R_TOTAL] = 0
+        elif average:
+            s[R_TOTAL] = rung_total
+
+    # DRIFT TRACKING REGISTERS
+    if start or move:
+        s[R_BLOCK], s[R_BLOCK_TOTAL], s[R_MEAN_VALID] = 0, 0, 0
+    elif not averaging:
+        s[R_BLOCK], s[R_BLOCK_TOTAL] = 0, 0
+    else:
+        s[R_BLOCK] = (s[R_BLOCK] + 1) & 127
+        if block_end:
+            s[R_BLOCK_TOTAL], s[R_MEAN_LAST], s[R_MEAN_VALID] = 0, block_mean, 1
+        else:
+            s[R_BLOCK_TOTAL] = block_total
+    if start:
+        s[R_STEP] = s[R_STEP_PRESET] << FRACTION_BITS
+        s[R_STEP_VALID] = 1 if s[R_STEP_PRESET] != 0 else 0
+        s[R_BOUNDARY_VALID] = 0
+    else:
+        if move:
+            s[R_MEAN_BEFORE] = block_mean if block_end else s[R_MEAN_LAST]
+            s[R_CROSSING] = band if move_up else (band - 1) & 63
+            s[R_CROSSING_UP] = int(move_up)
+        if learn:
+            s[R_STEP] = 0 if difference < 0 else difference
+            s[R_STEP_VALID], s[R_BOUNDARY], s[R_BOUNDARY_VALID] = 1, s[R_CROSSING], 1
+            s[R_LEARNT] += 1
+
+    # SYNCHRONISER AND LOCK
+    s[R_SYNCED], s[R_COUNT_PREV] = capture, count_now
+    if slip:
+        s[R_LOCK_CYCLE], s[R_ONES], s[R_LOCKED] = 0, 0, 0
+    elif not tracking:
+        s[R_LOCK_CYCLE], s[R_ONES] = 0, 0
+        if not hopping:
+            s[R_LOCKED] = 0
+    else:
+        ones = s[R_ONES] + lead
+        if s[R_LOCK_CYCLE] == LOCK_WINDOW - 1:
+            s[R_ONES] = 0
+            s[R_LOCKED] = 1 if ONES_MIN <= ones <= ONES_MAX else 0
+        else:
+            s[R_ONES] = ones
+        s[R_LOCK_CYCLE] = (s[R_LOCK_CYCLE] + 1) % LOCK_WINDOW
+
+    # REGISTER WRITES
+    if we:
+        if addr == CTRL:
+            s[R_CTRL] = wdata
+        elif addr == BAND_PRESET:
+            s[R_BAND_PRESET] = wdata
+        elif addr == CODE_PRESET:
+            s[R_CODE_PRESET] = wdata
+        elif addr == GAIN_P:
+            s[R_GAIN_P] = wdata
+        elif addr == GAIN_I:
+            s[R_GAIN_I] = wdata
+        elif addr == HOP_MARGIN:
+            s[R_HOP_MARGIN] = wdata
+        elif addr == WAKE_CYCLES:
+            s[R_WAKE] = wdata
+        elif addr == STEP_PRESET:
+            s[R_STEP_PRESET] = wdata
+
+
+@njit(cache=True)
+def _gray(value):
+    return value ^ (value >> 1)
+
+
+@njit(cache=True)
+def _outputs(s, addr, out):
+    out[0] = s[R_CODE]
+    out[1] = s[R_BAND]
+    out[2] = _ratio(s)
+    out[3] = s[R_BIAS_EN]
+    out[4] = s[R_LOCKED]
+    out[5] = s[R_CAL_FAIL]
+    out[6] = _read(s, addr)
+
+
+class Controller:
+    """The logic alone, clocked from Python with the inputs of each rising edge of ref_clk."""
+
+    def __init__(self):
+        self.state = controller_reset()
+
+    def clock(self, we, addr, wdata, lead, capture):
+        _clock(self.state, int(we), int(addr), int(wdata), int(lead), int(capture))
+
+    def outputs(self, addr):
+        out = np.zeros(7, dtype=np.int64)
+        _outputs(self.state, int(addr), out)
+        return tuple(int(value) for value in out)
+
+
+# CLOSED LOOP
+# Analog state, in seconds and output cycles
+(A_CYCLE, A_SINCE, A_REMAINING, A_FREQUENCY, A_LEAD, A_COUNT, A_CAPTURE, A_CARRY, A_ERROR, A_UNWRAPPED, A_ANCHOR,
+ A_OUTPUT_SLIPS, A_REFERENCE_SLIPS, A_PEAK, A_MEASURING, A_UNLOCKED, ANALOG_SIZE) = range(17)
+FORCED_SHARE = 0.25     # frequency offset that rails the frequency loop in a forced retry
+
+# Recorded columns
+TRACE_COLUMNS = ("lead", "edges", "we", "addr", "wdata", "code", "band", "ratio", "bias_en", "locked", "cal_fail",
+                 "rdata")
+
+
+@njit(cache=True)
+def _oscillator(temperatures, low, high, band, code, temperature):
+    if temperatures.size == 1:
+        index, share = 0, 0.0
+    else:
+        index = np.searchsorted(temperatures, temperature) - 1
+        index = min(max(index, 0), temperatures.size - 2)
+        share = (temperature - temperatures[index]) / (temperatures[index + 1] - temperatures[index])
+    if share == 0.0:
+        f_low, f_high = low[index, band], high[index, band]
+    else:
+        f_low = low[index, band] + share * (low[index + 1, band] - low[index, band])
+        f_high = high[index, band] + share * (high[index + 1, band] - high[index, band])
+    return f_low + (f_high - f_low) * code / CODE_MAX
+
+
+@njit(cache=True)
+def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, slope, settling, sigma, offset, seed,
+         forced, stop_on_lock, trace, errors):
+    """Logic and oscillator for up to cycles reference cycles; returns the cycles run.
+
+    A rising edge of ref_clk runs the logic with the decision of the reference edge
+    before it and the Gray count taken on the falling edge between them. The band and
+    code it sets take effect after settling, and each divided period takes the
+    modulus that the logic drives when it starts.
+    """
+    np.random.seed(seed)
+    out = np.zeros(7, dtype=np.int64)
+    half = REF_PERIOD / 2
+    next_write = 0
+    while next_write < writes.shape[0] and writes[next_write, 0] < a[A_CYCLE]:
+        next_write += 1
+    for k in range(cycles):
+        cycle = int(a[A_CYCLE])
+        we, addr, wdata = 0, read_addr, 0
+        if next_write < writes.shape[0] and writes[next_write, 0] == cycle:
+            we, addr, wdata = 1, writes[next_write, 1], writes[next_write, 2]
+            next_write += 1
+        lead_in = int(a[A_LEAD])
+        _clock(s, we, addr, wdata, lead_in, int(a[A_CAPTURE]))
+        _outputs(s, addr, out)
+
+        # OSCILLATOR
+        modulus = 8 + out[2]
+        f_prev = a[A_FREQUENCY]
+        f_new = 0.0
+        if out[3] == 1:
+            f_new = _oscillator(temperatures, low, high, out[1], out[0], temperature + slope * cycle)
+            if s[R_STATE] == FREQ and s[R_RETRIES] < forced:
+                f_new *= 1 + FORCED_SHARE if s[R_RETRIES] % 2 == 0 else 1 - FORCED_SHARE
+        if sigma > 0 and f_new > 0:
+            a[A_REMAINING] += np.random.standard_normal() * sigma * f_new
+
+        # DETECTOR
+        remaining = a[A_REMAINING]
+        if f_prev > 0 and remaining <= f_prev * settling:
+            ahead = remaining / f_prev
+        elif f_new > 0:
+            ahead = settling + (remaining - f_prev * settling) / f_new
+        else:
+            ahead = np.inf
+        behind = a[A_SINCE]
+        error = behind if behind < ahead else -ahead
+        a[A_LEAD] = 1.0 if error + offset > 0 else 0.0
+
+        # PHASE RECORD
+        if a[A_MEASURING] > 0:
+            change = error - a[A_ERROR]
+            if change >= half:
+                change -= REF_PERIOD
+                a[A_REFERENCE_SLIPS] += 1
+            elif change < -half:
+                change += REF_PERIOD
+                a[A_REFERENCE_SLIPS] += 1
+            a[A_UNWRAPPED] += change
+            period_out = REF_PERIOD / modulus
+            while a[A_UNWRAPPED] - a[A_ANCHOR] >= period_out:
+                a[A_ANCHOR] += period_out
+                a[A_OUTPUT_SLIPS] += 1
+            while a[A_UNWRAPPED] - a[A_ANCHOR] <= -period_out:
+                a[A_ANCHOR] -= period_out
+                a[A_OUTPUT_SLIPS] += 1
+            a[A_PEAK] = max(a[A_PEAK], abs(error))
+            if out[4] == 0:
+                a[A_UNLOCKED] += 1
+        a[A_ERROR] = error
+
+        # DIVIDED EDGES
+        edges = int(a[A_CARRY])
+        for piece in range(3):
+            if piece == 0:
+                length, f = settling, f_prev
+            elif piece == 1:
+                length, f = half - settling, f_new
+            else:
+                length, f = half, f_new
+            left = length
+            while f > 0 and a[A_REMAINING] <= f * left:
+                left -= a[A_REMAINING] / f
+                a[A_REMAINING] = modulus
+                a[A_SINCE] = 0.0
+                a[A_COUNT] = (int(a[A_COUNT]) + 1) % 256
+                edges += 1
+            if f > 0:
+                a[A_REMAINING] -= f * left
+            a[A_SINCE] += left
+            if piece == 1:
+                a[A_CAPTURE] = _gray(int(a[A_COUNT]))
+                if trace.shape[0] > k:
+                    trace[k, 1] = edges
+                edges = 0
+        a[A_CARRY] = edges
+        a[A_FREQUENCY] = f_new
+
+        if trace.shape[0] > k:
+            trace[k, 0] = lead_in
+            trace[k, 2] = we
+            trace[k, 3] = addr
+            trace[k, 4] = wdata
+            for column in range(7):
+                trace[k, 5 + column] = out[column]
+        if errors.shape[0] > k:
+            errors[k] = error
+        a[A_CYCLE] += 1
+        if stop_on_lock and (out[4] == 1 or out[5] == 1):
+            return k + 1
+    return cycles
+
+
+def gain_register(gain):
+    """GAIN_P or GAIN_I byte {shift[7:3], mantissa[2:0]} of a gain in word LSBs."""
+    gain = _whole("gain", gain, 0)
+    if gain == 0:
+        return 0
+    shift = 0
+    while gain % 2 == 0 and gain > 7:
+        gain //= 2
+        shift += 1
+    if gain > 7 or shift > 31:
+        raise ModelError(f"gain {gain << shift} is not a mantissa of 3 bits and a shift of 5")
+    return shift << 3 | gain
+
+
+def ctrl_register(ratio, preset=False, hop_enable=True, first_rung=0):
+    if ratio not in RATIOS:
+        raise ModelError(f"ratio {ratio!r} is not one of {RATIOS}")
+    return first_rung << 5 | int(hop_enable) << 4 | int(preset) << 3 | RATIOS.index(ratio) << 1 | 1
+
+
+class ClosedLoop:
+    """Logic bit-exact with the RTL around an oscillator.Oscillator, the divider and the detector.
+
+    Time runs in reference cycles from the first edge after reset. Ring noise is a random
+    walk of parameters.ring_sigma seconds a reference cycle, and the detector reads an edge
+    as early when the reference edge minus the divided edge plus parameters.offset is
+    positive.
+    """
+
+    def __init__(self, oscillator, parameters=None, temperature=27.0, seed=1, forced_retries=0):
+        self.parameters = parameters if parameters is not None else Parameters()
+        self.oscillator = oscillator
+        self.temperatures = np.asarray(oscillator.temperatures, dtype=float)
+        self.low = np.ascontiguousarray(oscillator.low, dtype=float)
+        self.high = np.ascontiguousarray(oscillator.high, dtype=float)
+        self.temperature = _real("temperature", temperature, -273.0, 1000.0)
+        self.slope = 0.0                  # deg C a reference cycle
+        self.origin = 0                   # cycle at which temperature holds
+        self.seed = _whole("seed", seed, 0)
+        self.forced = _whole("forced_retries", forced_retries, 0, RETRIES_MAX)
+        self.runs = 0
+        self.logic = controller_reset()
+        self.analog = np.zeros(ANALOG_SIZE)
+        rng = np.random.default_rng(self.seed)
+        self.analog[A_REMAINING] = rng.uniform(0, self.parameters.ratio)
+        self.analog[A_SINCE] = REF_PERIOD
+
+    @property
+    def cycle(self):
+        return int(self.analog[A_CYCLE])
+
+    def state(self, index):
+        return int(self.logic[index])
+
+    def run(self, cycles, writes=(), read_addr=STATUS, stop_on_lock=False, record=False):
+        """Run cycles reference cycles; writes are (cycle, address, data). Returns the trace and the errors."""
+        cycles = _whole("cycles", cycles, 1)
+        table = np.array(sorted(writes), dtype=np.int64).reshape(-1, 3)
+        trace = np.zeros((cycles if record else 0, len(TRACE_COLUMNS)), dtype=np.int64)
+        errors = np.zeros(cycles if record else 0)
+        temperature = self.temperature - self.slope * self.origin
+        self.runs += 1
+        done = _run(self.logic, self.analog, cycles, table, read_addr, self.temperatures, self.low, self.high,
+                    temperature, self.slope, self.parameters.settling, self.parameters.ring_sigma,
+                    self.parameters.offset, self.seed * 1000 + self.runs, self.forced, stop_on_lock, trace, errors)
+        return trace[:done], errors[:done]
+
+    def start_measuring(self):
+        """Count slips and the peak phase error from here on."""
+        a = self.analog
+        a[A_MEASURING] = 1.0
+        a[A_UNWRAPPED] = a[A_ANCHOR] = a[A_ERROR]
+        a[A_OUTPUT_SLIPS] = a[A_REFERENCE_SLIPS] = a[A_PEAK] = a[A_UNLOCKED] = 0.0
+
+    def shift(self, periods):
+        """Move the divided edges later by periods output periods, as a disturbance of the ring."""
+        self.analog[A_REMAINING] += _real("periods", periods, -self.parameters.ratio, 4 * self.parameters.ratio)
+
+    def ramp(self, rate):
+        """Change the temperature by rate deg C a reference cycle from the current cycle on."""
+        self.temperature = self.temperature + self.slope * (self.cycle - self.origin)
+        self.origin = self.cycle
+        self.slope = _real("rate", rate, -1.0, 1.0)
+
+
+def program(parameters, hop_enable=True, preset=None, first_rung=4):
+    """Register writes of a start, one a cycle, the CTRL write last; preset is (band, code) or None."""
+    writes = [(GAIN_P, gain_register(parameters.gain_p)), (GAIN_I, gain_register(parameters.gain_i)),
+              (HOP_MARGIN, parameters.hop_margin), (STEP_PRESET, parameters.step_preset)]
+    if preset is not None:
+        writes += [(BAND_PRESET, _whole("band", preset[0], 0, 63)), (CODE_PRESET, _whole("code", preset[1], 0, 255))]
+    writes.append((CTRL, ctrl_register(parameters.ratio, preset=preset is not None, hop_enable=hop_enable,
+                                       first_rung=first_rung if preset is not None else 0)))
+    return [(cycle, address, value) for cycle, (address, value) in enumerate(writes)]
+
+
+@dataclass
+class ColdStart:
+    lock_cycle: int         # reference cycles from the CTRL write that enables the loop to locked, None if never
+    cal_fail: bool
+    retries: int            # frequency-loop retries
+    hops: int               # drift hops
+    band: int
+    code: int
+    step: float             # learnt band step, codes
+    loop: ClosedLoop
+    trace: np.ndarray       # one row a cycle, TRACE_COLUMNS
+    errors: np.ndarray      # reference edge minus divided edge, s
+
+
+def cold_start(oscillator, parameters, temperature=27.0, forced_retries=0, seed=1, max_cycles=4000):
+    """Start without presets at temperature (deg C) until locked, cal_fail or max_cycles reference cycles.
+
+    lock_cycle counts reference cycles (10 ns) from the CTRL write that enables the loop.
+    forced_retries (0 to 2) offsets the oscillator in the model alone, by +25 % and then
+    -25 %, while the frequency loop runs its first attempts, so that they rail the DAC.
+    """
+    loop = ClosedLoop(oscillator, parameters, temperature, seed, forced_retries)
+    writes = program(loop.parameters)
+    enable = writes[-1][0]
+    trace, errors = loop.run(_whole("max_cycles", max_cycles, 1), writes, stop_on_lock=True, record=True)
+    locked = bool(trace[-1, TRACE_COLUMNS.index("locked")])
+    return ColdStart(trace.shape[0] - 1 - enable if locked else None, bool(loop.state(R_CAL_FAIL)),
+                     loop.state(R_RETRIES), loop.state(R_MOVES), loop.state(R_BAND), loop.state(R_CODE),
+                     loop.state(R_STEP) / (1 << FRACTION_BITS), loop, trace, errors)
+
+
+@dataclass
+class Ramp:
+    slips: int              # whole output periods after lock
+    peak_ps: float          # largest |phase error| after lock, ps
+    hops: int               # drift hops during the ramp
+    cal_fail: bool
+    lock_cycle: int         # of the cold start at the start temperature, None if it never locked
+    unlocked_cycles: int    # ramp cycles with locked low
+
+
+def ramp(oscillator, parameters, start=-40.0, stop=125.0, rate=5.0, seed=1):
+    """Lock by a cold start at start (deg C), then run the temperature linearly to stop at rate deg C per ms."""
+    rate = _real("rate", rate, 1e-6, 1e3)
+    begin = cold_start(oscillator, parameters, start, seed=seed)
+    loop = begin.loop
+    if begin.lock_cycle is None:
+        return Ramp(0, math.nan, 0, begin.cal_fail, None, 0)
+    cycles = int(round(abs(stop - start) / rate * 1e-3 / REF_PERIOD))
+    loop.start_measuring()
+    hops = loop.state(R_MOVES)
+    loop.ramp(math.copysign(rate * 1e3 * REF_PERIOD, stop - start))
+    loop.run(cycles)
+    a = loop.analog
+    return Ramp(int(a[A_OUTPUT_SLIPS]), float(a[A_PEAK]) * 1e12, loop.state(R_MOVES) - hops,
+                bool(loop.state(R_CAL_FAIL)), begin.lock_cycle, int(a[A_UNLOCKED]))

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from . import loop_model as lm
+from .oscillator import Oscillator
 
 SETTLE_BOUND = 50e-12
 LADDER_CYCLES = len(lm.LADDER) * lm.RUNG_CYCLES
@@ -210,11 +211,37 @@ def case_gain_scaling():
     print(f"case 3: {verdict}; scaled gains at N = 8 give {text}, and fixed gains keep one bandwidth at every ratio")
 
 
+# BAND-STEP MEASUREMENT
+STEP_BANK = 3.0 / 63 * np.array([1, 2, 4, 8, 16, 32])     # 4 to 1 over the bank, 11 % fine range
+STEP_TEMPERATURES = (-40.0, 27.0, 125.0)
+STEP_LIMIT = 2.0                                           # codes
+
+
+def case_band_step():
+    oscillator = Oscillator.from_bank(1.6e9, STEP_BANK, 0.11, temperatures=STEP_TEMPERATURES, drift=-1e-3)
+    worst, starts, slowest = 0.0, 0, 0
+    for ratio in (8, 10):
+        for temperature in STEP_TEMPERATURES:
+            parameters = lm.Parameters(ratio=ratio, ring_sigma=lm.ring_sigma(NOISE_DBC[0]))
+            start = lm.cold_start(oscillator, parameters, temperature)
+            target = ratio * lm.REF_FREQUENCY
+            table = oscillator.centre(start.band, target, temperature) - oscillator.centre(start.band - 1, target,
+                                                                                          temperature)
+            worst = max(worst, abs(start.step - table))
+            starts += start.lock_cycle is not None
+            slowest = max(slowest, start.lock_cycle or 0)
+    show("case4_step_error_worst_codes", worst)
+    show("case4_locked_of_6", starts)
+    show("case4_slowest_lock_cycles", slowest)
+    print(f"case 4: {'fixed' if worst <= STEP_LIMIT and starts == 6 else 'NOT fixed'}; the step learnt from two "
+          f"128-cycle averages of the detector loop is within {worst:.2f} codes of the table in six cold starts")
+
+
 def main():
     case_phase_after_frequency_loop()
     case_hop_error()
     case_gain_scaling()
-    print("case 4: not shown; the model holds no band search or band-step measurement, so band wrapping is left to the logic")
+    case_band_step()
 
 
 if __name__ == "__main__":

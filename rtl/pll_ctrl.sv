@@ -16,26 +16,63 @@ module pll_ctrl (
     output logic       cal_fail
 );
 
-  logic       rst_ref_n;
-  logic       enable;
-  logic       preset;
-  logic [2:0] first_rung;
-  logic [7:0] wake_cycles;
-  logic [7:0] band_preset;
-  logic [7:0] code_preset;
-  logic [7:0] gain_p;
-  logic [7:0] gain_i;
-  logic [7:0] status;
-  logic [2:0] state;
-  logic [2:0] gear;
-  logic       load;
-  logic       run;
-  logic       average;
-  logic       window_end;
-  logic       step_down;
-  logic       tracking;
-  logic [7:0] div_gray;
-  logic       slip;
+  logic        rst_ref_n;
+  logic        enable;
+  logic        preset;
+  logic        hop_enable;
+  logic [2:0]  first_rung;
+  logic [1:0]  ratio_select;
+  logic [2:0]  ratio_base;
+  logic [7:0]  wake_cycles;
+  logic [7:0]  band_preset;
+  logic [7:0]  code_preset;
+  logic [7:0]  gain_p;
+  logic [7:0]  gain_i;
+  logic [7:0]  hop_margin;
+  logic [7:0]  step_preset;
+  logic [7:0]  status;
+  logic [2:0]  state;
+  logic [2:0]  hops;
+  logic        start;
+
+  logic [1:0]  ratio_step;
+  logic [2:0]  filter_gear;
+  logic        decision;
+  logic        hold_integral;
+  logic        hold_proportional;
+  logic        load;
+  logic [2:0]  load_select;
+  logic [19:0] load_word;
+  logic        run;
+  logic        average;
+  logic        window_end;
+  logic        step_down;
+  logic        tracking;
+  logic        hopping;
+  logic [19:0] integral;
+  logic [19:0] word;
+  logic [20:0] raised;
+  logic [19:0] word_up;
+  logic [19:0] word_down;
+
+  logic        averaging;
+  logic        move;
+  logic        move_up;
+  logic        learn;
+  logic        block_end;
+  logic        block_upper;
+  logic        mean_valid;
+  logic        step_valid;
+  logic        near_low;
+  logic        near_high;
+  logic [19:0] step_up;
+  logic [19:0] step_down_move;
+  logic [19:0] mean_before;
+  logic        crossing_up;
+
+  logic [7:0]  div_gray;
+  logic [7:0]  advance;
+  logic        slip;
 
   pll_ctrl_reset_sync reset_sync (
       .clk       (ref_clk),
@@ -44,71 +81,149 @@ module pll_ctrl (
   );
 
   // REGISTERS
-  // Hop count reads 0 until drift tracking exists
-  assign status = {3'd0, state, cal_fail, locked};
+  assign status = {hops, state, cal_fail, locked};
 
   pll_ctrl_regs regs (
-      .clk        (ref_clk),
-      .rst_n      (rst_ref_n),
-      .addr       (reg_addr),
-      .wdata      (reg_wdata),
-      .we         (reg_we),
-      .rdata      (reg_rdata),
-      .enable     (enable),
-      .preset     (preset),
-      .hop_enable (),             // stored for drift tracking
-      .first_rung (first_rung),
-      .ratio      (ratio),
-      .band_preset(band_preset),
-      .code_preset(code_preset),
-      .gain_p     (gain_p),
-      .gain_i     (gain_i),
-      .hop_margin (),
-      .wake_cycles(wake_cycles),
-      .step_preset(),             // stored for drift tracking
-      .status     (status),
-      .band       (band),
-      .code       (code)
+      .clk         (ref_clk),
+      .rst_n       (rst_ref_n),
+      .addr        (reg_addr),
+      .wdata       (reg_wdata),
+      .we          (reg_we),
+      .rdata       (reg_rdata),
+      .enable      (enable),
+      .preset      (preset),
+      .hop_enable  (hop_enable),
+      .first_rung  (first_rung),
+      .ratio_select(ratio_select),
+      .ratio       (ratio_base),
+      .band_preset (band_preset),
+      .code_preset (code_preset),
+      .gain_p      (gain_p),
+      .gain_i      (gain_i),
+      .hop_margin  (hop_margin),
+      .wake_cycles (wake_cycles),
+      .step_preset (step_preset),
+      .status      (status),
+      .band        (band),
+      .code        (code)
   );
+
+  // DIVIDER PROGRAM
+  // N = 8 + ratio, so one more or one less moves the divided edge by one
+  // output period for one reference cycle.
+  always_comb
+    case (ratio_step)
+      2'b10:   ratio = ratio_base + 3'd1;
+      2'b01:   ratio = ratio_base - 3'd1;
+      default: ratio = ratio_base;
+    endcase
 
   // SEQUENCER
   pll_ctrl_seq seq (
-      .clk        (ref_clk),
-      .rst_n      (rst_ref_n),
-      .enable     (enable),
-      .preset     (preset),
-      .first_rung (first_rung),
-      .wake_cycles(wake_cycles),
-      .band_preset(band_preset),
-      .lead       (lead),
-      .bias_en    (bias_en),
-      .band       (band),
-      .cal_fail   (cal_fail),
-      .state      (state),
-      .gear       (gear),
-      .load       (load),
-      .run        (run),
-      .average    (average),
-      .window_end (window_end),
-      .step_down  (step_down),
-      .tracking   (tracking)
+      .clk              (ref_clk),
+      .rst_n            (rst_ref_n),
+      .enable           (enable),
+      .preset           (preset),
+      .hop_enable       (hop_enable),
+      .first_rung       (first_rung),
+      .ratio_select     (ratio_select),
+      .wake_cycles      (wake_cycles),
+      .band_preset      (band_preset),
+      .lead             (lead),
+      .advance          (advance),
+      .slip             (slip),
+      .locked           (locked),
+      .level            (integral[19:12]),
+      .block_end        (block_end),
+      .block_upper      (block_upper),
+      .mean_valid       (mean_valid),
+      .step_valid       (step_valid),
+      .crossing_up      (crossing_up),
+      .near_low         (near_low),
+      .near_high        (near_high),
+      .start            (start),
+      .bias_en          (bias_en),
+      .band             (band),
+      .cal_fail         (cal_fail),
+      .state            (state),
+      .hops             (hops),
+      .ratio_step       (ratio_step),
+      .filter_gear      (filter_gear),
+      .decision         (decision),
+      .hold_integral    (hold_integral),
+      .hold_proportional(hold_proportional),
+      .load             (load),
+      .load_select      (load_select),
+      .run              (run),
+      .average          (average),
+      .window_end       (window_end),
+      .step_down        (step_down),
+      .tracking         (tracking),
+      .hopping          (hopping),
+      .averaging        (averaging),
+      .move             (move),
+      .move_up          (move_up),
+      .learn            (learn)
   );
 
   // LOOP FILTER
+  assign raised    = {1'b0, integral} + {1'b0, step_up};
+  assign word_up   = raised[20] ? '1 : raised[19:0];
+  assign word_down = integral < step_down_move ? '0 : integral - step_down_move;
+
+  always_comb
+    case (load_select)
+      3'd0:    load_word = {code_preset, 12'd0};
+      3'd1:    load_word = {8'd128, 12'd0};
+      3'd2:    load_word = word_up;
+      3'd3:    load_word = word_down;
+      default: load_word = mean_before;
+    endcase
+
   pll_ctrl_filter filter (
-      .clk        (ref_clk),
-      .rst_n      (rst_ref_n),
-      .lead       (lead),
-      .load       (load),
-      .code_preset(code_preset),
-      .run        (run),
-      .gear       (gear),
-      .gain_p     (gain_p),
-      .gain_i     (gain_i),
-      .average    (average),
-      .window_end (window_end),
-      .step_down  (step_down),
-      .code       (code)
+      .clk              (ref_clk),
+      .rst_n            (rst_ref_n),
+      .lead             (decision),
+      .load             (load),
+      .load_word        (load_word),
+      .run              (run),
+      .gear             (filter_gear),
+      .hold_integral    (hold_integral),
+      .hold_proportional(hold_proportional),
+      .gain_p           (gain_p),
+      .gain_i           (gain_i),
+      .average          (average),
+      .window_end       (window_end),
+      .step_down        (step_down),
+      .code             (code),
+      .integral         (integral),
+      .word             (word)
+  );
+
+  // DRIFT TRACKING
+  pll_ctrl_track track (
+      .clk         (ref_clk),
+      .rst_n       (rst_ref_n),
+      .start       (start),
+      .step_preset (step_preset),
+      .hop_margin  (hop_margin),
+      .word        (word),
+      .level       (integral[19:12]),
+      .band        (band),
+      .averaging   (averaging),
+      .move        (move),
+      .move_up     (move_up),
+      .learn       (learn),
+      .block_end   (block_end),
+      .block_upper (block_upper),
+      .mean_valid  (mean_valid),
+      .step_valid  (step_valid),
+      .near_low    (near_low),
+      .near_high   (near_high),
+      .step_up     (step_up),
+      .step_down   (step_down_move),
+      .mean_before (mean_before),
+      .crossing_up (crossing_up)
   );
 
   // EDGE COUNT AND LOCK
@@ -119,16 +234,18 @@ module pll_ctrl (
   );
 
   pll_ctrl_edge_sync edge_sync (
-      .clk  (ref_clk),
-      .rst_n(rst_ref_n),
-      .gray (div_gray),
-      .slip (slip)
+      .clk    (ref_clk),
+      .rst_n  (rst_ref_n),
+      .gray   (div_gray),
+      .advance(advance),
+      .slip   (slip)
   );
 
   pll_ctrl_lock lock (
       .clk     (ref_clk),
       .rst_n   (rst_ref_n),
       .tracking(tracking),
+      .hold    (hopping),
       .lead    (lead),
       .slip    (slip),
       .locked  (locked)

@@ -3,6 +3,7 @@ module pll_ctrl_edge_sync (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [7:0] gray,
+    output logic [7:0] advance,     // divided edges in the last reference cycle
     output logic       slip
 );
 
@@ -29,6 +30,7 @@ module pll_ctrl_edge_sync (
   always_comb
     for (int i = 0; i < 8; i++) count[i] = ^(synced >> i);
 
-  assign slip = (count - count_prev) != 8'd1;
+  assign advance = count - count_prev;
+  assign slip = advance != 8'd1;
 
 endmodule

@@ -1,18 +1,22 @@
 // Proportional-integral filter with gear multipliers and noise shaper.
 module pll_ctrl_filter (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       lead,
-    input  logic       load,
-    input  logic [7:0] code_preset,
-    input  logic       run,
-    input  logic [2:0] gear,
-    input  logic [7:0] gain_p,       // shift[7:3], mantissa[2:0]
-    input  logic [7:0] gain_i,
-    input  logic       average,
-    input  logic       window_end,
-    input  logic       step_down,
-    output logic [7:0] code
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        lead,               // 1 lowers the word
+    input  logic        load,
+    input  logic [19:0] load_word,
+    input  logic        run,
+    input  logic [2:0]  gear,               // 0 to 3 rungs, 4 tracking, 5 to 7 frequency loop
+    input  logic        hold_integral,
+    input  logic        hold_proportional,
+    input  logic [7:0]  gain_p,             // shift[7:3], mantissa[2:0]
+    input  logic [7:0]  gain_i,
+    input  logic        average,
+    input  logic        window_end,
+    input  logic        step_down,
+    output logic [7:0]  code,
+    output logic [19:0] integral,
+    output logic [19:0] word
 );
 
   // Word of 8 integer and 12 fractional bits
@@ -20,9 +24,7 @@ module pll_ctrl_filter (
   localparam int FRACTION_BITS = 12;
   localparam logic [WORD_BITS-1:0] WORD_MAX = '1;
 
-  logic [WORD_BITS-1:0]     integral;
   logic [WORD_BITS-1:0]     integral_next;
-  logic [WORD_BITS-1:0]     word;
   logic [FRACTION_BITS-1:0] residue;
   logic [WORD_BITS:0]       shaped;
   logic [WORD_BITS+4:0]     total;          // sum of 32 words
@@ -31,6 +33,8 @@ module pll_ctrl_filter (
   logic [2:0]               shift_i;
   logic [23:0]              step_p;
   logic [23:0]              step_i;
+  logic [23:0]              ladder_p;
+  logic [23:0]              ladder_i;
 
   // A step of 2^21 or more always reaches a rail, so larger shifts are
   // clamped to 21 to bound the shifter.
@@ -59,8 +63,21 @@ module pll_ctrl_filter (
       default: {shift_p, shift_i} = {3'd0, 3'd0};
     endcase
 
-  assign step_p = gain_step(gain_p, shift_p);
-  assign step_i = gain_step(gain_i, shift_i);
+  assign ladder_p = gain_step(gain_p, shift_p);
+  assign ladder_i = gain_step(gain_i, shift_i);
+
+  // The frequency loop's gears do not depend on the gain registers:
+  // 128 and 4 codes, 32 and 1, 8 and 1/4.
+  always_comb begin
+    case (gear)
+      3'd5:    {step_p, step_i} = {24'd1 << 19, 24'd1 << 14};
+      3'd6:    {step_p, step_i} = {24'd1 << 17, 24'd1 << 12};
+      3'd7:    {step_p, step_i} = {24'd1 << 15, 24'd1 << 10};
+      default: {step_p, step_i} = {ladder_p, ladder_i};
+    endcase
+    if (hold_proportional) step_p = '0;
+    if (hold_integral) step_i = '0;
+  end
 
   // PI UPDATE
   // lead = 1 means the divided edge is early, so the code must fall.
@@ -82,9 +99,9 @@ module pll_ctrl_filter (
       code     <= '0;
       total    <= '0;
     end else if (load) begin
-      integral <= {code_preset, {FRACTION_BITS{1'b0}}};
+      integral <= load_word;
       residue  <= '0;
-      code     <= code_preset;
+      code     <= load_word[WORD_BITS-1:FRACTION_BITS];
       total    <= '0;
     end else if (run) begin
       integral <= step_down ? total_next[WORD_BITS+4:5] : integral_next;

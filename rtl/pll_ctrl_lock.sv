@@ -3,6 +3,7 @@ module pll_ctrl_lock (
     input  logic clk,
     input  logic rst_n,
     input  logic tracking,
+    input  logic hold,       // keeps the flag through a band hop
     input  logic lead,
     input  logic slip,
     output logic locked
@@ -22,10 +23,14 @@ module pll_ctrl_lock (
       cycle  <= '0;
       ones   <= '0;
       locked <= 1'b0;
-    end else if (!tracking || slip) begin
+    end else if (slip) begin
       cycle  <= '0;
       ones   <= '0;
       locked <= 1'b0;
+    end else if (!tracking) begin
+      cycle <= '0;
+      ones  <= '0;
+      if (!hold) locked <= 1'b0;
     end else begin
       cycle <= cycle + 7'd1;
       if (cycle == 7'd127) begin

@@ -11,6 +11,7 @@ module pll_ctrl_regs (
     output logic       preset,
     output logic       hop_enable,
     output logic [2:0] first_rung,
+    output logic [1:0] ratio_select,
     output logic [2:0] ratio,
     output logic [7:0] band_preset,
     output logic [7:0] code_preset,
@@ -38,7 +39,6 @@ module pll_ctrl_regs (
   localparam logic [3:0] STEP_PRESET = 4'd10;
 
   logic [7:0] ctrl;  // first rung, hop_en, preset, ratio, enable
-  logic [1:0] ratio_select;
 
   // REGISTERS
   always_ff @(posedge clk or negedge rst_n)

@@ -1,33 +1,66 @@
-// Start-up sequencer and gear ladder.
+// Start-up sequencer, gear ladder and band moves.
 module pll_ctrl_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
     input  logic       preset,
+    input  logic       hop_enable,
     input  logic [2:0] first_rung,
+    input  logic [1:0] ratio_select,
     input  logic [7:0] wake_cycles,
     input  logic [7:0] band_preset,
     input  logic       lead,
+    input  logic [7:0] advance,         // divided edges in the last reference cycle
+    input  logic       slip,
+    input  logic       locked,
+    input  logic [7:0] level,           // integer part of the integral word
+    input  logic       block_end,
+    input  logic       block_upper,     // block mean at or above mid-code
+    input  logic       mean_valid,
+    input  logic       step_valid,
+    input  logic       crossing_up,     // the last move went to band + 1
+    input  logic       near_low,
+    input  logic       near_high,
 
+    output logic       start,
     output logic       bias_en,
     output logic [5:0] band,
     output logic       cal_fail,
     output logic [2:0] state,
-    output logic [2:0] gear,        // 0 to 3 ladder rungs, 4 tracking
-    output logic       load,        // filter takes the preset code
-    output logic       run,         // filter follows the detector
-    output logic       average,     // word enters the rung mean
-    output logic       window_end,  // rung mean restarts
-    output logic       step_down,   // integral takes the rung mean
-    output logic       tracking
+    output logic [2:0] hops,
+    output logic [1:0] ratio_step,      // {one later, one earlier} for one cycle
+    output logic [2:0] filter_gear,     // 0 to 3 ladder rungs, 4 tracking, 5 to 7 frequency loop
+    output logic       decision,        // lead of the filter
+    output logic       hold_integral,
+    output logic       hold_proportional,
+    output logic       load,
+    output logic [2:0] load_select,     // preset code, mid-code, hop up, hop down, mean before the move
+    output logic       run,
+    output logic       average,         // word enters the rung mean
+    output logic       window_end,      // rung mean restarts
+    output logic       step_down,       // integral takes the rung mean
+    output logic       tracking,
+    output logic       hopping,
+    output logic       averaging,
+    output logic       move,
+    output logic       move_up,         // the move goes to band + 1
+    output logic       learn
 );
 
-  // The state field is three bits wide so that search, frequency loop, step
-  // measurement and hop states fit beside these.
-  localparam logic [2:0] IDLE   = 3'd0;
-  localparam logic [2:0] WAKE   = 3'd1;
-  localparam logic [2:0] LADDER = 3'd2;
-  localparam logic [2:0] TRACK  = 3'd3;
+  localparam logic [2:0] IDLE    = 3'd0;
+  localparam logic [2:0] WAKE    = 3'd1;
+  localparam logic [2:0] LADDER  = 3'd2;
+  localparam logic [2:0] TRACK   = 3'd3;
+  localparam logic [2:0] SEARCH  = 3'd4;
+  localparam logic [2:0] FREQ    = 3'd5;
+  localparam logic [2:0] ALIGN   = 3'd6;
+  localparam logic [2:0] MEASURE = 3'd7;
+
+  localparam logic [2:0] LOAD_PRESET = 3'd0;
+  localparam logic [2:0] LOAD_MID    = 3'd1;
+  localparam logic [2:0] LOAD_UP     = 3'd2;
+  localparam logic [2:0] LOAD_DOWN   = 3'd3;
+  localparam logic [2:0] LOAD_BACK   = 3'd4;
 
   localparam logic [2:0] GEAR_LAST  = 3'd3;
   localparam logic [7:0] WINDOW_END = 8'd63;
@@ -38,8 +71,25 @@ module pll_ctrl_seq (
   localparam logic [4:0] CHANGES_MIN = 5'd4;
   localparam logic [1:0] MISSES_MAX  = 2'd3;   // the fourth failed window at rung 1 ends the start
 
+  // Band search: settling, then 64 cycles of divided edges
+  localparam logic [7:0] COLD_WAKE_LAST = 8'd63;
+  localparam logic [7:0] COUNT_FIRST    = 8'd8;
+  localparam logic [7:0] COUNT_LAST     = 8'd71;
+  localparam logic [8:0] EDGES_TARGET   = 9'd64;
+
+  // Frequency loop
+  localparam logic [7:0] FORCE_HIGH_LAST = 8'd31;    // code 255 first, then code 0
+  localparam logic [7:0] ENGAGE_LAST     = 8'd255;
+  localparam logic [7:0] FIRST_GEAR_LAST  = 8'd31;   // a railed word ends the loop here
+  localparam logic [7:0] SECOND_GEAR_LAST = 8'd79;
+  localparam logic [7:0] SLIDE_LAST       = 8'd143;
+  localparam logic [1:0] RETRIES_MAX     = 2'd2;
+
+  // Alignment
+  localparam logic [7:0] ALIGN_READ  = 8'd3;
+  localparam logic [3:0] ALIGN_LIMIT = 4'd15;
+
   logic       enable_q;
-  logic       start;
   logic [7:0] count;
   logic [7:0] wake_last;
   logic [5:0] band_start;
@@ -51,6 +101,43 @@ module pll_ctrl_seq (
   logic [4:0] window_changes;
   logic       balanced;
   logic [1:0] misses;           // failed windows in a row at rung 1
+  logic [2:0] gear;             // 0 to 3 ladder rungs, 4 tracking
+
+  logic       cold;             // start without preset
+  logic [2:0] bit_index;
+  logic [8:0] edges;
+  logic [8:0] edges_next;
+  logic       faster;
+  logic [5:0] band_decided;
+  logic [1:0] retries;
+  logic       engaged;
+  logic [5:0] error;            // divided minus reference edges, two's complement
+  logic [5:0] error_next;
+  logic [6:0] error_sum;
+  logic [1:0] delta;
+  logic       error_high;
+  logic       fll_start;
+  logic [3:0] align_steps;
+  logic       align_first;
+  logic       align_later;
+  logic       seen_early;
+  logic       later_now;
+  logic       seen_now;
+  logic       aligned;
+  logic       measure_pending;
+  logic       learn_pending;
+  logic       toward_up;
+  logic       probe;            // frequency loop in the neighbour of a step measurement
+  logic       entry_gear;       // rung 2 after alignment, else rung 1
+  logic       railed;
+  logic       fll_check;
+  logic       fll_good;
+  logic       fll_timeout;
+  logic       fll_return;
+  logic       hop_now;
+  logic       relock;
+  logic       fll_retry;
+  logic       go;
 
   assign start = enable && !enable_q;
 
@@ -58,7 +145,7 @@ module pll_ctrl_seq (
   assign band_start = band_preset > 8'd63 ? 6'd63 : band_preset[5:0];
 
   // A wait of 0 runs as 1
-  assign wake_last = wake_cycles == 8'd0 ? 8'd0 : wake_cycles - 8'd1;
+  assign wake_last = !cold ? (wake_cycles == 8'd0 ? 8'd0 : wake_cycles - 8'd1) : COLD_WAKE_LAST;
 
   // A preset start never enters tracking directly, so field values above 4
   // give the last rung.
@@ -95,39 +182,127 @@ module pll_ctrl_seq (
       end
     end
 
+  // BAND SEARCH
+  // Setting a bank bit switches capacitance in, so a trial band that still
+  // runs faster than the target keeps its bit.
+  assign edges_next   = edges + {1'b0, advance};
+  assign faster       = edges_next > EDGES_TARGET;
+  assign band_decided = faster ? band : band & ~(6'd1 << bit_index);
+
+  // FREQUENCY LOOP
+  // The count difference is a phase error quantised to one reference period.
+  // Until it first moves the code is forced to one end, and the first move
+  // sets the threshold that the sliding gears then hold.
+  assign delta      = advance > 8'd3 ? 2'd3 : advance[1:0];
+  assign error_sum  = {error[5], error} + {5'd0, delta} - 7'd1;
+  always_comb
+    case (error_sum[6:5])
+      2'b01:   error_next = 6'd31;
+      2'b10:   error_next = 6'd32;     // -32
+      default: error_next = error_sum[5:0];
+    endcase
+  assign error_high = !error[5] && error != 6'd0;
+  assign fll_start  = state == SEARCH && count == COUNT_LAST && bit_index == 3'd0;
+  assign railed     = level == 8'd0 || level == 8'hff;
+  assign fll_check  = state == FREQ && engaged && (count == SLIDE_LAST || count == FIRST_GEAR_LAST && railed);
+  assign fll_good   = !railed && (error == 6'd0 || error == 6'd1);
+  assign fll_timeout = state == FREQ && !engaged && error == 6'd0 && count == ENGAGE_LAST;
+
+  // ALIGNMENT
+  // The first reading picks the direction. Divider modulus N - 1 for one
+  // cycle moves the divided edge one output period earlier, N + 1 later. At
+  // N = 8 there is no modulus 7, so a late edge goes round the period.
+  assign later_now = align_first ? lead || ratio_select == 2'd0 : align_later;
+  assign seen_now  = seen_early || lead;
+  assign aligned   = later_now ? seen_now && !lead : lead;
+
+  // BAND MOVES
+  // The step measurement moves towards the side of the target, or inwards on
+  // an end band. No step is known yet, so the frequency loop finds the code
+  // in the neighbour, and if it cannot the loop returns to the band it left
+  // with the mean measured there.
+  assign toward_up = band == 6'd63 ? 1'b0 : band == 6'd0 ? 1'b1 : !block_upper;
+  assign hop_now   = state == TRACK && hop_enable && step_valid
+                  && (near_low && band != 6'd63 || near_high && band != 6'd0);
+  assign relock    = locked && slip && (state == TRACK || state == MEASURE || state == LADDER);
+  assign go        = enable && !relock;
+  assign fll_retry = fll_check && !probe && retries != RETRIES_MAX
+                  && (level == 8'd0 && band != 6'd63 || level == 8'hff && band != 6'd0);
+  assign fll_return = probe && (fll_check && !fll_good || fll_timeout);
+
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      enable_q <= 1'b0;
-      state    <= IDLE;
-      bias_en  <= 1'b0;
-      band     <= '0;
-      cal_fail <= 1'b0;
-      count    <= '0;
-      gear     <= '0;
-      misses   <= '0;
+      enable_q        <= 1'b0;
+      state           <= IDLE;
+      bias_en         <= 1'b0;
+      band            <= '0;
+      cal_fail        <= 1'b0;
+      count           <= '0;
+      gear            <= '0;
+      misses          <= '0;
+      cold            <= 1'b0;
+      bit_index       <= '0;
+      edges           <= '0;
+      retries         <= '0;
+      engaged         <= 1'b0;
+      error           <= '0;
+      align_steps     <= '0;
+      align_first     <= 1'b0;
+      align_later     <= 1'b0;
+      seen_early      <= 1'b0;
+      ratio_step      <= '0;
+      measure_pending <= 1'b0;
+      learn_pending   <= 1'b0;
+      hopping         <= 1'b0;
+      hops            <= '0;
+      probe           <= 1'b0;
+      entry_gear      <= 1'b0;
     end else begin
-      enable_q <= enable;
+      enable_q   <= enable;
+      ratio_step <= '0;
       if (!enable) begin
-        state   <= IDLE;
-        bias_en <= 1'b0;
-        count   <= '0;
-        gear    <= '0;
+        state           <= IDLE;
+        bias_en         <= 1'b0;
+        count           <= '0;
+        gear            <= '0;
+        hopping         <= 1'b0;
+        measure_pending <= 1'b0;
+        learn_pending   <= 1'b0;
+        probe           <= 1'b0;
+      end else if (relock) begin
+        // Loss of lock: the ladder starts again at rung 1 from the same band
+        state         <= LADDER;
+        count         <= '0;
+        gear          <= '0;
+        misses        <= '0;
+        hopping       <= 1'b0;
+        learn_pending <= 1'b0;
       end else begin
         case (state)
           IDLE:
             if (start) begin
-              count  <= '0;
-              misses <= '0;
+              count    <= '0;
+              misses   <= '0;
+              hops     <= '0;
+              state    <= WAKE;
+              bias_en  <= 1'b1;
+              cal_fail <= 1'b0;
+              hopping  <= 1'b0;
+              learn_pending <= 1'b0;
               if (preset) begin
-                state    <= WAKE;
-                bias_en  <= 1'b1;
-                band     <= band_start;
-                cal_fail <= 1'b0;
-                gear     <= gear_start;
+                cold            <= 1'b0;
+                band            <= band_start;
+                gear            <= gear_start;
+                measure_pending <= 1'b0;
               end else begin
-                // The search path is not built yet, so a start without preset fails
-                cal_fail <= 1'b1;
+                cold            <= 1'b1;
+                band            <= 6'd32;
+                gear            <= '0;
+                bit_index       <= 3'd5;
+                edges           <= '0;
+                retries         <= '0;
+                measure_pending <= 1'b1;
               end
             end
 
@@ -135,8 +310,89 @@ module pll_ctrl_seq (
           WAKE: begin
             count <= count + 8'd1;
             if (count >= wake_last) begin
-              state <= LADDER;
+              state <= cold ? SEARCH : LADDER;
               count <= '0;
+              edges <= '0;
+            end
+          end
+
+          SEARCH: begin
+            count <= count + 8'd1;
+            if (count >= COUNT_FIRST) edges <= edges_next;
+            if (count == COUNT_LAST) begin
+              count <= '0;
+              edges <= '0;
+              if (bit_index == 3'd0) begin
+                state   <= FREQ;
+                band    <= band_decided;
+                engaged <= 1'b0;
+                error   <= '0;
+              end else begin
+                band      <= band_decided | 6'd1 << (bit_index - 3'd1);
+                bit_index <= bit_index - 3'd1;
+              end
+            end
+          end
+
+          FREQ: begin
+            count <= count + 8'd1;
+            error <= error_next;
+            if (!engaged) begin
+              if (error != 6'd0) begin
+                engaged <= 1'b1;
+                count   <= '0;
+                if (error[5]) error <= error_next + 6'd1;
+              end
+            end
+            if (fll_check || fll_timeout) begin
+              count   <= '0;
+              engaged <= 1'b0;
+              // A word at code 0 means the band is too fast, at 255 too slow
+              if (fll_retry) begin
+                band    <= level == 8'd0 ? band + 6'd1 : band - 6'd1;
+                retries <= retries + 2'd1;
+                error   <= '0;
+              end else if (fll_check && fll_good) begin
+                state       <= ALIGN;
+                align_steps <= '0;
+                align_first <= 1'b1;
+                seen_early  <= 1'b0;
+                entry_gear  <= probe;
+              end else if (fll_return) begin
+                state         <= ALIGN;
+                align_steps   <= '0;
+                align_first   <= 1'b1;
+                seen_early    <= 1'b0;
+                entry_gear    <= 1'b1;
+                band          <= crossing_up ? band - 6'd1 : band + 6'd1;
+                probe         <= 1'b0;
+                learn_pending <= 1'b0;
+              end else begin
+                state    <= IDLE;
+                bias_en  <= 1'b0;
+                cal_fail <= 1'b1;
+              end
+            end
+          end
+
+          // lead is read three edges after a modulus change, when the
+          // decision of the second reference edge after it arrives.
+          ALIGN: begin
+            count <= count + 8'd1;
+            if (count == ALIGN_READ) begin
+              align_first <= 1'b0;
+              align_later <= later_now;
+              seen_early  <= seen_now;
+              count       <= '0;
+              if (aligned || align_steps == ALIGN_LIMIT) begin
+                state  <= LADDER;
+                gear   <= {2'd0, entry_gear};
+                misses <= '0;
+                probe  <= 1'b0;
+              end else begin
+                ratio_step  <= later_now ? 2'b10 : 2'b01;
+                align_steps <= align_steps + 4'd1;
+              end
             end
           end
 
@@ -150,7 +406,10 @@ module pll_ctrl_seq (
               if (balanced) begin
                 misses <= '0;
                 gear   <= gear + 3'd1;
-                if (gear == GEAR_LAST) state <= TRACK;
+                if (gear == GEAR_LAST) begin
+                  state   <= measure_pending || learn_pending ? MEASURE : TRACK;
+                  hopping <= hopping && learn_pending;
+                end
               end else if (gear != 3'd0) begin
                 gear <= gear - 3'd1;
               end else if (misses == MISSES_MAX) begin
@@ -165,17 +424,77 @@ module pll_ctrl_seq (
             end
           end
 
+          MEASURE:
+            if (block_end) begin
+              if (learn_pending) begin
+                state         <= TRACK;
+                learn_pending <= 1'b0;
+                hopping       <= 1'b0;
+              end else begin
+                state           <= FREQ;
+                count           <= '0;
+                engaged         <= 1'b0;
+                error           <= '0;
+                probe           <= 1'b1;
+                measure_pending <= 1'b0;
+                learn_pending   <= 1'b1;
+                band            <= toward_up ? band + 6'd1 : band - 6'd1;
+              end
+            end
+
+          TRACK:
+            if (hop_now) begin
+              state         <= LADDER;
+              count         <= '0;
+              gear          <= 3'd1;
+              misses        <= '0;
+              band          <= near_low ? band + 6'd1 : band - 6'd1;
+              hopping       <= 1'b1;
+              learn_pending <= mean_valid || block_end;
+              hops          <= hops + 3'd1;
+            end
+
           default: ;
         endcase
       end
     end
 
   // FILTER CONTROL
-  assign load       = state == IDLE && start && preset;
-  assign run        = state == LADDER || state == TRACK;
-  assign average    = state == LADDER && count[5];
-  assign window_end = state == LADDER && count == WINDOW_END;
-  assign step_down  = window_end && balanced;
-  assign tracking   = state == TRACK;
+  assign run         = state == LADDER || state == TRACK || state == MEASURE || state == FREQ || state == ALIGN;
+  assign average     = state == LADDER && count[5];
+  assign window_end  = state == LADDER && count == WINDOW_END;
+  assign step_down   = window_end && balanced;
+  assign tracking    = state == TRACK;
+  assign averaging   = state == TRACK || state == MEASURE;
+  assign filter_gear = state != FREQ ? gear
+                     : !engaged || count <= FIRST_GEAR_LAST ? 3'd5
+                     : count <= SECOND_GEAR_LAST ? 3'd6 : 3'd7;
+  assign decision    = state == FREQ ? (engaged ? error_high : count > FORCE_HIGH_LAST) : lead;
+  assign hold_integral     = state == FREQ && !engaged || state == ALIGN;
+  assign hold_proportional = state == ALIGN;
+
+  // BAND MOVES AND LOADS
+  // Band and integral word change on the same edge.
+  assign move    = go && (state == MEASURE && block_end && !learn_pending || hop_now);
+  assign move_up = state == MEASURE ? toward_up : near_low;
+  assign learn   = go && state == MEASURE && block_end && learn_pending;
+
+  always_comb begin
+    load        = 1'b0;
+    load_select = LOAD_PRESET;
+    if (enable && state == IDLE && start) begin
+      load        = 1'b1;
+      load_select = preset ? LOAD_PRESET : LOAD_MID;
+    end else if (go && (fll_start || fll_retry || state == MEASURE && move)) begin
+      load        = 1'b1;
+      load_select = LOAD_MID;
+    end else if (go && fll_return) begin
+      load        = 1'b1;
+      load_select = LOAD_BACK;
+    end else if (move) begin
+      load        = 1'b1;
+      load_select = move_up ? LOAD_UP : LOAD_DOWN;
+    end
+  end
 
 endmodule

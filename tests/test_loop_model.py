@@ -1,10 +1,12 @@
 import math
+import time
 
 import numpy as np
 import pytest
 
 from model import loop_model as lm
 from model import review_cases
+from model.oscillator import Oscillator
 
 STEP = 3.90625e-12          # 0.1 x 1 GHz / 256 codes x (10 ns)^2 / 10
 GAIN_2_CODES = (13 << 3) | 1
@@ -330,3 +332,80 @@ def test_reference_step_moves_the_error_and_wraps():
     assert edge.error == pytest.approx(-lm.REF_PERIOD / 2 + 20e-12, abs=1e-18)
     with pytest.raises(lm.ModelError):
         loop.step_reference(lm.REF_PERIOD)
+
+
+# SEQUENCER AND ENTRY POINTS
+WEIGHTS = 3.0 / 63 * np.array([1, 2, 4, 8, 16, 32])
+
+
+def bank(base=1.6e9, drift=-1e-3):
+    return Oscillator.from_bank(base, WEIGHTS, 0.11, temperatures=(-40.0, 27.0, 125.0), drift=drift)
+
+
+@pytest.mark.parametrize("temperature", [-40.0, 125.0])
+def test_cold_start_locks_and_learns_the_step(temperature):
+    oscillator = bank()
+    start = lm.cold_start(oscillator, lm.Parameters(ring_sigma=lm.ring_sigma(-95)), temperature=temperature)
+    assert start.lock_cycle is not None and not start.cal_fail
+    assert 1500 < start.lock_cycle < 2000
+    assert start.retries == 0 and start.hops == 0
+    below = start.band - 1
+    table = oscillator.centre(start.band, 1e9, temperature) - oscillator.centre(below, 1e9, temperature)
+    assert start.step == pytest.approx(table, abs=1.0)
+    assert abs(start.code - oscillator.centre(start.band, 1e9, temperature)) < 3
+
+
+def test_forced_retries_fail_the_frequency_loop_twice():
+    oscillator = bank()
+    parameters = lm.Parameters(ring_sigma=lm.ring_sigma(-95))
+    plain = lm.cold_start(oscillator, parameters, seed=2)
+    forced = lm.cold_start(oscillator, parameters, forced_retries=2, seed=2)
+    assert (plain.retries, forced.retries) == (0, 2)
+    assert forced.band == plain.band
+    # Each failed attempt ends at the first gear, 32 cycles after it engages
+    assert 64 < forced.lock_cycle - plain.lock_cycle < 400
+
+
+def test_cold_start_without_a_band_for_the_target_fails():
+    start = lm.cold_start(bank(base=0.72e9), lm.Parameters(), max_cycles=2000)
+    assert start.cal_fail and start.lock_cycle is None
+
+
+def test_ramp_hops_without_slips():
+    # The ring slows by 0.1 % a deg C, 2.3 codes, so 165 deg C moves the
+    # target by about 380 codes, six steps of 65 codes.
+    oscillator = bank()
+    parameters = lm.Parameters(ring_sigma=lm.ring_sigma(-95))
+    up = lm.ramp(oscillator, parameters, -40.0, 125.0, 5.0)
+    down = lm.ramp(oscillator, parameters, 125.0, -40.0, 5.0)
+    for result in (up, down):
+        assert result.slips == 0 and not result.cal_fail
+        assert 5 <= result.hops <= 7
+        assert 5 < result.peak_ps < 100
+        assert result.unlocked_cycles == 0
+
+
+def test_ramp_runs_within_a_minute():
+    started = time.monotonic()
+    lm.ramp(bank(), lm.Parameters(ring_sigma=lm.ring_sigma(-95)), -40.0, 125.0, 5.0, seed=3)
+    assert time.monotonic() - started < 60
+
+
+def test_gain_registers_round_trip():
+    assert lm.gain_register(lm.register_gain(lm.GAIN_P_RESET)) == lm.GAIN_P_RESET
+    assert lm.gain_register(1536) == 8 << 3 | 6
+    assert lm.gain_register(0) == 0
+    with pytest.raises(lm.ModelError):
+        lm.gain_register(9)
+
+
+@pytest.mark.parametrize("settings", [{"forced_retries": 3}, {"forced_retries": -1}, {"max_cycles": 0},
+                                      {"temperature": math.nan}, {"seed": -1}])
+def test_garbled_cold_start_raises(settings):
+    with pytest.raises(lm.ModelError):
+        lm.cold_start(bank(), lm.Parameters(), **settings)
+
+
+def test_garbled_ramp_raises():
+    with pytest.raises(lm.ModelError):
+        lm.ramp(bank(), lm.Parameters(), rate=0.0)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from model import loop_model as lm
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
@@ -18,11 +20,14 @@ RTL_MODULES = [
     "pll_ctrl_gray_count",
     "pll_ctrl_edge_sync",
     "pll_ctrl_reset_sync",
+    "pll_ctrl_track",
 ]
 
 PERIOD = 10000  # ps, as in rtl_tb.sv
 WORD_MAX = (1 << 20) - 1
-IDLE, WAKE, LADDER, TRACK = 0, 1, 2, 3
+IDLE, WAKE, LADDER, TRACK, SEARCH, FREQ, ALIGN, MEASURE = range(8)
+COLD_WAKE = 64
+SEARCH_STEP = 72
 GEAR_SHIFTS = [(4, 5), (3, 4), (2, 3), (1, 2), (0, 0)]  # (proportional, integral) multipliers as shifts
 
 CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET = range(11)
@@ -69,68 +74,17 @@ def gray(value):
     return value ^ (value >> 1)
 
 
-def from_gray(value):
-    result = 0
-    while value:
-        result ^= value
-        value >>= 1
-    return result
-
-
-def saturate(value):
-    return min(max(value, 0), WORD_MAX)
-
-
-def gain_step(register, multiplier_shift):
-    return (register & 7) << ((register >> 3) + multiplier_shift)
-
-
-def filter_update(integral, residue, lead, step_p, step_i):
-    sign = -1 if lead else 1
-    integral = saturate(integral + sign * step_i)
-    word = saturate(integral + sign * step_p)
-    shaped = word + residue
-    return integral, word, shaped & 0xFFF, min(shaped >> 12, 255)
-
-
 class Model:
-    """Cycle model of pll_ctrl, written from its equations."""
+    """The time-domain model's cycle model of the logic, with the reset release and the edge count around it."""
 
     def __init__(self):
         self.stages = 0
         self.reset()
 
     def reset(self):
-        self.ctrl = RESET_VALUES[CTRL]
-        self.band_preset = RESET_VALUES[BAND_PRESET]
-        self.code_preset = RESET_VALUES[CODE_PRESET]
-        self.gain_p = RESET_VALUES[GAIN_P]
-        self.gain_i = RESET_VALUES[GAIN_I]
-        self.hop_margin = RESET_VALUES[HOP_MARGIN]
-        self.wake_cycles = RESET_VALUES[WAKE_CYCLES]
-        self.step_preset = RESET_VALUES[STEP_PRESET]
-        self.enable_q = 0
-        self.state = IDLE
-        self.bias_en = 0
-        self.band = 0
-        self.cal_fail = 0
-        self.count = 0
-        self.gear = 0
-        self.misses = 0
-        self.lead_q = 0
-        self.leads = 0
-        self.changes = 0
-        self.integral = 0
-        self.residue = 0
-        self.code = 0
-        self.total = 0
+        self.logic = lm.Controller()
         self.div_count = 0
         self.capture = 0
-        self.synced = 0
-        self.count_prev = 0
-        self.window = 0
-        self.ones = 0
-        self.locked = 0
 
     @property
     def released(self):
@@ -148,120 +102,12 @@ class Model:
 
     def rising_edge(self, rst_n, we, addr, wdata, lead):
         if self.released:
-            self.clock(we, addr, wdata, lead)
+            self.logic.clock(we, addr, wdata, lead, self.capture)
         if rst_n:
             self.stages = (self.stages << 1 | 1) & 3
 
-    def clock(self, we, addr, wdata, lead):
-        enable = self.ctrl & 1
-        preset = self.ctrl >> 3 & 1
-        first_gear = min(max((self.ctrl >> 5) - 1, 0), 3)
-        wake_last = max(self.wake_cycles - 1, 0)
-        start = enable and not self.enable_q
-        count_now = from_gray(self.synced)
-        slip = (count_now - self.count_prev) % 256 != 1
-        tracking = self.state == TRACK
-        load = self.state == IDLE and start and preset
-        run = self.state in (LADDER, TRACK)
-        average = self.state == LADDER and self.count >= 32
-        window_end = self.state == LADDER and self.count == 63
-        leads = self.leads + lead
-        changes = self.changes + int(lead != self.lead_q and self.count > 32)
-        balanced = LEADS_MIN <= leads <= LEADS_MAX and changes >= CHANGES_MIN
-        step_down = window_end and balanced
-        shift_p, shift_i = GEAR_SHIFTS[self.gear]
-        integral, word, residue, code = filter_update(
-            self.integral, self.residue, lead,
-            gain_step(self.gain_p, shift_p), gain_step(self.gain_i, shift_i))
-        band_preset = self.band_preset
-        code_preset = self.code_preset
-
-        if we:
-            if addr == CTRL:
-                self.ctrl = wdata
-            elif addr == BAND_PRESET:
-                self.band_preset = wdata
-            elif addr == CODE_PRESET:
-                self.code_preset = wdata
-            elif addr == GAIN_P:
-                self.gain_p = wdata
-            elif addr == GAIN_I:
-                self.gain_i = wdata
-            elif addr == HOP_MARGIN:
-                self.hop_margin = wdata
-            elif addr == WAKE_CYCLES:
-                self.wake_cycles = wdata
-            elif addr == STEP_PRESET:
-                self.step_preset = wdata
-
-        self.lead_q = lead
-        self.leads, self.changes = (leads, changes) if average and not window_end else (0, 0)
-
-        state = self.state
-        self.enable_q = enable
-        if not enable:
-            self.state, self.bias_en, self.count, self.gear = IDLE, 0, 0, 0
-        elif state == IDLE:
-            if start:
-                self.count, self.misses = 0, 0
-                if preset:
-                    self.state, self.bias_en, self.cal_fail, self.gear = WAKE, 1, 0, first_gear
-                    self.band = min(band_preset, 63)
-                else:
-                    self.cal_fail = 1
-        elif state == WAKE:
-            if self.count >= wake_last:
-                self.state, self.count = LADDER, 0
-            else:
-                self.count += 1
-        elif state == LADDER:
-            if not window_end:
-                self.count += 1
-            else:
-                self.count = 0
-                if balanced:
-                    self.misses = 0
-                    self.gear += 1
-                    if self.gear == 4:
-                        self.state = TRACK
-                elif self.gear > 0:
-                    self.gear -= 1
-                elif self.misses < MISSES_MAX - 1:
-                    self.misses += 1
-                else:
-                    self.state, self.bias_en, self.cal_fail, self.gear, self.misses = IDLE, 0, 1, 0, 0
-
-        if load:
-            self.integral, self.residue, self.code, self.total = code_preset << 12, 0, code_preset, 0
-        elif run:
-            self.integral = (self.total + word) >> 5 if step_down else integral
-            self.residue, self.code = residue, code
-            if window_end:
-                self.total = 0
-            elif average:
-                self.total += word
-
-        self.synced, self.count_prev = self.capture, count_now
-
-        if not tracking or slip:
-            self.window, self.ones, self.locked = 0, 0, 0
-        else:
-            if self.window == 127:
-                self.locked = int(48 <= self.ones + lead <= 80)
-                self.ones = 0
-            else:
-                self.ones += lead
-            self.window = (self.window + 1) % 128
-
     def outputs(self, addr):
-        registers = {
-            CTRL: self.ctrl, BAND_PRESET: self.band_preset, CODE_PRESET: self.code_preset,
-            GAIN_P: self.gain_p, GAIN_I: self.gain_i, HOP_MARGIN: self.hop_margin,
-            STATUS: self.state << 2 | self.cal_fail << 1 | self.locked, BAND: self.band, CODE: self.code,
-            WAKE_CYCLES: self.wake_cycles, STEP_PRESET: self.step_preset,
-        }
-        ratio = {0: 0b000, 1: 0b001}.get(self.ctrl >> 1 & 3, 0b010)
-        return (self.code, self.band, ratio, self.bias_en, self.locked, self.cal_fail, registers.get(addr, 0))
+        return self.logic.outputs(addr)
 
 
 # STIMULUS
@@ -525,55 +371,73 @@ def test_lock_rises_after_window_and_falls_on_slip(testbench):
         return [stimulus.cycle(lead=k % 2, offset=rng.choice([-1, 1]) * rng.randrange(10, 300), **kwargs)
                 for k in range(cycles)]
 
-    balanced(300)
-    missing = stimulus.cycle(lead=1, edges=0)
-    balanced(200)
-    extra = stimulus.cycle(lead=0, edges=2)
-    balanced(130)
+    # Balanced until a lock window starts three windows after the first
+    balanced(write + FIRST_TRACK + 3 * 128 - len(stimulus.lines))
     unbalanced = stimulus.run([1] * 100 + [0] * 28)
     balanced(140)
+    missing = stimulus.cycle(lead=1, edges=0)
+    balanced(4 * RUNG + 140)
+    extra = stimulus.cycle(lead=0, edges=2)
+    balanced(20)
     trace = simulate(testbench, stimulus, "lock")
 
     locked = [t["locked"] for t in trace]
     track = write + FIRST_TRACK
     assert not any(locked[:track + 127])
     assert locked[track + 127] == 1
-    assert all(locked[track + 127:missing])
+    assert all(locked[track + 127:unbalanced[0]])
+
+    # A window of 100 ones and 28 zeros drops the flag at its end and the
+    # loop keeps tracking
+    end = unbalanced[-1]
+    assert locked[end - 1] == 1 and locked[end] == 0
+    assert locked.index(1, end) == end + 128
+    assert state_of(trace[end + 1]) == TRACK
+
+    # A slip while locked drops the flag and starts the ladder again at rung 1
     for slip in (missing, extra):
         fall = locked.index(0, slip)
         assert fall - slip <= 3, "slip not seen"
-        rise = locked.index(1, fall)
-        assert rise - fall == 128
-    # A window of 100 ones and 28 zeros drops the flag at its end
-    assert unbalanced[0] == rise + 1
-    end = unbalanced[-1]
-    assert all(locked[rise:end]) and locked[end] == 0
-    assert locked.index(1, end) == end + 128
+        assert state_of(trace[fall + 1]) == LADDER
+    rise = locked.index(1, missing + 3)
+    assert state_of(trace[rise - 128]) == TRACK and state_of(trace[rise - 129]) == LADDER
+    assert rise - locked.index(0, missing) == 4 * RUNG + 128
 
 
 # SEQUENCER
-def test_start_without_preset_fails_and_ratio(testbench):
+def test_cold_start_search_with_a_steady_divided_clock_and_ratio(testbench):
+    # One divided edge a cycle counts exactly 64 in each search step, which is
+    # not faster than the target, so every trial bit is cleared. The frequency
+    # loop then never sees its count move and gives up after 256 cycles.
     stimulus = Stimulus()
     stimulus.reset()
     ratios = []
     for ratio in range(4):
         ratios.append(stimulus.write(CTRL, ctrl_register(enable=0, ratio=ratio, preset=0)))
-    failed = stimulus.write(CTRL, ctrl_register(preset=0))
-    stimulus.run([0] * 10)
+    start = stimulus.write(CTRL, ctrl_register(preset=0))
+    stimulus.run([0] * (COLD_WAKE + 6 * SEARCH_STEP + 300))
     stimulus.write(CTRL, ctrl_register(enable=0))
     stimulus.run([0] * 2)
     restart = stimulus.write(CTRL, ctrl_register())
-    stimulus.run([0] * 100)
-    stopped = stimulus.write(CTRL, ctrl_register(enable=0))
     stimulus.run([0] * 3)
-    trace = simulate(testbench, stimulus, "no_preset")
+    trace = simulate(testbench, stimulus, "cold_steady")
 
     assert [trace[k]["ratio"] for k in ratios] == [0b000, 0b001, 0b010, 0b010]
-    after = trace[failed + 1]
-    assert (after["cal_fail"], after["bias_en"], after["rdata"]) == (1, 0, 0b0010)
-    assert all(t["cal_fail"] and not t["bias_en"] for t in trace[failed + 1:restart])
+    on = trace[start + 1]
+    assert (on["bias_en"], on["band"], on["code"], state_of(on)) == (1, 32, 128, WAKE)
+    search = start + 1 + COLD_WAKE
+    assert state_of(trace[search - 1]) == WAKE and state_of(trace[search]) == SEARCH
+    bands = [trace[search + n * SEARCH_STEP]["band"] for n in range(7)]
+    assert bands == [32, 16, 8, 4, 2, 1, 0]
+    loop = search + 6 * SEARCH_STEP
+    assert all(t["code"] == 128 for t in trace[start + 1:loop + 1])
+    assert state_of(trace[loop - 1]) == SEARCH and state_of(trace[loop]) == FREQ
+    assert {t["code"] for t in trace[loop + 1:loop + 33]} == {255}
+    assert {t["code"] for t in trace[loop + 33:loop + 256]} == {0}
+    fail = loop + 256
+    assert not any(t["cal_fail"] for t in trace[start:fail])
+    assert (trace[fail]["cal_fail"], trace[fail]["bias_en"], state_of(trace[fail])) == (1, 0, IDLE)
     assert trace[restart + 1]["cal_fail"] == 0 and trace[restart + 1]["bias_en"] == 1
-    assert trace[stopped + 2]["bias_en"] == 0 and trace[stopped + 2]["rdata"] >> 2 & 7 == IDLE
 
 
 def test_short_wake_and_start_at_rung_4(testbench):
@@ -741,18 +605,26 @@ def test_a_pass_clears_the_rung_1_failures(testbench):
 
 
 # CO-SIMULATION
-def test_cosim_smoke_deck():
+def test_cosim_smoke_deck(tmp_path):
+    # The library is built in a folder of its own, because transistor runs
+    # load the one in build/cosim.
     make = tool("make")
     ngspice = tool("ngspice")
     tool("verilator")
     deck = CASES / "cosim_smoke.spice"
     assert deck.is_file()
-    result = subprocess.run([make, "-C", str(ROOT), "-f", "rtl/cosim.mk", "cosim"],
+    folder = ROOT / "build" / "ctrl" / "cosim"
+    result = subprocess.run([make, "-C", str(ROOT), "-f", "rtl/cosim.mk", "cosim", f"COSIM_DIR={folder}"],
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert (ROOT / "build" / "cosim" / "pll_ctrl_cosim.so").is_file()
+    library = folder / "pll_ctrl_cosim.so"
+    assert library.is_file()
+    text = deck.read_text()
+    assert "build/cosim/pll_ctrl_cosim.so" in text
+    copy = tmp_path / deck.name
+    copy.write_text(text.replace("build/cosim/pll_ctrl_cosim.so", str(library)))
 
-    result = subprocess.run([ngspice, "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    result = subprocess.run([ngspice, "-b", str(copy)], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "mismatched" not in result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}

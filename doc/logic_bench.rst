@@ -1,0 +1,188 @@
+Logic bench
+===========
+
+The ``logic`` bench runs the controller RTL (top ``pll_ctrl``, every file in
+``rtl/``) in Icarus under cocotb, with the loop closed through a behavioural
+model of the ring, DAC, divider and detector. It prints one line for each case
+and then two figures, ``failures`` (cases that missed) and ``reset_unknowns``
+(output bits unknown in reset or after its release). The command is
+``.venv/bin/python -m model.logic_bench``. It works in ``$SIGNOFF_DIR`` when
+that is set, else in ``build/logic``. Logic simulation has no process corner,
+so the bench has ``no_corners`` and its rows are judged at tt.
+
+The bench exits non-zero and prints no figure when Icarus or cocotb cannot run,
+when the results file is missing or garbled, or when a case stops without a
+verdict. A case that runs to its end and finds a fault is a miss and counts in
+``failures``.
+
+Analog model
+------------
+
+The model runs one reference cycle at a time at picosecond resolution
+(timescale 1 ps). On each rising edge of ``ref_clk`` it reads ``band``,
+``code``, ``ratio`` and ``bias_en``. The new code reaches the ring after a pure
+delay of 0.3 ns, which is the settling of ``vring``. The ring's frequency comes
+from the oscillator table at the band, code and temperature of that edge. The
+divider counts N = 8 + ``ratio`` output periods for each divided edge, and the
+divided clock is high for half its period. The divider cells take their
+program late in each divided period, so a new ``ratio`` acts on the period in
+progress only when that period ends more than half a reference period after
+the edge. No edges are made while
+``bias_en`` is low.
+
+The detector samples the level of the divided clock at the reference edge
+moved by its offset, so ``lead`` is 1 when the divided edge comes first. As in
+the ``bbpd`` cell, the decision is retimed on the falling edge of ``ref_clk``,
+and the logic takes it on the next rising edge. Jitter, where a case uses it,
+moves each divided edge by a seeded Gaussian amount and does not accumulate.
+
+The register port is driven as a CPU would drive it. Address, data and
+``reg_we`` change on the falling edge and are taken on the next rising edge.
+Between writes the port reads ``STATUS``, so every cycle records the sequencer
+state and the hop count.
+
+We use two kinds of band table, both at a fine range of 10 % and a drift of
+-1e-4 a degree:
+
+- A binary bank like the ring at tt (band 0 fastest, about 74 codes a band step
+  near band 14, 400 to 1700 MHz over the bank).
+- A geometric bank whose adjacent bands overlap by a fixed share of the fine
+  range, for the band-step and hop-margin cases.
+
+Each table is scaled so that the chosen band and code run at exactly 1 GHz,
+the target at ratio 10. The rung of a window is read from the code, because a
+sign change of ``lead`` moves the code by twice the proportional step times
+the rung's multiplier.
+
+Cases
+-----
+
+Every case has a fixed seed and a limit in reference cycles. The expected
+values are those of Sampling-clock PLL: architecture (Operation) and of
+Controller logic (Registers, Operation).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Case
+     - Set-up
+     - Expected
+   * - ``cold_start_locks``
+     - Enable without preset, target at code 150 of band 14
+     - ``bias_en`` one cycle after the write, code at 128 through the bias wait
+       and search (64 + 6 x 72 cycles), ``locked`` within 2000 cycles, then
+       held 1000 cycles with no band change, the mean code within 1 code of
+       the band's centre and the mean phase error within 15 ps
+   * - ``calibration_fails``
+     - Enable without preset, every band at least 5 % short of the target
+     - ``cal_fail`` after the bias wait and search, in band 0 with the code
+       railed (at least 250), ``locked`` never high, the sequencer then waiting
+       in ``IDLE``
+   * - ``band_step_sweep``
+     - Cold starts with hop enable at 1/3, 40 % and 60 % overlap, the target at
+       three or five codes across band 32. After lock, ``HOP_MARGIN`` = 255 and a
+       temperature ramp drive a hop back over the measured boundary
+     - ``locked``, and a re-centring at the hop back (the learnt step, reused
+       unscaled) within 2 codes of the table's step (Design review, case 4)
+   * - ``hop_margin_third``
+     - Preset start at 1/3 overlap, ``HOP_MARGIN`` = 64, ``STEP_PRESET`` = the
+       table's step (166), centre 12 codes below the clamped hop point, then a
+       rising ramp
+     - No hop until the centre is within 3 codes of 255 - (255 - step - 24) / 2,
+       one hop to the faster band, no other band change within 2000 cycles,
+       hop count 1 (Design review, case 6)
+   * - ``drift_hop_at_rung_2``
+     - Preset start in band 14 at code 232, ``HOP_MARGIN`` = 16, then a rising
+       ramp
+     - One hop to band 13, hop count 0 before and 1 after, the ladder entered
+       at rung 2, re-centring within 4 codes of the new band's centre, and,
+       with the temperature held from the hop on, lock again within 1000 cycles
+       (Design review, cases 14 and 26)
+   * - ``edge_sweep_keeps_count``
+     - Preset start, 5 ps rms edge jitter, detector offset swept from -300 to
+       +300 ps in 10 ps steps of 96 cycles each
+     - ``locked`` never falls once high, and the divided edge follows the
+       offset within 15 ps (Design review, case 7)
+   * - ``slewing_window_steps_up``
+     - Preset start at rung 4 with the divided edge 300 ps early
+     - The first window must be slewing (8 to 24 leads, fewer than 4 sign
+       changes), the next window runs at rung 3, and the loop locks later
+       (Design review, cases 19 and 22)
+   * - ``off_balance_rung_steps_up``
+     - Preset start at rung 4 with ``lead`` held at 1
+     - Integral multipliers of 4, 8, 16 and then 32 in four windows at rung 1,
+       ``cal_fail`` exactly at the end of the seventh window and not before,
+       then ``bias_en`` low and the sequencer in ``IDLE`` (Design review, case
+       24)
+   * - ``first_rung_5_is_rung_4``
+     - Preset starts with the first-rung field at 4, 5 and 7
+     - Rung 4 in every start, never tracking (Design review, case 23)
+   * - ``preset_start_skips_the_step``
+     - Preset start with ``WAKE_CYCLES`` = 16 and ``STEP_PRESET`` = 60
+     - ``WAKE`` for 16 cycles, ``LADDER`` after, code held through the wait, no
+       band change, ``locked`` exactly 16 + 193 cycles after the enabling edge
+       and held, ``STEP_PRESET`` read back (Design review, case 25)
+
+The temperature ramps move the centre code by 0.004 code a cycle, about 300
+times the 5 C/ms ramp of the specification, so that a hop comes within a few
+thousand cycles. The tracking gear's integral path follows up to 0.012 code a
+cycle.
+
+Reset test
+----------
+
+The same simulation first asserts reset with ``lead``, ``reg_addr``,
+``reg_wdata`` and ``reg_we`` at X, clocks the design four cycles in reset,
+releases it and runs 64 more cycles with the inputs still at X. Every output
+bit is checked before any clock, in reset, and on both edges of each cycle
+after the release. ``reset_unknowns`` counts the output bits that were X or Z
+at any of these 130 checks, and the bench lists each one with the first check
+that saw it.
+
+Results
+-------
+
+These figures come from the RTL of commit f9d1437 in Icarus around the
+behavioural model. In that RTL the band search, frequency loop, band-step
+measurement and drift tracking are not built yet. The run was
+``.venv/bin/python -m model.logic_bench`` in a copy of the tree, which took
+17 s. ``signoff sim signoff/pll.toml logic --out build/logic_sim`` on the same
+RTL gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - ``failures``
+     - 5
+     - 0
+   * - ``reset_unknowns``
+     - 0
+     - 0
+
+The five misses are the cases of the parts that are not built yet:
+
+- ``cold_start_locks``: a start without preset raises ``cal_fail`` on the next
+  cycle, with ``bias_en`` low.
+- ``calibration_fails``: ``cal_fail`` rises one cycle after the enable, before
+  any search, with the code at 0.
+- ``band_step_sweep``: no start locks, so no step is learnt.
+- ``hop_margin_third`` and ``drift_hop_at_rung_2``: no hop. The code followed
+  the ramp past the hop point (231.6 against 223, and 246.7 against 239), so
+  the cases did reach the hop.
+
+The edge sweep held the divided edge within 2.9 ps of where the offset put it.
+The slewing window read 14 leads and 1 sign change and was refused. The
+off-balance rung showed integral multipliers of 4, 8, 16, 33, 33, 33 and 33.
+
+Planted fault
+-------------
+
+The patch ``tests/faults/logic_sync_edge.patch`` moves the first flop of the
+divided-edge synchroniser to the rising edge of ``ref_clk``. Applied to a copy
+of the tree, it raised ``failures`` from 5 to 8. The edge sweep lost lock at a
+-10 ps offset, the slewing-window case never locked, and the preset start
+never locked. Without the patch, the same copy passed all three.

@@ -1,0 +1,227 @@
+import numpy as np
+import pytest
+
+from model import loop_model as lm
+from model.oscillator import Oscillator
+from test_rtl import (ALIGN, BAND_PRESET, CODE_PRESET, CTRL, FREQ, GAIN_I, GAIN_P, HOP_MARGIN, IDLE, LADDER,
+                      MEASURE, SEARCH, STEP_PRESET,
+                      TRACK, WAKE, Stimulus, ctrl_register, gain_register, simulate, state_of, testbench)  # noqa: F401
+
+TARGET = 1e9
+COLUMNS = {name: index for index, name in enumerate(lm.TRACE_COLUMNS)}
+RESET_LINES = 4
+ENABLE = 4              # cycle of the CTRL write in lm.program
+RELEASE_LINES = 2       # edges before the first clocked one
+# Binary bank spanning 4 to 1 with a fine range of 11 % of the frequency
+WEIGHTS = 3.0 / 63 * np.array([1, 2, 4, 8, 16, 32])
+
+
+def bank(base=1.6e9, fine=0.11, drift=-1e-3):
+    return Oscillator.from_bank(base, WEIGHTS, fine, temperatures=(-40.0, 27.0, 125.0), drift=drift)
+
+
+def noisy(**settings):
+    return lm.Parameters(ring_sigma=lm.ring_sigma(-95), **settings)
+
+
+def offset(edges):
+    return 100 if edges < 2 else -3000
+
+
+def replay(testbench, trace, name, extra=()):
+    """Run the RTL on the inputs that the closed-loop model gave its logic and compare every output."""
+    stimulus = Stimulus()
+    for _ in range(RESET_LINES):
+        stimulus.cycle(rst_n=0, edges=0)
+    for _ in range(RELEASE_LINES):
+        stimulus.cycle(edges=0)
+    first = len(stimulus.lines)
+    for row in trace:
+        stimulus.cycle(lead=int(row[COLUMNS["lead"]]), we=int(row[COLUMNS["we"]]), addr=int(row[COLUMNS["addr"]]),
+                       wdata=int(row[COLUMNS["wdata"]]), edges=int(row[COLUMNS["edges"]]),
+                       offset=offset(row[COLUMNS["edges"]]))
+    rtl = simulate(testbench, stimulus, name)[first:]
+    for cycle, (seen, row) in enumerate(zip(rtl, trace)):
+        wanted = {field: int(row[COLUMNS[field]]) for field in ("code", "band", "ratio", "bias_en", "locked",
+                                                                 "cal_fail", "rdata")}
+        assert seen == wanted, f"{name}: cycle {cycle}, RTL {seen}, model {wanted}"
+    return rtl
+
+
+def runs(values, first=0):
+    """(value, first cycle, cycles) of each run of equal values."""
+    found = []
+    for cycle, value in enumerate(values[first:], first):
+        if found and found[-1][0] == value:
+            found[-1][2] += 1
+        else:
+            found.append([int(value), cycle, 1])
+    return [tuple(run) for run in found]
+
+
+def states(trace):
+    """Runs of the STATUS state after the CTRL write, while the register port reads STATUS."""
+    return runs(trace[:, COLUMNS["rdata"]] >> 2 & 7, ENABLE + 1)
+
+
+def bands(trace, enable=ENABLE):
+    return [band for band, _, _ in runs(trace[:, COLUMNS["band"]], enable + 1)]
+
+
+def true_step(oscillator, band, temperature=27.0):
+    return oscillator.centre(band + 1, TARGET, temperature) - oscillator.centre(band, TARGET, temperature)
+
+
+# COLD START
+@pytest.fixture(scope="module")
+def cold():
+    oscillator = bank()
+    return oscillator, lm.cold_start(oscillator, noisy(), seed=1)
+
+
+def test_cold_start_sequence_in_the_model(cold):
+    oscillator, start = cold
+    assert start.lock_cycle is not None and not start.cal_fail and start.retries == 0
+    sequence = [state for state, _, _ in states(start.trace)]
+    assert sequence == [WAKE, SEARCH, FREQ, ALIGN, LADDER, MEASURE, FREQ, ALIGN, LADDER, MEASURE, TRACK]
+    assert [cycles for _, _, cycles in states(start.trace)[:2]] == [64, 6 * 72]
+
+    # The search keeps the slowest band still faster than the target at mid-code
+    band = int(start.trace[states(start.trace)[2][1], COLUMNS["band"]])
+    assert oscillator.frequency(band, 128) > TARGET > oscillator.frequency(band + 2, 128)
+    # The target lies low in that band, so the step is measured in band + 1
+    assert oscillator.centre(band, TARGET) < 128 and start.band == band + 1
+    assert start.step == pytest.approx(true_step(oscillator, band), abs=1.0)
+    assert abs(start.code - oscillator.centre(start.band, TARGET)) < 3
+    assert start.lock_cycle < 2000
+
+
+def test_cold_start_matches_the_rtl(testbench, cold):
+    _, start = cold
+    replay(testbench, start.trace, "cold_start")
+
+
+def test_two_forced_retries_move_the_band_and_come_back(testbench):
+    oscillator = bank()
+    start = lm.cold_start(oscillator, noisy(), forced_retries=2, seed=2)
+    assert start.retries == 2 and start.lock_cycle is not None
+    trace = start.trace
+    first = states(trace)[2][1]
+    assert states(trace)[2][0] == FREQ
+    # +25 % reads as a band too fast (code 0), -25 % as too slow (code 255)
+    found = [band for band, _, _ in runs(trace[:, COLUMNS["band"]], first)]
+    assert found[1] == found[0] + 1 and found[2] == found[0]
+    replay(testbench, trace, "forced_retries")
+
+
+def test_target_above_every_band_raises_cal_fail(testbench):
+    # Band 0 at code 255 runs at 0.8 GHz, below the 1 GHz target
+    oscillator = bank(base=0.72e9)
+    start = lm.cold_start(oscillator, noisy(), seed=3)
+    assert start.cal_fail and start.lock_cycle is None
+    trace = start.trace
+    assert (trace[-1, COLUMNS["bias_en"]], trace[-1, COLUMNS["band"]], trace[-1, COLUMNS["locked"]]) == (0, 0, 0)
+    assert [state for state, _, _ in states(trace)] == [WAKE, SEARCH, FREQ, IDLE]
+    # The loop rails at code 255 in band 0, where no faster band is left
+    end = states(trace)[3][1]
+    assert trace[end - 2, COLUMNS["code"]] >= 247
+    replay(testbench, trace, "cal_fail")
+
+
+# STEP MEASUREMENT ON AN END BAND
+def test_end_band_measures_towards_the_inner_neighbour(testbench):
+    # Band 63 at mid-code runs 2 % above the target, so the search ends there
+    # and the target side would be band 64.
+    base = 1.02 * TARGET * (1 + WEIGHTS.sum()) / (1 + 0.11 * 128 / 255)
+    oscillator = bank(base=base)
+    start = lm.cold_start(oscillator, noisy(), seed=4)
+    assert start.lock_cycle is not None
+    assert start.band == 62
+    assert start.step == pytest.approx(true_step(oscillator, 62), abs=1.0)
+    replay(testbench, start.trace, "end_band_63")
+
+
+def test_end_band_zero_returns_when_the_neighbour_cannot_reach(testbench):
+    # Band 0 at mid-code runs 2 % below the target: band 1 sits a step of 110
+    # codes further up and rails, so the loop returns to band 0.
+    base = 0.98 * TARGET / (1 + 0.11 * 128 / 255)
+    oscillator = bank(base=base)
+    start = lm.cold_start(oscillator, noisy(), seed=5)
+    assert start.lock_cycle is not None and start.band == 0
+    assert oscillator.centre(0, TARGET) + true_step(oscillator, 0) > 255
+    assert start.loop.state(lm.R_STEP_VALID) == 0
+    assert bands(start.trace)[-3:] == [0, 1, 0]
+    replay(testbench, start.trace, "end_band_0")
+
+
+# HOP
+def test_hop_matches_the_rtl_and_recentres_by_the_preset_step(testbench):
+    # A preset start 19 codes above the rail with the true step, then the ring
+    # speeds up as it cools, by 0.0012 code a cycle, until the word nears the
+    # margin of 16 codes.
+    oscillator = bank()
+    band = next(band for band in range(63) if 20 < oscillator.centre(band, TARGET) < 90)
+    slope = 1e-3 * 255 / 0.11 * (1 + 0.11 * 19 / 255)                       # codes a deg C
+    temperature = 27.0 - (oscillator.centre(band, TARGET) - 19.4) / slope
+    step = true_step(oscillator, band, temperature)
+    parameters = noisy(step_preset=round(step))
+    loop = lm.ClosedLoop(oscillator, parameters, temperature=temperature, seed=6)
+    trace, _ = loop.run(1200, lm.program(parameters, preset=(band, 19)), stop_on_lock=True, record=True)
+    assert trace[-1, COLUMNS["locked"]] == 1
+    loop.ramp(-0.0005)
+    rest, _ = loop.run(4500, record=True)
+    trace = np.concatenate([trace, rest])
+
+    assert bands(trace, enable=6) == [band, band + 1]
+    hop = int(np.flatnonzero(trace[:, COLUMNS["band"]] == band + 1)[0])
+    assert trace[hop - 1, COLUMNS["code"]] <= 16
+    assert trace[hop, COLUMNS["code"]] - trace[hop - 1, COLUMNS["code"]] == pytest.approx(round(step), abs=1)
+    assert trace[hop, COLUMNS["rdata"]] >> 5 == 1
+    assert all(trace[hop:, COLUMNS["locked"]] == 1)
+    # The step is learnt again from the block means either side of the hop
+    assert loop.state(lm.R_LEARNT) == 1
+    assert loop.state(lm.R_STEP) / 4096 == pytest.approx(step, abs=1.0)
+    replay(testbench, trace, "hop")
+
+
+# LOSS OF LOCK
+def test_slip_while_locked_restarts_the_ladder(testbench):
+    loop = lm.ClosedLoop(bank(), noisy(), seed=7)
+    trace, _ = loop.run(3000, lm.program(loop.parameters), stop_on_lock=True, record=True)
+    more, _ = loop.run(200, record=True)
+    loop.shift(5)     # half a reference period at N = 10
+    rest, _ = loop.run(800, record=True)
+    trace = np.concatenate([trace, more, rest])
+    locked = trace[:, COLUMNS["locked"]]
+    fall = int(np.flatnonzero(locked == 0)[-1]) if locked[-1] == 1 else None
+    slip = len(trace) - len(rest)
+    low = np.flatnonzero(locked[slip:] == 0)
+    assert low.size and low[0] <= 4
+    assert trace[slip + low[0] + 1, COLUMNS["rdata"]] >> 2 & 7 == LADDER
+    assert fall is not None and locked[-1] == 1
+    replay(testbench, trace, "loss_of_lock")
+
+
+# HOP MARGIN
+@pytest.mark.parametrize("code, hops", [(29, True), (30, False), (40, False)])
+def test_hop_margin_is_clamped_by_the_step(testbench, code, hops):
+    # A step of 170 codes clamps a margin of 64 to (255 - 170 - 24) / 2 = 30.
+    # Proportional gain alone keeps the integral word at the preset.
+    stimulus = Stimulus()
+    stimulus.reset()
+    for address, value in ((STEP_PRESET, 170), (HOP_MARGIN, 64), (BAND_PRESET, 20), (CODE_PRESET, code),
+                           (GAIN_P, gain_register(1, 12)), (GAIN_I, 0)):
+        stimulus.write(address, value)
+    write = stimulus.write(CTRL, ctrl_register(hop_enable=1, first_rung=4))
+    stimulus.run([k % 2 for k in range(66 + 64 + 10)])
+    trace = simulate(testbench, stimulus, f"margin_{code}")
+    found = [trace[k]["band"] for k in range(write + 1, len(trace))]
+    track = write + 66 + 64
+    assert state_of(trace[track - 1]) == TRACK
+    if hops:
+        assert found[-1] == 21
+        hop = next(k for k in range(write + 1, len(trace)) if trace[k]["band"] == 21)
+        assert hop == track and state_of(trace[hop]) == LADDER
+        assert trace[hop]["code"] == code + 170
+    else:
+        assert set(found) == {20} and state_of(trace[-1]) == TRACK
