@@ -34,10 +34,13 @@ signoff: all
 
 check: test signoff
 
+# The three loop runs take about an hour each and run side by side.
 plots: all
 	signoff sim signoff/pll.toml dco --corner tt --at temp=27 --at vdd=1.8 --out build/plots/dco
-	signoff sim signoff/pll.toml loop --corner tt --out build/plots/loop
-	$(PYTHON) -m model.plots build/plots/dco build/plots/loop
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/pll.toml loop --corner $$corner --out build/plots/loop_$$corner > build/plots/loop_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m model.plots --dco build/plots/dco $(foreach corner,tt ss_hot ff_cold,--loop $(corner)=build/plots/loop_$(corner))
 
 clean:
 	rm -rf build

@@ -29,8 +29,10 @@ CODE_STEP = 16                # for the equivalent delay of a code change
 STEP_SETTLED = 30e-9
 # Single-code steps of the DAC scatter by up to 2 to 1 about the mean slope
 # where the binary LSBs carry, and the phase step's recovery dithers the code
-# over one code below the lock point, so the model takes its gain there.
-LOCAL_CODES = (-2, -1, 0, 1)  # about the preset code
+# over the one code below the held lock point, so the model takes its gain
+# there. The whole loop holds up to half a code away from where the preset
+# run puts the target, which is why the held code and not the preset sets it.
+LOCAL_CODES = (-3, -2, -1, 0, 1)   # about the preset code
 LOCAL_SPAN = 30e-9            # whole divider periods
 
 # LOOP RUN
@@ -248,37 +250,42 @@ def measure_presets(setting, folder, target):
     return Presets(band, code, found, per_code, delay, elapsed, local)
 
 
-def local_gain(local, target, direction):
-    """Centre code and Hz a code over the one code that the recovery from a phase step crosses.
-
-    local maps consecutive codes to frequencies, and the curve between them is taken
-    as straight. The centre is where it crosses target, nearest the middle of the
-    table, and direction (-1 or +1) is the way the code moves as the loop recovers.
-    """
-    if direction not in (-1, 1):
-        raise BenchError(f"direction {direction!r} is not -1 or +1")
+def local_table(local):
     codes = sorted(local) if local else []
     if len(codes) < 2 or any(b - a != 1 for a, b in zip(codes, codes[1:])):
         raise BenchError(f"the local table needs two or more consecutive codes, got {codes}")
     frequencies = np.array([local[code] for code in codes], dtype=float)
     if not np.all(np.isfinite(frequencies)):
         raise BenchError("the local table holds a frequency that is not a number")
-    middle = (codes[0] + codes[-1]) / 2
+    return np.array(codes, dtype=float), frequencies
+
+
+def local_centre(local, target, near):
+    """Code, not rounded, at which the local table crosses target, the crossing nearest code near."""
+    codes, frequencies = local_table(local)
     centres = []
     for index in range(len(codes) - 1):
         low, high = frequencies[index], frequencies[index + 1]
         if low != high and min(low, high) <= target <= max(low, high):
             centres.append(codes[index] + (target - low) / (high - low))
     if not centres:
-        raise BenchError(f"the local table from code {codes[0]} to {codes[-1]} never crosses {target / 1e6:.3f} MHz")
-    centre = min(centres, key=lambda code: abs(code - middle))
-    other = centre + direction
-    if not codes[0] <= other <= codes[-1]:
-        raise BenchError(f"the local table ends before code {other:.2f}")
-    gain = (np.interp(other, codes, frequencies) - target) / direction
+        raise BenchError(f"the local table from code {codes[0]:.0f} to {codes[-1]:.0f} never crosses {target / 1e6:.3f} MHz")
+    return float(min(centres, key=lambda code: abs(code - near)))
+
+
+def local_gain(local, held, direction):
+    """Hz a code over the one code from held in direction (-1 or +1), the table taken as straight between codes."""
+    if direction not in (-1, 1):
+        raise BenchError(f"direction {direction!r} is not -1 or +1")
+    codes, frequencies = local_table(local)
+    other = held + direction
+    if not (codes[0] <= held <= codes[-1] and codes[0] <= other <= codes[-1]):
+        raise BenchError(f"the local table from code {codes[0]:.0f} to {codes[-1]:.0f} does not span "
+                         f"{min(held, other):.2f} to {max(held, other):.2f}")
+    gain = (np.interp(other, codes, frequencies) - np.interp(held, codes, frequencies)) / direction
     if gain <= 0:
-        raise BenchError(f"the frequency falls with code between {min(centre, other):.2f} and {max(centre, other):.2f}")
-    return float(centre), float(gain)
+        raise BenchError(f"the frequency falls with code between {min(held, other):.2f} and {max(held, other):.2f}")
+    return float(gain)
 
 
 # LOOP RUN
@@ -480,12 +487,16 @@ def step_half_recovery(track, step_at, baseline_cycles):
     return int(recovered[0]), baseline
 
 
-def model_step(presets, start_error, step_cycle):
-    """Half-recovery of the noiseless, bit-exact time-domain model started from the same presets."""
+def model_step(presets, start_error, step_cycle, held_code):
+    """Half-recovery of the noiseless, bit-exact time-domain model started from the same presets.
+
+    held_code is the transistor loop's mean code over the held interval before the step.
+    """
     target = RATIO / REF_PERIOD
     settling = min(max(presets.code_delay + LOGIC_TO_DAC, 0.0), REF_PERIOD / 2)
     # A delayed reference reads as an early divided edge, so the code falls as the loop recovers
-    centre, gain = local_gain(presets.local, target, -1 if STEP > 0 else 1)
+    centre = local_centre(presets.local, target, presets.code)
+    gain = local_gain(presets.local, held_code, -1 if STEP > 0 else 1)
     parameters = loop_model.Parameters(ratio=RATIO, kdco=gain, settling=settling)
     model = loop_model.Loop(parameters, code=presets.code, centre=centre, error=float(start_error))
     model.start_ladder(FIRST_RUNG - 1)
@@ -576,9 +587,11 @@ def report(setting, presets, result, show, behavioural):
         try:
             cycles, _ = step_half_recovery(track, result.step_at - 0.3 * REF_PERIOD, BASELINE_CYCLES)
             step_cycle = int(np.flatnonzero(track.times >= result.step_at - 0.3 * REF_PERIOD)[0]) - start
-            predicted = model_step(presets, track.error[start], step_cycle)
+            held_code = float(np.mean(codes[end - HOLD_CYCLES:end]))
+            predicted = model_step(presets, track.error[start], step_cycle, held_code)
         except (measure.MeasureError, loop_model.ModelError, BenchError) as error:
             sys.exit(f"loop: phase step not measured: {error}")
+        show("held_code", f"{held_code:.2f}")
         show("step_ps", f"{STEP * 1e12:.0f}")
         show("step_half_recovery_cycles", cycles)
         show("model_half_recovery_cycles", predicted)

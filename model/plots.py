@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -20,7 +21,10 @@ def one_file(folder, name):
     return found[0]
 
 
-def lock_transient(folder):
+CORNER_TITLES = {"tt": "tt, 1.8 V, 27 C", "ss_hot": "ss, 1.71 V, 125 C", "ff_cold": "ff, 1.89 V, -40 C"}
+
+
+def lock_transient(folder, corner):
     table = np.genfromtxt(one_file(folder, "loop_track.csv"), delimiter=",", names=True)
     # From the first decision; before it the bias and ring are still starting
     table = table[loop.FIRST_DECISION - loop.BURST_EDGES:]
@@ -37,9 +41,10 @@ def lock_transient(folder):
     code.set_ylabel("DAC code")
     code.set_xlabel("time (us)")
     code.grid(alpha=0.3)
-    phase.set_title("Whole transistor loop at tt, 1000 MHz, loop bench (schematic, noiseless)", fontsize=9)
+    phase.set_title(f"Whole transistor loop at {CORNER_TITLES.get(corner, corner)}, 1000 MHz, "
+                    "loop bench (schematic, noiseless)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(FIGURES / "lock_transient.png")
+    figure.savefig(FIGURES / f"lock_transient_{corner}.png")
 
 
 def tuning_curves(folder):
@@ -56,12 +61,25 @@ def tuning_curves(folder):
     figure.savefig(FIGURES / "tuning_curves.png")
 
 
+def corner_folder(text):
+    corner, _, folder = text.partition("=")
+    if not corner or not folder:
+        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER=FOLDER")
+    return corner, folder
+
+
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m model.plots DCO_RUN_FOLDER LOOP_RUN_FOLDER")
+    parser = argparse.ArgumentParser(prog="python -m model.plots")
+    parser.add_argument("--dco", help="dco bench run at tt")
+    parser.add_argument("--loop", type=corner_folder, action="append", default=[], help="CORNER=loop bench run")
+    arguments = parser.parse_args()
+    if not arguments.dco and not arguments.loop:
+        parser.error("nothing to plot")
     FIGURES.mkdir(parents=True, exist_ok=True)
-    tuning_curves(sys.argv[1])
-    lock_transient(sys.argv[2])
+    if arguments.dco:
+        tuning_curves(arguments.dco)
+    for corner, folder in arguments.loop:
+        lock_transient(folder, corner)
 
 
 if __name__ == "__main__":

@@ -127,28 +127,42 @@ def test_half_recovery_counts_cycles_from_the_step():
 LOCAL = {10: 999.0e6, 11: 999.4e6, 12: 1000.2e6, 13: 1000.5e6}
 
 
-def test_local_gain_takes_the_code_below_the_centre_when_the_code_falls():
-    centre, gain = loop.local_gain(LOCAL, 1000e6, -1)
-    assert centre == pytest.approx(11.75)
-    assert gain == pytest.approx(0.7e6)
+def test_local_centre_is_where_the_table_crosses_the_target():
+    assert loop.local_centre(LOCAL, 1000e6, 12) == pytest.approx(11.75)
+    assert loop.local_centre(LOCAL, 999.2e6, 12) == pytest.approx(10.5)
+
+
+def test_local_centre_takes_the_crossing_nearest_the_preset_code():
+    table = {10: 999.0e6, 11: 1000.5e6, 12: 999.5e6, 13: 1000.8e6}
+    assert loop.local_centre(table, 1000e6, 10) == pytest.approx(10 + 1 / 1.5)
+    assert loop.local_centre(table, 1000e6, 13) == pytest.approx(12 + 0.5 / 1.3)
+
+
+def test_local_gain_takes_the_code_below_the_held_code_when_the_code_falls():
+    assert loop.local_gain(LOCAL, 11.75, -1) == pytest.approx(0.7e6)
+    assert loop.local_gain(LOCAL, 12.0, -1) == pytest.approx(0.8e6)
 
 
 def test_local_gain_takes_the_code_above_when_the_code_rises():
-    centre, gain = loop.local_gain(LOCAL, 1000e6, 1)
-    assert centre == pytest.approx(11.75)
-    assert gain == pytest.approx(0.425e6)
+    assert loop.local_gain(LOCAL, 11.75, 1) == pytest.approx(0.425e6)
 
 
-@pytest.mark.parametrize("table, target", [
-    ({10: 999.0e6, 12: 1000.2e6, 13: 1000.5e6}, 1000e6),
-    ({10: 999.0e6, 11: float("nan"), 12: 1000.2e6}, 1000e6),
-    (LOCAL, 1001e6),
-    ({10: 999.0e6, 11: 999.9e6}, 999.8e6),
-    ({10: 1000.4e6, 11: 999.6e6, 12: 999.2e6}, 1000e6),
-    ({10: 1000.6e6, 11: 1000.2e6, 12: 999.8e6, 13: 1000.4e6}, 1000e6),
-    ({}, 1000e6),
-    (None, 1000e6),
+@pytest.mark.parametrize("table, held", [
+    ({10: 999.0e6, 12: 1000.2e6, 13: 1000.5e6}, 12.5),
+    ({10: 999.0e6, 11: float("nan"), 12: 1000.2e6}, 11.5),
+    (LOCAL, 10.5),
+    (LOCAL, 13.2),
+    ({10: 1000.6e6, 11: 1000.2e6, 12: 999.8e6, 13: 1000.4e6}, 12.0),
+    ({}, 11.0),
+    (None, 11.0),
 ])
-def test_local_gain_fails_on_a_garbled_table(table, target):
+def test_local_gain_fails_on_a_garbled_table_or_a_code_outside_it(table, held):
     with pytest.raises(loop.BenchError):
-        loop.local_gain(table, target, -1)
+        loop.local_gain(table, held, -1)
+
+
+def test_local_centre_fails_when_the_table_never_crosses():
+    with pytest.raises(loop.BenchError):
+        loop.local_centre(LOCAL, 1001e6, 12)
+    with pytest.raises(loop.BenchError):
+        loop.local_gain(LOCAL, 12.0, 0)
