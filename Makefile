@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv loop loop-behavioural test signoff check plots clean
+.PHONY: all venv loop loop-behavioural test signoff check plots crossings clean
 
 all: venv cosim
 
@@ -41,6 +41,23 @@ plots: all
 	  signoff sim signoff/pll.toml loop --corner $$corner --out build/plots/loop_$$corner > build/plots/loop_$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) -m model.plots --dco build/plots/dco $(foreach corner,tt ss_hot ff_cold,--loop $(corner)=build/plots/loop_$(corner))
+
+# RANGE CROSSINGS
+# Outside CI: each block's shortest bench once at the crossings of the
+# specification's ranges, one run at a time.
+CROSSINGS := slow_cold fast_hot_low ss_low_rc ff_high_rc
+
+crossings: all
+	@set -e; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml bbpd --corner $$corner --samples 0 -j 1 --out build/crossings/bbpd_$$corner; \
+	  signoff sim benches/crossings.toml divider --corner $$corner -j 1 --out build/crossings/divider_$$corner; \
+	done
+	signoff sim benches/crossings.toml dco --corner slow_cold --at temp=-40 --at vdd=1.71 -j 1 --out build/crossings/dco_slow_cold
+	signoff sim benches/crossings.toml dco --corner fast_hot_low --at temp=125 --at vdd=1.71 -j 1 --out build/crossings/dco_fast_hot_low
+	signoff sim benches/crossings.toml dco --corner ss_low_rc --at temp=125 --at vdd=1.71 -j 1 --out build/crossings/dco_ss_low_rc
+	signoff sim benches/crossings.toml dco --corner ss_low_rc --at temp=-40 --at vdd=1.89 -j 1 --out build/crossings/dco_ss_low_rc_cold
+	signoff sim benches/crossings.toml dco --corner ff_high_rc --at temp=-40 --at vdd=1.89 -j 1 --out build/crossings/dco_ff_high_rc
+	signoff sim benches/crossings.toml dco --corner ff_high_rc --at temp=125 --at vdd=1.71 -j 1 --out build/crossings/dco_ff_high_rc_hot
 
 clean:
 	rm -rf build
