@@ -31,9 +31,10 @@ Procedure
    the band whose code for 1 GHz lies nearer mid-code is kept. The preset is
    checked once and corrected if it is a code or more off. Each point is
    measured over 10 ns, after 30 ns for a band change or 12 ns for a code
-   change. Last, a 16-code step gives the equivalent delay of a code change,
+   change. A 16-code step then gives the equivalent delay of a code change,
    the phase that the ring loses against an instant step over the change of
-   frequency, for the model.
+   frequency, for the model. Last, the five codes from three below to one
+   above the preset are measured over 30 ns each, for the DAC's local gain.
 2. Start. The whole loop starts from its operating point under reset, with
    the bias off, as the logic leaves it, and one ring node held low. A burst
    of seven reference edges 0.5 ns apart releases the reset and writes
@@ -79,21 +80,31 @@ The step's half-recovery time is the number of reference cycles from the
 first delayed edge until the error has come back by half the step from its
 mean over the 16 cycles before it. The noiseless time-domain model of
 ``model/loop_model.py``, bit-exact with the logic's filter and ladder, is
-started from the same preset code, the measured code gain, the measured start
-error and the rung the logic starts at. Its oscillator settles a code change
-with the delay measured in the preset run plus 0.1 ns for the bridge and kit
-buffer. It is stepped at the same cycle, and ``step_error_pct`` is the
-difference of the two half-recovery times over the model's. We use the
-largest step that the comparison allows, because the bang-bang limit cycle's
-phase at the step moves the half-recovery time by up to two cycles.
+started from the same preset code, the measured start error and the rung the
+logic starts at, with its centre where the local table crosses 1 GHz. Its
+oscillator settles a code change with the delay measured in the preset run
+plus 0.1 ns for the bridge and kit buffer. It is stepped at the same cycle,
+and ``step_error_pct`` is the difference of the two half-recovery times over
+the model's. We use the largest step that the comparison allows, because the
+bang-bang limit cycle's phase at the step moves the half-recovery time by up
+to two cycles.
+
+The model's code gain is the local gain over the one code below the mean code
+that the transistor loop held in the 32 cycles before the step, because the
+recovery from a delayed reference moves the code down by less than a code.
+Single-code steps of the DAC run from 0.31 to 0.65 MHz about a mean slope of
+0.42 to 0.44 MHz over codes 96 to 160, most where the binary LSBs carry, and
+the whole loop holds up to half a code away from where the preset run puts
+1 GHz. The mean slope, used at first, left the model 25 to 27 % off at ss_hot
+and ff_cold.
 
 Results
 -------
 
-These figures come from the CI run of ``signoff run signoff/pll.toml`` on
-the schematic, with the three corners side by side on an 8-core machine. The
-loop is noiseless, so its phase error is the bang-bang dither and not random
-jitter.
+These figures come from ``signoff sim signoff/pll.toml loop`` at each corner
+on the schematic, with the three corners side by side on an 8-core machine
+that was also running other work. The loop is noiseless, so its phase error
+is the bang-bang dither and not random jitter.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +117,7 @@ jitter.
      - Lock after first decision (us)
      - Peak, mean error while held (ps)
      - Analog power (mW)
+     - Held code, local gain (MHz)
      - Half-recovery, transistors and model (cycles)
      - Wall time (s)
    * - tt
@@ -116,8 +128,9 @@ jitter.
      - 1.92
      - 9.9, 5.1
      - 7.38
-     - 25, 25
-     - 3276
+     - 125.75, 0.410
+     - 25, 26
+     - 3885
    * - ss_hot
      - 6, 104
      - 0.4226, 1.017
@@ -126,8 +139,9 @@ jitter.
      - 1.92
      - 7.6, 3.4
      - 6.43
-     - 19, 26
-     - 3001
+     - 103.91, 0.530
+     - 19, 21
+     - 3460
    * - ff_cold
      - 29, 127
      - 0.4419, 0.745
@@ -136,18 +150,28 @@ jitter.
      - 1.92
      - 7.2, 1.9
      - 8.52
-     - 30, 24
-     - 3889
+     - 126.94, 0.316
+     - 30, 28
+     - 4415
 
 Every corner passed rung 4's first window and locked after 64 + 128 cycles.
-Each run simulated 3.74 to 3.76 us of transistor time, of which 0.41 to 0.46
-us is the preset run of ring, DAC and bias alone. The model agrees with the
-transistors on the step at tt and misses by 25 to 27 % at the other two
-corners, which is open in ``signoff/pending``.
+Each run simulated 3.94 to 3.96 us of transistor time, of which about 0.6
+us is the preset run of ring, DAC and bias alone. That is 0.35 us over the
+plan's 3.6 us: the bias wait is 64 cycles and not 16, because the loop starts
+with the bias off (see the failure notes), and the local gain adds 0.2 us.
+These runs printed the model's figure with the gain taken where the preset
+run crosses 1 GHz (26, 22 and 26 cycles). The half-recovery in the table is
+that of the model with the gain at the held code, computed from the same runs'
+tracks and preset tables by the bench's own functions, and gives 3.8, 9.5 and
+7.1 % at tt, ss_hot and ff_cold.
 
 In scratch runs of the same bench before the start error was cut from 100 to
 50 ps, rung 4's first window failed at tt and ss_hot, the ladder went up to
 rung 3 and back, and lock came 3.2 us after the first decision with 4.6 us of
 transistor time.
 
-.. image:: figures/lock_transient.png
+.. image:: figures/lock_transient_tt.png
+
+.. image:: figures/lock_transient_ss_hot.png
+
+.. image:: figures/lock_transient_ff_cold.png

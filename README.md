@@ -57,7 +57,7 @@ loop, schematic, noiseless):
 | ss_hot | 6, 104 | 51.7 | 1.92 | 7.6 | 6.43 | 19, 26 | 3.76 | 50 |
 | ff_cold | 29, 127 | 48.0 | 1.92 | 7.2 | 8.52 | 30, 24 | 3.74 | 65 |
 
-![Lock transient at tt](doc/figures/lock_transient.png)
+![Lock transient at tt](doc/figures/lock_transient_tt.png)
 
 ## Sign-off
 
