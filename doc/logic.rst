@@ -131,8 +131,17 @@ fixed steps follow it:
 In each gear the integral word converges in about 32 cycles while the code
 chatters about the threshold. The integral word of the last gear is handed
 on. An integral word at code 0 (band too fast) or 255 (band too slow) at the
-end of the first gear or of the last ends the attempt. The band then moves by
-one towards the target and the loop starts again, twice at most. ``cal_fail``
+end of the last gear ends the attempt. The band then moves by one towards the
+target and the loop starts again, twice at most.
+
+An attempt can also end after the 32nd step of the first gear, which takes the
+word from mid-code to a rail when every decision has the same sign. It ends
+there only when the word is on a rail and the count difference has also run
+4 or more past the threshold in the direction of that rail, which needs a
+frequency error of about 12 %. A band whose centre is a few codes from the
+rail also drives the first gear onto the rail, because a small frequency
+error takes tens of cycles to move the count, so the rail alone is not
+enough. Such a band runs the three gears and is judged at their end. ``cal_fail``
 rises when a railed loop has no band left to move to or has used its two
 retries, when the count has not moved after 256 cycles, or when the count
 difference ends outside 0 and 1. ``cal_fail`` lowers ``bias_en`` and returns
@@ -161,7 +170,8 @@ to 62, and on band 0 to 1. No step is known yet, so the frequency loop finds
 the code in the neighbour, the divided edge is aligned again, and the ladder
 starts at rung 2. After the ladder a second 128-cycle average is taken, and
 the difference of the two means is the step. The loop stays in the
-neighbour.
+neighbour. The second average runs at the tracking gains, so it also serves
+as the first lock window (see Lock).
 
 When the frequency loop rails in the neighbour, which happens on an end band
 whose inner neighbour cannot reach the target, the loop returns to the band it
@@ -247,8 +257,9 @@ gives the step again from the means either side of the hop.
 Lock
 ----
 
-``locked`` is evaluated over back-to-back windows of 128 tracking cycles. It
-rises at the end of a window in which lead was 1 for 48 to 80 cycles and the
+``locked`` is evaluated over back-to-back windows of 128 tracking cycles,
+the first of which is the second average of the band-step measurement, or of
+the re-learning after a hop. It rises at the end of a window in which lead was 1 for 48 to 80 cycles and the
 synchronised divided-edge count advanced by exactly one every cycle. An
 unbalanced window clears it. Through a hop the flag holds until the loop
 tracks again. The first flop of the count's synchroniser is clocked on the
@@ -257,6 +268,95 @@ falling edge of ``ref_clk``, 5 ns away from the divided edge in lock.
 A slip of the edge count while ``locked`` is high is a loss of lock. The flag
 falls at once and the sequencer starts the ladder again at rung 1 from the
 same band and integral word.
+
+Cold-start time
+---------------
+
+The specification allows 20 us from enable to ``locked`` with two frequency
+loop retries, and we keep 18.4 us (1840 cycles) as the target. The table
+gives the cycles of each phase of a cold start in the time-domain model with
+ring noise and seed 1, on the band tables that the model bench measured on
+the schematic at tt (27 C) and ss_hot (125 C). The band tables were rebuilt
+from the saved table runs of those benches without running ngspice again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - tt, no retry
+     - tt, two retries
+     - ss_hot, no retry
+     - ss_hot, two retries
+   * - Bias wait
+     - 64
+     - 64
+     - 64
+     - 64
+   * - Band search
+     - 432
+     - 432
+     - 432
+     - 432
+   * - Frequency loop with its retries
+     - 148
+     - 232 (455 before)
+     - 150
+     - 222 (440 before)
+   * - Alignment and ladder
+     - 280
+     - 280
+     - 344
+     - 344
+   * - First average
+     - 128
+     - 128
+     - 128
+     - 128
+   * - Frequency loop, alignment and ladder in the neighbour
+     - 374
+     - 502
+     - 382
+     - 510
+   * - Second average and first lock window
+     - 129
+     - 129
+     - 129
+     - 129
+   * - Total
+     - 1555
+     - 1767
+     - 1629
+     - 1829
+   * - Total before the change
+     - 1683
+     - 1990
+     - 1757
+     - 2047
+
+Before the change a separate 128-cycle lock window followed the second
+average. The ladder of 344 cycles and the neighbour phases of 502 and 510
+cycles each hold one failed ladder window, which falls by chance in these
+runs.
+
+A forced retry used to cost about 150 cycles, because the first-gear rail
+check came one step before the word could reach the rail, so every railed
+attempt ran all three gears. The check now follows the 32nd step and is
+qualified by the count difference, as described under Cold start. We also
+let the lock detector judge the second average of the band-step measurement,
+which runs at the tracking gains, instead of waiting for a window after it.
+The lock criterion itself is unchanged.
+
+We kept the frequency-loop gears. Gears of 32, 32 and 48 cycles left the word
+up to 6 codes from the band centre at ss_hot, and 32, 48 and 48 cycles up to
+4 codes, against 1.7 codes for 32, 48 and 64, over the same seeds and
+temperatures as below. Entering the ladder at rung 2
+after the first alignment failed the first window in both corners, because
+the alignment leaves up to one output period of phase that rung 2 slews off
+in about 75 cycles. Each failed window adds 64 cycles at rung 1 and 128 above
+it, and this is what spreads the lock time. Over seeds 1 to 10 at -40, 27 and
+125 C the start with two forced retries took 1738 cycles on average at tt
+(largest 1928) and 1728 at ss_hot (largest 1871), so the target is met on
+average but not by every seed.
 
 Model
 -----

@@ -370,6 +370,8 @@ EDGES_TARGET = 64
 # Frequency loop
 FORCE_HIGH_LAST = 31
 FIRST_GEAR_LAST = 31
+RAIL_CHECK = 32                     # after the 32nd step of the first gear
+RAIL_ERROR = 4                      # count difference that confirms a railed first gear
 SECOND_GEAR_LAST = 79
 ENGAGE_LAST = 255
 SLIDE_LAST = 143
@@ -517,6 +519,7 @@ def _clock(s, we, addr, wdata, lead, capture):
     average = state == LADDER_STATE and count >= 32
     window_end = state == LADDER_STATE and count == RUNG_CYCLES - 1
     tracking = state == TRACK
+    judging = tracking or (state == MEASURE and s[R_LEARN_PENDING] == 1)    # lock windows run
     averaging = state == TRACK or state == MEASURE
     if freq:
         filter_gear = 5 if not engaged or count <= FIRST_GEAR_LAST else 6 if count <= SECOND_GEAR_LAST else 7
@@ -568,7 +571,9 @@ def _clock(s, we, addr, wdata, lead, capture):
     error_next = min(max(error + delta - 1, -32), 31)
     fll_start = state == SEARCH and count == COUNT_LAST and s[R_BIT] == 0
     railed = level == 0 or level == 255
-    fll_check = freq and engaged == 1 and (count == SLIDE_LAST or (count == FIRST_GEAR_LAST and railed))
+    # A first gear railed only on its way to a code near the rail has not yet moved the count
+    runaway = (level == 0 and error >= RAIL_ERROR) or (level == 255 and error <= -RAIL_ERROR)
+    fll_check = freq and engaged == 1 and (count == SLIDE_LAST or (count == RAIL_CHECK and runaway))
     fll_good = not railed and (error == 0 or error == 1)
     fll_timeout = freq and engaged == 0 and error == 0 and count == ENGAGE_LAST
     probe = s[R_PROBE] == 1
@@ -755,7 +760,7 @@ def _clock(s, we, addr, wdata, lead, capture):
     s[R_SYNCED], s[R_COUNT_PREV] = capture, count_now
     if slip:
         s[R_LOCK_CYCLE], s[R_ONES], s[R_LOCKED] = 0, 0, 0
-    elif not tracking:
+    elif not judging:
         s[R_LOCK_CYCLE], s[R_ONES] = 0, 0
         if not hopping:
             s[R_LOCKED] = 0

@@ -47,7 +47,7 @@ module pll_ctrl (
   logic        average;
   logic        window_end;
   logic        step_down;
-  logic        tracking;
+  logic        judging;
   logic        hopping;
   logic [19:0] integral;
   logic [19:0] word;
@@ -158,7 +158,7 @@ module pll_ctrl (
       .average          (average),
       .window_end       (window_end),
       .step_down        (step_down),
-      .tracking         (tracking),
+      .judging          (judging),
       .hopping          (hopping),
       .averaging        (averaging),
       .move             (move),
@@ -244,7 +244,7 @@ module pll_ctrl (
   pll_ctrl_lock lock (
       .clk     (ref_clk),
       .rst_n   (rst_ref_n),
-      .tracking(tracking),
+      .judging (judging),
       .hold    (hopping),
       .lead    (lead),
       .slip    (slip),

@@ -2,7 +2,7 @@
 module pll_ctrl_lock (
     input  logic clk,
     input  logic rst_n,
-    input  logic tracking,
+    input  logic judging,    // tracking gear, or the last block of a step measurement
     input  logic hold,       // keeps the flag through a band hop
     input  logic lead,
     input  logic slip,
@@ -27,7 +27,7 @@ module pll_ctrl_lock (
       cycle  <= '0;
       ones   <= '0;
       locked <= 1'b0;
-    end else if (!tracking) begin
+    end else if (!judging) begin
       cycle <= '0;
       ones  <= '0;
       if (!hold) locked <= 1'b0;

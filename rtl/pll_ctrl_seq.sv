@@ -39,7 +39,7 @@ module pll_ctrl_seq (
     output logic       average,         // word enters the rung mean
     output logic       window_end,      // rung mean restarts
     output logic       step_down,       // integral takes the rung mean
-    output logic       tracking,
+    output logic       judging,         // lock windows run
     output logic       hopping,
     output logic       averaging,
     output logic       move,
@@ -80,7 +80,9 @@ module pll_ctrl_seq (
   // Frequency loop
   localparam logic [7:0] FORCE_HIGH_LAST = 8'd31;    // code 255 first, then code 0
   localparam logic [7:0] ENGAGE_LAST     = 8'd255;
-  localparam logic [7:0] FIRST_GEAR_LAST  = 8'd31;   // a railed word ends the loop here
+  localparam logic [7:0] FIRST_GEAR_LAST  = 8'd31;
+  localparam logic [7:0] RAIL_CHECK       = 8'd32;   // after the 32nd step of the first gear
+  localparam logic signed [5:0] RAIL_ERROR = 6'sd4;
   localparam logic [7:0] SECOND_GEAR_LAST = 8'd79;
   localparam logic [7:0] SLIDE_LAST       = 8'd143;
   localparam logic [1:0] RETRIES_MAX     = 2'd2;
@@ -130,6 +132,7 @@ module pll_ctrl_seq (
   logic       probe;            // frequency loop in the neighbour of a step measurement
   logic       entry_gear;       // rung 2 after alignment, else rung 1
   logic       railed;
+  logic       runaway;
   logic       fll_check;
   logic       fll_good;
   logic       fll_timeout;
@@ -204,9 +207,16 @@ module pll_ctrl_seq (
   assign error_high = !error[5] && error != 6'd0;
   assign fll_start  = state == SEARCH && count == COUNT_LAST && bit_index == 3'd0;
   assign railed     = level == 8'd0 || level == 8'hff;
-  assign fll_check  = state == FREQ && engaged && (count == SLIDE_LAST || count == FIRST_GEAR_LAST && railed);
+  assign fll_check  = state == FREQ && engaged && (count == SLIDE_LAST || count == RAIL_CHECK && runaway);
   assign fll_good   = !railed && (error == 6'd0 || error == 6'd1);
   assign fll_timeout = state == FREQ && !engaged && error == 6'd0 && count == ENGAGE_LAST;
+
+  // A word that reaches a rail in the first gear can still be slewing
+  // towards a code near it, because a small frequency error takes tens of
+  // cycles to move the count. The attempt is therefore cut short there only
+  // when the count has also run 4 or more past the threshold, which takes a
+  // frequency error of about 12 %. Other rails are judged after the last gear.
+  assign runaway = level == 8'd0 && $signed(error) >= RAIL_ERROR || level == 8'hff && $signed(error) <= -RAIL_ERROR;
 
   // ALIGNMENT
   // The first reading picks the direction. Divider modulus N - 1 for one
@@ -464,7 +474,7 @@ module pll_ctrl_seq (
   assign average     = state == LADDER && count[5];
   assign window_end  = state == LADDER && count == WINDOW_END;
   assign step_down   = window_end && balanced;
-  assign tracking    = state == TRACK;
+  assign judging     = state == TRACK || state == MEASURE && learn_pending;
   assign averaging   = state == TRACK || state == MEASURE;
   assign filter_gear = state != FREQ ? gear
                      : !engaged || count <= FIRST_GEAR_LAST ? 3'd5

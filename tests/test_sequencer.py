@@ -94,6 +94,8 @@ def test_cold_start_sequence_in_the_model(cold):
     assert start.step == pytest.approx(true_step(oscillator, band), abs=1.0)
     assert abs(start.code - oscillator.centre(start.band, TARGET)) < 3
     assert start.lock_cycle < 2000
+    # locked rises on the edge that ends the second block of the step measurement
+    assert states(start.trace)[-1][2] == 1
 
 
 def test_cold_start_matches_the_rtl(testbench, cold):
@@ -109,8 +111,10 @@ def test_two_forced_retries_move_the_band_and_come_back(testbench):
     first = states(trace)[2][1]
     assert states(trace)[2][0] == FREQ
     # +25 % reads as a band too fast (code 0), -25 % as too slow (code 255)
-    found = [band for band, _, _ in runs(trace[:, COLUMNS["band"]], first)]
-    assert found[1] == found[0] + 1 and found[2] == found[0]
+    found = runs(trace[:, COLUMNS["band"]], first)
+    assert found[1][0] == found[0][0] + 1 and found[2][0] == found[0][0]
+    # Each forced attempt ends at the first-gear check, 33 cycles after the count moves
+    assert [cycles for _, _, cycles in found[:2]] == pytest.approx([40, 40], abs=8)
     replay(testbench, trace, "forced_retries")
 
 
@@ -126,6 +130,20 @@ def test_target_above_every_band_raises_cal_fail(testbench):
     end = states(trace)[3][1]
     assert trace[end - 2, COLUMNS["code"]] >= 247
     replay(testbench, trace, "cal_fail")
+
+
+def test_first_gear_on_its_way_to_a_code_near_the_rail_is_not_cut_short(testbench):
+    # The search ends in band 3, whose centre is code 17.6. The first gear
+    # reaches code 0 after 32 steps with the count only at the threshold.
+    oscillator = Oscillator.from_bank(1.276e9, 2 * WEIGHTS, 0.11, temperatures=(-40.0, 27.0, 125.0), drift=-1e-3)
+    assert oscillator.centre(3, TARGET) == pytest.approx(17.6, abs=0.1)
+    start = lm.cold_start(oscillator, noisy(), seed=6)
+    assert start.lock_cycle is not None and start.retries == 0
+    trace = start.trace
+    first = states(trace)[2]
+    assert first[0] == FREQ and trace[first[1], COLUMNS["band"]] == 3
+    assert first[2] > 144
+    replay(testbench, trace, "near_rail")
 
 
 # STEP MEASUREMENT ON AN END BAND
