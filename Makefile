@@ -41,6 +41,8 @@ plots: all
 	  signoff sim signoff/pll.toml loop --corner $$corner --out build/plots/loop_$$corner > build/plots/loop_$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) -m model.plots --dco build/plots/dco $(foreach corner,tt ss_hot ff_cold,--loop $(corner)=build/plots/loop_$(corner))
+	signoff sim signoff/pll.toml model --corner tt --out build/plots/model
+	$(PYTHON) -m model.noise_plot build/plots/model
 
 # RANGE CROSSINGS
 # Outside CI: each block's shortest bench once at the crossings of the

@@ -36,9 +36,11 @@ row in ``signoff/pending``.
      - Breaks phase margin
      - Exactly one cycle of latency. The model uses D = 2 plus the settling
        of ``vring``.
-     - Latency test in ``tests/test_rtl.py`` and the two-sample test in
-       ``tests/test_loop_model.py``. Planted fault on the retiming edge: not
-       built yet.
+     - Latency test in ``tests/test_rtl.py``, the two-sample test in
+       ``tests/test_loop_model.py``, and ``latency_cycles`` of the ``model``
+       bench from the detector's measured decision time. Planted fault on
+       the retiming edge: not built yet, because ``phase_margin`` is not
+       given yet (``signoff/pending``).
    * - 3
      - With gains as plain shifts one shift moves the bandwidth 2 to 3 times,
        and a fixed setting spreads 1.7 to 4.4 MHz over temperature.
@@ -55,7 +57,10 @@ row in ``signoff/pending``.
      - Breaks the ramp rows at the first hop
      - 60 % overlap target. The step is measured with the detector loop,
        averaging the tracking word over 128 cycles in both bands.
-     - Logic bench sweep of the target across the band: not built yet.
+     - ``band_step_sweep`` of the logic bench: the learnt step is within
+       0.6 code of the table's at 60 % overlap, and the case misses at 1/3
+       and 0.4 overlap with the target at mid-code, where neither neighbour
+       holds the target (listed in ``signoff/pending``).
    * - 5
      - The re-centring error had no budget. Band steps differ by 3 to 5 %,
        MIM mismatch at the major carry is about 6 codes, and a band switch
@@ -73,15 +78,18 @@ row in ``signoff/pending``.
      - Risks the ramp rows
      - Reset value 16, clamped to (255 - step - 24) / 2, hop checks held off
        until the ladder ends.
-     - Logic bench with a one-third-overlap table: not built yet.
+     - ``hop_margin_third`` of the logic bench (``HOP_MARGIN`` = 64 with a
+       one-third-overlap table) and the clamp test in
+       ``tests/test_sequencer.py``.
    * - 7
      - In lock the divided edge sits near the reference edge, where the edge
        count was sampled, so the slip test fired every other cycle.
      - Risks lock and cold start
      - The synchroniser's first flop is clocked on the falling edge of
        ``ref_clk``.
-     - Falling-edge flop and a +-300 ps jittered edge in ``tests/test_rtl.py``.
-       Randomly resolving synchroniser model: not built yet.
+     - Falling-edge flop and a +-300 ps jittered edge in ``tests/test_rtl.py``,
+       and ``edge_sweep_keeps_count`` of the logic bench. Icarus flops are
+       ideal, so no case models a synchroniser that resolves at random.
    * - 8
      - The noiseless transistor loop recovers from a phase step at a slew
        rate set by the step, while the linear model halves any step in 2 to
@@ -89,7 +97,7 @@ row in ``signoff/pending``.
      - Breaks ``model_agreement``
      - Compare with the noiseless, bit-exact time-domain model started from
        the same presets, on a 30 to 100 ps step.
-     - ``loop`` bench phase steps: not built yet.
+     - ``step_error_pct`` of the ``loop`` bench at every corner.
    * - 9
      - A 5-bit bank spans at most 2.1 to 1 in capacitance, while the ring's
        spread at a fixed code over the oscillator rows' conditions is 2.0 to
@@ -117,7 +125,8 @@ row in ``signoff/pending``.
        retries.
      - Risks ``cold_start``
      - Re-budgeted at 18.4 us.
-     - Model cold start with two forced retries: not built yet.
+     - ``lock_time_us`` of the ``model`` bench, the worse of a cold start
+       with no forced retry and one with two, at every corner.
    * - 13
      - The frequency loop leaves the phase up to 5 ns off, and the ladder
        cannot remove it. In the time-domain model, from 21 starts across a
@@ -129,8 +138,8 @@ row in ``signoff/pending``.
        start within 80 cycles. With the step-up rule of case 24 the ladder
        alone now settles all 21 starts, the worst in 254 cycles, so the
        alignment saves about 1.7 us of cold start rather than rescuing it.
-     - ``python -m model.review_cases``. Logic: not built yet, since the
-       frequency loop is not built.
+     - ``python -m model.review_cases``, and the cold starts replayed against
+       the RTL in ``tests/test_sequencer.py``.
    * - 14
      - A band hop with the permitted 4-code error overshoots 100 ps. In the
        model, entering at the third rung gives 161 ps noiseless and 216 ps
@@ -138,7 +147,9 @@ row in ``signoff/pending``.
      - Breaks the ramp peak rows
      - Hops enter the ladder at the second rung (43 ps noiseless, 82 ps with
        noise), and a boundary crossed again reuses its learnt step unscaled.
-     - ``python -m model.review_cases``. Logic: not built yet.
+     - ``python -m model.review_cases``, ``drift_hop_at_rung_2`` of the logic
+       bench, and the hop replayed against the RTL in
+       ``tests/test_sequencer.py``.
    * - 15
      - Scaling both gains by the learnt band step moves the bandwidth with the
        ratio, because a band step in hertz goes with the square of the
@@ -155,8 +166,8 @@ row in ``signoff/pending``.
      - Breaks cold start on a fast or slow part
      - ``band`` saturates at 0 and 63. On an end band the step is measured
        towards the inner neighbour.
-     - Band saturation in ``tests/test_rtl.py``. End-band cases in the logic
-       bench: not built yet.
+     - Band saturation in ``tests/test_rtl.py``, and both end bands replayed
+       against the RTL in ``tests/test_sequencer.py``.
    * - 17
      - The loop decks ran with ``bypass=1``. At a fixed code the ring's
        frequency wandered by 1.5 MHz rms (4 codes) over 25 ns windows, ten
@@ -221,13 +232,15 @@ row in ``signoff/pending``.
        ``locked``: 8.3 us of transistor time.
      - Breaks both lock rows by time-out
      - ``STEP_PRESET`` holds the step for a preset start, and ``WAKE_CYCLES``
-       sets the wait. The band-step measurement is not built yet.
-     - ``loop`` bench transistor time.
+       sets the wait. A preset start skips the band-step measurement.
+     - ``loop`` bench transistor time, and ``preset_start_skips_the_step``
+       of the logic bench.
    * - 26
      - Hops entering at rung 3 peak at 130 to 190 ps on a 4-code error.
      - Breaks the ramp peak rows
      - Hops enter at rung 2.
-     - Not built yet (drift tracking).
+     - ``drift_hop_at_rung_2`` of the logic bench, and the ramp rows of the
+       ``model`` bench.
    * - 27
      - The open plate of a cleared band bit floated. Its voltage, and the
        frequency by up to 2 permil, depended on the band history, so a

@@ -139,7 +139,42 @@ and the lowest lies across codes 125 to 127 where the loop locks, which fits
 the slower recovery there. At ss_hot they run from 0.40 to 0.47 against
 0.421, which does not explain the faster recovery. The binary LSB weights,
 made of series stacks of the unit source, are the likely source of the
-unevenness. Not fixed yet.
+unevenness.
+
+Single codes measured over 30 ns showed the rest. At ss_hot the step from
+code 103 to 104 is 0.56 MHz, against 0.41 on either side, and the loop holds
+at a mean code of 103.9, so the recovery crosses that step. At ff_cold the
+whole loop holds at 126.9 while the preset run puts 1 GHz at 127.3, so the
+recovery runs over codes 126 to 127 (0.31 MHz) and not 127 to 128 (0.65 MHz).
+The bench now measures five codes about the preset, and the model takes its
+gain over the one code below the mean code held before the step. From the
+same runs this gives 3.8, 9.5 and 7.1 % at tt, ss_hot and ff_cold. The DAC's
+unevenness itself is not fixed; the tracking gear sees it as a gain that
+moves by up to 2 to 1 from code to code.
+
+Bias noise inside the loop band
+-------------------------------
+
+The model bench's first noise estimate (impulse sensitivity from charge
+kicks, ``.noise`` at bias points of the cycle) put the bias generator's noise
+at -67 to -68 dBc/Hz at 1 MHz on the ring at every corner, 30 dB above the
+ring's own devices and 35 dB above the DAC's. The bias current feeds every
+DAC source and the base current at once, so its noise moves the whole ring
+current coherently, and the ``pbias`` filter (2 kohm and 4.1 pF) has its
+corner near 19 MHz, above the loop band. With this noise no detector error
+is consistent with the loop's own noise, and the model gives no margin,
+bandwidth or jitter. A lower filter corner needs a fast-start path around the
+filter resistor so that the 64-cycle bias wait still holds, or a quieter
+multiplier and mirror. Not fixed yet.
+
+Ramps at ff_cold
+----------------
+
+Through 5 C/ms the time-domain model holds lock at tt and ss_hot with no hop
+at tt and one at ss_hot. At ff_cold, on the band tables measured at -40, 27
+and 125 C, it hops two to three times and slips 4 output periods on the
+rising ramp and 20 on the falling one, with peaks of 1.4 and 5 ns. The cause
+has not been traced yet.
 
 Band plates left floating
 -------------------------

@@ -1,0 +1,274 @@
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, linear, loop, loop_model, measure, noise, oscillator, raw
+from .session import SessionError
+
+TEMPERATURES = (-40.0, 27.0, 125.0)
+SIMULATORS = 3
+TARGET = loop.RATIO / loop.REF_PERIOD
+JITTER_BAND = (10e3, 50e6)
+PHASE_NOISE_AT = 1e6
+CRYSTAL_FLOOR = -150.0        # dBc/Hz of the 100 MHz reference
+RETRIES = (0, 2)
+COLD_START_CYCLES = 4000
+RAMP_RATE = 5.0               # C/ms
+SEED = 1
+SOURCES = ("ring", "dac", "bias")
+FAILURES = (blocks.BlockError, SessionError, measure.MeasureError, raw.RawError, oscillator.OscillatorError,
+            linear.LinearError, loop_model.ModelError)
+
+
+def environment():
+    try:
+        setting = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "corner", "temp")}
+    except KeyError as error:
+        sys.exit(f"model: {error.args[0]} is not set; run this through signoff")
+    return setting
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr)
+
+
+def figure(name, value, digits):
+    print(f"{name} = {value:.{digits}f}")
+
+
+# MEASUREMENTS
+def measure_blocks(setting, folder):
+    corner = float(setting["temp"])
+    temperatures = sorted(set(TEMPERATURES) | {corner})
+    with ThreadPoolExecutor(SIMULATORS) as pool:
+        tables = {t: pool.submit(blocks.run_table, setting, folder, t, t == corner, TARGET) for t in temperatures}
+        decision = pool.submit(blocks.run_decision, setting, folder, corner)
+        home = tables[corner].result()
+        kicks = pool.submit(blocks.run_kicks, setting, folder, corner, home.lock_band, home.lock_code).result()
+        dac = pool.submit(blocks.run_dac_noise, setting, folder, corner, home.lock_code, kicks)
+        ring = pool.submit(blocks.run_ring_noise, setting, folder, corner, home.lock_band, kicks)
+        currents = blocks.currents(ring.result(), dac.result())
+        tables = {t: job.result() for t, job in tables.items()}
+        decision = decision.result()
+    return tables, decision, kicks, currents
+
+
+def band_tables(tables):
+    rows = {t: blocks.table_rows(table) for t, table in sorted(tables.items())}
+    temperatures = tuple(rows)
+    ring = oscillator.Oscillator(temperatures, np.array([rows[t][0] for t in temperatures]),
+                                 np.array([rows[t][1] for t in temperatures]))
+    return ring, rows
+
+
+# NOISE
+def timing_spectra(kicks, currents, code_gain):
+    """Free-running edge-time densities of the ring by source, and the white diffusion of each.
+
+    A steady current into vring moves the frequency by the DAC gain over the DAC current a
+    code, so a charge there shifts the edges by that over the carrier, whatever the phase.
+    """
+    offsets = currents.offsets
+    vring = -code_gain / currents.per_code / TARGET
+    spectra, diffusion = {}, {}
+    ring = np.zeros(offsets.size)
+    ring_white = 0.0
+    # n2 and n3 take the sensitivity of n1, moved by their lag
+    for name, delay in kicks.delays.items():
+        density, white = noise.cyclostationary_timing(lambda phase, lag=delay: kicks.node((phase - lag) % 1.0),
+                                                      kicks.phases, currents.ring[name], offsets)
+        ring, ring_white = ring + density, ring_white + white
+    supply = noise.Sensitivity(np.array([vring]), 0.0)
+    density, white = noise.cyclostationary_timing(supply, kicks.phases, currents.ring["vring"], offsets)
+    spectra["ring"], diffusion["ring"] = ring + density, ring_white + white
+    for name in ("dac", "bias"):
+        current = getattr(currents, name)
+        spectra[name] = noise.stationary_timing(vring, current, offsets)
+        diffusion[name] = vring ** 2 * noise.split_flicker(current)[0] / 2
+    return offsets, spectra, diffusion, vring
+
+
+def crystal_jitter():
+    """rms edge jitter of the reference from its phase noise floor, spread up to half its rate."""
+    variance = 2 * 10 ** (CRYSTAL_FLOOR / 10) * (0.5 / loop.REF_PERIOD)
+    return math.sqrt(variance) / (2 * math.pi / loop.REF_PERIOD)
+
+
+# TIME-DOMAIN MODEL
+def model_runs(ring, parameters, temperature):
+    """Cold start and both ramps through the time-domain model, as far as it offers them."""
+    found = {}
+    cold_start = getattr(loop_model, "cold_start", None)
+    if cold_start is None:
+        say("lock_time_us not given: model.loop_model has no cold_start yet")
+    else:
+        cycles = []
+        for retries in RETRIES:
+            result = cold_start(ring, parameters, temperature, retries, SEED, COLD_START_CYCLES)
+            if result.lock_cycle is None:
+                say(f"lock_time_us not given: the model did not lock within {COLD_START_CYCLES} cycles with "
+                    f"{retries} forced retries (cal_fail {int(result.cal_fail)})")
+                cycles = None
+                break
+            print(f"cold start with {retries} forced retries: locked after {result.lock_cycle} cycles")
+            cycles.append(result.lock_cycle)
+        if cycles:
+            found["lock_time_us"] = max(cycles) * loop.REF_PERIOD * 1e6
+    ramp = getattr(loop_model, "ramp", None)
+    if ramp is None:
+        say("ramp figures not given: model.loop_model has no ramp yet")
+        return found
+    low, high = TEMPERATURES[0], TEMPERATURES[-1]
+    for direction, (start, stop) in (("up", (low, high)), ("down", (high, low))):
+        result = ramp(ring, parameters, start, stop, RAMP_RATE, SEED)
+        if result.lock_cycle is None or result.cal_fail or not math.isfinite(result.peak_ps):
+            say(f"ramp_{direction} figures not given: the model's cold start at {start:g} C "
+                f"{'never locked' if result.lock_cycle is None else 'locked'}, cal_fail {int(result.cal_fail)}")
+            continue
+        found[f"ramp_{direction}_slips"] = result.slips
+        found[f"ramp_{direction}_peak_ps"] = result.peak_ps
+        found[f"ramp_{direction}_hops"] = result.hops
+        found[f"ramp_{direction}_unlocked_cycles"] = result.unlocked_cycles
+    return found
+
+
+def main():
+    setting = environment()
+    folder = Path(setting["dir"])
+    clock = time.monotonic()
+    corner = float(setting["temp"])
+    print("model bench: blocks measured on the schematic at this corner, loop from the linear and time-domain models")
+    try:
+        tables, decision, kicks, currents = measure_blocks(setting, folder)
+        ring, rows = band_tables(tables)
+    except FAILURES as error:
+        sys.exit(f"model: {error}")
+    home = tables[corner]
+
+    # BLOCKS
+    for t, (low, high, weights, _) in rows.items():
+        tag = f"{t:g}".replace("-", "m")
+        print(f"bank weights at {t:g} C: " + " ".join(f"{w:.4f}" for w in weights))
+        figure(f"f_low_mhz_{tag}", low.min() / 1e6, 1)
+        figure(f"f_high_mhz_{tag}", high.max() / 1e6, 1)
+    figure("bank_fit_check_ppm", home.check * 1e6, 0)
+    steps = [ring.band_step(band, corner) for band in range(oscillator.BANDS - 1)]
+    figure("band_step_min_codes", min(steps), 1)
+    figure("band_step_max_codes", max(steps), 1)
+    print(f"lock_band = {home.lock_band}")
+    print(f"lock_code = {home.lock_code}")
+    figure("lock_frequency_mhz", home.lock_frequency / 1e6, 3)
+    figure("code_gain_mhz", home.gain / 1e6, 4)
+    figure("code_delay_ns", home.code_delay * 1e9, 3)
+    figure("startup_ns", home.startup * 1e9, 0)
+    for delay, rising in decision[0]:
+        print(f"decision after a {'lead' if rising else 'lag'}: {delay * 1e9:.3f} ns")
+    figure("decision_ns", decision[1] * 1e9, 3)
+    print(f"latency_cycles = {decision[2]}")
+
+    # NOISE
+    print("phase noise and jitter below are estimates from impulse sensitivity and .noise at bias points of the cycle")
+    offsets, spectra, diffusion, vring = timing_spectra(kicks, currents, home.gain)
+    figure("isf_fit_residue_pct", 100 * kicks.node.residue / abs(kicks.node.rms), 1)
+    figure("kick_fit_residue_fs", kicks.fit_residue * 1e15, 2)
+    figure("dac_current_ua_per_code", currents.per_code * 1e6, 4)
+    figure("vring_sensitivity_ps_per_fc", vring * 1e12 * 1e-15, 4)
+    for name in SOURCES:
+        level = noise.phase_noise_dbc(linear.interpolate(offsets, spectra[name], [PHASE_NOISE_AT]), TARGET)[0]
+        figure(f"phase_noise_{name}_1mhz_dbc", level, 1)
+    total = sum(spectra.values())
+    figure("phase_noise_1mhz_dbc", noise.phase_noise_dbc(linear.interpolate(offsets, total, [PHASE_NOISE_AT]), TARGET)[0], 1)
+    sigma_walk = noise.walk_sigma(sum(diffusion.values()), loop.REF_PERIOD)
+    figure("ring_sigma_fs", sigma_walk * 1e15, 1)
+
+    # LINEAR LOOP
+    settling = min(max(home.code_delay + loop.LOGIC_TO_DAC, 0.0), loop.REF_PERIOD / 2)
+    parameters = loop_model.Parameters(ratio=loop.RATIO, kdco=float(home.gain), settling=settling,
+                                       ring_sigma=min(sigma_walk, loop.REF_PERIOD / 10), seed=SEED)
+    model = linear.from_parameters(parameters, delay=decision[2],
+                                   sources={name: (offsets, spectra[name]) for name in SOURCES},
+                                   reference=crystal_jitter(), shaper=linear.SHAPER_RMS)
+    closed = f = None
+    try:
+        sigma, gain = model.solve()
+    except linear.LinearError as error:
+        say(f"phase_margin_deg, bandwidth_mhz and jitter_ps not given: {error}")
+        for name in SOURCES:
+            alone = linear.from_parameters(parameters, delay=decision[2], sources={name: (offsets, spectra[name])})
+            rms = math.sqrt(alone.error_variance(linear.detector_gain(10e-12)))
+            say(f"{name} noise alone gives {rms * 1e12:.1f} ps rms at the detector with its gain set for 10 ps")
+        # The loop without the bias line's noise, as a diagnosis under names that no row reads
+        quiet = linear.from_parameters(parameters, delay=decision[2], reference=crystal_jitter(), shaper=linear.SHAPER_RMS,
+                                       sources={name: (offsets, spectra[name]) for name in SOURCES if name != "bias"})
+        try:
+            sigma, gain = quiet.solve()
+        except linear.LinearError as error:
+            say(f"without the bias noise too: {error}")
+        else:
+            figure("without_bias_detector_rms_ps", sigma * 1e12, 2)
+            figure("without_bias_phase_margin_deg", quiet.margin(gain)[0], 1)
+            figure("without_bias_bandwidth_mhz", quiet.bandwidth(gain) / 1e6, 2)
+            jitter = quiet.jitter(gain, *JITTER_BAND)
+            figure("without_bias_jitter_ps", math.sqrt(sum(value ** 2 for value in jitter.values())) * 1e12, 2)
+    else:
+        margin, crossover = model.margin(gain)
+        jitter = model.jitter(gain, *JITTER_BAND)
+        figure("detector_rms_ps", sigma * 1e12, 2)
+        figure("phase_margin_deg", margin, 1)
+        figure("crossover_mhz", crossover / 1e6, 2)
+        figure("bandwidth_mhz", model.bandwidth(gain) / 1e6, 2)
+        for name, value in jitter.items():
+            figure(f"jitter_{name}_ps", value * 1e12, 2)
+        figure("jitter_ps", math.sqrt(sum(value ** 2 for value in jitter.values())) * 1e12, 2)
+        f = np.geomspace(*JITTER_BAND, 200)
+        closed = model.output_spectra(gain, f)
+
+    write_results(folder, offsets, spectra, f, closed)
+
+    # TIME-DOMAIN MODEL
+    try:
+        runs = model_runs(ring, parameters, corner)
+    except (loop_model.ModelError, oscillator.OscillatorError) as error:
+        sys.exit(f"model: {error}")
+    for name, value in runs.items():
+        if name == "lock_time_us":
+            figure(name, value, 3)
+        elif name.endswith("peak_ps"):
+            figure(name, value, 1)
+        else:
+            print(f"{name} = {int(value)}")
+    figure("ring_transient_us", (sum(table.simulated for table in tables.values()) + kicks.simulated) * 1e6, 3)
+    figure("wall_time_s", time.monotonic() - clock, 0)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    figure("cpu_time_s", sum(usage.ru_utime + usage.ru_stime for usage in used), 0)
+
+
+def write_results(folder, offsets, spectra, f=None, closed=None):
+    """Phase noise by source, free running and, when the loop was solved, at the output."""
+    table = {"offset_hz": offsets}
+    for name, density in spectra.items():
+        table[f"{name}_dbc"] = noise.phase_noise_dbc(density, TARGET)
+    table["total_dbc"] = noise.phase_noise_dbc(sum(spectra.values()), TARGET)
+    write_table(folder / "free_running.csv", table)
+    if closed is not None:
+        table = {"offset_hz": f}
+        for name, density in closed.items():
+            table[f"{name}_dbc"] = noise.phase_noise_dbc(density, TARGET)
+        table["total_dbc"] = noise.phase_noise_dbc(sum(closed.values()), TARGET)
+        write_table(folder / "closed_loop.csv", table)
+
+
+def write_table(path, table):
+    names = list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), delimiter=",", fmt="%.6e",
+               header=",".join(names), comments="")
+
+
+if __name__ == "__main__":
+    main()

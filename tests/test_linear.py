@@ -1,0 +1,157 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import linear
+from model import loop_model as lm
+
+
+# DETECTOR GAIN
+def test_gain_of_a_gaussian_error_matches_the_closed_form():
+    sigma = 4e-12
+    error = np.random.default_rng(7).normal(0, sigma, 400000)
+    found = linear.measured_gain(error, np.sign(error))
+    assert found == pytest.approx(math.sqrt(2 / math.pi) / sigma, rel=0.01)
+    assert linear.detector_gain(sigma) == pytest.approx(found, rel=0.01)
+    # A factor of 2 in sigma must show
+    assert linear.detector_gain(2 * sigma) == pytest.approx(found / 2, rel=0.01)
+
+
+def test_gain_of_a_swapped_detector_is_negative():
+    error = np.random.default_rng(3).normal(0, 1e-12, 10000)
+    assert linear.measured_gain(error, -np.sign(error)) < 0
+
+
+def test_gain_needs_a_positive_error():
+    for bad in (0.0, -1e-12, float("nan")):
+        with pytest.raises(linear.LinearError):
+            linear.detector_gain(bad)
+    with pytest.raises(linear.LinearError):
+        linear.measured_gain([1e-12, float("nan")], [1, -1])
+    with pytest.raises(linear.LinearError):
+        linear.measured_gain([1e-12, 2e-12], [1])
+
+
+def test_closed_form_reduces_to_each_limit():
+    # Without reference noise 2/pi / K^2 = sigma_0 / K, and with reference noise alone K = sqrt(2/pi) / sigma_ref
+    assert linear.closed_form_gain(1e-3, 0.0) == pytest.approx(2 / math.pi / 1e-3)
+    assert linear.closed_form_gain(1e-12, 1e-3) == pytest.approx(math.sqrt(2 / math.pi) / 1e-3, rel=1e-6)
+    for sigma_0, sigma_ref in ((1e-3, 1e-3), (1e-4, 3e-3)):
+        gain = linear.closed_form_gain(sigma_0, sigma_ref)
+        assert 2 / math.pi / gain ** 2 == pytest.approx(sigma_0 / gain + sigma_ref ** 2, rel=1e-9)
+
+
+# JITTER INTEGRAL
+def test_integral_of_a_20_db_per_decade_spectrum():
+    # S = A / f^2 integrates to A (1/f1 - 1/f2), exactly for a power law between few points
+    a = 1e-18
+    f = np.array([1e3, 1e5, 1e6, 1e8])
+    found = linear.integrate(f, a / f ** 2, 10e3, 50e6)
+    assert found == pytest.approx(a * (1 / 10e3 - 1 / 50e6), rel=1e-9)
+    flat = linear.integrate(f, np.full(4, 2.0), 10e3, 50e6)
+    assert flat == pytest.approx(2.0 * (50e6 - 10e3), rel=1e-9)
+    inverse = linear.integrate(f, 3.0 / f, 10e3, 50e6)
+    assert inverse == pytest.approx(3.0 * math.log(50e6 / 10e3), rel=1e-9)
+
+
+def test_integral_refuses_a_bad_spectrum():
+    f = np.array([1e3, 1e5, 1e8])
+    with pytest.raises(linear.LinearError):
+        linear.integrate(f, np.array([1.0, -1.0, 1.0]), 1e4, 1e6)
+    with pytest.raises(linear.LinearError):
+        linear.integrate(f[::-1], np.ones(3), 1e4, 1e6)
+    with pytest.raises(linear.LinearError):
+        linear.integrate(f, np.ones(3), 1e2, 1e6)
+    with pytest.raises(linear.LinearError):
+        linear.integrate(f, np.array([1.0, float("nan"), 1.0]), 1e4, 1e6)
+
+
+# LOOP AGAINST THE TIME-DOMAIN MODEL'S LINEARISATION
+def test_margin_and_bandwidth_agree_with_linear_loop_at_d_2():
+    parameters = lm.Parameters(kdco=0.43e6, settling=0.9e-9)
+    sigma = 5e-12
+    reference = lm.linear_loop(parameters, sigma)
+    model = linear.from_parameters(parameters, delay=2)
+    gain = linear.detector_gain(sigma)
+    margin, crossover = model.margin(gain)
+    assert model.bandwidth(gain) == pytest.approx(reference.bandwidth, rel=1e-9)
+    assert margin == pytest.approx(reference.phase_margin, abs=0.2)
+    assert crossover == pytest.approx(reference.crossover, rel=0.01)
+
+
+def test_a_later_decision_lowers_the_margin():
+    parameters = lm.Parameters(kdco=0.43e6, settling=0.9e-9)
+    gain = linear.detector_gain(5e-12)
+    two = linear.from_parameters(parameters, delay=2).margin(gain)[0]
+    three = linear.from_parameters(parameters, delay=3).margin(gain)[0]
+    assert three < two - 10
+    settled = linear.from_parameters(lm.Parameters(kdco=0.43e6, settling=0.0), delay=2).margin(gain)[0]
+    assert settled > two
+
+
+def bandwidth_ratio(phase_noise_dbc):
+    f = np.array([1e3, 1e10])
+    timing = 10 ** (phase_noise_dbc / 10) * (1e6 / 1e9) ** 2 / (2 * math.pi ** 2) / f ** 2
+    base = lm.Parameters(kdco=0.43e6, settling=0.9e-9)
+    double = lm.Parameters(kdco=0.43e6, settling=0.9e-9, gain_p=2 * base.gain_p, gain_i=2 * base.gain_i)
+    found = []
+    for parameters in (base, double):
+        model = linear.from_parameters(parameters, sources={"ring": (f, timing)}, shaper=0.29)
+        found.append(model.bandwidth(model.solve()[1]))
+    return found[1] / found[0]
+
+
+def test_doubling_the_gains_moves_the_bandwidth_as_equation_3_23_predicts():
+    # Design review case 3. Where ring noise sets the detector's error (-85 dBc/Hz at
+    # 1 MHz) the bandwidth goes nearly with the square of the gains; where quantisation
+    # sets it (-110 dBc/Hz) it hardly moves.
+    assert 2 <= bandwidth_ratio(-85) <= 4
+    assert 0.8 <= bandwidth_ratio(-110) <= 1.3
+
+
+def test_solved_error_agrees_with_its_own_gain():
+    noise = {"ring": (np.array([1e3, 1e10]), 1e-24 / np.array([1e3, 1e10]) ** 2)}
+    model = linear.from_parameters(lm.Parameters(kdco=0.43e6), sources=noise, shaper=0.29, reference=0.5e-12)
+    sigma, gain = model.solve()
+    assert gain == pytest.approx(linear.detector_gain(sigma))
+    assert math.sqrt(model.error_variance(gain)) == pytest.approx(sigma, rel=1e-6)
+
+
+def test_stability_limit_of_a_proportional_loop():
+    # 1 + g z^-D / (1 - z^-1) = 0 meets the unit circle at g = 2 sin(pi / (2 (2D - 1)));
+    # equation 3.29's pi / (2D) lies below it, on the safe side.
+    for delay in (2, 3, 4):
+        limit = 2 * math.sin(math.pi / (2 * (2 * delay - 1)))
+        model = linear.Loop(1e-8, 1.0, 0.0, 1.0, delay=delay)
+        assert model.stable(0.98 * limit)
+        assert not model.stable(1.02 * limit)
+        assert math.pi / (2 * delay) < limit
+
+
+# A PUBLISHED LOOP
+def test_case_3_jitter_parameter_and_latency():
+    # Mixed-Signal Circuit Design Driven by Analysis (UCLA thesis), section 3.7.3, case 3: T_ref 3.6 ns,
+    # N 40, K_P = beta K_V = 2 pi 10 MHz/V, K_W 1.3e3 rad^2 Hz, V_FS 0.5 V, reference
+    # noise 3e-3 rad. The text gives the jitter parameter as 0.52e-3 to 0.54e-3 rad, a
+    # loop without peaking at the least delay, and one driven towards instability by two
+    # more cycles of delay.
+    published = linear.ThesisLoop(period=3.6e-9, ratio=40, beta=1.0, alpha=1 / 512,
+                                  vco_gain=2 * math.pi * 10e6 * 0.5, noise_index=1.3e3, reference_noise=3e-3)
+    assert 0.52e-3 <= published.sigma_0 <= 0.54e-3
+    gain = published.closed_form_gain()
+    radians = 2 * math.pi / published.period
+    f = np.geomspace(1e5, 0.5 / published.period, 4000)
+
+    published.delay = 1
+    model = published.loop()
+    loop_gain = model.open_loop(gain * radians, f)
+    assert model.stable(gain * radians)
+    assert np.max(np.abs(loop_gain / (1 + loop_gain))) < 10 ** (1 / 20)
+    assert model.bandwidth(gain * radians) == pytest.approx(published.bandwidth(gain), rel=1e-9)
+
+    # Equation 3.29 and the sampled loop agree that D = 3 is past the limit
+    published.delay = 3
+    loop_product = gain * published.beta * published.vco_gain * published.period / published.ratio
+    assert loop_product > math.pi / (2 * 3)
+    assert not published.loop().stable(gain * radians)

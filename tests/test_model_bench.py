@@ -1,0 +1,182 @@
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model import blocks, loop_model, model_bench, noise_plot, oscillator
+from model.measure import MeasureError
+
+WEIGHTS = np.array([0.035, 0.067, 0.145, 0.29, 0.60, 1.2])
+BASE = 1.43e9
+
+
+def frequency(band, code, share=0.12):
+    load = 1 + (np.array([band >> bit & 1 for bit in range(6)]) @ WEIGHTS)
+    return BASE / load * (1 + share * code / 255)
+
+
+def bank_table(bands, share=0.12):
+    table = blocks.Table(27.0)
+    for band in bands:
+        table.points[band, blocks.LOW_CODE] = frequency(band, blocks.LOW_CODE, share)
+    for band in (bands[0], bands[-1]):
+        table.points[band, blocks.HIGH_CODE] = frequency(band, blocks.HIGH_CODE, share)
+    return table
+
+
+# BAND TABLE
+def test_bank_fit_of_a_known_bank():
+    table = bank_table(blocks.CHAIN)
+    low = {band: hz for (band, code), hz in table.points.items() if code == blocks.LOW_CODE}
+    base, weights, residue = blocks.fit_bank(low)
+    assert base == pytest.approx(frequency(0, blocks.LOW_CODE), rel=1e-9)
+    assert weights == pytest.approx(WEIGHTS, rel=1e-9)
+    assert residue < 1e-12
+    low, high, _, _ = blocks.table_rows(table)
+    assert low[14] == pytest.approx(frequency(14, 0), rel=1e-9)
+    assert high[14] == pytest.approx(frequency(14, 255), rel=1e-9)
+    assert high / low == pytest.approx(np.full(64, 1.12), rel=1e-9)
+
+
+def test_bank_fit_refuses_too_few_bands_or_a_negative_weight():
+    with pytest.raises(blocks.BlockError):
+        blocks.table_rows(bank_table((0, 1, 3, 7, 15, 31)))
+    with pytest.raises(blocks.BlockError):
+        blocks.table_rows(bank_table((0, 1, 2, 3, 4, 5, 63)))         # bits 3 and 4 never apart
+    table = bank_table(blocks.CHAIN)
+    table.points[3, blocks.LOW_CODE] = table.points[0, blocks.LOW_CODE] * 1.5      # a bit that speeds the ring
+    with pytest.raises(blocks.BlockError):
+        blocks.table_rows(table)
+
+
+def test_lock_point_nearest_mid_code():
+    low = np.array([1.2e9, 1.0e9, 0.95e9, 0.9e9])
+    high = low * 1.1
+    band, code = blocks.lock_point(low, high, 1.0e9)
+    # band 2 needs code 0.05 / 0.095 of the range, band 3 needs 0.111, band 1 needs 0
+    assert (band, code) == (2, round(255 * 0.05 / 0.095))
+    with pytest.raises(blocks.BlockError):
+        blocks.lock_point(low, high, 2e9)
+
+
+# DETECTOR DECISION FROM WAVEFORMS
+def ramp_wave(t, edges, rising_first, vdd=1.8, rise=50e-12):
+    """0/1 waveform that changes at the given times, with linear edges."""
+    value = np.zeros_like(t) if rising_first else np.full_like(t, vdd)
+    level = 0.0 if rising_first else vdd
+    for at in edges:
+        target = vdd - level
+        share = np.clip((t - at + rise / 2) / rise, 0, 1)
+        value = np.where(t >= at - rise / 2, level + (target - level) * share, value)
+        level = target
+    return value
+
+
+def decision_wave(delays):
+    t = np.linspace(0, 120e-9, 240001)
+    reference = blocks.FIRST_REF + 10e-9 * np.arange(len(blocks.DECISION_SIGNS))
+    ref_edges = np.sort(np.concatenate([reference, reference + 5e-9]))
+    flips = [k for k in range(1, len(blocks.DECISION_SIGNS)) if blocks.DECISION_SIGNS[k] != blocks.DECISION_SIGNS[k - 1]]
+    lead_edges = [reference[k] + delay for k, delay in zip(flips, delays)]
+    return {"time": t, "v(ref)": ramp_wave(t, ref_edges, True), "v(lead)": ramp_wave(t, lead_edges, False)}
+
+
+@pytest.mark.parametrize("delays", [(5.2e-9, 5.4e-9, 5.3e-9), (5.4e-9, 5.2e-9, 5.3e-9)])
+def test_decision_takes_the_worst_in_either_order(delays):
+    found, worst, latency = blocks.decision_from(decision_wave(delays), 1.8)
+    assert worst == pytest.approx(5.4e-9, abs=1e-12)
+    assert latency == 2
+
+
+def test_a_late_decision_reads_d_3():
+    found, worst, latency = blocks.decision_from(decision_wave((10.3e-9, 10.3e-9, 10.3e-9)), 1.8)
+    assert worst == pytest.approx(10.3e-9, abs=1e-12)
+    assert latency == 3
+
+
+def test_decision_from_a_garbled_wave_fails():
+    wave = decision_wave((5.3e-9, 5.3e-9, 5.3e-9))
+    cut = dict(wave, **{"v(ref)": np.where(wave["time"] > 60e-9, 0.0, wave["v(ref)"])})
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_from(cut, 1.8)
+    stuck = dict(wave, **{"v(lead)": np.full_like(wave["time"], 1.8)})
+    with pytest.raises(MeasureError):
+        blocks.decision_from(stuck, 1.8)
+    broken = dict(wave, **{"v(lead)": np.where(wave["time"] > 30e-9, np.nan, wave["v(lead)"])})
+    with pytest.raises(MeasureError):
+        blocks.decision_from(broken, 1.8)
+
+
+def test_printed_values_are_read_once():
+    assert blocks.printed("i(vhq) = 1.114832e-03\n", "i(vhq)") == pytest.approx(1.114832e-3)
+    for text in ("", "i(vhq) = 1e-3\ni(vhq) = 2e-3\n", "i(vhq) = nan-ish\n"):
+        with pytest.raises(blocks.BlockError):
+            blocks.printed(text, "i(vhq)")
+
+
+def test_crystal_floor_gives_half_a_picosecond():
+    # -150 dBc/Hz up to 50 MHz is 3.16e-4 rad rms at 100 MHz
+    assert model_bench.crystal_jitter() == pytest.approx(math.sqrt(2e-15 * 50e6) / (2 * math.pi * 1e8), rel=1e-9)
+
+
+# TIME-DOMAIN MODEL CALLS
+def ring():
+    return oscillator.Oscillator.from_bank(BASE, WEIGHTS, 0.1)
+
+
+@pytest.mark.parametrize("cycles", [(1500, 1800), (1800, 1500)])
+def test_cold_start_takes_the_worst_retry_in_either_order(monkeypatch, cycles):
+    answers = dict(zip(model_bench.RETRIES, cycles))
+    monkeypatch.setattr(loop_model, "cold_start", lambda ring, parameters, temperature, retries, seed, limit:
+                        SimpleNamespace(lock_cycle=answers[retries], cal_fail=False))
+    monkeypatch.delattr(loop_model, "ramp", raising=False)
+    found = model_bench.model_runs(ring(), loop_model.Parameters(), 27.0)
+    assert found == {"lock_time_us": pytest.approx(18.0)}
+
+
+def test_no_figure_without_lock_or_without_the_model(monkeypatch, capsys):
+    monkeypatch.setattr(loop_model, "cold_start", lambda *arguments: SimpleNamespace(lock_cycle=None, cal_fail=True))
+    monkeypatch.setattr(loop_model, "ramp", lambda *arguments: SimpleNamespace(
+        lock_cycle=None, cal_fail=False, slips=0, peak_ps=math.nan, hops=0, unlocked_cycles=0))
+    assert model_bench.model_runs(ring(), loop_model.Parameters(), 27.0) == {}
+    assert "did not lock" in capsys.readouterr().err
+    monkeypatch.delattr(loop_model, "cold_start")
+    monkeypatch.delattr(loop_model, "ramp")
+    assert model_bench.model_runs(ring(), loop_model.Parameters(), 27.0) == {}
+    assert "no cold_start" in capsys.readouterr().err
+
+
+def test_ramp_figures_are_passed_on(monkeypatch):
+    monkeypatch.delattr(loop_model, "cold_start")
+    monkeypatch.setattr(loop_model, "ramp", lambda ring, parameters, start, stop, rate, seed: SimpleNamespace(
+        lock_cycle=1500, cal_fail=False, slips=1 if start < stop else 0, peak_ps=60.0 if start < stop else 45.0,
+        hops=3, unlocked_cycles=0))
+    found = model_bench.model_runs(ring(), loop_model.Parameters(), 27.0)
+    assert (found["ramp_up_slips"], found["ramp_down_slips"]) == (1, 0)
+    assert (found["ramp_up_peak_ps"], found["ramp_down_peak_ps"]) == (60.0, 45.0)
+
+
+# PHASE NOISE PLOT
+def test_plot_of_the_written_spectra(tmp_path):
+    offsets = np.geomspace(1e3, 1e9, 25)
+    spectra = {name: 1e-24 * scale / offsets ** 2 for name, scale in (("ring", 1.0), ("dac", 0.5), ("bias", 20.0))}
+    model_bench.write_results(tmp_path, offsets, spectra)
+    out = noise_plot.phase_noise(tmp_path, tmp_path / "plot.png")
+    assert out.stat().st_size > 1000
+    table = noise_plot.read_table(tmp_path / "free_running.csv")
+    assert table["total_dbc"][0] == pytest.approx(10 * np.log10((2 * np.pi * 1e9) ** 2 * 21.5e-24 / 1e6 / 2), abs=1e-3)
+
+
+def test_plot_refuses_a_missing_or_garbled_table(tmp_path):
+    with pytest.raises(noise_plot.PlotError):
+        noise_plot.phase_noise(tmp_path, tmp_path / "plot.png")
+    (tmp_path / "free_running.csv").write_text("offset_hz,ring_dbc\n1e3,-80\n1e4,nan\n1e5,-120\n")
+    with pytest.raises(noise_plot.PlotError):
+        noise_plot.phase_noise(tmp_path, tmp_path / "plot.png")
+    (tmp_path / "free_running.csv").write_text("offset_hz,ring_dbc\n1e3,-80\n1e4,-100\n1e5,-120\n")
+    with pytest.raises(noise_plot.PlotError):
+        noise_plot.phase_noise(tmp_path, tmp_path / "plot.png")
+    (tmp_path / "free_running.csv").write_text("offset_hz,ring_dbc,dac_dbc,bias_dbc\n1e3,-80,-80,-80\n")
+    with pytest.raises(noise_plot.PlotError):
+        noise_plot.phase_noise(tmp_path, tmp_path / "plot.png")

@@ -37,25 +37,26 @@ random jitter.
 | Lock at typical (`lock_typical`) | locked | 1: locked 1.92 us after the first decision from a 49 ps start error, held within 9.9 ps | `loop` bench at tt, whole transistor loop with the logic through `d_cosim`, schematic | met |
 | Lock at every corner (`lock_corners`) | locked | 1 at tt, ss_hot and ff_cold, each in 1.92 us | `loop` bench, whole transistor loop at tt, ss_hot and ff_cold, schematic | met |
 | Analog power (`analog_power`) | under 20 mW | 7.38 mW (6.43 at ss_hot, 8.52 at ff_cold) | `loop` bench at tt, over the locked cycles, schematic | met |
-| Model against transistors on a phase step (`model_agreement`) | within 20 % | 0.0 % at tt, 26.9 % at ss_hot, 25.0 % at ff_cold | `loop` bench: 100 ps step, half-recovery of the transistors against the noiseless time-domain model | not met at two corners, pending (attempt 1 of 3) |
-| Cold start (`cold_start`) | within 20 us | not measured | `model` bench, not built | pending |
-| Phase margin (`phase_margin`) | at least 50 deg | not measured | `model` bench, not built | pending |
-| Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | not measured | `model` bench, not built | pending |
-| Integrated jitter, estimate (`jitter`) | at most 12 ps rms (stretch 9) | not measured | `model` bench, not built | pending |
-| Temperature ramp slips and peak error (`ramp_*`) | no slip, under 100 ps | not measured | `model` bench, not built | pending |
-| Logic bench (`logic_bench`) | no failure | not measured | cocotb bench, not built | pending |
-| Outputs unknown after reset (`logic_reset`) | none | 0 in the Icarus reset test (pytest), not yet a signoff bench | `tests/test_rtl.py` | pending |
+| Model against transistors on a phase step (`model_agreement`) | within 20 % | 3.8 % at tt, 9.5 % at ss_hot, 7.1 % at ff_cold (half-recovery 25 and 26, 19 and 21, 30 and 28 cycles) | `loop` bench: 100 ps step, transistors against the noiseless time-domain model with the DAC's local gain at the held code, schematic | met (attempt 2; see the closed-loop notes for how the figure was made) |
+| Cold start (`cold_start`) | within 20 us | 17.63 us at tt, 17.01 at ss_hot, 17.66 at ff_cold, the worse of no and two forced retries | `model` bench: time-domain model, bit-exact with the logic, on band tables measured on the schematic at each corner | met |
+| Phase margin (`phase_margin`) | at least 50 deg | not given: the bias generator's noise (-67 dBc/Hz at 1 MHz, estimate) leaves no consistent detector error; 44.9 to 48.5 deg without it | `model` bench at each corner, schematic | pending (attempt 1 of 3) |
+| Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | not given, as above; 6.4 to 7.3 MHz without the bias noise | `model` bench at each corner, schematic | pending (attempt 1 of 3) |
+| Integrated jitter, estimate (`jitter`) | at most 12 ps rms (stretch 9) | not given, as above; 2.9 to 3.2 ps without the bias noise (estimate) | `model` bench, impulse sensitivity and `.noise` on the schematic | pending (attempt 1 of 3) |
+| Temperature ramp slips and peak error (`ramp_*`) | no slip, under 100 ps | 0 slips and 14 to 35 ps at tt and ss_hot; 4 and 20 slips, 1436 and 4992 ps at ff_cold | `model` bench: time-domain model with ring noise through 5 C/ms each way, band tables at -40, 27 and 125 C from the schematic | met at tt and ss_hot, pending at ff_cold (attempt 1 of 3) |
+| Logic bench (`logic_bench`) | no failure | 1 of 10 cases missed (`band_step_sweep` at 1/3 and 0.4 overlap) | `logic` bench: cocotb and Icarus around a behavioural loop | pending (attempt 1 of 3) |
+| Outputs unknown after reset (`logic_reset`) | none | 0 | `logic` bench, Icarus reset test | met |
 | Logic flow rows (`flow_*`, `setup_*`, `hold_*`, `logic_power`) | no violation, no negative slack, 5 % derate | not measured | OpenROAD flow, not built | pending |
 | Total power (goal) | under 20 mW | not measured | needs the logic's power from the flow | pending |
 
-The `loop` bench at each corner, from the CI run below (whole transistor
-loop, schematic, noiseless):
+The `loop` bench at each corner (`signoff sim` of the bench, whole transistor
+loop, schematic, noiseless); the model's half-recovery is with its gain at
+the held code, computed from the same runs:
 
 | Corner | Preset band, code | Start error (ps) | Lock after the first decision (us) | Peak error while held (ps) | Analog power (mW) | Step half-recovery, transistors and model (cycles) | Transistor time (us) | Wall time (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14, 126 | 49.1 | 1.92 | 9.9 | 7.38 | 25, 25 | 3.75 | 55 |
-| ss_hot | 6, 104 | 51.7 | 1.92 | 7.6 | 6.43 | 19, 26 | 3.76 | 50 |
-| ff_cold | 29, 127 | 48.0 | 1.92 | 7.2 | 8.52 | 30, 24 | 3.74 | 65 |
+| tt | 14, 126 | 49.1 | 1.92 | 9.9 | 7.38 | 25, 26 | 3.95 | 65 |
+| ss_hot | 6, 104 | 51.7 | 1.92 | 7.6 | 6.43 | 19, 21 | 3.96 | 58 |
+| ff_cold | 29, 127 | 48.0 | 1.92 | 7.2 | 8.52 | 30, 28 | 3.94 | 74 |
 
 ![Lock transient at tt](doc/figures/lock_transient_tt.png)
 
@@ -79,8 +80,10 @@ set-up:
 | `make loop` | Builds the Python environment and the co-simulated logic, then runs the whole transistor loop at typical and prints `locked` |
 | `make check` | The test command: the project's pytest tests, then `signoff run` on each configuration in `signoff/` |
 
-`make plots` regenerates the figures in `doc/figures/` from fresh runs at
-typical. `bash .ci/run` is what CI runs: it installs what it needs, runs
+`make plots` regenerates the figures in `doc/figures/` from fresh runs: the
+tuning curves at typical, the lock transient at each corner and the phase noise
+by source at typical. `make crossings` runs each block's shortest bench at the
+range crossings, outside CI (results in `doc/crossings.rst`). `bash .ci/run` is what CI runs: it installs what it needs, runs
 `make check` and prints `signoff/pending`.
 
 One clean-clone run of `.ci/run` on this 8-core machine, with an empty HOME,
