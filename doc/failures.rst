@@ -173,8 +173,18 @@ Ramps at ff_cold
 Through 5 C/ms the time-domain model holds lock at tt and ss_hot with no hop
 at tt and one at ss_hot. At ff_cold, on the band tables measured at -40, 27
 and 125 C, it hops two to three times and slips 4 output periods on the
-rising ramp and 20 on the falling one, with peaks of 1.4 and 5 ns. The cause
-has not been traced yet.
+rising ramp and 20 on the falling one, with peaks of 1.4 and 5 ns.
+
+A replay of the rising ramp on the same table shows the cause. The first hop
+(band 29 to 28, bit 0 only) moves the code by the 34 codes learnt at start and
+peaks at 27 ps. The next (28 to 27) carries into bit 2, where the table's step
+is 43 codes, and the 36-code re-centring peaks at 1.3 ns. On that table the
+step is 33.6 to 36.3 codes wherever only bit 0 changes and 39 to 61 codes at
+the carries, so a step learnt at one boundary misses another by up to 27
+codes against the 4-code budget. The table is a seven-band fit whose error in
+the lock band is 2.7 permil at ff_cold, so part of the carry steps may be the
+fit's. Not fixed yet: the logic needs a step for each kind of boundary, or a
+re-centring that does not rely on one.
 
 Band plates left floating
 -------------------------
