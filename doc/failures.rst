@@ -147,8 +147,8 @@ at a mean code of 103.9, so the recovery crosses that step. At ff_cold the
 whole loop holds at 126.9 while the preset run puts 1 GHz at 127.3, so the
 recovery runs over codes 126 to 127 (0.31 MHz) and not 127 to 128 (0.65 MHz).
 The bench now measures five codes about the preset, and the model takes its
-gain over the one code below the mean code held before the step. From the
-same runs this gives 3.8, 9.5 and 7.1 % at tt, ss_hot and ff_cold. The DAC's
+gain over the one code below the mean code held before the step. The CI
+run then gave 7.4, 9.5 and 11.1 % at tt, ss_hot and ff_cold. The DAC's
 unevenness itself is not fixed; the tracking gear sees it as a gain that
 moves by up to 2 to 1 from code to code.
 

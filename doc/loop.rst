@@ -101,10 +101,10 @@ and ff_cold.
 Results
 -------
 
-These figures come from ``signoff sim signoff/pll.toml loop`` at each corner
-on the schematic, with the three corners side by side on an 8-core machine
-that was also running other work. The loop is noiseless, so its phase error
-is the bang-bang dither and not random jitter.
+These figures come from the CI run of ``signoff run signoff/pll.toml`` on
+the schematic, with the three corners side by side on an 8-core machine. The
+loop is noiseless, so its phase error is the bang-bang dither and not random
+jitter.
 
 .. list-table::
    :header-rows: 1
@@ -128,9 +128,9 @@ is the bang-bang dither and not random jitter.
      - 1.92
      - 9.9, 5.1
      - 7.38
-     - 125.75, 0.410
-     - 25, 26
-     - 3885
+     - 125.75, 0.391
+     - 25, 27
+     - 2970
    * - ss_hot
      - 6, 104
      - 0.4226, 1.017
@@ -139,9 +139,9 @@ is the bang-bang dither and not random jitter.
      - 1.92
      - 7.6, 3.4
      - 6.43
-     - 103.91, 0.530
+     - 103.91, 0.526
      - 19, 21
-     - 3460
+     - 2740
    * - ff_cold
      - 29, 127
      - 0.4419, 0.745
@@ -150,20 +150,18 @@ is the bang-bang dither and not random jitter.
      - 1.92
      - 7.2, 1.9
      - 8.52
-     - 126.94, 0.316
-     - 30, 28
-     - 4415
+     - 126.94, 0.372
+     - 30, 27
+     - 3390
 
 Every corner passed rung 4's first window and locked after 64 + 128 cycles.
-Each run simulated 3.94 to 3.96 us of transistor time, of which about 0.6
-us is the preset run of ring, DAC and bias alone. That is 0.35 us over the
+Each run simulated 3.98 to 4.00 us of transistor time, of which about 0.65
+us is the preset run of ring, DAC and bias alone. That is 0.4 us over the
 plan's 3.6 us: the bias wait is 64 cycles and not 16, because the loop starts
 with the bias off (see the failure notes), and the local gain adds 0.2 us.
-These runs printed the model's figure with the gain taken where the preset
-run crosses 1 GHz (26, 22 and 26 cycles). The half-recovery in the table is
-that of the model with the gain at the held code, computed from the same runs'
-tracks and preset tables by the bench's own functions, and gives 3.8, 9.5 and
-7.1 % at tt, ss_hot and ff_cold.
+``step_error_pct`` is 7.4, 9.5 and 11.1 % at tt, ss_hot and ff_cold. With the
+code gain averaged over codes 96 to 160, the first attempt gave 0.0, 26.9
+and 25.0 %.
 
 In scratch runs of the same bench before the start error was cut from 100 to
 50 ps, rung 4's first window failed at tt and ss_hot, the ladder went up to

@@ -37,7 +37,7 @@ random jitter.
 | Lock at typical (`lock_typical`) | locked | 1: locked 1.92 us after the first decision from a 49 ps start error, held within 9.9 ps | `loop` bench at tt, whole transistor loop with the logic through `d_cosim`, schematic | met |
 | Lock at every corner (`lock_corners`) | locked | 1 at tt, ss_hot and ff_cold, each in 1.92 us | `loop` bench, whole transistor loop at tt, ss_hot and ff_cold, schematic | met |
 | Analog power (`analog_power`) | under 20 mW | 7.38 mW (6.43 at ss_hot, 8.52 at ff_cold) | `loop` bench at tt, over the locked cycles, schematic | met |
-| Model against transistors on a phase step (`model_agreement`) | within 20 % | 3.8 % at tt, 9.5 % at ss_hot, 7.1 % at ff_cold (half-recovery 25 and 26, 19 and 21, 30 and 28 cycles) | `loop` bench: 100 ps step, transistors against the noiseless time-domain model with the DAC's local gain at the held code, schematic | met (attempt 2; see the closed-loop notes for how the figure was made) |
+| Model against transistors on a phase step (`model_agreement`) | within 20 % | 7.4 % at tt, 9.5 % at ss_hot, 11.1 % at ff_cold (half-recovery 25 and 27, 19 and 21, 30 and 27 cycles) | `loop` bench: 100 ps step, transistors against the noiseless time-domain model with the DAC's local gain at the held code, schematic | met (attempt 2) |
 | Cold start (`cold_start`) | within 20 us | 17.63 us at tt, 17.01 at ss_hot, 17.66 at ff_cold, the worse of no and two forced retries | `model` bench: time-domain model, bit-exact with the logic, on band tables measured on the schematic at each corner | met |
 | Phase margin (`phase_margin`) | at least 50 deg | not given: the bias generator's noise (-67 dBc/Hz at 1 MHz, estimate) leaves no consistent detector error; 44.9 to 48.5 deg without it | `model` bench at each corner, schematic | pending (attempt 1 of 3) |
 | Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | not given, as above; 6.4 to 7.3 MHz without the bias noise | `model` bench at each corner, schematic | pending (attempt 1 of 3) |
@@ -48,15 +48,14 @@ random jitter.
 | Logic flow rows (`flow_*`, `setup_*`, `hold_*`, `logic_power`) | no violation, no negative slack, 5 % derate | not measured | OpenROAD flow, not built | pending |
 | Total power (goal) | under 20 mW | not measured | needs the logic's power from the flow | pending |
 
-The `loop` bench at each corner (`signoff sim` of the bench, whole transistor
-loop, schematic, noiseless); the model's half-recovery is with its gain at
-the held code, computed from the same runs:
+The `loop` bench at each corner, from the CI run below (whole transistor
+loop, schematic, noiseless):
 
 | Corner | Preset band, code | Start error (ps) | Lock after the first decision (us) | Peak error while held (ps) | Analog power (mW) | Step half-recovery, transistors and model (cycles) | Transistor time (us) | Wall time (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14, 126 | 49.1 | 1.92 | 9.9 | 7.38 | 25, 26 | 3.95 | 65 |
-| ss_hot | 6, 104 | 51.7 | 1.92 | 7.6 | 6.43 | 19, 21 | 3.96 | 58 |
-| ff_cold | 29, 127 | 48.0 | 1.92 | 7.2 | 8.52 | 30, 28 | 3.94 | 74 |
+| tt | 14, 126 | 49.1 | 1.92 | 9.9 | 7.38 | 25, 27 | 3.99 | 50 |
+| ss_hot | 6, 104 | 51.7 | 1.92 | 7.6 | 6.43 | 19, 21 | 4.00 | 46 |
+| ff_cold | 29, 127 | 48.0 | 1.92 | 7.2 | 8.52 | 30, 27 | 3.98 | 57 |
 
 ![Lock transient at tt](doc/figures/lock_transient_tt.png)
 
@@ -87,11 +86,12 @@ range crossings, outside CI (results in `doc/crossings.rst`). `bash .ci/run` is 
 `make check` and prints `signoff/pending`.
 
 One clean-clone run of `.ci/run` on this 8-core machine, with an empty HOME,
-took 97 minutes of wall time (408 CPU minutes). Installation, the build and
-the tests took about 3 minutes and the `dco` and `bbpd` benches about 32. The
-three corners of the whole transistor loop then ran side by side for 50 to 65
-minutes. That run ended SIGNOFF FAIL on `model_agreement` alone, which was
-then listed as pending; the run was not repeated after that change.
+took 78 minutes of wall time (347 CPU minutes) and ended SIGNOFF OPEN.
+Installation, the build and the tests took about 4 minutes. `signoff` starts
+the benches in the order of the specification's rows, so the `dco` and `bbpd`
+benches ran first and the three corners of the whole transistor loop started
+about 21 minutes in, then ran side by side for 46 to 57 minutes beside the
+`model` and `logic` benches. The planted fault took 35 s.
 
 `make loop-behavioural CORNER=ss_hot` runs the fallback settling run that the
 specification allows, with the oscillator and divider fitted to the preset run
