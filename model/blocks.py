@@ -65,10 +65,6 @@ class BlockError(RuntimeError):
     pass
 
 
-def level(bit, vdd):
-    return vdd if bit else 0.0
-
-
 def head(title, setting, temperature):
     return [
         title,
@@ -77,7 +73,7 @@ def head(title, setting, temperature):
         f'.include "{ROOT / "cells" / "divider.spice"}"',
         f".temp {temperature:g}",
         f"vdda vdda 0 dc {setting['vdd']}",
-    ] + [f"vp{bit} p{bit} 0 dc {level(value, float(setting['vdd']))}"
+    ] + [f"vp{bit} p{bit} 0 dc {loop.level(value, float(setting['vdd']))}"
          for bit, value in enumerate(loop.RATIO_BITS[loop.RATIO])]
 
 
@@ -87,9 +83,9 @@ def ring_deck(setting, temperature, band, code, enabled, extra=()):
     lines = head("ring, DAC and bias", setting, temperature) + [".options klu", ".option method=trap"]
     # Gates are driven through 1 kohm, which gives edges of tens of ps as a kit buffer would
     for bit in range(8):
-        lines += [f"vd{bit} d{bit}_source 0 dc {level(code >> bit & 1, vdd)}", f"rd{bit} d{bit}_source d{bit} 1k"]
+        lines += [f"vd{bit} d{bit}_source 0 dc {loop.level(code >> bit & 1, vdd)}", f"rd{bit} d{bit}_source d{bit} 1k"]
     for bit in range(6):
-        lines += [f"vb{bit} b{bit}_source 0 dc {level(band >> bit & 1, vdd)}", f"rb{bit} b{bit}_source b{bit} 1k"]
+        lines += [f"vb{bit} b{bit}_source 0 dc {loop.level(band >> bit & 1, vdd)}", f"rb{bit} b{bit}_source b{bit} 1k"]
     lines += [
         f"ven en_source 0 dc {vdd if enabled else 0}",
         "ren en_source en 1k",
@@ -119,8 +115,7 @@ class Bench:
         self.code = code
 
     def set(self, band, code):
-        lines = [f"alter vb{bit} dc = {level(band >> bit & 1, self.vdd)}" for bit in range(6) if (band ^ self.band) >> bit & 1]
-        lines += [f"alter vd{bit} dc = {level(code >> bit & 1, self.vdd)}" for bit in range(8) if (code ^ self.code) >> bit & 1]
+        lines = loop.source_changes(self.vdd, (self.band, self.code), (band, code))
         if lines:
             self.session.command(*lines)
         self.band, self.code = band, code
@@ -351,7 +346,7 @@ def spectrum(output, file_name):
 def ring_noise_deck(setting, temperature, band, kicks):
     vdd = float(setting["vdd"])
     lines = head("device noise of the ring at bias points of its cycle", setting, temperature)
-    lines += [f"vb{bit} b{bit} 0 dc {level(band >> bit & 1, vdd)}" for bit in range(6)]
+    lines += [f"vb{bit} b{bit} 0 dc {loop.level(band >> bit & 1, vdd)}" for bit in range(6)]
     # The holding resistors are noiseless, so the noise across each is the
     # short-circuit noise current of the devices on its node. The divider and
     # buffer add nothing there, so a wire and gate load stands for them.
@@ -375,8 +370,8 @@ def dac_noise_deck(setting, temperature, code, kicks):
     mean = kicks.bias["vring_mean"]
     step_code = code + GAIN_CODES if code + GAIN_CODES <= 255 else code - GAIN_CODES
     lines = head("device noise of the DAC and bias into a held vring", setting, temperature)
-    lines += [f"vd{bit} d{bit} 0 dc {level(code >> bit & 1, vdd)}" for bit in range(8)]
-    lines += [f"vs{bit} s{bit} 0 dc {level(step_code >> bit & 1, vdd)}" for bit in range(8)]
+    lines += [f"vd{bit} d{bit} 0 dc {loop.level(code >> bit & 1, vdd)}" for bit in range(8)]
+    lines += [f"vs{bit} s{bit} 0 dc {loop.level(step_code >> bit & 1, vdd)}" for bit in range(8)]
     lines += [
         f"ven en 0 dc {vdd}",
         "xbias en pbias vdda 0 bias_gen",

@@ -104,6 +104,13 @@ def level(bit, vdd):
     return vdd if bit else 0.0
 
 
+def source_changes(vdd, old, new):
+    """alter lines that take the band and code sources (vb*, vd*) from old to new, each a (band, code) pair."""
+    lines = [f"alter vb{bit} dc = {level(new[0] >> bit & 1, vdd)}" for bit in range(6) if (old[0] ^ new[0]) >> bit & 1]
+    lines += [f"alter vd{bit} dc = {level(new[1] >> bit & 1, vdd)}" for bit in range(8) if (old[1] ^ new[1]) >> bit & 1]
+    return lines
+
+
 # PRESETS
 @dataclass
 class Presets:
@@ -158,13 +165,7 @@ class PresetSearch:
         self.table = {}
 
     def set(self, band, code):
-        lines = []
-        for bit in range(6):
-            if (band ^ self.band) >> bit & 1:
-                lines.append(f"alter vb{bit} dc = {level(band >> bit & 1, self.vdd)}")
-        for bit in range(8):
-            if (code ^ self.code) >> bit & 1:
-                lines.append(f"alter vd{bit} dc = {level(code >> bit & 1, self.vdd)}")
+        lines = source_changes(self.vdd, (self.band, self.code), (band, code))
         if lines:
             self.session.command(*lines)
         self.band, self.code = band, code

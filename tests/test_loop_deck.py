@@ -166,3 +166,11 @@ def test_local_centre_fails_when_the_table_never_crosses():
         loop.local_centre(LOCAL, 1001e6, 12)
     with pytest.raises(loop.BenchError):
         loop.local_gain(LOCAL, 12.0, 0)
+
+
+# SOURCE STEPPING
+def test_source_changes_alter_only_the_bits_that_move():
+    lines = loop.source_changes(1.8, (0b000101, 0x0F), (0b000100, 0x10))
+    assert lines == ["alter vb0 dc = 0.0", "alter vd0 dc = 0.0", "alter vd1 dc = 0.0", "alter vd2 dc = 0.0",
+                     "alter vd3 dc = 0.0", "alter vd4 dc = 1.8"]
+    assert loop.source_changes(1.8, (7, 200), (7, 200)) == []
