@@ -143,12 +143,9 @@ that saw it.
 Results
 -------
 
-These figures come from the RTL of commit f9d1437 in Icarus around the
-behavioural model. In that RTL the band search, frequency loop, band-step
-measurement and drift tracking are not built yet. The run was
-``.venv/bin/python -m model.logic_bench`` in a copy of the tree, which took
-17 s. ``signoff sim signoff/pll.toml logic --out build/logic_sim`` on the same
-RTL gave the same figures.
+These figures come from the ``logic`` bench in the clean-clone CI run of
+commit 4ab2a0a (the whole controller, Icarus around the behavioural model),
+which took 197 s.
 
 .. list-table::
    :header-rows: 1
@@ -157,24 +154,22 @@ RTL gave the same figures.
      - Value
      - Limit
    * - ``failures``
-     - 5
+     - 1
      - 0
    * - ``reset_unknowns``
      - 0
      - 0
 
-The five misses are the cases of the parts that are not built yet:
+Nine cases pass. ``band_step_sweep`` misses with the target at mid-code in the
+tables of 1/3 and 0.4 overlap: neither neighbour band holds the target there,
+so no band step is learnt and the later drift finds no step to hop back with.
+At 60 % overlap every learnt step is within 0.6 code of the table's. The miss
+is listed in ``signoff/pending``.
 
-- ``cold_start_locks``: a start without preset raises ``cal_fail`` on the next
-  cycle, with ``bias_en`` low.
-- ``calibration_fails``: ``cal_fail`` rises one cycle after the enable, before
-  any search, with the code at 0.
-- ``band_step_sweep``: no start locks, so no step is learnt.
-- ``hop_margin_third`` and ``drift_hop_at_rung_2``: no hop. The code followed
-  the ramp past the hop point (231.6 against 223, and 246.7 against 239), so
-  the cases did reach the hop.
+Against the committed RTL before the controller was finished (commit
+f9d1437), the bench gave five misses, all in the parts then not built.
 
-The edge sweep held the divided edge within 2.9 ps of where the offset put it.
+In that earlier run the edge sweep held the divided edge within 2.9 ps of where the offset put it.
 The slewing window read 14 leads and 1 sign change and was refused. The
 off-balance rung showed integral multipliers of 4, 8, 16, 33, 33, 33 and 33.
 
@@ -183,6 +178,9 @@ Planted fault
 
 The patch ``tests/faults/logic_sync_edge.patch`` moves the first flop of the
 divided-edge synchroniser to the rising edge of ``ref_clk``. Applied to a copy
-of the tree, it raised ``failures`` from 5 to 8. The edge sweep lost lock at a
+of the tree at commit f9d1437, it raised ``failures`` from 5 to 8. The edge sweep lost lock at a
 -10 ps offset, the slewing-window case never locked, and the preset start
 never locked. Without the patch, the same copy passed all three.
+
+The fault is not yet a ``[[fault]]`` of the signoff configuration, because
+the ``logic_bench`` row fails without it (``signoff/pending``).
