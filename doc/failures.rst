@@ -204,3 +204,26 @@ Each open plate is now held at ``vring`` through a weak lvt PMOS (about
 permil 75 ns after the start and within 0.02 permil 75 ns after a band
 change. The held plates sit at about 0.9 V, which lowers the junction
 capacitance, and the ring at that band and code runs 1 % faster.
+
+Cold start over 20 us with two retries
+--------------------------------------
+
+The first model bench runs on the measured band tables took 1990 cycles at tt
+and 2047 at ss_hot for a cold start with two forced retries, against 2000.
+Every railed frequency-loop attempt ran all 144 cycles of its three gears,
+because the rail check came one step before the word could reach the rail, and
+a separate 128-cycle lock window followed the band-step measurement. A railed
+attempt now ends after the first gear when the word sits on a rail and the
+count has run 4 or more past its threshold the same way, and the lock detector
+judges the second band-step average, which runs at the tracking gains. The
+model bench in CI gives 17.63, 17.01 and 17.66 us at tt, ss_hot and ff_cold.
+
+No band step at low overlap
+---------------------------
+
+In the logic bench, with the target at mid-code in band tables of 1/3 and 0.4
+overlap, neither neighbour band holds the target, so the band-step measurement
+learns no step and a later drift finds none to hop with. The ring's own
+overlap is 0.554 or more at every corner and crossing, so the loop on this
+ring does not meet the case. Not fixed yet: the measurement could be deferred
+until the drift has brought the target inside a neighbour.
