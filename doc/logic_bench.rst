@@ -173,14 +173,19 @@ In that earlier run the edge sweep held the divided edge within 2.9 ps of where 
 The slewing window read 14 leads and 1 sign change and was refused. The
 off-balance rung showed integral multipliers of 4, 8, 16, 33, 33, 33 and 33.
 
-Planted fault
--------------
+Planted faults
+--------------
+
+The listed fault, ``tests/faults/lock_flag_reset.patch``, drops the locked
+flag from the lock detector's reset branch. Applied to a copy of the tree, it
+gave ``reset_unknowns`` = 1 (``locked`` unknown in reset before any clock)
+against 0 without it, and the ten cases gave the same verdicts as the clean
+tree. It is the ``[[fault]]`` on the ``logic_reset`` row.
 
 The patch ``tests/faults/logic_sync_edge.patch`` moves the first flop of the
 divided-edge synchroniser to the rising edge of ``ref_clk``. Applied to a copy
-of the tree at commit f9d1437, it raised ``failures`` from 5 to 8. The edge sweep lost lock at a
--10 ps offset, the slewing-window case never locked, and the preset start
-never locked. Without the patch, the same copy passed all three.
-
-The fault is not yet a ``[[fault]]`` of the signoff configuration, because
-the ``logic_bench`` row fails without it (``signoff/pending``).
+of the tree at commit f9d1437, it raised ``failures`` from 5 to 8. The edge
+sweep lost lock at a -10 ps offset, the slewing-window case never locked, and
+the preset start never locked. Without the patch, the same copy passed all
+three. It is not a ``[[fault]]``, because the ``logic_bench`` row fails
+without it (``signoff/pending``).
