@@ -1,5 +1,6 @@
 import re
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,6 +28,9 @@ MIN_EDGES = 6                 # slow bands at the slow corner get a longer span
 MAX_SPAN = 64e-9
 RING_START = 50e-9            # from the operating point with the bias on
 GAIN_CODES = 16               # either side of the lock code
+LOCAL_MARGIN = 1              # bands beyond the lock bands of all temperatures measured outright
+LOCAL_OPEN_SETTLE = 100e-9    # the widest plate, opened, takes about 80 ns to come within 0.05 permil
+LOCAL_SPAN = 32e-9            # the divider's pattern scatters a window by about 0.1 permil at this span
 
 # START-UP
 ENABLE_AT = 2e-9
@@ -147,6 +151,8 @@ class Table:
     gain: float = float("nan")                     # Hz a code near the lock code
     lock_frequency: float = float("nan")
     code_delay: float = float("nan")               # equivalent delay of a code change, s
+    local: dict = field(default_factory=dict)      # band: Hz at local_code, about the lock band
+    local_code: int = -1
     simulated: float = 0.0
 
 
@@ -192,7 +198,7 @@ def fit_bank(low):
     return base, weights, residue
 
 
-def table_rows(table):
+def fitted_rows(table):
     """Code-0 and code-255 rows of all 64 bands from the bank fit, taken as linear in code."""
     low = {band: hz for (band, code), hz in table.points.items() if code == LOW_CODE}
     high = {band: hz for (band, code), hz in table.points.items() if code == HIGH_CODE}
@@ -212,6 +218,80 @@ def table_rows(table):
     return at_low - LOW_CODE * per_code, at_low + (oscillator.CODE_MAX - LOW_CODE) * per_code, weights, residue
 
 
+def local_misfit(table, low, high):
+    """Bands measured about the lock band, and the measured over fitted frequency of each, less one."""
+    if not table.local:
+        return np.array([], dtype=int), np.array([])
+    if not 0 <= table.local_code <= oscillator.CODE_MAX:
+        raise BlockError(f"the local bands were measured at code {table.local_code}")
+    bands = np.array(sorted(table.local))
+    measured = np.array([table.local[band] for band in bands], dtype=float)
+    if bands[0] < 0 or bands[-1] >= oscillator.BANDS:
+        raise BlockError(f"local bands {bands.tolist()} are not all bands")
+    if not (np.all(np.isfinite(measured)) and np.all(measured > 0)):
+        raise BlockError("a local band has no positive, finite frequency")
+    fitted = low[bands] + (high[bands] - low[bands]) * table.local_code / oscillator.CODE_MAX
+    return bands, measured / fitted - 1
+
+
+def table_rows(table):
+    """Rows of the bank fit, scaled to the bands measured about the lock band.
+
+    The bank does not add up exactly in 1/f, so the fit can miss a band step by tens
+    of codes at a carry into a high bit. Each measured band is scaled to its
+    measurement, and the bands beyond take the scale of the nearest measured one, so
+    the table has no seam.
+    """
+    low, high, weights, residue = fitted_rows(table)
+    bands, misfit = local_misfit(table, low, high)
+    if bands.size:
+        scale = np.interp(np.arange(oscillator.BANDS), bands, 1 + misfit)
+        low, high = low * scale, high * scale
+    return low, high, weights, residue
+
+
+class Reach:
+    """Bands from the lowest to the highest lock band of all the tables, once each table has found its own.
+
+    A drift hop takes the loop from the lock band of one tabulated temperature toward
+    that of the next, and the table between them is interpolated, so every table
+    measures every band that either end uses.
+    """
+
+    def __init__(self, tables=1):
+        self.barrier = threading.Barrier(tables)
+        self.locks = []
+
+    def bands(self, band):
+        self.locks.append(band)
+        try:
+            self.barrier.wait()
+        except threading.BrokenBarrierError:
+            raise BlockError("another band table failed before its lock band was found") from None
+        low, high = min(self.locks) - LOCAL_MARGIN, max(self.locks) + LOCAL_MARGIN
+        return list(range(max(low, 0), min(high, oscillator.BANDS - 1) + 1))
+
+    def abort(self):
+        self.barrier.abort()
+
+
+def visiting_order(bands):
+    """The bands as chains in which each band only closes bits, as closing settles at once and opening does not."""
+    left = sorted(bands, key=lambda band: (bin(band).count("1"), band))
+    order = []
+    while left:
+        band = left.pop(0)
+        order.append(band)
+        while True:
+            above = [other for other in left if other & band == band]
+            if not above:
+                break
+            band = above[0]
+            left.remove(band)
+            order.append(band)
+    return order
+
+
 def lock_point(low, high, target):
     """Band whose code for the target lies nearest mid-code, and that code."""
     centre = (target - low) / ((high - low) / oscillator.CODE_MAX)
@@ -222,7 +302,16 @@ def lock_point(low, high, target):
     return band, int(round(centre[band]))
 
 
-def run_table(setting, folder, temperature, corner, target):
+def run_table(setting, folder, temperature, corner, target, reach=None):
+    reach = reach or Reach()
+    try:
+        return band_table(setting, folder, temperature, corner, target, reach)
+    except BaseException:
+        reach.abort()
+        raise
+
+
+def band_table(setting, folder, temperature, corner, target, reach):
     vdd = float(setting["vdd"])
     name = f"table_{temperature:g}".replace("-", "m")
     deck = folder / f"{name}.spice"
@@ -263,6 +352,16 @@ def run_table(setting, folder, temperature, corner, target):
             table.lock_frequency = float(measure.window_frequencies(edges, at + GAIN_SETTLE, at + GAIN_SETTLE + 2 * SPAN,
                                                                     2 * SPAN)[0])
             table.lock_band, table.lock_code = band, code
+
+        # LOCAL BANDS
+        low, high, *_ = table_rows(table)
+        band, code = (table.lock_band, table.lock_code) if corner else lock_point(low, high, target)
+        table.local_code = code
+        for band in visiting_order(reach.bands(band)):
+            settle = LOCAL_OPEN_SETTLE if bench.band & ~band else CLOSE_SETTLE
+            if bench.code != code:
+                settle = max(settle, CODE_SETTLE)
+            table.local[band] = bench.frequency(band, code, settle, LOCAL_SPAN)
         table.simulated = session.now()
     return table
 

@@ -46,8 +46,12 @@ def figure(name, value, digits):
 def measure_blocks(setting, folder):
     corner = float(setting["temp"])
     temperatures = sorted(set(TEMPERATURES) | {corner})
+    # Each table waits for the others' lock bands, so all of them must run at once
+    if len(temperatures) > SIMULATORS:
+        raise blocks.BlockError(f"{len(temperatures)} band tables need as many simulators, {SIMULATORS} are run")
+    reach = blocks.Reach(len(temperatures))
     with ThreadPoolExecutor(SIMULATORS) as pool:
-        tables = {t: pool.submit(blocks.run_table, setting, folder, t, t == corner, TARGET) for t in temperatures}
+        tables = {t: pool.submit(blocks.run_table, setting, folder, t, t == corner, TARGET, reach) for t in temperatures}
         decision = pool.submit(blocks.run_decision, setting, folder, corner)
         home = tables[corner].result()
         kicks = pool.submit(blocks.run_kicks, setting, folder, corner, home.lock_band, home.lock_code).result()
@@ -61,6 +65,13 @@ def measure_blocks(setting, folder):
 
 def band_tables(tables):
     rows = {t: blocks.table_rows(table) for t, table in sorted(tables.items())}
+    for t, table in sorted(tables.items()):
+        low, high, *_ = blocks.fitted_rows(table)
+        bands, misfit = blocks.local_misfit(table, low, high)
+        if not bands.size:
+            raise blocks.BlockError(f"no band about the lock band was measured at {t:g} C")
+        print(f"bank fit against bands {bands[0]} to {bands[-1]} at code {table.local_code} and {t:g} C, ppm: "
+              + " ".join(f"{value * 1e6:+.0f}" for value in misfit))
     temperatures = tuple(rows)
     ring = oscillator.Oscillator(temperatures, np.array([rows[t][0] for t in temperatures]),
                                  np.array([rows[t][1] for t in temperatures]))

@@ -1,4 +1,5 @@
 import math
+import threading
 from types import SimpleNamespace
 
 import numpy as np
@@ -48,6 +49,116 @@ def test_bank_fit_refuses_too_few_bands_or_a_negative_weight():
     table.points[3, blocks.LOW_CODE] = table.points[0, blocks.LOW_CODE] * 1.5      # a bit that speeds the ring
     with pytest.raises(blocks.BlockError):
         blocks.table_rows(table)
+
+
+def local_table(shares, code=120):
+    table = bank_table(blocks.CHAIN)
+    table.local_code = code
+    table.local = {band: frequency(band, code) * (1 + share) for band, share in shares.items()}
+    return table
+
+
+def test_measured_bands_replace_the_fit_and_the_rest_take_the_nearest_scale():
+    shares = {band: 0.003 * (band - 14) for band in range(11, 18)}
+    low, high, weights, _ = blocks.table_rows(local_table(shares))
+    assert weights == pytest.approx(WEIGHTS, rel=1e-9)
+    for band, share in shares.items():
+        assert low[band] + (high[band] - low[band]) * 120 / 255 == pytest.approx(frequency(band, 120) * (1 + share), rel=1e-9)
+        assert high[band] / low[band] == pytest.approx(1.12, rel=1e-9)
+    assert low[40] == pytest.approx(frequency(40, 0) * 1.009, rel=1e-9)
+    assert low[2] == pytest.approx(frequency(2, 0) * 0.991, rel=1e-9)
+    fitted_low, fitted_high, *_ = blocks.fitted_rows(local_table(shares))
+    bands, misfit = blocks.local_misfit(local_table(shares), fitted_low, fitted_high)
+    assert bands.tolist() == list(range(11, 18))
+    assert misfit == pytest.approx([0.003 * (band - 14) for band in bands], abs=1e-12)
+
+
+def test_a_measured_carry_step_reaches_the_oscillator():
+    # Band 16 measured 2 permil slow lengthens the step into it and shortens the one out of it
+    shares = {band: 0.0 for band in range(12, 19)}
+    shares[16] = -0.002
+    low, high, *_ = blocks.table_rows(local_table(shares, code=128))
+    plain_low, plain_high, *_ = blocks.fitted_rows(local_table(shares, code=128))
+    ring = oscillator.Oscillator((27.0,), low[None, :], high[None, :])
+    plain = oscillator.Oscillator((27.0,), plain_low[None, :], plain_high[None, :])
+    into = plain.frequency(15, 127.5) / plain.code_gain(16) * (1 / 0.998 - 1)
+    out_of = plain.frequency(16, 127.5) / plain.code_gain(17) * 0.002
+    assert into == pytest.approx(4.7, abs=0.1)
+    assert ring.band_step(15) - plain.band_step(15) == pytest.approx(into, rel=1e-6)
+    assert ring.band_step(16) - plain.band_step(16) == pytest.approx(-out_of, rel=1e-6)
+    assert ring.band_step(13) == pytest.approx(plain.band_step(13), rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"local_code": 256}, {"local_code": -1}, {"local": {14: float("nan")}},
+                                    {"local": {14: -1e9}}, {"local": {64: 1e9}}])
+def test_garbled_local_bands_fail(change):
+    table = local_table({band: 0.0 for band in range(11, 18)})
+    for name, value in change.items():
+        setattr(table, name, value)
+    with pytest.raises(blocks.BlockError):
+        blocks.table_rows(table)
+
+
+def test_local_bands_visited_in_closing_chains():
+    order = blocks.visiting_order(range(25, 34))
+    assert sorted(order) == list(range(25, 34))
+    assert order == [32, 33, 25, 27, 31, 26, 30, 28, 29]
+    assert sum(1 for band, after in zip(order, order[1:]) if band & ~after) == 3
+    assert blocks.visiting_order([3, 1, 2]) == [1, 3, 2]
+
+
+def reach_of(locks):
+    reach = blocks.Reach(len(locks))
+    found = {}
+
+    def table(band):
+        try:
+            found[band] = reach.bands(band)
+        except blocks.BlockError as error:
+            found[band] = error
+
+    threads = [threading.Thread(target=table, args=(band,)) for band in locks]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(60)
+    assert not any(thread.is_alive() for thread in threads)
+    return reach, found
+
+
+@pytest.mark.parametrize("locks", [(29, 28, 24), (24, 28, 29)])
+def test_every_table_measures_the_span_of_all_lock_bands(locks):
+    _, found = reach_of(locks)
+    assert all(bands == list(range(23, 31)) for bands in found.values())
+    assert blocks.Reach().bands(0) == [0, 1]
+    assert blocks.Reach().bands(63) == [62, 63]
+
+
+def test_a_failed_table_releases_the_others():
+    reach = blocks.Reach(2)
+    found = []
+
+    def table():
+        try:
+            reach.bands(14)
+        except blocks.BlockError as error:
+            found.append(error)
+
+    thread = threading.Thread(target=table)
+    thread.start()
+    with pytest.raises(ValueError):
+        blocks.run_table({"vdd": "not a number"}, None, 27.0, False, 1e9, reach)
+    thread.join(60)
+    assert not thread.is_alive() and len(found) == 1
+
+
+def test_band_tables_need_the_local_bands():
+    tables = {27.0: local_table({band: 0.001 for band in range(11, 18)})}
+    ring, rows = model_bench.band_tables(tables)
+    assert ring.frequency(14, 120) == pytest.approx(frequency(14, 120) * 1.001, rel=1e-9)
+    tables[27.0].local = {}
+    with pytest.raises(blocks.BlockError):
+        model_bench.band_tables(tables)
 
 
 def test_lock_point_nearest_mid_code():
