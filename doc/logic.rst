@@ -34,7 +34,7 @@ Registers
    * - 3
      - ``GAIN_P``
      - shift [7:3], mantissa [2:0]; gain = mantissa << shift in word LSBs
-     - mantissa 6, shift 8 (0.375 code)
+     - mantissa 6, shift 7 (0.1875 code)
    * - 4
      - ``GAIN_I``
      - as ``GAIN_P``
@@ -201,8 +201,18 @@ exactly.
 Gear ladder
 -----------
 
-Rungs 1 to 4 multiply the proportional and integral gains by 16 and 32, 8
-and 16, 4 and 8, and 2 and 4, and tracking runs at 1 and 1. Each rung runs
+Rungs 1 to 4 multiply both tracking gains by 32, 16, 8 and 4, and tracking
+runs at 1 and 1. With the reset gains the rungs step the proportional word by
+6 to 0.75 codes and the integral word by 0.375 to 0.047 code, and tracking by
+0.1875 and 0.0117 code. The tracking proportional gain is a quarter of rung
+4's rather than a half, because in tracking the loop bandwidth is set by the
+loop's own dither. The linear model, on the ring and DAC noise spectra of the
+schematic model-bench runs at tt, ss_hot and ff_cold with the bias noise left
+out or 30 to 40 dB below its present level, puts the bandwidth at 2.5 to 3.9
+MHz and the phase margin at 53.8 to 55.2 degrees, against 6.1 to 7.3 MHz and
+44.9 to 50.2 degrees with a tracking proportional gain of 0.375 code. The
+rungs keep the absolute gains they had with that setting, so acquisition is
+unchanged. Each rung runs
 windows of 64 cycles. Over the last 32 cycles of a window the sequencer sums
 the filter word for the rung mean, counts the cycles with ``lead`` at 1, and
 counts the changes of ``lead`` from one cycle to the next, the first cycle of
@@ -260,8 +270,10 @@ Lock
 ``locked`` is evaluated over back-to-back windows of 128 tracking cycles,
 the first of which is the second average of the band-step measurement, or of
 the re-learning after a hop. It rises at the end of a window in which lead was 1 for 48 to 80 cycles and the
-synchronised divided-edge count advanced by exactly one every cycle. An
-unbalanced window clears it. Through a hop the flag holds until the loop
+synchronised divided-edge count advanced by exactly one every cycle. It falls
+at the end of the second unbalanced window in a row. At the tracking gain of
+0.1875 code the lead count of a window leaves 48 to 80 now and then without a
+slip, so a single unbalanced window is not taken as a loss of lock. Through a hop the flag holds until the loop
 tracks again. The first flop of the count's synchroniser is clocked on the
 falling edge of ``ref_clk``, 5 ns away from the divided edge in lock.
 

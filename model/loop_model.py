@@ -14,11 +14,11 @@ FRACTION_MASK = (1 << FRACTION_BITS) - 1
 CODE_MAX = 255
 
 # REGISTERS
-GAIN_P_RESET = (8 << 3) | 6
+GAIN_P_RESET = (7 << 3) | 6
 GAIN_I_RESET = (3 << 3) | 6
 
 # GEAR LADDER
-LADDER = ((16, 32), (8, 16), (4, 8), (2, 4), (1, 1))    # (proportional, integral) multipliers
+LADDER = ((32, 32), (16, 16), (8, 8), (4, 4), (1, 1))    # (proportional, integral) multipliers
 RUNG_CYCLES = 64
 MEAN_CYCLES = 32
 TRACKING = len(LADDER) - 1
@@ -399,7 +399,7 @@ ONES_MIN, ONES_MAX = 48, 80
  R_BLOCK, R_BLOCK_TOTAL, R_MEAN_LAST, R_MEAN_VALID, R_MEAN_BEFORE, R_STEP, R_STEP_VALID, R_BOUNDARY,
  R_BOUNDARY_VALID, R_CROSSING, R_CROSSING_UP,
  R_SYNCED, R_COUNT_PREV, R_LOCK_CYCLE, R_ONES, R_LOCKED,
- R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, STATE_SIZE) = range(59)
+ R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, R_MISSED, STATE_SIZE) = range(60)
 
 
 def controller_reset():
@@ -536,7 +536,7 @@ def _clock(s, we, addr, wdata, lead, capture):
     elif filter_gear == 4:
         step_p, step_i = _gain_step(s[R_GAIN_P], 0), _gain_step(s[R_GAIN_I], 0)
     else:
-        step_p, step_i = _gain_step(s[R_GAIN_P], 4 - filter_gear), _gain_step(s[R_GAIN_I], 5 - filter_gear)
+        step_p, step_i = _gain_step(s[R_GAIN_P], 5 - filter_gear), _gain_step(s[R_GAIN_I], 5 - filter_gear)
     if hold_proportional:
         step_p = 0
     if hold_integral:
@@ -759,16 +759,18 @@ def _clock(s, we, addr, wdata, lead, capture):
     # SYNCHRONISER AND LOCK
     s[R_SYNCED], s[R_COUNT_PREV] = capture, count_now
     if slip:
-        s[R_LOCK_CYCLE], s[R_ONES], s[R_LOCKED] = 0, 0, 0
+        s[R_LOCK_CYCLE], s[R_ONES], s[R_MISSED], s[R_LOCKED] = 0, 0, 0, 0
     elif not judging:
-        s[R_LOCK_CYCLE], s[R_ONES] = 0, 0
+        s[R_LOCK_CYCLE], s[R_ONES], s[R_MISSED] = 0, 0, 0
         if not hopping:
             s[R_LOCKED] = 0
     else:
         ones = s[R_ONES] + lead
         if s[R_LOCK_CYCLE] == LOCK_WINDOW - 1:
+            balanced = 1 if ONES_MIN <= ones <= ONES_MAX else 0
             s[R_ONES] = 0
-            s[R_LOCKED] = 1 if ONES_MIN <= ones <= ONES_MAX else 0
+            s[R_LOCKED] = 1 if balanced or (s[R_LOCKED] and not s[R_MISSED]) else 0
+            s[R_MISSED] = 1 - balanced
         else:
             s[R_ONES] = ones
         s[R_LOCK_CYCLE] = (s[R_LOCK_CYCLE] + 1) % LOCK_WINDOW

@@ -54,12 +54,14 @@ module pll_ctrl_filter (
   endfunction
 
   // GEAR MULTIPLIERS
+  // The rungs scale both gains alike. Tracking alone drops the proportional
+  // gain by a further 4, because its loop bandwidth is set by its own dither.
   always_comb
     case (gear)
-      3'd0:    {shift_p, shift_i} = {3'd4, 3'd5};
-      3'd1:    {shift_p, shift_i} = {3'd3, 3'd4};
-      3'd2:    {shift_p, shift_i} = {3'd2, 3'd3};
-      3'd3:    {shift_p, shift_i} = {3'd1, 3'd2};
+      3'd0:    {shift_p, shift_i} = {3'd5, 3'd5};
+      3'd1:    {shift_p, shift_i} = {3'd4, 3'd4};
+      3'd2:    {shift_p, shift_i} = {3'd3, 3'd3};
+      3'd3:    {shift_p, shift_i} = {3'd2, 3'd2};
       default: {shift_p, shift_i} = {3'd0, 3'd0};
     endcase
 

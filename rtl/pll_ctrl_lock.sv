@@ -15,27 +15,36 @@ module pll_ctrl_lock (
   logic [6:0] cycle;
   logic [7:0] ones;
   logic [7:0] ones_next;
+  logic       balanced;
+  logic       missed;       // the last window was unbalanced
 
   assign ones_next = ones + {7'd0, lead};
+  assign balanced  = ones_next >= ONES_MIN && ones_next <= ONES_MAX;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       cycle  <= '0;
       ones   <= '0;
+      missed <= 1'b0;
       locked <= 1'b0;
     end else if (slip) begin
       cycle  <= '0;
       ones   <= '0;
+      missed <= 1'b0;
       locked <= 1'b0;
     end else if (!judging) begin
-      cycle <= '0;
-      ones  <= '0;
+      cycle  <= '0;
+      ones   <= '0;
+      missed <= 1'b0;
       if (!hold) locked <= 1'b0;
     end else begin
       cycle <= cycle + 7'd1;
       if (cycle == 7'd127) begin
+        // One unbalanced window is dither at the tracking gain, so the flag
+        // falls only on the second in a row.
         ones   <= '0;
-        locked <= ones_next >= ONES_MIN && ones_next <= ONES_MAX;
+        missed <= !balanced;
+        locked <= balanced || (locked && !missed);
       end else begin
         ones <= ones_next;
       end

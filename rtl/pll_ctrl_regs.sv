@@ -46,7 +46,7 @@ module pll_ctrl_regs (
       ctrl        <= '0;
       band_preset <= 8'd32;
       code_preset <= 8'd128;
-      gain_p      <= {5'd8, 3'd6};  // 0.375 code
+      gain_p      <= {5'd7, 3'd6};  // 0.1875 code
       gain_i      <= {5'd3, 3'd6};  // 0.0117 code
       hop_margin  <= 8'd16;
       wake_cycles <= 8'd64;

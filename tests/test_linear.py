@@ -80,20 +80,28 @@ def test_margin_and_bandwidth_agree_with_linear_loop_at_d_2():
     assert crossover == pytest.approx(reference.crossover, rel=0.01)
 
 
+# Gains at which the review worked its cases, 0.375 and 0.0117 code
+REVIEW_GAINS = {"gain_p": 1536, "gain_i": 48}
+
+
 def test_a_later_decision_lowers_the_margin():
-    parameters = lm.Parameters(kdco=0.43e6, settling=0.9e-9)
+    parameters = lm.Parameters(kdco=0.43e6, settling=0.9e-9, **REVIEW_GAINS)
     gain = linear.detector_gain(5e-12)
-    two = linear.from_parameters(parameters, delay=2).margin(gain)[0]
-    three = linear.from_parameters(parameters, delay=3).margin(gain)[0]
+    two, crossover = linear.from_parameters(parameters, delay=2).margin(gain)
+    three, later = linear.from_parameters(parameters, delay=3).margin(gain)
     assert three < two - 10
-    settled = linear.from_parameters(lm.Parameters(kdco=0.43e6, settling=0.0), delay=2).margin(gain)[0]
+    # At a fixed detector gain the extra cycle leaves the magnitude alone, so it costs
+    # exactly its phase at the same crossover
+    assert later == pytest.approx(crossover, rel=1e-6)
+    assert two - three == pytest.approx(360 * crossover * lm.REF_PERIOD, rel=1e-4)
+    settled = linear.from_parameters(lm.Parameters(kdco=0.43e6, settling=0.0, **REVIEW_GAINS), delay=2).margin(gain)[0]
     assert settled > two
 
 
 def bandwidth_ratio(phase_noise_dbc):
     f = np.array([1e3, 1e10])
     timing = 10 ** (phase_noise_dbc / 10) * (1e6 / 1e9) ** 2 / (2 * math.pi ** 2) / f ** 2
-    base = lm.Parameters(kdco=0.43e6, settling=0.9e-9)
+    base = lm.Parameters(kdco=0.43e6, settling=0.9e-9, **REVIEW_GAINS)
     double = lm.Parameters(kdco=0.43e6, settling=0.9e-9, gain_p=2 * base.gain_p, gain_i=2 * base.gain_i)
     found = []
     for parameters in (base, double):

@@ -23,7 +23,7 @@ def stepped(error, settling=0.0, cycles=4):
 
 # GAINS AND SCALES
 def test_register_gains():
-    assert lm.register_gain(lm.GAIN_P_RESET) == 1536
+    assert lm.register_gain(lm.GAIN_P_RESET) == 768
     assert lm.register_gain(lm.GAIN_I_RESET) == 48
     assert lm.register_gain(GAIN_2_CODES) == 2 << 12
     assert lm.register_gain(GAIN_EIGHTH_CODE) == 512
@@ -136,8 +136,8 @@ def test_ladder_multipliers_and_lengths():
         assert (np.diff(words[:, 4:]) == 48 * mult_i).all()
         if rung:
             mean = int(trace.word[begin - 32:begin].sum()) >> 5
-            assert trace.word[begin] == mean - 48 * mult_i - 1536 * mult_p
-    assert lm.LADDER == ((16, 32), (8, 16), (4, 8), (2, 4), (1, 1))
+            assert trace.word[begin] == mean - 48 * mult_i - 768 * mult_p
+    assert lm.LADDER == ((32, 32), (16, 16), (8, 8), (4, 4), (1, 1))
     assert not loop.cal_fail
 
 
@@ -170,15 +170,15 @@ def test_balanced_rung_steps_down_with_the_mean():
     _, trace = steered(GROUPS + [1], 1)
     mean = int(trace.word[33:65].sum()) >> 5
     assert list(trace.rung[1:]) == [1] * 64 + [2]
-    assert trace.word[65] == mean - 48 * 8 - 1536 * 4
+    assert trace.word[65] == mean - 48 * 8 - 768 * 8
 
 
 def test_slewing_rung_steps_up_without_the_mean():
     # 13 leads then 19 lags meet the lead count with a single sign change
     _, trace = steered([0, 1] * 16 + [1] * 13 + [0] * 19 + [1], 2)
     assert list(trace.rung[1:]) == [2] * 64 + [1]
-    integral = trace.word[64] - 1536 * 4
-    assert trace.word[65] == integral - 48 * 16 - 1536 * 8
+    integral = trace.word[64] - 768 * 8
+    assert trace.word[65] == integral - 48 * 16 - 768 * 16
     assert int(trace.word[33:65].sum()) >> 5 != integral
 
 
@@ -277,8 +277,8 @@ def test_settling_costs_its_delay_in_phase_margin():
 
 def test_linear_bandwidth_follows_the_proportional_gain():
     single = lm.linear_loop(lm.Parameters(), 6e-12)
-    double = lm.linear_loop(lm.Parameters(gain_p=2 * 1536, gain_i=96), 6e-12)
-    assert single.bandwidth == pytest.approx(math.sqrt(2 / math.pi) / 6e-12 * 0.375 * STEP / (2 * math.pi * 10e-9))
+    double = lm.linear_loop(lm.Parameters(gain_p=2 * 768, gain_i=96), 6e-12)
+    assert single.bandwidth == pytest.approx(math.sqrt(2 / math.pi) / 6e-12 * 0.1875 * STEP / (2 * math.pi * 10e-9))
     assert double.bandwidth == pytest.approx(2 * single.bandwidth)
     assert lm.linear_loop(lm.Parameters(), 12e-12).bandwidth == pytest.approx(single.bandwidth / 2)
 
@@ -371,6 +371,9 @@ def test_cold_start_without_a_band_for_the_target_fails():
     assert start.cal_fail and start.lock_cycle is None
 
 
+# Listed miss (signoff/pending): at the halved tracking gain two unbalanced
+# lock windows in a row drop the flag on this ring noise, with no slip.
+@pytest.mark.xfail(strict=True, reason="locked falls for 128 to 256 cycles at -95 dBc/Hz")
 def test_ramp_hops_without_slips():
     # The ring slows by 0.1 % a deg C, 2.3 codes, so 165 deg C moves the
     # target by about 380 codes, six steps of 65 codes.

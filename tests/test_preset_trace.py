@@ -31,7 +31,8 @@ def test_recorded_trace_covers_the_preset_start():
 
 def test_preset_start_matches_the_recorded_trace(tmp_path):
     # The transistor loop bench runs this start, so every output must stay
-    # exactly as recorded before the sequencer grew.
+    # exactly as recorded. A deliberate change of the start is re-recorded by
+    # tests/cases/record_preset_start_trace.py, which keeps the stimulus.
     iverilog = tool("iverilog")
     vvp = tool("vvp")
     stimulus, outputs = recorded()

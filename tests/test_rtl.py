@@ -28,10 +28,10 @@ WORD_MAX = (1 << 20) - 1
 IDLE, WAKE, LADDER, TRACK, SEARCH, FREQ, ALIGN, MEASURE = range(8)
 COLD_WAKE = 64
 SEARCH_STEP = 72
-GEAR_SHIFTS = [(4, 5), (3, 4), (2, 3), (1, 2), (0, 0)]  # (proportional, integral) multipliers as shifts
+GEAR_SHIFTS = [(5, 5), (4, 4), (3, 3), (2, 2), (0, 0)]  # (proportional, integral) multipliers as shifts
 
 CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET = range(11)
-RESET_VALUES = {CTRL: 0, BAND_PRESET: 32, CODE_PRESET: 128, GAIN_P: 8 << 3 | 6, GAIN_I: 3 << 3 | 6,
+RESET_VALUES = {CTRL: 0, BAND_PRESET: 32, CODE_PRESET: 128, GAIN_P: 7 << 3 | 6, GAIN_I: 3 << 3 | 6,
                 HOP_MARGIN: 16, STATUS: 0, BAND: 0, CODE: 0, WAKE_CYCLES: 64, STEP_PRESET: 0}
 
 # Cycles from the CTRL write that enables the loop
@@ -39,7 +39,7 @@ BIAS_ON = 1
 FIRST_FILTER = 66
 RUNG = 64
 FIRST_TRACK = FIRST_FILTER + 4 * RUNG
-MULTIPLIERS = [16, 8, 4, 2, 1]     # proportional, by gear
+MULTIPLIERS = [32, 16, 8, 4, 1]     # proportional, by gear
 
 # Window guard
 LEADS_MIN, LEADS_MAX, CHANGES_MIN = 8, 24, 4
@@ -284,7 +284,7 @@ def test_proportional_ladder_and_latency(testbench):
 
     for k in range(write, write + FIRST_FILTER):
         assert trace[k]["code"] == (100 if k > write else 0)
-    for rung, multiplier in enumerate([16, 8, 4, 2, 1]):
+    for rung, multiplier in enumerate([32, 16, 8, 4, 1]):
         first = write + FIRST_FILTER + rung * RUNG
         for k in range(first, first + RUNG):
             assert trace[k]["code"] == 100 + (-multiplier if leads[k] else multiplier), \
@@ -373,7 +373,9 @@ def test_lock_rises_after_window_and_falls_on_slip(testbench):
 
     # Balanced until a lock window starts three windows after the first
     balanced(write + FIRST_TRACK + 3 * 128 - len(stimulus.lines))
-    unbalanced = stimulus.run([1] * 100 + [0] * 28)
+    single = stimulus.run([1] * 100 + [0] * 28)
+    balanced(128)
+    unbalanced = stimulus.run([1] * 100 + [0] * 28) + stimulus.run([0] * 100 + [1] * 28)
     balanced(140)
     missing = stimulus.cycle(lead=1, edges=0)
     balanced(4 * RUNG + 140)
@@ -386,10 +388,13 @@ def test_lock_rises_after_window_and_falls_on_slip(testbench):
     assert not any(locked[:track + 127])
     assert locked[track + 127] == 1
     assert all(locked[track + 127:unbalanced[0]])
+    assert single[-1] < unbalanced[0]
 
-    # A window of 100 ones and 28 zeros drops the flag at its end and the
-    # loop keeps tracking
+    # A window of 100 ones and 28 zeros alone keeps the flag. A second
+    # unbalanced window in a row, 28 ones and 100 zeros, drops it at its end
+    # and the loop keeps tracking.
     end = unbalanced[-1]
+    assert all(locked[unbalanced[0]:end])
     assert locked[end - 1] == 1 and locked[end] == 0
     assert locked.index(1, end) == end + 128
     assert state_of(trace[end + 1]) == TRACK
@@ -456,7 +461,7 @@ def test_short_wake_and_start_at_rung_4(testbench):
     assert all(trace[k]["code"] == 100 for k in range(write + 1, first))
     assert state_of(trace[first - 2]) == WAKE and state_of(trace[first - 1]) == LADDER
     for k in range(first, first + RUNG):
-        assert trace[k]["code"] == 100 + (-2 if leads[k] else 2), f"rung 4, cycle {k - first}"
+        assert trace[k]["code"] == 100 + (-4 if leads[k] else 4), f"rung 4, cycle {k - first}"
     assert state_of(trace[first + RUNG]) == TRACK
     for k in range(first + RUNG, len(trace)):
         assert trace[k]["code"] == 100 + (-1 if leads[k] else 1), f"tracking, cycle {k - first - RUNG}"
@@ -474,7 +479,7 @@ def test_wake_of_zero_runs_as_one(testbench):
     assert first_filter(0) == first_filter(1) == 3
     for wake, write in writes.items():
         first = write + first_filter(wake)
-        assert [trace[k]["code"] for k in (first - 1, first)] == [100, 116], f"wake {wake}"
+        assert [trace[k]["code"] for k in (first - 1, first)] == [100, 132], f"wake {wake}"
         assert [state_of(trace[k]) for k in (first - 2, first - 1)] == [WAKE, LADDER], f"wake {wake}"
 
 
@@ -502,7 +507,7 @@ def alternating(cycles):
 
 def test_slewing_window_steps_up_and_balanced_window_steps_down(testbench):
     # With a proportional gain of 1 code and an integral gain of 1/16 code,
-    # rung 2 steps by 8 and 1 codes and rung 1 by 16 and 2, so every word is
+    # rung 2 steps by 16 and 1 codes and rung 1 by 32 and 2, so every word is
     # whole.
     stimulus = Stimulus()
     write = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(1, 8),
@@ -515,15 +520,15 @@ def test_slewing_window_steps_up_and_balanced_window_steps_down(testbench):
 
     first = write + FIRST_FILTER
     codes = [t["code"] for t in trace[first:]]
-    assert codes[0] == 109
+    assert codes[0] == 117
     # The slewing window of 13 leads and one sign change fails. The integral
-    # word runs on from 106, where the mean of 96.875 would give 114 next.
-    assert codes[RUNG - 1] == 114
-    assert codes[RUNG] == 108 + 16
+    # word runs on from 106 rather than from the window mean of 98.375.
+    assert codes[RUNG - 1] == 106 + 16
+    assert codes[RUNG] == 108 + 32
     # Groups of four give 16 leads and 7 sign changes and pass, so the mean of
     # 110 is loaded in place of the integral word of 106
-    assert codes[2 * RUNG - 1] == 106 - 16
-    assert codes[2 * RUNG] == 111 + 8
+    assert codes[2 * RUNG - 1] == 106 - 32
+    assert codes[2 * RUNG] == 111 + 16
     assert all(state_of(t) == LADDER and t["cal_fail"] == 0 for t in trace[first:])
 
 
@@ -541,8 +546,8 @@ GUARD_CASES = [
 
 
 def test_guard_limits(testbench):
-    # Proportional gain only, so a pass gives the rung-3 step of 4 codes about
-    # the loaded mean and a failure the rung-1 step of 16 about the preset.
+    # Proportional gain only, so a pass gives the rung-3 step of 8 codes about
+    # the loaded mean and a failure the rung-1 step of 32 about the preset.
     stimulus = Stimulus()
     writes = []
     for _, last, before, _ in GUARD_CASES:
@@ -556,8 +561,8 @@ def test_guard_limits(testbench):
         assert len(last) == 32, name
         leads = sum(last)
         next_window = write + FIRST_FILTER + RUNG
-        mean = 100 + (32 - 2 * leads) / 4
-        assert trace[next_window]["code"] == (mean + 4 if passes else 116), name
+        mean = 100 + (32 - 2 * leads) / 2
+        assert trace[next_window]["code"] == (mean + 8 if passes else 132), name
 
 
 def test_off_balance_rung_steps_up_to_cal_fail(testbench):
@@ -573,14 +578,14 @@ def test_off_balance_rung_steps_up_to_cal_fail(testbench):
 
     first = write + FIRST_FILTER
     end = first + 7 * RUNG - 1
-    for window, step in enumerate([2, 4, 8, 16, 16, 16, 16]):
+    for window, step in enumerate([4, 8, 16, 32, 32, 32, 32]):
         codes = {trace[k]["code"] for k in range(first + window * RUNG, first + (window + 1) * RUNG)}
         assert codes == {100 - step}, f"window {window}"
     assert not any(t["cal_fail"] for t in trace[write:end])
     assert all(t["bias_en"] for t in trace[write + 1:end])
     assert state_of(trace[end - 1]) == LADDER
     assert (trace[end]["cal_fail"], trace[end]["bias_en"], trace[end]["rdata"]) == (1, 0, 0b00010)
-    assert all(t["cal_fail"] and not t["bias_en"] and t["code"] == 84 for t in trace[end:restart + 1])
+    assert all(t["cal_fail"] and not t["bias_en"] and t["code"] == 68 for t in trace[end:restart + 1])
     assert all(state_of(t) == IDLE for t in trace[end:end + 10])
     assert (trace[restart + 1]["cal_fail"], trace[restart + 1]["bias_en"]) == (0, 1)
     assert state_of(trace[restart + 1]) == WAKE
@@ -598,7 +603,7 @@ def test_a_pass_clears_the_rung_1_failures(testbench):
 
     first = write + FIRST_FILTER
     steps = [trace[first + window * RUNG]["code"] for window in range(9)]
-    assert steps == [84, 84, 84, 116, 92, 84, 84, 84, 84]
+    assert steps == [68, 68, 68, 132, 84, 68, 68, 68, 68]
     end = first + 9 * RUNG - 1
     assert not any(t["cal_fail"] for t in trace[write:end])
     assert trace[end]["cal_fail"] == 1 and state_of(trace[end]) == IDLE

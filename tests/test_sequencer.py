@@ -220,6 +220,25 @@ def test_slip_while_locked_restarts_the_ladder(testbench):
     replay(testbench, trace, "loss_of_lock")
 
 
+def test_one_unbalanced_window_keeps_the_lock(testbench):
+    # At -89 dBc the lead count leaves 48 to 80 now and then. A single such
+    # window holds the flag, and two in a row drop it until a balanced one.
+    parameters = lm.Parameters(ring_sigma=lm.ring_sigma(-89))
+    loop = lm.ClosedLoop(bank(), parameters, seed=1)
+    trace, _ = loop.run(3000, lm.program(parameters), stop_on_lock=True, record=True)
+    more, _ = loop.run(6000, record=True)
+    locked = more[:, COLUMNS["locked"]]
+    leads = more[:, COLUMNS["lead"]]
+    falls = np.flatnonzero(np.diff(locked) < 0) + 1
+    assert len(falls) == 1 and locked[0] == 1
+    fall = int(falls[0])
+    balanced = [48 <= leads[end - 128:end].sum() <= 80 for end in range(fall, 127, -128)]
+    assert balanced[:2] == [False, False]
+    assert not all(balanced[2:]), "no single unbalanced window before the fall"
+    assert locked[fall + 128] == 1 and locked[fall + 127] == 0
+    replay(testbench, np.concatenate([trace, more]), "lock_hysteresis")
+
+
 # HOP MARGIN
 @pytest.mark.parametrize("code, hops", [(29, True), (30, False), (40, False)])
 def test_hop_margin_is_clamped_by_the_step(testbench, code, hops):

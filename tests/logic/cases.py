@@ -24,9 +24,13 @@ HOP_QUIET = 2000                # no reverse hop within this many cycles
 RELOCK = 1000
 
 # GAINS AT RESET, CODES A CYCLE
-PROPORTIONAL = register_step(8 << 3 | 6)
+PROPORTIONAL = register_step(7 << 3 | 6)
 INTEGRAL = register_step(3 << 3 | 6)
-RUNG_OF_MULTIPLIER = {16: 1, 8: 2, 4: 3, 2: 4, 1: 5}       # 5 is tracking
+RUNG_MULTIPLIERS = {1: 32, 2: 16, 3: 8, 4: 4, 5: 1}         # proportional, 5 is tracking
+
+# The observer knows multipliers 1 to 16, so rungs are judged against twice the
+# reset step. Rung 1 then reads 16 and tracking 0.5, which rounds to 1.
+RUNG_OF_MULTIPLIER = {16: 1, 8: 2, 4: 3, 2: 4, 1: 5}
 
 RE_CENTRING = 4                 # codes
 STEP_TOLERANCE = 2              # codes
@@ -67,11 +71,11 @@ def first(samples, test):
 def rung(verdict, samples, what):
     """Rung (1 to 4, 5 for tracking) that the code's jumps at sign changes of lead show."""
     try:
-        found, raw = multiplier([s.code for s in samples], [s.lead for s in samples], PROPORTIONAL)
+        found, raw = multiplier([s.code for s in samples], [s.lead for s in samples], 2 * PROPORTIONAL)
     except ObserveError as error:
         verdict.fail(f"{what}: {error}")
         return None
-    verdict.figures[f"{what}_multiplier"] = round(raw, 2)
+    verdict.figures[f"{what}_multiplier"] = round(2 * raw, 2)
     return RUNG_OF_MULTIPLIER[found]
 
 
@@ -202,7 +206,7 @@ async def band_step_sweep(dut, verdict):
                 verdict.fail(f"{what}: no hop back to band {before} (band {moved[-1].band})")
                 continue
             hop = await loop.run(3)
-            jump = integral_at(hop[:2], PROPORTIONAL * 8) - integral_at(moved[-5:-1], PROPORTIONAL)
+            jump = integral_at(hop[:2], PROPORTIONAL * RUNG_MULTIPLIERS[2]) - integral_at(moved[-5:-1], PROPORTIONAL)
             verdict.figures[f"step_error_{overlap:.2f}_{position}"] = round(abs(jump) - abs(table), 2)
             verdict.check(abs(abs(jump) - abs(table)) <= STEP_TOLERANCE,
                           f"{what}: re-centring of {abs(jump):.1f} codes against a step of {abs(table):.1f}")
@@ -271,7 +275,7 @@ async def drift_hop_at_rung_2(dut, verdict):
     entered = rung(verdict, samples[hop + 1:hop + RUNG], "after_hop")
     verdict.equal(entered, 2, "rung entered after the hop")
     centre = oscillator.centre(band - 1, TARGET, temperature)
-    error = integral_at(samples[hop + 1:hop + 3], PROPORTIONAL * 8) - centre
+    error = integral_at(samples[hop + 1:hop + 3], PROPORTIONAL * RUNG_MULTIPLIERS[2]) - centre
     verdict.figures["re_centring_error"] = round(error, 2)
     verdict.check(abs(error) <= RE_CENTRING, f"re-centring error of {error:.1f} codes")
     verdict.check(not band_changes([s.band for s in after]), "band moved again")
