@@ -19,29 +19,8 @@ ring current, 10.0 to 11.6 % of the frequency at every condition.
 ``bias_gen`` is a K = 4 beta multiplier whose source resistance is
 ``res_high_po`` in series with a triode NMOS. The NMOS part rises with
 temperature and cancels the multiplier's own rise, so the top frequency at tt
-and 1.71 V moves only from 1541 to 1516 MHz between -40 and 125 C.
-
-The ring takes all of its current from ``pbias``, so any noise there moves the
-whole ring current at once. The multiplier puts about 100 nV/rtHz on its
-output at 1 MHz, and ``pbias`` is therefore filtered by 2 Mohm of
-``res_high_po`` and 15 pF of PMOS gate, a corner near 5 kHz. By ``.noise`` the
-bias then adds about -108 dBc/Hz at 1 MHz at tt, ss_hot and ff_cold, 10 dB
-under the ring's own devices (model bench, schematic, estimate). Its first
-filter had a 19 MHz corner and put -67 dBc/Hz there.
-
-A filter this slow needs a fast start. Two timers, charged from copies of the
-output current so that they run only once the mirror conducts, first end a
-six-times boost that pulls the capacitor down and then open a switch that
-holds ``pbias`` at the mirror's own level. At tt the boost ends 148 ns and the
-switch opens 410 ns after the enable (315 ns at ff_cold, 560 ns at ss_hot).
-Note that the ring does not start at its settled frequency. In the loop
-bench's open-loop segment, 600 ns after the enable at a fixed code, it ran
-3.5 to 3.9 codes (0.15 to 0.17 %) above the frequency that the same code gives
-from a settled operating point at tt and ff_cold, and the rest settles with
-the filter's time constant of about 35 us. The loop follows it as a slow
-drift. A code step of the DAC
-also kicks ``pbias`` (0.29 code for a 16-code step) with the same slow
-recovery.
+and 1.71 V moves only from 1541 to 1516 MHz between -40 and 125 C. A 2 kohm and
+4.1 pF filter drives ``pbias``.
 
 Band coverage
 -------------
