@@ -251,3 +251,32 @@ row in ``signoff/pending``.
      - A weak lvt PMOS holds each open plate at ``vring``.
      - ``dco`` bench rows, and the preset check and ``start_error_ps`` of the
        ``loop`` bench.
+   * - 28
+     - The bias generator's ``pbias`` filter had its corner near 19 MHz, and
+       the ring takes all of its current from ``pbias``. By ``.noise`` the
+       bias put about -67 dBc/Hz at 1 MHz on the output (estimate), 30 dB
+       above the ring's own devices, and the linear model found no
+       consistent detector gain.
+     - Breaks phase margin, bandwidth and jitter
+     - Not fixed. A 2 Mohm, 15 pF filter with a self-timed fast start cut
+       the noise to -108 dBc/Hz, but held the ring off its presets for tens
+       of us and was taken out (see the failure notes).
+     - ``phase_noise_bias_1mhz_dbc`` of the ``model`` bench, and the
+       ``phase_margin``, ``bandwidth`` and ``jitter`` rows (pending).
+   * - 29
+     - At a tracking proportional step of 0.375 code the loop is set by its
+       own dither, at 6.1 to 7.3 MHz and 45 to 48.5 degrees.
+     - Breaks phase margin and the upper bandwidth row
+     - The tracking proportional gain is halved to 0.1875 code, and rungs 1
+       to 4 multiply both gains by 32, 16, 8 and 4, so acquisition keeps its
+       gains.
+     - ``phase_margin`` and ``bandwidth`` rows of the ``model`` bench, gain
+       tests in ``tests/test_rtl.py`` and ``tests/test_loop_model.py``.
+   * - 30
+     - At the halved tracking gain the lead count of a 128-cycle lock window
+       leaves 48 to 80 now and then with no slip, and ``locked`` fell for
+       one window on the ramps at ss_hot.
+     - Risks holding lock through drift
+     - ``locked`` falls on a slip or on the second unbalanced window in a row.
+     - Lock tests in ``tests/test_rtl.py`` and ``tests/test_sequencer.py``,
+       and the ramps of the ``model`` bench.

@@ -163,9 +163,50 @@ DAC source and the base current at once, so its noise moves the whole ring
 current coherently, and the ``pbias`` filter (2 kohm and 4.1 pF) has its
 corner near 19 MHz, above the loop band. With this noise no detector error
 is consistent with the loop's own noise, and the model gives no margin,
-bandwidth or jitter. A lower filter corner needs a fast-start path around the
-filter resistor so that the 64-cycle bias wait still holds, or a quieter
-multiplier and mirror. Not fixed yet.
+bandwidth or jitter.
+
+A quiet line was then built and measured. A 2 Mohm filter with 15 pF of PMOS
+gate (a corner near 5 kHz) and a fast start around the resistor, timed from
+the mirror's own current, brought the bias to about -108 dBc/Hz at 1 MHz at
+every corner (model bench, schematic, estimate), and the model then gave
+margin, bandwidth and jitter at every corner. Two earlier tries of the fast
+start failed. A timer run from the start-up kick ended it before the output
+mirror conducted, and ``pbias`` was left 0.4 V short and crept for 30 us. A
+boost copy of the mirror hung 5 pF of gate on the multiplier, and switching
+it off kicked the mirror by 100 mV just before the bypass opened.
+
+The quiet line was not kept. Its 35 us node holds whatever it is given, and
+in the transistor loop the ring ran 3.5 to 3.9 codes above its presets at tt
+and ff_cold 0.4 us after the enable, though the same code had given the
+preset frequency from a settled operating point. At ss_hot the ring was still
+moving by a code every 30 ns at the end of the 64-cycle wait, so the open-loop
+wander check stopped the run. At tt the loop left the ladder's fourth rung
+with a 490 ps error, stepped up and did not raise ``locked`` within the
+bench's window. A DAC code step of 16 codes also left 0.29 code on ``pbias``
+for the same 35 us. The likely path is the gate-drain capacitance of the 430
+base and DAC sources, which couples every move of ``vring`` into ``pbias``.
+The next try filters the multiplier before the output mirror, so that
+``pbias`` keeps a low impedance. Not fixed yet.
+
+Loop bandwidth set by its own dither
+------------------------------------
+
+With the bias noise left out, the linear model gave 6.1 to 7.3 MHz and 44.9
+to 48.5 degrees at the three corners, against 2 to 5 MHz and 50 degrees. At a
+tracking proportional step of 0.375 code the detector's rms error stays near
+3 ps whatever the noise, because the loop's own limit cycle sets it, and the
+bandwidth then goes with the step. The tracking proportional gain is now
+0.1875 code, and rungs 1 to 4 multiply both gains by 32, 16, 8 and 4 so that
+acquisition keeps the gains it had. With the quiet bias line described above,
+the model bench then gave 54.6, 55.3 and 53.8 degrees and 3.59, 2.79 and 3.96
+MHz at tt, ss_hot and ff_cold.
+
+Halving every rung instead raised the worst cold start over six seeds to
+19.4 us, and an integral gain of half (the zero near 0.5 MHz) dropped the
+lock flag again and again on the ramps. At the chosen gains the lead count of
+a 128-cycle lock window still leaves 48 to 80 now and then with no slip, so
+``locked`` now falls only on a slip or on the second unbalanced window in a
+row.
 
 Ramps at ff_cold
 ----------------
@@ -183,8 +224,26 @@ step is 33.6 to 36.3 codes wherever only bit 0 changes and 39 to 61 codes at
 the carries, so a step learnt at one boundary misses another by up to 27
 codes against the 4-code budget. The table is a seven-band fit whose error in
 the lock band is 2.7 permil at ff_cold, so part of the carry steps may be the
-fit's. Not fixed yet: the logic needs a step for each kind of boundary, or a
-re-centring that does not rely on one.
+fit's.
+
+Measured band by band on the schematic ring at a fixed mid code, the carries
+are mostly real. At ff_cold the step is 32 to 36 codes across bit-0
+boundaries and 41 to 44, 46 to 49 and 57 codes at carries into bits 1, 2 and
+3, ratios of 1.2 to 1.6 to the bit-0 step (1.1 to 1.4 at tt). The fit adds
+its own error at carries into the high bits, 30 to 41 codes too long into
+bit 5 at ff_cold and bit 4 at tt. The model bench now measures the bands
+between the lock bands of its three temperatures, one band either side, and
+scales the fitted rows to them. On those tables, with the halved tracking
+gain, the ramps at ff_cold gave 2 slips and a 1.6 ns peak rising and no slip
+but a 187 ps peak falling.
+
+The cause is the plate holder, the same device on every bit. Its channel
+loads a small bit's open plate far more than a large bit's, so the bank is
+not binary. With the holder scaled with the bit the carries came within 1.4
+codes of the bit-0 steps at ff_cold and tt, but every open plate then follows
+``vring``, which doubled the DAC's code-step delay (0.42 to 0.79 ns at
+ff_cold) and lowered the top frequency by about 19 %. Not fixed yet. A holder
+returned to a quiet supply instead of ``vring`` is the next candidate.
 
 Band plates left floating
 -------------------------

@@ -48,10 +48,11 @@ START_ERROR = 50e-12          # divided edge early at the first decision
 LADDER_CYCLES = 3 * 64        # rung 4, and one failed window gone up to rung 3 and back
 LOCK_WINDOW = 128
 HOLD_CYCLES = 32
-# The largest step of the comparison: the half-recovery time then spans about
-# 25 cycles, and the limit cycle's phase at the step moves it by 2 at most.
+# The largest step of the comparison: at the tracking gain of 0.1875 code the
+# model recovers half of it in 31 to 34 cycles at tt, and the limit cycle's
+# phase at the step moves that by 2 at most.
 STEP = 100e-12                # reference delayed, so the divided edge reads early
-RECOVERY_CYCLES = 40
+RECOVERY_CYCLES = 64
 BASELINE_CYCLES = 16
 LOCK_BOUND = 100e-12
 LOGIC_TO_DAC = 0.1e-9         # bridge edge and kit buffer between the code register and the DAC inputs
