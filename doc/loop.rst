@@ -64,7 +64,7 @@ Procedure
    ladder's rung 4 and one failed window gone up to rung 3 and back, plus the
    128-cycle lock window.
 6. Phase step. 32 cycles after the flag rises, the reference is delayed by
-   100 ps, and the run ends 40 cycles after the step.
+   100 ps, and the run ends 64 cycles after the step.
 
 ``locked`` is 1 when the logic's lock flag rose and never fell to the end of
 the run, at least 32 reference cycles follow its rise before the step, each
@@ -102,7 +102,7 @@ Results
 -------
 
 These figures come from the CI run of ``signoff run signoff/pll.toml`` on
-the schematic, with the three corners side by side on an 8-core machine. The
+commit 4ab6114, on the schematic, with the three corners side by side on an 8-core machine. The
 loop is noiseless, so its phase error is the bang-bang dither and not random
 jitter.
 
@@ -126,42 +126,45 @@ jitter.
      - 330, 0.042
      - 49.1
      - 1.92
-     - 9.9, 5.1
+     - 8.9, 4.2
      - 7.38
-     - 125.75, 0.391
-     - 25, 27
-     - 2970
+     - 125.78, 0.392
+     - 32, 33
+     - 3104
    * - ss_hot
      - 6, 104
      - 0.4226, 1.017
      - 430, 0.042
      - 51.7
      - 1.92
-     - 7.6, 3.4
+     - 6.2, 2.7
      - 6.43
-     - 103.91, 0.526
-     - 19, 21
-     - 2740
+     - 103.84, 0.514
+     - 29, 28
+     - 2768
    * - ff_cold
      - 29, 127
      - 0.4419, 0.745
      - 260, 0.029
      - 48.0
      - 1.92
-     - 7.2, 1.9
-     - 8.52
-     - 126.94, 0.372
-     - 30, 27
-     - 3390
+     - 7.2, 3.4
+     - 8.51
+     - 126.88, 0.377
+     - 36, 36
+     - 3518
 
 Every corner passed rung 4's first window and locked after 64 + 128 cycles.
-Each run simulated 3.98 to 4.00 us of transistor time, of which about 0.65
-us is the preset run of ring, DAC and bias alone. That is 0.4 us over the
+Each run simulated 4.22 to 4.24 us of transistor time, of which about 0.65
+us is the preset run of ring, DAC and bias alone. That is 0.6 us over the
 plan's 3.6 us: the bias wait is 64 cycles and not 16, because the loop starts
-with the bias off (see the failure notes), and the local gain adds 0.2 us.
-``step_error_pct`` is 7.4, 9.5 and 11.1 % at tt, ss_hot and ff_cold. With the
-code gain averaged over codes 96 to 160, the first attempt gave 0.0, 26.9
-and 25.0 %.
+with the bias off (see the failure notes), the local gain adds 0.2 us, and the
+phase step is followed for 64 cycles rather than 40, because at the tracking
+gain of 0.1875 code the half-recovery takes 29 to 36 cycles.
+``step_error_pct`` is 3.0, 3.6 and 0.0 % at tt, ss_hot and ff_cold. At the
+earlier tracking gain of 0.375 code it was 7.4, 9.5 and 11.1 %, and with the
+code gain averaged over codes 96 to 160 (the first attempt) 0.0, 26.9 and
+25.0 %.
 
 In scratch runs of the same bench before the start error was cut from 100 to
 50 ps, rung 4's first window failed at tt and ss_hot, the ladder went up to

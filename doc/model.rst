@@ -106,7 +106,7 @@ Linear loop
 ``model/linear.py`` is the sampled loop of equation 3.27 in Mixed-Signal
 Circuit Design Driven by Analysis: ADCs, Comparators, and PLLs (H. Xu, UCLA
 doctoral dissertation, 2018), section 3.6, in edge time. It takes the
-tracking gains (0.375 and 0.0117 code a decision), the measured DAC gain, the
+tracking gains (0.1875 and 0.0117 code a decision), the measured DAC gain, the
 measured latency D, and the code delay as a share of a cycle in which the old
 code still acts. The detector gain is sqrt(2/pi)/sigma (equation 3.5), and
 sigma is solved so that it equals the rms error that the loop's noise gives
@@ -136,10 +136,10 @@ at 5 C/ms with the measured random walk).
 Results
 -------
 
-These figures come from the last run of ``signoff sim signoff/pll.toml model``
-at each corner, on the schematic. Phase noise and jitter are estimates. The
-three runs shared the machine with other simulations, so their times are
-high.
+These figures come from ``signoff sim signoff/pll.toml model`` at each corner
+on the schematic, run on the tree of commit 4ab6114 just before its CI run,
+which gave the same figures. Phase noise and jitter are estimates. The three
+runs shared the machine with other simulations, so their times are high.
 
 .. list-table::
    :header-rows: 1
@@ -185,25 +185,29 @@ high.
      - 1377
      - 996
    * - Without the bias noise: detector rms (ps), margin (deg), bandwidth (MHz), jitter (ps, estimate)
-     - 3.02, 46.6, 6.81, 2.93
-     - 3.25, 48.5, 6.40, 3.15
-     - 2.97, 44.9, 7.26, 2.87
+     - 2.95, 54.4, 3.49, 2.87
+     - 3.34, 54.8, 3.11, 3.26
+     - 2.74, 53.8, 3.93, 2.67
    * - Cold start, worst of 0 and 2 retries (us)
-     - 17.63
-     - 17.01
      - 17.66
+     - 16.30
+     - 17.69
    * - Ramp up: slips, peak (ps), hops
-     - 0, 14.9, 0
-     - 0, 17.9, 0
-     - 4, 1436, 3
+     - 0, 19.5, 0
+     - 0, 24.4, 0
+     - 2, 1606, 2
    * - Ramp down: slips, peak (ps), hops
-     - 0, 14.4, 0
-     - 0, 34.8, 1
-     - 20, 4992, 2
+     - 0, 18.7, 0
+     - 0, 21.8, 0
+     - 0, 186.5, 2
+   * - Ring transient (us)
+     - 2.76
+     - 3.01
+     - 3.75
    * - Wall, CPU time (s)
-     - 465, 750
-     - 663, 1000
-     - 710, 1055
+     - 775, 1318
+     - 774, 1323
+     - 1053, 1792
 
 The bias line's noise dominates at every corner. It puts about -67 dBc/Hz at
 1 MHz on the ring, about 30 dB above the ring's own devices, and falls away
@@ -212,24 +216,27 @@ the loop's own noise: with the gain set for 10 ps, the bias noise alone gives
 71 to 77 ps rms at the detector, against 3.3 to 3.6 ps from the ring and 2.7
 to 3.0 ps from the DAC. The bench therefore prints no phase margin, bandwidth
 or jitter, and says why. It prints the loop without the bias noise under names
-that no row reads. That loop is set by the detector's quantisation, so its
-bandwidth (6.4 to 7.3 MHz) hardly moves with the gains, and its margin at
-D = 2 is 45 to 49 deg. The time-domain model's random walk carries only the
+that no row reads. At the tracking gain of 0.1875 code that loop gives 53.8
+to 54.8 deg and 3.1 to 3.9 MHz. At the earlier 0.375 code it was set by its
+own dither, at 6.4 to 7.3 MHz and 45 to 49 deg. The time-domain model's random walk carries only the
 white noise, so its cold start and ramps do not see the bias line's flicker.
 
-At ff_cold the time-domain ramps slip in both directions (4 and 20 output
-periods) with peaks of 1.4 and 5 ns, over 3 and 2 band hops, and the falling
-ramp spends 576 cycles with ``locked`` low. At tt the ramps need no hop, and at
-ss_hot one.
+At ff_cold the rising ramp slips 2 output periods with a 1.6 ns peak over 2
+band hops, and the falling ramp holds with a 187 ps peak, because the bank's
+carry steps are larger than its bit-0 steps (see the failure notes). At tt and
+ss_hot the ramps need no hop.
+
+Each table also measures, at its lock code, every band between the lowest and
+the highest lock band of the three temperatures and one either side, and the
+fitted rows are scaled to them. The fit misses those bands by up to 0.76 %
+at ff_cold, 0.47 % at tt and 0.25 % at ss_hot.
 
 The ring's impulse sensitivity is the least certain measurement. Its five
 harmonics leave a misfit of 12 % of its rms at tt, 23 % at ss_hot and 51 % at
 ff_cold, where the edge fit also leaves its largest misfit (0.29 ps rms).
 
-The bench takes 0.25 to 0.31 us of ring transient at each of the two other
-temperatures, 0.85 to 0.93 us at its own (most of it the start-up), and
-0.23 us for the kicks, with 1.64 us in all at ff_cold. On this shared machine
-that cost 750 to 1055 s of CPU a corner, so the 15-minute budget holds at tt
-only.
+The bench takes 2.8 to 3.8 us of ring transient a corner, the measured bands
+included. On this shared machine that cost 1318 to 1792 s of CPU a corner, so
+the 15-minute budget is not held at any corner.
 
 .. image:: figures/phase_noise.png
