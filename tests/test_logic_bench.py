@@ -104,12 +104,17 @@ def test_tables_hit_the_target_and_the_overlap():
 # OBSERVATION
 def test_multiplier_names_the_rung():
     leads = [k % 2 for k in range(32)]
+    codes = [100 - 6 if lead else 100 + 6 for lead in leads]
+    assert multiplier(codes, leads, 0.1875)[0] == 32
     codes = [100 - 3 if lead else 100 + 3 for lead in leads]
-    assert multiplier(codes, leads, 0.375)[0] == 8
+    assert multiplier(codes, leads, 0.1875)[0] == 16
     codes = [100 - 1 if lead else 100 + 1 for lead in leads]
-    assert multiplier(codes, leads, 0.375)[0] == 2
+    assert multiplier(codes, leads, 0.1875)[0] == 4
+    # Tracking: the shaped code moves by one on half of the sign changes
+    codes = [100 + (k % 4 == 1) for k in range(32)]
+    assert multiplier(codes, leads, 0.1875)[0] == 1
     with pytest.raises(ObserveError):
-        multiplier([100] * 8, [1] * 8, 0.375)
+        multiplier([100] * 8, [1] * 8, 0.1875)
 
 
 def test_integral_behind_a_code():

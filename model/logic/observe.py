@@ -1,7 +1,7 @@
 import math
 
 FRACTION = 4096                     # filter word LSBs a code
-MULTIPLIERS = (1, 2, 4, 8, 16)      # proportional, tracking to rung 1
+MULTIPLIERS = (1, 4, 8, 16, 32)     # proportional, tracking to rung 1
 
 
 class ObserveError(ValueError):

@@ -27,10 +27,7 @@ RELOCK = 1000
 PROPORTIONAL = register_step(7 << 3 | 6)
 INTEGRAL = register_step(3 << 3 | 6)
 RUNG_MULTIPLIERS = {1: 32, 2: 16, 3: 8, 4: 4, 5: 1}         # proportional, 5 is tracking
-
-# The observer knows multipliers 1 to 16, so rungs are judged against twice the
-# reset step. Rung 1 then reads 16 and tracking 0.5, which rounds to 1.
-RUNG_OF_MULTIPLIER = {16: 1, 8: 2, 4: 3, 2: 4, 1: 5}
+RUNG_OF_MULTIPLIER = {multiplier: rung for rung, multiplier in RUNG_MULTIPLIERS.items()}
 
 RE_CENTRING = 4                 # codes
 STEP_TOLERANCE = 2              # codes
@@ -71,11 +68,11 @@ def first(samples, test):
 def rung(verdict, samples, what):
     """Rung (1 to 4, 5 for tracking) that the code's jumps at sign changes of lead show."""
     try:
-        found, raw = multiplier([s.code for s in samples], [s.lead for s in samples], 2 * PROPORTIONAL)
+        found, raw = multiplier([s.code for s in samples], [s.lead for s in samples], PROPORTIONAL)
     except ObserveError as error:
         verdict.fail(f"{what}: {error}")
         return None
-    verdict.figures[f"{what}_multiplier"] = round(2 * raw, 2)
+    verdict.figures[f"{what}_multiplier"] = round(raw, 2)
     return RUNG_OF_MULTIPLIER[found]
 
 
