@@ -176,7 +176,8 @@ boost copy of the mirror hung 5 pF of gate on the multiplier, and switching
 it off kicked the mirror by 100 mV just before the bypass opened.
 
 The quiet line was not kept. Its 35 us node holds whatever it is given, and
-in the transistor loop the ring ran 3.5 to 3.9 codes above its presets at tt
+in the whole transistor loop (``loop`` bench at each corner, schematic) the
+ring ran 3.5 to 3.9 codes above its presets at tt
 and ff_cold 0.4 us after the enable, though the same code had given the
 preset frequency from a settled operating point. At ss_hot the ring was still
 moving by a code every 30 ns at the end of the 64-cycle wait, so the open-loop
@@ -191,8 +192,9 @@ The next try filters the multiplier before the output mirror, so that
 Loop bandwidth set by its own dither
 ------------------------------------
 
-With the bias noise left out, the linear model gave 6.1 to 7.3 MHz and 44.9
-to 48.5 degrees at the three corners, against 2 to 5 MHz and 50 degrees. At a
+With the bias noise left out, the linear model on the spectra of the model
+bench's schematic runs gave 6.1 to 7.3 MHz and 44.9 to 48.5 degrees at the
+three corners, against 2 to 5 MHz and 50 degrees. At a
 tracking proportional step of 0.375 code the detector's rms error stays near
 3 ps whatever the noise, because the loop's own limit cycle sets it, and the
 bandwidth then goes with the step. The tracking proportional gain is now
@@ -201,8 +203,8 @@ acquisition keeps the gains it had. With the quiet bias line described above,
 the model bench then gave 54.6, 55.3 and 53.8 degrees and 3.59, 2.79 and 3.96
 MHz at tt, ss_hot and ff_cold.
 
-Halving every rung instead raised the worst cold start over six seeds to
-19.4 us, and an integral gain of half (the zero near 0.5 MHz) dropped the
+In the time-domain model on the same band tables, halving every rung instead
+raised the worst cold start over six seeds to 19.4 us, and an integral gain of half (the zero near 0.5 MHz) dropped the
 lock flag again and again on the ramps. At the chosen gains the lead count of
 a 128-cycle lock window still leaves 48 to 80 now and then with no slip, so
 ``locked`` now falls only on a slip or on the second unbalanced window in a
@@ -239,8 +241,8 @@ but a 187 ps peak falling.
 
 The cause is the plate holder, the same device on every bit. Its channel
 loads a small bit's open plate far more than a large bit's, so the bank is
-not binary. With the holder scaled with the bit the carries came within 1.4
-codes of the bit-0 steps at ff_cold and tt, but every open plate then follows
+not binary. With the holder scaled with the bit, scratch runs of the
+schematic ring brought the carries within 1.4 codes of the bit-0 steps at ff_cold and tt, but every open plate then follows
 ``vring``, which doubled the DAC's code-step delay (0.42 to 0.79 ns at
 ff_cold) and lowered the top frequency by about 19 %. Not fixed yet. A holder
 returned to a quiet supply instead of ``vring`` is the next candidate.
