@@ -22,7 +22,9 @@ DAC. A 6-bit bank of MIM capacitors sets the band.
 
 ## Results
 
-Figures come from `signoff` runs of the schematic (no layout is drawn yet).
+Figures come from `signoff` runs of the schematic (no layout is drawn yet),
+from the clean-clone CI run of commit 4ab6114 described under Set-up unless a
+row says otherwise.
 "Pending" rows are listed with their reason in `signoff/pending`. The loop
 runs are noiseless, so their phase errors are the bang-bang dither and not
 random jitter.
@@ -39,7 +41,7 @@ random jitter.
 | Analog power (`analog_power`) | under 20 mW | 7.38 mW (6.43 at ss_hot, 8.51 at ff_cold) | `loop` bench at tt, over the locked cycles, schematic | met |
 | Model against transistors on a phase step (`model_agreement`) | within 20 % | 3.0 % at tt, 3.6 % at ss_hot, 0.0 % at ff_cold (half-recovery 32 and 33, 29 and 28, 36 and 36 cycles) | `loop` bench: 100 ps step, transistors against the noiseless time-domain model with the DAC's local gain at the held code, schematic | met (attempt 2) |
 | Cold start (`cold_start`) | within 20 us | 17.66 us at tt, 16.30 at ss_hot, 17.69 at ff_cold, the worse of no and two forced retries | `model` bench: time-domain model, bit-exact with the logic, on band tables measured on the schematic at each corner | met |
-| Phase margin (`phase_margin`) | at least 50 deg | not given: the bias generator's noise (-67 dBc/Hz at 1 MHz, estimate) leaves no consistent detector error; 53.8 to 54.8 deg without it. With a quiet bias line (-108 dBc/Hz), 54.6, 55.3 and 53.8 deg, but that line was taken out (see `doc/failures.rst`) | `model` bench at each corner, schematic | pending (attempt 2 of 3) |
+| Phase margin (`phase_margin`) | at least 50 deg | not given: the bias generator's noise (-67 dBc/Hz at 1 MHz, estimate) leaves no consistent detector error; 53.8 to 54.8 deg without it. With a quiet bias line (-108 dBc/Hz), 54.6, 55.3 and 53.8 deg in `model` bench runs of commit 2657863, but that line was taken out (see `doc/failures.rst`) | `model` bench at each corner, schematic | pending (attempt 2 of 3) |
 | Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | not given, as above; 3.1 to 3.9 MHz without the bias noise, 2.79 to 3.96 MHz with the quiet line | `model` bench at each corner, schematic | pending (attempt 2 of 3) |
 | Integrated jitter, estimate (`jitter`) | at most 12 ps rms (stretch 9) | not given, as above; 2.7 to 3.3 ps without the bias noise, 2.79 ps at tt with the quiet line (estimates) | `model` bench, impulse sensitivity and `.noise` on the schematic | pending (attempt 2 of 3) |
 | Temperature ramp slips and peak error (`ramp_*`) | no slip, under 100 ps | 0 slips and 19 to 25 ps at tt and ss_hot; at ff_cold 2 slips and 1606 ps rising, no slip and 186.5 ps falling | `model` bench: time-domain model with ring noise through 5 C/ms each way, band tables at -40, 27 and 125 C from the schematic with the bands about the lock bands measured outright | met at tt and ss_hot, pending at ff_cold (attempt 2 of 3) |
