@@ -19,9 +19,10 @@ Registers
      - Reset
    * - 0
      - ``CTRL``
-     - enable [0], ratio [2:1] (0: 8, 1: 9, 2: 10), preset [3], hop enable [4],
-       first rung of a preset start [7:5] (0 and 1: rung 1, 2 to 4: that
-       rung, 5 to 7: rung 4)
+     - enable [0], ratio [2:1] (0: 8, 1: 9, 2 and 3: 10), preset [3], hop
+       enable [4], first rung of a preset start [7:5] (0 and 1: rung 1, 2 to
+       4: that rung, 5 to 7: rung 4). Every write with enable set starts the
+       loop, and a write with enable clear stops it (see Starts).
      - 0
    * - 1
      - ``BAND_PRESET``
@@ -55,7 +56,8 @@ Registers
      - 0
    * - 9
      - ``WAKE_CYCLES``
-     - bias wait of a preset start in reference cycles, 0 runs as 1
+     - bias wait of a preset start in reference cycles from the edge after
+       the ``CTRL`` write, 0 runs as 1
      - 64
    * - 10
      - ``STEP_PRESET``
@@ -108,7 +110,9 @@ Cold start
 
 Writing ``CTRL`` with enable set and preset clear starts the loop from
 nothing. On the next edge ``bias_en`` rises, the band goes to 32 and the code
-to 128, and the sequencer waits 64 cycles for the bias and the ring.
+to 128, and the sequencer waits 64 cycles for the bias and the ring. The cold
+wait is the constant ``COLD_WAKE_CYCLES`` in ``pll_ctrl_seq`` and in the model,
+and the two must be moved together.
 
 The band search then decides the six bank bits from the top. Setting a bit
 switches capacitance in, so band 0 is the fastest and band 63 the slowest. A
@@ -159,6 +163,46 @@ is moved later round the reference period until it reads early and then
 late. After 15 moves the ladder starts anyway. The ladder then starts at rung
 1.
 
+Starts
+------
+
+Every write of ``CTRL`` with enable set starts the loop on the next edge,
+whatever the sequencer is doing, and a write with enable clear stops it.
+Writes of other registers never start or stop the loop, so hop enable, the
+ratio and the first rung can only be changed with a start.
+
+A write with enable set while the loop is enabled starts it again without
+dropping ``bias_en``, because the quiet bias line takes 0.5 us or more to come
+up from cold. The bias is then already settled, and a preset start waits
+``WAKE_CYCLES``. A cold start still waits its 64 cycles, since it searches
+the band from mid-code and its timing must not depend on how the loop got
+there. Both are otherwise the starts described above:
+
+- the wait is counted from the write, so a write during ``WAKE`` begins the
+  wait again,
+- ``locked`` falls on the edge that starts, ``cal_fail`` and the hop count
+  are cleared, and the band step is taken again from ``STEP_PRESET``,
+- a write during the search, the frequency loop, the alignment, the ladder,
+  the step measurement or tracking abandons it, and the band, code and
+  integral word are loaded as for a start from ``IDLE``.
+
+A write that changes the ratio while enable is set gives a cold start even
+with preset set, because the presets belong to the old ratio. A preset start
+there ran its rung windows on the beat between the divided and the reference
+clock and sat in tracking with ``locked`` low and ``cal_fail`` low. The
+ratio is compared after decoding, so a change of the field from 2 to 3 is not
+a new ratio. A preset start from a disabled loop takes the presets at any
+ratio.
+
+After ``cal_fail`` the sequencer waits in ``IDLE`` with the bias down and
+enable still set, and a write with enable set starts again. Note that a
+preset write during the cold wait leaves the bias up for less than 64 cycles
+when its own wait ends, so ``WAKE_CYCLES`` must then cover the rest of the
+bias start.
+
+A write with enable clear sends the sequencer to ``IDLE`` on the next edge,
+where ``bias_en`` and ``locked`` fall and the code and band hold.
+
 Band-step measurement
 ---------------------
 
@@ -192,6 +236,11 @@ waits ``WAKE_CYCLES`` cycles for the bias and the ring to settle, so the first
 filter update comes ``WAKE_CYCLES`` + 2 cycles after the edge that writes
 ``CTRL`` (66 with the reset value). It then runs the ladder from the rung
 that ``CTRL`` names. A preset start never enters tracking directly.
+
+The usual preset start is a relock after a known calibration, with the loop
+still enabled and the bias up (see Starts). The quiet bias line then needs no
+new start, so ``WAKE_CYCLES`` can be short. When the bias was down,
+``WAKE_CYCLES`` must cover its whole start, as the reset value of 64 does.
 
 The transistor loop runs this start. Its outputs are recorded cycle by cycle
 in ``tests/cases/preset_start_trace.txt`` for a fixed pseudo-random ``lead``
@@ -279,7 +328,9 @@ falling edge of ``ref_clk``, 5 ns away from the divided edge in lock.
 
 A slip of the edge count while ``locked`` is high is a loss of lock. The flag
 falls at once and the sequencer starts the ladder again at rung 1 from the
-same band and integral word.
+same band and integral word. The flag also falls on the edge that starts the
+loop or stops it, and one edge after ``cal_fail`` ends the ladder of a hop,
+which had held it.
 
 Cold-start time
 ---------------
@@ -380,4 +431,6 @@ DAC settling (``ClosedLoop``). ``cold_start`` and ``ramp`` are its entry
 points. ``tests/test_sequencer.py`` replays the model's logic inputs through
 the RTL in Icarus and compares every output in every cycle through a cold
 start, two forced retries, a start with no band for the target, both end
-bands, a hop and a loss of lock.
+bands, a hop, a loss of lock, a cold start written again in each state, a
+preset relock from the band and code read back in lock, and a new ratio
+written in lock.

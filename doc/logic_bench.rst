@@ -123,6 +123,14 @@ Controller logic (Registers, Operation).
      - ``WAKE`` for 16 cycles, ``LADDER`` after, code held through the wait, no
        band change, ``locked`` exactly 16 + 193 cycles after the enabling edge
        and held, ``STEP_PRESET`` read back (Design review, case 25)
+   * - ``preset_relock_keeps_the_bias``
+     - Cold start as in ``cold_start_locks``, 128 cycles in lock, ``BAND`` and
+       ``CODE`` read back into the presets, ``WAKE_CYCLES`` = 16, then
+       ``CTRL`` written with preset while the loop is enabled
+     - ``bias_en`` never low after the first enable, ``locked`` low from the
+       edge after the write, ``WAKE`` for 16 cycles with the band and code at
+       the presets, ``LADDER`` after, no band change, ``locked`` again within
+       528 cycles and held (Design review, case 38)
 
 The temperature ramps move the centre code by 0.004 code a cycle, about 300
 times the 5 C/ms ramp of the specification, so that a hop comes within a few

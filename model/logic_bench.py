@@ -28,6 +28,7 @@ CASE_NAMES = (
     "off_balance_rung_steps_up",
     "first_rung_5_is_rung_4",
     "preset_start_skips_the_step",
+    "preset_relock_keeps_the_bias",
 )
 
 

@@ -361,8 +361,10 @@ STEP_PRESET_RESET = 0
 # Sequencer states, as read in STATUS
 IDLE, WAKE, LADDER_STATE, TRACK, SEARCH, FREQ, ALIGN, MEASURE = range(8)
 
+# Bias wait of a cold start, at most 256
+COLD_WAKE_CYCLES = 64
+
 # Band search
-COLD_WAKE_LAST = 63
 COUNT_FIRST = 8
 COUNT_LAST = 71
 EDGES_TARGET = 64
@@ -392,14 +394,14 @@ LOCK_WINDOW = 128
 ONES_MIN, ONES_MAX = 48, 80
 
 (R_CTRL, R_BAND_PRESET, R_CODE_PRESET, R_GAIN_P, R_GAIN_I, R_HOP_MARGIN, R_WAKE, R_STEP_PRESET,
- R_ENABLE_Q, R_STATE, R_BIAS_EN, R_BAND, R_CAL_FAIL, R_COUNT, R_GEAR, R_MISSES, R_COLD, R_BIT, R_EDGES, R_RETRIES,
+ R_CTRL_WRITTEN, R_STATE, R_BIAS_EN, R_BAND, R_CAL_FAIL, R_COUNT, R_GEAR, R_MISSES, R_COLD, R_BIT, R_EDGES, R_RETRIES,
  R_ENGAGED, R_ERROR, R_ALIGN_STEPS, R_ALIGN_FIRST, R_ALIGN_LATER, R_SEEN_EARLY, R_RATIO_STEP, R_MEASURE_PENDING,
  R_LEARN_PENDING, R_HOPPING, R_HOPS, R_LEAD_Q, R_LEADS, R_CHANGES,
  R_INTEGRAL, R_RESIDUE, R_CODE, R_TOTAL,
  R_BLOCK, R_BLOCK_TOTAL, R_MEAN_LAST, R_MEAN_VALID, R_MEAN_BEFORE, R_STEP, R_STEP_VALID, R_BOUNDARY,
  R_BOUNDARY_VALID, R_CROSSING, R_CROSSING_UP,
  R_SYNCED, R_COUNT_PREV, R_LOCK_CYCLE, R_ONES, R_LOCKED,
- R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, R_MISSED, STATE_SIZE) = range(60)
+ R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, R_MISSED, R_RATIO_MOVED, STATE_SIZE) = range(61)
 
 
 def controller_reset():
@@ -451,9 +453,13 @@ def _predict(s, crossed):
 
 
 @njit(cache=True)
+def _ratio_of(select):
+    return select if select < 2 else 2
+
+
+@njit(cache=True)
 def _ratio(s):
-    select = s[R_CTRL] >> 1 & 3
-    base = select if select < 2 else 2
+    base = _ratio_of(s[R_CTRL] >> 1 & 3)
     if s[R_RATIO_STEP] == 2:
         return (base + 1) & 7
     if s[R_RATIO_STEP] == 1:
@@ -511,7 +517,9 @@ def _clock(s, we, addr, wdata, lead, capture):
     count_now = _from_gray(s[R_SYNCED])
     advance = (count_now - s[R_COUNT_PREV]) & 255
     slip = advance != 1
-    start = enable and not s[R_ENABLE_Q]
+    # Every CTRL write with enable set starts, and a new ratio makes the start cold
+    start = enable == 1 and s[R_CTRL_WRITTEN] == 1
+    from_presets = preset == 1 and s[R_RATIO_MOVED] == 0
 
     # FILTER CONTROL
     freq = state == FREQ
@@ -584,7 +592,7 @@ def _clock(s, we, addr, wdata, lead, capture):
     hop_now = (tracking and hop_enable == 1 and s[R_STEP_VALID] == 1
                and ((near_low and band != 63) or (near_high and band != 0)))
     relock = s[R_LOCKED] == 1 and slip and (tracking or state == MEASURE or state == LADDER_STATE)
-    go = enable == 1 and not relock
+    go = enable == 1 and not start and not relock
     fll_retry = (fll_check and not probe and s[R_RETRIES] != RETRIES_MAX
                  and ((level == 0 and band != 63) or (level == 255 and band != 0)))
     fll_return = probe and ((fll_check and not fll_good) or fll_timeout)
@@ -594,9 +602,9 @@ def _clock(s, we, addr, wdata, lead, capture):
     learn = measure_end and s[R_LEARN_PENDING] == 1
     load = False
     load_word = 0
-    if enable and state == IDLE and start:
+    if start:
         load = True
-        load_word = s[R_CODE_PRESET] << FRACTION_BITS if preset else 128 << FRACTION_BITS
+        load_word = s[R_CODE_PRESET] << FRACTION_BITS if from_presets else 128 << FRACTION_BITS
     elif go and (fll_start or fll_retry or (state == MEASURE and move)):
         load = True
         load_word = 128 << FRACTION_BITS
@@ -615,29 +623,27 @@ def _clock(s, we, addr, wdata, lead, capture):
         s[R_LEADS], s[R_CHANGES] = 0, 0
 
     # SEQUENCER
-    s[R_ENABLE_Q] = enable
     s[R_RATIO_STEP] = 0
     if not enable:
         s[R_STATE], s[R_BIAS_EN], s[R_COUNT], s[R_GEAR] = IDLE, 0, 0, 0
         s[R_HOPPING], s[R_MEASURE_PENDING], s[R_LEARN_PENDING], s[R_PROBE] = 0, 0, 0, 0
+    elif start:
+        s[R_COUNT], s[R_MISSES], s[R_HOPS] = 0, 0, 0
+        s[R_STATE], s[R_BIAS_EN], s[R_CAL_FAIL] = WAKE, 1, 0
+        s[R_HOPPING], s[R_LEARN_PENDING], s[R_PROBE] = 0, 0, 0
+        if from_presets:
+            s[R_COLD] = 0
+            s[R_BAND] = min(s[R_BAND_PRESET], 63)
+            s[R_GEAR] = 0 if first_rung <= 1 else min(first_rung - 1, 3)
+            s[R_MEASURE_PENDING] = 0
+        else:
+            s[R_COLD], s[R_BAND], s[R_GEAR], s[R_BIT], s[R_EDGES], s[R_RETRIES] = 1, 32, 0, 5, 0, 0
+            s[R_MEASURE_PENDING] = 1
     elif relock:
         s[R_STATE], s[R_COUNT], s[R_GEAR], s[R_MISSES] = LADDER_STATE, 0, 0, 0
         s[R_HOPPING], s[R_LEARN_PENDING] = 0, 0
-    elif state == IDLE:
-        if start:
-            s[R_COUNT], s[R_MISSES], s[R_HOPS] = 0, 0, 0
-            s[R_STATE], s[R_BIAS_EN], s[R_CAL_FAIL] = WAKE, 1, 0
-            s[R_HOPPING], s[R_LEARN_PENDING] = 0, 0
-            if preset:
-                s[R_COLD] = 0
-                s[R_BAND] = min(s[R_BAND_PRESET], 63)
-                s[R_GEAR] = 0 if first_rung <= 1 else min(first_rung - 1, 3)
-                s[R_MEASURE_PENDING] = 0
-            else:
-                s[R_COLD], s[R_BAND], s[R_GEAR], s[R_BIT], s[R_EDGES], s[R_RETRIES] = 1, 32, 0, 5, 0, 0
-                s[R_MEASURE_PENDING] = 1
     elif state == WAKE:
-        wake_last = COLD_WAKE_LAST if s[R_COLD] else max(s[R_WAKE] - 1, 0)
+        wake_last = COLD_WAKE_CYCLES - 1 if s[R_COLD] else max(s[R_WAKE] - 1, 0)
         s[R_COUNT] = count + 1
         if count >= wake_last:
             s[R_STATE] = SEARCH if s[R_COLD] else LADDER_STATE
@@ -700,6 +706,7 @@ def _clock(s, we, addr, wdata, lead, capture):
                 s[R_GEAR] = gear - 1
             elif s[R_MISSES] == MISSES_MAX - 1:
                 s[R_STATE], s[R_BIAS_EN], s[R_CAL_FAIL], s[R_GEAR], s[R_MISSES] = IDLE, 0, 1, 0, 0
+                s[R_HOPPING] = 0
             else:
                 s[R_MISSES] += 1
     elif state == MEASURE:
@@ -758,7 +765,7 @@ def _clock(s, we, addr, wdata, lead, capture):
 
     # SYNCHRONISER AND LOCK
     s[R_SYNCED], s[R_COUNT_PREV] = capture, count_now
-    if slip:
+    if slip or start or not enable:
         s[R_LOCK_CYCLE], s[R_ONES], s[R_MISSED], s[R_LOCKED] = 0, 0, 0, 0
     elif not judging:
         s[R_LOCK_CYCLE], s[R_ONES], s[R_MISSED] = 0, 0, 0
@@ -776,6 +783,9 @@ def _clock(s, we, addr, wdata, lead, capture):
         s[R_LOCK_CYCLE] = (s[R_LOCK_CYCLE] + 1) % LOCK_WINDOW
 
     # REGISTER WRITES
+    written = we == 1 and addr == CTRL
+    s[R_CTRL_WRITTEN] = 1 if written else 0
+    s[R_RATIO_MOVED] = 1 if written and enable and _ratio_of(wdata >> 1 & 3) != _ratio_of(ratio_select) else 0
     if we:
         if addr == CTRL:
             s[R_CTRL] = wdata

@@ -33,6 +33,8 @@ module pll_ctrl (
   logic [7:0]  status;
   logic [2:0]  state;
   logic [2:0]  hops;
+  logic        ctrl_written;
+  logic        ratio_moved;
   logic        start;
 
   logic [1:0]  ratio_step;
@@ -103,6 +105,8 @@ module pll_ctrl (
       .hop_margin  (hop_margin),
       .wake_cycles (wake_cycles),
       .step_preset (step_preset),
+      .ctrl_written(ctrl_written),
+      .ratio_moved (ratio_moved),
       .status      (status),
       .band        (band),
       .code        (code)
@@ -123,6 +127,8 @@ module pll_ctrl (
       .clk              (ref_clk),
       .rst_n            (rst_ref_n),
       .enable           (enable),
+      .ctrl_written     (ctrl_written),
+      .ratio_moved      (ratio_moved),
       .preset           (preset),
       .hop_enable       (hop_enable),
       .first_rung       (first_rung),
@@ -244,6 +250,7 @@ module pll_ctrl (
   pll_ctrl_lock lock (
       .clk     (ref_clk),
       .rst_n   (rst_ref_n),
+      .clear   (start || !enable),
       .judging (judging),
       .hold    (hopping),
       .lead    (lead),

@@ -2,6 +2,7 @@
 module pll_ctrl_lock (
     input  logic clk,
     input  logic rst_n,
+    input  logic clear,      // a new start, or enable low
     input  logic judging,    // tracking gear, or the last block of a step measurement
     input  logic hold,       // keeps the flag through a band hop
     input  logic lead,
@@ -27,7 +28,7 @@ module pll_ctrl_lock (
       ones   <= '0;
       missed <= 1'b0;
       locked <= 1'b0;
-    end else if (slip) begin
+    end else if (slip || clear) begin
       cycle  <= '0;
       ones   <= '0;
       missed <= 1'b0;

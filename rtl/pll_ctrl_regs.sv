@@ -20,6 +20,8 @@ module pll_ctrl_regs (
     output logic [7:0] hop_margin,
     output logic [7:0] wake_cycles,
     output logic [7:0] step_preset,
+    output logic       ctrl_written,    // CTRL was written on the last edge
+    output logic       ratio_moved,     // and that write changed the ratio with enable set
 
     input  logic [7:0] status,
     input  logic [5:0] band,
@@ -39,6 +41,11 @@ module pll_ctrl_regs (
   localparam logic [3:0] STEP_PRESET = 4'd10;
 
   logic [7:0] ctrl;  // first rung, hop_en, preset, ratio, enable
+
+  // The unused ratio field value 3 selects 10, like 2
+  function automatic logic [2:0] ratio_of(input logic [1:0] field);
+    return field == 2'd3 ? 3'd2 : {1'b0, field};
+  endfunction
 
   // REGISTERS
   always_ff @(posedge clk or negedge rst_n)
@@ -65,6 +72,17 @@ module pll_ctrl_regs (
       endcase
     end
 
+  // WRITE STROBES
+  // The ratio is compared after decoding, because fields 2 and 3 both give 10.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ctrl_written <= 1'b0;
+      ratio_moved  <= 1'b0;
+    end else begin
+      ctrl_written <= we && addr == CTRL;
+      ratio_moved  <= we && addr == CTRL && enable && ratio_of(wdata[2:1]) != ratio;
+    end
+
   assign enable     = ctrl[0];
   assign preset     = ctrl[3];
   assign hop_enable = ctrl[4];
@@ -72,13 +90,7 @@ module pll_ctrl_regs (
   assign ratio_select = ctrl[2:1];
 
   // DIVIDER PROGRAM
-  // The unused ratio field value 3 selects 10, like 2.
-  always_comb
-    case (ratio_select)
-      2'd0:    ratio = 3'b000;
-      2'd1:    ratio = 3'b001;
-      default: ratio = 3'b010;
-    endcase
+  assign ratio = ratio_of(ratio_select);
 
   // READ BACK
   always_comb

@@ -3,6 +3,8 @@ module pll_ctrl_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       ctrl_written,    // CTRL was written on the last edge
+    input  logic       ratio_moved,     // with a new ratio while enabled
     input  logic       preset,
     input  logic       hop_enable,
     input  logic [2:0] first_rung,
@@ -71,8 +73,11 @@ module pll_ctrl_seq (
   localparam logic [4:0] CHANGES_MIN = 5'd4;
   localparam logic [1:0] MISSES_MAX  = 2'd3;   // the fourth failed window at rung 1 ends the start
 
+  // Bias wait of a cold start, at most 256
+  localparam int COLD_WAKE_CYCLES = 64;
+  localparam logic [7:0] COLD_WAKE_LAST = 8'(COLD_WAKE_CYCLES - 1);
+
   // Band search: settling, then 64 cycles of divided edges
-  localparam logic [7:0] COLD_WAKE_LAST = 8'd63;
   localparam logic [7:0] COUNT_FIRST    = 8'd8;
   localparam logic [7:0] COUNT_LAST     = 8'd71;
   localparam logic [8:0] EDGES_TARGET   = 9'd64;
@@ -91,7 +96,7 @@ module pll_ctrl_seq (
   localparam logic [7:0] ALIGN_READ  = 8'd3;
   localparam logic [3:0] ALIGN_LIMIT = 4'd15;
 
-  logic       enable_q;
+  logic       from_presets;
   logic [7:0] count;
   logic [7:0] wake_last;
   logic [5:0] band_start;
@@ -142,7 +147,11 @@ module pll_ctrl_seq (
   logic       fll_retry;
   logic       go;
 
-  assign start = enable && !enable_q;
+  // Every write of CTRL with enable set starts again, and the bias stays up if
+  // it was. A new ratio makes it a cold start, because the presets belong to
+  // the old one.
+  assign start        = enable && ctrl_written;
+  assign from_presets = preset && !ratio_moved;
 
   // Bands above 63 saturate rather than wrap
   assign band_start = band_preset > 8'd63 ? 6'd63 : band_preset[5:0];
@@ -235,7 +244,7 @@ module pll_ctrl_seq (
   assign hop_now   = state == TRACK && hop_enable && step_valid
                   && (near_low && band != 6'd63 || near_high && band != 6'd0);
   assign relock    = locked && slip && (state == TRACK || state == MEASURE || state == LADDER);
-  assign go        = enable && !relock;
+  assign go        = enable && !start && !relock;
   assign fll_retry = fll_check && !probe && retries != RETRIES_MAX
                   && (level == 8'd0 && band != 6'd63 || level == 8'hff && band != 6'd0);
   assign fll_return = probe && (fll_check && !fll_good || fll_timeout);
@@ -243,7 +252,6 @@ module pll_ctrl_seq (
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      enable_q        <= 1'b0;
       state           <= IDLE;
       bias_en         <= 1'b0;
       band            <= '0;
@@ -269,7 +277,6 @@ module pll_ctrl_seq (
       probe           <= 1'b0;
       entry_gear      <= 1'b0;
     end else begin
-      enable_q   <= enable;
       ratio_step <= '0;
       if (!enable) begin
         state           <= IDLE;
@@ -280,6 +287,31 @@ module pll_ctrl_seq (
         measure_pending <= 1'b0;
         learn_pending   <= 1'b0;
         probe           <= 1'b0;
+      end else if (start) begin
+        // From any state, with the wait counted from this edge
+        count         <= '0;
+        misses        <= '0;
+        hops          <= '0;
+        state         <= WAKE;
+        bias_en       <= 1'b1;
+        cal_fail      <= 1'b0;
+        hopping       <= 1'b0;
+        learn_pending <= 1'b0;
+        probe         <= 1'b0;
+        if (from_presets) begin
+          cold            <= 1'b0;
+          band            <= band_start;
+          gear            <= gear_start;
+          measure_pending <= 1'b0;
+        end else begin
+          cold            <= 1'b1;
+          band            <= 6'd32;
+          gear            <= '0;
+          bit_index       <= 3'd5;
+          edges           <= '0;
+          retries         <= '0;
+          measure_pending <= 1'b1;
+        end
       end else if (relock) begin
         // Loss of lock: the ladder starts again at rung 1 from the same band
         state         <= LADDER;
@@ -290,32 +322,6 @@ module pll_ctrl_seq (
         learn_pending <= 1'b0;
       end else begin
         case (state)
-          IDLE:
-            if (start) begin
-              count    <= '0;
-              misses   <= '0;
-              hops     <= '0;
-              state    <= WAKE;
-              bias_en  <= 1'b1;
-              cal_fail <= 1'b0;
-              hopping  <= 1'b0;
-              learn_pending <= 1'b0;
-              if (preset) begin
-                cold            <= 1'b0;
-                band            <= band_start;
-                gear            <= gear_start;
-                measure_pending <= 1'b0;
-              end else begin
-                cold            <= 1'b1;
-                band            <= 6'd32;
-                gear            <= '0;
-                bit_index       <= 3'd5;
-                edges           <= '0;
-                retries         <= '0;
-                measure_pending <= 1'b1;
-              end
-            end
-
           // A smaller wait written during WAKE ends it on the next edge
           WAKE: begin
             count <= count + 8'd1;
@@ -423,11 +429,13 @@ module pll_ctrl_seq (
               end else if (gear != 3'd0) begin
                 gear <= gear - 3'd1;
               end else if (misses == MISSES_MAX) begin
+                // A hop's ladder holds locked through hopping, which must end here
                 state    <= IDLE;
                 bias_en  <= 1'b0;
                 cal_fail <= 1'b1;
                 gear     <= '0;
                 misses   <= '0;
+                hopping  <= 1'b0;
               end else begin
                 misses <= misses + 2'd1;
               end
@@ -492,9 +500,9 @@ module pll_ctrl_seq (
   always_comb begin
     load        = 1'b0;
     load_select = LOAD_PRESET;
-    if (enable && state == IDLE && start) begin
+    if (start) begin
       load        = 1'b1;
-      load_select = preset ? LOAD_PRESET : LOAD_MID;
+      load_select = from_presets ? LOAD_PRESET : LOAD_MID;
     end else if (go && (fll_start || fll_retry || state == MEASURE && move)) begin
       load        = 1'b1;
       load_select = LOAD_MID;

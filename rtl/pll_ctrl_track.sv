@@ -2,7 +2,7 @@
 module pll_ctrl_track (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        start,          // enable rising
+    input  logic        start,          // CTRL written with enable set
     input  logic [7:0]  step_preset,
     input  logic [7:0]  hop_margin,
     input  logic [19:0] word,

@@ -26,7 +26,7 @@ RTL_MODULES = [
 PERIOD = 10000  # ps, as in rtl_tb.sv
 WORD_MAX = (1 << 20) - 1
 IDLE, WAKE, LADDER, TRACK, SEARCH, FREQ, ALIGN, MEASURE = range(8)
-COLD_WAKE = 64
+COLD_WAKE = lm.COLD_WAKE_CYCLES
 SEARCH_STEP = 72
 GEAR_SHIFTS = [(5, 5), (4, 4), (3, 3), (2, 2), (0, 0)]  # (proportional, integral) multipliers as shifts
 
@@ -132,8 +132,8 @@ class Stimulus:
     def run(self, leads, addr=STATUS, **kwargs):
         return [self.cycle(lead=lead, addr=addr, **kwargs) for lead in leads]
 
-    def start(self, band=20, code=100, ctrl=ctrl_register(), gain_p=None, gain_i=None, wake_cycles=None):
-        """Reset, program and enable; returns the index of the CTRL write."""
+    def start(self, band=20, code=100, ctrl=ctrl_register(), gain_p=None, gain_i=None, wake_cycles=None, others=()):
+        """Reset, program and enable; others are (address, data) written before CTRL. Returns the CTRL write."""
         self.reset()
         self.write(BAND_PRESET, band)
         self.write(CODE_PRESET, code)
@@ -143,6 +143,8 @@ class Stimulus:
             self.write(GAIN_I, gain_i)
         if wake_cycles is not None:
             self.write(WAKE_CYCLES, wake_cycles)
+        for address, data in others:
+            self.write(address, data)
         return self.write(CTRL, ctrl)
 
     def expected(self):
@@ -641,3 +643,147 @@ def test_cosim_smoke_deck(tmp_path):
     for name, value in expected.items():
         assert name in figures, f"{name} missing from the deck's output"
         assert figures[name] == pytest.approx(value, abs=0.01), name
+
+
+# RESTARTS
+def locked_preset_start(stimulus, code=100, hop_enable=0, others=()):
+    """Preset start at rung 4 with one code of proportional gain, run to locked; returns the CTRL write."""
+    write = stimulus.start(code=code, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0), wake_cycles=16,
+                           ctrl=ctrl_register(first_rung=4, hop_enable=hop_enable), others=others)
+    stimulus.run(alternating(first_filter(16) - 1 + RUNG + 128 + 20))
+    return write
+
+
+def test_write_while_enabled_restarts_with_the_bias_up(testbench):
+    stimulus = Stimulus()
+    first = locked_preset_start(stimulus)
+    tracking = stimulus.cycle(lead=1)
+    stimulus.write(BAND_PRESET, 22)
+    stimulus.write(CODE_PRESET, 90)
+    preset = stimulus.write(CTRL, ctrl_register(first_rung=4))
+    stimulus.run(alternating(first_filter(16) + RUNG + 40))
+    cold = stimulus.write(CTRL, ctrl_register(preset=0))
+    stimulus.run([0] * (COLD_WAKE + SEARCH_STEP + 4))
+    trace = simulate(testbench, stimulus, "restart")
+
+    assert all(t["bias_en"] for t in trace[first + 1:])
+    assert trace[tracking]["locked"] == 1 and state_of(trace[tracking]) == TRACK
+
+    # The preset start waits WAKE_CYCLES from the write and enters rung 4
+    on = trace[preset + 1]
+    assert (on["band"], on["code"], on["locked"], on["cal_fail"]) == (22, 90, 0, 0)
+    assert [state_of(t) for t in trace[preset + 1:preset + 18]] == [WAKE] * 16 + [LADDER]
+    assert all(t["code"] == 90 for t in trace[preset + 1:preset + first_filter(16)])
+    assert {abs(t["code"] - 90) for t in trace[preset + first_filter(16):preset + first_filter(16) + RUNG]} == {4}
+    assert state_of(trace[cold - 1]) == TRACK
+
+    # A cold start keeps its own wait and searches from band 32
+    on = trace[cold + 1]
+    assert (on["band"], on["code"]) == (32, 128)
+    assert [state_of(t) for t in trace[cold + 1:cold + COLD_WAKE + 2]] == [WAKE] * COLD_WAKE + [SEARCH]
+    assert trace[cold + COLD_WAKE + SEARCH_STEP + 1]["band"] == 16
+
+
+def test_write_with_enable_clear_powers_down(testbench):
+    stimulus = Stimulus()
+    first = locked_preset_start(stimulus)
+    gain = stimulus.write(GAIN_P, gain_register(1, 11))
+    stimulus.run(alternating(4))
+    off = stimulus.write(CTRL, ctrl_register(enable=0, first_rung=4))
+    stimulus.run([0] * 4)
+    again = stimulus.write(CTRL, ctrl_register(enable=0, first_rung=4))
+    stimulus.run([0] * 4)
+    on = stimulus.write(CTRL, ctrl_register(first_rung=4))
+    stimulus.run([0] * 20)
+    trace = simulate(testbench, stimulus, "power_down")
+
+    # Another register does not restart the loop
+    assert all(state_of(trace[k]) == TRACK and trace[k]["locked"] for k in range(gain + 1, off))
+    assert trace[off]["bias_en"] == 1 and trace[off]["locked"] == 1
+    for k in range(off + 1, on + 1):
+        assert (trace[k]["bias_en"], trace[k]["locked"]) == (0, 0), f"cycle {k - off} after the write"
+        assert k in (again, on) or state_of(trace[k]) == IDLE
+    assert trace[on + 1]["bias_en"] == 1 and state_of(trace[on + 1]) == WAKE
+    assert [state_of(t) for t in trace[on + 16:on + 18]] == [WAKE, LADDER]
+    assert all(t["bias_en"] for t in trace[first + 1:off + 1])
+
+
+def test_write_during_wake_restarts_the_wait(testbench):
+    stimulus = Stimulus()
+    first = stimulus.start(code=100, wake_cycles=16, ctrl=ctrl_register(first_rung=4))
+    stimulus.run([0] * 7)
+    stimulus.write(CODE_PRESET, 120)
+    second = stimulus.write(CTRL, ctrl_register(first_rung=4))
+    stimulus.run([0] * 9)
+    cold = stimulus.write(CTRL, ctrl_register(preset=0))
+    stimulus.run([0] * 9)
+    preset = stimulus.write(CTRL, ctrl_register(first_rung=4))
+    stimulus.run([0] * 20)
+    trace = simulate(testbench, stimulus, "wake_restart")
+
+    assert all(t["bias_en"] for t in trace[first + 1:])
+    assert [state_of(trace[k]) for k in (first + 1, second - 2)] == [WAKE, WAKE]
+    assert trace[second]["code"] == 100 and trace[second + 1]["code"] == 120
+    assert all(state_of(t) == WAKE for t in trace[second + 1:cold])
+    assert (trace[cold + 1]["band"], trace[cold + 1]["code"]) == (32, 128)
+    assert all(state_of(t) == WAKE for t in trace[cold + 1:preset])
+    # The preset start waits its own 16 cycles, whatever the cold wait had left
+    assert trace[preset + 1]["code"] == 120
+    assert [state_of(t) for t in trace[preset + 1:preset + 18]] == [WAKE] * 16 + [LADDER]
+
+
+def test_new_ratio_while_enabled_starts_cold(testbench):
+    stimulus = Stimulus()
+    locked_preset_start(stimulus)
+    same = stimulus.write(CTRL, ctrl_register(ratio=3, first_rung=4))
+    stimulus.run([0] * 4)
+    moved = stimulus.write(CTRL, ctrl_register(ratio=1, first_rung=4))
+    stimulus.run([0] * 4)
+    stimulus.write(CTRL, ctrl_register(enable=0, ratio=0, first_rung=4))
+    stimulus.run([0] * 2)
+    enabled = stimulus.write(CTRL, ctrl_register(ratio=0, first_rung=4))
+    stimulus.run([0] * 4)
+    trace = simulate(testbench, stimulus, "ratio_restart")
+
+    # Fields 2 and 3 both give N = 10, so that write is a preset start
+    assert (trace[same + 1]["band"], trace[same + 1]["code"], trace[same + 1]["ratio"]) == (20, 100, 0b010)
+    # A new ratio makes even a preset write a cold start
+    assert trace[moved]["ratio"] == 0b001
+    assert (trace[moved + 1]["band"], trace[moved + 1]["code"], trace[moved + 1]["bias_en"]) == (32, 128, 1)
+    # From a disabled loop the presets are taken at any ratio
+    assert (trace[enabled + 1]["band"], trace[enabled + 1]["code"], trace[enabled + 1]["ratio"]) == (20, 100, 0b000)
+
+
+def test_cal_fail_then_a_write_starts_again(testbench):
+    stimulus = Stimulus()
+    write = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0),
+                           ctrl=ctrl_register(first_rung=1))
+    stimulus.run([1] * (FIRST_FILTER - 1 + MISSES_MAX * RUNG + 4))
+    again = stimulus.write(CTRL, ctrl_register(first_rung=1))
+    stimulus.run([1] * 4)
+    trace = simulate(testbench, stimulus, "cal_fail_restart")
+
+    end = write + FIRST_FILTER + MISSES_MAX * RUNG - 1
+    assert (trace[end - 1]["cal_fail"], trace[end]["cal_fail"], trace[end]["bias_en"]) == (0, 1, 0)
+    assert all(t["cal_fail"] and not t["bias_en"] and state_of(t) == IDLE for t in trace[end:again])
+    assert (trace[again + 1]["cal_fail"], trace[again + 1]["bias_en"], state_of(trace[again + 1])) == (0, 1, WAKE)
+
+
+def test_cal_fail_after_a_hop_drops_locked(testbench):
+    # HOP_MARGIN = 0 holds the hop off until the loop has locked. A margin of
+    # 64, clamped to 30 by the step of 170, then hops at once from code 29, and
+    # lead held at 1 fails the hop's ladder up to cal_fail.
+    stimulus = Stimulus()
+    write = locked_preset_start(stimulus, code=29, hop_enable=1, others=((STEP_PRESET, 170), (HOP_MARGIN, 0)))
+    margin = stimulus.write(HOP_MARGIN, 64)
+    stimulus.run([1] * (5 * RUNG + 8))
+    trace = simulate(testbench, stimulus, "hop_cal_fail")
+
+    assert trace[margin]["locked"] == 1 and trace[margin]["band"] == 20
+    hop = margin + 1
+    assert trace[hop]["band"] == 21 and state_of(trace[hop]) == LADDER
+    end = hop + 5 * RUNG
+    assert all(t["locked"] and not t["cal_fail"] for t in trace[hop:end])
+    assert (trace[end]["cal_fail"], trace[end]["bias_en"], state_of(trace[end])) == (1, 0, IDLE)
+    assert all(not t["locked"] for t in trace[end + 1:])
+    assert trace[write + 1]["band"] == 20

@@ -84,7 +84,7 @@ def test_cold_start_sequence_in_the_model(cold):
     assert start.lock_cycle is not None and not start.cal_fail and start.retries == 0
     sequence = [state for state, _, _ in states(start.trace)]
     assert sequence == [WAKE, SEARCH, FREQ, ALIGN, LADDER, MEASURE, FREQ, ALIGN, LADDER, MEASURE, TRACK]
-    assert [cycles for _, _, cycles in states(start.trace)[:2]] == [64, 6 * 72]
+    assert [cycles for _, _, cycles in states(start.trace)[:2]] == [lm.COLD_WAKE_CYCLES, 6 * 72]
 
     # The search keeps the slowest band still faster than the target at mid-code
     band = int(start.trace[states(start.trace)[2][1], COLUMNS["band"]])
@@ -262,3 +262,81 @@ def test_hop_margin_is_clamped_by_the_step(testbench, code, hops):
         assert trace[hop]["code"] == code + 170
     else:
         assert set(found) == {20} and state_of(trace[-1]) == TRACK
+
+
+# RESTARTS
+RELOCK = 2000
+
+
+@pytest.fixture(scope="module")
+def plain_start():
+    """Cold start to lock and 300 cycles on, from which the restarts branch off."""
+    loop = lm.ClosedLoop(bank(), noisy(), seed=8)
+    trace, _ = loop.run(2300, lm.program(loop.parameters), record=True)
+    return trace
+
+
+def restarted(writes, cycles):
+    """The same cold start as plain_start, with writes on top, for cycles in one run."""
+    loop = lm.ClosedLoop(bank(), noisy(), seed=8)
+    trace, _ = loop.run(cycles, lm.program(loop.parameters) + writes, record=True)
+    return loop, trace
+
+
+@pytest.mark.parametrize("state", [WAKE, SEARCH, FREQ, ALIGN, LADDER, MEASURE, TRACK])
+def test_cold_restart_in_every_state_keeps_the_bias(testbench, plain_start, state):
+    # The write lands on the second cycle of the state's first run, in lock for TRACK
+    status = plain_start[:, COLUMNS["rdata"]] >> 2 & 7
+    write = int(np.flatnonzero(status[ENABLE + 1:] == state)[0]) + ENABLE + 2
+    assert status[write] == state
+    assert plain_start[write - 1, COLUMNS["locked"]] == (state == TRACK)
+    loop, trace = restarted([(write, CTRL, lm.ctrl_register(10))], write + RELOCK)
+    assert (trace[:write] == plain_start[:write]).all()
+
+    assert all(trace[ENABLE + 1:, COLUMNS["bias_en"]] == 1)
+    after = trace[write + 1:]
+    assert (after[0, COLUMNS["band"]], after[0, COLUMNS["code"]], after[0, COLUMNS["locked"]]) == (32, 128, 0)
+    assert [state for state, _, _ in runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[:2]] == [WAKE, SEARCH]
+    assert runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[0][2] == lm.COLD_WAKE_CYCLES
+    locked = np.flatnonzero(after[:, COLUMNS["locked"]])
+    assert locked.size and locked[0] < RELOCK - 200 and all(after[locked[0]:, COLUMNS["locked"]])
+    assert abs(loop.state(lm.R_CODE) - bank().centre(loop.state(lm.R_BAND), TARGET)) < 3
+    replay(testbench, trace, f"cold_restart_{state}")
+
+
+def test_preset_restart_from_the_read_back_keeps_the_bias(testbench, plain_start):
+    # Relock from the band and code read back in lock, with a short wait
+    write = len(plain_start) - 10
+    band, code = int(plain_start[write - 1, COLUMNS["band"]]), int(plain_start[write - 1, COLUMNS["code"]])
+    assert plain_start[write - 1, COLUMNS["locked"]] == 1
+    writes = [(write - 4, BAND_PRESET, band), (write - 3, CODE_PRESET, code), (write - 2, lm.WAKE_CYCLES, 16),
+              (write, CTRL, lm.ctrl_register(10, preset=True, first_rung=4))]
+    loop, trace = restarted(writes, write + 600)
+
+    assert all(trace[ENABLE + 1:, COLUMNS["bias_en"]] == 1)
+    after = trace[write + 1:]
+    assert (after[0, COLUMNS["band"]], after[0, COLUMNS["code"]], after[0, COLUMNS["locked"]]) == (band, code, 0)
+    assert runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[:2] == [(WAKE, 0, 16), (LADDER, 16, 64)]
+    assert set(after[:, COLUMNS["band"]]) == {band}
+    locked = np.flatnonzero(after[:, COLUMNS["locked"]])
+    assert locked.size and locked[0] == 16 + 64 + 128 and all(after[locked[0]:, COLUMNS["locked"]])
+    replay(testbench, trace, "preset_restart")
+
+
+def test_new_ratio_in_lock_starts_cold_even_with_preset(testbench, plain_start):
+    # 10 to 9 with the presets of ratio 10: the search finds the band for 900 MHz
+    write = len(plain_start) - 10
+    band, code = int(plain_start[write - 1, COLUMNS["band"]]), int(plain_start[write - 1, COLUMNS["code"]])
+    writes = [(write - 3, BAND_PRESET, band), (write - 2, CODE_PRESET, code),
+              (write, CTRL, lm.ctrl_register(9, preset=True, first_rung=4))]
+    loop, trace = restarted(writes, write + RELOCK)
+
+    assert all(trace[ENABLE + 1:, COLUMNS["bias_en"]] == 1)
+    after = trace[write + 1:]
+    assert (after[0, COLUMNS["band"]], after[0, COLUMNS["code"]], after[0, COLUMNS["ratio"]]) == (32, 128, 0b001)
+    assert runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[:2] == [(WAKE, 0, lm.COLD_WAKE_CYCLES),
+                                                              (SEARCH, lm.COLD_WAKE_CYCLES, 6 * 72)]
+    locked = np.flatnonzero(after[:, COLUMNS["locked"]])
+    assert locked.size and all(after[locked[0]:, COLUMNS["locked"]])
+    assert abs(loop.state(lm.R_CODE) - bank().centre(loop.state(lm.R_BAND), 0.9 * TARGET)) < 3
+    replay(testbench, trace, "ratio_restart")

@@ -1,9 +1,10 @@
 import cocotb
-from harness import (BAND_PRESET, CODE_PRESET, CTRL, HOP_MARGIN, IDLE, LADDER, STEP_PRESET, TRACK, WAKE,
-                     WAKE_CYCLES, Loop, case, ctrl_register, record, unknowns_after_reset)
+from harness import (BAND, BAND_PRESET, CODE, CODE_PRESET, CTRL, HOP_MARGIN, IDLE, LADDER, STATUS, STEP_PRESET,
+                     TRACK, WAKE, WAKE_CYCLES, Loop, case, ctrl_register, record, unknowns_after_reset)
 from model.logic.analog import PICOSECOND, REF_PERIOD, Analog, geometric_bank, tuned
 from model.logic.observe import ObserveError, band_changes, integral, multiplier, register_step
 from model.logic.verdicts import Miss
+from model.loop_model import COLD_WAKE_CYCLES
 from model.oscillator import Oscillator
 
 TARGET = 1e9                    # ratio 10
@@ -13,7 +14,7 @@ DRIFT = -1e-4                   # of the frequency a degree
 HOT = 227.0
 
 # PLAN TIMING, REFERENCE CYCLES
-BIAS_WAIT = 64
+BIAS_WAIT = COLD_WAKE_CYCLES
 SEARCH = 6 * (8 + 64)
 RUNG = 64
 WINDOW = 32                     # guard and mean over the last cycles of a rung
@@ -106,6 +107,15 @@ async def cold_start(dut, analog, hop_enable=0):
     await loop.start()
     enable = loop.write(CTRL, ctrl_register(hop_enable=hop_enable))
     return loop, enable
+
+
+async def read_register(loop, address):
+    loop.read_address = address
+    read = await loop.run(2)
+    loop.read_address = STATUS
+    if read[-1].address != address:
+        raise Miss(f"register {address} was not read back")
+    return read[-1].rdata
 
 
 def check_search(verdict, trace, enable):
@@ -379,3 +389,40 @@ async def preset_start_skips_the_step(dut, verdict):
     loop.read_address = STEP_PRESET
     read = await loop.run(2)
     verdict.equal(read[-1].rdata, step, "STEP_PRESET read back")
+
+
+@case
+async def preset_relock_keeps_the_bias(dut, verdict):
+    wake = 16
+    loop, enable = await cold_start(dut, Analog(typical(band=14, code=150)))
+    trace = await loop.run(enable + COLD_START_LIMIT + 1, until=lambda s: s.locked or s.cal_fail)
+    if not trace[-1].locked:
+        raise Miss(f"the cold start did not lock within {COLD_START_LIMIT} cycles, cal_fail {trace[-1].cal_fail}")
+    await loop.run(LOCK_WINDOW)
+
+    # Relock from the calibration read back, by a CTRL write while enabled
+    band = await read_register(loop, BAND)
+    code = await read_register(loop, CODE)
+    loop.write(BAND_PRESET, band)
+    loop.write(CODE_PRESET, code)
+    loop.write(WAKE_CYCLES, wake)
+    restart = loop.write(CTRL, ctrl_register(preset=1, first_rung=4))
+    await loop.run(restart - len(loop.samples) + 1 + wake + 4 * LOCK_WINDOW)
+    samples = loop.samples
+    verdict.figures.update(band=band, code=code)
+
+    fell = first(samples[enable + 1:], lambda s: not s.bias_en)
+    verdict.check(fell is None, f"bias_en fell {fell and fell - enable} cycles after the enable")
+    verdict.equal((samples[restart].locked, samples[restart + 1].locked), (1, 0), "locked at and after the write")
+    verdict.equal([s.state for s in samples[restart + 1:restart + wake + 2]], [WAKE] * wake + [LADDER],
+                  "states from the write")
+    verdict.check(all((s.band, s.code) == (band, code) for s in samples[restart + 1:restart + wake + 2]),
+                  "band or code moved from the presets during the wait")
+    verdict.check(all(s.band == band for s in samples[restart:]), "band moved, so the start was not a preset one")
+    relocked = first(samples[restart + 1:], lambda s: s.locked)
+    if relocked is None:
+        raise Miss(f"locked did not rise within {wake + 4 * LOCK_WINDOW} cycles of the write")
+    verdict.figures["relock_cycles"] = relocked - restart
+    verdict.check(all(s.locked for s in samples[relocked:]), "locked fell after the relock")
+    verdict.equal(samples[-1].state, TRACK, "state at the end")
+
