@@ -113,13 +113,18 @@ module pll_ctrl_track (
   // band further along the binary bank, and reused unscaled on that boundary.
   assign correction = 20'(({14'd0, step} * {26'd0, step[19:12]} * {28'd0, SHARE}) >> SHARE_SHIFT);
 
-  function automatic logic [19:0] predict(input logic [5:0] crossed);
-    if (!boundary_valid || crossed == boundary) return step;
-    return crossed > boundary ? step - correction : step + correction;
+  // Every input is an argument, because a continuous assignment is evaluated
+  // again only when its operands change, and Icarus kept a stale prediction
+  // when a step was learnt without a band change.
+  function automatic logic [19:0] predict(input logic [5:0] crossed, input logic [19:0] learnt,
+                                          input logic [19:0] scaling, input logic [5:0] known,
+                                          input logic known_valid);
+    if (!known_valid || crossed == known) return learnt;
+    return crossed > known ? learnt - scaling : learnt + scaling;
   endfunction
 
-  assign step_up   = predict(band);
-  assign step_down = predict(band - 6'd1);
+  assign step_up   = predict(band, step, correction, boundary, boundary_valid);
+  assign step_down = predict(band - 6'd1, step, correction, boundary, boundary_valid);
 
   // HOP MARGIN
   // Clamped to (255 - step - 24) / 2 so that a re-centred word lands clear of

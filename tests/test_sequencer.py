@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import loop_model as lm
+from model.logic.analog import geometric_bank, tuned
 from model.oscillator import Oscillator
 from test_rtl import (ALIGN, BAND_PRESET, CODE_PRESET, CTRL, FREQ, GAIN_I, GAIN_P, HOP_MARGIN, IDLE, LADDER,
                       MEASURE, SEARCH, STEP_PRESET,
@@ -340,3 +341,27 @@ def test_new_ratio_in_lock_starts_cold_even_with_preset(testbench, plain_start):
     assert locked.size and all(after[locked[0]:, COLUMNS["locked"]])
     assert abs(loop.state(lm.R_CODE) - bank().centre(loop.state(lm.R_BAND), 0.9 * TARGET)) < 3
     replay(testbench, trace, "ratio_restart")
+
+
+def test_hop_back_over_a_learnt_boundary_matches_the_rtl(testbench):
+    # Bands overlapping by 60 % of the fine range, the target at code 79 of
+    # band 32, so the step is learnt into band 33 and its centre sits 12 codes
+    # under the hop point of 189 (a margin of 255, clamped to 66). The ring
+    # then slows by 0.004 code a cycle. The hop back takes the learnt step
+    # without a band change since it was learnt.
+    oscillator = tuned(geometric_bank(TARGET, 32, 0.10, 0.6, temperatures=(27.0, 227.0), drift=-1e-4), 32, 79, TARGET)
+    loop = lm.ClosedLoop(oscillator, lm.Parameters(), seed=1)
+    trace, _ = loop.run(4000, lm.program(loop.parameters), stop_on_lock=True, record=True)
+    assert trace[-1, COLUMNS["locked"]] == 1 and loop.state(lm.R_BAND) == 33
+    step = loop.state(lm.R_STEP) / 4096
+    assert step == pytest.approx(oscillator.centre(33, TARGET) - oscillator.centre(32, TARGET), abs=1.0)
+    slope = oscillator.centre(33, TARGET, 227.0) - oscillator.centre(33, TARGET)
+    loop.ramp(0.004 * 200 / slope)
+    rest, _ = loop.run(4000, [(loop.cycle, HOP_MARGIN, 255)], record=True)
+    trace = np.concatenate([trace, rest])
+
+    assert bands(trace)[-3:] == [32, 33, 32]
+    hop = len(trace) - len(rest) + int(np.flatnonzero(rest[:, COLUMNS["band"]] == 32)[0])
+    assert trace[hop - 1, COLUMNS["code"]] >= 189
+    assert trace[hop - 1, COLUMNS["code"]] - trace[hop, COLUMNS["code"]] == pytest.approx(step, abs=1.5)
+    replay(testbench, trace, "hop_back")
