@@ -163,46 +163,6 @@ is moved later round the reference period until it reads early and then
 late. After 15 moves the ladder starts anyway. The ladder then starts at rung
 1.
 
-Starts
-------
-
-Every write of ``CTRL`` with enable set starts the loop on the next edge,
-whatever the sequencer is doing, and a write with enable clear stops it.
-Writes of other registers never start or stop the loop, so hop enable, the
-ratio and the first rung can only be changed with a start.
-
-A write with enable set while the loop is enabled starts it again without
-dropping ``bias_en``, because the quiet bias line takes 0.5 us or more to come
-up from cold. The bias is then already settled, and a preset start waits
-``WAKE_CYCLES``. A cold start still waits its 64 cycles, since it searches
-the band from mid-code and its timing must not depend on how the loop got
-there. Both are otherwise the starts described above:
-
-- the wait is counted from the write, so a write during ``WAKE`` begins the
-  wait again,
-- ``locked`` falls on the edge that starts, ``cal_fail`` and the hop count
-  are cleared, and the band step is taken again from ``STEP_PRESET``,
-- a write during the search, the frequency loop, the alignment, the ladder,
-  the step measurement or tracking abandons it, and the band, code and
-  integral word are loaded as for a start from ``IDLE``.
-
-A write that changes the ratio while enable is set gives a cold start even
-with preset set, because the presets belong to the old ratio. A preset start
-there ran its rung windows on the beat between the divided and the reference
-clock and sat in tracking with ``locked`` low and ``cal_fail`` low. The
-ratio is compared after decoding, so a change of the field from 2 to 3 is not
-a new ratio. A preset start from a disabled loop takes the presets at any
-ratio.
-
-After ``cal_fail`` the sequencer waits in ``IDLE`` with the bias down and
-enable still set, and a write with enable set starts again. Note that a
-preset write during the cold wait leaves the bias up for less than 64 cycles
-when its own wait ends, so ``WAKE_CYCLES`` must then cover the rest of the
-bias start.
-
-A write with enable clear sends the sequencer to ``IDLE`` on the next edge,
-where ``bias_en`` and ``locked`` fall and the code and band hold.
-
 Band-step measurement
 ---------------------
 
@@ -246,6 +206,48 @@ The transistor loop runs this start. Its outputs are recorded cycle by cycle
 in ``tests/cases/preset_start_trace.txt`` for a fixed pseudo-random ``lead``
 sequence and a steady divided clock, and the logic must reproduce them
 exactly.
+
+Starts
+------
+
+Every write of ``CTRL`` with enable set starts the loop on the next edge,
+whatever the sequencer is doing, and a write with enable clear stops it.
+Writes of other registers never start or stop the loop, so hop enable, the
+ratio and the first rung can only be changed with a start.
+
+A write with enable set while the loop is enabled starts it again without
+dropping ``bias_en``, because the quiet bias line takes 0.5 us or more to come
+up from cold. The bias is then already settled, and a preset start waits
+``WAKE_CYCLES``. A cold start still waits its 64 cycles, since it searches
+the band from mid-code and its timing must not depend on how the loop got
+there. Both are otherwise the starts described above:
+
+- the wait is counted from the write, so a write during ``WAKE`` begins the
+  wait again,
+- ``locked`` falls on the edge that starts, ``cal_fail`` and the hop count
+  are cleared, and the band step is taken again from ``STEP_PRESET``,
+- a write during the search, the frequency loop, the alignment, the ladder,
+  the step measurement or tracking abandons it, and the band, code and
+  integral word are loaded as for a start from ``IDLE``.
+
+Note that a preset write during the cold wait leaves the bias up for less
+than 64 cycles when its own wait ends, so ``WAKE_CYCLES`` must then cover the
+rest of the bias start.
+
+A write that changes the ratio while enable is set gives a cold start even
+with preset set, because the presets belong to the old ratio. In the
+time-domain model a preset start at ratio 9 with the presets found at 10
+passed its rung 4 window on the beat between the divided and the reference
+clock, and then sat in tracking with ``locked`` and ``cal_fail`` low. The
+ratio is compared after decoding, so a change of the field from 2 to 3 is not
+a new ratio. A preset start from a disabled loop takes the presets at any
+ratio.
+
+After ``cal_fail`` the sequencer waits in ``IDLE`` with the bias down and
+enable still set, and a write with enable set starts again.
+
+A write with enable clear sends the sequencer to ``IDLE`` on the next edge,
+where ``bias_en`` and ``locked`` fall and the code and band hold.
 
 Gear ladder
 -----------

@@ -151,9 +151,9 @@ that saw it.
 Results
 -------
 
-These figures come from the ``logic`` bench in the clean-clone CI run of
-commit 4ab2a0a (the whole controller, Icarus around the behavioural model),
-which took 197 s.
+These figures come from the ``logic`` bench run by ``signoff sim`` at tt on
+commit 2f7aedc (the whole controller, Icarus around the behavioural model),
+which took 171 s. It was not a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +168,19 @@ which took 197 s.
      - 0
      - 0
 
-Nine cases pass. ``band_step_sweep`` misses with the target at mid-code in the
+Ten cases pass. ``band_step_sweep`` misses with the target at mid-code in the
 tables of 1/3 and 0.4 overlap: neither neighbour band holds the target there,
 so no band step is learnt and the later drift finds no step to hop back with.
-At 60 % overlap every learnt step is within 0.6 code of the table's. The miss
-is listed in ``signoff/pending``.
+At every other position the re-centring at the hop back is within 0.7 code of
+the table's step. The miss is listed in ``signoff/pending``. The preset relock
+with the bias up locked again 209 cycles after the write.
+
+On commit e9ad09b, and with the RTL of its parent, the case missed at every
+position, with re-centrings of 0.1 to 0.7 code against steps of 98 to 166
+codes. Icarus kept the predicted
+step computed before the step was learnt, because the prediction was a
+function of module registers in a continuous assignment that was evaluated
+again only when the band changed.
 
 Against the committed RTL before the controller was finished (commit
 f9d1437), the bench gave five misses, all in the parts then not built.
