@@ -297,7 +297,7 @@ def test_cold_restart_in_every_state_keeps_the_bias(testbench, plain_start, stat
     assert all(trace[ENABLE + 1:, COLUMNS["bias_en"]] == 1)
     after = trace[write + 1:]
     assert (after[0, COLUMNS["band"]], after[0, COLUMNS["code"]], after[0, COLUMNS["locked"]]) == (32, 128, 0)
-    assert [state for state, _, _ in runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[:2]] == [WAKE, SEARCH]
+    assert [found for found, _, _ in runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[:2]] == [WAKE, SEARCH]
     assert runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[0][2] == lm.COLD_WAKE_CYCLES
     locked = np.flatnonzero(after[:, COLUMNS["locked"]])
     assert locked.size and locked[0] < RELOCK - 200 and all(after[locked[0]:, COLUMNS["locked"]])
