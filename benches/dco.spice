@@ -58,8 +58,8 @@ xb4 b_in4 0 0 vdd_aux vdd_aux b4 sky130_fd_sc_hd__buf_2
 xb5 b_in5 0 0 vdd_aux vdd_aux b5 sky130_fd_sc_hd__buf_2
 
 * OSCILLATOR
-xbias en pbias vdda_dac 0 bias_gen
-xdac pbias d0 d1 d2 d3 d4 d5 d6 d7 vring vdda_dac 0 dco_dac
+xbias en pbias pcas vdda_dac 0 bias_gen
+xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda_dac 0 dco_dac
 xring vring b0 b1 b2 b3 b4 b5 dco_clk vdda_ring 0 dco_ring
 
 * LOADS

@@ -27,8 +27,8 @@ xbr2 ratio2 vssa vssa vdda vdda p2 sky130_fd_sc_hd__buf_2
 xben bias_en vssa vssa vdda vdda en sky130_fd_sc_hd__buf_2
 
 * OSCILLATOR
-xbias en pbias vdda vssa bias_gen
-xdac pbias d0 d1 d2 d3 d4 d5 d6 d7 vring vdda vssa dco_dac
+xbias en pbias pcas vdda vssa bias_gen
+xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda vssa dco_dac
 xring vring b0 b1 b2 b3 b4 b5 dco_clk vdda vssa dco_ring
 
 * DIVIDER AND DETECTOR
@@ -45,5 +45,6 @@ cw_div div vssa 10f
 cw_ref ref_clk vssa 10f
 cw_lead lead vssa 5f
 cw_pbias pbias vssa 10f
+cw_pcas pcas vssa 10f
 cw_vring vring vssa 5f
 .ends

@@ -93,14 +93,15 @@ def ring_deck(setting, temperature, band, code, enabled, extra=()):
     lines += [
         f"ven en_source 0 dc {vdd if enabled else 0}",
         "ren en_source en 1k",
-        "xbias en pbias vdda 0 bias_gen",
-        "xdac pbias d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
+        "xbias en pbias pcas vdda 0 bias_gen",
+        "xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
         "xring vring b0 b1 b2 b3 b4 b5 dco_clk vdda 0 dco_ring",
         "xdiv dco_clk p0 p1 p2 div vdda 0 divider",
         "xout dco_clk clk_out vdda 0 clk_buffer",
         "cload clk_out 0 1p",
         "cw_dco dco_clk 0 10f",
         "cw_pbias pbias 0 10f",
+        "cw_pcas pcas 0 10f",
         "cw_vring vring 0 5f",
         *extra,
         ".ic v(xring.n1)=0",
@@ -473,18 +474,20 @@ def dac_noise_deck(setting, temperature, code, kicks):
     lines += [f"vs{bit} s{bit} 0 dc {loop.level(step_code >> bit & 1, vdd)}" for bit in range(8)]
     lines += [
         f"ven en 0 dc {vdd}",
-        "xbias en pbias vdda 0 bias_gen",
+        "xbias en pbias pcas vdda 0 bias_gen",
         "cw_pbias pbias 0 10f",
-        "xdac pbias d0 d1 d2 d3 d4 d5 d6 d7 dac_out vdda 0 dco_dac",
+        "cw_pcas pcas 0 10f",
+        "xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 dac_out vdda 0 dco_dac",
         f"vhd hd 0 dc {mean:.6f}",
         "rhd hd dac_out 1 noisy=0",
-        # The same DAC from a noiseless pbias at the bias's own level
-        "xquiet held_bias d0 d1 d2 d3 d4 d5 d6 d7 quiet_out vdda 0 dco_dac",
+        # The same DAC from noiseless pbias and pcas at the bias's own levels
+        "xquiet held_bias held_cascode d0 d1 d2 d3 d4 d5 d6 d7 quiet_out vdda 0 dco_dac",
         "vheld held_bias 0 dc 0",
+        "vheldc held_cascode 0 dc 0",
         f"vhq hq 0 dc {mean:.6f}",
         "rhq hq quiet_out 1 noisy=0",
         # DAC current a code
-        "xstep held_bias s0 s1 s2 s3 s4 s5 s6 s7 step_out vdda 0 dco_dac",
+        "xstep held_bias held_cascode s0 s1 s2 s3 s4 s5 s6 s7 step_out vdda 0 dco_dac",
         f"vhstep hstep 0 dc {mean:.6f}",
         "rhstep hstep step_out 1 noisy=0",
         "vin dummy 0 dc 0 ac 1",
@@ -493,7 +496,9 @@ def dac_noise_deck(setting, temperature, code, kicks):
         "set num_threads=1",
         "op",
         "let held = v(pbias)",
+        "let cascode = v(pcas)",
         "alter vheld dc = $&held",
+        "alter vheldc dc = $&cascode",
         "op",
         "print i(vhq) i(vhstep)",
     ]

@@ -137,8 +137,8 @@ def preset_deck(setting, band, code):
     lines += [f"vp{bit} p{bit} 0 dc {level(value, vdd)}" for bit, value in enumerate(RATIO_BITS[RATIO])]
     lines += [
         f"ven en 0 dc {vdd}",
-        "xbias en pbias vdda 0 bias_gen",
-        "xdac pbias d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
+        "xbias en pbias pcas vdda 0 bias_gen",
+        "xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
         "xring vring b0 b1 b2 b3 b4 b5 dco_clk vdda 0 dco_ring",
         "xdiv dco_clk p0 p1 p2 div vdda 0 divider",
         "xout dco_clk clk_out vdda 0 clk_buffer",
@@ -146,6 +146,7 @@ def preset_deck(setting, band, code):
         # Wire estimates as in pll_core
         "cw_dco dco_clk 0 10f",
         "cw_pbias pbias 0 10f",
+        "cw_pcas pcas 0 10f",
         "cw_vring vring 0 5f",
         # A held node starts the ring from its operating point
         ".ic v(xring.n1)=0",
