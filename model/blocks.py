@@ -43,7 +43,7 @@ STILL_WINDOW = 50e-9          # over windows long enough to average the divider'
 START_LIMIT = 1.5e-6
 
 # IMPULSE SENSITIVITY
-KICK_CHARGE = 3e-15
+KICK_CHARGE = 12e-15          # half and double agree; at 24 fC one kick at ss_hot made n1 cross twice
 KICK_EDGE = 5e-12
 KICK_TOP = 10e-12
 KICKS = 36
@@ -51,8 +51,9 @@ FIRST_KICK = 60e-9
 KICK_SPACING = 4.618e-9       # 4 + golden share of a 1 ns period, so the kicks spread over the cycle
 KICK_QUIET = 2.5e-9
 FIT_FROM = 40e-9
+DRIFT_DEGREE = 4              # the ring is still settling from its operating point while it is kicked
 BIAS_POINTS = 8
-HARMONICS = 5
+HARMONICS = 7
 
 # DETECTOR
 DECISION_ERROR = 15e-12
@@ -367,10 +368,10 @@ def band_table(setting, folder, temperature, corner, target, reach):
 
 
 # IMPULSE SENSITIVITY
-def kick_source(name, node, times, charge):
-    top = charge / (KICK_TOP + KICK_EDGE)
+def kick_source(name, node, times, charges):
     points = ["0 0"]
-    for at in times:
+    for at, charge in zip(times, charges):
+        top = charge / (KICK_TOP + KICK_EDGE)
         points += [f"{at:.6e} 0", f"{at + KICK_EDGE:.6e} {top:.6e}", f"{at + KICK_EDGE + KICK_TOP:.6e} {top:.6e}",
                    f"{at + 2 * KICK_EDGE + KICK_TOP:.6e} 0"]
     return f"{name} 0 {node} pwl({' '.join(points)})"
@@ -378,6 +379,12 @@ def kick_source(name, node, times, charge):
 
 def kick_times():
     return FIRST_KICK + KICK_SPACING * np.arange(KICKS)
+
+
+def kick_charges():
+    # Alternate signs so that the mean sensitivity, a steady frequency shift under
+    # same-signed kicks, stays apart from the ring's own slow drift in the fit
+    return KICK_CHARGE * np.where(np.arange(KICKS) % 2 == 0, 1.0, -1.0)
 
 
 @dataclass
@@ -392,30 +399,31 @@ class Kicks:
 
 
 def run_kicks(setting, folder, temperature, band, code):
-    vdd = float(setting["vdd"])
     node_times = kick_times()
-    extra = [kick_source("ikick", "xring.n1", node_times, KICK_CHARGE),
-             ".save v(clk_out) v(dco_clk) v(vring) v(xring.n1) v(xring.n2) v(xring.n3)"]
+    charges = kick_charges()
+    extra = [kick_source("ikick", "xring.n1", node_times, charges),
+             ".save v(clk_out) v(vring) v(xring.n1) v(xring.n2) v(xring.n3)"]
     deck = folder / "kicks.spice"
     deck.write_text(ring_deck(setting, temperature, band, code, enabled=True, extra=extra))
     stop = node_times[-1] + KICK_SPACING + KICK_QUIET
     with Session(deck, folder, "kicks.log") as session:
         session.start(f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", stop)
-        wave = session.vectors(["v(dco_clk)", "v(vring)", "v(xring.n1)", "v(xring.n2)", "v(xring.n3)"], "kicks.raw")
-    return kicks_from(wave, vdd, node_times, stop)
+        wave = session.vectors(["v(vring)", "v(xring.n1)", "v(xring.n2)", "v(xring.n3)"], "kicks.raw")
+    return kicks_from(wave, node_times, charges, stop)
 
 
-def kicks_from(wave, vdd, node_times, stop):
+def kicks_from(wave, node_times, charges, stop):
     t = wave["time"]
-    edges = measure.crossings(t, wave["v(dco_clk)"], vdd / 2)
-    edges = edges[edges > FIT_FROM]
-    shifts, period, residue = noise.kick_shifts(edges, node_times, KICK_QUIET, loop.RATIO)
-
     middle = float(np.mean(wave["v(vring)"][t > FIT_FROM])) / 2
     rises = {name: measure.crossings(t, wave[f"v(xring.{name})"], middle) for name in RING_NODES}
     reference = rises["n1"]
+
+    # The ring node's own edges take many time steps, where the level restorer's
+    # output crosses in one or two and its interpolated edges scatter by 0.3 ps
+    edges = reference[reference > FIT_FROM]
+    shifts, period, residue = noise.kick_shifts(edges, node_times, KICK_QUIET, loop.RATIO, DRIFT_DEGREE)
     phases = noise.kick_phases(node_times, reference)
-    node = noise.fit_sensitivity(phases, shifts, KICK_CHARGE, HARMONICS)
+    node = noise.fit_sensitivity(phases, shifts, charges, HARMONICS)
 
     # Each node lags n1 by a share of the period
     settled = reference[(reference > FIT_FROM) & (reference < FIRST_KICK - period)]

@@ -28,11 +28,30 @@ def detector_gain(sigma):
 
 def measured_gain(error, decision):
     """Gain of a detector from samples of its input and its +-1 output, equation 3.2."""
+    error, decision = _samples(error, decision)
+    return float(np.mean(error * decision) / np.mean(error ** 2))
+
+
+def gain_spread(error, decision, batches):
+    """Standard error of measured_gain as a share of it, from the scatter of its value over consecutive batches."""
+    error, decision = _samples(error, decision)
+    if isinstance(batches, bool) or not isinstance(batches, (int, np.integer)) or not 2 <= batches <= error.size // 2:
+        raise LinearError(f"{batches!r} batches of {error.size} samples")
+    size = error.size // batches
+    found = [measured_gain(error[k * size:(k + 1) * size], decision[k * size:(k + 1) * size]) for k in range(batches)]
+    return float(np.std(found, ddof=1) / math.sqrt(batches) / abs(measured_gain(error, decision)))
+
+
+def _samples(error, decision):
     error = np.asarray(error, dtype=float)
     decision = np.asarray(decision, dtype=float)
-    if error.shape != decision.shape or error.size < 2 or not np.all(np.isfinite(error)):
+    if error.ndim != 1 or error.shape != decision.shape or error.size < 2 or not np.all(np.isfinite(error)):
         raise LinearError("one finite decision is needed for each error sample")
-    return float(np.mean(error * decision) / np.mean(error ** 2))
+    if not np.all(np.abs(decision) == 1):
+        raise LinearError("decisions must be +1 or -1")
+    if not np.any(error != 0):
+        raise LinearError("the error is zero throughout")
+    return error, decision
 
 
 def closed_form_gain(sigma_0, sigma_reference):
@@ -158,15 +177,44 @@ class Loop:
         loop_gain = self.open_loop(gain, f)
         sensitivity = np.abs(1 / (1 + loop_gain)) ** 2
         complementary = np.abs(loop_gain / (1 + loop_gain)) ** 2
-        folded = np.zeros_like(f)
-        if self._parts():
-            for image in range(-IMAGES, IMAGES + 1):
-                folded += self._oscillator_density(np.abs(f + image * rate))
         # Sampled white noises spread over 0 .. rate / 2 as 2 variance / rate
         white = 2 / rate * (self.reference ** 2 + (self.shaper * self.code_step) ** 2)
         quantisation = 2 / rate * QUANTISATION / gain ** 2
-        density = (folded + white) * sensitivity + quantisation * complementary
+        density = (self.folded(f) + white) * sensitivity + quantisation * complementary
         return float(np.trapezoid(density, f))
+
+    def folded(self, f):
+        """Free-running oscillator timing density as the reference edges sample it, s^2/Hz, at f up to rate / 2."""
+        f = np.asarray(f, dtype=float)
+        rate = 1 / self.period
+        total = np.zeros_like(f)
+        if self._parts():
+            for image in range(-IMAGES, IMAGES + 1):
+                total += self._oscillator_density(np.abs(f + image * rate))
+        return total
+
+    def disturbance(self, cycles, seed):
+        """A seeded sequence of edge-time steps, one a reference cycle, s, with the oscillator's and reference's noise.
+
+        The oscillator's steps are synthesised in frequency with the folded density, and
+        the reference's white edge jitter enters as its first difference. The sequence
+        repeats after cycles, so its lowest frequency is the rate over cycles.
+        """
+        if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 16:
+            raise LinearError(f"{cycles!r} cycles are too few for a disturbance")
+        rate = 1 / self.period
+        random = np.random.default_rng(seed)
+        f = np.arange(1, cycles // 2 + 1) * rate / cycles
+        # A step of the sampled timing x is x(k) - x(k - 1), which weighs its density by |1 - z^-1|^2
+        density = 4 * np.sin(np.pi * f / rate) ** 2 * self.folded(f)
+        spectrum = np.zeros(cycles // 2 + 1, dtype=complex)
+        spectrum[1:] = np.sqrt(density * rate * cycles / 4) * (random.standard_normal(f.size)
+                                                               + 1j * random.standard_normal(f.size))
+        if cycles % 2 == 0:
+            spectrum[-1] = spectrum[-1].real * math.sqrt(2)
+        steps = np.fft.irfft(spectrum, cycles)
+        jitter = random.standard_normal(cycles + 1) * self.reference
+        return steps + np.diff(jitter)
 
     def gain_limit(self):
         """Largest detector gain at which the loop is still stable, 1/s."""

@@ -133,8 +133,10 @@ class Loop:
     ratio times the reference, so a band hop or a re-centring error is a change of centre.
     """
 
-    def __init__(self, parameters=None, code=128, centre=None, error=0.0, integral=None):
+    def __init__(self, parameters=None, code=128, centre=None, error=0.0, integral=None, latency=2):
         self.parameters = parameters if parameters is not None else Parameters()
+        # Each cycle of latency beyond D = 2 holds a decision back one more edge
+        self.waiting = [None] * (_whole("latency", latency, 2, 8) - 2)
         self.code = _whole("code", code, 0, CODE_MAX)
         self.previous_code = self.code
         self.centre = _real("centre", centre if centre is not None else self.code, 0.0, CODE_MAX)
@@ -184,7 +186,8 @@ class Loop:
         self.output_slips = 0
         self.anchor = round(self.unwrapped / self.parameters.output_period) * self.parameters.output_period
 
-    def run(self, cycles, ratio=None):
+    def run(self, cycles, ratio=None, disturbance=None):
+        """Run cycles reference cycles. disturbance, one edge-time step a cycle in seconds, stands in for the white walk."""
         p = self.parameters
         cycles = _whole("cycles", cycles, 1)
         if ratio is None:
@@ -198,7 +201,15 @@ class Loop:
         for modulus in moduli:
             if isinstance(modulus, bool) or modulus not in DIVIDER_MODULI:
                 raise ModelError(f"divider modulus {modulus!r} is outside {DIVIDER_MODULI.start} .. {DIVIDER_MODULI.stop - 1}")
-        noise = self.random.standard_normal(cycles) * p.ring_sigma if p.ring_sigma > 0 else np.zeros(cycles)
+        if disturbance is not None:
+            noise = np.asarray(disturbance, dtype=float)
+            if noise.shape != (cycles,) or not np.all(np.isfinite(noise)):
+                raise ModelError(f"the disturbance needs one finite step for each of {cycles} cycles")
+        elif p.ring_sigma > 0:
+            noise = self.random.standard_normal(cycles) * p.ring_sigma
+        else:
+            noise = np.zeros(cycles)
+        waiting = self.waiting
 
         n = p.ratio
         share = p.settling / REF_PERIOD
@@ -252,9 +263,14 @@ class Loop:
                         rung_cycle, mean_sum, window_leads, window_changes = 0, 0, 0, 0
 
             # DETECTOR
-            lead = error + p.offset > 0
+            decided = error + p.offset > 0
+            if waiting:
+                waiting.append(decided)
+                lead = waiting.pop(0)
+            else:
+                lead = decided
             out["error"].append(error)
-            out["lead"].append(lead)
+            out["lead"].append(decided)
             out["code"].append(code)
             out["word"].append(word)
             out["rung"].append(used)

@@ -4,6 +4,7 @@ import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,10 @@ COLD_START_CYCLES = 4000
 RAMP_RATE = 5.0               # C/ms
 SEED = 1
 SOURCES = ("ring", "dac", "bias")
+GAIN_CYCLES = 1 << 18         # reference cycles of the tracking run, about 2.6 ms
+GAIN_WARMUP = 4096
+GAIN_BATCHES = 16
+GAIN_TOLERANCE = 0.10         # rows take the measured gain beyond this share from the solved one
 FAILURES = (blocks.BlockError, SessionError, measure.MeasureError, raw.RawError, oscillator.OscillatorError,
             linear.LinearError, loop_model.ModelError)
 
@@ -105,10 +110,91 @@ def timing_spectra(kicks, currents, code_gain):
     return offsets, spectra, diffusion, vring
 
 
+def level_at(offsets, density, at=PHASE_NOISE_AT):
+    return float(noise.phase_noise_dbc(linear.interpolate(offsets, density, [at]), TARGET)[0])
+
+
+def bias_below_ring(offsets, spectra):
+    """The ring's own phase noise at 1 MHz less the bias's, dB; positive when the bias is below."""
+    levels = {}
+    for name in ("ring", "bias"):
+        density = np.asarray(spectra[name], dtype=float)
+        if density.shape != np.shape(offsets) or not (np.all(np.isfinite(density)) and np.all(density > 0)):
+            raise linear.LinearError(f"the {name} spectrum is not positive and finite at every offset")
+        levels[name] = level_at(offsets, density)
+    return levels["ring"] - levels["bias"]
+
+
 def crystal_jitter():
     """rms edge jitter of the reference from its phase noise floor, spread up to half its rate."""
     variance = 2 * 10 ** (CRYSTAL_FLOOR / 10) * (0.5 / loop.REF_PERIOD)
     return math.sqrt(variance) / (2 * math.pi / loop.REF_PERIOD)
+
+
+# DETECTOR GAIN
+@dataclass
+class Tracking:
+    gain: float         # 1/s
+    spread: float       # standard error as a share of the gain
+    rms: float          # s, at the detector
+    slips: int          # output periods
+
+
+def tracking_run(model, parameters, centre, latency, cycles=GAIN_CYCLES, seed=SEED):
+    """The time-domain loop held in tracking gear with the linear loop's noise, and the detector gain that it shows."""
+    steps = model.disturbance(cycles, seed)
+    code = int(min(max(round(centre), 0), loop_model.CODE_MAX))
+    integral = min(max(round(centre * (1 << loop_model.FRACTION_BITS)), 0), loop_model.WORD_MAX)
+    loop = loop_model.Loop(parameters, code=code, centre=centre, integral=integral, latency=latency)
+    loop.start_ladder(loop_model.TRACKING)
+    loop.run(GAIN_WARMUP, disturbance=steps[:GAIN_WARMUP])
+    loop.reset_slips()
+    trace = loop.run(cycles - GAIN_WARMUP, disturbance=steps[GAIN_WARMUP:])
+    error = trace.error + parameters.offset
+    decision = np.where(trace.lead, 1.0, -1.0)
+    return Tracking(linear.measured_gain(error, decision), linear.gain_spread(error, decision, GAIN_BATCHES),
+                    float(np.sqrt(np.mean(error ** 2))), trace.output_slips)
+
+
+def chosen_gain(solved, measured):
+    """The gain that margin and bandwidth are given at, and its name."""
+    if not (solved > 0 and measured > 0):
+        raise linear.LinearError(f"detector gains {solved!r} and {measured!r} are not both positive")
+    if abs(measured / solved - 1) > GAIN_TOLERANCE:
+        return measured, "measured"
+    return solved, "solved"
+
+
+def loop_figures(model, tracking, prefix=""):
+    """Print the detector gains, margin, bandwidth and jitter of a linear loop, and return its solved gain."""
+    sigma, solved = model.solve()
+    figure(f"{prefix}detector_rms_ps", sigma * 1e12, 2)
+    figure(f"{prefix}detector_gain_solved_per_ps", solved * 1e-12, 4)
+    figure(f"{prefix}detector_gain_ratio", tracking.gain / solved, 3)
+    if tracking.slips:
+        raise linear.LinearError(f"the tracking run slipped {tracking.slips} output periods")
+    gain, which = chosen_gain(solved, tracking.gain)
+    other = {"solved": "measured_gain_", "measured": "solved_gain_"}[which]
+    found = []
+    for name, at in (("", gain), (other, solved + tracking.gain - gain)):
+        margin, crossover = model.margin(at)
+        found += [(f"{prefix}{name}phase_margin_deg", margin, 1), (f"{prefix}{name}crossover_mhz", crossover / 1e6, 2),
+                  (f"{prefix}{name}bandwidth_mhz", model.bandwidth(at) / 1e6, 2)]
+    jitter = model.jitter(solved, *JITTER_BAND)
+    found += [(f"{prefix}jitter_{name}_ps", value * 1e12, 2) for name, value in jitter.items()]
+    found.append((f"{prefix}jitter_ps", math.sqrt(sum(value ** 2 for value in jitter.values())) * 1e12, 2))
+    print(f"margin and bandwidth{' without the bias noise' if prefix else ''} at the {which} detector gain, "
+          f"jitter at the solved one")
+    for name, value, digits in found:
+        figure(name, value, digits)
+    return solved
+
+
+def tracking_figures(tracking, prefix=""):
+    figure(f"{prefix}detector_gain_measured_per_ps", tracking.gain * 1e-12, 4)
+    figure(f"{prefix}detector_gain_spread_pct", 100 * tracking.spread, 2)
+    figure(f"{prefix}detector_rms_measured_ps", tracking.rms * 1e12, 2)
+    print(f"{prefix}tracking_slips = {tracking.slips}")
 
 
 # TIME-DOMAIN MODEL
@@ -191,24 +277,29 @@ def main():
     figure("dac_current_ua_per_code", currents.per_code * 1e6, 4)
     figure("vring_sensitivity_ps_per_fc", vring * 1e12 * 1e-15, 4)
     for name in SOURCES:
-        level = noise.phase_noise_dbc(linear.interpolate(offsets, spectra[name], [PHASE_NOISE_AT]), TARGET)[0]
-        figure(f"phase_noise_{name}_1mhz_dbc", level, 1)
+        figure(f"phase_noise_{name}_1mhz_dbc", level_at(offsets, spectra[name]), 1)
+    figure("bias_below_ring_db", bias_below_ring(offsets, spectra), 1)
     total = sum(spectra.values())
-    figure("phase_noise_1mhz_dbc", noise.phase_noise_dbc(linear.interpolate(offsets, total, [PHASE_NOISE_AT]), TARGET)[0], 1)
+    figure("phase_noise_1mhz_dbc", level_at(offsets, total), 1)
     sigma_walk = noise.walk_sigma(sum(diffusion.values()), loop.REF_PERIOD)
     figure("ring_sigma_fs", sigma_walk * 1e15, 1)
 
-    # LINEAR LOOP
+    # LINEAR LOOP AND TRACKING RUN
     settling = min(max(home.code_delay + loop.LOGIC_TO_DAC, 0.0), loop.REF_PERIOD / 2)
     parameters = loop_model.Parameters(ratio=loop.RATIO, kdco=float(home.gain), settling=settling,
                                        ring_sigma=min(sigma_walk, loop.REF_PERIOD / 10), seed=SEED)
+    centre = home.lock_code + (TARGET - home.lock_frequency) / home.gain
+    print(f"tracking run: {GAIN_CYCLES - GAIN_WARMUP} cycles in tracking gear after {GAIN_WARMUP}, seed {SEED}, "
+          f"with the linear loop's noise (ring, DAC, bias, reference), centre at code {centre:.2f}")
     model = linear.from_parameters(parameters, delay=decision[2],
                                    sources={name: (offsets, spectra[name]) for name in SOURCES},
                                    reference=crystal_jitter(), shaper=linear.SHAPER_RMS)
     closed = f = None
     try:
-        sigma, gain = model.solve()
-    except linear.LinearError as error:
+        tracking = tracking_run(model, parameters, centre, decision[2])
+        tracking_figures(tracking)
+        gain = loop_figures(model, tracking)
+    except (linear.LinearError, loop_model.ModelError) as error:
         say(f"phase_margin_deg, bandwidth_mhz and jitter_ps not given: {error}")
         for name in SOURCES:
             alone = linear.from_parameters(parameters, delay=decision[2], sources={name: (offsets, spectra[name])})
@@ -218,25 +309,12 @@ def main():
         quiet = linear.from_parameters(parameters, delay=decision[2], reference=crystal_jitter(), shaper=linear.SHAPER_RMS,
                                        sources={name: (offsets, spectra[name]) for name in SOURCES if name != "bias"})
         try:
-            sigma, gain = quiet.solve()
-        except linear.LinearError as error:
+            tracking = tracking_run(quiet, parameters, centre, decision[2])
+            tracking_figures(tracking, "without_bias_")
+            loop_figures(quiet, tracking, "without_bias_")
+        except (linear.LinearError, loop_model.ModelError) as error:
             say(f"without the bias noise too: {error}")
-        else:
-            figure("without_bias_detector_rms_ps", sigma * 1e12, 2)
-            figure("without_bias_phase_margin_deg", quiet.margin(gain)[0], 1)
-            figure("without_bias_bandwidth_mhz", quiet.bandwidth(gain) / 1e6, 2)
-            jitter = quiet.jitter(gain, *JITTER_BAND)
-            figure("without_bias_jitter_ps", math.sqrt(sum(value ** 2 for value in jitter.values())) * 1e12, 2)
     else:
-        margin, crossover = model.margin(gain)
-        jitter = model.jitter(gain, *JITTER_BAND)
-        figure("detector_rms_ps", sigma * 1e12, 2)
-        figure("phase_margin_deg", margin, 1)
-        figure("crossover_mhz", crossover / 1e6, 2)
-        figure("bandwidth_mhz", model.bandwidth(gain) / 1e6, 2)
-        for name, value in jitter.items():
-            figure(f"jitter_{name}_ps", value * 1e12, 2)
-        figure("jitter_ps", math.sqrt(sum(value ** 2 for value in jitter.values())) * 1e12, 2)
         f = np.geomspace(*JITTER_BAND, 200)
         closed = model.output_spectra(gain, f)
 

@@ -54,13 +54,14 @@ def latency(decision, period, setup):
 
 
 # IMPULSE SENSITIVITY
-def kick_shifts(edges, kicks, quiet, pattern=1):
+def kick_shifts(edges, kicks, quiet, pattern=1, drift=2):
     """Edge-time shift caused by each kick, s, from the rising edge times of the oscillator.
 
     One period and one phase step per kick are fitted to every edge by least squares; the
     edges within quiet seconds after a kick (one value, or one for each kick) are left out
-    while the node settles. A slow drift of the period and a pattern that repeats every
-    pattern edges (the divider's load) are fitted with them. A positive shift delays the edges.
+    while the node settles. A slow drift of the phase (Legendre polynomials of degree 2 up to
+    drift) and a pattern that repeats every pattern edges (the divider's load) are fitted
+    with them. A positive shift delays the edges.
     """
     edges = np.asarray(edges, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
@@ -68,27 +69,36 @@ def kick_shifts(edges, kicks, quiet, pattern=1):
         raise MeasureError("eight or more finite, increasing edge times are needed")
     if kicks.size == 0 or np.any(np.diff(kicks) <= 0) or kicks[0] <= edges[0] or kicks[-1] >= edges[-1]:
         raise MeasureError("kicks must increase and lie inside the edges")
+    if isinstance(drift, bool) or not isinstance(drift, (int, np.integer)) or drift < 1:
+        raise MeasureError(f"drift degree {drift!r} is not a whole number of 1 or more")
     period = float(np.median(np.diff(edges)))
-    count = np.rint((edges - edges[0]) / period)
-    if np.any(np.diff(count) != 1):
-        raise MeasureError("an edge is missing or doubled")
     quiet = np.broadcast_to(np.asarray(quiet, dtype=float), kicks.shape)
+
+    # An edge that a kick catches mid-swing may land on either side of it, or
+    # cross twice, so the edges are counted only outside the kicks' windows
     keep = np.ones(edges.size, dtype=bool)
-    # An edge that a kick catches mid-swing may land on either side of it
     for at, wait in zip(kicks, quiet):
         keep &= ~((edges > at - period / 20) & (edges < at + wait))
+    kept = np.flatnonzero(keep)
+    count = np.rint((edges[kept] - edges[kept[0]]) / period)
+    adjacent = np.diff(kept) == 1
+    if np.any(np.diff(count) < 1) or np.any(adjacent & (np.diff(count) != 1)):
+        raise MeasureError("an edge is missing or doubled")
+    edges = edges[kept]
     bounds = np.concatenate(([-math.inf], kicks, [math.inf]))
     for low, high in zip(bounds[:-1], bounds[1:]):
-        if np.count_nonzero(keep & (edges > low) & (edges < high)) < 2:
+        if np.count_nonzero((edges > low) & (edges < high)) < 2:
             raise MeasureError("fewer than two settled edges between two kicks")
-    scaled = count / count[-1]
-    columns = [np.ones(edges.size), count, scaled ** 2]
+
+    scaled = 2 * count / count[-1] - 1
+    columns = [np.ones(edges.size), count]
+    columns += [np.polynomial.legendre.legval(scaled, [0] * degree + [1]) for degree in range(2, drift + 1)]
     columns += [(count % pattern == slot).astype(float) - 1 / pattern for slot in range(1, pattern)]
     steps = len(columns)
     columns += [(edges > at).astype(float) for at in kicks]
-    matrix = np.column_stack(columns)[keep]
-    solution, *_ = np.linalg.lstsq(matrix, edges[keep], rcond=None)
-    residual = edges[keep] - matrix @ solution
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, edges, rcond=None)
+    residual = edges - matrix @ solution
     return solution[steps:], float(solution[1]), float(np.sqrt(np.mean(residual ** 2)))
 
 
@@ -130,6 +140,7 @@ class Sensitivity:
 
 
 def fit_sensitivity(phases, shifts, charge, harmonics):
+    """Fourier fit of shift over charge against phase; charge is one value, or one for each kick."""
     phases = np.asarray(phases, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
     if phases.shape != shifts.shape or phases.ndim != 1:
@@ -138,8 +149,12 @@ def fit_sensitivity(phases, shifts, charge, harmonics):
         raise MeasureError("phases and shifts must be finite")
     if np.any((phases < 0) | (phases > 1)):
         raise MeasureError("phases must lie in 0 .. 1")
-    if not charge != 0:
-        raise MeasureError("the kick charge must not be zero")
+    try:
+        charge = np.broadcast_to(np.asarray(charge, dtype=float), phases.shape)
+    except ValueError:
+        raise MeasureError("one charge is needed, or one for each kick") from None
+    if not (np.all(np.isfinite(charge)) and np.all(charge != 0)):
+        raise MeasureError("every kick charge must be finite and not zero")
     if phases.size < 2 * harmonics + 3:
         raise MeasureError(f"{phases.size} kicks are too few for {harmonics} harmonics")
     # Every part of the cycle must be sampled, or the fit swings freely there

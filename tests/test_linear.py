@@ -18,6 +18,24 @@ def test_gain_of_a_gaussian_error_matches_the_closed_form():
     assert linear.detector_gain(2 * sigma) == pytest.approx(found / 2, rel=0.01)
 
 
+def test_gain_of_a_laplacian_error_is_lower_by_its_known_factor():
+    # For a Laplacian error of rms sigma the mean of |e| is sigma / sqrt(2), so the gain is
+    # 1 / (sqrt(2) sigma), sqrt(pi) / 2 of the Gaussian's at the same rms
+    sigma = 4e-12
+    error = np.random.default_rng(11).laplace(0, sigma / math.sqrt(2), 400000)
+    found = linear.measured_gain(error, np.sign(error))
+    assert found == pytest.approx(1 / (math.sqrt(2) * sigma), rel=0.01)
+    assert found / linear.detector_gain(sigma) == pytest.approx(math.sqrt(math.pi) / 2, rel=0.01)
+
+
+def test_gain_spread_shrinks_with_the_run():
+    error = np.random.default_rng(5).normal(0, 3e-12, 1 << 18)
+    long = linear.gain_spread(error, np.sign(error), 16)
+    short = linear.gain_spread(error[:1 << 14], np.sign(error[:1 << 14]), 16)
+    assert long < 0.005
+    assert short / long == pytest.approx(4, rel=0.5)
+
+
 def test_gain_of_a_swapped_detector_is_negative():
     error = np.random.default_rng(3).normal(0, 1e-12, 10000)
     assert linear.measured_gain(error, -np.sign(error)) < 0
@@ -31,6 +49,14 @@ def test_gain_needs_a_positive_error():
         linear.measured_gain([1e-12, float("nan")], [1, -1])
     with pytest.raises(linear.LinearError):
         linear.measured_gain([1e-12, 2e-12], [1])
+    # lead as 0 and 1 rather than -1 and +1
+    with pytest.raises(linear.LinearError):
+        linear.measured_gain([1e-12, -2e-12], [1, 0])
+    with pytest.raises(linear.LinearError):
+        linear.measured_gain([0.0, 0.0], [1, -1])
+    for batches in (1, 3, True):
+        with pytest.raises(linear.LinearError):
+            linear.gain_spread([1e-12, -2e-12, 3e-12, 1e-12], [1, -1, 1, 1], batches)
 
 
 def test_closed_form_reduces_to_each_limit():
@@ -124,6 +150,46 @@ def test_solved_error_agrees_with_its_own_gain():
     sigma, gain = model.solve()
     assert gain == pytest.approx(linear.detector_gain(sigma))
     assert math.sqrt(model.error_variance(gain)) == pytest.approx(sigma, rel=1e-6)
+
+
+# DISTURBANCE OF THE TIME-DOMAIN RUN
+def test_disturbance_of_a_white_walk_is_white_with_its_variance():
+    # A walk of sigma a cycle is A / f^2 with sigma^2 = 2 pi^2 A T; the 20 folds leave it 1 % low
+    sigma, period = 1.2e-12, 1e-8
+    f = np.array([1e3, 1e10])
+    model = linear.Loop(period, 0.1, 0.01, 1e-15, oscillator=(f, sigma ** 2 / (2 * math.pi ** 2 * period) / f ** 2))
+    steps = model.disturbance(1 << 16, 3)
+    assert np.std(steps) == pytest.approx(sigma, rel=0.02)
+    assert abs(np.corrcoef(steps[1:], steps[:-1])[0, 1]) < 0.02
+    assert np.array_equal(steps, model.disturbance(1 << 16, 3))
+    assert not np.array_equal(steps, model.disturbance(1 << 16, 4))
+
+
+def test_disturbance_of_reference_jitter_is_its_first_difference():
+    model = linear.Loop(1e-8, 0.1, 0.01, 1e-15, reference=0.5e-12)
+    steps = model.disturbance(1 << 16, 3)
+    assert np.std(steps) == pytest.approx(math.sqrt(2) * 0.5e-12, rel=0.02)
+    assert np.corrcoef(steps[1:], steps[:-1])[0, 1] == pytest.approx(-0.5, abs=0.02)
+    assert abs(np.sum(steps)) < 1e-11
+
+
+def test_disturbance_of_a_flicker_spectrum_keeps_its_shape():
+    # Timing noise falling at 30 dB a decade gives steps whose density falls at 10 dB a decade
+    period = 1e-8
+    f = np.array([1e2, 1e10])
+    model = linear.Loop(period, 0.1, 0.01, 1e-15, oscillator=(f, 1e-20 / f ** 3))
+    steps = model.disturbance(1 << 16, 1)
+    density = np.abs(np.fft.rfft(steps)[1:]) ** 2
+    bins = np.arange(1, density.size + 1)
+    low, high = np.mean(density[(bins >= 64) & (bins < 128)]), np.mean(density[(bins >= 640) & (bins < 1280)])
+    assert 10 * np.log10(low / high) == pytest.approx(10, abs=1.5)
+
+
+def test_disturbance_refuses_too_few_cycles():
+    model = linear.Loop(1e-8, 0.1, 0.01, 1e-15, reference=0.5e-12)
+    for cycles in (8, 1e5, True):
+        with pytest.raises(linear.LinearError):
+            model.disturbance(cycles, 1)
 
 
 def test_stability_limit_of_a_proportional_loop():

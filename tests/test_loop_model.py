@@ -85,6 +85,26 @@ def test_latency_is_two_samples(settling):
     assert response[2] == pytest.approx(-(1 - settling / 10e-9) * 5 * STEP, abs=1e-18)
 
 
+def test_each_cycle_of_latency_delays_the_response_once():
+    parameters = lm.Parameters(gain_p=lm.register_gain(GAIN_2_CODES), gain_i=lm.register_gain(GAIN_EIGHTH_CODE),
+                               settling=0.0)
+    responses = {}
+    for latency in (2, 3):
+        runs = []
+        for error in (0.1e-12, -0.1e-12):
+            loop = lm.Loop(parameters, code=128, error=error, latency=latency)
+            loop.start_ladder(lm.TRACKING)
+            runs.append(loop.run(6))
+        responses[latency] = (runs[0].error - runs[0].error[0]) - (runs[1].error - runs[1].error[0])
+        assert list(runs[0].lead[:2]) == [True, True] and list(runs[1].lead[:2]) == [False, False]
+    assert responses[2][2] == pytest.approx(-5 * STEP, abs=1e-18)
+    assert responses[3][:3] == pytest.approx([0, 0, 0], abs=1e-20)
+    assert responses[3][3] == pytest.approx(-5 * STEP, abs=1e-18)
+    for latency in (1, 9, 2.0):
+        with pytest.raises(lm.ModelError):
+            lm.Loop(parameters, latency=latency)
+
+
 def test_noise_shaper_keeps_the_mean_of_the_word():
     parameters = lm.Parameters(gain_p=0, gain_i=0)
     word = round(128.3 * 4096)
@@ -290,6 +310,16 @@ def test_ring_noise_is_seeded_and_of_the_given_size():
     second = lm.Loop(parameters).run(4000)
     assert (first.error == second.error).all()
     assert np.std(np.diff(first.error)) == pytest.approx(2e-12, rel=0.05, abs=0)
+
+
+def test_a_disturbance_replaces_the_walk():
+    parameters = lm.Parameters(ring_sigma=2e-12, seed=7, gain_p=0, gain_i=0, settling=0.0)
+    steps = np.linspace(-1e-12, 1e-12, 50)
+    trace = lm.Loop(parameters).run(50, disturbance=steps)
+    assert np.diff(trace.error) == pytest.approx(steps[:-1], abs=1e-20)
+    for bad in (steps[:49], np.where(steps > 0.5e-12, np.nan, steps)):
+        with pytest.raises(lm.ModelError):
+            lm.Loop(parameters).run(50, disturbance=bad)
 
 
 # GARBLED INPUT

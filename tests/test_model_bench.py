@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import blocks, loop_model, model_bench, noise_plot, oscillator
+from model import blocks, linear, loop_model, model_bench, noise_plot, oscillator
 from model.measure import MeasureError
 
 WEIGHTS = np.array([0.035, 0.067, 0.145, 0.29, 0.60, 1.2])
@@ -229,6 +229,139 @@ def test_printed_values_are_read_once():
 def test_crystal_floor_gives_half_a_picosecond():
     # -150 dBc/Hz up to 50 MHz is 3.16e-4 rad rms at 100 MHz
     assert model_bench.crystal_jitter() == pytest.approx(math.sqrt(2e-15 * 50e6) / (2 * math.pi * 1e8), rel=1e-9)
+
+
+# IMPULSE SENSITIVITY FROM WAVEFORMS
+def isf(phase):
+    return -300.0 - 550.0 * np.cos(2 * np.pi * phase) + 100.0 * np.sin(2 * np.pi * phase)
+
+
+def kicked_wave(step=2e-12):
+    """Ring nodes of a 1 ns ring that each kick of the kick deck delays by the known sensitivity."""
+    times, charges = blocks.kick_times(), blocks.kick_charges()
+    stop = times[-1] + blocks.KICK_SPACING + blocks.KICK_QUIET
+    t = np.arange(0, stop, step)
+    start = 0.2e-9
+    delay = np.zeros_like(t)
+    for at, charge in zip(times, charges):
+        phase = ((at - start - delay[np.searchsorted(t, at)]) / 1e-9) % 1.0
+        delay = np.where(t > at, delay + isf(phase) * charge, delay)
+    cycles = (t - start - delay) / 1e-9
+    wave = {"time": t, "v(vring)": np.full_like(t, 1.1)}
+    for name, lag in (("n1", 0.0), ("n2", 2 / 3), ("n3", 1 / 3)):
+        wave[f"v(xring.{name})"] = 0.55 + 0.5 * np.sin(2 * np.pi * (cycles - lag))
+    return wave, times, charges, stop
+
+
+def test_sensitivity_from_kicked_ring_nodes():
+    wave, times, charges, stop = kicked_wave()
+    kicks = blocks.kicks_from(wave, times, charges, stop)
+    assert kicks.node.coefficients[:3] == pytest.approx([-300.0, -550.0, 100.0], rel=0.01)
+    assert np.abs(kicks.node.coefficients[3:]).max() < 5
+    assert kicks.node.residue < 0.03 * kicks.node.rms
+    assert kicks.period == pytest.approx(1e-9, rel=1e-4)
+    assert kicks.delays["n2"] == pytest.approx(2 / 3, abs=1e-3)
+    assert kicks.delays["n3"] == pytest.approx(1 / 3, abs=1e-3)
+
+
+def test_sensitivity_from_a_garbled_wave_fails():
+    wave, times, charges, stop = kicked_wave()
+    cut = dict(wave, **{"v(xring.n1)": np.where((wave["time"] > 100e-9) & (wave["time"] < 101.5e-9), 0.0,
+                                                wave["v(xring.n1)"])})
+    with pytest.raises(MeasureError):
+        blocks.kicks_from(cut, times, charges, stop)
+    broken = dict(wave, **{"v(xring.n1)": np.where(wave["time"] > 150e-9, np.nan, wave["v(xring.n1)"])})
+    with pytest.raises(MeasureError):
+        blocks.kicks_from(broken, times, charges, stop)
+    with pytest.raises(KeyError):
+        blocks.kicks_from({name: value for name, value in wave.items() if name != "v(xring.n2)"}, times, charges, stop)
+
+
+# BIAS SHARE
+OFFSETS = np.geomspace(1e3, 1e9, 25)
+
+
+def spectra_at(ring_dbc, bias_dbc):
+    # A timing density c / f^2 gives 10 log10((2 pi f0)^2 c / 2) - 120 dBc/Hz at 1 MHz from 1 GHz
+    scale = {name: 2 * 10 ** ((level + 120) / 10) / (2 * np.pi * 1e9) ** 2 for name, level in
+             (("ring", ring_dbc), ("bias", bias_dbc), ("dac", -110.0))}
+    return {name: c / OFFSETS ** 2 for name, c in scale.items()}
+
+
+@pytest.mark.parametrize("ring_dbc, bias_dbc, below", [(-98.5, -67.4, -31.1), (-98.5, -108.0, 9.5)])
+def test_bias_share_is_the_ring_less_the_bias(ring_dbc, bias_dbc, below):
+    assert model_bench.bias_below_ring(OFFSETS, spectra_at(ring_dbc, bias_dbc)) == pytest.approx(below, abs=0.01)
+
+
+def test_bias_share_refuses_a_missing_or_garbled_spectrum():
+    spectra = spectra_at(-98.5, -108.0)
+    with pytest.raises(KeyError):
+        model_bench.bias_below_ring(OFFSETS, {"ring": spectra["ring"]})
+    for bad in (np.where(OFFSETS > 1e6, np.nan, spectra["bias"]), -spectra["bias"], spectra["bias"][:-1]):
+        with pytest.raises(linear.LinearError):
+            model_bench.bias_below_ring(OFFSETS, dict(spectra, bias=bad))
+
+
+# DETECTOR GAIN OF THE TRACKING RUN
+@pytest.mark.parametrize("solved, measured, which", [(1.0, 0.85, "measured"), (1.0, 1.15, "measured"),
+                                                     (1.0, 0.95, "solved"), (1.0, 1.05, "solved")])
+def test_rows_take_the_measured_gain_beyond_ten_percent(solved, measured, which):
+    gain, found = model_bench.chosen_gain(solved * 0.3e12, measured * 0.3e12)
+    assert found == which
+    assert gain == pytest.approx((measured if which == "measured" else solved) * 0.3e12)
+    with pytest.raises(linear.LinearError):
+        model_bench.chosen_gain(0.3e12, -0.3e12)
+
+
+def walk_loop(sigma, latency=2):
+    parameters = loop_model.Parameters(kdco=0.43e6, settling=0.9e-9)
+    f = np.array([1e3, 1e10])
+    density = sigma ** 2 / (2 * np.pi ** 2 * loop_model.REF_PERIOD) / f ** 2
+    return parameters, linear.from_parameters(parameters, delay=latency, sources={"ring": (f, density)},
+                                              shaper=linear.SHAPER_RMS)
+
+
+def test_tracking_run_of_a_white_walk_agrees_with_the_solve():
+    # A walk of 1.2 ps a cycle against a 1.6 ps proportional step keeps the error near Gaussian
+    parameters, model = walk_loop(1.2e-12)
+    tracking = model_bench.tracking_run(model, parameters, 128.3, 2, cycles=1 << 16)
+    sigma, solved = model.solve()
+    assert tracking.slips == 0
+    assert tracking.spread < 0.03
+    assert tracking.gain / solved == pytest.approx(1.0, abs=0.1)
+    assert tracking.rms == pytest.approx(sigma, rel=0.1)
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("share, which", [(0.8, "measured"), (1.2, "measured"), (0.95, "solved")])
+def test_rows_are_printed_at_the_chosen_gain(capsys, share, which):
+    parameters, model = walk_loop(1.2e-12)
+    solved = model.solve()[1]
+    model_bench.loop_figures(model, model_bench.Tracking(share * solved, 0.01, 3e-12, 0))
+    found = printed_figures(capsys.readouterr().out)
+    gain, other = (share * solved, solved) if which == "measured" else (solved, share * solved)
+    assert found["bandwidth_mhz"] == pytest.approx(model.bandwidth(gain) / 1e6, abs=0.006)
+    assert found["phase_margin_deg"] == pytest.approx(model.margin(gain)[0], abs=0.06)
+    named = "solved_gain_" if which == "measured" else "measured_gain_"
+    assert found[f"{named}bandwidth_mhz"] == pytest.approx(model.bandwidth(other) / 1e6, abs=0.006)
+    assert found["detector_gain_ratio"] == pytest.approx(share, abs=0.001)
+
+
+def test_no_rows_after_a_slipping_tracking_run(capsys):
+    parameters, model = walk_loop(1.2e-12)
+    with pytest.raises(linear.LinearError):
+        model_bench.loop_figures(model, model_bench.Tracking(model.solve()[1], 0.01, 3e-12, 2))
+    assert "phase_margin_deg" not in printed_figures(capsys.readouterr().out)
+
+
+def test_tracking_run_of_a_large_walk_reads_below_the_solve():
+    # A walk of five proportional steps a cycle makes the error nearly Laplacian
+    parameters, model = walk_loop(8e-12)
+    tracking = model_bench.tracking_run(model, parameters, 128.3, 2, cycles=1 << 16)
+    assert tracking.gain / model.solve()[1] < 0.9
 
 
 # TIME-DOMAIN MODEL CALLS

@@ -41,6 +41,52 @@ def test_sensitivity_of_a_known_oscillator():
     assert fitted.rms == pytest.approx(math.sqrt(300 ** 2 + (550 ** 2 + 100 ** 2) / 2), rel=1e-3)
 
 
+def alternating(first=1.0):
+    return first * CHARGE * np.where(np.arange(KICKS.size) % 2 == 0, 1.0, -1.0)
+
+
+def signed_edges(charges, settling=0.0):
+    """Edges kicked by charges of either sign, on a ring whose period falls by settling over 60 ns."""
+    count = np.arange(190)                # as far as the kick deck runs
+    edges = 40e-9 + count * PERIOD
+    edges = edges - settling * 60 * (1 - np.exp(-(edges - edges[0]) / 60e-9))
+    phases = ((KICKS - 40e-9) / PERIOD) % 1.0
+    for at, phase, charge in zip(KICKS, phases, charges):
+        edges[edges > at] += known(phase) * charge
+    return edges, phases
+
+
+def test_a_slow_settling_of_the_ring_needs_the_drift_terms():
+    edges, phases = signed_edges(alternating(), settling=0.5e-12)
+    quadratic = noise.fit_sensitivity(phases, noise.kick_shifts(edges, KICKS, 2.5e-9)[0], alternating(), 3)
+    quartic = noise.fit_sensitivity(phases, noise.kick_shifts(edges, KICKS, 2.5e-9, drift=4)[0], alternating(), 3)
+    assert quartic.coefficients[:3] == pytest.approx(SENSITIVITY, rel=0.01)
+    assert quartic.residue < 0.02 * quartic.rms
+    assert quadratic.residue > 5 * quartic.residue
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(edges, KICKS, 2.5e-9, drift=0)
+
+
+@pytest.mark.parametrize("first", [1.0, -1.0])
+def test_kicks_of_alternating_sign_give_the_same_sensitivity(first):
+    edges, phases = signed_edges(alternating(first))
+    shifts, _, _ = noise.kick_shifts(edges, KICKS, 2.5e-9, drift=4)
+    fitted = noise.fit_sensitivity(phases, shifts, alternating(first), 3)
+    assert fitted.coefficients[:3] == pytest.approx(SENSITIVITY, rel=1e-3)
+    # Read with one charge for all, the same kicks make no sense
+    assert noise.fit_sensitivity(phases, shifts, CHARGE, 3).residue > 0.5 * fitted.rms
+    for bad in (alternating()[:-1], np.where(np.arange(KICKS.size) == 3, 0.0, alternating())):
+        with pytest.raises(MeasureError):
+            noise.fit_sensitivity(phases, shifts, bad, 3)
+
+
+def test_a_kick_that_makes_a_node_cross_twice_leaves_the_fit_alone():
+    edges, phases = kicked_edges(KICKS)
+    inside = np.flatnonzero((edges > KICKS[5]) & (edges < KICKS[5] + 2.5e-9))[0]
+    doubled = np.sort(np.append(edges, edges[inside] + 25e-12))
+    assert noise.kick_shifts(doubled, KICKS, 2.5e-9)[0] == pytest.approx(noise.kick_shifts(edges, KICKS, 2.5e-9)[0])
+
+
 def test_an_advancing_kick_reads_negative():
     # Positive charge that speeds the edge must give a negative shift; a swapped sign shows
     edges, _ = kicked_edges(KICKS)
@@ -58,7 +104,9 @@ def test_phase_of_a_kick_in_its_cycle():
 def test_sensitivity_readers_refuse_bad_input():
     edges, phases = kicked_edges(KICKS)
     with pytest.raises(MeasureError):
-        noise.kick_shifts(np.delete(edges, 100), KICKS, 2.5e-9)          # a lost edge
+        noise.kick_shifts(np.delete(edges, 10), KICKS, 2.5e-9)           # a lost edge
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(np.sort(np.append(edges, edges[10] + 30e-12)), KICKS, 2.5e-9)    # a doubled edge
     with pytest.raises(MeasureError):
         noise.kick_shifts(edges[:10], KICKS, 2.5e-9)                     # kicks after the edges
     with pytest.raises(MeasureError):
