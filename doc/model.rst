@@ -44,9 +44,9 @@ code bits driven through 1 kohm. Frequencies are taken from ``clk_out`` over
      - Latest settling of ``lead`` after the rising ``ref`` edge, and the
        latency D
    * - Impulse sensitivity
-     - 36 kicks of 3 fC into ring node ``n1`` in one 230 ns transient at the
-       lock band and code, 4.618 ns apart
-     - Edge shift per coulomb against the phase of the cycle, five harmonics
+     - 36 kicks of 12 fC, alternately positive and negative, into ring node
+       ``n1`` in one 230 ns transient at the lock band and code, 4.618 ns apart
+     - Edge shift per coulomb against the phase of the cycle, seven harmonics
    * - Device noise
      - ``.noise`` of the ring with ``n1``, ``n2``, ``n3`` and ``vring`` held
        at 8 bias points of the cycle, and of the DAC and bias with ``vring``
@@ -68,6 +68,65 @@ flop's setup) before it gives D = 2, and each further period adds one. A
 decision just after the next rising edge, as a retiming flop on the wrong edge
 would give, reads as D = 3 in the tests. ``lead`` is loaded by 5 fF of wire
 and 2 fF for the logic's sampling flop.
+
+The kick transient starts from the operating point with the bias on, so the
+ring is still settling while it is kicked. Its period fell by about 0.9 ps over
+the first 50 ns at ff_cold. The shifts are therefore fitted with a drift of the
+phase up to the fourth Legendre polynomial over the run, beside one period, the
+divider's ten-edge pattern and one step a kick. Kicks of one sign add up to a
+steady frequency shift, which such a drift can absorb, so the kicks alternate in
+sign and each shift is divided by its own charge. The edges are the rising
+crossings of ``n1`` itself at half of ``vring``. The level restorer's output
+crosses in one or two 19.7 ps steps and its interpolated edges scatter by about
+0.3 ps, while ``n1`` takes many steps and scatters by 0.03 to 0.06 ps. Edges
+within 2.5 ns after a kick are left out, and a kick that makes ``n1`` cross
+twice there does not upset the count.
+
+The earlier fit (3 fC of one sign, edges of ``dco_clk``, a quadratic drift,
+five harmonics) left misfits of 11.8, 23.1 and 51.3 % at tt, ss_hot and
+ff_cold. Each of its errors was a fixed time rather than a share of the shift,
+so it weighed most at ff_cold, where the heavy lock band (29) gives the smallest
+sensitivity (about 450 s/C rms against 540 at tt and 650 at ss_hot):
+
+- the edges of ``dco_clk`` scattered by 0.29 ps at ff_cold;
+- the settling drift left a trend from -0.7 to +1.0 ps through the shifts in
+  the order of the kicks;
+- with kicks of 1e-21 C the fitted shifts were still 0.36 ps rms at ff_cold and
+  0.19 ps at tt, the simulator's own response to the kicks' breakpoints and the
+  drift left over.
+
+The charge was checked by running the kick deck alone at each corner, outside
+the bench but with the corner's model files, at the bench's lock band and code,
+with 6, 12 and 24 fC (this tree's cells, with the bias line of 2 kohm and
+4.1 pF). The misfits were as follows, and the fitted sensitivity at 6 and 24 fC
+differed from that at 12 fC by the rms share given. Its mean moved by 1.1 % or
+less, and by 3.2 % at 24 fC at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kick charge
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 6 fC: misfit, difference from 12 fC (%)
+     - 4.9, 2.2
+     - 5.2, 2.7
+     - 14.7, 7.3
+   * - 12 fC: misfit (%)
+     - 5.4
+     - 4.4
+     - 8.6
+   * - 24 fC: misfit, difference from 12 fC (%)
+     - 6.0, 1.2
+     - 16.0, 6.4
+     - 5.8, 3.0
+
+At 24 fC at ss_hot one negative kick arrived just as ``n1`` crossed upward and
+pulled it back across, a large-signal event that put that kick 12 ps off the
+fit. Without it the misfit there is 5.0 % and the difference 1.9 %. 12 fC is
+therefore used, half the charge at which the lightest node (ss_hot, band 6)
+stops being linear.
 
 Fitting
 -------
@@ -99,6 +158,11 @@ silent in transient and there is no periodic noise analysis.
   bias line (the noise of a DAC fed from ``pbias``, less that of the same DAC
   from a noiseless copy of ``pbias``).
 - The random walk a reference cycle is the white part of all three.
+
+The bias's share is printed as ``bias_below_ring_db``, the ring's own phase
+noise at 1 MHz less that of the bias, so that a positive value means that the
+bias lies below the ring. The bias term holds every device of the bias
+generator, its filter resistor included.
 
 Linear loop
 -----------
@@ -133,13 +197,35 @@ Cold start and the ramps call ``loop_model.cold_start`` (with 0 and 2 forced
 retries, the worse of the two) and ``loop_model.ramp`` (-40 to 125 C and back
 at 5 C/ms with the measured random walk).
 
+Detector gain
+-------------
+
+The solved gain assumes a Gaussian error at the detector. It is checked against
+the time-domain model held in tracking gear at the corner's operating point:
+the measured DAC gain and code delay, the measured latency, the centre code of
+the lock measurement, seed 1, 4096 cycles to settle and 258048 cycles measured.
+The noise is the linear loop's own. The free-running edge-time densities of
+ring, DAC and bias, folded as the reference samples them, are turned into a
+seeded sequence of steps a cycle in frequency, and the reference's white jitter
+enters as its first difference. The detector quantisation and the noise
+shaper are the model's own.
+
+The measured gain is the mean of error times decision over the mean squared
+error. Its spread is the standard error from 16 consecutive batches. Where the
+measured gain differs from the solved one by more than 10 %,
+``phase_margin_deg`` and ``bandwidth_mhz`` are given at the measured gain and
+the solved gain's figures are printed as ``solved_gain_*``. Otherwise they are
+given at the solved gain, and the measured gain's as ``measured_gain_*``.
+``jitter_ps`` is always at the solved gain. A tracking run that slips an output
+period gives no row figure.
+
 Results
 -------
 
 These figures come from ``signoff sim signoff/pll.toml model`` at each corner
-on the schematic, run on the tree of commit 4ab6114 just before its CI run,
-which gave the same figures. Phase noise and jitter are estimates. The three
-runs shared the machine with other simulations, so their times are high.
+on the schematic, one corner at a time, on the tree of commit ccdc8f0. Phase
+noise, jitter and the detector figures are estimates. The runs shared the
+machine with other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -172,71 +258,154 @@ runs shared the machine with other simulations, so their times are high.
      - 5.292, 2
      - 5.377, 2
      - 5.224, 2
-   * - Impulse sensitivity fit misfit (% of its rms)
-     - 11.8
-     - 23.1
-     - 51.3
-   * - Phase noise at 1 MHz, ring, DAC, bias (dBc/Hz, estimate)
-     - -98.5, -103.4, -67.4
-     - -97.9, -101.8, -66.8
-     - -98.5, -104.4, -67.7
-   * - Random walk a reference cycle (fs, estimate)
-     - 1178
-     - 1377
-     - 996
-   * - Without the bias noise: detector rms (ps), margin (deg), bandwidth (MHz), jitter (ps, estimate)
-     - 2.95, 54.4, 3.49, 2.87
-     - 3.34, 54.8, 3.11, 3.26
-     - 2.74, 53.8, 3.93, 2.67
+   * - Impulse sensitivity fit misfit (% of its rms), edge misfit (fs)
+     - 5.4, 30
+     - 4.4, 35
+     - 8.6, 62
+   * - Phase noise at 1 MHz, ring, DAC, bias (dBc/Hz)
+     - -99.2, -103.4, -67.4
+     - -97.8, -101.8, -66.8
+     - -99.7, -104.4, -67.7
+   * - Bias below the ring at 1 MHz (dB)
+     - -31.8
+     - -31.0
+     - -32.0
+   * - Random walk a reference cycle (fs)
+     - 1115
+     - 1402
+     - 960
+   * - Tracking run with every source: detector rms (ps), output slips
+     - 2220, 2637
+     - 2209, 2204
+     - 2345, 2559
+   * - Without the bias noise: detector gain measured, solved (1/ps), ratio
+     - 0.2738, 0.2832, 0.967
+     - 0.2290, 0.2364, 0.969
+     - 0.2887, 0.3044, 0.948
+   * - Without the bias noise: detector rms measured, solved (ps)
+     - 2.91, 2.82
+     - 3.42, 3.37
+     - 2.78, 2.62
+   * - Without the bias noise, at the solved gain: margin (deg), bandwidth (MHz), jitter (ps)
+     - 54.0, 3.65, 2.74
+     - 54.9, 3.08, 3.30
+     - 53.3, 4.11, 2.54
    * - Cold start, worst of 0 and 2 retries (us)
      - 17.66
      - 16.30
      - 17.69
    * - Ramp up: slips, peak (ps), hops
-     - 0, 19.5, 0
-     - 0, 24.4, 0
-     - 2, 1606, 2
-   * - Ramp down: slips, peak (ps), hops
-     - 0, 18.7, 0
+     - 0, 15.9, 0
      - 0, 21.8, 0
-     - 0, 186.5, 2
+     - 2, 1720, 2
+   * - Ramp down: slips, peak (ps), hops
+     - 0, 16.6, 0
+     - 0, 22.4, 0
+     - 0, 189.2, 2
    * - Ring transient (us)
      - 2.76
      - 3.01
      - 3.75
    * - Wall, CPU time (s)
-     - 775, 1318
-     - 774, 1323
-     - 1053, 1792
+     - 971, 1674
+     - 997, 1661
+     - 1236, 2280
 
-The bias line's noise dominates at every corner. It puts about -67 dBc/Hz at
-1 MHz on the ring, about 30 dB above the ring's own devices, and falls away
-only above 3 MHz, inside the loop's bandwidth. No rms error then agrees with
-the loop's own noise: with the gain set for 10 ps, the bias noise alone gives
-71 to 77 ps rms at the detector, against 3.3 to 3.6 ps from the ring and 2.7
-to 3.0 ps from the DAC. The bench therefore prints no phase margin, bandwidth
-or jitter, and says why. It prints the loop without the bias noise under names
-that no row reads. At the tracking gain of 0.1875 code that loop gives 53.8
-to 54.8 deg and 3.1 to 3.9 MHz. At the earlier 0.375 code it was set by its
-own dither, at 6.4 to 7.3 MHz and 45 to 49 deg. The time-domain model's random walk carries only the
-white noise, so its cold start and ramps do not see the bias line's flicker.
+The bias line's noise dominates at every corner. It lies 31 to 32 dB above
+the ring's own devices at 1 MHz, where it must lie 6 dB below, and falls away
+only above 3 MHz, inside the loop's bandwidth. With the gain set for 10 ps the
+bias noise alone gives 108 to 120 ps rms at the detector, against 3.6 to
+4.3 ps from the ring and 2.7 to 3.2 ps from the DAC, so no rms error agrees
+with the loop's own noise. The tracking run with every source slips over 2000
+output periods. The bench therefore prints no phase margin, bandwidth or
+jitter, and says why. It prints the loop without the bias noise under names
+that no row reads.
 
-At ff_cold the rising ramp slips 2 output periods with a 1.6 ns peak over 2
-band hops, and the falling ramp holds with a 187 ps peak, because the bank's
-carry steps are larger than its bit-0 steps (see the failure notes). At tt and
-ss_hot the ramps need no hop.
+Without the bias noise the measured detector gain lies 3 to 5 % below the
+solved one at every corner, inside the 10 % bound, so margin and bandwidth are
+taken at the solved gain. Their figures at the measured gain differ by at most
+0.6 deg and 0.21 MHz. The random walk here is 1.1 to 1.7 times the tracking
+gear's proportional step (0.81 to 0.85 ps), well short of the walk of five
+steps at which the Gaussian gain was found 22 % high. The time-domain model's
+random walk carries only the white noise, so its cold start and ramps do not
+see the bias line's flicker.
+
+The ramp peaks at tt and ss_hot moved by 1 to 4 ps from the runs before this
+fit of the impulse sensitivity, because the measured random walk moved with it
+(1178 to 1115 fs at tt). The cold starts did not change. At ff_cold the rising
+ramp slips 2 output periods with a 1.7 ns peak over 2 band hops, and the
+falling ramp holds with a 189 ps peak, because the bank's carry steps are
+larger than its bit-0 steps (see the failure notes). At tt and ss_hot the
+ramps need no hop.
 
 Each table also measures, at its lock code, every band between the lowest and
 the highest lock band of the three temperatures and one either side, and the
 fitted rows are scaled to them. The fit misses those bands by up to 0.76 %
 at ff_cold, 0.47 % at tt and 0.25 % at ss_hot.
 
-The ring's impulse sensitivity is the least certain measurement. Its five
-harmonics leave a misfit of 12 % of its rms at tt, 23 % at ss_hot and 51 % at
-ff_cold, where the edge fit also leaves its largest misfit (0.29 ps rms).
+The kick transient is as long as before (229 ns), so the bench's time is
+unchanged. It takes 2.8 to 3.8 us of ring transient a corner, the measured
+bands included, and 16 to 21 minutes on this shared machine, where the same
+bench before this change took 27 minutes at ff_cold on the same day. The
+tracking runs add a few seconds.
 
-The bench takes 2.8 to 3.8 us of ring transient a corner, the measured bands
-included. On this shared machine that cost 1318 to 1792 s of CPU a corner, so
-the 15-minute budget is not held at any corner.
+Runs with the quiet line
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+To see the row figures that the bias blocks, the bench was also run at each
+corner on the same tree with the bias generator of commit 2657863 (the 2 Mohm
+and 15 pF line that was not kept, see the failure notes) in place of the
+branch's. That cell was not committed, so these figures name no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Impulse sensitivity fit misfit (%)
+     - 5.9
+     - 3.3
+     - 7.9
+   * - Phase noise at 1 MHz, ring, bias (dBc/Hz), bias below the ring (dB)
+     - -99.2, -108.5, 9.3
+     - -97.8, -108.3, 10.5
+     - -99.7, -108.3, 8.6
+   * - Detector gain measured, solved (1/ps), ratio
+     - 0.2780, 0.2820, 0.986
+     - 0.2277, 0.2351, 0.969
+     - 0.3031, 0.3039, 0.998
+   * - Spread of the measured gain (%)
+     - 0.40
+     - 0.56
+     - 0.37
+   * - At the solved gain: margin (deg), bandwidth (MHz), jitter (ps)
+     - 54.5, 3.63, 2.75
+     - 55.1, 3.08, 3.32
+     - 53.6, 4.04, 2.55
+   * - At the measured gain: margin (deg), bandwidth (MHz)
+     - 54.6, 3.58
+     - 55.2, 2.98
+     - 53.6, 4.03
+   * - Cold start (us)
+     - 18.71
+     - 18.69
+     - 17.67
+   * - Ramp up, down: slips
+     - 0, 0
+     - 0, 0
+     - 2, 8
+   * - Wall time (s)
+     - 1032
+     - 1126
+     - 1768
+
+With the quiet line the bias lies 8.6 to 10.5 dB below the ring, the tracking
+runs hold without a slip, and the two gains agree within 3.1 %, so the row
+figures took the solved gain at every corner.
+
+The phase noise figure below is from the tt run of the first table, free
+running by source.
 
 .. image:: figures/phase_noise.png
