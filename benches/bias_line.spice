@@ -106,7 +106,8 @@ print dac_ua_per_code
 
 * COLD START
 * From the operating point with the bias off, the enable rises at ten, and
-* the line is judged for 1 us from the end of the 64-cycle wait.
+* the line is judged for 1 us from the end of the 64-cycle wait. The error
+* from 0.55 us to the end of the wait is printed beside it.
 alterparam en_from=0
 alterparam code_from=128
 alterparam code_to=128
@@ -118,6 +119,9 @@ meas tran opened when v(xbias.bypass)=$&vth fall=1
 let fast_start_ns = (opened - enabled) * 1e9
 print fast_start_ns
 let error = abs(i(vmeter) - $settled_128) / $per_code
+let from = enabled + 550n
+let to = enabled + $wait
+meas tran early_error_codes max error from=$&from to=$&to
 let from = enabled + $wait
 let to = from + $hold
 meas tran wait_error_codes max error from=$&from to=$&to

@@ -45,8 +45,8 @@ xn3 praw nout vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=2 m=36 as=0.58 ad=0.58 ps=
 xp4 praw praw vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=1 m=91 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ sets the DAC unit current; strong, so the line charges fast through the bypass
 
 * QUIET LINE
-* The line is sized by its noise. 3.7 Mohm with 13.4 pF on pbias (the
-* capacitor below and about 2.8 pF of DAC gates) puts the resistor's own
+* The line is sized by its noise. 3.7 Mohm with 13.1 pF on pbias at tt (the
+* capacitor below and about 3 pF of DAC gates) puts the resistor's own
 * noise and the multiplier's under the ring's devices at 1 MHz. The
 * capacitor is the gate of a pmos in inversion, three times the density of
 * MIM, referred to vdda like the source gates.
@@ -58,15 +58,15 @@ xcf vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 L=10 W=10 m=16 as=2.9 ad=2.9 ps
 * dummy sit in a p-well of their own on praw, in deep n-well, because their
 * junctions to the substrate leaked 46 pA out of pbias at ss and 125 C, which
 * held the line 2.6 codes low. The dummy's width cancels the switch's charge
-* to within 0.02 code at all three corners; a 0.2 um error in it costs about
+* to within 0.05 code at all three corners; a 0.2 um error in it costs about
 * 0.4 code.
-xsw praw bypass pbias praw sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 300 ohm at ss and 125 C, under the diode's 600 ohm
+xsw praw bypass pbias praw sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.5 to 1.3 kohm over the corners, near the output diode's 0.5 to 0.85 kohm
 xsd pbias bypassb pbias praw sky130_fd_pr__nfet_01v8 L=0.15 W=1.07 as=0.31 ad=0.31 ps=2.76 pd=2.76 $ dummy, about half the switch
 
 * TIMER
 * A copy of the unit current charges the ramp once the output mirror
-* conducts, so the bypass opens later where the line settles slower: 350,
-* 480 and 260 ns after the enable at tt, ss_hot and ff_cold.
+* conducts, so the bypass opens later where the line settles slower: 345,
+* 474 and 254 ns after the enable at tt, ss_hot and ff_cold.
 xt1 ramp praw vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one DAC unit of current
 xt2 ramp enb vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ clears the ramp while disabled
 xct ramp vssa sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 m=1 $ 0.87 pF

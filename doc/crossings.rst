@@ -59,7 +59,8 @@ Results
 
 Every figure below is from the schematic, with estimated wire loads. Each run
 is ``signoff sim benches/crossings.toml BENCH --corner CORNER`` with the
-options in the last column.
+options in the last column. The ``dco`` rows were run again with the
+cascoded DAC and the quiet bias line (Oscillator, Bias line and DAC).
 
 .. list-table::
    :header-rows: 1
@@ -72,37 +73,37 @@ options in the last column.
      - Run options
    * - dco
      - slow_cold, -40 C, 1.71 V
-     - f_low 290.9 MHz, f_high 1324.0 MHz, overlap 0.590
+     - f_low 289.3 MHz, f_high 1315.3 MHz, overlap 0.600
      - f_low at most 800, f_high at least 1000, overlap at least 0.333
      - met
      - ``--at temp=-40 --at vdd=1.71``
    * - dco
      - fast_hot_low, 125 C, 1.71 V
-     - f_low 548.4 MHz, f_high 1746.9 MHz, overlap 0.657
+     - f_low 551.1 MHz, f_high 1757.8 MHz, overlap 0.660
      - as above
      - met
      - ``--at temp=125 --at vdd=1.71``
    * - dco
      - ss_low_rc, 125 C, 1.71 V
-     - f_low 482.3 MHz, f_high 1518.6 MHz, overlap 0.671
+     - f_low 485.4 MHz, f_high 1524.5 MHz, overlap 0.668
      - as above
      - met
      - ``--at temp=125 --at vdd=1.71``
    * - dco
      - ss_low_rc, -40 C, 1.89 V
-     - f_low 517.2 MHz, f_high 1717.0 MHz, overlap 0.694
+     - f_low 515.6 MHz, f_high 1710.9 MHz, overlap 0.697
      - as above
      - met
      - ``--at temp=-40 --at vdd=1.89``
    * - dco
      - ff_high_rc, -40 C, 1.89 V
-     - f_low 349.9 MHz, f_high 1633.5 MHz, overlap 0.577
+     - f_low 348.3 MHz, f_high 1630.7 MHz, overlap 0.586
      - as above
      - met
      - ``--at temp=-40 --at vdd=1.89``
    * - dco
      - ff_high_rc, 125 C, 1.71 V
-     - f_low 355.0 MHz, f_high 1532.7 MHz, overlap 0.554
+     - f_low 355.0 MHz, f_high 1541.4 MHz, overlap 0.563
      - as above
      - met
      - ``--at temp=125 --at vdd=1.71``
@@ -168,12 +169,12 @@ figure, since it contains no kit passive.
 Notes
 -----
 
-- The least overlap at ff_high_rc, 125 C and 1.71 V is 0.554, below the
-  0.575 of ss_hot, the least over the signoff corners. It is well inside the
+- The least overlap at ff_high_rc, 125 C and 1.71 V is 0.563, below the
+  0.581 of ss_hot, the least over the signoff corners. It is well inside the
   specification's third, but under the 60 % that the band-step measurement
   assumes (Sampling-clock PLL: architecture, Operation and Budgets), and the
-  largest band step there is 113.9 codes. The hop margin clamp,
-  (255 - step - 24) / 2, is then 58 codes, which still covers its reset value
+  largest band step there is 112.1 codes. The hop margin clamp,
+  (255 - step - 24) / 2, is then 59 codes, which still covers its reset value
   of 16.
 - The detector's offset moves to -7.98 ps at slow_cold, against 1.83 ps at
   worst over the signoff corners. Mismatch was not run at the crossings. The

@@ -96,8 +96,8 @@ silent in transient and there is no periodic noise analysis.
 - A charge into ``vring`` shifts the edges by the DAC gain over the DAC
   current a code and over the carrier, whatever the phase. This carries the
   noise of the ring's own devices into ``vring``, of the DAC, and of the
-  bias line (the noise of a DAC fed from ``pbias``, less that of the same DAC
-  from a noiseless copy of ``pbias``).
+  bias line (the noise of a DAC fed from ``pbias`` and ``pcas``, less that of
+  the same DAC from noiseless copies of both at their operating points).
 - The random walk a reference cycle is the white part of all three.
 
 Linear loop
