@@ -23,7 +23,7 @@ condition.
 temperature and cancels the multiplier's own rise, so the top frequency at tt
 and 1.71 V moves only from 1561 to 1532 MHz between -40 and 125 C. An output
 mirror copies 18 times the branch current into a diode of 91 units, which
-sets the DAC's unit current through a quiet line of 3.7 Mohm and 13.4 pF to
+sets the DAC's unit current through a quiet line of 3.7 Mohm and 13.1 pF to
 ``pbias``.
 
 Bias line and DAC
