@@ -115,12 +115,22 @@ def level_at(offsets, density, at=PHASE_NOISE_AT):
 
 
 def bias_below_ring(offsets, spectra):
-    """The ring's own phase noise at 1 MHz less the bias's, dB; positive when the bias is below."""
+    """The ring's own phase noise at 1 MHz less the bias's, dB; positive when the bias is below.
+
+    The bias spectrum is a difference of two noise runs, so it can be zero far from 1 MHz,
+    where the bias is lost in the DAC's own noise, but the two offsets about 1 MHz must hold it.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    around = np.searchsorted(offsets, PHASE_NOISE_AT)
+    if not 0 < around < offsets.size:
+        raise linear.LinearError(f"the offsets do not reach across {PHASE_NOISE_AT:g} Hz")
     levels = {}
     for name in ("ring", "bias"):
         density = np.asarray(spectra[name], dtype=float)
-        if density.shape != np.shape(offsets) or not (np.all(np.isfinite(density)) and np.all(density > 0)):
-            raise linear.LinearError(f"the {name} spectrum is not positive and finite at every offset")
+        if density.shape != offsets.shape or not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+            raise linear.LinearError(f"the {name} spectrum is not finite and non-negative at every offset")
+        if not np.all(density[around - 1:around + 1] > 0):
+            raise linear.LinearError(f"the {name} spectrum is not positive about {PHASE_NOISE_AT:g} Hz")
         levels[name] = level_at(offsets, density)
     return levels["ring"] - levels["bias"]
 

@@ -297,9 +297,18 @@ def test_bias_share_refuses_a_missing_or_garbled_spectrum():
     spectra = spectra_at(-98.5, -108.0)
     with pytest.raises(KeyError):
         model_bench.bias_below_ring(OFFSETS, {"ring": spectra["ring"]})
-    for bad in (np.where(OFFSETS > 1e6, np.nan, spectra["bias"]), -spectra["bias"], spectra["bias"][:-1]):
+    near = np.abs(np.log(OFFSETS / 1e6)) < np.log(3)
+    for bad in (np.where(OFFSETS > 1e6, np.nan, spectra["bias"]), -spectra["bias"], spectra["bias"][:-1],
+                np.where(near, 0.0, spectra["bias"])):
         with pytest.raises(linear.LinearError):
             model_bench.bias_below_ring(OFFSETS, dict(spectra, bias=bad))
+
+
+def test_bias_share_takes_a_spectrum_that_vanishes_far_from_1_mhz():
+    # The bias is a difference of two noise runs and can read zero where the DAC's own noise hides it
+    spectra = spectra_at(-98.5, -108.0)
+    far = np.where(OFFSETS >= 1e8, 0.0, spectra["bias"])
+    assert model_bench.bias_below_ring(OFFSETS, dict(spectra, bias=far)) == pytest.approx(9.5, abs=0.01)
 
 
 # DETECTOR GAIN OF THE TRACKING RUN
