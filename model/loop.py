@@ -20,30 +20,40 @@ RATIO_BITS = {8: (0, 0, 0), 9: (1, 0, 0), 10: (0, 1, 0)}       # p0 p1 p2
 MAX_STEP = 19.7e-12           # off the 10 ns grid, so no step lands a rounding error short of a breakpoint
 
 # PRESET RUN
-RING_START = 60e-9            # ring start from the operating point
-BAND_SETTLE = 30e-9           # after a band change, for the open plates
+RING_START = 10e-9            # ring start from the operating point
+SEARCH_SETTLE = 5e-9          # the search only compares with the target, which a band step clears by 2 %
+SPAN = 10e-9                  # measured part of a search or slope point
+# A cleared band bit leaves its plates to one weak holder, and the last of
+# their pull decays with about 0.7 ns for each unit of the bit at tt (about
+# 20 ns for bit 5). A point that sets the code waits for the largest cleared bit.
+RELEASE_SETTLE = 3e-9         # for each unit of the largest cleared bit
 CODE_SETTLE = 12e-9           # after a code change alone
-SPAN = 10e-9                  # measured part of each step
 SLOPE_CODES = (96, 160)
+JUMP_SETTLE = 30e-9           # from a slope point into the local table, for the DAC's tail through the bias line
 CODE_STEP = 16                # for the equivalent delay of a code change
 STEP_SETTLED = 30e-9
 # Single-code steps of the DAC scatter by up to 2 to 1 about the mean slope
 # where the binary LSBs carry, and the phase step's recovery dithers the code
 # over the one code below the held lock point, so the model takes its gain
-# there. The whole loop holds up to half a code away from where the preset
-# run puts the target, which is why the held code and not the preset sets it.
-LOCAL_CODES = (-3, -2, -1, 0, 1)   # about the preset code
-LOCAL_SPAN = 30e-9            # whole divider periods
+# there. The CI runs held about 0.4 code below the crossing of the target at
+# tt and ff_cold, so the table covers a held code from 0.75 below to 0.5
+# above it, and the code under each.
+HELD_RANGE = (-0.75, 0.5)     # codes about the crossing
+LOCAL_SETTLE = 8e-9           # between neighbouring codes
+LOCAL_SPAN = 20e-9            # whole divider periods
+LOCAL_EXTRA = 4               # codes the table may grow by to reach and cover the crossing
 
 # LOOP RUN
 BURST_PERIOD = 0.5e-9
 BURST_START = 0.5e-9
 BURST_EDGES = 7               # two to release reset, four register writes, one to start
 REF_START = 10e-9             # first edge of the 100 MHz reference
-WAKE_CYCLES = 64               # the reset value; covers the bias start at ss_hot
+ENABLE_EDGE = BURST_EDGES - 1     # the start and bias_en come on the last burst edge
+# The loop starts with the bias off, as the logic's reset leaves it, so the
+# wait runs from a cold bias. The fast start of the filtered bias line is sized
+# to bring it within 0.25 code of its settled value this long after the enable.
+BIAS_SETTLED = 0.55e-6
 FIRST_RUNG = 4
-FIRST_DECISION = BURST_EDGES - 1 + WAKE_CYCLES    # reference edge whose comparison the filter takes first
-CHECK_EDGE = FIRST_DECISION - 3
 START_ERROR = 50e-12          # divided edge early at the first decision
 LADDER_CYCLES = 3 * 64        # rung 4, and one failed window gone up to rung 3 and back
 LOCK_WINDOW = 128
@@ -65,11 +75,19 @@ WANDER_LIMIT = 0.1            # codes
 SETTLE_WINDOW = 10e-9
 SETTLE_TOLERANCE = 1e-3
 
+# A step ends once half of it has been recovered and a few cycles more, or
+# after RECOVERY_CYCLES. The run pauses more often then, so that it stops
+# close to that point.
+RECOVERY_MARGIN = 4
+RECOVERY_PAUSE = 20e-9
+PROGRESS_SPAN = 0.1e-6        # simulated time between lines of the progress log
+
 LOOP_VECTORS = ["v(ref_src)", "v(ref_clk)", "v(div)", "v(lead)", "v(locked)", "v(bias_en)", "v(clk_out)", "i(vdda)"] \
     + [f"v(code{bit})" for bit in range(8)]
 
 # REGISTERS
-CTRL, BAND_PRESET, CODE_PRESET, WAKE = 0, 1, 2, 9
+CTRL, BAND_PRESET, CODE_PRESET, STATUS, WAKE = 0, 1, 2, 6, 9
+STATES = ("IDLE", "WAKE", "LADDER", "TRACK", "SEARCH", "FREQ", "ALIGN", "MEASURE")
 
 
 class BenchError(RuntimeError):
@@ -110,6 +128,54 @@ def source_changes(vdd, old, new):
     lines = [f"alter vb{bit} dc = {level(new[0] >> bit & 1, vdd)}" for bit in range(6) if (old[0] ^ new[0]) >> bit & 1]
     lines += [f"alter vd{bit} dc = {level(new[1] >> bit & 1, vdd)}" for bit in range(8) if (old[1] ^ new[1]) >> bit & 1]
     return lines
+
+
+# PROGRESS
+def status_fields(states):
+    """Fields of STATUS from the eprint states of the read port's nodes d_rd0 to d_rd7."""
+    value = 0
+    for bit in range(8):
+        state = states.get(f"d_rd{bit}")
+        if not isinstance(state, str) or state[:1] not in ("0", "1"):
+            raise BenchError(f"STATUS bit {bit} reads {state!r}")
+        value |= int(state[0]) << bit
+    return {"locked": value & 1, "cal_fail": value >> 1 & 1, "state": STATES[value >> 2 & 7], "hops": value >> 5}
+
+
+class Progress:
+    """Simulated time, what the run is doing and wall time, a line about every PROGRESS_SPAN."""
+
+    def __init__(self, path, clock):
+        self.file = open(path, "w", buffering=1)
+        self.clock = clock
+        self.run = None
+        self.next = 0.0
+
+    def line(self, run, now, text):
+        at = f"{now * 1e6:6.3f} us" if now is not None else " " * 9
+        self.file.write(f"{time.monotonic() - self.clock:6.0f} s  {run:<8}{at}  {text}\n")
+
+    def tick(self, run, now, text):
+        if run != self.run:
+            self.run, self.next = run, 0.0
+        if now >= self.next:
+            self.line(run, now, text)
+            self.next = (np.floor(now / PROGRESS_SPAN + 1e-6) + 1) * PROGRESS_SPAN
+
+    def close(self):
+        self.file.close()
+
+
+def loop_state(session, vdd):
+    """The sequencer's state from STATUS, and the DAC code, for a line of the progress log."""
+    try:
+        fields = status_fields(session.events([f"d_rd{bit}" for bit in range(8)]))
+        levels = session.values([f"v(code{bit})" for bit in range(8)], index=-1)
+    except (BenchError, SessionError) as error:
+        return f"status not read: {error}"
+    code = sum((levels[f"v(code{bit})"] > vdd / 2) << bit for bit in range(8))
+    return (f"{fields['state']}, locked {fields['locked']}, cal_fail {fields['cal_fail']}, "
+            f"hops {fields['hops']}, code {code}")
 
 
 # PRESETS
@@ -155,15 +221,24 @@ def preset_deck(setting, band, code):
     return "\n".join(lines) + "\n"
 
 
-class PresetSearch:
-    """Band and code for the target, searched in one transient that is altered as it runs."""
+def band_settle(old, new):
+    """Wait after a move from band old to band new before a point that sets the code."""
+    cleared = old & ~new
+    if not cleared:
+        return CODE_SETTLE
+    return max(CODE_SETTLE, RELEASE_SETTLE * (1 << (cleared.bit_length() - 1)))
 
-    def __init__(self, session, vdd, band, code):
+
+class PresetSearch:
+    """Frequencies at band and code, measured in one transient that is altered as it runs."""
+
+    def __init__(self, session, vdd, band, code, progress=None):
         self.session = session
         self.vdd = vdd
         self.band = band
         self.code = code
-        self.table = {}
+        self.progress = progress
+        self.mid = {}             # band: frequency at mid-code, from the search
 
     def set(self, band, code):
         lines = source_changes(self.vdd, (self.band, self.code), (band, code))
@@ -171,85 +246,152 @@ class PresetSearch:
             self.session.command(*lines)
         self.band, self.code = band, code
 
-    def frequency(self, band, code, span=SPAN):
-        if span == SPAN and (band, code) in self.table:
-            return self.table[band, code]
-        settle = BAND_SETTLE if band != self.band else CODE_SETTLE
+    def edges(self):
+        wave = self.session.vectors(["v(clk_out)"])
+        return measure.crossings(wave["time"], wave["v(clk_out)"], self.vdd / 2)
+
+    def measure(self, band, code, settle, span=SPAN):
         self.set(band, code)
         start = self.session.now() + settle
         self.session.run_to(start + span)
-        wave = self.session.vectors(["v(clk_out)"])
-        edges = measure.crossings(wave["time"], wave["v(clk_out)"], self.vdd / 2)
-        found = measure.window_frequencies(edges, start, start + span, span)[0]
-        if span == SPAN:
-            self.table[band, code] = found
+        found = measure.fitted_frequency(self.edges(), start, start + span)
+        if self.progress:
+            self.progress.tick("presets", self.session.now(), f"band {band}, code {code}, {found / 1e6:.3f} MHz")
         return found
 
+    def mid_code(self, band):
+        if band not in self.mid:
+            self.mid[band] = self.measure(band, 128, SEARCH_SETTLE)
+        return self.mid[band]
 
-def choose_preset(frequency, target):
-    """Band and code for the target from frequency(band, code), which falls with band and rises with code.
 
-    The band comes from a binary search at mid-code, as the sequencer runs it: the
-    highest band still above the target. Of that band and the next, the one whose
-    code for the target lies nearer mid-code is kept, with the code from a straight
-    line through two codes, checked once and corrected if it is a code or more off.
+def choose_band(frequency, target):
+    """Band whose mid-code frequency lies nearest the target, from frequency(band), which falls with band.
+
+    A binary search finds the highest band still above the target, as the sequencer's
+    does. Its points are short, so the pair about the target is checked and moved if
+    a point read near the boundary was misjudged.
     """
     band = 0
     for bit in reversed(range(6)):
-        if frequency(band | 1 << bit, 128) > target:
+        if frequency(band | 1 << bit) > target:
             band |= 1 << bit
-    if frequency(band, 128) < target:
-        raise BenchError(f"band 0 runs at {frequency(0, 128) / 1e6:.1f} MHz at mid-code, below the target")
+    for _ in range(4):
+        if band < 63 and frequency(band + 1) > target:
+            band += 1
+        elif band > 0 and frequency(band) <= target:
+            band -= 1
+        else:
+            break
+    if frequency(band) <= target:
+        raise BenchError(f"band 0 runs at {frequency(0) / 1e6:.1f} MHz at mid-code, below the target")
+    if band == 63 or frequency(band + 1) > target:
+        return band
+    return band if frequency(band) / target <= target / frequency(band + 1) else band + 1
 
-    best = None
-    for candidate in sorted({band, min(band + 1, 63)}):
-        low, high = (frequency(candidate, code) for code in SLOPE_CODES)
-        per_code = (high - low) / (SLOPE_CODES[1] - SLOPE_CODES[0])
-        if per_code <= 0:
-            raise BenchError(f"frequency does not rise with code in band {candidate}")
-        code = SLOPE_CODES[0] + (target - low) / per_code
-        if best is None or abs(code - 128) < abs(best[1] - 128):
-            best = (candidate, code, per_code)
-    band, code, per_code = best
+
+def line_code(points, target):
+    """Code at which a straight line through two (code, Hz) points reaches target, and its Hz a code."""
+    if len(points) != 2:
+        raise BenchError(f"two slope points are needed, got {len(points)}")
+    (low_code, low), (high_code, high) = sorted(points)
+    if high_code == low_code or not (high - low) / (high_code - low_code) > 0:
+        raise BenchError(f"frequency does not rise with code between codes {low_code} and {high_code}")
+    per_code = (high - low) / (high_code - low_code)
+    code = low_code + (target - low) / per_code
     if not -0.5 < code < 255.5:
-        raise BenchError(f"no band reaches {target / 1e6:.1f} MHz within its codes: best band {band}, code {code:.1f}")
-
-    code = int(round(code))
-    error = (target - frequency(band, code)) / per_code
-    if abs(error) >= 1:
-        code = int(np.clip(code + round(error), 0, 255))
-    return band, code, per_code
+        raise BenchError(f"no code reaches {target / 1e6:.1f} MHz: the slope points give code {code:.1f}")
+    return float(code), float(per_code)
 
 
-def measure_presets(setting, folder, target):
+def table_codes(centre):
+    """Codes that the local table needs for a crossing of the target at code centre."""
+    first = int(np.floor(centre + HELD_RANGE[0] - 1))
+    last = int(np.ceil(centre + HELD_RANGE[1]))
+    return list(range(max(first, 0), min(last, 255) + 1))
+
+
+def next_table_code(local, target, centre):
+    """The next code to measure: one that the crossing needs, or towards the target while none crosses it.
+
+    Returns None when the table covers what a crossing at centre needs; centre is
+    None while the table does not cross the target.
+    """
+    codes = sorted(local)
+    if centre is None:
+        below = all(local[code] < target for code in codes)
+        code = codes[-1] + 1 if below else codes[0] - 1
+        if not 0 <= code <= 255:
+            raise BenchError(f"the DAC range ends before the local table crosses {target / 1e6:.3f} MHz")
+        return code
+    missing = [code for code in table_codes(centre) if code not in local]
+    return min(missing, key=lambda code: abs(code - centre)) if missing else None
+
+
+def measure_local(frequency, estimate, target):
+    """Local table {code: Hz} about the target and its crossing, from frequency(code, first) for one code.
+
+    The table starts from the codes that the estimate needs and grows by up to
+    LOCAL_EXTRA codes until it covers the crossing's own needs. It is walked
+    downwards from the top, which the jump from the upper slope point reaches first,
+    so that the codes under the held code, which set the model's gain, are measured
+    furthest from that jump's tail.
+    """
+    local = {}
+    for index, code in enumerate(reversed(table_codes(estimate))):
+        local[code] = frequency(code, index == 0)
+    for extra in range(LOCAL_EXTRA + 1):
+        try:
+            centre = local_centre(local, target, estimate)
+        except BenchError:
+            centre = None
+        code = next_table_code(local, target, centre)
+        if code is None:
+            codes, frequencies = local_table(local)
+            if np.any(np.diff(frequencies) <= 0):
+                raise BenchError("the frequency falls with code in the local table: "
+                                 + " ".join(f"{code:.0f}:{value / 1e6:.4f}" for code, value in zip(codes, frequencies)))
+            return local, centre
+        if extra == LOCAL_EXTRA:
+            break
+        local[code] = frequency(code, False)
+    raise BenchError(f"the local table {sorted(local)} did not cover the crossing of {target / 1e6:.3f} MHz "
+                     f"within {LOCAL_EXTRA} extra codes")
+
+
+def measure_presets(setting, folder, target, progress=None):
     vdd = float(setting["vdd"])
     deck = folder / "presets.spice"
     deck.write_text(preset_deck(setting, 32, 128))
     with Session(deck, folder, "presets.log") as session:
-        session.start(f"tran {MAX_STEP} 2u 0 {MAX_STEP}", RING_START - SPAN - BAND_SETTLE)
-        search = PresetSearch(session, vdd, 32, 128)
-        band, code, per_code = choose_preset(search.frequency, target)
-        found = search.frequency(band, code)
+        session.start(f"tran {MAX_STEP} 2u 0 {MAX_STEP}", RING_START)
+        search = PresetSearch(session, vdd, 32, 128, progress)
 
-        # CODE STEP
-        at = session.now()
-        search.set(band, code + CODE_STEP if code + CODE_STEP <= 255 else code - CODE_STEP)
-        session.run_to(at + STEP_SETTLED + 2 * SPAN)
-        wave = session.vectors(["v(clk_out)"])
-        edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2)
-        delay = measure.step_delay(edges, at, at - SPAN, at + STEP_SETTLED, at + STEP_SETTLED + 2 * SPAN)
+        # BAND
+        band = choose_band(search.mid_code, target)
+
+        # SLOPE
+        points = []
+        for code in SLOPE_CODES:
+            points.append((code, search.measure(band, code, band_settle(search.band, band))))
+        estimate, per_code = line_code(points, target)
 
         # LOCAL GAIN
+        def local_point(code, first):
+            return search.measure(band, code, JUMP_SETTLE if first else LOCAL_SETTLE, LOCAL_SPAN)
+
+        local, centre = measure_local(local_point, estimate, target)
+        code = int(round(centre))
+
+        # CODE STEP
+        # The step leaves the last table point, whose window gives the line before it.
         at = session.now()
-        search.set(band, code + LOCAL_CODES[0])
-        session.run_to(at + STEP_SETTLED)
-        local = {}
-        for offset in LOCAL_CODES:
-            near = code + offset
-            if 0 <= near <= 255:
-                local[near] = search.frequency(band, near, LOCAL_SPAN)
+        last = search.code
+        search.set(band, last + CODE_STEP if last + CODE_STEP <= 255 else last - CODE_STEP)
+        session.run_to(at + STEP_SETTLED + 2 * SPAN)
+        delay = measure.step_delay(search.edges(), at, at - SPAN, at + STEP_SETTLED, at + STEP_SETTLED + 2 * SPAN)
         elapsed = session.now()
-    return Presets(band, code, found, per_code, delay, elapsed, local)
+    return Presets(band, code, local[code], per_code, delay, elapsed, local)
 
 
 def local_table(local):
@@ -299,7 +441,8 @@ def register_stimulus(path, band, code):
     """d_source file: reset, then the writes that set the presets and start the loop, one a burst edge.
 
     Inputs change in the low half of the burst clock, away from the edges that the logic
-    sees through the reference buffer.
+    sees through the reference buffer. The address is then left at STATUS, so that the
+    read port shows the sequencer's state for the progress log.
     """
     edges = burst_edges()
     ctrl = 1 | RATIO_FIELD[RATIO] << 1 | 1 << 3 | FIRST_RUNG << 5
@@ -307,7 +450,7 @@ def register_stimulus(path, band, code):
     rows = [(0.0, 0, 0, 0, 0), (edges[0] - BURST_PERIOD / 2, 1, 0, 0, 0)]
     for index, (address, value) in enumerate(writes):
         rows.append((edges[index + 1] + BURST_PERIOD / 2, 1, 1, address, value))
-    rows.append((edges[len(writes) + 1] + BURST_PERIOD / 2, 1, 0, 0, 0))
+    rows.append((edges[len(writes) + 1] + BURST_PERIOD / 2, 1, 0, STATUS, 0))
     lines = []
     for at, reset, write, address, value in rows:
         bits = [reset, write] + [address >> bit & 1 for bit in range(4)] + [value >> bit & 1 for bit in range(8)]
@@ -334,6 +477,20 @@ def reference_edge(index, delay=0.0):
     if index < BURST_EDGES:
         return float(burst_edges()[index])
     return REF_START + delay + (index - BURST_EDGES) * REF_PERIOD
+
+
+def wake_cycles(settled):
+    """Bias wait in reference cycles that puts the first decision at least settled after the enable."""
+    enable = reference_edge(ENABLE_EDGE)
+    cycles = BURST_EDGES - ENABLE_EDGE + max(int(np.ceil((enable + settled - REF_START) / REF_PERIOD - 1e-6)), 0)
+    if cycles > 255:
+        raise BenchError(f"a bias wait of {settled * 1e6:.2f} us needs {cycles} cycles, more than WAKE_CYCLES holds")
+    return cycles
+
+
+WAKE_CYCLES = wake_cycles(BIAS_SETTLED)
+FIRST_DECISION = ENABLE_EDGE + WAKE_CYCLES    # reference edge whose comparison the filter takes first
+CHECK_EDGE = FIRST_DECISION - 3
 
 
 def transistor_core(vdd, presets):
@@ -421,7 +578,7 @@ class LoopResult:
     transistor_time: float
 
 
-def loop_run(setting, folder, presets, core=transistor_core):
+def loop_run(setting, folder, presets, core=transistor_core, progress=None):
     vdd = float(setting["vdd"])
     stimulus = folder / "registers.txt"
     register_stimulus(stimulus, presets.band, presets.code)
@@ -430,6 +587,14 @@ def loop_run(setting, folder, presets, core=transistor_core):
     decision = reference_edge(FIRST_DECISION)
     last = decision + (LADDER_CYCLES + LOCK_WINDOW + 4) * REF_PERIOD
     with Session(deck, folder, "loop.log") as session:
+        def watch(session):
+            if progress:
+                progress.tick("loop", session.now(), loop_state(session, vdd))
+            return False
+
+        if progress:
+            session.span, session.watch = PROGRESS_SPAN, watch
+
         # OPEN-LOOP SEGMENT
         check = reference_edge(CHECK_EDGE) + 1e-9
         session.start(f"tran {MAX_STEP} {last + (HOLD_CYCLES + RECOVERY_CYCLES + 4) * REF_PERIOD:.6e} 0 {MAX_STEP}", check)
@@ -442,6 +607,9 @@ def loop_run(setting, folder, presets, core=transistor_core):
         settling = measure.settling_time(output, enable[0], SETTLE_WINDOW, SETTLE_TOLERANCE)
         windows = measure.window_frequencies(output, t[-1] - WANDER_WINDOWS * WANDER_WINDOW, t[-1], WANDER_WINDOW)
         wander = measure.wander(windows, presets.per_code)
+        if progress:
+            progress.line("loop", session.now(), f"open loop: settled {settling * 1e9:.0f} ns after the enable, "
+                                                 f"wander {wander:.3f} code rms")
         if wander > WANDER_LIMIT:
             raise BenchError(f"ring wander at a fixed code {wander:.3f} codes rms, above {WANDER_LIMIT}")
 
@@ -465,14 +633,51 @@ def loop_run(setting, folder, presets, core=transistor_core):
         step_at = float("nan")
         if session.values(["v(locked)"], index=-1)["v(locked)"] > vdd / 2:
             rise = session.now()
-            hold_end = rise + HOLD_CYCLES * REF_PERIOD
-            edge = REF_START + shift + np.ceil((hold_end - REF_START - shift) / REF_PERIOD) * REF_PERIOD
-            shift_reference(session, vdd, shift, shift + STEP, edge)
-            step_at = edge + REF_PERIOD + STEP
+            if progress:
+                progress.line("loop", rise, "locked rose")
+
+            # PHASE STEP
+            # The reference moves after the last held edge, so the next edge is the first one stepped.
+            held = held_edges(rise, shift)
+            shift_reference(session, vdd, shift, shift + STEP, held[-1])
+            step_at = held[-1] + REF_PERIOD + STEP
+            if progress:
+                progress.line("loop", session.now(), f"reference delayed by {STEP * 1e12:.0f} ps")
+
+            def recovered(session):
+                watch(session)
+                return recovery_done(session.vectors(["v(ref_clk)", "v(div)"], "recovery.raw"), vdd, step_at)
+
+            session.span, session.watch = RECOVERY_PAUSE, recovered
             session.run_to(step_at + RECOVERY_CYCLES * REF_PERIOD)
         transistor_time = session.now()
+        if progress:
+            progress.line("loop", transistor_time, "run ended")
         wave = session.vectors(LOOP_VECTORS, "loop.raw")
     return LoopResult(wave, shift, step_at, settling, wander, START_ERROR, transistor_time)
+
+
+def held_edges(rise, delay):
+    """Source times of the HOLD_CYCLES reference edges that follow a lock flag rising at rise."""
+    first = REF_START + delay + np.ceil((rise - REF_START - delay) / REF_PERIOD + 1e-9) * REF_PERIOD
+    return first + REF_PERIOD * np.arange(HOLD_CYCLES)
+
+
+def recovery_done(wave, vdd, step_at):
+    """Whether the phase error in wave has recovered half the step and RECOVERY_MARGIN cycles have followed.
+
+    Until the recovery can be measured the answer is no, and the run goes on to its
+    longest length, where the verdict measures it again.
+    """
+    try:
+        ref = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2)
+        ref = ref[ref > REF_START - REF_PERIOD / 4]
+        track = measure.phase_track(ref, measure.crossings(wave["time"], wave["v(div)"], vdd / 2))
+        cycles, _ = step_half_recovery(track, step_at - 0.3 * REF_PERIOD, BASELINE_CYCLES)
+    except measure.MeasureError:
+        return False
+    first = track.times[np.flatnonzero(track.times >= step_at - 0.3 * REF_PERIOD)[0]]
+    return bool(wave["time"][-1] >= first + (cycles + RECOVERY_MARGIN) * REF_PERIOD)
 
 
 # VERDICT
@@ -529,17 +734,22 @@ def main():
         print(f"{prefix}{name} = {value}")
 
     print(f"loop run: {'oscillator and divider fitted to the preset run' if behavioural else 'whole transistor loop'}")
+    progress = Progress(folder / "progress.log", clock)
     try:
-        presets = measure_presets(setting, folder, target)
+        presets = measure_presets(setting, folder, target, progress)
         print(f"preset_band = {presets.band}")
         print(f"preset_code = {presets.code}")
         print(f"preset_error_codes = {(target - presets.frequency) / presets.per_code:.3f}")
         print(f"code_gain_mhz = {presets.per_code / 1e6:.4f}")
         print(f"code_delay_ns = {presets.code_delay * 1e9:.3f}")
         print("local_mhz = " + " ".join(f"{code}:{f / 1e6:.4f}" for code, f in sorted(presets.local.items())))
-        result = loop_run(setting, folder, presets, behavioural_core if behavioural else transistor_core)
+        progress.line("presets", presets.transistor_time, f"band {presets.band}, code {presets.code}")
+        result = loop_run(setting, folder, presets, behavioural_core if behavioural else transistor_core, progress)
     except (BenchError, SessionError, measure.MeasureError, raw.RawError) as error:
+        progress.line("stopped", None, str(error))
         sys.exit(f"loop: {error}")
+    finally:
+        progress.close()
     report(setting, presets, result, show, behavioural)
     print(f"wall_time_s = {time.monotonic() - clock:.0f}")
 

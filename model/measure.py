@@ -167,6 +167,22 @@ def window_frequencies(edges, start, stop, window):
     return np.array(found)
 
 
+def fitted_frequency(edges, start, stop):
+    """Frequency from a least-squares line of edge time against edge count, over the edges in [start, stop).
+
+    The fit weighs every edge, where a count over the first and last edge rests on
+    those two alone and on how the window cuts the divider's pattern.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
+        raise MeasureError("edge times must be finite and increasing")
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, three or more are needed")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return float(1 / period)
+
+
 def wander(frequencies, per_code):
     """Rms deviation of window frequencies from their least-squares line, in codes of per_code hertz.
 

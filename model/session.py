@@ -6,6 +6,9 @@ from . import raw
 
 DONE = "@@done@@"
 FAILURES = re.compile(r"\berror\b|aborted|singular matrix|timestep too small|source stepping failed", re.IGNORECASE)
+MET = re.compile(r"condition met: stop\s+(after|when)\b")
+FIRST_PAUSE = 1000            # time points before the rate is known
+EVENT_ROW = re.compile(r"^\s*([-+]?\d\.\d+e[-+]\d+)((?:\s+\S+)+)\s*$")
 
 
 class SessionError(RuntimeError):
@@ -26,6 +29,9 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.started = False
+        self.span = None          # simulated time between pauses, None for none
+        self.watch = None         # called at each pause; True ends the run there
+        self.rate = None          # time points a second of simulated time
         self.command("set num_threads=1", "set norefvalue", "set filetype=binary")
 
     def command(self, *lines):
@@ -57,19 +63,49 @@ class Session:
 
     def start(self, analysis, stop):
         """Start the transient and let it run to time = stop."""
-        self.command("delete all", f"stop when time = {stop:.6e}", analysis)
-        self.started = True
-        return self.now()
+        return self.advance([f"stop when time = {stop:.6e}"], analysis)
 
     def run_to(self, stop, condition=None):
         """Resume until time = stop, or until condition holds, whichever comes first."""
         if not self.started:
             raise SessionError("the transient has not started")
-        lines = ["delete all", f"stop when time = {stop:.6e}"]
-        if condition:
-            lines.append(f"stop when {condition}")
-        self.command(*lines, "resume")
-        return self.now()
+        return self.advance([f"stop when time = {stop:.6e}"] + ([f"stop when {condition}"] if condition else []), "resume")
+
+    def advance(self, stops, go):
+        """Run the analysis command or resume under the given stops.
+
+        With span and watch set, the run also pauses about every span of simulated
+        time and calls watch(session); a true answer ends the run there. The pauses
+        count time points (stop after), which sets no breakpoint, so the transient
+        takes exactly the steps that it would take without them.
+        """
+        while True:
+            pause = []
+            if self.span and self.watch:
+                start, count = (self.now(), self.points()) if self.started else (0.0, 0)
+                pause = [f"stop after {count + self.pause_points(start, count)}"]
+            answer = self.command("delete all", *stops, *pause, go)
+            self.started, go = True, "resume"
+            if not pause or MET.findall(answer) != ["after"]:
+                return self.now()
+            self.rate = (self.points() - count) / max(self.now() - start, 1e-15)
+            if self.watch(self):
+                return self.now()
+
+    def pause_points(self, now, count):
+        """Time points in about one span, from the rate of the last pause or else of the run so far."""
+        if not self.rate and count == 0:
+            return FIRST_PAUSE
+        rate = self.rate or count / max(now, 1e-15)
+        return max(100, int(round(rate * self.span)))
+
+    def points(self):
+        reply = self.command("print length(time)")
+        answer = [line for line in reply.splitlines() if line.startswith("length(time) = ")]
+        try:
+            return int(float(answer[-1].split(" = ")[-1]))
+        except (ValueError, IndexError):
+            raise SessionError(f"no point count in '{reply.strip()}'") from None
 
     def now(self):
         return self.values(["time"], index=-1)["time"]
@@ -86,6 +122,10 @@ class Session:
             except (ValueError, IndexError):
                 raise SessionError(f"no value of {name} in '{reply.strip()}'") from None
         return found
+
+    def events(self, names):
+        """Latest state of each named XSPICE digital node, as its eprint shows it (0s, 1s, Us and so on)."""
+        return last_events(self.command("eprint " + " ".join(names)), names)
 
     def vectors(self, names, file_name=None):
         """The named vectors from time zero to now, read back through a raw file."""
@@ -112,3 +152,17 @@ class Session:
             self.process.kill()
             self.process.wait()
         self.close()
+
+
+def last_events(text, names):
+    """The states in the last row of an eprint table of the named nodes, by name."""
+    rows = []
+    for line in text.splitlines():
+        found = EVENT_ROW.match(line)
+        if found:
+            rows.append(found[2].split())
+    if not rows:
+        raise SessionError(f"no event rows for {', '.join(names)} in '{text.strip()[-300:]}'")
+    if len(rows[-1]) != len(names):
+        raise SessionError(f"{len(rows[-1])} states in the last event row, {len(names)} nodes asked for")
+    return dict(zip(names, rows[-1]))

@@ -37,6 +37,12 @@ def test_register_stimulus_writes_presets_then_control(tmp_path):
         assert at == pytest.approx(edge + loop.BURST_PERIOD / 2, abs=1e-15), "data must change between edges"
     assert writes[-1][0] < edges[5] < edges[-1]
 
+    # The address rests on STATUS with the write strobe low
+    last = rows[-1]
+    assert float(last[0]) < edges[-1]
+    assert last[2] == "0s"
+    assert sum(int(bit[0]) << index for index, bit in enumerate(last[3:7])) == loop.STATUS == 6
+
 
 # REFERENCE
 def rising_edges(points, vdd):
@@ -65,46 +71,151 @@ def test_clock_pulse_and_edge_index_agree():
 
 def test_first_decision_follows_the_wait():
     # Writes on burst edges 2 to 5, bias on edge 6, the wait counted from edge 7
+    assert loop.ENABLE_EDGE == 6
     assert loop.FIRST_DECISION == 6 + loop.WAKE_CYCLES
     assert loop.reference_edge(loop.FIRST_DECISION) == pytest.approx(
         loop.REF_START + (loop.WAKE_CYCLES - 1) * loop.REF_PERIOD)
 
 
+@pytest.mark.parametrize("settled", [1e-9, 0.3e-6, 0.55e-6, 0.6365e-6, 0.6366e-6, 0.73e-6])
+def test_wait_puts_the_first_decision_just_after_the_bias_has_settled(settled):
+    cycles = loop.wake_cycles(settled)
+    enable = loop.reference_edge(loop.ENABLE_EDGE)
+    assert loop.reference_edge(loop.ENABLE_EDGE + cycles) >= enable + settled - 1e-15
+    assert cycles == 1 or loop.reference_edge(loop.ENABLE_EDGE + cycles - 1) < enable + settled
+
+
+def test_wait_for_the_planned_bias_and_beyond_the_register():
+    assert loop.WAKE_CYCLES == loop.wake_cycles(loop.BIAS_SETTLED) == 56
+    with pytest.raises(loop.BenchError):
+        loop.wake_cycles(2.6e-6)
+
+
 # PRESET SEARCH
 def oscillator(base=1.3e9, band_share=0.011, code_share=0.0004):
-    calls = []
-
     def frequency(band, code):
-        calls.append((band, code))
         return base / (1 + band_share * band) * (1 + code_share * (code - 128))
 
-    return frequency, calls
+    return frequency
+
+
+def mid_code(frequency, misread=None):
+    calls = []
+
+    def read(band):
+        calls.append(band)
+        return frequency(band, 128) * (misread(band) if misread else 1.0)
+
+    return read, calls
 
 
 @pytest.mark.parametrize("target", [1.0e9, 0.9e9, 0.8e9])
-def test_preset_lands_within_a_code_near_mid_code(target):
-    frequency, calls = oscillator()
-    band, code, per_code = loop.choose_preset(frequency, target)
-    base = 1.3e9 / (1 + 0.011 * band)
-    assert abs(target - frequency(band, code)) <= 0.5 * per_code * 1.01
-    assert per_code == pytest.approx(base * 0.0004, rel=1e-9)
-    # The other band on either side puts the code further from 128
-    for other in (band - 1, band + 1):
-        other_code = 128 + (target / (1.3e9 / (1 + 0.011 * other)) - 1) / 0.0004
-        assert abs(other_code - 128) >= abs(code - 128) - 1
-    assert len(set(calls)) <= 6 + 4 + 2
+def test_band_has_its_mid_code_frequency_nearest_the_target(target):
+    frequency = oscillator()
+    read, calls = mid_code(frequency)
+    band = loop.choose_band(read, target)
+    nearest = min(range(64), key=lambda other: abs(np.log(frequency(other, 128) / target)))
+    assert band == nearest
+    assert len(set(calls)) <= 6 + 2
 
 
-def test_preset_fails_when_no_band_reaches_the_target():
-    frequency, _ = oscillator(base=0.95e9)
+def test_band_misread_near_the_boundary_lands_one_band_off_at_most():
+    frequency = oscillator()
+    nearest = min(range(64), key=lambda other: abs(np.log(frequency(other, 128) / 1e9)))
+    # A cleared bit's tail reads a band up to 1.2 % slow
+    read, _ = mid_code(frequency, lambda band: 0.988 if band in (nearest - 1, nearest, nearest + 1) else 1.0)
+    band = loop.choose_band(read, 1e9)
+    assert abs(band - nearest) <= 1
+    code = 128 + (1e9 / frequency(band, 128) - 1) / 0.0004
+    assert 0 <= code <= 255
+
+
+def test_band_search_stops_at_the_ends():
+    read, _ = mid_code(oscillator(base=0.95e9))
     with pytest.raises(loop.BenchError):
-        loop.choose_preset(frequency, 1.0e9)
+        loop.choose_band(read, 1.0e9)
+    read, _ = mid_code(oscillator(base=3e9))
+    assert loop.choose_band(read, 1.0e9) == 63
 
 
-def test_preset_fails_when_code_lowers_the_frequency():
-    frequency, _ = oscillator(code_share=-0.0004)
+def test_line_code_gives_the_crossing_and_the_slope_in_either_order():
+    points = [(96, 990e6), (160, 1016e6)]
+    for order in (points, points[::-1]):
+        code, per_code = loop.line_code(order, 1000e6)
+        assert per_code == pytest.approx(26e6 / 64, rel=1e-12)
+        assert code == pytest.approx(96 + 10e6 / per_code, abs=1e-9)
+
+
+@pytest.mark.parametrize("points", [
+    [(96, 990e6), (160, 980e6)],
+    [(96, 990e6), (96, 1010e6)],
+    [(96, 990e6)],
+    [(96, 900e6), (160, 910e6)],
+])
+def test_line_code_fails_on_falling_or_unreachable_points(points):
     with pytest.raises(loop.BenchError):
-        loop.choose_preset(frequency, 1.0e9)
+        loop.line_code(points, 1000e6)
+
+
+@pytest.mark.parametrize("centre, codes", [
+    (126.22, [124, 125, 126, 127]),
+    (126.60, [124, 125, 126, 127, 128]),
+    (126.80, [125, 126, 127, 128]),
+    (0.3, [0, 1]),
+    (254.9, [253, 254, 255]),
+])
+def test_table_covers_the_held_code_and_the_code_below_it(centre, codes):
+    assert loop.table_codes(centre) == codes
+    low, high = loop.HELD_RANGE
+    assert min(codes) <= max(centre + low - 1, 0) and max(codes) >= min(centre + high, 255)
+
+
+def dac(steps, first=120, start=998.0e6):
+    """{code: Hz} of a DAC with uneven single-code steps from code first."""
+    table = {first: start}
+    for index, step in enumerate(steps):
+        table[first + index + 1] = table[first + index] + step
+    return table
+
+
+UNEVEN = dac([0.40e6, 0.55e6, 0.37e6, 0.40e6, 0.43e6, 0.31e6, 0.65e6, 0.41e6, 0.42e6, 0.44e6])
+
+
+def test_local_table_grows_to_cover_the_crossing_from_a_wrong_estimate():
+    asked = []
+
+    def frequency(code, first):
+        asked.append((code, first))
+        return UNEVEN[code]
+
+    truth = loop.local_centre(UNEVEN, 1000e6, 125)
+    for estimate in (truth + 2.4, truth - 2.4, truth + 0.3):
+        asked.clear()
+        local, centre = loop.measure_local(frequency, estimate, 1000e6)
+        assert centre == pytest.approx(truth, abs=1e-12)
+        assert set(loop.table_codes(truth)) <= set(local)
+        assert asked[0][1] and not any(first for _, first in asked[1:])
+        assert len(asked) == len(set(code for code, _ in asked))
+        # Downwards from the top of the estimate's table
+        first = loop.table_codes(estimate)
+        assert [code for code, _ in asked[:len(first)]] == first[::-1]
+
+
+def test_local_table_fails_when_the_target_is_out_of_reach():
+    with pytest.raises(loop.BenchError):
+        loop.measure_local(lambda code, first: UNEVEN[code], 123.0, 1003e6)
+    falling = {code: 2e9 - value for code, value in UNEVEN.items()}
+    with pytest.raises(loop.BenchError):
+        loop.measure_local(lambda code, first: falling[code], 124.0, 1000e6)
+
+
+def test_band_settle_waits_for_the_largest_cleared_bit():
+    assert loop.band_settle(14, 15) == loop.CODE_SETTLE          # sets bit 0 only
+    assert loop.band_settle(15, 14) == loop.CODE_SETTLE          # bit 0 clears in under a ns
+    assert loop.band_settle(16, 15) == pytest.approx(16 * loop.RELEASE_SETTLE)
+    assert loop.band_settle(15, 16) == pytest.approx(8 * loop.RELEASE_SETTLE)
+    assert loop.band_settle(32, 31) == pytest.approx(32 * loop.RELEASE_SETTLE)
+    assert loop.band_settle(7, 7) == loop.CODE_SETTLE
 
 
 # PHASE STEP
@@ -174,3 +285,99 @@ def test_source_changes_alter_only_the_bits_that_move():
     assert lines == ["alter vb0 dc = 0.0", "alter vd0 dc = 0.0", "alter vd1 dc = 0.0", "alter vd2 dc = 0.0",
                      "alter vd3 dc = 0.0", "alter vd4 dc = 1.8"]
     assert loop.source_changes(1.8, (7, 200), (7, 200)) == []
+
+
+# PROGRESS
+def status_states(value):
+    return {f"d_rd{bit}": f"{value >> bit & 1}s" for bit in range(8)}
+
+
+@pytest.mark.parametrize("value, fields", [
+    (0b00000100, {"locked": 0, "cal_fail": 0, "state": "WAKE", "hops": 0}),
+    (0b00001000, {"locked": 0, "cal_fail": 0, "state": "LADDER", "hops": 0}),
+    (0b01001101, {"locked": 1, "cal_fail": 0, "state": "TRACK", "hops": 2}),
+    (0b11100010, {"locked": 0, "cal_fail": 1, "state": "IDLE", "hops": 7}),
+])
+def test_status_fields_read_the_register_bit_by_bit(value, fields):
+    assert loop.status_fields(status_states(value)) == fields
+
+
+@pytest.mark.parametrize("change", [{"d_rd3": "Us"}, {"d_rd0": ""}, {"d_rd7": None}, {"d_rd2": "x"}])
+def test_status_fields_fail_on_an_unknown_or_missing_bit(change):
+    states = status_states(0b00001000) | change
+    if change.get("d_rd7", 1) is None:
+        del states["d_rd7"]
+    with pytest.raises(loop.BenchError):
+        loop.status_fields(states)
+
+
+def test_progress_writes_a_line_each_span_of_simulated_time(tmp_path, monkeypatch):
+    wall = iter(range(100))
+    monkeypatch.setattr(loop.time, "monotonic", lambda: float(next(wall)))
+    progress = loop.Progress(tmp_path / "progress.log", 0.0)
+    for now in np.arange(0, 0.35e-6, 0.03e-6):
+        progress.tick("presets", now, f"at {now * 1e9:.0f} ns")
+    progress.tick("loop", 0.01e-6, "WAKE")
+    progress.tick("loop", 0.05e-6, "WAKE")
+    progress.line("loop", None, "stopped")
+    progress.close()
+    lines = (tmp_path / "progress.log").read_text().splitlines()
+    assert [line.split()[3] for line in lines[:4]] == ["0.000", "0.120", "0.210", "0.300"]
+    assert lines[4].split()[2:4] == ["loop", "0.010"] and "WAKE" in lines[4]
+    assert len(lines) == 6 and lines[5].split()[2:] == ["loop", "stopped"]
+    assert [int(line.split()[0]) for line in lines] == sorted(int(line.split()[0]) for line in lines)
+
+
+# STEP TIMING
+def test_held_edges_give_the_verdict_exactly_its_held_cycles():
+    delay = 1.3e-9
+    rise = loop.REF_START + delay + 247 * loop.REF_PERIOD + 0.2e-9
+    held = loop.held_edges(rise, delay)
+    assert held.size == loop.HOLD_CYCLES
+    assert held[0] == pytest.approx(rise + loop.REF_PERIOD - 0.2e-9, abs=1e-15)
+    assert np.all(np.diff(held) == pytest.approx(loop.REF_PERIOD, abs=1e-15))
+    # Buffered edges trail the source by about 0.1 ns, and the step comes on the next edge
+    buffered = loop.REF_START + delay + 0.1e-9 + loop.REF_PERIOD * np.arange(400)
+    step_at = held[-1] + loop.REF_PERIOD + loop.STEP
+    counted = np.count_nonzero((buffered > rise) & (buffered < step_at - 0.3 * loop.REF_PERIOD))
+    assert counted == loop.HOLD_CYCLES
+
+
+def recovery_wave(cycles, step_cycle, rate, vdd=1.8):
+    """Square reference and divided clocks, the divided edge early by the step, recovering at rate a cycle."""
+    error = np.full(cycles, 3e-12)
+    after = np.arange(cycles - step_cycle)
+    error[step_cycle:] += np.maximum(loop.STEP - rate * after, 0.0)
+    ref = loop.REF_START + loop.REF_PERIOD * np.arange(cycles)
+
+    def square(rises):
+        points = np.column_stack([rises - 20e-12, rises + 20e-12, rises + 5e-9, rises + 5.04e-9]).ravel()
+        return points, np.tile([0.0, vdd, vdd, 0.0], rises.size)
+
+    ref_t, ref_v = square(ref)
+    div_t, div_v = square(ref - error)
+    times = np.union1d(ref_t, div_t)
+    return {"time": times, "v(ref_clk)": np.interp(times, ref_t, ref_v), "v(div)": np.interp(times, div_t, div_v)}, ref
+
+
+def test_recovery_ends_the_run_a_margin_after_half_the_step():
+    step_cycle = 40
+    full, ref = recovery_wave(120, step_cycle, 3e-12)
+    step_at = ref[step_cycle]
+    half = int(np.ceil((loop.STEP / 2) / 3e-12 + 1e-9))       # 17 cycles at 3 ps a cycle
+    enough = ref[step_cycle] + (half + loop.RECOVERY_MARGIN) * loop.REF_PERIOD
+    for stop, done in ((enough - 2 * loop.REF_PERIOD, False), (enough + 0.5e-9, True)):
+        cut = full["time"] <= stop
+        assert loop.recovery_done({name: value[cut] for name, value in full.items()}, 1.8, step_at) is done
+    # Twice the rate halves the wait
+    fast, _ = recovery_wave(120, step_cycle, 6e-12)
+    cut = fast["time"] <= ref[step_cycle] + (9 + loop.RECOVERY_MARGIN) * loop.REF_PERIOD + 0.5e-9
+    assert loop.recovery_done({name: value[cut] for name, value in fast.items()}, 1.8, step_at)
+
+
+def test_recovery_never_ends_the_run_on_a_garbled_or_unrecovered_wave():
+    full, ref = recovery_wave(120, 40, 0.0)
+    assert not loop.recovery_done(full, 1.8, ref[40])
+    assert not loop.recovery_done({"time": full["time"], "v(ref_clk)": full["v(ref_clk)"],
+                                   "v(div)": np.zeros_like(full["time"])}, 1.8, ref[40])
+    assert not loop.recovery_done(full, 1.8, ref[5])

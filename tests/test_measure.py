@@ -221,3 +221,23 @@ def test_step_delay_needs_a_step_and_edges():
         measure.step_delay(edges, 40e-9, 10e-9, 60e-9, 99e-9)
     with pytest.raises(measure.MeasureError):
         measure.step_delay(edges, 40e-9, 39.5e-9, 60e-9, 99e-9)
+
+
+def test_fitted_frequency_of_a_clock_with_a_divider_pattern():
+    # 1 GHz edges with a period-2 pattern of 0.4 ps, as the divider's first stage leaves
+    edges = 1e-9 * np.arange(60) + 0.4e-12 * (np.arange(60) % 2)
+    assert measure.fitted_frequency(edges, 10e-9, 30e-9) == pytest.approx(1e9, rel=2e-5)
+    assert measure.fitted_frequency(edges / 2, 5e-9, 15e-9) == pytest.approx(2e9, rel=2e-5)
+    # A 10 kHz step shows in a 20 ns window
+    stepped = np.concatenate([edges[:30], edges[29] + np.cumsum(np.full(30, 1 / 1.00001e9))])
+    assert measure.fitted_frequency(stepped, 31e-9, 51e-9) == pytest.approx(1.00001e9, rel=1e-6)
+
+
+def test_fitted_frequency_needs_increasing_edges_inside_the_window():
+    edges = 1e-9 * np.arange(20)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(edges, 30e-9, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(edges[::-1], 0, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(np.where(edges > 5e-9, np.nan, edges), 0, 20e-9)
