@@ -15,8 +15,15 @@ venv: .venv/done
 include rtl/cosim.mk
 
 # MAIN JOB
+# The bench writes a progress log in its run folder, which is followed here
+# while signoff runs, since signoff shows nothing until the run ends.
+LOOP_LOG := build/loop/spec/loop/tt/progress.log
+
 loop: all
-	signoff sim signoff/pll.toml loop --corner tt --out build/loop
+	@rm -f $(LOOP_LOG)
+	@signoff sim signoff/pll.toml loop --corner tt --out build/loop & run=$$!; \
+	tail --pid=$$run -s 2 -n +1 -F $(LOOP_LOG) 2>/dev/null & follow=$$!; \
+	wait $$run; status=$$?; wait $$follow; exit $$status
 
 # FALLBACK
 # The settling run with the oscillator and divider fitted to the preset run,

@@ -25,26 +25,44 @@ Procedure
 
 1. Presets. The ring, DAC and bias, loaded by the divider and the output
    buffer, start from their operating point with the bias enabled. Band and
-   code are set by DC sources that the script alters as the run goes. A
-   six-step binary search at mid-code finds the highest band still above
-   1 GHz. In that band and the next, codes 96 and 160 give the code gain, and
-   the band whose code for 1 GHz lies nearer mid-code is kept. The preset is
-   checked once and corrected if it is a code or more off. Each point is
-   measured over 10 ns, after 30 ns for a band change or 12 ns for a code
-   change. A 16-code step then gives the equivalent delay of a code change,
-   the phase that the ring loses against an instant step over the change of
-   frequency, for the model. Last, the five codes from three below to one
-   above the preset are measured over 30 ns each, for the DAC's local gain.
+   code are set by DC sources that the script alters as the run goes, and
+   each point is the frequency of a least-squares line through the output's
+   edge times.
+
+   - Band. A six-step binary search at mid-code finds the highest band still
+     above 1 GHz, with 10 ns points 5 ns after each band change. These points
+     only compare with the target, which a band step clears by about 2 %, so
+     the pair of bands that brackets 1 GHz is then checked, and the band of
+     the pair whose mid-code frequency lies nearer 1 GHz is kept.
+   - Slope. Codes 96 and 160 in that band give the code gain and a first
+     estimate of the code for 1 GHz. The first of them waits for the band
+     bits that the move cleared, 3 ns for each unit of the largest one and at
+     least 12 ns, because a cleared bit's plates let go through a single weak
+     holder (about 20 ns for bit 5 at tt).
+   - Local table. The codes from 1.75 below to 0.5 above the estimate are
+     measured over 20 ns each, 30 ns after the jump from code 160 and 8 ns
+     after each single-code step. The table is walked downwards, so that the
+     lower codes, which set the model's gain, are furthest from the jump's
+     tail through the bias line. The table grows by up to four codes until it
+     covers the same span about its own crossing of 1 GHz, and the preset
+     code is that crossing rounded.
+   - Code step. A 16-code step up from the last table code gives the
+     equivalent delay of a code change, the phase that the ring loses against
+     an instant step over the change of frequency, for the model.
 2. Start. The whole loop starts from its operating point under reset, with
    the bias off, as the logic leaves it, and one ring node held low. A burst
    of seven reference edges 0.5 ns apart releases the reset and writes
-   ``BAND_PRESET``, ``CODE_PRESET``, ``WAKE_CYCLES`` = 64 and ``CTRL`` (enable,
-   ratio 10, preset, first rung 4). The 100 MHz reference follows from 10 ns.
-   An operating point with the bias already on would need the logic's
-   outputs forced during the reset, which no ideal source may do, and holding
-   the bias nodes through the burst alone did not help: the enable circuit
-   shuts the multiplier within the burst, and the ring was still 1 % slow
-   150 ns after the enable.
+   ``BAND_PRESET``, ``CODE_PRESET``, ``WAKE_CYCLES`` and ``CTRL`` (enable,
+   ratio 10, preset, first rung 4), and then leaves the address at
+   ``STATUS``. The 100 MHz reference follows from 10 ns. ``WAKE_CYCLES`` is
+   56, the fewest cycles that put the first decision 0.55 us after the enable
+   (``BIAS_SETTLED`` in the script), the time in which the bias line's fast
+   start is sized to come within 0.25 code of its settled value. An
+   operating point with the bias already on would need the logic's outputs
+   forced during the reset, which no ideal source may do, and holding the
+   bias nodes through the burst alone did not help: the enable circuit shuts
+   the multiplier within the burst, and the ring was still 1 % slow 150 ns
+   after the enable.
 3. Open-loop segment. While the logic waits for the bias, the code is fixed.
    The script stops three reference cycles before the first decision and
    measures the settling time from ``bias_en`` (the output frequency in 10 ns
@@ -63,8 +81,10 @@ Procedure
 5. Ladder and lock. The run resumes until ``locked`` rises, or for at most the
    ladder's rung 4 and one failed window gone up to rung 3 and back, plus the
    128-cycle lock window.
-6. Phase step. 32 cycles after the flag rises, the reference is delayed by
-   100 ps, and the run ends 64 cycles after the step.
+6. Phase step. The reference is delayed by 100 ps on the 33rd edge after the
+   flag rises, so that exactly 32 held cycles come before the step. The run
+   then pauses every 20 ns and ends 4 cycles after the error has recovered
+   half the step, or 64 cycles after the step if it never does.
 
 ``locked`` is 1 when the logic's lock flag rose and never fell to the end of
 the run, at least 32 reference cycles follow its rise before the step, each
@@ -98,13 +118,131 @@ the whole loop holds up to half a code away from where the preset run puts
 1 GHz. The mean slope, used at first, left the model 25 to 27 % off at ss_hot
 and ff_cold.
 
+Transistor time
+---------------
+
+The bench is held to 3.6 us of transistor time a corner, the preset run and
+the loop run together, so that the three corners run side by side inside a
+CI run. It prints ``transistor_time_us`` and ``wall_time_s``. At tt the time
+goes as below (run ``loop_tt1`` under Results).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - us
+   * - Preset run: ring start and band search (6 points)
+     - 0.100
+   * - Preset run: codes 96 and 160
+     - 0.044
+   * - Preset run: local table (5 codes)
+     - 0.162
+   * - Preset run: 16-code step
+     - 0.050
+   * - Loop run: reset burst and bias wait to the first decision
+     - 0.560
+   * - Rung 4 and the lock window (64 and 128 cycles)
+     - 1.918
+   * - 32 held cycles
+     - 0.327
+   * - Phase step until half recovered and 4 cycles more (37 cycles)
+     - 0.381
+   * - Total
+     - 3.542
+
+The earlier bench took 4.22 us. Its preset run took 0.70 us, mostly in 30 ns
+band waits and 30 ns table windows; its bias wait was the reset value of 64
+cycles, and it followed the step for 64 cycles. The searches are now short
+points whose errors the pair check absorbs, the table windows are 20 ns fits
+instead of 30 ns edge counts, the bias wait is planned for the filtered bias
+line, and the step ends on its own measurement.
+
+The budget is the typical case, and the run length is the worst case. If
+rung 4's first window fails, the ladder goes up to rung 3 and back, which
+adds 1.28 us, and a step that never recovers half runs 64 cycles. The run is
+never cut short for the budget, because a ladder that needs that time must
+still reach lock or fail on its own. A corner that needs both takes about
+5.1 us, which the bench's 90-minute limit covers at the 11 to 14 minutes a
+microsecond seen with three corners side by side in CI.
+
+Following a run
+---------------
+
+The bench writes ``progress.log`` in its run folder, which is
+``OUT/spec/loop/CORNER`` for ``signoff sim signoff/pll.toml loop --corner
+CORNER --out OUT``, so ``build/loop/spec/loop/tt`` for ``make loop``. A line
+is written about every 0.1 us of simulated time, and at each event (the
+open-loop figures, the lock flag, the step, the end). Each line gives the
+wall time since the bench started, the run (``presets`` or ``loop``), the
+simulated time within that run, and what it is doing: the band and code just
+measured in the preset run, and in the loop run the sequencer's state, the
+lock and calibration flags and the hop count from ``STATUS``, with the DAC
+code. signoff keeps the bench's own output in ``command.log`` in the same
+folder and shows nothing until the bench ends, so ``make loop`` prints the
+progress log as it grows, and ``tail -f`` on it does the same from another
+shell.
+
+::
+
+     2983 s  loop     2.478 us  locked rose
+     3108 s  loop     2.578 us  TRACK, locked 1, cal_fail 0, hops 0, code 126
+
+After the register burst the address stays at ``STATUS``, and the script
+reads the read port's digital nodes with ``eprint`` whenever the transient
+pauses. The pauses are counts of time points (``stop after``), which set no
+breakpoint, so the transient takes exactly the steps that it takes without
+them. ``tests/test_session.py`` checks that bit for bit on a small deck. The
+read port drives nothing analog, so reading it leaves the loop as it was.
+
+At tt the main job takes about 65 minutes on this machine while other runs
+share it (run ``loop_tt1``, 3837 s for 3.54 us), and about 45 minutes at the
+CI rate.
+
 Results
 -------
 
-These figures come from the CI run of ``signoff run signoff/pll.toml`` on
-commit 4ab6114, on the schematic, with the three corners side by side on an 8-core machine. The
-loop is noiseless, so its phase error is the bang-bang dither and not random
-jitter.
+Run ``loop_tt1`` is ``signoff sim signoff/pll.toml loop --corner tt --out
+build/loop_tt1`` on commit 8a4c4e0, on the schematic, alone at its
+corner on a shared machine. It locked within the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Preset band, code, error (code)
+     - 14, 126, 0.069
+   * - Code gain (MHz), code delay (ns)
+     - 0.4370, 0.813
+   * - Settling after enable (ns), wander (code rms)
+     - 330, 0.019
+   * - Start error (ps)
+     - 52.6
+   * - ``locked``, lock after first decision (us)
+     - 1, 1.920
+   * - Peak, mean error while held (ps)
+     - 9.70, 5.19
+   * - Analog power (mW)
+     - 7.379
+   * - Held code
+     - 125.72
+   * - Half-recovery, transistors and model (cycles), ``step_error_pct``
+     - 33, 31, 6.5
+   * - Transistor time (us), wall time (s)
+     - 3.542, 3837
+
+The local table read 124:999.1438 125:999.5205 126:999.9699 127:1000.3030
+128:1000.8623 (MHz). The step from code 125 to 126, which sets most of the
+model's gain here, read 0.449 MHz, where the earlier bench's 30 ns edge
+counts gave 0.397, and the model recovered 2 cycles faster than the
+transistors, against 1 cycle slower before. A point of the table scatters by
+about 0.03 MHz between windows and between point orders, so a single-code
+gain is known to about 10 %, with windows of 20 or 30 ns alike.
+
+The figures below come from the CI run of ``signoff run signoff/pll.toml`` on
+commit 4ab6114 with the earlier bench (4.22 us a corner), on the schematic,
+with the three corners side by side on an 8-core machine. The loop is
+noiseless, so its phase error is the bang-bang dither and not random jitter.
 
 .. list-table::
    :header-rows: 1
@@ -156,11 +294,7 @@ jitter.
 
 Every corner passed rung 4's first window and locked after 64 + 128 cycles.
 Each run simulated 4.22 to 4.24 us of transistor time, of which about 0.65
-us is the preset run of ring, DAC and bias alone. That is 0.6 us over the
-plan's 3.6 us: the bias wait is 64 cycles and not 16, because the loop starts
-with the bias off (see the failure notes), the local gain adds 0.2 us, and the
-phase step is followed for 64 cycles rather than 40, because at the tracking
-gain of 0.1875 code the half-recovery takes 29 to 36 cycles.
+us is the preset run of ring, DAC and bias alone.
 ``step_error_pct`` is 3.0, 3.6 and 0.0 % at tt, ss_hot and ff_cold. At the
 earlier tracking gain of 0.375 code it was 7.4, 9.5 and 11.1 %, and with the
 code gain averaged over codes 96 to 160 (the first attempt) 0.0, 26.9 and

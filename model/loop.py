@@ -644,12 +644,19 @@ def loop_run(setting, folder, presets, core=transistor_core, progress=None):
             if progress:
                 progress.line("loop", session.now(), f"reference delayed by {STEP * 1e12:.0f} ps")
 
+            ends = []
+
             def recovered(session):
                 watch(session)
-                return recovery_done(session.vectors(["v(ref_clk)", "v(div)"], "recovery.raw"), vdd, step_at)
+                ends.append(recovery_end(session.vectors(["v(ref_clk)", "v(div)"], "recovery.raw"), vdd, step_at))
+                return ends[-1] is not None
 
             session.span, session.watch = RECOVERY_PAUSE, recovered
-            session.run_to(step_at + RECOVERY_CYCLES * REF_PERIOD)
+            longest = step_at + RECOVERY_CYCLES * REF_PERIOD
+            session.run_to(longest)
+            if ends and ends[-1] is not None and session.now() < min(ends[-1], longest):
+                session.watch = watch
+                session.run_to(min(ends[-1], longest))
         transistor_time = session.now()
         if progress:
             progress.line("loop", transistor_time, "run ended")
@@ -663,11 +670,12 @@ def held_edges(rise, delay):
     return first + REF_PERIOD * np.arange(HOLD_CYCLES)
 
 
-def recovery_done(wave, vdd, step_at):
-    """Whether the phase error in wave has recovered half the step and RECOVERY_MARGIN cycles have followed.
+def recovery_end(wave, vdd, step_at):
+    """Time at which the run may end, or None while wave shows no recovery of half the step.
 
-    Until the recovery can be measured the answer is no, and the run goes on to its
-    longest length, where the verdict measures it again.
+    The end falls half a period after the reference edge RECOVERY_MARGIN cycles beyond
+    the one that recovered half the step. Without it the run goes on to its longest
+    length, where the verdict measures the recovery again.
     """
     try:
         ref = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2)
@@ -675,9 +683,9 @@ def recovery_done(wave, vdd, step_at):
         track = measure.phase_track(ref, measure.crossings(wave["time"], wave["v(div)"], vdd / 2))
         cycles, _ = step_half_recovery(track, step_at - 0.3 * REF_PERIOD, BASELINE_CYCLES)
     except measure.MeasureError:
-        return False
+        return None
     first = track.times[np.flatnonzero(track.times >= step_at - 0.3 * REF_PERIOD)[0]]
-    return bool(wave["time"][-1] >= first + (cycles + RECOVERY_MARGIN) * REF_PERIOD)
+    return float(first + (cycles + RECOVERY_MARGIN + 0.5) * REF_PERIOD)
 
 
 # VERDICT

@@ -363,21 +363,21 @@ def recovery_wave(cycles, step_cycle, rate, vdd=1.8):
 def test_recovery_ends_the_run_a_margin_after_half_the_step():
     step_cycle = 40
     full, ref = recovery_wave(120, step_cycle, 3e-12)
-    step_at = ref[step_cycle]
     half = int(np.ceil((loop.STEP / 2) / 3e-12 + 1e-9))       # 17 cycles at 3 ps a cycle
-    enough = ref[step_cycle] + (half + loop.RECOVERY_MARGIN) * loop.REF_PERIOD
-    for stop, done in ((enough - 2 * loop.REF_PERIOD, False), (enough + 0.5e-9, True)):
+    end = ref[step_cycle] + (half + loop.RECOVERY_MARGIN + 0.5) * loop.REF_PERIOD
+    for stop, expected in ((ref[step_cycle + half] - 1e-9, None), (ref[step_cycle + half] + 1e-9, end), (ref[-1], end)):
         cut = full["time"] <= stop
-        assert loop.recovery_done({name: value[cut] for name, value in full.items()}, 1.8, step_at) is done
+        found = loop.recovery_end({name: value[cut] for name, value in full.items()}, 1.8, ref[step_cycle])
+        assert found == (None if expected is None else pytest.approx(expected, abs=1e-15))
     # Twice the rate halves the wait
     fast, _ = recovery_wave(120, step_cycle, 6e-12)
-    cut = fast["time"] <= ref[step_cycle] + (9 + loop.RECOVERY_MARGIN) * loop.REF_PERIOD + 0.5e-9
-    assert loop.recovery_done({name: value[cut] for name, value in fast.items()}, 1.8, step_at)
+    found = loop.recovery_end(fast, 1.8, ref[step_cycle])
+    assert found == pytest.approx(ref[step_cycle] + (9 + loop.RECOVERY_MARGIN + 0.5) * loop.REF_PERIOD, abs=1e-15)
 
 
 def test_recovery_never_ends_the_run_on_a_garbled_or_unrecovered_wave():
     full, ref = recovery_wave(120, 40, 0.0)
-    assert not loop.recovery_done(full, 1.8, ref[40])
-    assert not loop.recovery_done({"time": full["time"], "v(ref_clk)": full["v(ref_clk)"],
-                                   "v(div)": np.zeros_like(full["time"])}, 1.8, ref[40])
-    assert not loop.recovery_done(full, 1.8, ref[5])
+    assert loop.recovery_end(full, 1.8, ref[40]) is None
+    assert loop.recovery_end({"time": full["time"], "v(ref_clk)": full["v(ref_clk)"],
+                              "v(div)": np.zeros_like(full["time"])}, 1.8, ref[40]) is None
+    assert loop.recovery_end(full, 1.8, ref[5]) is None
