@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import loop_model as lm
+from model.logic.analog import geometric_bank, tuned
 from model.oscillator import Oscillator
 from test_rtl import (ALIGN, BAND_PRESET, CODE_PRESET, CTRL, FREQ, GAIN_I, GAIN_P, HOP_MARGIN, IDLE, LADDER,
                       MEASURE, SEARCH, STEP_PRESET,
@@ -84,7 +85,7 @@ def test_cold_start_sequence_in_the_model(cold):
     assert start.lock_cycle is not None and not start.cal_fail and start.retries == 0
     sequence = [state for state, _, _ in states(start.trace)]
     assert sequence == [WAKE, SEARCH, FREQ, ALIGN, LADDER, MEASURE, FREQ, ALIGN, LADDER, MEASURE, TRACK]
-    assert [cycles for _, _, cycles in states(start.trace)[:2]] == [64, 6 * 72]
+    assert [cycles for _, _, cycles in states(start.trace)[:2]] == [lm.COLD_WAKE_CYCLES, 6 * 72]
 
     # The search keeps the slowest band still faster than the target at mid-code
     band = int(start.trace[states(start.trace)[2][1], COLUMNS["band"]])
@@ -262,3 +263,105 @@ def test_hop_margin_is_clamped_by_the_step(testbench, code, hops):
         assert trace[hop]["code"] == code + 170
     else:
         assert set(found) == {20} and state_of(trace[-1]) == TRACK
+
+
+# RESTARTS
+RELOCK = 2000
+
+
+@pytest.fixture(scope="module")
+def plain_start():
+    """Cold start to lock and 300 cycles on, from which the restarts branch off."""
+    loop = lm.ClosedLoop(bank(), noisy(), seed=8)
+    trace, _ = loop.run(2300, lm.program(loop.parameters), record=True)
+    return trace
+
+
+def restarted(writes, cycles):
+    """The same cold start as plain_start, with writes on top, for cycles in one run."""
+    loop = lm.ClosedLoop(bank(), noisy(), seed=8)
+    trace, _ = loop.run(cycles, lm.program(loop.parameters) + writes, record=True)
+    return loop, trace
+
+
+@pytest.mark.parametrize("state", [WAKE, SEARCH, FREQ, ALIGN, LADDER, MEASURE, TRACK])
+def test_cold_restart_in_every_state_keeps_the_bias(testbench, plain_start, state):
+    # The write lands on the second cycle of the state's first run, in lock for TRACK
+    status = plain_start[:, COLUMNS["rdata"]] >> 2 & 7
+    write = int(np.flatnonzero(status[ENABLE + 1:] == state)[0]) + ENABLE + 2
+    assert status[write] == state
+    assert plain_start[write - 1, COLUMNS["locked"]] == (state == TRACK)
+    loop, trace = restarted([(write, CTRL, lm.ctrl_register(10))], write + RELOCK)
+    assert (trace[:write] == plain_start[:write]).all()
+
+    assert all(trace[ENABLE + 1:, COLUMNS["bias_en"]] == 1)
+    after = trace[write + 1:]
+    assert (after[0, COLUMNS["band"]], after[0, COLUMNS["code"]], after[0, COLUMNS["locked"]]) == (32, 128, 0)
+    assert [found for found, _, _ in runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[:2]] == [WAKE, SEARCH]
+    assert runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[0][2] == lm.COLD_WAKE_CYCLES
+    locked = np.flatnonzero(after[:, COLUMNS["locked"]])
+    assert locked.size and locked[0] < RELOCK - 200 and all(after[locked[0]:, COLUMNS["locked"]])
+    assert abs(loop.state(lm.R_CODE) - bank().centre(loop.state(lm.R_BAND), TARGET)) < 3
+    replay(testbench, trace, f"cold_restart_{state}")
+
+
+def test_preset_restart_from_the_read_back_keeps_the_bias(testbench, plain_start):
+    # Relock from the band and code read back in lock, with a short wait
+    write = len(plain_start) - 10
+    band, code = int(plain_start[write - 1, COLUMNS["band"]]), int(plain_start[write - 1, COLUMNS["code"]])
+    assert plain_start[write - 1, COLUMNS["locked"]] == 1
+    writes = [(write - 4, BAND_PRESET, band), (write - 3, CODE_PRESET, code), (write - 2, lm.WAKE_CYCLES, 16),
+              (write, CTRL, lm.ctrl_register(10, preset=True, first_rung=4))]
+    loop, trace = restarted(writes, write + 600)
+
+    assert all(trace[ENABLE + 1:, COLUMNS["bias_en"]] == 1)
+    after = trace[write + 1:]
+    assert (after[0, COLUMNS["band"]], after[0, COLUMNS["code"]], after[0, COLUMNS["locked"]]) == (band, code, 0)
+    assert runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[:2] == [(WAKE, 0, 16), (LADDER, 16, 64)]
+    assert set(after[:, COLUMNS["band"]]) == {band}
+    locked = np.flatnonzero(after[:, COLUMNS["locked"]])
+    assert locked.size and locked[0] == 16 + 64 + 128 and all(after[locked[0]:, COLUMNS["locked"]])
+    replay(testbench, trace, "preset_restart")
+
+
+def test_new_ratio_in_lock_starts_cold_even_with_preset(testbench, plain_start):
+    # 10 to 9 with the presets of ratio 10: the search finds the band for 900 MHz
+    write = len(plain_start) - 10
+    band, code = int(plain_start[write - 1, COLUMNS["band"]]), int(plain_start[write - 1, COLUMNS["code"]])
+    writes = [(write - 3, BAND_PRESET, band), (write - 2, CODE_PRESET, code),
+              (write, CTRL, lm.ctrl_register(9, preset=True, first_rung=4))]
+    loop, trace = restarted(writes, write + RELOCK)
+
+    assert all(trace[ENABLE + 1:, COLUMNS["bias_en"]] == 1)
+    after = trace[write + 1:]
+    assert (after[0, COLUMNS["band"]], after[0, COLUMNS["code"]], after[0, COLUMNS["ratio"]]) == (32, 128, 0b001)
+    assert runs(after[:, COLUMNS["rdata"]] >> 2 & 7)[:2] == [(WAKE, 0, lm.COLD_WAKE_CYCLES),
+                                                              (SEARCH, lm.COLD_WAKE_CYCLES, 6 * 72)]
+    locked = np.flatnonzero(after[:, COLUMNS["locked"]])
+    assert locked.size and all(after[locked[0]:, COLUMNS["locked"]])
+    assert abs(loop.state(lm.R_CODE) - bank().centre(loop.state(lm.R_BAND), 0.9 * TARGET)) < 3
+    replay(testbench, trace, "ratio_restart")
+
+
+def test_hop_back_over_a_learnt_boundary_matches_the_rtl(testbench):
+    # Bands overlapping by 60 % of the fine range, the target at code 79 of
+    # band 32, so the step is learnt into band 33 and its centre sits 12 codes
+    # under the hop point of 189 (a margin of 255, clamped to 66). The ring
+    # then slows by 0.004 code a cycle. The hop back takes the learnt step
+    # without a band change since it was learnt.
+    oscillator = tuned(geometric_bank(TARGET, 32, 0.10, 0.6, temperatures=(27.0, 227.0), drift=-1e-4), 32, 79, TARGET)
+    loop = lm.ClosedLoop(oscillator, lm.Parameters(), seed=1)
+    trace, _ = loop.run(4000, lm.program(loop.parameters), stop_on_lock=True, record=True)
+    assert trace[-1, COLUMNS["locked"]] == 1 and loop.state(lm.R_BAND) == 33
+    step = loop.state(lm.R_STEP) / 4096
+    assert step == pytest.approx(oscillator.centre(33, TARGET) - oscillator.centre(32, TARGET), abs=1.0)
+    slope = oscillator.centre(33, TARGET, 227.0) - oscillator.centre(33, TARGET)
+    loop.ramp(0.004 * 200 / slope)
+    rest, _ = loop.run(4000, [(loop.cycle, HOP_MARGIN, 255)], record=True)
+    trace = np.concatenate([trace, rest])
+
+    assert bands(trace)[-3:] == [32, 33, 32]
+    hop = len(trace) - len(rest) + int(np.flatnonzero(rest[:, COLUMNS["band"]] == 32)[0])
+    assert trace[hop - 1, COLUMNS["code"]] >= 189
+    assert trace[hop - 1, COLUMNS["code"]] - trace[hop, COLUMNS["code"]] == pytest.approx(step, abs=1.5)
+    replay(testbench, trace, "hop_back")
