@@ -66,20 +66,18 @@ RECOVERY_CYCLES = 64
 BASELINE_CYCLES = 16
 LOCK_BOUND = 100e-12
 LOGIC_TO_DAC = 0.1e-9         # bridge edge and kit buffer between the code register and the DAC inputs
-# Windows of whole divider cycles: the ring's period carries a small pattern
-# at the reference and divider rate, which 25 ns windows alias into scatter of
-# up to 0.1 code at ff_cold, and 30 ns windows that count the edges inside
-# them, 29 periods, into 0.1 code at some placements.
+# Windows of whole reference periods: the ring's period carries a small
+# pattern at the reference and divider rate, which 25 ns windows alias into
+# scatter of up to 0.1 code at ff_cold.
 WANDER_WINDOW = 30e-9
 WANDER_WINDOWS = 4            # the last 120 ns before the check
-WANDER_PERIODS = int(round(RATIO * WANDER_WINDOW / REF_PERIOD))
 WANDER_LIMIT = 0.1            # codes
 SETTLE_WINDOW = 10e-9
 SETTLE_TOLERANCE = 1e-3
 
-# The run ends RECOVERY_MARGIN cycles after the step is half recovered, or
-# RECOVERY_CYCLES after the step if it never is. It pauses every
-# RECOVERY_PAUSE after the step to look for that point.
+# A step ends once half of it has been recovered and a few cycles more, or
+# after RECOVERY_CYCLES. The run pauses more often then, so that it stops
+# close to that point.
 RECOVERY_MARGIN = 4
 RECOVERY_PAUSE = 20e-9
 PROGRESS_SPAN = 0.1e-6        # simulated time between lines of the progress log
@@ -607,7 +605,7 @@ def loop_run(setting, folder, presets, core=transistor_core, progress=None):
             raise BenchError(f"bias_en rose {enable.size} times in the open-loop segment")
         output = measure.crossings(t, wave["v(clk_out)"], vdd / 2)
         settling = measure.settling_time(output, enable[0], SETTLE_WINDOW, SETTLE_TOLERANCE)
-        windows = measure.period_frequencies(output, t[-1], WANDER_PERIODS, WANDER_WINDOWS)
+        windows = measure.window_frequencies(output, t[-1] - WANDER_WINDOWS * WANDER_WINDOW, t[-1], WANDER_WINDOW)
         wander = measure.wander(windows, presets.per_code)
         if progress:
             progress.line("loop", session.now(), f"open loop: settled {settling * 1e9:.0f} ns after the enable, "

@@ -167,25 +167,6 @@ def window_frequencies(edges, start, stop, window):
     return np.array(found)
 
 
-def period_frequencies(edges, stop, periods, count):
-    """Mean frequency over count back-to-back spans of exactly periods edge periods, in time order.
-
-    The last span ends on the last edge at or before stop. A span of whole divider
-    cycles holds the divider's pattern whole, where a span of fixed length cuts it
-    at a different place each time.
-    """
-    edges = np.asarray(edges, dtype=float)
-    if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
-        raise MeasureError("edge times must be finite and increasing")
-    if periods < 1 or count < 1:
-        raise MeasureError("a span needs one period or more, and one span or more is needed")
-    last = int(np.searchsorted(edges, stop, side="right")) - 1
-    if last - periods * count < 0:
-        raise MeasureError(f"{last + 1} edges up to {stop * 1e9:.2f} ns, {periods * count + 1} needed")
-    ends = last - periods * np.arange(count)[::-1]
-    return periods / (edges[ends] - edges[ends - periods])
-
-
 def fitted_frequency(edges, start, stop):
     """Frequency from a least-squares line of edge time against edge count, over the edges in [start, stop).
 

@@ -241,33 +241,3 @@ def test_fitted_frequency_needs_increasing_edges_inside_the_window():
         measure.fitted_frequency(edges[::-1], 0, 20e-9)
     with pytest.raises(measure.MeasureError):
         measure.fitted_frequency(np.where(edges > 5e-9, np.nan, edges), 0, 20e-9)
-
-
-def test_period_frequencies_hold_the_divider_pattern_whole():
-    # A 10-period pattern of 2 ps about 1 ns periods: whole cycles read exactly 1 GHz wherever they end
-    pattern = np.array([2, -1, 1, -2, 0, 1, -1, 2, -1, -1]) * 1e-12
-    edges = np.concatenate([[0.0], np.cumsum(1e-9 + np.tile(pattern, 20))])
-    cut = []
-    for stop in (150.3e-9, 155.7e-9, 158.2e-9, 199.99e-9):
-        found = measure.period_frequencies(edges, stop, 30, 4)
-        assert found == pytest.approx(np.full(4, 1e9), rel=1e-12)
-        cut.append(measure.period_frequencies(edges, stop, 29, 1)[0])
-    # Spans of 29 periods read the pattern
-    assert np.max(np.abs(np.array(cut) / 1e9 - 1)) > 3e-5
-    assert measure.period_frequencies(edges / 2, 99e-9, 30, 2) == pytest.approx(np.full(2, 2e9), rel=1e-12)
-
-
-def test_period_frequencies_keep_time_order_across_a_step():
-    edges = np.concatenate([1e-9 * np.arange(61), 60e-9 + np.cumsum(np.full(60, 1 / 1.002e9))])
-    found = measure.period_frequencies(edges, edges[-1], 30, 4)
-    assert found == pytest.approx([1e9, 1e9, 1.002e9, 1.002e9], rel=1e-9)
-
-
-def test_period_frequencies_need_enough_increasing_edges():
-    edges = 1e-9 * np.arange(100)
-    with pytest.raises(measure.MeasureError):
-        measure.period_frequencies(edges, 50e-9, 30, 2)
-    with pytest.raises(measure.MeasureError):
-        measure.period_frequencies(edges[::-1], 99e-9, 30, 2)
-    with pytest.raises(measure.MeasureError):
-        measure.period_frequencies(edges, 99e-9, 0, 2)
