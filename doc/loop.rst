@@ -72,8 +72,11 @@ Procedure
    is left of the bias start. The windows span whole reference periods,
    because the ring's period carries a small pattern at the reference and
    divider rate that 25 ns windows alias into up to 0.12 code of scatter at
-   ff_cold, against 0.02 code in 30 ns windows. The run stops with an error
-   above 0.1 code.
+   ff_cold. Each window's frequency is a least-squares fit to its edge times.
+   The output's edges scatter by about 0.75 ps rms at ff_cold, and a count
+   over the two end edges of each window read that as 0.019 to 0.101 code for
+   twelve placements 10 ns apart, where fits read 0.015 to 0.057 code. The run
+   stops with an error above 0.1 code.
 4. Start phase. The divided edge at the first decision is extrapolated from
    the last eight divided edges, and the reference is moved in two halves,
    each inside a low phase of both the old and the new waveform, so that the

@@ -68,7 +68,9 @@ LOCK_BOUND = 100e-12
 LOGIC_TO_DAC = 0.1e-9         # bridge edge and kit buffer between the code register and the DAC inputs
 # Windows of whole reference periods: the ring's period carries a small
 # pattern at the reference and divider rate, which 25 ns windows alias into
-# scatter of up to 0.1 code at ff_cold.
+# scatter of up to 0.1 code at ff_cold. Each window's frequency is a fit to
+# its edges, because the output's edge times scatter by 0.75 ps rms at ff_cold,
+# which a count over the two end edges reads as up to 0.15 code.
 WANDER_WINDOW = 30e-9
 WANDER_WINDOWS = 4            # the last 120 ns before the check
 WANDER_LIMIT = 0.1            # codes
@@ -605,7 +607,7 @@ def loop_run(setting, folder, presets, core=transistor_core, progress=None):
             raise BenchError(f"bias_en rose {enable.size} times in the open-loop segment")
         output = measure.crossings(t, wave["v(clk_out)"], vdd / 2)
         settling = measure.settling_time(output, enable[0], SETTLE_WINDOW, SETTLE_TOLERANCE)
-        windows = measure.window_frequencies(output, t[-1] - WANDER_WINDOWS * WANDER_WINDOW, t[-1], WANDER_WINDOW)
+        windows = measure.window_fits(output, t[-1] - WANDER_WINDOWS * WANDER_WINDOW, t[-1], WANDER_WINDOW)
         wander = measure.wander(windows, presets.per_code)
         if progress:
             progress.line("loop", session.now(), f"open loop: settled {settling * 1e9:.0f} ns after the enable, "

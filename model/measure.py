@@ -183,6 +183,19 @@ def fitted_frequency(edges, start, stop):
     return float(1 / period)
 
 
+def window_fits(edges, start, stop, window):
+    """Frequency in each whole window of the given length from start to stop, each a fitted_frequency.
+
+    A window's two end edges each carry the simulator's edge-time scatter, so a count
+    over them reads that scatter as a change of frequency; a fit over all the edges
+    averages it.
+    """
+    count = int((stop - start) / window + 1e-6) if window > 0 else 0
+    if count < 1:
+        raise MeasureError("no whole window between start and stop")
+    return np.array([fitted_frequency(edges, start + index * window, start + (index + 1) * window) for index in range(count)])
+
+
 def wander(frequencies, per_code):
     """Rms deviation of window frequencies from their least-squares line, in codes of per_code hertz.
 

@@ -241,3 +241,27 @@ def test_fitted_frequency_needs_increasing_edges_inside_the_window():
         measure.fitted_frequency(edges[::-1], 0, 20e-9)
     with pytest.raises(measure.MeasureError):
         measure.fitted_frequency(np.where(edges > 5e-9, np.nan, edges), 0, 20e-9)
+
+
+def test_window_fits_read_a_step_and_average_edge_scatter():
+    rng = np.random.default_rng(7)
+    edges = edges_of(lambda t: 1.0e9 if t < 60e-9 else 1.002e9, 0.0, 120e-9)
+    found = measure.window_fits(edges, 0.0, 120e-9, 30e-9)
+    assert found == pytest.approx([1.0e9, 1.0e9, 1.002e9, 1.002e9], rel=2e-6)
+    # 0.75 ps of white edge scatter: a fit reads well under 0.1 code of 0.44 MHz, and a count over the end edges may not
+    steady = 1e-9 * np.arange(400) + 0.75e-12 * rng.standard_normal(400)
+    fits = [measure.wander(measure.window_fits(steady, start, start + 120e-9, 30e-9), 0.44e6)
+            for start in np.arange(0, 270e-9, 10e-9)]
+    counts = [measure.wander(measure.window_frequencies(steady, start, start + 120e-9, 30e-9), 0.44e6)
+              for start in np.arange(0, 270e-9, 10e-9)]
+    assert max(fits) < 0.06 and np.mean(fits) < 0.7 * np.mean(counts)
+    # A wander of 0.2 code reads as such either way
+    wander = edges_of(lambda t: 1e9 + 0.088e6 * (1 if int(t / 30e-9) % 4 in (0, 3) else -1), 0.0, 120e-9)
+    assert measure.wander(measure.window_fits(wander, 0.0, 120e-9, 30e-9), 0.44e6) == pytest.approx(0.2, rel=0.02)
+
+
+def test_window_fits_need_a_window_and_edges_in_it():
+    with pytest.raises(measure.MeasureError):
+        measure.window_fits(1e-9 * np.arange(10), 0.0, 5e-9, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_fits(np.array([0.0, 1e-9, 2e-9]), 0.0, 60e-9, 30e-9)
