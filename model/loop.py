@@ -29,7 +29,7 @@ SPAN = 10e-9                  # measured part of a search or slope point
 RELEASE_SETTLE = 3e-9         # for each unit of the largest cleared bit
 CODE_SETTLE = 12e-9           # after a code change alone
 SLOPE_CODES = (96, 160)
-JUMP_SETTLE = 30e-9           # from a slope point into the local table, for the DAC's tail through the bias line
+JUMP_SETTLE = 30e-9           # a move of more than 2 codes, for the DAC's tail through the bias line
 CODE_STEP = 16                # for the equivalent delay of a code change
 STEP_SETTLED = 30e-9
 # Single-code steps of the DAC scatter by up to 2 to 1 about the mean slope
@@ -313,52 +313,64 @@ def table_codes(centre):
     return list(range(max(first, 0), min(last, 255) + 1))
 
 
-def next_table_code(local, target, centre):
-    """The next code to measure: one that the crossing needs, or towards the target while none crosses it.
-
-    Returns None when the table covers what a crossing at centre needs; centre is
-    None while the table does not cross the target.
-    """
-    codes = sorted(local)
-    if centre is None:
-        below = all(local[code] < target for code in codes)
-        code = codes[-1] + 1 if below else codes[0] - 1
-        if not 0 <= code <= 255:
-            raise BenchError(f"the DAC range ends before the local table crosses {target / 1e6:.3f} MHz")
-        return code
-    missing = [code for code in table_codes(centre) if code not in local]
-    return min(missing, key=lambda code: abs(code - centre)) if missing else None
+def table_crossing(local, target):
+    """Code, not rounded, at which two neighbouring codes of the table straddle target, else None."""
+    for code in sorted(local):
+        low, high = local[code], local.get(code + 1)
+        if high is not None and low != high and min(low, high) <= target <= max(low, high):
+            return code + (target - low) / (high - low)
+    return None
 
 
-def measure_local(frequency, estimate, target):
-    """Local table {code: Hz} about the target and its crossing, from frequency(code, first) for one code.
+def table_block(local, codes):
+    """The run of neighbouring measured codes that holds codes, as a table of its own."""
+    first, last = min(codes), max(codes)
+    while first - 1 in local:
+        first -= 1
+    while last + 1 in local:
+        last += 1
+    return {code: local[code] for code in range(first, last + 1)}
 
-    The table starts from the codes that the estimate needs and grows by up to
-    LOCAL_EXTRA codes until it covers the crossing's own needs. It is walked
-    downwards from the top, which the jump from the upper slope point reaches first,
-    so that the codes under the held code, which set the model's gain, are measured
-    furthest from that jump's tail.
+
+def measure_local(frequency, estimate, per_code, target):
+    """Local table {code: Hz} about the target and its crossing, from frequency(code, settle) for one code.
+
+    Each point moves the expected crossing: the table's own crossing once two
+    neighbouring codes straddle the target, or else the point nearest the target
+    extended at per_code. The next code is the one that the expected crossing needs
+    nearest the last one measured, so the walk runs downwards from the jump into the
+    table when the estimate is good, and the codes under the held code, which set the
+    model's gain, are measured furthest from that jump's tail. Up to LOCAL_EXTRA codes
+    more than the estimate's own table may be spent on a poor estimate.
     """
     local = {}
-    for index, code in enumerate(reversed(table_codes(estimate))):
-        local[code] = frequency(code, index == 0)
-    for extra in range(LOCAL_EXTRA + 1):
-        try:
-            centre = local_centre(local, target, estimate)
-        except BenchError:
-            centre = None
-        code = next_table_code(local, target, centre)
-        if code is None:
-            codes, frequencies = local_table(local)
-            if np.any(np.diff(frequencies) <= 0):
-                raise BenchError("the frequency falls with code in the local table: "
-                                 + " ".join(f"{code:.0f}:{value / 1e6:.4f}" for code, value in zip(codes, frequencies)))
-            return local, centre
-        if extra == LOCAL_EXTRA:
+    last = None
+    limit = len(table_codes(estimate)) + LOCAL_EXTRA
+    while True:
+        centre = table_crossing(local, target)
+        if centre is None and local:
+            nearest = min(local, key=lambda code: abs(local[code] - target))
+            expected = nearest + (target - local[nearest]) / per_code
+        else:
+            expected = estimate if centre is None else centre
+        needed = table_codes(expected)
+        missing = [code for code in needed if code not in local]
+        if centre is not None and not missing:
             break
-        local[code] = frequency(code, False)
-    raise BenchError(f"the local table {sorted(local)} did not cover the crossing of {target / 1e6:.3f} MHz "
-                     f"within {LOCAL_EXTRA} extra codes")
+        if not missing or len(local) >= limit:
+            raise BenchError(f"the local table {sorted(local)} did not cover the crossing of {target / 1e6:.3f} MHz "
+                             f"within {LOCAL_EXTRA} extra codes")
+        code = max(missing) if last is None else min(missing, key=lambda code: (abs(code - last), code))
+        settle = LOCAL_SETTLE if last is not None and abs(code - last) <= 2 else JUMP_SETTLE
+        local[code] = frequency(code, settle)
+        last = code
+
+    table = table_block(local, needed)
+    codes, frequencies = local_table(table)
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the frequency falls with code in the local table: "
+                         + " ".join(f"{code:.0f}:{value / 1e6:.4f}" for code, value in zip(codes, frequencies)))
+    return table, centre
 
 
 def measure_presets(setting, folder, target, progress=None):
@@ -379,10 +391,10 @@ def measure_presets(setting, folder, target, progress=None):
         estimate, per_code = line_code(points, target)
 
         # LOCAL GAIN
-        def local_point(code, first):
-            return search.measure(band, code, JUMP_SETTLE if first else LOCAL_SETTLE, LOCAL_SPAN)
+        def local_point(code, settle):
+            return search.measure(band, code, settle, LOCAL_SPAN)
 
-        local, centre = measure_local(local_point, estimate, target)
+        local, centre = measure_local(local_point, estimate, per_code, target)
         code = int(round(centre))
 
         # CODE STEP

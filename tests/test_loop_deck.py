@@ -181,32 +181,53 @@ def dac(steps, first=120, start=998.0e6):
 UNEVEN = dac([0.40e6, 0.55e6, 0.37e6, 0.40e6, 0.43e6, 0.31e6, 0.65e6, 0.41e6, 0.42e6, 0.44e6])
 
 
-def test_local_table_grows_to_cover_the_crossing_from_a_wrong_estimate():
+def wide_dac():
+    steps = [0.40e6, 0.55e6, 0.37e6, 0.40e6, 0.43e6, 0.31e6, 0.65e6, 0.41e6, 0.42e6, 0.44e6] * 2
+    return dac(steps, first=115, start=996.0e6)
+
+
+@pytest.mark.parametrize("offset", [0.3, 2.4, -2.4, 5.5, -4.0])
+def test_local_table_follows_the_crossing_from_a_wrong_estimate(offset):
+    table = wide_dac()
     asked = []
 
-    def frequency(code, first):
-        asked.append((code, first))
-        return UNEVEN[code]
+    def frequency(code, settle):
+        asked.append((code, settle))
+        return table[code]
 
-    truth = loop.local_centre(UNEVEN, 1000e6, 125)
-    for estimate in (truth + 2.4, truth - 2.4, truth + 0.3):
-        asked.clear()
-        local, centre = loop.measure_local(frequency, estimate, 1000e6)
-        assert centre == pytest.approx(truth, abs=1e-12)
-        assert set(loop.table_codes(truth)) <= set(local)
-        assert asked[0][1] and not any(first for _, first in asked[1:])
-        assert len(asked) == len(set(code for code, _ in asked))
+    truth = loop.local_centre(table, 1000e6, 125)
+    local, centre = loop.measure_local(frequency, truth + offset, 0.43e6, 1000e6)
+    assert centre == pytest.approx(truth, abs=1e-12)
+    assert set(loop.table_codes(truth)) <= set(local)
+    assert sorted(local) == list(range(min(local), max(local) + 1))
+    assert all(local[code] == table[code] for code in local)
+    codes = [code for code, _ in asked]
+    assert len(codes) == len(set(codes)) <= len(loop.table_codes(truth + offset)) + loop.LOCAL_EXTRA
+    assert asked[0][1] == loop.JUMP_SETTLE
+    for (before, _), (code, settle) in zip(asked, asked[1:]):
+        assert settle == (loop.LOCAL_SETTLE if abs(code - before) <= 2 else loop.JUMP_SETTLE)
+    if abs(offset) < 0.5:
         # Downwards from the top of the estimate's table
-        first = loop.table_codes(estimate)
-        assert [code for code, _ in asked[:len(first)]] == first[::-1]
+        assert codes == sorted(codes, reverse=True)
 
 
 def test_local_table_fails_when_the_target_is_out_of_reach():
+    table = wide_dac()
+
+    def straight(code, settle):
+        assert 0 <= code <= 255
+        return 996e6 + 0.43e6 * (code - 115)
+
     with pytest.raises(loop.BenchError):
-        loop.measure_local(lambda code, first: UNEVEN[code], 123.0, 1003e6)
-    falling = {code: 2e9 - value for code, value in UNEVEN.items()}
+        loop.measure_local(straight, 250.0, 0.43e6, straight(255, 0) + 5e6)
+    falling = {code: 2e9 - value for code, value in table.items()}
     with pytest.raises(loop.BenchError):
-        loop.measure_local(lambda code, first: falling[code], 124.0, 1000e6)
+        loop.measure_local(lambda code, settle: falling[code], 124.0, 0.43e6, 1000e6)
+    # A table that crosses only where it falls is refused too
+    bent = dict(table)
+    bent[126] = bent[125] - 0.1e6
+    with pytest.raises(loop.BenchError):
+        loop.measure_local(lambda code, settle: bent[code], 125.5, 0.43e6, bent[125] - 0.05e6)
 
 
 def test_band_settle_waits_for_the_largest_cleared_bit():
