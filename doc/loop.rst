@@ -39,8 +39,10 @@ Procedure
      bits that the move cleared, 3 ns for each unit of the largest one and at
      least 12 ns, because a cleared bit's plates let go through a single weak
      holder (about 20 ns for bit 5 at tt).
-   - Local table. The table needs the codes from 1.75 below to 0.5 above the
-     crossing of 1 GHz, each measured over 20 ns. The first point is the top
+   - Local table. The table needs the codes from 2 below to 0.25 above the
+     crossing of 1 GHz, each measured over 20 ns, because the loop holds up to
+   0.72 code below the crossing (the ring runs faster in the loop deck) and
+   the model's gain is taken over the code below the held one. The first point is the top
      of that span about the estimate, 30 ns after the jump from code 160.
      Every point then moves the expected crossing, to the table's own once
      two neighbouring codes straddle 1 GHz, or else to the point nearest 1 GHz
@@ -50,8 +52,8 @@ Procedure
      tail through the bias line. A move of one or two codes waits 8 ns and a
      longer one 30 ns. Up to four codes more than the estimate's span may be
      spent, and the preset code is the crossing rounded. At ss_hot the
-     straight line through codes 96 and 160 put 1 GHz 5.5 codes above the
-     crossing, which the table then found in one more point.
+     straight line through codes 96 and 160 put 1 GHz 6 to 7 codes above the
+     crossing, which cost the table one more point.
    - Code step. A 16-code step up from the last table code gives the
      equivalent delay of a code change, the phase that the ring loses against
      an instant step over the change of frequency, for the model.
@@ -92,7 +94,7 @@ Procedure
    128-cycle lock window.
 6. Phase step. The reference is delayed by 100 ps on the 33rd edge after the
    flag rises, so that exactly 32 held cycles come before the step. The run
-   then pauses every 20 ns and ends 4 cycles after the error has recovered
+   then pauses every 20 ns and ends 2 cycles after the error has recovered
    half the step, or 64 cycles after the step if it never does.
 
 ``locked`` is 1 when the logic's lock flag rose and never fell to the end of
@@ -133,7 +135,7 @@ Transistor time
 The bench is held to 3.6 us of transistor time a corner, the preset run and
 the loop run together, so that the three corners run side by side inside a
 CI run. It prints ``transistor_time_us`` and ``wall_time_s``. At tt the time
-goes as below (run ``loop_tt1`` under Results).
+goes as below (run ``loop_nb_tt`` under Results).
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +153,13 @@ goes as below (run ``loop_tt1`` under Results).
    * - Loop run: reset burst and bias wait to the first decision
      - 0.560
    * - Rung 4 and the lock window (64 and 128 cycles)
-     - 1.918
+     - 1.921
    * - 32 held cycles
-     - 0.327
-   * - Phase step until half recovered and 4 cycles more (37 cycles)
-     - 0.381
+     - 0.331
+   * - Phase step until half recovered and 4.5 cycles more
+     - 0.324
    * - Total
-     - 3.542
+     - 3.493
 
 The earlier bench took 4.22 us. Its preset run took 0.70 us, mostly in 30 ns
 band waits and 30 ns table windows; its bias wait was the reset value of 64
@@ -203,55 +205,102 @@ breakpoint, so the transient takes exactly the steps that it takes without
 them. ``tests/test_session.py`` checks that bit for bit on a small deck. The
 read port drives nothing analog, so reading it leaves the loop as it was.
 
-At tt the main job takes about 65 minutes on this machine while other runs
-share it (run ``loop_tt1``, 3837 s for 3.54 us), and about 45 minutes at the
-CI rate.
+At tt the main job takes 50 to 65 minutes on this machine while other runs
+share it (3113 s for 3.49 us in run ``loop_nb_tt``), and about 45 minutes at
+the CI rate.
 
 Results
 -------
 
-Run ``loop_tt1`` is ``signoff sim signoff/pll.toml loop --corner tt --out
-build/loop_tt1`` on commit 8a4c4e0, on the schematic, alone at its
-corner on a shared machine. It locked within the budget.
+Runs ``loop_nb_tt``, ``loop_nb_ss_hot`` and ``loop_nb_ff_cold`` are
+``signoff sim signoff/pll.toml loop --corner CORNER --out build/loop_nb_CORNER``
+on commit c0b84f4 (the quiet bias line and cascoded DAC), on the schematic,
+the three corners side by side on a shared 8-core machine. The loop is
+noiseless, so its phase error is the bang-bang dither and not random jitter.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-   * - Preset band, code, error (code)
-     - 14, 126, 0.069
+     - ss_hot
+     - ff_cold
+   * - Preset band, code
+     - 14, 124
+     - 6, 95
+     - 29, 130
    * - Code gain (MHz), code delay (ns)
-     - 0.4370, 0.813
+     - 0.4465, 0.949
+     - 0.4552, 1.263
+     - 0.4503, 1.091
    * - Settling after enable (ns), wander (code rms)
-     - 330, 0.019
+     - 220, 0.013
+     - 290, 0.003
+     - 170, 0.025
    * - Start error (ps)
-     - 52.6
+     - 51.0
+     - 50.0
+     - 52.0
    * - ``locked``, lock after first decision (us)
      - 1, 1.920
+     - 1, 1.920
+     - 1, 1.920
    * - Peak, mean error while held (ps)
-     - 9.70, 5.19
+     - 10.64, 4.58
+     - 5.85, 3.21
+     - 7.41, 2.31
    * - Analog power (mW)
-     - 7.379
+     - 7.798
+     - 6.762
+     - 9.042
    * - Held code
-     - 125.72
-   * - Half-recovery, transistors and model (cycles), ``step_error_pct``
-     - 33, 31, 6.5
-   * - Transistor time (us), wall time (s)
-     - 3.542, 3837
+     - 123.59
+     - 94.81
+     - 129.09
+   * - Half-recovery, transistors and model (cycles)
+     - 28, 31
+     - 32, 36
+     - 34, 35
+   * - ``step_error_pct``
+     - 9.7
+     - 11.1
+     - 2.9
+   * - Transistor time (us)
+     - 3.493
+     - 3.579
+     - 3.523
+   * - Wall time (s)
+     - 3113
+     - 2732
+     - 3827
 
-The local table read 124:999.1438 125:999.5205 126:999.9699 127:1000.3030
-128:1000.8623 (MHz). The step from code 125 to 126, which sets most of the
-model's gain here, read 0.449 MHz, where the earlier bench's 30 ns edge
-counts gave 0.397, and the model recovered 2 cycles faster than the
-transistors, against 1 cycle slower before. A point of the table scatters by
-about 0.03 MHz between windows and between point orders, so a single-code
-gain is known to about 10 %, with windows of 20 or 30 ns alike.
+Every corner passed rung 4's first window and locked 64 + 128 cycles after
+the first decision, inside the 3.6 us budget. ss_hot came closest, because
+its local table took six points: the straight line through codes 96 and 160
+put 1 GHz about 7 codes above the crossing there, with this DAC as with the
+earlier one. At tt and ss_hot the transistors recovered from the step 3 and 4
+cycles faster than the model. A point of the local table scatters by about
+0.03 MHz between windows and between point orders, so a single-code gain is
+known to about 10 %, with windows of 20 or 30 ns alike, and that alone moves
+the model's half-recovery by about 3 cycles.
+
+In the loop deck the ring ran 0.56, 0.01 and 0.74 code above the preset
+run's frequency for the preset code at tt, ss_hot and ff_cold, once the bias
+had settled, and it was within 0.05 code of its final frequency 0.35 us after
+the enable at ss_hot and 0.26 us at tt and ff_cold. The 56-cycle wait
+therefore holds 0.2 us of margin for the bias at ss_hot.
+
+With the earlier bias line (2 kohm and 4.1 pF) the same bench at tt (run
+``loop_tt2``, commit e5f7f63) locked in 1.920 us with a 9.70 ps peak, 7.379
+mW and half-recoveries of 33 and 31 cycles (6.5 %), in 3.539 us. At ss_hot
+that line was still settling through the wander windows after 56 cycles,
+and the check stopped the run at 0.317 code, so the wait is sized for the
+quiet line's fast start and not for the earlier line.
 
 The figures below come from the CI run of ``signoff run signoff/pll.toml`` on
-commit 4ab6114 with the earlier bench (4.22 us a corner), on the schematic,
-with the three corners side by side on an 8-core machine. The loop is
-noiseless, so its phase error is the bang-bang dither and not random jitter.
+commit 4ab6114, with the earlier bench (4.22 us a corner) and the earlier bias
+line, on the schematic, with the three corners side by side on an 8-core
+machine.
 
 .. list-table::
    :header-rows: 1

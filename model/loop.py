@@ -35,10 +35,11 @@ STEP_SETTLED = 30e-9
 # Single-code steps of the DAC scatter by up to 2 to 1 about the mean slope
 # where the binary LSBs carry, and the phase step's recovery dithers the code
 # over the one code below the held lock point, so the model takes its gain
-# there. The CI runs held about 0.4 code below the crossing of the target at
-# tt and ff_cold, so the table covers a held code from 0.75 below to 0.5
-# above it, and the code under each.
-HELD_RANGE = (-0.75, 0.5)     # codes about the crossing
+# there. The ring runs up to 0.74 code faster in the loop deck than in the
+# preset run at the same code, and the loop held 0.03 to 0.72 code below the
+# crossing of the target, so the table covers a held code from 1 below to
+# 0.25 above it, and the code under each.
+HELD_RANGE = (-1.0, 0.25)     # codes about the crossing
 LOCAL_SETTLE = 8e-9           # between neighbouring codes
 LOCAL_SPAN = 20e-9            # whole divider periods
 LOCAL_EXTRA = 4               # codes the table may grow by to reach and cover the crossing
@@ -80,7 +81,7 @@ SETTLE_TOLERANCE = 1e-3
 # A step ends once half of it has been recovered and a few cycles more, or
 # after RECOVERY_CYCLES. The run pauses more often then, so that it stops
 # close to that point.
-RECOVERY_MARGIN = 4
+RECOVERY_MARGIN = 2
 RECOVERY_PAUSE = 20e-9
 PROGRESS_SPAN = 0.1e-6        # simulated time between lines of the progress log
 

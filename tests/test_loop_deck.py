@@ -159,10 +159,10 @@ def test_line_code_fails_on_falling_or_unreachable_points(points):
 
 @pytest.mark.parametrize("centre, codes", [
     (126.22, [124, 125, 126, 127]),
-    (126.60, [124, 125, 126, 127, 128]),
-    (126.80, [125, 126, 127, 128]),
+    (126.60, [124, 125, 126, 127]),
+    (126.80, [124, 125, 126, 127, 128]),
     (0.3, [0, 1]),
-    (254.9, [253, 254, 255]),
+    (254.9, [252, 253, 254, 255]),
 ])
 def test_table_covers_the_held_code_and_the_code_below_it(centre, codes):
     assert loop.table_codes(centre) == codes
