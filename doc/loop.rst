@@ -40,20 +40,19 @@ Procedure
      least 12 ns, because a cleared bit's plates let go through a single weak
      holder (about 20 ns for bit 5 at tt).
    - Local table. The table needs the codes from 2 below to 0.25 above the
-     crossing of 1 GHz, each measured over 20 ns, because the loop holds up to
-   0.72 code below the crossing (the ring runs faster in the loop deck) and
-   the model's gain is taken over the code below the held one. The first point is the top
-     of that span about the estimate, 30 ns after the jump from code 160.
-     Every point then moves the expected crossing, to the table's own once
-     two neighbouring codes straddle 1 GHz, or else to the point nearest 1 GHz
-     extended at the code gain, and the next code is the needed one nearest
-     the last. With a good estimate the table is walked downwards, so that the
-     lower codes, which set the model's gain, are furthest from the jump's
-     tail through the bias line. A move of one or two codes waits 8 ns and a
-     longer one 30 ns. Up to four codes more than the estimate's span may be
-     spent, and the preset code is the crossing rounded. At ss_hot the
-     straight line through codes 96 and 160 put 1 GHz 6 to 7 codes above the
-     crossing, which cost the table one more point.
+     crossing of 1 GHz, each measured over 20 ns. The model's gain is taken
+     over the code below the held one, and the loop holds up to 0.72 code
+     below the crossing, because the ring runs faster in the loop deck than in
+     the preset run. The first point is the top of that span about the
+     estimate, 30 ns after the jump from code 160. Every point then moves the
+     expected crossing, to the table's own once two neighbouring codes
+     straddle 1 GHz, or else to the point nearest 1 GHz extended at the code
+     gain, and the next code is the needed one nearest the last. With a good
+     estimate the table is walked downwards, so that the lower codes, which
+     set the model's gain, are furthest from the jump's tail through the bias
+     line. A move of one or two codes waits 8 ns and a longer one 30 ns. Up
+     to four codes more than the estimate's span may be spent, and the preset
+     code is the crossing rounded.
    - Code step. A 16-code step up from the last table code gives the
      equivalent delay of a code change, the phase that the ring loses against
      an instant step over the change of frequency, for the model.
