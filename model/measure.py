@@ -167,6 +167,35 @@ def window_frequencies(edges, start, stop, window):
     return np.array(found)
 
 
+def fitted_frequency(edges, start, stop):
+    """Frequency from a least-squares line of edge time against edge count, over the edges in [start, stop).
+
+    The fit weighs every edge, where a count over the first and last edge rests on
+    those two alone and on how the window cuts the divider's pattern.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
+        raise MeasureError("edge times must be finite and increasing")
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, three or more are needed")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return float(1 / period)
+
+
+def window_fits(edges, start, stop, window):
+    """Frequency in each whole window of the given length from start to stop, each a fitted_frequency.
+
+    A window's two end edges each carry the simulator's edge-time scatter, so a count
+    over them reads that scatter as a change of frequency; a fit over all the edges
+    averages it.
+    """
+    count = int((stop - start) / window + 1e-6) if window > 0 else 0
+    if count < 1:
+        raise MeasureError("no whole window between start and stop")
+    return np.array([fitted_frequency(edges, start + index * window, start + (index + 1) * window) for index in range(count)])
+
+
 def wander(frequencies, per_code):
     """Rms deviation of window frequencies from their least-squares line, in codes of per_code hertz.
 
