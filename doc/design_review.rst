@@ -5,8 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could
 show. A second reading of the plan and the specification added cases 13 to 16.
 The first transistor loop, which did not lock, was reviewed in the same way
-and gave cases 17 to 26. Case 27 was found while repairing it. The table keeps each failing case, its severity, the fix taken (or the reason
-for none) and the run or test that covers it. "Not built yet" marks a test that
+and gave cases 17 to 26. The landing of the whole controller, the model and
+the transistor loop at every corner gave cases 27 to 40. Cases 41 to 44 came
+from our own runs while the loop and the model were repaired. The table keeps
+each failing case, its severity, the fix taken (or the reason for none) and the
+run or test that covers it. "Not built yet" marks a test that
 belongs to a part of the design that does not exist yet; each such part has a
 row in ``signoff/pending``.
 
@@ -242,6 +245,140 @@ row in ``signoff/pending``.
      - ``drift_hop_at_rung_2`` of the logic bench, and the ramp rows of the
        ``model`` bench.
    * - 27
+     - The bias put -67.6 dBc/Hz at 1 MHz on the ring at tt (estimate), 30 dB
+       above the ring's own devices. Most of it came from the multiplier's
+       own devices (``xn1`` 55 %, ``xp1`` and ``xp2`` 27 %), so filtering
+       ahead of the output mirror alone would leave about -84 dBc/Hz.
+     - Breaks ``phase_margin``, both bandwidth rows and ``jitter``
+     - ``pbias`` itself is filtered by a quiet line (case 36) with a fast
+       start (case 38), and the sources are isolated from ``vring`` (case
+       28).
+     - ``phase_noise_bias_1mhz_dbc`` and ``bias_below_ring_db`` of the
+       ``model`` bench at every corner.
+   * - 28
+     - The drains of the base and DAC sources follow ``vring`` and couple
+       about 0.19 fF a unit into ``pbias``, so a slow line keeps a slow
+       error after every code change (1.6 codes for a full-scale change on a
+       2 Mohm, 15 pF line).
+     - Blocks the fix of case 27
+     - Every source, the base included, feeds ``vring`` through a PMOS
+       cascode (3 um a unit, L 0.25 um, gain 30 to 40) on ``pcas``, which
+       has a low impedance.
+     - ``bias_hop_error`` of the ``bias_line`` bench (a 64-code change up
+       and down) at every corner, and the ``dco`` rows at their 18
+       conditions.
+   * - 29
+     - A loss of lock in the middle of a rung window leaves the filter's
+       window sum uncleared, so rung 1 loads up to 51/32 of the word.
+     - Breaks the ramp rows where a hop's ladder slips
+     - Not fixed yet.
+     - Not built yet.
+   * - 30
+     - A ratio write while locked leaves the loop on an 11 MHz beat that
+       passes every rung window, with ``locked`` and ``cal_fail`` both low.
+     - Breaks lock after a legal register write
+     - In part. Every ``CTRL`` write with enable set starts the loop again,
+       and one that changes the ratio makes it a cold start. A rung window
+       that saw a slip does not fail yet, and a relock that fails at rung 1
+       does not return to the band search yet.
+     - Ratio restart tests in ``tests/test_rtl.py``, and the ratio change
+       from 10 to 9 in lock replayed against the RTL in
+       ``tests/test_sequencer.py``.
+   * - 31
+     - A preset start reloads the band step from ``STEP_PRESET`` and nothing
+       reads the learnt step back, so after a relock from presets no hop can
+       happen.
+     - Breaks the ramp rows after a preset start
+     - Not fixed yet.
+     - Not built yet.
+   * - 32
+     - A reference phase step in the middle of a lock window gives two
+       unbalanced windows in a row, and ``locked`` falls with no slip.
+     - Status only
+     - Not fixed yet.
+     - Not built yet.
+   * - 33
+     - The linear solve takes the detector gain as sqrt(2/pi)/sigma, which
+       assumes a Gaussian error. Where the ring's walk a cycle is several
+       times the proportional step the error is nearly Laplacian and the
+       true gain is lower.
+     - Risks both bandwidth rows and ``phase_margin``
+     - The ``model`` bench measures the gain (mean of error times decision
+       over mean squared error) in a noisy run of the time-domain model in
+       tracking gear at the corner's operating point, and gives margin and
+       bandwidth at the measured gain where the two differ by more than
+       10 %.
+     - ``detector_gain_measured_per_ps`` and the solved gain of the
+       ``model`` bench at every corner, with tests on Gaussian and Laplacian
+       errors.
+   * - 34
+     - The impulse sensitivity's fit misfit was 11.8, 23.1 and 51.3 % of its
+       rms at tt, ss_hot and ff_cold.
+     - Risks the jitter estimate
+     - Kicks of 12 fC with alternating sign, shifts fitted on the kicked
+       node's own edges, a drift term of fourth degree and 7 harmonics. Half
+       and double the charge agree within 1.2 to 7.3 %.
+     - ``isf_fit_residue_pct`` of the ``model`` bench at every corner.
+   * - 35
+     - signoff starts its runs in the order of the rows, and the oscillator
+       and detector rows came first, so the loop runs started 23 minutes
+       into a CI run of 84 to 109 minutes.
+     - Risks every landing by time-out
+     - The locked limits list the loop and model rows first, and the
+       ``loop`` bench keeps to 3.6 us of transistor time a corner.
+     - ``transistor_time_us`` of the ``loop`` bench, and the CI wall time in
+       the README.
+   * - 36
+     - A 7 us line is not quiet enough: the multiplier falls only to
+       -100.5 dBc/Hz at 1 MHz, and a 2 Mohm resistor's own noise brings the
+       total to -94.5.
+     - Breaks ``phase_margin``, both bandwidth rows and ``jitter``
+     - The line is sized by its noise: 3.7 Mohm of ``res_high_po`` and
+       13.1 pF on ``pbias`` at tt (10.2 pF of PMOS gate and the DAC's
+       gates), about 50 us.
+     - ``phase_noise_bias_1mhz_dbc`` of the ``model`` bench, whose noise
+       deck counts the filter resistor, at every corner.
+   * - 37
+     - A cascode gate fed from the multiplier brings its noise back through
+       the sources' output conductance (about -103 dBc/Hz).
+     - As case 36
+     - ``pcas`` comes from a self-cascode replica fed from the quiet line
+       through an NMOS mirror of L 4 um, whose flicker noise would otherwise
+       set ``pcas``.
+     - As case 36: the noise deck holds both ``pbias`` and ``pcas`` for its
+       quiet copy, so ``pcas`` is in the bias share.
+   * - 38
+     - A line large enough for noise and kicks cannot settle inside the
+       64-cycle wait, and a switch that opens early injects about 0.6 code.
+       Dropping the bias for a relock costs a whole start.
+     - Breaks both lock rows and preset starts, risks ``cold_start``
+     - During the wait a bypass switch with a half-size dummy shorts the
+       resistor, and a ramp charged by one unit of the bias current opens
+       it 250 to 480 ns after the enable. The 64-cycle wait is kept. Every
+       ``CTRL`` write with enable set starts again with ``bias_en`` held,
+       so the bias stays up through a preset start.
+     - ``bias_wait_error`` of the ``bias_line`` bench at every corner,
+       ``open_loop_settling_ns`` of the ``loop`` bench, and
+       ``preset_relock_keeps_the_bias`` of the logic bench.
+   * - 39
+     - The bank is not binary: with one plate holder size on every bit the
+       steps across carries at ff_cold are 1.2 to 1.6 times the bit-0 step,
+       so a step learnt at one boundary misses another by up to 25 codes.
+     - Breaks the ramp rows, thins ``dco_highest``
+     - Not fixed yet.
+     - The ramp rows of the ``model`` bench at ff_cold (pending).
+   * - 40
+     - The headroom is tightest at ss, 1.71 V and -40 C at the top code,
+       where ``vring`` peaks at 1.25 V and leaves under 0.5 V for source,
+       cascode and switch.
+     - Risks ``dco_highest`` and the top band's overlap
+     - The cascodes saturate near 0.1 V, and the replica holds the sources'
+       drains at their saturation voltage plus a little. At 1.25 V the base
+       sources keep 0.336 V and their cascodes 0.124 V, and the DAC current
+       is 0.5 % below that of the DAC without cascodes.
+     - ``dco`` rows at their 18 conditions (``dco_highest`` worst 1315 MHz
+       at ss, -40 C, 1.71 V), and the DC sweep in the oscillator notes.
+   * - 41
      - The open plate of a cleared band bit floated. Its voltage, and the
        frequency by up to 2 permil, depended on the band history, so a
        preset measured after a search did not hold for a loop started from
@@ -251,19 +388,18 @@ row in ``signoff/pending``.
      - A weak lvt PMOS holds each open plate at ``vring``.
      - ``dco`` bench rows, and the preset check and ``start_error_ps`` of the
        ``loop`` bench.
-   * - 28
+   * - 42
      - The bias generator's ``pbias`` filter had its corner near 19 MHz, and
        the ring takes all of its current from ``pbias``. By ``.noise`` the
        bias put about -67 dBc/Hz at 1 MHz on the output (estimate), 30 dB
        above the ring's own devices, and the linear model found no
        consistent detector gain.
      - Breaks phase margin, bandwidth and jitter
-     - Not fixed. A 2 Mohm, 15 pF filter with a self-timed fast start cut
-       the noise to -108 dBc/Hz, but held the ring off its presets for tens
-       of us and was taken out (see the failure notes).
-     - ``phase_noise_bias_1mhz_dbc`` of the ``model`` bench, and the
-       ``phase_margin``, ``bandwidth`` and ``jitter`` rows (pending).
-   * - 29
+     - A first quiet line (2 Mohm and 15 pF) held the ring off its presets
+       and was taken out (see the failure notes). The fix is that of cases
+       27, 28 and 36 to 38.
+     - As case 27.
+   * - 43
      - At a tracking proportional step of 0.375 code the loop is set by its
        own dither, at 6.1 to 7.3 MHz and 45 to 48.5 degrees.
      - Breaks phase margin and the upper bandwidth row
@@ -272,7 +408,7 @@ row in ``signoff/pending``.
        gains.
      - ``phase_margin`` and ``bandwidth`` rows of the ``model`` bench, gain
        tests in ``tests/test_rtl.py`` and ``tests/test_loop_model.py``.
-   * - 30
+   * - 44
      - At the halved tracking gain the lead count of a 128-cycle lock window
        leaves 48 to 80 now and then with no slip, and ``locked`` fell for
        one window on the ramps at ss_hot.

@@ -175,19 +175,86 @@ mirror conducted, and ``pbias`` was left 0.4 V short and crept for 30 us. A
 boost copy of the mirror hung 5 pF of gate on the multiplier, and switching
 it off kicked the mirror by 100 mV just before the bypass opened.
 
-The quiet line was not kept. Its 35 us node holds whatever it is given, and
-in the whole transistor loop (``loop`` bench at each corner, schematic) the
-ring ran 3.5 to 3.9 codes above its presets at tt
-and ff_cold 0.4 us after the enable, though the same code had given the
-preset frequency from a settled operating point. At ss_hot the ring was still
-moving by a code every 30 ns at the end of the 64-cycle wait, so the open-loop
-wander check stopped the run. At tt the loop left the ladder's fourth rung
-with a 490 ps error, stepped up and did not raise ``locked`` within the
-bench's window. A DAC code step of 16 codes also left 0.29 code on ``pbias``
-for the same 35 us. The likely path is the gate-drain capacitance of the 430
-base and DAC sources, which couples every move of ``vring`` into ``pbias``.
-The next try filters the multiplier before the output mirror, so that
-``pbias`` keeps a low impedance. Not fixed yet.
+The quiet line was not kept at first. Its 35 us node holds whatever it is
+given, and in the whole transistor loop (``loop`` bench at each corner,
+schematic) the ring ran 3.5 to 3.9 codes above its presets at tt and ff_cold
+0.4 us after the enable, though the same code had given the preset frequency
+from a settled operating point. At ss_hot the ring was still moving by a code
+every 30 ns at the end of the 64-cycle wait, so the open-loop wander check
+stopped the run. At tt the loop left the ladder's fourth rung with a 490 ps
+error, stepped up and did not raise ``locked`` within the bench's window. A
+DAC code step of 16 codes also left 0.29 code on ``pbias`` for the same 35 us.
+The likely path was the gate-drain capacitance of the 430 base and DAC
+sources, which couples every move of ``vring`` into ``pbias``.
+
+The line that was kept is the third. Every base and DAC source now has a
+cascode (L = 0.25 um) whose gate, ``pcas``, comes from a self-cascode replica
+fed from the quiet line, so a move of ``vring`` reaches ``pbias`` only through
+the cascode's gain of 30 to 40. The line itself is 3.7 Mohm of
+``res_high_po`` and 13.1 pF on ``pbias`` at tt, and a timer charged by one
+unit of the bias current opens the bypass switch 345, 474 and 254 ns after
+the enable at tt, ss_hot and ff_cold. In the ``bias_line`` bench (schematic)
+the DAC current was within 0.010 to 0.024 code of its settled value after the
+cold wait and within 0.017 to 0.025 code 2 us after a 64-code change. In the
+``loop`` bench the ring was within 0.05 code of its final frequency 0.26 to
+0.35 us after the enable, and the loop locked at every corner. The model
+bench put the bias 8.0 and 8.8 dB below the ring's own devices at 1 MHz at tt
+and ss_hot (estimates). The failures met on the way are the next entries.
+
+Quiet line: output mirror on the multiplier
+-------------------------------------------
+
+The first quiet line took its output mirror from the multiplier's NMOS gate,
+which loaded the multiplier and slowed its start to 35 ns. The mirror now
+takes its current from the PMOS gate through an NMOS pair of its own.
+
+Quiet line: bypass switch too weak at ss_hot
+--------------------------------------------
+
+With a switch 1 um wide the line had not settled at the end of the wait at
+ss_hot. The switch is now 2 um wide, with its body on the diode's node.
+
+Quiet line: cascode gate slew
+-----------------------------
+
+``pcas`` first took 280 ns to follow the enable, because its replica was too
+small for the cascode gates it drives. The cascodes are now L = 0.25 um,
+3 um a unit, and the replica 12 units. Cascodes of L = 0.15 um gave a gain of
+only 3.6 to 7, which let ``vring`` back onto ``pbias``; L = 0.25 um gives 30 to
+40.
+
+Quiet line: switch leakage at 125 C
+-----------------------------------
+
+At ss and 125 C the line settled 2.6 codes low. The bypass switch's and the
+dummy's junctions on the substrate leaked 46 pA out of ``pbias``. Both now sit
+in a p-well of their own, in deep n-well, tied to the diode's node, so their
+junctions see almost no voltage. The p-well's junction to the deep n-well is
+not in the simulation, because the kit's deep n-well diode model gave values
+that do not fit a junction, so the remedy rests on the layout.
+
+Quiet line: dummy width
+-----------------------
+
+The dummy cancels the switch's channel charge when the bypass opens, and the
+result is sensitive to its width: 1 um left the line 0.12 code high, 1.25 um
+0.33 code low, and 1.07 um within 0.05 code.
+
+Quiet line: cascode bias noise
+------------------------------
+
+The first replica's mirror put the flicker noise of small devices on
+``pcas``, at about -107 dBc/Hz at 1 MHz, as much as the line. The mirror is now
+L = 4 um, W = 4 um, four in parallel.
+
+Quiet line: drift that was the time step
+----------------------------------------
+
+Trapezoidal integration at a 0.1 ns maximum step showed the line drifting by
+1 to 1.7 codes over microseconds in the ``bias_line`` bench. Gear
+integration, or a 20 ps step, removes it, so it was the integration and not
+the circuit. The ``bias_line`` bench uses gear; it holds no loop, so the
+loop decks' rule of trapezoidal integration does not apply to it.
 
 Loop bandwidth set by its own dither
 ------------------------------------
@@ -288,3 +355,47 @@ learns no step and a later drift finds none to hop with. The ring's own
 overlap is 0.554 or more at every corner and crossing, so the loop on this
 ring does not meet the case. Not fixed yet: the measurement could be deferred
 until the drift has brought the target inside a neighbour.
+
+Stale band step in the RTL
+--------------------------
+
+In the logic bench, ``band_step_sweep`` missed at every table and target
+position. Icarus evaluated the continuous assignments of the step prediction
+again only when the band changed, so a step learnt in the neighbour band was
+not seen, and the hop back over that boundary moved the code by a stale step
+of 0 where the model moved it by the learnt step. Every input of the
+prediction is now an argument of its function, and an RTL test replays a
+closed-loop hop back over a learnt boundary. The case still misses at mid-code
+at 1/3 and 0.4 overlap, for the reason in the entry above.
+
+Lock flag held through a failed hop
+-----------------------------------
+
+When the ladder that follows a band hop ended in ``cal_fail``, the hop's hold
+on the lock flag was not cleared and ``locked`` stayed high beside
+``cal_fail``. The failure now clears that hold, and ``locked`` falls on the
+edge that starts or stops the loop. RTL tests cover ``cal_fail`` followed by a
+register write.
+
+Open-loop wander read the edge scatter
+--------------------------------------
+
+Once the loop bench's windows were cut to fit 3.6 us, the fixed-code wander
+read up to 0.101 code at ff_cold, against its 0.1-code stop, for the same
+ring that other window placements read at 0.019. Each window's frequency was
+a count between its two end edges, and the output's edges scatter by about
+0.75 ps rms in the simulation, which such a count reads as frequency. Each
+window is now a least-squares fit to all its edge times, which read 0.015 to
+0.057 code over twelve placements 10 ns apart. Windows over whole divider
+cycles were tried first and taken back, because they did not remove the
+scatter.
+
+Local table missed the crossing
+-------------------------------
+
+The loop bench's local table, the codes about the crossing of 1 GHz that
+give the model its gain, was placed from the straight line through codes 96
+and 160. At ss_hot that line put 1 GHz 6 to 7 codes above the crossing, so
+the table's first codes did not straddle it. Every table point now moves the
+expected crossing, and the table may grow by up to four codes to reach and
+cover it.
