@@ -10,6 +10,23 @@ most three run at once. Transients use ``.options klu`` and ``method=trap``
 with the 19.7 ps maximum step of the ``loop`` bench, and ``.noise`` runs use
 the sparse solver.
 
+Kept measurements
+-----------------
+
+The band tables, the kick run and the noise runs take nearly all of the
+bench's time and none of them simulates the detector. The bench keeps their
+results in ``build/cache/model``, under a hash of everything they read: the
+corner's header, the text of each subcircuit that the ring deck instantiates
+and of those under it, the supply, the temperatures, the target frequency,
+the sources of ``model/`` and the ngspice version (``model/reuse.py``). A run
+whose hash is there reuses those results, says so in its log, and simulates
+only the detector's decision again. A change to the ring, DAC, bias, divider
+or output buffer, to the corner or to the bench gives a new hash, and an
+unreadable kept file stops the run. The planted detector fault of the sign-off
+configuration, which changes only the detector, is therefore judged on the
+clean run's ring measurements and its own decision time. Remove
+``build/cache`` to measure everything again.
+
 Measurements
 ------------
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, linear, loop, loop_model, measure, noise, oscillator, raw
+from . import blocks, linear, loop, loop_model, measure, noise, oscillator, raw, reuse
 from .session import SessionError
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -28,7 +28,7 @@ GAIN_WARMUP = 4096
 GAIN_BATCHES = 16
 GAIN_TOLERANCE = 0.10         # rows take the measured gain beyond this share from the solved one
 FAILURES = (blocks.BlockError, SessionError, measure.MeasureError, raw.RawError, oscillator.OscillatorError,
-            linear.LinearError, loop_model.ModelError)
+            linear.LinearError, loop_model.ModelError, reuse.ReuseError)
 
 
 def environment():
@@ -48,9 +48,24 @@ def figure(name, value, digits):
 
 
 # MEASUREMENTS
+def reuse_key(setting, temperatures):
+    deck = blocks.ring_deck(setting, temperatures[0], 0, 0, enabled=True)
+    netlists = [Path(setting["netlist"]).read_text(), (blocks.ROOT / "cells" / "divider.spice").read_text()]
+    settings = {"vdd": setting["vdd"], "corner": setting["corner"], "temperature": setting["temp"],
+                "temperatures": temperatures, "target": TARGET}
+    return reuse.key(Path(setting["header"]).read_text(), netlists, deck, settings)
+
+
 def measure_blocks(setting, folder):
     corner = float(setting["temp"])
     temperatures = sorted(set(TEMPERATURES) | {corner})
+    key = reuse_key(setting, temperatures)
+    kept = reuse.load(key)
+    if kept is not None:
+        print(f"ring, DAC and bias runs reused from {reuse.path(key)}, an earlier run of the same subcircuits, "
+              "corner, temperatures and bench sources; the detector's decision is simulated again")
+        tables, kicks, currents = kept
+        return tables, blocks.run_decision(setting, folder, corner), kicks, currents
     # Each table waits for the others' lock bands, so all of them must run at once
     if len(temperatures) > SIMULATORS:
         raise blocks.BlockError(f"{len(temperatures)} band tables need as many simulators, {SIMULATORS} are run")
@@ -65,6 +80,7 @@ def measure_blocks(setting, folder):
         currents = blocks.currents(ring.result(), dac.result())
         tables = {t: job.result() for t, job in tables.items()}
         decision = decision.result()
+    reuse.save(key, (tables, kicks, currents))
     return tables, decision, kicks, currents
 
 
