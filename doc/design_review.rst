@@ -254,7 +254,8 @@ row in ``signoff/pending``.
        start (case 38), and the sources are isolated from ``vring`` (case
        28).
      - ``phase_noise_bias_1mhz_dbc`` and ``bias_below_ring_db`` of the
-       ``model`` bench at every corner.
+       ``model`` bench at every corner, in the clean-clone CI run that the
+       README gives.
    * - 28
      - The drains of the base and DAC sources follow ``vring`` and couple
        about 0.19 fF a unit into ``pbias``, so a slow line keeps a slow
@@ -266,7 +267,7 @@ row in ``signoff/pending``.
        has a low impedance.
      - ``bias_hop_error`` of the ``bias_line`` bench (a 64-code change up
        and down) at every corner, and the ``dco`` rows at their 18
-       conditions.
+       conditions, in the clean-clone CI run that the README gives.
    * - 29
      - A loss of lock in the middle of a rung window leaves the filter's
        window sum uncleared, so rung 1 loads up to 51/32 of the word.
@@ -309,8 +310,8 @@ row in ``signoff/pending``.
        bandwidth at the measured gain where the two differ by more than
        10 %.
      - ``detector_gain_measured_per_ps`` and the solved gain of the
-       ``model`` bench at every corner, with tests on Gaussian and Laplacian
-       errors.
+       ``model`` bench at every corner in the clean-clone CI run that the
+       README gives, with tests on Gaussian and Laplacian errors.
    * - 34
      - The impulse sensitivity's fit misfit was 11.8, 23.1 and 51.3 % of its
        rms at tt, ss_hot and ff_cold.
@@ -318,7 +319,8 @@ row in ``signoff/pending``.
      - Kicks of 12 fC with alternating sign, shifts fitted on the kicked
        node's own edges, a drift term of fourth degree and 7 harmonics. Half
        and double the charge agree within 1.2 to 7.3 %.
-     - ``isf_fit_residue_pct`` of the ``model`` bench at every corner.
+     - ``isf_fit_residue_pct`` of the ``model`` bench at every corner, in
+       the clean-clone CI run that the README gives.
    * - 35
      - signoff starts its runs in the order of the rows, and the oscillator
        and detector rows came first, so the loop runs started 23 minutes
@@ -326,8 +328,8 @@ row in ``signoff/pending``.
      - Risks every landing by time-out
      - The locked limits list the loop and model rows first, and the
        ``loop`` bench keeps to 3.6 us of transistor time a corner.
-     - ``transistor_time_us`` of the ``loop`` bench, and the CI wall time in
-       the README.
+     - ``transistor_time_us`` of the ``loop`` bench at every corner, and the
+       wall time of the clean-clone CI run, both in the README.
    * - 36
      - A 7 us line is not quiet enough: the multiplier falls only to
        -100.5 dBc/Hz at 1 MHz, and a 2 Mohm resistor's own noise brings the
@@ -337,7 +339,8 @@ row in ``signoff/pending``.
        13.1 pF on ``pbias`` at tt (10.2 pF of PMOS gate and the DAC's
        gates), about 50 us.
      - ``phase_noise_bias_1mhz_dbc`` of the ``model`` bench, whose noise
-       deck counts the filter resistor, at every corner.
+       deck counts the filter resistor, at every corner in the clean-clone
+       CI run that the README gives.
    * - 37
      - A cascode gate fed from the multiplier brings its noise back through
        the sources' output conductance (about -103 dBc/Hz).
@@ -357,8 +360,9 @@ row in ``signoff/pending``.
        it 250 to 480 ns after the enable. The 64-cycle wait is kept. Every
        ``CTRL`` write with enable set starts again with ``bias_en`` held,
        so the bias stays up through a preset start.
-     - ``bias_wait_error`` of the ``bias_line`` bench at every corner,
-       ``open_loop_settling_ns`` of the ``loop`` bench, and
+     - ``bias_wait_error`` of the ``bias_line`` bench and
+       ``open_loop_settling_ns`` of the ``loop`` bench at every corner, in
+       the clean-clone CI run that the README gives, and
        ``preset_relock_keeps_the_bias`` of the logic bench.
    * - 39
      - The bank is not binary: with one plate holder size on every bit the
@@ -376,8 +380,8 @@ row in ``signoff/pending``.
        drains at their saturation voltage plus a little. At 1.25 V the base
        sources keep 0.336 V and their cascodes 0.124 V, and the DAC current
        is 0.5 % below that of the DAC without cascodes.
-     - ``dco`` rows at their 18 conditions (``dco_highest`` worst 1315 MHz
-       at ss, -40 C, 1.71 V), and the DC sweep in the oscillator notes.
+     - ``dco`` rows at their 18 conditions in the clean-clone CI run that
+       the README gives, and the DC sweep in the oscillator notes.
    * - 41
      - The open plate of a cleared band bit floated. Its voltage, and the
        frequency by up to 2 permil, depended on the band history, so a
