@@ -4,7 +4,7 @@ dco: band and fine-code sweep of the oscillator
 * band 63 the slowest.
 
 .param vdd=1.8
-.param t0=20n tseg=20n tedge=50p rsrc=500 quarter=0 vring0=1.1
+.param t0=20n tseg=20n tedge=50p rsrc=1k quarter=0 vring0=1.1
 
 * SUPPLIES
 vdac vdda_dac 0 {vdd}
@@ -12,29 +12,22 @@ vring vdda_ring 0 {vdd}
 vaux vdd_aux 0 {vdd}
 
 * LOGIC DRIVE
+* The logic's output cells drive the code, band and enable lines through
+* about 1 kohm, as in the loop and model decks.
 ven en_src 0 {vdd}
-ren en_src en_in {rsrc}
-xen en_in 0 0 vdd_aux vdd_aux en sky130_fd_sc_hd__buf_2
+ren en_src en {rsrc}
 
 * Code 0 and 255 alternate in pairs against the band steps, so that band and
 * code never change on the same edge.
 vcode code_src 0 pulse(0 {vdd} {t0+tseg} {tedge} {tedge} {2*tseg-tedge} {4*tseg})
-rc0 code_src c_in0 {rsrc}
-rc1 code_src c_in1 {rsrc}
-rc2 code_src c_in2 {rsrc}
-rc3 code_src c_in3 {rsrc}
-rc4 code_src c_in4 {rsrc}
-rc5 code_src c_in5 {rsrc}
-rc6 code_src c_in6 {rsrc}
-rc7 code_src c_in7 {rsrc}
-xc0 c_in0 0 0 vdd_aux vdd_aux d0 sky130_fd_sc_hd__buf_2
-xc1 c_in1 0 0 vdd_aux vdd_aux d1 sky130_fd_sc_hd__buf_2
-xc2 c_in2 0 0 vdd_aux vdd_aux d2 sky130_fd_sc_hd__buf_2
-xc3 c_in3 0 0 vdd_aux vdd_aux d3 sky130_fd_sc_hd__buf_2
-xc4 c_in4 0 0 vdd_aux vdd_aux d4 sky130_fd_sc_hd__buf_2
-xc5 c_in5 0 0 vdd_aux vdd_aux d5 sky130_fd_sc_hd__buf_2
-xc6 c_in6 0 0 vdd_aux vdd_aux d6 sky130_fd_sc_hd__buf_2
-xc7 c_in7 0 0 vdd_aux vdd_aux d7 sky130_fd_sc_hd__buf_2
+rc0 code_src d0 {rsrc}
+rc1 code_src d1 {rsrc}
+rc2 code_src d2 {rsrc}
+rc3 code_src d3 {rsrc}
+rc4 code_src d4 {rsrc}
+rc5 code_src d5 {rsrc}
+rc6 code_src d6 {rsrc}
+rc7 code_src d7 {rsrc}
 
 * Band bit k is bit k of the segment number divided by two, and the top two
 * bits select the quarter of the bank.
@@ -44,18 +37,12 @@ vb2 b_src2 0 pulse(0 {vdd} {t0+8*tseg} {tedge} {tedge} {8*tseg-tedge} {16*tseg})
 vb3 b_src3 0 pulse(0 {vdd} {t0+16*tseg} {tedge} {tedge} {16*tseg-tedge} {32*tseg})
 vb4 b_src4 0 {vdd*(quarter-2*floor(quarter/2))}
 vb5 b_src5 0 {vdd*floor(quarter/2)}
-rb0 b_src0 b_in0 {rsrc}
-rb1 b_src1 b_in1 {rsrc}
-rb2 b_src2 b_in2 {rsrc}
-rb3 b_src3 b_in3 {rsrc}
-rb4 b_src4 b_in4 {rsrc}
-rb5 b_src5 b_in5 {rsrc}
-xb0 b_in0 0 0 vdd_aux vdd_aux b0 sky130_fd_sc_hd__buf_2
-xb1 b_in1 0 0 vdd_aux vdd_aux b1 sky130_fd_sc_hd__buf_2
-xb2 b_in2 0 0 vdd_aux vdd_aux b2 sky130_fd_sc_hd__buf_2
-xb3 b_in3 0 0 vdd_aux vdd_aux b3 sky130_fd_sc_hd__buf_2
-xb4 b_in4 0 0 vdd_aux vdd_aux b4 sky130_fd_sc_hd__buf_2
-xb5 b_in5 0 0 vdd_aux vdd_aux b5 sky130_fd_sc_hd__buf_2
+rb0 b_src0 b0 {rsrc}
+rb1 b_src1 b1 {rsrc}
+rb2 b_src2 b2 {rsrc}
+rb3 b_src3 b3 {rsrc}
+rb4 b_src4 b4 {rsrc}
+rb5 b_src5 b5 {rsrc}
 
 * OSCILLATOR
 xbias en pbias pcas vdda_dac 0 bias_gen

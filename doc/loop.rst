@@ -4,10 +4,11 @@ Closed loop
 The ``loop`` bench is ``model/loop.py``, a command bench that builds its own
 ngspice decks from the corner's models (``$SIGNOFF_HEADER``) and the cells'
 schematics (``$SIGNOFF_NETLIST``). The whole loop is ``pll_core`` (reference
-buffer, bias, DAC, ring, divider, detector, output buffer into 1 pF, and the
-kit ``buf_2`` cells that carry the logic's outputs), closed through the
-controller RTL co-simulated with ``d_cosim`` and Verilator. Every block is
-transistors at every corner. The reference is a 100 MHz pulse with 50 ps
+buffer, bias, DAC, ring, divider, detector and output buffer into 1 pF),
+closed through the controller RTL co-simulated with ``d_cosim`` and
+Verilator. The logic's outputs reach the core's code, band, ratio and enable
+lines through 1 kohm each, its output cells' resistance, as the preset run's
+sources do. Every block is transistors at every corner. The reference is a 100 MHz pulse with 50 ps
 edges behind 50 ohm.
 
 Both runs of the bench are single transients that ngspice runs on a pipe. The
@@ -113,7 +114,7 @@ mean over the 16 cycles before it. The noiseless time-domain model of
 started from the same preset code, the measured start error and the rung the
 logic starts at, with its centre where the local table crosses 1 GHz. Its
 oscillator settles a code change with the delay measured in the preset run
-plus 0.1 ns for the bridge and kit buffer. It is stepped at the same cycle,
+plus 0.1 ns for the bridge and the logic's output resistance. It is stepped at the same cycle,
 and ``step_error_pct`` is the difference of the two half-recovery times over
 the model's. We use the largest step that the comparison allows, because the
 bang-bang limit cycle's phase at the step moves the half-recovery time by up

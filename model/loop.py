@@ -66,7 +66,8 @@ STEP = 100e-12                # reference delayed, so the divided edge reads ear
 RECOVERY_CYCLES = 64
 BASELINE_CYCLES = 16
 LOCK_BOUND = 100e-12
-LOGIC_TO_DAC = 0.1e-9         # bridge edge and kit buffer between the code register and the DAC inputs
+LOGIC_TO_DAC = 0.1e-9         # bridge edge and output resistance between the code register and the DAC inputs
+LOGIC_DRIVE = "1k"            # output resistance of the logic's cells on the core's lines
 # Windows of whole reference periods: the ring's period carries a small
 # pattern at the reference and divider rate, which 25 ns windows alias into
 # scatter of up to 0.1 code at ff_cold. Each window's frequency is a fit to
@@ -546,7 +547,8 @@ def loop_deck(setting, stimulus, presets, core=transistor_core):
     inputs = [f"d_w{bit}" for bit in reversed(range(8))] + [f"d_a{bit}" for bit in reversed(range(4))] + ["d_we", "d_rstn", "d_lead", "d_div", "d_ref"]
     outputs = [f"d_rd{bit}" for bit in reversed(range(8))] + ["d_cal_fail", "d_locked", "d_bias_en"]
     outputs += [f"d_p{bit}" for bit in reversed(range(3))] + [f"d_c{bit}" for bit in reversed(range(8))] + [f"d_b{bit}" for bit in reversed(range(6))]
-    analog = [f"code{bit}" for bit in range(8)] + [f"band{bit}" for bit in range(6)] + [f"ratio{bit}" for bit in range(3)] + ["bias_en", "locked"]
+    lines_out = [f"code{bit}" for bit in range(8)] + [f"band{bit}" for bit in range(6)] + [f"ratio{bit}" for bit in range(3)] + ["bias_en"]
+    analog = [f"{line}_logic" for line in lines_out] + ["locked"]
     digital = [f"d_c{bit}" for bit in range(8)] + [f"d_b{bit}" for bit in range(6)] + [f"d_p{bit}" for bit in range(3)] + ["d_bias_en", "d_locked"]
     title = "transistor loop" if core is transistor_core else "loop with a fitted oscillator and divider"
     lines = deck_head(title, setting) + [
@@ -562,6 +564,9 @@ def loop_deck(setting, stimulus, presets, core=transistor_core):
         "areg [d_rstn d_we d_a0 d_a1 d_a2 d_a3 d_w0 d_w1 d_w2 d_w3 d_w4 d_w5 d_w6 d_w7] registers",
         f"actrl [{' '.join(inputs)}] [{' '.join(outputs)}] control",
         f"aout [{' '.join(digital)}] [{' '.join(analog)}] to_analog",
+        # The logic's output cells drive the core's lines through about 1 kohm,
+        # as the preset run's sources do
+        *[f"r{line} {line}_logic {line} {LOGIC_DRIVE}" for line in lines_out],
         ".save " + " ".join(LOOP_VECTORS),
         ".end",
     ]
