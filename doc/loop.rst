@@ -51,7 +51,8 @@ Procedure
      gain, and the next code is the needed one nearest the last. With a good
      estimate the table is walked downwards, so that the lower codes, which
      set the model's gain, are furthest from the jump's tail through the bias
-     line. A move of one or two codes waits 8 ns and a longer one 30 ns. Up
+     line. A move of one or two codes waits 5 ns, about four code-step delays, and a
+     longer one 30 ns. Up
      to four codes more than the estimate's span may be spent, and the preset
      code is the crossing rounded.
    - Code step. A 16-code step up from the last table code gives the
@@ -94,7 +95,7 @@ Procedure
    128-cycle lock window.
 6. Phase step. The reference is delayed by 100 ps on the 33rd edge after the
    flag rises, so that exactly 32 held cycles come before the step. The run
-   then pauses every 20 ns and ends 2 cycles after the error has recovered
+   then pauses every 5 ns and ends half a period after the edge whose error has recovered
    half the step, or 64 cycles after the step if it never does.
 
 ``locked`` is 1 when the logic's lock flag rose and never fell to the end of

@@ -40,7 +40,7 @@ STEP_SETTLED = 30e-9
 # crossing of the target, so the table covers a held code from 1 below to
 # 0.25 above it, and the code under each.
 HELD_RANGE = (-1.0, 0.25)     # codes about the crossing
-LOCAL_SETTLE = 8e-9           # between neighbouring codes
+LOCAL_SETTLE = 5e-9           # between neighbouring codes, about four code-step delays
 LOCAL_SPAN = 20e-9            # whole divider periods
 LOCAL_EXTRA = 4               # codes the table may grow by to reach and cover the crossing
 
@@ -79,11 +79,11 @@ WANDER_LIMIT = 0.1            # codes
 SETTLE_WINDOW = 10e-9
 SETTLE_TOLERANCE = 1e-3
 
-# A step ends once half of it has been recovered and a few cycles more, or
+# A step ends half a period after the edge that has recovered half of it, or
 # after RECOVERY_CYCLES. The run pauses more often then, so that it stops
-# close to that point.
-RECOVERY_MARGIN = 2
-RECOVERY_PAUSE = 20e-9
+# within a pause of that point.
+RECOVERY_MARGIN = 0
+RECOVERY_PAUSE = 5e-9
 PROGRESS_SPAN = 0.1e-6        # simulated time between lines of the progress log
 
 LOOP_VECTORS = ["v(ref_src)", "v(ref_clk)", "v(div)", "v(lead)", "v(locked)", "v(bias_en)", "v(clk_out)", "i(vdda)"] \
