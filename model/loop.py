@@ -79,10 +79,10 @@ WANDER_LIMIT = 0.1            # codes
 SETTLE_WINDOW = 10e-9
 SETTLE_TOLERANCE = 1e-3
 
-# A step ends half a period after the edge that has recovered half of it, or
+# A step ends a period and a half after the edge that has recovered half of it, or
 # after RECOVERY_CYCLES. The run pauses more often then, so that it stops
 # within a pause of that point.
-RECOVERY_MARGIN = 0
+RECOVERY_MARGIN = 1             # the verdict drops the last half period, and with it an edge at the very end
 RECOVERY_PAUSE = 5e-9
 PROGRESS_SPAN = 0.1e-6        # simulated time between lines of the progress log
 
@@ -783,6 +783,12 @@ def main():
     print(f"wall_time_s = {time.monotonic() - clock:.0f}")
 
 
+def verdict_edges(t, ref_clk, vdd):
+    """Reference edges that the verdict judges: each needs half a period after it for its code sample."""
+    ref = measure.crossings(t, ref_clk, vdd / 2)
+    return ref[(ref > REF_START - REF_PERIOD / 4) & (ref < t[-1] - REF_PERIOD / 2)]
+
+
 def report(setting, presets, result, show, behavioural):
     folder = Path(setting["dir"])
     vdd = float(setting["vdd"])
@@ -792,8 +798,7 @@ def report(setting, presets, result, show, behavioural):
     wave = result.wave
     t = wave["time"]
     try:
-        ref = measure.crossings(t, wave["v(ref_clk)"], vdd / 2)
-        ref = ref[(ref > REF_START - REF_PERIOD / 4) & (ref < t[-1] - REF_PERIOD / 2)]
+        ref = verdict_edges(t, wave["v(ref_clk)"], vdd)
         div = measure.crossings(t, wave["v(div)"], vdd / 2)
         track = measure.phase_track(ref, div)
         lead = measure.sample_at(t, wave["v(lead)"], ref)

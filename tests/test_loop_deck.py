@@ -396,6 +396,19 @@ def test_recovery_ends_the_run_a_margin_after_half_the_step():
     assert found == pytest.approx(ref[step_cycle] + (9 + loop.RECOVERY_MARGIN + 0.5) * loop.REF_PERIOD, abs=1e-15)
 
 
+def test_the_verdict_still_sees_the_recovery_in_a_run_ended_at_the_recovery_end():
+    step_cycle, half = 40, 17
+    full, ref = recovery_wave(120, step_cycle, 3e-12)
+    end = loop.recovery_end(full, 1.8, ref[step_cycle])
+    cut = full["time"] <= end
+    t = full["time"][cut]
+    edges = loop.verdict_edges(t, full["v(ref_clk)"][cut], 1.8)
+    divided = measure.crossings(t, full["v(div)"][cut], 0.9)
+    track = measure.phase_track(edges, divided)
+    cycles, _ = loop.step_half_recovery(track, ref[step_cycle] - 0.3 * loop.REF_PERIOD, loop.BASELINE_CYCLES)
+    assert cycles == half
+
+
 def test_recovery_never_ends_the_run_on_a_garbled_or_unrecovered_wave():
     full, ref = recovery_wave(120, 40, 0.0)
     assert loop.recovery_end(full, 1.8, ref[40]) is None
