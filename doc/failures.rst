@@ -399,3 +399,36 @@ and 160. At ss_hot that line put 1 GHz 6 to 7 codes above the crossing, so
 the table's first codes did not straddle it. Every table point now moves the
 expected crossing, and the table may grow by up to four codes to reach and
 cover it.
+
+CI past its time budget
+-----------------------
+
+The first clean-clone CI runs with the quiet bias line were heading for about
+80 minutes against 70. The three loop runs are the longest, and while the
+model bench's nine table runs, the ``dco`` runs and the ``bbpd`` runs shared
+the machine (a load of 12 to 14 on 8 cores) they advanced at about 20 minutes
+a simulated microsecond. The loop at ss_hot also took 3.617 us, with a
+six-point local table and a 35-cycle half recovery.
+
+- The eighteen kit ``buf_2`` cells between the logic and the core, and the
+  fifteen in the ``dco`` bench, were a large share of the devices evaluated
+  at every time step. The logic's lines now reach the core through 1 kohm, as
+  the preset run's sources do, and the loop deck's transient ran 27 % faster
+  side by side with the earlier deck.
+- The detector bench's bisection stops at 0.5 ps, eight transients instead
+  of ten.
+- The model bench runs at a lower priority (nice 10), so that the loop runs
+  take the cores first. At that priority it ran past signoff's default
+  30 minutes in one CI run, which voided its rows, and it now has 60.
+- The phase step ends half a period after the edge that recovered half of
+  it, and neighbouring local-table codes wait 5 ns instead of 8.
+
+Without the kit buffers the fixed-code wander at ff_cold read 0.082 code rms
+instead of 0.025, under its 0.1 limit, while tt and ss_hot kept 0.012 and
+0.004. The ring did not change: over twelve placements of the four 30 ns
+windows, 10 ns apart, the open-loop segment read 0.009 to 0.079 code with the
+buffers and 0.008 to 0.083 without them, and the 10 ns windows scattered by
+0.15 and 0.12 MHz rms. The bench's single placement landed on a high reading.
+The spread of the estimate itself, up to 0.08 code at ff_cold for a ring that
+holds its frequency, leaves the 0.1 limit little margin, and is not fixed
+yet.

@@ -136,7 +136,10 @@ Transistor time
 The bench is held to 3.6 us of transistor time a corner, the preset run and
 the loop run together, so that the three corners run side by side inside a
 CI run. It prints ``transistor_time_us`` and ``wall_time_s``. At tt the time
-goes as below (run ``loop_nb_tt`` under Results).
+went as below in run ``loop_nb_tt`` (``signoff sim signoff/pll.toml loop
+--corner tt`` on commit c0b84f4, with kit buffers on the logic's lines, 8 ns
+between neighbouring table codes and a step followed 2 cycles past its half
+recovery). The CI run under Results gives each corner's total.
 
 .. list-table::
    :header-rows: 1
@@ -213,11 +216,11 @@ the CI rate.
 Results
 -------
 
-Runs ``loop_nb_tt``, ``loop_nb_ss_hot`` and ``loop_nb_ff_cold`` are
-``signoff sim signoff/pll.toml loop --corner CORNER --out build/loop_nb_CORNER``
-on commit c0b84f4 (the quiet bias line and cascoded DAC), on the schematic,
-the three corners side by side on a shared 8-core machine. The loop is
-noiseless, so its phase error is the bang-bang dither and not random jitter.
+The figures below come from the ``loop`` bench at each corner in the
+clean-clone CI run of commit caaa1ae (``signoff run signoff/pll.toml``), on the
+schematic, with the three corners side by side on an 8-core machine. The
+loop is noiseless, so its phase error is the bang-bang dither and not random
+jitter.
 
 .. list-table::
    :header-rows: 1
@@ -231,65 +234,61 @@ noiseless, so its phase error is the bang-bang dither and not random jitter.
      - 6, 95
      - 29, 130
    * - Code gain (MHz), code delay (ns)
-     - 0.4465, 0.949
-     - 0.4552, 1.263
-     - 0.4503, 1.091
+     - 0.4465, 0.971
+     - 0.4552, 1.317
+     - 0.4503, 0.844
    * - Settling after enable (ns), wander (code rms)
-     - 220, 0.013
-     - 290, 0.003
-     - 170, 0.025
+     - 220, 0.012
+     - 290, 0.004
+     - 170, 0.082
    * - Start error (ps)
-     - 51.0
-     - 50.0
-     - 52.0
+     - 49.3
+     - 50.5
+     - 51.5
    * - ``locked``, lock after first decision (us)
      - 1, 1.920
      - 1, 1.920
      - 1, 1.920
    * - Peak, mean error while held (ps)
-     - 10.64, 4.58
-     - 5.85, 3.21
-     - 7.41, 2.31
+     - 11.71, 5.46
+     - 5.35, 3.01
+     - 6.39, 1.96
    * - Analog power (mW)
-     - 7.798
+     - 7.797
      - 6.762
-     - 9.042
-   * - Held code
-     - 123.59
-     - 94.81
-     - 129.09
+     - 9.041
    * - Half-recovery, transistors and model (cycles)
-     - 28, 31
-     - 32, 36
-     - 34, 35
-   * - ``step_error_pct``
-     - 9.7
-     - 11.1
-     - 2.9
-   * - Transistor time (us)
-     - 3.493
-     - 3.579
-     - 3.523
-   * - Wall time (s)
-     - 3113
-     - 2732
-     - 3827
+     - not measured
+     - 35, 35
+     - not measured
+   * - Transistor time (us), wall time (min)
+     - 3.43 simulated, 47
+     - 3.582, 44
+     - 3.49 simulated, 55
 
 Every corner passed rung 4's first window and locked 64 + 128 cycles after
-the first decision, inside the 3.6 us budget. ss_hot came closest, because
-its local table took six points: the straight line through codes 96 and 160
-put 1 GHz about 7 codes above the crossing there, with this DAC as with the
-earlier one. At tt and ss_hot the transistors recovered from the step 3 and 4
-cycles faster than the model. A point of the local table scatters by about
-0.03 MHz between windows and between point orders, so a single-code gain is
-known to about 10 %, with windows of 20 or 30 ns alike, and that alone moves
-the model's half-recovery by about 3 cycles.
+the first decision. At tt and ff_cold that run ended the phase step half a
+period after the edge that had recovered half of it, and the verdict, which
+drops the last half period so that every edge has its code sample, then found
+no recovery, so the bench stopped after printing the lock figures and
+signoff left the loop rows unmeasured. The step now ends a period and a half
+after that edge (commit e229e2c), and a test ends a run there and checks the
+verdict's recovery. No CI run of that commit was made here. The transistor
+times at tt and ff_cold above are the simulated lengths from the progress
+log, which the bench did not print.
 
-In the loop deck the ring ran 0.56, 0.01 and 0.74 code above the preset
-run's frequency for the preset code at tt, ss_hot and ff_cold, once the bias
-had settled, and it was within 0.05 code of its final frequency 0.35 us after
-the enable at ss_hot and 0.26 us at tt and ff_cold. The 56-cycle wait
-therefore holds 0.2 us of margin for the bias at ss_hot.
+Without the kit buffers the ff_cold wander read 0.082 code against 0.025
+before. The four 30 ns windows read 0.008 to 0.083 code over twelve
+placements 10 ns apart in this run and 0.009 to 0.079 with the buffers, so
+the ring held its frequency as before and the single placement landed high
+(see the failure notes).
+
+Runs ``loop_nb_tt``, ``loop_nb_ss_hot`` and ``loop_nb_ff_cold`` of commit
+c0b84f4, with kit ``buf_2`` cells on the logic's lines, gave the same preset
+bands and codes, lock 1.920 us after the first decision at every corner,
+held peaks of 10.64, 5.85 and 7.41 ps, analog power of 7.798, 6.762 and
+9.042 mW and ``step_error_pct`` of 9.7, 11.1 and 2.9, in 3.493, 3.579 and
+3.523 us of transistor time and 52, 46 and 64 minutes.
 
 With the earlier bias line (2 kohm and 4.1 pF) the same bench at tt (run
 ``loop_tt2``, commit e5f7f63) locked in 1.920 us with a 9.70 ps peak, 7.379
@@ -297,72 +296,6 @@ mW and half-recoveries of 33 and 31 cycles (6.5 %), in 3.539 us. At ss_hot
 that line was still settling through the wander windows after 56 cycles,
 and the check stopped the run at 0.317 code, so the wait is sized for the
 quiet line's fast start and not for the earlier line.
-
-The figures below come from the CI run of ``signoff run signoff/pll.toml`` on
-commit 4ab6114, with the earlier bench (4.22 us a corner) and the earlier bias
-line, on the schematic, with the three corners side by side on an 8-core
-machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Preset band, code
-     - Code gain (MHz), code delay (ns)
-     - Settling after enable (ns), wander (code rms)
-     - Start error (ps)
-     - Lock after first decision (us)
-     - Peak, mean error while held (ps)
-     - Analog power (mW)
-     - Held code, local gain (MHz)
-     - Half-recovery, transistors and model (cycles)
-     - Wall time (s)
-   * - tt
-     - 14, 126
-     - 0.4287, 0.873
-     - 330, 0.042
-     - 49.1
-     - 1.92
-     - 8.9, 4.2
-     - 7.38
-     - 125.78, 0.392
-     - 32, 33
-     - 3104
-   * - ss_hot
-     - 6, 104
-     - 0.4226, 1.017
-     - 430, 0.042
-     - 51.7
-     - 1.92
-     - 6.2, 2.7
-     - 6.43
-     - 103.84, 0.514
-     - 29, 28
-     - 2768
-   * - ff_cold
-     - 29, 127
-     - 0.4419, 0.745
-     - 260, 0.029
-     - 48.0
-     - 1.92
-     - 7.2, 3.4
-     - 8.51
-     - 126.88, 0.377
-     - 36, 36
-     - 3518
-
-Every corner passed rung 4's first window and locked after 64 + 128 cycles.
-Each run simulated 4.22 to 4.24 us of transistor time, of which about 0.65
-us is the preset run of ring, DAC and bias alone.
-``step_error_pct`` is 3.0, 3.6 and 0.0 % at tt, ss_hot and ff_cold. At the
-earlier tracking gain of 0.375 code it was 7.4, 9.5 and 11.1 %, and with the
-code gain averaged over codes 96 to 160 (the first attempt) 0.0, 26.9 and
-25.0 %.
-
-In scratch runs of the same bench before the start error was cut from 100 to
-50 ps, rung 4's first window failed at tt and ss_hot, the ladder went up to
-rung 3 and back, and lock came 3.2 us after the first decision with 4.6 us of
-transistor time.
 
 .. image:: figures/lock_transient_tt.png
 

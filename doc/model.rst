@@ -240,10 +240,10 @@ period gives no row figure.
 Results
 -------
 
-These figures come from ``signoff sim signoff/pll.toml model`` at each corner
-on the schematic, one corner at a time, on the tree of commit ccdc8f0. Phase
-noise, jitter and the detector figures are estimates. The runs shared the
-machine with other simulations.
+These figures come from the ``model`` bench at each corner in the clean-clone
+CI run of commit caaa1ae (``signoff run signoff/pll.toml``), on the schematic
+with the quiet bias line and the cascoded DAC. Phase noise, jitter and the
+detector figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -252,178 +252,86 @@ machine with other simulations.
      - tt
      - ss_hot
      - ff_cold
-   * - Lock band, code, frequency (MHz)
-     - 14, 126, 999.96
-     - 6, 105, 1000.53
-     - 29, 127, 999.98
+   * - Lock band, code
+     - 14, 124
+     - 6, 95
+     - 29, 130
    * - DAC gain (MHz a code), code delay (ns)
-     - 0.4319, 0.705
-     - 0.4364, 0.800
-     - 0.4523, 0.419
-   * - Bank fit error in the lock band (ppm)
-     - 1612
-     - 555
-     - 2736
-   * - Band step at the corner's temperature (codes)
-     - 22.3 to 100.7
-     - 24.4 to 113.7
-     - 20.8 to 92.4
-   * - Start-up to 0.1 % (ns)
-     - 330
-     - 430
-     - 250
-   * - Decision time (ns), D
+     - 0.4382, 0.646
+     - 0.4461, 0.608
+     - 0.4548, 0.408
+   * - Decision time (ns), latency (cycles)
      - 5.292, 2
      - 5.377, 2
      - 5.224, 2
-   * - Impulse sensitivity fit misfit (% of its rms), edge misfit (fs)
-     - 5.4, 30
-     - 4.4, 35
-     - 8.6, 62
+   * - Impulse sensitivity misfit (% of its rms)
+     - 5.4
+     - 3.9
+     - 8.3
    * - Phase noise at 1 MHz, ring, DAC, bias (dBc/Hz)
-     - -99.2, -103.4, -67.4
-     - -97.8, -101.8, -66.8
-     - -99.7, -104.4, -67.7
+     - -99.1, -103.6, -107.1
+     - -97.8, -101.9, -106.6
+     - -99.6, -104.7, -107.2
    * - Bias below the ring at 1 MHz (dB)
-     - -31.8
-     - -31.0
-     - -32.0
+     - 8.0
+     - 8.8
+     - 7.6
    * - Random walk a reference cycle (fs)
-     - 1115
-     - 1402
-     - 960
-   * - Tracking run with every source: detector rms (ps), output slips
-     - 2220, 2637
-     - 2209, 2204
-     - 2345, 2559
-   * - Without the bias noise: detector gain measured, solved (1/ps), ratio
-     - 0.2738, 0.2832, 0.967
-     - 0.2290, 0.2364, 0.969
-     - 0.2887, 0.3044, 0.948
-   * - Without the bias noise: detector rms measured, solved (ps)
-     - 2.91, 2.82
-     - 3.42, 3.37
-     - 2.78, 2.62
-   * - Without the bias noise, at the solved gain: margin (deg), bandwidth (MHz), jitter (ps)
-     - 54.0, 3.65, 2.74
-     - 54.9, 3.08, 3.30
-     - 53.3, 4.11, 2.54
+     - 1188
+     - 1505
+     - 1007
+   * - Detector gain measured, solved (1/ps), ratio
+     - 0.2739, 0.2765, 0.991
+     - 0.2230, 0.2308, 0.966
+     - 0.2994, 0.2990, 1.001
+   * - Margin (deg), bandwidth (MHz), jitter (ps)
+     - 54.2, 3.62, 2.81
+     - 55.1, 3.07, 3.38
+     - 53.5, 4.06, 2.59
    * - Cold start, worst of 0 and 2 retries (us)
-     - 17.66
-     - 16.30
+     - 16.35
+     - 16.33
      - 17.69
    * - Ramp up: slips, peak (ps), hops
-     - 0, 15.9, 0
-     - 0, 21.8, 0
-     - 2, 1720, 2
+     - 0, 18.9, 0
+     - 0, 22.9, 0
+     - 2, 1634.4, 2
    * - Ramp down: slips, peak (ps), hops
-     - 0, 16.6, 0
-     - 0, 22.4, 0
-     - 0, 189.2, 2
-   * - Ring transient (us)
-     - 2.76
-     - 3.01
-     - 3.75
-   * - Wall, CPU time (s)
-     - 971, 1674
-     - 997, 1661
-     - 1236, 2280
+     - 0, 17.7, 0
+     - 0, 34.8, 1
+     - 8, 3337.6, 2
+   * - Wall time (s)
+     - 1930
+     - 1867
+     - 2869
 
-The bias line's noise dominates at every corner. It lies 31 to 32 dB above
-the ring's own devices at 1 MHz, where it must lie 6 dB below, and falls away
-only above 3 MHz, inside the loop's bandwidth. With the gain set for 10 ps the
-bias noise alone gives 108 to 120 ps rms at the detector, against 3.6 to
-4.3 ps from the ring and 2.7 to 3.2 ps from the DAC, so no rms error agrees
-with the loop's own noise. The tracking run with every source slips over 2000
-output periods. The bench therefore prints no phase margin, bandwidth or
-jitter, and says why. It prints the loop without the bias noise under names
-that no row reads.
-
-Without the bias noise the measured detector gain lies 3 to 5 % below the
-solved one at every corner, inside the 10 % bound, so margin and bandwidth are
-taken at the solved gain. Their figures at the measured gain differ by at most
-0.6 deg and 0.21 MHz. The random walk here is 1.1 to 1.7 times the tracking
-gear's proportional step (0.81 to 0.85 ps), well short of the walk of five
-steps at which the Gaussian gain was found 22 % high. The time-domain model's
+The bias line lies 6 dB or more below the ring's own devices at 1 MHz at
+every corner, and the tracking runs hold without a slip. The measured and
+solved detector gains agree within 10 % at every corner, so margin and
+bandwidth are taken at the solved gain. Their figures at the measured gain
+are printed beside them as ``measured_gain_*``. The time-domain model's
 random walk carries only the white noise, so its cold start and ramps do not
 see the bias line's flicker.
 
-The ramp peaks at tt and ss_hot moved by 1 to 4 ps from the runs before this
-fit of the impulse sensitivity, because the measured random walk moved with it
-(1178 to 1115 fs at tt). The cold starts did not change. At ff_cold the rising
-ramp slips 2 output periods with a 1.7 ns peak over 2 band hops, and the
-falling ramp holds with a 189 ps peak, because the bank's carry steps are
-larger than its bit-0 steps (see the failure notes). At tt and ss_hot the
-ramps need no hop.
+At ff_cold both ramps slip over two band hops each, because the bank's carry
+steps are larger than its bit-0 steps (see the failure notes), and the four
+ramp rows stay pending there. At tt the ramps need no hop, and at ss_hot the
+falling ramp hops once without a slip.
 
 Each table also measures, at its lock code, every band between the lowest and
 the highest lock band of the three temperatures and one either side, and the
-fitted rows are scaled to them. The fit misses those bands by up to 0.76 %
-at ff_cold, 0.47 % at tt and 0.25 % at ss_hot.
+fitted rows are scaled to them.
 
-The kick transient is as long as before (229 ns), so the bench's time is
-unchanged. It takes 2.8 to 3.8 us of ring transient a corner, the measured
-bands included, and 16 to 21 minutes on this shared machine, where the same
-bench before this change took 27 minutes at ff_cold on the same day. The
-tracking runs add a few seconds.
+With the retiming-edge fault of the sign-off configuration planted, the same
+bench at tt (run ``f_model_tt`` of commit 3bd0dd8, the whole bench, and run
+``g_model_tt`` of commit 12d890c, which reused a clean run's ring
+measurements, each on a copy with the patch applied) found the decision at
+10.254 ns,
+a latency of 3 cycles and a margin of 43.1 deg, against 5.292 ns, 2 cycles
+and 54.2 deg on the clean design.
 
-Runs with the quiet line
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-To see the row figures that the bias blocks, the bench was also run at each
-corner on the same tree with the bias generator of commit 2657863 (the 2 Mohm
-and 15 pF line that was not kept, see the failure notes) in place of the
-branch's. That cell was not committed, so these figures name no row.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Impulse sensitivity fit misfit (%)
-     - 5.9
-     - 3.3
-     - 7.9
-   * - Phase noise at 1 MHz, ring, bias (dBc/Hz), bias below the ring (dB)
-     - -99.2, -108.5, 9.3
-     - -97.8, -108.3, 10.5
-     - -99.7, -108.3, 8.6
-   * - Detector gain measured, solved (1/ps), ratio
-     - 0.2780, 0.2820, 0.986
-     - 0.2277, 0.2351, 0.969
-     - 0.3031, 0.3039, 0.998
-   * - Spread of the measured gain (%)
-     - 0.40
-     - 0.56
-     - 0.37
-   * - At the solved gain: margin (deg), bandwidth (MHz), jitter (ps)
-     - 54.5, 3.63, 2.75
-     - 55.1, 3.08, 3.32
-     - 53.6, 4.04, 2.55
-   * - At the measured gain: margin (deg), bandwidth (MHz)
-     - 54.6, 3.58
-     - 55.2, 2.98
-     - 53.6, 4.03
-   * - Cold start (us)
-     - 18.71
-     - 18.69
-     - 17.67
-   * - Ramp up, down: slips
-     - 0, 0
-     - 0, 0
-     - 2, 8
-   * - Wall time (s)
-     - 1032
-     - 1126
-     - 1768
-
-With the quiet line the bias lies 8.6 to 10.5 dB below the ring, the tracking
-runs hold without a slip, and the two gains agree within 3.1 %, so the row
-figures took the solved gain at every corner.
-
-The phase noise figure below is from the tt run of the first table, free
-running by source.
+The phase noise figure is from the tt run of the table, by source, free
+running and in the loop (``python -m model.noise_plot`` on that run's
+folder).
 
 .. image:: figures/phase_noise.png
