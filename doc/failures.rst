@@ -432,3 +432,14 @@ buffers and 0.008 to 0.083 without them, and the 10 ns windows scattered by
 The spread of the estimate itself, up to 0.08 code at ff_cold for a ring that
 holds its frequency, leaves the 0.1 limit little margin, and is not fixed
 yet.
+
+Phase step ended on its own recovering edge
+-------------------------------------------
+
+To keep ss_hot inside 3.6 us, the loop bench was made to end the phase step
+half a period after the reference edge that recovered half the step. The
+bench's verdict drops every edge within half a period of the run's end, so
+that each edge has its code sample, and with it that edge. In the CI run of
+commit caaa1ae the runs at tt and ff_cold then found no recovery and printed
+no step figure. The run now ends a period and a half after that edge, and a
+test ends a run there and checks that the verdict still finds the recovery.
