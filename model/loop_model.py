@@ -368,8 +368,8 @@ def linear_loop(parameters, sigma, points=20000):
 # A cycle model of the logic, written as the RTL is, with every register in
 # one integer array so that Numba can run it inside the closed loop.
 REGISTER_NAMES = ("CTRL", "BAND_PRESET", "CODE_PRESET", "GAIN_P", "GAIN_I", "HOP_MARGIN", "STATUS", "BAND", "CODE",
-                  "WAKE_CYCLES", "STEP_PRESET")
-CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET = range(11)
+                  "WAKE_CYCLES", "STEP_PRESET", "STEP")
+CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET, STEP = range(12)
 HOP_MARGIN_RESET = 16
 WAKE_CYCLES_RESET = 64
 STEP_PRESET_RESET = 0
@@ -408,6 +408,8 @@ SHARE, SHARE_SHIFT = 51, 17     # s / (1 + s) of a step is close to step / 2570 
 # Lock
 LOCK_WINDOW = 128
 ONES_MIN, ONES_MAX = 48, 80
+SPAN_MIN, SPAN_MAX = 192, 320       # leads over the last four windows
+EVEN = 64                           # leads of a window before judging began
 
 (R_CTRL, R_BAND_PRESET, R_CODE_PRESET, R_GAIN_P, R_GAIN_I, R_HOP_MARGIN, R_WAKE, R_STEP_PRESET,
  R_CTRL_WRITTEN, R_STATE, R_BIAS_EN, R_BAND, R_CAL_FAIL, R_COUNT, R_GEAR, R_MISSES, R_COLD, R_BIT, R_EDGES, R_RETRIES,
@@ -417,7 +419,8 @@ ONES_MIN, ONES_MAX = 48, 80
  R_BLOCK, R_BLOCK_TOTAL, R_MEAN_LAST, R_MEAN_VALID, R_MEAN_BEFORE, R_STEP, R_STEP_VALID, R_BOUNDARY,
  R_BOUNDARY_VALID, R_CROSSING, R_CROSSING_UP,
  R_SYNCED, R_COUNT_PREV, R_LOCK_CYCLE, R_ONES, R_LOCKED,
- R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, R_MISSED, R_RATIO_MOVED, STATE_SIZE) = range(61)
+ R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, R_RATIO_MOVED, R_SLIPPED, R_RELOCKING, R_ONES_1, R_ONES_2, R_ONES_3,
+ R_RELOCKS, STATE_SIZE) = range(66)
 
 
 def controller_reset():
@@ -430,6 +433,7 @@ def controller_reset():
     s[R_HOP_MARGIN] = HOP_MARGIN_RESET
     s[R_WAKE] = WAKE_CYCLES_RESET
     s[R_STEP_PRESET] = STEP_PRESET_RESET
+    s[R_ONES_1] = s[R_ONES_2] = s[R_ONES_3] = EVEN
     return s
 
 
@@ -484,6 +488,12 @@ def _ratio(s):
 
 
 @njit(cache=True)
+def _step_code(step):
+    whole = step >> FRACTION_BITS
+    return 255 if whole == 255 else whole + (step >> (FRACTION_BITS - 1) & 1)
+
+
+@njit(cache=True)
 def _read(s, addr):
     if addr == CTRL:
         return s[R_CTRL]
@@ -507,6 +517,8 @@ def _read(s, addr):
         return s[R_WAKE]
     if addr == STEP_PRESET:
         return s[R_STEP_PRESET]
+    if addr == STEP:
+        return _step_code(s[R_STEP])
     return 0
 
 
@@ -574,7 +586,8 @@ def _clock(s, we, addr, wdata, lead, capture):
     window_leads = s[R_LEADS] + lead
     window_changes = s[R_CHANGES] + (1 if lead != s[R_LEAD_Q] and (count & 31) != 0 else 0)
     balanced = LEADS_MIN <= window_leads <= LEADS_MAX and window_changes >= CHANGES_MIN
-    step_down = window_end and balanced
+    passed = balanced and not s[R_SLIPPED] and not slip
+    step_down = window_end and passed
 
     # DRIFT TRACKING
     block_total = s[R_BLOCK_TOTAL] + word
@@ -607,8 +620,11 @@ def _clock(s, we, addr, wdata, lead, capture):
     toward_up = False if band == 63 else True if band == 0 else not (block_mean >> 19)
     hop_now = (tracking and hop_enable == 1 and s[R_STEP_VALID] == 1
                and ((near_low and band != 63) or (near_high and band != 0)))
-    relock = s[R_LOCKED] == 1 and slip and (tracking or state == MEASURE or state == LADDER_STATE)
+    relock = slip and (tracking or state == MEASURE or (state == LADDER_STATE and s[R_LOCKED] == 1))
     go = enable == 1 and not start and not relock
+    # A relock whose rung 1 fails four windows goes back to the band search
+    search_again = (go and state == LADDER_STATE and window_end and not passed and gear == 0
+                    and s[R_MISSES] == MISSES_MAX - 1 and s[R_RELOCKING] == 1)
     fll_retry = (fll_check and not probe and s[R_RETRIES] != RETRIES_MAX
                  and ((level == 0 and band != 63) or (level == 255 and band != 0)))
     fll_return = probe and ((fll_check and not fll_good) or fll_timeout)
@@ -621,7 +637,7 @@ def _clock(s, we, addr, wdata, lead, capture):
     if start:
         load = True
         load_word = s[R_CODE_PRESET] << FRACTION_BITS if from_presets else 128 << FRACTION_BITS
-    elif go and (fll_start or fll_retry or (state == MEASURE and move)):
+    elif (go and (fll_start or fll_retry or (state == MEASURE and move))) or search_again:
         load = True
         load_word = 128 << FRACTION_BITS
     elif go and fll_return:
@@ -633,6 +649,7 @@ def _clock(s, we, addr, wdata, lead, capture):
     difference = block_mean - s[R_MEAN_BEFORE] if s[R_CROSSING_UP] else s[R_MEAN_BEFORE] - block_mean
 
     s[R_LEAD_Q] = lead
+    s[R_SLIPPED] = 1 if go and state == LADDER_STATE and not window_end and (s[R_SLIPPED] or slip) else 0
     if average and not window_end:
         s[R_LEADS], s[R_CHANGES] = window_leads, window_changes
     else:
@@ -643,10 +660,11 @@ def _clock(s, we, addr, wdata, lead, capture):
     if not enable:
         s[R_STATE], s[R_BIAS_EN], s[R_COUNT], s[R_GEAR] = IDLE, 0, 0, 0
         s[R_HOPPING], s[R_MEASURE_PENDING], s[R_LEARN_PENDING], s[R_PROBE] = 0, 0, 0, 0
+        s[R_RELOCKING] = 0
     elif start:
         s[R_COUNT], s[R_MISSES], s[R_HOPS] = 0, 0, 0
         s[R_STATE], s[R_BIAS_EN], s[R_CAL_FAIL] = WAKE, 1, 0
-        s[R_HOPPING], s[R_LEARN_PENDING], s[R_PROBE] = 0, 0, 0
+        s[R_HOPPING], s[R_LEARN_PENDING], s[R_PROBE], s[R_RELOCKING] = 0, 0, 0, 0
         if from_presets:
             s[R_COLD] = 0
             s[R_BAND] = min(s[R_BAND_PRESET], 63)
@@ -657,7 +675,8 @@ def _clock(s, we, addr, wdata, lead, capture):
             s[R_MEASURE_PENDING] = 1
     elif relock:
         s[R_STATE], s[R_COUNT], s[R_GEAR], s[R_MISSES] = LADDER_STATE, 0, 0, 0
-        s[R_HOPPING], s[R_LEARN_PENDING] = 0, 0
+        s[R_HOPPING], s[R_LEARN_PENDING], s[R_RELOCKING] = 0, 0, 1
+        s[R_RELOCKS] += 1
     elif state == WAKE:
         wake_last = COLD_WAKE_CYCLES - 1 if s[R_COLD] else max(s[R_WAKE] - 1, 0)
         s[R_COUNT] = count + 1
@@ -711,15 +730,19 @@ def _clock(s, we, addr, wdata, lead, capture):
         s[R_COUNT] = count + 1
         if window_end:
             s[R_COUNT] = 0
-            if balanced:
+            if passed:
                 s[R_MISSES] = 0
                 s[R_GEAR] = gear + 1
                 if gear == TRACKING - 1:
                     pending = s[R_MEASURE_PENDING] or s[R_LEARN_PENDING]
                     s[R_STATE] = MEASURE if pending else TRACK
                     s[R_HOPPING] = 1 if s[R_HOPPING] and s[R_LEARN_PENDING] else 0
+                    s[R_RELOCKING] = 0
             elif gear != 0:
                 s[R_GEAR] = gear - 1
+            elif search_again:
+                s[R_STATE], s[R_BAND], s[R_BIT], s[R_EDGES], s[R_RETRIES], s[R_MISSES] = SEARCH, 32, 5, 0, 0, 0
+                s[R_COLD], s[R_MEASURE_PENDING], s[R_LEARN_PENDING], s[R_HOPPING], s[R_RELOCKING] = 1, 1, 0, 0, 0
             elif s[R_MISSES] == MISSES_MAX - 1:
                 s[R_STATE], s[R_BIAS_EN], s[R_CAL_FAIL], s[R_GEAR], s[R_MISSES] = IDLE, 0, 1, 0, 0
                 s[R_HOPPING] = 0
@@ -749,10 +772,9 @@ def _clock(s, we, addr, wdata, lead, capture):
         s[R_INTEGRAL] = (rung_total >> 5) & WORD_MAX if step_down else integral_next
         s[R_RESIDUE] = shaped & FRACTION_MASK
         s[R_CODE] = CODE_MAX if shaped >> 20 else shaped >> FRACTION_BITS
-        if window_end:
-            s[R_TOTAL] = 0
-        elif average:
-            s[R_TOTAL] = rung_total
+        s[R_TOTAL] = rung_total if average and not window_end else 0
+    else:
+        s[R_TOTAL] = 0
 
     # DRIFT TRACKING REGISTERS
     if start or move:
@@ -765,7 +787,7 @@ def _clock(s, we, addr, wdata, lead, capture):
             s[R_BLOCK_TOTAL], s[R_MEAN_LAST], s[R_MEAN_VALID] = 0, block_mean, 1
         else:
             s[R_BLOCK_TOTAL] = block_total
-    if start:
+    if start and not (from_presets and s[R_STEP_PRESET] == 0):
         s[R_STEP] = s[R_STEP_PRESET] << FRACTION_BITS
         s[R_STEP_VALID] = 1 if s[R_STEP_PRESET] != 0 else 0
         s[R_BOUNDARY_VALID] = 0
@@ -782,18 +804,21 @@ def _clock(s, we, addr, wdata, lead, capture):
     # SYNCHRONISER AND LOCK
     s[R_SYNCED], s[R_COUNT_PREV] = capture, count_now
     if slip or start or not enable:
-        s[R_LOCK_CYCLE], s[R_ONES], s[R_MISSED], s[R_LOCKED] = 0, 0, 0, 0
+        s[R_LOCK_CYCLE], s[R_ONES], s[R_LOCKED] = 0, 0, 0
+        s[R_ONES_1], s[R_ONES_2], s[R_ONES_3] = EVEN, EVEN, EVEN
     elif not judging:
-        s[R_LOCK_CYCLE], s[R_ONES], s[R_MISSED] = 0, 0, 0
+        s[R_LOCK_CYCLE], s[R_ONES] = 0, 0
+        s[R_ONES_1], s[R_ONES_2], s[R_ONES_3] = EVEN, EVEN, EVEN
         if not hopping:
             s[R_LOCKED] = 0
     else:
         ones = s[R_ONES] + lead
         if s[R_LOCK_CYCLE] == LOCK_WINDOW - 1:
-            balanced = 1 if ONES_MIN <= ones <= ONES_MAX else 0
+            balanced = ONES_MIN <= ones <= ONES_MAX
+            span = ones + s[R_ONES_1] + s[R_ONES_2] + s[R_ONES_3]
             s[R_ONES] = 0
-            s[R_LOCKED] = 1 if balanced or (s[R_LOCKED] and not s[R_MISSED]) else 0
-            s[R_MISSED] = 1 - balanced
+            s[R_ONES_1], s[R_ONES_2], s[R_ONES_3] = ones, s[R_ONES_1], s[R_ONES_2]
+            s[R_LOCKED] = 1 if SPAN_MIN <= span <= SPAN_MAX and (s[R_LOCKED] or balanced) else 0
         else:
             s[R_ONES] = ones
         s[R_LOCK_CYCLE] = (s[R_LOCK_CYCLE] + 1) % LOCK_WINDOW

@@ -36,6 +36,8 @@ module pll_ctrl (
   logic        ctrl_written;
   logic        ratio_moved;
   logic        start;
+  logic        from_presets;
+  logic [7:0]  step_code;
 
   logic [1:0]  ratio_step;
   logic [2:0]  filter_gear;
@@ -109,7 +111,8 @@ module pll_ctrl (
       .ratio_moved (ratio_moved),
       .status      (status),
       .band        (band),
-      .code        (code)
+      .code        (code),
+      .step        (step_code)
   );
 
   // DIVIDER PROGRAM
@@ -148,6 +151,7 @@ module pll_ctrl (
       .near_low         (near_low),
       .near_high        (near_high),
       .start            (start),
+      .from_presets     (from_presets),
       .bias_en          (bias_en),
       .band             (band),
       .cal_fail         (cal_fail),
@@ -211,6 +215,7 @@ module pll_ctrl (
       .clk         (ref_clk),
       .rst_n       (rst_ref_n),
       .start       (start),
+      .from_presets(from_presets),
       .step_preset (step_preset),
       .hop_margin  (hop_margin),
       .word        (word),
@@ -229,7 +234,8 @@ module pll_ctrl (
       .step_up     (step_up),
       .step_down   (step_down_move),
       .mean_before (mean_before),
-      .crossing_up (crossing_up)
+      .crossing_up (crossing_up),
+      .step_code   (step_code)
   );
 
   // EDGE COUNT AND LOCK

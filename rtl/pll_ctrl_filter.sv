@@ -90,6 +90,8 @@ module pll_ctrl_filter (
   assign shaped = {1'b0, word} + {{(WORD_BITS + 1 - FRACTION_BITS) {1'b0}}, residue};
 
   // RUNG MEAN
+  // The sum is cleared whenever it is not taking words, because a relock
+  // restarts the window with no window_end and would add to a stale sum.
   assign total_next = total + {5'd0, word};
 
   // The code register loads on the edge that samples lead, which gives the
@@ -109,8 +111,9 @@ module pll_ctrl_filter (
       integral <= step_down ? total_next[WORD_BITS+4:5] : integral_next;
       residue  <= shaped[FRACTION_BITS-1:0];
       code     <= shaped[WORD_BITS] ? 8'hff : shaped[WORD_BITS-1:FRACTION_BITS];
-      if (window_end) total <= '0;
-      else if (average) total <= total_next;
+      total    <= average && !window_end ? total_next : '0;
+    end else begin
+      total <= '0;
     end
 
 endmodule

@@ -12,40 +12,60 @@ module pll_ctrl_lock (
 
   localparam logic [7:0] ONES_MIN = 8'd48;  // |ones - zeros| <= 32
   localparam logic [7:0] ONES_MAX = 8'd80;
+  localparam logic [9:0] SPAN_MIN = 10'd192; // the same over four windows
+  localparam logic [9:0] SPAN_MAX = 10'd320;
+  localparam logic [7:0] EVEN     = 8'd64;
 
   logic [6:0] cycle;
   logic [7:0] ones;
   logic [7:0] ones_next;
+  logic [7:0] ones_1;       // the three windows before, oldest last
+  logic [7:0] ones_2;
+  logic [7:0] ones_3;
+  logic [9:0] span;
   logic       balanced;
-  logic       missed;       // the last window was unbalanced
+  logic       span_balanced;
 
   assign ones_next = ones + {7'd0, lead};
+  assign span      = {2'd0, ones_next} + {2'd0, ones_1} + {2'd0, ones_2} + {2'd0, ones_3};
   assign balanced  = ones_next >= ONES_MIN && ones_next <= ONES_MAX;
+  assign span_balanced = span >= SPAN_MIN && span <= SPAN_MAX;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       cycle  <= '0;
       ones   <= '0;
-      missed <= 1'b0;
+      ones_1 <= EVEN;
+      ones_2 <= EVEN;
+      ones_3 <= EVEN;
       locked <= 1'b0;
     end else if (slip || clear) begin
       cycle  <= '0;
       ones   <= '0;
-      missed <= 1'b0;
+      ones_1 <= EVEN;
+      ones_2 <= EVEN;
+      ones_3 <= EVEN;
       locked <= 1'b0;
     end else if (!judging) begin
       cycle  <= '0;
       ones   <= '0;
-      missed <= 1'b0;
+      ones_1 <= EVEN;
+      ones_2 <= EVEN;
+      ones_3 <= EVEN;
       if (!hold) locked <= 1'b0;
     end else begin
       cycle <= cycle + 7'd1;
       if (cycle == 7'd127) begin
-        // One unbalanced window is dither at the tracking gain, so the flag
-        // falls only on the second in a row.
+        // The flag rises on a balanced window and falls when the last four
+        // windows are out of balance together. A reference phase step
+        // unbalances the two windows that its recovery spans in opposite
+        // directions, so it leaves the flag up. Windows before judging began
+        // count as even.
         ones   <= '0;
-        missed <= !balanced;
-        locked <= balanced || (locked && !missed);
+        ones_1 <= ones_next;
+        ones_2 <= ones_1;
+        ones_3 <= ones_2;
+        locked <= span_balanced && (locked || balanced);
       end else begin
         ones <= ones_next;
       end

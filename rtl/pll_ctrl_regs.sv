@@ -25,7 +25,8 @@ module pll_ctrl_regs (
 
     input  logic [7:0] status,
     input  logic [5:0] band,
-    input  logic [7:0] code
+    input  logic [7:0] code,
+    input  logic [7:0] step
 );
 
   localparam logic [3:0] CTRL        = 4'd0;
@@ -39,6 +40,7 @@ module pll_ctrl_regs (
   localparam logic [3:0] CODE        = 4'd8;
   localparam logic [3:0] WAKE_CYCLES = 4'd9;
   localparam logic [3:0] STEP_PRESET = 4'd10;
+  localparam logic [3:0] STEP        = 4'd11;
 
   logic [7:0] ctrl;  // first rung, hop_en, preset, ratio, enable
 
@@ -106,6 +108,7 @@ module pll_ctrl_regs (
       CODE:        rdata = code;
       WAKE_CYCLES: rdata = wake_cycles;
       STEP_PRESET: rdata = step_preset;
+      STEP:        rdata = step;
       default:     rdata = '0;
     endcase
 

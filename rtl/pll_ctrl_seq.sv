@@ -25,6 +25,7 @@ module pll_ctrl_seq (
     input  logic       near_high,
 
     output logic       start,
+    output logic       from_presets,    // the start takes the presets
     output logic       bias_en,
     output logic [5:0] band,
     output logic       cal_fail,
@@ -96,7 +97,6 @@ module pll_ctrl_seq (
   localparam logic [7:0] ALIGN_READ  = 8'd3;
   localparam logic [3:0] ALIGN_LIMIT = 4'd15;
 
-  logic       from_presets;
   logic [7:0] count;
   logic [7:0] wake_last;
   logic [5:0] band_start;
@@ -107,6 +107,9 @@ module pll_ctrl_seq (
   logic [5:0] window_leads;
   logic [4:0] window_changes;
   logic       balanced;
+  logic       slipped;          // a slip in this window so far
+  logic       passed;
+  logic       relocking;        // ladder after a loss of lock
   logic [1:0] misses;           // failed windows in a row at rung 1
   logic [2:0] gear;             // 0 to 3 ladder rungs, 4 tracking
 
@@ -144,6 +147,7 @@ module pll_ctrl_seq (
   logic       fll_return;
   logic       hop_now;
   logic       relock;
+  logic       search_again;
   logic       fll_retry;
   logic       go;
 
@@ -178,13 +182,19 @@ module pll_ctrl_seq (
   assign window_changes = changes + {4'd0, lead != lead_q && count[4:0] != 5'd0};
   assign balanced = window_leads >= LEADS_MIN && window_leads <= LEADS_MAX && window_changes >= CHANGES_MIN;
 
+  // A window that saw a slip fails whatever its leads, because a frequency
+  // error of a few percent makes lead sample a beat that passes the guard.
+  assign passed = balanced && !slipped && !slip;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       lead_q  <= 1'b0;
       leads   <= '0;
       changes <= '0;
+      slipped <= 1'b0;
     end else begin
-      lead_q <= lead;
+      lead_q  <= lead;
+      slipped <= go && state == LADDER && !window_end && (slipped || slip);
       if (average && !window_end) begin
         leads   <= window_leads;
         changes <= window_changes;
@@ -243,8 +253,17 @@ module pll_ctrl_seq (
   assign toward_up = band == 6'd63 ? 1'b0 : band == 6'd0 ? 1'b1 : !block_upper;
   assign hop_now   = state == TRACK && hop_enable && step_valid
                   && (near_low && band != 6'd63 || near_high && band != 6'd0);
-  assign relock    = locked && slip && (state == TRACK || state == MEASURE || state == LADDER);
+  // A slip in tracking starts the ladder again whether or not locked has
+  // risen, so that a loop left with a frequency error cannot sit there with
+  // no status. In the ladder a slip fails the window instead.
+  assign relock    = slip && (state == TRACK || state == MEASURE || state == LADDER && locked);
   assign go        = enable && !start && !relock;
+
+  // A relock whose rung 1 fails four windows goes back to the band search
+  // rather than raising cal_fail, because the band may no longer hold the
+  // target.
+  assign search_again = go && state == LADDER && window_end && !passed && gear == 3'd0 && misses == MISSES_MAX
+                     && relocking;
   assign fll_retry = fll_check && !probe && retries != RETRIES_MAX
                   && (level == 8'd0 && band != 6'd63 || level == 8'hff && band != 6'd0);
   assign fll_return = probe && (fll_check && !fll_good || fll_timeout);
@@ -276,6 +295,7 @@ module pll_ctrl_seq (
       hops            <= '0;
       probe           <= 1'b0;
       entry_gear      <= 1'b0;
+      relocking       <= 1'b0;
     end else begin
       ratio_step <= '0;
       if (!enable) begin
@@ -287,6 +307,7 @@ module pll_ctrl_seq (
         measure_pending <= 1'b0;
         learn_pending   <= 1'b0;
         probe           <= 1'b0;
+        relocking       <= 1'b0;
       end else if (start) begin
         // From any state, with the wait counted from this edge
         count         <= '0;
@@ -298,6 +319,7 @@ module pll_ctrl_seq (
         hopping       <= 1'b0;
         learn_pending <= 1'b0;
         probe         <= 1'b0;
+        relocking     <= 1'b0;
         if (from_presets) begin
           cold            <= 1'b0;
           band            <= band_start;
@@ -320,6 +342,7 @@ module pll_ctrl_seq (
         misses        <= '0;
         hopping       <= 1'b0;
         learn_pending <= 1'b0;
+        relocking     <= 1'b1;
       end else begin
         case (state)
           // A smaller wait written during WAKE ends it on the next edge
@@ -419,15 +442,29 @@ module pll_ctrl_seq (
             count <= count + 8'd1;
             if (window_end) begin
               count <= '0;
-              if (balanced) begin
+              if (passed) begin
                 misses <= '0;
                 gear   <= gear + 3'd1;
                 if (gear == GEAR_LAST) begin
-                  state   <= measure_pending || learn_pending ? MEASURE : TRACK;
-                  hopping <= hopping && learn_pending;
+                  state     <= measure_pending || learn_pending ? MEASURE : TRACK;
+                  hopping   <= hopping && learn_pending;
+                  relocking <= 1'b0;
                 end
               end else if (gear != 3'd0) begin
                 gear <= gear - 3'd1;
+              end else if (search_again) begin
+                // As a cold start after its bias wait, with the bias kept up
+                state           <= SEARCH;
+                band            <= 6'd32;
+                bit_index       <= 3'd5;
+                edges           <= '0;
+                retries         <= '0;
+                misses          <= '0;
+                cold            <= 1'b1;
+                measure_pending <= 1'b1;
+                learn_pending   <= 1'b0;
+                hopping         <= 1'b0;
+                relocking       <= 1'b0;
               end else if (misses == MISSES_MAX) begin
                 // A hop's ladder holds locked through hopping, which must end here
                 state    <= IDLE;
@@ -481,7 +518,7 @@ module pll_ctrl_seq (
   assign run         = state == LADDER || state == TRACK || state == MEASURE || state == FREQ || state == ALIGN;
   assign average     = state == LADDER && count[5];
   assign window_end  = state == LADDER && count == WINDOW_END;
-  assign step_down   = window_end && balanced;
+  assign step_down   = window_end && passed;
   assign judging     = state == TRACK || state == MEASURE && learn_pending;
   assign averaging   = state == TRACK || state == MEASURE;
   assign filter_gear = state != FREQ ? gear
@@ -503,7 +540,7 @@ module pll_ctrl_seq (
     if (start) begin
       load        = 1'b1;
       load_select = from_presets ? LOAD_PRESET : LOAD_MID;
-    end else if (go && (fll_start || fll_retry || state == MEASURE && move)) begin
+    end else if (go && (fll_start || fll_retry || state == MEASURE && move) || search_again) begin
       load        = 1'b1;
       load_select = LOAD_MID;
     end else if (go && fll_return) begin

@@ -3,6 +3,7 @@ module pll_ctrl_track (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,          // CTRL written with enable set
+    input  logic        from_presets,   // and the start is a preset one
     input  logic [7:0]  step_preset,
     input  logic [7:0]  hop_margin,
     input  logic [19:0] word,
@@ -22,7 +23,8 @@ module pll_ctrl_track (
     output logic [19:0] step_up,        // predicted re-centring towards band + 1
     output logic [19:0] step_down,
     output logic [19:0] mean_before,    // block mean before the last move
-    output logic        crossing_up     // the last move went to band + 1
+    output logic        crossing_up,    // the last move went to band + 1
+    output logic [7:0]  step_code       // step in use, rounded to a code
 );
 
   localparam logic [8:0] CLEARANCE = 9'd24;
@@ -44,6 +46,7 @@ module pll_ctrl_track (
   logic [19:0] correction;
   logic [8:0]  room;
   logic [7:0]  margin;
+  logic        keep;
 
   // BLOCK MEAN
   assign total_next = total + {7'd0, word};
@@ -77,7 +80,10 @@ module pll_ctrl_track (
 
   // STEP LEARNING
   // A move saves the mean before it, and the block after the ladder gives
-  // the step. A negative difference is taken as no step.
+  // the step. A negative difference is taken as no step. A preset start with
+  // STEP_PRESET at 0 keeps the step and boundary already known, because a
+  // relock from the read-back presets must still hop.
+  assign keep = from_presets && step_preset == 8'd0;
   assign difference = crossing_up ? {1'b0, block_mean} - {1'b0, mean_before}
                                   : {1'b0, mean_before} - {1'b0, block_mean};
 
@@ -90,7 +96,7 @@ module pll_ctrl_track (
       boundary_valid <= 1'b0;
       crossing       <= '0;
       crossing_up    <= 1'b0;
-    end else if (start) begin
+    end else if (start && !keep) begin
       step           <= {step_preset, 12'd0};
       step_valid     <= step_preset != 8'd0;
       boundary_valid <= 1'b0;
@@ -107,6 +113,8 @@ module pll_ctrl_track (
         boundary_valid <= 1'b1;
       end
     end
+
+  assign step_code = step[19:12] == 8'hff ? 8'hff : step[19:12] + {7'd0, step[11]};
 
   // PREDICTED STEP
   // The step learnt across one boundary is scaled by s / (1 + s) for each

@@ -62,6 +62,28 @@ def test_a_new_ratio_acts_on_the_period_that_ends_after_half_a_reference_period(
     assert rises(analog.cycle(REF_PERIOD, 0, 0, 0b011, 1)) == [2 * REF_PERIOD - 1000]
 
 
+def test_a_swallowed_period_delays_the_edges_after_the_known_ones():
+    # At 1 GHz and N = 10 three dropped output periods move every later edge by 3 ns
+    analog = Analog(flat(1e9), start_error=0.0)
+    assert rises(analog.cycle(0, 0, 0, RATIO_10, 1)) == [REF_PERIOD]
+    analog.swallow(3)
+    assert rises(analog.cycle(REF_PERIOD, 0, 0, RATIO_10, 1)) == []
+    assert rises(analog.cycle(2 * REF_PERIOD, 0, 0, RATIO_10, 1)) == [2 * REF_PERIOD + 3000]
+    with pytest.raises(AnalogError):
+        analog.swallow(0)
+    with pytest.raises(AnalogError):
+        Analog(flat(1e9)).swallow(1)
+
+
+def test_a_frequency_step_scales_the_divided_period():
+    # 8 % slower makes the 10 ns divided period 10.87 ns from 300 ps after the edge
+    analog = Analog(flat(1e9), start_error=0.0)
+    analog.cycle(0, 0, 0, RATIO_10, 1)
+    analog.scale = 0.92
+    assert rises(analog.cycle(REF_PERIOD, 0, 0, RATIO_10, 1)) == []
+    assert rises(analog.cycle(2 * REF_PERIOD, 0, 0, RATIO_10, 1)) == [2 * REF_PERIOD + round(9700 * (1 / 0.92 - 1))]
+
+
 def test_lead_is_one_when_the_divided_edge_comes_first():
     for error, lead in ((50e-12, True), (-50e-12, False)):
         analog = Analog(flat(1e9), start_error=error)

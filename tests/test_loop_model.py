@@ -401,9 +401,6 @@ def test_cold_start_without_a_band_for_the_target_fails():
     assert start.cal_fail and start.lock_cycle is None
 
 
-# Listed miss (signoff/pending): at the halved tracking gain two unbalanced
-# lock windows in a row drop the flag on this ring noise, with no slip.
-@pytest.mark.xfail(strict=True, reason="locked falls for 128 to 256 cycles at -95 dBc/Hz")
 def test_ramp_hops_without_slips():
     # The ring slows by 0.1 % a deg C, 2.3 codes, so 165 deg C moves the
     # target by about 380 codes, six steps of 65 codes.

@@ -375,10 +375,10 @@ def test_lock_rises_after_window_and_falls_on_slip(testbench):
 
     # Balanced until a lock window starts three windows after the first
     balanced(write + FIRST_TRACK + 3 * 128 - len(stimulus.lines))
-    single = stimulus.run([1] * 100 + [0] * 28)
-    balanced(128)
-    unbalanced = stimulus.run([1] * 100 + [0] * 28) + stimulus.run([0] * 100 + [1] * 28)
-    balanced(140)
+    step = stimulus.run([1] * 100 + [0] * 28) + stimulus.run([0] * 100 + [1] * 28)
+    balanced(3 * 128)
+    drift = stimulus.run([1] * 100 + [0] * 28) + stimulus.run([1] * 100 + [0] * 28)
+    balanced(3 * 128 + 140)
     missing = stimulus.cycle(lead=1, edges=0)
     balanced(4 * RUNG + 140)
     extra = stimulus.cycle(lead=0, edges=2)
@@ -389,16 +389,17 @@ def test_lock_rises_after_window_and_falls_on_slip(testbench):
     track = write + FIRST_TRACK
     assert not any(locked[:track + 127])
     assert locked[track + 127] == 1
-    assert all(locked[track + 127:unbalanced[0]])
-    assert single[-1] < unbalanced[0]
+    assert step[0] > track + 127
 
-    # A window of 100 ones and 28 zeros alone keeps the flag. A second
-    # unbalanced window in a row, 28 ones and 100 zeros, drops it at its end
-    # and the loop keeps tracking.
-    end = unbalanced[-1]
-    assert all(locked[unbalanced[0]:end])
+    # A phase step's recovery unbalances two windows in opposite directions
+    # and keeps the flag. Two windows of 100 ones and 28 zeros among the last
+    # four leave 192 to 320 ones, so the flag falls at the end of the second,
+    # and the loop keeps tracking. It rises again once three even windows
+    # have pushed them out of the four.
+    end = drift[-1]
+    assert all(locked[track + 127:end])
     assert locked[end - 1] == 1 and locked[end] == 0
-    assert locked.index(1, end) == end + 128
+    assert locked.index(1, end) == end + 3 * 128
     assert state_of(trace[end + 1]) == TRACK
 
     # A slip while locked drops the flag and starts the ladder again at rung 1

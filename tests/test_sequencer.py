@@ -221,23 +221,20 @@ def test_slip_while_locked_restarts_the_ladder(testbench):
     replay(testbench, trace, "loss_of_lock")
 
 
-def test_one_unbalanced_window_keeps_the_lock(testbench):
-    # At -89 dBc the lead count leaves 48 to 80 now and then. A single such
-    # window holds the flag, and two in a row drop it until a balanced one.
+def test_unbalanced_windows_in_a_row_keep_the_lock(testbench):
+    # At -89 dBc the lead count leaves 48 to 80 now and then, here in two
+    # windows in a row, which dropped the flag before it was judged over four.
     parameters = lm.Parameters(ring_sigma=lm.ring_sigma(-89))
     loop = lm.ClosedLoop(bank(), parameters, seed=1)
     trace, _ = loop.run(3000, lm.program(parameters), stop_on_lock=True, record=True)
-    more, _ = loop.run(6000, record=True)
-    locked = more[:, COLUMNS["locked"]]
+    more, _ = loop.run(6016, record=True)
     leads = more[:, COLUMNS["lead"]]
-    falls = np.flatnonzero(np.diff(locked) < 0) + 1
-    assert len(falls) == 1 and locked[0] == 1
-    fall = int(falls[0])
-    balanced = [48 <= leads[end - 128:end].sum() <= 80 for end in range(fall, 127, -128)]
-    assert balanced[:2] == [False, False]
-    assert not all(balanced[2:]), "no single unbalanced window before the fall"
-    assert locked[fall + 128] == 1 and locked[fall + 127] == 0
-    replay(testbench, np.concatenate([trace, more]), "lock_hysteresis")
+    windows = [int(leads[begin:begin + 128].sum()) for begin in range(0, len(more), 128)]
+    unbalanced = [not 48 <= ones <= 80 for ones in windows]
+    assert any(first and second for first, second in zip(unbalanced, unbalanced[1:]))
+    assert all(48 * 4 <= sum(windows[end - 4:end]) <= 80 * 4 for end in range(4, len(windows) + 1))
+    assert more[:, COLUMNS["locked"]].all()
+    replay(testbench, np.concatenate([trace, more]), "lock_over_four_windows")
 
 
 # HOP MARGIN

@@ -77,6 +77,7 @@ class Analog:
         self.rises = deque(maxlen=HISTORY)
         self.falls = deque(maxlen=HISTORY)
         self.forced = None          # a lead held by the case in place of the detector
+        self.scale = 1.0            # frequency step of the ring set by a case
 
     def cycle(self, edge, band, code, ratio, bias_en):
         """Take the controller's outputs loaded on the reference edge at time edge (ps).
@@ -95,6 +96,7 @@ class Analog:
         else:
             self.modulus = self.next_modulus
         frequency = self.oscillator.frequency(band, code, self.temperature(edge * PICOSECOND)) if bias_en else 0.0
+        frequency *= self.scale
         transitions = []
 
         if bias_en and not self.running:
@@ -134,6 +136,12 @@ class Analog:
             transitions.append((fall, 0))
         self.phase += self.frequency * (until - self.since) * PICOSECOND
         self.since = until
+
+    def swallow(self, periods):
+        """Delay every divided edge not yet known by whole output periods, as a divider that drops them."""
+        if not self.running or periods < 1:
+            raise AnalogError("only a running divider can drop one or more output periods")
+        self.phase -= periods
 
     def move_offset(self, offset):
         """Change the detector offset, s, as a swept case does."""
