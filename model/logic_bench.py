@@ -29,6 +29,12 @@ CASE_NAMES = (
     "first_rung_5_is_rung_4",
     "preset_start_skips_the_step",
     "preset_relock_keeps_the_bias",
+    "relock_clears_the_rung_sum",
+    "ratio_change_in_lock",
+    "relock_searches_again",
+    "preset_relock_keeps_the_step",
+    "phase_step_keeps_the_lock",
+    "stuck_lead_drops_the_lock",
 )
 
 

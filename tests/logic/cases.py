@@ -1,6 +1,7 @@
 import cocotb
-from harness import (BAND, BAND_PRESET, CODE, CODE_PRESET, CTRL, HOP_MARGIN, IDLE, LADDER, STATUS, STEP_PRESET,
-                     TRACK, WAKE, WAKE_CYCLES, Loop, case, ctrl_register, record, unknowns_after_reset)
+from harness import (BAND, BAND_PRESET, CODE, CODE_PRESET, CTRL, HOP_MARGIN, IDLE, LADDER, STATUS, STEP,
+                     STEP_PRESET, TRACK, WAKE, WAKE_CYCLES, Loop, case, ctrl_register, record, unknowns_after_reset)
+from harness import SEARCH as SEARCH_STATE
 from model.logic.analog import PICOSECOND, REF_PERIOD, Analog, geometric_bank, tuned
 from model.logic.observe import ObserveError, band_changes, integral, multiplier, register_step
 from model.logic.verdicts import Miss
@@ -33,6 +34,11 @@ RUNG_OF_MULTIPLIER = {multiplier: rung for rung, multiplier in RUNG_MULTIPLIERS.
 RE_CENTRING = 4                 # codes
 STEP_TOLERANCE = 2              # codes
 RAMP = 0.004                    # codes a cycle; tracking's integral moves 0.0117
+SLOW_RAMP = 0.002               # keeps the lock windows at about 53 leads
+MEAN_TOLERANCE = 2              # codes, a loaded rung mean against the codes it averaged
+HALF_PERIOD = 500e-12           # of the output at 1 GHz, the least error of a slip
+PHASE_STEP = 100e-12
+STEP_PHASES = (0, 32, 70, 100, 127)     # lock-window cycle of the first decision after the step
 
 # Step measurement: overlap of adjacent bands and the target's codes in band 32
 STEP_TABLES = ((1 / 3, (64, 128, 192)), (0.4, (64, 128, 192)), (0.6, (40, 84, 128, 172, 216)))
@@ -426,3 +432,214 @@ async def preset_relock_keeps_the_bias(dut, verdict):
     verdict.check(all(s.locked for s in samples[relocked:]), "locked fell after the relock")
     verdict.equal(samples[-1].state, TRACK, "state at the end")
 
+
+
+# LIMITS AND MODE CHANGES
+async def locked_cold_start(dut, analog, hop_enable=0):
+    """Cold start that must lock; returns the loop and the index of the enabling edge."""
+    loop, enable = await cold_start(dut, analog, hop_enable=hop_enable)
+    trace = await loop.run(enable + COLD_START_LIMIT + 1, until=lambda s: s.locked or s.cal_fail)
+    if not trace[-1].locked:
+        raise Miss(f"the cold start did not lock within {COLD_START_LIMIT} cycles, cal_fail {trace[-1].cal_fail}")
+    return loop, enable
+
+
+def centre_error(oscillator, samples, target=TARGET):
+    band = samples[-1].band
+    return sum(s.code for s in samples) / len(samples) - oscillator.centre(band, target)
+
+
+@case
+async def relock_clears_the_rung_sum(dut, verdict):
+    band, code = 14, 232
+    threshold = 255 - 16
+    oscillator = typical(band, code)
+    hot = temperature_for(oscillator, band, threshold)
+    step = round(oscillator.centre(band, TARGET, hot) - oscillator.centre(band - 1, TARGET, hot))
+    analog = Analog(oscillator)
+    loop, enable = await preset_start(dut, analog, band, code, step=step, hop_enable=1)
+    analog.temperature = ramp_towards(oscillator, band, 255, loop.next_edge * PICOSECOND, SLOW_RAMP)
+    await loop.run(enable + 2)
+    await loop.run(int((threshold - code + 6) / SLOW_RAMP) + 8 * RUNG, until=lambda s: s.band != band)
+    trace = list(loop.samples)
+    if trace[-1].band == band:
+        raise Miss(no_hop(oscillator, analog, trace, enable, threshold))
+    hop = trace[-1].cycle
+    temperature = analog.temperature(trace[-1].time * PICOSECOND)
+    analog.temperature = lambda seconds: temperature
+    if not trace[-1].locked:
+        raise Miss("locked was low at the hop, so a slip in its ladder is no relock")
+
+    # The divider drops one divided period, so the count slips with no phase
+    # error and rung 1 can pass its first window.
+    await loop.run(47)
+    analog.swallow(10)
+    after = await loop.run(6 * RUNG + 2 * LOCK_WINDOW)
+    samples = loop.samples
+    fall = first(after, lambda s: not s.locked)
+    if fall is None:
+        raise Miss("the dropped period gave no slip")
+    verdict.figures["slip_window_cycle"] = fall - hop - 1
+    if not 32 <= fall - hop - 1 < RUNG - 1:
+        raise Miss(f"the slip came at cycle {fall - hop - 1} of the window, outside its averaged half")
+
+    # The relock's first window at rung 1 must pass, else the sum is untested
+    end = fall + RUNG
+    verdict.equal(rung(verdict, samples[fall + 1:end], "relock_window"), 1, "rung of the relock's first window")
+    verdict.equal(rung(verdict, samples[end + 1:end + RUNG], "after_step_down"), 2,
+                  "rung after the relock's first window")
+    mean = sum(s.code for s in samples[end - WINDOW + 1:end + 1]) / WINDOW
+    loaded = integral_at(samples[end + 1:end + 3], PROPORTIONAL * RUNG_MULTIPLIERS[2])
+    verdict.figures.update(window_mean=round(mean, 2), loaded=round(loaded, 2))
+    verdict.check(abs(loaded - mean) <= MEAN_TOLERANCE,
+                  f"step-down loaded {loaded:.1f} codes against a window mean of {mean:.1f}")
+    relocked = first(samples[end:], lambda s: s.locked)
+    verdict.check(relocked is not None, "locked did not rise again after the relock")
+
+
+@case
+async def ratio_change_in_lock(dut, verdict):
+    oscillator = typical(band=14, code=150)
+    loop, enable = await locked_cold_start(dut, Analog(oscillator))
+    for field, preset, modulus in ((1, 1, 9), (0, 0, 8)):
+        what = f"ratio {modulus}"
+        await loop.run(LOCK_WINDOW)
+        write = loop.write(CTRL, ctrl_register(ratio=field, preset=preset))
+        after = await loop.run(write - len(loop.samples) + 1 + COLD_START_LIMIT + 1,
+                               until=lambda s: s.cycle > write + 1 and (s.locked or s.cal_fail))
+        samples = loop.samples
+        verdict.check(not samples[write + 1].locked, f"{what}: locked still high after the write")
+        verdict.check(any(s.state == SEARCH_STATE for s in samples[write + 1:]), f"{what}: no band search")
+        if samples[-1].cal_fail:
+            verdict.figures[f"cal_fail_{modulus}"] = samples[-1].cycle - write
+            continue
+        if not samples[-1].locked:
+            verdict.fail(f"{what}: neither locked nor cal_fail within {COLD_START_LIMIT} cycles of the write")
+            return
+        verdict.figures[f"lock_cycles_{modulus}"] = samples[-1].cycle - write
+        verdict.equal(samples[-1].ratio, field, f"{what}: ratio output")
+        hold = await loop.run(4 * LOCK_WINDOW)
+        verdict.check(all(s.locked for s in hold), f"{what}: locked fell after it rose")
+        error = centre_error(oscillator, hold, modulus * TARGET / 10)
+        verdict.figures[f"centre_error_{modulus}"] = round(error, 2)
+        verdict.within(round(error, 2), -1.0, 1.0, f"{what}: mean code less the band's centre")
+
+
+@case
+async def relock_searches_again(dut, verdict):
+    oscillator = typical(band=14, code=150)
+    analog = Analog(oscillator)
+    loop, enable = await locked_cold_start(dut, analog)
+    await loop.run(LOCK_WINDOW)
+    before = loop.samples[-1].band
+
+    # The ring falls 8 % at once, beyond the band's reach
+    analog.scale = 0.92
+    step = len(loop.samples)
+    after = await loop.run(4 * RUNG + COLD_START_LIMIT + 1, until=lambda s: not s.locked)
+    after += await loop.run(4 * RUNG + COLD_START_LIMIT + 1, until=lambda s: s.locked or s.cal_fail)
+    fall = first(after, lambda s: not s.locked)
+    verdict.check(fall is not None and fall - step <= 16, f"locked fell {fall and fall - step} cycles after the step")
+    search = first(after, lambda s: s.state == SEARCH_STATE)
+    if search is None:
+        raise Miss(f"no band search after the step, state {after[-1].state} and band {after[-1].band} at the end")
+    verdict.figures["search_cycles"] = search - step
+    verdict.check(search - step <= 4 * RUNG + 16, f"band search {search - step} cycles after the step")
+    verdict.check(not any(s.cal_fail for s in after), "cal_fail rose")
+    if not after[-1].locked:
+        raise Miss(f"locked did not rise within {COLD_START_LIMIT} cycles of the search")
+    verdict.figures.update(lock_cycles=after[-1].cycle - search, bands=[before, after[-1].band])
+    hold = await loop.run(4 * LOCK_WINDOW)
+    verdict.check(all(s.locked for s in hold), "locked fell after it rose")
+    low = oscillator.frequency(hold[-1].band, 0) * analog.scale
+    high = oscillator.frequency(hold[-1].band, 255) * analog.scale
+    error = sum(s.code for s in hold) / len(hold) - (TARGET - low) * 255 / (high - low)
+    verdict.figures["centre_error"] = round(error, 2)
+    verdict.within(round(error, 2), -1.0, 1.0, "mean code less the band's centre after the step")
+
+
+@case
+async def preset_relock_keeps_the_step(dut, verdict):
+    wake, margin = 16, 64
+    oscillator = typical(band=14, code=150)
+    analog = Analog(oscillator)
+    loop, enable = await locked_cold_start(dut, analog, hop_enable=1)
+    learnt = await read_register(loop, STEP)
+    band = await read_register(loop, BAND)
+    code = await read_register(loop, CODE)
+    verdict.figures.update(learnt_step=learnt, band=band, code=code)
+
+    # Relock from the presets with no step preset
+    loop.write(BAND_PRESET, band)
+    loop.write(CODE_PRESET, code)
+    loop.write(WAKE_CYCLES, wake)
+    loop.write(STEP_PRESET, 0)
+    loop.write(HOP_MARGIN, margin)
+    restart = loop.write(CTRL, ctrl_register(preset=1, first_rung=4, hop_enable=1))
+    await loop.run(restart - len(loop.samples) + 1 + wake + 4 * LOCK_WINDOW,
+                   until=lambda s: s.cycle > restart + 1 and s.locked)
+    if not loop.samples[-1].locked:
+        raise Miss(f"locked did not rise within {wake + 4 * LOCK_WINDOW} cycles of the preset start")
+    kept = await read_register(loop, STEP)
+    verdict.equal(kept, learnt, "STEP after the preset start")
+    if learnt == 0:
+        raise Miss("no step was learnt in the cold start")
+
+    # A slow ramp towards code 255 across two boundaries
+    clamp = min(margin, (255 - learnt - 24) // 2)
+    centre = oscillator.centre(band, TARGET)
+    cycles = int((255 - clamp - centre + learnt + 8) / SLOW_RAMP) + 16 * RUNG
+    analog.temperature = ramp_towards(oscillator, band, 255, loop.next_edge * PICOSECOND, SLOW_RAMP)
+    ramped = await loop.run(cycles, until=lambda s: s.hops == 2 and s.state == TRACK and s.locked)
+    hops = band_changes([s.band for s in ramped])
+    verdict.figures["hops"] = [to for _, _, to in hops]
+    verdict.equal([to for _, _, to in hops], [band - 1, band - 2], "bands of the hops")
+    verdict.equal(ramped[-1].hops, 2, "hop count in STATUS")
+    peak = max(abs(s.error) for s in ramped)
+    verdict.figures["peak_error_ps"] = round(peak / PICOSECOND, 1)
+    verdict.check(peak < HALF_PERIOD, f"phase error reached {peak / PICOSECOND:.0f} ps, so the loop slipped")
+    fell = first(ramped, lambda s: not s.locked)
+    verdict.check(fell is None, f"locked fell {fell and fell - ramped[0].cycle} cycles into the ramp")
+
+
+@case
+async def phase_step_keeps_the_lock(dut, verdict):
+    analog = Analog(typical(), jitter=5e-12, seed=7)
+    loop, enable = await preset_start(dut, analog, 14, 128)
+    trace = await loop.run(enable + 4 * RUNG + 2 * LOCK_WINDOW, until=lambda s: s.locked)
+    if not trace[-1].locked:
+        raise Miss("locked did not rise before the steps")
+    rise = trace[-1].cycle
+    offset = 0.0
+    for phase in STEP_PHASES:
+        # The decision of edge k is the lead of edge k + 1, which is cycle
+        # (k - rise) mod 128 of a lock window.
+        windows = (len(loop.samples) - rise - phase) // LOCK_WINDOW + 1
+        await loop.run(rise + windows * LOCK_WINDOW + phase - len(loop.samples))
+        offset = PHASE_STEP - offset
+        analog.move_offset(offset)
+        settled = await loop.run(4 * LOCK_WINDOW)
+        fell = first(settled, lambda s: not s.locked)
+        verdict.check(fell is None, f"locked fell {fell and fell - settled[0].cycle} cycles after a step at "
+                                    f"window cycle {phase}")
+        late = [s.error for s in settled[-WINDOW:]]
+        verdict.figures[f"edge_ps_{phase}"] = round(sum(late) / len(late) / PICOSECOND, 1)
+
+
+@case
+async def stuck_lead_drops_the_lock(dut, verdict):
+    analog = Analog(typical())
+    loop, enable = await preset_start(dut, analog, 14, 128)
+    trace = await loop.run(enable + 4 * RUNG + 2 * LOCK_WINDOW, until=lambda s: s.locked)
+    if not trace[-1].locked:
+        raise Miss("locked did not rise before the lead stuck")
+    analog.forced = 1
+    stuck = await loop.run(COLD_START_LIMIT)
+    fall = first(stuck, lambda s: not s.locked)
+    verdict.figures["fall_cycles"] = fall and fall - stuck[0].cycle
+    verdict.check(fall is not None and fall - stuck[0].cycle < 2 * LOCK_WINDOW,
+                  f"locked fell {fall and fall - stuck[0].cycle} cycles after lead stuck, not within two windows")
+    risen = first(stuck[fall - stuck[0].cycle:] if fall else [], lambda s: s.locked)
+    verdict.check(risen is None, f"locked rose again at cycle {risen} with lead stuck")
+    failed = first(stuck, lambda s: s.cal_fail)
+    verdict.figures["cal_fail_cycles"] = failed and failed - stuck[0].cycle

@@ -12,8 +12,8 @@ from model.logic.analog import REF_PERIOD
 from model.logic.verdicts import Miss, Verdict, count_unknown
 
 # REGISTERS
-CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET = range(11)
-IDLE, WAKE, LADDER, TRACK = range(4)
+CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET, STEP = range(12)
+IDLE, WAKE, LADDER, TRACK, SEARCH = range(5)
 OUTPUTS = ("reg_rdata", "band", "code", "ratio", "bias_en", "locked", "cal_fail")
 INPUTS = ("lead", "reg_addr", "reg_wdata", "reg_we")
 
