@@ -61,10 +61,15 @@ Registers
      - 64
    * - 10
      - ``STEP_PRESET``
-     - band step in DAC codes for drift tracking until one is learnt, 0 for
-       none
+     - band step in DAC codes for drift tracking until one is learnt. At 0 a
+       cold start has no step, and a preset start keeps the one it has.
      - 0
-   * - 11 to 15
+   * - 11
+     - ``STEP``
+     - read only, the band step in use rounded to a code (the last one
+       learnt, else ``STEP_PRESET``), 0 for none
+     - 0
+   * - 12 to 15
      - unused
      - read 0
      - 0
@@ -183,8 +188,25 @@ left with the integral word loaded with the first mean, aligns, runs the ladder
 from rung 2 and tracks without a learnt step. ``STEP_PRESET``, if not 0, then
 stands in for it.
 
-A preset start skips the measurement and takes its step from
-``STEP_PRESET``.
+A preset start skips the measurement. It takes its step from
+``STEP_PRESET`` when that is not 0, and otherwise keeps the step and the
+boundary it was learnt on. A relock from the presets read back in lock
+therefore still hops, whereas before this the step was cleared and on a ramp
+the word railed until rung 1 failed and ``cal_fail`` stopped the clock (Design
+review, case 31). ``STEP`` reads the step in use, so it can also be saved and
+written back into ``STEP_PRESET`` after a reset.
+
+With the target near mid-code in a bank whose bands overlap by less than half
+the fine range, neither neighbour holds the target and no step is learnt. The
+loop then tracks without one until ``STEP_PRESET`` is written. The only
+frequency the logic can compare with is the reference times the ratio, so a
+neighbour that cannot reach the target can only be measured off target. Its
+frequency error at its end code, and its code gain to turn that into codes,
+would each be needed to about 0.04 %. Counting divided edges resolves 1/M of
+the frequency in M cycles, and a fractional-N lock of both bands through the
+divider needs two more ladders, so either would take the cold start past its
+2000 cycles. Neither is built. The ring's own overlap is 0.575 or more at
+every corner.
 
 Preset start
 ------------
@@ -204,8 +226,8 @@ new start, so ``WAKE_CYCLES`` can be short. When the bias was down,
 
 The transistor loop runs this start. Its outputs are recorded cycle by cycle
 in ``tests/cases/preset_start_trace.txt`` for a fixed pseudo-random ``lead``
-sequence and a steady divided clock, and the logic must reproduce them
-exactly.
+sequence and a steady divided clock, followed by 300 cycles of ``lead`` held
+at 1 and one missed divided edge, and the logic must reproduce them exactly.
 
 Starts
 ------
@@ -225,7 +247,8 @@ there. Both are otherwise the starts described above:
 - the wait is counted from the write, so a write during ``WAKE`` begins the
   wait again,
 - ``locked`` falls on the edge that starts, ``cal_fail`` and the hop count
-  are cleared, and the band step is taken again from ``STEP_PRESET``,
+  are cleared, and the band step is taken again from ``STEP_PRESET``, except
+  that a preset start with ``STEP_PRESET`` at 0 keeps the step it has,
 - a write during the search, the frequency loop, the alignment, the ladder,
   the step measurement or tracking abandons it, and the band, code and
   integral word are loaded as for a start from ``IDLE``.
@@ -241,7 +264,8 @@ passed its rung 4 window on the beat between the divided and the reference
 clock, and then sat in tracking with ``locked`` and ``cal_fail`` low. The
 ratio is compared after decoding, so a change of the field from 2 to 3 is not
 a new ratio. A preset start from a disabled loop takes the presets at any
-ratio.
+ratio. A frequency error that arrives some other way is caught by the slip
+rules under Gear ladder and Lock.
 
 After ``cal_fail`` the sequencer waits in ``IDLE`` with the bias down and
 enable still set, and a write with enable set starts again.
@@ -268,10 +292,21 @@ windows of 64 cycles. Over the last 32 cycles of a window the sequencer sums
 the filter word for the rung mean, counts the cycles with ``lead`` at 1, and
 counts the changes of ``lead`` from one cycle to the next, the first cycle of
 the 32 only setting the previous value. The window passes when ``lead`` was 1
-in 8 to 24 cycles and changed at least 4 times. A settled rung limit-cycles
-about four leads and four lags, whereas a rung still slewing through zero can
-meet the lead count alone and would hand over a wrong mean, so both counts
-are required.
+in 8 to 24 cycles and changed at least 4 times, and the divided-edge count
+did not slip in any of its 64 cycles. A settled rung limit-cycles about four
+leads and four lags, whereas a rung still slewing through zero can meet the
+lead count alone and would hand over a wrong mean, so both counts are
+required. The slip rule is there because a frequency error of more than about
+6 % makes ``lead`` sample the beat between the clocks. At 111 MHz against 100
+MHz it reads about 14 leads and 7 sign changes in 32 cycles, which passes
+every rung (Design review, case 30).
+
+The rung sum is cleared on every cycle that does not add to it, and not only
+at the end of a window. A relock sends the sequencer to rung 1 with no window
+end, so a slip 50 cycles into a window used to leave 19 words in the sum, and
+the first step-down loaded about 51/32 of the word (Design review, case 29).
+In the logic bench against the RTL before the change that word wrapped to 3
+codes from a window mean of 162.5.
 
 A passing window steps down one rung and loads the integral word with the
 rung mean. After rung 4 comes tracking, or an average of the step
@@ -320,19 +355,39 @@ Lock
 
 ``locked`` is evaluated over back-to-back windows of 128 tracking cycles,
 the first of which is the second average of the band-step measurement, or of
-the re-learning after a hop. It rises at the end of a window in which lead was 1 for 48 to 80 cycles and the
-synchronised divided-edge count advanced by exactly one every cycle. It falls
-at the end of the second unbalanced window in a row. At the tracking gain of
-0.1875 code the lead count of a window leaves 48 to 80 now and then without a
-slip, so a single unbalanced window is not taken as a loss of lock. Through a hop the flag holds until the loop
-tracks again. The first flop of the count's synchroniser is clocked on the
-falling edge of ``ref_clk``, 5 ns away from the divided edge in lock.
+the re-learning after a hop. Every cycle of a window must see the
+synchronised divided-edge count advance by exactly one. The flag rises at the
+end of a window in which ``lead`` was 1 for 48 to 80 cycles, and falls at the
+end of a window when the last four windows together hold fewer than 192 or
+more than 320 leads. Windows before judging began count as 64. The first flop
+of the count's synchroniser is clocked on the falling edge of ``ref_clk``, 5
+ns away from the divided edge in lock.
 
-A slip of the edge count while ``locked`` is high is a loss of lock. The flag
-falls at once and the sequencer starts the ladder again at rung 1 from the
-same band and integral word. The flag also falls on the edge that starts the
-loop or stops it, and one edge after ``cal_fail`` ends the ladder of a hop,
-which had held it.
+We judge the fall over four windows because a reference phase step
+unbalances the two windows that its recovery spans, in opposite directions.
+A 100 ps step at cycle 70 of a window gives about 84 and 35 leads, and the
+earlier rule (fall at the second unbalanced window in a row) dropped the flag
+186 cycles after such a step in the logic bench, with no slip (Design review,
+case 32). Over four windows the recovery nets out, and
+ring noise that pushes single windows out of 48 to 80 does too. A held
+``lead`` or a ramp beyond what tracking follows still unbalances every
+window. With ``lead`` held at 1 the flag fell 255 cycles later, at the second
+window end. Through a hop
+the flag holds until the loop tracks again.
+
+A slip of the edge count in tracking or in the step measurement starts the
+ladder again at rung 1 from the same band and integral word, whether or not
+``locked`` is high, so that a loop left with a frequency error cannot track
+with no status. In the ladder a slip fails the window, except in the ladder of
+a hop, which holds ``locked`` high and is started again at rung 1 like
+tracking. If a ladder started by a slip then fails four windows at rung 1, the
+band may no longer hold the target, so the sequencer goes back to the band
+search as a cold start does after its bias wait (the code at 128 and a new
+step measurement), rather than raising ``cal_fail``. The ladder after that
+search is a cold one, so four failed windows at its rung 1 raise
+``cal_fail``. The flag also falls on the edge that
+starts the loop or stops it, and one edge after ``cal_fail`` ends the ladder
+of a hop, which had held it.
 
 Cold-start time
 ---------------
@@ -435,4 +490,7 @@ the RTL in Icarus and compares every output in every cycle through a cold
 start, two forced retries, a start with no band for the target, both end
 bands, a hop, a loss of lock, a cold start written again in each state, a
 preset relock from the band and code read back in lock, and a new ratio
-written in lock.
+written in lock. It also replays a slip in the averaged half of a hop's rung
+window, a band lost to an 8 % frequency step that fails rung 1 and searches
+again, and a preset relock that keeps the learnt step and reads it in
+``STEP``.

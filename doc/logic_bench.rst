@@ -30,6 +30,11 @@ progress only when that period ends more than half a reference period after
 the edge. No edges are made while
 ``bias_en`` is low.
 
+A case can also step the ring's frequency by a factor, or make the divider
+drop whole output periods, which moves every divided edge not yet made
+later by that many periods. Dropping 10 at N = 10 slips the edge count by
+one with no phase error.
+
 The detector samples the level of the divided clock at the reference edge
 moved by its offset, so ``lead`` is 1 when the divided edge comes first. As in
 the ``bbpd`` cell, the decision is retimed on the falling edge of ``ref_clk``,
@@ -131,11 +136,53 @@ Controller logic (Registers, Operation).
        edge after the write, ``WAKE`` for 16 cycles with the band and code at
        the presets, ``LADDER`` after, no band change, ``locked`` again within
        528 cycles and held (Design review, case 38)
+   * - ``relock_clears_the_rung_sum``
+     - As ``drift_hop_at_rung_2`` at 0.002 code a cycle, then 10 output
+       periods dropped so that the count slips at cycle 50 of the hop's rung 2
+       window
+     - ``locked`` high at the hop, the slip in the window's averaged half, the
+       relock's first window at rung 1 stepping down to rung 2 with the
+       integral word within 2 codes of the mean code of its last 32 cycles,
+       and ``locked`` again (Design review, case 29)
+   * - ``ratio_change_in_lock``
+     - Cold start as in ``cold_start_locks``, then ``CTRL`` written in lock
+       with ratio 9 and preset set, and later with ratio 8 and preset clear
+     - ``locked`` low after each write, a band search, then ``locked`` or
+       ``cal_fail`` within 2000 cycles of the write. Once locked, the ratio
+       output at the new value and, over 512 cycles, ``locked`` held and the
+       mean code within 1 code of the band's centre at the new target (Design
+       review, case 30)
+   * - ``relock_searches_again``
+     - Cold start as in ``cold_start_locks``, then the ring 8 % slower at
+       once in lock, beyond the band's reach
+     - ``locked`` low within 16 cycles, a band search within 4 x 64 + 16
+       cycles, no ``cal_fail``, ``locked`` again within 2000 cycles of the
+       search, then held 512 cycles with the mean code within 1 code of the
+       new band's centre (Design review, case 30)
+   * - ``preset_relock_keeps_the_step``
+     - Cold start with hop enable, ``STEP`` read, then a preset start while
+       enabled from the read-back band and code with ``STEP_PRESET`` = 0 and
+       ``HOP_MARGIN`` = 64, then a ramp of 0.002 code a cycle towards code
+       255
+     - ``STEP`` the same after the preset start and not 0, hops to band - 1
+       and band - 2, hop count 2, phase error under half an output period
+       (500 ps, so no slip) and ``locked`` held through the ramp (Design
+       review, case 31)
+   * - ``phase_step_keeps_the_lock``
+     - Preset start with 5 ps rms edge jitter, then 100 ps steps of the
+       detector offset, alternately up and down, whose first decision falls
+       at cycles 0, 32, 70, 100 and 127 of a lock window, 512 cycles apart
+     - ``locked`` held throughout (Design review, case 32)
+   * - ``stuck_lead_drops_the_lock``
+     - Preset start, then ``lead`` held at 1 in lock
+     - ``locked`` low within two lock windows and never high again over 2000
+       cycles, as a true loss of lock must be
 
 The temperature ramps move the centre code by 0.004 code a cycle, about 300
 times the 5 C/ms ramp of the specification, so that a hop comes within a few
 thousand cycles. The tracking gear's integral path follows up to 0.012 code a
-cycle.
+cycle. Cases that need ``locked`` held on a ramp use 0.002 code a cycle,
+which leaves about 53 leads in a lock window, since 0.004 leaves about 42.
 
 Reset test
 ----------

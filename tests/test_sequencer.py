@@ -362,3 +362,83 @@ def test_hop_back_over_a_learnt_boundary_matches_the_rtl(testbench):
     assert trace[hop - 1, COLUMNS["code"]] >= 189
     assert trace[hop - 1, COLUMNS["code"]] - trace[hop, COLUMNS["code"]] == pytest.approx(step, abs=1.5)
     replay(testbench, trace, "hop_back")
+
+
+# LIMITS AND MODE CHANGES
+def test_relock_that_fails_at_rung_1_searches_again(testbench):
+    # 80 deg C at 0.1 % a degree leaves the band 8 % slow, beyond its reach.
+    # Slipping windows fail rung 1 four times and the band search runs again.
+    loop = lm.ClosedLoop(bank(), noisy(), seed=7)
+    trace, _ = loop.run(3000, lm.program(loop.parameters), stop_on_lock=True, record=True)
+    more, _ = loop.run(200, record=True)
+    before = loop.state(lm.R_BAND)
+    loop.temperature += 80.0
+    rest, _ = loop.run(2400, record=True)
+    trace = np.concatenate([trace, more, rest])
+
+    sequence = [state for state, _, _ in states(rest)]
+    assert sequence[:3] == [TRACK, LADDER, SEARCH] and sequence[-1] == TRACK
+    ladder = runs(rest[:, COLUMNS["rdata"]] >> 2 & 7)[1]
+    assert ladder[2] == 4 * lm.RUNG_CYCLES
+    assert loop.state(lm.R_CAL_FAIL) == 0 and rest[-1, COLUMNS["locked"]] == 1
+    assert loop.state(lm.R_BAND) < before
+    temperature = loop.temperature
+    assert abs(loop.state(lm.R_CODE) - bank().centre(loop.state(lm.R_BAND), TARGET, temperature)) < 3
+    replay(testbench, trace, "search_again")
+
+
+def test_preset_relock_keeps_the_learnt_step(testbench):
+    oscillator = bank()
+    loop = lm.ClosedLoop(oscillator, noisy(), seed=3)
+    trace, _ = loop.run(3000, lm.program(loop.parameters), stop_on_lock=True, record=True)
+    step = loop.state(lm.R_STEP)
+    band, code = loop.state(lm.R_BAND), loop.state(lm.R_CODE)
+    assert loop.state(lm.R_STEP_VALID) == 1 and step > 0
+    write = loop.cycle + 4
+    writes = [(write - 3, BAND_PRESET, band), (write - 2, CODE_PRESET, code), (write - 1, STEP_PRESET, 0),
+              (write, CTRL, lm.ctrl_register(10, preset=True, first_rung=4))]
+    more, _ = loop.run(700, writes, read_addr=lm.STEP, record=True)
+    trace = np.concatenate([trace, more])
+
+    assert loop.state(lm.R_STEP) == step and loop.state(lm.R_STEP_VALID) == 1
+    reads = more[more[:, COLUMNS["addr"]] == lm.STEP, COLUMNS["rdata"]]
+    assert set(reads.tolist()) == {round(step / 4096)}
+    assert more[-1, COLUMNS["locked"]] == 1 and set(more[:, COLUMNS["band"]]) == {band}
+    replay(testbench, trace, "preset_keeps_step")
+
+
+def test_slip_inside_a_rung_window_loads_the_true_mean(testbench):
+    # The hop of the preset-step case, then a whole divided period dropped in
+    # the averaged half of the rung 2 window that follows it
+    oscillator = bank()
+    band = next(band for band in range(63) if 20 < oscillator.centre(band, TARGET) < 90)
+    slope = 1e-3 * 255 / 0.11 * (1 + 0.11 * 19 / 255)
+    temperature = 27.0 - (oscillator.centre(band, TARGET) - 19.4) / slope
+    parameters = noisy(step_preset=round(true_step(oscillator, band, temperature)))
+
+    def hop_run(cycles):
+        loop = lm.ClosedLoop(oscillator, parameters, temperature=temperature, seed=6)
+        trace, _ = loop.run(1200, lm.program(parameters, preset=(band, 19)), stop_on_lock=True, record=True)
+        loop.ramp(-0.0005)
+        ramp, _ = loop.run(cycles, record=True)
+        return loop, np.concatenate([trace, ramp])
+
+    _, trace = hop_run(4000)
+    hop = int(np.flatnonzero(trace[:, COLUMNS["band"]] == band + 1)[0])
+    loop, trace = hop_run(hop + 50 - (len(trace) - 4000))
+    assert trace[-1, COLUMNS["locked"]] == 1 and trace[-1, COLUMNS["rdata"]] >> 2 & 7 == LADDER
+    loop.ramp(0.0)
+    loop.shift(10)
+    rest, _ = loop.run(600, record=True)
+    trace = np.concatenate([trace, rest])
+
+    fall = int(np.flatnonzero(rest[:, COLUMNS["locked"]] == 0)[0])
+    assert 32 <= len(trace) - len(rest) + fall - hop - 1 < lm.RUNG_CYCLES - 1
+    # The relock passes every rung at once, and its first step-down loads the
+    # mean of its own window, not one with the hop's words in it
+    assert runs(rest[:, COLUMNS["rdata"]] >> 2 & 7, fall + 1)[0] == (LADDER, fall + 1, 4 * lm.RUNG_CYCLES - 1)
+    end = fall + lm.RUNG_CYCLES
+    mean = rest[end - 31:end + 1, COLUMNS["code"]].mean()
+    assert abs(rest[end + 1:end + 3, COLUMNS["code"]].mean() - mean) < 4
+    assert rest[-1, COLUMNS["locked"]] == 1
+    replay(testbench, trace, "slip_in_window")
