@@ -200,13 +200,15 @@ With the target near mid-code in a bank whose bands overlap by less than half
 the fine range, neither neighbour holds the target and no step is learnt. The
 loop then tracks without one until ``STEP_PRESET`` is written. The only
 frequency the logic can compare with is the reference times the ratio, so a
-neighbour that cannot reach the target can only be measured off target. Its
-frequency error at its end code, and its code gain to turn that into codes,
-would each be needed to about 0.04 %. Counting divided edges resolves 1/M of
-the frequency in M cycles, and a fractional-N lock of both bands through the
-divider needs two more ladders, so either would take the cold start past its
-2000 cycles. Neither is built. The ring's own overlap is 0.575 or more at
-every corner.
+neighbour that cannot reach the target can only be locked off target, at a
+fractional ratio made by the divider. With the DAC adding current to a fixed
+base, the step in codes scales with the frequency, but the band's code gain
+and the base current are not known, so both bands must be locked at that
+frequency. That is one more frequency loop, alignment, ladder and average,
+about 450 cycles. In the time-domain model (noiseless, seed 1) the cold start
+with the target at code 128 of a 1/3-overlap table already locks at cycle
+1899 without a step, against the 2000 of the specification, so we have not
+built it. The ring's own overlap is 0.575 or more at every corner.
 
 Preset start
 ------------

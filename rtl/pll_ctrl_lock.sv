@@ -19,7 +19,7 @@ module pll_ctrl_lock (
   logic [6:0] cycle;
   logic [7:0] ones;
   logic [7:0] ones_next;
-  logic [7:0] ones_1;       // the three windows before, oldest last
+  logic [7:0] ones_1;       // the three windows before, even before judging
   logic [7:0] ones_2;
   logic [7:0] ones_3;
   logic [9:0] span;
@@ -56,11 +56,9 @@ module pll_ctrl_lock (
     end else begin
       cycle <= cycle + 7'd1;
       if (cycle == 7'd127) begin
-        // The flag rises on a balanced window and falls when the last four
-        // windows are out of balance together. A reference phase step
-        // unbalances the two windows that its recovery spans in opposite
-        // directions, so it leaves the flag up. Windows before judging began
-        // count as even.
+        // The flag falls only when the last four windows are out of balance
+        // together, because a reference phase step unbalances the two windows
+        // that its recovery spans in opposite directions.
         ones   <= '0;
         ones_1 <= ones_next;
         ones_2 <= ones_1;
