@@ -199,8 +199,9 @@ Results
 -------
 
 These figures come from the ``logic`` bench run by ``signoff sim`` at tt on
-commit 2f7aedc (the whole controller, Icarus around the behavioural model),
-which took 171 s. It was not a CI run.
+commit e99852c (the whole controller, Icarus around the behavioural model,
+out folder ``build/ctrl_logic_final``), which took 232 s. It was not a CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -215,15 +216,52 @@ which took 171 s. It was not a CI run.
      - 0
      - 0
 
-Ten cases pass. ``band_step_sweep`` misses with the target at mid-code in the
-tables of 1/3 and 0.4 overlap: neither neighbour band holds the target there,
-so no band step is learnt and the later drift finds no step to hop back with.
-At every other position the re-centring at the hop back is within 0.7 code of
-the table's step. The miss is listed in ``signoff/pending``. The preset relock
-with the bias up locked again 209 cycles after the write.
+Sixteen cases pass. ``band_step_sweep`` misses with the target at mid-code in
+the tables of 1/3 and 0.4 overlap: neither neighbour band holds the target
+there, so no band step is learnt and the later drift finds no step to hop
+back with (see Controller logic, Band-step measurement, for why no step is
+measured there). At every other position the re-centring at the hop back is
+within 0.7 code of the table's step. The miss is listed in
+``signoff/pending``. The figures of the other cases were:
 
-On commit e9ad09b, and with the RTL of its parent, the case missed at every
-position, with re-centrings of 0.1 to 0.7 code against steps of 98 to 166
+- ``relock_clears_the_rung_sum``: slip at cycle 50 of the hop's rung 2
+  window, and the relock's first step-down loaded 162.5 codes against a
+  window mean of 162.47,
+- ``ratio_change_in_lock``: locked 1694 cycles after the write at ratio 9 and
+  1548 at ratio 8, both with the mean code on the band's centre,
+- ``relock_searches_again``: band search 264 cycles after the 8 % step,
+  locked 1499 cycles later in band 11 (from 14),
+- ``preset_relock_keeps_the_step``: ``STEP`` read 75 before and after the
+  preset start, hops to bands 13 and 12 with a peak phase error of 26 ps,
+- ``phase_step_keeps_the_lock``: the flag held at all five window phases,
+- ``stuck_lead_drops_the_lock``: the flag fell 255 cycles after ``lead``
+  stuck, and ``cal_fail`` rose 1630 cycles after it,
+- ``preset_relock_keeps_the_bias``: locked again 209 cycles after the write.
+
+The edge sweep held the divided edge within 3.3 ps of where the offset put
+it. The slewing window read 14 leads and 1 sign change and was refused. The
+off-balance rung showed integral multipliers of 4, 8, 16, 33, 33, 33 and 33.
+
+The six cases from ``relock_clears_the_rung_sum`` on were also run, by the
+same cocotb runner outside ``signoff``, against the RTL of commit 4536f88,
+before the changes that they cover. Four missed there:
+
+- ``relock_clears_the_rung_sum`` loaded 3.0 codes against a window mean of
+  162.5, the wrapped 51/32 of the word left by the stale sum, and did not lock
+  again,
+- ``relock_searches_again`` never left tracking in band 14 after the step,
+  with ``locked`` and ``cal_fail`` low,
+- ``phase_step_keeps_the_lock`` lost the flag 186 cycles after the step at
+  cycle 70,
+- ``preset_relock_keeps_the_step`` read 0 from address 11, which had no
+  register.
+
+``ratio_change_in_lock`` and ``stuck_lead_drops_the_lock`` passed there as
+well, because a ``CTRL`` write with a new ratio already started cold and a
+held ``lead`` already dropped the flag.
+
+On commit e9ad09b, and with the RTL of its parent, ``band_step_sweep`` missed
+at every position, with re-centrings of 0.1 to 0.7 code against steps of 98 to 166
 codes. Icarus kept the predicted
 step computed before the step was learnt, because the prediction was a
 function of module registers in a continuous assignment that was evaluated
@@ -232,18 +270,17 @@ again only when the band changed.
 Against the committed RTL before the controller was finished (commit
 f9d1437), the bench gave five misses, all in the parts then not built.
 
-In that earlier run the edge sweep held the divided edge within 2.9 ps of where the offset put it.
-The slewing window read 14 leads and 1 sign change and was refused. The
-off-balance rung showed integral multipliers of 4, 8, 16, 33, 33, 33 and 33.
-
 Planted faults
 --------------
 
 The listed fault, ``tests/faults/lock_flag_reset.patch``, drops the locked
-flag from the lock detector's reset branch. Applied to a copy of the tree, it
-gave ``reset_unknowns`` = 1 (``locked`` unknown in reset before any clock)
-against 0 without it, and the ten cases gave the same verdicts as the clean
-tree. It is the ``[[fault]]`` on the ``logic_reset`` row.
+flag from the lock detector's reset branch. It was refreshed for the
+four-window lock detector and drops the same line. Applied to a copy of the
+tree at commit bb8523e, whose lock detector differs from the final one only
+in a comment, it gave ``reset_unknowns`` = 1 (``locked`` unknown in reset
+before any clock) against 0 without it, and the 17 cases gave the same
+verdicts as the clean tree. It is the ``[[fault]]`` on the ``logic_reset``
+row.
 
 The patch ``tests/faults/logic_sync_edge.patch`` moves the first flop of the
 divided-edge synchroniser to the rising edge of ``ref_clk``. Applied to a copy
