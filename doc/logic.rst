@@ -205,10 +205,10 @@ fractional ratio made by the divider. With the DAC adding current to a fixed
 base, the step in codes scales with the frequency, but the band's code gain
 and the base current are not known, so both bands must be locked at that
 frequency. That is one more frequency loop, alignment, ladder and average,
-about 450 cycles. In the time-domain model (noiseless, seed 1) the cold start
-with the target at code 128 of a 1/3-overlap table already locks at cycle
-1899 without a step, against the 2000 of the specification, so we have not
-built it. The ring's own overlap is 0.575 or more at every corner.
+about 500 cycles. In the time-domain model (noiseless, seed 1) the cold start
+with the target at code 128 of a 1/3-overlap table already locks at cycle 1899
+without a step, against the 2000 of the specification, so we have not built
+it. The ring's own overlap is 0.575 or more at every corner.
 
 Preset start
 ------------
@@ -365,17 +365,22 @@ more than 320 leads. Windows before judging began count as 64. The first flop
 of the count's synchroniser is clocked on the falling edge of ``ref_clk``, 5
 ns away from the divided edge in lock.
 
-We judge the fall over four windows because a reference phase step
-unbalances the two windows that its recovery spans, in opposite directions.
-A 100 ps step at cycle 70 of a window gives about 84 and 35 leads, and the
-earlier rule (fall at the second unbalanced window in a row) dropped the flag
-186 cycles after such a step in the logic bench, with no slip (Design review,
-case 32). Over four windows the recovery nets out, and
-ring noise that pushes single windows out of 48 to 80 does too. A held
-``lead`` or a ramp beyond what tracking follows still unbalances every
-window. With ``lead`` held at 1 the flag fell 255 cycles later, at the second
-window end. Through a hop
-the flag holds until the loop tracks again.
+We judge the fall over four windows because a reference phase step unbalances
+the two windows that its recovery spans, in opposite directions. A 100 ps step
+at cycle 70 of a window gives about 84 and 35 leads, and the earlier rule
+(fall at the second unbalanced window in a row) dropped the flag 186 cycles
+after such a step in the logic bench, with no slip (Design review, case 32).
+Over four windows the recovery nets out, and ring noise that pushes single
+windows out of 48 to 80 does too. A held ``lead`` or a ramp beyond what
+tracking follows still unbalances every window. With ``lead`` held at 1 the
+flag fell 255 cycles later, at the second window end. Through a hop the flag
+holds until the loop tracks again.
+
+In the time-domain model on the synthetic bank of the model tests, with a
+ring noise of -95 dBc/Hz at 1 MHz, 5 C/ms ramps from -40 to 125 C and back
+(seeds 1 to 3) now keep the flag up throughout. The earlier rule dropped it
+for 128 to 256 cycles on each rising ramp. Slips (none), peak phase errors
+(33.4 to 41.8 ps) and hops (five) were the same under both rules.
 
 A slip of the edge count in tracking or in the step measurement starts the
 ladder again at rung 1 from the same band and integral word, whether or not
@@ -386,10 +391,9 @@ tracking. If a ladder started by a slip then fails four windows at rung 1, the
 band may no longer hold the target, so the sequencer goes back to the band
 search as a cold start does after its bias wait (the code at 128 and a new
 step measurement), rather than raising ``cal_fail``. The ladder after that
-search is a cold one, so four failed windows at its rung 1 raise
-``cal_fail``. The flag also falls on the edge that
-starts the loop or stops it, and one edge after ``cal_fail`` ends the ladder
-of a hop, which had held it.
+search is a cold one, so four failed windows at its rung 1 raise ``cal_fail``.
+The flag also falls on the edge that starts the loop or stops it, and one edge
+after ``cal_fail`` ends the ladder of a hop, which had held it.
 
 Cold-start time
 ---------------
@@ -479,6 +483,12 @@ it, and this is what spreads the lock time. Over seeds 1 to 10 at -40, 27 and
 125 C the start with two forced retries took 1738 cycles on average at tt
 (largest 1928) and 1728 at ss_hot (largest 1871), so the target is met on
 average but not by every seed.
+
+The slip and lock rules of Gear ladder and Lock leave an undisturbed cold
+start as it was. On the synthetic bank of the model tests with -95 dBc/Hz of
+ring noise, 60 cold starts (seeds 1 to 10 at -40, 27 and 125 C, with no and
+with two forced retries) gave the same lock cycle, band, code and learnt step
+in the model before and after the change. The table above was not run again.
 
 Model
 -----
