@@ -30,6 +30,11 @@ progress only when that period ends more than half a reference period after
 the edge. No edges are made while
 ``bias_en`` is low.
 
+A case can also step the ring's frequency by a factor, or make the divider
+drop whole output periods, which moves every divided edge not yet made
+later by that many periods. Dropping 10 at N = 10 slips the edge count by
+one with no phase error.
+
 The detector samples the level of the divided clock at the reference edge
 moved by its offset, so ``lead`` is 1 when the divided edge comes first. As in
 the ``bbpd`` cell, the decision is retimed on the falling edge of ``ref_clk``,
@@ -131,11 +136,53 @@ Controller logic (Registers, Operation).
        edge after the write, ``WAKE`` for 16 cycles with the band and code at
        the presets, ``LADDER`` after, no band change, ``locked`` again within
        528 cycles and held (Design review, case 38)
+   * - ``relock_clears_the_rung_sum``
+     - As ``drift_hop_at_rung_2`` at 0.002 code a cycle, then 10 output
+       periods dropped so that the count slips at cycle 50 of the hop's rung 2
+       window
+     - ``locked`` high at the hop, the slip in the window's averaged half, the
+       relock's first window at rung 1 stepping down to rung 2 with the
+       integral word within 2 codes of the mean code of its last 32 cycles,
+       and ``locked`` again (Design review, case 29)
+   * - ``ratio_change_in_lock``
+     - Cold start as in ``cold_start_locks``, then ``CTRL`` written in lock
+       with ratio 9 and preset set, and later with ratio 8 and preset clear
+     - ``locked`` low after each write, a band search, then ``locked`` or
+       ``cal_fail`` within 2000 cycles of the write. Once locked, the ratio
+       output at the new value and, over 512 cycles, ``locked`` held and the
+       mean code within 1 code of the band's centre at the new target (Design
+       review, case 30)
+   * - ``relock_searches_again``
+     - Cold start as in ``cold_start_locks``, then the ring 8 % slower at
+       once in lock, beyond the band's reach
+     - ``locked`` low within 16 cycles, a band search within 4 x 64 + 16
+       cycles, no ``cal_fail``, ``locked`` again within 2000 cycles of the
+       search, then held 512 cycles with the mean code within 1 code of the
+       new band's centre (Design review, case 30)
+   * - ``preset_relock_keeps_the_step``
+     - Cold start with hop enable, ``STEP`` read, then a preset start while
+       enabled from the read-back band and code with ``STEP_PRESET`` = 0 and
+       ``HOP_MARGIN`` = 64, then a ramp of 0.002 code a cycle towards code
+       255
+     - ``STEP`` the same after the preset start and not 0, hops to band - 1
+       and band - 2, hop count 2, phase error under half an output period
+       (500 ps, so no slip) and ``locked`` held through the ramp (Design
+       review, case 31)
+   * - ``phase_step_keeps_the_lock``
+     - Preset start with 5 ps rms edge jitter, then 100 ps steps of the
+       detector offset, alternately up and down, whose first decision falls
+       at cycles 0, 32, 70, 100 and 127 of a lock window, 512 cycles apart
+     - ``locked`` held throughout (Design review, case 32)
+   * - ``stuck_lead_drops_the_lock``
+     - Preset start, then ``lead`` held at 1 in lock
+     - ``locked`` low within two lock windows and never high again over 2000
+       cycles, as a true loss of lock must be
 
 The temperature ramps move the centre code by 0.004 code a cycle, about 300
 times the 5 C/ms ramp of the specification, so that a hop comes within a few
 thousand cycles. The tracking gear's integral path follows up to 0.012 code a
-cycle.
+cycle. Cases that need ``locked`` held on a ramp use 0.002 code a cycle,
+which leaves about 53 leads in a lock window, since 0.004 leaves about 42.
 
 Reset test
 ----------
@@ -152,8 +199,9 @@ Results
 -------
 
 These figures come from the ``logic`` bench run by ``signoff sim`` at tt on
-commit 2f7aedc (the whole controller, Icarus around the behavioural model),
-which took 171 s. It was not a CI run.
+commit e99852c (the whole controller, Icarus around the behavioural model,
+out folder ``build/ctrl_logic_final``), which took 232 s. It was not a CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -168,15 +216,52 @@ which took 171 s. It was not a CI run.
      - 0
      - 0
 
-Ten cases pass. ``band_step_sweep`` misses with the target at mid-code in the
-tables of 1/3 and 0.4 overlap: neither neighbour band holds the target there,
-so no band step is learnt and the later drift finds no step to hop back with.
-At every other position the re-centring at the hop back is within 0.7 code of
-the table's step. The miss is listed in ``signoff/pending``. The preset relock
-with the bias up locked again 209 cycles after the write.
+Sixteen cases pass. ``band_step_sweep`` misses with the target at mid-code in
+the tables of 1/3 and 0.4 overlap: neither neighbour band holds the target
+there, so no band step is learnt and the later drift finds no step to hop
+back with (see Controller logic, Band-step measurement, for why no step is
+measured there). At every other position the re-centring at the hop back is
+within 0.7 code of the table's step. The miss is listed in
+``signoff/pending``. The figures of the other cases were:
 
-On commit e9ad09b, and with the RTL of its parent, the case missed at every
-position, with re-centrings of 0.1 to 0.7 code against steps of 98 to 166
+- ``relock_clears_the_rung_sum``: slip at cycle 50 of the hop's rung 2
+  window, and the relock's first step-down loaded 162.5 codes against a
+  window mean of 162.47,
+- ``ratio_change_in_lock``: locked 1694 cycles after the write at ratio 9 and
+  1548 at ratio 8, both with the mean code on the band's centre,
+- ``relock_searches_again``: band search 264 cycles after the 8 % step,
+  locked 1499 cycles later in band 11 (from 14),
+- ``preset_relock_keeps_the_step``: ``STEP`` read 75 before and after the
+  preset start, hops to bands 13 and 12 with a peak phase error of 26 ps,
+- ``phase_step_keeps_the_lock``: the flag held at all five window phases,
+- ``stuck_lead_drops_the_lock``: the flag fell 255 cycles after ``lead``
+  stuck, and ``cal_fail`` rose 1630 cycles after it,
+- ``preset_relock_keeps_the_bias``: locked again 209 cycles after the write.
+
+The edge sweep held the divided edge within 3.3 ps of where the offset put
+it. The slewing window read 14 leads and 1 sign change and was refused. The
+off-balance rung showed integral multipliers of 4, 8, 16, 33, 33, 33 and 33.
+
+The six cases from ``relock_clears_the_rung_sum`` on were also run, by the
+same cocotb runner outside ``signoff``, against the RTL of commit 4536f88,
+before the changes that they cover. Four missed there:
+
+- ``relock_clears_the_rung_sum`` loaded 3.0 codes against a window mean of
+  162.5, the wrapped 51/32 of the word left by the stale sum, and did not lock
+  again,
+- ``relock_searches_again`` never left tracking in band 14 after the step,
+  with ``locked`` and ``cal_fail`` low,
+- ``phase_step_keeps_the_lock`` lost the flag 186 cycles after the step at
+  cycle 70,
+- ``preset_relock_keeps_the_step`` read 0 from address 11, which had no
+  register.
+
+``ratio_change_in_lock`` and ``stuck_lead_drops_the_lock`` passed there as
+well, because a ``CTRL`` write with a new ratio already started cold and a
+held ``lead`` already dropped the flag.
+
+On commit e9ad09b, and with the RTL of its parent, ``band_step_sweep`` missed
+at every position, with re-centrings of 0.1 to 0.7 code against steps of 98 to 166
 codes. Icarus kept the predicted
 step computed before the step was learnt, because the prediction was a
 function of module registers in a continuous assignment that was evaluated
@@ -185,18 +270,17 @@ again only when the band changed.
 Against the committed RTL before the controller was finished (commit
 f9d1437), the bench gave five misses, all in the parts then not built.
 
-In that earlier run the edge sweep held the divided edge within 2.9 ps of where the offset put it.
-The slewing window read 14 leads and 1 sign change and was refused. The
-off-balance rung showed integral multipliers of 4, 8, 16, 33, 33, 33 and 33.
-
 Planted faults
 --------------
 
 The listed fault, ``tests/faults/lock_flag_reset.patch``, drops the locked
-flag from the lock detector's reset branch. Applied to a copy of the tree, it
-gave ``reset_unknowns`` = 1 (``locked`` unknown in reset before any clock)
-against 0 without it, and the ten cases gave the same verdicts as the clean
-tree. It is the ``[[fault]]`` on the ``logic_reset`` row.
+flag from the lock detector's reset branch. It was refreshed for the
+four-window lock detector and drops the same line. Applied to a copy of the
+tree at commit bb8523e, whose lock detector differs from the final one only
+in a comment, it gave ``reset_unknowns`` = 1 (``locked`` unknown in reset
+before any clock) against 0 without it, and the 17 cases gave the same
+verdicts as the clean tree. It is the ``[[fault]]`` on the ``logic_reset``
+row.
 
 The patch ``tests/faults/logic_sync_edge.patch`` moves the first flop of the
 divided-edge synchroniser to the rising edge of ``ref_clk``. Applied to a copy
