@@ -272,32 +272,47 @@ row in ``signoff/pending``.
      - A loss of lock in the middle of a rung window leaves the filter's
        window sum uncleared, so rung 1 loads up to 51/32 of the word.
      - Breaks the ramp rows where a hop's ladder slips
-     - Not fixed yet.
-     - Not built yet.
+     - The window sum is cleared on every cycle that does not add to it, in
+       the RTL and the bit-exact model.
+     - Logic bench case ``relock_clears_the_rung_sum``: a slip at cycle 50
+       of a hop's rung-2 window, and the next step-down loads 162.5 codes
+       against a window mean of 162.47 (3.0 codes on the RTL before the
+       fix). Replayed in ``tests/test_sequencer.py``.
    * - 30
      - A ratio write while locked leaves the loop on an 11 MHz beat that
        passes every rung window, with ``locked`` and ``cal_fail`` both low.
      - Breaks lock after a legal register write
-     - In part. Every ``CTRL`` write with enable set starts the loop again,
-       and one that changes the ratio makes it a cold start. A rung window
-       that saw a slip does not fail yet, and a relock that fails at rung 1
-       does not return to the band search yet.
-     - Ratio restart tests in ``tests/test_rtl.py``, and the ratio change
-       from 10 to 9 in lock replayed against the RTL in
+     - A ``CTRL`` write that changes the ratio while enabled starts cold. A
+       rung window that saw a slip fails, a slip in tracking or in the step
+       measurement restarts the ladder whether or not ``locked`` is high, and
+       a ladder started by a slip that fails four windows at rung 1 returns
+       to the band search.
+     - Logic bench cases ``ratio_change_in_lock`` (10 to 9 and 9 to 8, lock
+       again after 1694 and 1548 cycles) and ``relock_searches_again`` (ring
+       8 % slow at once, band search after 264 cycles, lock 1499 cycles
+       later; it missed on the RTL before the fix). Replayed in
        ``tests/test_sequencer.py``.
    * - 31
      - A preset start reloads the band step from ``STEP_PRESET`` and nothing
        reads the learnt step back, so after a relock from presets no hop can
        happen.
      - Breaks the ramp rows after a preset start
-     - Not fixed yet.
-     - Not built yet.
+     - A read-only ``STEP`` register (address 11) gives the step in use, and
+       a preset start with ``STEP_PRESET`` = 0 keeps the step and its
+       boundary.
+     - Logic bench case ``preset_relock_keeps_the_step``: ``STEP`` reads 75
+       before and after the preset start, and a ramp then hops to bands 13
+       and 12 with a 26 ps peak and ``locked`` held.
    * - 32
      - A reference phase step in the middle of a lock window gives two
        unbalanced windows in a row, and ``locked`` falls with no slip.
      - Status only
-     - Not fixed yet.
-     - Not built yet.
+     - ``locked`` falls on a slip, or at a window end when the last four
+       windows together hold fewer than 192 or more than 320 leads.
+     - Logic bench cases ``phase_step_keeps_the_lock`` (100 ps steps at
+       window cycles 0, 32, 70, 100 and 127, ``locked`` held; it fell 186
+       cycles after the cycle-70 step before the fix) and
+       ``stuck_lead_drops_the_lock`` (a true loss drops it in 255 cycles).
    * - 33
      - The linear solve takes the detector gain as sqrt(2/pi)/sigma, which
        assumes a Gaussian error. Where the ring's walk a cycle is several
@@ -417,6 +432,7 @@ row in ``signoff/pending``.
        leaves 48 to 80 now and then with no slip, and ``locked`` fell for
        one window on the ramps at ss_hot.
      - Risks holding lock through drift
-     - ``locked`` falls on a slip or on the second unbalanced window in a row.
+     - ``locked`` falls on a slip or on the lead balance of the last four
+       windows (case 32).
      - Lock tests in ``tests/test_rtl.py`` and ``tests/test_sequencer.py``,
        and the ramps of the ``model`` bench.

@@ -275,7 +275,8 @@ raised the worst cold start over six seeds to 19.4 us, and an integral gain of h
 lock flag again and again on the ramps. At the chosen gains the lead count of
 a 128-cycle lock window still leaves 48 to 80 now and then with no slip, so
 ``locked`` now falls only on a slip or on the second unbalanced window in a
-row.
+row. A reference phase step later showed this rule too tight (see "Lock
+flag dropped by a phase step").
 
 Ramps at ff_cold
 ----------------
@@ -353,8 +354,12 @@ In the logic bench, with the target at mid-code in band tables of 1/3 and 0.4
 overlap, neither neighbour band holds the target, so the band-step measurement
 learns no step and a later drift finds none to hop with. The ring's own
 overlap is 0.554 or more at every corner and crossing, so the loop on this
-ring does not meet the case. Not fixed yet: the measurement could be deferred
-until the drift has brought the target inside a neighbour.
+ring does not meet the case. It is still open. Learning the step there would
+mean locking a neighbour off the target at a fractional ratio, since that
+band's code gain and base current are unknown, which is one more frequency
+loop, alignment, ladder and average (about 500 cycles). The cold start in
+that case already locks at cycle 1899 of the 2000 that the cold-start limit
+allows.
 
 Stale band step in the RTL
 --------------------------
@@ -443,3 +448,41 @@ that each edge has its code sample, and with it that edge. In the CI run of
 commit caaa1ae the runs at tt and ff_cold then found no recovery and printed
 no step figure. The run now ends a period and a half after that edge, and a
 test ends a run there and checks that the verdict still finds the recovery.
+
+Stale rung sum after a relock
+-----------------------------
+
+A slip at cycle 50 of a hop's rung-2 window restarted the ladder at rung 1
+with no window end, so the first step-down loaded 19 stale words and 32 new
+ones over 32. The word wrapped to 3.0 codes against a window mean of 162.5
+(logic bench case ``relock_clears_the_rung_sum`` on the RTL before the fix).
+The sum is now cleared on every cycle outside its averaged half, in the RTL and
+the bit-exact model.
+
+Frequency error left in tracking with no status
+-----------------------------------------------
+
+With the ring made 8 % slow in lock, the relock ladder passed its rungs on the
+beat between the clocks and then sat in tracking in band 14 with ``locked``
+and ``cal_fail`` both low (case ``relock_searches_again`` on the RTL before
+the fix). A rung window that saw a slip now fails, any slip in tracking
+restarts the ladder, and a relock that fails four windows at rung 1 searches
+the band again. The case then locks in band 11.
+
+Lock flag dropped by a phase step
+---------------------------------
+
+A 100 ps reference step at cycle 70 of the 128-cycle lock window gave two
+unbalanced windows in a row, and ``locked`` fell 186 cycles later with no
+slip (case ``phase_step_keeps_the_lock`` on the RTL before the fix). The fall
+is now judged on the lead balance of the last four windows, 192 to 320 leads.
+
+Preset relock lost the band step
+--------------------------------
+
+A preset start reloaded the band step from ``STEP_PRESET``, which is 0 after
+reset, and cleared it, so no hop could follow a relock from presets. A
+preset start with ``STEP_PRESET`` = 0 now keeps the step and its boundary,
+and the read-only ``STEP`` register gives it back. Before the fix, case
+``preset_relock_keeps_the_step`` missed already at the read of address 11,
+which held no register, so the ramp after it was not reached.
