@@ -4,7 +4,7 @@ dco: band and fine-code sweep of the oscillator
 * band 63 the slowest.
 
 .param vdd=1.8
-.param t0=20n tseg=20n tedge=50p rsrc=1k quarter=0 vring0=1.1
+.param t0=20n tseg=20n tedge=50p rsrc=1k quarter=0 low=0 vring0=1.1
 
 * SUPPLIES
 vdac vdda_dac 0 {vdd}
@@ -30,11 +30,12 @@ rc6 code_src d6 {rsrc}
 rc7 code_src d7 {rsrc}
 
 * Band bit k is bit k of the segment number divided by two, and the top two
-* bits select the quarter of the bank.
-vb0 b_src0 0 pulse(0 {vdd} {t0+2*tseg} {tedge} {tedge} {2*tseg-tedge} {4*tseg})
-vb1 b_src1 0 pulse(0 {vdd} {t0+4*tseg} {tedge} {tedge} {4*tseg-tedge} {8*tseg})
-vb2 b_src2 0 pulse(0 {vdd} {t0+8*tseg} {tedge} {tedge} {8*tseg-tedge} {16*tseg})
-vb3 b_src3 0 pulse(0 {vdd} {t0+16*tseg} {tedge} {tedge} {16*tseg-tedge} {32*tseg})
+* bits select the quarter of the bank. The low bits start from low, which
+* only the carry runs set.
+vb0 b_src0 0 pulse({vdd*(low-2*floor(low/2))} {vdd} {t0+2*tseg} {tedge} {tedge} {2*tseg-tedge} {4*tseg})
+vb1 b_src1 0 pulse({vdd*(floor(low/2)-2*floor(low/4))} {vdd} {t0+4*tseg} {tedge} {tedge} {4*tseg-tedge} {8*tseg})
+vb2 b_src2 0 pulse({vdd*(floor(low/4)-2*floor(low/8))} {vdd} {t0+8*tseg} {tedge} {tedge} {8*tseg-tedge} {16*tseg})
+vb3 b_src3 0 pulse({vdd*floor(low/8)} {vdd} {t0+16*tseg} {tedge} {tedge} {16*tseg-tedge} {32*tseg})
 vb4 b_src4 0 {vdd*(quarter-2*floor(quarter/2))}
 vb5 b_src5 0 {vdd*floor(quarter/2)}
 rb0 b_src0 b0 {rsrc}
@@ -120,6 +121,25 @@ foreach quarter 0 1 2 3
   meas tran tb when v(dco_clk)=$vth rise=2 td=$tlast
   let f_next = 1 / (tb - ta)
   set f_fast = "$&f_next"
+end
+
+* CARRY
+* Bands 30 to 33 about the carry into the top bit, where every bit changes
+* state, each run at code 0 from its own operating point, so that every open
+* plate sits where a settled hop leaves it. The sweep's windows of one and a
+* half periods, taken nanoseconds after a band change, read a band step only
+* to a few codes, and the step misfit needs a fraction of one.
+echo "band start stop vth" > dco_carry.txt
+alterparam t0=1
+foreach band 30 31 32 33
+  let quarter = floor($band / 16)
+  let low = $band - 16 * quarter
+  alterparam quarter=$&quarter
+  alterparam low=$&low
+  reset
+  tran 15p 48n 0 15p
+  wrdata dco_carry{$band}.txt v(dco_clk)
+  echo "$band 24e-9 47.8e-9 $vth" >> dco_carry.txt
 end
 .endc
 

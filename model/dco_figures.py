@@ -14,6 +14,10 @@ SEGMENTS = 32
 SEGMENT_FILE = "dco_segments.txt"
 WAVE_FILE = "dco_wave{}.txt"
 TABLE_FILE = "dco_table.txt"
+CARRY_FILE = "dco_carry.txt"
+CARRY_WAVE_FILE = "dco_carry{}.txt"
+CARRY_BANDS = (30, 31, 32, 33)
+SHARE, SHARE_SHIFT = 51, 17   # the tracker's s / (1 + s) of a step S is S floor(S) 51 / 2^17 codes
 
 
 class FigureError(ValueError):
@@ -145,14 +149,8 @@ def write_table(path, table):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def figures(table):
-    """Coverage, overlap and band step of a band table.
-
-    A band's fine range runs from code 0 to code 255. The overlap of two adjacent
-    bands is the intersection of their fine ranges over the narrower one, and the
-    band step is the distance between their mid-code frequencies in codes of the
-    mean fine slope. A step is positive when the higher band is the slower one.
-    """
+def band_steps(table):
+    """Band step of each pair of adjacent bands, in codes of their mean fine slope."""
     table = np.asarray(table, dtype=float)
     if table.shape != (BANDS, len(CODES)) or not np.isfinite(table).all():
         raise FigureError(f"the table must be {BANDS} bands by {len(CODES)} codes of finite frequencies")
@@ -162,10 +160,88 @@ def figures(table):
         band = int(np.argmax(fine <= 0))
         raise FigureError(f"band {band}: code 255 is not above code 0 ({low[band]:g} and {high[band]:g} MHz)")
     middle = (low + high) / 2
+    slope = (fine[:-1] + fine[1:]) / 2 / (CODES[1] - CODES[0])
+    return (middle[:-1] - middle[1:]) / slope
+
+
+def step_misfit(steps):
+    """Largest miss of the step that the tracker predicts for a hop, in codes.
+
+    A step S learnt at one boundary predicts S - c for the boundary above it and
+    S + c for the one below, with c = S floor(S) 51 / 2^17 as the logic scales it.
+    Every boundary is predicted from both of its neighbours, and a negative step is
+    learnt as zero, as the logic does.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or steps.size < 2 or not np.isfinite(steps).all():
+        raise FigureError("the step misfit needs two or more finite band steps")
+    learnt = np.maximum(steps, 0.0)
+    correction = learnt * np.floor(learnt) * SHARE / 2 ** SHARE_SHIFT
+    above = np.abs(steps[1:] - (learnt[:-1] - correction[:-1]))
+    below = np.abs(steps[:-1] - (learnt[1:] + correction[1:]))
+    return float(max(above.max(), below.max()))
+
+
+def read_carry(path):
+    """Window of each carry run, as written by the dco bench: {band: (start, stop, vth)}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["band", "start", "stop", "vth"]:
+        raise FigureError(f"{path} does not begin with the header 'band start stop vth'")
+    found = {}
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            band, values = int(words[0]), tuple(float(word) for word in words[1:])
+        except (ValueError, IndexError):
+            raise FigureError(f"{path}, line {number}: '{' '.join(words)}' is not a band and three numbers") from None
+        if len(values) != 3 or not all(math.isfinite(value) and value > 0 for value in values):
+            raise FigureError(f"{path}, line {number}: the window must be three positive numbers")
+        if band not in CARRY_BANDS or band in found:
+            raise FigureError(f"{path}, line {number}: band {band} is not a carry band or is given twice")
+        if values[0] >= values[1]:
+            raise FigureError(f"{path}, line {number}: the window ends before it starts")
+        found[band] = values
+    if len(found) != len(CARRY_BANDS):
+        raise FigureError(f"{path}: bands {sorted(set(CARRY_BANDS) - set(found))} are missing")
+    return found
+
+
+def carry_misfit(table, carry, waves):
+    """Step misfit across the carry into the top bit, from runs of one band each.
+
+    The steps between the carry bands are their frequency differences in codes of
+    the two bands' mean fine slope, taken from the sweep's table.
+    """
+    table = np.asarray(table, dtype=float)
+    band_steps(table)
+    frequency = {}
+    for band in CARRY_BANDS:
+        start, stop, level = carry[band]
+        t, v = waves[band]
+        frequency[band] = segment_frequency(t, v, level, start, stop) / 1e6
+    fine = table[:, 1] - table[:, 0]
+    steps = [(frequency[band] - frequency[band + 1]) / ((fine[band] + fine[band + 1]) / 2 / (CODES[1] - CODES[0]))
+             for band in CARRY_BANDS[:-1]]
+    return step_misfit(steps), steps
+
+
+def figures(table):
+    """Coverage, overlap and band step of a band table.
+
+    A band's fine range runs from code 0 to code 255. The overlap of two adjacent
+    bands is the intersection of their fine ranges over the narrower one, and the
+    band step is the distance between their mid-code frequencies in codes of the
+    mean fine slope. A step is positive when the higher band is the slower one.
+    """
+    step = band_steps(table)
+    table = np.asarray(table, dtype=float)
+    low, high = table[:, 0], table[:, 1]
+    fine = high - low
+    middle = (low + high) / 2
     shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
     overlap = shared / np.minimum(fine[:-1], fine[1:])
-    slope = (fine[:-1] + fine[1:]) / 2 / (CODES[1] - CODES[0])
-    step = (middle[:-1] - middle[1:]) / slope
     share = fine / middle * 100
     return {
         "f_low_mhz": float(low.min()),
@@ -184,7 +260,12 @@ def main():
     waves = [read_wave(folder / WAVE_FILE.format(quarter)) for quarter in range(QUARTERS)]
     table = measure_table(segments, waves)
     write_table(folder / TABLE_FILE, table)
-    for name, value in figures(table).items():
+    results = figures(table)
+    carry = read_carry(folder / CARRY_FILE)
+    waves = {band: read_wave(folder / CARRY_WAVE_FILE.format(band)) for band in CARRY_BANDS}
+    results["step_misfit_codes"], steps = carry_misfit(table, carry, waves)
+    results.update({f"carry_step_{band}_codes": step for band, step in zip(CARRY_BANDS, steps)})
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -30,6 +30,7 @@ def test_linear_table_figures():
     assert found["band_step_min_codes"] == pytest.approx(102.0)
     assert found["fine_range_pct"] == pytest.approx(100 * 25 / 1012.5)
     assert found["fine_range_max_pct"] == pytest.approx(100 * 25 / 382.5)
+    assert dco_figures.step_misfit(dco_figures.band_steps(dco_figures.read_table(LINEAR))) == pytest.approx(102 * 102 * 51 / 2 ** 17)
 
 
 def test_reversed_band_order_gives_negative_steps():
@@ -61,6 +62,63 @@ def test_extremes_are_found_wherever_they_lie(band):
     found = dco_figures.figures(table)
     assert found["f_low_mhz"] == pytest.approx(200.0)
     assert found["f_high_mhz"] == pytest.approx(1500.0)
+
+
+# STEP MISFIT
+
+def binary_bank(heavy=1.0, unit=1 / 80, bit=2):
+    """1/f = (1 + b unit) / base with one bit heavy times its weight, and a fine range of 10 % of the code-0 frequency."""
+    bits = (np.arange(64)[:, None] >> np.arange(6)) & 1
+    weights = np.array([1.0, 2, 4, 8, 16, 32])
+    weights[bit] *= heavy
+    load = 1 + unit * bits @ weights
+    low = 1500.0 / load
+    return np.column_stack([low, 1.1 * low])
+
+
+def test_binary_bank_is_predicted_within_a_fraction_of_a_code():
+    # A swapped sign of the scaling misses by about 0.9 code here, none or double by about 0.4
+    assert dco_figures.step_misfit(dco_figures.band_steps(binary_bank())) < 0.1
+
+
+def test_heavy_bit_misfit():
+    # The step is K (C3 - C2) / (C3 + C2) with K = 2 * 255 * 1.05 / 0.1 = 5355. Bit 2 at 1.3 times
+    # its weight gives S2 = 5355 * 1 / 165 = 32.45 and S3 = 5355 * 2.2 / 168.2 = 70.04, and a hop
+    # down from boundary 3 predicts 70.04 + 70.04 * 70 * 51 / 2^17 = 71.95, a miss of 39.50.
+    # A swapped sign gives 40.71, a doubled scaling 41.40 and none 38.80.
+    assert dco_figures.step_misfit(dco_figures.band_steps(binary_bank(1.3))) == pytest.approx(39.50, abs=0.1)
+
+
+def test_constant_steps_miss_by_the_scaling():
+    assert dco_figures.step_misfit(np.full(63, 34.0)) == pytest.approx(34 * 34 * 51 / 2 ** 17)
+
+
+@pytest.mark.parametrize("big, small", [(5, 50), (50, 5)])
+def test_worst_misfit_is_found_wherever_it_lies(big, small):
+    # A step d above its neighbours at 34 is worst predicted below it, d + c(34 + d)
+    steps = np.full(63, 34.0)
+    steps[big] += 10.0
+    steps[small] += 6.0
+    assert dco_figures.step_misfit(steps) == pytest.approx(10 + 44 * 44 * 51 / 2 ** 17)
+
+
+def test_negative_steps_are_learnt_as_zero():
+    assert dco_figures.step_misfit(dco_figures.band_steps(linear_table()[::-1])) == pytest.approx(102.0)
+
+
+@pytest.mark.parametrize("steps", [[34.0], [34.0, np.nan, 33.0], np.full((2, 63), 34.0)])
+def test_garbled_steps_fail(steps):
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.step_misfit(steps)
+
+
+def test_garbled_table_has_no_misfit():
+    table = binary_bank()
+    table[30, 1] = np.nan
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.figures(table)
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.band_steps(table[:, ::-1])
 
 
 def garble(tmp_path, edit):
@@ -121,7 +179,69 @@ def bench_output(folder, table, step=5e-12):
         v = VTH * (1 + np.sin(2 * np.pi * phase))
         np.savetxt(folder / f"dco_wave{quarter}.txt", np.column_stack([t, v]))
     (folder / "dco_segments.txt").write_text("\n".join(lines) + "\n")
+    carry_output(folder, table)
     return folder
+
+
+def carry_output(folder, table, step=5e-12):
+    """The carry runs' files: each band alone at its code-0 frequency."""
+    lines = ["band start stop vth"]
+    t = np.arange(0, 48e-9, step)
+    for band in dco_figures.CARRY_BANDS:
+        v = VTH * (1 + np.sin(2 * np.pi * table[band, 0] * 1e6 * t))
+        np.savetxt(folder / f"dco_carry{band}.txt", np.column_stack([t, v]))
+        lines.append(f"{band} 24e-9 47.8e-9 {VTH}")
+    (folder / "dco_carry.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def carry_figure(folder, table):
+    carry = dco_figures.read_carry(folder / "dco_carry.txt")
+    waves = {band: dco_figures.read_wave(folder / f"dco_carry{band}.txt") for band in dco_figures.CARRY_BANDS}
+    return dco_figures.carry_misfit(table, carry, waves)
+
+
+def test_carry_runs_of_a_binary_bank_fit_within_a_fraction_of_a_code(tmp_path):
+    # Steps 23.08, 22.87 and 22.67 codes; no scaling misses by 0.21 code and a swapped sign by 0.41
+    table = binary_bank()
+    misfit, steps = carry_figure(carry_output(tmp_path, table), table)
+    assert steps == pytest.approx([23.077, 22.870, 22.667], abs=0.05)
+    assert misfit < 0.1
+
+
+def test_carry_runs_find_a_heavy_top_bit(tmp_path):
+    # Bit 5 at 1.1 times its weight: steps 23.08, 94.70 and 22.04 codes, and the carry predicted
+    # from the boundary above misses by 75.08; no scaling gives 72.66 and a swapped sign 76.12.
+    table = binary_bank(1.1, bit=5)
+    misfit, steps = carry_figure(carry_output(tmp_path, table), table)
+    assert steps[1] == pytest.approx(94.695, abs=0.05)
+    assert misfit == pytest.approx(75.082, abs=0.1)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("band start", "bands start"),          # header
+    lambda text: text.rsplit("\n", 2)[0] + "\n",                    # a band missing
+    lambda text: text + "31 24e-9 47.8e-9 0.9\n",                   # a band twice
+    lambda text: text.replace("30 24e-9", "29 24e-9"),               # not a carry band
+    lambda text: text.replace("31 24e-9 47.8e-9", "31 47.8e-9 24e-9"),   # window backwards
+    lambda text: text.replace("32 24e-9 47.8e-9 0.9", "32 24e-9 0.9"),  # a column missing
+    lambda text: text.replace("33 24e-9", "33 abc"),                  # not a number
+])
+def test_garbled_carry_windows_fail(tmp_path, edit):
+    carry_output(tmp_path, binary_bank())
+    path = tmp_path / "dco_carry.txt"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(dco_figures.FigureError):
+        dco_figures.read_carry(path)
+
+
+def test_missing_carry_run_fails(tmp_path):
+    root = Path(__file__).parent.parent
+    bench_output(tmp_path, linear_table())
+    (tmp_path / "dco_carry32.txt").unlink()
+    done = subprocess.run([sys.executable, "-m", "model.dco_figures", str(tmp_path)], cwd=root,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
 
 
 def measured(folder):
@@ -203,6 +323,7 @@ def test_command_prints_figures(tmp_path):
     found = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(found["overlap_min"]) == pytest.approx(0.6, abs=1e-3)
     assert float(found["f_low_mhz"]) == pytest.approx(370, rel=1e-4)
+    assert float(found["step_misfit_codes"]) == pytest.approx(102 * 102 * 51 / 2 ** 17, abs=0.1)
     assert (tmp_path / "dco_table.txt").is_file()
 
 
