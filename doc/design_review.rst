@@ -6,7 +6,7 @@ They worked concrete cases through it and reported only faults they could
 show. A second reading of the plan and the specification added cases 13 to 16.
 The first transistor loop, which did not lock, was reviewed in the same way
 and gave cases 17 to 26. The landing of the whole controller, the model and
-the transistor loop at every corner gave cases 27 to 40. Cases 41 to 44 came
+the transistor loop at every corner gave cases 27 to 40. Cases 41 to 45 came
 from our own runs while the loop and the model were repaired. The table keeps
 each failing case, its severity, the fix taken (or the reason for none) and the
 run or test that covers it. "Not built yet" marks a test that
@@ -274,7 +274,8 @@ row in ``signoff/pending``.
      - Breaks the ramp rows where a hop's ladder slips
      - The window sum is cleared on every cycle that does not add to it, in
        the RTL and the bit-exact model.
-     - Logic bench case ``relock_clears_the_rung_sum``: a slip at cycle 50
+     - Logic bench of the CI run of commit 62294f3, case
+       ``relock_clears_the_rung_sum``: a slip at cycle 50
        of a hop's rung-2 window, and the next step-down loads 162.5 codes
        against a window mean of 162.47 (3.0 codes on the RTL before the
        fix). Replayed in ``tests/test_sequencer.py``.
@@ -287,7 +288,8 @@ row in ``signoff/pending``.
        measurement restarts the ladder whether or not ``locked`` is high, and
        a ladder started by a slip that fails four windows at rung 1 returns
        to the band search.
-     - Logic bench cases ``ratio_change_in_lock`` (10 to 9 and 9 to 8, lock
+     - Logic bench of the CI run of commit 62294f3, cases
+       ``ratio_change_in_lock`` (10 to 9 and 9 to 8, lock
        again after 1694 and 1548 cycles) and ``relock_searches_again`` (ring
        8 % slow at once, band search after 264 cycles, lock 1499 cycles
        later; it missed on the RTL before the fix). Replayed in
@@ -300,7 +302,8 @@ row in ``signoff/pending``.
      - A read-only ``STEP`` register (address 11) gives the step in use, and
        a preset start with ``STEP_PRESET`` = 0 keeps the step and its
        boundary.
-     - Logic bench case ``preset_relock_keeps_the_step``: ``STEP`` reads 75
+     - Logic bench of the CI run of commit 62294f3, case
+       ``preset_relock_keeps_the_step``: ``STEP`` reads 75
        before and after the preset start, and a ramp then hops to bands 13
        and 12 with a 26 ps peak and ``locked`` held.
    * - 32
@@ -309,7 +312,8 @@ row in ``signoff/pending``.
      - Status only
      - ``locked`` falls on a slip, or at a window end when the last four
        windows together hold fewer than 192 or more than 320 leads.
-     - Logic bench cases ``phase_step_keeps_the_lock`` (100 ps steps at
+     - Logic bench of the CI run of commit 62294f3, cases
+       ``phase_step_keeps_the_lock`` (100 ps steps at
        window cycles 0, 32, 70, 100 and 127, ``locked`` held; it fell 186
        cycles after the cycle-70 step before the fix) and
        ``stuck_lead_drops_the_lock`` (a true loss drops it in 255 cycles).
@@ -384,8 +388,13 @@ row in ``signoff/pending``.
        steps across carries at ff_cold are 1.2 to 1.6 times the bit-0 step,
        so a step learnt at one boundary misses another by up to 25 codes.
      - Breaks the ramp rows, thins ``dco_highest``
-     - Not fixed yet.
-     - The ramp rows of the ``model`` bench at ff_cold (pending).
+     - Not fixed in the product. A bank of identical units with a poly-line
+       holder each was built and gave the ramps at ff_cold without a slip,
+       but slowed every ring deck by 35 to 50 % and was not taken (see the
+       failure notes). The ramp rows stay pending at their third attempt.
+     - ``step_misfit_codes`` of the ``dco`` bench at every condition, from
+       runs of bands 30 to 33 about the top carry, and the ramp rows of the
+       ``model`` bench at ff_cold (pending).
    * - 40
      - The headroom is tightest at ss, 1.71 V and -40 C at the top code,
        where ``vring`` peaks at 1.25 V and leaves under 0.5 V for source,
@@ -436,3 +445,13 @@ row in ``signoff/pending``.
        windows (case 32).
      - Lock tests in ``tests/test_rtl.py`` and ``tests/test_sequencer.py``,
        and the ramps of the ``model`` bench.
+   * - 45
+     - A band hop on transistors delays the ring's phase, by 425 ps at the
+       carry from band 31 to 32 at ff, -40 C and 1.89 V, because released
+       plates take nanoseconds to reach ``vring``. The model's hop is
+       instant, so the ramp rows leave it out.
+     - Breaks the ramp rows in silicon (202 ps with the unit bank's delay
+       in the time-domain model at ff_cold)
+     - Not fixed. The model bench must measure the delay and apply it at a
+       hop, and the bank needs a smaller delay.
+     - Not built yet (``hop-phase-delay`` in ``signoff/pending``).

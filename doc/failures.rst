@@ -312,8 +312,26 @@ loads a small bit's open plate far more than a large bit's, so the bank is
 not binary. With the holder scaled with the bit, scratch runs of the
 schematic ring brought the carries within 1.4 codes of the bit-0 steps at ff_cold and tt, but every open plate then follows
 ``vring``, which doubled the DAC's code-step delay (0.42 to 0.79 ns at
-ff_cold) and lowered the top frequency by about 19 %. Not fixed yet. A holder
-returned to a quiet supply instead of ``vring`` is the next candidate.
+ff_cold) and lowered the top frequency by about 19 %.
+
+A third attempt built every bit from 2^k identical units, each a 2 by 2 um
+plate, its own 0.42 um switch and its own holder, an 8 um ``res_xhigh_po``
+line (about 58 kohm at tt) to ``vring`` behind a small PMOS that is off while
+the bit is set. The bank is then binary by construction. Measured from runs
+of single bands about the carry into the top bit, the carry step missed the
+logic's prediction by 0.33 code at ss, -40 C and 1.71 V, and the model bench
+at ff_cold gave no slip on either ramp, with peaks of 28.2 ps rising and 34.8
+ps falling (runs on a development branch, schematic). The top frequency at
+ss, -40 C and 1.71 V fell from 1315 to 1233 MHz. It was not taken into the
+product for two reasons. The kit's ``res_xhigh_po`` model computes its body
+resistance from its own voltage, and every deck that holds the ring ran 35 to
+50 % slower per iteration (120 against 80 s for 150 ns of the ring, DAC and
+bias at tt), which takes the transistor loop runs and the CI run past their
+time budget. And a hop on transistors delays the ring's phase (see "Hop
+phase delay"). A PMOS holder on every unit instead (the old holder at
+``m`` = 2^k) kept the run time and gave 1.57 codes of carry misfit at ff,
+-40 C and 1.89 V, but the dco sweep at ss, -40 C and 1.71 V then read band 2
+faster at code 0 than at code 255 and stopped, so it was not taken either.
 
 Band plates left floating
 -------------------------
@@ -486,3 +504,58 @@ preset start with ``STEP_PRESET`` = 0 now keeps the step and its boundary,
 and the read-only ``STEP`` register gives it back. Before the fix, case
 ``preset_relock_keeps_the_step`` missed already at the read of address 11,
 which held no register, so the ramp after it was not reached.
+
+Kit devices not scaled inside a multiplied subcircuit
+-----------------------------------------------------
+
+A unit of the band bank written as a subcircuit and placed with ``m`` = 32
+gave 6.1 fF where 32 separate copies gave 24.9 fF: in this ngspice ``m`` on a
+project subcircuit does not scale the kit subcircuits inside it, and
+``res_xhigh_po`` ignores ``m`` even on its own instance. ``m`` is therefore
+put only on the kit's own MOS and MIM instances, which were checked against
+separate copies, and a multiple of a poly line is drawn as one line of
+matching body, heads and capacitance.
+
+False operating point with poly holders
+---------------------------------------
+
+With the ``res_xhigh_po`` holders of the unit bank, the preset run at tt
+stopped at once with "Timestep too small". Newton had run the holder lines
+to hundreds of volts, where the kit's voltage coefficient turns their body
+resistance negative, and the transient started from ``vring`` at -2.09 V.
+The failure appeared only under the kit's HSPICE compatibility mode, which
+signoff sets for every run, so hand runs without it passed. Holding
+``vring`` at 1.0 V for the operating point, as the dco bench already does,
+cured it. The product's bank has no poly holder, and the preset run was left
+as it was.
+
+Band step misfit read from the sweep
+------------------------------------
+
+The dco bench's sweep measures each band over one and a half periods a few
+nanoseconds after a band or code change. Taken from the sweep, the misfit
+between a band step and the step that the logic predicts from its neighbour
+read 4 to 7 codes on the unit bank, whose carries are exact by construction,
+and 29 codes with half as many time points a period. The windows scatter by about 3
+codes in the slow bands, and a segment after a full-scale code change still
+carries the change's tail. The bench now takes the misfit from four further
+runs of bands 30 to 33, one band each from its own operating point, at code
+0 over 24 ns, which read the unit bank's carry to 0.33 code and the
+product's bank to 10.4 codes (ff, -40 C, 1.89 V).
+
+Hop phase delay
+---------------
+
+A band hop on transistors delays the ring's phase: the plates that a hop
+releases take nanoseconds to reach ``vring`` through their holders, while the
+plates that it grounds drop at once. In runs of the ring, DAC and bias at ff,
+-40 C, 1.89 V and code 130, the product's bank lagged by 425 ps at the carry
+from band 31 to 32 and by 939 ps with every plate released at once, and the
+unit bank by 16 to 96 ps for hops of up to four units and 750 to 810 ps at
+the top carry (about 19 ps a unit released and 5 ps a unit grounded). The
+model's hop is instant, so the ramp rows leave the delay out. With the unit
+bank's delay added at each hop, the time-domain model's falling ramp at
+ff_cold peaked at 202 ps against the 100 ps limit. Not fixed. The model bench
+must measure the delay and apply it at each hop, and the bank needs a smaller
+delay, for example plates held nearer the middle of the ring's swing or a
+switch that closes as slowly as a plate is released.

@@ -217,7 +217,7 @@ Results
 -------
 
 The figures below come from the ``loop`` bench at each corner in the
-clean-clone CI run of commit caaa1ae (``signoff run signoff/pll.toml``), on the
+clean-clone CI run of commit 62294f3 (``signoff run signoff/pll.toml``), on the
 schematic, with the three corners side by side on an 8-core machine. The
 loop is noiseless, so its phase error is the bang-bang dither and not random
 jitter.
@@ -258,24 +258,25 @@ jitter.
      - 6.762
      - 9.041
    * - Half-recovery, transistors and model (cycles)
-     - not measured
+     - 23, 27
      - 35, 35
-     - not measured
+     - 32, 38
+   * - ``step_error_pct``
+     - 14.8
+     - 0.0
+     - 15.8
    * - Transistor time (us), wall time (min)
-     - 3.43 simulated, 47
-     - 3.582, 44
-     - 3.49 simulated, 55
+     - 3.425, 47
+     - 3.592, 45
+     - 3.491, 60
 
 Every corner passed rung 4's first window and locked 64 + 128 cycles after
-the first decision. At tt and ff_cold that run ended the phase step half a
-period after the edge that had recovered half of it, and the verdict, which
-drops the last half period so that every edge has its code sample, then found
-no recovery, so the bench stopped after printing the lock figures and
-signoff left the loop rows unmeasured. The step now ends a period and a half
-after that edge (commit e229e2c), and a test ends a run there and checks the
-verdict's recovery. No CI run of that commit was made here. The transistor
-times at tt and ff_cold above are the simulated lengths from the progress
-log, which the bench did not print.
+the first decision. In the CI run of commit caaa1ae the phase step ended half
+a period after the edge that had recovered half of it, and the verdict, which
+drops the last half period so that every edge has its code sample, found no
+recovery at tt and ff_cold. The step now ends a period and a half after that
+edge (commit e229e2c), with a test that ends a run there, and every corner
+gave its step figure in the run above.
 
 Without the kit buffers the ff_cold wander read 0.082 code against 0.025
 before. The four 30 ns windows read 0.008 to 0.083 code over twelve

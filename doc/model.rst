@@ -241,7 +241,7 @@ Results
 -------
 
 These figures come from the ``model`` bench at each corner in the clean-clone
-CI run of commit caaa1ae (``signoff run signoff/pll.toml``), on the schematic
+CI run of commit 62294f3 (``signoff run signoff/pll.toml``), on the schematic
 with the quiet bias line and the cascoded DAC. Phase noise, jitter and the
 detector figures are estimates.
 
@@ -301,9 +301,9 @@ detector figures are estimates.
      - 0, 34.8, 1
      - 8, 3337.6, 2
    * - Wall time (s)
-     - 1930
-     - 1867
-     - 2869
+     - 1955
+     - 1883
+     - 3024
 
 The bias line lies 6 dB or more below the ring's own devices at 1 MHz at
 every corner, and the tracking runs hold without a slip. The measured and

@@ -178,6 +178,45 @@ Note that an extracted ring can run at 0.45 to 0.8 of its schematic, so the
 31 % margin on the top frequency at ss, -40 C and 1.71 V may not survive
 extraction. About 12 % more ring current (0.25 mW) would restore it.
 
+Band step misfit
+----------------
+
+Drift tracking re-centres a hop by the last step learnt, scaled by s/(1 + s)
+for each band further along the bank, and the plan allows 4 codes of error.
+The ``dco`` bench therefore also runs bands 30 to 33, about the carry into
+the top bit, each from its own operating point at code 0, and prints
+``step_misfit_codes``: the largest difference between a step there and the
+step that the logic predicts from its neighbour. The sweep itself reads a
+single step only to a few codes. In the clean-clone CI run of commit 62294f3
+(schematic) the steps either side of the carry were 29 to 39 codes and the
+carry step 40 to 56 codes, so the misfit was 5.5 to 27.2 codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps 30 to 31 and 32 to 33 (codes)
+     - Step 31 to 32 (codes), -40 / 27 / 125 C
+     - Misfit (codes)
+   * - tt
+     - 32.6 to 34.3
+     - 40.9 to 41.5 / 48.7 to 48.9 / 55.8 to 56.1
+     - 7.8 to 23.2
+   * - ss_hot
+     - 36.6 to 38.9
+     - 43.4 to 43.7 / 49.2 to 49.6 / 55.0 to 55.4
+     - 5.5 to 18.7
+   * - ff_cold
+     - 28.9 to 30.4
+     - 39.8 to 40.0 / 47.8 to 47.9 / 56.0 to 56.1
+     - 10.3 to 27.2
+
+The carry step grows with temperature at every corner. The misfit is the
+bank's and not the bench's: a bank built of identical units, each with its
+own holder, read 0.33 code at ss, -40 C and 1.71 V in the same bench on a
+development branch, but was not taken into the product (see the failure
+notes).
+
 Extreme conditions before the bank was fixed
 --------------------------------------------
 
