@@ -298,6 +298,9 @@ that line was still settling through the wander windows after 56 cycles,
 and the check stopped the run at 0.317 code, so the wait is sized for the
 quiet line's fast start and not for the earlier line.
 
+The lock transients below are drawn by ``model.plots`` from the loop runs of
+the CI run of commit 62294f3 (schematic, noiseless).
+
 .. image:: figures/lock_transient_tt.png
 
 .. image:: figures/lock_transient_ss_hot.png
