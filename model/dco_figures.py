@@ -26,30 +26,36 @@ class FigureError(ValueError):
 
 # BENCH OUTPUT
 
-def read_segments(path):
-    """Timing of each quarter's transient, as written by the dco bench: {quarter: (t0, tseg, tsettle, vth)}."""
+def read_keyed(path, header, keys, count, what):
+    """Rows of a bench file under header, each a key from keys and count positive numbers: {key: numbers}."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["quarter", "t0", "tseg", "tsettle", "vth"]:
-        raise FigureError(f"{path} does not begin with the header 'quarter t0 tseg tsettle vth'")
+    if not lines or lines[0] != header:
+        raise FigureError(f"{path} does not begin with the header '{' '.join(header)}'")
     found = {}
     for number, words in enumerate(lines[1:], start=2):
         try:
-            quarter, values = int(words[0]), tuple(float(word) for word in words[1:])
+            key, values = int(words[0]), tuple(float(word) for word in words[1:])
         except (ValueError, IndexError):
-            raise FigureError(f"{path}, line {number}: '{' '.join(words)}' is not a quarter and four numbers") from None
-        if len(values) != 4 or not all(math.isfinite(value) and value > 0 for value in values):
-            raise FigureError(f"{path}, line {number}: the timing must be four positive numbers")
-        t0, tseg, tsettle, _ = values
-        if not 0 <= quarter < QUARTERS or quarter in found:
-            raise FigureError(f"{path}, line {number}: quarter {quarter} is outside the bank or given twice")
+            raise FigureError(f"{path}, line {number}: '{' '.join(words)}' is not a {what} and {count} numbers") from None
+        if len(values) != count or not all(math.isfinite(value) and value > 0 for value in values):
+            raise FigureError(f"{path}, line {number}: the {what} needs {count} positive numbers")
+        if key not in keys or key in found:
+            raise FigureError(f"{path}, line {number}: {what} {key} is outside the bench or given twice")
+        found[key] = values
+    if len(found) != len(keys):
+        raise FigureError(f"{path}: {what}s {sorted(set(keys) - set(found))} are missing")
+    return found
+
+
+def read_segments(path):
+    """Timing of each quarter's transient, as written by the dco bench: {quarter: (t0, tseg, tsettle, vth)}."""
+    found = read_keyed(path, ["quarter", "t0", "tseg", "tsettle", "vth"], range(QUARTERS), 4, "quarter")
+    for quarter, (_, tseg, tsettle, _) in found.items():
         if tsettle >= tseg:
-            raise FigureError(f"{path}, line {number}: the settling time leaves no window to measure")
-        found[quarter] = values
-    if len(found) != QUARTERS:
-        raise FigureError(f"{path}: quarters {sorted(set(range(QUARTERS)) - set(found))} are missing")
+            raise FigureError(f"{path}, quarter {quarter}: the settling time leaves no window to measure")
     return found
 
 
@@ -149,8 +155,8 @@ def write_table(path, table):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def band_steps(table):
-    """Band step of each pair of adjacent bands, in codes of their mean fine slope."""
+def fine_slopes(table):
+    """Mid-code frequency of every band and mean fine slope of each adjacent pair, per code."""
     table = np.asarray(table, dtype=float)
     if table.shape != (BANDS, len(CODES)) or not np.isfinite(table).all():
         raise FigureError(f"the table must be {BANDS} bands by {len(CODES)} codes of finite frequencies")
@@ -159,8 +165,12 @@ def band_steps(table):
     if (fine <= 0).any():
         band = int(np.argmax(fine <= 0))
         raise FigureError(f"band {band}: code 255 is not above code 0 ({low[band]:g} and {high[band]:g} MHz)")
-    middle = (low + high) / 2
-    slope = (fine[:-1] + fine[1:]) / 2 / (CODES[1] - CODES[0])
+    return (low + high) / 2, (fine[:-1] + fine[1:]) / 2 / (CODES[1] - CODES[0])
+
+
+def band_steps(table):
+    """Band step of each pair of adjacent bands, in codes of their mean fine slope."""
+    middle, slope = fine_slopes(table)
     return (middle[:-1] - middle[1:]) / slope
 
 
@@ -184,27 +194,10 @@ def step_misfit(steps):
 
 def read_carry(path):
     """Window of each carry run, as written by the dco bench: {band: (start, stop, vth)}."""
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["band", "start", "stop", "vth"]:
-        raise FigureError(f"{path} does not begin with the header 'band start stop vth'")
-    found = {}
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            band, values = int(words[0]), tuple(float(word) for word in words[1:])
-        except (ValueError, IndexError):
-            raise FigureError(f"{path}, line {number}: '{' '.join(words)}' is not a band and three numbers") from None
-        if len(values) != 3 or not all(math.isfinite(value) and value > 0 for value in values):
-            raise FigureError(f"{path}, line {number}: the window must be three positive numbers")
-        if band not in CARRY_BANDS or band in found:
-            raise FigureError(f"{path}, line {number}: band {band} is not a carry band or is given twice")
-        if values[0] >= values[1]:
-            raise FigureError(f"{path}, line {number}: the window ends before it starts")
-        found[band] = values
-    if len(found) != len(CARRY_BANDS):
-        raise FigureError(f"{path}: bands {sorted(set(CARRY_BANDS) - set(found))} are missing")
+    found = read_keyed(path, ["band", "start", "stop", "vth"], CARRY_BANDS, 3, "carry band")
+    for band, (start, stop, _) in found.items():
+        if start >= stop:
+            raise FigureError(f"{path}, band {band}: the window ends before it starts")
     return found
 
 
@@ -214,16 +207,13 @@ def carry_misfit(table, carry, waves):
     The steps between the carry bands are their frequency differences in codes of
     the two bands' mean fine slope, taken from the sweep's table.
     """
-    table = np.asarray(table, dtype=float)
-    band_steps(table)
+    _, slope = fine_slopes(table)
     frequency = {}
     for band in CARRY_BANDS:
         start, stop, level = carry[band]
         t, v = waves[band]
         frequency[band] = segment_frequency(t, v, level, start, stop) / 1e6
-    fine = table[:, 1] - table[:, 0]
-    steps = [(frequency[band] - frequency[band + 1]) / ((fine[band] + fine[band + 1]) / 2 / (CODES[1] - CODES[0]))
-             for band in CARRY_BANDS[:-1]]
+    steps = [(frequency[band] - frequency[band + 1]) / slope[band] for band in CARRY_BANDS[:-1]]
     return step_misfit(steps), steps
 
 
@@ -262,8 +252,8 @@ def main():
     write_table(folder / TABLE_FILE, table)
     results = figures(table)
     carry = read_carry(folder / CARRY_FILE)
-    waves = {band: read_wave(folder / CARRY_WAVE_FILE.format(band)) for band in CARRY_BANDS}
-    results["step_misfit_codes"], steps = carry_misfit(table, carry, waves)
+    carry_waves = {band: read_wave(folder / CARRY_WAVE_FILE.format(band)) for band in CARRY_BANDS}
+    results["step_misfit_codes"], steps = carry_misfit(table, carry, carry_waves)
     results.update({f"carry_step_{band}_codes": step for band, step in zip(CARRY_BANDS, steps)})
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
