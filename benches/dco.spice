@@ -137,9 +137,9 @@ foreach band 30 31 32 33
   alterparam quarter=$&quarter
   alterparam low=$&low
   reset
-  tran 15p 48n 0 15p
+  tran 15p 36n 0 15p
   wrdata dco_carry{$band}.txt v(dco_clk)
-  echo "$band 24e-9 47.8e-9 $vth" >> dco_carry.txt
+  echo "$band 24e-9 35.8e-9 $vth" >> dco_carry.txt
 end
 .endc
 

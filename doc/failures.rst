@@ -541,7 +541,10 @@ codes in the slow bands, and a segment after a full-scale code change still
 carries the change's tail. The bench now takes the misfit from four further
 runs of bands 30 to 33, one band each from its own operating point, at code
 0 over 24 ns, which read the unit bank's carry to 0.33 code and the
-product's bank to 10.4 codes (ff, -40 C, 1.89 V).
+product's bank to 10.4 codes (ff, -40 C, 1.89 V). To save CI time the window
+was later cut to 12 ns after the same start, which moved the top-carry step
+at ff, 125 C and 1.71 V by 0.4 code, so the figure is good to about half a
+code.
 
 Hop phase delay
 ---------------

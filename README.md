@@ -110,8 +110,13 @@ every failing item pending. Installation, the build and the tests took about
 and run side by side with the `model` bench, which runs at a lower priority,
 and the `dco` and `bbpd` runs. This is a minute over the 70 minutes that the
 project allows itself: the `dco` bench's runs about the top carry added about
-2.5 minutes to each of its 18 conditions. The CI run on landing of the
-previous commit reported 4441 s.
+2.5 minutes to each of its 18 conditions. The carry runs were then cut from
+48 to 36 ns each, measured over 12 ns after the same 24 ns of start-up. At
+ff_cold, 125 C and 1.71 V alone on this machine they took 72 s in all where
+the longer runs took about 160 s beside one other run, and the top-carry step
+moved by 0.4 code (56.37 against 55.97 codes). No full CI run of the
+shortened bench finished here. The CI run on landing of the previous commit
+reported 4441 s.
 
 The main job, `make loop`, runs the tt corner alone: about 0.38 us of ring,
 DAC and bias for the presets, then about 3.1 us of the whole core. It took
