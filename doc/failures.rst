@@ -328,7 +328,9 @@ resistance from its own voltage, and every deck that holds the ring ran 35 to
 50 % slower per iteration (120 against 80 s for 150 ns of the ring, DAC and
 bias at tt), which takes the transistor loop runs and the CI run past their
 time budget. And a hop on transistors delays the ring's phase (see "Hop
-phase delay"). A PMOS holder on every unit instead (the old holder at
+phase delay"). Its dco sweep, with 8.5 ns of settling after every segment,
+took 22 to 30 minutes a condition and once ran past the bench's 30-minute
+limit. A PMOS holder on every unit instead (the old holder at
 ``m`` = 2^k) kept the run time and gave 1.57 codes of carry misfit at ff,
 -40 C and 1.89 V, but the dco sweep at ss, -40 C and 1.71 V then read band 2
 faster at code 0 than at code 255 and stopped, so it was not taken either.
