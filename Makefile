@@ -1,9 +1,9 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv loop loop-behavioural test signoff check plots crossings clean
+.PHONY: all venv layout layout-figure loop loop-behavioural test signoff check plots crossings clean
 
-all: venv cosim
+all: venv cosim layout
 
 venv: .venv/done
 
@@ -13,6 +13,24 @@ venv: .venv/done
 	touch $@
 
 include rtl/cosim.mk
+
+# LAYOUT
+# Magic exits 0 even when the script stops on an error, so the GDS is removed
+# first and the log is checked.
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/bbpd.gds
+
+build/gds/bbpd.gds: layout/bbpd.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	$(MAGIC) layout/bbpd.tcl < /dev/null > build/gds/bbpd.log 2>&1
+	@if grep -q 'Error' build/gds/bbpd.log || [ ! -s $@ ]; then cat build/gds/bbpd.log; exit 1; fi
+
+layout-figure: build/gds/bbpd.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/bbpd.gds doc/figures/bbpd_layout.png
 
 # MAIN JOB
 # The bench writes a progress log in its run folder, which is followed here
