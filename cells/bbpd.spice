@@ -4,13 +4,15 @@
 * ref and div see the same first inverter, so their drivers see the same load.
 * The data chain is four stages long so that the dp and dn edges reach the
 * latch when it samples, about 120 ps after ref. The clock driver's width
-* trims what is left, and the two paths scale alike over the corners.
+* trims what is left, and the two paths scale alike over the corners. A wider
+* driver makes the clock later, because its gates load the reference inverter
+* more than its drive speeds clk.
 * Both chains are four times wider than speed needs: their delay mismatch,
 * not the latch's, sets the offset spread (4.7 ps sigma at a quarter of this width).
 xr1 refb ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.72 as=1.949 ad=1.949 ps=14.02 pd=14.02 $ same as the div input
 xr2 refb ref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 $ same as the div input
-xr3 clk refb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ sets the clock delay for zero offset at tt
-xr4 clk refb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ sets the clock delay for zero offset at tt
+xr3 clk refb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28 as=8.12 ad=8.12 ps=56.58 pd=56.58 $ sets the clock delay for zero offset at tt, extracted
+xr4 clk refb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=14 as=4.06 ad=4.06 ps=28.58 pd=28.58 $ sets the clock delay for zero offset at tt, extracted
 xd1 d1 div vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.72 as=1.949 ad=1.949 ps=14.02 pd=14.02 $ same as the ref input
 xd2 d1 div vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 $ same as the ref input
 xd3 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ delay stage, wide for matching
@@ -81,11 +83,4 @@ xf16 sf refb s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.122 ad=0.122 ps=1.
 xo1 lead s vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the logic input and 100 um of wire
 xo2 lead s vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the logic input and 100 um of wire
 
-* WIRE LOADS
-* Estimated routing, equal on both sides of the latch.
-cclk clk vss 3f
-cdp dp vss 1f
-cdn dn vss 1f
-csn sn vss 1f
-crn rn vss 1f
 .ends
