@@ -263,15 +263,33 @@ class Reach:
     def __init__(self, tables=1):
         self.barrier = threading.Barrier(tables)
         self.locks = []
+        self.lock_point = None          # the corner table's lock band and code
+        self.passed = threading.Event()
 
-    def bands(self, band):
+    def bands(self, band, code=None):
         self.locks.append(band)
+        if code is not None:
+            self.lock_point = (band, code)
         try:
             self.barrier.wait()
         except threading.BrokenBarrierError:
             raise BlockError("another band table failed before its lock band was found") from None
+        self.passed.set()
+        return self.span()
+
+    def span(self):
         low, high = min(self.locks) - LOCAL_MARGIN, max(self.locks) + LOCAL_MARGIN
         return list(range(max(low, 0), min(high, oscillator.BANDS - 1) + 1))
+
+    def home(self):
+        """The corner table's lock band and code and the bands of every table, once all have their lock bands.
+
+        None where a table failed first or the corner table gave no lock point.
+        """
+        while not self.passed.wait(1.0):
+            if self.barrier.broken:
+                return None
+        return (self.lock_point, self.span()) if self.lock_point is not None else None
 
     def abort(self):
         self.barrier.abort()
@@ -359,7 +377,7 @@ def band_table(setting, folder, temperature, corner, target, reach):
         low, high, *_ = table_rows(table)
         band, code = (table.lock_band, table.lock_code) if corner else lock_point(low, high, target)
         table.local_code = code
-        for band in visiting_order(reach.bands(band)):
+        for band in visiting_order(reach.bands(band, code if corner else None)):
             settle = LOCAL_OPEN_SETTLE if bench.band & ~band else CLOSE_SETTLE
             if bench.code != code:
                 settle = max(settle, CODE_SETTLE)

@@ -79,6 +79,7 @@ class Parameters:
     seed: int = 1
     hop_margin: int = 16                            # HOP_MARGIN, codes
     step_preset: int = 0                            # STEP_PRESET, band step in codes, 0 for none
+    hop_lag: tuple = (0.0, 0.0)                     # ring phase lag of a band change, s a unit released and grounded
 
     def __post_init__(self):
         if isinstance(self.ratio, bool) or not isinstance(self.ratio, (int, np.integer)) or self.ratio not in RATIOS:
@@ -94,6 +95,10 @@ class Parameters:
         _whole("seed", self.seed, 0)
         _whole("hop_margin", self.hop_margin, 0, 255)
         _whole("step_preset", self.step_preset, 0, 255)
+        if not isinstance(self.hop_lag, tuple) or len(self.hop_lag) != 2:
+            raise ModelError(f"hop_lag {self.hop_lag!r} is not a pair of lags a unit released and grounded")
+        for name, value in zip(("released", "grounded"), self.hop_lag):
+            _real(f"hop lag a unit {name}", value, -REF_PERIOD / 64, REF_PERIOD / 64)
 
     @property
     def target(self):
@@ -880,7 +885,7 @@ class Controller:
 # CLOSED LOOP
 # Analog state, in seconds and output cycles
 (A_CYCLE, A_SINCE, A_REMAINING, A_FREQUENCY, A_LEAD, A_COUNT, A_CAPTURE, A_CARRY, A_ERROR, A_UNWRAPPED, A_ANCHOR,
- A_OUTPUT_SLIPS, A_REFERENCE_SLIPS, A_PEAK, A_MEASURING, A_UNLOCKED, ANALOG_SIZE) = range(17)
+ A_OUTPUT_SLIPS, A_REFERENCE_SLIPS, A_PEAK, A_MEASURING, A_UNLOCKED, A_BAND, ANALOG_SIZE) = range(18)
 FORCED_SHARE = 0.25     # frequency offset that rails the frequency loop in a forced retry
 
 # Recorded columns
@@ -906,13 +911,15 @@ def _oscillator(temperatures, low, high, band, code, temperature):
 
 @njit(cache=True)
 def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, slope, settling, sigma, offset, seed,
-         forced, stop_on_lock, trace, errors):
+         forced, lag_released, lag_grounded, stop_on_lock, trace, errors):
     """Logic and oscillator for up to cycles reference cycles; returns the cycles run.
 
     A rising edge of ref_clk runs the logic with the decision of the reference edge
     before it and the Gray count taken on the falling edge between them. The band and
     code it sets take effect after settling, and each divided period takes the
-    modulus that the logic drives when it starts.
+    modulus that the logic drives when it starts. A band change of the running ring
+    delays its phase by lag_released a unit whose plates it releases and lag_grounded
+    a unit that it grounds, as a step when the change takes effect.
     """
     np.random.seed(seed)
     out = np.zeros(7, dtype=np.int64)
@@ -940,6 +947,11 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
                 f_new *= 1 + FORCED_SHARE if s[R_RETRIES] % 2 == 0 else 1 - FORCED_SHARE
         if sigma > 0 and f_new > 0:
             a[A_REMAINING] += np.random.standard_normal() * sigma * f_new
+        lag = 0.0
+        old_band = int(a[A_BAND])
+        if f_prev > 0 and f_new > 0 and out[1] != old_band:
+            lag = lag_released * (old_band & ~out[1] & 63) + lag_grounded * (out[1] & ~old_band & 63)
+        a[A_BAND] = out[1]
 
         # DETECTOR
         remaining = a[A_REMAINING]
@@ -984,6 +996,8 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
                 length, f = half - settling, f_new
             else:
                 length, f = half, f_new
+            if piece == 1:
+                a[A_REMAINING] += lag * f_new
             left = length
             while f > 0 and a[A_REMAINING] <= f * left:
                 left -= a[A_REMAINING] / f
@@ -1081,7 +1095,8 @@ class ClosedLoop:
         self.runs += 1
         done = _run(self.logic, self.analog, cycles, table, read_addr, self.temperatures, self.low, self.high,
                     temperature, self.slope, self.parameters.settling, self.parameters.ring_sigma,
-                    self.parameters.offset, self.seed * 1000 + self.runs, self.forced, stop_on_lock, trace, errors)
+                    self.parameters.offset, self.seed * 1000 + self.runs, self.forced, *self.parameters.hop_lag,
+                    stop_on_lock, trace, errors)
         return trace[:done], errors[:done]
 
     def start_measuring(self):

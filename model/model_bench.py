@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import resource
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, linear, loop, loop_model, measure, noise, oscillator, raw, reuse
+from . import blocks, hops, linear, loop, loop_model, measure, noise, oscillator, raw, reuse
 from .session import SessionError
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -65,8 +66,8 @@ def measure_blocks(setting, folder):
     if kept is not None:
         print(f"ring, DAC and bias runs reused from {reuse.path(key)}, an earlier run of the same subcircuits, "
               "corner, temperatures and bench sources; the detector's decision is simulated again")
-        tables, kicks, currents = kept
-        return tables, blocks.run_decision(setting, folder, corner), kicks, currents
+        tables, kicks, currents, hop_run = kept
+        return tables, blocks.run_decision(setting, folder, corner), kicks, currents, hop_run
     # Each table waits for the others' lock bands, so all of them must run at once
     if len(temperatures) > SIMULATORS:
         raise blocks.BlockError(f"{len(temperatures)} band tables need as many simulators, {SIMULATORS} are run")
@@ -74,6 +75,8 @@ def measure_blocks(setting, folder):
     with ThreadPoolExecutor(SIMULATORS) as pool:
         tables = {t: pool.submit(blocks.run_table, setting, folder, t, t == corner, TARGET, reach) for t in temperatures}
         decision = pool.submit(blocks.run_decision, setting, folder, corner)
+        # The hop run takes the first simulator that a table frees, once every table has its lock band
+        hop_run = pool.submit(hops.run_hops, setting, folder, corner, reach)
         home = tables[corner].result()
         kicks = pool.submit(blocks.run_kicks, setting, folder, corner, home.lock_band, home.lock_code).result()
         dac = pool.submit(blocks.run_dac_noise, setting, folder, corner, home.lock_code, kicks)
@@ -81,8 +84,9 @@ def measure_blocks(setting, folder):
         currents = blocks.currents(ring.result(), dac.result())
         tables = {t: job.result() for t, job in tables.items()}
         decision = decision.result()
-    reuse.save(key, (tables, kicks, currents))
-    return tables, decision, kicks, currents
+        hop_run = hop_run.result()
+    reuse.save(key, (tables, kicks, currents, hop_run))
+    return tables, decision, kicks, currents, hop_run
 
 
 def band_tables(tables):
@@ -98,6 +102,17 @@ def band_tables(tables):
     ring = oscillator.Oscillator(temperatures, np.array([rows[t][0] for t in temperatures]),
                                  np.array([rows[t][1] for t in temperatures]))
     return ring, rows
+
+
+def hop_figures(hop_run):
+    """Print the measured lag of each band change, the fit in units released and grounded, and its check."""
+    for (old, new), lag in hop_run.lags.items():
+        figure(f"hop_lag_ps_{old}_{new}", lag * 1e12, 1)
+    figure("hop_lag_ps_per_released_unit", hop_run.per_released * 1e12, 2)
+    figure("hop_lag_ps_per_grounded_unit", hop_run.per_grounded * 1e12, 2)
+    for (old, new), misfit in hop_run.misfit.items():
+        figure(f"hop_lag_fit_ps_{old}_{new}", hop_run.predict(old, new) * 1e12, 1)
+        figure(f"hop_lag_misfit_ps_{old}_{new}", misfit * 1e12, 1)
 
 
 # NOISE
@@ -244,6 +259,11 @@ def model_runs(ring, parameters, temperature):
             cycles.append(result.lock_cycle)
         if cycles:
             found["lock_time_us"] = max(cycles) * loop.REF_PERIOD * 1e6
+    return found | ramp_runs(ring, parameters)
+
+
+def ramp_runs(ring, parameters, prefix=""):
+    found = {}
     ramp = getattr(loop_model, "ramp", None)
     if ramp is None:
         say("ramp figures not given: model.loop_model has no ramp yet")
@@ -252,13 +272,13 @@ def model_runs(ring, parameters, temperature):
     for direction, (start, stop) in (("up", (low, high)), ("down", (high, low))):
         result = ramp(ring, parameters, start, stop, RAMP_RATE, SEED)
         if result.lock_cycle is None or result.cal_fail or not math.isfinite(result.peak_ps):
-            say(f"ramp_{direction} figures not given: the model's cold start at {start:g} C "
+            say(f"{prefix}ramp_{direction} figures not given: the model's cold start at {start:g} C "
                 f"{'never locked' if result.lock_cycle is None else 'locked'}, cal_fail {int(result.cal_fail)}")
             continue
-        found[f"ramp_{direction}_slips"] = result.slips
-        found[f"ramp_{direction}_peak_ps"] = result.peak_ps
-        found[f"ramp_{direction}_hops"] = result.hops
-        found[f"ramp_{direction}_unlocked_cycles"] = result.unlocked_cycles
+        found[f"{prefix}ramp_{direction}_slips"] = result.slips
+        found[f"{prefix}ramp_{direction}_peak_ps"] = result.peak_ps
+        found[f"{prefix}ramp_{direction}_hops"] = result.hops
+        found[f"{prefix}ramp_{direction}_unlocked_cycles"] = result.unlocked_cycles
     return found
 
 
@@ -273,7 +293,7 @@ def main():
     corner = float(setting["temp"])
     print("model bench: blocks measured on the schematic at this corner, loop from the linear and time-domain models")
     try:
-        tables, decision, kicks, currents = measure_blocks(setting, folder)
+        tables, decision, kicks, currents, hop_run = measure_blocks(setting, folder)
         ring, rows = band_tables(tables)
     except FAILURES as error:
         sys.exit(f"model: {error}")
@@ -299,6 +319,10 @@ def main():
         print(f"decision after a {'lead' if rising else 'lag'}: {delay * 1e9:.3f} ns")
     figure("decision_ns", decision[1] * 1e9, 3)
     print(f"latency_cycles = {decision[2]}")
+    print(f"hop lags at band {home.lock_band} and code {hop_run.code}, from the edges {hops.SETTLED * 1e9:.0f} to "
+          f"{hops.HOP_HOLD * 1e9:.0f} ns after each change against an instant step; the fit leaves out "
+          + ", ".join(f"{old} to {new}" for old, new in hop_run.checks))
+    hop_figures(hop_run)
 
     # NOISE
     print("phase noise and jitter below are estimates from impulse sensitivity and .noise at bias points of the cycle")
@@ -318,7 +342,8 @@ def main():
     # LINEAR LOOP AND TRACKING RUN
     settling = min(max(home.code_delay + loop.LOGIC_TO_DAC, 0.0), loop.REF_PERIOD / 2)
     parameters = loop_model.Parameters(ratio=loop.RATIO, kdco=float(home.gain), settling=settling,
-                                       ring_sigma=min(sigma_walk, loop.REF_PERIOD / 10), seed=SEED)
+                                       ring_sigma=min(sigma_walk, loop.REF_PERIOD / 10), seed=SEED,
+                                       hop_lag=(hop_run.per_released, hop_run.per_grounded))
     centre = home.lock_code + (TARGET - home.lock_frequency) / home.gain
     print(f"tracking run: {GAIN_CYCLES - GAIN_WARMUP} cycles in tracking gear after {GAIN_WARMUP}, seed {SEED}, "
           f"with the linear loop's noise (ring, DAC, bias, reference), centre at code {centre:.2f}")
@@ -354,6 +379,8 @@ def main():
     # TIME-DOMAIN MODEL
     try:
         runs = model_runs(ring, parameters, corner)
+        # The ramps again with an instant hop, under names that no row reads, to show what the lag costs
+        runs |= ramp_runs(ring, dataclasses.replace(parameters, hop_lag=(0.0, 0.0)), "instant_hop_")
     except (loop_model.ModelError, oscillator.OscillatorError) as error:
         sys.exit(f"model: {error}")
     for name, value in runs.items():
@@ -363,7 +390,8 @@ def main():
             figure(name, value, 1)
         else:
             print(f"{name} = {int(value)}")
-    figure("ring_transient_us", (sum(table.simulated for table in tables.values()) + kicks.simulated) * 1e6, 3)
+    simulated = sum(table.simulated for table in tables.values()) + kicks.simulated + hop_run.simulated
+    figure("ring_transient_us", simulated * 1e6, 3)
     figure("wall_time_s", time.monotonic() - clock, 0)
     used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     figure("cpu_time_s", sum(usage.ru_utime + usage.ru_stime for usage in used), 0)

@@ -1,7 +1,7 @@
 """Ring, DAC and bias measurements kept between model bench runs of the same circuits.
 
-The band tables, the kick run and the noise runs take most of the model bench's
-time, and none of them simulates the detector. A run whose key matches an
+The band tables, the kick run, the hop run and the noise runs take most of the
+model bench's time, and none of them simulates the detector. A run whose key matches an
 earlier one reuses that run's results. The key is a hash of everything those
 runs read: the corner's header, the text of every subcircuit that the ring deck
 instantiates and of the subcircuits under them, the supply, the temperatures,

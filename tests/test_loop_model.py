@@ -439,3 +439,34 @@ def test_garbled_cold_start_raises(settings):
 def test_garbled_ramp_raises():
     with pytest.raises(lm.ModelError):
         lm.ramp(bank(), lm.Parameters(), rate=0.0)
+
+
+# HOP LAG
+def test_band_change_delays_the_divided_edge_by_the_hop_lag():
+    # The search's first move of the running ring, 32 to 16, releases 32 units and grounds 16
+    columns = {name: index for index, name in enumerate(lm.TRACE_COLUMNS)}
+    plain = lm.cold_start(bank(), lm.Parameters(), seed=1)
+    lagged = lm.cold_start(bank(), lm.Parameters(hop_lag=(1e-12, 2e-12)), seed=1)
+    band = plain.trace[:, columns["band"]]
+    moves = np.flatnonzero(np.diff(band) != 0) + 1
+    assert band[moves[0] - 1] == 0 and band[moves[0]] == 32        # the bias enable, no hop
+    move = moves[1]
+    assert (band[move - 1], band[move]) == (32, 16)
+    assert lagged.trace[:move + 1, columns["band"]].tolist() == band[:move + 1].tolist()
+    difference = lagged.errors[move - 1:move + 6] - plain.errors[move - 1:move + 6]
+    assert difference[:2] == pytest.approx([0.0, 0.0], abs=1e-18)
+    assert difference[2:] == pytest.approx(np.full(5, -(32 * 1e-12 + 16 * 2e-12)), abs=1e-15)
+
+
+@pytest.mark.parametrize("lag", [(1e-12,), (1e-12, math.nan), (1e-12, 1e-9), [0.0, 0.0]])
+def test_garbled_hop_lag_raises(lag):
+    with pytest.raises(lm.ModelError):
+        lm.Parameters(hop_lag=lag)
+
+
+def test_ramp_peak_grows_with_the_hop_lag():
+    oscillator = bank()
+    plain = lm.ramp(oscillator, lm.Parameters(ring_sigma=lm.ring_sigma(-95)), 125.0, -40.0, 5.0)
+    lagged = lm.ramp(oscillator, lm.Parameters(ring_sigma=lm.ring_sigma(-95), hop_lag=(20e-12, 0.0)), 125.0, -40.0, 5.0)
+    assert plain.hops == lagged.hops >= 5
+    assert lagged.peak_ps > plain.peak_ps + 100

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import blocks, linear, loop_model, model_bench, noise_plot, oscillator
+from model import blocks, hops, linear, loop_model, model_bench, noise_plot, oscillator
 from model.measure import MeasureError
 
 WEIGHTS = np.array([0.035, 0.067, 0.145, 0.29, 0.60, 1.2])
@@ -408,6 +408,27 @@ def test_ramp_figures_are_passed_on(monkeypatch):
     found = model_bench.model_runs(ring(), loop_model.Parameters(), 27.0)
     assert (found["ramp_up_slips"], found["ramp_down_slips"]) == (1, 0)
     assert (found["ramp_up_peak_ps"], found["ramp_down_peak_ps"]) == (60.0, 45.0)
+
+
+def test_hop_figures_give_each_lag_the_fit_and_its_check(capsys):
+    lags = {(29, 28): 18e-12, (28, 29): -1e-12, (29, 24): 90e-12, (24, 23): 90e-12, (23, 24): 80e-12}
+    found = hops.Hops(lags, {hop: 1e-9 for hop in lags}, [(29, 24)])
+    model_bench.hop_figures(found)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["hop_lag_ps_29_28"] == "18.0" and printed["hop_lag_ps_28_29"] == "-1.0"
+    assert float(printed["hop_lag_ps_per_released_unit"]) == pytest.approx(found.per_released * 1e12, abs=0.005)
+    assert float(printed["hop_lag_ps_per_grounded_unit"]) == pytest.approx(found.per_grounded * 1e12, abs=0.005)
+    fitted = 5 * found.per_released * 1e12
+    assert float(printed["hop_lag_fit_ps_29_24"]) == pytest.approx(fitted, abs=0.05)
+    assert float(printed["hop_lag_misfit_ps_29_24"]) == pytest.approx(90 - fitted, abs=0.05)
+
+
+def test_instant_hop_ramps_take_their_own_names(monkeypatch):
+    monkeypatch.setattr(loop_model, "ramp", lambda ring, parameters, start, stop, rate, seed: SimpleNamespace(
+        lock_cycle=1500, cal_fail=False, slips=0, peak_ps=1e12 * sum(parameters.hop_lag), hops=2, unlocked_cycles=0))
+    lagged = loop_model.Parameters(hop_lag=(20e-12, 1e-12))
+    found = model_bench.ramp_runs(ring(), lagged) | model_bench.ramp_runs(ring(), loop_model.Parameters(), "instant_hop_")
+    assert found["ramp_up_peak_ps"] == pytest.approx(21.0) and found["instant_hop_ramp_down_peak_ps"] == 0.0
 
 
 # PHASE NOISE PLOT

@@ -1,0 +1,206 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import blocks, measure, oscillator
+from .session import Session
+
+# HOP RUN
+# Each hop is held HOP_HOLD, so the window before the next hop lies inside the
+# settled window of the one before it.
+HOP_START = blocks.RING_START
+BEFORE = 30e-9
+SETTLED = 30e-9               # a released plate still moves the frequency by about 0.7 permil 20 to 40 ns after a carry
+HOP_HOLD = 100e-9
+
+
+class HopError(blocks.BlockError):
+    pass
+
+
+def released(old, new):
+    """Units whose plates a change from band old to band new lets go of, bits going from 1 to 0.
+
+    Bit k of the bank holds 2^k units, so the units are the value of the bits.
+    """
+    return _band("band", old) & ~_band("band", new)
+
+
+def grounded(old, new):
+    """Units whose plates a change from band old to band new grounds, bits going from 0 to 1."""
+    return _band("band", new) & ~_band("band", old)
+
+
+def _band(name, band):
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < oscillator.BANDS:
+        raise HopError(f"{name} {band!r} is not a band")
+    return int(band)
+
+
+def trailing_ones(band):
+    count = 0
+    while band >> count & 1:
+        count += 1
+    return count
+
+
+def plan(lock_band, bands):
+    """Chain of band changes from the lock band, and the hops of it that the fit leaves out.
+
+    The ramps hop between neighbours b and b + 1 inside bands, and such a hop releases
+    2^t - 1 units and grounds 2^t going up, or the reverse going down, where t counts
+    the trailing ones of b. The chain runs both ways across an even band, across a
+    carry of one or two bits and across the largest carry in bands. A move between two
+    of those pairs is not a neighbour hop and checks the fit; where the pairs join up
+    without one, a last move of two bands does.
+    """
+    lock_band = _band("lock band", lock_band)
+    bands = sorted({_band("band", band) for band in bands})
+    if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
+        raise HopError(f"the hop run needs two or more bands in a row, got {bands}")
+    lower = bands[:-1]
+    nearest = lambda choices: min(choices, key=lambda band: (abs(band - lock_band + 0.5), band))
+    largest = max(trailing_ones(band) for band in lower)
+    pairs = []
+    even = [band for band in lower if band % 2 == 0]
+    if even:
+        pairs.append(nearest(even))
+    middle = [band for band in lower if 1 <= trailing_ones(band) <= 2 and trailing_ones(band) < largest]
+    if middle:
+        pairs.append(nearest(middle))
+    if largest:
+        pairs.append(nearest([band for band in lower if trailing_ones(band) == largest]))
+
+    chain, checks, band = [], [], lock_band
+    while pairs:
+        # A move that repeats a measured hop would check nothing, so the pair is entered from its far end
+        options = [(abs(band - entry), pair, entry) for pair in pairs for entry in (pair, pair + 1)
+                   if entry == band or (band, entry) not in chain]
+        _, pair, entry = min(options or [(abs(band - entry), pair, entry) for pair in pairs for entry in (pair, pair + 1)])
+        pairs.remove(pair)
+        if entry != band:
+            checks.append((band, entry))
+            chain.append((band, entry))
+        other = pair + 1 if entry == pair else pair
+        chain += [(entry, other), (other, entry)]
+        band = entry
+    if not checks:
+        target = band + 2 if band + 2 < oscillator.BANDS else band - 2
+        checks.append((band, target))
+        chain.append((band, target))
+    return chain, checks
+
+
+def lag(edges, at, before=BEFORE, settled=SETTLED, stop=HOP_HOLD):
+    """Phase lag of a band change at the time at, and the settled period after it, from rising edge times.
+
+    Straight lines of edge time against edge count are fitted over [at - before, at)
+    and [at + settled, at + stop). The lag is how much later the settled edges come
+    than those of an instant step at the time at to the settled period, so a positive
+    lag delays the edges.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
+        raise HopError("edge times must be finite and increasing")
+    if not 0 < settled < stop and before > 0:
+        raise HopError("the windows must follow each other")
+    count = np.arange(edges.size)
+    first = (edges >= at - before) & (edges < at)
+    last = (edges >= at + settled) & (edges < at + stop)
+    if first.sum() < 3 or last.sum() < 3:
+        raise HopError(f"{first.sum()} edges before the change and {last.sum()} after it, three or more needed in each")
+    period_before, start_before = np.polyfit(count[first], edges[first], 1)
+    period_after, start_after = np.polyfit(count[last], edges[last], 1)
+
+    # An edge lost between the windows would shift the count by a whole cycle
+    span = count[first][0], count[last][-1]
+    gaps = np.diff(edges[span[0]:span[1] + 1])
+    shortest, longest = sorted((period_before, period_after))
+    if np.any(gaps < 0.6 * shortest) or np.any(gaps > 1.5 * longest):
+        raise HopError(f"an edge is missing or doubled between {(at - before) * 1e9:.1f} and {(at + stop) * 1e9:.1f} ns")
+
+    phase = (at - start_before) / period_before - (at - start_after) / period_after
+    return float(phase * period_after), float(period_after)
+
+
+@dataclass
+class Hops:
+    lags: dict                          # (old, new): s
+    periods: dict                       # (old, new): settled period after the change, s
+    checks: list                        # hops that the fit leaves out
+    code: int = -1
+    per_released: float = float("nan")   # s a unit released
+    per_grounded: float = float("nan")   # s a unit grounded
+    misfit: dict = field(default_factory=dict)      # check hop: measured less fitted, s
+    simulated: float = 0.0
+
+    def __post_init__(self):
+        if not self.lags:
+            return
+        fitted = [hop for hop in self.lags if hop not in self.checks]
+        self.per_released, self.per_grounded = fit(fitted, [self.lags[hop] for hop in fitted])
+        self.misfit = {hop: self.lags[hop] - self.predict(*hop) for hop in self.checks}
+
+    def predict(self, old, new):
+        return predict(self.per_released, self.per_grounded, old, new)
+
+    def table(self):
+        """Lag of every band change, s, as [old, new]."""
+        return lag_table(self.per_released, self.per_grounded)
+
+
+def fit(hops, lags):
+    """Least-squares lag a unit released and a unit grounded, with no lag for no change."""
+    if len(hops) != len(lags):
+        raise HopError(f"{len(hops)} hops and {len(lags)} lags")
+    lags = np.asarray(lags, dtype=float)
+    if not np.all(np.isfinite(lags)):
+        raise HopError("a measured lag is not finite")
+    matrix = np.array([[released(old, new), grounded(old, new)] for old, new in hops], dtype=float).reshape(-1, 2)
+    if matrix.shape[0] < 2 or np.linalg.matrix_rank(matrix) < 2:
+        raise HopError("the fitted hops do not set released and grounded units apart")
+    solution, *_ = np.linalg.lstsq(matrix, lags, rcond=None)
+    return float(solution[0]), float(solution[1])
+
+
+def predict(per_released, per_grounded, old, new):
+    return per_released * released(old, new) + per_grounded * grounded(old, new)
+
+
+def lag_table(per_released, per_grounded):
+    bands = np.arange(oscillator.BANDS)
+    table = np.zeros((oscillator.BANDS, oscillator.BANDS))
+    for old in bands:
+        for new in bands:
+            table[old, new] = predict(per_released, per_grounded, int(old), int(new))
+    return table
+
+
+def run_hops(setting, folder, temperature, reach):
+    """Band changes of the plan at the corner's lock band and code, in one transient of the ring deck."""
+    home = reach.home()
+    if home is None:
+        raise HopError("the band tables gave no lock band for the hop run")
+    (band, code), bands = home
+    chain, checks = plan(band, bands)
+    vdd = float(setting["vdd"])
+    deck = folder / "hops.spice"
+    deck.write_text(blocks.ring_deck(setting, temperature, band, code, enabled=True, extra=[".save v(clk_out)"]))
+    stop = HOP_START + BEFORE + len(chain) * HOP_HOLD
+    times = []
+    with Session(deck, folder, "hops.log") as session:
+        bench = blocks.Bench(session, vdd, band, code)
+        session.start(f"tran {blocks.MAX_STEP} {stop:.6e} 0 {blocks.MAX_STEP}", HOP_START + BEFORE)
+        for old, new in chain:
+            if bench.band != old:
+                raise HopError(f"the chain leaves band {bench.band} for a hop from {old}")
+            at = session.now()
+            bench.set(new, code)
+            times.append(at)
+            session.run_to(at + HOP_HOLD)
+        edges = bench.edges()
+        simulated = session.now()
+    found, periods = {}, {}
+    for hop, at in zip(chain, times):
+        found[hop], periods[hop] = lag(edges, at)
+    return Hops(found, periods, checks, code, simulated=simulated)

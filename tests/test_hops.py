@@ -1,0 +1,157 @@
+import threading
+
+import numpy as np
+import pytest
+
+from model import blocks, hops
+
+AT = 200e-9
+
+
+def stepped_edges(lag, before=1.00e-9, after=1.03e-9, settle=4e-9, stop=AT + 120e-9, first=0.37e-9):
+    """Edges of a ring whose period steps at AT and whose phase falls behind by lag with time constant settle."""
+    edges, t = [], first
+    while t < AT:
+        edges.append(t)
+        t += before
+    # Phase at AT in cycles, continued at the new period
+    phase = (AT - first) / before
+    count = int(np.ceil(phase))
+    while True:
+        ideal = AT + (count - phase) * after
+        late = ideal + lag * (1 - np.exp(-(ideal - AT) / settle))
+        if late > stop:
+            return np.array(edges)
+        edges.append(late)
+        count += 1
+
+
+# LAG
+@pytest.mark.parametrize("lag", [150e-12, -80e-12, 0.0])
+def test_lag_of_a_known_phase_step(lag):
+    found, period = hops.lag(stepped_edges(lag), AT)
+    assert found == pytest.approx(lag, abs=0.5e-12)
+    assert period == pytest.approx(1.03e-9, rel=1e-6)
+
+
+def test_lag_with_a_faster_new_band():
+    found, period = hops.lag(stepped_edges(300e-12, before=1.03e-9, after=0.97e-9), AT)
+    assert found == pytest.approx(300e-12, abs=0.5e-12)
+    assert period == pytest.approx(0.97e-9, rel=1e-6)
+
+
+def test_lag_holds_with_edge_scatter():
+    edges = stepped_edges(100e-12) + np.random.default_rng(1).normal(0, 0.3e-12, stepped_edges(100e-12).size)
+    assert hops.lag(edges, AT)[0] == pytest.approx(100e-12, abs=1e-12)
+
+
+def test_lag_of_a_lost_or_doubled_edge_fails():
+    edges = stepped_edges(100e-12)
+    middle = np.searchsorted(edges, AT + 10e-9)
+    with pytest.raises(hops.HopError):
+        hops.lag(np.delete(edges, middle), AT)
+    with pytest.raises(hops.HopError):
+        hops.lag(np.sort(np.append(edges, edges[middle] + 0.3e-9)), AT)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "short", "empty"])
+def test_lag_of_garbled_edges_fails(garble):
+    edges = stepped_edges(100e-12)
+    if garble == "nan":
+        edges[40] = np.nan
+    elif garble == "backwards":
+        edges = edges[::-1]
+    elif garble == "short":
+        edges = edges[edges < AT + 31e-9]
+    else:
+        edges = np.array([])
+    with pytest.raises(hops.HopError):
+        hops.lag(edges, AT)
+
+
+# UNITS AND FIT
+def test_units_released_and_grounded():
+    assert (hops.released(31, 32), hops.grounded(31, 32)) == (31, 32)
+    assert (hops.released(32, 31), hops.grounded(32, 31)) == (32, 31)
+    assert (hops.released(28, 29), hops.grounded(28, 29)) == (0, 1)
+    assert (hops.released(63, 0), hops.grounded(63, 0)) == (63, 0)
+    with pytest.raises(hops.HopError):
+        hops.released(64, 0)
+
+
+def test_fit_recovers_known_lags_and_leaves_the_check_out():
+    per_released, per_grounded = 14e-12, -3e-12
+    chain = [(29, 28), (28, 29), (29, 30), (30, 29), (29, 24), (24, 23), (23, 24)]
+    lags = {hop: hops.predict(per_released, per_grounded, *hop) for hop in chain}
+    lags[29, 24] += 40e-12
+    found = hops.Hops(lags, {hop: 1e-9 for hop in chain}, [(29, 24)])
+    assert found.per_released == pytest.approx(per_released, rel=1e-9)
+    assert found.per_grounded == pytest.approx(per_grounded, rel=1e-9)
+    assert found.misfit == {(29, 24): pytest.approx(40e-12, rel=1e-9)}
+    assert found.table()[31, 32] == pytest.approx(31 * 14e-12 - 32 * 3e-12)
+
+
+def test_fit_refuses_hops_that_do_not_part_released_from_grounded():
+    with pytest.raises(hops.HopError):
+        hops.fit([(28, 29), (30, 31)], [10e-12, 11e-12])
+    with pytest.raises(hops.HopError):
+        hops.fit([(28, 29), (29, 28)], [10e-12, np.nan])
+    with pytest.raises(hops.HopError):
+        hops.fit([(28, 29), (29, 28)], [10e-12])
+
+
+# PLAN
+def test_plan_about_a_carry_of_three_bits():
+    chain, checks = hops.plan(29, range(23, 31))
+    assert chain == [(29, 28), (28, 29), (29, 30), (30, 29), (29, 24), (24, 23), (23, 24)]
+    assert checks == [(29, 24)]
+
+
+@pytest.mark.parametrize("bands", [range(12, 16), range(15, 11, -1)])
+def test_plan_takes_the_largest_carry_in_either_order(bands):
+    chain, checks = hops.plan(14, list(bands))
+    assert (15, 16) not in chain
+    assert {(13, 14), (14, 13), (14, 15), (15, 14)} <= set(chain)
+    assert checks == [(14, 16)] and chain[-1] == (14, 16)
+
+
+@pytest.mark.parametrize("lock", [16, 18])
+def test_plan_crosses_the_largest_carry_in_both_directions(lock):
+    chain, checks = hops.plan(lock, range(14, 20))
+    assert {(15, 16), (16, 15)} <= set(chain)
+    assert {(17, 18), (18, 17)} <= set(chain) or {(18, 19), (19, 18)} <= set(chain)
+    for old, new in chain:
+        assert (old, new) in checks or abs(old - new) == 1
+    assert checks and not set(checks) & {hop for hop in chain if chain.count(hop) > 1}
+
+
+@pytest.mark.parametrize("bands", [[12], [12, 14], [60, 64], []])
+def test_plan_needs_two_bands_in_a_row(bands):
+    with pytest.raises(hops.HopError):
+        hops.plan(12, bands)
+
+
+# LOCK POINT FOR THE HOP RUN
+def test_hop_run_waits_for_the_lock_bands():
+    reach = blocks.Reach(2)
+    found = []
+    waiting = threading.Thread(target=lambda: found.append(reach.home()))
+    waiting.start()
+    tables = [threading.Thread(target=reach.bands, args=(14, 124)), threading.Thread(target=reach.bands, args=(12,))]
+    for table in tables:
+        table.start()
+    for thread in tables + [waiting]:
+        thread.join(10)
+    assert found == [((14, 124), [11, 12, 13, 14, 15])]
+
+
+def test_hop_run_gives_up_when_a_table_fails():
+    reach = blocks.Reach(2)
+    found = []
+    waiting = threading.Thread(target=lambda: found.append(reach.home()))
+    waiting.start()
+    reach.abort()
+    waiting.join(10)
+    assert found == [None]
+    with pytest.raises(hops.HopError):
+        hops.run_hops({"vdd": "1.8"}, None, 27.0, reach)
