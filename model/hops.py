@@ -126,7 +126,6 @@ def lag(edges, at, before=BEFORE, settled=SETTLED, stop=HOP_HOLD):
 @dataclass
 class Hops:
     lags: dict                          # (old, new): s
-    periods: dict                       # (old, new): settled period after the change, s
     checks: list                        # hops that the fit leaves out
     code: int = -1
     per_released: float = float("nan")   # s a unit released
@@ -143,10 +142,6 @@ class Hops:
 
     def predict(self, old, new):
         return predict(self.per_released, self.per_grounded, old, new)
-
-    def table(self):
-        """Lag of every band change, s, as [old, new]."""
-        return lag_table(self.per_released, self.per_grounded)
 
 
 def fit(hops, lags):
@@ -166,14 +161,6 @@ def fit(hops, lags):
 def predict(per_released, per_grounded, old, new):
     return per_released * released(old, new) + per_grounded * grounded(old, new)
 
-
-def lag_table(per_released, per_grounded):
-    bands = np.arange(oscillator.BANDS)
-    table = np.zeros((oscillator.BANDS, oscillator.BANDS))
-    for old in bands:
-        for new in bands:
-            table[old, new] = predict(per_released, per_grounded, int(old), int(new))
-    return table
 
 
 def run_hops(setting, folder, temperature, reach):
@@ -200,7 +187,5 @@ def run_hops(setting, folder, temperature, reach):
             session.run_to(at + HOP_HOLD)
         edges = bench.edges()
         simulated = session.now()
-    found, periods = {}, {}
-    for hop, at in zip(chain, times):
-        found[hop], periods[hop] = lag(edges, at)
-    return Hops(found, periods, checks, code, simulated=simulated)
+    found = {hop: lag(edges, at)[0] for hop, at in zip(chain, times)}
+    return Hops(found, checks, code, simulated=simulated)

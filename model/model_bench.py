@@ -1,4 +1,3 @@
-import dataclasses
 import math
 import os
 import resource
@@ -259,11 +258,6 @@ def model_runs(ring, parameters, temperature):
             cycles.append(result.lock_cycle)
         if cycles:
             found["lock_time_us"] = max(cycles) * loop.REF_PERIOD * 1e6
-    return found | ramp_runs(ring, parameters)
-
-
-def ramp_runs(ring, parameters, prefix=""):
-    found = {}
     ramp = getattr(loop_model, "ramp", None)
     if ramp is None:
         say("ramp figures not given: model.loop_model has no ramp yet")
@@ -272,13 +266,13 @@ def ramp_runs(ring, parameters, prefix=""):
     for direction, (start, stop) in (("up", (low, high)), ("down", (high, low))):
         result = ramp(ring, parameters, start, stop, RAMP_RATE, SEED)
         if result.lock_cycle is None or result.cal_fail or not math.isfinite(result.peak_ps):
-            say(f"{prefix}ramp_{direction} figures not given: the model's cold start at {start:g} C "
+            say(f"ramp_{direction} figures not given: the model's cold start at {start:g} C "
                 f"{'never locked' if result.lock_cycle is None else 'locked'}, cal_fail {int(result.cal_fail)}")
             continue
-        found[f"{prefix}ramp_{direction}_slips"] = result.slips
-        found[f"{prefix}ramp_{direction}_peak_ps"] = result.peak_ps
-        found[f"{prefix}ramp_{direction}_hops"] = result.hops
-        found[f"{prefix}ramp_{direction}_unlocked_cycles"] = result.unlocked_cycles
+        found[f"ramp_{direction}_slips"] = result.slips
+        found[f"ramp_{direction}_peak_ps"] = result.peak_ps
+        found[f"ramp_{direction}_hops"] = result.hops
+        found[f"ramp_{direction}_unlocked_cycles"] = result.unlocked_cycles
     return found
 
 
@@ -379,8 +373,6 @@ def main():
     # TIME-DOMAIN MODEL
     try:
         runs = model_runs(ring, parameters, corner)
-        # The ramps again with an instant hop, under names that no row reads, to show what the lag costs
-        runs |= ramp_runs(ring, dataclasses.replace(parameters, hop_lag=(0.0, 0.0)), "instant_hop_")
     except (loop_model.ModelError, oscillator.OscillatorError) as error:
         sys.exit(f"model: {error}")
     for name, value in runs.items():

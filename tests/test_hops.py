@@ -84,11 +84,11 @@ def test_fit_recovers_known_lags_and_leaves_the_check_out():
     chain = [(29, 28), (28, 29), (29, 30), (30, 29), (29, 24), (24, 23), (23, 24)]
     lags = {hop: hops.predict(per_released, per_grounded, *hop) for hop in chain}
     lags[29, 24] += 40e-12
-    found = hops.Hops(lags, {hop: 1e-9 for hop in chain}, [(29, 24)])
+    found = hops.Hops(lags, [(29, 24)])
     assert found.per_released == pytest.approx(per_released, rel=1e-9)
     assert found.per_grounded == pytest.approx(per_grounded, rel=1e-9)
     assert found.misfit == {(29, 24): pytest.approx(40e-12, rel=1e-9)}
-    assert found.table()[31, 32] == pytest.approx(31 * 14e-12 - 32 * 3e-12)
+    assert found.predict(31, 32) == pytest.approx(31 * 14e-12 - 32 * 3e-12)
 
 
 def test_fit_refuses_hops_that_do_not_part_released_from_grounded():

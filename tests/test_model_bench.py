@@ -412,7 +412,7 @@ def test_ramp_figures_are_passed_on(monkeypatch):
 
 def test_hop_figures_give_each_lag_the_fit_and_its_check(capsys):
     lags = {(29, 28): 18e-12, (28, 29): -1e-12, (29, 24): 90e-12, (24, 23): 90e-12, (23, 24): 80e-12}
-    found = hops.Hops(lags, {hop: 1e-9 for hop in lags}, [(29, 24)])
+    found = hops.Hops(lags, [(29, 24)])
     model_bench.hop_figures(found)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["hop_lag_ps_29_28"] == "18.0" and printed["hop_lag_ps_28_29"] == "-1.0"
@@ -423,12 +423,12 @@ def test_hop_figures_give_each_lag_the_fit_and_its_check(capsys):
     assert float(printed["hop_lag_misfit_ps_29_24"]) == pytest.approx(90 - fitted, abs=0.05)
 
 
-def test_instant_hop_ramps_take_their_own_names(monkeypatch):
+def test_ramps_run_with_the_hop_lag(monkeypatch):
+    monkeypatch.delattr(loop_model, "cold_start")
     monkeypatch.setattr(loop_model, "ramp", lambda ring, parameters, start, stop, rate, seed: SimpleNamespace(
         lock_cycle=1500, cal_fail=False, slips=0, peak_ps=1e12 * sum(parameters.hop_lag), hops=2, unlocked_cycles=0))
-    lagged = loop_model.Parameters(hop_lag=(20e-12, 1e-12))
-    found = model_bench.ramp_runs(ring(), lagged) | model_bench.ramp_runs(ring(), loop_model.Parameters(), "instant_hop_")
-    assert found["ramp_up_peak_ps"] == pytest.approx(21.0) and found["instant_hop_ramp_down_peak_ps"] == 0.0
+    found = model_bench.model_runs(ring(), loop_model.Parameters(hop_lag=(20e-12, 1e-12)), 27.0)
+    assert found["ramp_up_peak_ps"] == pytest.approx(21.0) and found["ramp_down_peak_ps"] == pytest.approx(21.0)
 
 
 # PHASE NOISE PLOT
