@@ -6,11 +6,13 @@ They worked concrete cases through it and reported only faults they could
 show. A second reading of the plan and the specification added cases 13 to 16.
 The first transistor loop, which did not lock, was reviewed in the same way
 and gave cases 17 to 26. The landing of the whole controller, the model and
-the transistor loop at every corner gave cases 27 to 40. Cases 41 to 45 came
-from our own runs while the loop and the model were repaired. The table keeps
-each failing case, its severity, the fix taken (or the reason for none) and the
-run or test that covers it. "Not built yet" marks a test that
-belongs to a part of the design that does not exist yet; each such part has a
+the transistor loop at every corner gave cases 27 to 40. The landings of the
+quiet bias line, the drawn detector and the hop lag, a trial of the stock flow
+on the controller, a trial of two hitless banks and a review of the tracking
+bank gave cases 41 to 58. Cases found in our own runs are kept in a second
+table. The tables keep each failing case, its severity, the fix taken (or
+the reason for none) and the run or test that covers it. "Not built yet"
+marks a test that belongs to a part of the design that does not exist yet; each such part has a
 row in ``signoff/pending``.
 
 .. list-table::
@@ -407,6 +409,180 @@ row in ``signoff/pending``.
      - ``dco`` rows at their 18 conditions in the clean-clone CI run that
        the README gives, and the DC sweep in the oscillator notes.
    * - 41
+     - A hop releases plates whose DC level then moves from ground to where
+       their holders leave them (0.95 to 1.0 V over about 40 ns), and the
+       ring supplies that charge. Each released unit lags the phase by about
+       24 ps at tt, 31 ps at ss_hot and 21 ps at ff_cold, so 14 to 16 costs
+       310 ps at tt and 31 to 32 costs 560 ps at ff_cold.
+     - Breaks ``ramp_up_peak`` at ss_hot and every ramp row at ff_cold
+     - A unary tracking bank whose units rest at one decoupled level, moved
+       one unit at a time, beside the binary bank, which is held after the
+       band search.
+     - Not built yet (``tracking-bank`` in ``signoff/pending``). Today the
+       ``model`` bench measures the lag of band changes at its corner and
+       applies a fit of it at every hop.
+   * - 42
+     - The ramps at tt start from band 14, code 124 and make no hop either
+       way, so the ramp rows met at tt say nothing about drift tracking.
+     - Hides a failure of the ramp rows
+     - Each ramp also runs from a lock point near each end of the lock
+       band's overlap, and those runs are printed.
+     - Not built yet (``hops-as-met`` in ``signoff/pending``).
+   * - 43
+     - A hop's re-centring error, its phase disturbance, the skew between a
+       band that acts at once and a code that settles 0.45 to 0.65 ns later,
+       and the ring's noise add up, because every decision has the same sign
+       for the first cycles after a hop. A 4-code error at rung 2 alone peaks
+       at 43 ps without noise and about 80 ps with it at tt.
+     - Breaks both ramp peak rows
+     - The hop is budgeted as 80 ps of peak error with noise, split into at
+       most 2 codes of re-centring error, at most 10 ps of disturbance and no
+       skew.
+     - Not built yet (``tracking-bank`` and ``hops-as-met``).
+   * - 44
+     - The hop lag is measured at the corner's own temperature with the code
+       held and applied as a fit in units released and grounded. The fit gave
+       209 ps for 14 to 16 at tt against 310 ps measured, and the rising
+       ramp at ff_cold hops at 57 to 125 C with lags measured at -40 C.
+     - The model understates large hops
+     - Each hop is measured as the loop meets it, with band and code changed
+       on one edge at the temperature where the ramp makes it, and the model
+       applies that hop's own disturbance and step.
+     - Not built yet (``hops-as-met``).
+   * - 45
+     - Only ratio 10 is ramped, while 800 MHz at ss sits near band 14 at
+       125 C and crosses the carry from 15 to 16 that 1000 MHz never meets.
+     - Risks the ramp rows at 800 and 900 MHz
+     - The ramps run at ratios 8, 9 and 10, and the rows take the worst.
+     - Not built yet (``hops-as-met``).
+   * - 46
+     - A poly holder sized a bit for equal R C is not binary, because the
+       resistor's own capacitance does not scale with its length. The carry
+       into bit 2 would miss by about 27 codes (hand estimate).
+     - Breaks the re-centring budget
+     - Every tracking unit gets its own identical holder, and the
+       capacitance that a released unit keeps is bounded.
+     - Not built yet (``tracking-bank``). The ``dco`` bench prints the step
+       misfit about the top carry at every condition.
+   * - 47
+     - The ``model`` bench kept its ring, DAC and bias results in a cache
+       under a hash of what they read, so the fault run on the phase margin
+       judged results that it had not simulated.
+     - A sign-off run judges results that it did not simulate
+     - The cache is removed, and every run of the bench simulates what it
+       uses.
+     - Not built yet (``model-cache`` in ``signoff/pending``).
+   * - 48
+     - SciPy and control were installed and imported nowhere, and the linear
+       loop's margin, bandwidth, noise transfer functions, root finding and
+       integrals were written by hand.
+     - Departs from the specification's model
+     - The linear part is built on control's discrete-time transfer
+       functions, with SciPy where it solves and integrates.
+     - Not built yet (``linear-on-control`` in ``signoff/pending``).
+   * - 49
+     - The README gave the figures of a run before the detector was drawn,
+       and CI took 74, 68 and 83 minutes on three landings, over the 70
+       minutes that the project allows itself.
+     - The README misstates the product, and a landing can fail by time
+     - README tables from a clean-clone CI run of the landed commit, naming
+       the extracted runs; a CI under 70 minutes with the flow and without
+       the cache.
+     - The README.
+   * - 50
+     - In a trial of the stock flow on the controller, setup slack was
+       -20.65 ns at the slow corner, -6.08 at typical and -0.08 at the fast
+       one. The worst paths ran through the block sum, the difference and the
+       step's band scaling product of the tracker, all in one cycle.
+     - Breaks ``setup_slow`` and ``setup_fast``
+     - The step, its scaling and the hop's correction change only at a
+       measurement or a hop, so they are computed over several cycles.
+     - Not built yet (the flow rows in ``signoff/pending``).
+   * - 51
+     - The controller synthesised to 5,122 cells and 392 flip-flops, and gave
+       5.2 mW at 0.1 toggles a cycle on every net but 91 mW with activity
+       propagated from the inputs alone, so the power rests on the activity.
+     - Risks the power goal
+     - The activity comes from a simulation of a locked loop and is named
+       beside the figure.
+     - Not built yet (``logic_power`` in ``signoff/pending``).
+   * - 52
+     - One resting level on the binary bank, every unit with its own poly
+       holder to a level Vr and set plates switched to Vr, keeps the carries
+       within 1.1 to 2.6 codes of binary, but 31 to 32 still moves the phase
+       by -332, -218 and -156 ps at ss_hot, tt and ff_cold, because the
+       switches conduct late when grounding and early when releasing. It also
+       costs 4.9 times the CPU of a ring deck.
+     - This way cannot meet 10 ps on a carry
+     - Drift tracking moves a unary tracking bank one unit at a time.
+     - Not built yet (``tracking-bank``).
+   * - 53
+     - A unit the size of bit 0 moves the phase by +16 to +24 ps when
+       released with its holder to ``vring``, but by +2.7 to +6.0 ps released
+       and -2.7 to -8.6 ps grounded with its holder and switch to Vr.
+     - A tracking unit in today's style misses 10 ps
+     - Tracking units with their own linear holder to Vr and their switch to
+       Vr.
+     - Not built yet (``tracking-bank``).
+   * - 54
+     - A step measurement that moves the tracking word one unit and enters
+       rung 2 with no step known runs out past a slip (38.7 ns at ss_hot at
+       rung 2), so a cold start at ss_hot would end in ``cal_fail``.
+     - Breaks the cold start and the lock rows at ss_hot
+     - After the unit move the frequency loop and the alignment run again,
+       then rung 2.
+     - Not built yet (``tracking-logic`` in ``signoff/pending``).
+   * - 55
+     - Identical units do not give identical steps. The next unit's share is
+       smaller by s/(1 + s), about 1.4 codes on a 60-code unit, and MIM
+       mismatch adds 2.1 codes at 3 sigma, 3.5 codes in all against the
+       2-code budget.
+     - Breaks the hop budget at ss_hot
+     - The reused step is scaled by s/(1 + s) per unit with a shift-add, each
+       crossed unit's own step is kept, and the unit is sized to about 30
+       codes at the slowest corner's lock band.
+     - Not built yet (``tracking-logic``).
+   * - 56
+     - At the largest legal ``HOP_MARGIN`` the ramp at ff_cold needs a sixth
+       hop one way, past a six-unit word, and a fallback hop of the binary
+       bank releases up to 7 units and then teaches the tracker a wrong step.
+     - Breaks the ramp rows at a legal register value
+     - The word covers the clamp plus the measurement's unit, or the margin
+       is clamped lower for it, and no step is learnt from a fallback hop.
+     - Not built yet (``tracking-logic``).
+   * - 57
+     - After a reset the tracking word returns to its middle, while ``BAND``
+       and ``CODE`` were read with it one or more units away, so a preset
+       relock starts 30 to 60 codes off and fails up to rung 1.
+     - Breaks the preset start
+     - ``TRACK_PRESET`` is loaded by a preset start, beside a ``TRACK``
+       read-back.
+     - Not built yet (``tracking-logic``).
+   * - 58
+     - 36 poly holders of the trial's style would slow a ring deck about 1.7
+       times and the whole core about 1.5 times, which takes the ff_cold loop
+       run to about 90 minutes.
+     - Breaks the CI budget and risks ``lock_corners`` by time-out
+     - A ring deck and 0.5 us of the whole core are timed with the units, Vr
+       and their drivers before the design is fixed.
+     - Not built yet (``tracking-bank``).
+
+Cases from our own runs
+-----------------------
+
+These cases were found in our own runs while the loop and the model were
+repaired, and are kept apart from the review's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
      - The open plate of a cleared band bit floated. Its voltage, and the
        frequency by up to 2 permil, depended on the band history, so a
        preset measured after a search did not hold for a loop started from
@@ -416,7 +592,7 @@ row in ``signoff/pending``.
      - A weak lvt PMOS holds each open plate at ``vring``.
      - ``dco`` bench rows, and the preset check and ``start_error_ps`` of the
        ``loop`` bench.
-   * - 42
+   * - R2
      - The bias generator's ``pbias`` filter had its corner near 19 MHz, and
        the ring takes all of its current from ``pbias``. By ``.noise`` the
        bias put about -67 dBc/Hz at 1 MHz on the output (estimate), 30 dB
@@ -427,7 +603,7 @@ row in ``signoff/pending``.
        and was taken out (see the failure notes). The fix is that of cases
        27, 28 and 36 to 38.
      - As case 27.
-   * - 43
+   * - R3
      - At a tracking proportional step of 0.375 code the loop is set by its
        own dither, at 6.1 to 7.3 MHz and 45 to 48.5 degrees.
      - Breaks phase margin and the upper bandwidth row
@@ -436,7 +612,7 @@ row in ``signoff/pending``.
        gains.
      - ``phase_margin`` and ``bandwidth`` rows of the ``model`` bench, gain
        tests in ``tests/test_rtl.py`` and ``tests/test_loop_model.py``.
-   * - 44
+   * - R4
      - At the halved tracking gain the lead count of a 128-cycle lock window
        leaves 48 to 80 now and then with no slip, and ``locked`` fell for
        one window on the ramps at ss_hot.
@@ -445,7 +621,7 @@ row in ``signoff/pending``.
        windows (case 32).
      - Lock tests in ``tests/test_rtl.py`` and ``tests/test_sequencer.py``,
        and the ramps of the ``model`` bench.
-   * - 45
+   * - R5
      - A band hop on transistors delays the ring's phase, by 425 ps at the
        carry from band 31 to 32 at ff, -40 C and 1.89 V, because released
        plates take nanoseconds to reach ``vring``. The model's hop is
