@@ -564,3 +564,29 @@ ff_cold peaked at 202 ps against the 100 ps limit. Not fixed. The model bench
 must measure the delay and apply it at each hop, and the bank needs a smaller
 delay, for example plates held nearer the middle of the ring's swing or a
 switch that closes as slowly as a plate is released.
+
+Extracted detector offset of +5 ps
+----------------------------------
+
+The first extraction of the drawn detector put 6.6 fF of wiring on each latch
+output, where the schematic had estimated 1 fF, and 20 fF on the internal
+clock, where it had estimated 3 fF. The latch outputs matched within 0.07 fF,
+but the heavier clock line slowed the latch's clock edge, and the mean offset
+at tt moved to +5.0 ps with the clock driver of 32 and 16 um. The driver was
+trimmed to 28 and 14 um in the schematic and the layout script alike, which
+brought the extracted mean back to about zero at tt (-4.79 to +4.84 ps over
+30 mismatch samples in ``signoff run signoff/bbpd.toml`` of 14618f4). The
+estimated wire loads were then removed from the schematic.
+
+Detector offset differs between the two configurations
+------------------------------------------------------
+
+The analog configuration of the detector simulates the kit's clock buffers
+and flop of the ``bbpd`` bench from Magic extractions of their kit layout,
+while ``signoff/pll.toml`` simulates the same extracted detector behind the
+kit's schematic netlists of those cells. The reference edge that reaches the
+latch therefore differs a little, and the tt figures differ: -4.79 to +4.84 ps
+in the analog configuration against -6.22 to +3.74 ps in the pll
+configuration. Not changed, because both hold well inside 25 ps. The pll
+configuration's ``bbpd`` rows are labelled as on the extracted detector with
+schematic bench cells.
