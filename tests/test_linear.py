@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+import scipy.signal
 
 from model import linear
 from model import loop_model as lm
@@ -91,6 +92,133 @@ def test_integral_refuses_a_bad_spectrum():
         linear.integrate(f, np.ones(3), 1e2, 1e6)
     with pytest.raises(linear.LinearError):
         linear.integrate(f, np.array([1.0, float("nan"), 1.0]), 1e4, 1e6)
+    with pytest.raises(linear.LinearError):
+        linear.integrate([], [], 1e4, 1e6)
+    with pytest.raises(linear.LinearError):
+        linear.integrate(f, np.ones(3), 1e6, 1e4)
+    with pytest.raises(linear.LinearError):
+        linear.integrate(f, np.ones(3), 1e4, float("nan"))
+
+
+# LOOPS WITH CLOSED FORMS
+PERIOD = 1e-8
+
+
+def proportional_loop(product, delay=1, **noise):
+    """A loop whose detector gain of 1/s gives L = product z^-(D-1) / (z - 1)."""
+    return linear.Loop(PERIOD, product, 0.0, 1.0, delay=delay, **noise)
+
+
+@pytest.mark.parametrize("product", [0.1, 0.4, 1.2])
+@pytest.mark.parametrize("delay", [1, 2, 3])
+def test_margin_and_crossover_of_a_first_order_loop(product, delay):
+    # |L| = k / (2 sin(w T / 2)) crosses unity at w T = 2 asin(k / 2), where the phase is
+    # -90 deg - (D - 1/2) w T, so every further cycle of latency costs w T more
+    model = proportional_loop(product, delay)
+    crossing = 2 * math.asin(product / 2)
+    margin, crossover = model.margin(1.0)
+    assert crossover == pytest.approx(crossing / (2 * math.pi * PERIOD), rel=1e-6)
+    assert margin == pytest.approx(90 - math.degrees((delay - 0.5) * crossing), abs=1e-6)
+    assert model.bandwidth(1.0) == pytest.approx(product / (2 * math.pi * PERIOD), rel=1e-12)
+
+
+@pytest.mark.parametrize("product", [0.1, 0.5, 0.8])
+def test_closed_loop_bandwidth_of_a_first_order_loop(product):
+    # T = k / (z - 1 + k) is at half power where cos(w T) = (1 + (1 - k)^2 - 2 k^2) / (2 (1 - k))
+    model = proportional_loop(product)
+    pole = 1 - product
+    half_power = math.acos((1 + pole ** 2 - 2 * product ** 2) / (2 * pole)) / (2 * math.pi * PERIOD)
+    assert model.closed_loop_bandwidth(1.0) == pytest.approx(half_power, rel=1e-6)
+    assert model.gain_limit() == pytest.approx(2 / product, rel=1e-9)
+
+
+def test_doubling_the_gain_of_a_first_order_loop():
+    single, double = proportional_loop(0.1), proportional_loop(0.2)
+    assert double.margin(1.0)[1] / single.margin(1.0)[1] == pytest.approx(math.asin(0.1) / math.asin(0.05), rel=1e-6)
+    assert double.bandwidth(1.0) == pytest.approx(2 * single.bandwidth(1.0), rel=1e-12)
+    assert double.closed_loop_bandwidth(1.0) > 2 * single.closed_loop_bandwidth(1.0)
+    # Doubling the detector gain is the same loop
+    assert single.margin(2.0) == pytest.approx(double.margin(1.0), rel=1e-9)
+
+
+def test_open_loop_is_equation_3_27_with_the_settling():
+    model = linear.Loop(PERIOD, 0.19, 0.012, 4.4e-12, delay=2, settling=0.07)
+    gain = 2.8e11
+    f = np.geomspace(1e3, 0.5 / PERIOD, 50)
+    z1 = np.exp(-2j * np.pi * f * PERIOD)
+    equation = (gain * (0.19 + 0.012 / (1 - z1)) * 4.4e-12 * z1 ** 2 * (0.93 + 0.07 * z1) / (1 - z1))
+    # The polynomials lose (2 pi f T)^2 of their precision near the double pole at z = 1
+    found = linear.response(model.open_loop(gain), f)
+    assert np.allclose(found, equation, rtol=1e-6, atol=0)
+    sensitivity = linear.response(model.sensitivity(gain), f)
+    complementary = linear.response(model.complementary(gain), f)
+    assert np.allclose(sensitivity, 1 / (1 + equation), rtol=1e-6, atol=0)
+    assert np.allclose(complementary, equation / (1 + equation), rtol=1e-6, atol=0)
+
+
+def test_noise_of_a_first_order_loop_by_source():
+    # With T = k / (z - 1 + k) the sums of squares of the responses are k / (2 - k) through T
+    # and 2 / (2 - k) through S = 1 - T, so white reference jitter sigma leaves sigma^2 k / (2 - k)
+    # and a white shaper step s leaves s^2 2 / (2 - k) over the whole band
+    product, sigma, shaper = 0.5, 1e-12, 0.3
+    model = proportional_loop(product, reference=sigma, shaper=shaper)
+    found = model.jitter(1.0, 1.0, 0.5 / PERIOD)
+    assert found["reference"] == pytest.approx(sigma * math.sqrt(product / (2 - product)), rel=1e-4)
+    assert found["shaper"] == pytest.approx(shaper * math.sqrt(2 / (2 - product)), rel=1e-4)
+    assert set(found) == {"detector", "shaper", "reference"}
+
+
+def test_white_oscillator_noise_above_the_bandwidth_passes_whole():
+    # Two flat sources of unequal size, far above a 1.6 kHz loop, keep their own names and sizes
+    f = np.array([1e3, 1e10])
+    ring, dac = 4e-30, 1e-30
+    model = proportional_loop(1e-4, sources={"ring": (f, np.full(2, ring)), "dac": (f, np.full(2, dac))})
+    found = model.jitter(1.0, 1e6, 50e6)
+    assert found["ring"] == pytest.approx(math.sqrt(ring * 49e6), rel=1e-3)
+    assert found["dac"] == pytest.approx(math.sqrt(dac * 49e6), rel=1e-3)
+
+
+def test_solved_gain_of_a_first_order_loop_with_quantisation_alone():
+    # sigma^2 = (1 - 2/pi) / K^2 * k / (2 - k) with K = sqrt(2/pi) / sigma and k = K Kp step
+    # has the one root k = 4 / pi
+    step = 1e-12
+    model = linear.Loop(PERIOD, 1.0, 0.0, step, delay=1)
+    sigma, gain = model.solve()
+    assert gain * step == pytest.approx(4 / math.pi, rel=1e-4)
+    assert gain == pytest.approx(linear.detector_gain(sigma), rel=1e-12)
+
+
+def test_a_loop_past_its_limits_gives_no_figure():
+    # Beyond k = 2 the loop gain stays above unity up to half the rate, and at k = 1 the closed loop
+    # is still at unity there
+    with pytest.raises(linear.LinearError):
+        proportional_loop(3.0).margin(1.0)
+    with pytest.raises(linear.LinearError):
+        proportional_loop(1.0).closed_loop_bandwidth(1.0)
+    assert not proportional_loop(3.0).stable(1.0)
+
+
+def test_a_garbled_loop_is_refused():
+    f = np.array([1e3, 1e6, 1e9])
+    good = dict(period=PERIOD, proportional=0.19, integral=0.012, code_step=4.4e-12)
+    for name, bad in (("period", 0.0), ("period", -PERIOD), ("code_step", float("nan")), ("proportional", -0.19),
+                      ("integral", float("inf")), ("reference", -1e-12), ("shaper", float("nan")), ("delay", 0),
+                      ("delay", 2.0), ("settling", 1.5), ("settling", -0.1)):
+        with pytest.raises(linear.LinearError):
+            linear.Loop(**dict(good, **{name: bad}))
+    with pytest.raises(linear.LinearError):
+        linear.Loop(**dict(good, proportional=0.0, integral=0.0))
+    for frequency, density in ((f, np.array([1.0, float("nan"), 1.0])), (f, -np.ones(3)), (f[::-1], np.ones(3)),
+                               (f, np.ones(2)), (np.array([]), np.array([]))):
+        with pytest.raises(linear.LinearError):
+            linear.Loop(**good, sources={"ring": (frequency, density)})
+    model = linear.Loop(**good, sources={"ring": (f, np.ones(3) * 1e-30)})
+    for gain in (0.0, -2.8e11, float("nan")):
+        with pytest.raises(linear.LinearError):
+            model.margin(gain)
+    for low, high in ((1e4, 1e8), (0.0, 1e6), (1e6, 1e4), (1e4, float("nan"))):
+        with pytest.raises(linear.LinearError):
+            model.jitter(2.8e11, low, high)
 
 
 # LOOP AGAINST THE TIME-DOMAIN MODEL'S LINEARISATION
@@ -160,6 +288,10 @@ def test_disturbance_of_a_white_walk_is_white_with_its_variance():
     model = linear.Loop(period, 0.1, 0.01, 1e-15, oscillator=(f, sigma ** 2 / (2 * math.pi ** 2 * period) / f ** 2))
     steps = model.disturbance(1 << 16, 3)
     assert np.std(steps) == pytest.approx(sigma, rel=0.02)
+    # One-sided, a white step of sigma is 2 sigma^2 T flat up to half the rate
+    f, density = scipy.signal.welch(steps, fs=1 / period, nperseg=1 << 10)
+    assert np.mean(density[1:-1]) == pytest.approx(2 * sigma ** 2 * period, rel=0.03)
+    assert np.mean(density[1:100]) == pytest.approx(np.mean(density[-100:-1]), rel=0.1)
     assert abs(np.corrcoef(steps[1:], steps[:-1])[0, 1]) < 0.02
     assert np.array_equal(steps, model.disturbance(1 << 16, 3))
     assert not np.array_equal(steps, model.disturbance(1 << 16, 4))
@@ -179,10 +311,10 @@ def test_disturbance_of_a_flicker_spectrum_keeps_its_shape():
     f = np.array([1e2, 1e10])
     model = linear.Loop(period, 0.1, 0.01, 1e-15, oscillator=(f, 1e-20 / f ** 3))
     steps = model.disturbance(1 << 16, 1)
-    density = np.abs(np.fft.rfft(steps)[1:]) ** 2
-    bins = np.arange(1, density.size + 1)
-    low, high = np.mean(density[(bins >= 64) & (bins < 128)]), np.mean(density[(bins >= 640) & (bins < 1280)])
-    assert 10 * np.log10(low / high) == pytest.approx(10, abs=1.5)
+    f, density = scipy.signal.welch(steps, fs=1 / period, nperseg=1 << 12)
+    low = np.mean(density[(f >= 0.1e6) & (f < 0.2e6)])
+    high = np.mean(density[(f >= 1e6) & (f < 2e6)])
+    assert 10 * np.log10(low / high) == pytest.approx(10, abs=1.0)
 
 
 def test_disturbance_refuses_too_few_cycles():
@@ -195,11 +327,12 @@ def test_disturbance_refuses_too_few_cycles():
 def test_stability_limit_of_a_proportional_loop():
     # 1 + g z^-D / (1 - z^-1) = 0 meets the unit circle at g = 2 sin(pi / (2 (2D - 1)));
     # equation 3.29's pi / (2D) lies below it, on the safe side.
-    for delay in (2, 3, 4):
+    for delay in (1, 2, 3, 4):
         limit = 2 * math.sin(math.pi / (2 * (2 * delay - 1)))
         model = linear.Loop(1e-8, 1.0, 0.0, 1.0, delay=delay)
         assert model.stable(0.98 * limit)
         assert not model.stable(1.02 * limit)
+        assert model.gain_limit() == pytest.approx(limit, rel=1e-9)
         assert math.pi / (2 * delay) < limit
 
 
@@ -219,7 +352,7 @@ def test_case_3_jitter_parameter_and_latency():
 
     published.delay = 1
     model = published.loop()
-    loop_gain = model.open_loop(gain * radians, f)
+    loop_gain = linear.response(model.open_loop(gain * radians), f)
     assert model.stable(gain * radians)
     assert np.max(np.abs(loop_gain / (1 + loop_gain))) < 10 ** (1 / 20)
     assert model.bandwidth(gain * radians) == pytest.approx(published.bandwidth(gain), rel=1e-9)
