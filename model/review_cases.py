@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from . import linear
 from . import loop_model as lm
 from .oscillator import Oscillator
 
@@ -179,7 +180,10 @@ def noisy_loop(parameters):
     loop.run(SIGMA_WARMUP)
     trace = loop.run(SIGMA_CYCLES)
     sigma = float(np.sqrt(np.mean((trace.error + parameters.offset) ** 2)))
-    return sigma, lm.linear_loop(parameters, sigma)
+    gain = linear.detector_gain(sigma)
+    model = linear.from_parameters(parameters)
+    margin, crossover = model.margin(gain)
+    return sigma, lm.Linear(gain, model.bandwidth(gain), model.closed_loop_bandwidth(gain), crossover, margin)
 
 
 def case_gain_scaling():
