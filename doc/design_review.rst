@@ -7,7 +7,8 @@ show. A second reading of the plan and the specification added cases 13 to 16.
 The first transistor loop, which did not lock, was reviewed in the same way
 and gave cases 17 to 26. The landing of the whole controller, the model and
 the transistor loop at every corner gave cases 27 to 40. Cases 41 to 45 came
-from our own runs while the loop and the model were repaired. The table keeps
+from our own runs while the loop and the model were repaired, and case 48
+from a later reading of the landed model. The table keeps
 each failing case, its severity, the fix taken (or the reason for none) and the
 run or test that covers it. "Not built yet" marks a test that
 belongs to a part of the design that does not exist yet; each such part has a
@@ -455,3 +456,22 @@ row in ``signoff/pending``.
      - Not fixed. The model bench must measure the delay and apply it at a
        hop, and the bank needs a smaller delay.
      - Not built yet (``hop-phase-delay`` in ``signoff/pending``).
+   * - 48
+     - ``scipy`` and ``control`` were installed but imported nowhere. The
+       linear loop's margin, bandwidth, noise transfer functions, root
+       finding and integrals were written by hand, while the specification
+       asks for the model in NumPy, SciPy, Numba and control.
+     - Departs from the specification's model
+     - The linear loop is built from discrete-time transfer functions of
+       ``control`` (one reference period a sample, latency as z^-D) and takes
+       margin, crossover, closed-loop bandwidth and the noise transfer
+       functions from them. SciPy finds the detector gain's fixed point and
+       the stability limit, and integrates the error variance and the
+       jitter. The figures at tt are reproduced on the same inputs (model
+       notes).
+     - ``tests/test_linear.py``: first-order loops with closed forms for
+       margin, crossover, closed-loop bandwidth, noise by source and the
+       solved gain, one more cycle of latency, doubled gains, a white
+       spectrum's integral, and garbled loops that must fail.
+       ``tests/test_requirements.py``: every package that
+       ``requirements.txt`` installs is imported.

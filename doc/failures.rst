@@ -88,8 +88,9 @@ Phase margin off by 360 degrees
 -------------------------------
 
 The linear model's phase margin jumped by 360 deg when the low-frequency phase
-sat just past -180 deg. The unwrapped phase is now anchored at its lowest
-frequency.
+sat just past -180 deg. The unwrapped phase was then anchored at its lowest
+frequency. The margin now comes from python-control's stability margins,
+which take the phase at the crossing modulo 360 deg.
 
 Transistor loop does not lock at typical
 ----------------------------------------

@@ -187,24 +187,106 @@ Linear loop
 
 ``model/linear.py`` is the sampled loop of equation 3.27 in Mixed-Signal
 Circuit Design Driven by Analysis: ADCs, Comparators, and PLLs (H. Xu, UCLA
-doctoral dissertation, 2018), section 3.6, in edge time. It takes the
-tracking gains (0.1875 and 0.0117 code a decision), the measured DAC gain, the
-measured latency D, and the code delay as a share of a cycle in which the old
-code still acts. The detector gain is sqrt(2/pi)/sigma (equation 3.5), and
-sigma is solved so that it equals the rms error that the loop's noise gives
-at the detector with that gain (equation 3.22 in the sampled loop). The noise
+doctoral dissertation, 2018), section 3.6, in edge time. It is built from
+discrete-time transfer functions of python-control (``control.tf``) whose
+sample time is one reference period, and the open loop L is the product of
+the blocks below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Transfer function
+     - Taken from
+   * - Detector
+     - K (1/s)
+     - sqrt(2/pi)/sigma (equation 3.5), solved or measured
+   * - PI filter, tracking gear
+     - Kp + Ki / (1 - z^-1), codes a decision
+     - ``GAIN_P`` and ``GAIN_I`` (0.1875 and 0.0117 code)
+   * - Latency
+     - z^-D
+     - the measured decision time
+   * - Code settling
+     - (1 - s) + s z^-1
+     - the measured code delay as a share s of a cycle
+   * - DCO
+     - c / (1 - z^-1)
+     - the measured DAC gain, as the divided edge's movement c a cycle for one
+       code
+
+The closed-loop functions come from ``control.feedback``. T = L/(1 + L)
+carries the detector's quantisation and the reference to the output, and
+S = 1/(1 + L) carries the oscillator's noise and the noise shaper. The
+stability limit is the detector gain at which the largest pole of T reaches
+the unit circle, found with ``scipy.optimize.brentq``.
+
+The detector gain is solved so that sigma equals the rms error that the
+loop's noise gives at the detector with that gain (equation 3.22 in the
+sampled loop), by brentq on log sigma below the stability limit. The noise
 there is the oscillator's, folded into the sampled error, the detector's
 quantisation (variance 1 - 2/pi, equation 3.6), the noise shaper (0.29 code
-rms as a frequency step) and the reference. Only gains below the stability
-limit are searched.
+rms as a frequency step) and the reference. Its variance is integrated with
+Simpson's rule over 4000 points up to half the reference rate.
 
 - The bandwidth is the proportional path's unity gain, f_PLL of equation
-  3.16, as in ``loop_model.linear_loop``.
-- The phase margin is read where the open-loop gain crosses unity.
+  3.16, which the loop gains are designed to, as in
+  ``loop_model.linear_loop``. The bandwidth rows are judged on it.
+- The phase margin and the crossover come from ``control.stability_margins``
+  of L.
+- The closed-loop bandwidth is the first frequency at which T falls 3 dB
+  below its DC gain. ``control.bandwidth`` of python-control 0.10.1
+  evaluates a discrete-time system at z = j omega, so the module brackets the
+  crossing on the unit circle and refines it with brentq. The bench does not
+  print it.
 - Jitter is the output's rms edge jitter from 10 kHz to 50 MHz by source
   (ring, DAC, bias, detector, noise shaper, and a crystal floor of
-  -150 dBc/Hz on the 100 MHz reference). Divider, detector and buffer noise
-  are not included. Jitter is an estimate.
+  -150 dBc/Hz on the 100 MHz reference), integrated with
+  ``scipy.integrate.quad_vec`` in log frequency with the noise tables'
+  frequencies as breakpoints. Divider, detector and buffer noise are not
+  included. Jitter is an estimate.
+
+The polynomials of L lose precision near its double pole at z = 1. Their
+relative error is about the machine precision over (2 pi f T)^2, some 6e-8 at
+1 kHz and 6e-10 at 10 kHz, where the jitter band starts.
+
+We ran the ``model`` bench once at tt with the earlier, hand-written linear
+part (``signoff sim signoff/pll.toml model --corner tt`` on commit 2c7a0d8,
+schematic, 303 s wall and 582 s CPU), kept the inputs that it handed to
+``linear.from_parameters``, and evaluated the new part on the same inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Hand-written
+     - On control and SciPy
+   * - Detector rms (ps), solved gain (1/ps)
+     - 2.8859, 0.27648
+     - 2.8859, 0.27648
+   * - Phase margin (deg), crossover (MHz) at the solved gain
+     - 54.197, 3.8443
+     - 54.197, 3.8443
+   * - Same at the measured gain (0.2739 1/ps)
+     - 54.268, 3.8106
+     - 54.268, 3.8106
+   * - Bandwidth, f_PLL (MHz)
+     - 3.615
+     - 3.615
+   * - Jitter by source: ring, DAC, bias, detector, shaper, reference (ps)
+     - 1.807, 1.150, 0.516, 1.010, 1.404, 0.236
+     - 1.807, 1.150, 0.516, 1.010, 1.404, 0.236
+   * - Jitter, total (ps, estimate)
+     - 2.811
+     - 2.811
+   * - Closed-loop bandwidth at the solved gain (MHz)
+     - not computed
+     - 7.65
+
+The figures agree to the digits shown. The closed loop peaks by 1.9 dB near
+2 MHz and falls 3 dB below its DC gain only at 7.65 MHz, about twice f_PLL.
+On a -3 dB definition the bandwidth at tt would be over the specification's
+5 MHz.
 
 The same code accepts a loop in the thesis's own parameters. A test
 reproduces the jitter parameter of case 3 in section 3.7.3 (0.52e-3 to
