@@ -473,13 +473,24 @@ row in ``signoff/pending``.
        uses.
      - Not built yet (``model-cache`` in ``signoff/pending``).
    * - 48
-     - SciPy and control were installed and imported nowhere, and the linear
-       loop's margin, bandwidth, noise transfer functions, root finding and
-       integrals were written by hand.
+     - ``scipy`` and ``control`` were installed but imported nowhere. The
+       linear loop's margin, bandwidth, noise transfer functions, root
+       finding and integrals were written by hand, while the specification
+       asks for the model in NumPy, SciPy, Numba and control.
      - Departs from the specification's model
-     - The linear part is built on control's discrete-time transfer
-       functions, with SciPy where it solves and integrates.
-     - Not built yet (``linear-on-control`` in ``signoff/pending``).
+     - The linear loop is built from discrete-time transfer functions of
+       ``control`` (one reference period a sample, latency as z^-D) and takes
+       margin, crossover, closed-loop bandwidth and the noise transfer
+       functions from them. SciPy finds the detector gain's fixed point and
+       the stability limit, and integrates the error variance and the
+       jitter. The figures at tt are reproduced on the same inputs (model
+       notes).
+     - ``tests/test_linear.py``: first-order loops with closed forms for
+       margin, crossover, closed-loop bandwidth, noise by source and the
+       solved gain, one more cycle of latency, doubled gains, a white
+       spectrum's integral, and garbled loops that must fail.
+       ``tests/test_requirements.py``: every package that
+       ``requirements.txt`` installs is imported.
    * - 49
      - The README gave the figures of a run before the detector was drawn,
        and CI took 74, 68 and 83 minutes on three landings, over the 70
@@ -630,4 +641,6 @@ repaired, and are kept apart from the review's numbering.
        in the time-domain model at ff_cold)
      - Not fixed. The model bench must measure the delay and apply it at a
        hop, and the bank needs a smaller delay.
-     - Not built yet (``hop-phase-delay`` in ``signoff/pending``).
+     - The ``model`` bench measures the lag of band changes at its corner
+       and applies a fit of it at every hop. Cases 41 and 44 replace this
+       with the tracking bank and hops measured as met (not built yet).
