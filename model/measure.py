@@ -167,20 +167,55 @@ def window_frequencies(edges, start, stop, window):
     return np.array(found)
 
 
-def fitted_frequency(edges, start, stop):
+def fitted_frequency(edges, start, stop, pattern=1):
     """Frequency from a least-squares line of edge time against edge count, over the edges in [start, stop).
 
     The fit weighs every edge, where a count over the first and last edge rests on
-    those two alone and on how the window cuts the divider's pattern.
+    those two alone and on how the window cuts the divider's pattern. With pattern
+    above 1 the fit also takes out a shape that repeats every pattern edges.
     """
+    _whole_pattern(pattern)
     edges = np.asarray(edges, dtype=float)
     if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
         raise MeasureError("edge times must be finite and increasing")
-    inside = edges[(edges >= start) & (edges < stop)]
+    inside = (edges >= start) & (edges < stop)
+    if pattern > 1:
+        return float(1 / pattern_lines(edges, [inside], pattern)[0][0])
+    inside = edges[inside]
     if inside.size < 3:
         raise MeasureError(f"{inside.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, three or more are needed")
     period = np.polyfit(np.arange(inside.size), inside, 1)[0]
     return float(1 / period)
+
+
+def _whole_pattern(pattern):
+    if isinstance(pattern, bool) or not isinstance(pattern, (int, np.integer)) or pattern < 1:
+        raise MeasureError(f"pattern {pattern!r} is not a whole number of edges")
+
+
+def pattern_lines(edges, windows, pattern):
+    """A straight line of edge time against edge count over each window, fitted with one shape that repeats every pattern edges.
+
+    windows holds one mask of the edges a line; edge counts run from the first
+    edge, so the shape keeps its place across windows. Returns each line's
+    period and its time at count zero.
+    """
+    _whole_pattern(pattern)
+    count = np.arange(edges.size)
+    inside = np.zeros(edges.size, dtype=bool)
+    columns = []
+    for mask in windows:
+        if np.count_nonzero(mask) < 3 or np.any(mask & inside):
+            raise MeasureError("each line needs three edges or more, and no edge of another line")
+        inside |= mask
+        columns += [mask.astype(float), np.where(mask, count, 0).astype(float)]
+    rows = count[inside]
+    matrix = np.column_stack([column[inside] for column in columns]
+                             + [(rows % pattern == slot).astype(float) - 1 / pattern for slot in range(1, pattern)])
+    if matrix.shape[0] <= matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError(f"{matrix.shape[0]} edges cannot part {len(windows)} lines from a {pattern}-edge pattern")
+    solution, *_ = np.linalg.lstsq(matrix, edges[inside], rcond=None)
+    return [(float(solution[2 * index + 1]), float(solution[2 * index])) for index in range(len(windows))]
 
 
 def window_fits(edges, start, stop, window):
@@ -248,14 +283,16 @@ def predicted_edge(edges, at, fitted):
     return float(first + count * period), float(period)
 
 
-def step_delay(edges, at, before, settled, stop):
+def step_delay(edges, at, before, settled, stop, pattern=1):
     """Equivalent delay of a frequency step applied at the time at, from rising edge times.
 
     Straight lines of edge time against edge count are fitted over [before, at) and
     [settled, stop]. The delay is the phase that the settled line has lost against an
     instant step at the time at, over the frequency change, so a first-order response
-    of time constant tau gives tau.
+    of time constant tau gives tau. With pattern above 1 both lines are fitted with
+    one shape that repeats every pattern edges.
     """
+    _whole_pattern(pattern)
     edges = np.asarray(edges, dtype=float)
     if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
         raise MeasureError("edge times must be finite and increasing")
@@ -264,8 +301,11 @@ def step_delay(edges, at, before, settled, stop):
     last = (edges >= settled) & (edges <= stop)
     if first.sum() < 3 or last.sum() < 3:
         raise MeasureError("three edges or more are needed before the step and after it has settled")
-    period_before, start_before = np.polyfit(count[first], edges[first], 1)
-    period_after, start_after = np.polyfit(count[last], edges[last], 1)
+    if pattern > 1:
+        (period_before, start_before), (period_after, start_after) = pattern_lines(edges, [first, last], pattern)
+    else:
+        period_before, start_before = np.polyfit(count[first], edges[first], 1)
+        period_after, start_after = np.polyfit(count[last], edges[last], 1)
     f_before, f_after = 1 / period_before, 1 / period_after
     if abs(f_after / f_before - 1) < 1e-5:
         raise MeasureError("the frequency did not step")

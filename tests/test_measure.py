@@ -265,3 +265,40 @@ def test_window_fits_need_a_window_and_edges_in_it():
         measure.window_fits(1e-9 * np.arange(10), 0.0, 5e-9, 30e-9)
     with pytest.raises(measure.MeasureError):
         measure.window_fits(np.array([0.0, 1e-9, 2e-9]), 0.0, 60e-9, 30e-9)
+
+
+# DIVIDER PATTERN
+def patterned(edges, shape):
+    """Edges moved by a shape that repeats every len(shape) edges, counted from the first."""
+    return edges + np.asarray(shape)[np.arange(edges.size) % len(shape)]
+
+
+SHAPE = 1e-12 * np.array([1.0, 0.4, 0.3, -0.3, -0.1, -0.3, 0.4, -1.0, -1.0, 0.6])   # the divider's at ff_cold
+
+
+def test_a_pattern_fit_takes_out_the_divider_shape():
+    edges = patterned(1e-9 * np.arange(100) + 0.13e-9, SHAPE)
+    # 16 ns windows cut the shape and read tens of ppm off, where the pattern fit reads none
+    assert abs(measure.fitted_frequency(edges, 10.5e-9, 26.5e-9) / 1e9 - 1) > 5e-6
+    assert measure.fitted_frequency(edges, 10.5e-9, 26.5e-9, pattern=10) == pytest.approx(1e9, rel=1e-9)
+    assert measure.fitted_frequency(edges, 10.5e-9, 30.5e-9, pattern=10) == pytest.approx(1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("f0, f1", [(1.0e9, 1.007e9), (1.007e9, 1.0e9)])
+def test_step_delay_with_a_divider_pattern(f0, f1):
+    at, tau = 40e-9, 0.6e-9
+    edges = patterned(stepped_edges(f0, f1, at, tau), SHAPE)
+    found = measure.step_delay(edges, at, at - 20e-9, at + 30e-9, at + 50e-9, pattern=10)
+    assert found == pytest.approx(tau, abs=0.01e-9)
+    plain = measure.step_delay(edges, at, at - 16e-9, at + 30e-9, at + 46e-9)
+    assert abs(plain - tau) > 0.05e-9
+
+
+def test_a_pattern_fit_needs_more_edges_than_unknowns():
+    edges = 1e-9 * np.arange(100)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(edges, 10e-9, 19.5e-9, pattern=10)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(edges, 10e-9, 40e-9, pattern=0)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(np.where(edges > 50e-9, np.nan, edges), 10e-9, 40e-9, pattern=10)
