@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -781,6 +782,8 @@ def main():
         progress.close()
     report(setting, presets, result, show, behavioural)
     print(f"wall_time_s = {time.monotonic() - clock:.0f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_time_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f}")
 
 
 def verdict_edges(t, ref_clk, vdd):

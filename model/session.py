@@ -1,5 +1,8 @@
+import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 from . import raw
@@ -15,6 +18,61 @@ class SessionError(RuntimeError):
     pass
 
 
+# CPU LEDGER
+class Ledger:
+    """CPU time of each simulator run of this process, by run name, in the order the runs ended."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.runs = []            # (name, simulated s or None, CPU s, wall s)
+
+    def add(self, name, simulated, cpu, wall):
+        with self.lock:
+            self.runs.append((name, simulated, cpu, wall))
+
+    def lines(self):
+        with self.lock:
+            runs = list(self.runs)
+        found = []
+        for name, simulated, cpu, wall in runs:
+            span = f"{simulated * 1e9:8.1f} ns simulated, " if simulated is not None else " " * 24
+            found.append(f"{name:<24}{span}{cpu:7.1f} s CPU, {wall:7.1f} s wall")
+        return found
+
+    def total(self):
+        with self.lock:
+            return sum(cpu for _, _, cpu, _ in self.runs)
+
+
+LEDGER = Ledger()
+
+
+def reap(process, timeout):
+    """Wait for a child to end, killing it after timeout seconds, and return its exit code and CPU time, s."""
+    end = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > end:
+            process.kill()
+            pid, status, usage = os.wait4(process.pid, 0)
+            break
+        time.sleep(0.02)
+    # The child is reaped here, so Popen must be told its exit code
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_batch(command, folder, log, name, timeout=None):
+    """Run a batch simulator to its end with its output into log, enter its CPU time in the ledger, and return its exit code."""
+    clock = time.monotonic()
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    code, cpu = reap(process, timeout if timeout is not None else float("inf"))
+    LEDGER.add(name, None, cpu, time.monotonic() - clock)
+    return code
+
+
 class Session:
     """An ngspice on a pipe, so that one transient can stop, be altered and resume.
 
@@ -26,6 +84,8 @@ class Session:
         self.folder = Path(folder)
         self.name = Path(deck).stem
         self.log = open(self.folder / log_name, "w")
+        self.clock = time.monotonic()
+        self.cpu = float("nan")   # s, once closed
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.started = False
@@ -135,13 +195,18 @@ class Session:
 
     def close(self):
         if self.process.poll() is None:
+            simulated = None
+            try:
+                simulated = self.now() if self.started else None
+            except SessionError:
+                pass
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
-                self.process.wait(60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
+            except BrokenPipeError:
+                pass
+            _, self.cpu = reap(self.process, 60)
+            LEDGER.add(self.name, simulated, self.cpu, time.monotonic() - self.clock)
         self.log.close()
 
     def __enter__(self):

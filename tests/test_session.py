@@ -1,9 +1,11 @@
 import shutil
+import subprocess
+import time
 
 import numpy as np
 import pytest
 
-from model.session import Session, SessionError, last_events
+from model.session import LEDGER, Ledger, Session, SessionError, last_events, reap, run_batch
 
 from conftest import CASES
 
@@ -110,3 +112,40 @@ def test_pauses_start_with_the_transient(folder):
     # The first pause waits for FIRST_PAUSE points, and the rest come a span apart
     assert len(seen) >= 5 and seen[-1] < 30e-9
     assert np.diff(seen) == pytest.approx(2e-9, rel=0.2)
+
+
+# CPU LEDGER
+def test_a_session_enters_its_simulated_time_and_cpu(folder):
+    before = len(LEDGER.runs)
+    _, end = rc_run(folder)
+    name, simulated, cpu, wall = LEDGER.runs[before]
+    assert name == "pause_rc" and simulated == pytest.approx(end)
+    assert 0 < cpu < 60 and 0 < wall < 60
+
+
+def test_a_batch_run_enters_its_cpu_and_exit_code(folder):
+    before = len(LEDGER.runs)
+    (folder / "batch.spice").write_text((CASES / "pause_rc.spice").read_text().replace(".end", ".tran 7p 60n\n.control\nrun\n.endc\n.end"))
+    with open(folder / "batch.log", "w") as log:
+        assert run_batch(["ngspice", "-b", "batch.spice"], folder, log, "batch") == 0
+    with open(folder / "missing.log", "w") as log:
+        assert run_batch(["ngspice", "-b", "missing.spice"], folder, log, "missing") != 0
+    assert [run[0] for run in LEDGER.runs[before:]] == ["batch", "missing"]
+    assert LEDGER.runs[before][2] > 0
+
+
+def test_reap_kills_a_run_past_its_time():
+    process = subprocess.Popen(["sleep", "30"])
+    clock = time.monotonic()
+    code, cpu = reap(process, 0.2)
+    assert code < 0 and time.monotonic() - clock < 5 and cpu < 1
+    assert process.returncode == code
+
+
+def test_ledger_lines_and_total():
+    ledger = Ledger()
+    ledger.add("chain", 270e-9, 51.25, 51.3)
+    ledger.add("decision", None, 11.7, 11.75)
+    assert ledger.lines() == ["chain                      270.0 ns simulated,    51.2 s CPU,    51.3 s wall",
+                              "decision                                           11.7 s CPU,    11.8 s wall"]
+    assert ledger.total() == pytest.approx(62.95)
