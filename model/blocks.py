@@ -1,57 +1,52 @@
 import re
-import subprocess
 import threading
+from concurrent.futures import Future
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import loop, measure, noise, oscillator, raw
-from .session import Session
+from .session import Session, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_STEP = loop.MAX_STEP
 
 # BAND TABLE
-# A band change that opens a plate leaves it charging through its keeper for
-# over a hundred ns, while closing a switch settles at once. The table therefore
-# closes one more bank bit at a time, and a large code change waits out the
-# bias line's tail.
+# Every ring transient starts from the operating point with the bias on. The
+# ring is running within a few ns, but its frequency is still 260 ppm high
+# 50 ns in and comes within about 20 ppm at 80 ns.
 CHAIN = (0, 1, 3, 7, 15, 31, 63)
 LOW_CODE, HIGH_CODE = 64, 192
+RING_START = 50e-9            # the chain feeds a fit that misses by thousands of ppm
+RING_SETTLE = 80e-9
 CLOSE_SETTLE = 12e-9
 CODE_SETTLE = 30e-9
-OPEN_SETTLE = 150e-9
 GAIN_SETTLE = 30e-9
 SPAN = 8e-9
 MIN_EDGES = 6                 # slow bands at the slow corner get a longer span
 MAX_SPAN = 64e-9
-RING_START = 50e-9            # from the operating point with the bias on
 GAIN_CODES = 16               # either side of the lock code
 LOCAL_MARGIN = 1              # bands beyond the lock bands of all temperatures measured outright
-LOCAL_OPEN_SETTLE = 100e-9    # the widest plate, opened, takes about 80 ns to come within 0.05 permil
-LOCAL_SPAN = 32e-9            # the divider's pattern scatters a window by about 0.1 permil at this span
+GAIN_SPAN = 20e-9             # two divider periods at the lock band
+LOCAL_SPAN = 20e-9
+PATTERN = loop.RATIO          # the divider's load repeats every RATIO ring edges, and each fit takes it out
 
-# START-UP
-ENABLE_AT = 2e-9
-START_WINDOW = 10e-9
-START_TOLERANCE = 1e-3
-START_CHUNK = 50e-9
-START_QUIET = 100e-9          # settled when the frequency holds within START_STILL this long
-START_STILL = 2e-4
-STILL_WINDOW = 50e-9          # over windows long enough to average the divider's pattern out
-START_LIMIT = 1.5e-6
+# A plate let go charges through its holder, about 0.56 ns a unit, and the
+# frequency comes within 50 ppm after about 6.5 time constants of the widest
+# plate opened (bit 3 in 20 to 30 ns at ff_cold, bits 4 and 5 of 63 to 12 in
+# about 125 ns at tt). Closing a switch settles at once.
+OPEN_SETTLE = 3.6e-9          # a unit of the widest bit opened
 
 # IMPULSE SENSITIVITY
 KICK_CHARGE = 12e-15          # half and double agree; at 24 fC one kick at ss_hot made n1 cross twice
 KICK_EDGE = 5e-12
 KICK_TOP = 10e-12
 KICKS = 36
-FIRST_KICK = 60e-9
+KICK_LEAD = 20e-9             # settled ring before the first kick, for the node lags and bias points
 KICK_SPACING = 4.618e-9       # 4 + golden share of a 1 ns period, so the kicks spread over the cycle
 KICK_QUIET = 2.5e-9
-FIT_FROM = 40e-9
-DRIFT_DEGREE = 4              # the ring is still settling from its operating point while it is kicked
+DRIFT_DEGREE = 4              # the ring's slow drift while it is kicked
 BIAS_POINTS = 8
 HARMONICS = 7
 
@@ -82,8 +77,8 @@ def head(title, setting, temperature):
          for bit, value in enumerate(loop.RATIO_BITS[loop.RATIO])]
 
 
-def ring_deck(setting, temperature, band, code, enabled, extra=()):
-    """Bias, DAC and ring loaded by the divider and the output buffer, as in the core."""
+def ring_deck(setting, temperature, band, code, extra=()):
+    """Bias, DAC and ring loaded by the divider and the output buffer, as in the core, from the bias's operating point."""
     vdd = float(setting["vdd"])
     lines = head("ring, DAC and bias", setting, temperature) + [".options klu", ".option method=trap"]
     # Gates are driven through 1 kohm, which gives edges of tens of ps as a kit buffer would
@@ -92,7 +87,7 @@ def ring_deck(setting, temperature, band, code, enabled, extra=()):
     for bit in range(6):
         lines += [f"vb{bit} b{bit}_source 0 dc {loop.level(band >> bit & 1, vdd)}", f"rb{bit} b{bit}_source b{bit} 1k"]
     lines += [
-        f"ven en_source 0 dc {vdd if enabled else 0}",
+        f"ven en_source 0 dc {vdd}",
         "ren en_source en 1k",
         "xbias en pbias pcas vdda 0 bias_gen",
         "xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
@@ -109,6 +104,14 @@ def ring_deck(setting, temperature, band, code, enabled, extra=()):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def band_settle(old, new):
+    """Wait after a change from band old to band new before a frequency window."""
+    opened = old & ~new
+    if not opened:
+        return CLOSE_SETTLE
+    return max(CLOSE_SETTLE, OPEN_SETTLE * (1 << (opened.bit_length() - 1)))
 
 
 class Bench:
@@ -141,43 +144,42 @@ class Bench:
                 return float(measure.window_frequencies(edges, start, start + span, span)[0])
             span *= 2
 
+    def fitted(self, band, code, settle, span=LOCAL_SPAN):
+        """Frequency fitted to the edges over span after settle."""
+        self.set(band, code)
+        start = self.session.now() + settle
+        self.session.run_to(start + span)
+        return measure.fitted_frequency(self.edges(), start, start + span, PATTERN)
 
+
+def walk(bench, bands, code, span=LOCAL_SPAN):
+    """Frequency of each band at code, visiting next the band that settles soonest."""
+    found = {}
+    left = sorted(set(bands))
+    while left:
+        band = min(left, key=lambda other: (band_settle(bench.band, other), other))
+        settle = band_settle(bench.band, band)
+        if bench.code != code:
+            settle = max(settle, CODE_SETTLE)
+        found[band] = bench.fitted(band, code, settle, span)
+        left.remove(band)
+    return found
+
+
+# BANK FIT
 @dataclass
-class Table:
-    temperature: float
-    points: dict = field(default_factory=dict)     # (band, code): Hz
-    startup: float = float("nan")                  # s from the enable to 0.1 %
-    check: float = float("nan")                    # measured over fitted frequency, less one, in the lock band
-    lock_band: int = -1
-    lock_code: int = -1
-    gain: float = float("nan")                     # Hz a code near the lock code
-    lock_frequency: float = float("nan")
-    code_delay: float = float("nan")               # equivalent delay of a code change, s
-    local: dict = field(default_factory=dict)      # band: Hz at local_code, about the lock band
-    local_code: int = -1
-    simulated: float = 0.0
+class Fit:
+    low: np.ndarray               # Hz at code 0, every band
+    high: np.ndarray              # Hz at code 255
+    weights: np.ndarray
+    residue: float
 
+    def frequency(self, band, code):
+        return self.low[band] + (self.high[band] - self.low[band]) * code / oscillator.CODE_MAX
 
-def startup(session, vdd):
-    """Run from the bias enable until the frequency holds still, and return the settling time to 0.1 %."""
-    session.command(f"alter ven dc = {vdd}")
-    while True:
-        now = session.run_to(session.now() + START_CHUNK)
-        wave = session.vectors(["v(clk_out)", "v(en)"])
-        enable = measure.crossings(wave["time"], wave["v(en)"], vdd / 2)
-        if enable.size != 1:
-            raise BlockError(f"the enable rose {enable.size} times")
-        edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2)
-        quiet_from = now - START_QUIET
-        if quiet_from > enable[0]:
-            try:
-                windows = measure.window_frequencies(edges, quiet_from, now, STILL_WINDOW)
-            except measure.MeasureError:
-                windows = None          # not running yet
-            if windows is not None and np.ptp(windows) / windows[-1] < START_STILL:
-                return measure.settling_time(edges, enable[0], START_WINDOW, START_TOLERANCE)
-        if now > START_LIMIT:
-            raise BlockError(f"the ring had not settled {START_LIMIT * 1e6:.1f} us after the enable")
+    def share(self, band):
+        """Rise from code 0 to 255 as a share of the code-0 frequency."""
+        return self.high[band] / self.low[band] - 1
 
 
 def fit_bank(low):
@@ -200,10 +202,10 @@ def fit_bank(low):
     return base, weights, residue
 
 
-def fitted_rows(table):
-    """Code-0 and code-255 rows of all 64 bands from the bank fit, taken as linear in code."""
-    low = {band: hz for (band, code), hz in table.points.items() if code == LOW_CODE}
-    high = {band: hz for (band, code), hz in table.points.items() if code == HIGH_CODE}
+def chain_fit(points):
+    """Code-0 and code-255 rows of all 64 bands from the bank fit of the chain's points, taken as linear in code."""
+    low = {band: hz for (band, code), hz in points.items() if code == LOW_CODE}
+    high = {band: hz for (band, code), hz in points.items() if code == HIGH_CODE}
     base, weights, residue = fit_bank(low)
     bits = (np.arange(oscillator.BANDS)[:, None] >> np.arange(oscillator.BANK_BITS)) & 1
     load = 1 + bits @ weights
@@ -217,7 +219,42 @@ def fitted_rows(table):
     slope, offset = np.polyfit(loads, shares, 1)
     at_high = at_low * (1 + slope * load + offset)
     per_code = (at_high - at_low) / (HIGH_CODE - LOW_CODE)
-    return at_low - LOW_CODE * per_code, at_low + (oscillator.CODE_MAX - LOW_CODE) * per_code, weights, residue
+    return Fit(at_low - LOW_CODE * per_code, at_low + (oscillator.CODE_MAX - LOW_CODE) * per_code, weights, residue)
+
+
+def pair_share(codes, frequencies):
+    """Rise from code 0 to 255 as a share of the code-0 frequency, from two codes of one band."""
+    (low_code, high_code), (low, high) = codes, frequencies
+    ratio = high / low
+    share = oscillator.CODE_MAX * (ratio - 1) / (high_code - ratio * low_code)
+    if not (np.isfinite(share) and share > 0 and high_code > low_code):
+        raise BlockError(f"codes {low_code} and {high_code} give no rising fine range ({low:.6e} and {high:.6e} Hz)")
+    return float(share)
+
+
+def moved_fit(fit, ratio):
+    """The corner's fit with its fine range scaled by ratio, for another temperature."""
+    if not (np.isfinite(ratio) and ratio > 0):
+        raise BlockError(f"fine range ratio {ratio!r} is not a positive number")
+    return Fit(fit.low, fit.low * (1 + (fit.high / fit.low - 1) * ratio), fit.weights, fit.residue)
+
+
+# BAND TABLE AT ONE TEMPERATURE
+@dataclass
+class Table:
+    temperature: float
+    fit: Fit = None                                # rows before the scale of the measured bands
+    local: dict = field(default_factory=dict)      # band: Hz at local_code, about the lock band
+    local_code: int = -1
+    share_ratio: float = float("nan")              # fine range against the corner fit's, measured in one band
+    check: float = float("nan")                    # measured over fitted frequency, less one, in the lock band
+    lock_band: int = -1
+    lock_code: int = -1
+    gain: float = float("nan")                     # Hz a code near the lock code
+    lock_frequency: float = float("nan")
+    code_delay: float = float("nan")               # equivalent delay of a code change, s
+    code_delays: tuple = ()                        # of the rising and the falling step about the lock code, s
+    simulated: float = 0.0
 
 
 def local_misfit(table, low, high):
@@ -237,79 +274,50 @@ def local_misfit(table, low, high):
 
 
 def table_rows(table):
-    """Rows of the bank fit, scaled to the bands measured about the lock band.
+    """Rows of the table's fit, scaled to the bands measured about the lock band.
 
     The bank does not add up exactly in 1/f, so the fit can miss a band step by tens
     of codes at a carry into a high bit. Each measured band is scaled to its
     measurement, and the bands beyond take the scale of the nearest measured one, so
     the table has no seam.
     """
-    low, high, weights, residue = fitted_rows(table)
+    if table.fit is None:
+        raise BlockError(f"the table at {table.temperature:g} C has no fit")
+    low, high = table.fit.low, table.fit.high
     bands, misfit = local_misfit(table, low, high)
     if bands.size:
         scale = np.interp(np.arange(oscillator.BANDS), bands, 1 + misfit)
         low, high = low * scale, high * scale
-    return low, high, weights, residue
+    return low, high, table.fit.weights, table.fit.residue
 
 
 class Reach:
-    """Bands from the lowest to the highest lock band of all the tables, once each table has found its own.
+    """Bands from the lowest to the highest lock band of every temperature, once each has found its own.
 
     A drift hop takes the loop from the lock band of one tabulated temperature toward
     that of the next, and the table between them is interpolated, so every table
     measures every band that either end uses.
     """
 
-    def __init__(self, tables=1):
-        self.barrier = threading.Barrier(tables)
-        self.locks = []
-        self.lock_point = None          # the corner table's lock band and code
-        self.passed = threading.Event()
+    def __init__(self, temperatures):
+        self.locks = {float(t): Future() for t in temperatures}
 
-    def bands(self, band, code=None):
-        self.locks.append(band)
-        if code is not None:
-            self.lock_point = (band, code)
-        try:
-            self.barrier.wait()
-        except threading.BrokenBarrierError:
-            raise BlockError("another band table failed before its lock band was found") from None
-        self.passed.set()
-        return self.span()
+    def found(self, temperature, band):
+        self.locks[float(temperature)].set_result(int(band))
 
-    def span(self):
-        low, high = min(self.locks) - LOCAL_MARGIN, max(self.locks) + LOCAL_MARGIN
-        return list(range(max(low, 0), min(high, oscillator.BANDS - 1) + 1))
-
-    def home(self):
-        """The corner table's lock band and code and the bands of every table, once all have their lock bands.
-
-        None where a table failed first or the corner table gave no lock point.
-        """
-        while not self.passed.wait(1.0):
-            if self.barrier.broken:
-                return None
-        return (self.lock_point, self.span()) if self.lock_point is not None else None
+    def failed(self, temperature):
+        lock = self.locks[float(temperature)]
+        if not lock.done():
+            lock.set_exception(BlockError(f"the table at {temperature:g} C failed before its lock band was found"))
 
     def abort(self):
-        self.barrier.abort()
+        for temperature in self.locks:
+            self.failed(temperature)
 
-
-def visiting_order(bands):
-    """The bands as chains in which each band only closes bits, as closing settles at once and opening does not."""
-    left = sorted(bands, key=lambda band: (bin(band).count("1"), band))
-    order = []
-    while left:
-        band = left.pop(0)
-        order.append(band)
-        while True:
-            above = [other for other in left if other & band == band]
-            if not above:
-                break
-            band = above[0]
-            left.remove(band)
-            order.append(band)
-    return order
+    def span(self):
+        locks = [lock.result() for lock in self.locks.values()]
+        low, high = min(locks) - LOCAL_MARGIN, max(locks) + LOCAL_MARGIN
+        return list(range(max(low, 0), min(high, oscillator.BANDS - 1) + 1))
 
 
 def lock_point(low, high, target):
@@ -322,66 +330,82 @@ def lock_point(low, high, target):
     return band, int(round(centre[band]))
 
 
-def run_table(setting, folder, temperature, corner, target, reach=None):
-    reach = reach or Reach()
+def weighted_delay(delays, steps):
+    """Mean of the equivalent delays of several frequency steps, each weighted by its step squared.
+
+    A step's delay is a phase error over the step, so its scatter falls as the step grows.
+    """
+    delays, steps = np.asarray(delays, dtype=float), np.asarray(steps, dtype=float)
+    if delays.shape != steps.shape or delays.size == 0 or not (np.all(np.isfinite(delays)) and np.all(steps != 0)):
+        raise BlockError("one finite delay is needed for each step, and no step of zero")
+    weights = steps ** 2
+    return float(np.sum(weights * delays) / np.sum(weights))
+
+
+def gain_codes(code):
+    return max(code - GAIN_CODES, 0), min(code + GAIN_CODES, oscillator.CODE_MAX)
+
+
+# CHAIN
+@dataclass
+class Chain:
+    points: dict                  # (band, code): Hz
+    simulated: float
+
+
+def run_chain(setting, folder, temperature):
+    """The bank's chain at the corner: band 0 at both codes, then one more bit closed at a time, then band 63 at both codes."""
+    vdd = float(setting["vdd"])
+    deck = folder / "chain.spice"
+    deck.write_text(ring_deck(setting, temperature, CHAIN[0], HIGH_CODE, extra=[".save v(clk_out)"]))
+    points = {}
+    with Session(deck, folder, "chain.log") as session:
+        bench = Bench(session, vdd, CHAIN[0], HIGH_CODE)
+        session.start(f"tran {MAX_STEP} 2u 0 {MAX_STEP}", RING_START)
+        points[CHAIN[0], HIGH_CODE] = bench.frequency(CHAIN[0], HIGH_CODE, 0.0)
+        points[CHAIN[0], LOW_CODE] = bench.frequency(CHAIN[0], LOW_CODE, CODE_SETTLE)
+        for band in CHAIN[1:]:
+            points[band, LOW_CODE] = bench.frequency(band, LOW_CODE, CLOSE_SETTLE)
+        points[CHAIN[-1], HIGH_CODE] = bench.frequency(CHAIN[-1], HIGH_CODE, CODE_SETTLE)
+        simulated = session.now()
+    return Chain(points, simulated)
+
+
+# OTHER TEMPERATURES
+def run_table(setting, folder, temperature, fit, band, code, target, reach, corner_share):
+    """The table at a temperature other than the corner's, on the corner's fit.
+
+    The fine range is measured in the corner's lock band and scaled against the
+    corner's own measurement there (corner_share, a Future). The lock point that
+    this temperature gives joins the reach, and every band of the reach is then
+    measured at its lock code.
+    """
     try:
-        return band_table(setting, folder, temperature, corner, target, reach)
+        return band_table(setting, folder, temperature, fit, band, code, target, reach, corner_share)
     except BaseException:
-        reach.abort()
+        reach.failed(temperature)
         raise
 
 
-def band_table(setting, folder, temperature, corner, target, reach):
+def band_table(setting, folder, temperature, fit, band, code, target, reach, corner_share):
     vdd = float(setting["vdd"])
     name = f"table_{temperature:g}".replace("-", "m")
     deck = folder / f"{name}.spice"
-    deck.write_text(ring_deck(setting, temperature, CHAIN[0], HIGH_CODE, enabled=not corner,
-                              extra=[".save v(clk_out) v(en)"]))
+    codes = gain_codes(code)
+    deck.write_text(ring_deck(setting, temperature, band, codes[0], extra=[".save v(clk_out)"]))
     table = Table(temperature)
     with Session(deck, folder, f"{name}.log") as session:
-        bench = Bench(session, vdd, CHAIN[0], HIGH_CODE)
-        if corner:
-            session.start(f"tran {MAX_STEP} 4u 0 {MAX_STEP}", ENABLE_AT)
-            table.startup = startup(session, vdd)
-        else:
-            session.start(f"tran {MAX_STEP} 4u 0 {MAX_STEP}", RING_START)
-        table.points[CHAIN[0], HIGH_CODE] = bench.frequency(CHAIN[0], HIGH_CODE, 0.0)
-        table.points[CHAIN[0], LOW_CODE] = bench.frequency(CHAIN[0], LOW_CODE, CODE_SETTLE)
-        for band in CHAIN[1:]:
-            table.points[band, LOW_CODE] = bench.frequency(band, LOW_CODE, CLOSE_SETTLE)
-        table.points[CHAIN[-1], HIGH_CODE] = bench.frequency(CHAIN[-1], HIGH_CODE, CODE_SETTLE)
+        bench = Bench(session, vdd, band, codes[0])
+        session.start(f"tran {MAX_STEP} 2u 0 {MAX_STEP}", RING_SETTLE)
+        ends = [bench.fitted(band, codes[0], 0.0, GAIN_SPAN), bench.fitted(band, codes[1], GAIN_SETTLE, GAIN_SPAN)]
+        table.share_ratio = pair_share(codes, ends) / fit.share(band)
+        table.fit = moved_fit(fit, table.share_ratio / corner_share.result())
+        scale = ends[0] / table.fit.frequency(band, codes[0])
+        table.lock_band, table.lock_code = lock_point(table.fit.low * scale, table.fit.high * scale, target)
+        reach.found(temperature, table.lock_band)
 
-        if corner:
-            low, high, *_ = table_rows(table)
-            band, code = lock_point(low, high, target)
-            # The bank fit is checked in the lock band, and the lock code is taken
-            # from two measured codes there.
-            codes = (max(code - GAIN_CODES, 0), min(code + GAIN_CODES, 255))
-            ends = [bench.frequency(band, codes[0], OPEN_SETTLE, 2 * SPAN),
-                    bench.frequency(band, codes[1], GAIN_SETTLE, 2 * SPAN)]
-            table.check = ends[0] / (low[band] + (high[band] - low[band]) * codes[0] / oscillator.CODE_MAX) - 1
-            table.gain = (ends[1] - ends[0]) / (codes[1] - codes[0])
-            code = int(round(codes[0] + (target - ends[0]) / table.gain))
-            if not 0 <= code <= 255:
-                raise BlockError(f"band {band} needs code {code} for the target")
-            at = session.now()
-            bench.set(band, code)
-            session.run_to(at + GAIN_SETTLE + 2 * SPAN)
-            edges = bench.edges()
-            table.code_delay = measure.step_delay(edges, at, at - 2 * SPAN, at + GAIN_SETTLE, at + GAIN_SETTLE + 2 * SPAN)
-            table.lock_frequency = float(measure.window_frequencies(edges, at + GAIN_SETTLE, at + GAIN_SETTLE + 2 * SPAN,
-                                                                    2 * SPAN)[0])
-            table.lock_band, table.lock_code = band, code
-
-        # LOCAL BANDS
-        low, high, *_ = table_rows(table)
-        band, code = (table.lock_band, table.lock_code) if corner else lock_point(low, high, target)
-        table.local_code = code
-        for band in visiting_order(reach.bands(band, code if corner else None)):
-            settle = LOCAL_OPEN_SETTLE if bench.band & ~band else CLOSE_SETTLE
-            if bench.code != code:
-                settle = max(settle, CODE_SETTLE)
-            table.local[band] = bench.frequency(band, code, settle, LOCAL_SPAN)
+        table.local_code = table.lock_code
+        table.local = walk(bench, reach.span(), table.local_code)
         table.simulated = session.now()
     return table
 
@@ -396,14 +420,18 @@ def kick_source(name, node, times, charges):
     return f"{name} 0 {node} pwl({' '.join(points)})"
 
 
-def kick_times():
-    return FIRST_KICK + KICK_SPACING * np.arange(KICKS)
+def kick_times(first):
+    return first + KICK_SPACING * np.arange(KICKS)
 
 
 def kick_charges():
     # Alternate signs so that the mean sensitivity, a steady frequency shift under
     # same-signed kicks, stays apart from the ring's own slow drift in the fit
     return KICK_CHARGE * np.where(np.arange(KICKS) % 2 == 0, 1.0, -1.0)
+
+
+def kicks_stop(times):
+    return times[-1] + KICK_SPACING + KICK_QUIET
 
 
 @dataclass
@@ -414,38 +442,28 @@ class Kicks:
     phases: np.ndarray
     period: float
     fit_residue: float             # rms edge misfit of the shift fit, s
-    simulated: float
 
 
-def run_kicks(setting, folder, temperature, band, code):
-    node_times = kick_times()
-    charges = kick_charges()
-    extra = [kick_source("ikick", "xring.n1", node_times, charges),
-             ".save v(clk_out) v(vring) v(xring.n1) v(xring.n2) v(xring.n3)"]
-    deck = folder / "kicks.spice"
-    deck.write_text(ring_deck(setting, temperature, band, code, enabled=True, extra=extra))
-    stop = node_times[-1] + KICK_SPACING + KICK_QUIET
-    with Session(deck, folder, "kicks.log") as session:
-        session.start(f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", stop)
-        wave = session.vectors(["v(vring)", "v(xring.n1)", "v(xring.n2)", "v(xring.n3)"], "kicks.raw")
-    return kicks_from(wave, node_times, charges, stop)
+def kicks_from(wave, node_times, charges, fit_from):
+    """Impulse sensitivity of n1, the lags of the other nodes and the bias points, from the ring nodes after fit_from.
 
-
-def kicks_from(wave, node_times, charges, stop):
+    The ring must hold its band and code from fit_from on, and run settled until
+    a period before the first kick.
+    """
     t = wave["time"]
-    middle = float(np.mean(wave["v(vring)"][t > FIT_FROM])) / 2
+    middle = float(np.mean(wave["v(vring)"][t > fit_from])) / 2
     rises = {name: measure.crossings(t, wave[f"v(xring.{name})"], middle) for name in RING_NODES}
     reference = rises["n1"]
 
     # The ring node's own edges take many time steps, where the level restorer's
     # output crosses in one or two and its interpolated edges scatter by 0.3 ps
-    edges = reference[reference > FIT_FROM]
+    edges = reference[reference > fit_from]
     shifts, period, residue = noise.kick_shifts(edges, node_times, KICK_QUIET, loop.RATIO, DRIFT_DEGREE)
     phases = noise.kick_phases(node_times, reference)
     node = noise.fit_sensitivity(phases, shifts, charges, HARMONICS)
 
     # Each node lags n1 by a share of the period
-    settled = reference[(reference > FIT_FROM) & (reference < FIRST_KICK - period)]
+    settled = reference[(reference > fit_from) & (reference < node_times[0] - period)]
     if settled.size < 3:
         raise BlockError("too few settled cycles before the first kick")
     delays = {}
@@ -460,7 +478,7 @@ def kicks_from(wave, node_times, charges, stop):
     bias = {name: measure.sample_at(t, wave[f"v(xring.{name})"], at) for name in RING_NODES}
     bias["vring"] = measure.sample_at(t, wave["v(vring)"], at)
     bias["vring_mean"] = float(np.mean(wave["v(vring)"][(t > settled[0]) & (t < settled[-1])]))
-    return Kicks(node, delays, bias, phases_bias, period, residue, stop)
+    return Kicks(node, delays, bias, phases_bias, period, residue)
 
 
 # DEVICE NOISE AT THE BIAS POINTS
@@ -557,9 +575,9 @@ def batch(folder, deck_name, text):
     (folder / deck_name).write_text(text)
     log_path = folder / deck_name.replace(".spice", ".log")
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        code = run_batch(["ngspice", "-b", deck_name], folder, log, Path(deck_name).stem)
     log_text = log_path.read_text()
-    if done.returncode != 0 or re.search(r"\berror\b|aborted|singular matrix|timestep too small", log_text, re.IGNORECASE):
+    if code != 0 or re.search(r"\berror\b|aborted|singular matrix|timestep too small", log_text, re.IGNORECASE):
         raise BlockError(f"ngspice failed; see {log_path}")
     return log_text
 

@@ -3,15 +3,14 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import blocks, measure, oscillator
-from .session import Session
 
 # HOP RUN
-# Each hop is held HOP_HOLD, so the window before the next hop lies inside the
-# settled window of the one before it.
-HOP_START = blocks.RING_START
+# Each hop is held HOP_HOLD, so the window before the next hop is the settled
+# window of the one before it. Read from the edges of a run with 100 ns holds
+# at tt and ff_cold, holds of 60 ns moved the lags by 2.6 ps at most.
 BEFORE = 30e-9
 SETTLED = 30e-9               # a released plate still moves the frequency by about 0.7 permil 20 to 40 ns after a carry
-HOP_HOLD = 100e-9
+HOP_HOLD = 60e-9
 
 
 class HopError(blocks.BlockError):
@@ -162,30 +161,30 @@ def predict(per_released, per_grounded, old, new):
     return per_released * released(old, new) + per_grounded * grounded(old, new)
 
 
+def run_hops(bench, chain, checks, code):
+    """Band changes of the chain at code, HOP_HOLD apart, in the bench's running transient from BEFORE after now.
 
-def run_hops(setting, folder, temperature, reach):
-    """Band changes of the plan at the corner's lock band and code, in one transient of the ring deck."""
-    home = reach.home()
-    if home is None:
-        raise HopError("the band tables gave no lock band for the hop run")
-    (band, code), bands = home
-    chain, checks = plan(band, bands)
-    vdd = float(setting["vdd"])
-    deck = folder / "hops.spice"
-    deck.write_text(blocks.ring_deck(setting, temperature, band, code, enabled=True, extra=[".save v(clk_out)"]))
-    stop = HOP_START + BEFORE + len(chain) * HOP_HOLD
+    Returns the hops and the frequency of every band that a change leaves settled
+    within SETTLED, fitted over the rest of its hold, with the first band's over
+    the window before the first change.
+    """
+    session = bench.session
+    if not chain or bench.band != chain[0][0] or bench.code != code:
+        raise HopError(f"the hop run must start at band {chain[0][0] if chain else None} and code {code}")
+    start = session.now()
+    session.run_to(start + BEFORE)
     times = []
-    with Session(deck, folder, "hops.log") as session:
-        bench = blocks.Bench(session, vdd, band, code)
-        session.start(f"tran {blocks.MAX_STEP} {stop:.6e} 0 {blocks.MAX_STEP}", HOP_START + BEFORE)
-        for old, new in chain:
-            if bench.band != old:
-                raise HopError(f"the chain leaves band {bench.band} for a hop from {old}")
-            at = session.now()
-            bench.set(new, code)
-            times.append(at)
-            session.run_to(at + HOP_HOLD)
-        edges = bench.edges()
-        simulated = session.now()
+    for old, new in chain:
+        if bench.band != old:
+            raise HopError(f"the chain leaves band {bench.band} for a hop from {old}")
+        at = session.now()
+        bench.set(new, code)
+        times.append(at)
+        session.run_to(at + HOP_HOLD)
+    edges = bench.edges()
     found = {hop: lag(edges, at)[0] for hop, at in zip(chain, times)}
-    return Hops(found, checks, code, simulated=simulated)
+    frequencies = {chain[0][0]: measure.fitted_frequency(edges, times[0] - BEFORE, times[0], blocks.PATTERN)}
+    for (old, new), at in zip(chain, times):
+        if new not in frequencies and blocks.band_settle(old, new) <= SETTLED:
+            frequencies[new] = measure.fitted_frequency(edges, at + SETTLED, at + HOP_HOLD, blocks.PATTERN)
+    return Hops(found, checks, code, simulated=session.now() - start), frequencies

@@ -3,14 +3,15 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, hops, linear, loop, loop_model, measure, noise, oscillator, raw, reuse
-from .session import SessionError
+from . import blocks, hops, linear, loop, loop_model, measure, noise, oscillator, raw
+from . import corner as corner_run
+from .session import LEDGER, SessionError
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SIMULATORS = 3
@@ -29,7 +30,7 @@ GAIN_WARMUP = 4096
 GAIN_BATCHES = 16
 GAIN_TOLERANCE = 0.10         # rows take the measured gain beyond this share from the solved one
 FAILURES = (blocks.BlockError, SessionError, measure.MeasureError, raw.RawError, oscillator.OscillatorError,
-            linear.LinearError, loop_model.ModelError, reuse.ReuseError)
+            linear.LinearError, loop_model.ModelError)
 
 
 def environment():
@@ -49,53 +50,57 @@ def figure(name, value, digits):
 
 
 # MEASUREMENTS
-def reuse_key(setting, temperatures):
-    deck = blocks.ring_deck(setting, temperatures[0], 0, 0, enabled=True)
-    netlists = [Path(setting["netlist"]).read_text(), (blocks.ROOT / "cells" / "divider.spice").read_text()]
-    settings = {"vdd": setting["vdd"], "corner": setting["corner"], "temperature": setting["temp"],
-                "temperatures": temperatures, "target": TARGET}
-    return reuse.key(Path(setting["header"]).read_text(), netlists, deck, settings)
-
-
 def measure_blocks(setting, folder):
+    """Every ring, DAC, bias and detector run of the bench, at most SIMULATORS at once.
+
+    The chain comes first, since every other ring run starts from its fit. The
+    corner's run then measures the lock point, the kicks and the hops, while
+    each other temperature measures its fine range and its bands; the noise runs
+    follow the kicks.
+    """
     corner = float(setting["temp"])
     temperatures = sorted(set(TEMPERATURES) | {corner})
-    key = reuse_key(setting, temperatures)
-    kept = reuse.load(key)
-    if kept is not None:
-        print(f"ring, DAC and bias runs reused from {reuse.path(key)}, an earlier run of the same subcircuits, "
-              "corner, temperatures and bench sources; the detector's decision is simulated again")
-        tables, kicks, currents, hop_run = kept
-        return tables, blocks.run_decision(setting, folder, corner), kicks, currents, hop_run
-    # Each table waits for the others' lock bands, so all of them must run at once
     if len(temperatures) > SIMULATORS:
-        raise blocks.BlockError(f"{len(temperatures)} band tables need as many simulators, {SIMULATORS} are run")
-    reach = blocks.Reach(len(temperatures))
+        raise blocks.BlockError(f"{len(temperatures)} ring runs at once need as many simulators, {SIMULATORS} are run")
+    reach = blocks.Reach(temperatures)
+    share, lock = Future(), Future()
     with ThreadPoolExecutor(SIMULATORS) as pool:
-        tables = {t: pool.submit(blocks.run_table, setting, folder, t, t == corner, TARGET, reach) for t in temperatures}
         decision = pool.submit(blocks.run_decision, setting, folder, corner)
-        # The hop run takes the first simulator that a table frees, once every table has its lock band
-        hop_run = pool.submit(hops.run_hops, setting, folder, corner, reach)
-        home = tables[corner].result()
-        kicks = pool.submit(blocks.run_kicks, setting, folder, corner, home.lock_band, home.lock_code).result()
-        dac = pool.submit(blocks.run_dac_noise, setting, folder, corner, home.lock_code, kicks)
-        ring = pool.submit(blocks.run_ring_noise, setting, folder, corner, home.lock_band, kicks)
+        try:
+            chain = pool.submit(blocks.run_chain, setting, folder, corner).result()
+            fit = blocks.chain_fit(chain.points)
+            band, code = blocks.lock_point(fit.low, fit.high, TARGET)
+        except BaseException:
+            reach.abort()
+            raise
+        reach.found(corner, band)
+        home = pool.submit(corner_run.run, setting, folder, corner, fit, band, code, TARGET, reach, share, lock)
+        others = {t: pool.submit(blocks.run_table, setting, folder, t, fit, band, code, TARGET, reach, share)
+                  for t in temperatures if t != corner}
+        point = lock.result()
+        dac = pool.submit(blocks.run_dac_noise, setting, folder, corner, point.code, point.kicks)
+        ring = pool.submit(blocks.run_ring_noise, setting, folder, corner, point.band, point.kicks)
+        home = home.result()
+        tables = {corner: home.table} | {t: job.result() for t, job in others.items()}
         currents = blocks.currents(ring.result(), dac.result())
-        tables = {t: job.result() for t, job in tables.items()}
         decision = decision.result()
-        hop_run = hop_run.result()
-    reuse.save(key, (tables, kicks, currents, hop_run))
-    return tables, decision, kicks, currents, hop_run
+    simulated = chain.simulated + home.simulated + sum(table.simulated for t, table in tables.items() if t != corner)
+    return tables, decision, home.kicks, currents, home.hops, simulated
 
 
-def band_tables(tables):
+def band_tables(tables, corner):
+    """The oscillator of every temperature's table, and the rows of each.
+
+    Only the corner's table has a bank fit of its own. The others print their
+    measured bands against it, which holds the drift with temperature too.
+    """
     rows = {t: blocks.table_rows(table) for t, table in sorted(tables.items())}
     for t, table in sorted(tables.items()):
-        low, high, *_ = blocks.fitted_rows(table)
-        bands, misfit = blocks.local_misfit(table, low, high)
+        bands, misfit = blocks.local_misfit(table, table.fit.low, table.fit.high)
         if not bands.size:
             raise blocks.BlockError(f"no band about the lock band was measured at {t:g} C")
-        print(f"bank fit against bands {bands[0]} to {bands[-1]} at code {table.local_code} and {t:g} C, ppm: "
+        against = "bank fit" if t == corner else "corner's bank fit, its fine range scaled,"
+        print(f"{against} against bands {bands[0]} to {bands[-1]} at code {table.local_code} and {t:g} C, ppm: "
               + " ".join(f"{value * 1e6:+.0f}" for value in misfit))
     temperatures = tuple(rows)
     ring = oscillator.Oscillator(temperatures, np.array([rows[t][0] for t in temperatures]),
@@ -287,18 +292,21 @@ def main():
     corner = float(setting["temp"])
     print("model bench: blocks measured on the schematic at this corner, loop from the linear and time-domain models")
     try:
-        tables, decision, kicks, currents, hop_run = measure_blocks(setting, folder)
-        ring, rows = band_tables(tables)
+        tables, decision, kicks, currents, hop_run, simulated = measure_blocks(setting, folder)
+        ring, rows = band_tables(tables, corner)
     except FAILURES as error:
         sys.exit(f"model: {error}")
     home = tables[corner]
 
     # BLOCKS
-    for t, (low, high, weights, _) in rows.items():
-        tag = f"{t:g}".replace("-", "m")
-        print(f"bank weights at {t:g} C: " + " ".join(f"{w:.4f}" for w in weights))
-        figure(f"f_low_mhz_{tag}", low.min() / 1e6, 1)
-        figure(f"f_high_mhz_{tag}", high.max() / 1e6, 1)
+    low, high, weights, _ = rows[corner]
+    tag = f"{corner:g}".replace("-", "m")
+    print(f"bank weights at {corner:g} C: " + " ".join(f"{w:.4f}" for w in weights))
+    figure(f"f_low_mhz_{tag}", low.min() / 1e6, 1)
+    figure(f"f_high_mhz_{tag}", high.max() / 1e6, 1)
+    for t, table in sorted(tables.items()):
+        if t != corner:
+            figure(f"fine_range_ratio_{t:g}".replace("-", "m"), table.share_ratio / home.share_ratio, 4)
     figure("bank_fit_check_ppm", home.check * 1e6, 0)
     steps = [ring.band_step(band, corner) for band in range(oscillator.BANDS - 1)]
     figure("band_step_min_codes", min(steps), 1)
@@ -307,8 +315,9 @@ def main():
     print(f"lock_code = {home.lock_code}")
     figure("lock_frequency_mhz", home.lock_frequency / 1e6, 3)
     figure("code_gain_mhz", home.gain / 1e6, 4)
+    figure("code_delay_rise_ns", home.code_delays[0] * 1e9, 3)
+    figure("code_delay_fall_ns", home.code_delays[1] * 1e9, 3)
     figure("code_delay_ns", home.code_delay * 1e9, 3)
-    figure("startup_ns", home.startup * 1e9, 0)
     for delay, rising in decision[0]:
         print(f"decision after a {'lead' if rising else 'lag'}: {delay * 1e9:.3f} ns")
     figure("decision_ns", decision[1] * 1e9, 3)
@@ -345,8 +354,10 @@ def main():
                                    sources={name: (offsets, spectra[name]) for name in SOURCES},
                                    reference=crystal_jitter(), shaper=linear.SHAPER_RMS)
     closed = f = None
+    used = time.process_time()
     try:
         tracking = tracking_run(model, parameters, centre, decision[2])
+        print(f"tracking run: {time.process_time() - used:.0f} s CPU")
         tracking_figures(tracking)
         gain = loop_figures(model, tracking)
     except (linear.LinearError, loop_model.ModelError) as error:
@@ -371,10 +382,12 @@ def main():
     write_results(folder, offsets, spectra, f, closed)
 
     # TIME-DOMAIN MODEL
+    used = time.process_time()
     try:
         runs = model_runs(ring, parameters, corner)
     except (loop_model.ModelError, oscillator.OscillatorError) as error:
         sys.exit(f"model: {error}")
+    print(f"cold start and ramps: {time.process_time() - used:.0f} s CPU")
     for name, value in runs.items():
         if name == "lock_time_us":
             figure(name, value, 3)
@@ -382,8 +395,12 @@ def main():
             figure(name, value, 1)
         else:
             print(f"{name} = {int(value)}")
-    simulated = sum(table.simulated for table in tables.values()) + kicks.simulated + hop_run.simulated
     figure("ring_transient_us", simulated * 1e6, 3)
+    print("simulator runs:")
+    for line in LEDGER.lines():
+        print(f"  {line}")
+    figure("simulator_cpu_s", LEDGER.total(), 0)
+    figure("model_cpu_s", time.process_time(), 0)
     figure("wall_time_s", time.monotonic() - clock, 0)
     used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     figure("cpu_time_s", sum(usage.ru_utime + usage.ru_stime for usage in used), 0)

@@ -31,7 +31,7 @@ def noise_deck():
 
 # PORTS
 DECKS = {
-    "ring deck": lambda: blocks.ring_deck(SETTING, 27.0, 0, 128, enabled=True),
+    "ring deck": lambda: blocks.ring_deck(SETTING, 27.0, 0, 128),
     "preset deck": lambda: loop.preset_deck(SETTING, 32, 128),
     "noise deck": noise_deck,
     "pll_core": lambda: (ROOT / "cells" / "pll_core.spice").read_text(),

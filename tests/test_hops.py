@@ -1,4 +1,3 @@
-import threading
 
 import numpy as np
 import pytest
@@ -131,27 +130,64 @@ def test_plan_needs_two_bands_in_a_row(bands):
         hops.plan(12, bands)
 
 
-# LOCK POINT FOR THE HOP RUN
-def test_hop_run_waits_for_the_lock_bands():
-    reach = blocks.Reach(2)
-    found = []
-    waiting = threading.Thread(target=lambda: found.append(reach.home()))
-    waiting.start()
-    tables = [threading.Thread(target=reach.bands, args=(14, 124)), threading.Thread(target=reach.bands, args=(12,))]
-    for table in tables:
-        table.start()
-    for thread in tables + [waiting]:
-        thread.join(10)
-    assert found == [((14, 124), [11, 12, 13, 14, 15])]
+# HOP RUN
+class FakeRing:
+    """A bench and its session on a ring whose period follows the band at once and whose phase steps by a known lag."""
+
+    def __init__(self, band, code, now=400e-9):
+        self.session = self
+        self.first = self.band = band
+        self.code, self.time = code, now
+        self.changes = []         # (time, new band, lag)
+
+    @staticmethod
+    def period(band):
+        return 1e-9 * (1 + 0.02 * (band - 16))
+
+    @staticmethod
+    def lag(old, new):
+        return 10e-12 * hops.released(old, new) + 2e-12 * hops.grounded(old, new)
+
+    def now(self):
+        return self.time
+
+    def run_to(self, stop):
+        self.time = stop
+        return stop
+
+    def set(self, band, code):
+        assert code == self.code
+        self.changes.append((self.time, band, self.lag(self.band, band)))
+        self.band = band
+
+    def edges(self):
+        # Edge n lies at start + (n - phase) * period on each stretch between changes
+        found, n = [], 0
+        start, phase, period = 0.137e-9, 0.0, self.period(self.first)
+        for at, band, lag in self.changes + [(self.time, None, 0.0)]:
+            while start + (n - phase) * period < at:
+                found.append(start + (n - phase) * period)
+                n += 1
+            if band is not None:
+                start, phase, period = at + lag, phase + (at - start) / period, self.period(band)
+        return np.array(found)
 
 
-def test_hop_run_gives_up_when_a_table_fails():
-    reach = blocks.Reach(2)
-    found = []
-    waiting = threading.Thread(target=lambda: found.append(reach.home()))
-    waiting.start()
-    reach.abort()
-    waiting.join(10)
-    assert found == [None]
-    with pytest.raises(hops.HopError):
-        hops.run_hops({"vdd": "1.8"}, None, 27.0, reach)
+def test_hop_run_gives_each_lag_and_the_settled_frequencies():
+    chain, checks = hops.plan(31, range(30, 34))
+    ring = FakeRing(31, 140)
+    run, frequencies = hops.run_hops(ring, chain, checks, 140)
+    assert run.lags == {hop: pytest.approx(FakeRing.lag(*hop), abs=0.05e-12) for hop in chain}
+    assert run.per_released == pytest.approx(10e-12, abs=0.05e-12)
+    assert run.simulated == pytest.approx(hops.BEFORE + len(chain) * hops.HOP_HOLD)
+    settled = {31} | {new for old, new in chain if blocks.band_settle(old, new) <= hops.SETTLED}
+    assert set(frequencies) == settled
+    assert 32 not in settled and (31, 32) in chain          # five plates let go, 58 ns to settle
+    assert frequencies == {band: pytest.approx(1 / FakeRing.period(band), rel=1e-9) for band in settled}
+
+
+def test_hop_run_starts_at_the_chain_and_its_code():
+    chain, checks = hops.plan(31, range(30, 34))
+    for band, code in ((30, 140), (31, 141)):
+        with pytest.raises(hops.HopError):
+            hops.run_hops(FakeRing(band, code), chain, checks, 140)

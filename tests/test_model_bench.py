@@ -17,24 +17,26 @@ def frequency(band, code, share=0.12):
     return BASE / load * (1 + share * code / 255)
 
 
-def bank_table(bands, share=0.12):
-    table = blocks.Table(27.0)
-    for band in bands:
-        table.points[band, blocks.LOW_CODE] = frequency(band, blocks.LOW_CODE, share)
+def chain_points(bands, share=0.12):
+    points = {(band, blocks.LOW_CODE): frequency(band, blocks.LOW_CODE, share) for band in bands}
     for band in (bands[0], bands[-1]):
-        table.points[band, blocks.HIGH_CODE] = frequency(band, blocks.HIGH_CODE, share)
-    return table
+        points[band, blocks.HIGH_CODE] = frequency(band, blocks.HIGH_CODE, share)
+    return points
+
+
+def bank_table(bands, share=0.12):
+    return blocks.Table(27.0, fit=blocks.chain_fit(chain_points(bands, share)))
 
 
 # BAND TABLE
 def test_bank_fit_of_a_known_bank():
-    table = bank_table(blocks.CHAIN)
-    low = {band: hz for (band, code), hz in table.points.items() if code == blocks.LOW_CODE}
+    points = chain_points(blocks.CHAIN)
+    low = {band: hz for (band, code), hz in points.items() if code == blocks.LOW_CODE}
     base, weights, residue = blocks.fit_bank(low)
     assert base == pytest.approx(frequency(0, blocks.LOW_CODE), rel=1e-9)
     assert weights == pytest.approx(WEIGHTS, rel=1e-9)
     assert residue < 1e-12
-    low, high, _, _ = blocks.table_rows(table)
+    low, high, _, _ = blocks.table_rows(bank_table(blocks.CHAIN))
     assert low[14] == pytest.approx(frequency(14, 0), rel=1e-9)
     assert high[14] == pytest.approx(frequency(14, 255), rel=1e-9)
     assert high / low == pytest.approx(np.full(64, 1.12), rel=1e-9)
@@ -42,13 +44,15 @@ def test_bank_fit_of_a_known_bank():
 
 def test_bank_fit_refuses_too_few_bands_or_a_negative_weight():
     with pytest.raises(blocks.BlockError):
-        blocks.table_rows(bank_table((0, 1, 3, 7, 15, 31)))
+        bank_table((0, 1, 3, 7, 15, 31))
     with pytest.raises(blocks.BlockError):
-        blocks.table_rows(bank_table((0, 1, 2, 3, 4, 5, 63)))         # bits 3 and 4 never apart
-    table = bank_table(blocks.CHAIN)
-    table.points[3, blocks.LOW_CODE] = table.points[0, blocks.LOW_CODE] * 1.5      # a bit that speeds the ring
+        bank_table((0, 1, 2, 3, 4, 5, 63))         # bits 3 and 4 never apart
+    points = chain_points(blocks.CHAIN)
+    points[3, blocks.LOW_CODE] = points[0, blocks.LOW_CODE] * 1.5      # a bit that speeds the ring
     with pytest.raises(blocks.BlockError):
-        blocks.table_rows(table)
+        blocks.chain_fit(points)
+    with pytest.raises(blocks.BlockError):
+        blocks.table_rows(blocks.Table(27.0))
 
 
 def local_table(shares, code=120):
@@ -67,8 +71,8 @@ def test_measured_bands_replace_the_fit_and_the_rest_take_the_nearest_scale():
         assert high[band] / low[band] == pytest.approx(1.12, rel=1e-9)
     assert low[40] == pytest.approx(frequency(40, 0) * 1.009, rel=1e-9)
     assert low[2] == pytest.approx(frequency(2, 0) * 0.991, rel=1e-9)
-    fitted_low, fitted_high, *_ = blocks.fitted_rows(local_table(shares))
-    bands, misfit = blocks.local_misfit(local_table(shares), fitted_low, fitted_high)
+    table = local_table(shares)
+    bands, misfit = blocks.local_misfit(table, table.fit.low, table.fit.high)
     assert bands.tolist() == list(range(11, 18))
     assert misfit == pytest.approx([0.003 * (band - 14) for band in bands], abs=1e-12)
 
@@ -77,10 +81,10 @@ def test_a_measured_carry_step_reaches_the_oscillator():
     # Band 16 measured 2 permil slow lengthens the step into it and shortens the one out of it
     shares = {band: 0.0 for band in range(12, 19)}
     shares[16] = -0.002
-    low, high, *_ = blocks.table_rows(local_table(shares, code=128))
-    plain_low, plain_high, *_ = blocks.fitted_rows(local_table(shares, code=128))
+    table = local_table(shares, code=128)
+    low, high, *_ = blocks.table_rows(table)
     ring = oscillator.Oscillator((27.0,), low[None, :], high[None, :])
-    plain = oscillator.Oscillator((27.0,), plain_low[None, :], plain_high[None, :])
+    plain = oscillator.Oscillator((27.0,), table.fit.low[None, :], table.fit.high[None, :])
     into = plain.frequency(15, 127.5) / plain.code_gain(16) * (1 / 0.998 - 1)
     out_of = plain.frequency(16, 127.5) / plain.code_gain(17) * 0.002
     assert into == pytest.approx(4.7, abs=0.1)
@@ -99,25 +103,72 @@ def test_garbled_local_bands_fail(change):
         blocks.table_rows(table)
 
 
-def test_local_bands_visited_in_closing_chains():
-    order = blocks.visiting_order(range(25, 34))
-    assert sorted(order) == list(range(25, 34))
-    assert order == [32, 33, 25, 27, 31, 26, 30, 28, 29]
-    assert sum(1 for band, after in zip(order, order[1:]) if band & ~after) == 3
-    assert blocks.visiting_order([3, 1, 2]) == [1, 3, 2]
+# FINE RANGE AT ANOTHER TEMPERATURE
+@pytest.mark.parametrize("codes", [(108, 140), (0, 32)])
+def test_fine_range_of_two_codes(codes):
+    share = blocks.pair_share(codes, [frequency(14, code, 0.12) for code in codes])
+    assert share == pytest.approx(0.12, rel=1e-9)
+
+
+@pytest.mark.parametrize("codes, frequencies", [((140, 108), (1.0e9, 1.01e9)), ((108, 140), (1.01e9, 1.0e9)),
+                                                ((108, 140), (1.0e9, float("nan")))])
+def test_fine_range_refuses_swapped_or_garbled_points(codes, frequencies):
+    with pytest.raises(blocks.BlockError):
+        blocks.pair_share(codes, frequencies)
+
+
+def test_moved_fit_scales_the_fine_range_alone():
+    fit = blocks.chain_fit(chain_points(blocks.CHAIN))
+    moved = blocks.moved_fit(fit, 1.05)
+    assert moved.low == pytest.approx(fit.low, rel=1e-12)
+    assert np.array([moved.share(band) for band in range(64)]) == pytest.approx(np.full(64, 0.126), rel=1e-9)
+    assert moved.frequency(14, 255) == pytest.approx(frequency(14, 0) * 1.126, rel=1e-9)
+    for ratio in (0.0, -1.0, float("nan")):
+        with pytest.raises(blocks.BlockError):
+            blocks.moved_fit(fit, ratio)
+
+
+# LOCAL BANDS
+@pytest.mark.parametrize("old, new, settle", [(15, 14, 12e-9), (14, 15, 12e-9), (31, 23, 28.8e-9),
+                                              (63, 12, 115.2e-9), (16, 15, 57.6e-9), (15, 16, 28.8e-9)])
+def test_band_settle_grows_with_the_widest_plate_opened(old, new, settle):
+    assert blocks.band_settle(old, new) == pytest.approx(settle)
+
+
+class FakeBench:
+    """A bench whose frequency is known, recording each window's settle."""
+
+    def __init__(self, band, code):
+        self.band, self.code = band, code
+        self.visits = []
+
+    def fitted(self, band, code, settle, span):
+        self.visits.append((band, code, settle))
+        self.band, self.code = band, code
+        return frequency(band, code)
+
+
+def test_walk_measures_every_band_once_opening_wide_plates_last():
+    bench = FakeBench(29, 120)
+    found = blocks.walk(bench, [27, 28, 30, 31, 32, 28], 130)
+    assert found == {band: pytest.approx(frequency(band, 130)) for band in (27, 28, 30, 31, 32)}
+    assert [band for band, _, _ in bench.visits] == [28, 30, 31, 27, 32]
+    assert [settle for *_, settle in bench.visits] == pytest.approx([30e-9, 12e-9, 12e-9, 14.4e-9, 57.6e-9])
+    assert {code for _, code, _ in bench.visits} == {130}
 
 
 def reach_of(locks):
-    reach = blocks.Reach(len(locks))
+    reach = blocks.Reach(range(len(locks)))
     found = {}
 
-    def table(band):
+    def table(index, band):
+        reach.found(index, band)
         try:
-            found[band] = reach.bands(band)
+            found[index] = reach.span()
         except blocks.BlockError as error:
-            found[band] = error
+            found[index] = error
 
-    threads = [threading.Thread(target=table, args=(band,)) for band in locks]
+    threads = [threading.Thread(target=table, args=item) for item in enumerate(locks)]
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -130,35 +181,36 @@ def reach_of(locks):
 def test_every_table_measures_the_span_of_all_lock_bands(locks):
     _, found = reach_of(locks)
     assert all(bands == list(range(23, 31)) for bands in found.values())
-    assert blocks.Reach().bands(0) == [0, 1]
-    assert blocks.Reach().bands(63) == [62, 63]
+    assert reach_of((0,))[1] == {0: [0, 1]}
+    assert reach_of((63,))[1] == {0: [62, 63]}
 
 
 def test_a_failed_table_releases_the_others():
-    reach = blocks.Reach(2)
+    reach = blocks.Reach((27.0, 125.0))
     found = []
 
     def table():
+        reach.found(27.0, 14)
         try:
-            reach.bands(14)
+            reach.span()
         except blocks.BlockError as error:
             found.append(error)
 
     thread = threading.Thread(target=table)
     thread.start()
     with pytest.raises(ValueError):
-        blocks.run_table({"vdd": "not a number"}, None, 27.0, False, 1e9, reach)
+        blocks.run_table({"vdd": "not a number"}, None, 125.0, None, 14, 124, 1e9, reach, None)
     thread.join(60)
     assert not thread.is_alive() and len(found) == 1
 
 
 def test_band_tables_need_the_local_bands():
     tables = {27.0: local_table({band: 0.001 for band in range(11, 18)})}
-    ring, rows = model_bench.band_tables(tables)
+    ring, rows = model_bench.band_tables(tables, 27.0)
     assert ring.frequency(14, 120) == pytest.approx(frequency(14, 120) * 1.001, rel=1e-9)
     tables[27.0].local = {}
     with pytest.raises(blocks.BlockError):
-        model_bench.band_tables(tables)
+        model_bench.band_tables(tables, 27.0)
 
 
 def test_lock_point_nearest_mid_code():
@@ -232,14 +284,17 @@ def test_crystal_floor_gives_half_a_picosecond():
 
 
 # IMPULSE SENSITIVITY FROM WAVEFORMS
+FIT_FROM, FIRST_KICK = 40e-9, 60e-9
+
+
 def isf(phase):
     return -300.0 - 550.0 * np.cos(2 * np.pi * phase) + 100.0 * np.sin(2 * np.pi * phase)
 
 
 def kicked_wave(step=2e-12):
     """Ring nodes of a 1 ns ring that each kick of the kick deck delays by the known sensitivity."""
-    times, charges = blocks.kick_times(), blocks.kick_charges()
-    stop = times[-1] + blocks.KICK_SPACING + blocks.KICK_QUIET
+    times, charges = blocks.kick_times(FIRST_KICK), blocks.kick_charges()
+    stop = blocks.kicks_stop(times)
     t = np.arange(0, stop, step)
     start = 0.2e-9
     delay = np.zeros_like(t)
@@ -255,7 +310,7 @@ def kicked_wave(step=2e-12):
 
 def test_sensitivity_from_kicked_ring_nodes():
     wave, times, charges, stop = kicked_wave()
-    kicks = blocks.kicks_from(wave, times, charges, stop)
+    kicks = blocks.kicks_from(wave, times, charges, FIT_FROM)
     assert kicks.node.coefficients[:3] == pytest.approx([-300.0, -550.0, 100.0], rel=0.01)
     assert np.abs(kicks.node.coefficients[3:]).max() < 5
     assert kicks.node.residue < 0.03 * kicks.node.rms
@@ -269,12 +324,12 @@ def test_sensitivity_from_a_garbled_wave_fails():
     cut = dict(wave, **{"v(xring.n1)": np.where((wave["time"] > 100e-9) & (wave["time"] < 101.5e-9), 0.0,
                                                 wave["v(xring.n1)"])})
     with pytest.raises(MeasureError):
-        blocks.kicks_from(cut, times, charges, stop)
+        blocks.kicks_from(cut, times, charges, FIT_FROM)
     broken = dict(wave, **{"v(xring.n1)": np.where(wave["time"] > 150e-9, np.nan, wave["v(xring.n1)"])})
     with pytest.raises(MeasureError):
-        blocks.kicks_from(broken, times, charges, stop)
+        blocks.kicks_from(broken, times, charges, FIT_FROM)
     with pytest.raises(KeyError):
-        blocks.kicks_from({name: value for name, value in wave.items() if name != "v(xring.n2)"}, times, charges, stop)
+        blocks.kicks_from({name: value for name, value in wave.items() if name != "v(xring.n2)"}, times, charges, FIT_FROM)
 
 
 # BIAS SHARE
@@ -454,3 +509,17 @@ def test_plot_refuses_a_missing_or_garbled_table(tmp_path):
     (tmp_path / "free_running.csv").write_text("offset_hz,ring_dbc,dac_dbc,bias_dbc\n1e3,-80,-80,-80\n")
     with pytest.raises(noise_plot.PlotError):
         noise_plot.phase_noise(tmp_path, tmp_path / "plot.png")
+
+
+# CODE DELAY
+@pytest.mark.parametrize("delays, steps, mean", [((0.6e-9, 0.3e-9), (14e6, -7e6), 0.54e-9),
+                                                 ((0.3e-9, 0.6e-9), (-7e6, 14e6), 0.54e-9)])
+def test_code_delay_weighs_each_step_by_its_square(delays, steps, mean):
+    assert blocks.weighted_delay(delays, steps) == pytest.approx(mean, rel=1e-12)
+
+
+@pytest.mark.parametrize("delays, steps", [((0.6e-9,), (14e6, -7e6)), ((0.6e-9, float("nan")), (14e6, -7e6)),
+                                           ((0.6e-9, 0.3e-9), (14e6, 0.0)), ((), ())])
+def test_code_delay_refuses_garbled_steps(delays, steps):
+    with pytest.raises(blocks.BlockError):
+        blocks.weighted_delay(delays, steps)
