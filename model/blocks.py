@@ -330,18 +330,6 @@ def lock_point(low, high, target):
     return band, int(round(centre[band]))
 
 
-def weighted_delay(delays, steps):
-    """Mean of the equivalent delays of several frequency steps, each weighted by its step squared.
-
-    A step's delay is a phase error over the step, so its scatter falls as the step grows.
-    """
-    delays, steps = np.asarray(delays, dtype=float), np.asarray(steps, dtype=float)
-    if delays.shape != steps.shape or delays.size == 0 or not (np.all(np.isfinite(delays)) and np.all(steps != 0)):
-        raise BlockError("one finite delay is needed for each step, and no step of zero")
-    weights = steps ** 2
-    return float(np.sum(weights * delays) / np.sum(weights))
-
-
 def gain_codes(code):
     return max(code - GAIN_CODES, 0), min(code + GAIN_CODES, oscillator.CODE_MAX)
 

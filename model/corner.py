@@ -83,12 +83,12 @@ def corner_run(setting, folder, temperature, fit, band, code, target, reach, sha
         session.run_to(settled + blocks.GAIN_SPAN)
         edges = bench.edges()
         table.lock_frequency = measure.fitted_frequency(edges, settled, settled + blocks.GAIN_SPAN, blocks.PATTERN)
-        # Both code steps give the delay, and their mean weighted by the square
-        # of each step scatters half as much as the lock step alone
+        # The loop moves the code both ways, and a rise reads slower than a fall
+        # (0.94 against 0.67 ns at tt), so the delay is the mean of the two steps
         table.code_delays = tuple(measure.step_delay(edges, start, start - blocks.GAIN_SPAN, start + blocks.GAIN_SETTLE,
                                                      start + blocks.GAIN_SETTLE + blocks.GAIN_SPAN, blocks.PATTERN)
                                   for start in (rise, at))
-        table.code_delay = blocks.weighted_delay(table.code_delays, (ends[1] - ends[0], table.lock_frequency - ends[1]))
+        table.code_delay = float(np.mean(table.code_delays))
         if settled > FIT_FROM + 1e-12 or session.now() > FIRST_KICK:
             raise BlockError(f"the lock point ended at {session.now() * 1e9:.1f} ns, "
                              f"after {LOCK_POINT_END * 1e9:.1f} ns where the kicks are placed")

@@ -510,16 +510,3 @@ def test_plot_refuses_a_missing_or_garbled_table(tmp_path):
     with pytest.raises(noise_plot.PlotError):
         noise_plot.phase_noise(tmp_path, tmp_path / "plot.png")
 
-
-# CODE DELAY
-@pytest.mark.parametrize("delays, steps, mean", [((0.6e-9, 0.3e-9), (14e6, -7e6), 0.54e-9),
-                                                 ((0.3e-9, 0.6e-9), (-7e6, 14e6), 0.54e-9)])
-def test_code_delay_weighs_each_step_by_its_square(delays, steps, mean):
-    assert blocks.weighted_delay(delays, steps) == pytest.approx(mean, rel=1e-12)
-
-
-@pytest.mark.parametrize("delays, steps", [((0.6e-9,), (14e6, -7e6)), ((0.6e-9, float("nan")), (14e6, -7e6)),
-                                           ((0.6e-9, 0.3e-9), (14e6, 0.0)), ((), ())])
-def test_code_delay_refuses_garbled_steps(delays, steps):
-    with pytest.raises(blocks.BlockError):
-        blocks.weighted_delay(delays, steps)
