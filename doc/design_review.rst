@@ -7,7 +7,8 @@ show. A second reading of the plan and the specification added cases 13 to 16.
 The first transistor loop, which did not lock, was reviewed in the same way
 and gave cases 17 to 26. The landing of the whole controller, the model and
 the transistor loop at every corner gave cases 27 to 40. Cases 41 to 45 came
-from our own runs while the loop and the model were repaired. The table keeps
+from our own runs while the loop and the model were repaired, and case 47
+from a reading of the sign-off configuration. The table keeps
 each failing case, its severity, the fix taken (or the reason for none) and the
 run or test that covers it. "Not built yet" marks a test that
 belongs to a part of the design that does not exist yet; each such part has a
@@ -455,3 +456,15 @@ row in ``signoff/pending``.
      - Not fixed. The model bench must measure the delay and apply it at a
        hop, and the bank needs a smaller delay.
      - Not built yet (``hop-phase-delay`` in ``signoff/pending``).
+   * - 47
+     - The ``model`` bench kept its ring, DAC and bias results in
+       ``build/cache/model`` under a hash of what they read, so the
+       sign-off run of the detector fault on the phase margin reused the
+       clean run's results.
+     - A sign-off run judges results that it did not simulate
+     - The cache is removed and every run of the bench simulates each deck
+       it uses. The bench was cut from 569 to 941 s of CPU a corner to 300 to 448 s
+       (loop model notes, Results).
+     - The log of every ``model`` run lists each simulator run; runs
+       ``sim_model_tt``, ``sim_model_ss_hot``, ``sim_model_ff_cold`` and the
+       fault run ``fault_model_tt`` of commit a3eff2d.

@@ -564,3 +564,21 @@ ff_cold peaked at 202 ps against the 100 ps limit. Not fixed. The model bench
 must measure the delay and apply it at each hop, and the bank needs a smaller
 delay, for example plates held nearer the middle of the ring's swing or a
 switch that closes as slowly as a plate is released.
+
+Model bench judged results of an earlier run
+--------------------------------------------
+
+The ``model`` bench kept its band tables, kicks, hops and noise results in
+``build/cache/model`` under a hash of what those runs read, and a run with the
+same hash took them rather than simulating. The planted detector fault on the
+phase margin changes only the detector, so its sign-off run judged the ring,
+DAC and bias results of the clean run before it. The bench took 874 to 1275 s
+of CPU a corner in CI, and the cache was what kept the three fault runs short.
+The cache is removed, and every run simulates each deck whose results it uses.
+To pay for that every ring run starts from the bias's operating point, only
+the corner's temperature gets a bank fit, one run measures the lock point,
+the kicks, the hops and the bands about the lock band, a window after a band
+change waits by the width of the plates opened, and a hop is held 60 ns
+rather than 100 ns. Run alone on this machine a corner now takes 300 to 448 s
+of CPU and 3 to 5 minutes, against 569 to 941 s and 5 to 8 minutes (see the
+loop model notes, Results).

@@ -11,73 +11,103 @@ bench's runs, which are the longest of a sign-off run. Transients use
 ``.options klu`` and ``method=trap`` with the 19.7 ps maximum step of the
 ``loop`` bench, and ``.noise`` runs use the sparse solver.
 
-Kept measurements
------------------
+Every run of the bench, a planted fault's too, simulates each deck whose
+results it uses, and no file under ``model/`` keeps or reads the results of
+another run. The log lists every simulator run with its simulated time, CPU
+time and wall time, and the bench prints its own ``cpu_time_s`` and
+``wall_time_s``.
 
-The band tables, the kick run and the noise runs take nearly all of the
-bench's time and none of them simulates the detector. The bench keeps their
-results in ``build/cache/model``, under a hash of everything they read: the
-corner's header, the text of each subcircuit that the ring deck instantiates
-and of those under it, the supply, the temperatures, the target frequency,
-the sources of ``model/`` and the ngspice version (``model/reuse.py``). A run
-whose hash is there reuses those results, says so in its log, and simulates
-only the detector's decision again. A change to the ring, DAC, bias, divider
-or output buffer, to the corner or to the bench gives a new hash, and an
-unreadable kept file stops the run. The planted detector fault of the sign-off
-configuration, which changes only the detector, is therefore judged on the
-clean run's ring measurements and its own decision time. Remove
-``build/cache`` to measure everything again.
+Runs
+----
 
-Measurements
-------------
+All ring runs use the core's own arrangement: bias, DAC and ring, loaded by
+the divider and by the output buffer into 1 pF, with the band and code bits
+driven through 1 kohm. Each starts from the operating point with the bias on,
+so no run simulates the bias's start-up. The ring is running within a few
+nanoseconds, but its frequency was still 260 ppm high 50 ns in and came
+within about 20 ppm after 80 ns at tt, so a run whose first window must be
+exact waits 80 ns.
 
-All ring measurements use the core's own arrangement: bias, DAC and ring,
-loaded by the divider and by the output buffer into 1 pF, with the band and
-code bits driven through 1 kohm. Frequencies are taken from ``clk_out`` over
-8 ns, or longer where 8 ns holds fewer than six edges.
+The ramps run on tables at -40, 27 and 125 C. Only the corner's own
+temperature gets a bank fit. The other two take the corner's fit, with its
+fine range scaled by what they measure, and measure outright the bands that
+the ramps cross. The chain's first window, 50 ns after the operating point,
+may read a few hundred ppm high, which the fit's own misfit of thousands of
+ppm hides.
 
 .. list-table::
    :header-rows: 1
 
-   * - Measurement
-     - Run
+   * - Run
+     - What it does
      - Result
-   * - Band table at -40, 27 and 125 C, at the corner's process and supply
-     - One transient a temperature. Band 0 at code 192 and 64, then bands 1, 3,
-       7, 15, 31 and 63 at code 64, then band 63 at code 192
-     - Six bank weights and the fine range, as a ``model.oscillator.Oscillator``
-   * - Start-up after the bias enable
-     - The corner's transient starts with the bias off at band 0, code 192
-     - Time until the frequency in 10 ns windows stays within 0.1 % of its
-       final value
-   * - Lock point, DAC gain and code step
-     - The corner's transient continues into the band that the fit gives for
-       1 GHz, at the fitted code less and plus 16, then steps to the lock code
-     - Hz a code, the fit's error there, and the equivalent delay of a code
-       change
-   * - Detector decision time
+   * - ``chain`` (corner)
+     - Band 0 at code 192 from 50 ns, then code 64, then bands 1, 3, 7, 15,
+       31 and 63 at code 64, then band 63 at code 192, each over 8 ns or
+       longer where 8 ns holds fewer than six edges
+     - Six bank weights and the fine range, as rows of all 64 bands
+   * - ``corner`` (corner)
+     - From the operating point in the lock band that the fit gives for
+       1 GHz: the fitted code less 16, the code plus 16, then the lock code,
+       each over 20 ns. Then 36 kicks, then the hop plan, then any band about
+       the lock band not yet measured
+     - DAC gain and the fit's error in the lock band, lock code, code delay,
+       impulse sensitivity, bias points, hop lags, the bands about the lock
+       band
+   * - ``table_*`` (the two other temperatures)
+     - From the operating point in the corner's lock band: the corner's two
+       codes about the lock code, then every band about the lock bands at
+       this temperature's lock code
+     - Fine range against the corner's, lock point, the bands about the lock
+       bands
+   * - ``decision``
      - ``bbpd`` behind the kit buffers of the ``bbpd`` bench, 12 reference
        cycles with the divided edge 15 ps early or late, the sign changing
        every third cycle
      - Latest settling of ``lead`` after the rising ``ref`` edge, and the
        latency D
-   * - Impulse sensitivity
-     - 36 kicks of 12 fC, alternately positive and negative, into ring node
-       ``n1`` in one 230 ns transient at the lock band and code, 4.618 ns apart
-     - Edge shift per coulomb against the phase of the cycle, seven harmonics
-   * - Device noise
+   * - ``ring_noise``, ``dac_noise``
      - ``.noise`` of the ring with ``n1``, ``n2``, ``n3`` and ``vring`` held
-       at 8 bias points of the cycle, and of the DAC and bias with ``vring``
-       held at its mean
+       at 8 bias points of the kicked run's last settled cycle, and of the DAC
+       and bias with ``vring`` held at its mean
      - Short-circuit noise current of each node, 1 kHz to 1 GHz
 
-Opening a bank switch leaves its plate charging through the keeper for over a
-hundred nanoseconds. In a transient of the same deck at tt, a change from band
-32 to band 14 was still 0.4 % slow 40 ns later and settled within 0.1 % after about 120 ns, while a 32-code
-step settled within 0.01 % in 16 ns. The table therefore closes one more bank
-bit at each step (0, 1, 3, 7, 15, 31, 63), which settles in 12 ns, and only the
-move to the lock band opens plates, with 150 ns allowed. Each change of code
-waits 30 ns for the bias line's tail.
+The chain runs first and alone, since every other ring run starts from its
+fit. The corner's run and the two other temperatures then run side by side.
+Each other temperature joins its lock band to the reach (the lowest to the
+highest lock band of the three temperatures, and one band beyond each) as
+soon as it has one, and every table waits for the reach before it measures
+its bands. The noise runs start when the kicks are done. The detector's run
+takes the third simulator while the chain runs. At most three simulators run
+at once.
+
+Windows about the lock band are fitted to the edges with the divider's
+pattern, a shape that repeats every ten ring edges, taken out. The pattern
+is about 1 ps peak at ff_cold, and a 16 ns window, which cuts it, read the
+frequency tens of ppm off. Lock-point windows are 20 ns (two divider
+periods), the other bands 20 ns and the hop windows 30 ns.
+
+Opening a bank switch leaves its plate charging through the holder, while
+closing one settles at once. After a change from band 63 to band 12 at tt
+(bits 5, 4, 1 and 0 released) the frequency was still 364 ppm low 100 ns
+later and within 50 ppm after about 125 ns. Bit 0 alone (15 to 14 at tt) and
+bits 1 and 2 (31 to 29 and 27 at ff_cold) settled within 10 ns, bit 3 (31 to
+23 at ff_cold) in 20 to 30 ns. A window therefore waits 3.6 ns for each unit
+of the widest bit opened, 6.5 time constants of that plate, and 12 ns at
+least. Each table visits next the band that settles soonest, and a code
+change waits 30 ns. The hop run gives the frequency of every band that a hop
+leaves settled within 30 ns, over the rest of its hold.
+
+Each hop is held 60 ns, and its lag is taken from the edges 30 to 60 ns after
+it against the 30 ns before it. Read from the edges of runs with 100 ns holds
+at tt and ff_cold, the shorter holds moved the lags by 2.6 ps at most.
+
+The earlier bench kept the band tables, the kicks, the hops and the noise
+runs between runs (see the failure notes), simulated the bias's start-up at
+the corner, and ran a seven-band chain and fit of its own at each
+temperature. Its first band after a chain waited 100 ns after opening plates
+as wide as bit 5, which, from the run of that change above, left the band
+about 200 ppm low.
 
 The decision time is measured from the rising edge of ``ref`` at the detector
 to the change of ``lead`` that the new sign causes. The logic samples ``lead``
@@ -87,10 +117,11 @@ decision just after the next rising edge, as a retiming flop on the wrong edge
 would give, reads as D = 3 in the tests. ``lead`` is loaded by 5 fF of wire
 and 2 fF for the logic's sampling flop.
 
-The kick transient starts from the operating point with the bias on, so the
-ring is still settling while it is kicked. Its period fell by about 0.9 ps over
-the first 50 ns at ff_cold. The shifts are therefore fitted with a drift of the
-phase up to the fourth Legendre polynomial over the run, beside one period, the
+The kicks start 20 ns after the lock code's window, 200 ns after the
+operating point, at 12 fC into ``n1`` and 4.618 ns apart. A kick run of its
+own from the operating point, as the bench first had, saw the period fall by
+about 0.9 ps over the first 50 ns at ff_cold. The shifts are still fitted with a
+drift of the phase up to the fourth Legendre polynomial over the run, beside one period, the
 divider's ten-edge pattern and one step a kick. Kicks of one sign add up to a
 steady frequency shift, which such a drift can absorb, so the kicks alternate in
 sign and each shift is divided by its own charge. The edges are the rising
@@ -155,6 +186,26 @@ is linear in the load between bands 0 and 63. The code-0 and code-255 rows of
 all 64 bands follow from a straight line through codes 64 and 192. The fit
 has no spare points, so it is checked in the lock band at the corner's
 temperature.
+
+At the other two temperatures the fine range is the fit's, scaled by the
+ratio of the fine range measured there to the corner's own, both from the
+same two codes in the corner's lock band (``fine_range_ratio_*``). The
+table's lock point comes from these rows, scaled to that band's measured
+frequency. At every temperature the rows are then scaled band by band to the
+bands measured about the lock bands, and the bands beyond take the scale of
+the nearest measured one. The bands far from the lock bands serve only the
+first steps of the band search, which clear the target by several band
+steps. The printed misfits at the other temperatures are against the
+corner's fit, so they hold the drift with temperature too.
+
+The code delay is the mean of the equivalent delays of the lock point's two
+code steps, the rise of 32 codes and the fall of about 16 to the lock code,
+each found from the phase lost against an instant step. The loop moves the
+code both ways, and the rise reads slower (0.94 against 0.67 ns at tt, where
+the ``loop`` bench's rising step of 16 codes gave 0.97 ns). A step's delay
+is a phase error of a few ps over the step, so it scatters: at ff_cold the
+fall alone read 0.41, 0.80 and 0.21 ns in three runs whose start and windows
+differed.
 
 The time-domain model takes the measured DAC gain near the lock code, and a
 settling of the code delay plus 0.1 ns for the logic's output buffer.
@@ -240,10 +291,13 @@ period gives no row figure.
 Results
 -------
 
-These figures come from the ``model`` bench at each corner in the clean-clone
-CI run of commit 62294f3 (``signoff run signoff/pll.toml``), on the schematic
-with the quiet bias line and the cascoded DAC. Phase noise, jitter and the
-detector figures are estimates.
+These figures come from the ``model`` bench run alone at each corner on this
+8-core machine (``signoff sim signoff/pll.toml model --corner CORNER``, runs
+``sim_model_tt``, ``sim_model_ss_hot`` and ``sim_model_ff_cold`` of commit
+a3eff2d), on the schematic with the quiet bias line and the cascoded DAC and
+the extracted detector. Phase noise, jitter and the detector figures are
+estimates. The earlier bench's figures, in brackets, come from runs of
+commit 2c7a0d8 set up in the same way, with nothing kept from an earlier run.
 
 .. list-table::
    :header-rows: 1
@@ -253,57 +307,87 @@ detector figures are estimates.
      - ss_hot
      - ff_cold
    * - Lock band, code
-     - 14, 124
-     - 6, 95
-     - 29, 130
-   * - DAC gain (MHz a code), code delay (ns)
-     - 0.4382, 0.646
-     - 0.4461, 0.608
-     - 0.4548, 0.408
+     - 14, 124 (14, 124)
+     - 6, 94 (6, 95)
+     - 29, 130 (29, 130)
+   * - DAC gain (MHz a code)
+     - 0.4383 (0.4382)
+     - 0.4278 (0.4461)
+     - 0.4490 (0.4548)
+   * - Code delay, rise and fall (ns)
+     - 0.937, 0.666 (fall 0.646)
+     - 1.218, 0.826 (fall 0.608)
+     - 0.757, 0.213 (fall 0.408)
    * - Decision time (ns), latency (cycles)
-     - 5.292, 2
-     - 5.377, 2
-     - 5.224, 2
+     - 5.383, 2
+     - 5.502, 2
+     - 5.290, 2
    * - Impulse sensitivity misfit (% of its rms)
-     - 5.4
-     - 3.9
-     - 8.3
+     - 3.9 (5.4)
+     - 2.6 (3.9)
+     - 9.1 (8.3)
    * - Phase noise at 1 MHz, ring, DAC, bias (dBc/Hz)
-     - -99.1, -103.6, -107.1
-     - -97.8, -101.9, -106.6
-     - -99.6, -104.7, -107.2
+     - -99.2, -103.6, -107.1
+     - -98.0, -102.3, -106.9
+     - -99.7, -104.8, -107.3
    * - Bias below the ring at 1 MHz (dB)
-     - 8.0
-     - 8.8
-     - 7.6
+     - 8.0 (8.0)
+     - 9.0 (8.8)
+     - 7.6 (7.6)
    * - Random walk a reference cycle (fs)
-     - 1188
-     - 1505
-     - 1007
+     - 1186 (1188)
+     - 1462 (1505)
+     - 1003 (1007)
    * - Detector gain measured, solved (1/ps), ratio
-     - 0.2739, 0.2765, 0.991
-     - 0.2230, 0.2308, 0.966
-     - 0.2994, 0.2990, 1.001
-   * - Margin (deg), bandwidth (MHz), jitter (ps)
-     - 54.2, 3.62, 2.81
-     - 55.1, 3.07, 3.38
-     - 53.5, 4.06, 2.59
+     - 0.2741, 0.2763, 0.992
+     - 0.2284, 0.2356, 0.969
+     - 0.3011, 0.3012, 1.000
+   * - Margin (deg)
+     - 54.0 (54.2)
+     - 54.7 (55.1)
+     - 53.4 (53.5)
+   * - Bandwidth (MHz), jitter (ps)
+     - 3.61, 2.81 (3.62, 2.81)
+     - 3.01, 3.31 (3.07, 3.38)
+     - 4.04, 2.57 (4.06, 2.59)
    * - Cold start, worst of 0 and 2 retries (us)
-     - 16.35
-     - 16.33
-     - 17.69
+     - 17.61 (16.37)
+     - 16.90 (16.91)
+     - 17.69 (17.02)
+   * - Hop lag a unit released, grounded (ps)
+     - 23.70, -6.59 (24.34, -8.23)
+     - 35.85, -14.88 (31.48, -11.31)
+     - 20.93, -5.77 (12.43, -1.15)
    * - Ramp up: slips, peak (ps), hops
-     - 0, 18.9, 0
-     - 0, 22.9, 0
-     - 2, 1634.4, 2
+     - 0, 20.9, 0 (0, 18.7, 0)
+     - 0, 171.3, 1 (0, 489.3, 1)
+     - 2, 1671.7, 2 (2, 1574.1, 2)
    * - Ramp down: slips, peak (ps), hops
-     - 0, 17.7, 0
-     - 0, 34.8, 1
-     - 8, 3337.6, 2
+     - 0, 18.2, 0 (0, 18.0, 0)
+     - 0, 74.2, 1 (0, 40.8, 1)
+     - 0, 157.0, 1 (8, 3339.1, 2)
+   * - Ring transient simulated (us)
+     - 1.638 (3.243)
+     - 1.650 (3.439)
+     - 1.974 (4.433)
+   * - CPU time (s)
+     - 311 to 316 (571)
+     - 300 (569)
+     - 413 to 448 (905 to 941)
    * - Wall time (s)
-     - 1955
-     - 1883
-     - 3024
+     - 184 to 192 (307)
+     - 177 (299)
+     - 255 to 284 (469 to 489)
+
+CPU and wall time are for the bench alone on the machine, from repeated runs
+where a range is given. The runs shared the machine with other work, which
+made the same ff_cold chain take 63 to 73 s of CPU. The chain runs alone for
+about a minute, then the corner's run, about 0.75 us at tt and 0.9 us at
+ff_cold, sets the wall time. The CI run of commit 62294f3 gave 874 to 1275 s
+of CPU a corner beside the loop runs, where the earlier bench took 571 to
+941 s alone here. Three corners side by side need nine simulators at most, so
+on an idle 8-core machine they should take a little longer than the slowest
+corner alone. That was not run here.
 
 The bias line lies 6 dB or more below the ring's own devices at 1 MHz at
 every corner, and the tracking runs hold without a slip. The measured and
@@ -313,25 +397,47 @@ are printed beside them as ``measured_gain_*``. The time-domain model's
 random walk carries only the white noise, so its cold start and ramps do not
 see the bias line's flicker.
 
-At ff_cold both ramps slip over two band hops each, because the bank's carry
-steps are larger than its bit-0 steps (see the failure notes), and the four
-ramp rows stay pending there. At tt the ramps need no hop, and at ss_hot the
-falling ramp hops once without a slip.
+Where the figures moved, these are the causes.
 
-Each table also measures, at its lock code, every band between the lowest and
-the highest lock band of the three temperatures and one either side, and the
-fitted rows are scaled to them.
+- The earlier bench opened plates as wide as bit 5 150 ns before its first
+  lock-point window. At ss_hot the frequency was still rising by about
+  200 ppm every 10 ns there, so the earlier gain read about 4 % high. Starting
+  the corner's run in the lock band leaves nothing to settle.
+- The code delay now holds the rise as well as the fall (see Fitting). At
+  tt the rise agrees with the ``loop`` bench's rising step (0.971 ns).
+- The cold start's lock time moves by whole rung windows. With the corner's
+  measured bands moved by 50 to 200 ppm, less than a window's scatter, the
+  worst of the two starts at tt read 16.4 to 19.5 us, since each of its two
+  ladders needed three to five 64-cycle windows.
+- The hop plan follows the reach. At ff_cold the 125 C lock band came out as
+  25 (code 134) where the earlier bench's own fit gave 24 (code 111), so the
+  reach lost band 23, the plan took the carry from 27 to 28 in place of the
+  one from 23 to 24, and the lag a unit released moved from 12.4 to 20.9 ps.
+- The falling ramp at ff_cold starts with a cold start at 125 C, whose band
+  search counts divided edges over 64 cycles. That is one edge in 64, or
+  1.6 %, against a band 24 that lies 1.15 % above the target at mid-code.
+  On the earlier bench's tables the search read band 24 as slow and the
+  start ended in band 24 at code 101, two hops from the -40 C band, with
+  8 slips. On the new tables, whose bands 24 to 30 agree with the earlier
+  ones within 1.5 codes, it ended in band 25 at code 135, one hop away,
+  with no slip. The earlier tables with the new hop lag and gains still
+  gave 8 slips, and the new tables with the earlier hop lag and gains gave
+  none.
+- At ss_hot the rising ramp makes its one hop with the measured lag, and
+  its peak (171.3 ps, 132.4 ps in a run before the code delay took the mean
+  of both steps) misses the 100 ps limit, as the earlier bench's (489.3 ps)
+  did. The row was last met with an instant hop.
 
-With the retiming-edge fault of the sign-off configuration planted, the same
-bench at tt (run ``f_model_tt`` of commit 3bd0dd8, the whole bench, and run
-``g_model_tt`` of commit 12d890c, which reused a clean run's ring
-measurements, each on a copy with the patch applied) found the decision at
-10.254 ns,
-a latency of 3 cycles and a margin of 43.1 deg, against 5.292 ns, 2 cycles
-and 54.2 deg on the clean design.
+With the retiming-edge fault of the sign-off configuration planted (run
+``fault_model_tt`` of commit a3eff2d, on a copy of the tree with the patch
+applied and the detector's layout built again), the bench simulated the
+chain, the corner's run, both other tables, the noise runs and the decision,
+as its log lists, and found the decision at 10.342 ns, a latency of 3 cycles
+and a margin of 43.0 deg, against 5.383 ns, 2 cycles and 54.0 deg on the
+clean design. It took 365 s of CPU and 230 s of wall time.
 
-The phase noise figure is from the tt run of the table, by source, free
-running and in the loop (``python -m model.noise_plot`` on that run's
-folder).
+The phase noise figure is from the tt run of the CI run of commit 62294f3,
+by source, free running and in the loop (``python -m model.noise_plot`` on
+that run's folder). The present bench gives the same levels within 0.4 dB.
 
 .. image:: figures/phase_noise.png
