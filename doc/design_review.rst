@@ -465,13 +465,17 @@ row in ``signoff/pending``.
      - Not built yet (``tracking-bank``). The ``dco`` bench prints the step
        misfit about the top carry at every condition.
    * - 47
-     - The ``model`` bench kept its ring, DAC and bias results in a cache
-       under a hash of what they read, so the fault run on the phase margin
-       judged results that it had not simulated.
+     - The ``model`` bench kept its ring, DAC and bias results in
+       ``build/cache/model`` under a hash of what they read, so the
+       sign-off run of the detector fault on the phase margin reused the
+       clean run's results.
      - A sign-off run judges results that it did not simulate
-     - The cache is removed, and every run of the bench simulates what it
-       uses.
-     - Not built yet (``model-cache`` in ``signoff/pending``).
+     - The cache is removed and every run of the bench simulates each deck
+       it uses. The bench was cut from 569 to 941 s of CPU a corner to 300 to 448 s
+       (loop model notes, Results).
+     - The log of every ``model`` run lists each simulator run; runs
+       ``sim_model_tt``, ``sim_model_ss_hot``, ``sim_model_ff_cold`` and the
+       fault run ``fault_model_tt`` of commit a3eff2d.
    * - 48
      - ``scipy`` and ``control`` were installed but imported nowhere. The
        linear loop's margin, bandwidth, noise transfer functions, root
