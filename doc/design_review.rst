@@ -648,3 +648,16 @@ repaired, and are kept apart from the review's numbering.
      - The ``model`` bench measures the lag of band changes at its corner
        and applies a fit of it at every hop. Cases 41 and 44 replace this
        with the tracking bank and hops measured as met (not built yet).
+   * - R6
+     - The bandwidth rows are judged on f_PLL, the proportional path's unity
+       gain of equation 3.16 of the thesis, which the plan's budgets and
+       gains use. On the same inputs at tt the closed loop peaks by 1.9 dB
+       near 2 MHz and falls 3 dB below its DC gain only at 7.65 MHz, which
+       on a -3 dB reading of "tracking bandwidth" is over 5 MHz.
+     - Changes the reading of the bandwidth rows, not the loop
+     - Not changed. The rows keep the method's own definition, and the
+       ``model`` bench prints the -3 dB figure beside it as
+       ``closed_loop_bandwidth_mhz`` so that a reader can judge both. The
+       datasheet gives both.
+     - ``tests/test_linear.py`` (closed forms of both figures on a
+       first-order loop) and the ``model`` bench log at each corner.

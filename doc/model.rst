@@ -288,8 +288,9 @@ Simpson's rule over 4000 points up to half the reference rate.
 - The closed-loop bandwidth is the first frequency at which T falls 3 dB
   below its DC gain. ``control.bandwidth`` of python-control 0.10.1
   evaluates a discrete-time system at z = j omega, so the module brackets the
-  crossing on the unit circle and refines it with brentq. The bench does not
-  print it.
+  crossing on the unit circle and refines it with brentq. The bench prints it
+  as ``closed_loop_bandwidth_mhz`` beside the rows' figure, and no row
+  reads it.
 - Jitter is the output's rms edge jitter from 10 kHz to 50 MHz by source
   (ring, DAC, bias, detector, noise shaper, and a crystal floor of
   -150 dBc/Hz on the 100 MHz reference), integrated with

@@ -225,7 +225,8 @@ def loop_figures(model, tracking, prefix=""):
     for name, at in (("", gain), (other, solved + tracking.gain - gain)):
         margin, crossover = model.margin(at)
         found += [(f"{prefix}{name}phase_margin_deg", margin, 1), (f"{prefix}{name}crossover_mhz", crossover / 1e6, 2),
-                  (f"{prefix}{name}bandwidth_mhz", model.bandwidth(at) / 1e6, 2)]
+                  (f"{prefix}{name}bandwidth_mhz", model.bandwidth(at) / 1e6, 2),
+                  (f"{prefix}{name}closed_loop_bandwidth_mhz", model.closed_loop_bandwidth(at) / 1e6, 2)]
     jitter = model.jitter(solved, *JITTER_BAND)
     found += [(f"{prefix}jitter_{name}_ps", value * 1e12, 2) for name, value in jitter.items()]
     found.append((f"{prefix}jitter_ps", math.sqrt(sum(value ** 2 for value in jitter.values())) * 1e12, 2))

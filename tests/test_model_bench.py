@@ -409,6 +409,8 @@ def test_rows_are_printed_at_the_chosen_gain(capsys, share, which):
     gain, other = (share * solved, solved) if which == "measured" else (solved, share * solved)
     assert found["bandwidth_mhz"] == pytest.approx(model.bandwidth(gain) / 1e6, abs=0.006)
     assert found["phase_margin_deg"] == pytest.approx(model.margin(gain)[0], abs=0.06)
+    assert found["closed_loop_bandwidth_mhz"] == pytest.approx(model.closed_loop_bandwidth(gain) / 1e6, abs=0.006)
+    assert found["closed_loop_bandwidth_mhz"] > found["bandwidth_mhz"]
     named = "solved_gain_" if which == "measured" else "measured_gain_"
     assert found[f"{named}bandwidth_mhz"] == pytest.approx(model.bandwidth(other) / 1e6, abs=0.006)
     assert found["detector_gain_ratio"] == pytest.approx(share, abs=0.001)
