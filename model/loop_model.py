@@ -393,7 +393,7 @@ EDGES_TARGET = 64
 # Frequency loop
 FORCE_HIGH_LAST = 31
 FIRST_GEAR_LAST = 31
-RAIL_CHECK = 32                     # after the 32nd step of the first gear
+RAIL_CHECK = 33                     # after the 32nd step of the first gear, which acts a cycle late
 RAIL_ERROR = 4                      # count difference that confirms a railed first gear
 SECOND_GEAR_LAST = 79
 ENGAGE_LAST = 255
@@ -402,13 +402,15 @@ RETRIES_MAX = 2
 FREQUENCY_STEPS = ((1 << 19, 1 << 14), (1 << 17, 1 << 12), (1 << 15, 1 << 10))   # (proportional, integral) LSBs
 
 # Alignment
-ALIGN_READ = 3
+ALIGN_READ = 4                      # edges after a modulus change, lead read from lead_q
 ALIGN_LIMIT = 15
 
 # Drift tracking
 BLOCK_CYCLES = 128
 CLEARANCE = 24
 SHARE, SHARE_SHIFT = 51, 17     # s / (1 + s) of a step is close to step / 2570 codes
+FACTOR_BITS = 14                    # step[19:12] * SHARE, added in one bit a cycle
+SCALE_LOAD = 15
 
 # Lock
 LOCK_WINDOW = 128
@@ -425,7 +427,8 @@ EVEN = 64                           # leads of a window before judging began
  R_BOUNDARY_VALID, R_CROSSING, R_CROSSING_UP,
  R_SYNCED, R_COUNT_PREV, R_LOCK_CYCLE, R_ONES, R_LOCKED,
  R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, R_RATIO_MOVED, R_SLIPPED, R_RELOCKING, R_ONES_1, R_ONES_2, R_ONES_3,
- R_RELOCKS, STATE_SIZE) = range(66)
+ R_RELOCKS, R_HELD_P, R_HELD_I, R_WORD_LAST, R_TAKING, R_SCALE_COUNT, R_FACTOR, R_PARTIAL, R_STEP_UP, R_STEP_DOWN,
+ R_SCALED, R_MARGIN, R_MEASURED, R_LEAD_BEFORE, R_LEARN_LAST, STATE_SIZE) = range(80)
 
 
 def controller_reset():
@@ -471,10 +474,25 @@ def _predict(s, crossed):
     step = s[R_STEP]
     if not s[R_BOUNDARY_VALID] or crossed == s[R_BOUNDARY]:
         return step
-    correction = ((step * (step >> FRACTION_BITS) * SHARE) >> SHARE_SHIFT) & WORD_MAX
+    correction = s[R_PARTIAL] >> (SHARE_SHIFT - FACTOR_BITS)
     if crossed > s[R_BOUNDARY]:
         return (step - correction) & WORD_MAX
     return (step + correction) & WORD_MAX
+
+
+@njit(cache=True)
+def _hop_margin(step, register):
+    room = 255 - (step >> FRACTION_BITS)
+    return 0 if room < CLEARANCE else min((room - CLEARANCE) >> 1, register)
+
+
+@njit(cache=True)
+def _gear_steps(s, filter_gear):
+    if filter_gear >= 5:
+        return FREQUENCY_STEPS[filter_gear - 5]
+    if filter_gear == 4:
+        return _gain_step(s[R_GAIN_P], 0), _gain_step(s[R_GAIN_I], 0)
+    return _gain_step(s[R_GAIN_P], 5 - filter_gear), _gain_step(s[R_GAIN_I], 5 - filter_gear)
 
 
 @njit(cache=True)
@@ -560,7 +578,7 @@ def _clock(s, we, addr, wdata, lead, capture):
     average = state == LADDER_STATE and count >= 32
     window_end = state == LADDER_STATE and count == RUNG_CYCLES - 1
     tracking = state == TRACK
-    judging = tracking or (state == MEASURE and s[R_LEARN_PENDING] == 1)    # lock windows run
+    judging = tracking or (state == MEASURE and s[R_LEARN_PENDING] == 1 and s[R_MEASURED] == 3)
     averaging = state == TRACK or state == MEASURE
     if freq:
         filter_gear = 5 if not engaged or count <= FIRST_GEAR_LAST else 6 if count <= SECOND_GEAR_LAST else 7
@@ -572,36 +590,32 @@ def _clock(s, we, addr, wdata, lead, capture):
     hold_proportional = state == ALIGN
 
     # LOOP FILTER
-    if filter_gear >= 5:
-        step_p, step_i = FREQUENCY_STEPS[filter_gear - 5]
-    elif filter_gear == 4:
-        step_p, step_i = _gain_step(s[R_GAIN_P], 0), _gain_step(s[R_GAIN_I], 0)
-    else:
-        step_p, step_i = _gain_step(s[R_GAIN_P], 5 - filter_gear), _gain_step(s[R_GAIN_I], 5 - filter_gear)
-    if hold_proportional:
-        step_p = 0
-    if hold_integral:
-        step_i = 0
+    # A gear and its holds take effect a cycle after they are entered
+    gear_p, gear_i = _gear_steps(s, filter_gear)
+    step_p, step_i = s[R_HELD_P], s[R_HELD_I]
     integral_next = _move(integral, step_i, decision)
     word = _move(integral_next, step_p, decision)
     shaped = word + s[R_RESIDUE]
-    rung_total = s[R_TOTAL] + word
+    rung_total = s[R_TOTAL] + s[R_WORD_LAST]    # the words of the cycles before the edge
 
     # WINDOW GUARD
-    window_leads = s[R_LEADS] + lead
-    window_changes = s[R_CHANGES] + (1 if lead != s[R_LEAD_Q] and (count & 31) != 0 else 0)
+    # The sequencer reads each decision a cycle late, from lead_q
+    lead_q = s[R_LEAD_Q]
+    window_leads = s[R_LEADS] + lead_q
+    window_changes = s[R_CHANGES] + (1 if lead_q != s[R_LEAD_BEFORE] and (count & 31) != 0 else 0)
     balanced = LEADS_MIN <= window_leads <= LEADS_MAX and window_changes >= CHANGES_MIN
     passed = balanced and not s[R_SLIPPED] and not slip
     step_down = window_end and passed
 
     # DRIFT TRACKING
-    block_total = s[R_BLOCK_TOTAL] + word
-    block_end = averaging and s[R_BLOCK] == BLOCK_CYCLES - 1
+    # Words enter the block sum a cycle after they are made
+    taking = s[R_TAKING] == 1
+    block_total = s[R_BLOCK_TOTAL] + s[R_WORD_LAST]
+    block_end = taking and s[R_BLOCK] == BLOCK_CYCLES - 1
     block_mean = block_total >> 7
-    step_up = _predict(s, band)
-    step_back = _predict(s, (band - 1) & 63)
-    room = 255 - (s[R_STEP] >> FRACTION_BITS)
-    margin = 0 if room < CLEARANCE else min((room - CLEARANCE) >> 1, s[R_HOP_MARGIN])
+    step_up = s[R_STEP_UP]
+    step_back = s[R_STEP_DOWN]
+    margin = s[R_MARGIN]
     near_low = level < margin
     near_high = level > 255 - margin
 
@@ -619,11 +633,11 @@ def _clock(s, we, addr, wdata, lead, capture):
     fll_good = not railed and (error == 0 or error == 1)
     fll_timeout = freq and engaged == 0 and error == 0 and count == ENGAGE_LAST
     probe = s[R_PROBE] == 1
-    later_now = (lead == 1 or ratio_select == 0) if s[R_ALIGN_FIRST] else s[R_ALIGN_LATER] == 1
-    seen_now = s[R_SEEN_EARLY] == 1 or lead == 1
-    aligned = (seen_now and lead == 0) if later_now else lead == 1
+    later_now = (lead_q == 1 or ratio_select == 0) if s[R_ALIGN_FIRST] else s[R_ALIGN_LATER] == 1
+    seen_now = s[R_SEEN_EARLY] == 1 or lead_q == 1
+    aligned = (seen_now and lead_q == 0) if later_now else lead_q == 1
     toward_up = False if band == 63 else True if band == 0 else not (block_mean >> 19)
-    hop_now = (tracking and hop_enable == 1 and s[R_STEP_VALID] == 1
+    hop_now = (tracking and hop_enable == 1 and s[R_STEP_VALID] == 1 and s[R_SCALED] == 1
                and ((near_low and band != 63) or (near_high and band != 0)))
     relock = slip and (tracking or state == MEASURE or (state == LADDER_STATE and s[R_LOCKED] == 1))
     go = enable == 1 and not start and not relock
@@ -651,8 +665,11 @@ def _clock(s, we, addr, wdata, lead, capture):
     elif move:
         load = True
         load_word = min(integral + step_up, WORD_MAX) if move_up else max(integral - step_back, 0)
-    difference = block_mean - s[R_MEAN_BEFORE] if s[R_CROSSING_UP] else s[R_MEAN_BEFORE] - block_mean
+    # The step is taken on the edge after the learning one, from the registered block mean
+    learn_last = s[R_LEARN_LAST] == 1
+    difference = s[R_MEAN_LAST] - s[R_MEAN_BEFORE] if s[R_CROSSING_UP] else s[R_MEAN_BEFORE] - s[R_MEAN_LAST]
 
+    s[R_LEAD_BEFORE] = lead_q
     s[R_LEAD_Q] = lead
     s[R_SLIPPED] = 1 if go and state == LADDER_STATE and not window_end and (s[R_SLIPPED] or slip) else 0
     if average and not window_end:
@@ -771,6 +788,8 @@ def _clock(s, we, addr, wdata, lead, capture):
             s[R_MOVES] += 1
 
     # LOOP FILTER REGISTERS
+    s[R_HELD_P] = 0 if hold_proportional else gear_p
+    s[R_HELD_I] = 0 if hold_integral else gear_i
     if load:
         s[R_INTEGRAL], s[R_RESIDUE], s[R_CODE], s[R_TOTAL] = load_word, 0, load_word >> FRACTION_BITS, 0
     elif run:
@@ -782,31 +801,54 @@ def _clock(s, we, addr, wdata, lead, capture):
         s[R_TOTAL] = 0
 
     # DRIFT TRACKING REGISTERS
-    if start or move:
-        s[R_BLOCK], s[R_BLOCK_TOTAL], s[R_MEAN_VALID] = 0, 0, 0
-    elif not averaging:
+    # Registered before the step changes, since they read the old step
+    old_step = s[R_STEP]
+    s[R_STEP_UP] = _predict(s, band)
+    s[R_STEP_DOWN] = _predict(s, (band - 1) & 63)
+    s[R_SCALED] = 1 if s[R_SCALE_COUNT] == 0 and not start and not learn and not learn_last else 0
+    s[R_MARGIN] = _hop_margin(old_step, s[R_HOP_MARGIN])
+    if start or learn or learn_last:
+        s[R_SCALE_COUNT] = SCALE_LOAD
+    elif s[R_SCALE_COUNT] == SCALE_LOAD:
+        s[R_SCALE_COUNT] = FACTOR_BITS
+        s[R_FACTOR] = (old_step >> FRACTION_BITS) * SHARE
+        s[R_PARTIAL] = 0
+    elif s[R_SCALE_COUNT] != 0:
+        s[R_SCALE_COUNT] -= 1
+        s[R_PARTIAL] = (s[R_PARTIAL] + (old_step if s[R_FACTOR] & 1 else 0)) >> 1
+        s[R_FACTOR] >>= 1
+
+    if not taking:
         s[R_BLOCK], s[R_BLOCK_TOTAL] = 0, 0
     else:
         s[R_BLOCK] = (s[R_BLOCK] + 1) & 127
+        s[R_BLOCK_TOTAL] = 0 if block_end else block_total
         if block_end:
-            s[R_BLOCK_TOTAL], s[R_MEAN_LAST], s[R_MEAN_VALID] = 0, block_mean, 1
-        else:
-            s[R_BLOCK_TOTAL] = block_total
+            s[R_MEAN_LAST] = block_mean
+    if start or move:
+        s[R_MEAN_VALID] = 0
+    elif block_end:
+        s[R_MEAN_VALID] = 1
+    s[R_WORD_LAST] = word
+    s[R_TAKING] = 1 if averaging and not start and not move else 0
     if start and not (from_presets and s[R_STEP_PRESET] == 0):
         s[R_STEP] = s[R_STEP_PRESET] << FRACTION_BITS
         s[R_STEP_VALID] = 1 if s[R_STEP_PRESET] != 0 else 0
         s[R_BOUNDARY_VALID] = 0
+        s[R_LEARN_LAST] = 0
     else:
         if move:
             s[R_MEAN_BEFORE] = block_mean if block_end else s[R_MEAN_LAST]
             s[R_CROSSING] = band if move_up else (band - 1) & 63
             s[R_CROSSING_UP] = int(move_up)
-        if learn:
+        s[R_LEARN_LAST] = 1 if learn else 0
+        if learn_last:
             s[R_STEP] = 0 if difference < 0 else difference
             s[R_STEP_VALID], s[R_BOUNDARY], s[R_BOUNDARY_VALID] = 1, s[R_CROSSING], 1
             s[R_LEARNT] += 1
 
     # SYNCHRONISER AND LOCK
+    s[R_MEASURED] = (s[R_MEASURED] << 1 & 2) | (1 if state == MEASURE else 0)
     s[R_SYNCED], s[R_COUNT_PREV] = capture, count_now
     if slip or start or not enable:
         s[R_LOCK_CYCLE], s[R_ONES], s[R_LOCKED] = 0, 0, 0

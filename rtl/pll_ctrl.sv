@@ -54,7 +54,7 @@ module pll_ctrl (
   logic        judging;
   logic        hopping;
   logic [19:0] integral;
-  logic [19:0] word;
+  logic [19:0] word_last;
   logic [20:0] raised;
   logic [19:0] word_up;
   logic [19:0] word_down;
@@ -67,6 +67,7 @@ module pll_ctrl (
   logic        block_upper;
   logic        mean_valid;
   logic        step_valid;
+  logic        scaled;
   logic        near_low;
   logic        near_high;
   logic [19:0] step_up;
@@ -147,6 +148,7 @@ module pll_ctrl (
       .block_upper      (block_upper),
       .mean_valid       (mean_valid),
       .step_valid       (step_valid),
+      .scaled           (scaled),
       .crossing_up      (crossing_up),
       .near_low         (near_low),
       .near_high        (near_high),
@@ -207,7 +209,7 @@ module pll_ctrl (
       .step_down        (step_down),
       .code             (code),
       .integral         (integral),
-      .word             (word)
+      .word_last        (word_last)
   );
 
   // DRIFT TRACKING
@@ -218,7 +220,7 @@ module pll_ctrl (
       .from_presets(from_presets),
       .step_preset (step_preset),
       .hop_margin  (hop_margin),
-      .word        (word),
+      .word_last   (word_last),
       .level       (integral[19:12]),
       .band        (band),
       .averaging   (averaging),
@@ -229,6 +231,7 @@ module pll_ctrl (
       .block_upper (block_upper),
       .mean_valid  (mean_valid),
       .step_valid  (step_valid),
+      .scaled      (scaled),
       .near_low    (near_low),
       .near_high   (near_high),
       .step_up     (step_up),

@@ -11,6 +11,7 @@ module pll_ctrl_edge_sync (
   logic [7:0] synced;
   logic [7:0] count;
   logic [7:0] count_prev;
+  logic [7:0] expected;
 
   // In lock the count changes near the rising edge of clk, so the first
   // stage samples on the falling edge, half a period away.
@@ -30,7 +31,10 @@ module pll_ctrl_edge_sync (
   always_comb
     for (int i = 0; i < 8; i++) count[i] = ^(synced >> i);
 
-  assign advance = count - count_prev;
-  assign slip = advance != 8'd1;
+  // A slip is read against the Gray code of the count expected next, which
+  // keeps the Gray decoder off the path.
+  assign expected = count_prev + 8'd1;
+  assign advance  = count - count_prev;
+  assign slip     = synced != (expected ^ (expected >> 1));
 
 endmodule

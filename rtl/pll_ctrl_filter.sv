@@ -16,41 +16,47 @@ module pll_ctrl_filter (
     input  logic        step_down,
     output logic [7:0]  code,
     output logic [19:0] integral,
-    output logic [19:0] word
+    output logic [19:0] word_last       // word of the last cycle
 );
 
   // Word of 8 integer and 12 fractional bits
   localparam int WORD_BITS = 20;
   localparam int FRACTION_BITS = 12;
+  localparam int STEP_BITS = 24;
   localparam logic [WORD_BITS-1:0] WORD_MAX = '1;
 
-  logic [WORD_BITS-1:0]     integral_next;
+  logic [2:0]           shift_p;
+  logic [2:0]           shift_i;
+  logic [STEP_BITS-1:0] gear_p;
+  logic [STEP_BITS-1:0] gear_i;
+  logic [STEP_BITS-1:0] ladder_p;
+  logic [STEP_BITS-1:0] ladder_i;
+  logic [STEP_BITS-1:0] next_p;
+  logic [STEP_BITS-1:0] next_i;
+  logic [STEP_BITS-1:0] step_i;           // steps of the last cycle
+  logic [STEP_BITS:0]   step_sum;
   logic [FRACTION_BITS-1:0] residue;
+  logic [WORD_BITS+4:0] total;            // sum of 32 words
+  logic [WORD_BITS+4:0] total_next;
+
+  // Kept as nets, so that synthesis leaves lead at the end of the path
+  (* keep *) logic [WORD_BITS-1:0] integral_up;
+  (* keep *) logic [WORD_BITS-1:0] integral_down;
+  (* keep *) logic [WORD_BITS-1:0] word_up;
+  (* keep *) logic [WORD_BITS-1:0] word_down;
+  (* keep *) logic [WORD_BITS:0]   shaped_up;
+  (* keep *) logic [WORD_BITS:0]   shaped_down;
+  logic [WORD_BITS-1:0]     integral_next;
+  logic [WORD_BITS-1:0]     word;
   logic [WORD_BITS:0]       shaped;
-  logic [WORD_BITS+4:0]     total;          // sum of 32 words
-  logic [WORD_BITS+4:0]     total_next;
-  logic [2:0]               shift_p;
-  logic [2:0]               shift_i;
-  logic [23:0]              step_p;
-  logic [23:0]              step_i;
-  logic [23:0]              ladder_p;
-  logic [23:0]              ladder_i;
 
   // A step of 2^21 or more always reaches a rail, so larger shifts are
   // clamped to 21 to bound the shifter.
-  function automatic logic [23:0] gain_step(input logic [7:0] gain, input logic [2:0] gear_shift);
+  function automatic logic [STEP_BITS-1:0] gain_step(input logic [7:0] gain, input logic [2:0] gear_shift);
     logic [5:0] shift;
     shift = {1'b0, gain[7:3]} + {3'd0, gear_shift};
     if (shift > 6'd21) shift = 6'd21;
     return {21'd0, gain[2:0]} << shift;
-  endfunction
-
-  function automatic logic [WORD_BITS-1:0] move(input logic [WORD_BITS-1:0] value, input logic [23:0] step,
-                                                input logic down);
-    logic [24:0] sum;
-    if (down) return step > {4'd0, value} ? '0 : value - step[WORD_BITS-1:0];
-    sum = {5'd0, value} + {1'b0, step};
-    return sum > {5'd0, WORD_MAX} ? WORD_MAX : sum[WORD_BITS-1:0];
   endfunction
 
   // GEAR MULTIPLIERS
@@ -70,32 +76,94 @@ module pll_ctrl_filter (
 
   // The frequency loop's gears do not depend on the gain registers:
   // 128 and 4 codes, 32 and 1, 8 and 1/4.
-  always_comb begin
+  always_comb
     case (gear)
-      3'd5:    {step_p, step_i} = {24'd1 << 19, 24'd1 << 14};
-      3'd6:    {step_p, step_i} = {24'd1 << 17, 24'd1 << 12};
-      3'd7:    {step_p, step_i} = {24'd1 << 15, 24'd1 << 10};
-      default: {step_p, step_i} = {ladder_p, ladder_i};
+      3'd5:    {gear_p, gear_i} = {24'd1 << 19, 24'd1 << 14};
+      3'd6:    {gear_p, gear_i} = {24'd1 << 17, 24'd1 << 12};
+      3'd7:    {gear_p, gear_i} = {24'd1 << 15, 24'd1 << 10};
+      default: {gear_p, gear_i} = {ladder_p, ladder_i};
     endcase
-    if (hold_proportional) step_p = '0;
-    if (hold_integral) step_i = '0;
-  end
+
+  // A new gear or hold takes effect one cycle after it is entered, which
+  // keeps the gain shifter and the state decoding out of the word's path.
+  assign next_p = hold_proportional ? '0 : gear_p;
+  assign next_i = hold_integral ? '0 : gear_i;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step_i   <= '0;
+      step_sum <= '0;
+    end else begin
+      step_i   <= next_i;
+      step_sum <= {1'b0, next_p} + {1'b0, next_i};
+    end
 
   // PI UPDATE
-  // lead = 1 means the divided edge is early, so the code must fall.
-  assign integral_next = move(integral, step_i, lead);
-  assign word = move(integral_next, step_p, lead);
+  // lead arrives half a cycle before the edge, so both outcomes are formed
+  // from the registers and lead picks one at the end. lead = 1 means the
+  // divided edge is early, so the code must fall. The word saturates once on
+  // the sum of both steps, which equals saturating the integral and then the
+  // word. The shaped word adds the residue in carry-save form, the +1 of the
+  // falling sum riding in the free carry bit.
+  function automatic logic [STEP_BITS+1:0] sum3(input logic [STEP_BITS+1:0] a, input logic [STEP_BITS+1:0] b,
+                                                input logic [STEP_BITS+1:0] c, input logic carry_in);
+    logic [STEP_BITS+1:0] carries;
+    carries = a & b | a & c | b & c;
+    return (a ^ b ^ c) + {carries[STEP_BITS:0], carry_in};
+  endfunction
 
-  // NOISE SHAPER
-  assign shaped = {1'b0, word} + {{(WORD_BITS + 1 - FRACTION_BITS) {1'b0}}, residue};
+  always_comb begin
+    logic [STEP_BITS+1:0] rise;
+    logic [STEP_BITS+1:0] fall;
+    logic [STEP_BITS+1:0] rise_word;
+    logic [STEP_BITS+1:0] fall_word;
+    logic [STEP_BITS+1:0] rise_shaped;
+    logic [STEP_BITS+1:0] fall_shaped;
+
+    rise        = {6'd0, integral} + {2'd0, step_i};
+    fall        = {6'd0, integral} - {2'd0, step_i};
+    rise_word   = {6'd0, integral} + {1'd0, step_sum};
+    fall_word   = {6'd0, integral} - {1'd0, step_sum};
+    rise_shaped = sum3({6'd0, integral}, {1'd0, step_sum}, {14'd0, residue}, 1'b0);
+    fall_shaped = sum3({6'd0, integral}, ~{1'd0, step_sum}, {14'd0, residue}, 1'b1);
+
+    integral_up   = rise[STEP_BITS+1:WORD_BITS] != '0 ? WORD_MAX : rise[WORD_BITS-1:0];
+    integral_down = fall[STEP_BITS+1] ? '0 : fall[WORD_BITS-1:0];
+
+    if (rise_word[STEP_BITS+1:WORD_BITS] != '0) begin
+      word_up   = WORD_MAX;
+      shaped_up = {1'b0, WORD_MAX} + {9'd0, residue};
+    end else begin
+      word_up   = rise_word[WORD_BITS-1:0];
+      shaped_up = rise_shaped[WORD_BITS:0];
+    end
+
+    if (fall_word[STEP_BITS+1]) begin
+      word_down   = '0;
+      shaped_down = {9'd0, residue};
+    end else begin
+      word_down   = fall_word[WORD_BITS-1:0];
+      shaped_down = fall_shaped[WORD_BITS:0];
+    end
+  end
+
+  assign integral_next = lead ? integral_down : integral_up;
+  assign word          = lead ? word_down : word_up;
+  assign shaped        = lead ? shaped_down : shaped_up;
 
   // RUNG MEAN
-  // The sum is cleared whenever it is not taking words, because a relock
-  // restarts the window with no window_end and would add to a stale sum.
-  assign total_next = total + {5'd0, word};
+  // The rung mean takes the words of the cycles before the edge, those of
+  // the decisions that the window guard reads, so the sum holds no lead.
+  assign total_next = total + {5'd0, word_last};
 
   // The code register loads on the edge that samples lead, which gives the
-  // loop exactly one cycle of latency.
+  // loop exactly one cycle of latency. The rung mean's sum is cleared
+  // whenever it is not taking words, because a relock restarts the window
+  // with no window_end and would add to a stale sum.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) word_last <= '0;
+    else word_last <= word;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       integral <= '0;

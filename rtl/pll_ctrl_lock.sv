@@ -22,14 +22,24 @@ module pll_ctrl_lock (
   logic [7:0] ones_1;       // the three windows before, even before judging
   logic [7:0] ones_2;
   logic [7:0] ones_3;
-  logic [9:0] span;
+  logic [9:0] span;         // without this cycle's lead
   logic       balanced;
   logic       span_balanced;
+  (* keep *) logic balanced_if_lead;   // kept, so that lead stays at the end of the path
+  (* keep *) logic balanced_if_lag;
+  (* keep *) logic span_if_lead;
+  (* keep *) logic span_if_lag;
 
-  assign ones_next = ones + {7'd0, lead};
-  assign span      = {2'd0, ones_next} + {2'd0, ones_1} + {2'd0, ones_2} + {2'd0, ones_3};
-  assign balanced  = ones_next >= ONES_MIN && ones_next <= ONES_MAX;
-  assign span_balanced = span >= SPAN_MIN && span <= SPAN_MAX;
+  // lead arrives half a cycle before the edge, so the bounds move by its
+  // value instead of adding it to the sums.
+  assign ones_next = lead ? ones + 8'd1 : ones;
+  assign span      = {2'd0, ones} + {2'd0, ones_1} + {2'd0, ones_2} + {2'd0, ones_3};
+  assign balanced_if_lead = ones >= ONES_MIN - 8'd1 && ones <= ONES_MAX - 8'd1;
+  assign balanced_if_lag  = ones >= ONES_MIN && ones <= ONES_MAX;
+  assign span_if_lead     = span >= SPAN_MIN - 10'd1 && span <= SPAN_MAX - 10'd1;
+  assign span_if_lag      = span >= SPAN_MIN && span <= SPAN_MAX;
+  assign balanced         = lead ? balanced_if_lead : balanced_if_lag;
+  assign span_balanced    = lead ? span_if_lead : span_if_lag;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -20,6 +20,7 @@ module pll_ctrl_seq (
     input  logic       block_upper,     // block mean at or above mid-code
     input  logic       mean_valid,
     input  logic       step_valid,
+    input  logic       scaled,          // the hop's re-centring follows the step
     input  logic       crossing_up,     // the last move went to band + 1
     input  logic       near_low,
     input  logic       near_high,
@@ -87,21 +88,22 @@ module pll_ctrl_seq (
   localparam logic [7:0] FORCE_HIGH_LAST = 8'd31;    // code 255 first, then code 0
   localparam logic [7:0] ENGAGE_LAST     = 8'd255;
   localparam logic [7:0] FIRST_GEAR_LAST  = 8'd31;
-  localparam logic [7:0] RAIL_CHECK       = 8'd32;   // after the 32nd step of the first gear
+  localparam logic [7:0] RAIL_CHECK       = 8'd33;   // after the 32nd step of the first gear, a cycle late
   localparam logic signed [5:0] RAIL_ERROR = 6'sd4;
   localparam logic [7:0] SECOND_GEAR_LAST = 8'd79;
   localparam logic [7:0] SLIDE_LAST       = 8'd143;
   localparam logic [1:0] RETRIES_MAX     = 2'd2;
 
   // Alignment
-  localparam logic [7:0] ALIGN_READ  = 8'd3;
+  localparam logic [7:0] ALIGN_READ  = 8'd4;
   localparam logic [3:0] ALIGN_LIMIT = 4'd15;
 
   logic [7:0] count;
   logic [7:0] wake_last;
   logic [5:0] band_start;
   logic [2:0] gear_start;
-  logic       lead_q;
+  logic       lead_q;           // decision of the last edge
+  logic       lead_before;      // and of the edge before it
   logic [5:0] leads;
   logic [4:0] changes;
   logic [5:0] window_leads;
@@ -150,6 +152,7 @@ module pll_ctrl_seq (
   logic       search_again;
   logic       fll_retry;
   logic       go;
+  logic [1:0] measured;         // MEASURE on the last two edges
 
   // Every write of CTRL with enable set starts again, and the bias stays up if
   // it was. A new ratio makes it a cold start, because the presets belong to
@@ -177,9 +180,11 @@ module pll_ctrl_seq (
   // A settled rung limit-cycles about four leads and four lags. A rung still
   // slewing through zero can meet the lead count alone and would hand over a
   // wrong mean, so the sign changes must pass as well. The first cycle of the
-  // range only sets the previous lead.
-  assign window_leads   = leads + {5'd0, lead};
-  assign window_changes = changes + {4'd0, lead != lead_q && count[4:0] != 5'd0};
+  // range only sets the previous decision. lead arrives only half a cycle
+  // before the edge, so the sequencer reads it a cycle late, from lead_q, and
+  // the window holds the 32 decisions up to the last edge.
+  assign window_leads   = leads + {5'd0, lead_q};
+  assign window_changes = changes + {4'd0, lead_q != lead_before && count[4:0] != 5'd0};
   assign balanced = window_leads >= LEADS_MIN && window_leads <= LEADS_MAX && window_changes >= CHANGES_MIN;
 
   // A window that saw a slip fails whatever its leads, because a frequency
@@ -188,13 +193,15 @@ module pll_ctrl_seq (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      lead_q  <= 1'b0;
-      leads   <= '0;
-      changes <= '0;
-      slipped <= 1'b0;
+      lead_q      <= 1'b0;
+      lead_before <= 1'b0;
+      leads       <= '0;
+      changes     <= '0;
+      slipped     <= 1'b0;
     end else begin
-      lead_q  <= lead;
-      slipped <= go && state == LADDER && !window_end && (slipped || slip);
+      lead_q      <= lead;
+      lead_before <= lead_q;
+      slipped     <= go && state == LADDER && !window_end && (slipped || slip);
       if (average && !window_end) begin
         leads   <= window_leads;
         changes <= window_changes;
@@ -241,9 +248,9 @@ module pll_ctrl_seq (
   // The first reading picks the direction. Divider modulus N - 1 for one
   // cycle moves the divided edge one output period earlier, N + 1 later. At
   // N = 8 there is no modulus 7, so a late edge goes round the period.
-  assign later_now = align_first ? lead || ratio_select == 2'd0 : align_later;
-  assign seen_now  = seen_early || lead;
-  assign aligned   = later_now ? seen_now && !lead : lead;
+  assign later_now = align_first ? lead_q || ratio_select == 2'd0 : align_later;
+  assign seen_now  = seen_early || lead_q;
+  assign aligned   = later_now ? seen_now && !lead_q : lead_q;
 
   // BAND MOVES
   // The step measurement moves towards the side of the target, or inwards on
@@ -251,7 +258,7 @@ module pll_ctrl_seq (
   // in the neighbour, and if it cannot the loop returns to the band it left
   // with the mean measured there.
   assign toward_up = band == 6'd63 ? 1'b0 : band == 6'd0 ? 1'b1 : !block_upper;
-  assign hop_now   = state == TRACK && hop_enable && step_valid
+  assign hop_now   = state == TRACK && hop_enable && step_valid && scaled
                   && (near_low && band != 6'd63 || near_high && band != 6'd0);
   // A slip in tracking starts the ladder again whether or not locked has
   // risen, so that a loop left with a frequency error cannot sit there with
@@ -414,8 +421,9 @@ module pll_ctrl_seq (
             end
           end
 
-          // lead is read three edges after a modulus change, when the
-          // decision of the second reference edge after it arrives.
+          // The decision of the second reference edge after a modulus change
+          // arrives as lead on the third edge and is read from lead_q on the
+          // fourth.
           ALIGN: begin
             count <= count + 8'd1;
             if (count == ALIGN_READ) begin
@@ -519,7 +527,14 @@ module pll_ctrl_seq (
   assign average     = state == LADDER && count[5];
   assign window_end  = state == LADDER && count == WINDOW_END;
   assign step_down   = window_end && passed;
-  assign judging     = state == TRACK || state == MEASURE && learn_pending;
+  // The block sum takes each word a cycle late, and the step is registered
+  // a cycle after the block ends, so the lock windows of a step measurement
+  // start two cycles into it and end as the step is taken.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) measured <= '0;
+    else measured <= {measured[0], state == MEASURE};
+
+  assign judging     = state == TRACK || state == MEASURE && learn_pending && measured == 2'b11;
   assign averaging   = state == TRACK || state == MEASURE;
   assign filter_gear = state != FREQ ? gear
                      : !engaged || count <= FIRST_GEAR_LAST ? 3'd5

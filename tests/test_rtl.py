@@ -274,7 +274,8 @@ def test_wake_and_step_registers_read_back(testbench):
 def test_proportional_ladder_and_latency(testbench):
     # One code of proportional gain and no integral gain: the code is the
     # preset plus or minus the rung's multiplier, set by the lead of the same
-    # edge. Alternating leads keep the rung mean at the preset.
+    # edge. A new rung's gain acts from its second cycle. Alternating leads
+    # keep the rung mean at the preset.
     stimulus = Stimulus()
     write = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0))
     stimulus.run([0] * (FIRST_FILTER - 1))
@@ -289,15 +290,16 @@ def test_proportional_ladder_and_latency(testbench):
     for rung, multiplier in enumerate([32, 16, 8, 4, 1]):
         first = write + FIRST_FILTER + rung * RUNG
         for k in range(first, first + RUNG):
-            assert trace[k]["code"] == 100 + (-multiplier if leads[k] else multiplier), \
-                f"rung {rung}, cycle {k - first}"
+            used = MULTIPLIERS[rung - 1] if rung and k == first else multiplier
+            assert trace[k]["code"] == 100 + (-used if leads[k] else used), f"rung {rung}, cycle {k - first}"
 
 
 def test_integral_ladder_and_mean_loading(testbench):
     # An integral gain of 1/32 code. Each rung ramps up for 32 cycles, by
     # 32/32, 16/32, 8/32 and 4/32 code a cycle, and then swings in groups of
     # four lags and four leads, which passes the guard. Each step down loads
-    # the mean of the rung's last 32 words.
+    # the mean of the rung's last 32 words, and the first step of a rung is
+    # still the one of the rung before.
     stimulus = Stimulus()
     write = stimulus.start(code=20, gain_p=gain_register(0, 0), gain_i=gain_register(1, 7))
     stimulus.run([0] * (FIRST_FILTER - 1))
@@ -307,12 +309,13 @@ def test_integral_ladder_and_mean_loading(testbench):
     first = write + FIRST_FILTER
     codes = [t["code"] for t in trace[first:]]
     assert codes[:RUNG] == list(range(21, 53)) + [53, 54, 55, 56, 55, 54, 53, 52] * 4
-    # Rungs 2, 3 and 4 start from means of 54, 71 and 79.5 plus a first step of 0.5, 0.25 and 0.125
-    assert codes[RUNG] == 54 and codes[RUNG + 31] == 70
-    assert codes[2 * RUNG] == 71 and codes[2 * RUNG + 31] == 79
-    assert codes[3 * RUNG] == 79
+    # Rungs 2, 3 and 4 start from means of 54, 71.5 and 80.25 plus a first step of 1, 0.5 and 0.25.
+    # Rung 2 reaches 55 + 31 / 2 = 70.5, and the shaper's half code makes it 71.
+    assert codes[RUNG] == 55 and codes[RUNG + 31] == 71
+    assert codes[2 * RUNG] == 72 and codes[2 * RUNG + 31] == 80
+    assert codes[3 * RUNG] == 80
     # The words of each swing sum to whole codes, so the shaped codes sum to the same
-    for rung, mean in ((1, 71), (2, 79.5), (3, 83.75)):
+    for rung, mean in ((1, 71.5), (2, 80.25), (3, 84.625)):
         assert sum(codes[rung * RUNG + 32:(rung + 1) * RUNG]) == 32 * mean
     assert [state_of(trace[first + n * RUNG - 1]) for n in range(1, 5)] == [LADDER] * 3 + [TRACK]
     assert state_of(trace[first + 4 * RUNG - 2]) == LADDER
@@ -416,7 +419,9 @@ def test_lock_rises_after_window_and_falls_on_slip(testbench):
 def test_cold_start_search_with_a_steady_divided_clock_and_ratio(testbench):
     # One divided edge a cycle counts exactly 64 in each search step, which is
     # not faster than the target, so every trial bit is cleared. The frequency
-    # loop then never sees its count move and gives up after 256 cycles.
+    # loop then never sees its count move and gives up after 256 cycles. Its
+    # first cycle still takes rung 1's steps of 6 and 0.375 codes, so the
+    # integral word holds at 128.375 and the forced low word is 0.375 code.
     stimulus = Stimulus()
     stimulus.reset()
     ratios = []
@@ -440,8 +445,10 @@ def test_cold_start_search_with_a_steady_divided_clock_and_ratio(testbench):
     loop = search + 6 * SEARCH_STEP
     assert all(t["code"] == 128 for t in trace[start + 1:loop + 1])
     assert state_of(trace[loop - 1]) == SEARCH and state_of(trace[loop]) == FREQ
-    assert {t["code"] for t in trace[loop + 1:loop + 33]} == {255}
-    assert {t["code"] for t in trace[loop + 33:loop + 256]} == {0}
+    assert trace[loop + 1]["code"] == 134
+    assert {t["code"] for t in trace[loop + 2:loop + 33]} == {255}
+    low = [t["code"] for t in trace[loop + 33:loop + 256]]
+    assert set(low) == {0, 1} and sum(low) in (83, 84)
     fail = loop + 256
     assert not any(t["cal_fail"] for t in trace[start:fail])
     assert (trace[fail]["cal_fail"], trace[fail]["bias_en"], state_of(trace[fail])) == (1, 0, IDLE)
@@ -450,7 +457,8 @@ def test_cold_start_search_with_a_steady_divided_clock_and_ratio(testbench):
 
 def test_short_wake_and_start_at_rung_4(testbench):
     # With one code of proportional gain and no integral gain, the code is the
-    # preset plus or minus the rung's multiplier.
+    # preset plus or minus the rung's multiplier, which tracking takes from
+    # its second cycle.
     stimulus = Stimulus()
     write = stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0), wake_cycles=16,
                            ctrl=ctrl_register(first_rung=4))
@@ -467,7 +475,8 @@ def test_short_wake_and_start_at_rung_4(testbench):
         assert trace[k]["code"] == 100 + (-4 if leads[k] else 4), f"rung 4, cycle {k - first}"
     assert state_of(trace[first + RUNG]) == TRACK
     for k in range(first + RUNG, len(trace)):
-        assert trace[k]["code"] == 100 + (-1 if leads[k] else 1), f"tracking, cycle {k - first - RUNG}"
+        used = 4 if k == first + RUNG else 1
+        assert trace[k]["code"] == 100 + (-used if leads[k] else used), f"tracking, cycle {k - first - RUNG}"
 
 
 def test_wake_of_zero_runs_as_one(testbench):
@@ -524,40 +533,43 @@ def test_slewing_window_steps_up_and_balanced_window_steps_down(testbench):
     first = write + FIRST_FILTER
     codes = [t["code"] for t in trace[first:]]
     assert codes[0] == 117
-    # The slewing window of 13 leads and one sign change fails. The integral
-    # word runs on from 106 rather than from the window mean of 98.375.
+    # The slewing window of 14 leads and one sign change fails. The integral
+    # word runs on from 106 rather than from the window mean, and the first
+    # cycle of rung 1 still takes rung 2's steps.
     assert codes[RUNG - 1] == 106 + 16
-    assert codes[RUNG] == 108 + 32
-    # Groups of four give 16 leads and 7 sign changes and pass, so the mean of
-    # 110 is loaded in place of the integral word of 106
-    assert codes[2 * RUNG - 1] == 106 - 32
-    assert codes[2 * RUNG] == 111 + 16
+    assert codes[RUNG] == 107 + 16
+    # A lag and then groups of four give 16 leads and 8 sign changes and pass,
+    # so the mean of 109 is loaded in place of the integral word of 105
+    assert codes[2 * RUNG - 1] == 105 - 32
+    assert codes[2 * RUNG] == 111 + 32
     assert all(state_of(t) == LADDER and t["cal_fail"] == 0 for t in trace[first:])
 
 
 GUARD_CASES = [
-    # name, leads of the last 32 cycles, lead of cycle 31, passes
+    # name, decisions of the window (rung cycles 31 to 62, read a cycle late), decision of cycle 30, passes
     ("leads_8", [0] * 10 + [1] * 4 + [0] * 10 + [1] * 4 + [0] * 4, 0, True),
     ("leads_7", [0] * 10 + [1] * 4 + [0] * 10 + [1] * 3 + [0] * 5, 0, False),
     ("leads_24", [1] * 10 + [0] * 4 + [1] * 10 + [0] * 4 + [1] * 4, 1, True),
     ("leads_25", [1] * 10 + [0] * 4 + [1] * 11 + [0] * 3 + [1] * 4, 1, False),
     ("changes_4", [0] * 6 + [1] * 8 + [0] * 8 + [1] * 8 + [0] * 2, 0, True),
     ("changes_3", [0] * 8 + [1] * 8 + [0] * 8 + [1] * 8, 0, False),
-    ("change_at_cycle_32", [0] * 8 + [1] * 8 + [0] * 8 + [1] * 8, 1, False),
-    ("lead_at_cycle_63", [0] * 4 + [1] * 3 + [0] * 4 + [1] * 4 + [0] * 16 + [1], 0, True),
+    ("change_into_window", [0] * 8 + [1] * 8 + [0] * 8 + [1] * 8, 1, False),
+    ("lead_at_window_end", [0] * 4 + [1] * 3 + [0] * 4 + [1] * 4 + [0] * 16 + [1], 0, True),
 ]
 
 
 def test_guard_limits(testbench):
-    # Proportional gain only, so a pass gives the rung-3 step of 8 codes about
-    # the loaded mean and a failure the rung-1 step of 32 about the preset.
+    # Proportional gain only, so from the second cycle of the next rung a pass
+    # gives the rung-3 step of 8 codes about the loaded mean and a failure the
+    # rung-1 step of 32 about the preset. Cycle 63 repeats cycle 31, so the
+    # words of the mean (cycles 32 to 63) hold as many leads as the window.
     stimulus = Stimulus()
     writes = []
     for _, last, before, _ in GUARD_CASES:
         writes.append(stimulus.start(code=100, gain_p=gain_register(1, 12), gain_i=gain_register(0, 0),
                                      ctrl=ctrl_register(first_rung=2)))
         stimulus.run([0] * (FIRST_FILTER - 1))
-        stimulus.run([before] * 32 + last + [0] * 2)
+        stimulus.run([before] * 31 + last + [last[0]] + [0] * 3)
     trace = simulate(testbench, stimulus, "guard_limits")
 
     for (name, last, _, passes), write in zip(GUARD_CASES, writes):
@@ -565,7 +577,7 @@ def test_guard_limits(testbench):
         leads = sum(last)
         next_window = write + FIRST_FILTER + RUNG
         mean = 100 + (32 - 2 * leads) / 2
-        assert trace[next_window]["code"] == (mean + 8 if passes else 132), name
+        assert trace[next_window + 1]["code"] == (mean + 8 if passes else 132), name
 
 
 def test_off_balance_rung_steps_up_to_cal_fail(testbench):
@@ -581,8 +593,12 @@ def test_off_balance_rung_steps_up_to_cal_fail(testbench):
 
     first = write + FIRST_FILTER
     end = first + 7 * RUNG - 1
-    for window, step in enumerate([4, 8, 16, 32, 32, 32, 32]):
-        codes = {trace[k]["code"] for k in range(first + window * RUNG, first + (window + 1) * RUNG)}
+    # A new rung's gain acts from its second cycle
+    steps = [4, 8, 16, 32, 32, 32, 32]
+    for window, step in enumerate(steps):
+        begin = first + window * RUNG
+        assert trace[begin]["code"] == 100 - steps[max(window - 1, 0)], f"window {window}"
+        codes = {trace[k]["code"] for k in range(begin + 1, begin + RUNG)}
         assert codes == {100 - step}, f"window {window}"
     assert not any(t["cal_fail"] for t in trace[write:end])
     assert all(t["bias_en"] for t in trace[write + 1:end])
@@ -604,8 +620,10 @@ def test_a_pass_clears_the_rung_1_failures(testbench):
     stimulus.run(failed * 3 + alternating(RUNG) + failed * 5 + [1] * 4)
     trace = simulate(testbench, stimulus, "pass_clears")
 
+    # Read on the third cycle of each window, where the window's own gain acts
+    # and the alternating window has a lag
     first = write + FIRST_FILTER
-    steps = [trace[first + window * RUNG]["code"] for window in range(9)]
+    steps = [trace[first + window * RUNG + 2]["code"] for window in range(9)]
     assert steps == [68, 68, 68, 132, 84, 68, 68, 68, 68]
     end = first + 9 * RUNG - 1
     assert not any(t["cal_fail"] for t in trace[write:end])
@@ -772,8 +790,9 @@ def test_cal_fail_then_a_write_starts_again(testbench):
 
 def test_cal_fail_after_a_hop_drops_locked(testbench):
     # HOP_MARGIN = 0 holds the hop off until the loop has locked. A margin of
-    # 64, clamped to 30 by the step of 170, then hops at once from code 29, and
-    # lead held at 1 fails the hop's ladder up to cal_fail.
+    # 64, clamped to 30 by the step of 170, then hops from code 29 as soon as
+    # the clamped margin is registered, a cycle after the register, and lead
+    # held at 1 fails the hop's ladder up to cal_fail.
     stimulus = Stimulus()
     write = locked_preset_start(stimulus, code=29, hop_enable=1, others=((STEP_PRESET, 170), (HOP_MARGIN, 0)))
     margin = stimulus.write(HOP_MARGIN, 64)
@@ -781,7 +800,8 @@ def test_cal_fail_after_a_hop_drops_locked(testbench):
     trace = simulate(testbench, stimulus, "hop_cal_fail")
 
     assert trace[margin]["locked"] == 1 and trace[margin]["band"] == 20
-    hop = margin + 1
+    hop = margin + 2
+    assert trace[hop - 1]["band"] == 20 and state_of(trace[hop - 1]) == TRACK
     assert trace[hop]["band"] == 21 and state_of(trace[hop]) == LADDER
     end = hop + 5 * RUNG
     assert all(t["locked"] and not t["cal_fail"] for t in trace[hop:end])

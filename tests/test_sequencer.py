@@ -95,8 +95,9 @@ def test_cold_start_sequence_in_the_model(cold):
     assert start.step == pytest.approx(true_step(oscillator, band), abs=1.0)
     assert abs(start.code - oscillator.centre(start.band, TARGET)) < 3
     assert start.lock_cycle < 2000
-    # locked rises on the edge that ends the second block of the step measurement
-    assert states(start.trace)[-1][2] == 1
+    # locked rises on the edge after the second block of the step measurement
+    # ends, which registers the step
+    assert states(start.trace)[-1][2] == 2
 
 
 def test_cold_start_matches_the_rtl(testbench, cold):
@@ -208,7 +209,9 @@ def test_slip_while_locked_restarts_the_ladder(testbench):
     loop = lm.ClosedLoop(bank(), noisy(), seed=7)
     trace, _ = loop.run(3000, lm.program(loop.parameters), stop_on_lock=True, record=True)
     more, _ = loop.run(200, record=True)
-    loop.shift(5)     # half a reference period at N = 10
+    # 6 ns at N = 10 takes the divided edge past the falling-edge capture. Half
+    # a period would leave it on the capture instant, where the dither decides.
+    loop.shift(6)
     rest, _ = loop.run(800, record=True)
     trace = np.concatenate([trace, more, rest])
     locked = trace[:, COLUMNS["locked"]]
@@ -287,7 +290,7 @@ def test_cold_restart_in_every_state_keeps_the_bias(testbench, plain_start, stat
     status = plain_start[:, COLUMNS["rdata"]] >> 2 & 7
     write = int(np.flatnonzero(status[ENABLE + 1:] == state)[0]) + ENABLE + 2
     assert status[write] == state
-    assert plain_start[write - 1, COLUMNS["locked"]] == (state == TRACK)
+    assert plain_start[write, COLUMNS["locked"]] == (state == TRACK)
     loop, trace = restarted([(write, CTRL, lm.ctrl_register(10))], write + RELOCK)
     assert (trace[:write] == plain_start[:write]).all()
 
