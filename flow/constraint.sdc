@@ -1,0 +1,42 @@
+current_design pll_ctrl
+
+# CLOCKS
+create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
+
+# The divided clock at its fastest, 2.02 GHz at ff and -40 C over 8
+create_clock -name div_clk -period 3.9 [get_ports div_clk]
+
+# GRAY COUNT CROSSING
+# The Gray count is the only signal from div_clk to ref_clk, and it is taken
+# on the falling edge of ref_clk. Each bit is bounded by one divided period
+# without clock latency, so at most one bit moves at a capture whatever the
+# phase of the clocks. It has no hold check.
+set_max_delay 3.9 -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]
+
+# The only path the other way is the release of the counter's reset, which
+# is harmless at any time.
+set_false_path -from [get_clocks ref_clk] -to [get_clocks div_clk]
+
+# The synchroniser's second stage takes the falling-edge capture on the next
+# rising edge. That half cycle is the resolution time and is timed as one.
+
+# RESET
+set_false_path -from [get_ports rst_n]
+
+# INPUTS
+# lead comes from the detector's retiming flop on the falling edge of ref
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {lead reg_we reg_addr* reg_wdata*}]
+set_input_delay 1.0 -clock ref_clk -clock_fall [get_ports lead]
+set_input_delay 2.0 -clock ref_clk [get_ports {reg_we reg_addr* reg_wdata*}]
+
+# OUTPUTS
+# Code, band and ratio must settle within 4 ns of the edge, because the DAC's
+# settling counts in the loop's latency.
+set_load 0.02 [all_outputs]
+set_output_delay 6.0 -clock ref_clk [get_ports {code* band* ratio*}]
+set_output_delay 2.0 -clock ref_clk [get_ports {bias_en locked cal_fail reg_rdata*}]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
