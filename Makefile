@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv layout layout-figure loop loop-behavioural test signoff check plots crossings clean
+.PHONY: all venv layout layout-figure loop loop-behavioural flow test signoff check plots crossings clean
 
 all: venv cosim layout
 
@@ -49,6 +49,12 @@ loop: all
 CORNER ?= tt
 loop-behavioural: all
 	LOOP_CORE=behavioural signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/loop-behavioural-$(CORNER)
+
+# LOGIC FLOW
+# The stock OpenROAD flow on the controller and the flow bench's figures, in
+# build/flow
+flow: venv
+	$(PYTHON) -m model.flow_bench
 
 # TESTS
 test: all
