@@ -29,6 +29,8 @@ module pll_ctrl_lock (
   (* keep *) logic balanced_if_lag;
   (* keep *) logic span_if_lead;
   (* keep *) logic span_if_lag;
+  logic       shifting;     // the earlier windows take a new value
+  logic       window_clk;
 
   // lead arrives half a cycle before the edge, so the bounds move by its
   // value instead of adding it to the sums.
@@ -45,23 +47,14 @@ module pll_ctrl_lock (
     if (!rst_n) begin
       cycle  <= '0;
       ones   <= '0;
-      ones_1 <= EVEN;
-      ones_2 <= EVEN;
-      ones_3 <= EVEN;
       locked <= 1'b0;
     end else if (slip || clear) begin
       cycle  <= '0;
       ones   <= '0;
-      ones_1 <= EVEN;
-      ones_2 <= EVEN;
-      ones_3 <= EVEN;
       locked <= 1'b0;
     end else if (!judging) begin
-      cycle  <= '0;
-      ones   <= '0;
-      ones_1 <= EVEN;
-      ones_2 <= EVEN;
-      ones_3 <= EVEN;
+      cycle <= '0;
+      ones  <= '0;
       if (!hold) locked <= 1'b0;
     end else begin
       cycle <= cycle + 7'd1;
@@ -70,13 +63,37 @@ module pll_ctrl_lock (
         // together, because a reference phase step unbalances the two windows
         // that its recovery spans in opposite directions.
         ones   <= '0;
-        ones_1 <= ones_next;
-        ones_2 <= ones_1;
-        ones_3 <= ones_2;
         locked <= span_balanced && (locked || balanced);
       end else begin
         ones <= ones_next;
       end
+    end
+
+  // EARLIER WINDOWS
+  // They change only at a window end or outside judging, so their clock is
+  // gated. It also runs in reset, for simulators that see no edge on a reset
+  // that starts low.
+  assign shifting = slip || clear || !judging || cycle == 7'd127;
+
+  pll_ctrl_clock_gate window_gate (
+      .clk      (clk),
+      .enable   (shifting || !rst_n),
+      .gated_clk(window_clk)
+  );
+
+  always_ff @(posedge window_clk or negedge rst_n)
+    if (!rst_n) begin
+      ones_1 <= EVEN;
+      ones_2 <= EVEN;
+      ones_3 <= EVEN;
+    end else if (slip || clear || !judging) begin
+      ones_1 <= EVEN;
+      ones_2 <= EVEN;
+      ones_3 <= EVEN;
+    end else begin
+      ones_1 <= ones_next;
+      ones_2 <= ones_1;
+      ones_3 <= ones_2;
     end
 
 endmodule

@@ -43,6 +43,7 @@ module pll_ctrl_regs (
   localparam logic [3:0] STEP        = 4'd11;
 
   logic [7:0] ctrl;  // first rung, hop_en, preset, ratio, enable
+  logic       write_clk;
 
   // The unused ratio field value 3 selects 10, like 2
   function automatic logic [2:0] ratio_of(input logic [1:0] field);
@@ -50,7 +51,16 @@ module pll_ctrl_regs (
   endfunction
 
   // REGISTERS
-  always_ff @(posedge clk or negedge rst_n)
+  // They change only on a write, so their clock is gated by it. The clock
+  // also runs in reset, for simulators that see no edge on a reset that
+  // starts low.
+  pll_ctrl_clock_gate write_gate (
+      .clk      (clk),
+      .enable   (we || !rst_n),
+      .gated_clk(write_clk)
+  );
+
+  always_ff @(posedge write_clk or negedge rst_n)
     if (!rst_n) begin
       ctrl        <= '0;
       band_preset <= 8'd32;
@@ -60,7 +70,7 @@ module pll_ctrl_regs (
       hop_margin  <= 8'd16;
       wake_cycles <= 8'd64;
       step_preset <= 8'd0;
-    end else if (we) begin
+    end else begin
       case (addr)
         CTRL:        ctrl        <= wdata;
         BAND_PRESET: band_preset <= wdata;

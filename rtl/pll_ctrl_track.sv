@@ -49,6 +49,9 @@ module pll_ctrl_track (
   logic [20:0] difference;
   logic        keep;
   logic        learn_last;       // learn on the last edge
+  logic        mean_clk;
+  logic        learn_clk;
+  logic        scale_clk;
   logic [3:0]  scale_count;      // shift-add steps left
   logic [13:0] factor;
   logic [19:0] partial;          // product so far, over 2 for each step taken
@@ -73,7 +76,6 @@ module pll_ctrl_track (
     if (!rst_n) begin
       block      <= '0;
       total      <= '0;
-      mean_last  <= '0;
       mean_valid <= 1'b0;
     end else begin
       if (!taking) begin
@@ -82,11 +84,37 @@ module pll_ctrl_track (
       end else begin
         block <= block + 7'd1;
         total <= block_end ? '0 : total_next;
-        if (block_end) mean_last <= block_mean;
       end
       if (start || move) mean_valid <= 1'b0;
       else if (block_end) mean_valid <= 1'b1;
     end
+
+  // CLOCK GATES
+  // The means, the learnt step and its scaling change only at a block end, a
+  // start, a move or a learnt step, so their clocks are gated. The clocks
+  // also run in reset, for simulators that see no edge on a reset that
+  // starts low.
+  pll_ctrl_clock_gate mean_gate (
+      .clk      (clk),
+      .enable   (block_end || !rst_n),
+      .gated_clk(mean_clk)
+  );
+
+  pll_ctrl_clock_gate learn_gate (
+      .clk      (clk),
+      .enable   (start || move || learn_last || !rst_n),
+      .gated_clk(learn_clk)
+  );
+
+  pll_ctrl_clock_gate scale_gate (
+      .clk      (clk),
+      .enable   (start || learn || learn_last || scale_count != 4'd0 || !rst_n),
+      .gated_clk(scale_clk)
+  );
+
+  always_ff @(posedge mean_clk or negedge rst_n)
+    if (!rst_n) mean_last <= '0;
+    else mean_last <= block_mean;
 
   // STEP LEARNING
   // A move saves the mean before it, and the block after the ladder gives
@@ -100,6 +128,10 @@ module pll_ctrl_track (
                                   : {1'b0, mean_before} - {1'b0, mean_last};
 
   always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) learn_last <= 1'b0;
+    else learn_last <= learn && !(start && !keep);
+
+  always_ff @(posedge learn_clk or negedge rst_n)
     if (!rst_n) begin
       mean_before    <= '0;
       step           <= '0;
@@ -108,9 +140,7 @@ module pll_ctrl_track (
       boundary_valid <= 1'b0;
       crossing       <= '0;
       crossing_up    <= 1'b0;
-      learn_last     <= 1'b0;
     end else if (start && !keep) begin
-      learn_last     <= 1'b0;
       step           <= {step_preset, 12'd0};
       step_valid     <= step_preset != 8'd0;
       boundary_valid <= 1'b0;
@@ -120,7 +150,6 @@ module pll_ctrl_track (
         crossing    <= move_up ? band : band - 6'd1;
         crossing_up <= move_up;
       end
-      learn_last <= learn;
       if (learn_last) begin
         step           <= difference[20] ? '0 : difference[19:0];
         step_valid     <= 1'b1;
@@ -137,7 +166,7 @@ module pll_ctrl_track (
   // and each learnt step. Halving the partial product at every step keeps it
   // to the width of the step and loses nothing of its integer part. Hops
   // wait for it.
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge scale_clk or negedge rst_n)
     if (!rst_n) begin
       scale_count <= '0;
       factor      <= '0;

@@ -21,6 +21,7 @@ RTL_MODULES = [
     "pll_ctrl_edge_sync",
     "pll_ctrl_reset_sync",
     "pll_ctrl_track",
+    "pll_ctrl_clock_gate",
 ]
 
 PERIOD = 10000  # ps, as in rtl_tb.sv
