@@ -7,7 +7,8 @@ show. A second reading of the plan and the specification added cases 13 to 16.
 The first transistor loop, which did not lock, was reviewed in the same way
 and gave cases 17 to 26. The landing of the whole controller, the model and
 the transistor loop at every corner gave cases 27 to 40. Cases 41 to 45 came
-from our own runs while the loop and the model were repaired. The table keeps
+from our own runs while the loop and the model were repaired. Cases 50 and 51
+came from a trial of the stock OpenROAD flow on the controller. The table keeps
 each failing case, its severity, the fix taken (or the reason for none) and the
 run or test that covers it. "Not built yet" marks a test that
 belongs to a part of the design that does not exist yet; each such part has a
@@ -455,3 +456,31 @@ row in ``signoff/pending``.
      - Not fixed. The model bench must measure the delay and apply it at a
        hop, and the bank needs a smaller delay.
      - Not built yet (``hop-phase-delay`` in ``signoff/pending``).
+   * - 50
+     - Setup slack was -20.65 ns at slow, -6.08 at typical and -0.08 at fast
+       (278 failing endpoints at slow). The worst paths ran from the
+       sequencer's state through the 27-bit block sum, the 21-bit difference
+       and the product ``step * step[19:12] * 51`` to the learnt step in one
+       10 ns cycle.
+     - Breaks ``setup_slow`` and ``setup_fast``
+     - The block sum, difference and predicted steps are registered, the band
+       scaling is a shift and add over 14 cycles, and a hop waits for it. The
+       filter and the sequencer take ``lead``, which arrives half a cycle
+       before the edge, at the end of their paths or a cycle late. The flow
+       maps at the slow corner without the slow three-input cells.
+     - ``flow`` bench run of commit 6ab729b (routed, extracted): setup slack
+       0.23 ns at slow and 2.64 at fast, hold 0.39 and 0.19, no failing
+       endpoint. The model and the logic bench follow the RTL.
+   * - 51
+     - Synthesis gave 5,122 cells with 392 flip-flops and 5.2 mW at typical
+       with 0.1 toggles a cycle on every net, against the plan's 2.0 mW, and
+       91 mW with activity propagated from the inputs alone, so the figure
+       rested on the activity.
+     - Risks the power goal. The activity decides ``logic_power``
+     - The activity of a locked loop: the model's cold start to lock and
+       2000 locked cycles replayed on the routed netlist, its VCD read into
+       OpenROAD. The registers that change only on rare events have gated
+       clocks.
+     - ``flow`` bench run of commit 6ab729b: 4.88 mW at typical over the
+       locked cycles, with 22,159 of 22,708 pins from the VCD (estimate)
+

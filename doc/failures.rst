@@ -564,3 +564,32 @@ ff_cold peaked at 202 ps against the 100 ps limit. Not fixed. The model bench
 must measure the delay and apply it at each hop, and the bank needs a smaller
 delay, for example plates held nearer the middle of the ring's swing or a
 switch that closes as slowly as a plate is released.
+
+Controller setup miss at the slow corner
+----------------------------------------
+
+A trial of the stock flow on the controller as first written gave -20.65 ns
+of setup slack at the slow corner, -6.08 at typical and -0.08 at the fast
+one, with 278 failing endpoints at slow. The worst paths ran from the
+sequencer's state through the 27-bit block sum, the 21-bit difference and the
+product ``step * step[19:12] * 51`` to the learnt step, all in one 10 ns
+cycle, about 30 ns at slow. Behind them stood more. ``lead`` arrives only half
+a cycle before the edge, yet it fed the filter's two saturating additions,
+the shaper, the rung sum and the window guard that steers the whole
+sequencer. The hop margin's clamp and compare fed the hop decision, and the
+Gray count was decoded and incremented again on each divided edge. Synthesis,
+which timed at typical, also built its carries as ripple chains of majority
+cells that take 2.5 to 3 times their typical delay at slow.
+
+The fix keeps the loop's one cycle of latency. The filter forms both outcomes
+of its update from registers and lets ``lead`` pick one at the end, with the
+gear's steps registered (a new gear acts from its second cycle) and the
+residue added in carry-save form. The sequencer reads ``lead`` a cycle late
+from a register, the rung mean and the block sum take the word of the cycle
+before, and the learnt step is registered a cycle after its block. The band
+scaling is a shift and add over 14 cycles, the predicted steps and the hop
+margin are registered, and a hop waits for them. The Gray counter keeps a
+binary copy. The flow maps at the slow corner without the three-input majority
+and parity cells. The model follows the RTL cycle by cycle, and the logic bench
+gives the same verdicts as before. The routed design now has 0.23 ns of setup
+slack at slow and 2.64 ns at fast (see Logic flow).

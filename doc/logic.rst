@@ -159,8 +159,9 @@ the sequencer to ``IDLE``.
 The frequency loop locks the divided edge near the falling reference edge,
 up to half a reference period from where the detector works. Before the
 ladder the divided edge is therefore moved by single output periods through
-``ratio``. The filter is held, and ``lead`` is read three edges after each
-move, when the decision of the second reference edge after it arrives. The
+``ratio``. The filter is held, and ``lead`` is read four edges after each
+move. The decision of the second reference edge after the move arrives on the
+third, and the sequencer reads it from its register on the next. The
 first reading picks the direction. A late edge (``lead`` at 0) is moved
 earlier with modulus N - 1 until ``lead`` reads 1, and an early one later
 with N + 1 until it reads 0. At N = 8 there is no modulus 7, so a late edge
@@ -290,10 +291,13 @@ MHz and the phase margin at 53.8 to 55.2 degrees, against 6.1 to 7.3 MHz and
 44.9 to 50.2 degrees with a tracking proportional gain of 0.375 code. The
 rungs keep the absolute gains they had with that setting, so acquisition is
 unchanged. Each rung runs
-windows of 64 cycles. Over the last 32 cycles of a window the sequencer sums
-the filter word for the rung mean, counts the cycles with ``lead`` at 1, and
-counts the changes of ``lead`` from one cycle to the next, the first cycle of
-the 32 only setting the previous value. The window passes when ``lead`` was 1
+windows of 64 cycles. Over the 32 cycles before a window's last edge the
+sequencer sums the filter word for the rung mean, counts the cycles with
+``lead`` at 1, and counts the changes of ``lead`` from one cycle to the next,
+the first cycle of the 32 only setting the previous value. These are cycles 31
+to 62 of the window, because ``lead`` arrives only half a cycle before the
+edge and the sequencer reads it from a register (see Logic flow). The window
+passes when ``lead`` was 1
 in 8 to 24 cycles and changed at least 4 times, and the divided-edge count
 did not slip in any of its 64 cycles. A settled rung limit-cycles about four
 leads and four lags, whereas a rung still slewing through zero can meet the
@@ -329,9 +333,13 @@ loop the decision is instead a count difference above the threshold. A
 first-order noise shaper requantises the word to the 8-bit code. ``lead`` is
 retimed by the detector on the falling edge of ``ref``, sampled on the next
 rising edge, and the code register loads on that same edge, so a decision
-shows in the phase two reference samples after it was made. The gains are
-never scaled by the band step, because that would move the bandwidth with
-the ratio.
+shows in the phase two reference samples after it was made. Both outcomes of
+the update are formed from the registers, and ``lead`` picks one at the end
+of the path. The gains are never scaled by the band step, because that would
+move the bandwidth with the ratio. The steps of a gear, and its holds, are
+registered, so a new gear acts from its second cycle. The first cycle of the
+frequency loop therefore still takes rung 1's steps, and its rail check comes
+after the 33rd cycle of the first gear.
 
 Drift tracking
 --------------
@@ -341,8 +349,10 @@ cycles. With the hop-enable bit of ``CTRL`` set and a step known, the
 tracker hops when the integer part of the integral word is below the margin
 (band + 1) or above 255 minus the margin (band - 1). The margin is
 ``HOP_MARGIN`` clamped to (255 - step - 24) / 2, so that a re-centred word
-always lands clear of the opposite margin. Hop checks run only in tracking,
-so they are held off until a ladder has ended.
+always lands clear of the opposite margin. It is registered, a cycle behind
+the step and the register. Hop checks run only in tracking, so they are held
+off until a ladder has ended. A word enters the block sum on the edge after
+it is made, and a block ends a cycle after its last word.
 
 On the edge that changes the band the integral word and the code move by the
 predicted step. The prediction is the last learnt step when the hop crosses
@@ -350,14 +360,20 @@ the boundary it was learnt on. One band further along it is scaled by
 s/(1 + s), the change of a binary bank's step from band to band, with s the
 step's share of the frequency taken as step / 2570 (a fine range of 10 % over
 255 codes). The ladder then starts at rung 2, and after it a 128-cycle average
-gives the step again from the means either side of the hop.
+gives the step again from the means either side of the hop. The step is
+registered on the edge after the block ends. The scaling, step times
+step[19:12] times 51 over 2^17, is formed by shift and add over the 14 bits
+of step[19:12] times 51, one a cycle, after every start and every learnt
+step, and the predictions for both directions are then registered. A hop
+waits for them, at most 17 cycles after a learnt step.
 
 Lock
 ----
 
 ``locked`` is evaluated over back-to-back windows of 128 tracking cycles,
-the first of which is the second average of the band-step measurement, or of
-the re-learning after a hop. Every cycle of a window must see the
+the first of which starts two cycles into the second average of the band-step
+measurement, or of the re-learning after a hop, so that it ends as the step is
+registered. Every cycle of a window must see the
 synchronised divided-edge count advance by exactly one. The flag rises at the
 end of a window in which ``lead`` was 1 for 48 to 80 cycles, and falls at the
 end of a window when the last four windows together hold fewer than 192 or

@@ -50,8 +50,12 @@ are estimates.
 | Logic bench (`logic_bench`) | no failure | 1 of 17 cases missed (`band_step_sweep` at 1/3 and 0.4 overlap) | `logic` bench: cocotb and Icarus around a behavioural loop | pending |
 | Outputs unknown after reset (`logic_reset`) | none | 0 | `logic` bench, Icarus reset test | met |
 | Band step misfit about the top carry (printed, no limit in this run) | 4 codes in the plan | 5.5 to 27.2 codes (27.2 at ff_cold, 125 C, 1.71 V) | `dco` bench: single-band runs of bands 30 to 33 at every condition | the bank is not binary, see `doc/oscillator.rst` |
-| Logic flow rows (`flow_*`, `setup_*`, `hold_*`, `logic_power`) | no violation, no negative slack, 5 % derate | not measured | OpenROAD flow, not built | pending |
-| Total power (goal) | under 20 mW | not measured | needs the logic's power from the flow | pending |
+| Route and antenna violations (`flow_route`, `flow_antenna`) | none | 0 and 0 | `flow` bench run of commit 6ab729b: stock OpenROAD flow, routed layout | met |
+| Derate (`flow_derate`) | at least 5 % | 5 %, read back from the applied constraints | `flow` bench, as above | met |
+| Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.23 and 0.39 ns | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
+| Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.64 and 0.19 ns | `flow` bench: `ff_n40C_1v95` alone | met |
+| Logic power (`logic_power`) | under 20 mW | 4.88 mW at typical, estimate | `flow` bench: VCD of 2000 locked cycles replayed on the routed netlist | met |
+| Total power (goal) | under 20 mW | 12.7 mW from the two runs above (7.80 analog, 4.88 logic), not yet from one run | `loop` and `flow` benches | pending |
 
 The `loop` bench at each corner in the same run (whole transistor loop,
 schematic, noiseless):
@@ -86,14 +90,16 @@ reason in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-On a fresh machine of this kind (sky130A under `$PDK_ROOT`, ngspice 45,
-Verilator, Icarus Verilog and `signoff` on the path), two commands do all the
+On a fresh machine of this kind (sky130A under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME`, ngspice 45, Verilator, Icarus
+Verilog, OpenROAD, Yosys and `signoff` on the path), two commands do all the
 set-up:
 
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the Python environment and the co-simulated logic, then runs the whole transistor loop at typical and prints `locked` |
 | `make check` | The test command: the project's pytest tests, then `signoff run` on each configuration in `signoff/` |
+| `make flow` | Runs the controller through the stock OpenROAD flow and prints the `flow` bench's figures, in `build/flow` (about 10 minutes on 4 threads) |
 
 `make plots` regenerates the figures in `doc/figures/` from fresh runs: the
 tuning curves at typical, the lock transient at each corner and the phase noise
@@ -139,6 +145,7 @@ them.
 | `cells/` | One hand-written SPICE subcircuit per block, and the parents `divider.spice` and `pll_core.spice` |
 | `benches/` | ngspice testbenches `dco`, `bias_line`, `bbpd` and `divider` |
 | `rtl/` | Controller logic in SystemVerilog and its co-simulation wrapper |
+| `flow/` | The OpenROAD flow's script, configuration and constraints, and the scripts that read its routed design |
 | `model/` | Python: the `loop` bench script, measurements, the time-domain loop model and plots |
 | `tests/` | pytest tests, with inputs in `tests/cases/` |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
