@@ -592,4 +592,8 @@ margin are registered, and a hop waits for them. The Gray counter keeps a
 binary copy. The flow maps at the slow corner without the three-input majority
 and parity cells. The model follows the RTL cycle by cycle, and the logic bench
 gives the same verdicts as before. The routed design now has 0.23 ns of setup
-slack at slow and 2.64 ns at fast (see Logic flow).
+slack at slow and 2.64 ns at fast (see Logic flow). The ``loop`` bench at tt
+alone, run of commit 88431fd with the transistor loop around the changed
+logic, locked 1.92 us after the first decision and recovered half a 100 ps
+step in 23 cycles against the model's 27 (14.8 %), as in the CI run of
+62294f3.
