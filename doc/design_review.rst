@@ -505,22 +505,32 @@ row in ``signoff/pending``.
        the cache.
      - The README.
    * - 50
-     - In a trial of the stock flow on the controller, setup slack was
-       -20.65 ns at the slow corner, -6.08 at typical and -0.08 at the fast
-       one. The worst paths ran through the block sum, the difference and the
-       step's band scaling product of the tracker, all in one cycle.
+     - Setup slack was -20.65 ns at slow, -6.08 at typical and -0.08 at fast
+       (278 failing endpoints at slow). The worst paths ran from the
+       sequencer's state through the 27-bit block sum, the 21-bit difference
+       and the product ``step * step[19:12] * 51`` to the learnt step in one
+       10 ns cycle.
      - Breaks ``setup_slow`` and ``setup_fast``
-     - The step, its scaling and the hop's correction change only at a
-       measurement or a hop, so they are computed over several cycles.
-     - Not built yet (the flow rows in ``signoff/pending``).
+     - The block sum, difference and predicted steps are registered, the band
+       scaling is a shift and add over 14 cycles, and a hop waits for it. The
+       filter and the sequencer take ``lead``, which arrives half a cycle
+       before the edge, at the end of their paths or a cycle late. The flow
+       maps at the slow corner without the slow three-input cells.
+     - ``flow`` bench run of commit 6ab729b (routed, extracted): setup slack
+       0.23 ns at slow and 2.64 at fast, hold 0.39 and 0.19, no failing
+       endpoint. The model and the logic bench follow the RTL.
    * - 51
-     - The controller synthesised to 5,122 cells and 392 flip-flops, and gave
-       5.2 mW at 0.1 toggles a cycle on every net but 91 mW with activity
-       propagated from the inputs alone, so the power rests on the activity.
-     - Risks the power goal
-     - The activity comes from a simulation of a locked loop and is named
-       beside the figure.
-     - Not built yet (``logic_power`` in ``signoff/pending``).
+     - Synthesis gave 5,122 cells with 392 flip-flops and 5.2 mW at typical
+       with 0.1 toggles a cycle on every net, against the plan's 2.0 mW, and
+       91 mW with activity propagated from the inputs alone, so the figure
+       rested on the activity.
+     - Risks the power goal. The activity decides ``logic_power``
+     - The activity of a locked loop: the model's cold start to lock and
+       2000 locked cycles replayed on the routed netlist, its VCD read into
+       OpenROAD. The registers that change only on rare events have gated
+       clocks.
+     - ``flow`` bench run of commit 6ab729b: 4.88 mW at typical over the
+       locked cycles, with 22,159 of 22,708 pins from the VCD (estimate).
    * - 52
      - One resting level on the binary bank, every unit with its own poly
        holder to a level Vr and set plates switched to Vr, keeps the carries

@@ -609,3 +609,36 @@ change waits by the width of the plates opened, and a hop is held 60 ns
 rather than 100 ns. Run alone on this machine a corner now takes 300 to 448 s
 of CPU and 3 to 5 minutes, against 569 to 941 s and 5 to 8 minutes (see the
 loop model notes, Results).
+
+Controller setup miss at the slow corner
+----------------------------------------
+
+A trial of the stock flow on the controller as first written gave -20.65 ns
+of setup slack at the slow corner, -6.08 at typical and -0.08 at the fast
+one, with 278 failing endpoints at slow. The worst paths ran from the
+sequencer's state through the 27-bit block sum, the 21-bit difference and the
+product ``step * step[19:12] * 51`` to the learnt step, all in one 10 ns
+cycle, about 30 ns at slow. Behind them stood more. ``lead`` arrives only half
+a cycle before the edge, yet it fed the filter's two saturating additions,
+the shaper, the rung sum and the window guard that steers the whole
+sequencer. The hop margin's clamp and compare fed the hop decision, and the
+Gray count was decoded and incremented again on each divided edge. Synthesis,
+which timed at typical, also built its carries as ripple chains of majority
+cells that take 2.5 to 3 times their typical delay at slow.
+
+The fix keeps the loop's one cycle of latency. The filter forms both outcomes
+of its update from registers and lets ``lead`` pick one at the end, with the
+gear's steps registered (a new gear acts from its second cycle) and the
+residue added in carry-save form. The sequencer reads ``lead`` a cycle late
+from a register, the rung mean and the block sum take the word of the cycle
+before, and the learnt step is registered a cycle after its block. The band
+scaling is a shift and add over 14 cycles, the predicted steps and the hop
+margin are registered, and a hop waits for them. The Gray counter keeps a
+binary copy. The flow maps at the slow corner without the three-input majority
+and parity cells. The model follows the RTL cycle by cycle, and the logic bench
+gives the same verdicts as before. The routed design now has 0.23 ns of setup
+slack at slow and 2.64 ns at fast (see Logic flow). The ``loop`` bench at tt
+alone, run of commit 88431fd with the transistor loop around the changed
+logic, locked 1.92 us after the first decision and recovered half a 100 ps
+step in 23 cycles against the model's 27 (14.8 %), as in the CI run of
+62294f3.
