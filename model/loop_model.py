@@ -445,7 +445,7 @@ def controller_reset():
     return s
 
 
-@njit(cache=True)
+@njit
 def _from_gray(value):
     result = 0
     while value:
@@ -454,7 +454,7 @@ def _from_gray(value):
     return result
 
 
-@njit(cache=True)
+@njit
 def _gain_step(register, gear_shift):
     shift = (register >> 3) + gear_shift
     if shift > 21:
@@ -462,14 +462,14 @@ def _gain_step(register, gear_shift):
     return (register & 7) << shift
 
 
-@njit(cache=True)
+@njit
 def _move(value, step, down):
     if down:
         return 0 if step > value else value - step
     return min(value + step, WORD_MAX)
 
 
-@njit(cache=True)
+@njit
 def _predict(s, crossed):
     step = s[R_STEP]
     if not s[R_BOUNDARY_VALID] or crossed == s[R_BOUNDARY]:
@@ -480,13 +480,13 @@ def _predict(s, crossed):
     return (step + correction) & WORD_MAX
 
 
-@njit(cache=True)
+@njit
 def _hop_margin(step, register):
     room = 255 - (step >> FRACTION_BITS)
     return 0 if room < CLEARANCE else min((room - CLEARANCE) >> 1, register)
 
 
-@njit(cache=True)
+@njit
 def _gear_steps(s, filter_gear):
     if filter_gear >= 5:
         return FREQUENCY_STEPS[filter_gear - 5]
@@ -495,12 +495,12 @@ def _gear_steps(s, filter_gear):
     return _gain_step(s[R_GAIN_P], 5 - filter_gear), _gain_step(s[R_GAIN_I], 5 - filter_gear)
 
 
-@njit(cache=True)
+@njit
 def _ratio_of(select):
     return select if select < 2 else 2
 
 
-@njit(cache=True)
+@njit
 def _ratio(s):
     base = _ratio_of(s[R_CTRL] >> 1 & 3)
     if s[R_RATIO_STEP] == 2:
@@ -510,13 +510,13 @@ def _ratio(s):
     return base
 
 
-@njit(cache=True)
+@njit
 def _step_code(step):
     whole = step >> FRACTION_BITS
     return 255 if whole == 255 else whole + (step >> (FRACTION_BITS - 1) & 1)
 
 
-@njit(cache=True)
+@njit
 def _read(s, addr):
     if addr == CTRL:
         return s[R_CTRL]
@@ -545,7 +545,7 @@ def _read(s, addr):
     return 0
 
 
-@njit(cache=True)
+@njit
 def _clock(s, we, addr, wdata, lead, capture):
     """One rising edge of ref_clk. capture is the Gray count taken on the falling edge before it."""
     ctrl = s[R_CTRL]
@@ -893,12 +893,12 @@ def _clock(s, we, addr, wdata, lead, capture):
             s[R_STEP_PRESET] = wdata
 
 
-@njit(cache=True)
+@njit
 def _gray(value):
     return value ^ (value >> 1)
 
 
-@njit(cache=True)
+@njit
 def _outputs(s, addr, out):
     out[0] = s[R_CODE]
     out[1] = s[R_BAND]
@@ -935,7 +935,7 @@ TRACE_COLUMNS = ("lead", "edges", "we", "addr", "wdata", "code", "band", "ratio"
                  "rdata")
 
 
-@njit(cache=True)
+@njit
 def _oscillator(temperatures, low, high, band, code, temperature):
     if temperatures.size == 1:
         index, share = 0, 0.0
@@ -951,7 +951,7 @@ def _oscillator(temperatures, low, high, band, code, temperature):
     return f_low + (f_high - f_low) * code / CODE_MAX
 
 
-@njit(cache=True)
+@njit
 def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, slope, settling, sigma, offset, seed,
          forced, lag_released, lag_grounded, stop_on_lock, trace, errors):
     """Logic and oscillator for up to cycles reference cycles; returns the cycles run.

@@ -205,13 +205,14 @@ def test_hop_matches_the_rtl_and_recentres_by_the_preset_step(testbench):
 
 
 # LOSS OF LOCK
-def test_slip_while_locked_restarts_the_ladder(testbench):
+# Half a reference period at N = 10, and 6 ns, which takes the divided edge
+# past the falling-edge capture
+@pytest.mark.parametrize("shift", [5, 6])
+def test_slip_while_locked_restarts_the_ladder(testbench, shift):
     loop = lm.ClosedLoop(bank(), noisy(), seed=7)
     trace, _ = loop.run(3000, lm.program(loop.parameters), stop_on_lock=True, record=True)
     more, _ = loop.run(200, record=True)
-    # 6 ns at N = 10 takes the divided edge past the falling-edge capture. Half
-    # a period would leave it on the capture instant, where the dither decides.
-    loop.shift(6)
+    loop.shift(shift)
     rest, _ = loop.run(800, record=True)
     trace = np.concatenate([trace, more, rest])
     locked = trace[:, COLUMNS["locked"]]
@@ -221,7 +222,7 @@ def test_slip_while_locked_restarts_the_ladder(testbench):
     assert low.size and low[0] <= 4
     assert trace[slip + low[0] + 1, COLUMNS["rdata"]] >> 2 & 7 == LADDER
     assert fall is not None and locked[-1] == 1
-    replay(testbench, trace, "loss_of_lock")
+    replay(testbench, trace, f"loss_of_lock_{shift}")
 
 
 def test_unbalanced_windows_in_a_row_keep_the_lock(testbench):
