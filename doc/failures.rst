@@ -610,6 +610,10 @@ rather than 100 ns. Run alone on this machine a corner now takes 300 to 448 s
 of CPU and 3 to 5 minutes, against 569 to 941 s and 5 to 8 minutes (see the
 loop model notes, Results).
 
+The loop model's compiled kernels were kept by numba in ``model/__pycache__``
+between runs as well. They are now compiled in each run, which costs a few
+seconds.
+
 Controller setup miss at the slow corner
 ----------------------------------------
 
