@@ -503,7 +503,8 @@ row in ``signoff/pending``.
      - README tables from a clean-clone CI run of the landed commit, naming
        the extracted runs; a CI under 70 minutes with the flow and without
        the cache.
-     - The README.
+     - The README, from the clean-clone CI run of commit 6ab9025, which took
+       39 minutes with the flow and without the cache.
    * - 50
      - Setup slack was -20.65 ns at slow, -6.08 at typical and -0.08 at fast
        (278 failing endpoints at slow). The worst paths ran from the
@@ -671,3 +672,19 @@ repaired, and are kept apart from the review's numbering.
        datasheet gives both.
      - ``tests/test_linear.py`` (closed forms of both figures on a
        first-order loop) and the ``model`` bench log at each corner.
+   * - R7
+     - The detector's offset comes from imbalance between its two sides, and
+       the latch outputs' loads are where a layout adds it. The first
+       extraction put 6.56 and 6.63 fF of wiring on ``sn`` and ``rn``, where
+       the schematic had estimated 1 fF each, and 20 fF on the internal clock,
+       and the extracted mean offset at tt moved to +5.0 ps.
+     - Risks ``detector_offset`` and ``detector_offset_3sigma``
+     - The latch and its output chains are mirrored about one axis, the input
+       pair interdigitated, and the clock driver trimmed to 28 and 14 um for
+       the extracted netlist. Every bench and the loop simulate the extracted
+       detector.
+     - ``signoff run signoff/bbpd.toml`` in the clean-clone CI run of commit
+       6ab9025 (SIGNOFF PASS: DRC clean, LVS matched, -4.79 to +11.65 ps over
+       30 samples at three corners, extracted), and the ``bbpd`` rows and the
+       ``loop`` bench of ``signoff/pll.toml`` in the same run (-6.22 to
+       +10.35 ps, extracted).

@@ -209,16 +209,17 @@ breakpoint, so the transient takes exactly the steps that it takes without
 them. ``tests/test_session.py`` checks that bit for bit on a small deck. The
 read port drives nothing analog, so reading it leaves the loop as it was.
 
-At tt the main job takes 50 to 65 minutes on this machine while other runs
-share it (3113 s for 3.49 us in run ``loop_nb_tt``), and about 45 minutes at
-the CI rate.
+At tt the main job took 15 minutes (925 s for 3.43 us) in the clean-clone CI
+run of commit 6ab9025, beside the other benches. Earlier CI runs took 45 to
+60 minutes a corner, beside a model bench of twice today's CPU.
 
 Results
 -------
 
 The figures below come from the ``loop`` bench at each corner in the
-clean-clone CI run of commit 62294f3 (``signoff run signoff/pll.toml``), on the
-schematic, with the three corners side by side on an 8-core machine. The
+clean-clone CI run of commit 6ab9025 (``signoff run signoff/pll.toml``), on the
+schematic with the extracted detector and the controller repaired for the
+flow's timing, with the three corners side by side on an 8-core machine. The
 loop is noiseless, so its phase error is the bang-bang dither and not random
 jitter.
 
@@ -238,37 +239,37 @@ jitter.
      - 0.4552, 1.317
      - 0.4503, 0.844
    * - Settling after enable (ns), wander (code rms)
-     - 220, 0.012
-     - 290, 0.004
-     - 170, 0.082
+     - 220, 0.003
+     - 290, 0.005
+     - 170, 0.039
    * - Start error (ps)
-     - 49.3
-     - 50.5
-     - 51.5
+     - 50.2
+     - 50.0
+     - 49.6
    * - ``locked``, lock after first decision (us)
      - 1, 1.920
      - 1, 1.920
      - 1, 1.920
    * - Peak, mean error while held (ps)
-     - 11.71, 5.46
-     - 5.35, 3.01
-     - 6.39, 1.96
+     - 10.03, 5.67
+     - 5.49, 2.54
+     - 8.34, 3.58
    * - Analog power (mW)
-     - 7.797
-     - 6.762
-     - 9.041
+     - 7.817
+     - 6.778
+     - 9.066
    * - Half-recovery, transistors and model (cycles)
      - 23, 27
-     - 35, 35
-     - 32, 38
+     - 36, 34
+     - 32, 35
    * - ``step_error_pct``
      - 14.8
-     - 0.0
-     - 15.8
+     - 5.9
+     - 8.6
    * - Transistor time (us), wall time (min)
-     - 3.425, 47
-     - 3.592, 45
-     - 3.491, 60
+     - 3.426, 15
+     - 3.602, 15
+     - 3.491, 19
 
 Every corner passed rung 4's first window and locked 64 + 128 cycles after
 the first decision. In the CI run of commit caaa1ae the phase step ended half
@@ -299,7 +300,8 @@ and the check stopped the run at 0.317 code, so the wait is sized for the
 quiet line's fast start and not for the earlier line.
 
 The lock transients below are drawn by ``model.plots`` from the loop runs of
-the CI run of commit 62294f3 (schematic, noiseless).
+the CI run of commit 6ab9025 (schematic with the extracted detector,
+noiseless).
 
 .. image:: figures/lock_transient_tt.png
 
