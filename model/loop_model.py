@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from numba import njit
@@ -12,6 +12,7 @@ FRACTION_BITS = 12
 WORD_MAX = (1 << 20) - 1
 FRACTION_MASK = (1 << FRACTION_BITS) - 1
 CODE_MAX = 255
+BANDS = 64
 
 # REGISTERS
 GAIN_P_RESET = (7 << 3) | 6
@@ -384,6 +385,7 @@ IDLE, WAKE, LADDER_STATE, TRACK, SEARCH, FREQ, ALIGN, MEASURE = range(8)
 
 # Bias wait of a cold start, at most 256
 COLD_WAKE_CYCLES = 64
+PRESET_RUNG = 2                     # first rung of the model's preset starts from a running lock
 
 # Band search
 COUNT_FIRST = 8
@@ -484,6 +486,12 @@ def _predict(s, crossed):
 def _hop_margin(step, register):
     room = 255 - (step >> FRACTION_BITS)
     return 0 if room < CLEARANCE else min((room - CLEARANCE) >> 1, register)
+
+
+def hop_margin(step, register):
+    """The hop margin in codes that the logic applies with a learnt step of step codes and HOP_MARGIN at register."""
+    step = _real("step", step, 0.0, CODE_MAX)
+    return int(_hop_margin(int(step * (1 << FRACTION_BITS)), _whole("register", register, 0, 255)))
 
 
 @njit
@@ -927,8 +935,16 @@ class Controller:
 # CLOSED LOOP
 # Analog state, in seconds and output cycles
 (A_CYCLE, A_SINCE, A_REMAINING, A_FREQUENCY, A_LEAD, A_COUNT, A_CAPTURE, A_CARRY, A_ERROR, A_UNWRAPPED, A_ANCHOR,
- A_OUTPUT_SLIPS, A_REFERENCE_SLIPS, A_PEAK, A_MEASURING, A_UNLOCKED, A_BAND, ANALOG_SIZE) = range(18)
+ A_OUTPUT_SLIPS, A_REFERENCE_SLIPS, A_PEAK, A_MEASURING, A_UNLOCKED, A_BAND, A_LOGGED, ANALOG_SIZE) = range(19)
 FORCED_SHARE = 0.25     # frequency offset that rails the frequency loop in a forced retry
+
+# Drift hops as met
+# A hop within NEAREST_SPAN of a measured temperature takes that temperature's
+# figures, and one between two measured temperatures takes both, interpolated.
+NEAREST_SPAN = 5.0                  # deg C
+HOP_LOG_ROWS = 256
+(L_CYCLE, L_TEMPERATURE, L_OLD, L_NEW, L_CODE_BEFORE, L_CODE_AFTER, L_PREDICTED, L_MEASURED, L_LAG, L_STEP,
+ L_IN_RAMP, LOG_COLUMNS) = range(12)
 
 # Recorded columns
 TRACE_COLUMNS = ("lead", "edges", "we", "addr", "wdata", "code", "band", "ratio", "bias_en", "locked", "cal_fail",
@@ -952,16 +968,36 @@ def _oscillator(temperatures, low, high, band, code, temperature):
 
 
 @njit
+def hop_weights(temperatures, temperature):
+    """Indices i, j of the measured temperatures that a hop at temperature takes, and the weight of i."""
+    nearest = np.argmin(np.abs(temperatures - temperature))
+    if (temperatures.size == 1 or abs(temperatures[nearest] - temperature) <= NEAREST_SPAN
+            or temperature <= temperatures[0] or temperature >= temperatures[-1]):
+        return nearest, nearest, 1.0
+    index = np.searchsorted(temperatures, temperature) - 1
+    share = (temperature - temperatures[index]) / (temperatures[index + 1] - temperatures[index])
+    return index, index + 1, 1.0 - share
+
+
+@njit(nogil=True)
 def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, slope, settling, sigma, offset, seed,
-         forced, lag_released, lag_grounded, stop_on_lock, trace, errors):
+         forced, lag_released, lag_grounded, scale, hop_temperatures, hop_steps, hop_lags, hop_log, stop_on_lock,
+         trace, errors):
     """Logic and oscillator for up to cycles reference cycles; returns the cycles run.
 
     A rising edge of ref_clk runs the logic with the decision of the reference edge
     before it and the Gray count taken on the falling edge between them. The band and
     code it sets take effect after settling, and each divided period takes the
-    modulus that the logic drives when it starts. A band change of the running ring
+    modulus that the logic drives when it starts. Each band runs at its table
+    frequency times its entry of scale.
+
+    A drift hop whose step and lag were measured (hop_steps and hop_lags, by old band,
+    new band and measured temperature) delays the phase by the measured lag, and
+    rescales the new band so that the code before the hop, moved by the measured
+    step, gives the frequency before it. Any other band change of the running ring
     delays its phase by lag_released a unit whose plates it releases and lag_grounded
-    a unit that it grounds, as a step when the change takes effect.
+    a unit that it grounds. A lag acts as a step when the change takes effect. Every
+    drift hop is entered in hop_log.
     """
     np.random.seed(seed)
     out = np.zeros(7, dtype=np.int64)
@@ -976,24 +1012,53 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
             we, addr, wdata = 1, writes[next_write, 1], writes[next_write, 2]
             next_write += 1
         lead_in = int(a[A_LEAD])
+        moves, code_before, integral_before = s[R_MOVES], s[R_CODE], s[R_INTEGRAL]
         _clock(s, we, addr, wdata, lead_in, int(a[A_CAPTURE]))
         _outputs(s, addr, out)
+        now = temperature + slope * cycle
+
+        # BAND CHANGE
+        f_prev = a[A_FREQUENCY]
+        lag = 0.0
+        old_band, new_band = int(a[A_BAND]), out[1]
+        if f_prev > 0 and out[3] == 1 and new_band != old_band:
+            lag = lag_released * (old_band & ~new_band & 63) + lag_grounded * (new_band & ~old_band & 63)
+            if s[R_MOVES] != moves:
+                i, j, w = hop_weights(hop_temperatures, now)
+                step = w * hop_steps[old_band, new_band, i] + (1 - w) * hop_steps[old_band, new_band, j]
+                held = w * hop_lags[old_band, new_band, i] + (1 - w) * hop_lags[old_band, new_band, j]
+                measured = np.isfinite(step) and np.isfinite(held)
+                if measured:
+                    lag = held
+                    direction = 1.0 if new_band > old_band else -1.0
+                    scale[new_band] = (scale[old_band] * _oscillator(temperatures, low, high, old_band, code_before, now)
+                                       / _oscillator(temperatures, low, high, new_band, code_before + direction * step,
+                                                     now))
+                row = int(a[A_LOGGED])
+                if row < hop_log.shape[0]:
+                    hop_log[row, L_CYCLE] = cycle
+                    hop_log[row, L_TEMPERATURE] = now
+                    hop_log[row, L_OLD] = old_band
+                    hop_log[row, L_NEW] = new_band
+                    hop_log[row, L_CODE_BEFORE] = code_before
+                    hop_log[row, L_CODE_AFTER] = out[0]
+                    hop_log[row, L_PREDICTED] = abs(s[R_INTEGRAL] - integral_before) / (1 << FRACTION_BITS)
+                    hop_log[row, L_MEASURED] = 1.0 if measured else 0.0
+                    hop_log[row, L_LAG] = lag
+                    hop_log[row, L_STEP] = step if measured else np.nan
+                    hop_log[row, L_IN_RAMP] = a[A_MEASURING]
+                a[A_LOGGED] += 1
+        a[A_BAND] = new_band
 
         # OSCILLATOR
         modulus = 8 + out[2]
-        f_prev = a[A_FREQUENCY]
         f_new = 0.0
         if out[3] == 1:
-            f_new = _oscillator(temperatures, low, high, out[1], out[0], temperature + slope * cycle)
+            f_new = _oscillator(temperatures, low, high, new_band, out[0], now) * scale[new_band]
             if s[R_STATE] == FREQ and s[R_RETRIES] < forced:
                 f_new *= 1 + FORCED_SHARE if s[R_RETRIES] % 2 == 0 else 1 - FORCED_SHARE
         if sigma > 0 and f_new > 0:
             a[A_REMAINING] += np.random.standard_normal() * sigma * f_new
-        lag = 0.0
-        old_band = int(a[A_BAND])
-        if f_prev > 0 and f_new > 0 and out[1] != old_band:
-            lag = lag_released * (old_band & ~out[1] & 63) + lag_grounded * (out[1] & ~old_band & 63)
-        a[A_BAND] = out[1]
 
         # DETECTOR
         remaining = a[A_REMAINING]
@@ -1093,16 +1158,70 @@ def ctrl_register(ratio, preset=False, hop_enable=True, first_rung=0):
     return first_rung << 5 | int(hop_enable) << 4 | int(preset) << 3 | RATIOS.index(ratio) << 1 | 1
 
 
+@dataclass
+class HopTable:
+    """Drift hops measured on the ring: step (codes) and lag (s) by old band, new band and temperature.
+
+    Entries that were not measured hold NaN.
+    """
+
+    temperatures: np.ndarray    # deg C, ascending
+    steps: np.ndarray           # [old band, new band, temperature]
+    lags: np.ndarray
+
+    def __post_init__(self):
+        self.temperatures = np.asarray(self.temperatures, dtype=float)
+        size = self.temperatures.size
+        if size == 0 or not np.all(np.isfinite(self.temperatures)) or np.any(np.diff(self.temperatures) <= 0):
+            raise ModelError(f"hop temperatures {self.temperatures.tolist()} are not finite and ascending")
+        for name in ("steps", "lags"):
+            value = np.ascontiguousarray(getattr(self, name), dtype=float)
+            if value.shape != (BANDS, BANDS, size):
+                raise ModelError(f"hop {name} must be {(BANDS, BANDS, size)}, got {value.shape}")
+            setattr(self, name, value)
+
+    @classmethod
+    def empty(cls, temperatures):
+        size = len(temperatures)
+        return cls(temperatures, np.full((BANDS, BANDS, size), np.nan), np.full((BANDS, BANDS, size), np.nan))
+
+    def enter(self, temperature, old, new, step, lag):
+        index = np.flatnonzero(self.temperatures == temperature)
+        if index.size != 1:
+            raise ModelError(f"{temperature!r} is not a hop temperature")
+        _whole("old band", old, 0, BANDS - 1)
+        _whole("new band", new, 0, BANDS - 1)
+        if abs(new - old) != 1:
+            raise ModelError(f"a drift hop moves one band, not {old} to {new}")
+        self.steps[old, new, index[0]] = _real("step", step, 0.0, CODE_MAX)
+        self.lags[old, new, index[0]] = _real("lag", lag, -REF_PERIOD / 2, REF_PERIOD / 2)
+
+
+@dataclass(frozen=True)
+class HopEvent:
+    cycle: int
+    temperature: float      # deg C
+    old: int
+    new: int
+    code_before: int
+    code_after: int
+    predicted: float        # the logic's step, codes
+    measured: bool          # the hop took a measured step and lag
+    lag: float              # s, applied
+    step: float             # codes, applied, NaN when not measured
+    in_ramp: bool           # after the ramp's lock
+
+
 class ClosedLoop:
     """Logic bit-exact with the RTL around an oscillator.Oscillator, the divider and the detector.
 
     Time runs in reference cycles from the first edge after reset. Ring noise is a random
     walk of parameters.ring_sigma seconds a reference cycle, and the detector reads an edge
     as early when the reference edge minus the divided edge plus parameters.offset is
-    positive.
+    positive. hops, a HopTable, gives drift hops their measured step and lag.
     """
 
-    def __init__(self, oscillator, parameters=None, temperature=27.0, seed=1, forced_retries=0):
+    def __init__(self, oscillator, parameters=None, temperature=27.0, seed=1, forced_retries=0, hops=None):
         self.parameters = parameters if parameters is not None else Parameters()
         self.oscillator = oscillator
         self.temperatures = np.asarray(oscillator.temperatures, dtype=float)
@@ -1119,6 +1238,13 @@ class ClosedLoop:
         rng = np.random.default_rng(self.seed)
         self.analog[A_REMAINING] = rng.uniform(0, self.parameters.ratio)
         self.analog[A_SINCE] = REF_PERIOD
+        self.scale = np.ones(BANDS)
+        if hops is None:
+            hops = HopTable.empty(self.temperatures)
+        elif not isinstance(hops, HopTable):
+            raise ModelError(f"hops {hops!r} is not a HopTable")
+        self.hops = hops
+        self.hop_log = np.zeros((HOP_LOG_ROWS, LOG_COLUMNS))
 
     @property
     def cycle(self):
@@ -1138,8 +1264,19 @@ class ClosedLoop:
         done = _run(self.logic, self.analog, cycles, table, read_addr, self.temperatures, self.low, self.high,
                     temperature, self.slope, self.parameters.settling, self.parameters.ring_sigma,
                     self.parameters.offset, self.seed * 1000 + self.runs, self.forced, *self.parameters.hop_lag,
-                    stop_on_lock, trace, errors)
+                    self.scale, self.hops.temperatures, self.hops.steps, self.hops.lags, self.hop_log, stop_on_lock,
+                    trace, errors)
         return trace[:done], errors[:done]
+
+    def hop_events(self):
+        """Every drift hop so far, in order."""
+        count = int(self.analog[A_LOGGED])
+        if count > HOP_LOG_ROWS:
+            raise ModelError(f"{count} drift hops, more than the {HOP_LOG_ROWS} that the log holds")
+        return [HopEvent(int(row[L_CYCLE]), float(row[L_TEMPERATURE]), int(row[L_OLD]), int(row[L_NEW]),
+                         int(row[L_CODE_BEFORE]), int(row[L_CODE_AFTER]), float(row[L_PREDICTED]),
+                         bool(row[L_MEASURED]), float(row[L_LAG]), float(row[L_STEP]), bool(row[L_IN_RAMP]))
+                for row in self.hop_log[:count]]
 
     def start_measuring(self):
         """Count slips and the peak phase error from here on."""
@@ -1184,14 +1321,14 @@ class ColdStart:
     errors: np.ndarray      # reference edge minus divided edge, s
 
 
-def cold_start(oscillator, parameters, temperature=27.0, forced_retries=0, seed=1, max_cycles=4000):
+def cold_start(oscillator, parameters, temperature=27.0, forced_retries=0, seed=1, max_cycles=4000, hops=None):
     """Start without presets at temperature (deg C) until locked, cal_fail or max_cycles reference cycles.
 
     lock_cycle counts reference cycles (10 ns) from the CTRL write that enables the loop.
     forced_retries (0 to 2) offsets the oscillator in the model alone, by +25 % and then
     -25 %, while the frequency loop runs its first attempts, so that they rail the DAC.
     """
-    loop = ClosedLoop(oscillator, parameters, temperature, seed, forced_retries)
+    loop = ClosedLoop(oscillator, parameters, temperature, seed, forced_retries, hops)
     writes = program(loop.parameters)
     enable = writes[-1][0]
     trace, errors = loop.run(_whole("max_cycles", max_cycles, 1), writes, stop_on_lock=True, record=True)
@@ -1201,28 +1338,59 @@ def cold_start(oscillator, parameters, temperature=27.0, forced_retries=0, seed=
                      loop.state(R_STEP) / (1 << FRACTION_BITS), loop, trace, errors)
 
 
+def preset_start(loop, band, code, first_rung=PRESET_RUNG, max_cycles=4000):
+    """Preset start of a running loop at band and code, which keeps the learnt step (STEP_PRESET 0).
+
+    Returns the reference cycles from the CTRL write to locked, or None if the loop
+    did not lock within max_cycles.
+    """
+    if loop.state(R_STEP_PRESET) != 0:
+        raise ModelError("a preset start keeps the learnt step only with STEP_PRESET at 0")
+    at = loop.cycle
+    writes = [(at, BAND_PRESET, _whole("band", band, 0, BANDS - 1)), (at + 1, CODE_PRESET, _whole("code", code, 0, CODE_MAX)),
+              (at + 2, CTRL, ctrl_register(loop.parameters.ratio, preset=True, first_rung=first_rung))]
+    loop.run(len(writes) + 1, writes)
+    if loop.state(R_LOCKED) or loop.state(R_STATE) != WAKE:
+        raise ModelError("the preset start did not restart the sequencer")
+    loop.run(_whole("max_cycles", max_cycles, 1), stop_on_lock=True)
+    if not loop.state(R_LOCKED):
+        return None
+    return loop.cycle - 1 - writes[-1][0]
+
+
 @dataclass
 class Ramp:
     slips: int              # whole output periods after lock
     peak_ps: float          # largest |phase error| after lock, ps
     hops: int               # drift hops during the ramp
     cal_fail: bool
-    lock_cycle: int         # of the cold start at the start temperature, None if it never locked
+    lock_cycle: int         # of the start that the ramp runs from, None if it never locked
     unlocked_cycles: int    # ramp cycles with locked low
+    band: int = -1          # lock point at the start of the ramp
+    code: int = -1
+    events: list = field(default_factory=list)      # HopEvent of every drift hop from the cold start on
 
 
-def ramp(oscillator, parameters, start=-40.0, stop=125.0, rate=5.0, seed=1):
-    """Lock by a cold start at start (deg C), then run the temperature linearly to stop at rate deg C per ms."""
+def ramp(oscillator, parameters, start=-40.0, stop=125.0, rate=5.0, seed=1, lock_point=None, hops=None):
+    """Lock at start (deg C), then run the temperature linearly to stop at rate deg C per ms.
+
+    The loop locks by a cold start and, when lock_point (band, code) is given, then by a
+    preset start there. hops, a HopTable, gives drift hops their measured step and lag.
+    """
     rate = _real("rate", rate, 1e-6, 1e3)
-    begin = cold_start(oscillator, parameters, start, seed=seed)
+    begin = cold_start(oscillator, parameters, start, seed=seed, hops=hops)
     loop = begin.loop
-    if begin.lock_cycle is None:
-        return Ramp(0, math.nan, 0, begin.cal_fail, None, 0)
+    lock_cycle = begin.lock_cycle
+    if lock_cycle is not None and lock_point is not None:
+        lock_cycle = preset_start(loop, *lock_point)
+    if lock_cycle is None:
+        return Ramp(0, math.nan, 0, bool(loop.state(R_CAL_FAIL)), None, 0, events=loop.hop_events())
     cycles = int(round(abs(stop - start) / rate * 1e-3 / REF_PERIOD))
     loop.start_measuring()
     hops = loop.state(R_MOVES)
+    band, code = loop.state(R_BAND), loop.state(R_CODE)
     loop.ramp(math.copysign(rate * 1e3 * REF_PERIOD, stop - start))
     loop.run(cycles)
     a = loop.analog
     return Ramp(int(a[A_OUTPUT_SLIPS]), float(a[A_PEAK]) * 1e12, loop.state(R_MOVES) - hops,
-                bool(loop.state(R_CAL_FAIL)), begin.lock_cycle, int(a[A_UNLOCKED]))
+                bool(loop.state(R_CAL_FAIL)), lock_cycle, int(a[A_UNLOCKED]), band, code, loop.hop_events())

@@ -470,3 +470,128 @@ def test_ramp_peak_grows_with_the_hop_lag():
     lagged = lm.ramp(oscillator, lm.Parameters(ring_sigma=lm.ring_sigma(-95), hop_lag=(20e-12, 0.0)), 125.0, -40.0, 5.0)
     assert plain.hops == lagged.hops >= 5
     assert lagged.peak_ps > plain.peak_ps + 100
+
+
+# HOPS AS MET
+def test_hop_weights_take_the_nearest_or_both_neighbours():
+    temperatures = np.array([-40.0, 27.0, 125.0])
+    assert lm.hop_weights(temperatures, 30.0) == (1, 1, 1.0)
+    assert lm.hop_weights(temperatures, -40.0) == (0, 0, 1.0)
+    assert lm.hop_weights(temperatures, 130.0) == (2, 2, 1.0)
+    i, j, w = lm.hop_weights(temperatures, 76.0)
+    assert (i, j) == (1, 2) and w == pytest.approx(0.5)
+    i, j, w = lm.hop_weights(temperatures, 0.0)
+    assert (i, j) == (0, 1) and w == pytest.approx(27.0 / 67.0)
+
+
+def test_hop_table_holds_entered_hops_only():
+    table = lm.HopTable.empty((-40.0, 27.0, 125.0))
+    table.enter(125.0, 16, 15, 35.5, 20e-12)
+    assert table.steps[16, 15, 2] == 35.5 and table.lags[16, 15, 2] == 20e-12
+    assert np.isnan(table.steps[16, 15, :2]).all() and np.isnan(table.steps[15, 16]).all()
+    for arguments in ((100.0, 16, 15, 35.5, 0.0), (125.0, 16, 14, 35.5, 0.0), (125.0, 16, 15, math.nan, 0.0),
+                      (125.0, 16, 15, 35.5, 1e-6), (125.0, 64, 63, 35.5, 0.0)):
+        with pytest.raises(lm.ModelError):
+            table.enter(*arguments)
+    with pytest.raises(lm.ModelError):
+        lm.HopTable((27.0, -40.0), np.zeros((64, 64, 2)), np.zeros((64, 64, 2)))
+    with pytest.raises(lm.ModelError):
+        lm.HopTable((27.0,), np.zeros((64, 64, 2)), np.zeros((64, 64, 1)))
+    with pytest.raises(lm.ModelError):
+        lm.ClosedLoop(bank(), hops=(table.steps, table.lags))
+
+
+def hop_run(table):
+    """A locked loop driven across one drift hop by warming it fast, with every cycle recorded.
+
+    Returns the loop, its errors and the cycle of its first recorded error.
+    """
+    start = lm.cold_start(bank(), lm.Parameters(), seed=1, hops=table)
+    loop = start.loop
+    loop.ramp(1e-3)             # the ring slows and the code rises to the high margin
+    first = loop.cycle
+    _, errors = loop.run(35000, record=True)
+    return loop, errors, first
+
+
+def own_table(event, misfit, lag):
+    """The bank's own step at the event's codes plus misfit codes, and lag, at every temperature."""
+    oscillator = bank()
+    table = lm.HopTable.empty((-40.0, 27.0, 125.0))
+    for temperature in table.temperatures:
+        held = oscillator.frequency(event.old, event.code_before, temperature)
+        step = abs(oscillator.centre(event.new, held, temperature) - event.code_before)
+        table.enter(temperature, event.old, event.new, step + misfit, lag)
+    return table
+
+
+def test_a_measured_hop_takes_its_lag():
+    plain, plain_errors, start = hop_run(lm.HopTable.empty((-40.0, 27.0, 125.0)))
+    first = plain.hop_events()[0]
+    assert not first.measured and first.new == first.old - 1 and first.code_after < first.code_before
+    assert first.predicted == pytest.approx(first.code_before - first.code_after, abs=1.0)
+    assert first.lag == 0.0 and np.isnan(first.step)
+
+    loop, errors, _ = hop_run(own_table(first, 0.0, 25e-12))
+    event = loop.hop_events()[0]
+    assert (event.cycle, event.old, event.new, event.code_before) == (first.cycle, first.old, first.new, first.code_before)
+    assert event.measured and event.lag == 25e-12
+    assert loop.scale[first.new] == pytest.approx(1.0, abs=1e-12)
+    # The lag delays the divided edges two samples after the hop's edge, and the loop then answers it
+    at = first.cycle - start
+    difference = errors[at - 1:at + 2] - plain_errors[at - 1:at + 2]
+    assert difference == pytest.approx([0.0, 0.0, -25e-12], abs=1e-15)
+
+
+def test_a_measured_hop_takes_its_step():
+    plain, _, _ = hop_run(lm.HopTable.empty((-40.0, 27.0, 125.0)))
+    first = plain.hop_events()[0]
+    loop, _, _ = hop_run(own_table(first, 3.0, 0.0))
+    event = loop.hop_events()[0]
+    oscillator = bank()
+    held = oscillator.frequency(first.old, first.code_before, event.temperature)
+    own = first.code_before - oscillator.centre(first.new, held, event.temperature)
+    assert event.measured and event.step == pytest.approx(own + 3.0, abs=1e-9)
+    # The new band runs 3 codes fast, so the code before the hop, lowered by the measured step, gives the old frequency
+    assert loop.scale[first.old] == 1.0
+    moved = oscillator.frequency(first.new, first.code_before - event.step, event.temperature) * loop.scale[first.new]
+    assert moved == pytest.approx(held, rel=1e-12)
+    gain = oscillator.code_gain(first.new, event.temperature)
+    assert loop.scale[first.new] == pytest.approx(1 / (1 - 3 * gain / held), rel=1e-9)
+
+
+def test_a_preset_start_from_a_running_lock_keeps_the_learnt_step():
+    oscillator = bank()
+    start = lm.cold_start(oscillator, lm.Parameters(ring_sigma=lm.ring_sigma(-95)), seed=1)
+    loop, step = start.loop, start.loop.state(lm.R_STEP)
+    band = start.band + 1
+    code = int(round(oscillator.centre(band, 1e9, 27.0)))
+    cycles = lm.preset_start(loop, band, code)
+    assert cycles is not None and cycles < 1500
+    assert loop.state(lm.R_BAND) == band and abs(loop.state(lm.R_CODE) - code) < 3
+    assert loop.state(lm.R_STEP) == step and loop.state(lm.R_STEP_VALID) == 1
+    with pytest.raises(lm.ModelError):
+        lm.preset_start(loop, 64, code)
+    loop.run(2, [(loop.cycle, lm.STEP_PRESET, 30)])
+    with pytest.raises(lm.ModelError):
+        lm.preset_start(loop, band, code)
+
+
+def test_ramp_from_a_lock_point_starts_there():
+    oscillator = bank()
+    band = 17
+    code = int(round(oscillator.centre(band, 1e9, -40.0)))
+    result = lm.ramp(oscillator, lm.Parameters(ring_sigma=lm.ring_sigma(-95)), -40.0, 125.0, 5.0, lock_point=(band, code))
+    assert result.band == band and abs(result.code - code) < 3
+    assert result.lock_cycle is not None and result.slips == 0
+    in_ramp = [event for event in result.events if event.in_ramp]
+    assert len(in_ramp) == result.hops >= 5
+    assert all(event.new == event.old - 1 for event in in_ramp)
+    assert all(-40.0 <= event.temperature <= 125.0 for event in in_ramp)
+
+
+def test_an_overfull_hop_log_fails():
+    loop = lm.ClosedLoop(bank())
+    loop.analog[lm.A_LOGGED] = lm.HOP_LOG_ROWS + 1
+    with pytest.raises(lm.ModelError):
+        loop.hop_events()
