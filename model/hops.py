@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import blocks, measure, oscillator
+from .session import Session
 
 # HOP RUN
 # Each hop is held HOP_HOLD, so the window before the next hop is the settled
@@ -188,3 +189,116 @@ def run_hops(bench, chain, checks, code):
         if new not in frequencies and blocks.band_settle(old, new) <= SETTLED:
             frequencies[new] = measure.fitted_frequency(edges, at + SETTLED, at + HOP_HOLD, blocks.PATTERN)
     return Hops(found, checks, code, simulated=session.now() - start), frequencies
+
+
+# HOPS AS MET
+# A drift hop moves the band by one and re-centres the code on the same edge. Each
+# hop that the ramps make is measured that way, from the code before it to the code
+# after it, in a ring transient at a tabulated temperature.
+AFTER = 30e-9                 # window of the settled frequency after a hop
+SPARE = 20e-9                 # transient left over past the last window
+
+
+@dataclass(frozen=True)
+class Job:
+    old: int
+    new: int
+    code_before: int
+    code_after: int
+
+    def __post_init__(self):
+        _band("old band", self.old)
+        _band("new band", self.new)
+        if abs(self.new - self.old) != 1:
+            raise HopError(f"a drift hop moves one band, not {self.old} to {self.new}")
+        for name in ("code_before", "code_after"):
+            code = getattr(self, name)
+            if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= oscillator.CODE_MAX:
+                raise HopError(f"{name} {code!r} is not a code")
+        if (self.code_after - self.code_before) * (self.new - self.old) <= 0:
+            raise HopError(f"a hop from band {self.old} to {self.new} must move the code the other way round, "
+                           f"not {self.code_before} to {self.code_after}")
+
+    @property
+    def direction(self):
+        """+1 for a slower band and a higher code, -1 for a faster band and a lower code."""
+        return 1 if self.new > self.old else -1
+
+    @property
+    def settled(self):
+        """Time after the hop from which the new band counts as settled."""
+        return max(SETTLED, blocks.band_settle(self.old, self.new))
+
+
+@dataclass
+class Met:
+    job: Job
+    temperature: float
+    lag: float                # s, positive delays the edges
+    before: float             # Hz, settled before the hop
+    after: float              # Hz, settled after it
+
+    def step(self, gain):
+        """The band step in codes at the hop's codes, with gain the DAC's Hz a code in the new band."""
+        if not (np.isfinite(gain) and gain > 0):
+            raise HopError(f"DAC gain {gain!r} is not positive")
+        moved = abs(self.job.code_after - self.job.code_before)
+        return moved - self.job.direction * (self.after - self.before) / gain
+
+
+def wait(bench_band, bench_code, job):
+    """Settling before a job's window, from the band and code that the transient holds."""
+    if (bench_band, bench_code) == (job.old, job.code_before):
+        return 0.0
+    found = blocks.band_settle(bench_band, job.old) if bench_band != job.old else 0.0
+    return max(found, blocks.CODE_SETTLE if bench_code != job.code_before else 0.0)
+
+
+def order(jobs, band, code):
+    """Jobs in the order that settles soonest, starting from band and code; returns them with each wait."""
+    left, found = sorted(set(jobs), key=lambda job: (job.old, job.new, job.code_before, job.code_after)), []
+    while left:
+        job = min(left, key=lambda job: wait(band, code, job))
+        found.append((job, wait(band, code, job)))
+        left.remove(job)
+        band, code = job.new, job.code_after
+    return found
+
+
+def met_deck_stop(plan):
+    return blocks.RING_SETTLE + sum(settle + BEFORE + job.settled + AFTER for job, settle in plan) + SPARE
+
+
+def run_met(setting, folder, temperature, jobs, name):
+    """Each job's hop in one ring transient at temperature, from the bias's operating point at the first job."""
+    if not jobs:
+        raise HopError("no hop to measure")
+    first = sorted(set(jobs), key=lambda job: (job.old, job.new, job.code_before, job.code_after))[0]
+    plan = order(jobs, first.old, first.code_before)
+    deck = folder / f"{name}.spice"
+    deck.write_text(blocks.ring_deck(setting, temperature, first.old, first.code_before, extra=[".save v(clk_out)"]))
+    with Session(deck, folder, f"{name}.log") as session:
+        bench = blocks.Bench(session, float(setting["vdd"]), first.old, first.code_before)
+        session.start(f"tran {blocks.MAX_STEP} {met_deck_stop(plan):.4e} 0 {blocks.MAX_STEP}", blocks.RING_SETTLE)
+        return run_jobs(bench, plan, temperature)
+
+
+def run_jobs(bench, plan, temperature):
+    """The planned hops in the bench's running transient, each after its wait and a settled window."""
+    session = bench.session
+    times = []
+    for job, settle in plan:
+        bench.set(job.old, job.code_before)
+        at = session.now() + settle + BEFORE
+        session.run_to(at)
+        bench.set(job.new, job.code_after)
+        times.append(at)
+        session.run_to(at + job.settled + AFTER)
+    edges = bench.edges()
+    found = []
+    for (job, _), at in zip(plan, times):
+        lagged, _ = lag(edges, at, BEFORE, job.settled, job.settled + AFTER)
+        before = measure.fitted_frequency(edges, at - BEFORE, at, blocks.PATTERN)
+        after = measure.fitted_frequency(edges, at + job.settled, at + job.settled + AFTER, blocks.PATTERN)
+        found.append(Met(job, float(temperature), lagged, before, after))
+    return found

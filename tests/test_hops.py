@@ -1,4 +1,6 @@
 
+import math
+
 import numpy as np
 import pytest
 
@@ -191,3 +193,98 @@ def test_hop_run_starts_at_the_chain_and_its_code():
     for band, code in ((30, 140), (31, 141)):
         with pytest.raises(hops.HopError):
             hops.run_hops(FakeRing(band, code), chain, checks, 140)
+
+
+# HOPS AS MET
+def test_a_hop_moves_one_band_and_the_code_the_other_way():
+    job = hops.Job(16, 15, 240, 205)
+    assert job.direction == -1 and job.settled == pytest.approx(57.6e-9)
+    assert hops.Job(14, 15, 15, 50).direction == 1 and hops.Job(14, 15, 15, 50).settled == hops.SETTLED
+    for bad in ((16, 14, 240, 205), (16, 15, 205, 240), (16, 15, 240, 240), (16, 15, 256, 205), (64, 63, 240, 205),
+                (16, 15, 240.0, 205)):
+        with pytest.raises(hops.HopError):
+            hops.Job(*bad)
+
+
+@pytest.mark.parametrize("job", [hops.Job(16, 15, 240, 205), hops.Job(15, 16, 15, 50)])
+def test_step_of_a_hop_from_the_frequencies_either_side(job):
+    # A band step of 37 codes against a code moved by 35 leaves 2 codes of frequency error
+    gain, step = 0.44e6, 37.0
+    before = 1e9
+    after = before + job.direction * gain * (35 - step)
+    met = hops.Met(job, 27.0, 20e-12, before, after)
+    assert met.step(gain) == pytest.approx(step, abs=1e-9)
+    swapped = hops.Met(job, 27.0, 20e-12, after, before)
+    assert swapped.step(gain) == pytest.approx(33.0, abs=1e-9)
+    for bad in (0.0, -gain, math.nan):
+        with pytest.raises(hops.HopError):
+            met.step(bad)
+
+
+def test_jobs_are_ordered_by_the_soonest_settling():
+    jobs = [hops.Job(15, 16, 15, 50), hops.Job(16, 15, 240, 205), hops.Job(15, 14, 240, 205)]
+    plan = hops.order(jobs, 16, 240)
+    assert [job for job, _ in plan] == [jobs[1], jobs[2], jobs[0]]
+    assert [wait for _, wait in plan] == pytest.approx([0.0, blocks.CODE_SETTLE, blocks.CODE_SETTLE])
+    assert hops.wait(14, 205, jobs[0]) == pytest.approx(blocks.CODE_SETTLE)
+    assert hops.wait(16, 15, jobs[0]) == pytest.approx(blocks.band_settle(16, 15))
+
+
+class CodeRing(FakeRing):
+    """A ring whose period follows band and code at once and whose phase steps by a known lag at each hop."""
+
+    def __init__(self, band, code, now):
+        super().__init__(band, code, now)
+        self.first_code = code
+
+    @staticmethod
+    def period(band, code=128):
+        return 1e-9 * (1 + 0.02 * (band - 16)) / (1 + 0.0004 * (code - 128))
+
+    @staticmethod
+    def lag(old, new):
+        return 30e-12 if new > old else -12e-12
+
+    def set(self, band, code):
+        lag = self.lag(self.band, band) if band != self.band else 0.0
+        self.changes.append((self.time, band, code, lag))
+        self.band, self.code = band, code
+
+    def edges(self):
+        found, n = [], 0
+        start, phase, period = 0.137e-9, 0.0, self.period(self.first, self.first_code)
+        for at, band, code, lag in self.changes + [(self.time, None, None, 0.0)]:
+            while start + (n - phase) * period < at:
+                found.append(start + (n - phase) * period)
+                n += 1
+            if band is not None:
+                start, phase, period = at + lag, phase + (at - start) / period, self.period(band, code)
+        return np.array(found)
+
+
+def test_jobs_give_each_lag_and_the_frequencies_either_side():
+    ring = CodeRing(16, 240, now=hops.BEFORE)
+    jobs = [hops.Job(16, 15, 240, 205), hops.Job(15, 16, 15, 50)]
+    found = hops.run_jobs(ring, hops.order(jobs, 16, 240), 125.0)
+    assert [met.job for met in found] == jobs
+    for met in found:
+        assert met.temperature == 125.0
+        assert met.lag == pytest.approx(CodeRing.lag(met.job.old, met.job.new), abs=0.05e-12)
+        assert met.before == pytest.approx(1 / CodeRing.period(met.job.old, met.job.code_before), rel=1e-9)
+        assert met.after == pytest.approx(1 / CodeRing.period(met.job.new, met.job.code_after), rel=1e-9)
+    # The second hop waits for the code before its window
+    assert ring.changes[2][0] == pytest.approx(ring.changes[1][0] + jobs[0].settled + hops.AFTER)
+    assert hops.met_deck_stop(hops.order(jobs, 16, 240)) > ring.time
+
+
+def test_jobs_with_a_lost_edge_fail():
+    class Lossy(CodeRing):
+        def edges(self):
+            edges = super().edges()
+            return np.delete(edges, np.searchsorted(edges, self.changes[1][0] + 20e-9))
+
+    ring = Lossy(16, 240, now=hops.BEFORE)
+    with pytest.raises(hops.HopError):
+        hops.run_jobs(ring, hops.order([hops.Job(16, 15, 240, 205)], 16, 240), 27.0)
+    with pytest.raises(hops.HopError):
+        hops.run_met({"vdd": "1.8"}, None, 27.0, [], "hops")
