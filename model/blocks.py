@@ -296,14 +296,18 @@ class Reach:
 
     A drift hop takes the loop from the lock band of one tabulated temperature toward
     that of the next, and the table between them is interpolated, so every table
-    measures every band that either end uses.
+    measures every band that either end uses. Each ratio has its own lock bands and
+    its own span.
     """
 
     def __init__(self, temperatures):
         self.locks = {float(t): Future() for t in temperatures}
 
-    def found(self, temperature, band):
-        self.locks[float(temperature)].set_result(int(band))
+    def found(self, temperature, bands):
+        """The lock band of each ratio at temperature, as a dict by ratio, or one band for the bench's own ratio."""
+        if not isinstance(bands, dict):
+            bands = {loop.RATIO: bands}
+        self.locks[float(temperature)].set_result({ratio: int(band) for ratio, band in bands.items()})
 
     def failed(self, temperature):
         lock = self.locks[float(temperature)]
@@ -314,10 +318,18 @@ class Reach:
         for temperature in self.locks:
             self.failed(temperature)
 
-    def span(self):
+    def span(self, ratio=None):
+        """Bands of one ratio's span, or of every ratio's when ratio is None."""
         locks = [lock.result() for lock in self.locks.values()]
-        low, high = min(locks) - LOCAL_MARGIN, max(locks) + LOCAL_MARGIN
-        return list(range(max(low, 0), min(high, oscillator.BANDS - 1) + 1))
+        ratios = sorted({key for found in locks for key in found}) if ratio is None else [ratio]
+        bands = set()
+        for key in ratios:
+            if any(key not in found for found in locks):
+                raise BlockError(f"ratio {key} has no lock band at every temperature")
+            low = min(found[key] for found in locks) - LOCAL_MARGIN
+            high = max(found[key] for found in locks) + LOCAL_MARGIN
+            bands.update(range(max(low, 0), min(high, oscillator.BANDS - 1) + 1))
+        return sorted(bands)
 
 
 def lock_point(low, high, target):
@@ -328,6 +340,11 @@ def lock_point(low, high, target):
         raise BlockError(f"no band reaches {target / 1e6:.0f} MHz")
     band = int(inside[np.argmin(np.abs(centre[inside] - oscillator.CODE_MAX / 2))])
     return band, int(round(centre[band]))
+
+
+def lock_bands(low, high):
+    """Lock band of every ratio, from rows of all bands."""
+    return {ratio: lock_point(low, high, ratio / loop.REF_PERIOD)[0] for ratio in loop.RATIO_BITS}
 
 
 def gain_codes(code):
@@ -384,13 +401,13 @@ def band_table(setting, folder, temperature, fit, band, code, target, reach, cor
     table = Table(temperature)
     with Session(deck, folder, f"{name}.log") as session:
         bench = Bench(session, vdd, band, codes[0])
-        session.start(f"tran {MAX_STEP} 2u 0 {MAX_STEP}", RING_SETTLE)
+        session.start(f"tran {MAX_STEP} 4u 0 {MAX_STEP}", RING_SETTLE)
         ends = [bench.fitted(band, codes[0], 0.0, GAIN_SPAN), bench.fitted(band, codes[1], GAIN_SETTLE, GAIN_SPAN)]
         table.share_ratio = pair_share(codes, ends) / fit.share(band)
         table.fit = moved_fit(fit, table.share_ratio / corner_share.result())
         scale = ends[0] / table.fit.frequency(band, codes[0])
         table.lock_band, table.lock_code = lock_point(table.fit.low * scale, table.fit.high * scale, target)
-        reach.found(temperature, table.lock_band)
+        reach.found(temperature, lock_bands(table.fit.low * scale, table.fit.high * scale))
 
         table.local_code = table.lock_code
         table.local = walk(bench, reach.span(), table.local_code)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import blocks, hops, measure
+from . import blocks, hops, loop, measure
 from .blocks import BlockError, Table
 from .session import Session
 
@@ -62,7 +62,7 @@ def corner_run(setting, folder, temperature, fit, band, code, target, reach, sha
     table = Table(temperature, fit=fit, lock_band=band)
     with Session(path, folder, "corner.log") as session:
         bench = blocks.Bench(session, vdd, band, codes[0])
-        session.start(f"tran {blocks.MAX_STEP} 2u 0 {blocks.MAX_STEP}", blocks.RING_SETTLE)
+        session.start(f"tran {blocks.MAX_STEP} 4u 0 {blocks.MAX_STEP}", blocks.RING_SETTLE)
 
         # LOCK POINT
         # The bank fit is checked in the lock band, and the lock code is taken
@@ -101,7 +101,7 @@ def corner_run(setting, folder, temperature, fit, band, code, target, reach, sha
 
         # HOPS AND LOCAL BANDS
         bands = reach.span()
-        chain, checks = hops.plan(band, bands)
+        chain, checks = hops.plan(band, reach.span(loop.RATIO))
         hop_run, found = hops.run_hops(bench, chain, checks, table.lock_code)
         table.local_code = table.lock_code
         table.local = {band: found[band] for band in sorted(found)}
