@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, hops, linear, loop, loop_model, measure, noise, oscillator, raw
+from . import blocks, hops, linear, loop, loop_model, measure, noise, oscillator, ramps, raw
 from . import corner as corner_run
 from .session import LEDGER, SessionError
 
@@ -21,7 +21,6 @@ PHASE_NOISE_AT = 1e6
 CRYSTAL_FLOOR = -150.0        # dBc/Hz of the 100 MHz reference
 RETRIES = (0, 2)
 COLD_START_CYCLES = 4000
-RAMP_RATE = 5.0               # C/ms
 SEED = 1
 NICENESS = 10                 # below the loop bench's runs, which are the longest of a sign-off run
 SOURCES = ("ring", "dac", "bias")
@@ -73,7 +72,7 @@ def measure_blocks(setting, folder):
         except BaseException:
             reach.abort()
             raise
-        reach.found(corner, band)
+        reach.found(corner, blocks.lock_bands(fit.low, fit.high))
         home = pool.submit(corner_run.run, setting, folder, corner, fit, band, code, TARGET, reach, share, lock)
         others = {t: pool.submit(blocks.run_table, setting, folder, t, fit, band, code, TARGET, reach, share)
                   for t in temperatures if t != corner}
@@ -246,39 +245,72 @@ def tracking_figures(tracking, prefix=""):
 
 # TIME-DOMAIN MODEL
 def model_runs(ring, parameters, temperature):
-    """Cold start and both ramps through the time-domain model, as far as it offers them."""
+    """Cold start with 0 and 2 forced retries through the time-domain model, as far as it offers one."""
     found = {}
     cold_start = getattr(loop_model, "cold_start", None)
     if cold_start is None:
         say("lock_time_us not given: model.loop_model has no cold_start yet")
-    else:
-        cycles = []
-        for retries in RETRIES:
-            result = cold_start(ring, parameters, temperature, retries, SEED, COLD_START_CYCLES)
-            if result.lock_cycle is None:
-                say(f"lock_time_us not given: the model did not lock within {COLD_START_CYCLES} cycles with "
-                    f"{retries} forced retries (cal_fail {int(result.cal_fail)})")
-                cycles = None
-                break
-            print(f"cold start with {retries} forced retries: locked after {result.lock_cycle} cycles")
-            cycles.append(result.lock_cycle)
-        if cycles:
-            found["lock_time_us"] = max(cycles) * loop.REF_PERIOD * 1e6
-    ramp = getattr(loop_model, "ramp", None)
-    if ramp is None:
-        say("ramp figures not given: model.loop_model has no ramp yet")
         return found
-    low, high = TEMPERATURES[0], TEMPERATURES[-1]
-    for direction, (start, stop) in (("up", (low, high)), ("down", (high, low))):
-        result = ramp(ring, parameters, start, stop, RAMP_RATE, SEED)
-        if result.lock_cycle is None or result.cal_fail or not math.isfinite(result.peak_ps):
-            say(f"ramp_{direction} figures not given: the model's cold start at {start:g} C "
-                f"{'never locked' if result.lock_cycle is None else 'locked'}, cal_fail {int(result.cal_fail)}")
+    cycles = []
+    for retries in RETRIES:
+        result = cold_start(ring, parameters, temperature, retries, SEED, COLD_START_CYCLES)
+        if result.lock_cycle is None:
+            say(f"lock_time_us not given: the model did not lock within {COLD_START_CYCLES} cycles with "
+                f"{retries} forced retries (cal_fail {int(result.cal_fail)})")
+            return found
+        print(f"cold start with {retries} forced retries: locked after {result.lock_cycle} cycles")
+        cycles.append(result.lock_cycle)
+    found["lock_time_us"] = max(cycles) * loop.REF_PERIOD * 1e6
+    return found
+
+
+def hop_measurer(setting, folder):
+    """measure(jobs) for ramps.run_rounds: each temperature's hops in a ring transient of its own, SIMULATORS at once."""
+    rounds = iter(range(1, 1000))
+
+    def measure(jobs):
+        round_ = next(rounds)
+        by_temperature = {}
+        for (temperature, _, _), job in jobs.items():
+            by_temperature.setdefault(temperature, []).append(job)
+        with ThreadPoolExecutor(SIMULATORS) as pool:
+            runs = [pool.submit(hops.run_met, setting, folder, temperature, group,
+                                f"hops_{round_}_{temperature:g}".replace("-", "m"))
+                    for temperature, group in sorted(by_temperature.items())]
+            found = [met for run in runs for met in run.result()]
+        return {(met.temperature, met.job.old, met.job.new): met for met in found}
+
+    return measure
+
+
+def ramp_figures(ring, parameters, measured_bands, measure, code_delays, fit):
+    """Every ramp with its hops measured as met, each printed, and the rows' figures from the calibrated ones."""
+    starts = ramps.starts(ring, measured_bands, parameters.hop_margin)
+    results, measured, table = ramps.run_rounds(ring, parameters, starts, measure, SEED, say=print)
+    for key, met in sorted(measured.items()):
+        print(ramps.describe_met(key, met, table.steps[key[1], key[2], list(table.temperatures).index(key[0])]))
+    for start in starts:
+        result = results[start]
+        if result.lock_cycle is None or not math.isfinite(result.peak_ps):
+            print(f"ramp {start.label()}: never locked (cal_fail {int(result.cal_fail)})")
             continue
-        found[f"ramp_{direction}_slips"] = result.slips
-        found[f"ramp_{direction}_peak_ps"] = result.peak_ps
-        found[f"ramp_{direction}_hops"] = result.hops
-        found[f"ramp_{direction}_unlocked_cycles"] = result.unlocked_cycles
+        print(f"ramp {start.label()}: lock band {result.band}, code {result.code}, {result.slips} slips, "
+              f"peak {result.peak_ps:.1f} ps, {result.hops} hops")
+        for event in result.events:
+            if not event.in_ramp:
+                continue
+            if event.measured:
+                print("  " + ramps.describe(ramps.hop_figures(event, ring, table, code_delays, fit)))
+            else:
+                print(f"  hop {event.old} to {event.new} at {event.temperature:.1f} C not measured after "
+                      f"{ramps.ROUNDS} rounds")
+        if start.point == ramps.CALIBRATED:
+            figure(f"ramp_{start.direction}_peak_ps_ratio_{start.ratio}", result.peak_ps, 1)
+    found = ramps.worst(results)
+    for direction, *_ in ramps.DIRECTIONS:
+        if f"ramp_{direction}_peak_ps" not in found:
+            say(f"ramp_{direction} figures not given: a ramp from the calibrated lock point did not lock "
+                f"or made a hop that was not measured")
     return found
 
 
@@ -386,9 +418,13 @@ def main():
     used = time.process_time()
     try:
         runs = model_runs(ring, parameters, corner)
-    except (loop_model.ModelError, oscillator.OscillatorError) as error:
+        print(f"cold start: {time.process_time() - used:.0f} s CPU")
+        used = time.process_time()
+        runs |= ramp_figures(ring, parameters, {t: sorted(table.local) for t, table in tables.items()},
+                             hop_measurer(setting, folder), home.code_delays, hop_run.predict)
+    except FAILURES + (ramps.RampError, hops.HopError) as error:
         sys.exit(f"model: {error}")
-    print(f"cold start and ramps: {time.process_time() - used:.0f} s CPU")
+    print(f"ramps: {time.process_time() - used:.0f} s CPU in this process")
     for name, value in runs.items():
         if name == "lock_time_us":
             figure(name, value, 3)

@@ -185,6 +185,25 @@ def test_every_table_measures_the_span_of_all_lock_bands(locks):
     assert reach_of((63,))[1] == {0: [62, 63]}
 
 
+def test_the_reach_holds_the_span_of_each_ratio():
+    reach = blocks.Reach((-40.0, 27.0, 125.0))
+    for temperature, bands in ((-40.0, {8: 24, 9: 18, 10: 13}), (27.0, {8: 23, 9: 18, 10: 14}),
+                               (125.0, {10: 15, 8: 24, 9: 19})):
+        reach.found(temperature, bands)
+    assert reach.span(10) == list(range(12, 17))
+    assert reach.span(8) == list(range(22, 26))
+    assert reach.span() == list(range(12, 17)) + list(range(17, 21)) + list(range(22, 26))
+    # Codes nearest mid-code: 122 in band 24 at 800 MHz, 104 in band 18 at 900, 107 in band 14 at 1000
+    rows = [np.array([frequency(band, code) for band in range(64)]) for code in (0, 255)]
+    assert blocks.lock_bands(*rows) == {8: 24, 9: 18, 10: 14}
+    partial = blocks.Reach((27.0, 125.0))
+    partial.found(27.0, {8: 23, 10: 14})
+    partial.found(125.0, 15)
+    assert partial.span(10) == list(range(13, 17))
+    with pytest.raises(blocks.BlockError):
+        partial.span(8)
+
+
 def test_a_failed_table_releases_the_others():
     reach = blocks.Reach((27.0, 125.0))
     found = []
@@ -440,31 +459,17 @@ def test_cold_start_takes_the_worst_retry_in_either_order(monkeypatch, cycles):
     answers = dict(zip(model_bench.RETRIES, cycles))
     monkeypatch.setattr(loop_model, "cold_start", lambda ring, parameters, temperature, retries, seed, limit:
                         SimpleNamespace(lock_cycle=answers[retries], cal_fail=False))
-    monkeypatch.delattr(loop_model, "ramp", raising=False)
     found = model_bench.model_runs(ring(), loop_model.Parameters(), 27.0)
     assert found == {"lock_time_us": pytest.approx(18.0)}
 
 
 def test_no_figure_without_lock_or_without_the_model(monkeypatch, capsys):
     monkeypatch.setattr(loop_model, "cold_start", lambda *arguments: SimpleNamespace(lock_cycle=None, cal_fail=True))
-    monkeypatch.setattr(loop_model, "ramp", lambda *arguments: SimpleNamespace(
-        lock_cycle=None, cal_fail=False, slips=0, peak_ps=math.nan, hops=0, unlocked_cycles=0))
     assert model_bench.model_runs(ring(), loop_model.Parameters(), 27.0) == {}
     assert "did not lock" in capsys.readouterr().err
     monkeypatch.delattr(loop_model, "cold_start")
-    monkeypatch.delattr(loop_model, "ramp")
     assert model_bench.model_runs(ring(), loop_model.Parameters(), 27.0) == {}
     assert "no cold_start" in capsys.readouterr().err
-
-
-def test_ramp_figures_are_passed_on(monkeypatch):
-    monkeypatch.delattr(loop_model, "cold_start")
-    monkeypatch.setattr(loop_model, "ramp", lambda ring, parameters, start, stop, rate, seed: SimpleNamespace(
-        lock_cycle=1500, cal_fail=False, slips=1 if start < stop else 0, peak_ps=60.0 if start < stop else 45.0,
-        hops=3, unlocked_cycles=0))
-    found = model_bench.model_runs(ring(), loop_model.Parameters(), 27.0)
-    assert (found["ramp_up_slips"], found["ramp_down_slips"]) == (1, 0)
-    assert (found["ramp_up_peak_ps"], found["ramp_down_peak_ps"]) == (60.0, 45.0)
 
 
 def test_hop_figures_give_each_lag_the_fit_and_its_check(capsys):
@@ -480,12 +485,28 @@ def test_hop_figures_give_each_lag_the_fit_and_its_check(capsys):
     assert float(printed["hop_lag_misfit_ps_29_24"]) == pytest.approx(90 - fitted, abs=0.05)
 
 
-def test_ramps_run_with_the_hop_lag(monkeypatch):
-    monkeypatch.delattr(loop_model, "cold_start")
-    monkeypatch.setattr(loop_model, "ramp", lambda ring, parameters, start, stop, rate, seed: SimpleNamespace(
-        lock_cycle=1500, cal_fail=False, slips=0, peak_ps=1e12 * sum(parameters.hop_lag), hops=2, unlocked_cycles=0))
-    found = model_bench.model_runs(ring(), loop_model.Parameters(hop_lag=(20e-12, 1e-12)), 27.0)
-    assert found["ramp_up_peak_ps"] == pytest.approx(21.0) and found["ramp_down_peak_ps"] == pytest.approx(21.0)
+def fake_ramp(ring, parameters, start, stop, rate, seed, lock_point=None, hops=None):
+    """Peaks of 10 ps a unit of ratio, 5 more rising, 100 more from an end of the overlap, each with one measured hop."""
+    hop = loop_model.HopEvent(7, 60.0, 16, 15, 240, 205, 34.0, True, 20e-12, 35.0, True)
+    peak = 10.0 * parameters.ratio + (5.0 if stop > start else 0.0) + (100.0 if lock_point else 0.0)
+    band, code = lock_point or (14, 120)
+    return loop_model.Ramp(0, peak, 1, False, 1500, 0, band, code, [hop])
+
+
+def test_ramp_figures_print_every_ramp_and_take_the_worst_calibrated(monkeypatch, capsys):
+    monkeypatch.setattr(loop_model, "ramp", fake_ramp)
+    measure = lambda jobs: pytest.fail("every hop was measured")
+    bands = {-40.0: range(64), 125.0: range(64)}
+    found = model_bench.ramp_figures(ring(), loop_model.Parameters(), bands, measure, (0.9e-9, 0.6e-9),
+                                     lambda old, new: 50e-12)
+    assert found == {"ramp_up_slips": 0, "ramp_up_peak_ps": 105.0, "ramp_up_hops": 3, "ramp_up_unlocked_cycles": 0,
+                     "ramp_down_slips": 0, "ramp_down_peak_ps": 100.0, "ramp_down_hops": 3,
+                     "ramp_down_unlocked_cycles": 0}
+    out = capsys.readouterr().out
+    lines = out.splitlines()
+    assert sum(line.startswith("ramp ratio") for line in lines) == 18
+    assert sum("hop 16 to 15 at 60.0 C" in line for line in lines) == 18
+    assert "ramp_up_peak_ps_ratio_8 = 85.0" in lines and "ramp_down_peak_ps_ratio_10 = 100.0" in lines
 
 
 # PHASE NOISE PLOT
