@@ -269,12 +269,38 @@ def met_deck_stop(plan):
     return blocks.RING_SETTLE + sum(settle + BEFORE + job.settled + AFTER for job, settle in plan) + SPARE
 
 
+def planned(jobs):
+    """The jobs in their running order from the first of them, each with its wait."""
+    first = sorted(set(jobs), key=lambda job: (job.old, job.new, job.code_before, job.code_after))[0]
+    return order(jobs, first.old, first.code_before)
+
+
+def share(groups, runs):
+    """Jobs by temperature split into at most runs transients, the longest halved while that shortens the longest.
+
+    Returns a list of (temperature, jobs), each for a transient of its own.
+    """
+    found = [(temperature, list(jobs)) for temperature, jobs in sorted(groups.items()) if jobs]
+    length = lambda item: met_deck_stop(planned(item[1]))
+    while len(found) < runs:
+        longest = max(found, key=length)
+        if len(longest[1]) < 2:
+            break
+        plan = [job for job, _ in planned(longest[1])]
+        halves = [(longest[0], plan[:len(plan) // 2]), (longest[0], plan[len(plan) // 2:])]
+        if max(length(half) for half in halves) >= length(longest):
+            break
+        found.remove(longest)
+        found += halves
+    return found
+
+
 def run_met(setting, folder, temperature, jobs, name):
     """Each job's hop in one ring transient at temperature, from the bias's operating point at the first job."""
     if not jobs:
         raise HopError("no hop to measure")
-    first = sorted(set(jobs), key=lambda job: (job.old, job.new, job.code_before, job.code_after))[0]
-    plan = order(jobs, first.old, first.code_before)
+    plan = planned(jobs)
+    first = plan[0][0]
     deck = folder / f"{name}.spice"
     deck.write_text(blocks.ring_deck(setting, temperature, first.old, first.code_before, extra=[".save v(clk_out)"]))
     with Session(deck, folder, f"{name}.log") as session:

@@ -265,7 +265,7 @@ def model_runs(ring, parameters, temperature):
 
 
 def hop_measurer(setting, folder):
-    """measure(jobs) for ramps.run_rounds: each temperature's hops in a ring transient of its own, SIMULATORS at once."""
+    """measure(jobs) for ramps.run_rounds: each temperature's hops in ring transients of their own, SIMULATORS at once."""
     rounds = iter(range(1, 1000))
 
     def measure(jobs):
@@ -275,8 +275,8 @@ def hop_measurer(setting, folder):
             by_temperature.setdefault(temperature, []).append(job)
         with ThreadPoolExecutor(SIMULATORS) as pool:
             runs = [pool.submit(hops.run_met, setting, folder, temperature, group,
-                                f"hops_{round_}_{temperature:g}".replace("-", "m"))
-                    for temperature, group in sorted(by_temperature.items())]
+                                f"hops_{round_}_{index}_{temperature:g}".replace("-", "m"))
+                    for index, (temperature, group) in enumerate(hops.share(by_temperature, SIMULATORS))]
             found = [met for run in runs for met in run.result()]
         return {(met.temperature, met.job.old, met.job.new): met for met in found}
 

@@ -288,3 +288,16 @@ def test_jobs_with_a_lost_edge_fail():
         hops.run_jobs(ring, hops.order([hops.Job(16, 15, 240, 205)], 16, 240), 27.0)
     with pytest.raises(hops.HopError):
         hops.run_met({"vdd": "1.8"}, None, 27.0, [], "hops")
+
+
+def test_the_longest_group_of_hops_is_halved_for_idle_simulators():
+    many = [hops.Job(band, band - 1, 240, 170) for band in range(20, 28)]
+    few = [hops.Job(15, 16, 16, 80)]
+    found = hops.share({27.0: many, 125.0: few}, 3)
+    assert sorted(temperature for temperature, _ in found) == [27.0, 27.0, 125.0]
+    assert {job for temperature, jobs in found if temperature == 27.0 for job in jobs} == set(many)
+    assert sum(len(jobs) for _, jobs in found) == len(many) + 1
+    assert max(hops.met_deck_stop(hops.planned(jobs)) for _, jobs in found) < hops.met_deck_stop(hops.planned(many))
+    # A lone hop is never split, and no group is split past the simulators
+    assert hops.share({27.0: few, 125.0: few}, 3) == [(27.0, few), (125.0, few)]
+    assert len(hops.share({27.0: many}, 2)) == 2 and len(hops.share({27.0: many}, 1)) == 1
