@@ -195,7 +195,12 @@ def run_hops(bench, chain, checks, code):
 # A drift hop moves the band by one and re-centres the code on the same edge. Each
 # hop that the ramps make is measured that way, from the code before it to the code
 # after it, in a ring transient at a tabulated temperature.
-AFTER = 30e-9                 # window of the settled frequency after a hop
+# Read again from the edges of the 30 ns windows of the tt and ss_hot runs, 20 ns
+# windows moved the lags by 1.5 ps at most. Starting the settled window at the
+# band's own settling time (12 ns, 14.4 ns for 7 to 8) moved them by up to
+# 12.4 ps (7 to 8 at ss_hot, 27 C), so the settled window still starts SETTLED
+# after the hop at the earliest.
+WINDOW = 20e-9                # before and after a hop
 SPARE = 20e-9                 # transient left over past the last window
 
 
@@ -255,10 +260,13 @@ def wait(bench_band, bench_code, job):
 
 
 def order(jobs, band, code):
-    """Jobs in the order that settles soonest, starting from band and code; returns them with each wait."""
+    """Jobs in the order that settles soonest, then by the smallest code change, from band and code.
+
+    Returns them with each wait.
+    """
     left, found = sorted(set(jobs), key=lambda job: (job.old, job.new, job.code_before, job.code_after)), []
     while left:
-        job = min(left, key=lambda job: wait(band, code, job))
+        job = min(left, key=lambda job: (wait(band, code, job), abs(job.code_before - code)))
         found.append((job, wait(band, code, job)))
         left.remove(job)
         band, code = job.new, job.code_after
@@ -266,7 +274,7 @@ def order(jobs, band, code):
 
 
 def met_deck_stop(plan):
-    return blocks.RING_SETTLE + sum(settle + BEFORE + job.settled + AFTER for job, settle in plan) + SPARE
+    return blocks.RING_SETTLE + sum(settle + WINDOW + job.settled + WINDOW for job, settle in plan) + SPARE
 
 
 def planned(jobs):
@@ -315,16 +323,16 @@ def run_jobs(bench, plan, temperature):
     times = []
     for job, settle in plan:
         bench.set(job.old, job.code_before)
-        at = session.now() + settle + BEFORE
+        at = session.now() + settle + WINDOW
         session.run_to(at)
         bench.set(job.new, job.code_after)
         times.append(at)
-        session.run_to(at + job.settled + AFTER)
+        session.run_to(at + job.settled + WINDOW)
     edges = bench.edges()
     found = []
     for (job, _), at in zip(plan, times):
-        lagged, _ = lag(edges, at, BEFORE, job.settled, job.settled + AFTER)
-        before = measure.fitted_frequency(edges, at - BEFORE, at, blocks.PATTERN)
-        after = measure.fitted_frequency(edges, at + job.settled, at + job.settled + AFTER, blocks.PATTERN)
+        lagged, _ = lag(edges, at, WINDOW, job.settled, job.settled + WINDOW)
+        before = measure.fitted_frequency(edges, at - WINDOW, at, blocks.PATTERN)
+        after = measure.fitted_frequency(edges, at + job.settled, at + job.settled + WINDOW, blocks.PATTERN)
         found.append(Met(job, float(temperature), lagged, before, after))
     return found

@@ -1369,6 +1369,8 @@ class Ramp:
     band: int = -1          # lock point at the start of the ramp
     code: int = -1
     events: list = field(default_factory=list)      # HopEvent of every drift hop from the cold start on
+    step: float = math.nan  # learnt band step at the start of the ramp, codes
+    boundary: int = -1      # band below the boundary that the step was learnt at, -1 for none
 
 
 def ramp(oscillator, parameters, start=-40.0, stop=125.0, rate=5.0, seed=1, lock_point=None, hops=None):
@@ -1389,8 +1391,11 @@ def ramp(oscillator, parameters, start=-40.0, stop=125.0, rate=5.0, seed=1, lock
     loop.start_measuring()
     hops = loop.state(R_MOVES)
     band, code = loop.state(R_BAND), loop.state(R_CODE)
+    step = loop.state(R_STEP) / (1 << FRACTION_BITS)
+    boundary = loop.state(R_BOUNDARY) if loop.state(R_BOUNDARY_VALID) else -1
     loop.ramp(math.copysign(rate * 1e3 * REF_PERIOD, stop - start))
     loop.run(cycles)
     a = loop.analog
     return Ramp(int(a[A_OUTPUT_SLIPS]), float(a[A_PEAK]) * 1e12, loop.state(R_MOVES) - hops,
-                bool(loop.state(R_CAL_FAIL)), lock_cycle, int(a[A_UNLOCKED]), band, code, loop.hop_events())
+                bool(loop.state(R_CAL_FAIL)), lock_cycle, int(a[A_UNLOCKED]), band, code, loop.hop_events(), step,
+                boundary)

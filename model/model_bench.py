@@ -294,7 +294,9 @@ def ramp_figures(ring, parameters, measured_bands, measure, code_delays, fit):
         if result.lock_cycle is None or not math.isfinite(result.peak_ps):
             print(f"ramp {start.label()}: never locked (cal_fail {int(result.cal_fail)})")
             continue
-        print(f"ramp {start.label()}: lock band {result.band}, code {result.code}, {result.slips} slips, "
+        learnt = (f"step {result.step:.2f} codes learnt at {result.boundary} to {result.boundary + 1}"
+                  if result.boundary >= 0 else f"step {result.step:.2f} codes")
+        print(f"ramp {start.label()}: lock band {result.band}, code {result.code}, {learnt}, {result.slips} slips, "
               f"peak {result.peak_ps:.1f} ps, {result.hops} hops")
         for event in result.events:
             if not event.in_ramp:

@@ -192,7 +192,7 @@ def describe_met(key, met, step):
     return (f"measured hop {old} to {new} at {temperature:g} C, codes {job.code_before} to {job.code_after}: "
             f"lag {met.lag * 1e12:.1f} ps, {met.before / 1e6:.3f} to {met.after / 1e6:.3f} MHz, "
             f"band step {step:.2f} codes, settled window {job.settled * 1e9:.0f} to "
-            f"{(job.settled + hops.AFTER) * 1e9:.0f} ns after the hop")
+            f"{(job.settled + hops.WINDOW) * 1e9:.0f} ns after the hop")
 
 
 # ROWS

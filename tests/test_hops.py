@@ -230,6 +230,12 @@ def test_jobs_are_ordered_by_the_soonest_settling():
     assert hops.wait(16, 15, jobs[0]) == pytest.approx(blocks.band_settle(16, 15))
 
 
+def test_jobs_that_wait_alike_take_the_nearest_code_first():
+    jobs = [hops.Job(16, 15, 100, 40), hops.Job(16, 15, 200, 140)]
+    assert [job for job, _ in hops.order(jobs, 16, 240)] == [jobs[1], jobs[0]]
+    assert [job for job, _ in hops.order(jobs, 16, 60)] == [jobs[0], jobs[1]]
+
+
 class CodeRing(FakeRing):
     """A ring whose period follows band and code at once and whose phase steps by a known lag at each hop."""
 
@@ -263,7 +269,7 @@ class CodeRing(FakeRing):
 
 
 def test_jobs_give_each_lag_and_the_frequencies_either_side():
-    ring = CodeRing(16, 240, now=hops.BEFORE)
+    ring = CodeRing(16, 240, now=hops.WINDOW)
     jobs = [hops.Job(16, 15, 240, 205), hops.Job(15, 16, 15, 50)]
     found = hops.run_jobs(ring, hops.order(jobs, 16, 240), 125.0)
     assert [met.job for met in found] == jobs
@@ -273,7 +279,7 @@ def test_jobs_give_each_lag_and_the_frequencies_either_side():
         assert met.before == pytest.approx(1 / CodeRing.period(met.job.old, met.job.code_before), rel=1e-9)
         assert met.after == pytest.approx(1 / CodeRing.period(met.job.new, met.job.code_after), rel=1e-9)
     # The second hop waits for the code before its window
-    assert ring.changes[2][0] == pytest.approx(ring.changes[1][0] + jobs[0].settled + hops.AFTER)
+    assert ring.changes[2][0] == pytest.approx(ring.changes[1][0] + jobs[0].settled + hops.WINDOW)
     assert hops.met_deck_stop(hops.order(jobs, 16, 240)) > ring.time
 
 
@@ -283,7 +289,7 @@ def test_jobs_with_a_lost_edge_fail():
             edges = super().edges()
             return np.delete(edges, np.searchsorted(edges, self.changes[1][0] + 20e-9))
 
-    ring = Lossy(16, 240, now=hops.BEFORE)
+    ring = Lossy(16, 240, now=hops.WINDOW)
     with pytest.raises(hops.HopError):
         hops.run_jobs(ring, hops.order([hops.Job(16, 15, 240, 205)], 16, 240), 27.0)
     with pytest.raises(hops.HopError):

@@ -408,11 +408,17 @@ def test_ramp_hops_without_slips():
     parameters = lm.Parameters(ring_sigma=lm.ring_sigma(-95))
     up = lm.ramp(oscillator, parameters, -40.0, 125.0, 5.0)
     down = lm.ramp(oscillator, parameters, 125.0, -40.0, 5.0)
-    for result in (up, down):
+    for result, temperature in ((up, -40.0), (down, 125.0)):
         assert result.slips == 0 and not result.cal_fail
         assert 5 <= result.hops <= 7
         assert 5 < result.peak_ps < 100
         assert result.unlocked_cycles == 0
+
+        # Step learnt at the start, between the boundary band and the next
+        assert abs(result.boundary - result.band) <= 1
+        table = (oscillator.centre(result.boundary, 1e9, temperature)
+                 - oscillator.centre(result.boundary + 1, 1e9, temperature))
+        assert result.step == pytest.approx(abs(table), abs=1.0)
 
 
 def test_ramp_runs_within_a_minute():
