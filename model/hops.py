@@ -200,6 +200,9 @@ def run_hops(bench, chain, checks, code):
 # band's own settling time (12 ns, 14.4 ns for 7 to 8) moved them by up to
 # 12.4 ps (7 to 8 at ss_hot, 27 C), so the settled window still starts SETTLED
 # after the hop at the earliest.
+# The band changes at no set phase of the ring's cycle, and a carry's lag moves
+# with that phase (176 to 290 ps for 7 to 8 at ss_hot, 27 C), far more than
+# with the windows.
 WINDOW = 20e-9                # before and after a hop
 SPARE = 20e-9                 # transient left over past the last window
 
