@@ -566,6 +566,55 @@ must measure the delay and apply it at each hop, and the bank needs a smaller
 delay, for example plates held nearer the middle of the ring's swing or a
 switch that closes as slowly as a plate is released.
 
+Fitted hop lag
+--------------
+
+The ``model`` bench first measured the phase lag of band changes at its
+corner's own temperature with the code held, fitted a lag a unit released and
+a unit grounded, and applied that fit at every hop of its ramps. The fit
+missed the large hops, because a multi-bit carry's plates do not add up unit
+by unit. It gave 209 ps for the change from 14 to 16 at tt against 310 ps
+measured, and at most 384 ps for 31 to 32 at ff_cold against 560 ps in a
+trial deck. The code held also left out the skew between the band, which
+acts at once, and the re-centred code, which acts through ``vring`` some
+0.45 to 0.65 ns later. At ff_cold the rising ramp hopped at 57 to 125 C with
+lags measured at -40 C.
+
+Each hop that the ramps make is now measured as the loop meets it, with band
+and code changed on one edge at the tabulated temperatures about where it is
+made, and the ramp applies that hop's own lag and band step (see the loop
+model notes, Ramps and hops). The fit is kept as a printed check and as the
+first estimate from which the ramps find their hops. In the ``model`` runs
+``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of commit 3b29d82 (schematic)
+the fit still misses both ways. The hop from 7 to 8 at ss_hot lags 228 ps at
+27 C and 311 ps at -40 C against 132 ps from the fit, while 31 to 32 at
+ff_cold lags 406 ps at 27 C and 420 ps at 125 C against 464 ps. The ramp
+rows stay missed at ss_hot and ff_cold, now for the reasons that the measured
+hops show (see the pending list and the design review, cases 39, 41 and 43).
+
+Hop lag moves with the ring's phase
+-----------------------------------
+
+The same hop measured in two ``model`` runs at ss_hot, whose hops came at
+other times in the deck, lagged 289 and 228 ps (7 to 8 at 27 C) and 223 and
+311 ps (7 to 8 at -40 C). A deck at ss_hot and 27 C that made the hop from 7
+to 8 at four phases of one ring cycle gave 176, 206, 230 and 290 ps, and
+230.0 ps again at the first phase. The same deck gave 18 to 25 ps for 16 to
+17 at tt and 387 to 568 ps for 31 to 32 at ff_cold (both at 27 C, with the
+settled window from 30 ns, which is early for 31 to 32). We take the cause
+to be that a plate released by a hop keeps the charge it held when its
+switch opened, which follows its ring node's voltage at that instant, and
+that this charge then leaks through the holder. The cause was not isolated
+further.
+
+The bench sets the band at the end of a window, at no set phase of the ring,
+so each measured lag is one point of that range. In the loop the band
+changes on the reference edge, which lies on the divided edge in lock, after
+the band path's delay. Not fixed. The hop must be set at that phase, from
+the divided edge in the deck and the band path's delay at the corner, or be
+taken at the worst phase of a cycle. The open part stands as ``hop-phase``
+in the pending list.
+
 Extracted detector offset of +5 ps
 ----------------------------------
 

@@ -31,9 +31,9 @@ exact waits 80 ns.
 The ramps run on tables at -40, 27 and 125 C. Only the corner's own
 temperature gets a bank fit. The other two take the corner's fit, with its
 fine range scaled by what they measure, and measure outright the bands that
-the ramps cross. The chain's first window, 50 ns after the operating point,
-may read a few hundred ppm high, which the fit's own misfit of thousands of
-ppm hides.
+the ramps cross at each of the three ratios. The chain's first window, 50 ns
+after the operating point, may read a few hundred ppm high, which the fit's
+own misfit of thousands of ppm hides.
 
 .. list-table::
    :header-rows: 1
@@ -71,15 +71,22 @@ ppm hides.
        at 8 bias points of the kicked run's last settled cycle, and of the DAC
        and bias with ``vring`` held at its mean
      - Short-circuit noise current of each node, 1 kHz to 1 GHz
+   * - ``hops_*`` (each temperature that the ramps' hops need)
+     - From the operating point at the first hop's band and code: each hop
+       that the ramps made, band and code changed together, each after a
+       settled window at its old band and code
+     - Lag, band step and frequencies either side of each hop
 
 The chain runs first and alone, since every other ring run starts from its
 fit. The corner's run and the two other temperatures then run side by side.
-Each other temperature joins its lock band to the reach (the lowest to the
-highest lock band of the three temperatures, and one band beyond each) as
-soon as it has one, and every table waits for the reach before it measures
-its bands. The noise runs start when the kicks are done. The detector's run
-takes the third simulator while the chain runs. At most three simulators run
-at once.
+Each other temperature joins its lock band of each ratio to the reach as
+soon as it has them, and every table waits for the reach before it measures
+its bands. For each ratio the reach runs from the lowest to the highest lock
+band of the three temperatures, one band beyond each, and the tables measure
+the bands of all three ratios. The hop plan keeps to the reach of ratio 10.
+The hop runs come last, after the ramps that need them (see Ramps and hops).
+The noise runs start when the kicks are done. The detector's run takes the
+third simulator while the chain runs. At most three simulators run at once.
 
 Windows about the lock band are fitted to the edges with the divider's
 pattern, a shape that repeats every ten ring edges, taken out. The pattern
@@ -345,9 +352,8 @@ reproduces the jitter parameter of case 3 in section 3.7.3 (0.52e-3 to
 0.54e-3 rad) and the verdict of equation 3.29 that two more cycles of delay
 take that loop past its limit.
 
-Cold start and the ramps call ``loop_model.cold_start`` (with 0 and 2 forced
-retries, the worse of the two) and ``loop_model.ramp`` (-40 to 125 C and back
-at 5 C/ms with the measured random walk).
+The cold start calls ``loop_model.cold_start`` at the corner's temperature
+and ratio 10, with 0 and 2 forced retries, and takes the worse of the two.
 
 Detector gain
 -------------
@@ -370,6 +376,82 @@ the solved gain's figures are printed as ``solved_gain_*``. Otherwise they are
 given at the solved gain, and the measured gain's as ``measured_gain_*``.
 ``jitter_ps`` is always at the solved gain. A tracking run that slips an output
 period gives no row figure.
+
+Ramps and hops
+--------------
+
+Each ramp runs the time-domain model from -40 to 125 C or back at 5 C/ms,
+with the corner's measured random walk (``loop_model.ramp``). The ramps run
+at ratios 8, 9 and 10 in both directions. The first of each ratio and
+direction starts with a cold start at its first temperature, and its lock
+point is the calibrated one. Two more restart from that lock by a preset
+start, entering the ladder at rung 2 with ``STEP_PRESET`` at 0 so that the
+learnt step is kept. Their lock points lie near each end of the lock band's
+overlap, which we take as the codes from one band step (of the lock band)
+above code 0 to one band step below 255, where both neighbours of the lock
+band also reach the target. Among the bands measured at the first
+temperature, the one whose code for the target is lowest in that span and the
+one whose code is highest are taken. These two ramps make the hops that the
+calibrated ramp may not, and they are printed, not judged. The four ramp
+rows take the worst of the calibrated ramps over the three ratios.
+
+The ramps at 800 and 900 MHz take the corner's random walk, code delay and
+detector, all measured at 1 GHz. The ring decks keep the divider at 10,
+whose load repeats every ten edges whatever the ratio.
+
+A drift hop moves the band by one and re-centres the integral word by the
+predicted step on the same edge, so the code moves with the band (see the
+tracker in ``rtl/pll_ctrl_track.sv`` and the bit-exact model). Each hop that
+the ramps make is measured in that way on the schematic. A ``hops_*`` run
+at a tabulated temperature holds the hop's old band and the code before it
+for a 20 ns window, then sets the new band and the code that the logic
+loaded in the same instant, both through the bench's 1 kohm drivers. The
+lag is taken as in the hop plan, from a settled window against an instant
+step. That window starts 30 ns after the hop, or later where the hop opens
+a plate wider than 8 units (3.6 ns a unit of the widest bit opened), and
+lasts 20 ns. The band step in codes is the code moved less the change of
+frequency over the DAC gain of the new band, signed so that a step larger
+than the code moved leaves the new band short of the old frequency. The
+logic's re-centring error is its predicted step less this step.
+
+The band acts at once and the code only after the code delay, so for that
+time the ring runs at the new band and the old code, a band step away. The
+phase that this gathers is the skew, which we take as the code delay times
+the band step's change of frequency, over the frequency. The code delay is
+the corner's measured rise for a hop that raises the code and its fall for
+one that lowers it. The skew is an estimate and is printed beside the
+disturbance, which already holds it along with the plates' charge.
+
+The ramps and the measurements alternate, since the hops that a ramp makes
+depend on the hops' figures.
+
+1. Every ramp runs on the band tables, with the hop plan's fit in units
+   released and grounded for every band change.
+2. Each hop that was made without measured figures is measured at the
+   tabulated temperature nearest to where it was made when that lies within
+   5 C, and otherwise at the tabulated temperatures either side, whose
+   figures are then interpolated linearly. A hop (old band and new band) is
+   measured once at each temperature, at the median of its codes over the
+   ramps.
+3. Every ramp that made a hop without measured figures runs again, and
+   step 2 follows, up to three rounds of measurement. A calibrated ramp
+   with a hop still not measured gives no row figure.
+
+In a ramp a measured hop delays the phase by its measured lag where band and
+code take effect, and the new band is scaled so that the code before the
+hop, moved by the measured step, gives the frequency before it. The logic's
+own prediction then leaves exactly the measured re-centring error. Every
+other band change (band search, frequency-loop retries, the step
+measurement and a preset start) keeps the fit. For each hop of each ramp the
+bench prints the bands, the temperature and the measured temperatures taken,
+the codes, the disturbance, the skew, the predicted and measured steps and
+the re-centring error, and the fit's lag for the same bands as a check.
+
+The band is set at the end of a window, at no set phase of the ring's cycle,
+while the loop changes it a fixed delay after the divided edge. A carry's lag
+moves with that phase (176 to 290 ps for 7 to 8 at ss_hot and 27 C), so each
+measured disturbance is one point of a range. This is open (see the failure
+notes, Hop lag moves with the ring's phase).
 
 Results
 -------
@@ -441,11 +523,11 @@ commit 2c7a0d8 set up in the same way, with nothing kept from an earlier run.
      - 23.70, -6.59 (24.34, -8.23)
      - 35.85, -14.88 (31.48, -11.31)
      - 20.93, -5.77 (12.43, -1.15)
-   * - Ramp up: slips, peak (ps), hops
+   * - Ramp up at ratio 10 with the fitted lag: slips, peak (ps), hops
      - 0, 20.9, 0 (0, 18.7, 0)
      - 0, 171.3, 1 (0, 489.3, 1)
      - 2, 1671.7, 2 (2, 1574.1, 2)
-   * - Ramp down: slips, peak (ps), hops
+   * - Ramp down at ratio 10 with the fitted lag: slips, peak (ps), hops
      - 0, 18.2, 0 (0, 18.0, 0)
      - 0, 74.2, 1 (0, 40.8, 1)
      - 0, 157.0, 1 (8, 3339.1, 2)
@@ -510,6 +592,94 @@ Where the figures moved, these are the causes.
   its peak (171.3 ps, 132.4 ps in a run before the code delay took the mean
   of both steps) misses the 100 ps limit, as the earlier bench's (489.3 ps)
   did. The row was last met with an instant hop.
+
+Ramps with hops as met
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench that measures each hop as the loop meets it and ramps at ratios
+8, 9 and 10 was run at each corner, one corner at a time, while other work
+shared the machine (runs ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of
+commit 3b29d82, schematic). Its lock points, margins, bandwidths and
+jitter match the table above, and its cold starts (17.06, 16.55 and
+18.54 us) lie within the scatter given there. The disturbances are single points of
+the range that the ring's phase at the hop allows (see Ramps and hops). The
+ramps from the calibrated lock points give the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp (slips, peak in ps, hops)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Ratio 8, up
+     - 0, 18.7, 0
+     - 0, 23.7, 0
+     - 0, 1216.2, 2
+   * - Ratio 8, down
+     - 0, 18.1, 0
+     - 0, 43.7, 1
+     - 2, 1379.7, 1
+   * - Ratio 9, up
+     - 0, 18.2, 0
+     - 2, 1234.5, 1
+     - 2, 1305.3, 3
+   * - Ratio 9, down
+     - 0, 18.0, 0
+     - 0, 36.9, 1
+     - 8, 3288.4, 2
+   * - Ratio 10, up
+     - 0, 19.2, 0
+     - 0, 24.5, 0
+     - 2, 1654.4, 2
+   * - Ratio 10, down
+     - 0, 19.4, 0
+     - 0, 84.9, 1
+     - 10, 4818.7, 3
+   * - Worst ramp from an end of the overlap
+     - 0, 682.6, 1 (ratio 10, up)
+     - 0, 872.3, 2 (ratio 9, up)
+     - 14, 3726.0, 4 (ratio 9, down)
+   * - Largest re-centring error (codes)
+     - +10.38 (12 to 13)
+     - +13.32 (8 to 9)
+     - +24.94 (24 to 25)
+   * - Largest disturbance (ps)
+     - 22.3 (16 to 17)
+     - 295.5 (7 to 8)
+     - 408.7 (31 to 32)
+   * - Hop runs, simulated (us) and CPU (s)
+     - 0.750, 140
+     - 2.100, 381
+     - 4.476, 782
+   * - CPU time (s)
+     - 617
+     - 820
+     - 1458
+   * - Wall time (s)
+     - 295
+     - 422
+     - 762
+
+Every ramp that slips makes a hop whose re-centring error is 12 codes or
+more.
+The logic re-centres by the step that it learnt at the lock band's lower
+boundary, and the bank is not binary (case 39 of the design review), so a
+step learnt across a carry misses a hop across bit 0 and the reverse. At
+ff_cold the falling ramp at ratio 10 starts in band 24 and learns 58.5 codes
+across the carry from 23 to 24, then hops from 24 to 25, whose step is
+32.3 codes. At ss_hot the rising ramp at ratio 9 learns 81.9 codes across
+7 to 8 and hops from 8 to 9 (66.0 codes). At tt the calibrated ramps make no
+hop at any ratio. The ramps from the ends of the overlap that hop there miss
+the peak limit by the same kind of error (about 10 codes) without a slip.
+The carries' own disturbance (up to 409 ps at ff_cold) adds to this where a
+ramp crosses one.
+
+The hop runs raised the bench's CPU from 300 to 448 s a corner to 617 to
+1458 s. At ff_cold 40 hops were measured (a hop at a temperature), 19 of
+them at 27 C in one run of 2.06 us. The 20 ns windows cut the ss_hot run from 869 to 820 s and
+its hop runs from 441 to 381 s against a run with 30 ns windows. The CI run
+with these hop runs was not made here.
 
 With the retiming-edge fault of the sign-off configuration planted (run
 ``fault_model_tt`` of commit a3eff2d, on a copy of the tree with the patch
