@@ -418,16 +418,24 @@ row in ``signoff/pending``.
      - A unary tracking bank whose units rest at one decoupled level, moved
        one unit at a time, beside the binary bank, which is held after the
        band search.
-     - Not built yet (``tracking-bank`` in ``signoff/pending``). Today the
-       ``model`` bench measures the lag of band changes at its corner and
-       applies a fit of it at every hop.
+     - Not built yet (``tracking-bank`` in ``signoff/pending``). The
+       ``model`` bench measures each hop that its ramps make on the
+       schematic and applies its lag (runs ``fin_tt``, ``fin_ss_hot`` and
+       ``fin_ff_cold`` of commit 3b29d82). In its ramps the carries disturb
+       the phase by up to 409 ps (31 to 32 at ff_cold) and 296 ps (7 to 8
+       at ss_hot). A carry's lag also moves with the ring's phase at the hop
+       (176 to 290 ps for 7 to 8 at ss_hot, ``hop-phase``).
    * - 42
      - The ramps at tt start from band 14, code 124 and make no hop either
        way, so the ramp rows met at tt say nothing about drift tracking.
      - Hides a failure of the ramp rows
      - Each ramp also runs from a lock point near each end of the lock
        band's overlap, and those runs are printed.
-     - Not built yet (``hops-as-met`` in ``signoff/pending``).
+     - Built. In the ``model`` runs ``fin_tt``, ``fin_ss_hot`` and
+       ``fin_ff_cold`` of commit 3b29d82, the ramps from the ends of the
+       overlap at tt hop once at ratios 9 and 10 and peak at 488 to 683 ps
+       without a slip (printed, not judged), while the calibrated ramps make
+       no hop at any ratio.
    * - 43
      - A hop's re-centring error, its phase disturbance, the skew between a
        band that acts at once and a code that settles 0.45 to 0.65 ns later,
@@ -438,7 +446,11 @@ row in ``signoff/pending``.
      - The hop is budgeted as 80 ps of peak error with noise, split into at
        most 2 codes of re-centring error, at most 10 ps of disturbance and no
        skew.
-     - Not built yet (``tracking-bank`` and ``hops-as-met``).
+     - Not built yet (``tracking-bank``). The ``model`` bench prints each
+       hop's disturbance, estimated skew and re-centring error (runs
+       ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of commit 3b29d82).
+       The re-centring error reaches 10.4 codes at tt, 13.3 at ss_hot and
+       24.9 at ff_cold, and the skew 21.5, 44.6 and 16.4 ps.
    * - 44
      - The hop lag is measured at the corner's own temperature with the code
        held and applied as a fit in units released and grounded. The fit gave
@@ -448,13 +460,19 @@ row in ``signoff/pending``.
      - Each hop is measured as the loop meets it, with band and code changed
        on one edge at the temperature where the ramp makes it, and the model
        applies that hop's own disturbance and step.
-     - Not built yet (``hops-as-met``).
+     - Built, with the fit printed beside each measured hop (runs
+       ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of commit 3b29d82).
+       The band is set at no set phase of the ring's cycle, so a measured
+       lag is one point of a range (``hop-phase``).
    * - 45
      - Only ratio 10 is ramped, while 800 MHz at ss sits near band 14 at
        125 C and crosses the carry from 15 to 16 that 1000 MHz never meets.
      - Risks the ramp rows at 800 and 900 MHz
      - The ramps run at ratios 8, 9 and 10, and the rows take the worst.
-     - Not built yet (``hops-as-met``).
+     - Built (runs ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of
+       commit 3b29d82). The worst ratio is 10 both ways at ff_cold, and 9
+       rising and 10 falling at ss_hot. At tt every calibrated ramp peaks
+       at 18.0 to 19.4 ps.
    * - 46
      - A poly holder sized a bit for equal R C is not binary, because the
        resistor's own capacitance does not scale with its length. The carry
@@ -655,9 +673,9 @@ repaired, and are kept apart from the review's numbering.
        in the time-domain model at ff_cold)
      - Not fixed. The model bench must measure the delay and apply it at a
        hop, and the bank needs a smaller delay.
-     - The ``model`` bench measures the lag of band changes at its corner
-       and applies a fit of it at every hop. Cases 41 and 44 replace this
-       with the tracking bank and hops measured as met (not built yet).
+     - The ``model`` bench measures each hop that its ramps make, as the
+       loop meets it, and applies its lag (case 44). The tracking bank of
+       case 41 is not built yet.
    * - R6
      - The bandwidth rows are judged on f_PLL, the proportional path's unity
        gain of equation 3.16 of the thesis, which the plan's budgets and
