@@ -91,7 +91,7 @@ def ring_deck(setting, temperature, band, code, extra=()):
         "ren en_source en 1k",
         "xbias en pbias pcas vdda 0 bias_gen",
         "xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
-        "xring vring b0 b1 b2 b3 b4 b5 dco_clk vdda 0 dco_ring",
+        f"xring vring b0 b1 b2 b3 b4 b5 {loop.TRACK_NETS} dco_clk vdda 0 dco_ring",
         "xdiv dco_clk p0 p1 p2 div vdda 0 divider",
         "xout dco_clk clk_out vdda 0 clk_buffer",
         "cload clk_out 0 1p",
@@ -482,7 +482,7 @@ def ring_noise_deck(setting, temperature, band, kicks):
     # The holding resistors are noiseless, so the noise across each is the
     # short-circuit noise current of the devices on its node. The divider and
     # buffer add nothing there, so a wire and gate load stands for them.
-    lines += ["xring ring_supply b0 b1 b2 b3 b4 b5 dco_clk vdda 0 dco_ring", "cw_dco dco_clk 0 40f"]
+    lines += [f"xring ring_supply b0 b1 b2 b3 b4 b5 {loop.TRACK_NETS} dco_clk vdda 0 dco_ring", "cw_dco dco_clk 0 40f"]
     for name in RING_NODES:
         lines += [f"vh{name} h{name} 0 dc 0", f"rh{name} h{name} xring.{name} 1 noisy=0"]
     lines += ["vhs hs 0 dc 0", "rhs hs ring_supply 1 noisy=0", "vin dummy 0 dc 0 ac 1", "rdummy dummy 0 1k noisy=0",

@@ -19,6 +19,11 @@ RATIO = 10
 RATIO_FIELD = {8: 0, 9: 1, 10: 2}
 RATIO_BITS = {8: (0, 0, 0), 9: (1, 0, 0), 10: (0, 1, 0)}       # p0 p1 p2
 MAX_STEP = 19.7e-12           # off the 10 ns grid, so no step lands a rounding error short of a breakpoint
+TRACK_UNITS = 16
+TRACK_MIDDLE = TRACK_UNITS // 2
+# The tracking word rests at its middle in every deck that does not move it,
+# its set lines tied high and its clear lines low.
+TRACK_NETS = " ".join(["vdda"] * TRACK_MIDDLE + ["0"] * (TRACK_UNITS - TRACK_MIDDLE))
 
 # PRESET RUN
 RING_START = 10e-9            # ring start from the operating point
@@ -210,7 +215,7 @@ def preset_deck(setting, band, code):
         f"ven en 0 dc {vdd}",
         "xbias en pbias pcas vdda 0 bias_gen",
         "xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
-        "xring vring b0 b1 b2 b3 b4 b5 dco_clk vdda 0 dco_ring",
+        f"xring vring b0 b1 b2 b3 b4 b5 {TRACK_NETS} dco_clk vdda 0 dco_ring",
         "xdiv dco_clk p0 p1 p2 div vdda 0 divider",
         "xout dco_clk clk_out vdda 0 clk_buffer",
         "cload clk_out 0 1p",
@@ -515,7 +520,7 @@ def transistor_core(vdd, presets):
     codes = " ".join(f"code{bit}" for bit in range(8))
     bands = " ".join(f"band{bit}" for bit in range(6))
     return [
-        f"xcore ref_in ref_clk div lead {codes} {bands} ratio0 ratio1 ratio2 bias_en clk_out vdda 0 pll_core",
+        f"xcore ref_in ref_clk div lead {codes} {bands} ratio0 ratio1 ratio2 bias_en {TRACK_NETS} clk_out vdda 0 pll_core",
         "cload clk_out 0 1p",
         # The core starts powered down, as the logic's reset leaves it, and a
         # held node starts the ring once the bias comes up.

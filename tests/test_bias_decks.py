@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from model import blocks, loop
+from model import blocks, loop, track
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTING = {"header": "header.spice", "netlist": "netlist.spice", "vdd": "1.8"}
@@ -12,7 +12,7 @@ KICKS = SimpleNamespace(bias={"vring_mean": 1.1})
 
 
 def ports(cell):
-    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    text = re.sub(r"\n\+", " ", (ROOT / "cells" / f"{cell}.spice").read_text())
     found = re.search(rf"^\.subckt {cell} (.*)$", text, re.MULTILINE)
     assert found, f"no .subckt line for {cell}"
     return found.group(1).split()
@@ -105,3 +105,45 @@ def test_quiet_copy_holds_both_lines_at_their_operating_point():
 def test_a_broken_quiet_copy_is_caught(garble, message):
     with pytest.raises(AssertionError, match=message):
         check_quiet_copy(garble(noise_deck()))
+
+
+# RING PORTS
+RING_KICKS = SimpleNamespace(bias={name: [0.5] * blocks.BIAS_POINTS for name in ("n1", "n2", "n3", "vring")})
+RING_DECKS = {
+    "ring deck": lambda: blocks.ring_deck(SETTING, 27.0, 0, 128),
+    "preset deck": lambda: loop.preset_deck(SETTING, 32, 128),
+    "ring noise deck": lambda: blocks.ring_noise_deck(SETTING, 27.0, 5, RING_KICKS),
+    "pll_core": lambda: (ROOT / "cells" / "pll_core.spice").read_text(),
+    "dco bench": lambda: (ROOT / "benches" / "dco.spice").read_text(),
+    "track deck": lambda: track.deck(SETTING, 5, 128, 8),
+}
+
+
+@pytest.mark.parametrize("name", RING_DECKS)
+def test_every_ring_instance_has_every_port(name):
+    found = instances(RING_DECKS[name](), "dco_ring")
+    assert found, f"{name} has no dco_ring"
+    for instance, nets in found.items():
+        assert len(nets) == len(ports("dco_ring")), f"{name}: {instance} has {len(nets)} nets for {len(ports('dco_ring'))} ports"
+
+
+@pytest.mark.parametrize("name", ["ring deck", "preset deck", "ring noise deck"])
+def test_fixed_decks_hold_the_word_at_its_middle(name):
+    nets = dict(zip(ports("dco_ring"), next(iter(instances(RING_DECKS[name](), "dco_ring").values()))))
+    word = [nets[f"t{unit}"] for unit in range(loop.TRACK_UNITS)]
+    assert word == ["vdda"] * loop.TRACK_MIDDLE + ["0"] * (loop.TRACK_UNITS - loop.TRACK_MIDDLE)
+
+
+def test_tracking_ports_reach_the_ring_through_the_core():
+    nets = dict(zip(ports("dco_ring"), next(iter(instances(RING_DECKS["pll_core"](), "dco_ring").values()))))
+    word = [f"t{unit}" for unit in range(loop.TRACK_UNITS)]
+    assert [nets[port] for port in word] == word
+    assert set(word) <= set(ports("pll_core"))
+
+
+def test_loop_core_matches_the_core_ports():
+    found = instances("\n".join(loop.transistor_core(1.8, None)), "pll_core")
+    nets = dict(zip(ports("pll_core"), found["xcore"]))
+    assert len(found["xcore"]) == len(ports("pll_core"))
+    assert [nets[f"t{unit}"] for unit in range(loop.TRACK_UNITS)] == loop.TRACK_NETS.split()
+    assert nets["clk_out"] == "clk_out" and nets["bias_en"] == "bias_en"
