@@ -4,7 +4,7 @@ dco: band and fine-code sweep of the oscillator
 * band 63 the slowest.
 
 .param vdd=1.8
-.param t0=20n tseg=20n tedge=50p rsrc=1k quarter=0 low=0 vring0=1.1
+.param t0=20n tseg=20n tedge=50p rsrc=1k quarter=0 low=0 vring0=1.1 word=0
 
 * SUPPLIES
 vdac vdda_dac 0 {vdd}
@@ -45,10 +45,30 @@ rb3 b_src3 b3 {rsrc}
 rb4 b_src4 b4 {rsrc}
 rb5 b_src5 b5 {rsrc}
 
+* The tracking word sits at one end for a whole sweep, every unit clear
+* (word 0) or every unit set (word 1).
+vt t_src 0 {vdd*word}
+rt0 t_src t0 {rsrc}
+rt1 t_src t1 {rsrc}
+rt2 t_src t2 {rsrc}
+rt3 t_src t3 {rsrc}
+rt4 t_src t4 {rsrc}
+rt5 t_src t5 {rsrc}
+rt6 t_src t6 {rsrc}
+rt7 t_src t7 {rsrc}
+rt8 t_src t8 {rsrc}
+rt9 t_src t9 {rsrc}
+rt10 t_src t10 {rsrc}
+rt11 t_src t11 {rsrc}
+rt12 t_src t12 {rsrc}
+rt13 t_src t13 {rsrc}
+rt14 t_src t14 {rsrc}
+rt15 t_src t15 {rsrc}
+
 * OSCILLATOR
 xbias en pbias pcas vdda_dac 0 bias_gen
 xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda_dac 0 dco_dac
-xring vring b0 b1 b2 b3 b4 b5 dco_clk vdda_ring 0 dco_ring
+xring vring b0 b1 b2 b3 b4 b5 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 dco_clk vdda_ring 0 dco_ring
 
 * LOADS
 * Output buffer into the converter clock tree, and the divider's first cell
@@ -68,6 +88,13 @@ cwire dco_clk 0 10f
 .control
 set num_threads=1
 
+* Both ends of the tracking word run the whole sweep, word 0 first.
+foreach word 0 1
+alterparam word=$word
+alterparam quarter=0
+alterparam tseg=20n
+reset
+
 * PROBE
 * Band 0 and code 0 hold until the first code edge at 40 ns.
 tran 20p 38n
@@ -82,7 +109,7 @@ let f_fast = probe_cycles / (pn - pa)
 set vth = "$&vth"
 set f_fast = "$&f_fast"
 alterparam vring0=$&vring_run
-echo "quarter t0 tseg tsettle vth" > dco_segments.txt
+echo "quarter t0 tseg tsettle vth" > dco_segments{$word}.txt
 
 * SWEEP
 * Each quarter of the bank runs as a transient of its own, timed from the
@@ -113,8 +140,8 @@ foreach quarter 0 1 2 3
   alterparam quarter=$quarter
   reset
   tran $&tstep $&tstop 0 $&tstep
-  wrdata dco_wave{$quarter}.txt v(dco_clk)
-  echo "$quarter 20e-9 $tseg $tsettle $vth" >> dco_segments.txt
+  wrdata dco_wave{$word}_{$quarter}.txt v(dco_clk)
+  echo "$quarter 20e-9 $tseg $tsettle $vth" >> dco_segments{$word}.txt
 
 * The last band here, at code 0, times the next quarter.
   meas tran ta when v(dco_clk)=$vth rise=1 td=$tlast
@@ -122,15 +149,17 @@ foreach quarter 0 1 2 3
   let f_next = 1 / (tb - ta)
   set f_fast = "$&f_next"
 end
+end
 
 * CARRY
 * Bands 30 to 33 about the carry into the top bit, where every bit changes
-* state, each run at code 0 from its own operating point, so that every open
-* plate sits where a settled hop leaves it. The sweep's windows of one and a
+* state, each run at code 0 and word 0 from its own operating point, so that
+* every open plate sits where a settled hop leaves it. The sweep's windows of one and a
 * half periods, taken nanoseconds after a band change, read a band step only
 * to a few codes, and the step misfit needs a fraction of one.
 echo "band start stop vth" > dco_carry.txt
 alterparam t0=1
+alterparam word=0
 foreach band 30 31 32 33
   let quarter = floor($band / 16)
   let low = $band - 16 * quarter

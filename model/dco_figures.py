@@ -11,9 +11,11 @@ BANDS = 64
 CODES = (0, 255)
 QUARTERS = 4
 SEGMENTS = 32
-SEGMENT_FILE = "dco_segments.txt"
-WAVE_FILE = "dco_wave{}.txt"
-TABLE_FILE = "dco_table.txt"
+WORDS = {0: "clear", 1: "set"}   # the tracking word at each end, every unit clear or every unit set
+SEGMENT_FILE = "dco_segments{}.txt"
+WAVE_FILE = "dco_wave{}_{}.txt"
+TABLE_FILE = "dco_table{}.txt"
+ROW_FIGURES = ("f_low_mhz", "f_high_mhz", "overlap_min")
 CARRY_FILE = "dco_carry.txt"
 CARRY_WAVE_FILE = "dco_carry{}.txt"
 CARRY_BANDS = (30, 31, 32, 33)
@@ -245,18 +247,29 @@ def figures(table):
 
 
 def main():
+    """Figures of both ends of the tracking word; the rows' figures are printed once for each end, so both are judged."""
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    segments = read_segments(folder / SEGMENT_FILE)
-    waves = [read_wave(folder / WAVE_FILE.format(quarter)) for quarter in range(QUARTERS)]
-    table = measure_table(segments, waves)
-    write_table(folder / TABLE_FILE, table)
-    results = figures(table)
+    ends = {}
+    for word in WORDS:
+        segments = read_segments(folder / SEGMENT_FILE.format(word))
+        waves = [read_wave(folder / WAVE_FILE.format(word, quarter)) for quarter in range(QUARTERS)]
+        table = measure_table(segments, waves)
+        write_table(folder / TABLE_FILE.format(word), table)
+        ends[word] = (table, figures(table))
+
+    # The carry runs hold every tracking unit clear
     carry = read_carry(folder / CARRY_FILE)
     carry_waves = {band: read_wave(folder / CARRY_WAVE_FILE.format(band)) for band in CARRY_BANDS}
-    results["step_misfit_codes"], steps = carry_misfit(table, carry, carry_waves)
-    results.update({f"carry_step_{band}_codes": step for band, step in zip(CARRY_BANDS, steps)})
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    misfit, steps = carry_misfit(ends[0][0], carry, carry_waves)
+
+    for word, (_, results) in ends.items():
+        for name in ROW_FIGURES:
+            print(f"{name} = {results[name]:.6g}")
+        for name, value in results.items():
+            print(f"{name}_{WORDS[word]} = {value:.6g}")
+    print(f"step_misfit_codes = {misfit:.6g}")
+    for band, step in zip(CARRY_BANDS, steps):
+        print(f"carry_step_{band}_codes = {step:.6g}")
 
 
 if __name__ == "__main__":

@@ -48,14 +48,14 @@ def lock_transient(folder, corner):
 
 
 def tuning_curves(folder):
-    table = dco_figures.read_table(one_file(folder, dco_figures.TABLE_FILE))
+    table = dco_figures.read_table(one_file(folder, dco_figures.TABLE_FILE.format(0)))
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for band in range(dco_figures.BANDS):
         axes.plot(dco_figures.CODES, table[band], color="tab:blue", lw=0.7)
     axes.axhspan(800, 1000, color="tab:green", alpha=0.12, lw=0)
     axes.set_xlabel("DAC code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Oscillator bands at tt, 27 C, 1.8 V (schematic, dco bench)", fontsize=9)
+    axes.set_title("Oscillator bands at tt, 27 C, 1.8 V, tracking units clear (schematic, dco bench)", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(FIGURES / "tuning_curves.png")

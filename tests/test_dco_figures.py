@@ -165,8 +165,8 @@ def test_written_table_reads_back(tmp_path):
 T0, TSEG, TSETTLE, VTH = 40e-9, 8e-9, 3e-9, 0.9
 
 
-def bench_output(folder, table, step=5e-12):
-    """The files the bench would write for a band table, with a sine at each segment's frequency."""
+def sweep_output(folder, table, word, step=5e-12):
+    """The files of one sweep, the tracking word at one end, with a sine at each segment's frequency."""
     lines = ["quarter t0 tseg tsettle vth"]
     for quarter in range(4):
         lines.append(f"{quarter} {T0} {TSEG} {TSETTLE} {VTH}")
@@ -177,8 +177,14 @@ def bench_output(folder, table, step=5e-12):
             f[t >= T0 + segment * TSEG] = table[band, column] * 1e6
         phase = np.concatenate([[0], np.cumsum(f[:-1] * step)])
         v = VTH * (1 + np.sin(2 * np.pi * phase))
-        np.savetxt(folder / f"dco_wave{quarter}.txt", np.column_stack([t, v]))
-    (folder / "dco_segments.txt").write_text("\n".join(lines) + "\n")
+        np.savetxt(folder / f"dco_wave{word}_{quarter}.txt", np.column_stack([t, v]))
+    (folder / f"dco_segments{word}.txt").write_text("\n".join(lines) + "\n")
+
+
+def bench_output(folder, table, set_table=None):
+    """The files the bench would write, with the set end of the tracking word at set_table (default table)."""
+    sweep_output(folder, table, 0)
+    sweep_output(folder, table if set_table is None else set_table, 1)
     carry_output(folder, table)
     return folder
 
@@ -244,9 +250,9 @@ def test_missing_carry_run_fails(tmp_path):
     assert done.returncode != 0
 
 
-def measured(folder):
-    segments = dco_figures.read_segments(folder / "dco_segments.txt")
-    waves = [dco_figures.read_wave(folder / f"dco_wave{quarter}.txt") for quarter in range(4)]
+def measured(folder, word=0):
+    segments = dco_figures.read_segments(folder / f"dco_segments{word}.txt")
+    waves = [dco_figures.read_wave(folder / f"dco_wave{word}_{quarter}.txt") for quarter in range(4)]
     return dco_figures.measure_table(segments, waves)
 
 
@@ -288,7 +294,7 @@ def test_codes_and_bands_land_in_their_places(tmp_path):
 ])
 def test_garbled_segments_fail(tmp_path, edit):
     bench_output(tmp_path, linear_table())
-    path = tmp_path / "dco_segments.txt"
+    path = tmp_path / "dco_segments0.txt"
     path.write_text(edit(path.read_text()))
     with pytest.raises(dco_figures.FigureError):
         dco_figures.read_segments(path)
@@ -308,23 +314,60 @@ def test_garbled_waves_fail(tmp_path, edit):
 
 def test_short_wave_fails(tmp_path):
     bench_output(tmp_path, linear_table())
-    path = tmp_path / "dco_wave3.txt"
+    path = tmp_path / "dco_wave0_3.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:50000]) + "\n")
     with pytest.raises(dco_figures.FigureError):
         measured(tmp_path)
 
 
+def command(folder):
+    root = Path(__file__).parent.parent
+    return subprocess.run([sys.executable, "-m", "model.dco_figures", str(folder)], cwd=root,
+                          capture_output=True, text=True, timeout=120)
+
+
+def printed(text):
+    found = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
 def test_command_prints_figures(tmp_path):
     bench_output(tmp_path, linear_table())
-    root = Path(__file__).parent.parent
-    done = subprocess.run([sys.executable, "-m", "model.dco_figures", str(tmp_path)], cwd=root,
-                          capture_output=True, text=True, timeout=120)
+    done = command(tmp_path)
     assert done.returncode == 0, done.stderr
-    found = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(found["overlap_min"]) == pytest.approx(0.6, abs=1e-3)
-    assert float(found["f_low_mhz"]) == pytest.approx(370, rel=1e-4)
-    assert float(found["step_misfit_codes"]) == pytest.approx(102 * 102 * 51 / 2 ** 17, abs=0.1)
-    assert (tmp_path / "dco_table.txt").is_file()
+    found = printed(done.stdout)
+    assert found["overlap_min"] == pytest.approx([0.6, 0.6], abs=1e-3)
+    assert found["f_low_mhz"] == pytest.approx([370, 370], rel=1e-4)
+    assert found["step_misfit_codes"] == pytest.approx([102 * 102 * 51 / 2 ** 17], abs=0.1)
+    assert (tmp_path / "dco_table0.txt").is_file() and (tmp_path / "dco_table1.txt").is_file()
+
+
+@pytest.mark.parametrize("order", [(1.0, 0.8), (0.8, 1.0)])
+def test_both_ends_of_the_word_are_printed_in_their_places(tmp_path, order):
+    # The set end is slower; each end's figures go out under the rows' names and under its own
+    clear, set_end = (linear_table() * scale for scale in order)
+    bench_output(tmp_path, clear, set_end)
+    found = printed(command(tmp_path).stdout)
+    assert found["f_high_mhz"] == pytest.approx([clear.max(), set_end.max()], rel=1e-4)
+    assert found["f_low_mhz"] == pytest.approx([clear.min(), set_end.min()], rel=1e-4)
+    assert found["f_high_mhz_clear"] == pytest.approx([clear.max()], rel=1e-4)
+    assert found["f_high_mhz_set"] == pytest.approx([set_end.max()], rel=1e-4)
+
+
+def test_command_fails_without_the_set_end(tmp_path):
+    bench_output(tmp_path, linear_table())
+    (tmp_path / "dco_wave1_2.txt").unlink()
+    assert command(tmp_path).returncode != 0
+
+
+def test_command_fails_with_a_garbled_set_end(tmp_path):
+    bench_output(tmp_path, linear_table())
+    path = tmp_path / "dco_segments1.txt"
+    path.write_text(path.read_text().replace("quarter t0", "quarter start"))
+    assert command(tmp_path).returncode != 0
 
 
 def test_command_fails_without_the_waves(tmp_path):
