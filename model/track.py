@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,6 +32,12 @@ PLATES = ("tp1_0", "tp2_8", "tp3_15")
 VR_SMOOTH = 1e-9              # vr is averaged over about a ring period, which takes out its ring ripple
 
 UP, DOWN = 1, -1
+
+# MISMATCH
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+UNIT_PREFIX = "xtc"           # one tracking capacitor on each ring node for every unit
+RING_NODES = 3
+SIGMAS = 3
 
 
 class TrackError(RuntimeError):
@@ -223,7 +231,11 @@ class Move:
         return abs(self.step - self.prediction)
 
     def line(self, temperature):
-        kind = "learning, code held" if self.code_change == 0 else f"code moved {self.code_change:+d}"
+        kind = f"code moved {self.code_change:+d}"
+        if self.code_change == 0:
+            kind = "learning, code held"
+        elif np.isnan(self.prediction):
+            kind = f"learning again, {kind}"
         predicted_text = "" if np.isnan(self.prediction) else f", logic's step {self.prediction:.2f}"
         word = "up" if self.direction == UP else "down"
         return (f"move {self.position:2d} {word:>4} (unit t{self.unit}) at {temperature:g} C, {self.frequency / 1e6:.1f} MHz, "
@@ -231,8 +243,13 @@ class Move:
                 f"vr moved {self.vr_shift * 1e3:.2f} mV")
 
 
-def figures(moves):
-    """The rows' figures: the worst disturbance of a move with the code re-centred, ps, and the worst misfit, codes."""
+def figures(moves, spread=0.0):
+    """The rows' figures: the worst disturbance of a move with the code re-centred, ps, and the worst misfit, codes.
+
+    spread is the mismatch that the simulation left out, as the share of a step
+    by which two neighbouring units can differ; each move's misfit is widened by
+    that share of its own step.
+    """
     hops = [move for move in moves if move.code_change != 0]
     predicted_moves = [move for move in moves if not np.isnan(move.prediction)]
     if not hops or not predicted_moves:
@@ -240,10 +257,78 @@ def figures(moves):
     values = [move.disturbance for move in hops] + [move.misfit for move in predicted_moves]
     if not np.all(np.isfinite(values)):
         raise TrackError("a move was not measured")
+    if not (math.isfinite(spread) and spread >= 0):
+        raise TrackError(f"the mismatch share {spread} is negative or not a number")
     return {
         "hop_disturbance_ps": max(abs(move.disturbance) for move in hops) * 1e12,
-        "hop_step_misfit_codes": max(move.misfit for move in predicted_moves),
+        "hop_step_misfit_codes": max(move.misfit + spread * abs(move.step) for move in predicted_moves),
+        "hop_step_misfit_nominal_codes": max(move.misfit for move in predicted_moves),
+        "mismatch_bound_codes": max(spread * abs(move.step) for move in predicted_moves),
     }
+
+
+# MISMATCH
+def unit_size(netlist):
+    """Width, length and multiplier of the tracking capacitors in a netlist's text, which must all be alike."""
+    pattern = re.compile(rf"^({UNIT_PREFIX}\S*)\s+\S+\s+\S+\s+{MIM}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+    sizes = set()
+    found = pattern.findall(netlist)
+    for name, rest in found:
+        values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", rest.lower()))
+        try:
+            sizes.add((float(values["w"]), float(values["l"]), float(values.get("m", 1))))
+        except (KeyError, ValueError):
+            raise TrackError(f"tracking capacitor {name} has no plain width and length") from None
+    if len(found) != RING_NODES * UNITS:
+        raise TrackError(f"{len(found)} tracking capacitors in the netlist, {RING_NODES * UNITS} expected")
+    if len(sizes) != 1:
+        raise TrackError(f"the tracking capacitors differ in size: {sorted(sizes)}")
+    size = sizes.pop()
+    if not all(math.isfinite(value) and value > 0 for value in size):
+        raise TrackError(f"tracking capacitor size {size} is not positive")
+    return size
+
+
+def mim_matching(header):
+    """The kit's MIM matching coefficient (share of C times um) and whether the run draws mismatch, from the header's text.
+
+    The coefficient is read from the model files that the header includes.
+    """
+    switch = re.search(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)", header, re.IGNORECASE | re.MULTILINE)
+    if not switch:
+        raise TrackError("the header does not set MC_MM_SWITCH")
+    try:
+        drawn = float(switch.group(1)) != 0
+    except ValueError:
+        raise TrackError(f"MC_MM_SWITCH is '{switch.group(1)}'") from None
+    for include in re.findall(r"^\.include\s+\"?([^\"\s]+)", header, re.IGNORECASE | re.MULTILINE):
+        path = Path(include)
+        if not path.is_file():
+            continue
+        value = re.search(r"\bsw_mm_cmim\s*=\s*([-+0-9.eE]+)", path.read_text())
+        if value:
+            coefficient = float(value.group(1))
+            if not coefficient > 0:
+                raise TrackError(f"the MIM matching coefficient in {path} is {coefficient}")
+            return coefficient, drawn
+    raise TrackError("no MIM matching coefficient (sw_mm_cmim) in the files that the header includes")
+
+
+def mismatch_share(coefficient, size, sigmas=SIGMAS):
+    """Share of a step by which two neighbouring units can differ, at sigmas.
+
+    A capacitor's sigma is coefficient / sqrt(W L), W and L in um, as in the
+    kit's model, taken at the drawn size, which is the smaller. A unit is one
+    capacitor on each of the identical ring nodes, so its own sigma is that over
+    sqrt(3), and two units differ by sqrt(2) of it.
+    """
+    width, length, multiplier = size
+    if not all(math.isfinite(value) and value > 0 for value in (coefficient, width, length, sigmas)):
+        raise TrackError("the mismatch share needs a positive coefficient, size and number of sigmas")
+    # The kit's model draws one value for all copies of a multiplied instance
+    if multiplier != 1:
+        raise TrackError(f"a tracking capacitor of m={multiplier:g} is not one capacitor")
+    return sigmas * math.sqrt(2) * coefficient / math.sqrt(width * length) / math.sqrt(RING_NODES)
 
 
 # WALK
@@ -279,19 +364,39 @@ def measure_move(bench, move, gain_at, frequency_at):
     move.disturbance = disturbance(lines, move.at)
 
 
+def recentred_move(bench, code, move, gain_at, frequency_at):
+    if not 0 <= code + move.direction * move.code_change <= 255:
+        raise TrackError(f"a move of {move.code_change} codes from code {code} leaves the DAC")
+    make_move(bench, move)
+    bench.set(code=code)
+    bench.session.run_to(bench.session.now() + SETTLE)
+    measure_move(bench, move, gain_at, frequency_at)
+
+
 def walk(bench, code):
     """Learning move from the middle, up to the top of the word, then down from the middle to its bottom.
 
-    Each move after the first re-centres the code by the logic's step for its unit,
-    predicted from the unit before it, and the code then goes back to the lock code,
-    as drift brings it back to the hop threshold before the next hop.
+    Each move after the learning re-centres the code by the logic's step for its
+    unit, predicted from the unit before it, and the code then goes back to the
+    lock code, as drift brings it back to the hop threshold before the next hop.
     """
     gain_at, frequency_at = bench.gain, bench.lock_frequency
     moves = []
-    learning = Move(MIDDLE, UP, 0.0, 0, float("nan"))
-    make_move(bench, learning)
-    measure_move(bench, learning, gain_at, frequency_at)
+    rough = Move(MIDDLE, UP, 0.0, 0, float("nan"))
+    make_move(bench, rough)
+    measure_move(bench, rough, gain_at, frequency_at)
+    moves.append(rough)
+
+    # The logic learns the step in codes of the DAC. Read through the DAC's gain
+    # across the whole unit, the step came out 1.3 codes under its neighbours'
+    # trend at ss_hot and 125 C, so the unit is moved again with the code
+    # re-centred and the step read from the small remainder, as for every move.
+    bench.set(word=MIDDLE)
+    bench.session.run_to(bench.session.now() + JUMP_SETTLE)
+    learning = Move(MIDDLE, UP, 0.0, int(round(rough.step)), float("nan"))
+    recentred_move(bench, code, learning, gain_at, frequency_at)
     moves.append(learning)
+
     for start, direction, stop in ((MIDDLE + 1, UP, UNITS), (MIDDLE, DOWN, 0)):
         if bench.state[2] != start:
             bench.set(word=start)
@@ -300,12 +405,7 @@ def walk(bench, code):
         for position in range(start, stop, direction):
             prediction = predicted(previous, direction)
             move = Move(position, direction, 0.0, int(round(prediction)), prediction)
-            if not 0 <= code + direction * move.code_change <= 255:
-                raise TrackError(f"a move of {move.code_change} codes from code {code} leaves the DAC")
-            make_move(bench, move)
-            bench.set(code=code)
-            bench.session.run_to(bench.session.now() + SETTLE)
-            measure_move(bench, move, gain_at, frequency_at)
+            recentred_move(bench, code, move, gain_at, frequency_at)
             moves.append(move)
             previous = move.step
     return moves
@@ -349,13 +449,22 @@ def main():
     folder = Path(setting["dir"])
     temperature = float(setting["temp"])
     try:
+        size = unit_size(Path(setting["netlist"]).read_text())
+        coefficient, drawn = mim_matching(Path(setting["header"]).read_text())
+        spread = 0.0 if drawn else mismatch_share(coefficient, size)
         band, code, moves, vr, plate_low, simulated = run(setting, folder)
-        results = figures(moves)
-    except (TrackError, SessionError, measure.MeasureError) as error:
+        results = figures(moves, spread)
+    except (TrackError, SessionError, measure.MeasureError, OSError) as error:
         sys.exit(f"track: {error}")
     print(f"lock point: band {band}, code {code}, tracking word {MIDDLE} of {UNITS}")
     for move in moves:
         print(move.line(temperature))
+    if drawn:
+        print("mismatch: drawn by the kit in this sample, so each misfit is as simulated")
+    else:
+        print(f"mismatch: not simulated; each misfit is widened by {spread * 100:.3f} % of its step, {SIGMAS} sigma of "
+              f"the difference of two units of {size[0]:g} x {size[1]:g} um MIM on each of {RING_NODES} nodes "
+              f"at the kit's matching coefficient of {coefficient * 100:g} % um")
     steps = [move.step for move in moves]
     results.update({
         "unit_step_min_codes": min(steps),

@@ -194,3 +194,93 @@ def test_word_changes_touch_only_the_units_that_move():
 def test_deck_starts_at_the_word_given():
     text = track.deck({"header": "h.spice", "netlist": "n.spice", "vdd": "1.8"}, 3, 128, 8)
     assert "vt7 t7_source 0 dc 1.8" in text and "vt8 t8_source 0 dc 0.0" in text
+
+
+# MISMATCH
+def unit_lines(count=3 * track.UNITS, width="1.5", odd=None):
+    lines = []
+    for number in range(count):
+        size = odd if odd and number == 7 else f"W={width} L={width} m=1"
+        lines.append(f"xtc{number % 3 + 1}_{number // 3} n{number % 3 + 1} tp{number} sky130_fd_pr__cap_mim_m3_1 {size}")
+    return "\n".join(["xc10 n1 s10 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1"] + lines) + "\n"
+
+
+def test_unit_size_is_read_from_the_tracking_capacitors():
+    assert track.unit_size(unit_lines()) == (1.5, 1.5, 1.0)
+
+
+@pytest.mark.parametrize("netlist", [
+    unit_lines(count=3 * track.UNITS - 1),
+    unit_lines(odd="W=1.5 L=1.6 m=1"),
+    unit_lines(odd="L=1.5 m=1"),
+    unit_lines(odd="W=x L=1.5"),
+    "",
+])
+def test_missing_or_unequal_units_fail(netlist):
+    with pytest.raises(track.TrackError):
+        track.unit_size(netlist)
+
+
+def test_mismatch_share_of_a_known_unit():
+    # 3 sigma of two units of three 1.5 um capacitors at 0.47 % um
+    share = track.mismatch_share(4.7e-3, (1.5, 1.5, 1.0))
+    assert share == pytest.approx(3 * 2 ** 0.5 * 0.0047 / 1.5 / 3 ** 0.5, rel=1e-9)
+    assert share * 36 == pytest.approx(0.2763, abs=1e-4)
+    assert track.mismatch_share(4.7e-3, (3.0, 3.0, 1.0)) == pytest.approx(share / 2)
+
+
+@pytest.mark.parametrize("size", [(1.5, 1.5, 2.0), (0.0, 1.5, 1.0), (np.nan, 1.5, 1.0)])
+def test_garbled_mismatch_share_fails(size):
+    with pytest.raises(track.TrackError):
+        track.mismatch_share(4.7e-3, size)
+
+
+def header(tmp_path, switch="0", coefficient="4.700e-03"):
+    models = tmp_path / "models_global.spice"
+    models.write_text(f".param\n+ sw_mm_cmim = {coefficient} ;  MIM capacitor\n")
+    other = tmp_path / "models_fet.spice"
+    other.write_text("* no matching here\n")
+    lines = [f".param MC_MM_SWITCH={switch}", f".include {other}", f".include {models}"] if switch is not None else [f".include {models}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_matching_is_read_from_the_kit(tmp_path):
+    assert track.mim_matching(header(tmp_path)) == (pytest.approx(4.7e-3), False)
+    assert track.mim_matching(header(tmp_path, switch="1")) == (pytest.approx(4.7e-3), True)
+
+
+@pytest.mark.parametrize("switch, coefficient", [(None, "4.7e-3"), ("yes", "4.7e-3"), ("0", "0"), ("0", "-1e-3")])
+def test_garbled_matching_fails(tmp_path, switch, coefficient):
+    with pytest.raises(track.TrackError):
+        track.mim_matching(header(tmp_path, switch, coefficient))
+
+
+def test_matching_missing_from_the_kit_fails(tmp_path):
+    with pytest.raises(track.TrackError):
+        track.mim_matching(".param MC_MM_SWITCH=0\n.include /nonexistent/models_global.spice\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_widens_each_misfit_by_its_own_step(order):
+    # 0.5 code off on a 40-code step beats 0.7 code off on a 20-code step once 2 % of the step is added
+    moves = [move(2e-12, 40.0, 40.5), move(3e-12, 20.0, 20.7)][::order]
+    found = track.figures(moves, 0.02)
+    assert found["hop_step_misfit_codes"] == pytest.approx(1.3)
+    assert found["hop_step_misfit_nominal_codes"] == pytest.approx(0.7)
+    assert found["mismatch_bound_codes"] == pytest.approx(0.8)
+    assert track.figures(moves)["hop_step_misfit_codes"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("spread", [-0.01, np.nan])
+def test_garbled_mismatch_in_the_figures_fails(spread):
+    with pytest.raises(track.TrackError):
+        track.figures([move(2e-12, 40.0, 40.5)], spread)
+
+
+def test_move_lines_name_the_learning_moves():
+    rough, again, hop = move(-9e-12, 23.0, code_change=0), move(-1e-12, 23.4, code_change=23), move(1e-12, 23.1, 23.2)
+    for found in (rough, again, hop):
+        found.frequency, found.vr_shift = 1e9, 1e-3
+    assert "learning, code held" in rough.line(-40)
+    assert "learning again, code moved +23" in again.line(-40) and "logic's step" not in again.line(-40)
+    assert "logic's step 23.20" in hop.line(-40) and "learning" not in hop.line(-40)
