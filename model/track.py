@@ -25,6 +25,7 @@ SEARCH_SPAN = 8e-9
 LOCK_SETTLE = 30e-9           # the last trial may have let go of a band plate
 GAIN_CODES = 32
 WINDOW = 12e-9                # fitted either side of a move
+LOCK_SPAN = 16e-9             # a fit of one line and the pattern needs 12 edges or more, down to 0.8 GHz
 SETTLE = 4e-9                 # after a move or a code return; a clear unit's plate settles in about 0.4 ns
 JUMP_SETTLE = 12e-9
 CODE_LIMITS = (48, 207)       # the lock code, so that a move of up to 48 codes stays inside the DAC
@@ -422,14 +423,14 @@ def run(setting, folder):
 
         # LOCK POINT
         bench.set(band=band, code=MID_CODE)
-        middle = bench.frequency(LOCK_SETTLE, WINDOW)
+        middle = bench.frequency(LOCK_SETTLE, LOCK_SPAN)
         bench.set(code=MID_CODE + GAIN_CODES)
-        bench.gain = (bench.frequency(SETTLE, WINDOW) - middle) / GAIN_CODES
+        bench.gain = (bench.frequency(SETTLE, LOCK_SPAN) - middle) / GAIN_CODES
         if not bench.gain > 0:
             raise TrackError(f"the DAC's gain at band {band} is not positive")
         code = int(np.clip(round(MID_CODE + (TARGET - middle) / bench.gain), *CODE_LIMITS))
         bench.set(code=code)
-        bench.lock_frequency = bench.frequency(SETTLE, WINDOW)
+        bench.lock_frequency = bench.frequency(SETTLE, LOCK_SPAN)
         moves = walk(bench, code)
 
         wave = session.vectors(["v(xring.vr)"] + [f"v(xring.{plate})" for plate in PLATES], "track_levels.raw")

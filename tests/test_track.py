@@ -284,3 +284,8 @@ def test_move_lines_name_the_learning_moves():
     assert "learning, code held" in rough.line(-40)
     assert "learning again, code moved +23" in again.line(-40) and "logic's step" not in again.line(-40)
     assert "logic's step 23.20" in hop.line(-40) and "learning" not in hop.line(-40)
+
+
+def test_lock_span_holds_a_pattern_fit_at_the_slowest_band():
+    # One line and the divider's pattern take PATTERN + 1 unknowns, which need one edge more
+    assert int(track.LOCK_SPAN * 0.8e9) >= track.PATTERN + 2
