@@ -418,9 +418,13 @@ row in ``signoff/pending``.
      - A unary tracking bank whose units rest at one decoupled level, moved
        one unit at a time, beside the binary bank, which is held after the
        band search.
-     - Not built yet (``tracking-bank`` in ``signoff/pending``). Today the
-       ``model`` bench measures the lag of band changes at its corner and
-       applies a fit of it at every hop.
+     - ``hop_disturbance`` and ``hop_step_misfit``, own rows of the
+       ``track`` bench at every corner at -40 and 125 C, runs of commit
+       652b83c (schematic): worst re-centred move
+       4.75 ps, worst misfit 1.00 code with the MIM mismatch bound. The
+       logic does not drive the word yet (``tracking-logic``), so the
+       ``model`` bench still applies a fit of the binary bank's lag at every
+       hop.
    * - 42
      - The ramps at tt start from band 14, code 124 and make no hop either
        way, so the ramp rows met at tt say nothing about drift tracking.
@@ -462,8 +466,13 @@ row in ``signoff/pending``.
      - Breaks the re-centring budget
      - Every tracking unit gets its own identical holder, and the
        capacitance that a released unit keeps is bounded.
-     - Not built yet (``tracking-bank``). The ``dco`` bench prints the step
-       misfit about the top carry at every condition.
+     - ``hop_step_misfit`` at every corner at -40 and 125 C (track bench
+       runs of commit 652b83c): each unit's step lies within 0.80 code of the
+       logic's prediction from its neighbour, 1.00 code with a bound for MIM
+       mismatch. Over mismatch samples at ss_hot and 125 C the misfit is 3.6
+       to 7.8 codes (``hop_step_misfit_mismatch``, not met, in
+       ``signoff/pending``). The binary bank is unchanged, and the ``dco``
+       bench still prints its misfit about the top carry.
    * - 47
      - The ``model`` bench kept its ring, DAC and bias results in
        ``build/cache/model`` under a hash of what they read, so the
@@ -541,15 +550,19 @@ row in ``signoff/pending``.
        costs 4.9 times the CPU of a ring deck.
      - This way cannot meet 10 ps on a carry
      - Drift tracking moves a unary tracking bank one unit at a time.
-     - Not built yet (``tracking-bank``).
+     - ``hop_disturbance`` (track bench runs of commit 652b83c): 1.59 to
+       4.75 ps at the three corners and both temperature ends.
    * - 53
      - A unit the size of bit 0 moves the phase by +16 to +24 ps when
        released with its holder to ``vring``, but by +2.7 to +6.0 ps released
        and -2.7 to -8.6 ps grounded with its holder and switch to Vr.
      - A tracking unit in today's style misses 10 ps
      - Tracking units with their own linear holder to Vr and their switch to
-       Vr.
-     - Not built yet (``tracking-bank``).
+       Vr, Vr from a follower on ``vring``, and a poly delay on each line so
+       that a unit acts with its code.
+     - ``hop_disturbance`` (track bench runs of commit 652b83c): -4.8 to
+       +3.3 ps over every move with the code re-centred, ``vr`` moving by
+       1.4 mV at most.
    * - 54
      - A step measurement that moves the tracking word one unit and enters
        rung 2 with no step known runs out past a slip (38.7 ns at ss_hot at
@@ -591,7 +604,10 @@ row in ``signoff/pending``.
      - Breaks the CI budget and risks ``lock_corners`` by time-out
      - A ring deck and 0.5 us of the whole core are timed with the units, Vr
        and their drivers before the design is fixed.
-     - Not built yet (``tracking-bank``).
+     - Timed at tt against the ring without the bank, one deck at a time
+       on one core, with the cells of commit 2d0708a: the ring deck 39.7 s
+       against 33.8 s of CPU (1.17 times), 0.5 us of the core 119.0 s
+       against 114.6 s (1.04 times). The loop bench itself was not rerun.
 
 Cases from our own runs
 -----------------------

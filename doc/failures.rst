@@ -561,10 +561,75 @@ unit bank by 16 to 96 ps for hops of up to four units and 750 to 810 ps at
 the top carry (about 19 ps a unit released and 5 ps a unit grounded). The
 model's hop is instant, so the ramp rows leave the delay out. With the unit
 bank's delay added at each hop, the time-domain model's falling ramp at
-ff_cold peaked at 202 ps against the 100 ps limit. Not fixed. The model bench
-must measure the delay and apply it at each hop, and the bank needs a smaller
-delay, for example plates held nearer the middle of the ring's swing or a
-switch that closes as slowly as a plate is released.
+ff_cold peaked at 202 ps against the 100 ps limit.
+
+The cause is the DC level of a plate. A grounded plate sits at ``vssa`` and
+a released one at ``vring``, so every released unit must be charged through
+its holder by the ring. Holding every plate of the binary bank at one level
+still left -156 to -332 ps on the top carry, because the switches conduct
+late when grounding and early when releasing.
+
+The fix is a unary tracking bank beside the binary one (see the oscillator
+notes, Tracking bank). Its plates all rest at ``vr``, whether set or clear,
+and drift tracking moves it one unit at a time with the code re-centred on
+the same edge, while the binary bank is held after the band search. In the
+``track`` bench runs on the schematic the worst disturbance of such a move
+is 4.75 ps at ss_hot and 125 C, 3.33 ps at ff_cold and 2.42 ps at tt, against
+a budget of 10 ps (runs of commit 652b83c). The logic does not drive the
+word yet, and the fallback hop of the binary bank at an end of the word
+still kicks as before.
+
+Tracking unit ahead of its code
+-------------------------------
+
+In the first build of the tracking bank each line drove its switches
+directly. A set unit then loaded the ring about 0.6 ns before the code that
+re-centres it moved ``vring``, because the code passes through the DAC and
+the bias of the ring first. In a scratch run at ss_hot a move disturbed the
+phase by 9.4 ps, close to the 10 ps budget. Each line now reaches its three
+switches through 90 kohm of poly, which delays the unit about 1.2 ns at ss
+and 125 C. The worst disturbance at ss_hot fell to 4.75 ps.
+
+Learnt step read through the DAC gain
+-------------------------------------
+
+The ``track`` bench first learnt the step from a move with the code held,
+reading the whole frequency change through the DAC gain measured at the lock
+point. The DAC gain is not constant over 30 codes, so at ss_hot and 125 C the
+learnt step read 30.5 codes where the units either side gave 31.5 and 32.6.
+The misfit of the next unit was 1.75 codes, and with the mismatch bound
+2.0 codes, at the limit. The logic learns its step in codes, so the bench now
+moves the same unit a second time with the code re-centred by the rough step
+and reads the step from what is left, as for every other move. The misfit at
+ss_hot and 125 C fell to 0.36 code (0.61 with the mismatch bound).
+
+Tracking units unequal under mismatch
+-------------------------------------
+
+Without mismatch, neighbouring tracking units differ by the s/(1 + s) that
+the logic predicts, and the misfit is 1.0 code or less at every corner. Over
+the kit's mismatch samples at ss_hot and 125 C the units' steps spread by up
+to 20 %, and the misfit is 3.6 to 7.8 codes against the 2-code budget. MIM
+mismatch accounts for about 0.3 code of that. The likely cause is the
+minimum switch, whose source sits at ``vr`` with its body at ``vssa``, so its
+overdrive is small at ss and a set unit's load follows its on-resistance.
+Not fixed. A stronger switch loads the top band at ss, which has 2 % left
+with the word set, so the switch, the unit and the ring current must be
+sized again together. The planned MIM-only bound would have hidden this, so
+the samples stand in a row of their own, ``hop_step_misfit_mismatch``.
+
+Tracking word short at ff_cold
+------------------------------
+
+A unit's step is 20 to 36 codes at ss and 21 to 28 at tt, but only 12 to 16
+codes at ff_cold, where a ramp over -40 to 125 C drifts 148 to 172 codes.
+At the largest ``HOP_MARGIN`` that the clamp allows, a ramp at ff_cold needs
+up to 14 units one way and 17 the other, against 9 and 7 after the learning
+move (see the oscillator notes, Coverage). More units would cost the top
+band at ss, which 16 units already bring down to 1021 MHz. Not fixed. At
+ff_cold drift tracking falls back to a band hop of the binary bank, with its
+phase kick, unless ``HOP_MARGIN`` is kept low and the lock point is
+favourable.
 
 Extracted detector offset of +5 ps
 ----------------------------------
