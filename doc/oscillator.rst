@@ -514,7 +514,7 @@ worked this out by hand from the band tables and the unit steps, as follows.
    * - tt
      - 800, 900, 1000
      - 8 to 44
-     - 21.1
+     - 21.0
      - 104
      - 1 to 2
      - 3 to 4
@@ -522,23 +522,23 @@ worked this out by hand from the band tables and the unit steps, as follows.
    * - ss_hot
      - 800
      - 48 to 114
-     - 19.5
+     - 19.6
      - 100 to 105
      - 6
      - 8
-     - 96
+     - 97
    * - ss_hot
      - 900
      - 86 to 103
-     - 19.5
+     - 19.6
      - 100 to 105
      - 6
      - 8
-     - 83
+     - 84
    * - ss_hot
      - 1000
      - 94 to 123
-     - 19.5
+     - 19.6
      - 100 to 105
      - 7
      - 7
@@ -546,23 +546,23 @@ worked this out by hand from the band tables and the unit steps, as follows.
    * - ff_cold
      - 800
      - 148 to 157
-     - 12.2
+     - 12.0
      - 108 to 109
      - 13
      - 15
-     - 15
+     - 14
    * - ff_cold
      - 900
      - 153 to 162
-     - 12.2
+     - 12.0
      - 108 to 109
-     - 13
+     - 14
      - 16
-     - 5
+     - 3
    * - ff_cold
      - 1000
      - 156 to 172
-     - 12.2
+     - 12.0
      - 108 to 109
      - 14
      - 17
@@ -575,17 +575,17 @@ middle, between the two ends, so these counts are bounds.
 
 At tt the word covers every ratio and lock point at the largest margin. At
 ss_hot the falling ramps at 800 and 900 MHz need one unit more than the 7
-left, but only from lock codes more than 79 and 91 codes below mid-code,
+left, but only from lock codes more than 80 and 92 codes below mid-code,
 where the band step about the carry is largest, and only at a margin above
-96 and 83. At the reset value of 16 every lock point at ss_hot is covered.
+97 and 84. At the reset value of 16 every lock point at ss_hot is covered.
 
 At ff_cold the word falls short. A unit there is only 12 to 16 codes while
 the drift is 148 to 172 codes, so a ramp needs up to 14 units one way and 17
 the other. At the largest margin almost every lock point at ff_cold runs out
 of units and falls back to a band hop of the binary bank, with its phase
-kick. At the reset value of 16 the rising ramps and the falling ramp at
-800 MHz are covered, but the falling ramps at 900 and 1000 MHz still fall
-back from lock codes more than about 40 codes below mid-code. More units are
+kick. At the reset value of 16 the rising ramps are covered, but the
+falling ramps still fall back from lock codes more than 38 to 52 codes below
+mid-code, depending on the ratio. More units are
 unlikely to fit, because the 16 already bring the top band at ss down to
 1021 MHz (see below). The shortfall stands in ``signoff/pending`` under
 ``tracking-bank``.
