@@ -603,6 +603,15 @@ moves the same unit a second time with the code re-centred by the rough step
 and reads the step from what is left, as for every other move. The misfit at
 ss_hot and 125 C fell to 0.36 code (0.61 with the mismatch bound).
 
+Track bench lock-point window
+-----------------------------
+
+The ``track`` bench fitted the lock point's frequency and the DAC gain over
+12 ns, with the divider's 10-edge pattern taken out. That fit needs 12 edges,
+which a 12 ns window holds only above 1 GHz. The first mismatch sample found
+its band a little slower and stopped with 11 edges. The lock-point fits now
+take 16 ns, which holds 12 edges down to 0.8 GHz, and a test checks that.
+
 Tracking units unequal under mismatch
 -------------------------------------
 
