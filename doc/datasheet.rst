@@ -127,6 +127,10 @@ directly.
    * - ``band[5:0]``, ``code[7:0]``, ``ratio[2:0]``
      - out
      - band, DAC code and divider program
+   * - ``track[15:0]``
+     - out
+     - tracking word, a thermometer code with unit k set while bit k is high;
+       held at units 0 to 7 set
    * - ``bias_en``, ``locked``, ``cal_fail``
      - out
      - bias enable and status

@@ -646,3 +646,24 @@ alone, run of commit 88431fd with the transistor loop around the changed
 logic, locked 1.92 us after the first decision and recovered half a 100 ps
 step in 23 cycles against the model's 27 (14.8 %), as in the CI run of
 62294f3.
+
+Co-simulated outputs above bit 31 garbled
+-----------------------------------------
+
+With the tracking word added, the wrapper's one output vector grew to 44
+bits, and the co-simulation smoke deck read the word as 37199 and 31055
+instead of 255. The shim that ngspice's ``vlnggen`` script builds around
+Verilator reads each output bit as ``port & (1 << i)`` on an ``int``, so
+bits 32 to 43 repeated bits 0 to 11. The tracking word now leaves the wrapper
+on a 16-bit vector of its own, and the other outputs keep their 28 bits.
+Verilator lists the 16-bit port ahead of the 32-bit one, which sets the order
+of the ``d_cosim`` output list, and the smoke deck checks that order through
+the word's value.
+
+Held register refused by slang
+------------------------------
+
+The tracking word was first written as a register with only its reset
+branch. Icarus and Verilator took it, but the flow's slang front end stopped
+with "simple if-else pattern expected in modeling an asynchronous load". The
+hold is now written out as the else branch.

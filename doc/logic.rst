@@ -4,8 +4,10 @@ Controller logic
 The controller ``pll_ctrl`` is synthesisable SystemVerilog in ``rtl/``, one
 module a file, clocked by ``ref_clk`` at 100 MHz. Only the Gray-coded count of
 divided edges runs on ``div_clk``. For the transistor loop the wrapper
-``pll_ctrl_cosim`` flattens the ports into one input and one output vector and
-is built with Verilator through ngspice's ``vlnggen`` script (``make cosim``).
+``pll_ctrl_cosim`` flattens the ports into one input vector and two output
+vectors and is built with Verilator through ngspice's ``vlnggen`` script
+(``make cosim``). The tracking word has an output vector of its own, because
+the script's shim garbles any output bit above 31 (see Design failures).
 
 Registers
 ---------
@@ -343,6 +345,14 @@ after the 33rd cycle of the first gear.
 
 Drift tracking
 --------------
+
+The tracking word ``track[15:0]`` drives the ring's unary tracking bank as a
+thermometer word, with unit k set while bit k is high. It is a register of
+the sequencer, reset to its middle (units 0 to 7 set, 0x00ff), and for now it
+holds there in every state. The band search and everything after it therefore
+run with the word at its middle. Moving the word, ``TRACK_PRESET`` and the
+``TRACK`` read-back are not built yet, and drift tracking still hops the
+binary bank as described below.
 
 In tracking the filter word is also averaged over back-to-back blocks of 128
 cycles. With the hop-enable bit of ``CTRL`` set and a step known, the

@@ -378,6 +378,7 @@ CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, 
 HOP_MARGIN_RESET = 16
 WAKE_CYCLES_RESET = 64
 STEP_PRESET_RESET = 0
+TRACK_RESET = (1 << 8) - 1          # tracking word at its middle, units 0 to 7 set
 
 # Sequencer states, as read in STATUS
 IDLE, WAKE, LADDER_STATE, TRACK, SEARCH, FREQ, ALIGN, MEASURE = range(8)
@@ -428,7 +429,7 @@ EVEN = 64                           # leads of a window before judging began
  R_SYNCED, R_COUNT_PREV, R_LOCK_CYCLE, R_ONES, R_LOCKED,
  R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, R_RATIO_MOVED, R_SLIPPED, R_RELOCKING, R_ONES_1, R_ONES_2, R_ONES_3,
  R_RELOCKS, R_HELD_P, R_HELD_I, R_WORD_LAST, R_TAKING, R_SCALE_COUNT, R_FACTOR, R_PARTIAL, R_STEP_UP, R_STEP_DOWN,
- R_SCALED, R_MARGIN, R_MEASURED, R_LEAD_BEFORE, R_LEARN_LAST, STATE_SIZE) = range(80)
+ R_SCALED, R_MARGIN, R_MEASURED, R_LEAD_BEFORE, R_LEARN_LAST, R_TRACK, STATE_SIZE) = range(81)
 
 
 def controller_reset():
@@ -441,6 +442,7 @@ def controller_reset():
     s[R_HOP_MARGIN] = HOP_MARGIN_RESET
     s[R_WAKE] = WAKE_CYCLES_RESET
     s[R_STEP_PRESET] = STEP_PRESET_RESET
+    s[R_TRACK] = TRACK_RESET
     s[R_ONES_1] = s[R_ONES_2] = s[R_ONES_3] = EVEN
     return s
 
@@ -898,6 +900,9 @@ def _gray(value):
     return value ^ (value >> 1)
 
 
+OUTPUTS = 8     # code, band, ratio, bias_en, locked, cal_fail, rdata, track
+
+
 @njit
 def _outputs(s, addr, out):
     out[0] = s[R_CODE]
@@ -907,6 +912,7 @@ def _outputs(s, addr, out):
     out[4] = s[R_LOCKED]
     out[5] = s[R_CAL_FAIL]
     out[6] = _read(s, addr)
+    out[7] = s[R_TRACK]
 
 
 class Controller:
@@ -919,7 +925,7 @@ class Controller:
         _clock(self.state, int(we), int(addr), int(wdata), int(lead), int(capture))
 
     def outputs(self, addr):
-        out = np.zeros(7, dtype=np.int64)
+        out = np.zeros(OUTPUTS, dtype=np.int64)
         _outputs(self.state, int(addr), out)
         return tuple(int(value) for value in out)
 
@@ -932,7 +938,7 @@ FORCED_SHARE = 0.25     # frequency offset that rails the frequency loop in a fo
 
 # Recorded columns
 TRACE_COLUMNS = ("lead", "edges", "we", "addr", "wdata", "code", "band", "ratio", "bias_en", "locked", "cal_fail",
-                 "rdata")
+                 "rdata", "track")
 
 
 @njit
@@ -964,7 +970,7 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
     a unit that it grounds, as a step when the change takes effect.
     """
     np.random.seed(seed)
-    out = np.zeros(7, dtype=np.int64)
+    out = np.zeros(OUTPUTS, dtype=np.int64)
     half = REF_PERIOD / 2
     next_write = 0
     while next_write < writes.shape[0] and writes[next_write, 0] < a[A_CYCLE]:
@@ -1063,7 +1069,7 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
             trace[k, 2] = we
             trace[k, 3] = addr
             trace[k, 4] = wdata
-            for column in range(7):
+            for column in range(OUTPUTS):
                 trace[k, 5 + column] = out[column]
         if errors.shape[0] > k:
             errors[k] = error

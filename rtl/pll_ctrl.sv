@@ -9,6 +9,7 @@ module pll_ctrl (
     input  logic       reg_we,
     output logic [7:0] reg_rdata,
     output logic [5:0] band,
+    output logic [15:0] track,
     output logic [7:0] code,
     output logic [2:0] ratio,
     output logic       bias_en,
@@ -156,6 +157,7 @@ module pll_ctrl (
       .from_presets     (from_presets),
       .bias_en          (bias_en),
       .band             (band),
+      .track            (track),
       .cal_fail         (cal_fail),
       .state            (state),
       .hops             (hops),
@@ -213,7 +215,7 @@ module pll_ctrl (
   );
 
   // DRIFT TRACKING
-  pll_ctrl_track track (
+  pll_ctrl_track tracker (
       .clk         (ref_clk),
       .rst_n       (rst_ref_n),
       .start       (start),

@@ -1,7 +1,8 @@
-// Single-vector wrapper of pll_ctrl for co-simulation under d_cosim.
+// Vector wrapper of pll_ctrl for co-simulation under d_cosim.
 module pll_ctrl_cosim (
     input  wire [16:0] din,
-    output wire [27:0] dout
+    output wire [27:0] dout,
+    output wire [15:0] track    // vlnggen's shim shifts a 32-bit int, so no vector may pass 32 bits
 );
 
   pll_ctrl core (
@@ -18,7 +19,8 @@ module pll_ctrl_cosim (
       .bias_en  (dout[17]),
       .locked   (dout[18]),
       .cal_fail (dout[19]),
-      .reg_rdata(dout[27:20])
+      .reg_rdata(dout[27:20]),
+      .track    (track)
   );
 
 endmodule

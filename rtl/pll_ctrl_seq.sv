@@ -29,6 +29,7 @@ module pll_ctrl_seq (
     output logic       from_presets,    // the start takes the presets
     output logic       bias_en,
     output logic [5:0] band,
+    output logic [15:0] track,          // tracking word, unit k set when bit k is high
     output logic       cal_fail,
     output logic [2:0] state,
     output logic [2:0] hops,
@@ -97,6 +98,8 @@ module pll_ctrl_seq (
   // Alignment
   localparam logic [7:0] ALIGN_READ  = 8'd4;
   localparam logic [3:0] ALIGN_LIMIT = 4'd15;
+
+  localparam logic [15:0] TRACK_MIDDLE = 16'h00ff;   // units 0 to 7 set
 
   logic [7:0] count;
   logic [7:0] wake_last;
@@ -542,6 +545,14 @@ module pll_ctrl_seq (
   assign decision    = state == FREQ ? (engaged ? error_high : count > FORCE_HIGH_LAST) : lead;
   assign hold_integral     = state == FREQ && !engaged || state == ALIGN;
   assign hold_proportional = state == ALIGN;
+
+  // TRACKING WORD
+  // The band search and every later state run with the word at its middle.
+  // The hold is written out because slang takes an asynchronous reset only
+  // in an if-else.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) track <= TRACK_MIDDLE;
+    else track <= track;
 
   // BAND MOVES AND LOADS
   // Band and integral word change on the same edge.

@@ -45,7 +45,7 @@ MULTIPLIERS = [32, 16, 8, 4, 1]     # proportional, by gear
 # Window guard
 LEADS_MIN, LEADS_MAX, CHANGES_MIN = 8, 24, 4
 MISSES_MAX = 4
-FIELDS = ("code", "band", "ratio", "bias_en", "locked", "cal_fail", "rdata")
+FIELDS = ("code", "band", "ratio", "bias_en", "locked", "cal_fail", "rdata", "track")
 
 
 def tool(name):
@@ -456,6 +456,22 @@ def test_cold_start_search_with_a_steady_divided_clock_and_ratio(testbench):
     assert trace[restart + 1]["cal_fail"] == 0 and trace[restart + 1]["bias_en"] == 1
 
 
+def test_tracking_word_holds_its_middle_from_reset_to_cal_fail(testbench):
+    # Units 0 to 7 set, so a word read in the wrong bit order shows as 0xff00
+    stimulus = Stimulus()
+    stimulus.reset()
+    start = stimulus.write(CTRL, ctrl_register(preset=0))
+    stimulus.run([0] * (COLD_WAKE + 6 * SEARCH_STEP + 300))
+    restart = stimulus.write(CTRL, ctrl_register())
+    stimulus.run([0] * 3)
+    trace = simulate(testbench, stimulus, "track_held")
+
+    assert stimulus.lines[0][0] == 0
+    assert {state_of(t) for t in trace[start + 1:restart] + trace[restart + 1:]} == {IDLE, WAKE, SEARCH, FREQ}
+    assert trace[restart - 1]["cal_fail"] == 1
+    assert [k for k, t in enumerate(trace) if t["track"] != 0x00ff] == []
+
+
 def test_short_wake_and_start_at_rung_4(testbench):
     # With one code of proportional gain and no integral gain, the code is the
     # preset plus or minus the rung's multiplier, which tracking takes from
@@ -658,7 +674,7 @@ def test_cosim_smoke_deck(tmp_path):
     expected = {
         "bias_en_before": 0, "bias_en_after": 1, "band_start": 20, "code_start": 100, "ratio_start": 2,
         "code_wake_end": 100, "code_lead_low": 106, "code_before": 106, "code_after": 94, "code_step": -12,
-        "band_end": 20,
+        "band_end": 20, "track_start": 255, "track_end": 255,
     }
     for name, value in expected.items():
         assert name in figures, f"{name} missing from the deck's output"

@@ -44,7 +44,7 @@ def replay(testbench, trace, name, extra=()):
     rtl = simulate(testbench, stimulus, name)[first:]
     for cycle, (seen, row) in enumerate(zip(rtl, trace)):
         wanted = {field: int(row[COLUMNS[field]]) for field in ("code", "band", "ratio", "bias_en", "locked",
-                                                                 "cal_fail", "rdata")}
+                                                                 "cal_fail", "rdata", "track")}
         assert seen == wanted, f"{name}: cycle {cycle}, RTL {seen}, model {wanted}"
     return rtl
 
@@ -103,6 +103,15 @@ def test_cold_start_sequence_in_the_model(cold):
 def test_cold_start_matches_the_rtl(testbench, cold):
     _, start = cold
     replay(testbench, start.trace, "cold_start")
+
+
+def test_tracking_word_rests_at_its_middle_through_a_cold_start(testbench, cold):
+    _, start = cold
+    assert lm.controller_reset()[lm.R_TRACK] == 0x00ff
+    assert {state for state, _, _ in states(start.trace)} == {WAKE, SEARCH, FREQ, ALIGN, LADDER, MEASURE, TRACK}
+    assert np.flatnonzero(start.trace[:, COLUMNS["track"]] != 0x00ff).size == 0
+    rtl = replay(testbench, start.trace, "cold_start_track")
+    assert [cycle for cycle, t in enumerate(rtl) if t["track"] != 0x00ff] == []
 
 
 def test_two_forced_retries_move_the_band_and_come_back(testbench):

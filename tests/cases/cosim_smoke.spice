@@ -36,10 +36,13 @@ vw6 w6 0 pwl(0 0 60n 0 60.02n 1.8 70n 1.8 70.02n 0)
 ain [ref div lead rst_n we a0 a1 a2 zero w0 zero w2 w3 w4 w5 w6 zero]
 + [ref_d div_d lead_d rst_n_d we_d a0_d a1_d a2_d a3_d w0_d w1_d w2_d w3_d w4_d w5_d w6_d w7_d] adc18
 acore [w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d a3_d a2_d a1_d a0_d we_d rst_n_d lead_d div_d ref_d]
-+ [rd7_d rd6_d rd5_d rd4_d rd3_d rd2_d rd1_d rd0_d cal_fail_d locked_d bias_en_d
++ [t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d
++ rd7_d rd6_d rd5_d rd4_d rd3_d rd2_d rd1_d rd0_d cal_fail_d locked_d bias_en_d
 + p2_d p1_d p0_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d b5_d b4_d b3_d b2_d b1_d b0_d] logic
 aout [bias_en_d p2_d p1_d p0_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d b5_d b4_d b3_d b2_d b1_d b0_d]
 + [bias_en p2 p1 p0 c7 c6 c5 c4 c3 c2 c1 c0 b5 b4 b3 b2 b1 b0] dac18
+atrack [t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
++ [t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] dac18
 
 .control
 set num_threads=1
@@ -48,6 +51,7 @@ let code = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6)
 let band = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5)) / 1.8
 let ratio = (v(p0) + 2*v(p1) + 4*v(p2)) / 1.8
 let bias = v(bias_en) / 1.8
+let track = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 32*v(t5) + 64*v(t6) + 128*v(t7) + 256*v(t8) + 512*v(t9) + 1024*v(t10) + 2048*v(t11) + 4096*v(t12) + 8192*v(t13) + 16384*v(t14) + 32768*v(t15)) / 1.8
 meas tran bias_en_before find bias at=94n
 meas tran bias_en_after find bias at=96n
 meas tran band_start find band at=96n
@@ -58,6 +62,8 @@ meas tran code_lead_low find code at=746n
 meas tran code_before find code at=804n
 meas tran code_after find code at=806n
 meas tran band_end find band at=890n
+meas tran track_start find track at=96n
+meas tran track_end find track at=890n
 let code_step = code_after - code_before
 echo "bias_en_before = $&bias_en_before"
 echo "bias_en_after = $&bias_en_after"
@@ -70,6 +76,8 @@ echo "code_before = $&code_before"
 echo "code_after = $&code_after"
 echo "code_step = $&code_step"
 echo "band_end = $&band_end"
+echo "track_start = $&track_start"
+echo "track_end = $&track_end"
 .endc
 
 .end

@@ -23,7 +23,8 @@ def main(output):
     lines = TRACE.read_text().splitlines()
     header = [GENERATED] + [line for line in lines if line.startswith("#") and line != GENERATED]
     rows = [line.split() for line in lines if line and not line.startswith("#")]
-    if any(len(fields) != STIMULUS_FIELDS + len(FIELDS) for fields in rows):
+    # An added output leaves the recorded rows short of the new columns
+    if any(len(fields) < STIMULUS_FIELDS or len(fields) > STIMULUS_FIELDS + len(FIELDS) for fields in rows):
         sys.exit(f"{TRACE.name} has a line of the wrong length")
     stimulus = [" ".join(fields[:STIMULUS_FIELDS]) for fields in rows]
 

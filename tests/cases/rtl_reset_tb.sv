@@ -12,6 +12,7 @@ module rtl_reset_tb;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic [5:0] band;
+  logic [15:0] track;
   logic [7:0] code;
   logic [2:0] ratio;
   logic       bias_en;
@@ -26,8 +27,8 @@ module rtl_reset_tb;
   initial #5100 forever #5000 div_clk = ~div_clk;
 
   task automatic check(string when);
-    logic [27:0] outputs;
-    outputs = {reg_rdata, band, code, ratio, bias_en, locked, cal_fail};
+    logic [43:0] outputs;
+    outputs = {track, reg_rdata, band, code, ratio, bias_en, locked, cal_fail};
     checks++;
     if ($isunknown(outputs)) begin
       unknowns++;

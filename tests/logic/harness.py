@@ -14,7 +14,7 @@ from model.logic.verdicts import Miss, Verdict, count_unknown
 # REGISTERS
 CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET, STEP = range(12)
 IDLE, WAKE, LADDER, TRACK, SEARCH = range(5)
-OUTPUTS = ("reg_rdata", "band", "code", "ratio", "bias_en", "locked", "cal_fail")
+OUTPUTS = ("reg_rdata", "band", "code", "ratio", "bias_en", "locked", "cal_fail", "track")
 INPUTS = ("lead", "reg_addr", "reg_wdata", "reg_we")
 
 
@@ -37,6 +37,7 @@ class Sample:
     locked: int
     cal_fail: int
     rdata: int
+    track: int
     address: int            # reg_addr seen by this edge
     lead: int               # lead sampled by this edge
     decision: int = 0       # detector decision at this edge, seen by the next
@@ -119,7 +120,8 @@ class Loop:
             cycle = len(self.samples)
             values = {name: self.output(name, cycle) for name in OUTPUTS}
             sample = Sample(cycle, edge, values["code"], values["band"], values["ratio"], values["bias_en"],
-                            values["locked"], values["cal_fail"], values["reg_rdata"], address, self.lead)
+                            values["locked"], values["cal_fail"], values["reg_rdata"], values["track"], address,
+                            self.lead)
             for transition in self.analog.cycle(edge, sample.band, sample.code, sample.ratio, sample.bias_en):
                 heapq.heappush(self.pending, transition)
 
