@@ -6,9 +6,10 @@ ngspice decks from the corner's models (``$SIGNOFF_HEADER``) and the cells'
 schematics (``$SIGNOFF_NETLIST``). The whole loop is ``pll_core`` (reference
 buffer, bias, DAC, ring, divider, detector and output buffer into 1 pF),
 closed through the controller RTL co-simulated with ``d_cosim`` and
-Verilator. The logic's outputs reach the core's code, band, ratio and enable
-lines through 1 kohm each, its output cells' resistance, as the preset run's
-sources do. Every block is transistors at every corner. The reference is a 100 MHz pulse with 50 ps
+Verilator. The logic's outputs reach the core's code, band, tracking, ratio
+and enable lines through 1 kohm each, its output cells' resistance, as the
+preset run's sources do. The logic holds the tracking word at its middle, and
+the preset run ties it there. Every block is transistors at every corner. The reference is a 100 MHz pulse with 50 ps
 edges behind 50 ohm.
 
 Both runs of the bench are single transients that ngspice runs on a pipe. The

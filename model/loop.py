@@ -21,9 +21,10 @@ RATIO_BITS = {8: (0, 0, 0), 9: (1, 0, 0), 10: (0, 1, 0)}       # p0 p1 p2
 MAX_STEP = 19.7e-12           # off the 10 ns grid, so no step lands a rounding error short of a breakpoint
 TRACK_UNITS = 16
 TRACK_MIDDLE = TRACK_UNITS // 2
-# The tracking word rests at its middle in every deck that does not move it,
-# its set lines tied high and its clear lines low.
+# The tracking word rests at its middle in every deck without the logic, its
+# set lines tied high and its clear lines low.
 TRACK_NETS = " ".join(["vdda"] * TRACK_MIDDLE + ["0"] * (TRACK_UNITS - TRACK_MIDDLE))
+TRACK_LINES = " ".join(f"track{unit}" for unit in range(TRACK_UNITS))
 
 # PRESET RUN
 RING_START = 10e-9            # ring start from the operating point
@@ -520,7 +521,7 @@ def transistor_core(vdd, presets):
     codes = " ".join(f"code{bit}" for bit in range(8))
     bands = " ".join(f"band{bit}" for bit in range(6))
     return [
-        f"xcore ref_in ref_clk div lead {codes} {bands} ratio0 ratio1 ratio2 bias_en {TRACK_NETS} clk_out vdda 0 pll_core",
+        f"xcore ref_in ref_clk div lead {codes} {bands} ratio0 ratio1 ratio2 bias_en {TRACK_LINES} clk_out vdda 0 pll_core",
         "cload clk_out 0 1p",
         # The core starts powered down, as the logic's reset leaves it, and a
         # held node starts the ring once the bias comes up.
@@ -551,11 +552,14 @@ def loop_deck(setting, stimulus, presets, core=transistor_core):
     vdd = float(setting["vdd"])
     # d_cosim takes its vectors most significant bit first
     inputs = [f"d_w{bit}" for bit in reversed(range(8))] + [f"d_a{bit}" for bit in reversed(range(4))] + ["d_we", "d_rstn", "d_lead", "d_div", "d_ref"]
-    outputs = [f"d_rd{bit}" for bit in reversed(range(8))] + ["d_cal_fail", "d_locked", "d_bias_en"]
+    outputs = [f"d_t{unit}" for unit in reversed(range(TRACK_UNITS))]
+    outputs += [f"d_rd{bit}" for bit in reversed(range(8))] + ["d_cal_fail", "d_locked", "d_bias_en"]
     outputs += [f"d_p{bit}" for bit in reversed(range(3))] + [f"d_c{bit}" for bit in reversed(range(8))] + [f"d_b{bit}" for bit in reversed(range(6))]
     lines_out = [f"code{bit}" for bit in range(8)] + [f"band{bit}" for bit in range(6)] + [f"ratio{bit}" for bit in range(3)] + ["bias_en"]
+    lines_out += [f"track{unit}" for unit in range(TRACK_UNITS)]
     analog = [f"{line}_logic" for line in lines_out] + ["locked"]
-    digital = [f"d_c{bit}" for bit in range(8)] + [f"d_b{bit}" for bit in range(6)] + [f"d_p{bit}" for bit in range(3)] + ["d_bias_en", "d_locked"]
+    digital = [f"d_c{bit}" for bit in range(8)] + [f"d_b{bit}" for bit in range(6)] + [f"d_p{bit}" for bit in range(3)] + ["d_bias_en"]
+    digital += [f"d_t{unit}" for unit in range(TRACK_UNITS)] + ["d_locked"]
     title = "transistor loop" if core is transistor_core else "loop with a fitted oscillator and divider"
     lines = deck_head(title, setting) + [
         burst_source(vdd),
