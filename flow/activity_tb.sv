@@ -20,6 +20,7 @@ module activity_tb;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic [5:0] band;
+  logic [15:0] track;
   logic [7:0] code;
   logic [2:0] ratio;
   logic       bias_en;
@@ -100,7 +101,8 @@ module activity_tb;
       lead      = lead_values[k][0];
       #(PERIOD / 2) ref_clk = 1'b1;
       #(SAMPLE);
-      $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d", k, code, band, ratio, bias_en, locked, cal_fail, reg_rdata);
+      $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", k, code, band, ratio, bias_en, locked, cal_fail, reg_rdata,
+                track);
       #(PERIOD / 2 - SAMPLE);
     end
     $fclose(trace);

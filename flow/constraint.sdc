@@ -31,10 +31,11 @@ set_input_delay 1.0 -clock ref_clk -clock_fall [get_ports lead]
 set_input_delay 2.0 -clock ref_clk [get_ports {reg_we reg_addr* reg_wdata*}]
 
 # OUTPUTS
-# Code, band and ratio must settle within 4 ns of the edge, because the DAC's
-# settling counts in the loop's latency.
+# Code, band, tracking word and ratio must settle within 4 ns of the edge,
+# because the DAC's settling counts in the loop's latency and a hop moves the
+# tracking word on the same edge as the code.
 set_load 0.02 [all_outputs]
-set_output_delay 6.0 -clock ref_clk [get_ports {code* band* ratio*}]
+set_output_delay 6.0 -clock ref_clk [get_ports {code* band* track* ratio*}]
 set_output_delay 2.0 -clock ref_clk [get_ports {bias_en locked cal_fail reg_rdata*}]
 
 # DERATE

@@ -33,7 +33,7 @@ LOCKED_CYCLES = 2000
 RESET_LINES = 4
 RELEASE_LINES = 2           # edges of the reset synchroniser before the logic runs
 EDGES_MAX = 4               # divided edges a line that the testbench can place
-OUTPUTS = ("code", "band", "ratio", "bias_en", "locked", "cal_fail", "rdata")
+OUTPUTS = ("code", "band", "ratio", "bias_en", "locked", "cal_fail", "rdata", "track")
 
 # GATE-LEVEL SIMULATION
 # The kit's functional models with a unit delay on the flip-flops only, so

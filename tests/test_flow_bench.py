@@ -12,7 +12,7 @@ def rows(*entries):
     table = np.zeros((len(entries), len(lm.TRACE_COLUMNS)), dtype=np.int64)
     for row, entry in zip(table, entries):
         for name, value in zip(("lead", "edges", "we", "addr", "wdata", "code", "band", "ratio", "bias_en",
-                                "locked", "cal_fail", "rdata"), entry):
+                                "locked", "cal_fail", "rdata", "track"), entry):
             row[lm.TRACE_COLUMNS.index(name)] = value
     return table
 
@@ -28,14 +28,18 @@ def test_stimulus_lines_follow_reset_and_release():
 
 
 def test_trace_must_match_the_model_on_every_cycle():
-    table = rows((0, 1, 0, 6, 0, 128, 20, 2, 1, 0, 0, 9), (1, 1, 0, 6, 0, 127, 20, 2, 1, 1, 0, 13))
-    head = [f"{k} 0 0 0 0 0 0 0" for k in range(fb.RESET_LINES + fb.RELEASE_LINES)]
-    good = head + ["6 128 20 2 1 0 0 9", "7 127 20 2 1 1 0 13"]
+    table = rows((0, 1, 0, 6, 0, 128, 20, 2, 1, 0, 0, 9, 255), (1, 1, 0, 6, 0, 127, 20, 2, 1, 1, 0, 13, 255))
+    head = [f"{k} 0 0 0 0 0 0 0 0" for k in range(fb.RESET_LINES + fb.RELEASE_LINES)]
+    good = head + ["6 128 20 2 1 0 0 9 255", "7 127 20 2 1 1 0 13 255"]
     fb.compare("\n".join(good), table)
     with pytest.raises(fb.BenchError, match="cycle 1.*'locked': \\(0, 1\\)"):
-        fb.compare("\n".join(good[:-1] + ["7 127 20 2 1 0 0 13"]), table)
+        fb.compare("\n".join(good[:-1] + ["7 127 20 2 1 0 0 13 255"]), table)
+    with pytest.raises(fb.BenchError, match="cycle 0.*'track': \\(65280, 255\\)"):
+        fb.compare("\n".join(head + ["6 128 20 2 1 0 0 9 65280", good[-1]]), table)
     with pytest.raises(fb.BenchError, match="unknown or garbled"):
-        fb.compare("\n".join(good[:-1] + ["7 127 20 2 1 x 0 13"]), table)
+        fb.compare("\n".join(good[:-1] + ["7 127 20 2 1 x 0 13 255"]), table)
+    with pytest.raises(fb.BenchError, match="unknown or garbled"):
+        fb.compare("\n".join(good[:-1] + ["7 127 20 2 1 1 0 13"]), table)
     with pytest.raises(fb.BenchError, match="has 7 lines"):
         fb.compare("\n".join(good[:-1]), table)
 
