@@ -100,10 +100,10 @@ Constraints
    * - Register port inputs
      - 2 ns after the rising edge
      - A CPU changes them away from the sampling edge
-   * - ``code``, ``band``, ``ratio``
+   * - ``code``, ``band``, ``track``, ``ratio``
      - 6 ns output delay
      - They settle within 4 ns of the edge, because the DAC's settling counts
-       in the loop's latency
+       in the loop's latency and a hop moves the tracking word with the code
    * - Other outputs
      - 2 ns output delay, 20 fF load
      -
@@ -155,6 +155,16 @@ flip-flops and 5 clock gates. The routed design holds 6407 cells of logic
 (51,533 um2, without fill, decap and tap cells) on a 346 um square die. The
 flow took 577 s of its own steps, and the whole bench 627 s of wall time and
 1737 s of CPU.
+
+With the tracking word added (run ``fin_flow`` of commit fcb81be, on one
+thread with ``NUM_CORES=1``, routed layout and extracted parasitics) the
+routed design met every row again. Route and antenna violations were 0, the
+derate read back was 5 %, setup slack was 0.21 ns at slow and 2.64 ns at
+fast, hold slack 0.28 and 0.12 ns, with no failing endpoint. The design holds
+6330 cells of logic (50,788 um2) and drew 4.907 mW over the same locked run.
+Synthesis keeps no flip-flop for the word while it only holds its reset value,
+and drives the 16 lines from tie cells through ``buf_4`` cells. The bench took
+1803 s of wall time and 1803 s of CPU on the one thread.
 
 Power
 -----

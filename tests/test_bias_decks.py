@@ -145,5 +145,21 @@ def test_loop_core_matches_the_core_ports():
     found = instances("\n".join(loop.transistor_core(1.8, None)), "pll_core")
     nets = dict(zip(ports("pll_core"), found["xcore"]))
     assert len(found["xcore"]) == len(ports("pll_core"))
-    assert [nets[f"t{unit}"] for unit in range(loop.TRACK_UNITS)] == loop.TRACK_NETS.split()
+    assert [nets[f"t{unit}"] for unit in range(loop.TRACK_UNITS)] == [f"track{unit}" for unit in range(loop.TRACK_UNITS)]
     assert nets["clk_out"] == "clk_out" and nets["bias_en"] == "bias_en"
+
+
+def test_loop_deck_drives_the_word_from_the_logic():
+    text = re.sub(r"\n\+", " ", loop.loop_deck(SETTING, "stimulus.txt", None))
+    rows = [line.split() for line in text.splitlines()]
+    logic = next(row for row in rows if row[0] == "actrl")
+    bridge = next(row for row in rows if row[0] == "aout")
+    outputs = " ".join(logic).split("] [")[1].split("]")[0].split()
+    digital = " ".join(bridge).split("] [")[0].split("[")[1].split()
+    analog = " ".join(bridge).split("] [")[1].split("]")[0].split()
+    # The wrapper's 16-bit vector comes ahead of the 28-bit one, most significant bit first
+    assert outputs[:loop.TRACK_UNITS] == [f"d_t{unit}" for unit in reversed(range(loop.TRACK_UNITS))]
+    assert len(outputs) == loop.TRACK_UNITS + 28
+    for unit in range(loop.TRACK_UNITS):
+        assert analog[digital.index(f"d_t{unit}")] == f"track{unit}_logic"
+        assert [f"rtrack{unit}", f"track{unit}_logic", f"track{unit}", loop.LOGIC_DRIVE] in rows
