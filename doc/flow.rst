@@ -163,7 +163,8 @@ derate read back was 5 %, setup slack was 0.21 ns at slow and 2.64 ns at
 fast, hold slack 0.28 and 0.12 ns, with no failing endpoint. The design holds
 6330 cells of logic (50,788 um2) and drew 4.907 mW over the same locked run.
 Synthesis keeps no flip-flop for the word while it only holds its reset value,
-and drives the 16 lines from tie cells through ``buf_4`` cells. The bench took
+and the routed design drives each of the 16 lines from a tie cell of its own
+(``conb_1``). The bench took
 1803 s of wall time and 1803 s of CPU on the one thread.
 
 Power
