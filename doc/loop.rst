@@ -300,6 +300,60 @@ that line was still settling through the wander windows after 56 cycles,
 and the check stopped the run at 0.317 code, so the wait is sized for the
 quiet line's fast start and not for the earlier line.
 
+With the ring's unary tracking bank and the logic driving the tracking word
+(held at its middle) through its 1 kohm outputs, the bench ran alone at tt
+and ff_cold on commit f267552 (runs ``fin_loop_tt`` and ``fin_loop_ff_cold``,
+``signoff sim signoff/pll.toml loop --corner``, one corner at a time beside
+other work on the machine). The co-simulated library of those runs was built
+before the word's hold was written out as an else branch, which changes no
+output. Both are noiseless schematic runs with the extracted detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - Preset band, code
+     - 9, 121
+     - 23, 119
+   * - Code gain (MHz), code delay (ns)
+     - 0.4713, 0.879
+     - 0.4700, 0.935
+   * - Settling after enable (ns), wander (code rms)
+     - 220, 0.012
+     - 170, 0.021
+   * - Start error (ps)
+     - 49.4
+     - 52.7
+   * - ``locked``, lock after first decision (us)
+     - 1, 1.92
+     - 1, 1.92
+   * - Peak, mean error while held (ps)
+     - 8.0, 5.1
+     - 7.61, 2.87
+   * - Analog power (mW)
+     - 7.834
+     - 9.089
+   * - Half-recovery, transistors and model (cycles)
+     - 35, 31
+     - 31, 30
+   * - ``step_error_pct``
+     - 12.9
+     - 3.3
+   * - Transistor time (us)
+     - 3.521
+     - 3.458
+   * - Wall time, CPU time (s)
+     - 909, 908
+     - 1232, 1232
+
+``lock_typical``, ``lock_corners``, ``analog_power`` and ``model_agreement``
+were met at both corners. The ff_cold run took 1232 s, about 356 s a
+simulated microsecond, against 1115 s and 319 s in the CI run of commit
+6ab9025. The two runs shared the machine with different work, so not all of
+that difference is the tracking bank's.
+
 The lock transients below are drawn by ``model.plots`` from the loop runs of
 the CI run of commit 6ab9025 (schematic with the extracted detector,
 noiseless).
