@@ -301,55 +301,68 @@ and the check stopped the run at 0.317 code, so the wait is sized for the
 quiet line's fast start and not for the earlier line.
 
 With the ring's unary tracking bank and the logic driving the tracking word
-(held at its middle) through its 1 kohm outputs, the bench ran alone at tt
-and ff_cold on commit f267552 (runs ``fin_loop_tt`` and ``fin_loop_ff_cold``,
-``signoff sim signoff/pll.toml loop --corner``, one corner at a time beside
-other work on the machine). The co-simulated library of those runs was built
-before the word's hold was written out as an else branch, which changes no
-output. Both are noiseless schematic runs with the extracted detector.
+(held at its middle) through its 1 kohm outputs, the bench ran one corner at
+a time beside other work on the machine (``signoff sim signoff/pll.toml loop
+--corner``). Runs ``fin_loop_tt`` and ``fin_loop_ff_cold`` are of commit
+f267552, with a co-simulated library built before the word's hold was written
+out as an else branch, which changes no output. Run ``fin_loop_ss_hot`` is of
+commit 4b25473 with the library rebuilt. All three are noiseless schematic
+runs with the extracted detector.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
      - ff_cold
    * - Preset band, code
      - 9, 121
+     - 2, 99
      - 23, 119
    * - Code gain (MHz), code delay (ns)
      - 0.4713, 0.879
+     - 0.5082, 1.701
      - 0.4700, 0.935
    * - Settling after enable (ns), wander (code rms)
      - 220, 0.012
+     - 300, 0.006
      - 170, 0.021
    * - Start error (ps)
      - 49.4
+     - 49.7
      - 52.7
    * - ``locked``, lock after first decision (us)
      - 1, 1.92
      - 1, 1.92
+     - 1, 1.92
    * - Peak, mean error while held (ps)
      - 8.0, 5.1
+     - 6.92, 2.18
      - 7.61, 2.87
    * - Analog power (mW)
      - 7.834
+     - 6.794
      - 9.089
    * - Half-recovery, transistors and model (cycles)
      - 35, 31
+     - 32, 28
      - 31, 30
    * - ``step_error_pct``
      - 12.9
+     - 14.3
      - 3.3
    * - Transistor time (us)
      - 3.521
+     - 3.538
      - 3.458
    * - Wall time, CPU time (s)
      - 909, 908
+     - 952, 952
      - 1232, 1232
 
 ``lock_typical``, ``lock_corners``, ``analog_power`` and ``model_agreement``
-were met at both corners. The ff_cold run took 1232 s, about 356 s a
+were met at every corner. The ff_cold run took 1232 s, about 356 s a
 simulated microsecond, against 1115 s and 319 s in the CI run of commit
 6ab9025. The two runs shared the machine with different work, so not all of
 that difference is the tracking bank's.
