@@ -6,9 +6,10 @@ ngspice decks from the corner's models (``$SIGNOFF_HEADER``) and the cells'
 schematics (``$SIGNOFF_NETLIST``). The whole loop is ``pll_core`` (reference
 buffer, bias, DAC, ring, divider, detector and output buffer into 1 pF),
 closed through the controller RTL co-simulated with ``d_cosim`` and
-Verilator. The logic's outputs reach the core's code, band, ratio and enable
-lines through 1 kohm each, its output cells' resistance, as the preset run's
-sources do. Every block is transistors at every corner. The reference is a 100 MHz pulse with 50 ps
+Verilator. The logic's outputs reach the core's code, band, tracking, ratio
+and enable lines through 1 kohm each, its output cells' resistance, as the
+preset run's sources do. The logic holds the tracking word at its middle, and
+the preset run ties it there. Every block is transistors at every corner. The reference is a 100 MHz pulse with 50 ps
 edges behind 50 ohm.
 
 Both runs of the bench are single transients that ngspice runs on a pipe. The
@@ -298,6 +299,73 @@ mW and half-recoveries of 33 and 31 cycles (6.5 %), in 3.539 us. At ss_hot
 that line was still settling through the wander windows after 56 cycles,
 and the check stopped the run at 0.317 code, so the wait is sized for the
 quiet line's fast start and not for the earlier line.
+
+With the ring's unary tracking bank and the logic driving the tracking word
+(held at its middle) through its 1 kohm outputs, the bench ran one corner at
+a time beside other work on the machine (``signoff sim signoff/pll.toml loop
+--corner``). Runs ``fin_loop_tt`` and ``fin_loop_ff_cold`` are of commit
+f267552, with a co-simulated library built before the word's hold was written
+out as an else branch, which changes no output. Run ``fin_loop_ss_hot`` is of
+commit 4b25473 with the library rebuilt. All three are noiseless schematic
+runs with the extracted detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Preset band, code
+     - 9, 121
+     - 2, 99
+     - 23, 119
+   * - Code gain (MHz), code delay (ns)
+     - 0.4713, 0.879
+     - 0.5082, 1.701
+     - 0.4700, 0.935
+   * - Settling after enable (ns), wander (code rms)
+     - 220, 0.012
+     - 300, 0.006
+     - 170, 0.021
+   * - Start error (ps)
+     - 49.4
+     - 49.7
+     - 52.7
+   * - ``locked``, lock after first decision (us)
+     - 1, 1.92
+     - 1, 1.92
+     - 1, 1.92
+   * - Peak, mean error while held (ps)
+     - 8.0, 5.1
+     - 6.92, 2.18
+     - 7.61, 2.87
+   * - Analog power (mW)
+     - 7.834
+     - 6.794
+     - 9.089
+   * - Half-recovery, transistors and model (cycles)
+     - 35, 31
+     - 32, 28
+     - 31, 30
+   * - ``step_error_pct``
+     - 12.9
+     - 14.3
+     - 3.3
+   * - Transistor time (us)
+     - 3.521
+     - 3.538
+     - 3.458
+   * - Wall time, CPU time (s)
+     - 909, 908
+     - 952, 952
+     - 1232, 1232
+
+``lock_typical``, ``lock_corners``, ``analog_power`` and ``model_agreement``
+were met at every corner. The ff_cold run took 1232 s, about 356 s a
+simulated microsecond, against 1115 s and 319 s in the CI run of commit
+6ab9025. The two runs shared the machine with different work, so not all of
+that difference is the tracking bank's.
 
 The lock transients below are drawn by ``model.plots`` from the loop runs of
 the CI run of commit 6ab9025 (schematic with the extracted detector,
