@@ -13,7 +13,10 @@ the logic turns the bits into an 8-bit code for a current-steering DAC, which
 starves a three-stage inverter ring. A 6-bit binary bank of MIM capacitors on
 each ring node sets the band. As the die heats or cools, the logic hops one
 band and re-centres the code, so the loop holds lock through temperature
-drift without a new calibration.
+drift without a new calibration. Beside the binary bank each node carries a
+unary tracking bank of 16 identical units resting at an on-chip level, which
+the logic holds at its middle today and which is meant to take over drift
+tracking one unit at a time.
 
 .. code-block:: text
 
@@ -63,7 +66,7 @@ Ports
 
 The IP is delivered as two parts: the analog core ``pll_core`` (SPICE,
 ``cells/``) and the controller ``pll_ctrl`` (SystemVerilog, ``rtl/``). The
-controller's outputs drive the core's code, band, ratio and enable lines
+controller's outputs drive the core's code, band, tracking, ratio and enable lines
 directly.
 
 .. list-table:: ``pll_core``
@@ -90,6 +93,10 @@ directly.
    * - ``band0`` to ``band5``
      - in
      - capacitor band; a set bit adds capacitance, so band 0 is the fastest
+   * - ``t0`` to ``t15``
+     - in
+     - tracking word, unit k set while ``tk`` is high; a unit moves the
+       frequency by 12 to 36 DAC codes, by corner and temperature
    * - ``ratio0`` to ``ratio2``
      - in
      - divider program, N = 8 + ratio0 + 2 ratio1 + 4 ratio2
