@@ -790,3 +790,16 @@ The tracking word was first written as a register with only its reset
 branch. Icarus and Verilator took it, but the flow's slang front end stopped
 with "simple if-else pattern expected in modeling an asynchronous load". The
 hold is now written out as the else branch.
+
+Model bench starved at ff_cold
+------------------------------
+
+The ``model`` bench ran at nice 10, so that the ``loop`` runs, then the
+longest of a sign-off run, took the cores first. Once it measured each hop
+of its ramps on the ring with the tracking bank, the bench at ff_cold needed
+3098 s of CPU on three simulators in the clean-clone CI run of f4e7f19, and
+at the lower priority beside the ``dco``, ``track`` and ``bbpd`` runs it took
+57 minutes of wall time, against 31 for the slowest ``loop`` run and a
+60-minute limit. It was the last run of the specification's part by three
+minutes. The bench now runs at the normal priority, and its limit is 100
+minutes.

@@ -6,8 +6,7 @@ the analog blocks at its corner through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, fits the loop model to them and prints the loop's
 figures. Every block is the schematic with its estimated wire loads. The decks
 are written into the run folder, each ngspice run is single-threaded, and at
-most three run at once, at a lower priority (nice 10) than the ``loop``
-bench's runs, which are the longest of a sign-off run. Transients use
+most three run at once. Transients use
 ``.options klu`` and ``method=trap`` with the 19.7 ps maximum step of the
 ``loop`` bench, and ``.noise`` runs use the sparse solver.
 

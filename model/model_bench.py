@@ -22,7 +22,6 @@ CRYSTAL_FLOOR = -150.0        # dBc/Hz of the 100 MHz reference
 RETRIES = (0, 2)
 COLD_START_CYCLES = 4000
 SEED = 1
-NICENESS = 10                 # below the loop bench's runs, which are the longest of a sign-off run
 SOURCES = ("ring", "dac", "bias")
 GAIN_CYCLES = 1 << 18         # reference cycles of the tracking run, about 2.6 ms
 GAIN_WARMUP = 4096
@@ -319,10 +318,6 @@ def ramp_figures(ring, parameters, measured_bands, measure, code_delays, fit):
 def main():
     setting = environment()
     folder = Path(setting["dir"])
-    # The bench and its simulators yield the processor to runs at the normal
-    # priority, so that beside the loop bench's longer runs it takes the cores
-    # that they leave; on a machine that is otherwise idle this changes nothing.
-    os.nice(NICENESS)
     clock = time.monotonic()
     corner = float(setting["temp"])
     print("model bench: blocks measured on the schematic at this corner, loop from the linear and time-domain models")
