@@ -15,6 +15,9 @@ from .session import LEDGER, SessionError
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SIMULATORS = 3
+# The hops come after every other run of the bench, when a fault's run at
+# ff_cold is often the only job left on the machine, so they spread wider.
+HOP_SIMULATORS = 6
 TARGET = loop.RATIO / loop.REF_PERIOD
 JITTER_BAND = (10e3, 50e6)
 PHASE_NOISE_AT = 1e6
@@ -264,7 +267,7 @@ def model_runs(ring, parameters, temperature):
 
 
 def hop_measurer(setting, folder):
-    """measure(jobs) for ramps.run_rounds: each temperature's hops in ring transients of their own, SIMULATORS at once."""
+    """measure(jobs) for ramps.run_rounds: each temperature's hops in ring transients of their own, HOP_SIMULATORS at once."""
     rounds = iter(range(1, 1000))
 
     def measure(jobs):
@@ -272,10 +275,10 @@ def hop_measurer(setting, folder):
         by_temperature = {}
         for (temperature, _, _), job in jobs.items():
             by_temperature.setdefault(temperature, []).append(job)
-        with ThreadPoolExecutor(SIMULATORS) as pool:
+        with ThreadPoolExecutor(HOP_SIMULATORS) as pool:
             runs = [pool.submit(hops.run_met, setting, folder, temperature, group,
                                 f"hops_{round_}_{index}_{temperature:g}".replace("-", "m"))
-                    for index, (temperature, group) in enumerate(hops.share(by_temperature, SIMULATORS))]
+                    for index, (temperature, group) in enumerate(hops.share(by_temperature, HOP_SIMULATORS))]
             found = [met for run in runs for met in run.result()]
         return {(met.temperature, met.job.old, met.job.new): met for met in found}
 
