@@ -6,8 +6,7 @@ the analog blocks at its corner through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, fits the loop model to them and prints the loop's
 figures. Every block is the schematic with its estimated wire loads. The decks
 are written into the run folder, each ngspice run is single-threaded, and at
-most three run at once. Transients use
-``.options klu`` and ``method=trap`` with the 19.7 ps maximum step of the
+most three run at once, or six for the hops. Transients use ``.options klu`` and ``method=trap`` with the 19.7 ps maximum step of the
 ``loop`` bench, and ``.noise`` runs use the sparse solver.
 
 Every run of the bench, a planted fault's too, simulates each deck whose
@@ -85,7 +84,9 @@ band of the three temperatures, one band beyond each, and the tables measure
 the bands of all three ratios. The hop plan keeps to the reach of ratio 10.
 The hop runs come last, after the ramps that need them (see Ramps and hops).
 The noise runs start when the kicks are done. The detector's run takes the
-third simulator while the chain runs. At most three simulators run at once.
+third simulator while the chain runs. At most three simulators run at once,
+except for the hop runs, which come last, often with the machine to
+themselves in a fault's run, and share six.
 
 Windows about the lock band are fitted to the edges with the divider's
 pattern, a shape that repeats every ten ring edges, taken out. The pattern
