@@ -6,7 +6,8 @@ mixed-signal chips. It is an integer-N bang-bang digital PLL that makes an
 1.8 V over -40 to 125 C. A StrongARM detector compares the reference with the
 divided clock once a reference cycle, and a proportional-integral filter in the
 logic sets the fine current of a three-stage ring oscillator through an 8-bit
-DAC. A 6-bit bank of MIM capacitors sets the band.
+DAC. A 6-bit bank of MIM capacitors sets the band, and a unary bank of 16
+identical units beside it is meant for drift tracking.
 
 ```
                  +--------+  lead   +-----------+  code[7:0]  +---------+  vring  +----------+ dco_clk +------------+
@@ -23,7 +24,7 @@ DAC. A 6-bit bank of MIM capacitors sets the band.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` of commit
-6ab9025 on this 8-core machine, with an empty HOME, unless it names another
+f4e7f19 on this 8-core machine, with an empty HOME, unless it names another
 run. The analog blocks are simulated from their schematics. The detector is
 drawn, so every bench of both configurations simulates its extracted netlist
 (Magic, capacitance only). Rows that are not met, and parts not built, are
@@ -33,33 +34,36 @@ noise and jitter are estimates.
 
 | Specification row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| Lowest band frequency (`dco_lowest`) | at most 800 MHz | 595 MHz worst (ff_cold, -40 C, 1.89 V) | `dco` bench, schematic, 3 corners x 6 conditions | met |
-| Highest band frequency (`dco_highest`) | at least 1000 MHz | 1315 MHz worst (ss_hot, -40 C, 1.71 V) | `dco` bench, as above | met |
-| Adjacent-band overlap (`dco_overlap`) | at least 0.333 of the fine range | 0.583 worst (ss_hot, 125 C, 1.71 V) | `dco` bench, as above | met |
+| Lowest band frequency (`dco_lowest`) | at most 800 MHz | 552 MHz worst (ff_cold, -40 C, 1.89 V, tracking word clear) | `dco` bench, schematic, 3 corners x 6 conditions, tracking word clear and set | met |
+| Highest band frequency (`dco_highest`) | at least 1000 MHz | 1021 MHz worst (ss_hot, -40 C, 1.89 V, word set); 1297 MHz with the word clear | `dco` bench, as above | met, 2 % margin with the word set |
+| Adjacent-band overlap (`dco_overlap`) | at least 0.333 of the fine range | 0.578 worst (ss_hot, 125 C, 1.71 V, word clear) | `dco` bench, as above | met |
 | Detector static phase error (`detector_offset`) | within 25 ps | -1.14 ps at tt, 3.40 at ss_hot, -1.30 at ff_cold | `bbpd` bench of `signoff/pll.toml`, extracted detector | met |
 | Detector error, mean +-3 sigma (`detector_offset_3sigma`) | within 25 ps | -6.22 to +10.35 ps (ss_hot +10.35; 30 samples a corner) | as above, 30 mismatch samples | met |
 | Extracted detector error, mean +-3 sigma (`detector_offset_extracted`) | within 25 ps | -4.79 to +11.65 ps (ss_hot +11.65) | `signoff/bbpd.toml`: DRC clean, LVS matched, extracted detector | met, SIGNOFF PASS |
-| Lock at typical (`lock_typical`) | locked | 1: locked 1.92 us after the first decision from a 50 ps start error, held within 10.0 ps | `loop` bench at tt: whole transistor loop, logic through `d_cosim` | met |
+| Lock at typical (`lock_typical`) | locked | 1: locked 1.92 us after the first decision from a 49 ps start error, held within 8.0 ps | `loop` bench at tt: whole transistor loop, logic through `d_cosim`, tracking word driven by the logic | met |
 | Lock at every corner (`lock_corners`) | locked | 1 at tt, ss_hot and ff_cold, each in 1.92 us | `loop` bench at tt, ss_hot and ff_cold | met |
-| Analog power (`analog_power`) | under 20 mW | 7.82 mW (6.78 at ss_hot, 9.07 at ff_cold) | `loop` bench, over the locked cycles | met |
-| Model against transistors on a phase step (`model_agreement`) | within 20 % | 14.8 % worst at tt (23 against 27 cycles); 5.9 % at ss_hot, 8.6 % at ff_cold | `loop` bench: 100 ps step, transistors against the noiseless time-domain model from the same presets | met |
-| Cold start (`cold_start`) | within 20 us | 17.92 us at tt, 18.45 at ss_hot, 18.53 at ff_cold | `model` bench: time-domain model, bit-exact with the logic, on band tables measured at each corner, the worse of no and two forced retries | met |
-| Phase margin (`phase_margin`) | at least 50 deg | 54.0 deg at tt, 54.7 at ss_hot, 53.4 at ff_cold | `model` bench, with the measured decision time (latency 2 cycles) | met |
-| Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | 3.61 MHz at tt, 3.01 at ss_hot, 4.04 at ff_cold (f_PLL); the closed loop's -3 dB point is 7.66, 5.98 and 8.96 MHz | `model` bench | met on f_PLL, see below |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (`jitter`) | at most 12 ps rms (stretch 9) | 2.81 ps at tt (3.31 at ss_hot, 2.57 at ff_cold) | `model` bench: impulse sensitivity and `.noise` of ring, DAC and bias | met, stretch met |
-| Ramp slips (`ramp_up_slips`, `ramp_down_slips`) | none | rising: 0 at tt and ss_hot, 2 at ff_cold; falling: 0 at every corner | `model` bench: time-domain model with ring noise through 5 C/ms each way, band tables at -40, 27 and 125 C, with a fit of the measured hop lag at each hop | rising pending after three attempts, falling met |
-| Ramp peak error (`ramp_up_peak`, `ramp_down_peak`) | under 100 ps | rising 20.8, 151.0 and 1749.9 ps; falling 18.8, 96.2 and 186.0 ps (tt, ss_hot, ff_cold) | as above | pending after three attempts |
+| Analog power (`analog_power`) | under 20 mW | 7.83 mW (6.79 at ss_hot, 9.09 at ff_cold) | `loop` bench, over the locked cycles | met |
+| Model against transistors on a phase step (`model_agreement`) | within 20 % | 14.3 % worst at ss_hot (32 against 28 cycles); 12.9 % at tt, 3.3 % at ff_cold | `loop` bench: 100 ps step, transistors against the noiseless time-domain model from the same presets | met |
+| Cold start (`cold_start`) | within 20 us | 18.45 us at tt, 17.77 at ss_hot, 17.90 at ff_cold | `model` bench: time-domain model, bit-exact with the logic, on band tables measured at each corner, the worse of no and two forced retries | met |
+| Phase margin (`phase_margin`) | at least 50 deg | 53.9 deg at tt, 54.1 at ss_hot, 53.2 at ff_cold | `model` bench, with the measured decision time (latency 2 cycles) | met |
+| Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | 3.63 MHz at tt, 3.06 at ss_hot, 4.03 at ff_cold (f_PLL); the closed loop's -3 dB point is 7.71, 6.17 and 8.95 MHz | `model` bench | met on f_PLL, see below |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (`jitter`) | at most 12 ps rms (stretch 9) | 2.99 ps at tt (3.81 at ss_hot, 2.69 at ff_cold) | `model` bench: impulse sensitivity and `.noise` of ring, DAC and bias | met, stretch met |
+| Ramp slips (`ramp_up_slips`, `ramp_down_slips`) | none | none at tt and ss_hot at any ratio; at ff_cold rising 2 (ratios 8 and 9), falling 16 (ratio 8), 4 (ratio 10) | `model` bench: time-domain model with ring noise through 5 C/ms each way at ratios 8, 9 and 10 from the calibrated lock point, each hop of the binary bank measured on the schematic as the loop meets it | pending after three attempts |
+| Ramp peak error (`ramp_up_peak`, `ramp_down_peak`) | under 100 ps | rising 21.9, 28.8 and 1946.8 ps; falling 20.7, 29.1 and 4963 ps (tt, ss_hot, ff_cold, worst ratio) | as above | pending after three attempts |
 | Route and antenna violations (`flow_route`, `flow_antenna`) | none | 0 and 0 | `flow` bench: stock OpenROAD flow, `sky130hd`, routed | met |
 | Derate (`flow_derate`) | at least 5 % | 5 %, read back from the applied constraints | `flow` bench | met |
-| Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.23 and 0.39 ns | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
-| Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.64 and 0.19 ns | `flow` bench: `ff_n40C_1v95` alone | met |
-| Logic power (`logic_power`) | under 20 mW | 4.88 mW at typical, estimate | `flow` bench: 2000 locked cycles of the model replayed on the routed netlist, 22,159 of 22,708 pins annotated | met |
-| Total power (goal) | under 20 mW | 12.70 mW (7.82 analog, 4.88 logic) | `loop` and `flow` benches | met |
+| Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.21 and 0.28 ns | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
+| Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.64 and 0.12 ns | `flow` bench: `ff_n40C_1v95` alone | met |
+| Logic power (`logic_power`) | under 20 mW | 4.91 mW at typical, estimate | `flow` bench: 2000 locked cycles of the model replayed on the routed netlist | met |
+| Total power (goal) | under 20 mW | 12.74 mW (7.83 analog, 4.91 logic) | `loop` and `flow` benches | met |
 | Logic bench (`logic_bench`) | no failure | 1 of 17 cases missed (`band_step_sweep` at 1/3 and 0.4 overlap) | `logic` bench: cocotb and Icarus around a behavioural loop | pending |
 | Outputs unknown after reset (`logic_reset`) | none | 0 | `logic` bench, Icarus reset test | met |
 | Bias line error after the wait (`bias_wait_error`, own row) | under 0.5 code | 0.024 code worst (ff_cold) | `bias_line` bench: bias and DAC into a ring stand-in | met |
 | Bias line error after a 64-code change (`bias_hop_error`, own row) | under 0.5 code | 0.025 code worst (ff_cold) | `bias_line` bench | met |
-| Band step misfit about the top carry (printed, no limit) | 4 codes in the plan | 6.4 to 27.6 codes (27.6 at ff_cold, 125 C, 1.71 V) | `dco` bench: single-band runs of bands 30 to 33 at every condition | the bank is not binary, see `doc/oscillator.rst` |
+| Tracking move disturbance (`hop_disturbance`, own row) | at most 10 ps | 4.75 ps worst (ss_hot, 125 C); 1.6 to 4.8 ps over the corners at -40 and 125 C | `track` bench: ring, DAC and bias, the word walked through all 16 units with the code re-centred on the same edge | met |
+| Tracking step misfit (`hop_step_misfit`, own row) | at most 2 codes | 1.00 code worst (tt, -40 C), with a 3-sigma bound for MIM mismatch | `track` bench | met |
+| Tracking step misfit under mismatch (`hop_step_misfit_mismatch`, own row) | at most 2 codes | 2.84 to 7.84 codes over 8 samples (ss_hot, 125 C) | `track` bench with the kit's mismatch on every device | pending |
+| Band step misfit about the top carry (printed, no limit) | 4 codes in the plan | 5.0 to 24.3 codes (24.3 at ff_cold, 125 C, 1.71 V) | `dco` bench: single-band runs of bands 30 to 33 at every condition | the binary bank is not binary, see `doc/oscillator.rst` |
 
 The bandwidth rows are judged on f_PLL, the proportional path's unity gain of
 equation 3.16 of the thesis that the method comes from, to which the loop's
@@ -67,14 +71,34 @@ gains are designed. The closed loop peaks by about 2 dB near 2 MHz and falls
 3 dB below its DC gain at 6 to 9 MHz, so on a -3 dB reading the bandwidth is
 over 5 MHz at tt and ff_cold. The `model` bench prints both figures.
 
-Drift tracking is what stays open. Each band hop of today's binary bank
-releases plates whose charge the ring supplies, which lags its phase by 20 to
-36 ps a released unit, and the bank's carries are not binary. The ramps at
-ff_cold therefore slip rising and peak at 186 ps falling, and the one hop of
-the rising ramp at ss_hot peaks at 151 ps. The plan replaces the hop with a
-unary tracking bank that moves one unit at a time (`tracking-bank` and
-`tracking-logic` in `signoff/pending`). The ramps at tt make no hop, so they
-say nothing about hopping (`hops-as-met`).
+Drift tracking is what stays open. The ring now carries a unary tracking
+bank of 16 identical units beside the binary bank, each resting at an
+on-chip level `vr`, so that a move of one unit leaves every plate's DC level
+alone. On the schematic a move with the code re-centred disturbs the phase by
+at most 4.75 ps and its step misses the logic's prediction by at most 1.00
+code at every corner, against 10 ps and 2 codes. The controller drives the
+word but holds it at its middle (`tracking-logic`), so the ramps still hop
+the binary bank, whose carries kick the phase by hundreds of ps and whose
+steps are not binary. At ff_cold the calibrated ramps slip at ratios 8, 9
+and 10. With the tracking bank the calibrated ramps at ss_hot no longer hop
+at all, and neither do those at tt, even from the ends of the overlap,
+because the drift there stays inside the DAC's range. Three misses of the
+tracking bank itself are listed: the 16 units do not cover ff_cold's drift
+from most lock points (`tracking-bank`), neighbouring units differ by up to
+about 20 % under the kit's mismatch (`hop_step_misfit_mismatch`), and the
+binary bank's pmos holders forward-bias their junctions by 0.33 to 0.38 V
+(`ring-junction`).
+
+### Tracking bank cost
+
+The units, their holders and `vr` slow the simulation little. On one core
+at tt, 200 ns of a ring deck took 39.7 s of CPU against 33.8 s without the
+bank (1.17 times), and 0.5 us of the whole core took 119.0 s against 114.6 s
+(1.04 times). In the CI run the three `loop` runs took 27, 26 and 31 minutes
+(tt, ss_hot, ff_cold) beside the other benches, against 15, 15 and 19
+minutes in the run of 6ab9025. Most of that is the heavier load around them,
+since in runs of commit ce4c8f1 at one corner at a time, with fewer
+simulations beside them, they took 15, 16 and 21 minutes.
 
 ### Detector
 
@@ -108,33 +132,38 @@ noiseless):
 
 | Corner | Preset band, code | Settling after the enable (ns), fixed-code wander (code rms) | Start error (ps) | Lock after the first decision (us) | Peak error while held (ps) | Analog power (mW) | Step half-recovery, transistors and model (cycles) | Transistor time (us) | Wall time (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 14, 124 | 220, 0.003 | 50.2 | 1.92 | 10.0 | 7.82 | 23, 27 | 3.426 | 15 |
-| ss_hot | 6, 95 | 290, 0.005 | 50.0 | 1.92 | 5.5 | 6.78 | 36, 34 | 3.602 | 15 |
-| ff_cold | 29, 130 | 170, 0.039 | 49.6 | 1.92 | 8.3 | 9.07 | 32, 35 | 3.491 | 19 |
+| tt | 9, 121 | 220, 0.012 | 49.4 | 1.92 | 8.0 | 7.83 | 35, 31 | 3.521 | 27 |
+| ss_hot | 2, 99 | 300, 0.006 | 49.7 | 1.92 | 6.9 | 6.79 | 32, 28 | 3.538 | 26 |
+| ff_cold | 23, 119 | 170, 0.021 | 52.7 | 1.92 | 7.6 | 9.09 | 31, 30 | 3.458 | 31 |
 
 The `model` bench at each corner (schematic blocks; noise figures are
 estimates):
 
 | Corner | Phase noise at 1 MHz: ring, DAC, bias (dBc/Hz) | Bias below the ring (dB) | Detector gain measured, solved (1/ps) | Decision time (ns) | Margin (deg), f_PLL (MHz), jitter (ps) | CPU, wall time (s) |
 |---|---|---|---|---|---|---|
-| tt | -99.2, -103.6, -107.1 | 8.0 | 0.2741, 0.2763 | 5.383 | 54.0, 3.61, 2.81 | 422, 750 |
-| ss_hot | -98.0, -102.3, -106.9 | 9.0 | 0.2284, 0.2356 | 5.502 | 54.7, 3.01, 3.31 | 387, 724 |
-| ff_cold | -99.7, -104.8, -107.3 | 7.6 | 0.3011, 0.3012 | 5.290 | 53.4, 4.04, 2.57 | 557, 842 |
+| tt | -98.6, -103.1, -106.6 | 8.0 | 0.2590, 0.2607 | 5.383 | 53.9, 3.63, 2.99 | 1088, 1623 |
+| ss_hot | -96.8, -100.9, -105.6 | 8.7 | 0.1997, 0.2053 | 5.502 | 54.1, 3.06, 3.81 | 1329, 1789 |
+| ff_cold | -99.3, -104.5, -107.0 | 7.7 | 0.2885, 0.2884 | 5.290 | 53.2, 4.03, 2.69 | 3098, 3405 |
 
-The model bench runs below the other benches' priority, so its wall time is
-set by the cores that they leave. It keeps no results between runs: every
-run, the fault's too, simulates each ring, DAC, bias and detector deck that it
-uses.
+The model bench's CPU grew two to three times with each hop of its ramps
+measured on the schematic, and at ff_cold, where the ramps make the most
+hops, it was the last run of the specification's part. In that run it still
+ran below the other benches' priority, and it now runs at the normal one
+with its hop runs spread over six simulators. It keeps no results between
+runs: every run, the fault's too, simulates each ring, DAC, bias and detector
+deck that it uses.
 
 ![Lock transient at tt](doc/figures/lock_transient_tt.png)
 
 ![Phase noise by source at tt](doc/figures/phase_noise.png)
 
 The lock transient and the phase noise are drawn by `make plots`'s scripts
-from the loop and model runs of the same CI run (noiseless transistor loop;
-phase noise an estimate). The tuning curves in `doc/figures/` come from
+from the loop and model runs of the CI run of 6ab9025, before the tracking
+bank (noiseless transistor loop; phase noise an estimate), and so are the
+tuning curves in `doc/figures/`, from
 `signoff sim signoff/pll.toml dco --corner tt --at temp=27 --at vdd=1.8` of
-the same commit.
+that commit. They are not yet drawn again for the ring with the tracking
+bank.
 
 ## Sign-off
 
