@@ -262,7 +262,8 @@ loop runs are noiseless, so their phase errors are the bang-bang dither and
 not random jitter. Jitter and phase noise are estimates.
 
 Every row of the specification, at its worst corner, from the clean-clone CI
-run of commit 6ab9025.
+run of commit f4e7f19. The oscillator rows take the worse of the tracking word
+clear and set.
 
 .. list-table::
    :header-rows: 1
@@ -275,20 +276,20 @@ run of commit 6ab9025.
      - From
    * - ``dco_lowest``
      - at most 800 MHz
-     - 595 MHz
-     - ff_cold, -40 C, 1.89 V
+     - 552 MHz
+     - ff_cold, -40 C, 1.89 V, word clear
      - ``dco``
      - schematic
    * - ``dco_highest``
      - at least 1000 MHz
-     - 1315 MHz
-     - ss_hot, -40 C, 1.71 V
+     - 1021 MHz
+     - ss_hot, -40 C, 1.89 V, word set
      - ``dco``
      - schematic
    * - ``dco_overlap``
      - at least 0.333
-     - 0.583
-     - ss_hot, 125 C, 1.71 V
+     - 0.578
+     - ss_hot, 125 C, 1.71 V, word clear
      - ``dco``
      - schematic
    * - ``detector_offset``
@@ -323,74 +324,74 @@ run of commit 6ab9025.
      - schematic, extracted detector
    * - ``analog_power``
      - under 20 mW
-     - 7.82 mW
+     - 7.83 mW
      - tt
      - ``loop``
      - schematic, extracted detector
    * - ``model_agreement``
      - within 20 %
-     - 14.8 %
-     - tt
+     - 14.3 %
+     - ss_hot
      - ``loop`` against the model
      - schematic and model
    * - ``cold_start``
      - within 20 us
-     - 18.53 us
-     - ff_cold
+     - 18.45 us
+     - tt
      - ``model``
      - model
    * - ``phase_margin``
      - at least 50 deg
-     - 53.4 deg
+     - 53.2 deg
      - ff_cold
      - ``model``
      - model
    * - ``bandwidth_low``
      - at least 2 MHz
-     - 3.01 MHz
+     - 3.06 MHz
      - ss_hot
      - ``model``
      - model
    * - ``bandwidth_high``
      - at most 5 MHz
-     - 4.04 MHz
+     - 4.03 MHz
      - ff_cold
      - ``model``
      - model
    * - ``jitter``
      - at most 12 ps rms
-     - 2.81 ps (estimate)
+     - 2.99 ps (estimate)
      - tt
      - ``model``
      - model
    * - ``jitter_stretch``
      - at most 9 ps rms
-     - 2.81 ps (estimate)
+     - 2.99 ps (estimate)
      - tt
      - ``model``
      - model
    * - ``ramp_up_slips``
      - none
      - 2 slips, not met
-     - ff_cold
+     - ff_cold, ratios 8 and 9
      - ``model``
      - model
    * - ``ramp_down_slips``
      - none
-     - 0
-     - every corner
+     - 16 slips, not met
+     - ff_cold, ratio 8
      - ``model``
      - model
    * - ``ramp_up_peak``
      - under 100 ps
-     - 1749.9 ps, not met
-     - ff_cold
+     - 1946.8 ps, not met
+     - ff_cold, ratio 9
      - ``model``
      - model
    * - ``ramp_down_peak``
      - under 100 ps
-     - 186.0 ps, not met
-     - ff_cold
+     - 4963 ps, not met
+     - ff_cold, ratio 8
      - ``model``
      - model
    * - ``flow_route``, ``flow_antenna``
@@ -407,19 +408,19 @@ run of commit 6ab9025.
      - routed layout
    * - ``setup_slow``, ``hold_slow``
      - not negative
-     - 0.23 and 0.39 ns
+     - 0.21 and 0.28 ns
      - ss, 100 C, 1.60 V
      - ``flow``
      - routed layout
    * - ``setup_fast``, ``hold_fast``
      - not negative
-     - 2.64 and 0.19 ns
+     - 2.64 and 0.12 ns
      - ff, -40 C, 1.95 V
      - ``flow``
      - routed layout
    * - ``logic_power``
      - under 20 mW
-     - 4.88 mW (estimate)
+     - 4.91 mW (estimate)
      - tt
      - ``flow``
      - routed layout
@@ -437,14 +438,14 @@ run of commit 6ab9025.
      - RTL
    * - Total power (goal)
      - under 20 mW
-     - 12.70 mW
+     - 12.74 mW
      - tt
      - ``loop`` and ``flow``
      - schematic and routed layout
 
 The bandwidth rows are judged on f_PLL, the proportional path's unity gain of
 equation 3.16 of the thesis. The closed loop peaks by about 2 dB near 2 MHz
-and falls 3 dB below its DC gain at 7.66 MHz at tt, 5.98 at ss_hot and 8.96 at
+and falls 3 dB below its DC gain at 7.71 MHz at tt, 6.17 at ss_hot and 8.95 at
 ff_cold, so on a -3 dB reading the bandwidth is over 5 MHz at tt and ff_cold.
 
 The slow timing corner is the kit's slowest ``sky130_fd_sc_hd`` Liberty, at
@@ -464,13 +465,13 @@ ones. The oscillator rows also run each corner at -40, 27 and 125 C and at
      - mW
      - Run
    * - Analog blocks with the 1 pF clock load, from ``vdda``
-     - 7.82
+     - 7.83
      - ``loop`` bench, locked cycles, schematic
    * - Logic, 2000 locked cycles replayed on the routed netlist (estimate)
-     - 4.88
+     - 4.91
      - ``flow`` bench
    * - Total (goal 20)
-     - 12.70
+     - 12.74
      -
 
 The logic's figure uses the activity of a locked loop from the bit-exact
@@ -491,7 +492,12 @@ source and adds the detector's quantisation, the noise shaper and a crystal
 floor of -150 dBc/Hz on the reference. Divider, detector and output buffer
 noise are not included.
 
-.. list-table:: Jitter, 10 kHz to 50 MHz, by source (estimate, ps rms)
+The table is of the CI run of 6ab9025, before the tracking bank. In the run
+of f4e7f19, with it, the totals were 2.99 ps at tt, 3.81 at ss_hot and 2.69
+at ff_cold (estimates), and the ring's phase noise at 1 MHz rose by 0.4 to
+1.2 dB.
+
+.. list-table:: Jitter, 10 kHz to 50 MHz, by source (estimate, ps rms, run of 6ab9025)
    :header-rows: 1
 
    * - Source
@@ -534,18 +540,18 @@ Plots
 .. figure:: figures/tuning_curves.png
 
    Tuning curves at tt, 27 C and 1.8 V: every band's frequency against code
-   (``dco`` bench of commit 6ab9025, schematic).
+   (``dco`` bench of commit 6ab9025, schematic, before the tracking bank).
 
 .. figure:: figures/lock_transient_tt.png
 
    Lock transient at tt: the whole transistor loop from its presets, with
-   the phase step at the end (``loop`` bench of the CI run of commit 6ab9025,
+   the phase step at the end (``loop`` bench of the CI run of commit f4e7f19,
    schematic with the extracted detector, noiseless).
 
 .. figure:: figures/phase_noise.png
 
    Phase noise by source at tt, free running and in the loop (``model``
-   bench of the CI run of commit 6ab9025, estimate).
+   bench of the CI run of commit f4e7f19, estimate).
 
 .. figure:: figures/bbpd_layout.png
 
@@ -584,13 +590,19 @@ four ways.
 Open items
 ----------
 
-- Drift tracking through a 5 C/ms ramp: at ff_cold the rising ramp slips
-  twice and the falling ramp peaks at 186 ps, and at ss_hot the one hop of the
-  rising ramp peaks at 151 ps. Each band hop of the binary bank releases
-  plates whose charge the ring supplies, which lags its phase by 21 to 36 ps a
-  released unit, and the bank's carries are not binary. A unary tracking bank
-  that moves one unit at a time, with its own logic, is planned. These rows
-  have had three recorded attempts.
+- Drift tracking through a 5 C/ms ramp: at ff_cold the ramps slip at
+  every ratio (2 slips rising, 16 falling at worst) and peak at up to 4963 ps.
+  The controller still hops the binary bank, whose steps are not binary, so
+  a hop re-centres by a step learnt at another boundary, up to 26 codes off.
+  The tracking bank that is meant to take over is built and each of its
+  moves measured (at most 4.75 ps and 1.00 code on the schematic), but the
+  logic holds its word at the middle. These rows have had three recorded
+  attempts.
+- The tracking bank's 16 units do not cover ff_cold's drift from most lock
+  points, its units differ by up to about 20 % under the kit's mismatch, and
+  the set word leaves the top band at ss 2 % over 1000 MHz.
+- The binary bank's pmos holders forward-bias their drain junctions by 0.33
+  to 0.38 V every cycle.
 - The logic bench misses one case: with bands that overlap by a third or 0.4
   of the fine range and the target at mid-code, no band step is learnt.
 - Only the detector is drawn. Every other block is a schematic with estimated

@@ -210,17 +210,20 @@ breakpoint, so the transient takes exactly the steps that it takes without
 them. ``tests/test_session.py`` checks that bit for bit on a small deck. The
 read port drives nothing analog, so reading it leaves the loop as it was.
 
-At tt the main job took 15 minutes (925 s for 3.43 us) in the clean-clone CI
-run of commit 6ab9025, beside the other benches. Earlier CI runs took 45 to
+At tt the main job took 27 minutes (1600 s for 3.52 us) in the clean-clone CI
+run of commit f4e7f19, beside the other benches, and 15 minutes (925 s for
+3.43 us) in the run of 6ab9025, before the tracking bank and with a lighter
+load beside it. Earlier CI runs took 45 to
 60 minutes a corner, beside a model bench of twice today's CPU.
 
 Results
 -------
 
 The figures below come from the ``loop`` bench at each corner in the
-clean-clone CI run of commit 6ab9025 (``signoff run signoff/pll.toml``), on the
-schematic with the extracted detector and the controller repaired for the
-flow's timing, with the three corners side by side on an 8-core machine. The
+clean-clone CI run of commit f4e7f19 (``signoff run signoff/pll.toml``), on the
+schematic with the extracted detector, the ring with its tracking bank and the
+logic driving the tracking word at its middle, with the three corners side by
+side on an 8-core machine. The
 loop is noiseless, so its phase error is the bang-bang dither and not random
 jitter.
 
@@ -232,45 +235,45 @@ jitter.
      - ss_hot
      - ff_cold
    * - Preset band, code
-     - 14, 124
-     - 6, 95
-     - 29, 130
-   * - Code gain (MHz), code delay (ns)
-     - 0.4465, 0.971
-     - 0.4552, 1.317
-     - 0.4503, 0.844
+     - 9, 121
+     - 2, 99
+     - 23, 119
    * - Settling after enable (ns), wander (code rms)
-     - 220, 0.003
-     - 290, 0.005
-     - 170, 0.039
+     - 220, 0.012
+     - 300, 0.006
+     - 170, 0.021
    * - Start error (ps)
-     - 50.2
-     - 50.0
-     - 49.6
+     - 49.4
+     - 49.7
+     - 52.7
    * - ``locked``, lock after first decision (us)
      - 1, 1.920
      - 1, 1.920
      - 1, 1.920
-   * - Peak, mean error while held (ps)
-     - 10.03, 5.67
-     - 5.49, 2.54
-     - 8.34, 3.58
+   * - Peak error while held (ps)
+     - 8.00
+     - 6.92
+     - 7.61
    * - Analog power (mW)
-     - 7.817
-     - 6.778
-     - 9.066
+     - 7.834
+     - 6.794
+     - 9.089
    * - Half-recovery, transistors and model (cycles)
-     - 23, 27
-     - 36, 34
-     - 32, 35
+     - 35, 31
+     - 32, 28
+     - 31, 30
    * - ``step_error_pct``
-     - 14.8
-     - 5.9
-     - 8.6
+     - 12.9
+     - 14.3
+     - 3.3
    * - Transistor time (us), wall time (min)
-     - 3.426, 15
-     - 3.602, 15
-     - 3.491, 19
+     - 3.521, 27
+     - 3.538, 26
+     - 3.458, 31
+
+In the run of 6ab9025, before the tracking bank, the presets were band 14,
+code 124 at tt, 6, 95 at ss_hot and 29, 130 at ff_cold, and the step errors
+14.8, 5.9 and 8.6 %, in 15, 15 and 19 minutes.
 
 Every corner passed rung 4's first window and locked 64 + 128 cycles after
 the first decision. In the CI run of commit caaa1ae the phase step ended half
@@ -368,7 +371,7 @@ simulated microsecond, against 1115 s and 319 s in the CI run of commit
 that difference is the tracking bank's.
 
 The lock transients below are drawn by ``model.plots`` from the loop runs of
-the CI run of commit 6ab9025 (schematic with the extracted detector,
+the CI run of commit f4e7f19 (schematic with the extracted detector,
 noiseless).
 
 .. image:: figures/lock_transient_tt.png

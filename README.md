@@ -194,22 +194,29 @@ by source at typical. `make crossings` runs each block's shortest bench at the
 range crossings, outside CI (results in `doc/crossings.rst`). `bash .ci/run` is what CI runs: it installs what it needs, runs
 `make check` and prints `signoff/pending`.
 
-One clean-clone run of `.ci/run` of commit 6ab9025 on this 8-core machine,
-with an empty HOME, took 39 minutes of wall time (2313 s, 243 minutes of CPU)
-and ended SIGNOFF PASS for `signoff/bbpd.toml` and SIGNOFF OPEN for
-`signoff/pll.toml`, every failing item pending. The detector's configuration
-took about 5 minutes, the specification's runs of the loop configuration 24
-minutes and its three planted faults 8 minutes (all three caught, the model
-bench simulating every deck again at three corners). The longest run was the
-`loop` bench at ff_cold (19 minutes, 3.49 us of transistor time); the three
-loop corners start first and run side by side with the `model` bench, the
-`flow` bench (12 minutes on 4 threads) and the `dco` and `bbpd` runs. Earlier
-landings took 74, 68 and 83 minutes, when the loop runs took 45 to 60 minutes
-each beside a model bench of twice today's CPU.
+One clean-clone run of `.ci/run` of commit f4e7f19 on this 8-core machine,
+with an empty HOME, took 88 minutes of wall time (5250 s), over the project's
+70-minute budget, and ended SIGNOFF PASS for `signoff/bbpd.toml` and SIGNOFF
+OPEN for `signoff/pll.toml`, every failing item pending. The detector's
+configuration took about 5 minutes, the specification's runs of the loop
+configuration 57 minutes and its three planted faults 24 minutes (all three
+caught). The specification's runs keep the 8 cores busy for about 425
+minutes of CPU: 126 for the `dco` bench (18 conditions, each swept with the
+tracking word clear and set), 92 for the `model` bench at three corners, 81
+for the three `loop` runs, 47 for the `track` bench and its 8 mismatch
+samples, 41 for the `flow` bench and 35 for the detector's 93 runs. The
+`model` bench at ff_cold, which measures about 40 hops of its ramps on the
+schematic, was the last run of both parts: 57 minutes beside the other
+benches at a lower priority, and 19 minutes in the fault's run, with few runs beside it. It now
+runs at the normal priority with its hop runs on six simulators.
+CI_SECOND_RUN
+The run of 6ab9025, before the tracking bank and the measured hops, took 39
+minutes.
 
 The main job, `make loop`, runs the tt corner alone: about 0.38 us of ring,
 DAC and bias for the presets, then about 3.1 us of the whole core. It took
-about 15 minutes in the CI run beside the other benches. signoff shows
+27 minutes in the CI run of f4e7f19 beside the other benches, and 15 minutes
+in a run of commit ce4c8f1 with fewer simulations beside it. signoff shows
 nothing until a run ends, so the bench writes
 `build/loop/spec/loop/tt/progress.log` as it runs (simulated time, the
 sequencer's state, the lock flag and the DAC code, about every 0.1 us), and
@@ -226,7 +233,7 @@ them.
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit per block, and the parents `divider.spice` and `pll_core.spice` |
-| `benches/` | ngspice testbenches `dco`, `bias_line`, `bbpd` and `divider` |
+| `benches/` | ngspice testbenches `dco`, `bias_line`, `bbpd` and `divider` (the `track` bench is `model/track.py`) |
 | `rtl/` | Controller logic in SystemVerilog and its co-simulation wrapper |
 | `flow/` | The OpenROAD flow's script, configuration and constraints, and the scripts that read its routed design |
 | `model/` | Python: the `loop` bench script, measurements, the time-domain loop model and plots |
