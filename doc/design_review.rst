@@ -531,7 +531,10 @@ row in ``signoff/pending``.
        the extracted runs; a CI under 70 minutes with the flow and without
        the cache.
      - The README, from the clean-clone CI run of commit 6ab9025, which took
-       39 minutes with the flow and without the cache.
+       39 minutes with the flow and without the cache. The README now gives
+       the run of f4e7f19, with the tracking bank and the measured hops,
+       which took 88 minutes, over the budget again (see the README's
+       Set-up).
    * - 50
      - Setup slack was -20.65 ns at slow, -6.08 at typical and -0.08 at fast
        (278 failing endpoints at slow). The worst paths ran from the
@@ -625,7 +628,10 @@ row in ``signoff/pending``.
      - Timed at tt against the ring without the bank, one deck at a time
        on one core, with the cells of commit 2d0708a: the ring deck 39.7 s
        against 33.8 s of CPU (1.17 times), 0.5 us of the core 119.0 s
-       against 114.6 s (1.04 times). The loop bench itself was not rerun.
+       against 114.6 s (1.04 times). With the tracking bank the ``loop``
+       runs took 27, 26 and 31 minutes (tt, ss_hot, ff_cold) in the CI run
+       of f4e7f19, beside a heavier load than the 15, 15 and 19 minutes of
+       the run of 6ab9025.
 
 Cases from our own runs
 -----------------------
