@@ -678,8 +678,21 @@ ramp crosses one.
 The hop runs raised the bench's CPU from 300 to 448 s a corner to 617 to
 1458 s. At ff_cold 40 hops were measured (a hop at a temperature), 19 of
 them at 27 C in one run of 2.06 us. The 20 ns windows cut the ss_hot run from 869 to 820 s and
-its hop runs from 441 to 381 s against a run with 30 ns windows. The CI run
-with these hop runs was not made here.
+its hop runs from 441 to 381 s against a run with 30 ns windows.
+
+In the clean-clone CI run of f4e7f19, on the ring with the tracking bank held
+at its middle, the bench took 1088, 1329 and 3098 s of CPU (tt, ss_hot,
+ff_cold) and 1623, 1789 and 3405 s of wall time beside the other benches,
+and at ff_cold 2159 s of CPU and 1152 s of wall time in the retiming-edge
+fault's run, which found a margin of 41.4 deg there. With the tracking bank
+the band tables moved (lock bands 9, 2 and 23 at ratio 10), and the
+calibrated ramps at tt and ss_hot made no hop at any ratio (peaks 17.6 to
+29.1 ps), nor did any ramp at tt from an end of the overlap. At ff_cold they
+hopped two or three times each and slipped at every ratio but ratio 9
+falling (worst 2 slips and 1946.8 ps rising, 16 slips and 4963 ps falling,
+both at ratio 8 and 9), with re-centring errors of -15.9 to +26.1 codes and
+disturbances of 3 to 63 ps at their hops. The largest disturbance measured
+there was 436 ps, for 32 to 31 from an end of the overlap.
 
 With the retiming-edge fault of the sign-off configuration planted (run
 ``fault_model_tt`` of commit a3eff2d, on a copy of the tree with the patch
@@ -689,8 +702,8 @@ as its log lists, and found the decision at 10.342 ns, a latency of 3 cycles
 and a margin of 43.0 deg, against 5.383 ns, 2 cycles and 54.0 deg on the
 clean design. It took 365 s of CPU and 230 s of wall time.
 
-The phase noise figure is from the tt run of the CI run of commit 62294f3,
+The phase noise figure is from the tt run of the CI run of commit f4e7f19,
 by source, free running and in the loop (``python -m model.noise_plot`` on
-that run's folder). The present bench gives the same levels within 0.4 dB.
+that run's folder), with the tracking bank held at its middle.
 
 .. image:: figures/phase_noise.png
