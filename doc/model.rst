@@ -688,9 +688,10 @@ fault's run, which found a margin of 41.4 deg there. With the tracking bank
 the band tables moved (lock bands 9, 2 and 23 at ratio 10), and the
 calibrated ramps at tt and ss_hot made no hop at any ratio (peaks 17.6 to
 29.1 ps), nor did any ramp at tt from an end of the overlap. At ff_cold they
-hopped two or three times each and slipped at every ratio but ratio 9
-falling (worst 2 slips and 1946.8 ps rising, 16 slips and 4963 ps falling,
-both at ratio 8 and 9), with re-centring errors of -15.9 to +26.1 codes and
+hopped two or three times each. They slipped rising at ratios 8 and 9 (2
+slips each, peak 1946.8 ps at ratio 9) and falling at ratios 8 and 10 (16
+and 4 slips, peak 4963 ps at ratio 8), and the two that held peaked at 539.1
+and 347.8 ps, with re-centring errors of -15.9 to +26.1 codes and
 disturbances of 3 to 63 ps at their hops. The largest disturbance measured
 there was 436 ps, for 32 to 31 from an end of the overlap.
 
