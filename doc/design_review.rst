@@ -394,9 +394,13 @@ row in ``signoff/pending``.
        holder each was built and gave the ramps at ff_cold without a slip,
        but slowed every ring deck by 35 to 50 % and was not taken (see the
        failure notes). The ramp rows stay pending at their third attempt.
+       Drift tracking is to move to the unary tracking bank (case 41), and
+       the binary bank then hops only as a fallback.
      - ``step_misfit_codes`` of the ``dco`` bench at every condition, from
-       runs of bands 30 to 33 about the top carry, and the ramp rows of the
-       ``model`` bench at ff_cold (pending).
+       runs of bands 30 to 33 about the top carry (5.0 to 24.3 codes in the
+       CI run of f4e7f19), and the ramp rows of the ``model`` bench, missed
+       at ff_cold in that run and at ss_hot and ff_cold on the ring before
+       the tracking bank (runs of commit 3b29d82), pending.
    * - 40
      - The headroom is tightest at ss, 1.71 V and -40 C at the top code,
        where ``vring`` peaks at 1.25 V and leaves under 0.5 V for source,
