@@ -78,16 +78,16 @@ alone. On the schematic a move with the code re-centred disturbs the phase by
 at most 4.75 ps and its step misses the logic's prediction by at most 1.00
 code at every corner, against 10 ps and 2 codes. The controller drives the
 word but holds it at its middle (`tracking-logic`), so the ramps still hop
-the binary bank, whose carries kick the phase by hundreds of ps and whose
-steps are not binary. At ff_cold the calibrated ramps slip at ratios 8, 9
-and 10. With the tracking bank the calibrated ramps at ss_hot no longer hop
+the binary bank, whose steps are not binary and whose carries can kick the
+phase by hundreds of ps. At ff_cold the calibrated ramps re-centre up to 26
+codes off and slip at ratios 8, 9 and 10. With the tracking bank the calibrated ramps at ss_hot no longer hop
 at all, and neither do those at tt, even from the ends of the overlap,
-because the drift there stays inside the DAC's range. Three misses of the
+because the drift there stays inside the DAC's range. Two misses of the
 tracking bank itself are listed: the 16 units do not cover ff_cold's drift
-from most lock points (`tracking-bank`), neighbouring units differ by up to
-about 20 % under the kit's mismatch (`hop_step_misfit_mismatch`), and the
-binary bank's pmos holders forward-bias their junctions by 0.33 to 0.38 V
-(`ring-junction`).
+from most lock points (`tracking-bank`), and neighbouring units differ by up
+to about 20 % under the kit's mismatch (`hop_step_misfit_mismatch`). The
+binary bank's pmos holders also forward-bias their drain junctions by 0.33
+to 0.38 V every cycle (`ring-junction`).
 
 ### Tracking bank cost
 
