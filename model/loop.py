@@ -201,6 +201,22 @@ class Presets:
     local: dict = None        # {code: Hz} about the preset code, in LOCAL_SPAN windows
 
 
+def oscillator_lines(track_nets=TRACK_NETS):
+    """Bias, DAC and ring loaded by the divider and the output buffer, with the core's wire estimates."""
+    return [
+        "xbias en pbias pcas vdda 0 bias_gen",
+        "xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
+        f"xring vring b0 b1 b2 b3 b4 b5 {track_nets} dco_clk vdda 0 dco_ring",
+        "xdiv dco_clk p0 p1 p2 div vdda 0 divider",
+        "xout dco_clk clk_out vdda 0 clk_buffer",
+        "cload clk_out 0 1p",
+        "cw_dco dco_clk 0 10f",
+        "cw_pbias pbias 0 10f",
+        "cw_pcas pcas 0 10f",
+        "cw_vring vring 0 5f",
+    ]
+
+
 def preset_deck(setting, band, code):
     vdd = float(setting["vdd"])
     lines = deck_head("presets: ring, DAC and bias", setting)
@@ -212,19 +228,8 @@ def preset_deck(setting, band, code):
     for bit in range(6):
         lines += [f"vb{bit} b{bit}_source 0 dc {level(band >> bit & 1, vdd)}", f"rb{bit} b{bit}_source b{bit} 1k"]
     lines += [f"vp{bit} p{bit} 0 dc {level(value, vdd)}" for bit, value in enumerate(RATIO_BITS[RATIO])]
+    lines += [f"ven en 0 dc {vdd}", *oscillator_lines()]
     lines += [
-        f"ven en 0 dc {vdd}",
-        "xbias en pbias pcas vdda 0 bias_gen",
-        "xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
-        f"xring vring b0 b1 b2 b3 b4 b5 {TRACK_NETS} dco_clk vdda 0 dco_ring",
-        "xdiv dco_clk p0 p1 p2 div vdda 0 divider",
-        "xout dco_clk clk_out vdda 0 clk_buffer",
-        "cload clk_out 0 1p",
-        # Wire estimates as in pll_core
-        "cw_dco dco_clk 0 10f",
-        "cw_pbias pbias 0 10f",
-        "cw_pcas pcas 0 10f",
-        "cw_vring vring 0 5f",
         # A held node starts the ring from its operating point
         ".ic v(xring.n1)=0",
         ".save v(clk_out)",

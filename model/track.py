@@ -73,17 +73,7 @@ def deck(setting, band, code, word):
     lines += [
         f"ven en_source 0 dc {vdd}",
         f"ren en_source en {LOGIC_DRIVE}",
-        "xbias en pbias pcas vdda 0 bias_gen",
-        "xdac pbias pcas d0 d1 d2 d3 d4 d5 d6 d7 vring vdda 0 dco_dac",
-        f"xring vring b0 b1 b2 b3 b4 b5 {units} dco_clk vdda 0 dco_ring",
-        "xdiv dco_clk p0 p1 p2 div vdda 0 divider",
-        "xout dco_clk clk_out vdda 0 clk_buffer",
-        "cload clk_out 0 1p",
-        # Wire estimates as in pll_core
-        "cw_dco dco_clk 0 10f",
-        "cw_pbias pbias 0 10f",
-        "cw_pcas pcas 0 10f",
-        "cw_vring vring 0 5f",
+        *loop.oscillator_lines(units),
         ".save v(clk_out) v(xring.vr) " + " ".join(f"v(xring.{plate})" for plate in PLATES),
         ".ic v(xring.n1)=0",
         ".end",
