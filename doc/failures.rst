@@ -803,3 +803,21 @@ at the lower priority beside the ``dco``, ``track`` and ``bbpd`` runs it took
 60-minute limit. It was the last run of the specification's part by three
 minutes. The bench now runs at the normal priority, and its limit is 100
 minutes.
+
+CI over its budget
+------------------
+
+The clean-clone CI of f4e7f19 took 88 minutes and that of c4c5af2 75,
+against the project's 70, where the run of 6ab9025 took 39. Three additions
+did it. The ``dco`` bench sweeps every condition with the tracking word
+clear and set (126 minutes of CPU against about 63), the ``model`` bench
+measures each hop of its ramps at ratios 8, 9 and 10 from three lock points
+(about 40 hops at ff_cold, 2440 s of CPU there), and the ``track`` bench
+adds 14 runs of about 200 s. The machine is busy throughout, so the
+specification's part is set by its 425 minutes of CPU on 8 cores (49
+minutes), and the planted faults then rerun the ``model`` bench at three
+corners (14.5 minutes at ff_cold). Running the ``model`` bench at the normal
+priority and its hop runs on six simulators took 13 minutes off. The rest is
+not found yet. The hops' fitted-lag runs inside the corner's own transient,
+which only print a check, and the two hop rounds that each measure a single
+newcomer are where the ``model`` bench can still give time back.

@@ -207,11 +207,18 @@ for the three `loop` runs, 47 for the `track` bench and its 8 mismatch
 samples, 41 for the `flow` bench and 35 for the detector's 93 runs. The
 `model` bench at ff_cold, which measures about 40 hops of its ramps on the
 schematic, was the last run of both parts: 57 minutes beside the other
-benches at a lower priority, and 19 minutes in the fault's run, with few runs beside it. It now
-runs at the normal priority with its hop runs on six simulators.
-CI_SECOND_RUN
-The run of 6ab9025, before the tracking bank and the measured hops, took 39
-minutes.
+benches at a lower priority, and 19 minutes in the fault's run, with few
+runs beside it. It now runs at the normal priority with its hop runs on six
+simulators. A second clean-clone run, of commit c4c5af2 with those two
+changes, took 75 minutes (4511 s), still over the budget, with the same
+verdicts and the same figure in every row but the ramp peaks at ff_cold
+(2003.3 ps rising, 4956.4 ps falling, since splitting the hop runs moves each measured
+lag within the range that the ring's phase at the hop allows). Its
+specification's runs took 49 minutes, the `model` bench at ff_cold 23
+minutes (2440 s of CPU), and the faults 20 minutes, 14.5 of them the
+`model` bench at ff_cold. A test run of the project shared the machine for
+16 minutes of that run. The run of 6ab9025, before the tracking bank and
+the measured hops, took 39 minutes.
 
 The main job, `make loop`, runs the tt corner alone: about 0.38 us of ring,
 DAC and bias for the presets, then about 3.1 us of the whole core. It took
