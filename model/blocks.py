@@ -295,9 +295,7 @@ class Reach:
         self.locks = {float(t): Future() for t in temperatures}
 
     def found(self, temperature, bands):
-        """The lock band of each ratio at temperature, as a dict by ratio, or one band for the bench's own ratio."""
-        if not isinstance(bands, dict):
-            bands = {loop.RATIO: bands}
+        """The lock band of each ratio at temperature, as a dict by ratio."""
         self.locks[float(temperature)].set_result({ratio: int(band) for ratio, band in bands.items()})
 
     def failed(self, temperature):

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import blocks, hops, linear, loop_model, model_bench, noise_plot, oscillator
+from model import blocks, hops, linear, loop, loop_model, model_bench, noise_plot, oscillator
 from model.measure import MeasureError
 
 WEIGHTS = np.array([0.035, 0.067, 0.145, 0.29, 0.60, 1.2])
@@ -162,7 +162,7 @@ def reach_of(locks):
     found = {}
 
     def table(index, band):
-        reach.found(index, band)
+        reach.found(index, {loop.RATIO: band})
         try:
             found[index] = reach.span()
         except blocks.BlockError as error:
@@ -198,7 +198,7 @@ def test_the_reach_holds_the_span_of_each_ratio():
     assert blocks.lock_bands(*rows) == {8: 24, 9: 18, 10: 14}
     partial = blocks.Reach((27.0, 125.0))
     partial.found(27.0, {8: 23, 10: 14})
-    partial.found(125.0, 15)
+    partial.found(125.0, {10: 15})
     assert partial.span(10) == list(range(13, 17))
     with pytest.raises(blocks.BlockError):
         partial.span(8)
@@ -209,7 +209,7 @@ def test_a_failed_table_releases_the_others():
     found = []
 
     def table():
-        reach.found(27.0, 14)
+        reach.found(27.0, {loop.RATIO: 14})
         try:
             reach.span()
         except blocks.BlockError as error:
