@@ -38,6 +38,16 @@ PATTERN = loop.RATIO          # the divider's load repeats every RATIO ring edge
 # about 125 ns at tt). Closing a switch settles at once.
 OPEN_SETTLE = 3.6e-9          # a unit of the widest bit opened
 
+# TRACKING WORD
+# A unit's plate rests at vr whether the unit is set or clear, so a move
+# settles in about 0.4 ns. The walk fits one divider pattern to all its
+# windows, which lets each window be shorter than a divider period.
+WORD_UNITS = loop.TRACK_UNITS
+WORD_MIDDLE = loop.TRACK_MIDDLE
+WORD_SETTLE = 4e-9
+WORD_JUMP = 12e-9             # eight units or more moved at once
+WORD_SPAN = 8e-9
+
 # IMPULSE SENSITIVITY
 KICK_CHARGE = 12e-15          # half and double agree; at 24 fC one kick at ss_hot made n1 cross twice
 KICK_EDGE = 5e-12
@@ -77,8 +87,11 @@ def head(title, setting, temperature):
          for bit, value in enumerate(loop.RATIO_BITS[loop.RATIO])]
 
 
-def ring_deck(setting, temperature, band, code, extra=()):
-    """Bias, DAC and ring loaded by the divider and the output buffer, as in the core, from the bias's operating point."""
+def ring_deck(setting, temperature, band, code, extra=(), word=WORD_MIDDLE):
+    """Bias, DAC and ring loaded by the divider and the output buffer, as in the core, from the bias's operating point.
+
+    word is the tracking word as a count of set units, units 0 to word - 1 set.
+    """
     vdd = float(setting["vdd"])
     lines = head("ring, DAC and bias", setting, temperature) + [".options klu", ".option method=trap"]
     # Gates are driven through 1 kohm, which gives edges of tens of ps as a kit buffer would
@@ -86,10 +99,12 @@ def ring_deck(setting, temperature, band, code, extra=()):
         lines += [f"vd{bit} d{bit}_source 0 dc {loop.level(code >> bit & 1, vdd)}", f"rd{bit} d{bit}_source d{bit} 1k"]
     for bit in range(6):
         lines += [f"vb{bit} b{bit}_source 0 dc {loop.level(band >> bit & 1, vdd)}", f"rb{bit} b{bit}_source b{bit} 1k"]
+    for unit in range(WORD_UNITS):
+        lines += [f"vt{unit} t{unit}_source 0 dc {loop.level(unit < word, vdd)}", f"rt{unit} t{unit}_source t{unit} 1k"]
     lines += [
         f"ven en_source 0 dc {vdd}",
         "ren en_source en 1k",
-        *loop.oscillator_lines(),
+        *loop.oscillator_lines(" ".join(f"t{unit}" for unit in range(WORD_UNITS))),
         *extra,
         ".ic v(xring.n1)=0",
         ".end",
@@ -105,20 +120,33 @@ def band_settle(old, new):
     return max(CLOSE_SETTLE, OPEN_SETTLE * (1 << (opened.bit_length() - 1)))
 
 
-class Bench:
-    """One ring transient that is stepped through bands and codes as it runs."""
+def word_changes(vdd, old, new):
+    """alter lines that take the tracking line sources (vt*) from word old to word new."""
+    for word in (old, new):
+        if isinstance(word, bool) or not isinstance(word, (int, np.integer)) or not 0 <= word <= WORD_UNITS:
+            raise BlockError(f"tracking word {word!r} is not a count of 0 to {WORD_UNITS} units")
+    return [f"alter vt{unit} dc = {loop.level(unit < new, vdd)}" for unit in range(WORD_UNITS)
+            if (unit < old) != (unit < new)]
 
-    def __init__(self, session, vdd, band, code):
+
+class Bench:
+    """One ring transient that is stepped through bands, codes and tracking words as it runs."""
+
+    def __init__(self, session, vdd, band, code, word=None):
         self.session = session
         self.vdd = vdd
         self.band = band
         self.code = code
+        self.word = WORD_MIDDLE if word is None else word
 
-    def set(self, band, code):
+    def set(self, band, code, word=None):
+        """Band, code and word change in one alter block, so on the same edge; word None keeps it."""
+        word = self.word if word is None else word
         lines = loop.source_changes(self.vdd, (self.band, self.code), (band, code))
+        lines += word_changes(self.vdd, self.word, word)
         if lines:
             self.session.command(*lines)
-        self.band, self.code = band, code
+        self.band, self.code, self.word = band, code, word
 
     def edges(self):
         wave = self.session.vectors(["v(clk_out)"])
@@ -155,6 +183,46 @@ def walk(bench, bands, code, span=LOCAL_SPAN):
         found[band] = bench.fitted(band, code, settle, span)
         left.remove(band)
     return found
+
+
+def word_walk(bench, settle):
+    """Frequency at every tracking word in the bench's band and at its code, and the word back at its middle.
+
+    The word goes from its middle down to 0 and then from the middle up to every
+    unit set. Each window follows its move after WORD_SETTLE, the first one after
+    settle. The caller waits WORD_JUMP before its next window. Returns Hz by word.
+    """
+    session = bench.session
+    order = list(range(WORD_MIDDLE, -1, -1)) + list(range(WORD_MIDDLE + 1, WORD_UNITS + 1))
+    windows = {}
+    for word in order:
+        wait = max(settle, WORD_SETTLE) if not windows else WORD_JUMP if abs(word - bench.word) > 1 else WORD_SETTLE
+        bench.set(bench.band, bench.code, word)
+        start = session.now() + wait
+        session.run_to(start + WORD_SPAN)
+        windows[word] = start
+    bench.set(bench.band, bench.code, WORD_MIDDLE)
+    edges = bench.edges()
+    masks = [(edges >= start) & (edges < start + WORD_SPAN) for start in windows.values()]
+    lines = measure.pattern_lines(edges, masks, PATTERN)
+    return {word: 1 / period for word, (period, _) in zip(windows, lines)}
+
+
+def unit_shares(frequencies):
+    """Each unit's share of the period, 1/Hz: the period with units 0 to k set less that with units 0 to k - 1.
+
+    frequencies holds Hz by word for every word from 0 to WORD_UNITS. A set unit
+    slows the ring, so every share must be positive.
+    """
+    words = range(WORD_UNITS + 1)
+    if sorted(frequencies) != list(words):
+        raise BlockError(f"the word walk gave words {sorted(frequencies)}, not 0 to {WORD_UNITS}")
+    period = np.array([1 / frequencies[word] if frequencies[word] > 0 else np.nan for word in words], dtype=float)
+    shares = np.diff(period)
+    if not (np.all(np.isfinite(shares)) and np.all(shares > 0)):
+        raise BlockError("a tracking unit does not slow the ring: shares "
+                         + " ".join(f"{share * 1e15:.1f}" for share in shares) + " fs")
+    return shares
 
 
 # BANK FIT
@@ -245,6 +313,8 @@ class Table:
     lock_frequency: float = float("nan")
     code_delay: float = float("nan")               # equivalent delay of a code change, s
     code_delays: tuple = ()                        # of the rising and the falling step about the lock code, s
+    words: dict = field(default_factory=dict)      # word: Hz in the lock band at the lock code
+    units: np.ndarray = None                       # share of the period of each tracking unit, 1/Hz
     simulated: float = 0.0
 
 
@@ -400,6 +470,12 @@ def band_table(setting, folder, temperature, fit, band, code, target, reach, cor
 
         table.local_code = table.lock_code
         table.local = walk(bench, reach.span(), table.local_code)
+
+        # TRACKING UNITS
+        settle = band_settle(bench.band, table.lock_band) if bench.band != table.lock_band else 0.0
+        bench.set(table.lock_band, table.lock_code)
+        table.words = word_walk(bench, settle)
+        table.units = unit_shares(table.words)
         table.simulated = session.now()
     return table
 

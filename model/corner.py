@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import blocks, hops, loop, measure
+from . import blocks, measure
 from .blocks import BlockError, Table
 from .session import Session
 
@@ -26,7 +26,6 @@ class LockPoint:
 class Corner:
     table: Table
     kicks: blocks.Kicks
-    hops: hops.Hops
     simulated: float
 
 
@@ -37,11 +36,11 @@ def deck(setting, temperature, band, code, times, charges):
 
 
 def run(setting, folder, temperature, fit, band, code, target, reach, share, lock):
-    """The corner's ring transient: lock point, kicks, hops and the bands about the lock band.
+    """The corner's ring transient: lock point, kicks, tracking units and the bands about the lock band.
 
     share and lock are Futures that this run settles: the fine range in the lock
     band against the fit's, as soon as it is measured, and the LockPoint with the
-    kicks, for the noise runs, before the hops.
+    kicks, for the noise runs, before the tracking units.
     """
     try:
         return corner_run(setting, folder, temperature, fit, band, code, target, reach, share, lock)
@@ -99,12 +98,10 @@ def corner_run(setting, folder, temperature, fit, band, code, target, reach, sha
         kicks = blocks.kicks_from(wave, times, charges, FIT_FROM)
         lock.set_result(LockPoint(band, table.lock_code, kicks))
 
-        # HOPS AND LOCAL BANDS
-        bands = reach.span()
-        chain, checks = hops.plan(band, reach.span(loop.RATIO))
-        hop_run, found = hops.run_hops(bench, chain, checks, table.lock_code)
+        # TRACKING UNITS AND LOCAL BANDS
+        table.words = blocks.word_walk(bench, blocks.WORD_SETTLE)
+        table.units = blocks.unit_shares(table.words)
         table.local_code = table.lock_code
-        table.local = {band: found[band] for band in sorted(found)}
-        table.local.update(blocks.walk(bench, [band for band in bands if band not in found], table.lock_code))
+        table.local = blocks.walk(bench, reach.span(), table.lock_code)
         table.simulated = session.now()
-    return Corner(table, kicks, hop_run, table.simulated)
+    return Corner(table, kicks, table.simulated)

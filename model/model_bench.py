@@ -15,8 +15,9 @@ from .session import LEDGER, SessionError
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SIMULATORS = 3
-# The hops come after every other run of the bench, when a fault's run at
+# The moves come after every other run of the bench, when a fault's run at
 # ff_cold is often the only job left on the machine, so they spread wider.
+# MODEL_HOP_SIMULATORS sets fewer on a shared machine.
 HOP_SIMULATORS = 6
 TARGET = loop.RATIO / loop.REF_PERIOD
 JITTER_BAND = (10e3, 50e6)
@@ -86,7 +87,7 @@ def measure_blocks(setting, folder):
         currents = blocks.currents(ring.result(), dac.result())
         decision = decision.result()
     simulated = chain.simulated + home.simulated + sum(table.simulated for t, table in tables.items() if t != corner)
-    return tables, decision, home.kicks, currents, home.hops, simulated
+    return tables, decision, home.kicks, currents, simulated
 
 
 def band_tables(tables, corner):
@@ -109,15 +110,27 @@ def band_tables(tables, corner):
     return ring, rows
 
 
-def hop_figures(hop_run):
-    """Print the measured lag of each band change, the fit in units released and grounded, and its check."""
-    for (old, new), lag in hop_run.lags.items():
-        figure(f"hop_lag_ps_{old}_{new}", lag * 1e12, 1)
-    figure("hop_lag_ps_per_released_unit", hop_run.per_released * 1e12, 2)
-    figure("hop_lag_ps_per_grounded_unit", hop_run.per_grounded * 1e12, 2)
-    for (old, new), misfit in hop_run.misfit.items():
-        figure(f"hop_lag_fit_ps_{old}_{new}", hop_run.predict(old, new) * 1e12, 1)
-        figure(f"hop_lag_misfit_ps_{old}_{new}", misfit * 1e12, 1)
+def unit_figures(tables):
+    """Print each temperature's tracking units as shares of the period and as steps in codes at the lock point."""
+    for t, table in sorted(tables.items()):
+        tag = f"{t:g}".replace("-", "m")
+        middle = table.words[blocks.WORD_MIDDLE]
+        steps = table.units * middle ** 2 / table_gain(table)
+        print(f"tracking units at {t:g} C in band {table.lock_band} at code {table.lock_code}, "
+              f"{middle / 1e6:.3f} MHz with the word at its middle, fs: "
+              + " ".join(f"{share * 1e15:.1f}" for share in table.units))
+        figure(f"unit_share_fs_min_{tag}", table.units.min() * 1e15, 2)
+        figure(f"unit_share_fs_max_{tag}", table.units.max() * 1e15, 2)
+        figure(f"unit_step_codes_min_{tag}", steps.min(), 2)
+        figure(f"unit_step_codes_max_{tag}", steps.max(), 2)
+
+
+def table_gain(table):
+    """The DAC's Hz a code at a table's lock point: measured at the corner, from the rows elsewhere."""
+    if math.isfinite(table.gain):
+        return table.gain
+    rows = blocks.table_rows(table)
+    return float((rows[1][table.lock_band] - rows[0][table.lock_band]) / oscillator.CODE_MAX)
 
 
 # NOISE
@@ -266,8 +279,15 @@ def model_runs(ring, parameters, temperature):
     return found
 
 
-def hop_measurer(setting, folder):
-    """measure(jobs) for ramps.run_rounds: each temperature's hops in ring transients of their own, HOP_SIMULATORS at once."""
+def hop_simulators():
+    value = os.environ.get("MODEL_HOP_SIMULATORS", str(HOP_SIMULATORS))
+    if not value.isdigit() or not 1 <= int(value) <= HOP_SIMULATORS:
+        raise blocks.BlockError(f"MODEL_HOP_SIMULATORS = {value!r} is not a count from 1 to {HOP_SIMULATORS}")
+    return int(value)
+
+
+def hop_measurer(setting, folder, simulators=HOP_SIMULATORS):
+    """measure(jobs) for ramps.run_rounds: each temperature's moves in ring transients of their own, simulators at once."""
     rounds = iter(range(1, 1000))
 
     def measure(jobs):
@@ -275,17 +295,17 @@ def hop_measurer(setting, folder):
         by_temperature = {}
         for (temperature, _, _), job in jobs.items():
             by_temperature.setdefault(temperature, []).append(job)
-        with ThreadPoolExecutor(HOP_SIMULATORS) as pool:
+        with ThreadPoolExecutor(simulators) as pool:
             runs = [pool.submit(hops.run_met, setting, folder, temperature, group,
                                 f"hops_{round_}_{index}_{temperature:g}".replace("-", "m"))
-                    for index, (temperature, group) in enumerate(hops.share(by_temperature, HOP_SIMULATORS))]
+                    for index, (temperature, group) in enumerate(hops.share(by_temperature, simulators))]
             found = [met for run in runs for met in run.result()]
         return {(met.temperature, met.job.old, met.job.new): met for met in found}
 
     return measure
 
 
-def ramp_figures(ring, parameters, measured_bands, measure, code_delays, fit):
+def ramp_figures(ring, parameters, measured_bands, measure, code_delays):
     """Every ramp with its hops measured as met, each printed, and the rows' figures from the calibrated ones."""
     starts = ramps.starts(ring, measured_bands, parameters.hop_margin)
     results, measured, table = ramps.run_rounds(ring, parameters, starts, measure, SEED, say=print)
@@ -304,7 +324,7 @@ def ramp_figures(ring, parameters, measured_bands, measure, code_delays, fit):
             if not event.in_ramp:
                 continue
             if event.measured:
-                print("  " + ramps.describe(ramps.hop_figures(event, ring, table, code_delays, fit)))
+                print("  " + ramps.describe(ramps.hop_figures(event, ring, table, code_delays)))
             else:
                 print(f"  hop {event.old} to {event.new} at {event.temperature:.1f} C not measured after "
                       f"{ramps.ROUNDS} rounds")
@@ -325,7 +345,7 @@ def main():
     corner = float(setting["temp"])
     print("model bench: blocks measured on the schematic at this corner, loop from the linear and time-domain models")
     try:
-        tables, decision, kicks, currents, hop_run, simulated = measure_blocks(setting, folder)
+        tables, decision, kicks, currents, simulated = measure_blocks(setting, folder)
         ring, rows = band_tables(tables, corner)
     except FAILURES as error:
         sys.exit(f"model: {error}")
@@ -355,10 +375,7 @@ def main():
         print(f"decision after a {'lead' if rising else 'lag'}: {delay * 1e9:.3f} ns")
     figure("decision_ns", decision[1] * 1e9, 3)
     print(f"latency_cycles = {decision[2]}")
-    print(f"hop lags at band {home.lock_band} and code {hop_run.code}, from the edges {hops.SETTLED * 1e9:.0f} to "
-          f"{hops.HOP_HOLD * 1e9:.0f} ns after each change against an instant step; the fit leaves out "
-          + ", ".join(f"{old} to {new}" for old, new in hop_run.checks))
-    hop_figures(hop_run)
+    unit_figures(tables)
 
     # NOISE
     print("phase noise and jitter below are estimates from impulse sensitivity and .noise at bias points of the cycle")
@@ -378,8 +395,7 @@ def main():
     # LINEAR LOOP AND TRACKING RUN
     settling = min(max(home.code_delay + loop.LOGIC_TO_DAC, 0.0), loop.REF_PERIOD / 2)
     parameters = loop_model.Parameters(ratio=loop.RATIO, kdco=float(home.gain), settling=settling,
-                                       ring_sigma=min(sigma_walk, loop.REF_PERIOD / 10), seed=SEED,
-                                       hop_lag=(hop_run.per_released, hop_run.per_grounded))
+                                       ring_sigma=min(sigma_walk, loop.REF_PERIOD / 10), seed=SEED)
     centre = home.lock_code + (TARGET - home.lock_frequency) / home.gain
     print(f"tracking run: {GAIN_CYCLES - GAIN_WARMUP} cycles in tracking gear after {GAIN_WARMUP}, seed {SEED}, "
           f"with the linear loop's noise (ring, DAC, bias, reference), centre at code {centre:.2f}")
@@ -421,7 +437,7 @@ def main():
         print(f"cold start: {time.process_time() - used:.0f} s CPU")
         used = time.process_time()
         runs |= ramp_figures(ring, parameters, {t: sorted(table.local) for t, table in tables.items()},
-                             hop_measurer(setting, folder), home.code_delays, hop_run.predict)
+                             hop_measurer(setting, folder, hop_simulators()), home.code_delays)
     except FAILURES + (ramps.RampError, hops.HopError) as error:
         sys.exit(f"model: {error}")
     print(f"ramps: {time.process_time() - used:.0f} s CPU in this process")

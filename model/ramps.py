@@ -111,8 +111,8 @@ def run_ramp(ring, parameters, start, table, seed):
 def run_rounds(ring, parameters, ramps, measure, seed=1, say=print):
     """Ramps with the hops that they make measured as met.
 
-    The first round runs every ramp with the table's band steps and the fit of the hop
-    lag. measure(jobs), with jobs by (temperature, old band, new band), returns the
+    The first round runs every ramp on the band tables alone, its hops without a lag.
+    measure(jobs), with jobs by (temperature, old band, new band), returns the
     Met of each, and every ramp that made a hop without measured figures runs again
     with them, up to ROUNDS rounds of measurement. Returns the last result of each
     ramp, the measured hops by key, and the HopTable.
@@ -152,10 +152,9 @@ class HopFigures:
     error: float              # predicted less measured step, codes
     disturbance: float        # s, measured lag of band and code changed on one edge
     skew: float               # s, the part of it that the code's settling gives, estimated
-    fit: float                # s, the fit in units released and grounded at the corner with the code held
 
 
-def hop_figures(event, ring, table, code_delays, fit):
+def hop_figures(event, ring, table, code_delays):
     """Figures of one measured hop; code_delays is the code's (rise, fall) equivalent delay.
 
     The band acts at once and the code after its delay, so for that delay the ring runs
@@ -171,7 +170,7 @@ def hop_figures(event, ring, table, code_delays, fit):
     gain = ring.code_gain(event.new, event.temperature)
     frequency = ring.frequency(event.old, event.code_before, event.temperature)
     skew = direction * delay * gain * event.step / frequency
-    return HopFigures(event, taken, event.step, event.predicted - event.step, event.lag, skew, fit(event.old, event.new))
+    return HopFigures(event, taken, event.step, event.predicted - event.step, event.lag, skew)
 
 
 def describe(figures):
@@ -182,8 +181,7 @@ def describe(figures):
             f"{event.code_before} to {event.code_after}: disturbance {figures.disturbance * 1e12:.1f} ps "
             f"(skew {figures.skew * 1e12:.1f} ps of it, estimated, and the rest "
             f"{(figures.disturbance - figures.skew) * 1e12:.1f} ps), step predicted {event.predicted:.2f}, "
-            f"measured {figures.step:.2f}, re-centring error {figures.error:+.2f} codes; "
-            f"fit in units released and grounded {figures.fit * 1e12:.1f} ps")
+            f"measured {figures.step:.2f}, re-centring error {figures.error:+.2f} codes")
 
 
 def describe_met(key, met, step):

@@ -127,11 +127,26 @@ def test_every_ring_instance_has_every_port(name):
         assert len(nets) == len(ports("dco_ring")), f"{name}: {instance} has {len(nets)} nets for {len(ports('dco_ring'))} ports"
 
 
-@pytest.mark.parametrize("name", ["ring deck", "preset deck", "ring noise deck"])
+@pytest.mark.parametrize("name", ["preset deck", "ring noise deck"])
 def test_fixed_decks_hold_the_word_at_its_middle(name):
     nets = dict(zip(ports("dco_ring"), next(iter(instances(RING_DECKS[name](), "dco_ring").values()))))
     word = [nets[f"t{unit}"] for unit in range(loop.TRACK_UNITS)]
     assert word == ["vdda"] * loop.TRACK_MIDDLE + ["0"] * (loop.TRACK_UNITS - loop.TRACK_MIDDLE)
+
+
+@pytest.mark.parametrize("word", [0, 5, 16])
+def test_the_ring_deck_drives_each_tracking_line_through_1_kohm(word):
+    text = blocks.ring_deck(SETTING, 27.0, 0, 128, word=word)
+    nets = dict(zip(ports("dco_ring"), next(iter(instances(text, "dco_ring").values()))))
+    assert [nets[f"t{unit}"] for unit in range(loop.TRACK_UNITS)] == [f"t{unit}" for unit in range(loop.TRACK_UNITS)]
+    vdd = float(SETTING["vdd"])
+    for unit in range(loop.TRACK_UNITS):
+        assert f"vt{unit} t{unit}_source 0 dc {vdd if unit < word else 0.0}" in text
+        assert f"rt{unit} t{unit}_source t{unit} 1k" in text
+    assert blocks.word_changes(vdd, word, 8) == [f"alter vt{unit} dc = {vdd if unit < 8 else 0.0}"
+                                                 for unit in range(min(word, 8), max(word, 8))]
+    with pytest.raises(blocks.BlockError):
+        blocks.word_changes(vdd, word, 17)
 
 
 def test_tracking_ports_reach_the_ring_through_the_core():

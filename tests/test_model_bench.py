@@ -472,17 +472,85 @@ def test_no_figure_without_lock_or_without_the_model(monkeypatch, capsys):
     assert "no cold_start" in capsys.readouterr().err
 
 
-def test_hop_figures_give_each_lag_the_fit_and_its_check(capsys):
-    lags = {(29, 28): 18e-12, (28, 29): -1e-12, (29, 24): 90e-12, (24, 23): 90e-12, (23, 24): 80e-12}
-    found = hops.Hops(lags, [(29, 24)])
-    model_bench.hop_figures(found)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["hop_lag_ps_29_28"] == "18.0" and printed["hop_lag_ps_28_29"] == "-1.0"
-    assert float(printed["hop_lag_ps_per_released_unit"]) == pytest.approx(found.per_released * 1e12, abs=0.005)
-    assert float(printed["hop_lag_ps_per_grounded_unit"]) == pytest.approx(found.per_grounded * 1e12, abs=0.005)
-    fitted = 5 * found.per_released * 1e12
-    assert float(printed["hop_lag_fit_ps_29_24"]) == pytest.approx(fitted, abs=0.05)
-    assert float(printed["hop_lag_misfit_ps_29_24"]) == pytest.approx(90 - fitted, abs=0.05)
+# TRACKING UNITS
+SHARES = 1e-12 * (0.020 + 0.001 * np.arange(16))      # unequal, so a swapped or shifted unit shows
+
+
+class WordRing:
+    """A bench and its session on a ring whose period is 1 ns plus the shares of its set units, with a divider pattern."""
+
+    def __init__(self, word=8):
+        self.session = self
+        self.band, self.code, self.word = 20, 120, word
+        self.time = 100e-9
+        self.changes = [(0.0, word)]
+
+    @staticmethod
+    def period(word):
+        return 1e-9 + SHARES[:word].sum()
+
+    def now(self):
+        return self.time
+
+    def run_to(self, stop):
+        self.time = stop
+
+    def set(self, band, code, word):
+        assert (band, code) == (self.band, self.code)
+        if word != self.word:
+            self.changes.append((self.time, word))
+        self.word = word
+
+    def edges(self):
+        found, t = [], 0.0
+        for (at, word), (until, _) in zip(self.changes, self.changes[1:] + [(self.time, None)]):
+            while t < until:
+                found.append(t)
+                t += self.period(word)
+        edges = np.array(found)
+        return edges + 0.8e-12 * np.sin(2 * np.pi * np.arange(edges.size) / blocks.PATTERN)
+
+
+def test_word_walk_gives_each_unit_share():
+    ring = WordRing()
+    found = blocks.word_walk(ring, 12e-9)
+    assert sorted(found) == list(range(17)) and ring.word == blocks.WORD_MIDDLE
+    assert found == {word: pytest.approx(1 / WordRing.period(word), rel=2e-7) for word in range(17)}
+    assert blocks.unit_shares(found) == pytest.approx(SHARES, abs=0.05e-15)
+    # Down from the middle first, then up, each window a settle after its move
+    assert [word for _, word in ring.changes] == [8, 7, 6, 5, 4, 3, 2, 1, 0, 9, 10, 11, 12, 13, 14, 15, 16, 8]
+    assert ring.changes[1][0] == pytest.approx(100e-9 + 12e-9 + blocks.WORD_SPAN)
+    spans = np.diff([at for at, _ in ring.changes[1:]])
+    assert spans[0] == pytest.approx(blocks.WORD_SETTLE + blocks.WORD_SPAN)
+    assert spans[8] == pytest.approx(blocks.WORD_JUMP + blocks.WORD_SPAN)
+
+
+@pytest.mark.parametrize("change", ["missing", "swapped", "nan", "zero"])
+def test_unit_shares_refuse_a_missing_or_garbled_walk(change):
+    found = {word: 1 / WordRing.period(word) for word in range(17)}
+    if change == "missing":
+        del found[16]
+    elif change == "swapped":
+        found[3], found[4] = found[4], found[3]
+    elif change == "nan":
+        found[5] = math.nan
+    else:
+        found[0] = 0.0
+    with pytest.raises(blocks.BlockError):
+        blocks.unit_shares(found)
+
+
+def test_unit_figures_give_shares_and_steps(capsys):
+    table = blocks.Table(27.0, lock_band=20, lock_code=120, gain=0.5e6)
+    table.words = {word: 1 / WordRing.period(word) for word in range(17)}
+    table.units = blocks.unit_shares(table.words)
+    model_bench.unit_figures({27.0: table})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["unit_share_fs_min_27"]) == pytest.approx(20.0, abs=0.01)
+    assert float(printed["unit_share_fs_max_27"]) == pytest.approx(35.0, abs=0.01)
+    # 20 fs of a 1.028 ns period moves 1 GHz by about 18.9 MHz, 37.8 codes of 0.5 MHz
+    middle = 1 / WordRing.period(8)
+    assert float(printed["unit_step_codes_min_27"]) == pytest.approx(20e-15 * middle ** 2 / 0.5e6, abs=0.01)
 
 
 def fake_ramp(ring, parameters, start, stop, rate, seed, lock_point=None, hops=None):
@@ -497,8 +565,7 @@ def test_ramp_figures_print_every_ramp_and_take_the_worst_calibrated(monkeypatch
     monkeypatch.setattr(loop_model, "ramp", fake_ramp)
     measure = lambda jobs: pytest.fail("every hop was measured")
     bands = {-40.0: range(64), 125.0: range(64)}
-    found = model_bench.ramp_figures(ring(), loop_model.Parameters(), bands, measure, (0.9e-9, 0.6e-9),
-                                     lambda old, new: 50e-12)
+    found = model_bench.ramp_figures(ring(), loop_model.Parameters(), bands, measure, (0.9e-9, 0.6e-9))
     assert found == {"ramp_up_slips": 0, "ramp_up_peak_ps": 105.0, "ramp_up_hops": 3, "ramp_up_unlocked_cycles": 0,
                      "ramp_down_slips": 0, "ramp_down_peak_ps": 100.0, "ramp_down_hops": 3,
                      "ramp_down_unlocked_cycles": 0}

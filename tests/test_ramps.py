@@ -110,20 +110,19 @@ def test_hops_left_unmeasured_give_no_row_figure():
 # FIGURES
 def test_skew_and_recentring_error_of_a_hop():
     ring = linear_ring()
-    fit = lambda old, new: 99e-12
     down = lm.HopEvent(5, 27.0, 16, 15, 240, 205, 34.5, True, 20e-12, 36.0, True)
-    figures = ramps.hop_figures(down, ring, lm.HopTable.empty(TEMPERATURES), (0.9e-9, 0.6e-9), fit)
+    figures = ramps.hop_figures(down, ring, lm.HopTable.empty(TEMPERATURES), (0.9e-9, 0.6e-9))
     # For 0.6 ns the ring runs at band 15 and code 240, 36 codes fast
     assert figures.skew == pytest.approx(-0.6e-9 * GAIN * 36 / 1.0848e9, rel=1e-9)
-    assert figures.error == pytest.approx(-1.5) and figures.disturbance == 20e-12 and figures.fit == 99e-12
+    assert figures.error == pytest.approx(-1.5) and figures.disturbance == 20e-12
     assert figures.temperatures == (27.0,)
     up = lm.HopEvent(5, 76.0, 15, 16, 15, 50, 36.5, True, 20e-12, 36.0, True)
-    figures = ramps.hop_figures(up, ring, lm.HopTable.empty(TEMPERATURES), (0.9e-9, 0.6e-9), fit)
+    figures = ramps.hop_figures(up, ring, lm.HopTable.empty(TEMPERATURES), (0.9e-9, 0.6e-9))
     assert figures.skew == pytest.approx(0.9e-9 * GAIN * 36 / ring.frequency(15, 15, 76.0), rel=1e-9)
     assert figures.error == pytest.approx(0.5) and figures.temperatures == (27.0, 125.0)
     assert "27 and 125 C interpolated" in ramps.describe(figures)
     with pytest.raises(ramps.RampError):
-        ramps.hop_figures(event(27.0), ring, lm.HopTable.empty(TEMPERATURES), (0.9e-9, 0.6e-9), fit)
+        ramps.hop_figures(event(27.0), ring, lm.HopTable.empty(TEMPERATURES), (0.9e-9, 0.6e-9))
 
 
 def outcome(peak, slips=0, hops=1, lock_cycle=1500, measured=True):
