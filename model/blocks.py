@@ -40,13 +40,15 @@ OPEN_SETTLE = 3.6e-9          # a unit of the widest bit opened
 
 # TRACKING WORD
 # A unit's plate rests at vr whether the unit is set or clear, so a move
-# settles in about 0.4 ns. The walk fits one divider pattern to all its
-# windows, which lets each window be shorter than a divider period.
+# settles in about 0.4 ns. Each window of the walk is the mean period over
+# exactly one divider pattern, which takes the pattern out. At ff_cold the
+# pattern moves single periods by about 1 ps, and lines of 8 edges fitted with
+# one pattern for the whole walk left up to 0.6 ps of scatter in the shares.
 WORD_UNITS = loop.TRACK_UNITS
 WORD_MIDDLE = loop.TRACK_MIDDLE
 WORD_SETTLE = 4e-9
 WORD_JUMP = 12e-9             # eight units or more moved at once
-WORD_SPAN = 8e-9
+WORD_SPAN = 12e-9             # holds PATTERN + 1 edges down to 0.9 GHz
 
 # IMPULSE SENSITIVITY
 KICK_CHARGE = 12e-15          # half and double agree; at 24 fC one kick at ss_hot made n1 cross twice
@@ -203,9 +205,21 @@ def word_walk(bench, settle):
         windows[word] = start
     bench.set(bench.band, bench.code, WORD_MIDDLE)
     edges = bench.edges()
-    masks = [(edges >= start) & (edges < start + WORD_SPAN) for start in windows.values()]
-    lines = measure.pattern_lines(edges, masks, PATTERN)
-    return {word: 1 / period for word, (period, _) in zip(windows, lines)}
+    return {word: 1 / pattern_period(edges, start, start + WORD_SPAN) for word, start in windows.items()}
+
+
+def pattern_period(edges, start, stop):
+    """Mean period over the first PATTERN periods from start, which must end before stop."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
+        raise BlockError("edge times must be finite and increasing")
+    first = int(np.searchsorted(edges, start))
+    if first + PATTERN >= edges.size or edges[first + PATTERN] >= stop:
+        raise BlockError(f"fewer than {PATTERN + 1} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    gaps = np.diff(edges[first:first + PATTERN + 1])
+    if np.any(gaps < 0.6 * np.median(gaps)) or np.any(gaps > 1.5 * np.median(gaps)):
+        raise BlockError(f"an edge is missing or doubled between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float((edges[first + PATTERN] - edges[first]) / PATTERN)
 
 
 def unit_shares(frequencies):

@@ -117,10 +117,10 @@ def unit_figures(tables):
         middle = table.words[blocks.WORD_MIDDLE]
         steps = table.units * middle ** 2 / table_gain(table)
         print(f"tracking units at {t:g} C in band {table.lock_band} at code {table.lock_code}, "
-              f"{middle / 1e6:.3f} MHz with the word at its middle, fs: "
-              + " ".join(f"{share * 1e15:.1f}" for share in table.units))
-        figure(f"unit_share_fs_min_{tag}", table.units.min() * 1e15, 2)
-        figure(f"unit_share_fs_max_{tag}", table.units.max() * 1e15, 2)
+              f"{middle / 1e6:.3f} MHz with the word at its middle, ps: "
+              + " ".join(f"{share * 1e12:.3f}" for share in table.units))
+        figure(f"unit_share_ps_min_{tag}", table.units.min() * 1e12, 3)
+        figure(f"unit_share_ps_max_{tag}", table.units.max() * 1e12, 3)
         figure(f"unit_step_codes_min_{tag}", steps.min(), 2)
         figure(f"unit_step_codes_max_{tag}", steps.max(), 2)
 
@@ -292,15 +292,16 @@ def hop_measurer(setting, folder, simulators=HOP_SIMULATORS):
 
     def measure(jobs):
         round_ = next(rounds)
-        by_temperature = {}
-        for (temperature, _, _), job in jobs.items():
-            by_temperature.setdefault(temperature, []).append(job)
+        by_temperature, keys = {}, {}
+        for key, job in jobs.items():
+            by_temperature.setdefault(key[0], []).append(job)
+            keys[key[0], job] = key
         with ThreadPoolExecutor(simulators) as pool:
             runs = [pool.submit(hops.run_met, setting, folder, temperature, group,
                                 f"hops_{round_}_{index}_{temperature:g}".replace("-", "m"))
                     for index, (temperature, group) in enumerate(hops.share(by_temperature, simulators))]
             found = [met for run in runs for met in run.result()]
-        return {(met.temperature, met.job.old, met.job.new): met for met in found}
+        return {keys[met.temperature, met.job]: met for met in found}
 
     return measure
 
@@ -308,25 +309,26 @@ def hop_measurer(setting, folder, simulators=HOP_SIMULATORS):
 def ramp_figures(ring, parameters, measured_bands, measure, code_delays):
     """Every ramp with its hops measured as met, each printed, and the rows' figures from the calibrated ones."""
     starts = ramps.starts(ring, measured_bands, parameters.hop_margin)
-    results, measured, table = ramps.run_rounds(ring, parameters, starts, measure, SEED, say=print)
-    for key, met in sorted(measured.items()):
-        print(ramps.describe_met(key, met, table.steps[key[1], key[2], list(table.temperatures).index(key[0])]))
+    results, rings, measured = ramps.run_rounds(ring, parameters, starts, measure, SEED, say=print)
+    for key, met in sorted(measured.met.items()):
+        print(ramps.describe_met(key, met, ring))
     for start in starts:
         result = results[start]
         if result.lock_cycle is None or not math.isfinite(result.peak_ps):
             print(f"ramp {start.label()}: never locked (cal_fail {int(result.cal_fail)})")
             continue
-        learnt = (f"step {result.step:.2f} codes learnt at {result.boundary} to {result.boundary + 1}"
+        learnt = (f"step {result.step:.2f} codes learnt at boundary {result.boundary}"
                   if result.boundary >= 0 else f"step {result.step:.2f} codes")
         print(f"ramp {start.label()}: lock band {result.band}, code {result.code}, {learnt}, {result.slips} slips, "
               f"peak {result.peak_ps:.1f} ps, {result.hops} hops")
-        for event in result.events:
-            if not event.in_ramp:
+        for event, band in ramps.moves(result):
+            if not (event.in_ramp and ramps.drift(event)):
                 continue
             if event.measured:
-                print("  " + ramps.describe(ramps.hop_figures(event, ring, table, code_delays)))
+                figures = ramps.hop_figures(event, band, rings[start], start.ratio / loop.REF_PERIOD, code_delays)
+                print("  " + ramps.describe(figures))
             else:
-                print(f"  hop {event.old} to {event.new} at {event.temperature:.1f} C not measured after "
+                print(f"  {ramps.describe_move(event, band)} at {event.temperature:.1f} C not measured after "
                       f"{ramps.ROUNDS} rounds")
         if start.point == ramps.CALIBRATED:
             figure(f"ramp_{start.direction}_peak_ps_ratio_{start.ratio}", result.peak_ps, 1)
@@ -334,7 +336,7 @@ def ramp_figures(ring, parameters, measured_bands, measure, code_delays):
     for direction, *_ in ramps.DIRECTIONS:
         if f"ramp_{direction}_peak_ps" not in found:
             say(f"ramp_{direction} figures not given: a ramp from the calibrated lock point did not lock "
-                f"or made a hop that was not measured")
+                f"or made a move that was not measured")
     return found
 
 

@@ -515,14 +515,25 @@ def test_word_walk_gives_each_unit_share():
     ring = WordRing()
     found = blocks.word_walk(ring, 12e-9)
     assert sorted(found) == list(range(17)) and ring.word == blocks.WORD_MIDDLE
-    assert found == {word: pytest.approx(1 / WordRing.period(word), rel=2e-7) for word in range(17)}
-    assert blocks.unit_shares(found) == pytest.approx(SHARES, abs=0.05e-15)
+    assert found == {word: pytest.approx(1 / WordRing.period(word), rel=1e-9) for word in range(17)}
+    assert blocks.unit_shares(found) == pytest.approx(SHARES, abs=1e-18)
     # Down from the middle first, then up, each window a settle after its move
     assert [word for _, word in ring.changes] == [8, 7, 6, 5, 4, 3, 2, 1, 0, 9, 10, 11, 12, 13, 14, 15, 16, 8]
     assert ring.changes[1][0] == pytest.approx(100e-9 + 12e-9 + blocks.WORD_SPAN)
     spans = np.diff([at for at, _ in ring.changes[1:]])
     assert spans[0] == pytest.approx(blocks.WORD_SETTLE + blocks.WORD_SPAN)
     assert spans[8] == pytest.approx(blocks.WORD_JUMP + blocks.WORD_SPAN)
+
+
+def test_pattern_period_takes_the_divider_pattern_out_and_refuses_a_short_or_broken_window():
+    edges = WordRing().edges()
+    assert blocks.pattern_period(edges, 30e-9, 42e-9) == pytest.approx(1e-9 + SHARES[:8].sum(), rel=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.pattern_period(edges, 30e-9, 39e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.pattern_period(np.delete(edges, 35), 30e-9, 42e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.pattern_period(edges[::-1], 30e-9, 42e-9)
 
 
 @pytest.mark.parametrize("change", ["missing", "swapped", "nan", "zero"])
@@ -546,8 +557,8 @@ def test_unit_figures_give_shares_and_steps(capsys):
     table.units = blocks.unit_shares(table.words)
     model_bench.unit_figures({27.0: table})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["unit_share_fs_min_27"]) == pytest.approx(20.0, abs=0.01)
-    assert float(printed["unit_share_fs_max_27"]) == pytest.approx(35.0, abs=0.01)
+    assert float(printed["unit_share_ps_min_27"]) == pytest.approx(0.020, abs=0.0005)
+    assert float(printed["unit_share_ps_max_27"]) == pytest.approx(0.035, abs=0.0005)
     # 20 fs of a 1.028 ns period moves 1 GHz by about 18.9 MHz, 37.8 codes of 0.5 MHz
     middle = 1 / WordRing.period(8)
     assert float(printed["unit_step_codes_min_27"]) == pytest.approx(20e-15 * middle ** 2 / 0.5e6, abs=0.01)

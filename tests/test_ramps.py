@@ -61,12 +61,94 @@ def event(temperature, old=16, new=15, before=240, after=205, measured=False):
 
 def test_needed_hops_take_the_nearest_or_both_temperatures():
     temperatures = np.array(TEMPERATURES)
-    results = {"a": SimpleNamespace(events=[event(76.0), event(28.0, before=241, after=207), event(29.0, before=239)]),
-               "b": SimpleNamespace(events=[event(100.0, 15, 14, 239, 204, measured=True), event(-40.0, 15, 16, 15, 50)])}
+    results = {"a": SimpleNamespace(band=16, events=[event(76.0), event(28.0, before=241, after=207),
+                                                     event(29.0, before=239)]),
+               "b": SimpleNamespace(band=15, events=[event(100.0, 15, 14, 239, 204, measured=True),
+                                                     event(-40.0, 15, 16, 15, 50)])}
     jobs = ramps.needed(results, temperatures, {})
-    assert jobs == {(27.0, 16, 15): hops.Job(16, 15, 240, 205), (125.0, 16, 15): hops.Job(16, 15, 240, 205),
-                    (-40.0, 15, 16): hops.Job(15, 16, 15, 50)}
-    assert set(ramps.needed(results, temperatures, {(27.0, 16, 15): None})) == {(125.0, 16, 15), (-40.0, 15, 16)}
+    band = hops.BAND
+    assert jobs == {(27.0, band, 16, 15): hops.Job(16, 15, 240, 205), (125.0, band, 16, 15): hops.Job(16, 15, 240, 205),
+                    (-40.0, band, 15, 16): hops.Job(15, 16, 15, 50)}
+    assert set(ramps.needed(results, temperatures, {(27.0, band, 16, 15): None})) == {(125.0, band, 16, 15),
+                                                                                     (-40.0, band, 15, 16)}
+
+
+def word_event(temperature, unit, before, after, measured=False, kind="word hop"):
+    """A word move setting unit when the code rises and clearing it when the code falls."""
+    units = (unit, unit + 1) if after > before else (unit + 1, unit)
+    return SimpleNamespace(kind=kind, unit=unit, temperature=temperature, old=units[0], new=units[1],
+                           code_before=before, code_after=after, measured=measured, in_ramp=True)
+
+
+def band_event(temperature, old, new, before, after):
+    return SimpleNamespace(kind="band hop", unit=-1, temperature=temperature, old=old, new=new, code_before=before,
+                           code_after=after, measured=False, in_ramp=True)
+
+
+def test_needed_word_moves_take_their_unit_direction_and_median_band_and_codes():
+    temperatures = np.array(TEMPERATURES)
+    results = {"a": SimpleNamespace(band=20, events=[word_event(26.0, 9, 30, 52), word_event(28.0, 9, 34, 55),
+                                                     word_event(27.0, 9, 230, 208)]),
+               "b": SimpleNamespace(band=30, events=[word_event(27.5, 9, 31, 53), word_event(-40.0, 7, 230, 208),
+                                                     word_event(-39.0, 7, 231, 208, kind="word set"),
+                                                     word_event(-40.0, 7, 231, 208, measured=True)]),
+               "c": SimpleNamespace(band=21, events=[word_event(27.2, 9, 29, 51)])}
+    jobs = ramps.needed(results, temperatures, {})
+    assert jobs == {(27.0, hops.WORD, 9, 1): hops.Job(20, 20, 30, 52, 9, 10),
+                    (27.0, hops.WORD, 9, -1): hops.Job(20, 20, 230, 208, 10, 9),
+                    (-40.0, hops.WORD, 7, -1): hops.Job(30, 30, 230, 208, 8, 7)}
+
+
+def test_a_band_hop_sits_at_an_end_of_the_word_and_moves_the_band_of_later_word_moves():
+    result = SimpleNamespace(band=20, events=[word_event(30.0, 15, 30, 52), band_event(40.0, 20, 21, 35, 70),
+                                              word_event(60.0, 0, 230, 208)])
+    assert [band for _, band in ramps.moves(result)] == [20, 20, 21]
+    jobs = ramps.needed({"a": result}, np.array(TEMPERATURES), {})
+    assert jobs[27.0, hops.BAND, 20, 21] == hops.Job(20, 21, 35, 70, 16, 16)
+    assert jobs[125.0, hops.WORD, 0, -1] == hops.Job(21, 21, 230, 208, 1, 0)
+    down = SimpleNamespace(band=20, events=[band_event(40.0, 20, 19, 230, 200)])
+    assert ramps.needed({"a": down}, np.array(TEMPERATURES), {})[27.0, hops.BAND, 20, 19] == hops.Job(20, 19, 230, 200, 0, 0)
+
+
+def test_share_of_a_measured_word_move_takes_out_the_code():
+    ring = linear_ring()
+    for job in (hops.Job(20, 20, 30, 52, 9, 10), hops.Job(20, 20, 230, 208, 9, 8)):
+        before = ring.frequency(20, job.code_before, 27.0)
+        code = abs(1 / ring.frequency(20, job.code_after, 27.0) - 1 / before)
+        # A unit 5 % larger than the code moved, so the frequency moves a little
+        share = 1.05 * code
+        period = 1 / ring.frequency(20, job.code_after, 27.0) + job.direction * share
+        met = hops.Met(job, 27.0, 1e-12, before, 1 / period)
+        assert ramps.unit_share(ring, met) == pytest.approx(share, rel=1e-6)
+        swapped = hops.Met(job, 27.0, 1e-12, 1 / period, before)
+        assert ramps.unit_share(ring, swapped) == pytest.approx(0.95 * code, rel=1e-6)
+        with pytest.raises(ramps.RampError):
+            ramps.unit_share(ring, hops.Met(job, 27.0, 1e-12, before, 1 / (period - 3 * job.direction * share)))
+        with pytest.raises(ramps.RampError):
+            ramps.unit_share(ring, hops.Met(job, 27.0, 1e-12, math.nan, 1 / period))
+    with pytest.raises(ramps.RampError):
+        ramps.unit_share(ring, hops.Met(hops.Job(16, 15, 240, 205), 27.0, 1e-12, 1e9, 1e9))
+
+
+def test_a_ramp_takes_the_measured_share_of_each_move_it_made():
+    units = np.full((3, 16), 20e-15)
+    events = [word_event(27.0, 9, 30, 52), word_event(76.0, 10, 30, 52), event(80.0)]
+    shares = {(27.0, hops.WORD, 9, 1): 23e-15, (27.0, hops.WORD, 10, 1): 24e-15, (125.0, hops.WORD, 10, 1): 26e-15,
+              (125.0, hops.WORD, 9, 1): 99e-15, (27.0, hops.WORD, 10, -1): 99e-15}
+    table = ramps.ramp_units(units, TEMPERATURES, events, shares)
+    expected = units.copy()
+    expected[1, 9], expected[1, 10], expected[2, 10] = 23e-15, 24e-15, 26e-15
+    assert np.array_equal(table, expected) and np.all(units == 20e-15)
+
+
+def test_unit_lags_by_temperature_unit_and_direction():
+    job_up, job_down = hops.Job(20, 20, 30, 52, 9, 10), hops.Job(20, 20, 230, 208, 9, 8)
+    measured = {(27.0, hops.WORD, 9, 1): hops.Met(job_up, 27.0, 2e-12, 1e9, 1e9),
+                (125.0, hops.WORD, 8, -1): hops.Met(job_down, 125.0, -3e-12, 1e9, 1e9),
+                (27.0, hops.BAND, 16, 15): hops.Met(hops.Job(16, 15, 240, 205), 27.0, 50e-12, 1e9, 1e9)}
+    table = ramps.unit_lags(measured, TEMPERATURES)
+    assert table.shape == (3, 16, 2) and np.count_nonzero(np.isfinite(table)) == 2
+    assert table[1, 9, 0] == 2e-12 and table[2, 8, 1] == -3e-12
 
 
 def own_measure(ring, lag, calls):
@@ -84,15 +166,15 @@ def test_rounds_measure_every_hop_that_the_ramps_make():
     ring, calls = bank(), []
     starts = [ramps.Start(10, "up", ramps.CALIBRATED), ramps.Start(10, "down", ramps.CALIBRATED)]
     parameters = lm.Parameters(ring_sigma=lm.ring_sigma(-95))
-    results, measured, table = ramps.run_rounds(ring, parameters, starts, own_measure(ring, 10e-12, calls),
-                                                say=lambda text: None)
+    results, _, measured = ramps.run_rounds(ring, parameters, starts, own_measure(ring, 10e-12, calls),
+                                         say=lambda text: None)
     assert 1 <= len(calls) <= ramps.ROUNDS
     events = [event for result in results.values() for event in result.events]
     assert len(events) >= 10 and all(event.measured and event.lag == 10e-12 for event in events)
-    for key, met in measured.items():
-        temperature, old, new = key
+    for key, met in measured.met.items():
+        temperature, _, old, new = key
         own = ring.centre(new, met.before, temperature) - met.job.code_before
-        assert table.steps[old, new, TEMPERATURES.index(temperature)] == pytest.approx(abs(own), abs=1e-6)
+        assert measured.hops.steps[old, new, TEMPERATURES.index(temperature)] == pytest.approx(abs(own), abs=1e-6)
     found = ramps.worst(results)
     assert found["ramp_up_slips"] == 0 and found["ramp_up_hops"] == results[starts[0]].hops >= 5
     assert found["ramp_down_peak_ps"] == pytest.approx(results[starts[1]].peak_ps)
@@ -101,9 +183,9 @@ def test_rounds_measure_every_hop_that_the_ramps_make():
 def test_hops_left_unmeasured_give_no_row_figure():
     ring, calls = bank(), []
     starts = [ramps.Start(10, "up", ramps.CALIBRATED), ramps.Start(10, "down", ramps.CALIBRATED)]
-    results, measured, _ = ramps.run_rounds(ring, lm.Parameters(), starts, lambda jobs: calls.append(jobs) or {},
-                                            say=lambda text: None)
-    assert len(calls) == ramps.ROUNDS and not measured
+    results, _, measured = ramps.run_rounds(ring, lm.Parameters(), starts, lambda jobs: calls.append(jobs) or {},
+                                         say=lambda text: None)
+    assert len(calls) == ramps.ROUNDS and not measured.met
     assert ramps.worst(results) == {}
 
 
@@ -111,18 +193,18 @@ def test_hops_left_unmeasured_give_no_row_figure():
 def test_skew_and_recentring_error_of_a_hop():
     ring = linear_ring()
     down = lm.HopEvent(5, 27.0, 16, 15, 240, 205, 34.5, True, 20e-12, 36.0, True)
-    figures = ramps.hop_figures(down, ring, lm.HopTable.empty(TEMPERATURES), (0.9e-9, 0.6e-9))
+    figures = ramps.hop_figures(down, 16, ring, 1e9, (0.9e-9, 0.6e-9))
     # For 0.6 ns the ring runs at band 15 and code 240, 36 codes fast
     assert figures.skew == pytest.approx(-0.6e-9 * GAIN * 36 / 1.0848e9, rel=1e-9)
     assert figures.error == pytest.approx(-1.5) and figures.disturbance == 20e-12
     assert figures.temperatures == (27.0,)
     up = lm.HopEvent(5, 76.0, 15, 16, 15, 50, 36.5, True, 20e-12, 36.0, True)
-    figures = ramps.hop_figures(up, ring, lm.HopTable.empty(TEMPERATURES), (0.9e-9, 0.6e-9))
+    figures = ramps.hop_figures(up, 15, ring, 1e9, (0.9e-9, 0.6e-9))
     assert figures.skew == pytest.approx(0.9e-9 * GAIN * 36 / ring.frequency(15, 15, 76.0), rel=1e-9)
     assert figures.error == pytest.approx(0.5) and figures.temperatures == (27.0, 125.0)
     assert "27 and 125 C interpolated" in ramps.describe(figures)
     with pytest.raises(ramps.RampError):
-        ramps.hop_figures(event(27.0), ring, lm.HopTable.empty(TEMPERATURES), (0.9e-9, 0.6e-9))
+        ramps.hop_figures(event(27.0), 16, ring, 1e9, (0.9e-9, 0.6e-9))
 
 
 def outcome(peak, slips=0, hops=1, lock_cycle=1500, measured=True):
