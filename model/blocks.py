@@ -131,6 +131,28 @@ def word_changes(vdd, old, new):
             if (unit < old) != (unit < new)]
 
 
+# KEPT TRANSIENTS
+# The corner's run and each table leave their transient running, and the moves
+# as met at their temperature continue it, which spares a start and its
+# RING_SETTLE in every round. Every kept session is closed at the bench's end.
+KEPT_STOP = 20e-6             # tran stop of a kept transient, far past its last window
+_kept, _kept_lock = [], threading.Lock()
+
+
+def keep(session):
+    with _kept_lock:
+        _kept.append(session)
+    return session
+
+
+def close_kept():
+    with _kept_lock:
+        sessions = list(_kept)
+        _kept.clear()
+    for session in sessions:
+        session.close()
+
+
 class Bench:
     """One ring transient that is stepped through bands, codes and tracking words as it runs."""
 
@@ -330,6 +352,7 @@ class Table:
     words: dict = field(default_factory=dict)      # word: Hz in the lock band at the lock code
     units: np.ndarray = None                       # share of the period of each tracking unit, 1/Hz
     simulated: float = 0.0
+    bench: object = None                           # the kept transient, for the moves as met
 
 
 def local_misfit(table, low, high):
@@ -472,25 +495,28 @@ def band_table(setting, folder, temperature, fit, band, code, target, reach, cor
     codes = gain_codes(code)
     deck.write_text(ring_deck(setting, temperature, band, codes[0], extra=[".save v(clk_out)"]))
     table = Table(temperature)
-    with Session(deck, folder, f"{name}.log") as session:
-        bench = Bench(session, vdd, band, codes[0])
-        session.start(f"tran {MAX_STEP} 4u 0 {MAX_STEP}", RING_SETTLE)
-        ends = [bench.fitted(band, codes[0], 0.0, GAIN_SPAN), bench.fitted(band, codes[1], GAIN_SETTLE, GAIN_SPAN)]
-        table.share_ratio = pair_share(codes, ends) / fit.share(band)
-        table.fit = moved_fit(fit, table.share_ratio / corner_share.result())
-        scale = ends[0] / table.fit.frequency(band, codes[0])
-        table.lock_band, table.lock_code = lock_point(table.fit.low * scale, table.fit.high * scale, target)
-        reach.found(temperature, lock_bands(table.fit.low * scale, table.fit.high * scale))
+    session = keep(Session(deck, folder, f"{name}.log"))
+    bench = Bench(session, vdd, band, codes[0])
+    session.start(f"tran {MAX_STEP} {KEPT_STOP} 0 {MAX_STEP}", RING_SETTLE)
+    ends = [bench.fitted(band, codes[0], 0.0, GAIN_SPAN), bench.fitted(band, codes[1], GAIN_SETTLE, GAIN_SPAN)]
+    table.share_ratio = pair_share(codes, ends) / fit.share(band)
+    table.fit = moved_fit(fit, table.share_ratio / corner_share.result())
+    scale = ends[0] / table.fit.frequency(band, codes[0])
+    table.lock_band, table.lock_code = lock_point(table.fit.low * scale, table.fit.high * scale, target)
+    reach.found(temperature, lock_bands(table.fit.low * scale, table.fit.high * scale))
 
-        table.local_code = table.lock_code
-        table.local = walk(bench, reach.span(), table.local_code)
+    # TRACKING UNITS
+    # The walk comes first, in this temperature's lock band, since the band walk
+    # can end far from it behind a plate of bit 5 opening.
+    settle = max(band_settle(band, table.lock_band) if band != table.lock_band else 0.0, CODE_SETTLE)
+    bench.set(table.lock_band, table.lock_code)
+    table.words = word_walk(bench, settle)
+    table.units = unit_shares(table.words)
 
-        # TRACKING UNITS
-        settle = band_settle(bench.band, table.lock_band) if bench.band != table.lock_band else 0.0
-        bench.set(table.lock_band, table.lock_code)
-        table.words = word_walk(bench, settle)
-        table.units = unit_shares(table.words)
-        table.simulated = session.now()
+    table.local_code = table.lock_code
+    table.local = walk(bench, reach.span(), table.local_code)
+    table.simulated = session.now()
+    table.bench = bench
     return table
 
 

@@ -59,49 +59,50 @@ def corner_run(setting, folder, temperature, fit, band, code, target, reach, sha
     path = folder / "corner.spice"
     path.write_text(deck(setting, temperature, band, codes[0], times, charges))
     table = Table(temperature, fit=fit, lock_band=band)
-    with Session(path, folder, "corner.log") as session:
-        bench = blocks.Bench(session, vdd, band, codes[0])
-        session.start(f"tran {blocks.MAX_STEP} 4u 0 {blocks.MAX_STEP}", blocks.RING_SETTLE)
+    session = blocks.keep(Session(path, folder, "corner.log"))
+    bench = blocks.Bench(session, vdd, band, codes[0])
+    session.start(f"tran {blocks.MAX_STEP} {blocks.KEPT_STOP} 0 {blocks.MAX_STEP}", blocks.RING_SETTLE)
 
-        # LOCK POINT
-        # The bank fit is checked in the lock band, and the lock code is taken
-        # from two measured codes there.
-        ends = [bench.fitted(band, codes[0], 0.0, blocks.GAIN_SPAN)]
-        rise = session.now()
-        ends.append(bench.fitted(band, codes[1], blocks.GAIN_SETTLE, blocks.GAIN_SPAN))
-        table.check = ends[0] / fit.frequency(band, codes[0]) - 1
-        table.share_ratio = blocks.pair_share(codes, ends) / fit.share(band)
-        share.set_result(table.share_ratio)
-        table.gain = (ends[1] - ends[0]) / (codes[1] - codes[0])
-        table.lock_code = int(round(codes[0] + (target - ends[0]) / table.gain))
-        if not 0 <= table.lock_code <= 255:
-            raise BlockError(f"band {band} needs code {table.lock_code} for the target")
-        at = session.now()
-        bench.set(band, table.lock_code)
-        settled = at + blocks.GAIN_SETTLE
-        session.run_to(settled + blocks.GAIN_SPAN)
-        edges = bench.edges()
-        table.lock_frequency = measure.fitted_frequency(edges, settled, settled + blocks.GAIN_SPAN, blocks.PATTERN)
-        # The loop moves the code both ways, and a rise reads slower than a fall
-        # (0.94 against 0.67 ns at tt), so the delay is the mean of the two steps
-        table.code_delays = tuple(measure.step_delay(edges, start, start - blocks.GAIN_SPAN, start + blocks.GAIN_SETTLE,
-                                                     start + blocks.GAIN_SETTLE + blocks.GAIN_SPAN, blocks.PATTERN)
-                                  for start in (rise, at))
-        table.code_delay = float(np.mean(table.code_delays))
-        if settled > FIT_FROM + 1e-12 or session.now() > FIRST_KICK:
-            raise BlockError(f"the lock point ended at {session.now() * 1e9:.1f} ns, "
-                             f"after {LOCK_POINT_END * 1e9:.1f} ns where the kicks are placed")
+    # LOCK POINT
+    # The bank fit is checked in the lock band, and the lock code is taken
+    # from two measured codes there.
+    ends = [bench.fitted(band, codes[0], 0.0, blocks.GAIN_SPAN)]
+    rise = session.now()
+    ends.append(bench.fitted(band, codes[1], blocks.GAIN_SETTLE, blocks.GAIN_SPAN))
+    table.check = ends[0] / fit.frequency(band, codes[0]) - 1
+    table.share_ratio = blocks.pair_share(codes, ends) / fit.share(band)
+    share.set_result(table.share_ratio)
+    table.gain = (ends[1] - ends[0]) / (codes[1] - codes[0])
+    table.lock_code = int(round(codes[0] + (target - ends[0]) / table.gain))
+    if not 0 <= table.lock_code <= 255:
+        raise BlockError(f"band {band} needs code {table.lock_code} for the target")
+    at = session.now()
+    bench.set(band, table.lock_code)
+    settled = at + blocks.GAIN_SETTLE
+    session.run_to(settled + blocks.GAIN_SPAN)
+    edges = bench.edges()
+    table.lock_frequency = measure.fitted_frequency(edges, settled, settled + blocks.GAIN_SPAN, blocks.PATTERN)
+    # The loop moves the code both ways, and a rise reads slower than a fall
+    # (0.94 against 0.67 ns at tt), so the delay is the mean of the two steps
+    table.code_delays = tuple(measure.step_delay(edges, start, start - blocks.GAIN_SPAN, start + blocks.GAIN_SETTLE,
+                                                 start + blocks.GAIN_SETTLE + blocks.GAIN_SPAN, blocks.PATTERN)
+                              for start in (rise, at))
+    table.code_delay = float(np.mean(table.code_delays))
+    if settled > FIT_FROM + 1e-12 or session.now() > FIRST_KICK:
+        raise BlockError(f"the lock point ended at {session.now() * 1e9:.1f} ns, "
+                         f"after {LOCK_POINT_END * 1e9:.1f} ns where the kicks are placed")
 
-        # IMPULSE SENSITIVITY
-        session.run_to(blocks.kicks_stop(times))
-        wave = session.vectors(["v(vring)", "v(xring.n1)", "v(xring.n2)", "v(xring.n3)"], "kicks.raw")
-        kicks = blocks.kicks_from(wave, times, charges, FIT_FROM)
-        lock.set_result(LockPoint(band, table.lock_code, kicks))
+    # IMPULSE SENSITIVITY
+    session.run_to(blocks.kicks_stop(times))
+    wave = session.vectors(["v(vring)", "v(xring.n1)", "v(xring.n2)", "v(xring.n3)"], "kicks.raw")
+    kicks = blocks.kicks_from(wave, times, charges, FIT_FROM)
+    lock.set_result(LockPoint(band, table.lock_code, kicks))
 
-        # TRACKING UNITS AND LOCAL BANDS
-        table.words = blocks.word_walk(bench, blocks.WORD_SETTLE)
-        table.units = blocks.unit_shares(table.words)
-        table.local_code = table.lock_code
-        table.local = blocks.walk(bench, reach.span(), table.lock_code)
-        table.simulated = session.now()
+    # TRACKING UNITS AND LOCAL BANDS
+    table.words = blocks.word_walk(bench, blocks.WORD_SETTLE)
+    table.units = blocks.unit_shares(table.words)
+    table.local_code = table.lock_code
+    table.local = blocks.walk(bench, reach.span(), table.lock_code)
+    table.simulated = session.now()
+    table.bench = bench
     return Corner(table, kicks, table.simulated)

@@ -189,6 +189,13 @@ def run_met(setting, folder, temperature, jobs, name):
         return run_jobs(bench, plan, temperature)
 
 
+def continue_met(bench, temperature, jobs):
+    """Each job's move in a transient already running at temperature, from the band, code and word that it holds."""
+    if not jobs:
+        raise HopError("no move to measure")
+    return run_jobs(bench, order(jobs, (bench.band, bench.code, bench.word)), temperature)
+
+
 def run_jobs(bench, plan, temperature):
     """The planned moves in the bench's running transient, each after its wait and a settled window.
 

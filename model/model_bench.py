@@ -286,8 +286,12 @@ def hop_simulators():
     return int(value)
 
 
-def hop_measurer(setting, folder, simulators=HOP_SIMULATORS):
-    """measure(jobs) for ramps.run_rounds: each temperature's moves in ring transients of their own, simulators at once."""
+def hop_measurer(setting, folder, benches, simulators=HOP_SIMULATORS):
+    """measure(jobs) for ramps.run_rounds: each temperature's moves, simulators at once.
+
+    The first group of a temperature continues the kept transient of that temperature
+    in benches, and any other group runs in a ring transient of its own.
+    """
     rounds = iter(range(1, 1000))
 
     def measure(jobs):
@@ -296,10 +300,15 @@ def hop_measurer(setting, folder, simulators=HOP_SIMULATORS):
         for key, job in jobs.items():
             by_temperature.setdefault(key[0], []).append(job)
             keys[key[0], job] = key
+        runs, kept = [], set()
         with ThreadPoolExecutor(simulators) as pool:
-            runs = [pool.submit(hops.run_met, setting, folder, temperature, group,
-                                f"hops_{round_}_{index}_{temperature:g}".replace("-", "m"))
-                    for index, (temperature, group) in enumerate(hops.share(by_temperature, simulators))]
+            for index, (temperature, group) in enumerate(hops.share(by_temperature, simulators)):
+                if temperature in benches and temperature not in kept:
+                    kept.add(temperature)
+                    runs.append(pool.submit(hops.continue_met, benches[temperature], temperature, group))
+                else:
+                    runs.append(pool.submit(hops.run_met, setting, folder, temperature, group,
+                                            f"hops_{round_}_{index}_{temperature:g}".replace("-", "m")))
             found = [met for run in runs for met in run.result()]
         return {keys[met.temperature, met.job]: met for met in found}
 
@@ -350,8 +359,10 @@ def main():
         tables, decision, kicks, currents, simulated = measure_blocks(setting, folder)
         ring, rows = band_tables(tables, corner)
     except FAILURES as error:
+        blocks.close_kept()
         sys.exit(f"model: {error}")
     home = tables[corner]
+    benches = {t: table.bench for t, table in tables.items()}
 
     # BLOCKS
     low, high, weights, _ = rows[corner]
@@ -439,9 +450,11 @@ def main():
         print(f"cold start: {time.process_time() - used:.0f} s CPU")
         used = time.process_time()
         runs |= ramp_figures(ring, parameters, {t: sorted(table.local) for t, table in tables.items()},
-                             hop_measurer(setting, folder, hop_simulators()), home.code_delays)
+                             hop_measurer(setting, folder, benches, hop_simulators()), home.code_delays)
     except FAILURES + (ramps.RampError, hops.HopError) as error:
         sys.exit(f"model: {error}")
+    finally:
+        blocks.close_kept()
     print(f"ramps: {time.process_time() - used:.0f} s CPU in this process")
     for name, value in runs.items():
         if name == "lock_time_us":
@@ -483,4 +496,7 @@ def write_table(path, table):
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        blocks.close_kept()

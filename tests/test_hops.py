@@ -161,3 +161,29 @@ def test_the_longest_group_of_moves_is_halved_for_idle_simulators():
     # A lone move is never split, and no group is split past the simulators
     assert hops.share({27.0: few, 125.0: few}, 3) == [(27.0, few), (125.0, few)]
     assert len(hops.share({27.0: many}, 2)) == 2 and len(hops.share({27.0: many}, 1)) == 1
+
+
+def test_a_kept_transient_starts_its_moves_from_the_state_that_it_holds():
+    ring = FakeRing(20, 119, 8, now=900e-9)
+    ring.band, ring.code, ring.word = ring.state
+    found = hops.continue_met(ring, -40.0, [JOBS[2]])
+    assert [met.job for met in found] == [JOBS[2]] and found[0].lag == pytest.approx(2.5e-12, abs=0.05e-12)
+    # From band 20 to 16 the plate of bit 2 is let go, so the first window waits for it
+    assert ring.changes[0][:2] == (900e-9, JOBS[2].before())
+    assert ring.changes[1][0] == pytest.approx(900e-9 + blocks.band_settle(20, 16) + hops.WINDOW)
+    assert blocks.band_settle(20, 16) == pytest.approx(4 * blocks.OPEN_SETTLE)
+    with pytest.raises(hops.HopError):
+        hops.continue_met(ring, -40.0, [])
+
+
+def test_kept_sessions_are_closed_once():
+    closed = []
+
+    class Kept:
+        def close(self):
+            closed.append(self)
+
+    sessions = [blocks.keep(Kept()), blocks.keep(Kept())]
+    blocks.close_kept()
+    blocks.close_kept()
+    assert closed == sessions
