@@ -374,12 +374,16 @@ def linear_loop(parameters, sigma, points=20000):
 # A cycle model of the logic, written as the RTL is, with every register in
 # one integer array so that Numba can run it inside the closed loop.
 REGISTER_NAMES = ("CTRL", "BAND_PRESET", "CODE_PRESET", "GAIN_P", "GAIN_I", "HOP_MARGIN", "STATUS", "BAND", "CODE",
-                  "WAKE_CYCLES", "STEP_PRESET", "STEP")
-CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET, STEP = range(12)
+                  "WAKE_CYCLES", "STEP_PRESET", "STEP", "TRACK_PRESET", "TRACK")
+(CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET, STEP,
+ TRACK_PRESET, TRACK_READ) = range(14)
 HOP_MARGIN_RESET = 16
 WAKE_CYCLES_RESET = 64
 STEP_PRESET_RESET = 0
-TRACK_RESET = (1 << 8) - 1          # tracking word at its middle, units 0 to 7 set
+UNITS = 16
+UNITS_MIDDLE = 8
+TRACK_PRESET_RESET = UNITS_MIDDLE
+TRACK_RESET = (1 << UNITS_MIDDLE) - 1   # tracking word at its middle, units 0 to 7 set
 
 # Sequencer states, as read in STATUS
 IDLE, WAKE, LADDER_STATE, TRACK, SEARCH, FREQ, ALIGN, MEASURE = range(8)
@@ -413,7 +417,10 @@ BLOCK_CYCLES = 128
 CLEARANCE = 24
 SHARE, SHARE_SHIFT = 51, 17     # s / (1 + s) of a step is close to step / 2570 codes
 FACTOR_BITS = 14                    # step[19:12] * SHARE, added in one bit a cycle
-SCALE_LOAD = 15
+DISTANCE_BITS = 4                   # then the unit distance, one bit a cycle
+SCALE_LOAD = FACTOR_BITS + DISTANCE_BITS + 1
+REACH_MASK = (1 << 21) - 1
+UNIT_FRACTION_SHIFT = 8             # a unit's own step keeps 4 fraction bits
 
 # Lock
 LOCK_WINDOW = 128
@@ -431,7 +438,9 @@ EVEN = 64                           # leads of a window before judging began
  R_SYNCED, R_COUNT_PREV, R_LOCK_CYCLE, R_ONES, R_LOCKED,
  R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, R_RATIO_MOVED, R_SLIPPED, R_RELOCKING, R_ONES_1, R_ONES_2, R_ONES_3,
  R_RELOCKS, R_HELD_P, R_HELD_I, R_WORD_LAST, R_TAKING, R_SCALE_COUNT, R_FACTOR, R_PARTIAL, R_STEP_UP, R_STEP_DOWN,
- R_SCALED, R_MARGIN, R_MEASURED, R_LEAD_BEFORE, R_LEARN_LAST, R_TRACK, STATE_SIZE) = range(81)
+ R_SCALED, R_MARGIN, R_MEASURED, R_LEAD_BEFORE, R_LEARN_LAST, R_TRACK,
+ R_UNITS, R_UNITS_LAST, R_TRACK_PRESET, R_UNIT_KNOWN, R_REACH_UP, R_REACH_DOWN, R_UNIT_STEP) = range(87)
+STATE_SIZE = R_UNIT_STEP + UNITS            # R_UNIT_STEP + k holds unit k's own step
 
 
 def controller_reset():
@@ -445,6 +454,7 @@ def controller_reset():
     s[R_WAKE] = WAKE_CYCLES_RESET
     s[R_STEP_PRESET] = STEP_PRESET_RESET
     s[R_TRACK] = TRACK_RESET
+    s[R_UNITS] = s[R_UNITS_LAST] = s[R_TRACK_PRESET] = UNITS_MIDDLE
     s[R_ONES_1] = s[R_ONES_2] = s[R_ONES_3] = EVEN
     return s
 
@@ -474,26 +484,34 @@ def _move(value, step, down):
 
 
 @njit
-def _predict(s, crossed):
+def _predict(s, unit, reach, doubled):
     step = s[R_STEP]
-    if not s[R_BOUNDARY_VALID] or crossed == s[R_BOUNDARY]:
-        return step
-    correction = s[R_PARTIAL] >> (SHARE_SHIFT - FACTOR_BITS)
-    if crossed > s[R_BOUNDARY]:
-        return (step - correction) & WORD_MAX
-    return (step + correction) & WORD_MAX
+    if s[R_UNIT_KNOWN] >> unit & 1:
+        value = s[R_UNIT_STEP + unit] << UNIT_FRACTION_SHIFT
+    elif not s[R_BOUNDARY_VALID] or unit == s[R_BOUNDARY]:
+        value = step
+    elif unit > s[R_BOUNDARY]:
+        value = 0 if reach > step else step - reach
+    else:
+        value = min(step + reach, WORD_MAX)
+    if doubled:
+        value = min(value << 1, WORD_MAX)
+    return value
 
 
 @njit
-def _hop_margin(step, register):
-    room = 255 - (step >> FRACTION_BITS)
-    return 0 if room < CLEARANCE else min((room - CLEARANCE) >> 1, register)
+def _hop_margin(step, register, at_end=False):
+    taken = (step >> FRACTION_BITS) * (2 if at_end else 1) + CLEARANCE
+    return 0 if taken > 255 else min((255 - taken) >> 1, register)
 
 
-def hop_margin(step, register):
-    """The hop margin in codes that the logic applies with a learnt step of step codes and HOP_MARGIN at register."""
+def hop_margin(step, register, at_end=False):
+    """The hop margin in codes that the logic applies with a learnt step of step codes and HOP_MARGIN at register.
+
+    At an end of the tracking word the logic clamps with twice the step.
+    """
     step = _real("step", step, 0.0, CODE_MAX)
-    return int(_hop_margin(int(step * (1 << FRACTION_BITS)), _whole("register", register, 0, 255)))
+    return int(_hop_margin(int(step * (1 << FRACTION_BITS)), _whole("register", register, 0, 255), bool(at_end)))
 
 
 @njit
@@ -541,7 +559,8 @@ def _read(s, addr):
     if addr == HOP_MARGIN:
         return s[R_HOP_MARGIN]
     if addr == STATUS:
-        return s[R_HOPS] << 5 | s[R_STATE] << 2 | s[R_CAL_FAIL] << 1 | s[R_LOCKED]
+        word_end = 1 if s[R_UNITS] == 0 or s[R_UNITS] == UNITS else 0
+        return word_end << 7 | s[R_HOPS] << 5 | s[R_STATE] << 2 | s[R_CAL_FAIL] << 1 | s[R_LOCKED]
     if addr == BAND:
         return s[R_BAND]
     if addr == CODE:
@@ -552,6 +571,10 @@ def _read(s, addr):
         return s[R_STEP_PRESET]
     if addr == STEP:
         return _step_code(s[R_STEP])
+    if addr == TRACK_PRESET:
+        return s[R_TRACK_PRESET]
+    if addr == TRACK_READ:
+        return s[R_UNITS]
     return 0
 
 
@@ -573,6 +596,7 @@ def _clock(s, we, addr, wdata, lead, capture):
     integral = s[R_INTEGRAL]
     level = integral >> FRACTION_BITS
     hopping = s[R_HOPPING] == 1
+    units = s[R_UNITS]
 
     # EDGE COUNT
     count_now = _from_gray(s[R_SYNCED])
@@ -646,9 +670,11 @@ def _clock(s, we, addr, wdata, lead, capture):
     later_now = (lead_q == 1 or ratio_select == 0) if s[R_ALIGN_FIRST] else s[R_ALIGN_LATER] == 1
     seen_now = s[R_SEEN_EARLY] == 1 or lead_q == 1
     aligned = (seen_now and lead_q == 0) if later_now else lead_q == 1
-    toward_up = False if band == 63 else True if band == 0 else not (block_mean >> 19)
+    # The step measurement moves the word, and a hop at an end of the word falls back to the binary bank
+    toward_up = False if units == UNITS else True if units == 0 else not (block_mean >> 19)
+    word_room = units != UNITS if near_low else units != 0
     hop_now = (tracking and hop_enable == 1 and s[R_STEP_VALID] == 1 and s[R_SCALED] == 1
-               and ((near_low and band != 63) or (near_high and band != 0)))
+               and ((near_low and (units != UNITS or band != 63)) or (near_high and (units != 0 or band != 0))))
     relock = slip and (tracking or state == MEASURE or (state == LADDER_STATE and s[R_LOCKED] == 1))
     go = enable == 1 and not start and not relock
     # A relock whose rung 1 fails four windows goes back to the band search
@@ -660,6 +686,7 @@ def _clock(s, we, addr, wdata, lead, capture):
     measure_end = go and state == MEASURE and block_end
     move = (measure_end and not s[R_LEARN_PENDING]) or (go and hop_now)
     move_up = toward_up if state == MEASURE else near_low
+    move_word = state == MEASURE or word_room
     learn = measure_end and s[R_LEARN_PENDING] == 1
     load = False
     load_word = 0
@@ -745,7 +772,6 @@ def _clock(s, we, addr, wdata, lead, capture):
             elif fll_return:
                 s[R_STATE], s[R_ALIGN_STEPS], s[R_ALIGN_FIRST], s[R_SEEN_EARLY] = ALIGN, 0, 1, 0
                 s[R_ENTRY_GEAR] = 1
-                s[R_BAND] = band - 1 if s[R_CROSSING_UP] else band + 1
                 s[R_PROBE], s[R_LEARN_PENDING] = 0, 0
             else:
                 s[R_STATE], s[R_BIAS_EN], s[R_CAL_FAIL] = IDLE, 0, 1
@@ -787,14 +813,14 @@ def _clock(s, we, addr, wdata, lead, capture):
             else:
                 s[R_STATE], s[R_COUNT], s[R_ENGAGED], s[R_ERROR], s[R_PROBE] = FREQ, 0, 0, 0, 1
                 s[R_MEASURE_PENDING], s[R_LEARN_PENDING] = 0, 1
-                s[R_BAND] = band + 1 if toward_up else band - 1
     elif state == TRACK:
         if hop_now:
             s[R_STATE], s[R_COUNT], s[R_GEAR], s[R_MISSES] = LADDER_STATE, 0, 1, 0
-            s[R_BAND] = band + 1 if near_low else band - 1
+            if not word_room:
+                s[R_BAND] = band + 1 if near_low else band - 1
             s[R_HOPPING] = 1
-            s[R_LEARN_PENDING] = 1 if s[R_MEAN_VALID] or block_end else 0
-            s[R_HOPS] = (s[R_HOPS] + 1) & 7
+            s[R_LEARN_PENDING] = 1 if word_room and (s[R_MEAN_VALID] or block_end) else 0
+            s[R_HOPS] = (s[R_HOPS] + 1) & 3
             s[R_MOVES] += 1
 
     # LOOP FILTER REGISTERS
@@ -810,23 +836,51 @@ def _clock(s, we, addr, wdata, lead, capture):
     else:
         s[R_TOTAL] = 0
 
+    # TRACKING WORD
+    units_next = units
+    if start:
+        units_next = min(s[R_TRACK_PRESET], UNITS) if from_presets else UNITS_MIDDLE
+    elif search_again:
+        units_next = UNITS_MIDDLE
+    elif go and fll_return:
+        units_next = units - 1 if s[R_CROSSING_UP] else units + 1
+    elif move and move_word:
+        units_next = units + 1 if move_up else units - 1
+    s[R_UNITS] = units_next
+    s[R_TRACK] = (1 << units_next) - 1
+
     # DRIFT TRACKING REGISTERS
-    # Registered before the step changes, since they read the old step
+    # Registered before the steps and the word change, since they read the old ones
     old_step = s[R_STEP]
-    s[R_STEP_UP] = _predict(s, band)
-    s[R_STEP_DOWN] = _predict(s, (band - 1) & 63)
-    s[R_SCALED] = 1 if s[R_SCALE_COUNT] == 0 and not start and not learn and not learn_last else 0
-    s[R_MARGIN] = _hop_margin(old_step, s[R_HOP_MARGIN])
-    if start or learn or learn_last:
+    rescale = start or learn or learn_last or units != s[R_UNITS_LAST]
+    above = UNITS - 1 if units == UNITS else units
+    below = 0 if units == 0 else units - 1
+    s[R_STEP_UP] = _predict(s, above, s[R_REACH_UP], units == UNITS)
+    s[R_STEP_DOWN] = _predict(s, below, s[R_REACH_DOWN], units == 0)
+    s[R_SCALED] = 1 if s[R_SCALE_COUNT] == 0 and not rescale else 0
+    s[R_MARGIN] = _hop_margin(old_step, s[R_HOP_MARGIN], units == 0 or units == UNITS)
+    s[R_UNITS_LAST] = units
+
+    # Correction by shift and add, then times the unit distances from the top bit
+    count = s[R_SCALE_COUNT]
+    if rescale:
         s[R_SCALE_COUNT] = SCALE_LOAD
-    elif s[R_SCALE_COUNT] == SCALE_LOAD:
-        s[R_SCALE_COUNT] = FACTOR_BITS
+    elif count == SCALE_LOAD:
+        s[R_SCALE_COUNT] = SCALE_LOAD - 1
         s[R_FACTOR] = (old_step >> FRACTION_BITS) * SHARE
-        s[R_PARTIAL] = 0
-    elif s[R_SCALE_COUNT] != 0:
-        s[R_SCALE_COUNT] -= 1
+        s[R_PARTIAL], s[R_REACH_UP], s[R_REACH_DOWN] = 0, 0, 0
+    elif count > DISTANCE_BITS:
+        s[R_SCALE_COUNT] = count - 1
         s[R_PARTIAL] = (s[R_PARTIAL] + (old_step if s[R_FACTOR] & 1 else 0)) >> 1
         s[R_FACTOR] >>= 1
+    elif count != 0:
+        s[R_SCALE_COUNT] = count - 1
+        correction = s[R_PARTIAL] >> (SHARE_SHIFT - FACTOR_BITS)
+        bit = count - 1
+        up = abs(above - s[R_BOUNDARY]) >> bit & 1
+        down = abs(below - s[R_BOUNDARY]) >> bit & 1
+        s[R_REACH_UP] = ((s[R_REACH_UP] << 1) + (correction if up else 0)) & REACH_MASK
+        s[R_REACH_DOWN] = ((s[R_REACH_DOWN] << 1) + (correction if down else 0)) & REACH_MASK
 
     if not taking:
         s[R_BLOCK], s[R_BLOCK_TOTAL] = 0, 0
@@ -845,16 +899,22 @@ def _clock(s, we, addr, wdata, lead, capture):
         s[R_STEP] = s[R_STEP_PRESET] << FRACTION_BITS
         s[R_STEP_VALID] = 1 if s[R_STEP_PRESET] != 0 else 0
         s[R_BOUNDARY_VALID] = 0
+        s[R_UNIT_KNOWN] = 0
         s[R_LEARN_LAST] = 0
     else:
+        crossing = s[R_CROSSING]
         if move:
             s[R_MEAN_BEFORE] = block_mean if block_end else s[R_MEAN_LAST]
-            s[R_CROSSING] = band if move_up else (band - 1) & 63
+        if move and move_word:
+            s[R_CROSSING] = units if move_up else units - 1
             s[R_CROSSING_UP] = int(move_up)
         s[R_LEARN_LAST] = 1 if learn else 0
         if learn_last:
-            s[R_STEP] = 0 if difference < 0 else difference
-            s[R_STEP_VALID], s[R_BOUNDARY], s[R_BOUNDARY_VALID] = 1, s[R_CROSSING], 1
+            learnt = 0 if difference < 0 else difference
+            s[R_STEP] = learnt
+            s[R_STEP_VALID], s[R_BOUNDARY], s[R_BOUNDARY_VALID] = 1, crossing, 1
+            s[R_UNIT_STEP + crossing] = learnt >> UNIT_FRACTION_SHIFT
+            s[R_UNIT_KNOWN] |= 1 << crossing
             s[R_LEARNT] += 1
 
     # SYNCHRONISER AND LOCK
@@ -901,6 +961,8 @@ def _clock(s, we, addr, wdata, lead, capture):
             s[R_WAKE] = wdata
         elif addr == STEP_PRESET:
             s[R_STEP_PRESET] = wdata
+        elif addr == TRACK_PRESET:
+            s[R_TRACK_PRESET] = wdata
 
 
 @njit
@@ -941,7 +1003,7 @@ class Controller:
 # CLOSED LOOP
 # Analog state, in seconds and output cycles
 (A_CYCLE, A_SINCE, A_REMAINING, A_FREQUENCY, A_LEAD, A_COUNT, A_CAPTURE, A_CARRY, A_ERROR, A_UNWRAPPED, A_ANCHOR,
- A_OUTPUT_SLIPS, A_REFERENCE_SLIPS, A_PEAK, A_MEASURING, A_UNLOCKED, A_BAND, A_LOGGED, ANALOG_SIZE) = range(19)
+ A_OUTPUT_SLIPS, A_REFERENCE_SLIPS, A_PEAK, A_MEASURING, A_UNLOCKED, A_BAND, A_LOGGED, A_TRACK, ANALOG_SIZE) = range(20)
 FORCED_SHARE = 0.25     # frequency offset that rails the frequency loop in a forced retry
 
 # Drift hops as met
@@ -950,7 +1012,10 @@ FORCED_SHARE = 0.25     # frequency offset that rails the frequency loop in a fo
 NEAREST_SPAN = 5.0                  # deg C
 HOP_LOG_ROWS = 256
 (L_CYCLE, L_TEMPERATURE, L_OLD, L_NEW, L_CODE_BEFORE, L_CODE_AFTER, L_PREDICTED, L_MEASURED, L_LAG, L_STEP,
- L_IN_RAMP, LOG_COLUMNS) = range(12)
+ L_IN_RAMP, L_KIND, L_UNIT, LOG_COLUMNS) = range(14)
+# Kinds of logged move
+BAND_HOP, WORD_HOP, WORD_SET = range(3)    # word set: a word move that is no drift hop
+MOVE_KINDS = ("band hop", "word hop", "word set")
 
 # Recorded columns
 TRACE_COLUMNS = ("lead", "edges", "we", "addr", "wdata", "code", "band", "ratio", "bias_en", "locked", "cal_fail",
@@ -974,6 +1039,24 @@ def _oscillator(temperatures, low, high, band, code, temperature):
 
 
 @njit
+def _period_shift(temperatures, unit, track, temperature):
+    """Period that the tracking word adds to the middle word's, s."""
+    if temperatures.size == 1:
+        index, share = 0, 0.0
+    else:
+        index = np.searchsorted(temperatures, temperature) - 1
+        index = min(max(index, 0), temperatures.size - 2)
+        share = (temperature - temperatures[index]) / (temperatures[index + 1] - temperatures[index])
+    shift = 0.0
+    for k in range(UNITS):
+        value = unit[index, k]
+        if share != 0.0:
+            value += share * (unit[index + 1, k] - value)
+        shift += value * ((track >> k & 1) - (1 if k < UNITS_MIDDLE else 0))
+    return shift
+
+
+@njit
 def hop_weights(temperatures, temperature):
     """Indices i, j of the measured temperatures that a hop at temperature takes, and the weight of i."""
     nearest = np.argmin(np.abs(temperatures - temperature))
@@ -988,7 +1071,7 @@ def hop_weights(temperatures, temperature):
 @njit(nogil=True)
 def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, slope, settling, sigma, offset, seed,
          forced, lag_released, lag_grounded, scale, hop_temperatures, hop_steps, hop_lags, hop_log, stop_on_lock,
-         trace, errors):
+         trace, errors, unit, has_unit, unit_lags):
     """Logic and oscillator for up to cycles reference cycles; returns the cycles run.
 
     A rising edge of ref_clk runs the logic with the decision of the reference edge
@@ -1004,6 +1087,11 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
     delays its phase by lag_released a unit whose plates it releases and lag_grounded
     a unit that it grounds. A lag acts as a step when the change takes effect. Every
     drift hop is entered in hop_log.
+
+    The ring runs at the frequency of the tracking word that the logic drives, through
+    the unit table unit (has_unit false: none, and any word but the middle one stops the
+    run). A word move delays the phase by unit_lags of each unit switched, or not at all
+    where that is NaN, and every word move of the running ring is entered in hop_log.
     """
     np.random.seed(seed)
     out = np.zeros(OUTPUTS, dtype=np.int64)
@@ -1053,14 +1141,54 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
                     hop_log[row, L_LAG] = lag
                     hop_log[row, L_STEP] = step if measured else np.nan
                     hop_log[row, L_IN_RAMP] = a[A_MEASURING]
+                    hop_log[row, L_KIND] = BAND_HOP
+                    hop_log[row, L_UNIT] = -1
                 a[A_LOGGED] += 1
         a[A_BAND] = new_band
+
+        # WORD CHANGE
+        old_track, new_track = int(a[A_TRACK]), out[7]
+        if out[3] == 1 and new_track != TRACK_RESET and not has_unit:
+            raise ModelError("the logic moved the tracking word of an oscillator with no unit table")
+        if f_prev > 0 and out[3] == 1 and new_track != old_track:
+            switched = old_track ^ new_track
+            first_unit = -1
+            held = 0.0
+            for bit in range(UNITS):
+                if switched >> bit & 1:
+                    if first_unit < 0:
+                        first_unit = bit
+                    i, j, w = hop_weights(temperatures, now)
+                    direction = 0 if new_track >> bit & 1 else 1
+                    held += w * unit_lags[i, bit, direction] + (1 - w) * unit_lags[j, bit, direction]
+            measured = np.isfinite(held)
+            if measured:
+                lag += held
+            row = int(a[A_LOGGED])
+            if row < hop_log.shape[0]:
+                hop_log[row, L_CYCLE] = cycle
+                hop_log[row, L_TEMPERATURE] = now
+                hop_log[row, L_OLD] = s[R_UNITS_LAST]
+                hop_log[row, L_NEW] = s[R_UNITS]
+                hop_log[row, L_CODE_BEFORE] = code_before
+                hop_log[row, L_CODE_AFTER] = out[0]
+                hop_log[row, L_PREDICTED] = abs(s[R_INTEGRAL] - integral_before) / (1 << FRACTION_BITS)
+                hop_log[row, L_MEASURED] = 1.0 if measured else 0.0
+                hop_log[row, L_LAG] = held if measured else 0.0
+                hop_log[row, L_STEP] = np.nan
+                hop_log[row, L_IN_RAMP] = a[A_MEASURING]
+                hop_log[row, L_KIND] = WORD_HOP if s[R_MOVES] != moves else WORD_SET
+                hop_log[row, L_UNIT] = first_unit
+            a[A_LOGGED] += 1
+        a[A_TRACK] = new_track
 
         # OSCILLATOR
         modulus = 8 + out[2]
         f_new = 0.0
         if out[3] == 1:
             f_new = _oscillator(temperatures, low, high, new_band, out[0], now) * scale[new_band]
+            if has_unit:
+                f_new /= 1 + f_new * _period_shift(temperatures, unit, new_track, now)
             if s[R_STATE] == FREQ and s[R_RETRIES] < forced:
                 f_new *= 1 + FORCED_SHARE if s[R_RETRIES] % 2 == 0 else 1 - FORCED_SHARE
         if sigma > 0 and f_new > 0:
@@ -1207,7 +1335,7 @@ class HopTable:
 class HopEvent:
     cycle: int
     temperature: float      # deg C
-    old: int
+    old: int                # band of a band hop, set units of a word move
     new: int
     code_before: int
     code_after: int
@@ -1216,6 +1344,8 @@ class HopEvent:
     lag: float              # s, applied
     step: float             # codes, applied, NaN when not measured
     in_ramp: bool           # after the ramp's lock
+    kind: str = MOVE_KINDS[BAND_HOP]
+    unit: int = -1          # first unit that a word move switched
 
 
 class ClosedLoop:
@@ -1244,7 +1374,14 @@ class ClosedLoop:
         rng = np.random.default_rng(self.seed)
         self.analog[A_REMAINING] = rng.uniform(0, self.parameters.ratio)
         self.analog[A_SINCE] = REF_PERIOD
+        self.analog[A_TRACK] = TRACK_RESET
         self.scale = np.ones(BANDS)
+        size = self.temperatures.size
+        self.has_unit = oscillator.unit is not None
+        self.unit = np.ascontiguousarray(oscillator.unit if self.has_unit else np.zeros((size, UNITS)), dtype=float)
+        lags = oscillator.unit_lags
+        self.unit_lags = np.ascontiguousarray(lags if lags is not None else np.full((size, UNITS, 2), np.nan),
+                                              dtype=float)
         if hops is None:
             hops = HopTable.empty(self.temperatures)
         elif not isinstance(hops, HopTable):
@@ -1271,7 +1408,7 @@ class ClosedLoop:
                     temperature, self.slope, self.parameters.settling, self.parameters.ring_sigma,
                     self.parameters.offset, self.seed * 1000 + self.runs, self.forced, *self.parameters.hop_lag,
                     self.scale, self.hops.temperatures, self.hops.steps, self.hops.lags, self.hop_log, stop_on_lock,
-                    trace, errors)
+                    trace, errors, self.unit, self.has_unit, self.unit_lags)
         return trace[:done], errors[:done]
 
     def hop_events(self):
@@ -1281,7 +1418,8 @@ class ClosedLoop:
             raise ModelError(f"{count} drift hops, more than the {HOP_LOG_ROWS} that the log holds")
         return [HopEvent(int(row[L_CYCLE]), float(row[L_TEMPERATURE]), int(row[L_OLD]), int(row[L_NEW]),
                          int(row[L_CODE_BEFORE]), int(row[L_CODE_AFTER]), float(row[L_PREDICTED]),
-                         bool(row[L_MEASURED]), float(row[L_LAG]), float(row[L_STEP]), bool(row[L_IN_RAMP]))
+                         bool(row[L_MEASURED]), float(row[L_LAG]), float(row[L_STEP]), bool(row[L_IN_RAMP]),
+                         MOVE_KINDS[int(row[L_KIND])], int(row[L_UNIT]))
                 for row in self.hop_log[:count]]
 
     def start_measuring(self):

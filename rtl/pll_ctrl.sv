@@ -31,9 +31,12 @@ module pll_ctrl (
   logic [7:0]  gain_i;
   logic [7:0]  hop_margin;
   logic [7:0]  step_preset;
+  logic [4:0]  track_preset;
+  logic [4:0]  units;
   logic [7:0]  status;
   logic [2:0]  state;
-  logic [2:0]  hops;
+  logic [1:0]  hops;
+  logic        word_end;
   logic        ctrl_written;
   logic        ratio_moved;
   logic        start;
@@ -63,6 +66,7 @@ module pll_ctrl (
   logic        averaging;
   logic        move;
   logic        move_up;
+  logic        move_word;
   logic        learn;
   logic        block_end;
   logic        block_upper;
@@ -87,7 +91,8 @@ module pll_ctrl (
   );
 
   // REGISTERS
-  assign status = {hops, state, cal_fail, locked};
+  assign word_end = units == 5'd0 || units == 5'd16;
+  assign status   = {word_end, hops, state, cal_fail, locked};
 
   pll_ctrl_regs regs (
       .clk         (ref_clk),
@@ -109,12 +114,14 @@ module pll_ctrl (
       .hop_margin  (hop_margin),
       .wake_cycles (wake_cycles),
       .step_preset (step_preset),
+      .track_preset(track_preset),
       .ctrl_written(ctrl_written),
       .ratio_moved (ratio_moved),
       .status      (status),
       .band        (band),
       .code        (code),
-      .step        (step_code)
+      .step        (step_code),
+      .units       (units)
   );
 
   // DIVIDER PROGRAM
@@ -140,6 +147,7 @@ module pll_ctrl (
       .ratio_select     (ratio_select),
       .wake_cycles      (wake_cycles),
       .band_preset      (band_preset),
+      .track_preset     (track_preset),
       .lead             (lead),
       .advance          (advance),
       .slip             (slip),
@@ -157,6 +165,7 @@ module pll_ctrl (
       .from_presets     (from_presets),
       .bias_en          (bias_en),
       .band             (band),
+      .units            (units),
       .track            (track),
       .cal_fail         (cal_fail),
       .state            (state),
@@ -177,6 +186,7 @@ module pll_ctrl (
       .averaging        (averaging),
       .move             (move),
       .move_up          (move_up),
+      .move_word        (move_word),
       .learn            (learn)
   );
 
@@ -224,10 +234,11 @@ module pll_ctrl (
       .hop_margin  (hop_margin),
       .word_last   (word_last),
       .level       (integral[19:12]),
-      .band        (band),
+      .units       (units),
       .averaging   (averaging),
       .move        (move),
       .move_up     (move_up),
+      .move_word   (move_word),
       .learn       (learn),
       .block_end   (block_end),
       .block_upper (block_upper),

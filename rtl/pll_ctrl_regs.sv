@@ -20,13 +20,15 @@ module pll_ctrl_regs (
     output logic [7:0] hop_margin,
     output logic [7:0] wake_cycles,
     output logic [7:0] step_preset,
+    output logic [4:0] track_preset,    // set units of a preset start, saturated at 16
     output logic       ctrl_written,    // CTRL was written on the last edge
     output logic       ratio_moved,     // and that write changed the ratio with enable set
 
     input  logic [7:0] status,
     input  logic [5:0] band,
     input  logic [7:0] code,
-    input  logic [7:0] step
+    input  logic [7:0] step,
+    input  logic [4:0] units            // set units of the tracking word
 );
 
   localparam logic [3:0] CTRL        = 4'd0;
@@ -41,8 +43,11 @@ module pll_ctrl_regs (
   localparam logic [3:0] WAKE_CYCLES = 4'd9;
   localparam logic [3:0] STEP_PRESET = 4'd10;
   localparam logic [3:0] STEP        = 4'd11;
+  localparam logic [3:0] TRACK_PRESET = 4'd12;
+  localparam logic [3:0] TRACK       = 4'd13;
 
   logic [7:0] ctrl;  // first rung, hop_en, preset, ratio, enable
+  logic [7:0] track_field;
   logic       write_clk;
 
   // The unused ratio field value 3 selects 10, like 2
@@ -70,6 +75,7 @@ module pll_ctrl_regs (
       hop_margin  <= 8'd16;
       wake_cycles <= 8'd64;
       step_preset <= 8'd0;
+      track_field <= 8'd8;
     end else begin
       case (addr)
         CTRL:        ctrl        <= wdata;
@@ -80,6 +86,7 @@ module pll_ctrl_regs (
         HOP_MARGIN:  hop_margin  <= wdata;
         WAKE_CYCLES: wake_cycles <= wdata;
         STEP_PRESET: step_preset <= wdata;
+        TRACK_PRESET: track_field <= wdata;
         default:     ;
       endcase
     end
@@ -101,6 +108,8 @@ module pll_ctrl_regs (
   assign first_rung = ctrl[7:5];
   assign ratio_select = ctrl[2:1];
 
+  assign track_preset = track_field > 8'd16 ? 5'd16 : track_field[4:0];
+
   // DIVIDER PROGRAM
   assign ratio = ratio_of(ratio_select);
 
@@ -119,6 +128,8 @@ module pll_ctrl_regs (
       WAKE_CYCLES: rdata = wake_cycles;
       STEP_PRESET: rdata = step_preset;
       STEP:        rdata = step;
+      TRACK_PRESET: rdata = track_field;
+      TRACK:       rdata = {3'd0, units};
       default:     rdata = '0;
     endcase
 

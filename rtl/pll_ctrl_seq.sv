@@ -11,6 +11,7 @@ module pll_ctrl_seq (
     input  logic [1:0] ratio_select,
     input  logic [7:0] wake_cycles,
     input  logic [7:0] band_preset,
+    input  logic [4:0] track_preset,
     input  logic       lead,
     input  logic [7:0] advance,         // divided edges in the last reference cycle
     input  logic       slip,
@@ -29,10 +30,11 @@ module pll_ctrl_seq (
     output logic       from_presets,    // the start takes the presets
     output logic       bias_en,
     output logic [5:0] band,
+    output logic [4:0] units,           // set units of the tracking word
     output logic [15:0] track,          // tracking word, unit k set when bit k is high
     output logic       cal_fail,
     output logic [2:0] state,
-    output logic [2:0] hops,
+    output logic [1:0] hops,
     output logic [1:0] ratio_step,      // {one later, one earlier} for one cycle
     output logic [2:0] filter_gear,     // 0 to 3 ladder rungs, 4 tracking, 5 to 7 frequency loop
     output logic       decision,        // lead of the filter
@@ -48,7 +50,8 @@ module pll_ctrl_seq (
     output logic       hopping,
     output logic       averaging,
     output logic       move,
-    output logic       move_up,         // the move goes to band + 1
+    output logic       move_up,         // the move sets a unit, or goes to band + 1
+    output logic       move_word,       // the move is one of the tracking word
     output logic       learn
 );
 
@@ -99,7 +102,8 @@ module pll_ctrl_seq (
   localparam logic [7:0] ALIGN_READ  = 8'd4;
   localparam logic [3:0] ALIGN_LIMIT = 4'd15;
 
-  localparam logic [15:0] TRACK_MIDDLE = 16'h00ff;   // units 0 to 7 set
+  localparam logic [4:0] UNITS_MIDDLE = 5'd8;
+  localparam logic [4:0] UNITS_MAX    = 5'd16;
 
   logic [7:0] count;
   logic [7:0] wake_last;
@@ -142,7 +146,7 @@ module pll_ctrl_seq (
   logic       measure_pending;
   logic       learn_pending;
   logic       toward_up;
-  logic       probe;            // frequency loop in the neighbour of a step measurement
+  logic       probe;            // frequency loop after the unit move of a step measurement
   logic       entry_gear;       // rung 2 after alignment, else rung 1
   logic       railed;
   logic       runaway;
@@ -155,6 +159,8 @@ module pll_ctrl_seq (
   logic       search_again;
   logic       fll_retry;
   logic       go;
+  logic       word_room;        // the word can move towards the hop
+  logic [4:0] units_next;
   logic [1:0] measured;         // MEASURE on the last two edges
 
   // Every write of CTRL with enable set starts again, and the bias stays up if
@@ -255,14 +261,16 @@ module pll_ctrl_seq (
   assign seen_now  = seen_early || lead_q;
   assign aligned   = later_now ? seen_now && !lead_q : lead_q;
 
-  // BAND MOVES
-  // The step measurement moves towards the side of the target, or inwards on
-  // an end band. No step is known yet, so the frequency loop finds the code
-  // in the neighbour, and if it cannot the loop returns to the band it left
-  // with the mean measured there.
-  assign toward_up = band == 6'd63 ? 1'b0 : band == 6'd0 ? 1'b1 : !block_upper;
+  // WORD MOVES
+  // The step measurement moves the word one unit towards the side of the
+  // target, or inwards from an end. No step is known yet, so the frequency
+  // loop finds the code again, and if it cannot the loop returns to the word
+  // it left with the mean measured there. A hop at an end of the word falls
+  // back to a band of the binary bank.
+  assign toward_up = units == UNITS_MAX ? 1'b0 : units == 5'd0 ? 1'b1 : !block_upper;
+  assign word_room = near_low ? units != UNITS_MAX : units != 5'd0;
   assign hop_now   = state == TRACK && hop_enable && step_valid && scaled
-                  && (near_low && band != 6'd63 || near_high && band != 6'd0);
+                  && (near_low && (units != UNITS_MAX || band != 6'd63) || near_high && (units != 5'd0 || band != 6'd0));
   // A slip in tracking starts the ladder again whether or not locked has
   // risen, so that a loop left with a frequency error cannot sit there with
   // no status. In the ladder a slip fails the window instead.
@@ -413,7 +421,6 @@ module pll_ctrl_seq (
                 align_first   <= 1'b1;
                 seen_early    <= 1'b0;
                 entry_gear    <= 1'b1;
-                band          <= crossing_up ? band - 6'd1 : band + 6'd1;
                 probe         <= 1'b0;
                 learn_pending <= 1'b0;
               end else begin
@@ -504,7 +511,6 @@ module pll_ctrl_seq (
                 probe           <= 1'b1;
                 measure_pending <= 1'b0;
                 learn_pending   <= 1'b1;
-                band            <= toward_up ? band + 6'd1 : band - 6'd1;
               end
             end
 
@@ -514,10 +520,10 @@ module pll_ctrl_seq (
               count         <= '0;
               gear          <= 3'd1;
               misses        <= '0;
-              band          <= near_low ? band + 6'd1 : band - 6'd1;
+              if (!word_room) band <= near_low ? band + 6'd1 : band - 6'd1;
               hopping       <= 1'b1;
-              learn_pending <= mean_valid || block_end;
-              hops          <= hops + 3'd1;
+              learn_pending <= word_room && (mean_valid || block_end);
+              hops          <= hops + 2'd1;
             end
 
           default: ;
@@ -546,19 +552,33 @@ module pll_ctrl_seq (
   assign hold_integral     = state == FREQ && !engaged || state == ALIGN;
   assign hold_proportional = state == ALIGN;
 
-  // TRACKING WORD
-  // The band search and every later state run with the word at its middle.
-  // The hold is written out because slang takes an asynchronous reset only
-  // in an if-else.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) track <= TRACK_MIDDLE;
-    else track <= track;
+  // MOVES AND LOADS
+  // Word, band and integral word change on the same edge.
+  assign move      = go && (state == MEASURE && block_end && !learn_pending || hop_now);
+  assign move_up   = state == MEASURE ? toward_up : near_low;
+  assign move_word = state == MEASURE || word_room;
+  assign learn     = go && state == MEASURE && block_end && learn_pending;
 
-  // BAND MOVES AND LOADS
-  // Band and integral word change on the same edge.
-  assign move    = go && (state == MEASURE && block_end && !learn_pending || hop_now);
-  assign move_up = state == MEASURE ? toward_up : near_low;
-  assign learn   = go && state == MEASURE && block_end && learn_pending;
+  // TRACKING WORD
+  // A cold start and a new search run with the word at its middle. The word
+  // is registered as a thermometer code beside its count, so that its lines
+  // switch on the same edge as the code and never glitch.
+  always_comb begin
+    units_next = units;
+    if (start) units_next = from_presets ? track_preset : UNITS_MIDDLE;
+    else if (search_again) units_next = UNITS_MIDDLE;
+    else if (go && fll_return) units_next = crossing_up ? units - 5'd1 : units + 5'd1;
+    else if (move && move_word) units_next = move_up ? units + 5'd1 : units - 5'd1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      units <= UNITS_MIDDLE;
+      track <= 16'h00ff;
+    end else begin
+      units <= units_next;
+      for (int k = 0; k < 16; k++) track[k] <= units_next > 5'(k);
+    end
 
   always_comb begin
     load        = 1'b0;

@@ -31,9 +31,11 @@ COLD_WAKE = lm.COLD_WAKE_CYCLES
 SEARCH_STEP = 72
 GEAR_SHIFTS = [(5, 5), (4, 4), (3, 3), (2, 2), (0, 0)]  # (proportional, integral) multipliers as shifts
 
-CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET = range(11)
+(CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET, STEP,
+ TRACK_PRESET, TRACK_READ) = range(14)
 RESET_VALUES = {CTRL: 0, BAND_PRESET: 32, CODE_PRESET: 128, GAIN_P: 7 << 3 | 6, GAIN_I: 3 << 3 | 6,
-                HOP_MARGIN: 16, STATUS: 0, BAND: 0, CODE: 0, WAKE_CYCLES: 64, STEP_PRESET: 0}
+                HOP_MARGIN: 16, STATUS: 0, BAND: 0, CODE: 0, WAKE_CYCLES: 64, STEP_PRESET: 0, TRACK_PRESET: 8,
+                TRACK_READ: 8}
 
 # Cycles from the CTRL write that enables the loop
 BIAS_ON = 1
@@ -266,7 +268,9 @@ def test_wake_and_step_registers_read_back(testbench):
     assert [trace[k]["rdata"] for k in resets] == [64, 0, 0]
     seen = {addr: trace[k]["rdata"] for addr, k in enumerate(reads)}
     assert (seen[WAKE_CYCLES], seen[STEP_PRESET], seen[CTRL]) == (0xA5, 0x5A, 0xF6)
-    assert all(seen[addr] == 0 for addr in range(11, 16))
+    assert all(seen[addr] == 0 for addr in (STEP, 14, 15))
+    # TRACK_PRESET reads back as written, and TRACK is the word's own count
+    assert (seen[TRACK_PRESET], seen[TRACK_READ]) == (0xFF, 8)
     assert seen[HOP_MARGIN] == 16 and seen[STATUS] == 0
     assert trace[reads[0]]["bias_en"] == 0
 
@@ -818,8 +822,9 @@ def test_cal_fail_after_a_hop_drops_locked(testbench):
 
     assert trace[margin]["locked"] == 1 and trace[margin]["band"] == 20
     hop = margin + 2
-    assert trace[hop - 1]["band"] == 20 and state_of(trace[hop - 1]) == TRACK
-    assert trace[hop]["band"] == 21 and state_of(trace[hop]) == LADDER
+    assert trace[hop - 1]["track"] == 0x00ff and state_of(trace[hop - 1]) == TRACK
+    assert trace[hop]["track"] == 0x01ff and state_of(trace[hop]) == LADDER
+    assert {t["band"] for t in trace[write + 1:]} == {20}
     end = hop + 5 * RUNG
     assert all(t["locked"] and not t["cal_fail"] for t in trace[hop:end])
     assert (trace[end]["cal_fail"], trace[end]["bias_en"], state_of(trace[end])) == (1, 0, IDLE)

@@ -2,7 +2,9 @@ import math
 import random
 from collections import deque
 
-from ..oscillator import Oscillator
+import numpy as np
+
+from ..oscillator import TRACK_MIDDLE, UNITS, Oscillator
 
 REF_PERIOD = 10000          # ps
 PICOSECOND = 1e-12
@@ -23,11 +25,24 @@ def divider_modulus(ratio):
 def tuned(oscillator, band, code, target, temperature=27.0):
     """The same table scaled so that band and code run exactly at target."""
     scale = target / oscillator.frequency(band, code, temperature)
-    return Oscillator(oscillator.temperatures, oscillator.low * scale, oscillator.high * scale)
+    unit = None if oscillator.unit is None else oscillator.unit / scale
+    return Oscillator(oscillator.temperatures, oscillator.low * scale, oscillator.high * scale, unit,
+                      oscillator.unit_lags)
 
 
-def geometric_bank(target, band, fine_range, overlap, temperatures=(27.0,), drift=0.0):
-    """Bands whose mid-code step is (1 - overlap) of the fine range everywhere, with band at mid-code on target."""
+def unit_table(target, fine_range, codes, temperatures=(27.0,)):
+    """Unit periods (1/Hz) that each move the centre by about codes (one or 16 values) near target."""
+    codes = np.broadcast_to(np.asarray(codes, dtype=float), (UNITS,))
+    share = codes * fine_range / 255
+    return np.array([share / target for _ in temperatures])
+
+
+def geometric_bank(target, band, fine_range, overlap, temperatures=(27.0,), drift=0.0, unit_codes=None):
+    """Bands whose mid-code step is (1 - overlap) of the fine range everywhere, with band at mid-code on target.
+
+    unit_codes, one value or 16, sizes the tracking units in codes near target; without it there
+    is no unit table.
+    """
     if not 0 < overlap < 1:
         raise AnalogError(f"overlap {overlap} is outside (0, 1)")
     step = (1 - overlap) * 255
@@ -39,7 +54,8 @@ def geometric_bank(target, band, fine_range, overlap, temperatures=(27.0,), drif
         rows.append([target / middle * ratio ** (b - band) * scale for b in range(64)])
     low = [[value for value in row] for row in rows]
     high = [[value * (1 + fine_range) for value in row] for row in rows]
-    return Oscillator(tuple(temperatures), low, high)
+    unit = None if unit_codes is None else unit_table(target, fine_range, unit_codes, temperatures)
+    return Oscillator(tuple(temperatures), low, high, unit)
 
 
 class Analog:
@@ -79,7 +95,7 @@ class Analog:
         self.forced = None          # a lead held by the case in place of the detector
         self.scale = 1.0            # frequency step of the ring set by a case
 
-    def cycle(self, edge, band, code, ratio, bias_en):
+    def cycle(self, edge, band, code, ratio, bias_en, track=TRACK_MIDDLE):
         """Take the controller's outputs loaded on the reference edge at time edge (ps).
 
         Returns the divided-clock transitions (time, level) up to the next edge plus the
@@ -95,7 +111,8 @@ class Analog:
                 self.modulus = self.next_modulus
         else:
             self.modulus = self.next_modulus
-        frequency = self.oscillator.frequency(band, code, self.temperature(edge * PICOSECOND)) if bias_en else 0.0
+        temperature = self.temperature(edge * PICOSECOND)
+        frequency = self.oscillator.frequency(band, code, temperature, track) if bias_en else 0.0
         frequency *= self.scale
         transitions = []
 

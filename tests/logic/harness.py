@@ -12,7 +12,8 @@ from model.logic.analog import REF_PERIOD
 from model.logic.verdicts import Miss, Verdict, count_unknown
 
 # REGISTERS
-CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET, STEP = range(12)
+(CTRL, BAND_PRESET, CODE_PRESET, GAIN_P, GAIN_I, HOP_MARGIN, STATUS, BAND, CODE, WAKE_CYCLES, STEP_PRESET, STEP,
+ TRACK_PRESET, TRACK_READ) = range(14)
 IDLE, WAKE, LADDER, TRACK, SEARCH = range(5)
 OUTPUTS = ("reg_rdata", "band", "code", "ratio", "bias_en", "locked", "cal_fail", "track")
 INPUTS = ("lead", "reg_addr", "reg_wdata", "reg_we")
@@ -49,7 +50,15 @@ class Sample:
 
     @property
     def hops(self):
-        return self.rdata >> 5 & 7 if self.address == STATUS else None
+        return self.rdata >> 5 & 3 if self.address == STATUS else None
+
+    @property
+    def word_end(self):
+        return self.rdata >> 7 if self.address == STATUS else None
+
+    @property
+    def units(self):
+        return bin(self.track).count("1")
 
 
 class Loop:
@@ -122,7 +131,8 @@ class Loop:
             sample = Sample(cycle, edge, values["code"], values["band"], values["ratio"], values["bias_en"],
                             values["locked"], values["cal_fail"], values["reg_rdata"], values["track"], address,
                             self.lead)
-            for transition in self.analog.cycle(edge, sample.band, sample.code, sample.ratio, sample.bias_en):
+            for transition in self.analog.cycle(edge, sample.band, sample.code, sample.ratio, sample.bias_en,
+                                                sample.track):
                 heapq.heappush(self.pending, transition)
 
             falling = edge + REF_PERIOD // 2
