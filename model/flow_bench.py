@@ -26,6 +26,7 @@ CORNERS = ("slow", "fast")
 BANK_BASE = 1.6e9
 BANK_WEIGHTS = 3.0 / 63 * np.array([1, 2, 4, 8, 16, 32])
 BANK_FINE = 0.11
+BANK_UNIT = 0.02                    # share of a tracking unit, about 30 codes at 1 GHz
 RING_NOISE_DBC = -99.0
 SEED = 1
 START_CYCLES = 4000
@@ -124,7 +125,7 @@ def timing(folder):
 # ACTIVITY
 def locked_run():
     """Model rows of a cold start to lock and of LOCKED_CYCLES held in lock."""
-    oscillator = Oscillator.from_bank(BANK_BASE, BANK_WEIGHTS, BANK_FINE)
+    oscillator = Oscillator.from_bank(BANK_BASE, BANK_WEIGHTS, BANK_FINE, unit_shares=BANK_UNIT)
     loop = lm.ClosedLoop(oscillator, lm.Parameters(ring_sigma=lm.ring_sigma(RING_NOISE_DBC)), seed=SEED)
     start, _ = loop.run(START_CYCLES, lm.program(loop.parameters), stop_on_lock=True, record=True)
     locked = lm.TRACE_COLUMNS.index("locked")

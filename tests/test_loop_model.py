@@ -366,10 +366,18 @@ def test_reference_step_moves_the_error_and_wraps():
 
 # SEQUENCER AND ENTRY POINTS
 WEIGHTS = 3.0 / 63 * np.array([1, 2, 4, 8, 16, 32])
+UNIT_SHARE = 0.02       # about 30 codes a tracking unit at 1 GHz
 
 
-def bank(base=1.6e9, drift=-1e-3):
-    return Oscillator.from_bank(base, WEIGHTS, 0.11, temperatures=(-40.0, 27.0, 125.0), drift=drift)
+WIDE_UNIT = 0.035       # about 54 codes, so that the word covers a ramp's 380 codes
+
+
+def bank(base=1.6e9, drift=-1e-3, unit_shares=UNIT_SHARE, unit_lags=None):
+    oscillator = Oscillator.from_bank(base, WEIGHTS, 0.11, temperatures=(-40.0, 27.0, 125.0), drift=drift,
+                                      unit_shares=unit_shares)
+    if unit_lags is None:
+        return oscillator
+    return Oscillator(oscillator.temperatures, oscillator.low, oscillator.high, oscillator.unit, unit_lags)
 
 
 @pytest.mark.parametrize("temperature", [-40.0, 125.0])
@@ -379,10 +387,11 @@ def test_cold_start_locks_and_learns_the_step(temperature):
     assert start.lock_cycle is not None and not start.cal_fail
     assert 1500 < start.lock_cycle < 2000
     assert start.retries == 0 and start.hops == 0
-    below = start.band - 1
-    table = oscillator.centre(start.band, 1e9, temperature) - oscillator.centre(below, 1e9, temperature)
-    assert start.step == pytest.approx(table, abs=1.0)
-    assert abs(start.code - oscillator.centre(start.band, 1e9, temperature)) < 3
+    # The step is learnt on the unit that the measurement switched
+    unit, track = start.loop.state(lm.R_BOUNDARY), start.loop.state(lm.R_TRACK)
+    assert start.loop.state(lm.R_UNITS) in (7, 9) and unit == min(start.loop.state(lm.R_UNITS), 8)
+    assert start.step == pytest.approx(oscillator.unit_step(start.band, unit, 1e9, temperature), abs=1.0)
+    assert abs(start.code - oscillator.centre(start.band, 1e9, temperature, track)) < 3
 
 
 def test_forced_retries_fail_the_frequency_loop_twice():
@@ -403,27 +412,30 @@ def test_cold_start_without_a_band_for_the_target_fails():
 
 def test_ramp_hops_without_slips():
     # The ring slows by 0.1 % a deg C, 2.3 codes, so 165 deg C moves the
-    # target by about 380 codes, six steps of 65 codes.
-    oscillator = bank()
+    # target by about 380 codes, seven units of about 54 codes, which the
+    # word holds from its middle without a fallback.
+    oscillator = bank(unit_shares=WIDE_UNIT)
     parameters = lm.Parameters(ring_sigma=lm.ring_sigma(-95))
     up = lm.ramp(oscillator, parameters, -40.0, 125.0, 5.0)
     down = lm.ramp(oscillator, parameters, 125.0, -40.0, 5.0)
     for result, temperature in ((up, -40.0), (down, 125.0)):
         assert result.slips == 0 and not result.cal_fail
-        assert 5 <= result.hops <= 7
+        assert 5 <= result.hops <= 8
         assert 5 < result.peak_ps < 100
         assert result.unlocked_cycles == 0
+        in_ramp = [event for event in result.events if event.in_ramp]
+        assert {event.kind for event in in_ramp} == {"word hop"}
+        assert len({event.unit for event in in_ramp}) == len(in_ramp) == result.hops
 
-        # Step learnt at the start, between the boundary band and the next
-        assert abs(result.boundary - result.band) <= 1
-        table = (oscillator.centre(result.boundary, 1e9, temperature)
-                 - oscillator.centre(result.boundary + 1, 1e9, temperature))
-        assert result.step == pytest.approx(abs(table), abs=1.0)
+        # Step learnt at the start on the unit that the measurement switched
+        assert result.boundary in (7, 8)
+        table = oscillator.unit_step(result.band, result.boundary, 1e9, temperature)
+        assert result.step == pytest.approx(table, abs=1.0)
 
 
 def test_ramp_runs_within_a_minute():
     started = time.monotonic()
-    lm.ramp(bank(), lm.Parameters(ring_sigma=lm.ring_sigma(-95)), -40.0, 125.0, 5.0, seed=3)
+    lm.ramp(bank(unit_shares=WIDE_UNIT), lm.Parameters(ring_sigma=lm.ring_sigma(-95)), -40.0, 125.0, 5.0, seed=3)
     assert time.monotonic() - started < 60
 
 
@@ -470,12 +482,22 @@ def test_garbled_hop_lag_raises(lag):
         lm.Parameters(hop_lag=lag)
 
 
-def test_ramp_peak_grows_with_the_hop_lag():
-    oscillator = bank()
-    plain = lm.ramp(oscillator, lm.Parameters(ring_sigma=lm.ring_sigma(-95)), 125.0, -40.0, 5.0)
-    lagged = lm.ramp(oscillator, lm.Parameters(ring_sigma=lm.ring_sigma(-95), hop_lag=(20e-12, 0.0)), 125.0, -40.0, 5.0)
+def test_ramp_peak_grows_with_the_unit_lag():
+    # A falling ramp sets units. 60 ps a set unit, measured at every unit but
+    # 12, whose moves are logged as not measured and take no lag.
+    lags = np.full((3, 16, 2), 0.0)
+    lags[:, :, 0] = 60e-12
+    lags[:, 12, :] = np.nan
+    parameters = lm.Parameters(ring_sigma=lm.ring_sigma(-95))
+    plain = lm.ramp(bank(unit_shares=WIDE_UNIT), parameters, 125.0, -40.0, 5.0)
+    lagged = lm.ramp(bank(unit_shares=WIDE_UNIT, unit_lags=lags), parameters, 125.0, -40.0, 5.0)
     assert plain.hops == lagged.hops >= 5
-    assert lagged.peak_ps > plain.peak_ps + 100
+    assert lagged.peak_ps > plain.peak_ps + 30
+    hops = [event for event in lagged.events if event.kind == "word hop"]
+    assert all(event.new == event.old + 1 and event.unit == event.old for event in hops)
+    assert [event.measured for event in hops] == [event.unit != 12 for event in hops]
+    assert [event.lag for event in hops] == [60e-12 if event.unit != 12 else 0.0 for event in hops]
+    assert not any(event.measured for event in plain.events)
 
 
 # HOPS AS MET
@@ -508,16 +530,26 @@ def test_hop_table_holds_entered_hops_only():
 
 
 def hop_run(table):
-    """A locked loop driven across one drift hop by warming it fast, with every cycle recorded.
+    """A locked loop driven across one fallback hop of the binary bank by warming it fast.
 
-    Returns the loop, its errors and the cycle of its first recorded error.
+    The loop relocks from its cold start with the word at 0, in the band whose centre
+    there is nearest code 190. Every cycle is recorded. Returns the loop, its errors and
+    the cycle of its first recorded error.
     """
-    start = lm.cold_start(bank(), lm.Parameters(), seed=1, hops=table)
+    oscillator = bank()
+    start = lm.cold_start(oscillator, lm.Parameters(), seed=1, hops=table)
     loop = start.loop
+    band = min(range(1, 63), key=lambda b: abs(oscillator.centre(b, 1e9, 27.0, 0) - 190))
+    loop.run(2, [(loop.cycle, lm.TRACK_PRESET, 0)])
+    assert lm.preset_start(loop, band, int(round(oscillator.centre(band, 1e9, 27.0, 0)))) is not None
     loop.ramp(1e-3)             # the ring slows and the code rises to the high margin
     first = loop.cycle
     _, errors = loop.run(35000, record=True)
     return loop, errors, first
+
+
+def band_hops(loop):
+    return [event for event in loop.hop_events() if event.kind == "band hop"]
 
 
 def own_table(event, misfit, lag):
@@ -533,13 +565,13 @@ def own_table(event, misfit, lag):
 
 def test_a_measured_hop_takes_its_lag():
     plain, plain_errors, start = hop_run(lm.HopTable.empty((-40.0, 27.0, 125.0)))
-    first = plain.hop_events()[0]
+    first = band_hops(plain)[0]
     assert not first.measured and first.new == first.old - 1 and first.code_after < first.code_before
     assert first.predicted == pytest.approx(first.code_before - first.code_after, abs=1.0)
     assert first.lag == 0.0 and np.isnan(first.step)
 
     loop, errors, _ = hop_run(own_table(first, 0.0, 25e-12))
-    event = loop.hop_events()[0]
+    event = band_hops(loop)[0]
     assert (event.cycle, event.old, event.new, event.code_before) == (first.cycle, first.old, first.new, first.code_before)
     assert event.measured and event.lag == 25e-12
     assert loop.scale[first.new] == pytest.approx(1.0, abs=1e-12)
@@ -551,9 +583,9 @@ def test_a_measured_hop_takes_its_lag():
 
 def test_a_measured_hop_takes_its_step():
     plain, _, _ = hop_run(lm.HopTable.empty((-40.0, 27.0, 125.0)))
-    first = plain.hop_events()[0]
+    first = band_hops(plain)[0]
     loop, _, _ = hop_run(own_table(first, 3.0, 0.0))
-    event = loop.hop_events()[0]
+    event = band_hops(loop)[0]
     oscillator = bank()
     held = oscillator.frequency(first.old, first.code_before, event.temperature)
     own = first.code_before - oscillator.centre(first.new, held, event.temperature)
