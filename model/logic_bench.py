@@ -35,6 +35,10 @@ CASE_NAMES = (
     "preset_relock_keeps_the_step",
     "phase_step_keeps_the_lock",
     "stuck_lead_drops_the_lock",
+    "word_hop_each_way",
+    "word_ends_fall_back",
+    "preset_restores_the_word",
+    "unequal_unit_steps",
 )
 
 

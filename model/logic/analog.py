@@ -22,9 +22,9 @@ def divider_modulus(ratio):
     return 8 + ratio
 
 
-def tuned(oscillator, band, code, target, temperature=27.0):
-    """The same table scaled so that band and code run exactly at target."""
-    scale = target / oscillator.frequency(band, code, temperature)
+def tuned(oscillator, band, code, target, temperature=27.0, track=TRACK_MIDDLE):
+    """The same table scaled so that band and code run exactly at target with the tracking word track."""
+    scale = target / oscillator.frequency(band, code, temperature, track)
     unit = None if oscillator.unit is None else oscillator.unit / scale
     return Oscillator(oscillator.temperatures, oscillator.low * scale, oscillator.high * scale, unit,
                       oscillator.unit_lags)

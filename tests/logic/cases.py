@@ -1,6 +1,7 @@
 import cocotb
 from harness import (BAND, BAND_PRESET, CODE, CODE_PRESET, CTRL, HOP_MARGIN, IDLE, LADDER, STATUS, STEP,
-                     STEP_PRESET, TRACK, WAKE, WAKE_CYCLES, Loop, case, ctrl_register, record, unknowns_after_reset)
+                     STEP_PRESET, TRACK, TRACK_PRESET, TRACK_READ, WAKE, WAKE_CYCLES, Loop, case, ctrl_register, record,
+                     unknowns_after_reset)
 from harness import SEARCH as SEARCH_STATE
 from model.logic.analog import PICOSECOND, REF_PERIOD, Analog, geometric_bank, tuned
 from model.logic.observe import ObserveError, band_changes, integral, multiplier, register_step
@@ -10,6 +11,8 @@ from model.oscillator import Oscillator
 
 TARGET = 1e9                    # ratio 10
 TYPICAL_WEIGHTS = [0.0455 * 2 ** bit for bit in range(6)]
+TYPICAL_UNIT = 0.02             # about 35 codes, half a bit-0 band step
+UNIT_CODES = 30                 # tracking units of the geometric tables
 FINE_RANGE = 0.10
 DRIFT = -1e-4                   # of the frequency a degree
 HOT = 227.0
@@ -44,28 +47,39 @@ STEP_PHASES = (0, 32, 70, 100, 127)     # lock-window cycle of the first decisio
 STEP_TABLES = ((1 / 3, (64, 128, 192)), (0.4, (64, 128, 192)), (0.6, (40, 84, 128, 172, 216)))
 
 
-def typical(band=14, code=128.0):
-    bank = Oscillator.from_bank(1.558e9, TYPICAL_WEIGHTS, FINE_RANGE, temperatures=(27.0, HOT), drift=DRIFT)
-    return tuned(bank, band, code, TARGET)
+def typical(band=14, code=128.0, units=8, unit_shares=TYPICAL_UNIT):
+    """The typical bank, with band and code on target when units of the word are set."""
+    bank = Oscillator.from_bank(1.558e9, TYPICAL_WEIGHTS, FINE_RANGE, temperatures=(27.0, HOT), drift=DRIFT,
+                                unit_shares=unit_shares)
+    return tuned(bank, band, code, TARGET, track=word(units))
 
 
-def geometric(overlap, band, code):
-    return tuned(geometric_bank(TARGET, band, FINE_RANGE, overlap, temperatures=(27.0, HOT), drift=DRIFT),
-                 band, code, TARGET)
+def geometric(overlap, band, code, units=8, unit_codes=UNIT_CODES):
+    bank = geometric_bank(TARGET, band, FINE_RANGE, overlap, temperatures=(27.0, HOT), drift=DRIFT,
+                          unit_codes=unit_codes)
+    return tuned(bank, band, code, TARGET, track=word(units))
 
 
-def temperature_for(oscillator, band, code):
-    """Temperature at which band runs on target at code; the tables are linear in temperature."""
-    low, high = oscillator.centre(band, TARGET, 27.0), oscillator.centre(band, TARGET, HOT)
+def word(units):
+    return (1 << units) - 1
+
+
+def temperature_for(oscillator, band, code, track=0x00ff):
+    """Temperature at which band runs on target at code; the tables are nearly linear in temperature."""
+    low, high = oscillator.centre(band, TARGET, 27.0, track), oscillator.centre(band, TARGET, HOT, track)
     return 27.0 + (code - low) * (HOT - 27.0) / (high - low)
 
 
-def ramp_towards(oscillator, band, code, start, rate=RAMP):
-    """Temperature against time (s) that moves band's centre towards code at rate codes a cycle."""
-    degrees_a_code = (temperature_for(oscillator, band, code) - 27.0) / (code - oscillator.centre(band, TARGET))
+def ramp_towards(oscillator, band, code, start, rate=RAMP, track=0x00ff, base=27.0):
+    """Temperature against time (s), from base, that moves band's centre towards code at rate codes a cycle."""
+    degrees_a_code = (HOT - 27.0) / (oscillator.centre(band, TARGET, HOT, track) - oscillator.centre(band, TARGET, 27.0, track))
     per_second = abs(degrees_a_code) * rate / (REF_PERIOD * PICOSECOND)
-    sign = 1 if temperature_for(oscillator, band, code) > 27.0 else -1
-    return lambda seconds: 27.0 + sign * per_second * max(seconds - start, 0.0)
+    sign = 1 if (code - oscillator.centre(band, TARGET, base, track)) * degrees_a_code > 0 else -1
+    return lambda seconds: base + sign * per_second * max(seconds - start, 0.0)
+
+
+def centre_of(oscillator, sample, temperature=27.0, target=TARGET):
+    return oscillator.centre(sample.band, target, temperature, sample.track)
 
 
 def first(samples, test):
@@ -84,7 +98,7 @@ def rung(verdict, samples, what):
 
 
 def no_hop(oscillator, analog, trace, enable, threshold):
-    centre = oscillator.centre(trace[-1].band, TARGET, analog.temperature(trace[-1].time * PICOSECOND))
+    centre = centre_of(oscillator, trace[-1], analog.temperature(trace[-1].time * PICOSECOND))
     mean = sum(s.code for s in trace[-RUNG:]) / RUNG
     return (f"no hop within {len(trace) - enable} cycles, with the band's centre at {centre:.1f}, the mean code "
             f"at {mean:.1f} and the hop at {threshold}; hop count {trace[-1].hops}")
@@ -94,7 +108,8 @@ def integral_at(samples, proportional):
     return sum(integral(s.code, s.lead, proportional) for s in samples) / len(samples)
 
 
-async def preset_start(dut, analog, band, code, wake=16, step=0, first_rung=4, hop_enable=0, margin=None):
+async def preset_start(dut, analog, band, code, wake=16, step=0, first_rung=4, hop_enable=0, margin=None,
+                       units=None):
     """Reset, program a preset start and enable; returns the loop and the index of the enabling edge."""
     loop = Loop(dut, analog)
     await loop.start()
@@ -104,6 +119,8 @@ async def preset_start(dut, analog, band, code, wake=16, step=0, first_rung=4, h
     loop.write(STEP_PRESET, step)
     if margin is not None:
         loop.write(HOP_MARGIN, margin)
+    if units is not None:
+        loop.write(TRACK_PRESET, units)
     enable = loop.write(CTRL, ctrl_register(preset=1, first_rung=first_rung, hop_enable=hop_enable))
     return loop, enable
 
@@ -159,12 +176,13 @@ async def cold_start_locks(dut, verdict):
     fell = first(hold, lambda s: not s.locked)
     verdict.check(fell is None, f"locked fell {fell and fell - locked} cycles after it rose")
     verdict.check(not band_changes([s.band for s in hold]), "band moved while locked")
-    centre = oscillator.centre(hold[-1].band, TARGET)
+    verdict.check(not band_changes([s.track for s in hold]), "tracking word moved while locked")
+    centre = centre_of(oscillator, hold[-1])
     mean_code = sum(s.code for s in hold) / len(hold)
     verdict.within(round(mean_code - centre, 2), -1.0, 1.0, "mean code less the band's centre while locked")
     mean_error = sum(s.error for s in hold) / len(hold) / PICOSECOND
     verdict.within(round(mean_error, 1), -15.0, 15.0, "mean phase error while locked, ps")
-    verdict.figures["band"] = hold[-1].band
+    verdict.figures.update(band=hold[-1].band, units=hold[-1].units)
 
 
 @case
@@ -188,9 +206,16 @@ async def calibration_fails(dut, verdict):
     verdict.check(all(s.state == IDLE for s in after), "sequencer not waiting in IDLE after cal_fail")
 
 
-# BAND STEP
+# STEP MEASUREMENT
 @case
 async def band_step_sweep(dut, verdict):
+    """Finding 54: the step measured on one unit, whatever the overlap of the bands.
+
+    Cold starts at 1/3, 0.4 and 0.6 overlap with the target across band 32. The word must
+    move one unit towards mid-code with the band held, the learnt step (STEP) must lie
+    within 2 codes of the table's unit step, and a hop back over the same unit must
+    re-centre within 2 codes of it.
+    """
     for overlap, positions in STEP_TABLES:
         for position in positions:
             what = f"overlap {overlap:.2f} at code {position}"
@@ -202,79 +227,93 @@ async def band_step_sweep(dut, verdict):
             if locked is None:
                 verdict.fail(f"{what}: not locked within {COLD_START_LIMIT} cycles, cal_fail {trace[-1].cal_fail}")
                 continue
-            changes = band_changes([s.band for s in trace])
-            if not changes:
-                verdict.fail(f"{what}: no band change for the step measurement")
+            verdict.figures[f"lock_cycles_{overlap:.2f}_{position}"] = locked - enable
+            searched = first(trace[enable + 1:], lambda s: s.state not in (WAKE, SEARCH_STATE))
+            if band_changes([s.band for s in trace[searched:]]):
+                verdict.fail(f"{what}: the band moved after the search")
+            moves = band_changes([s.units for s in trace])
+            if len(moves) != 1 or abs(moves[0][2] - moves[0][1]) != 1:
+                verdict.fail(f"{what}: the word moved {[(a, b) for _, a, b in moves]}, not one unit")
                 continue
-            _, before, after = changes[-1]
-            table = oscillator.centre(after, TARGET) - oscillator.centre(before, TARGET)
+            _, before, after = moves[0]
+            band = trace[-1].band
+            unit = min(before, after)
+            table = oscillator.unit_step(band, unit, TARGET)
+            learnt = await read_register(loop, STEP)
+            verdict.figures[f"step_error_{overlap:.2f}_{position}"] = round(learnt - table, 2)
+            verdict.check(abs(learnt - table) <= STEP_TOLERANCE,
+                          f"{what}: learnt step {learnt} against the unit's {table:.1f} codes")
 
-            # Drive the hop back over the same boundary, which reuses the learnt step
+            # Drive the hop back over the same unit, which takes its own step
             loop.write(HOP_MARGIN, 255)
-            rail = 255 if table > 0 else 0
-            analog.temperature = ramp_towards(oscillator, after, rail, loop.next_edge * PICOSECOND)
-            distance = abs(rail - oscillator.centre(after, TARGET))
-            moved = await loop.run(int(distance / RAMP) + 500, until=lambda s: s.band != after)
-            if moved[-1].band != before:
-                verdict.fail(f"{what}: no hop back to band {before} (band {moved[-1].band})")
+            rail = 255 if after > before else 0
+            track = word(after)
+            analog.temperature = ramp_towards(oscillator, band, rail, loop.next_edge * PICOSECOND, track=track)
+            distance = abs(rail - oscillator.centre(band, TARGET, 27.0, track))
+            moved = await loop.run(int(distance / RAMP) + 500, until=lambda s: s.units != after)
+            if moved[-1].units != before:
+                verdict.fail(f"{what}: no hop back to {before} units ({moved[-1].units})")
                 continue
             hop = await loop.run(3)
             jump = integral_at(hop[:2], PROPORTIONAL * RUNG_MULTIPLIERS[2]) - integral_at(moved[-5:-1], PROPORTIONAL)
-            verdict.figures[f"step_error_{overlap:.2f}_{position}"] = round(abs(jump) - abs(table), 2)
+            verdict.figures[f"hop_back_error_{overlap:.2f}_{position}"] = round(abs(jump) - abs(table), 2)
             verdict.check(abs(abs(jump) - abs(table)) <= STEP_TOLERANCE,
                           f"{what}: re-centring of {abs(jump):.1f} codes against a step of {abs(table):.1f}")
 
 
 @case
 async def hop_margin_third(dut, verdict):
+    """Finding 6: HOP_MARGIN at 255 is clamped to (255 - step - 24) / 2, and the word does not ping-pong.
+
+    Preset start at 1/3 overlap with the table's unit step, the centre 12 codes below the
+    clamped hop point, then a rising ramp.
+    """
     band = 32
-    step = 170
-    for _ in range(3):
-        threshold = 255 - (255 - step - 24) // 2
-        table = geometric(1 / 3, band, threshold)
-        step = round(table.centre(band, TARGET) - table.centre(band - 1, TARGET))
+    step = round(geometric(1 / 3, band, 143).unit_step(band, 7, TARGET))
     clamp = (255 - step - 24) // 2
     threshold = 255 - clamp
     oscillator = geometric(1 / 3, band, threshold - 12)
+    step = round(oscillator.unit_step(band, 7, TARGET))
     verdict.figures.update(step=step, clamp=clamp)
     analog = Analog(oscillator)
-    loop, enable = await preset_start(dut, analog, band, threshold - 12, step=step, hop_enable=1, margin=64)
+    loop, enable = await preset_start(dut, analog, band, threshold - 12, step=step, hop_enable=1, margin=255)
     analog.temperature = ramp_towards(oscillator, band, 255, loop.next_edge * PICOSECOND)
     await loop.run(enable + 2)
-    await loop.run(int(12 / RAMP) + 4 * RUNG + HOP_QUIET, until=lambda s: s.band != band)
+    await loop.run(int(12 / RAMP) + 4 * RUNG + HOP_QUIET, until=lambda s: s.units != 8)
     trace = list(loop.samples)
-    if trace[-1].band == band:
+    if trace[-1].units == 8:
         raise Miss(no_hop(oscillator, analog, trace, enable, threshold))
     hop = trace[-1].cycle
     temperature = analog.temperature(trace[-1].time * PICOSECOND)
     centre = oscillator.centre(band, TARGET, temperature)
     verdict.figures["centre_at_hop"] = round(centre, 1)
     verdict.within(round(centre, 1), threshold - 3, threshold + 3, "centre at the hop")
-    verdict.equal(trace[-1].band, band - 1, "band after the hop")
+    verdict.equal((trace[-1].band, trace[-1].units), (band, 7), "band and set units after the hop")
     quiet = await loop.run(HOP_QUIET)
-    changes = band_changes([s.band for s in trace[hop:] + quiet])
-    verdict.check(not changes, f"{len(changes)} more band changes within {HOP_QUIET} cycles of the hop")
+    changes = band_changes([s.units for s in trace[hop:] + quiet]) + band_changes([s.band for s in trace[hop:] + quiet])
+    verdict.check(not changes, f"{len(changes)} more moves within {HOP_QUIET} cycles of the hop")
     verdict.equal(quiet[-1].hops, 1 + len(changes), "hop count in STATUS")
 
 
 @case
 async def drift_hop_at_rung_2(dut, verdict):
+    """Findings 14 and 26: a drift hop releases one unit, re-centres on the same edge and enters rung 2."""
     band, code = 14, 232
     margin = 16
     threshold = 255 - margin
     oscillator = typical(band, code)
     hot = temperature_for(oscillator, band, threshold)
-    step = round(oscillator.centre(band, TARGET, hot) - oscillator.centre(band - 1, TARGET, hot))
+    step = round(oscillator.unit_step(band, 7, TARGET, hot))
     analog = Analog(oscillator)
     loop, enable = await preset_start(dut, analog, band, code, step=step, hop_enable=1)
     analog.temperature = ramp_towards(oscillator, band, 255, loop.next_edge * PICOSECOND)
     await loop.run(enable + 2)
-    await loop.run(int((threshold - code + 6) / RAMP) + 8 * RUNG, until=lambda s: s.band != band)
+    await loop.run(int((threshold - code + 6) / RAMP) + 8 * RUNG, until=lambda s: s.units != 8)
     trace = list(loop.samples)
-    if trace[-1].band == band:
+    if trace[-1].units == 8:
         raise Miss(no_hop(oscillator, analog, trace, enable, threshold))
     hop = trace[-1].cycle
-    verdict.equal(trace[-1].band, band - 1, "band after the hop")
+    verdict.equal((trace[-1].band, trace[-1].units), (band, 7), "band and set units after the hop")
     verdict.equal(trace[-2].hops, 0, "hop count before the hop")
     temperature = analog.temperature(trace[-1].time * PICOSECOND)
     verdict.figures["centre_at_hop"] = round(oscillator.centre(band, TARGET, temperature), 1)
@@ -287,11 +326,12 @@ async def drift_hop_at_rung_2(dut, verdict):
     verdict.equal(after[2].hops, 1, "hop count after the hop")
     entered = rung(verdict, samples[hop + 1:hop + RUNG], "after_hop")
     verdict.equal(entered, 2, "rung entered after the hop")
-    centre = oscillator.centre(band - 1, TARGET, temperature)
+    centre = centre_of(oscillator, trace[-1], temperature)
     error = integral_at(samples[hop + 1:hop + 3], PROPORTIONAL * RUNG_MULTIPLIERS[2]) - centre
     verdict.figures["re_centring_error"] = round(error, 2)
     verdict.check(abs(error) <= RE_CENTRING, f"re-centring error of {error:.1f} codes")
-    verdict.check(not band_changes([s.band for s in after]), "band moved again")
+    verdict.check(not band_changes([s.band for s in after]) and not band_changes([s.units for s in after]),
+                  "band or word moved again")
     verdict.check(first(after, lambda s: s.locked) is not None, f"locked did not rise within {RELOCK} cycles of the hop")
 
 
@@ -409,13 +449,15 @@ async def preset_relock_keeps_the_bias(dut, verdict):
     # Relock from the calibration read back, by a CTRL write while enabled
     band = await read_register(loop, BAND)
     code = await read_register(loop, CODE)
+    units = await read_register(loop, TRACK_READ)
     loop.write(BAND_PRESET, band)
     loop.write(CODE_PRESET, code)
+    loop.write(TRACK_PRESET, units)
     loop.write(WAKE_CYCLES, wake)
     restart = loop.write(CTRL, ctrl_register(preset=1, first_rung=4))
     await loop.run(restart - len(loop.samples) + 1 + wake + 4 * LOCK_WINDOW)
     samples = loop.samples
-    verdict.figures.update(band=band, code=code)
+    verdict.figures.update(band=band, code=code, units=units)
 
     fell = first(samples[enable + 1:], lambda s: not s.bias_en)
     verdict.check(fell is None, f"bias_en fell {fell and fell - enable} cycles after the enable")
@@ -424,7 +466,8 @@ async def preset_relock_keeps_the_bias(dut, verdict):
                   "states from the write")
     verdict.check(all((s.band, s.code) == (band, code) for s in samples[restart + 1:restart + wake + 2]),
                   "band or code moved from the presets during the wait")
-    verdict.check(all(s.band == band for s in samples[restart:]), "band moved, so the start was not a preset one")
+    verdict.check(all(s.band == band and s.units == units for s in samples[restart:]),
+                  "band or word moved, so the start was not a preset one")
     relocked = first(samples[restart + 1:], lambda s: s.locked)
     if relocked is None:
         raise Miss(f"locked did not rise within {wake + 4 * LOCK_WINDOW} cycles of the write")
@@ -445,8 +488,7 @@ async def locked_cold_start(dut, analog, hop_enable=0):
 
 
 def centre_error(oscillator, samples, target=TARGET):
-    band = samples[-1].band
-    return sum(s.code for s in samples) / len(samples) - oscillator.centre(band, target)
+    return sum(s.code for s in samples) / len(samples) - centre_of(oscillator, samples[-1], target=target)
 
 
 @case
@@ -455,14 +497,14 @@ async def relock_clears_the_rung_sum(dut, verdict):
     threshold = 255 - 16
     oscillator = typical(band, code)
     hot = temperature_for(oscillator, band, threshold)
-    step = round(oscillator.centre(band, TARGET, hot) - oscillator.centre(band - 1, TARGET, hot))
+    step = round(oscillator.unit_step(band, 7, TARGET, hot))
     analog = Analog(oscillator)
     loop, enable = await preset_start(dut, analog, band, code, step=step, hop_enable=1)
     analog.temperature = ramp_towards(oscillator, band, 255, loop.next_edge * PICOSECOND, SLOW_RAMP)
     await loop.run(enable + 2)
-    await loop.run(int((threshold - code + 6) / SLOW_RAMP) + 8 * RUNG, until=lambda s: s.band != band)
+    await loop.run(int((threshold - code + 6) / SLOW_RAMP) + 8 * RUNG, until=lambda s: s.units != 8)
     trace = list(loop.samples)
-    if trace[-1].band == band:
+    if trace[-1].units == 8:
         raise Miss(no_hop(oscillator, analog, trace, enable, threshold))
     hop = trace[-1].cycle
     temperature = analog.temperature(trace[-1].time * PICOSECOND)
@@ -551,9 +593,7 @@ async def relock_searches_again(dut, verdict):
     verdict.figures.update(lock_cycles=after[-1].cycle - search, bands=[before, after[-1].band])
     hold = await loop.run(4 * LOCK_WINDOW)
     verdict.check(all(s.locked for s in hold), "locked fell after it rose")
-    low = oscillator.frequency(hold[-1].band, 0) * analog.scale
-    high = oscillator.frequency(hold[-1].band, 255) * analog.scale
-    error = sum(s.code for s in hold) / len(hold) - (TARGET - low) * 255 / (high - low)
+    error = centre_error(oscillator, hold, TARGET / analog.scale)
     verdict.figures["centre_error"] = round(error, 2)
     verdict.within(round(error, 2), -1.0, 1.0, "mean code less the band's centre after the step")
 
@@ -567,11 +607,13 @@ async def preset_relock_keeps_the_step(dut, verdict):
     learnt = await read_register(loop, STEP)
     band = await read_register(loop, BAND)
     code = await read_register(loop, CODE)
-    verdict.figures.update(learnt_step=learnt, band=band, code=code)
+    units = await read_register(loop, TRACK_READ)
+    verdict.figures.update(learnt_step=learnt, band=band, code=code, units=units)
 
     # Relock from the presets with no step preset
     loop.write(BAND_PRESET, band)
     loop.write(CODE_PRESET, code)
+    loop.write(TRACK_PRESET, units)
     loop.write(WAKE_CYCLES, wake)
     loop.write(STEP_PRESET, 0)
     loop.write(HOP_MARGIN, margin)
@@ -585,15 +627,17 @@ async def preset_relock_keeps_the_step(dut, verdict):
     if learnt == 0:
         raise Miss("no step was learnt in the cold start")
 
-    # A slow ramp towards code 255 across two boundaries
+    # A slow ramp towards code 255 across two units
     clamp = min(margin, (255 - learnt - 24) // 2)
-    centre = oscillator.centre(band, TARGET)
+    track = word(units)
+    centre = oscillator.centre(band, TARGET, 27.0, track)
     cycles = int((255 - clamp - centre + learnt + 8) / SLOW_RAMP) + 16 * RUNG
-    analog.temperature = ramp_towards(oscillator, band, 255, loop.next_edge * PICOSECOND, SLOW_RAMP)
+    analog.temperature = ramp_towards(oscillator, band, 255, loop.next_edge * PICOSECOND, SLOW_RAMP, track)
     ramped = await loop.run(cycles, until=lambda s: s.hops == 2 and s.state == TRACK and s.locked)
-    hops = band_changes([s.band for s in ramped])
+    hops = band_changes([s.units for s in ramped])
     verdict.figures["hops"] = [to for _, _, to in hops]
-    verdict.equal([to for _, _, to in hops], [band - 1, band - 2], "bands of the hops")
+    verdict.equal([to for _, _, to in hops], [units - 1, units - 2], "set units after the hops")
+    verdict.check(not band_changes([s.band for s in ramped]), "band moved in the ramp")
     verdict.equal(ramped[-1].hops, 2, "hop count in STATUS")
     peak = max(abs(s.error) for s in ramped)
     verdict.figures["peak_error_ps"] = round(peak / PICOSECOND, 1)
@@ -643,3 +687,156 @@ async def stuck_lead_drops_the_lock(dut, verdict):
     verdict.check(risen is None, f"locked rose again at cycle {risen} with lead stuck")
     failed = first(stuck, lambda s: s.cal_fail)
     verdict.figures["cal_fail_cycles"] = failed and failed - stuck[0].cycle
+
+
+# DRIFT TRACKING ON THE WORD
+MISMATCH = (1.0,) * 6 + (0.86,) + (1.0,) * 9       # unit 6 small
+
+
+async def hop_on(loop, analog, oscillator, towards, cycles, rate=RAMP):
+    """Ramp the ring's centre towards code towards until the word or band moves.
+
+    Returns the samples up to the hop and the re-centring error of the hop in codes,
+    or None for the error if nothing moved.
+    """
+    last = loop.samples[-1]
+    now = loop.next_edge * PICOSECOND
+    analog.temperature = ramp_towards(oscillator, last.band, towards, now, rate, last.track,
+                                      base=analog.temperature(now))
+    moved = await loop.run(cycles, until=lambda s: (s.units, s.band) != (last.units, last.band))
+    if (moved[-1].units, moved[-1].band) == (last.units, last.band):
+        return moved, None
+    # The ramp stops at the hop, so that the lock windows judge a settled loop
+    temperature = analog.temperature(moved[-1].time * PICOSECOND)
+    analog.temperature = lambda seconds: temperature
+    after = await loop.run(3)
+    error = integral_at(after[:2], PROPORTIONAL * RUNG_MULTIPLIERS[2]) - centre_of(oscillator, moved[-1], temperature)
+    return moved + after, error
+
+
+@case
+async def word_hop_each_way(dut, verdict):
+    """Finding 52: drift hops release and set one unit of the word, with the binary bank held.
+
+    Preset start at code 150 of band 14 with the unit step, HOP_MARGIN at 255 (clamped
+    to about 98), a rising ramp to a hop that releases unit 7, then a falling one to a
+    hop that sets it again by the step learnt on it.
+    """
+    oscillator = typical(14, 150)
+    step = round(oscillator.unit_step(14, 7, TARGET))
+    analog = Analog(oscillator)
+    loop, enable = await preset_start(dut, analog, 14, 150, step=step, hop_enable=1, margin=255)
+    await loop.run(enable + 2 + 4 * RUNG + 2 * LOCK_WINDOW)
+    for name, towards, units in (("release", 255, 7), ("set", 0, 8)):
+        moved, error = await hop_on(loop, analog, oscillator, towards, 12000)
+        if error is None:
+            raise Miss(f"no hop to {units} units, at {moved[-1].units} units and code {moved[-1].code}")
+        verdict.equal((moved[-4].band, moved[-4].units), (14, units), f"band and set units after the {name}")
+        verdict.figures[f"{name}_error"] = round(error, 2)
+        verdict.check(abs(error) <= (RE_CENTRING if name == "release" else STEP_TOLERANCE),
+                      f"re-centring error of {error:.1f} codes at the {name}")
+        settled = await loop.run(8 * RUNG, until=lambda s: s.state == TRACK and s.locked)
+        verdict.check(settled[-1].locked, f"locked low {8 * RUNG} cycles after the {name}")
+    verdict.equal(loop.samples[-1].hops, 2, "hop count in STATUS")
+    verdict.equal(loop.samples[-1].word_end, 0, "word-end bit in STATUS")
+
+
+@case
+async def word_ends_fall_back(dut, verdict):
+    """Finding 56: at either end of the word a hop falls back to a band of the binary bank.
+
+    Preset starts with the word at 16 and at 0 units and HOP_MARGIN at 255, which the
+    logic clamps with twice the step at an end, then a ramp to that end's rail. The band
+    must move, the word stay, STATUS bit 7 be high, the re-centring be twice the step,
+    and STEP keep the preset, since no step is learnt from a fallback.
+    """
+    for end, rail in ((16, 0), (0, 255)):
+        what = f"word at {end}"
+        probe = typical(14, 128, end)
+        step = round(probe.unit_step(14, 15 if end == 16 else 0, TARGET))
+        clamp = (255 - 2 * step - 24) // 2
+        code = clamp + 12 if end == 16 else 255 - clamp - 12
+        oscillator = typical(14, code, end)
+        step = round(oscillator.unit_step(14, 15 if end == 16 else 0, TARGET))
+        analog = Analog(oscillator)
+        loop, enable = await preset_start(dut, analog, 14, code, step=step, hop_enable=1, margin=255, units=end)
+        await loop.run(enable + 2 + 16 + 4 * RUNG + 2 * LOCK_WINDOW)
+        verdict.equal((loop.samples[-1].units, loop.samples[-1].word_end), (end, 1), f"{what}: units and end bit")
+        moved, error = await hop_on(loop, analog, oscillator, rail, 8000)
+        if error is None:
+            verdict.fail(f"{what}: no hop, at code {moved[-1].code}")
+            continue
+        new = 15 if end == 16 else 13
+        verdict.equal((moved[-4].band, moved[-4].units), (new, end), f"{what}: band and set units after the hop")
+        verdict.equal(moved[-3].word_end, 1, f"{what}: end bit after the hop")
+        jump = integral_at(moved[-3:-1], PROPORTIONAL * RUNG_MULTIPLIERS[2]) - integral_at(moved[-8:-4], PROPORTIONAL)
+        verdict.figures[f"jump_{end}"] = round(jump, 2)
+        verdict.figures[f"error_{end}"] = round(error, 2)
+        verdict.check(abs(abs(jump) - 2 * step) <= STEP_TOLERANCE,
+                      f"{what}: re-centring of {jump:.1f} codes against twice the step of {step}")
+        await loop.run(8 * RUNG + 2 * LOCK_WINDOW)
+        kept = await read_register(loop, STEP)
+        verdict.equal(kept, step, f"{what}: STEP after the fallback")
+
+
+@case
+async def preset_restores_the_word(dut, verdict):
+    """Finding 57: a preset start after a reset restores the word from TRACK_PRESET.
+
+    Cold start, BAND, CODE, STEP and TRACK read back, reset, a preset start from those
+    values, then a ramp to a hop.
+    """
+    oscillator = typical(14, 100)
+    analog = Analog(oscillator)
+    loop, enable = await locked_cold_start(dut, analog, hop_enable=1)
+    saved = {name: await read_register(loop, address)
+             for name, address in (("band", BAND), ("code", CODE), ("step", STEP), ("units", TRACK_READ))}
+    verdict.figures.update(saved)
+    await loop.reset()
+    loop.write(BAND_PRESET, saved["band"])
+    loop.write(CODE_PRESET, saved["code"])
+    loop.write(STEP_PRESET, saved["step"])
+    loop.write(TRACK_PRESET, saved["units"])
+    loop.write(WAKE_CYCLES, 16)
+    loop.write(HOP_MARGIN, 255)
+    restart = loop.write(CTRL, ctrl_register(preset=1, first_rung=4, hop_enable=1))
+    relock = await loop.run(restart - len(loop.samples) + 2 + 16 + 4 * LOCK_WINDOW,
+                            until=lambda s: s.cycle > restart + 1 and s.locked)
+    if not relock[-1].locked:
+        raise Miss(f"locked did not rise within {16 + 4 * LOCK_WINDOW} cycles of the preset start")
+    verdict.figures["relock_cycles"] = relock[-1].cycle - restart
+    verdict.equal((relock[-1].band, relock[-1].units), (saved["band"], saved["units"]), "band and units after the relock")
+    moved, error = await hop_on(loop, analog, oscillator, 255, 12000)
+    if error is None:
+        raise Miss(f"no hop in the ramp, at code {moved[-1].code}")
+    verdict.equal(moved[-4].units, saved["units"] - 1, "set units after the hop")
+    verdict.figures["re_centring_error"] = round(error, 2)
+    verdict.check(abs(error) <= RE_CENTRING, f"re-centring error of {error:.1f} codes")
+    verdict.check(not any(s.cal_fail for s in loop.samples[restart:]), "cal_fail rose")
+
+
+@case
+async def unequal_unit_steps(dut, verdict):
+    """Finding 55: each crossed unit keeps its own step.
+
+    Unit 6 is 14 % small. A rising ramp releases units 7 and 6, the second by a step
+    predicted from unit 7's, and a falling one sets 6 and 7 again, each by its own learnt
+    step, where reusing the neighbour's would miss by about 5 codes.
+    """
+    oscillator = typical(14, 150, unit_shares=[TYPICAL_UNIT * share for share in MISMATCH])
+    step = round(oscillator.unit_step(14, 7, TARGET))
+    analog = Analog(oscillator)
+    loop, enable = await preset_start(dut, analog, 14, 150, step=step, hop_enable=1, margin=255)
+    await loop.run(enable + 2 + 4 * RUNG + 2 * LOCK_WINDOW)
+    verdict.figures["unit_steps"] = [round(oscillator.unit_step(14, unit, TARGET), 1) for unit in (5, 6, 7)]
+    for name, towards, units in (("release_7", 255, 7), ("release_6", 255, 6), ("set_6", 0, 7), ("set_7", 0, 8)):
+        moved, error = await hop_on(loop, analog, oscillator, towards, 16000)
+        if error is None:
+            raise Miss(f"no hop to {units} units, at {moved[-1].units} units and code {moved[-1].code}")
+        verdict.equal(moved[-4].units, units, f"set units after {name}")
+        verdict.figures[f"{name}_error"] = round(error, 2)
+        if name.startswith("set"):
+            verdict.check(abs(error) <= STEP_TOLERANCE, f"re-centring error of {error:.1f} codes at {name}")
+        settled = await loop.run(8 * RUNG, until=lambda s: s.state == TRACK and s.locked)
+        verdict.check(settled[-1].locked, f"locked low {8 * RUNG} cycles after {name}")
+    verdict.check(not any(s.cal_fail for s in loop.samples), "cal_fail rose")

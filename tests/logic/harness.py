@@ -110,6 +110,13 @@ class Loop:
         dut.rst_n.value = 1
         await self.run(3, record=False)
 
+    async def reset(self, cycles=4):
+        """Hold rst_n low for cycles reference cycles from now, then wait for its release."""
+        self.dut.rst_n.value = 0
+        await self.run(cycles, record=False)
+        self.dut.rst_n.value = 1
+        await self.run(3, record=False)
+
     def write(self, address, data):
         """Queue a register write; returns the index of the sample whose edge takes it."""
         self.writes.append((address, data))
