@@ -106,7 +106,8 @@ def band_tables(tables, corner):
               + " ".join(f"{value * 1e6:+.0f}" for value in misfit))
     temperatures = tuple(rows)
     ring = oscillator.Oscillator(temperatures, np.array([rows[t][0] for t in temperatures]),
-                                 np.array([rows[t][1] for t in temperatures]))
+                                 np.array([rows[t][1] for t in temperatures]),
+                                 unit=np.array([tables[t].units for t in temperatures]))
     return ring, rows
 
 

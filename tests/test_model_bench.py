@@ -225,8 +225,13 @@ def test_a_failed_table_releases_the_others():
 
 def test_band_tables_need_the_local_bands():
     tables = {27.0: local_table({band: 0.001 for band in range(11, 18)})}
+    tables[27.0].units = SHARES
     ring, rows = model_bench.band_tables(tables, 27.0)
     assert ring.frequency(14, 120) == pytest.approx(frequency(14, 120) * 1.001, rel=1e-9)
+    # Units 8 and 9 set on top of the middle word add their shares to the period
+    middle = frequency(14, 120) * 1.001
+    assert ring.frequency(14, 120, 27.0, (1 << 10) - 1) == pytest.approx(1 / (1 / middle + SHARES[8] + SHARES[9]),
+                                                                        rel=1e-9)
     tables[27.0].local = {}
     with pytest.raises(blocks.BlockError):
         model_bench.band_tables(tables, 27.0)

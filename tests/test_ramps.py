@@ -67,8 +67,9 @@ def test_needed_hops_take_the_nearest_or_both_temperatures():
                                                      event(-40.0, 15, 16, 15, 50)])}
     jobs = ramps.needed(results, temperatures, {})
     band = hops.BAND
-    assert jobs == {(27.0, band, 16, 15): hops.Job(16, 15, 240, 205), (125.0, band, 16, 15): hops.Job(16, 15, 240, 205),
-                    (-40.0, band, 15, 16): hops.Job(15, 16, 15, 50)}
+    # A band hop sits at an end of the word: all clear for a faster band, all set for a slower one
+    down, up = hops.Job(16, 15, 240, 205, 0, 0), hops.Job(15, 16, 15, 50, 16, 16)
+    assert jobs == {(27.0, band, 16, 15): down, (125.0, band, 16, 15): down, (-40.0, band, 15, 16): up}
     assert set(ramps.needed(results, temperatures, {(27.0, band, 16, 15): None})) == {(125.0, band, 16, 15),
                                                                                      (-40.0, band, 15, 16)}
 
@@ -235,3 +236,46 @@ def test_rows_need_every_calibrated_ramp():
     assert ramps.worst(results) == {}
     with pytest.raises(ramps.RampError):
         ramps.worst({ramps.Start(8, "up", ramps.CALIBRATED): outcome(60.0)})
+
+
+def word_bank():
+    weights = 3.0 / 63 * np.array([1, 2, 4, 8, 16, 32])
+    return Oscillator.from_bank(1.6e9, weights, 0.11, temperatures=TEMPERATURES, drift=-1e-3, unit_shares=0.006)
+
+
+def word_measure(ring, lag, calls):
+    """measure() on the ring's own frequencies at the job's band, codes and words, with a fixed lag."""
+    track = lambda word: (1 << word) - 1
+
+    def measure(jobs):
+        calls.append(sorted(jobs))
+        return {key: hops.Met(job, key[0], lag, ring.frequency(job.old, job.code_before, key[0], track(job.word_before)),
+                              ring.frequency(job.new, job.code_after, key[0], track(job.word_after)))
+                for key, job in jobs.items()}
+
+    return measure
+
+
+def test_rounds_measure_every_word_move_and_band_hop_that_the_ramps_make():
+    ring, calls = word_bank(), []
+    starts = [ramps.Start(10, "up", ramps.CALIBRATED), ramps.Start(10, "down", ramps.CALIBRATED)]
+    parameters = lm.Parameters(ring_sigma=lm.ring_sigma(-95))
+    results, rings, measured = ramps.run_rounds(ring, parameters, starts, word_measure(ring, 3e-12, calls),
+                                                say=lambda text: None)
+    assert 1 <= len(calls) <= ramps.ROUNDS
+    drift = [event for result in results.values() for event in result.events if ramps.drift(event)]
+    assert any(ramps.kind(event) == hops.WORD for event in drift)
+    assert all(event.measured for event in drift)
+    assert all(event.lag == pytest.approx(3e-12) for event in drift if ramps.kind(event) == hops.WORD)
+    words = {key: met for key, met in measured.met.items() if key[1] == hops.WORD}
+    assert words
+    for (temperature, _, unit, sign), met in words.items():
+        index = TEMPERATURES.index(temperature)
+        assert measured.shares[temperature, hops.WORD, unit, sign] == pytest.approx(ring.unit[index, unit], rel=1e-6)
+        assert measured.lags[index, unit, 0 if sign > 0 else 1] == 3e-12
+    # Each ramp runs on its own measured shares and the measured lags
+    for start in starts:
+        assert np.array_equal(rings[start].unit_lags, measured.lags, equal_nan=True)
+    found = ramps.worst(results)
+    assert found["ramp_up_peak_ps"] == pytest.approx(results[starts[0]].peak_ps)
+    assert found["ramp_down_peak_ps"] == pytest.approx(results[starts[1]].peak_ps)
