@@ -657,8 +657,10 @@ lags measured at -40 C.
 Each hop that the ramps make is now measured as the loop meets it, with band
 and code changed on one edge at the tabulated temperatures about where it is
 made, and the ramp applies that hop's own lag and band step (see the loop
-model notes, Ramps and hops). The fit is kept as a printed check and as the
-first estimate from which the ramps find their hops. In the ``model`` runs
+model notes, Ramps and moves). The fit was kept for a while as a printed
+check and as the first estimate from which the ramps found their hops. With
+the tracking bank the binary bank hops only at an end of the word, so the
+fit and the chain of band changes that fed it are no longer run. In the ``model`` runs
 ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of commit 3b29d82 (schematic)
 the fit still misses both ways. The hop from 7 to 8 at ss_hot lags 228 ps at
 27 C and 311 ps at -40 C against 132 ps from the fit, while 31 to 32 at

@@ -6,8 +6,10 @@ the analog blocks at its corner through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, fits the loop model to them and prints the loop's
 figures. Every block is the schematic with its estimated wire loads. The decks
 are written into the run folder, each ngspice run is single-threaded, and at
-most three run at once, or six for the hops. Transients use ``.options klu`` and ``method=trap`` with the 19.7 ps maximum step of the
-``loop`` bench, and ``.noise`` runs use the sparse solver.
+most three run at once, or six for the moves as met (``MODEL_HOP_SIMULATORS``
+sets fewer on a shared machine). Transients use ``.options klu`` and
+``method=trap`` with the 19.7 ps maximum step of the ``loop`` bench, and
+``.noise`` runs use the sparse solver.
 
 Every run of the bench, a planted fault's too, simulates each deck whose
 results it uses, and no file under ``model/`` keeps or reads the results of
@@ -19,8 +21,8 @@ Runs
 ----
 
 All ring runs use the core's own arrangement: bias, DAC and ring, loaded by
-the divider and by the output buffer into 1 pF, with the band and code bits
-driven through 1 kohm. Each starts from the operating point with the bias on,
+the divider and by the output buffer into 1 pF, with the band, code and
+tracking lines driven through 1 kohm. Each starts from the operating point with the bias on,
 so no run simulates the bias's start-up. The ring is running within a few
 nanoseconds, but its frequency was still 260 ppm high 50 ns in and came
 within about 20 ppm after 80 ns at tt, so a run whose first window must be
@@ -47,17 +49,18 @@ own misfit of thousands of ppm hides.
    * - ``corner`` (corner)
      - From the operating point in the lock band that the fit gives for
        1 GHz: the fitted code less 16, the code plus 16, then the lock code,
-       each over 20 ns. Then 36 kicks, then the hop plan, then any band about
-       the lock band not yet measured
+       each over 20 ns. Then 36 kicks, then the word walk, then every band
+       about the lock bands. The transient is kept for the moves as met
      - DAC gain and the fit's error in the lock band, lock code, code delay,
-       impulse sensitivity, bias points, hop lags, the bands about the lock
-       band
+       impulse sensitivity, bias points, unit shares, the bands about the
+       lock bands
    * - ``table_*`` (the two other temperatures)
      - From the operating point in the corner's lock band: the corner's two
-       codes about the lock code, then every band about the lock bands at
-       this temperature's lock code
-     - Fine range against the corner's, lock point, the bands about the lock
-       bands
+       codes about the lock code, then the word walk in this temperature's
+       lock band at its lock code, then every band about the lock bands at
+       that code. The transient is kept for the moves as met
+     - Fine range against the corner's, lock point, unit shares, the bands
+       about the lock bands
    * - ``decision``
      - ``bbpd`` behind the kit buffers of the ``bbpd`` bench, 12 reference
        cycles with the divided edge 15 ps early or late, the sign changing
@@ -69,11 +72,12 @@ own misfit of thousands of ppm hides.
        at 8 bias points of the kicked run's last settled cycle, and of the DAC
        and bias with ``vring`` held at its mean
      - Short-circuit noise current of each node, 1 kHz to 1 GHz
-   * - ``hops_*`` (each temperature that the ramps' hops need)
-     - From the operating point at the first hop's band and code: each hop
-       that the ramps made, band and code changed together, each after a
-       settled window at its old band and code
-     - Lag, band step and frequencies either side of each hop
+   * - ``hops_*`` (each temperature that the ramps' moves need beyond its
+       kept transient)
+     - From the operating point at the first move's band, word and code:
+       each move that the ramps made, with its band or word and its code
+       changed together, each after a settled window before it
+     - Lag, step and frequencies either side of each move
 
 The chain runs first and alone, since every other ring run starts from its
 fit. The corner's run and the two other temperatures then run side by side.
@@ -81,18 +85,21 @@ Each other temperature joins its lock band of each ratio to the reach as
 soon as it has them, and every table waits for the reach before it measures
 its bands. For each ratio the reach runs from the lowest to the highest lock
 band of the three temperatures, one band beyond each, and the tables measure
-the bands of all three ratios. The hop plan keeps to the reach of ratio 10.
-The hop runs come last, after the ramps that need them (see Ramps and hops).
-The noise runs start when the kicks are done. The detector's run takes the
-third simulator while the chain runs. At most three simulators run at once,
-except for the hop runs, which come last, often with the machine to
-themselves in a fault's run, and share six.
+the bands of all three ratios. The moves as met come last, after the ramps
+that need them (see Ramps and moves). The noise runs start when the kicks
+are done. The detector's run takes the third simulator while the chain runs.
+At most three simulators run at once, except for the moves, which come last,
+often with the machine to themselves in a fault's run, and share six. In
+each round the first group of moves at a temperature continues that
+temperature's kept transient, which spares a start from the operating point
+and its 80 ns of settling, and any further group runs in a ``hops_*``
+transient of its own.
 
 Windows about the lock band are fitted to the edges with the divider's
 pattern, a shape that repeats every ten ring edges, taken out. The pattern
 is about 1 ps peak at ff_cold, and a 16 ns window, which cuts it, read the
 frequency tens of ppm off. Lock-point windows are 20 ns (two divider
-periods), the other bands 20 ns and the hop windows 30 ns.
+periods), the other bands 20 ns and the windows of the moves 15 ns.
 
 Opening a bank switch leaves its plate charging through the holder, while
 closing one settles at once. After a change from band 63 to band 12 at tt
@@ -102,12 +109,39 @@ bits 1 and 2 (31 to 29 and 27 at ff_cold) settled within 10 ns, bit 3 (31 to
 23 at ff_cold) in 20 to 30 ns. A window therefore waits 3.6 ns for each unit
 of the widest bit opened, 6.5 time constants of that plate, and 12 ns at
 least. Each table visits next the band that settles soonest, and a code
-change waits 30 ns. The hop run gives the frequency of every band that a hop
-leaves settled within 30 ns, over the rest of its hold.
+change waits 30 ns.
 
-Each hop is held 60 ns, and its lag is taken from the edges 30 to 60 ns after
-it against the 30 ns before it. Read from the edges of runs with 100 ns holds
-at tt and ff_cold, the shorter holds moved the lags by 2.6 ps at most.
+Tracking units
+~~~~~~~~~~~~~~
+
+The model's ring runs with the tracking word that the logic drives, at
+f_mid / (1 + f_mid (sum of the set units' shares less that of units 0 to 7)),
+where f_mid is the band tables' frequency, measured with the word at its
+middle. The word walk measures those shares at each temperature, in the
+lock band at the lock code with the code held. From the middle word the walk
+clears units 7 to 0 one at a time, then sets units 8 to 15 one at a time from
+the middle, and then returns to the middle. Each word gets one window 4 ns
+after its move (12 ns after the jump back to the middle), and a unit's share
+is the period with it set less the period without it. A plate of the
+tracking bank rests at ``vr`` whether its unit is set or clear, and the
+period was flat within the divider's pattern from about 2 ns after each
+move at ff_cold and 125 C.
+
+Each window's period is the mean over exactly ten periods, one divider
+pattern, which takes the pattern out whatever its shape. At ff_cold the
+pattern moves single periods by about 1 ps. A first walk fitted 8-edge
+windows with one pattern for the whole walk, and its shares at -40 C
+scattered by up to 0.6 ps (5.5 to 6.8 ps) where the plateaus of the same run
+showed a smooth 6.5 to 7.1 ps.
+
+The walk takes 17 windows of 12 ns, about 0.3 us a temperature. The hop plan
+that the corner's run made before the tracking bank, a chain of band
+changes of the binary bank with the code held and a fit of their lags in
+units released and grounded, is no longer run. Drift tracking no longer hops
+the binary bank except at an end of the word, and every such hop is measured
+as met. The model's other band changes (band search, frequency-loop
+retries and a preset start) therefore take no lag. They come before the
+frequency loop and the alignment, which take up any phase that they leave.
 
 The earlier bench kept the band tables, the kicks, the hops and the noise
 runs between runs (see the failure notes), simulated the bias's start-up at
@@ -377,8 +411,8 @@ given at the solved gain, and the measured gain's as ``measured_gain_*``.
 ``jitter_ps`` is always at the solved gain. A tracking run that slips an output
 period gives no row figure.
 
-Ramps and hops
---------------
+Ramps and moves
+---------------
 
 Each ramp runs the time-domain model from -40 to 125 C or back at 5 C/ms,
 with the corner's measured random walk (``loop_model.ramp``). The ramps run
@@ -399,59 +433,77 @@ The ramps at 800 and 900 MHz take the corner's random walk, code delay and
 detector, all measured at 1 GHz. The ring decks keep the divider at 10,
 whose load repeats every ten edges whatever the ratio.
 
-A drift hop moves the band by one and re-centres the integral word by the
-predicted step on the same edge, so the code moves with the band (see the
-tracker in ``rtl/pll_ctrl_track.sv`` and the bit-exact model). Each hop that
-the ramps make is measured in that way on the schematic. A ``hops_*`` run
-at a tabulated temperature holds the hop's old band and the code before it
-for a 20 ns window, then sets the new band and the code that the logic
-loaded in the same instant, both through the bench's 1 kohm drivers. The
-lag is taken as in the hop plan, from a settled window against an instant
-step. That window starts 30 ns after the hop, or later where the hop opens
-a plate wider than 8 units (3.6 ns a unit of the widest bit opened), and
-lasts 20 ns. The band step in codes is the code moved less the change of
-frequency over the DAC gain of the new band, signed so that a step larger
-than the code moved leaves the new band short of the old frequency. The
-logic's re-centring error is its predicted step less this step.
+Drift tracking moves the tracking word by one unit and re-centres the
+integral word by the predicted step on the same edge, so the code moves with
+the word. At an end of the word it hops the binary bank by one band instead,
+with the word left at that end, all set for a slower band and all clear for
+a faster one (see the tracker in ``rtl/pll_ctrl_track.sv`` and the bit-exact
+model). Each drift move that the ramps make is measured in that way on the
+schematic, at a tabulated temperature. The run holds the move's band, word
+and code before it for a 15 ns window, then changes the word or the band and
+the code that the logic loaded in one ``alter`` block, through the bench's
+1 kohm drivers. The lag is the phase of the settled edges against an instant
+change, from lines fitted with the divider's pattern taken out (the ``track``
+bench's ``move_lines``). The settled window is 15 ns long and starts 4 ns
+after a word move, as in the ``track`` bench, and 30 ns after a band hop, or
+3.6 ns a unit of the widest bit opened where that is longer. A move's step in
+codes is the code moved less the change of frequency over the DAC gain,
+signed so that a step larger than the code moved leaves the ring short of the
+old frequency. The logic's re-centring error is its predicted step less this
+step. Before each window the code or word goes back and settles for 4 ns,
+as it does in the ``track`` bench.
+
+A word move is keyed by its unit and direction at each temperature, and a
+band hop by its two bands. A unit's share of the period depends on the
+ring's current, which the code sets, but hardly on the band, since a band
+only adds load to the same three nodes. So a word move is measured once at
+each temperature at the median band and codes of the ramps that make it, and
+the log names that band and those codes.
 
 The band acts at once and the code only after the code delay, so for that
-time the ring runs at the new band and the old code, a band step away. The
-phase that this gathers is the skew, which we take as the code delay times
-the band step's change of frequency, over the frequency. The code delay is
-the corner's measured rise for a hop that raises the code and its fall for
-one that lowers it. The skew is an estimate and is printed beside the
-disturbance, which already holds it along with the plates' charge.
+time the ring runs at the new band and the old code, a step away. The phase
+that this gathers is the skew, which we take as the code delay times the
+step's change of frequency, over the frequency. The code delay is the
+corner's measured rise for a move that raises the code and its fall for one
+that lowers it. A tracking line reaches its unit's switches through a delay
+in the ring cell that matches the DAC's, so for a word move this skew is an
+upper bound. The skew is an estimate and is printed beside the disturbance,
+which already holds it.
 
-The ramps and the measurements alternate, since the hops that a ramp makes
-depend on the hops' figures.
+The ramps and the measurements alternate, since the moves that a ramp makes
+depend on the moves' figures.
 
-1. Every ramp runs on the band tables, with the hop plan's fit in units
-   released and grounded for every band change.
-2. Each hop that was made without measured figures is measured at the
-   tabulated temperature nearest to where it was made when that lies within
-   5 C, and otherwise at the tabulated temperatures either side, whose
-   figures are then interpolated linearly. A hop (old band and new band) is
-   measured once at each temperature, at the median of its codes over the
-   ramps.
-3. Every ramp that made a hop without measured figures runs again, and
-   step 2 follows, up to three rounds of measurement. A calibrated ramp
-   with a hop still not measured gives no row figure.
+1. Every ramp runs on the band tables and the unit shares of the word walk,
+   with no lag at any move.
+2. Each drift move that was made without measured figures is measured at
+   the tabulated temperature nearest to where it was made when that lies
+   within 5 C, and otherwise at the tabulated temperatures either side,
+   whose figures are then interpolated linearly.
+3. Every ramp that made a drift move without measured figures runs again,
+   and step 2 follows, up to three rounds of measurement. A calibrated ramp
+   with a move still not measured gives no row figure.
 
-In a ramp a measured hop delays the phase by its measured lag where band and
-code take effect, and the new band is scaled so that the code before the
-hop, moved by the measured step, gives the frequency before it. The logic's
-own prediction then leaves exactly the measured re-centring error. Every
-other band change (band search, frequency-loop retries, the step
-measurement and a preset start) keeps the fit. For each hop of each ramp the
-bench prints the bands, the temperature and the measured temperatures taken,
-the codes, the disturbance, the skew, the predicted and measured steps and
-the re-centring error, and the fit's lag for the same bands as a check.
+In a ramp a measured word move delays the phase by its measured lag (the
+oscillator's ``unit_lags``, by temperature, unit and direction) where word
+and code take effect. Each ramp's unit table is the word walk's with the
+measured share of every word move that it made in the round before, so the
+frequency after the move is the measured one. The share is what the move
+changed of the period less the code's own part, which the band table gives.
+A measured band hop delays the phase by its lag, and the new band is scaled
+so that the code before the hop, moved by the measured step, gives the
+frequency before it. The logic's own prediction then leaves the measured
+re-centring error. The word moves of a start (the step measurement and the
+frequency loop's return) take no lag, and the ramp rows do not wait for
+them. For each move of each ramp the bench prints the kind, the unit and
+band or the bands, the temperature and the measured temperatures taken, the
+codes, the disturbance, the skew, the predicted and measured steps and the
+re-centring error.
 
-The band is set at the end of a window, at no set phase of the ring's cycle,
-while the loop changes it a fixed delay after the divided edge. A carry's lag
-moves with that phase (176 to 290 ps for 7 to 8 at ss_hot and 27 C), so each
-measured disturbance is one point of a range. This is open (see the failure
-notes, Hop lag moves with the ring's phase).
+The band or word is set at the end of a window, at no set phase of the
+ring's cycle, while the loop changes it a fixed delay after the divided
+edge. A carry's lag moves with that phase (176 to 290 ps for 7 to 8 at
+ss_hot and 27 C), so each measured disturbance is one point of a range. This
+is open (see the failure notes, Hop lag moves with the ring's phase).
 
 Results
 -------
@@ -602,7 +654,7 @@ shared the machine (runs ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of
 commit 3b29d82, schematic). Its lock points, margins, bandwidths and
 jitter match the table above, and its cold starts (17.06, 16.55 and
 18.54 us) lie within the scatter given there. The disturbances are single points of
-the range that the ring's phase at the hop allows (see Ramps and hops). The
+the range that the ring's phase at the hop allows (see Ramps and moves). The
 ramps from the calibrated lock points give the rows.
 
 .. list-table::
