@@ -49,8 +49,9 @@ Registers
      - 16
    * - 6
      - ``STATUS``
-     - locked [0], cal_fail [1], sequencer state [4:2], hop count [7:5]
-       (drift hops since the start, modulo 8)
+     - locked [0], cal_fail [1], sequencer state [4:2], hop count [6:5]
+       (drift hops since the start, modulo 4), word end [7] (the tracking
+       word at 0 or 16 units)
      - 0
    * - 7, 8
      - ``BAND``, ``CODE``
@@ -71,7 +72,15 @@ Registers
      - read only, the band step in use rounded to a code (the last one
        learnt, else ``STEP_PRESET``), 0 for none
      - 0
-   * - 12 to 15
+   * - 12
+     - ``TRACK_PRESET``
+     - set units of the tracking word for a preset start, saturated at 16
+     - 8
+   * - 13
+     - ``TRACK``
+     - read only, set units of the tracking word (0 to 16)
+     - 8
+   * - 14, 15
      - unused
      - read 0
      - 0
@@ -116,8 +125,9 @@ Cold start
 ----------
 
 Writing ``CTRL`` with enable set and preset clear starts the loop from
-nothing. On the next edge ``bias_en`` rises, the band goes to 32 and the code
-to 128, and the sequencer waits 64 cycles for the bias and the ring. The cold
+nothing. On the next edge ``bias_en`` rises, the band goes to 32, the code
+to 128 and the tracking word to its middle (8 units), and the sequencer waits
+64 cycles for the bias and the ring. The cold
 wait is the constant ``COLD_WAKE_CYCLES`` in ``pll_ctrl_seq`` and in the model,
 and the two must be moved together.
 
@@ -171,61 +181,63 @@ is moved later round the reference period until it reads early and then
 late. After 15 moves the ladder starts anyway. The ladder then starts at rung
 1.
 
-Band-step measurement
----------------------
+Step measurement
+----------------
 
-Drift tracking needs the band step in codes. After the ladder of a cold start
-the sequencer averages the filter word over 128 cycles in tracking gear. It
-then moves to the neighbouring band on the side of the target, band + 1 when
-the mean is below mid-code and band - 1 otherwise. On band 63 it always moves
-to 62, and on band 0 to 1. No step is known yet, so the frequency loop finds
-the code in the neighbour, the divided edge is aligned again, and the ladder
-starts at rung 2. After the ladder a second 128-cycle average is taken, and
-the difference of the two means is the step. The loop stays in the
-neighbour. The second average runs at the tracking gains, so it also serves
-as the first lock window (see Lock).
+Drift tracking needs the step of one tracking unit in codes. After the ladder
+of a cold start the sequencer averages the filter word over 128 cycles in
+tracking gear. It then moves the tracking word by one unit towards the side
+of the target, setting unit 8 when the mean is below mid-code and releasing
+unit 7 otherwise, so that the code moves towards mid-code. The band stays
+where the search left it, and the binary bank is held from then on. A unit of
+30 to 60 codes is far beyond what a bang-bang rung pulls in, and a rung 2
+entered a unit off ran out 11 ns at tt and 39 ns at ss_hot in the model
+(Design review, case 54). The frequency loop therefore finds the code again
+from mid-code, the divided edge is aligned again, and the ladder starts at
+rung 2. After the ladder a second 128-cycle average is taken, and the
+difference of the two means is the step of the unit that moved. The loop
+stays at the new word. The second average runs at the tracking gains, so it
+also serves as the first lock window (see Lock).
 
-When the frequency loop rails in the neighbour, which happens on an end band
-whose inner neighbour cannot reach the target, the loop returns to the band it
-left with the integral word loaded with the first mean, aligns, runs the ladder
-from rung 2 and tracks without a learnt step. ``STEP_PRESET``, if not 0, then
-stands in for it.
+A unit is about half a bit-0 band step, so the DAC reaches the target on
+both sides of it whatever the overlap of the bands. When the measurement
+moved the band instead, a target near mid-code of a bank of 1/3 or 0.4
+overlap was out of reach of both neighbours and no step was learnt.
+
+When the frequency loop rails after the move, which takes a unit larger than
+the distance from the centre to the rail, the loop returns to the word it
+left with the integral word loaded with the first mean, aligns, runs the
+ladder from rung 2 and tracks without a learnt step. ``STEP_PRESET``, if not
+0, then stands in for it.
 
 A preset start skips the measurement. It takes its step from
-``STEP_PRESET`` when that is not 0, and otherwise keeps the step and the
-boundary it was learnt on. A relock from the presets read back in lock
-therefore still hops, whereas before this the step was cleared and on a ramp
-the word railed until rung 1 failed and ``cal_fail`` stopped the clock (Design
-review, case 31). ``STEP`` reads the step in use, so it can also be saved and
-written back into ``STEP_PRESET`` after a reset.
-
-With the target near mid-code in a bank whose bands overlap by less than half
-the fine range, neither neighbour holds the target and no step is learnt. The
-loop then tracks without one until ``STEP_PRESET`` is written. The only
-frequency the logic can compare with is the reference times the ratio, so a
-neighbour that cannot reach the target can only be locked off target, at a
-fractional ratio made by the divider. With the DAC adding current to a fixed
-base, the step in codes scales with the frequency, but the band's code gain
-and the base current are not known, so both bands must be locked at that
-frequency. That is one more frequency loop, alignment, ladder and average,
-about 500 cycles. In the time-domain model (noiseless, seed 1) the cold start
-with the target at code 128 of a 1/3-overlap table already locks at cycle 1899
-without a step, against the 2000 of the specification, so we have not built
-it. The ring's own overlap is 0.575 or more at every corner.
+``STEP_PRESET`` when that is not 0, and otherwise keeps the steps it has,
+the last learnt one and those of the units crossed since the last cold
+start. A relock from the presets read back in lock therefore still hops,
+whereas a cleared step let the word rail on a ramp until rung 1 failed and
+``cal_fail`` stopped the clock (Design review, case 31). ``STEP`` reads the
+last learnt step, so it can also be saved and written back into
+``STEP_PRESET`` after a reset.
 
 Preset start
 ------------
 
 Writing ``CTRL`` with enable and preset set starts the loop from the preset
-band and code. On the next edge ``bias_en`` rises, the band and code take the
-presets, and the integral word is loaded with ``CODE_PRESET``. The sequencer
+band, code and tracking word. On the next edge ``bias_en`` rises, the band,
+code and word take ``BAND_PRESET``, ``CODE_PRESET`` and ``TRACK_PRESET``, and
+the integral word is loaded with ``CODE_PRESET``. The sequencer
 waits ``WAKE_CYCLES`` cycles for the bias and the ring to settle, so the first
 filter update comes ``WAKE_CYCLES`` + 2 cycles after the edge that writes
 ``CTRL`` (66 with the reset value). It then runs the ladder from the rung
 that ``CTRL`` names. A preset start never enters tracking directly.
 
-The usual preset start is a relock after a known calibration, with the loop
-still enabled and the bias up (see Starts). The quiet bias line then needs no
+The usual preset start is a relock after a known calibration, from the
+``BAND``, ``CODE`` and ``TRACK`` read back in lock, with the loop still
+enabled and the bias up (see Starts). ``TRACK`` must be restored with the
+other two, because the code belongs to the word: a relock one or more units
+off starts 30 to 60 codes from the target, which the ladder cannot pull in
+(Design review, case 57). After a reset ``STEP`` goes back through
+``STEP_PRESET`` as well. The quiet bias line then needs no
 new start, so ``WAKE_CYCLES`` can be short. When the bias was down,
 ``WAKE_CYCLES`` must cover its whole start, as the reset value of 64 does.
 
@@ -255,8 +267,8 @@ there. Both are otherwise the starts described above:
   are cleared, and the band step is taken again from ``STEP_PRESET``, except
   that a preset start with ``STEP_PRESET`` at 0 keeps the step it has,
 - a write during the search, the frequency loop, the alignment, the ladder,
-  the step measurement or tracking abandons it, and the band, code and
-  integral word are loaded as for a start from ``IDLE``.
+  the step measurement or tracking abandons it, and the band, code, tracking
+  word and integral word are loaded as for a start from ``IDLE``.
 
 Note that a preset write during the cold wait leaves the bias up for less
 than 64 cycles when its own wait ends, so ``WAKE_CYCLES`` must then cover the
@@ -347,41 +359,66 @@ Drift tracking
 --------------
 
 The tracking word ``track[15:0]`` drives the ring's unary tracking bank as a
-thermometer word, with unit k set while bit k is high. It is a register of
-the sequencer, reset to its middle (units 0 to 7 set, 0x00ff), and for now it
-holds there in every state. The band search and everything after it therefore
-run with the word at its middle. Moving the word, ``TRACK_PRESET`` and the
-``TRACK`` read-back are not built yet, and drift tracking still hops the
-binary bank as described below.
+thermometer word, with unit k set while bit k is high. A set unit adds
+capacitance, so the ring slows. The sequencer holds the count of set units
+and registers the word from it on the same edge as the code, so that no line
+glitches and no skew is added (the cell delays the lines by about the DAC's
+own delay). A cold start and a new band search set the word to 8 units, and a
+preset start to ``TRACK_PRESET``. ``TRACK`` reads the count.
 
 In tracking the filter word is also averaged over back-to-back blocks of 128
 cycles. With the hop-enable bit of ``CTRL`` set and a step known, the
-tracker hops when the integer part of the integral word is below the margin
-(band + 1) or above 255 minus the margin (band - 1). The margin is
-``HOP_MARGIN`` clamped to (255 - step - 24) / 2, so that a re-centred word
-always lands clear of the opposite margin. It is registered, a cycle behind
-the step and the register. Hop checks run only in tracking, so they are held
-off until a ladder has ended. A word enters the block sum on the edge after
-it is made, and a block ends a cycle after its last word.
+tracker hops when the integer part of the integral word is below the margin,
+where it sets the next unit, or above 255 minus the margin, where it releases
+the highest set unit. The binary bank is not moved by these hops. The margin
+is ``HOP_MARGIN`` clamped to (255 - step - 24) / 2, so that a re-centred word
+always lands clear of the opposite margin, with step the last learnt step. At
+an end of the word the clamp takes twice the step, for the fallback below,
+and we do not clamp it lower elsewhere. The margin is registered, a cycle
+behind the step, the word and the register. Hop checks run only in tracking,
+so they are held off until a ladder has ended. A word enters the block sum on
+the edge after it is made, and a block ends a cycle after its last word.
 
-On the edge that changes the band the integral word and the code move by the
-predicted step. The prediction is the last learnt step when the hop crosses
-the boundary it was learnt on. One band further along it is scaled by
-s/(1 + s), the change of a binary bank's step from band to band, with s the
-step's share of the frequency taken as step / 2570 (a fine range of 10 % over
-255 codes). The ladder then starts at rung 2, and after it a 128-cycle average
-gives the step again from the means either side of the hop. The step is
-registered on the edge after the block ends. The scaling, step times
-step[19:12] times 51 over 2^17, is formed by shift and add over the 14 bits
-of step[19:12] times 51, one a cycle, after every start and every learnt
-step, and the predictions for both directions are then registered. A hop
-waits for them, at most 17 cycles after a learnt step.
+On the edge that moves the word the integral word and the code move by the
+predicted step of the unit switched. Identical units do not give identical
+steps, because the next unit's share of the frequency is smaller by s/(1 + s)
+and the MIM capacitors mismatch (Design review, case 55). So a unit crossed
+since the last start takes its own step, learnt after its hop and kept in a
+table of 16 steps with 4 fraction bits. Any other unit takes the last learnt
+step, less s/(1 + s) of it for each unit further along the word than the
+unit it was learnt on and plus as much for each unit back, with s the step's
+share of the frequency taken as step / 2570 (a fine range of 10 % over 255
+codes). The ladder then starts at rung 2, and after it a 128-cycle average
+gives the step of that unit from the means either side of the hop. It is
+registered on the edge after the block ends and becomes both the unit's own
+step and the last learnt one.
+
+The correction, step times step[19:12] times 51 over 2^17, is formed by
+shift and add over the 14 bits of step[19:12] times 51, one a cycle, and is
+then multiplied by the distance of each neighbouring unit from the learnt
+one, one of its 4 bits a cycle. It runs after every start, learnt step and
+new word, and the predictions for both directions are then registered. A hop
+waits for them, at most 20 cycles after a change, so no product is formed in
+one cycle (Design review, case 50).
+
+Fallback at an end of the word
+------------------------------
+
+At 0 or 16 units ``STATUS`` bit 7 is high. A hop that would move the word
+past its end moves the binary bank instead, to band + 1 at 16 units and band
+- 1 at 0, and the word stays. The integral word is re-centred by twice the
+predicted step of the end unit, because a unit is sized to about half a bit-0
+band step. This is only an estimate, since the binary steps across carries
+differ from twice a unit, and the ladder then starts at rung 2 as after a
+word hop. No step is learnt from a fallback, so ``STEP`` and the units' own
+steps are kept (Design review, case 56). A later hop in the same direction
+falls back again, and one the other way moves the word.
 
 Lock
 ----
 
 ``locked`` is evaluated over back-to-back windows of 128 tracking cycles,
-the first of which starts two cycles into the second average of the band-step
+the first of which starts two cycles into the second average of the step
 measurement, or of the re-learning after a hop, so that it ends as the step is
 registered. Every cycle of a window must see the
 synchronised divided-edge count advance by exactly one. The flag rises at the

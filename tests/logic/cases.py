@@ -10,6 +10,7 @@ from model.loop_model import COLD_WAKE_CYCLES
 from model.oscillator import Oscillator
 
 TARGET = 1e9                    # ratio 10
+MEASURE_STATE = 7
 TYPICAL_WEIGHTS = [0.0455 * 2 ** bit for bit in range(6)]
 TYPICAL_UNIT = 0.02             # about 35 codes, half a bit-0 band step
 UNIT_CODES = 30                 # tracking units of the geometric tables
@@ -213,8 +214,9 @@ async def band_step_sweep(dut, verdict):
 
     Cold starts at 1/3, 0.4 and 0.6 overlap with the target across band 32. The word must
     move one unit towards mid-code with the band held, the learnt step (STEP) must lie
-    within 2 codes of the table's unit step, and a hop back over the same unit must
-    re-centre within 2 codes of it.
+    within 2 codes of the table's unit step, and a hop back over the same unit, with the
+    margins set 8 codes inside the centre's nearer rail, must re-centre within 2 codes
+    of it.
     """
     for overlap, positions in STEP_TABLES:
         for position in positions:
@@ -228,9 +230,9 @@ async def band_step_sweep(dut, verdict):
                 verdict.fail(f"{what}: not locked within {COLD_START_LIMIT} cycles, cal_fail {trace[-1].cal_fail}")
                 continue
             verdict.figures[f"lock_cycles_{overlap:.2f}_{position}"] = locked - enable
-            searched = first(trace[enable + 1:], lambda s: s.state not in (WAKE, SEARCH_STATE))
-            if band_changes([s.band for s in trace[searched:]]):
-                verdict.fail(f"{what}: the band moved after the search")
+            measuring = first(trace, lambda s: s.state == MEASURE_STATE)
+            if measuring is None or band_changes([s.band for s in trace[measuring:]]):
+                verdict.fail(f"{what}: no step measurement, or the band moved in it")
             moves = band_changes([s.units for s in trace])
             if len(moves) != 1 or abs(moves[0][2] - moves[0][1]) != 1:
                 verdict.fail(f"{what}: the word moved {[(a, b) for _, a, b in moves]}, not one unit")
@@ -244,10 +246,12 @@ async def band_step_sweep(dut, verdict):
             verdict.check(abs(learnt - table) <= STEP_TOLERANCE,
                           f"{what}: learnt step {learnt} against the unit's {table:.1f} codes")
 
-            # Drive the hop back over the same unit, which takes its own step
-            loop.write(HOP_MARGIN, 255)
-            rail = 255 if after > before else 0
+            # Drive the hop back over the same unit, which takes its own step,
+            # with the margins clear of the centre
             track = word(after)
+            centre = oscillator.centre(band, TARGET, 27.0, track)
+            loop.write(HOP_MARGIN, max(int(min(centre, 255 - centre)) - 8, 1))
+            rail = 255 if after > before else 0
             analog.temperature = ramp_towards(oscillator, band, rail, loop.next_edge * PICOSECOND, track=track)
             distance = abs(rail - oscillator.centre(band, TARGET, 27.0, track))
             moved = await loop.run(int(distance / RAMP) + 500, until=lambda s: s.units != after)
