@@ -821,3 +821,12 @@ priority and its hop runs on six simulators took 13 minutes off. The rest is
 not found yet. The hops' fitted-lag runs inside the corner's own transient,
 which only print a check, and the two hop rounds that each measure a single
 newcomer are where the ``model`` bench can still give time back.
+
+Word moves blanked a row of the model's trace
+---------------------------------------------
+
+The closed-loop model summed the lags of the units switched by a word move in
+a loop over the 16 units whose index shadowed the cycle index of the run. Under
+Numba the rest of that cycle then wrote its trace row at index 15, so the row
+of every word move read all zeros, and the sequencer test saw a one-cycle
+``IDLE`` between ``MEASURE`` and ``FREQ``. The unit loop has its own index.

@@ -20,9 +20,10 @@ Analog model
 
 The model runs one reference cycle at a time at picosecond resolution
 (timescale 1 ps). On each rising edge of ``ref_clk`` it reads ``band``,
-``code``, ``ratio`` and ``bias_en``. The new code reaches the ring after a pure
+``code``, ``track``, ``ratio`` and ``bias_en``. The new code reaches the ring after a pure
 delay of 0.3 ns, which is the settling of ``vring``. The ring's frequency comes
-from the oscillator table at the band, code and temperature of that edge. The
+from the oscillator table at the band, code, tracking word and temperature of
+that edge, and the word acts with the code. The
 divider counts N = 8 + ``ratio`` output periods for each divided edge, and the
 divided clock is high for half its period. The divider cells take their
 program late in each divided period, so a new ``ratio`` acts on the period in
@@ -50,12 +51,17 @@ We use two kinds of band table, both at a fine range of 10 % and a drift of
 -1e-4 a degree:
 
 - A binary bank like the ring at tt (band 0 fastest, about 74 codes a band step
-  near band 14, 400 to 1700 MHz over the bank).
+  near band 14, 400 to 1700 MHz over the bank), with tracking units of about
+  35 codes, half a bit-0 band step.
 - A geometric bank whose adjacent bands overlap by a fixed share of the fine
-  range, for the band-step and hop-margin cases.
+  range, with units of about 30 codes, for the step-measurement and
+  hop-margin cases.
 
-Each table is scaled so that the chosen band and code run at exactly 1 GHz,
-the target at ratio 10. The rung of a window is read from the code, because a
+Each unit adds a fixed period to the ring's, as in the unit table of the
+oscillator model, so a unit's step in codes grows by about 1 % a unit along
+the word. Each table is scaled so that the chosen band and code run at
+exactly 1 GHz, the target at ratio 10, with the chosen tracking word (the
+middle one unless the case says otherwise). The rung of a window is read from the code, because a
 sign change of ``lead`` moves the code by twice the proportional step times
 the rung's multiplier.
 
@@ -86,24 +92,27 @@ Controller logic (Registers, Operation).
        in ``IDLE``
    * - ``band_step_sweep``
      - Cold starts with hop enable at 1/3, 40 % and 60 % overlap, the target at
-       three or five codes across band 32. After lock, ``HOP_MARGIN`` = 255 and a
-       temperature ramp drive a hop back over the measured boundary
-     - ``locked``, and a re-centring at the hop back (the learnt step, reused
-       unscaled) within 2 codes of the table's step (Design review, case 4)
+       three or five codes across band 32. After lock, ``HOP_MARGIN`` 8 codes
+       inside the centre's nearer rail and a temperature ramp drive a hop back
+       over the measured unit
+     - ``locked``, one unit move with the band held from the measurement on,
+       ``STEP`` within 2 codes of the table's unit step, and a re-centring at
+       the hop back (the unit's own step) within 2 codes of it (Design review,
+       cases 4 and 54)
    * - ``hop_margin_third``
-     - Preset start at 1/3 overlap, ``HOP_MARGIN`` = 64, ``STEP_PRESET`` = the
-       table's step (166), centre 12 codes below the clamped hop point, then a
-       rising ramp
+     - Preset start at 1/3 overlap, ``HOP_MARGIN`` = 255, ``STEP_PRESET`` = the
+       table's unit step (31), centre 12 codes below the clamped hop point, then
+       a rising ramp
      - No hop until the centre is within 3 codes of 255 - (255 - step - 24) / 2,
-       one hop to the faster band, no other band change within 2000 cycles,
-       hop count 1 (Design review, case 6)
+       one hop that releases unit 7 with the band held, no other move within
+       2000 cycles, hop count 1 (Design review, case 6)
    * - ``drift_hop_at_rung_2``
      - Preset start in band 14 at code 232, ``HOP_MARGIN`` = 16, then a rising
        ramp
-     - One hop to band 13, hop count 0 before and 1 after, the ladder entered
-       at rung 2, re-centring within 4 codes of the new band's centre, and,
-       with the temperature held from the hop on, lock again within 1000 cycles
-       (Design review, cases 14 and 26)
+     - One hop that releases unit 7 with the band held, hop count 0 before and
+       1 after, the ladder entered at rung 2, re-centring within 4 codes of the
+       new word's centre, and, with the temperature held from the hop on, lock
+       again within 1000 cycles (Design review, cases 14 and 26)
    * - ``edge_sweep_keeps_count``
      - Preset start, 5 ps rms edge jitter, detector offset swept from -300 to
        +300 ps in 10 ps steps of 96 cycles each
@@ -129,9 +138,9 @@ Controller logic (Registers, Operation).
        band change, ``locked`` exactly 16 + 193 cycles after the enabling edge
        and held, ``STEP_PRESET`` read back (Design review, case 25)
    * - ``preset_relock_keeps_the_bias``
-     - Cold start as in ``cold_start_locks``, 128 cycles in lock, ``BAND`` and
-       ``CODE`` read back into the presets, ``WAKE_CYCLES`` = 16, then
-       ``CTRL`` written with preset while the loop is enabled
+     - Cold start as in ``cold_start_locks``, 128 cycles in lock, ``BAND``,
+       ``CODE`` and ``TRACK`` read back into the presets, ``WAKE_CYCLES`` = 16,
+       then ``CTRL`` written with preset while the loop is enabled
      - ``bias_en`` never low after the first enable, ``locked`` low from the
        edge after the write, ``WAKE`` for 16 cycles with the band and code at
        the presets, ``LADDER`` after, no band change, ``locked`` again within
@@ -161,11 +170,11 @@ Controller logic (Registers, Operation).
        new band's centre (Design review, case 30)
    * - ``preset_relock_keeps_the_step``
      - Cold start with hop enable, ``STEP`` read, then a preset start while
-       enabled from the read-back band and code with ``STEP_PRESET`` = 0 and
-       ``HOP_MARGIN`` = 64, then a ramp of 0.002 code a cycle towards code
+       enabled from the read-back band, code and word with ``STEP_PRESET`` = 0
+       and ``HOP_MARGIN`` = 64, then a ramp of 0.002 code a cycle towards code
        255
-     - ``STEP`` the same after the preset start and not 0, hops to band - 1
-       and band - 2, hop count 2, phase error under half an output period
+     - ``STEP`` the same after the preset start and not 0, hops that release
+       two units with the band held, hop count 2, phase error under half an output period
        (500 ps, so no slip) and ``locked`` held through the ramp (Design
        review, case 31)
    * - ``phase_step_keeps_the_lock``
@@ -177,6 +186,34 @@ Controller logic (Registers, Operation).
      - Preset start, then ``lead`` held at 1 in lock
      - ``locked`` low within two lock windows and never high again over 2000
        cycles, as a true loss of lock must be
+   * - ``word_hop_each_way``
+     - Preset start at code 150 of band 14 with the unit step and
+       ``HOP_MARGIN`` = 255 (clamped to about 98), a rising ramp to a hop, then
+       a falling one to a hop back. The ramp stops at each hop
+     - The first hop releases unit 7 and the second sets it again, the band
+       held, re-centring within 4 codes at the first and 2 at the second (the
+       step learnt on the unit), ``locked`` within 512 cycles of each, hop count
+       2 and the word-end bit low (Design review, case 52)
+   * - ``word_ends_fall_back``
+     - Preset starts with ``TRACK_PRESET`` = 16 and 0, ``HOP_MARGIN`` = 255
+       and the end unit's step, the centre 12 codes inside the clamped margin,
+       then a ramp towards that end's rail
+     - The word-end bit high, one hop to band + 1 (16 units) or band - 1 (0
+       units) with the word held, a re-centring within 2 codes of twice the
+       step, and ``STEP`` unchanged afterwards (Design review, case 56)
+   * - ``preset_restores_the_word``
+     - Cold start with hop enable, ``BAND``, ``CODE``, ``STEP`` and ``TRACK``
+       read back, a reset, a preset start from those values with
+       ``HOP_MARGIN`` = 255, then a rising ramp
+     - ``locked`` within 16 + 512 cycles of the start with the band and word
+       read back, one hop that releases a unit, re-centring within 4 codes, no
+       ``cal_fail`` (Design review, case 57)
+   * - ``unequal_unit_steps``
+     - As ``word_hop_each_way`` with unit 6 14 % small, ramps that release
+       units 7 and 6 and then set them again
+     - Re-centring within 2 codes at both hops that set a unit again, each by
+       its own learnt step, ``locked`` within 512 cycles of every hop and no
+       ``cal_fail`` (Design review, case 55)
 
 The temperature ramps move the centre code by 0.004 code a cycle, about 300
 times the 5 C/ms ramp of the specification, so that a hop comes within a few

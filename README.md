@@ -76,11 +76,16 @@ bank of 16 identical units beside the binary bank, each resting at an
 on-chip level `vr`, so that a move of one unit leaves every plate's DC level
 alone. On the schematic a move with the code re-centred disturbs the phase by
 at most 4.75 ps and its step misses the logic's prediction by at most 1.00
-code at every corner, against 10 ps and 2 codes. The controller drives the
-word but holds it at its middle (`tracking-logic`), so the ramps still hop
-the binary bank, whose steps are not binary and whose carries can kick the
-phase by hundreds of ps. At ff_cold the calibrated ramps re-centre up to 26
-codes off and slip at ratios 8, 9 and 10. With the tracking bank the calibrated ramps at ss_hot no longer hop
+code at every corner, against 10 ps and 2 codes. The controller now measures
+the step on one unit, hops the word one unit at a time with each crossed
+unit's own step, restores it from `TRACK_PRESET` and falls back to the binary
+bank only at the word's ends (see `doc/logic.rst`). The ramp rows below are
+still those of the CI run of f4e7f19, made while the controller held the word
+and hopped the binary bank, whose steps are not binary and whose carries can
+kick the phase by hundreds of ps. At ff_cold those ramps re-centred up to 26
+codes off and slipped at ratios 8, 9 and 10. The model bench needs the ring's
+unit table before it can run the word, because the oscillator model refuses
+any word but the middle one without it. With the tracking bank the calibrated ramps at ss_hot no longer hop
 at all, and neither do those at tt, even from the ends of the overlap,
 because the drift there stays inside the DAC's range. Two misses of the
 tracking bank itself are listed: the 16 units do not cover ff_cold's drift
