@@ -39,15 +39,17 @@ PATTERN = loop.RATIO          # the divider's load repeats every RATIO ring edge
 OPEN_SETTLE = 3.6e-9          # a unit of the widest bit opened
 
 # TRACKING WORD
-# A unit's plate rests at vr whether the unit is set or clear, so a move
-# settles in about 0.4 ns. Each window of the walk is the mean period over
-# exactly one divider pattern, which takes the pattern out. At ff_cold the
-# pattern moves single periods by about 1 ps, and lines of 8 edges fitted with
-# one pattern for the whole walk left up to 0.6 ps of scatter in the shares.
+# A unit's plate rests at vr whether the unit is set or clear, so a move of
+# one unit with the code held settles in about 4 ns. A move of eight or nine
+# units at once with the code held changes the ring's frequency by 8 to 10 %,
+# and the period then still crept by about 0.03 ps a ns 15 to 30 ns later at
+# tt and -40 C, so such a jump waits WORD_JUMP and comes after every band
+# window of its run. Each window of the walk is the mean period over exactly
+# one divider pattern, which takes the pattern out whatever its shape.
 WORD_UNITS = loop.TRACK_UNITS
 WORD_MIDDLE = loop.TRACK_MIDDLE
 WORD_SETTLE = 4e-9
-WORD_JUMP = 12e-9             # eight units or more moved at once
+WORD_JUMP = 50e-9             # eight units or more moved at once with the code held
 WORD_SPAN = 12e-9             # holds PATTERN + 1 edges down to 0.9 GHz
 
 # IMPULSE SENSITIVITY
@@ -210,24 +212,49 @@ def walk(bench, bands, code, span=LOCAL_SPAN):
 
 
 def word_walk(bench, settle):
-    """Frequency at every tracking word in the bench's band and at its code, and the word back at its middle.
+    """Frequency at every word from all units clear to all set, one unit a move, in the bench's band and at its code.
 
-    The word goes from its middle down to 0 and then from the middle up to every
-    unit set. Each window follows its move after WORD_SETTLE, the first one after
-    settle. The caller waits WORD_JUMP before its next window. Returns Hz by word.
+    The word first jumps to 0 and waits settle or WORD_JUMP, whichever is longer.
+    Each later window follows its move after WORD_SETTLE, and the word then goes
+    back to its middle and settles for WORD_JUMP. Returns (word, Hz) in the
+    order visited.
     """
     session = bench.session
-    order = list(range(WORD_MIDDLE, -1, -1)) + list(range(WORD_MIDDLE + 1, WORD_UNITS + 1))
-    windows = {}
-    for word in order:
-        wait = max(settle, WORD_SETTLE) if not windows else WORD_JUMP if abs(word - bench.word) > 1 else WORD_SETTLE
+    windows = []
+    for word in range(WORD_UNITS + 1):
         bench.set(bench.band, bench.code, word)
-        start = session.now() + wait
+        start = session.now() + (max(settle, WORD_JUMP) if not windows else WORD_SETTLE)
         session.run_to(start + WORD_SPAN)
-        windows[word] = start
+        windows.append((word, start))
     bench.set(bench.band, bench.code, WORD_MIDDLE)
+    session.run_to(session.now() + WORD_JUMP)
     edges = bench.edges()
-    return {word: 1 / pattern_period(edges, start, start + WORD_SPAN) for word, start in windows.items()}
+    return [(word, 1 / pattern_period(edges, start, start + WORD_SPAN)) for word, start in windows]
+
+
+def unit_shares(visits):
+    """Each unit's share of the period, 1/Hz, from (word, Hz) visits in order.
+
+    A move of one unit between two visits gives that unit the period with it set
+    less the period without it, and a unit met more than once takes the mean. A
+    set unit slows the ring, so every share must be positive.
+    """
+    found = [[] for _ in range(WORD_UNITS)]
+    for (word, frequency), (after, frequency_after) in zip(visits, visits[1:]):
+        if abs(after - word) != 1:
+            continue
+        if not (frequency > 0 and frequency_after > 0):
+            raise BlockError(f"words {word} and {after} have no positive frequency")
+        low, high = (frequency, frequency_after) if after > word else (frequency_after, frequency)
+        found[min(word, after)].append(1 / high - 1 / low)
+    missing = [unit for unit, samples in enumerate(found) if not samples]
+    if missing:
+        raise BlockError(f"the word walk moved no unit {', '.join(map(str, missing))} alone")
+    shares = np.array([np.mean(samples) for samples in found])
+    if not (np.all(np.isfinite(shares)) and np.all(shares > 0)):
+        raise BlockError("a tracking unit does not slow the ring: shares "
+                         + " ".join(f"{share * 1e12:.3f}" for share in shares) + " ps")
+    return shares
 
 
 def pattern_period(edges, start, stop):
@@ -242,23 +269,6 @@ def pattern_period(edges, start, stop):
     if np.any(gaps < 0.6 * np.median(gaps)) or np.any(gaps > 1.5 * np.median(gaps)):
         raise BlockError(f"an edge is missing or doubled between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     return float((edges[first + PATTERN] - edges[first]) / PATTERN)
-
-
-def unit_shares(frequencies):
-    """Each unit's share of the period, 1/Hz: the period with units 0 to k set less that with units 0 to k - 1.
-
-    frequencies holds Hz by word for every word from 0 to WORD_UNITS. A set unit
-    slows the ring, so every share must be positive.
-    """
-    words = range(WORD_UNITS + 1)
-    if sorted(frequencies) != list(words):
-        raise BlockError(f"the word walk gave words {sorted(frequencies)}, not 0 to {WORD_UNITS}")
-    period = np.array([1 / frequencies[word] if frequencies[word] > 0 else np.nan for word in words], dtype=float)
-    shares = np.diff(period)
-    if not (np.all(np.isfinite(shares)) and np.all(shares > 0)):
-        raise BlockError("a tracking unit does not slow the ring: shares "
-                         + " ".join(f"{share * 1e15:.1f}" for share in shares) + " fs")
-    return shares
 
 
 # BANK FIT
@@ -349,7 +359,7 @@ class Table:
     lock_frequency: float = float("nan")
     code_delay: float = float("nan")               # equivalent delay of a code change, s
     code_delays: tuple = ()                        # of the rising and the falling step about the lock code, s
-    words: dict = field(default_factory=dict)      # word: Hz in the lock band at the lock code
+    words: list = field(default_factory=list)      # (word, Hz) of the word walk in the lock band at the lock code
     units: np.ndarray = None                       # share of the period of each tracking unit, 1/Hz
     simulated: float = 0.0
     bench: object = None                           # the kept transient, for the moves as met
@@ -505,16 +515,14 @@ def band_table(setting, folder, temperature, fit, band, code, target, reach, cor
     table.lock_band, table.lock_code = lock_point(table.fit.low * scale, table.fit.high * scale, target)
     reach.found(temperature, lock_bands(table.fit.low * scale, table.fit.high * scale))
 
+    table.local_code = table.lock_code
+    table.local = walk(bench, reach.span(), table.local_code)
+
     # TRACKING UNITS
-    # The walk comes first, in this temperature's lock band, since the band walk
-    # can end far from it behind a plate of bit 5 opening.
-    settle = max(band_settle(band, table.lock_band) if band != table.lock_band else 0.0, CODE_SETTLE)
+    settle = band_settle(bench.band, table.lock_band) if bench.band != table.lock_band else 0.0
     bench.set(table.lock_band, table.lock_code)
     table.words = word_walk(bench, settle)
     table.units = unit_shares(table.words)
-
-    table.local_code = table.lock_code
-    table.local = walk(bench, reach.span(), table.local_code)
     table.simulated = session.now()
     table.bench = bench
     return table

@@ -519,15 +519,16 @@ class WordRing:
 def test_word_walk_gives_each_unit_share():
     ring = WordRing()
     found = blocks.word_walk(ring, 12e-9)
-    assert sorted(found) == list(range(17)) and ring.word == blocks.WORD_MIDDLE
-    assert found == {word: pytest.approx(1 / WordRing.period(word), rel=1e-9) for word in range(17)}
+    assert [word for word, _ in found] == list(range(17)) and ring.word == blocks.WORD_MIDDLE
+    assert [hz for _, hz in found] == [pytest.approx(1 / WordRing.period(word), rel=1e-9) for word in range(17)]
     assert blocks.unit_shares(found) == pytest.approx(SHARES, abs=1e-18)
-    # Down from the middle first, then up, each window a settle after its move
-    assert [word for _, word in ring.changes] == [8, 7, 6, 5, 4, 3, 2, 1, 0, 9, 10, 11, 12, 13, 14, 15, 16, 8]
-    assert ring.changes[1][0] == pytest.approx(100e-9 + 12e-9 + blocks.WORD_SPAN)
-    spans = np.diff([at for at, _ in ring.changes[1:]])
-    assert spans[0] == pytest.approx(blocks.WORD_SETTLE + blocks.WORD_SPAN)
-    assert spans[8] == pytest.approx(blocks.WORD_JUMP + blocks.WORD_SPAN)
+    # Up from all clear, one unit a move, then back to the middle and settled
+    assert [word for _, word in ring.changes] == [8] + list(range(17)) + [8]
+    assert ring.changes[1][0] == pytest.approx(100e-9)
+    assert ring.changes[2][0] == pytest.approx(100e-9 + blocks.WORD_JUMP + blocks.WORD_SPAN)
+    spans = np.diff([at for at, _ in ring.changes[2:]])
+    assert spans == pytest.approx(np.full(16, blocks.WORD_SETTLE + blocks.WORD_SPAN))
+    assert ring.time == pytest.approx(ring.changes[-1][0] + blocks.WORD_JUMP)
 
 
 def test_pattern_period_takes_the_divider_pattern_out_and_refuses_a_short_or_broken_window():
@@ -541,24 +542,36 @@ def test_pattern_period_takes_the_divider_pattern_out_and_refuses_a_short_or_bro
         blocks.pattern_period(edges[::-1], 30e-9, 42e-9)
 
 
-@pytest.mark.parametrize("change", ["missing", "swapped", "nan", "zero"])
+def test_a_unit_met_again_takes_the_mean_of_its_moves():
+    visits = [(word, 1 / WordRing.period(word)) for word in range(17)]
+    # Back down across unit 3 to a period that reads its share 10 % high, then up again
+    low = 1 / (1 / visits[4][1] - 1.1 * SHARES[3])
+    shares = blocks.unit_shares(visits[:5] + [(3, low)] + visits[4:])
+    assert shares[3] == pytest.approx(SHARES[3] * (1 + 1.1 + 1.1) / 3, rel=1e-9)
+    assert np.delete(shares, 3) == pytest.approx(np.delete(SHARES, 3), abs=1e-18)
+
+
+@pytest.mark.parametrize("change", ["missing", "swapped", "nan", "zero", "jump"])
 def test_unit_shares_refuse_a_missing_or_garbled_walk(change):
-    found = {word: 1 / WordRing.period(word) for word in range(17)}
+    visits = [(word, 1 / WordRing.period(word)) for word in range(17)]
     if change == "missing":
-        del found[16]
+        visits = visits[:-1]
     elif change == "swapped":
-        found[3], found[4] = found[4], found[3]
+        visits[3], visits[4] = (3, visits[4][1]), (4, visits[3][1])
     elif change == "nan":
-        found[5] = math.nan
+        visits[5] = (5, math.nan)
+    elif change == "zero":
+        visits[0] = (0, 0.0)
     else:
-        found[0] = 0.0
+        visits = visits[:7] + visits[8:]
     with pytest.raises(blocks.BlockError):
-        blocks.unit_shares(found)
+        blocks.unit_shares(visits)
 
 
 def test_unit_figures_give_shares_and_steps(capsys):
     table = blocks.Table(27.0, lock_band=20, lock_code=120, gain=0.5e6)
-    table.words = {word: 1 / WordRing.period(word) for word in range(17)}
+    table.words = [(word, 1 / WordRing.period(word)) for word in range(8, 17)] + \
+        [(word, 1 / WordRing.period(word)) for word in range(15, -1, -1)]
     table.units = blocks.unit_shares(table.words)
     model_bench.unit_figures({27.0: table})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)

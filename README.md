@@ -83,9 +83,11 @@ bank only at the word's ends (see `doc/logic.rst`). The ramp rows below are
 still those of the CI run of f4e7f19, made while the controller held the word
 and hopped the binary bank, whose steps are not binary and whose carries can
 kick the phase by hundreds of ps. At ff_cold those ramps re-centred up to 26
-codes off and slipped at ratios 8, 9 and 10. The model bench needs the ring's
-unit table before it can run the word, because the oscillator model refuses
-any word but the middle one without it. With the tracking bank the calibrated ramps at ss_hot no longer hop
+codes off and slipped at ratios 8, 9 and 10. The model bench now measures
+the ring's unit table at its three temperatures and each word move of its
+ramps as met, and with the word the calibrated ramps held at every corner
+in runs of that bench alone (see `doc/model.rst`, Ramps with the tracking
+word). With the tracking bank the calibrated ramps at ss_hot no longer hop
 at all, and neither do those at tt, even from the ends of the overlap,
 because the drift there stays inside the DAC's range. Two misses of the
 tracking bank itself are listed: the 16 units do not cover ff_cold's drift
