@@ -115,7 +115,7 @@ def unit_figures(tables):
     """Print each temperature's tracking units as shares of the period and as steps in codes at the lock point."""
     for t, table in sorted(tables.items()):
         tag = f"{t:g}".replace("-", "m")
-        middle = table.words[0][1]
+        middle = next(hz for word, hz in table.words if word == blocks.WORD_MIDDLE)
         steps = table.units * middle ** 2 / table_gain(table)
         print(f"tracking units at {t:g} C in band {table.lock_band} at code {table.lock_code}, "
               f"{middle / 1e6:.3f} MHz with the word at its middle, ps: "

@@ -570,8 +570,7 @@ def test_unit_shares_refuse_a_missing_or_garbled_walk(change):
 
 def test_unit_figures_give_shares_and_steps(capsys):
     table = blocks.Table(27.0, lock_band=20, lock_code=120, gain=0.5e6)
-    table.words = [(word, 1 / WordRing.period(word)) for word in range(8, 17)] + \
-        [(word, 1 / WordRing.period(word)) for word in range(15, -1, -1)]
+    table.words = [(word, 1 / WordRing.period(word)) for word in range(17)]
     table.units = blocks.unit_shares(table.words)
     model_bench.unit_figures({27.0: table})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
