@@ -43,13 +43,13 @@ OPEN_SETTLE = 3.6e-9          # a unit of the widest bit opened
 # one unit with the code held settles in about 4 ns. A move of eight or nine
 # units at once with the code held changes the ring's frequency by 8 to 10 %,
 # and the period then still crept by about 0.03 ps a ns 15 to 30 ns later at
-# tt and -40 C, so such a jump waits WORD_JUMP and comes after every band
-# window of its run. Each window of the walk is the mean period over exactly
-# one divider pattern, which takes the pattern out whatever its shape.
+# tt and -40 C, so such a jump waits WORD_JUMP. Each window of the walk is the
+# mean period over exactly one divider pattern, which takes the pattern out
+# whatever its shape.
 WORD_UNITS = loop.TRACK_UNITS
 WORD_MIDDLE = loop.TRACK_MIDDLE
 WORD_SETTLE = 4e-9
-WORD_JUMP = 50e-9             # eight units or more moved at once with the code held
+WORD_JUMP = 60e-9             # eight units or more moved at once with the code held
 WORD_SPAN = 12e-9             # holds PATTERN + 1 edges down to 0.9 GHz
 
 # IMPULSE SENSITIVITY
@@ -515,14 +515,16 @@ def band_table(setting, folder, temperature, fit, band, code, target, reach, cor
     table.lock_band, table.lock_code = lock_point(table.fit.low * scale, table.fit.high * scale, target)
     reach.found(temperature, lock_bands(table.fit.low * scale, table.fit.high * scale))
 
-    table.local_code = table.lock_code
-    table.local = walk(bench, reach.span(), table.local_code)
-
     # TRACKING UNITS
-    settle = band_settle(bench.band, table.lock_band) if bench.band != table.lock_band else 0.0
+    # The walk comes before the band windows, in this temperature's lock band,
+    # since the band walk can end far from it behind a plate of bit 5 opening.
+    settle = max(band_settle(band, table.lock_band) if band != table.lock_band else 0.0, CODE_SETTLE)
     bench.set(table.lock_band, table.lock_code)
     table.words = word_walk(bench, settle)
     table.units = unit_shares(table.words)
+
+    table.local_code = table.lock_code
+    table.local = walk(bench, reach.span(), table.local_code)
     table.simulated = session.now()
     table.bench = bench
     return table

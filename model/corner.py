@@ -98,13 +98,11 @@ def corner_run(setting, folder, temperature, fit, band, code, target, reach, sha
     kicks = blocks.kicks_from(wave, times, charges, FIT_FROM)
     lock.set_result(LockPoint(band, table.lock_code, kicks))
 
-    # LOCAL BANDS AND TRACKING UNITS
+    # TRACKING UNITS AND LOCAL BANDS
+    table.words = blocks.word_walk(bench, blocks.WORD_SETTLE)
+    table.units = blocks.unit_shares(table.words)
     table.local_code = table.lock_code
     table.local = blocks.walk(bench, reach.span(), table.lock_code)
-    settle = blocks.band_settle(bench.band, band) if bench.band != band else 0.0
-    bench.set(band, table.lock_code)
-    table.words = blocks.word_walk(bench, settle)
-    table.units = blocks.unit_shares(table.words)
     table.simulated = session.now()
     table.bench = bench
     return Corner(table, kicks, table.simulated)
