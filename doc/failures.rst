@@ -832,17 +832,3 @@ a loop over the 16 units whose index shadowed the cycle index of the run. Under
 Numba the rest of that cycle then wrote its trace row at index 15, so the row
 of every word move read all zeros, and the sequencer test saw a one-cycle
 ``IDLE`` between ``MEASURE`` and ``FREQ``. The unit loop has its own index.
-
-Unit shares scattered by the divider's pattern
-----------------------------------------------
-
-The ``model`` bench's first word walk took each word's frequency from a line
-over 8 ns of edges, fitted with one divider pattern for all 17 windows of
-the walk. At ff_cold and -40 C its unit shares scattered from 5.49 to
-6.84 ps, where the periods of the same run, read in 2 ns bins, stepped by a
-smooth 6.5 to 7.1 ps. At ff_cold the pattern moves single periods by about
-1 ps, and eight edges hold less than one pattern. Each window is now the
-mean period over exactly ten periods, one whole pattern, which takes it out
-whatever its shape. The shares at -40 C then lay within about 0.3 ps of a
-steady fall from 6.6 ps (unit 0) to 5.6 ps (unit 15), as the ``track``
-bench's steps fall from the cleared units to the set ones.

@@ -49,16 +49,16 @@ own misfit of thousands of ppm hides.
    * - ``corner`` (corner)
      - From the operating point in the lock band that the fit gives for
        1 GHz: the fitted code less 16, the code plus 16, then the lock code,
-       each over 20 ns. Then 36 kicks, then every band about the lock
-       bands, then the word walk. The transient is kept for the moves as met
+       each over 20 ns. Then 36 kicks, then the word walk, then every band
+       about the lock bands. The transient is kept for the moves as met
      - DAC gain and the fit's error in the lock band, lock code, code delay,
        impulse sensitivity, bias points, unit shares, the bands about the
        lock bands
    * - ``table_*`` (the two other temperatures)
      - From the operating point in the corner's lock band: the corner's two
-       codes about the lock code, then every band about the lock bands at
-       this temperature's lock code, then the word walk in its lock band.
-       The transient is kept for the moves as met
+       codes about the lock code, then the word walk in this temperature's
+       lock band at its lock code, then every band about the lock bands at
+       that code. The transient is kept for the moves as met
      - Fine range against the corner's, lock point, unit shares, the bands
        about the lock bands
    * - ``decision``
@@ -118,28 +118,35 @@ The model's ring runs with the tracking word that the logic drives, at
 f_mid / (1 + f_mid (sum of the set units' shares less that of units 0 to 7)),
 where f_mid is the band tables' frequency, measured with the word at its
 middle. The word walk measures those shares at each temperature, in the
-lock band at the lock code with the code held, after the run's band windows.
-The word jumps from its middle to all units clear and then sets units 0 to
-15 one at a time, and a unit's share is the period with it set less the
-period without it. Each window follows its move by 4 ns, since a plate of
+lock band at the lock code with the code held, before the run's band
+windows. The word jumps from its middle to all units clear and then sets
+units 0 to 15 one at a time, and a unit's share is the period with it set
+less the period without it. Each window follows its move by 4 ns, since a plate of
 the tracking bank rests at ``vr`` whether its unit is set or clear. In the
 125 C table of a run at ff_cold (commit 4f2888b) the period was flat within
 the divider's pattern from about 4 ns after each move. A jump of eight or
 nine units with the code held is different. It moves the ring's frequency by
 8 to 10 %, and at tt and -40 C the period still crept by about 0.03 ps a ns
 15 to 30 ns after one (run ``try_tt`` of commit 5da7f7f). The jumps to all
-clear and back to the middle therefore wait 50 ns, and they come after the
-band windows, which an earlier walk (8 to 0, then a jump to 9 and up to 16,
-before the bands) let the creep reach. That walk read unit 8, the unit
-that the step measurement moves, 0.1 to 0.5 ps off its neighbours at tt and
-ss_hot, about 1 to 5 %.
+clear and back to the middle therefore wait 60 ns. An earlier walk (8 to 0,
+then a jump to 9 and up to 16, each jump waiting 12 ns) read unit 8, the
+unit that the step measurement moves, 0.1 to 0.5 ps off its neighbours at
+tt and ss_hot, about 1 to 5 %. Walking after the band windows instead
+spared them the jump back, but the band walk then ended far from the lock
+band, and the return, behind a plate of bit 5 opening, took about 0.5 us
+more of ring transient at ff_cold (a run of commit 182e0aa). How much of the
+creep is left in the first band window, 60 ns after the jump back, was not
+measured.
 
 Each window's period is the mean over exactly ten periods, one divider
 pattern, which takes the pattern out whatever its shape. At ff_cold the
-pattern moves single periods by about 1 ps. A first walk fitted 8-edge
-windows with one pattern for the whole walk, and its shares at -40 C
-scattered by up to 0.6 ps (5.5 to 6.8 ps) where the plateaus of the same run
-showed a smooth 6.5 to 7.1 ps.
+pattern moves single periods by about 1 ps, and a window of 8 edges holds
+less than one pattern, so a first walk fitted such windows with one pattern
+for the whole walk. At ff_cold and -40 C that walk and two walks of
+ten-period means, in two orders, all found unit 3 0.5 to 1.2 ps above unit 4
+(about 6.7 against 6.0 ps), so such steps between neighbours come from the
+ring and not from the windows. At 27 and 125 C the shares fall more
+steadily along the word.
 
 The walk takes 17 windows of 12 ns and two jumps, about 0.4 us a temperature. The hop plan
 that the corner's run made before the tracking bank, a chain of band
