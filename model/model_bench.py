@@ -56,7 +56,7 @@ def measure_blocks(setting, folder):
     """Every ring, DAC, bias and detector run of the bench, at most SIMULATORS at once.
 
     The chain comes first, since every other ring run starts from its fit. The
-    corner's run then measures the lock point, the kicks and the hops, while
+    corner's run then measures the lock point, the kicks and the tracking units, while
     each other temperature measures its fine range and its bands; the noise runs
     follow the kicks.
     """
@@ -317,7 +317,7 @@ def hop_measurer(setting, folder, benches, simulators=HOP_SIMULATORS):
 
 
 def ramp_figures(ring, parameters, measured_bands, measure, code_delays):
-    """Every ramp with its hops measured as met, each printed, and the rows' figures from the calibrated ones."""
+    """Every ramp with its moves measured as met, each printed, and the rows' figures from the calibrated ones."""
     starts = ramps.starts(ring, measured_bands, parameters.hop_margin)
     results, rings, measured = ramps.run_rounds(ring, parameters, starts, measure, SEED, say=print)
     for key, met in sorted(measured.met.items()):
@@ -330,7 +330,7 @@ def ramp_figures(ring, parameters, measured_bands, measure, code_delays):
         learnt = (f"step {result.step:.2f} codes learnt at boundary {result.boundary}"
                   if result.boundary >= 0 else f"step {result.step:.2f} codes")
         print(f"ramp {start.label()}: lock band {result.band}, code {result.code}, {learnt}, {result.slips} slips, "
-              f"peak {result.peak_ps:.1f} ps, {result.hops} hops")
+              f"peak {result.peak_ps:.1f} ps, {result.hops} drift moves")
         for event, band in ramps.moves(result):
             if not (event.in_ramp and ramps.drift(event)):
                 continue
