@@ -142,11 +142,13 @@ Each window's period is the mean over exactly ten periods, one divider
 pattern, which takes the pattern out whatever its shape. At ff_cold the
 pattern moves single periods by about 1 ps, and a window of 8 edges holds
 less than one pattern, so a first walk fitted such windows with one pattern
-for the whole walk. At ff_cold and -40 C that walk and two walks of
-ten-period means, in two orders, all found unit 3 0.5 to 1.2 ps above unit 4
-(about 6.7 against 6.0 ps), so such steps between neighbours come from the
-ring and not from the windows. At 27 and 125 C the shares fall more
-steadily along the word.
+for the whole walk. A ten-period mean moves by about 0.04 ps with the edges'
+own scatter, yet a unit's share moved by up to 0.2 ps between four walks at
+ff_cold at 27 and 125 C, and by up to 0.6 ps at -40 C (unit 4 read 5.62,
+6.14, 5.83 and 6.20 ps, commits 4f2888b, 36ae450, 182e0aa and 8e79744).
+That is up to 3 % of a share at 27 and 125 C and 10 % at -40 C, 0.4 to
+1.3 codes at ff_cold. The cause is not found. The last walk, first in its run
+and after 60 ns at all units clear, was the smoothest.
 
 The walk takes 17 windows of 12 ns and two jumps, about 0.4 us a temperature. The hop plan
 that the corner's run made before the tracking bank, a chain of band
