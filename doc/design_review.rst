@@ -62,10 +62,11 @@ row in ``signoff/pending``.
      - Breaks the ramp rows at the first hop
      - 60 % overlap target. The step is measured with the detector loop,
        averaging the tracking word over 128 cycles in both bands.
-     - ``band_step_sweep`` of the logic bench: the learnt step is within
-       0.6 code of the table's at 60 % overlap, and the case misses at 1/3
-       and 0.4 overlap with the target at mid-code, where neither neighbour
-       holds the target (listed in ``signoff/pending``).
+     - ``band_step_sweep`` of the logic bench: with the step measured on one
+       tracking unit (case 54) the learnt step is within 0.44 code of the
+       table's unit step at 1/3, 0.4 and 0.6 overlap and every position
+       (logic bench on commit e58e305). With a neighbouring band instead the
+       case missed at 1/3 and 0.4 overlap with the target at mid-code.
    * - 5
      - The re-centring error had no budget. Band steps differ by 3 to 5 %,
        MIM mismatch at the major carry is about 6 codes, and a band switch
@@ -426,8 +427,8 @@ row in ``signoff/pending``.
        ``track`` bench at every corner at -40 and 125 C, runs of commit
        652b83c (schematic): worst re-centred move 4.75 ps, worst misfit
        1.00 code with the MIM mismatch bound. The logic does not move the
-       word yet (``tracking-logic``), so the ``model`` ramps still hop the
-       binary bank, each hop measured as the loop meets it (runs
+       word in the ``model`` ramps yet (``tracking-logic``), so they still
+       hop the binary bank, each hop measured as the loop meets it (runs
        ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of commit 3b29d82, on
        the ring before the tracking bank). There the carries disturb the
        phase by up to 409 ps (31 to 32 at ff_cold) and 296 ps (7 to 8 at
@@ -595,7 +596,12 @@ row in ``signoff/pending``.
      - Breaks the cold start and the lock rows at ss_hot
      - After the unit move the frequency loop and the alignment run again,
        then rung 2.
-     - Not built yet (``tracking-logic`` in ``signoff/pending``).
+     - Built in the RTL and the model. Logic bench ``band_step_sweep`` (commit
+       e58e305): cold starts locked in 1567 to 1743 cycles with the learnt
+       step within 0.44 code. In the model on the synthetic bank, 60 cold
+       starts (seeds 1 to 10 at -40, 27 and 125 C) locked in at most 1779
+       cycles, and at most 1851 with two forced retries. Not run on the
+       corners' tables, which have no unit table yet.
    * - 55
      - Identical units do not give identical steps. The next unit's share is
        smaller by s/(1 + s), about 1.4 codes on a 60-code unit, and MIM
@@ -605,7 +611,10 @@ row in ``signoff/pending``.
      - The reused step is scaled by s/(1 + s) per unit with a shift-add, each
        crossed unit's own step is kept, and the unit is sized to about 30
        codes at the slowest corner's lock band.
-     - Not built yet (``tracking-logic``).
+     - Built in the RTL and the model, with the distance from the learnt unit
+       multiplied in by shift and add. Logic bench ``unequal_unit_steps``
+       (commit e58e305): a unit 14 % small was first crossed 6.2 codes off
+       and later set again 1.71 codes off with its own step.
    * - 56
      - At the largest legal ``HOP_MARGIN`` the ramp at ff_cold needs a sixth
        hop one way, past a six-unit word, and a fallback hop of the binary
@@ -613,7 +622,11 @@ row in ``signoff/pending``.
      - Breaks the ramp rows at a legal register value
      - The word covers the clamp plus the measurement's unit, or the margin
        is clamped lower for it, and no step is learnt from a fallback hop.
-     - Not built yet (``tracking-logic``).
+     - Built in the RTL and the model: at an end of the word the fallback
+       re-centres by twice the end unit's step, the margin is clamped with
+       twice the step there, and nothing is learnt. Logic bench
+       ``word_ends_fall_back`` (commit e58e305) at both ends. The word's
+       size is unchanged (``tracking-bank``).
    * - 57
      - After a reset the tracking word returns to its middle, while ``BAND``
        and ``CODE`` were read with it one or more units away, so a preset
@@ -621,7 +634,9 @@ row in ``signoff/pending``.
      - Breaks the preset start
      - ``TRACK_PRESET`` is loaded by a preset start, beside a ``TRACK``
        read-back.
-     - Not built yet (``tracking-logic``).
+     - Built in the RTL and the model. Logic bench
+       ``preset_restores_the_word`` (commit e58e305): relock 209 cycles after
+       a preset start from the values read back before a reset.
    * - 58
      - 36 poly holders of the trial's style would slow a ring deck about 1.7
        times and the whole core about 1.5 times, which takes the ff_cold loop

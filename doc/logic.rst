@@ -547,6 +547,17 @@ it, and this is what spreads the lock time. Over seeds 1 to 10 at -40, 27 and
 (largest 1928) and 1728 at ss_hot (largest 1871), so the target is met on
 average but not by every seed.
 
+The table was made while the step was measured across a band of the binary
+bank. The unit move that replaced it runs the same phases (frequency loop,
+alignment and ladder from rung 2, then the second average), so we expect the
+same lengths, but the table has not been run again: the corners' band tables
+have no unit table yet, and the model refuses to move the word without one.
+On the synthetic bank of the model tests (units of about 30 codes, and of
+about 54) with -95 dBc/Hz of ring noise, 60 cold starts (seeds 1 to 10 at
+-40, 27 and 125 C) locked in at most 1779 and 1776 cycles for the two unit
+sizes (1666 and 1642 on average) with no forced retry, and in at most 1851
+(1761 and 1737 on average) with two. This took 9 s of one core.
+
 The slip and lock rules of Gear ladder and Lock leave an undisturbed cold
 start as it was. On the synthetic bank of the model tests with -95 dBc/Hz of
 ring noise, 60 cold starts (seeds 1 to 10 at -40, 27 and 125 C, with no and
@@ -560,12 +571,18 @@ Model
 with the RTL (``Controller``), and runs it around an oscillator table with the
 divider, the detector and its offset, a seeded random walk of the ring and the
 DAC settling (``ClosedLoop``). ``cold_start`` and ``ramp`` are its entry
-points. ``tests/test_sequencer.py`` replays the model's logic inputs through
-the RTL in Icarus and compares every output in every cycle through a cold
-start, two forced retries, a start with no band for the target, both end
-bands, a hop, a loss of lock, a cold start written again in each state, a
-preset relock from the band and code read back in lock, and a new ratio
-written in lock. It also replays a slip in the averaged half of a hop's rung
-window, a band lost to an 8 % frequency step that fails rung 1 and searches
-again, and a preset relock that keeps the learnt step and reads it in
-``STEP``.
+points. The ring runs at the frequency of the tracking word that the logic
+drives, through the oscillator's unit table, and every word move of the
+running ring is logged beside the band hops with the unit it switched and
+the lag of ``unit_lags`` (none where that is not measured).
+``tests/test_sequencer.py`` replays the model's logic inputs through the RTL
+in Icarus and compares every output in every cycle through a cold start with
+its unit move, two forced retries, a start with no band for the target, an
+end band, a unit too large to measure, a hop that sets a unit and one that
+releases it by its own step, a preset word far from the learnt unit at 12
+and 6 units, a fallback at each end of the word, a loss of lock, a cold start
+written again in each state, a preset relock from the band, code and word
+read back in lock, and a new ratio written in lock. It also replays a slip in
+the averaged half of a hop's rung window, a band lost to an 8 % frequency
+step that fails rung 1 and searches again, and a preset relock that keeps
+the learnt step and reads it in ``STEP``.

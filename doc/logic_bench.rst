@@ -236,9 +236,9 @@ Results
 -------
 
 These figures come from the ``logic`` bench run by ``signoff sim`` at tt on
-commit e99852c (the whole controller, Icarus around the behavioural model,
-out folder ``build/ctrl_logic_final``), which took 232 s. It was not a CI
-run.
+commit e58e305 (the whole controller with drift tracking on the word, Icarus
+around the behavioural model, out folder ``build/logic_run``), which took 166
+s of wall and CPU time. It was not a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -247,37 +247,62 @@ run.
      - Value
      - Limit
    * - ``failures``
-     - 1
+     - 0
      - 0
    * - ``reset_unknowns``
      - 0
      - 0
 
-Sixteen cases pass. ``band_step_sweep`` misses with the target at mid-code in
-the tables of 1/3 and 0.4 overlap: neither neighbour band holds the target
-there, so no band step is learnt and the later drift finds no step to hop
-back with (see Controller logic, Band-step measurement, for why no step is
-measured there). At every other position the re-centring at the hop back is
-within 0.7 code of the table's step. The miss is listed in
-``signoff/pending``. The figures of the other cases were:
+All 21 cases pass. The figures of the cases on the word were:
+
+- ``band_step_sweep``: the learnt step within 0.44 code of the table's unit
+  step at every table and position, including mid-code at 1/3 and 0.4
+  overlap, where the band move of the earlier design learnt none, and the
+  hop back within 1.93 code of it (0.92 to 1.93 at 1/3 and 0.4 overlap, 0.75
+  to 1.73 at 0.6), with the cold starts locked in 1567 to 1743 cycles,
+- ``hop_margin_third``: a unit step of 31 codes clamps the margin to 100,
+  and the hop came with the centre at 156.1 against 155,
+- ``drift_hop_at_rung_2``: re-centring error -1.78 codes,
+- ``word_hop_each_way``: -0.88 codes at the release and 1.05 at the set,
+- ``word_ends_fall_back``: re-centrings of 67.1 and -73.4 codes against twice
+  the end unit's step, which missed the band step by -6.1 codes at 16 units
+  and 2.2 at 0, and the loop locked again after both,
+- ``preset_restores_the_word``: relock 209 cycles after the preset start at
+  9 units, and the hop after it within -0.88 code,
+- ``unequal_unit_steps``: unit steps of 32.9, 29.0 and 34.5 codes for units 5
+  to 7, the release of unit 6 (predicted from unit 7) 6.2 codes off, and the
+  sets of units 6 and 7 again 1.71 and 1.52 codes off with their own steps.
+
+The other cases gave:
 
 - ``relock_clears_the_rung_sum``: slip at cycle 50 of the hop's rung 2
-  window, and the relock's first step-down loaded 162.5 codes against a
-  window mean of 162.47,
-- ``ratio_change_in_lock``: locked 1694 cycles after the write at ratio 9 and
-  1548 at ratio 8, both with the mean code on the band's centre,
+  window, and the relock's first step-down loaded 205.0 codes against a
+  window mean of 203.16,
+- ``ratio_change_in_lock``: locked 1707 cycles after the write at ratio 9 and
+  1561 at ratio 8, both with the mean code on the centre of the band and word,
 - ``relock_searches_again``: band search 264 cycles after the 8 % step,
-  locked 1499 cycles later in band 11 (from 14),
-- ``preset_relock_keeps_the_step``: ``STEP`` read 75 before and after the
-  preset start, hops to bands 13 and 12 with a peak phase error of 26 ps,
+  locked 1512 cycles later in band 10 (from 13),
+- ``preset_relock_keeps_the_step``: ``STEP`` read 34 before and after the
+  preset start, hops to 8 and 7 units with a peak phase error of 30 ps,
 - ``phase_step_keeps_the_lock``: the flag held at all five window phases,
 - ``stuck_lead_drops_the_lock``: the flag fell 255 cycles after ``lead``
-  stuck, and ``cal_fail`` rose 1630 cycles after it,
+  stuck, and ``cal_fail`` rose 1647 cycles after it,
 - ``preset_relock_keeps_the_bias``: locked again 209 cycles after the write.
 
-The edge sweep held the divided edge within 3.3 ps of where the offset put
+The edge sweep held the divided edge within 3.1 ps of where the offset put
 it. The slewing window read 14 leads and 1 sign change and was refused. The
-off-balance rung showed integral multipliers of 4, 8, 16, 33, 33, 33 and 33.
+off-balance rung showed integral multipliers of 4, 8, 18, 37, 33, 33 and 33.
+
+The re-centring errors are read from the code and ``lead`` of the two cycles
+after a hop, which is within about a code of the integral word, so a
+constant -0.88 code appears wherever the step was exact. None of the cases on
+the word found a fault in the logic, and the model and the RTL agreed in
+every replay of the sequencer tests.
+
+Before this, on commit e99852c (out folder ``build/ctrl_logic_final``, 232 s),
+the bench ran 17 cases with the step measured across a band of the binary
+bank, and ``band_step_sweep`` missed with the target at mid-code in the
+tables of 1/3 and 0.4 overlap, because neither neighbour band held the target.
 
 The six cases from ``relock_clears_the_rung_sum`` on were also run, by the
 same cocotb runner outside ``signoff``, against the RTL of commit 4536f88,

@@ -633,3 +633,9 @@ def test_an_overfull_hop_log_fails():
     loop.analog[lm.A_LOGGED] = lm.HOP_LOG_ROWS + 1
     with pytest.raises(lm.ModelError):
         loop.hop_events()
+
+
+def test_hop_margin_is_clamped_with_twice_the_step_at_an_end_of_the_word():
+    assert lm.hop_margin(30, 255) == 100 and lm.hop_margin(30, 255, at_end=True) == 85
+    assert lm.hop_margin(30, 64, at_end=True) == 64
+    assert lm.hop_margin(116, 255, at_end=True) == 0 and lm.hop_margin(116, 255) == 57
