@@ -50,7 +50,8 @@ module pll_ctrl_track (
   logic [3:0]  boundary;         // unit of the last learnt step
   logic        boundary_valid;
   logic [3:0]  crossing;         // unit that the last word move switched
-  logic [11:0] unit_step [16];   // own step of each unit, 4 fraction bits
+  logic [11:0] low_step [8];     // own steps of units 0 to 7, 4 fraction bits
+  logic [11:0] high_step [8];    // and of units 8 to 15
   logic [15:0] unit_known;
   logic [20:0] difference;
   logic        keep;
@@ -60,6 +61,8 @@ module pll_ctrl_track (
   logic        mean_clk;
   logic        learn_clk;
   logic        scale_clk;
+  logic        low_clk;
+  logic        high_clk;
   logic [4:0]  scale_count;      // shift-add steps left
   logic [13:0] factor;
   logic [19:0] partial;          // product so far, over 2 for each step taken
@@ -133,6 +136,20 @@ module pll_ctrl_track (
       .gated_clk(scale_clk)
   );
 
+  // The own steps have two gates, so that neither clock tree is deeper than
+  // the others, and only the half that takes a step is clocked.
+  pll_ctrl_clock_gate low_gate (
+      .clk      (clk),
+      .enable   (learn_last && !crossing[3] || !rst_n),
+      .gated_clk(low_clk)
+  );
+
+  pll_ctrl_clock_gate high_gate (
+      .clk      (clk),
+      .enable   (learn_last && crossing[3] || !rst_n),
+      .gated_clk(high_clk)
+  );
+
   always_ff @(posedge mean_clk or negedge rst_n)
     if (!rst_n) mean_last <= '0;
     else mean_last <= block_mean;
@@ -164,7 +181,6 @@ module pll_ctrl_track (
       crossing       <= '0;
       crossing_up    <= 1'b0;
       unit_known     <= '0;
-      for (int k = 0; k < 16; k++) unit_step[k] <= '0;
     end else if (start && !keep) begin
       step           <= {step_preset, 12'd0};
       step_valid     <= step_preset != 8'd0;
@@ -181,10 +197,17 @@ module pll_ctrl_track (
         step_valid          <= 1'b1;
         boundary            <= crossing;
         boundary_valid      <= 1'b1;
-        unit_step[crossing] <= learnt[19:8];
         unit_known[crossing] <= 1'b1;
       end
     end
+
+  always_ff @(posedge low_clk or negedge rst_n)
+    if (!rst_n) for (int k = 0; k < 8; k++) low_step[k] <= '0;
+    else low_step[crossing[2:0]] <= learnt[19:8];
+
+  always_ff @(posedge high_clk or negedge rst_n)
+    if (!rst_n) for (int k = 0; k < 8; k++) high_step[k] <= '0;
+    else high_step[crossing[2:0]] <= learnt[19:8];
 
   assign step_code = step[19:12] == 8'hff ? 8'hff : step[19:12] + {7'd0, step[11]};
 
@@ -237,7 +260,7 @@ module pll_ctrl_track (
   function automatic logic [19:0] predict(input logic [3:0] unit, input logic [20:0] reach, input logic doubled);
     logic [19:0] value;
     logic [20:0] sum;
-    if (unit_known[unit]) value = {unit_step[unit], 8'd0};
+    if (unit_known[unit]) value = {unit[3] ? high_step[unit[2:0]] : low_step[unit[2:0]], 8'd0};
     else if (!boundary_valid || unit == boundary) value = step;
     else if (unit > boundary) value = reach > {1'b0, step} ? '0 : step - reach[19:0];
     else begin
