@@ -384,7 +384,12 @@ predicted step of the unit switched. Identical units do not give identical
 steps, because the next unit's share of the frequency is smaller by s/(1 + s)
 and the MIM capacitors mismatch (Design review, case 55). So a unit crossed
 since the last start takes its own step, learnt after its hop and kept in a
-table of 16 steps with 4 fraction bits. Any other unit takes the last learnt
+table of 16 steps with 4 fraction bits. The table has two halves of 8 units,
+each behind a clock gate of its own, to keep the gated clock trees shallow.
+With one gate for the whole table and the learnt step, a tree of 259 flops,
+the first flow run had -0.14 ns of setup slack at the slow corner after
+global routing, on the ``ratio`` output, whose clock arrived 1.98 ns after
+``ref_clk``. That run was stopped in detailed routing. Any other unit takes the last learnt
 step, less s/(1 + s) of it for each unit further along the word than the
 unit it was learnt on and plus as much for each unit back, with s the step's
 share of the frequency taken as step / 2570 (a fine range of 10 % over 255

@@ -236,9 +236,10 @@ Results
 -------
 
 These figures come from the ``logic`` bench run by ``signoff sim`` at tt on
-commit e58e305 (the whole controller with drift tracking on the word, Icarus
-around the behavioural model, out folder ``build/logic_run``), which took 166
-s of wall and CPU time. It was not a CI run.
+commit cf73daf (the whole controller with drift tracking on the word, Icarus
+around the behavioural model, out folder ``build/logic_run``), which took 162
+s of wall and CPU time. It was not a CI run. The run on its parent e58e305,
+whose own steps shared one clock gate, gave the same figures in 166 s.
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ noise and jitter are estimates.
 | Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.64 and 0.12 ns | `flow` bench: `ff_n40C_1v95` alone | met |
 | Logic power (`logic_power`) | under 20 mW | 4.91 mW at typical, estimate | `flow` bench: 2000 locked cycles of the model replayed on the routed netlist | met |
 | Total power (goal) | under 20 mW | 12.74 mW (7.83 analog, 4.91 logic) | `loop` and `flow` benches | met |
-| Logic bench (`logic_bench`) | no failure | none of 21 cases missed (`signoff sim`, commit e58e305, not CI) | `logic` bench: cocotb and Icarus around a behavioural loop, tracking word included | met |
+| Logic bench (`logic_bench`) | no failure | none of 21 cases missed (`signoff sim`, commit cf73daf, not CI) | `logic` bench: cocotb and Icarus around a behavioural loop, tracking word included | met |
 | Outputs unknown after reset (`logic_reset`) | none | 0 | `logic` bench, Icarus reset test | met |
 | Bias line error after the wait (`bias_wait_error`, own row) | under 0.5 code | 0.024 code worst (ff_cold) | `bias_line` bench: bias and DAC into a ring stand-in | met |
 | Bias line error after a 64-code change (`bias_hop_error`, own row) | under 0.5 code | 0.025 code worst (ff_cold) | `bias_line` bench | met |
