@@ -150,7 +150,8 @@ def status_fields(states):
         if not isinstance(state, str) or state[:1] not in ("0", "1"):
             raise BenchError(f"STATUS bit {bit} reads {state!r}")
         value |= int(state[0]) << bit
-    return {"locked": value & 1, "cal_fail": value >> 1 & 1, "state": STATES[value >> 2 & 7], "hops": value >> 5}
+    return {"locked": value & 1, "cal_fail": value >> 1 & 1, "state": STATES[value >> 2 & 7], "hops": value >> 5 & 3,
+            "word_end": value >> 7}
 
 
 class Progress:

@@ -314,10 +314,11 @@ def status_states(value):
 
 
 @pytest.mark.parametrize("value, fields", [
-    (0b00000100, {"locked": 0, "cal_fail": 0, "state": "WAKE", "hops": 0}),
-    (0b00001000, {"locked": 0, "cal_fail": 0, "state": "LADDER", "hops": 0}),
-    (0b01001101, {"locked": 1, "cal_fail": 0, "state": "TRACK", "hops": 2}),
-    (0b11100010, {"locked": 0, "cal_fail": 1, "state": "IDLE", "hops": 7}),
+    (0b00000100, {"locked": 0, "cal_fail": 0, "state": "WAKE", "hops": 0, "word_end": 0}),
+    (0b00001000, {"locked": 0, "cal_fail": 0, "state": "LADDER", "hops": 0, "word_end": 0}),
+    (0b01001101, {"locked": 1, "cal_fail": 0, "state": "TRACK", "hops": 2, "word_end": 0}),
+    (0b11100010, {"locked": 0, "cal_fail": 1, "state": "IDLE", "hops": 3, "word_end": 1}),
+    (0b10000001, {"locked": 1, "cal_fail": 0, "state": "IDLE", "hops": 0, "word_end": 1}),
 ])
 def test_status_fields_read_the_register_bit_by_bit(value, fields):
     assert loop.status_fields(status_states(value)) == fields
