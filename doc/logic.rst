@@ -402,9 +402,13 @@ The correction, step times step[19:12] times 51 over 2^17, is formed by
 shift and add over the 14 bits of step[19:12] times 51, one a cycle, and is
 then multiplied by the distance of each neighbouring unit from the learnt
 one, one of its 4 bits a cycle. It runs after every start, learnt step and
-new word, and the predictions for both directions are then registered. A hop
-waits for them, at most 20 cycles after a change, so no product is formed in
-one cycle (Design review, case 50).
+new word. The predictions for both directions are then registered in two
+stages, the moved step and then the choice between it and the unit's own, and
+a hop waits for them, 22 cycles after a change. No product or wide sum is
+formed in one cycle (Design review, case 50). With the prediction in one
+stage the second flow run missed setup at the slow corner by 0.13 ns after
+global routing, from the distance products through the saturating sum to
+``step_down``, and it was stopped there.
 
 Fallback at an end of the word
 ------------------------------

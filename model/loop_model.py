@@ -439,7 +439,8 @@ EVEN = 64                           # leads of a window before judging began
  R_PROBE, R_ENTRY_GEAR, R_MOVES, R_LEARNT, R_RATIO_MOVED, R_SLIPPED, R_RELOCKING, R_ONES_1, R_ONES_2, R_ONES_3,
  R_RELOCKS, R_HELD_P, R_HELD_I, R_WORD_LAST, R_TAKING, R_SCALE_COUNT, R_FACTOR, R_PARTIAL, R_STEP_UP, R_STEP_DOWN,
  R_SCALED, R_MARGIN, R_MEASURED, R_LEAD_BEFORE, R_LEARN_LAST, R_TRACK,
- R_UNITS, R_UNITS_LAST, R_TRACK_PRESET, R_UNIT_KNOWN, R_REACH_UP, R_REACH_DOWN, R_UNIT_STEP) = range(87)
+ R_UNITS, R_UNITS_LAST, R_TRACK_PRESET, R_UNIT_KNOWN, R_REACH_UP, R_REACH_DOWN, R_MOVED_UP, R_MOVED_DOWN, R_SETTLED,
+ R_UNIT_STEP) = range(90)
 STATE_SIZE = R_UNIT_STEP + UNITS            # R_UNIT_STEP + k holds unit k's own step
 
 
@@ -484,19 +485,19 @@ def _move(value, step, down):
 
 
 @njit
-def _predict(s, unit, reach, doubled):
+def _move_by(s, unit, reach):
     step = s[R_STEP]
-    if s[R_UNIT_KNOWN] >> unit & 1:
-        value = s[R_UNIT_STEP + unit] << UNIT_FRACTION_SHIFT
-    elif not s[R_BOUNDARY_VALID] or unit == s[R_BOUNDARY]:
-        value = step
-    elif unit > s[R_BOUNDARY]:
-        value = 0 if reach > step else step - reach
-    else:
-        value = min(step + reach, WORD_MAX)
-    if doubled:
-        value = min(value << 1, WORD_MAX)
-    return value
+    if not s[R_BOUNDARY_VALID] or unit == s[R_BOUNDARY]:
+        return step
+    if unit > s[R_BOUNDARY]:
+        return 0 if reach > step else step - reach
+    return min(step + reach, WORD_MAX)
+
+
+@njit
+def _predict(s, unit, moved, doubled):
+    value = s[R_UNIT_STEP + unit] << UNIT_FRACTION_SHIFT if s[R_UNIT_KNOWN] >> unit & 1 else moved
+    return min(value << 1, WORD_MAX) if doubled else value
 
 
 @njit
@@ -855,9 +856,14 @@ def _clock(s, we, addr, wdata, lead, capture):
     rescale = start or learn or learn_last or units != s[R_UNITS_LAST]
     above = UNITS - 1 if units == UNITS else units
     below = 0 if units == 0 else units - 1
-    s[R_STEP_UP] = _predict(s, above, s[R_REACH_UP], units == UNITS)
-    s[R_STEP_DOWN] = _predict(s, below, s[R_REACH_DOWN], units == 0)
-    s[R_SCALED] = 1 if s[R_SCALE_COUNT] == 0 and not rescale else 0
+    # Two stages, the moved step and then the choice of it or the unit's own
+    s[R_STEP_UP] = _predict(s, above, s[R_MOVED_UP], units == UNITS)
+    s[R_STEP_DOWN] = _predict(s, below, s[R_MOVED_DOWN], units == 0)
+    s[R_MOVED_UP] = _move_by(s, above, s[R_REACH_UP])
+    s[R_MOVED_DOWN] = _move_by(s, below, s[R_REACH_DOWN])
+    done = s[R_SCALE_COUNT] == 0 and not rescale
+    s[R_SCALED] = 1 if s[R_SETTLED] and done else 0
+    s[R_SETTLED] = 1 if done else 0
     s[R_MARGIN] = _hop_margin(old_step, s[R_HOP_MARGIN], units == 0 or units == UNITS)
     s[R_UNITS_LAST] = units
 

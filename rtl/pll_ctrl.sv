@@ -24,6 +24,8 @@ module pll_ctrl (
   logic [2:0]  first_rung;
   logic [1:0]  ratio_select;
   logic [2:0]  ratio_base;
+  logic [2:0]  ratio_later;
+  logic [2:0]  ratio_earlier;
   logic [7:0]  wake_cycles;
   logic [7:0]  band_preset;
   logic [7:0]  code_preset;
@@ -107,6 +109,8 @@ module pll_ctrl (
       .first_rung  (first_rung),
       .ratio_select(ratio_select),
       .ratio       (ratio_base),
+      .ratio_later (ratio_later),
+      .ratio_earlier(ratio_earlier),
       .band_preset (band_preset),
       .code_preset (code_preset),
       .gain_p      (gain_p),
@@ -126,11 +130,13 @@ module pll_ctrl (
 
   // DIVIDER PROGRAM
   // N = 8 + ratio, so one more or one less moves the divided edge by one
-  // output period for one reference cycle.
+  // output period for one reference cycle. The three programs are registered
+  // at the CTRL write, so that only a multiplexer lies between the flops and
+  // the output, which must settle within 4 ns of the edge.
   always_comb
     case (ratio_step)
-      2'b10:   ratio = ratio_base + 3'd1;
-      2'b01:   ratio = ratio_base - 3'd1;
+      2'b10:   ratio = ratio_later;
+      2'b01:   ratio = ratio_earlier;
       default: ratio = ratio_base;
     endcase
 

@@ -13,6 +13,8 @@ module pll_ctrl_regs (
     output logic [2:0] first_rung,
     output logic [1:0] ratio_select,
     output logic [2:0] ratio,
+    output logic [2:0] ratio_later,     // ratio + 1, and ratio - 1, for one cycle of alignment
+    output logic [2:0] ratio_earlier,
     output logic [7:0] band_preset,
     output logic [7:0] code_preset,
     output logic [7:0] gain_p,
@@ -76,9 +78,17 @@ module pll_ctrl_regs (
       wake_cycles <= 8'd64;
       step_preset <= 8'd0;
       track_field <= 8'd8;
+      ratio         <= 3'd0;
+      ratio_later   <= 3'd1;
+      ratio_earlier <= 3'd7;
     end else begin
       case (addr)
-        CTRL:        ctrl        <= wdata;
+        CTRL: begin
+          ctrl          <= wdata;
+          ratio         <= ratio_of(wdata[2:1]);
+          ratio_later   <= ratio_of(wdata[2:1]) + 3'd1;
+          ratio_earlier <= ratio_of(wdata[2:1]) - 3'd1;
+        end
         BAND_PRESET: band_preset <= wdata;
         CODE_PRESET: code_preset <= wdata;
         GAIN_P:      gain_p      <= wdata;
@@ -109,9 +119,6 @@ module pll_ctrl_regs (
   assign ratio_select = ctrl[2:1];
 
   assign track_preset = track_field > 8'd16 ? 5'd16 : track_field[4:0];
-
-  // DIVIDER PROGRAM
-  assign ratio = ratio_of(ratio_select);
 
   // READ BACK
   always_comb

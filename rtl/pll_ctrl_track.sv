@@ -73,6 +73,9 @@ module pll_ctrl_track (
   logic [3:0]  distance_down;
   logic [20:0] reach_up;         // correction times the distance
   logic [20:0] reach_down;
+  logic [19:0] moved_up;         // learnt step moved by the reach, a cycle before the prediction
+  logic [19:0] moved_down;
+  logic        settled;          // the scaling was done on the last edge
   logic        at_end;
   logic [9:0]  taken;
   logic [7:0]  margin;
@@ -255,31 +258,39 @@ module pll_ctrl_track (
   // takes the last learnt step, less the correction for each unit further
   // along the word and plus it for each unit back. A fallback hop at an end
   // of the word re-centres by twice the end unit's step, because a unit is
-  // about half a bit-0 band step. The predictions are registered, a cycle
-  // behind the word, which never moves in the cycle before a hop.
-  function automatic logic [19:0] predict(input logic [3:0] unit, input logic [20:0] reach, input logic doubled);
-    logic [19:0] value;
+  // about half a bit-0 band step. The predictions are registered in two
+  // stages, the moved step and then the choice, two cycles behind the word,
+  // which never moves in the cycles before a hop. A single stage missed the
+  // cycle at the slow corner.
+  function automatic logic [19:0] move_by(input logic [3:0] unit, input logic [20:0] reach);
     logic [20:0] sum;
-    if (unit_known[unit]) value = {unit[3] ? high_step[unit[2:0]] : low_step[unit[2:0]], 8'd0};
-    else if (!boundary_valid || unit == boundary) value = step;
-    else if (unit > boundary) value = reach > {1'b0, step} ? '0 : step - reach[19:0];
-    else begin
-      sum   = {1'b0, step} + reach;
-      value = sum[20] ? '1 : sum[19:0];
-    end
-    if (doubled) value = value[19] ? '1 : {value[18:0], 1'b0};
-    return value;
+    if (!boundary_valid || unit == boundary) return step;
+    if (unit > boundary) return reach > {1'b0, step} ? '0 : step - reach[19:0];
+    sum = {1'b0, step} + reach;
+    return sum[20] ? '1 : sum[19:0];
+  endfunction
+
+  function automatic logic [19:0] predict(input logic [3:0] unit, input logic [19:0] moved, input logic doubled);
+    logic [19:0] value;
+    value = unit_known[unit] ? {unit[3] ? high_step[unit[2:0]] : low_step[unit[2:0]], 8'd0} : moved;
+    return doubled ? (value[19] ? '1 : {value[18:0], 1'b0}) : value;
   endfunction
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      step_up   <= '0;
-      step_down <= '0;
-      scaled    <= 1'b0;
+      moved_up   <= '0;
+      moved_down <= '0;
+      step_up    <= '0;
+      step_down  <= '0;
+      settled    <= 1'b0;
+      scaled     <= 1'b0;
     end else begin
-      step_up   <= predict(unit_above, reach_up, units == UNITS_MAX);
-      step_down <= predict(unit_below, reach_down, units == 5'd0);
-      scaled    <= scale_count == 5'd0 && !rescale;
+      moved_up   <= move_by(unit_above, reach_up);
+      moved_down <= move_by(unit_below, reach_down);
+      step_up    <= predict(unit_above, moved_up, units == UNITS_MAX);
+      step_down  <= predict(unit_below, moved_down, units == 5'd0);
+      settled    <= scale_count == 5'd0 && !rescale;
+      scaled     <= settled && scale_count == 5'd0 && !rescale;
     end
 
   // HOP MARGIN
