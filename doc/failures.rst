@@ -830,3 +830,20 @@ a loop over the 16 units whose index shadowed the cycle index of the run. Under
 Numba the rest of that cycle then wrote its trace row at index 15, so the row
 of every word move read all zeros, and the sequencer test saw a one-cycle
 ``IDLE`` between ``MEASURE`` and ``FREQ``. The unit loop has its own index.
+
+Setup missed at the slow corner by the tracking word's prediction
+-----------------------------------------------------------------
+
+The first flow run with drift tracking on the word (stopped in detailed
+routing) had -0.14 ns of setup slack at the slow corner after global routing,
+on the ``ratio`` output. The units' own steps and the learnt step shared one
+clock gate, a tree of 259 flops, and the register block's clock then arrived
+1.98 ns after ``ref_clk``, with 1.15 ns of decoding and adding between the
+``CTRL`` flops and the port. The own steps now have a gate for each half of
+the word, and the three divider programs (the ratio, one more and one less)
+are registered at the ``CTRL`` write, so that only a multiplexer is left
+before the port. With the split alone, the second run brought the clock to
+1.67 ns, and the worst path moved to the prediction: the distance product
+through the saturating 21-bit sum and the choice of the unit's own step to
+``step_down`` in one cycle, -0.13 ns after global routing. The prediction is
+now registered in two stages, and hops wait one cycle more for it.
