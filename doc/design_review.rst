@@ -65,7 +65,7 @@ row in ``signoff/pending``.
      - ``band_step_sweep`` of the logic bench: with the step measured on one
        tracking unit (case 54) the learnt step is within 0.44 code of the
        table's unit step at 1/3, 0.4 and 0.6 overlap and every position
-       (logic bench on commit cf73daf). With a neighbouring band instead the
+       (logic bench on commit 397bcce). With a neighbouring band instead the
        case missed at 1/3 and 0.4 overlap with the target at mid-code.
    * - 5
      - The re-centring error had no budget. Band steps differ by 3 to 5 %,
@@ -597,7 +597,7 @@ row in ``signoff/pending``.
      - After the unit move the frequency loop and the alignment run again,
        then rung 2.
      - Built in the RTL and the model. Logic bench ``band_step_sweep`` (commit
-       cf73daf): cold starts locked in 1567 to 1743 cycles with the learnt
+       397bcce): cold starts locked in 1567 to 1743 cycles with the learnt
        step within 0.44 code. In the model on the synthetic bank, 60 cold
        starts (seeds 1 to 10 at -40, 27 and 125 C) locked in at most 1779
        cycles, and at most 1851 with two forced retries. Not run on the
@@ -613,7 +613,7 @@ row in ``signoff/pending``.
        codes at the slowest corner's lock band.
      - Built in the RTL and the model, with the distance from the learnt unit
        multiplied in by shift and add. Logic bench ``unequal_unit_steps``
-       (commit cf73daf): a unit 14 % small was first crossed 6.2 codes off
+       (commit 397bcce): a unit 14 % small was first crossed 6.2 codes off
        and later set again 1.71 codes off with its own step.
    * - 56
      - At the largest legal ``HOP_MARGIN`` the ramp at ff_cold needs a sixth
@@ -625,7 +625,7 @@ row in ``signoff/pending``.
      - Built in the RTL and the model: at an end of the word the fallback
        re-centres by twice the end unit's step, the margin is clamped with
        twice the step there, and nothing is learnt. Logic bench
-       ``word_ends_fall_back`` (commit cf73daf) at both ends. The word's
+       ``word_ends_fall_back`` (commit 397bcce) at both ends. The word's
        size is unchanged (``tracking-bank``).
    * - 57
      - After a reset the tracking word returns to its middle, while ``BAND``
@@ -635,7 +635,7 @@ row in ``signoff/pending``.
      - ``TRACK_PRESET`` is loaded by a preset start, beside a ``TRACK``
        read-back.
      - Built in the RTL and the model. Logic bench
-       ``preset_restores_the_word`` (commit cf73daf): relock 209 cycles after
+       ``preset_restores_the_word`` (commit 397bcce): relock 209 cycles after
        a preset start from the values read back before a reset.
    * - 58
      - 36 poly holders of the trial's style would slow a ring deck about 1.7

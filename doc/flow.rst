@@ -167,6 +167,20 @@ and the routed design drives each of the 16 lines from a tie cell of its own
 (``conb_1``). The bench took
 1803 s of wall time and 1803 s of CPU on the one thread.
 
+With drift tracking on the word (``signoff sim`` of the ``flow`` bench on
+commit 397bcce, 4 threads, out folder ``build/flow_logic``, routed layout and
+extracted parasitics, not a CI run) every row was met. Route and antenna
+violations were 0, the derate read back was 5 %, setup slack was 0.10 ns at
+slow and 2.53 ns at fast, and hold slack 0.18 and 0.12 ns, with no failing
+endpoint. The routed design holds 9351 cells (74,988 um2) and drew 5.367 mW
+over the locked run of the bench's synthetic ring, now with a unit table, in
+which the word moves once in the step measurement. The bench took 866 s of
+wall time and 2582 s of CPU. Two earlier runs of the word's logic missed
+setup at slow after global routing and were stopped (see Design failures).
+The slow corner's margin is small, and its worst path after global routing
+ran from the integral word through the hop's re-centring sum to the integral
+word.
+
 Power
 -----
 

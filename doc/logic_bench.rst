@@ -236,10 +236,11 @@ Results
 -------
 
 These figures come from the ``logic`` bench run by ``signoff sim`` at tt on
-commit cf73daf (the whole controller with drift tracking on the word, Icarus
-around the behavioural model, out folder ``build/logic_run``), which took 162
-s of wall and CPU time. It was not a CI run. The run on its parent e58e305,
-whose own steps shared one clock gate, gave the same figures in 166 s.
+commit 397bcce (the whole controller with drift tracking on the word, Icarus
+around the behavioural model, out folder ``build/logic_run``), which took 177
+s of wall and CPU time. It was not a CI run. The runs on commits e58e305 and
+cf73daf, before the changes for setup timing, gave the same figures in 166
+and 162 s.
 
 .. list-table::
    :header-rows: 1

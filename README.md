@@ -50,13 +50,13 @@ noise and jitter are estimates.
 | Integrated jitter, 10 kHz to 50 MHz, estimate (`jitter`) | at most 12 ps rms (stretch 9) | 2.99 ps at tt (3.81 at ss_hot, 2.69 at ff_cold) | `model` bench: impulse sensitivity and `.noise` of ring, DAC and bias | met, stretch met |
 | Ramp slips (`ramp_up_slips`, `ramp_down_slips`) | none | none at tt and ss_hot at any ratio; at ff_cold rising 2 (ratios 8 and 9), falling 16 (ratio 8), 4 (ratio 10) | `model` bench: time-domain model with ring noise through 5 C/ms each way at ratios 8, 9 and 10 from the calibrated lock point, each hop of the binary bank measured on the schematic as the loop meets it | pending after three attempts |
 | Ramp peak error (`ramp_up_peak`, `ramp_down_peak`) | under 100 ps | rising 21.9, 28.8 and 1946.8 ps; falling 20.7, 29.1 and 4963 ps (tt, ss_hot, ff_cold, worst ratio) | as above | pending after three attempts |
-| Route and antenna violations (`flow_route`, `flow_antenna`) | none | 0 and 0 | `flow` bench: stock OpenROAD flow, `sky130hd`, routed | met |
+| Route and antenna violations (`flow_route`, `flow_antenna`) | none | 0 and 0 (`signoff sim`, commit 397bcce, not CI) | `flow` bench: stock OpenROAD flow, `sky130hd`, routed | met |
 | Derate (`flow_derate`) | at least 5 % | 5 %, read back from the applied constraints | `flow` bench | met |
-| Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.21 and 0.28 ns | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
-| Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.64 and 0.12 ns | `flow` bench: `ff_n40C_1v95` alone | met |
-| Logic power (`logic_power`) | under 20 mW | 4.91 mW at typical, estimate | `flow` bench: 2000 locked cycles of the model replayed on the routed netlist | met |
-| Total power (goal) | under 20 mW | 12.74 mW (7.83 analog, 4.91 logic) | `loop` and `flow` benches | met |
-| Logic bench (`logic_bench`) | no failure | none of 21 cases missed (`signoff sim`, commit cf73daf, not CI) | `logic` bench: cocotb and Icarus around a behavioural loop, tracking word included | met |
+| Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.10 and 0.18 ns (`signoff sim`, commit 397bcce, not CI) | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
+| Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.53 and 0.12 ns (as above) | `flow` bench: `ff_n40C_1v95` alone | met |
+| Logic power (`logic_power`) | under 20 mW | 5.37 mW at typical, estimate (as above) | `flow` bench: 2000 locked cycles of the model replayed on the routed netlist | met |
+| Total power (goal) | under 20 mW | 13.20 mW (7.83 analog, 5.37 logic) | `loop` and `flow` benches | met |
+| Logic bench (`logic_bench`) | no failure | none of 21 cases missed (`signoff sim`, commit 397bcce, not CI) | `logic` bench: cocotb and Icarus around a behavioural loop, tracking word included | met |
 | Outputs unknown after reset (`logic_reset`) | none | 0 | `logic` bench, Icarus reset test | met |
 | Bias line error after the wait (`bias_wait_error`, own row) | under 0.5 code | 0.024 code worst (ff_cold) | `bias_line` bench: bias and DAC into a ring stand-in | met |
 | Bias line error after a 64-code change (`bias_hop_error`, own row) | under 0.5 code | 0.025 code worst (ff_cold) | `bias_line` bench | met |
