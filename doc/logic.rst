@@ -64,13 +64,13 @@ Registers
      - 64
    * - 10
      - ``STEP_PRESET``
-     - band step in DAC codes for drift tracking until one is learnt. At 0 a
-       cold start has no step, and a preset start keeps the one it has.
+     - unit step in DAC codes for drift tracking until one is learnt. At 0 a
+       cold start has no step, and a preset start keeps the steps it has.
      - 0
    * - 11
      - ``STEP``
-     - read only, the band step in use rounded to a code (the last one
-       learnt, else ``STEP_PRESET``), 0 for none
+     - read only, the last learnt unit step rounded to a code (else
+       ``STEP_PRESET``), 0 for none
      - 0
    * - 12
      - ``TRACK_PRESET``
