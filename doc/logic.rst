@@ -264,7 +264,7 @@ there. Both are otherwise the starts described above:
 - the wait is counted from the write, so a write during ``WAKE`` begins the
   wait again,
 - ``locked`` falls on the edge that starts, ``cal_fail`` and the hop count
-  are cleared, and the band step is taken again from ``STEP_PRESET``, except
+  are cleared, and the unit step is taken again from ``STEP_PRESET``, except
   that a preset start with ``STEP_PRESET`` at 0 keeps the step it has,
 - a write during the search, the frequency loop, the alignment, the ladder,
   the step measurement or tracking abandons it, and the band, code, tracking
