@@ -1,5 +1,7 @@
+import ast
 import contextlib
 import os
+import re
 import shutil
 import sys
 import time
@@ -42,8 +44,27 @@ CASE_NAMES = (
 )
 
 
+# A case's docstring opens with the review findings it covers
+FINDINGS = re.compile(r"(Findings? [0-9]+(?:(?:, | and )[0-9]+)*):")
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def findings(path=CASES / "cases.py"):
+    """The findings that each case's docstring names, by case."""
+    try:
+        tree = ast.parse(Path(path).read_text())
+    except (OSError, SyntaxError) as error:
+        raise BenchError(f"the cases cannot be read: {error}") from None
+    found = {}
+    for node in tree.body:
+        if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            match = FINDINGS.match(ast.get_docstring(node) or "")
+            if match:
+                found[node.name] = match.group(1).lower()
+    return found
 
 
 def folder():
@@ -88,13 +109,15 @@ def simulate(out):
     return results, verdicts
 
 
-def report(entries, reset):
+def report(entries, reset, covered=None):
     lines = []
     for entry in entries:
+        name = entry["case"]
+        label = f"case {name} ({covered[name]})" if covered and name in covered else f"case {name}"
         if entry["passed"]:
-            lines.append(f"case {entry['case']}: pass")
+            lines.append(f"{label}: pass")
         else:
-            lines.append(f"case {entry['case']}: MISS, {'; '.join(entry['reasons'])}")
+            lines.append(f"{label}: MISS, {'; '.join(entry['reasons'])}")
     unknowns = reset["figures"].get(RESET)
     if not isinstance(unknowns, int) or unknowns < 0:
         raise ResultError("the reset test gave no count of unknown outputs")
@@ -112,7 +135,7 @@ def main():
     try:
         results, verdicts = simulate(out)
         entries = combine(CASE_NAMES + (RESET,), read_results(results), read_verdicts(verdicts))
-        lines = report(entries[:-1], entries[-1])
+        lines = report(entries[:-1], entries[-1], findings())
     except (BenchError, ResultError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

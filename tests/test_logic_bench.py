@@ -232,3 +232,35 @@ def test_bench_counts_failures(tmp_path, monkeypatch, capsys):
     assert logic_bench.main() == 0
     figures = dict(re.findall(r"^(\w+) = (\d+)$", capsys.readouterr().out, re.M))
     assert figures == {"failures": "1", "reset_unknowns": "2"}
+
+
+# CASE LABELS
+def test_each_case_is_labelled_with_the_findings_its_docstring_opens_with(tmp_path):
+    cases = tmp_path / "cases.py"
+    cases.write_text('async def one(dut, verdict):\n    """Finding 54: the step on one unit."""\n\n\n'
+                     'async def two(dut, verdict):\n    """Findings 14 and 26: a hop at rung 2."""\n\n\n'
+                     'async def three(dut, verdict):\n    """A hop, see finding 12."""\n\n\n'
+                     'def four():\n    pass\n')
+    covered = logic_bench.findings(cases)
+    assert covered == {"one": "finding 54", "two": "findings 14 and 26"}
+
+    entries = [{"case": "one", "passed": True, "reasons": []}, {"case": "two", "passed": False, "reasons": ["late"]},
+               {"case": "three", "passed": True, "reasons": []}]
+    lines = logic_bench.report(entries, {"figures": {"reset_unknowns": 0}}, covered)
+    assert lines[:3] == ["case one (finding 54): pass", "case two (findings 14 and 26): MISS, late", "case three: pass"]
+    assert lines[-2:] == ["failures = 1", "reset_unknowns = 0"]
+
+
+def test_the_product_cases_name_findings_54_to_57():
+    named = " ".join(logic_bench.findings().values())
+    for number in (54, 55, 56, 57):
+        assert f"finding {number}" in named
+
+
+def test_unreadable_cases_fail(tmp_path):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.findings(tmp_path / "missing.py")
+    garbled = tmp_path / "cases.py"
+    garbled.write_text("async def one(:\n")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.findings(garbled)
