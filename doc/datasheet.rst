@@ -145,7 +145,7 @@ directly.
 Registers
 ---------
 
-All registers are 8 bits wide in the ``ref_clk`` domain. Addresses 12 to 15
+All registers are 8 bits wide in the ``ref_clk`` domain. Addresses 14 and 15
 read 0.
 
 .. list-table::
@@ -184,7 +184,8 @@ read 0.
      - 16
    * - 6
      - ``STATUS``
-     - locked [0], cal_fail [1], sequencer state [4:2], hop count [7:5]
+     - locked [0], cal_fail [1], sequencer state [4:2], hop count modulo 4
+       [6:5], word end [7] (tracking word at 0 or 16 units)
      - 0
    * - 7, 8
      - ``BAND``, ``CODE``
@@ -196,12 +197,20 @@ read 0.
      - 64
    * - 10
      - ``STEP_PRESET``
-     - band step in codes for a preset start, 0 to keep the learnt one
+     - unit step in codes for a preset start, 0 to keep the learnt ones
      - 0
    * - 11
      - ``STEP``
-     - learnt band step in codes, read only
+     - last learnt unit step in codes, read only
      - 0
+   * - 12
+     - ``TRACK_PRESET``
+     - set units of the tracking word for a preset start, saturated at 16
+     - 8
+   * - 13
+     - ``TRACK``
+     - set units of the tracking word, read only
+     - 8
 
 The register port's inputs must change away from the rising edge of
 ``ref_clk`` (the flow constrains them to 2 ns after it).
@@ -225,22 +234,29 @@ Normal operation is a cold start after reset:
 #. The detector loop comes down a ladder of four gears, each a stable loop, to
    the tracking gains. A rung steps down only when its last 32 cycles show a
    settled limit cycle.
-#. The step between neighbouring bands is measured in codes from the averaged
-   filter word on both sides.
+#. The step of one tracking unit is measured in codes. The filter word is
+   averaged, the tracking word moves one unit towards mid-code, the frequency
+   loop, alignment and ladder run again from rung 2, and the word is averaged
+   again. The binary bank is held from here on.
 #. ``locked`` rises after a further 128 balanced cycles with no slip.
 
 In lock, drift tracking watches the integral word. When it comes within
-``HOP_MARGIN`` codes of a rail, the band moves by one and the word is
-re-centred by the learnt step on the same edge, and the ladder runs again
-from rung 2. ``STATUS`` counts the hops.
+``HOP_MARGIN`` codes of a rail, the tracking word moves by one unit and the
+integral word is re-centred on the same edge by that unit's step, and the
+ladder runs again from rung 2. A unit crossed before keeps its own learnt
+step, and any other takes the last learnt step scaled by s/(1 + s) for each
+unit between them. ``STATUS`` counts the hops. At either end of the tracking
+word ``STATUS`` bit 7 is set, and a hop falls back to one band of the binary
+bank, re-centred by twice the end unit's step, from which no step is
+learnt.
 
 Special cases:
 
 - A preset start (``CTRL`` with preset set) loads ``BAND_PRESET``,
   ``CODE_PRESET`` and ``STEP_PRESET``, waits ``WAKE_CYCLES`` and enters the
-  ladder at the rung that ``CTRL`` names. It is a relock after a known
-  calibration: read ``BAND``, ``CODE`` and ``STEP`` in lock and write them
-  back.
+  ladder at the rung that ``CTRL`` names, with the tracking word loaded
+  from ``TRACK_PRESET``. It is a relock after a known calibration: read
+  ``BAND``, ``CODE``, ``STEP`` and ``TRACK`` in lock and write them back.
 - ``cal_fail`` rises when the search ends on an end band with the DAC
   railed, when the frequency loop does not converge, or when rung 1 fails
   four windows in a row. ``bias_en`` then falls and the logic waits for a new
@@ -563,7 +579,7 @@ Departures from the LC original
 The method is the bang-bang loop of the UCLA thesis "Mixed-Signal Circuit
 Design Driven by Analysis" (Chapter 3), whose analysis was checked against
 published loops with LC oscillators. This design departs from those loops in
-four ways.
+five ways.
 
 - Ring oscillator in place of an LC tank. A ring's phase noise is far
   higher and set by flicker, and it moves with temperature and supply by
@@ -582,10 +598,18 @@ four ways.
   reference and detector noise are multiplied by 18 to 20 dB rather than 37
   to 40 dB, so the ring, DAC and bias dominate the jitter, and one DAC code
   moves the divided edge by a larger share of the reference period.
-- Band hopping to follow temperature drift. An LC loop calibrates its band
-  once. The ring here drifts across several bands between -40 and 125 C, so
-  the loop hops one band at a time in lock and re-centres the code by a
-  learnt step. The hop is where the design is weakest today (see Open items).
+- Hopping in lock to follow temperature drift. An LC loop calibrates its
+  band once. The ring here drifts across several bands between -40 and
+  125 C, so the loop moves its capacitance one step at a time in lock and
+  re-centres the code by a learnt step.
+- A unary tracking bank beside the binary band bank. A band change of the
+  binary bank releases and grounds several units at once, and each released
+  plate's DC level settles through the ring, which delays its phase by tens
+  to hundreds of ps. Drift tracking therefore moves a word of 16 identical
+  units that all rest at one level, one unit at a time, and the binary bank
+  is held after the band search. It hops only as a fallback at an end of the
+  word. The costs are 16 more control lines and the set units' capacitance,
+  which lowers the top band at ss.
 
 Open items
 ----------
