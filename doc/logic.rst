@@ -64,13 +64,13 @@ Registers
      - 64
    * - 10
      - ``STEP_PRESET``
-     - band step in DAC codes for drift tracking until one is learnt. At 0 a
-       cold start has no step, and a preset start keeps the one it has.
+     - unit step in DAC codes for drift tracking until one is learnt. At 0 a
+       cold start has no step, and a preset start keeps the steps it has.
      - 0
    * - 11
      - ``STEP``
-     - read only, the band step in use rounded to a code (the last one
-       learnt, else ``STEP_PRESET``), 0 for none
+     - read only, the last learnt unit step rounded to a code (else
+       ``STEP_PRESET``), 0 for none
      - 0
    * - 12
      - ``TRACK_PRESET``
@@ -264,7 +264,7 @@ there. Both are otherwise the starts described above:
 - the wait is counted from the write, so a write during ``WAKE`` begins the
   wait again,
 - ``locked`` falls on the edge that starts, ``cal_fail`` and the hop count
-  are cleared, and the band step is taken again from ``STEP_PRESET``, except
+  are cleared, and the unit step is taken again from ``STEP_PRESET``, except
   that a preset start with ``STEP_PRESET`` at 0 keeps the step it has,
 - a write during the search, the frequency loop, the alignment, the ladder,
   the step measurement or tracking abandons it, and the band, code, tracking
@@ -384,7 +384,12 @@ predicted step of the unit switched. Identical units do not give identical
 steps, because the next unit's share of the frequency is smaller by s/(1 + s)
 and the MIM capacitors mismatch (Design review, case 55). So a unit crossed
 since the last start takes its own step, learnt after its hop and kept in a
-table of 16 steps with 4 fraction bits. Any other unit takes the last learnt
+table of 16 steps with 4 fraction bits. The table has two halves of 8 units,
+each behind a clock gate of its own, to keep the gated clock trees shallow.
+With one gate for the whole table and the learnt step, a tree of 259 flops,
+the first flow run had -0.14 ns of setup slack at the slow corner after
+global routing, on the ``ratio`` output, whose clock arrived 1.98 ns after
+``ref_clk``. That run was stopped in detailed routing. Any other unit takes the last learnt
 step, less s/(1 + s) of it for each unit further along the word than the
 unit it was learnt on and plus as much for each unit back, with s the step's
 share of the frequency taken as step / 2570 (a fine range of 10 % over 255
@@ -397,9 +402,13 @@ The correction, step times step[19:12] times 51 over 2^17, is formed by
 shift and add over the 14 bits of step[19:12] times 51, one a cycle, and is
 then multiplied by the distance of each neighbouring unit from the learnt
 one, one of its 4 bits a cycle. It runs after every start, learnt step and
-new word, and the predictions for both directions are then registered. A hop
-waits for them, at most 20 cycles after a change, so no product is formed in
-one cycle (Design review, case 50).
+new word. The predictions for both directions are then registered in two
+stages, the moved step and then the choice between it and the unit's own, and
+a hop waits for them, 22 cycles after a change. No product or wide sum is
+formed in one cycle (Design review, case 50). With the prediction in one
+stage the second flow run missed setup at the slow corner by 0.13 ns after
+global routing, from the distance products through the saturating sum to
+``step_down``, and it was stopped there.
 
 Fallback at an end of the word
 ------------------------------
@@ -547,6 +556,17 @@ it, and this is what spreads the lock time. Over seeds 1 to 10 at -40, 27 and
 (largest 1928) and 1728 at ss_hot (largest 1871), so the target is met on
 average but not by every seed.
 
+The table was made while the step was measured across a band of the binary
+bank. The unit move that replaced it runs the same phases (frequency loop,
+alignment and ladder from rung 2, then the second average), so we expect the
+same lengths, but the table has not been run again: the corners' band tables
+have no unit table yet, and the model refuses to move the word without one.
+On the synthetic bank of the model tests (units of about 30 codes, and of
+about 54) with -95 dBc/Hz of ring noise, 60 cold starts (seeds 1 to 10 at
+-40, 27 and 125 C) locked in at most 1779 and 1776 cycles for the two unit
+sizes (1666 and 1642 on average) with no forced retry, and in at most 1851
+(1761 and 1737 on average) with two. This took 9 s of one core.
+
 The slip and lock rules of Gear ladder and Lock leave an undisturbed cold
 start as it was. On the synthetic bank of the model tests with -95 dBc/Hz of
 ring noise, 60 cold starts (seeds 1 to 10 at -40, 27 and 125 C, with no and
@@ -560,12 +580,18 @@ Model
 with the RTL (``Controller``), and runs it around an oscillator table with the
 divider, the detector and its offset, a seeded random walk of the ring and the
 DAC settling (``ClosedLoop``). ``cold_start`` and ``ramp`` are its entry
-points. ``tests/test_sequencer.py`` replays the model's logic inputs through
-the RTL in Icarus and compares every output in every cycle through a cold
-start, two forced retries, a start with no band for the target, both end
-bands, a hop, a loss of lock, a cold start written again in each state, a
-preset relock from the band and code read back in lock, and a new ratio
-written in lock. It also replays a slip in the averaged half of a hop's rung
-window, a band lost to an 8 % frequency step that fails rung 1 and searches
-again, and a preset relock that keeps the learnt step and reads it in
-``STEP``.
+points. The ring runs at the frequency of the tracking word that the logic
+drives, through the oscillator's unit table, and every word move of the
+running ring is logged beside the band hops with the unit it switched and
+the lag of ``unit_lags`` (none where that is not measured).
+``tests/test_sequencer.py`` replays the model's logic inputs through the RTL
+in Icarus and compares every output in every cycle through a cold start with
+its unit move, two forced retries, a start with no band for the target, an
+end band, a unit too large to measure, a hop that sets a unit and one that
+releases it by its own step, a preset word far from the learnt unit at 12
+and 6 units, a fallback at each end of the word, a loss of lock, a cold start
+written again in each state, a preset relock from the band, code and word
+read back in lock, and a new ratio written in lock. It also replays a slip in
+the averaged half of a hop's rung window, a band lost to an 8 % frequency
+step that fails rung 1 and searches again, and a preset relock that keeps
+the learnt step and reads it in ``STEP``.

@@ -50,7 +50,8 @@ module pll_ctrl_track (
   logic [3:0]  boundary;         // unit of the last learnt step
   logic        boundary_valid;
   logic [3:0]  crossing;         // unit that the last word move switched
-  logic [11:0] unit_step [16];   // own step of each unit, 4 fraction bits
+  logic [11:0] low_step [8];     // own steps of units 0 to 7, 4 fraction bits
+  logic [11:0] high_step [8];    // and of units 8 to 15
   logic [15:0] unit_known;
   logic [20:0] difference;
   logic        keep;
@@ -60,6 +61,8 @@ module pll_ctrl_track (
   logic        mean_clk;
   logic        learn_clk;
   logic        scale_clk;
+  logic        low_clk;
+  logic        high_clk;
   logic [4:0]  scale_count;      // shift-add steps left
   logic [13:0] factor;
   logic [19:0] partial;          // product so far, over 2 for each step taken
@@ -70,6 +73,9 @@ module pll_ctrl_track (
   logic [3:0]  distance_down;
   logic [20:0] reach_up;         // correction times the distance
   logic [20:0] reach_down;
+  logic [19:0] moved_up;         // learnt step moved by the reach, a cycle before the prediction
+  logic [19:0] moved_down;
+  logic        settled;          // the scaling was done on the last edge
   logic        at_end;
   logic [9:0]  taken;
   logic [7:0]  margin;
@@ -133,6 +139,20 @@ module pll_ctrl_track (
       .gated_clk(scale_clk)
   );
 
+  // The own steps have two gates, so that neither clock tree is deeper than
+  // the others, and only the half that takes a step is clocked.
+  pll_ctrl_clock_gate low_gate (
+      .clk      (clk),
+      .enable   (learn_last && !crossing[3] || !rst_n),
+      .gated_clk(low_clk)
+  );
+
+  pll_ctrl_clock_gate high_gate (
+      .clk      (clk),
+      .enable   (learn_last && crossing[3] || !rst_n),
+      .gated_clk(high_clk)
+  );
+
   always_ff @(posedge mean_clk or negedge rst_n)
     if (!rst_n) mean_last <= '0;
     else mean_last <= block_mean;
@@ -164,7 +184,6 @@ module pll_ctrl_track (
       crossing       <= '0;
       crossing_up    <= 1'b0;
       unit_known     <= '0;
-      for (int k = 0; k < 16; k++) unit_step[k] <= '0;
     end else if (start && !keep) begin
       step           <= {step_preset, 12'd0};
       step_valid     <= step_preset != 8'd0;
@@ -181,10 +200,17 @@ module pll_ctrl_track (
         step_valid          <= 1'b1;
         boundary            <= crossing;
         boundary_valid      <= 1'b1;
-        unit_step[crossing] <= learnt[19:8];
         unit_known[crossing] <= 1'b1;
       end
     end
+
+  always_ff @(posedge low_clk or negedge rst_n)
+    if (!rst_n) for (int k = 0; k < 8; k++) low_step[k] <= '0;
+    else low_step[crossing[2:0]] <= learnt[19:8];
+
+  always_ff @(posedge high_clk or negedge rst_n)
+    if (!rst_n) for (int k = 0; k < 8; k++) high_step[k] <= '0;
+    else high_step[crossing[2:0]] <= learnt[19:8];
 
   assign step_code = step[19:12] == 8'hff ? 8'hff : step[19:12] + {7'd0, step[11]};
 
@@ -232,31 +258,39 @@ module pll_ctrl_track (
   // takes the last learnt step, less the correction for each unit further
   // along the word and plus it for each unit back. A fallback hop at an end
   // of the word re-centres by twice the end unit's step, because a unit is
-  // about half a bit-0 band step. The predictions are registered, a cycle
-  // behind the word, which never moves in the cycle before a hop.
-  function automatic logic [19:0] predict(input logic [3:0] unit, input logic [20:0] reach, input logic doubled);
-    logic [19:0] value;
+  // about half a bit-0 band step. The predictions are registered in two
+  // stages, the moved step and then the choice, two cycles behind the word,
+  // which never moves in the cycles before a hop. A single stage missed the
+  // cycle at the slow corner.
+  function automatic logic [19:0] move_by(input logic [3:0] unit, input logic [20:0] reach);
     logic [20:0] sum;
-    if (unit_known[unit]) value = {unit_step[unit], 8'd0};
-    else if (!boundary_valid || unit == boundary) value = step;
-    else if (unit > boundary) value = reach > {1'b0, step} ? '0 : step - reach[19:0];
-    else begin
-      sum   = {1'b0, step} + reach;
-      value = sum[20] ? '1 : sum[19:0];
-    end
-    if (doubled) value = value[19] ? '1 : {value[18:0], 1'b0};
-    return value;
+    if (!boundary_valid || unit == boundary) return step;
+    if (unit > boundary) return reach > {1'b0, step} ? '0 : step - reach[19:0];
+    sum = {1'b0, step} + reach;
+    return sum[20] ? '1 : sum[19:0];
+  endfunction
+
+  function automatic logic [19:0] predict(input logic [3:0] unit, input logic [19:0] moved, input logic doubled);
+    logic [19:0] value;
+    value = unit_known[unit] ? {unit[3] ? high_step[unit[2:0]] : low_step[unit[2:0]], 8'd0} : moved;
+    return doubled ? (value[19] ? '1 : {value[18:0], 1'b0}) : value;
   endfunction
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      step_up   <= '0;
-      step_down <= '0;
-      scaled    <= 1'b0;
+      moved_up   <= '0;
+      moved_down <= '0;
+      step_up    <= '0;
+      step_down  <= '0;
+      settled    <= 1'b0;
+      scaled     <= 1'b0;
     end else begin
-      step_up   <= predict(unit_above, reach_up, units == UNITS_MAX);
-      step_down <= predict(unit_below, reach_down, units == 5'd0);
-      scaled    <= scale_count == 5'd0 && !rescale;
+      moved_up   <= move_by(unit_above, reach_up);
+      moved_down <= move_by(unit_below, reach_down);
+      step_up    <= predict(unit_above, moved_up, units == UNITS_MAX);
+      step_down  <= predict(unit_below, moved_down, units == 5'd0);
+      settled    <= scale_count == 5'd0 && !rescale;
+      scaled     <= settled && scale_count == 5'd0 && !rescale;
     end
 
   // HOP MARGIN
