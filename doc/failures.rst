@@ -822,7 +822,13 @@ corners (14.5 minutes at ff_cold). Running the ``model`` bench at the normal
 priority and its hop runs on six simulators took 13 minutes off. The rest is
 not found yet. The hops' fitted-lag runs inside the corner's own transient,
 which only print a check, and the two hop rounds that each measure a single
-newcomer are where the ``model`` bench can still give time back.
+newcomer are where the ``model`` bench can still give time back. The bench
+now leaves out the fitted-lag runs and continues the corner's and the
+tables' transients for its moves, but it also walks the tracking word at
+each temperature and, with the word, measures about 50 moves at ff_cold.
+Alone at ff_cold it took 1901 s of CPU and 766 s of wall time (see the loop
+model notes, Ramps with the tracking word), still above the 1500 s and
+600 s aimed at. The CI time with it was not measured.
 
 Word moves blanked a row of the model's trace
 ---------------------------------------------

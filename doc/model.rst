@@ -777,9 +777,9 @@ Ramps with the tracking word
 With the controller moving the tracking word (drift tracking one unit at a
 time, the binary bank only at an end of the word), the bench was run alone
 at ff_cold, tt and ss_hot, one corner at a time, with four simulators for
-the moves (runs ``try2_ff_cold``, ``try_tt`` and ``try_ss_hot`` of commit
-5da7f7f, schematic, ``MODEL_HOP_SIMULATORS=4``). Every row of the bench was
-met at every corner. Jitter is an estimate.
+the moves (runs ``m_ff_cold``, ``m_tt`` and ``m_ss_hot`` of commit 7e29b86,
+schematic, ``MODEL_HOP_SIMULATORS=4``). Every row of the bench was met at
+every corner. Jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -788,75 +788,71 @@ met at every corner. Jitter is an estimate.
      - ff_cold
      - tt
      - ss_hot
-   * - Ratio 8, up and down: slips, peak (ps), moves
-     - 0, 29.6, 3 and 0, 34.0, 7
-     - 0, 21.0, 0 and 0, 17.9, 0
-     - 0, 27.8, 0 and 0, 27.9, 0
+   * - Ratio 8, up and down: slips, peak (ps), drift moves
+     - 0, 29.7, 3 and 0, 34.3, 7
+     - 0, 19.2, 0 and 0, 17.4, 0
+     - X
    * - Ratio 9, up and down
-     - 0, 30.6, 2 and 0, 37.7, 6
-     - 0, 18.8, 0 and 0, 19.9, 0
-     - 0, 25.9, 0 and 0, 26.9, 0
+     - 0, 31.4, 2 and 0, 34.7, 6
+     - 0, 19.9, 0 and 0, 18.0, 0
+     - X
    * - Ratio 10, up and down
-     - 0, 27.6, 3 and 0, 34.7, 7
-     - 0, 18.9, 0 and 0, 17.9, 0
-     - 0, 28.4, 0 and 0, 25.6, 0
+     - 0, 30.5, 3 and 0, 32.7, 7
+     - 0, 20.4, 0 and 0, 19.4, 0
+     - X
    * - Word moves of the calibrated ramps: re-centring error (codes),
        disturbance (ps)
-     - -1.2 to +2.2, -1.9 to +1.6
+     - -1.9 to +2.0, -1.1 to +2.9
      - none
      - none
    * - Ramps from the ends of the overlap that reached an end of the word
-     - 4 of 12, one band hop each, 2 slipping (310 and 13 slips)
+     - 4 of 12, one band hop each, 2 slipping (314 and 13 slips)
      - none, and no move
-     - none, 3 with one or two word moves
+     - X
    * - Unit step at the lock point, -40, 27 and 125 C (codes)
-     - 11.9 to 14.1, 12.4 to 14.8, 13.8 to 16.5
-     - 21.6 to 24.5, 22.0 to 25.1, 22.9 to 25.9
-     - 17.8 to 20.7, 22.8 to 26.5, 29.3 to 31.5
+     - 12.2 to 14.2, 12.3 to 14.4, 13.7 to 16.6
+     - 21.5 to 24.5, 22.1 to 25.3, 22.8 to 26.1
+     - X
    * - Moves measured: word moves, band hops
      - 41, 8
      - 0, 0
-     - 7, 0
+     - X
    * - Cold start (us), margin (deg), bandwidth (MHz), jitter (ps)
-     - 16.48, 53.4, 4.04, 2.70
-     - 17.03, 54.0, 3.62, 2.98
-     - 17.02, 54.1, 3.06, 3.81
+     - 17.76, 53.4, 4.04, 2.70
+     - 17.67, 54.0, 3.62, 2.98
+     - X
    * - CPU, wall time (s)
-     - 1534, 616
-     - 629, 279
-     - 739, 311
+     - 1901, 766
+     - 801, 369
+     - X
 
 At ff_cold the calibrated ramps moved the word two to seven times and never
-reached an end of it. Their word moves were re-centred within 2.2 codes and
-disturbed the phase by 2 ps at most, so they peaked at 27.6 to 37.7 ps, where
-the same bench on the binary bank's hops gave 1654 to 4819 ps and up to 10
-slips. The 41 word moves measured there lagged -2.0 to +2.0 ps. The ramps
-from the ends of the overlap that ran out of units fell back to one band hop
-each, re-centred 6.7 to 29.2 codes off, and two of them slipped, rising at
-900 MHz from band 32 (the carry from 32 to 31 lagged 346 ps) and falling at
-900 MHz from band 23. At tt no ramp moved the word, even from the ends of
-the overlap. At ss_hot only three ramps from the ends of the overlap moved
-it, re-centred 1.8 to 5.9 codes off. The worst of them cleared unit 7 at
--14 C with the step learnt at 125 C, where a unit is about 30 codes against
-22 at -14 C, and peaked at 145.6 ps without a slip. The logic keeps each
-crossed unit's own step, but a unit's first crossing takes the step learnt
-at the start temperature.
+reached an end of it. Their word moves were re-centred within 2.0 codes and
+disturbed the phase by 2.9 ps at most, so they peaked at 29.7 to 34.7 ps,
+where the calibrated ramps on the binary bank's hops peaked at 347.8 to
+4963 ps with up to 16 slips in the CI run of f4e7f19. The 41 word moves
+measured there lagged -1.5 to +3.3 ps. The ramps from the ends of the
+overlap that ran out of units fell back to one band hop each, re-centred
+7.0 to 29.5 codes off, and two of them slipped, rising at 900 MHz from band
+32 (the carry from 32 to 31 lagged 384 ps) and falling at 900 MHz from band
+23. The measured band hops lagged 4.9 to 395.3 ps. At tt no ramp moved the
+word, even from the ends of the overlap. X
 
-The shares of the word walk fall by about 15 % from unit 0 to unit 15 at
-every corner and temperature (6.6 to 5.6 ps at ff_cold and -40 C, 11.7 to
-10.4 ps at tt and -40 C), as the ``track`` bench's steps fall from the
-cleared units to the set ones.
+A run of commit 8e79744 at ff_cold, before main's two-stage re-centring
+prediction was merged, gave the same ramps, moves and figures.
 
 Against the profile of commit 67b6c08 at ff_cold (768 s of wall time and
 2012 s of CPU alone, with six simulators for 39 hops of the binary bank and
-1165 s of CPU in its hop runs), the bench no longer runs the hop plan, walks
-the word at every temperature (about 0.3 us each), and continues the
-corner's and the tables' transients for the moves, which spared three of
-the four starts of the last run's moves. Its 49 moves took about 2.9 us of
-ring transient, 0.79 us of it in one ``hops_*`` run. A run before the kept
-transients, with the hops of the binary bank, took 1768 s of CPU and 696 s
-of wall time. Three corners with the fault's run at ff_cold were not run
-together here.
+1165 s of CPU in its hop runs), the bench no longer runs the hop plan but
+walks the word at every temperature (about 0.4 us each), and it continues
+the corner's and the tables' transients for the moves, so that three of the
+four transients of the moves at ff_cold spared a start. Its 49 moves took
+about 3.4 us of ring transient, 1.14 us of it in the one ``hops_*`` run. At
+ff_cold it took 1901 s of CPU and 766 s of wall time, against the 25 minutes
+(1500 s) and 10 minutes aimed at. An earlier order of the walk, with 12 ns
+after its jumps (run ``try2_ff_cold`` of commit 5da7f7f), took 1534 s and
+616 s, with ramps within a few ps of these. Three corners with the fault's run at ff_cold
+were not run together here.
 
 The phase noise figure is from the tt run of the CI run of commit f4e7f19,
 by source, free running and in the loop (``python -m model.noise_plot`` on

@@ -50,7 +50,7 @@ WORD_UNITS = loop.TRACK_UNITS
 WORD_MIDDLE = loop.TRACK_MIDDLE
 WORD_SETTLE = 4e-9
 WORD_JUMP = 60e-9             # eight units or more moved at once with the code held
-WORD_SPAN = 12e-9             # holds PATTERN + 1 edges down to 0.9 GHz
+WORD_SPAN = 14e-9             # holds PATTERN + 1 edges down to 0.79 GHz
 
 # IMPULSE SENSITIVITY
 KICK_CHARGE = 12e-15          # half and double agree; at 24 fC one kick at ss_hot made n1 cross twice
