@@ -777,9 +777,9 @@ Ramps with the tracking word
 With the controller moving the tracking word (drift tracking one unit at a
 time, the binary bank only at an end of the word), the bench was run alone
 at ff_cold, tt and ss_hot, one corner at a time, with four simulators for
-the moves (runs ``m_ff_cold``, ``m_tt`` and ``m_ss_hot`` of commit 7e29b86,
-schematic, ``MODEL_HOP_SIMULATORS=4``). Every row of the bench was met at
-every corner. Jitter is an estimate.
+the moves (runs ``m_ff_cold`` and ``m_tt`` of commit 7e29b86, and
+``try_ss_hot`` of commit 5da7f7f, schematic, ``MODEL_HOP_SIMULATORS=4``).
+Every row of the bench was met at every corner. Jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -791,15 +791,15 @@ every corner. Jitter is an estimate.
    * - Ratio 8, up and down: slips, peak (ps), drift moves
      - 0, 29.7, 3 and 0, 34.3, 7
      - 0, 19.2, 0 and 0, 17.4, 0
-     - X
+     - 0, 27.8, 0 and 0, 27.9, 0
    * - Ratio 9, up and down
      - 0, 31.4, 2 and 0, 34.7, 6
      - 0, 19.9, 0 and 0, 18.0, 0
-     - X
+     - 0, 25.9, 0 and 0, 26.9, 0
    * - Ratio 10, up and down
      - 0, 30.5, 3 and 0, 32.7, 7
      - 0, 20.4, 0 and 0, 19.4, 0
-     - X
+     - 0, 28.4, 0 and 0, 25.6, 0
    * - Word moves of the calibrated ramps: re-centring error (codes),
        disturbance (ps)
      - -1.9 to +2.0, -1.1 to +2.9
@@ -808,23 +808,23 @@ every corner. Jitter is an estimate.
    * - Ramps from the ends of the overlap that reached an end of the word
      - 4 of 12, one band hop each, 2 slipping (314 and 13 slips)
      - none, and no move
-     - X
+     - none, 3 with one or two word moves
    * - Unit step at the lock point, -40, 27 and 125 C (codes)
      - 12.2 to 14.2, 12.3 to 14.4, 13.7 to 16.6
      - 21.5 to 24.5, 22.1 to 25.3, 22.8 to 26.1
-     - X
+     - 17.8 to 20.7, 22.8 to 26.5, 29.3 to 31.5
    * - Moves measured: word moves, band hops
      - 41, 8
      - 0, 0
-     - X
+     - 7, 0
    * - Cold start (us), margin (deg), bandwidth (MHz), jitter (ps)
      - 17.76, 53.4, 4.04, 2.70
      - 17.67, 54.0, 3.62, 2.98
-     - X
+     - 17.02, 54.1, 3.06, 3.81
    * - CPU, wall time (s)
      - 1901, 766
-     - 801, 369
-     - X
+     - 672, 290
+     - 739, 311
 
 At ff_cold the calibrated ramps moved the word two to seven times and never
 reached an end of it. Their word moves were re-centred within 2.0 codes and
@@ -836,7 +836,7 @@ overlap that ran out of units fell back to one band hop each, re-centred
 7.0 to 29.5 codes off, and two of them slipped, rising at 900 MHz from band
 32 (the carry from 32 to 31 lagged 384 ps) and falling at 900 MHz from band
 23. The measured band hops lagged 4.9 to 395.3 ps. At tt no ramp moved the
-word, even from the ends of the overlap. X
+word, even from the ends of the overlap. The ss_hot column comes from run ``try_ss_hot`` of commit 5da7f7f, with the earlier walk (8 to 0, then 9 to 16). The run ``m_ss_hot`` of commit 7e29b86 stopped in its word walk, whose 12 ns windows held fewer than eleven edges with every unit set at 125 C, and the windows are now 14 ns (commit b1119c6), whose run at ss_hot had not ended when these notes were written. At ss_hot only three ramps from the ends of the overlap moved the word, re-centred 1.8 to 5.9 codes off. The worst of them cleared unit 7 at -14 C with the step learnt at 125 C, where a unit is about 30 codes against 22 at -14 C, and peaked at 145.6 ps without a slip. The logic keeps each crossed unit's own step, but a unit's first crossing takes the step learnt at the start temperature.
 
 A run of commit 8e79744 at ff_cold, before main's two-stage re-centring
 prediction was merged, gave the same ramps, moves and figures.
@@ -851,7 +851,7 @@ about 3.4 us of ring transient, 1.14 us of it in the one ``hops_*`` run. At
 ff_cold it took 1901 s of CPU and 766 s of wall time, against the 25 minutes
 (1500 s) and 10 minutes aimed at. An earlier order of the walk, with 12 ns
 after its jumps (run ``try2_ff_cold`` of commit 5da7f7f), took 1534 s and
-616 s, with ramps within a few ps of these. Three corners with the fault's run at ff_cold
+616 s with the same ramps. Three corners with the fault's run at ff_cold
 were not run together here.
 
 The phase noise figure is from the tt run of the CI run of commit f4e7f19,
