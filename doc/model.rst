@@ -836,7 +836,7 @@ overlap that ran out of units fell back to one band hop each, re-centred
 7.0 to 29.5 codes off, and two of them slipped, rising at 900 MHz from band
 32 (the carry from 32 to 31 lagged 384 ps) and falling at 900 MHz from band
 23. The measured band hops lagged 4.9 to 395.3 ps. At tt no ramp moved the
-word, even from the ends of the overlap. The ss_hot column comes from run ``try_ss_hot`` of commit 5da7f7f, with the earlier walk (8 to 0, then 9 to 16). The run ``m_ss_hot`` of commit 7e29b86 stopped in its word walk, whose 12 ns windows held fewer than eleven edges with every unit set at 125 C, and the windows are now 14 ns (commit b1119c6), whose run at ss_hot had not ended when these notes were written. At ss_hot only three ramps from the ends of the overlap moved the word, re-centred 1.8 to 5.9 codes off. The worst of them cleared unit 7 at -14 C with the step learnt at 125 C, where a unit is about 30 codes against 22 at -14 C, and peaked at 145.6 ps without a slip. The logic keeps each crossed unit's own step, but a unit's first crossing takes the step learnt at the start temperature.
+word, even from the ends of the overlap. The ss_hot column comes from run ``try_ss_hot`` of commit 5da7f7f, with the earlier walk (8 to 0, then 9 to 16). The run ``m_ss_hot`` of commit 7e29b86 stopped in its word walk, whose 12 ns windows held fewer than eleven edges with every unit set at 125 C. With 14 ns windows (run ``m_ss_hot`` of commit b1119c6) every row was met again, the calibrated ramps peaking at 29.3 ps rising and 27.2 ps falling without a move, in 732 s of CPU and 303 s of wall time. In both runs only three ramps from the ends of the overlap moved the word at ss_hot, re-centred 1.6 to 7.5 codes off. The worst of them cleared unit 7 near -14 C with the step learnt at 125 C, where a unit is about 30 codes against 22 there, and peaked at 145.6 ps (commit 5da7f7f) and 308.5 ps (commit b1119c6) without a slip. The logic keeps each crossed unit's own step, but a unit's first crossing takes the step learnt at the start temperature.
 
 A run of commit 8e79744 at ff_cold, before main's two-stage re-centring
 prediction was merged, gave the same ramps, moves and figures.
