@@ -426,25 +426,26 @@ row in ``signoff/pending``.
      - ``hop_disturbance`` and ``hop_step_misfit``, own rows of the
        ``track`` bench at every corner at -40 and 125 C, runs of commit
        652b83c (schematic): worst re-centred move 4.75 ps, worst misfit
-       1.00 code with the MIM mismatch bound. The logic does not move the
-       word in the ``model`` ramps yet (``tracking-logic``), so they still
-       hop the binary bank, each hop measured as the loop meets it (runs
-       ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of commit 3b29d82, on
-       the ring before the tracking bank). There the carries disturb the
-       phase by up to 409 ps (31 to 32 at ff_cold) and 296 ps (7 to 8 at
-       ss_hot), and a carry's lag moves with the ring's phase at the hop
-       (``hop-phase``).
+       1.00 code with the MIM mismatch bound. With the logic moving the
+       word, the ramp rows are met at every corner and ratio in the
+       ``model`` runs m_ff_cold and m_tt of commit 7e29b86 and m_ss_hot
+       of b1119c6, each corner alone on the schematic: at ff_cold the calibrated ramps' word moves
+       disturb the phase by -1.1 to +2.9 ps. The binary bank still hops as
+       a fallback at an end of the word, and there a carry lags by up to
+       384 ps (``tracking-bank``, ``hop-phase``).
    * - 42
      - The ramps at tt start from band 14, code 124 and make no hop either
        way, so the ramp rows met at tt say nothing about drift tracking.
      - Hides a failure of the ramp rows
      - Each ramp also runs from a lock point near each end of the lock
        band's overlap, and those runs are printed.
-     - Built. In the ``model`` runs ``fin_tt``, ``fin_ss_hot`` and
-       ``fin_ff_cold`` of commit 3b29d82, the ramps from the ends of the
-       overlap at tt hop once at ratios 9 and 10 and peak at 488 to 683 ps
-       without a slip (printed, not judged), while the calibrated ramps make
-       no hop at any ratio.
+     - Built. In the ``model`` runs m_ff_cold and m_tt of commit 7e29b86 and m_ss_hot
+       of b1119c6, each corner alone on the schematic, the ramps from the
+       ends of the overlap move the word at ff_cold and ss_hot. At ff_cold
+       four of the twelve run out of units and fall back to a band hop,
+       peaking at 250.7 to 5443 ps, two of them with slips; at ss_hot a
+       falling 900 MHz ramp peaks at 308.5 ps without a slip. No ramp at tt
+       moves the word. These are printed, not judged (``tracking-bank``).
    * - 43
      - A hop's re-centring error, its phase disturbance, the skew between a
        band that acts at once and a code that settles 0.45 to 0.65 ns later,
@@ -455,11 +456,13 @@ row in ``signoff/pending``.
      - The hop is budgeted as 80 ps of peak error with noise, split into at
        most 2 codes of re-centring error, at most 10 ps of disturbance and no
        skew.
-     - Not built yet (``tracking-bank``). The ``model`` bench prints each
-       hop's disturbance, estimated skew and re-centring error (runs
-       ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of commit 3b29d82).
-       The re-centring error reaches 10.4 codes at tt, 13.3 at ss_hot and
-       24.9 at ff_cold, and the skew 21.5, 44.6 and 16.4 ps.
+     - Built with the tracking word. Its lines are delayed in the ring by
+       about the DAC's own delay, so word and code act together. In the
+       ``model`` runs m_ff_cold and m_tt of commit 7e29b86 and m_ss_hot
+       of b1119c6, each corner alone on the schematic, the calibrated ramps' word moves at
+       ff_cold re-centre within -1.9 to +2.0 codes, disturb the phase by
+       -1.1 to +2.9 ps with an estimated skew of -2.0 to +3.8 ps, and every
+       ramp row is met (at most 34.7 ps at ff_cold).
    * - 44
      - The hop lag is measured at the corner's own temperature with the code
        held and applied as a fit in units released and grounded. The fit gave
@@ -469,19 +472,24 @@ row in ``signoff/pending``.
      - Each hop is measured as the loop meets it, with band and code changed
        on one edge at the temperature where the ramp makes it, and the model
        applies that hop's own disturbance and step.
-     - Built, with the fit printed beside each measured hop (runs
-       ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of commit 3b29d82).
-       The band is set at no set phase of the ring's cycle, so a measured
-       lag is one point of a range (``hop-phase``).
+     - Built. Each word move and each fallback band hop is measured on the
+       schematic where a ramp makes it, band or word changed with the code
+       in one step, at -40, 27 and 125 C and interpolated, and the model
+       applies its own lag and step (``model`` runs m_ff_cold and m_tt of commit 7e29b86 and m_ss_hot
+       of b1119c6, each corner alone on the schematic). The
+       fit in units released and grounded is no longer run, since the
+       binary bank hops only as a fallback. A measured band hop is one
+       point of the range that the ring's phase at the hop allows
+       (``hop-phase``).
    * - 45
      - Only ratio 10 is ramped, while 800 MHz at ss sits near band 14 at
        125 C and crosses the carry from 15 to 16 that 1000 MHz never meets.
      - Risks the ramp rows at 800 and 900 MHz
      - The ramps run at ratios 8, 9 and 10, and the rows take the worst.
-     - Built (runs ``fin_tt``, ``fin_ss_hot`` and ``fin_ff_cold`` of
-       commit 3b29d82). The worst ratio is 10 both ways at ff_cold, and 9
-       rising and 10 falling at ss_hot. At tt every calibrated ramp peaks
-       at 18.0 to 19.4 ps.
+     - Built. In the ``model`` runs m_ff_cold and m_tt of commit 7e29b86 and m_ss_hot
+       of b1119c6, each corner alone on the schematic, every calibrated ramp
+       at ratios 8, 9 and 10 is met. The worst ratio at ff_cold is 9 both
+       ways (31.4 ps rising, 34.7 ps falling).
    * - 46
      - A poly holder sized a bit for equal R C is not binary, because the
        resistor's own capacitance does not scale with its length. The carry
@@ -600,8 +608,10 @@ row in ``signoff/pending``.
        397bcce): cold starts locked in 1567 to 1743 cycles with the learnt
        step within 0.44 code. In the model on the synthetic bank, 60 cold
        starts (seeds 1 to 10 at -40, 27 and 125 C) locked in at most 1779
-       cycles, and at most 1851 with two forced retries. Not run on the
-       corners' tables, which have no unit table yet.
+       cycles, and at most 1851 with two forced retries. On the corners'
+       measured tables (``model`` runs m_ff_cold and m_tt of commit 7e29b86
+       and m_ss_hot of b1119c6) ``cold_start`` is 17.76, 17.67 and 18.38 us
+       at ff_cold, tt and ss_hot.
    * - 55
      - Identical units do not give identical steps. The next unit's share is
        smaller by s/(1 + s), about 1.4 codes on a 60-code unit, and MIM

@@ -48,8 +48,8 @@ noise and jitter are estimates.
 | Phase margin (`phase_margin`) | at least 50 deg | 53.9 deg at tt, 54.1 at ss_hot, 53.2 at ff_cold | `model` bench, with the measured decision time (latency 2 cycles) | met |
 | Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | 3.63 MHz at tt, 3.06 at ss_hot, 4.03 at ff_cold (f_PLL); the closed loop's -3 dB point is 7.71, 6.17 and 8.95 MHz | `model` bench | met on f_PLL, see below |
 | Integrated jitter, 10 kHz to 50 MHz, estimate (`jitter`) | at most 12 ps rms (stretch 9) | 2.99 ps at tt (3.81 at ss_hot, 2.69 at ff_cold) | `model` bench: impulse sensitivity and `.noise` of ring, DAC and bias | met, stretch met |
-| Ramp slips (`ramp_up_slips`, `ramp_down_slips`) | none | none at tt and ss_hot at any ratio; at ff_cold rising 2 (ratios 8 and 9), falling 16 (ratio 8), 4 (ratio 10) | `model` bench: time-domain model with ring noise through 5 C/ms each way at ratios 8, 9 and 10 from the calibrated lock point, each hop of the binary bank measured on the schematic as the loop meets it | pending after three attempts |
-| Ramp peak error (`ramp_up_peak`, `ramp_down_peak`) | under 100 ps | rising 21.9, 28.8 and 1946.8 ps; falling 20.7, 29.1 and 4963 ps (tt, ss_hot, ff_cold, worst ratio) | as above | pending after three attempts |
+| Ramp slips (`ramp_up_slips`, `ramp_down_slips`) | none | none at any corner and ratio (`signoff sim` runs m_ff_cold and m_tt of commit 7e29b86 and m_ss_hot of b1119c6, each corner alone, not CI) | `model` bench: time-domain model with ring noise through 5 C/ms each way at ratios 8, 9 and 10 from the calibrated lock point, the logic moving the tracking word, each move measured on the schematic as the loop meets it | met (fourth attempt) |
+| Ramp peak error (`ramp_up_peak`, `ramp_down_peak`) | under 100 ps | rising 20.4, 29.3 and 31.4 ps; falling 19.4, 27.2 and 34.7 ps (tt, ss_hot, ff_cold, worst ratio; runs as above) | as above | met (fourth attempt) |
 | Route and antenna violations (`flow_route`, `flow_antenna`) | none | 0 and 0 (`signoff sim`, commit 397bcce, not CI) | `flow` bench: stock OpenROAD flow, `sky130hd`, routed | met |
 | Derate (`flow_derate`) | at least 5 % | 5 %, read back from the applied constraints | `flow` bench | met |
 | Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.10 and 0.18 ns (`signoff sim`, commit 397bcce, not CI) | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
@@ -76,25 +76,31 @@ bank of 16 identical units beside the binary bank, each resting at an
 on-chip level `vr`, so that a move of one unit leaves every plate's DC level
 alone. On the schematic a move with the code re-centred disturbs the phase by
 at most 4.75 ps and its step misses the logic's prediction by at most 1.00
-code at every corner, against 10 ps and 2 codes. The controller now measures
-the step on one unit, hops the word one unit at a time with each crossed
-unit's own step, restores it from `TRACK_PRESET` and falls back to the binary
-bank only at the word's ends (see `doc/logic.rst`). The ramp rows below are
-still those of the CI run of f4e7f19, made while the controller held the word
-and hopped the binary bank, whose steps are not binary and whose carries can
-kick the phase by hundreds of ps. At ff_cold those ramps re-centred up to 26
-codes off and slipped at ratios 8, 9 and 10. The model bench now measures
-the ring's unit table at its three temperatures and each word move of its
-ramps as met, and with the word the calibrated ramps held at every corner
-in runs of that bench alone (see `doc/model.rst`, Ramps with the tracking
-word). With the tracking bank the calibrated ramps at ss_hot no longer hop
-at all, and neither do those at tt, even from the ends of the overlap,
-because the drift there stays inside the DAC's range. Two misses of the
-tracking bank itself are listed: the 16 units do not cover ff_cold's drift
-from most lock points (`tracking-bank`), and neighbouring units differ by up
-to about 20 % under the kit's mismatch (`hop_step_misfit_mismatch`). The
-binary bank's pmos holders also forward-bias their drain junctions by 0.33
-to 0.38 V every cycle (`ring-junction`).
+code at every corner, against 10 ps and 2 codes. The controller
+measures the step on one unit, hops the word one unit at a time with each
+crossed unit's own step, restores it from `TRACK_PRESET` and falls back to
+the binary bank only at the word's ends (see `doc/logic.rst`). The model
+bench measures the ring's unit table at its three temperatures and each word
+move of its ramps as the loop meets it. In its runs of each corner alone
+(m_ff_cold and m_tt of commit 7e29b86, m_ss_hot of b1119c6) the calibrated
+ramps at ff_cold moved the word 2 to 7 times, re-centred within -1.9 to
++2.0 codes and disturbed the phase by -1.1 to +2.9 ps, and every ramp row
+was met at every ratio with no slip. Before the word was used, with the
+binary bank hopping, ff_cold's ramps slipped at every ratio and peaked at
+up to 4963 ps (CI run of f4e7f19). From the ends of the overlap, four of
+ff_cold's twelve ramps run out of units and fall back to a band hop, which
+re-centres 7 to 29.5 codes off and lags up to 384 ps, and two of them slip
+(printed, not judged; `tracking-bank`). At ss_hot the calibrated ramps make
+no move, and at tt no ramp moves the word, since the drift stays inside the
+DAC's range. At ss_hot a falling 900 MHz ramp from an end of the overlap
+re-centres 7.5 codes off at the first crossing of a unit, because the step
+learnt at 125 C is used near -14 C, and peaks at 308.5 ps without a slip.
+Two misses of the tracking bank itself are listed: the 16 units do not cover
+ff_cold's drift from every lock point (`tracking-bank`), and neighbouring
+units differ by up to about 20 % under the kit's mismatch
+(`hop_step_misfit_mismatch`). The binary bank's pmos holders also
+forward-bias their drain junctions by 0.33 to 0.38 V every cycle
+(`ring-junction`).
 
 ### Tracking bank cost
 
@@ -192,6 +198,12 @@ set-up:
 |---|---|
 | `make loop` | Builds the Python environment and the co-simulated logic, then runs the whole transistor loop at typical and prints `locked` |
 | `make check` | The test command: the project's pytest tests, then `signoff run` on each configuration in `signoff/` |
+
+The pytest run lists two expected misses (`xfail`, strict) in
+`tests/test_ramps.py`: cases of the hop rounds of the binary bank on a ring
+with no unit table, which the model refuses since the logic moves the
+tracking word. They stay in as listed misses, and the rounds on a ring with
+tracking units have cases of their own.
 
 `make flow` runs the controller through the stock OpenROAD flow and prints
 the `flow` bench's figures, in `build/flow` (about 10 minutes on 4 threads).
