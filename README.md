@@ -239,6 +239,13 @@ minutes (2440 s of CPU), and the faults 20 minutes, 14.5 of them the
 16 minutes of that run. The run of 6ab9025, before the tracking bank and
 the measured hops, took 39 minutes.
 
+A clean-clone run of commit 1a92572, with the logic moving the tracking
+word, took 65 minutes (3917 s): SIGNOFF PASS for `signoff/bbpd.toml`, and
+SIGNOFF OPEN for `signoff/pll.toml` with 32 of 33 rows met in 2521 s (the
+one miss pending) and its three faults caught in 1070 s. There the `model`
+bench took 535, 569 and 1159 s at tt, ss_hot and ff_cold, and the `loop`
+runs 1442, 1375 and 1641 s.
+
 The main job, `make loop`, runs the tt corner alone: about 0.38 us of ring,
 DAC and bias for the presets, then about 3.1 us of the whole core. It took
 27 minutes in the CI run of f4e7f19 beside the other benches, and 15 minutes
