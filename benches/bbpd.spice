@@ -28,6 +28,8 @@ cwref ref 0 10f
 cwdiv div 0 10f
 cwlead lead 0 5f
 
+.save v(ref) v(div) v(lead) v(vdd)
+
 .control
 
 * BISECTION ON THE DIV DELAY

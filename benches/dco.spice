@@ -85,6 +85,10 @@ cwire dco_clk 0 10f
 
 .option method=trap
 
+* Only the measured nodes are kept, which runs about a tenth faster with
+* every core busy.
+.save v(dco_clk) v(vdda_ring) v(vring)
+
 .control
 set num_threads=1
 

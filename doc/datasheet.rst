@@ -45,18 +45,18 @@ Summary
    * - Supply, temperature
      - 1.8 V +-5 %, -40 to 125 C
    * - Cold start to lock
-     - 18.5 us at worst (model)
+     - 17.2 us at worst (model)
    * - Tracking bandwidth, phase margin
-     - 3.0 to 4.0 MHz (f_PLL), 53.4 deg at worst (model)
+     - 3.1 to 4.0 MHz (f_PLL), 53.4 deg at worst (model)
    * - Jitter, 10 kHz to 50 MHz
-     - 2.8 ps rms at tt (model, estimate)
+     - 3.0 ps rms at tt (model, estimate)
    * - Power at tt
-     - 7.8 mW analog with the 1 pF load, 4.9 mW logic (estimate), 12.7 mW in
+     - 7.8 mW analog with the 1 pF load, 5.5 mW logic (estimate), 13.3 mW in
        all
    * - Detector static phase error
      - within -6.2 to +11.7 ps, mean +-3 sigma (extracted)
    * - Logic
-     - 6,407 cells of ``sky130_fd_sc_hd``, 346 um square as routed
+     - 9,119 cells of ``sky130_fd_sc_hd``, 420 um square as routed
    * - Detector layout
      - 824.9 um2
 
@@ -131,9 +131,14 @@ directly.
    * - ``reg_rdata[7:0]``
      - out
      - register read data
-   * - ``band[5:0]``, ``code[7:0]``, ``ratio[2:0]``
+   * - ``band[5:0]``, ``code[7:0]``
      - out
-     - band, DAC code and divider program
+     - band and DAC code
+   * - ``ratio[2:0]``
+     - out
+     - divider program. An alignment move sets it to N + 1 or N - 1 for
+       exactly one divided period, changed within 3.0 ns of the rising edge
+       of ``div_clk`` that starts the period
    * - ``track[15:0]``
      - out
      - tracking word, a thermometer code with unit k set while bit k is high;
@@ -230,7 +235,9 @@ Normal operation is a cold start after reset:
    detector's pull-in. If it rails the DAC, the band moves by one, twice at
    most.
 #. The divided edge is moved onto the reference edge by single output periods
-   through the divider's modulus.
+   through the divider's modulus. Each move is taken on the divided clock and
+   lasts exactly one divided period, because the three 2/3 cells read their
+   program bits at different instants late in the period.
 #. The detector loop comes down a ladder of four gears, each a stable loop, to
    the tracking gains. A rung steps down only when its last 32 cycles show a
    settled limit cycle.
@@ -278,11 +285,8 @@ loop runs are noiseless, so their phase errors are the bang-bang dither and
 not random jitter. Jitter and phase noise are estimates.
 
 Every row of the specification, at its worst corner, from the clean-clone CI
-run of commit f4e7f19, except where a figure names another run: the rows that
-the logic with the tracking word changed come from runs of one bench at a
-time (``model`` runs m_ff_cold and m_tt of commit 7e29b86 and m_ss_hot of
-b1119c6, ``flow`` and ``logic`` runs of commit 397bcce). The oscillator rows
-take the worse of the tracking word clear and set.
+run of commit 4d70215. The oscillator rows take the worse of the tracking
+word clear and set.
 
 .. list-table::
    :header-rows: 1
@@ -355,43 +359,43 @@ take the worse of the tracking word clear and set.
      - schematic and model
    * - ``cold_start``
      - within 20 us
-     - 18.38 us (m_ss_hot)
-     - ss_hot
+     - 17.17 us (4d70215)
+     - tt
      - ``model``
      - model
    * - ``phase_margin``
      - at least 50 deg
-     - 53.2 deg
+     - 53.4 deg (4d70215)
      - ff_cold
      - ``model``
      - model
    * - ``bandwidth_low``
      - at least 2 MHz
-     - 3.06 MHz
+     - 3.06 MHz (4d70215)
      - ss_hot
      - ``model``
      - model
    * - ``bandwidth_high``
      - at most 5 MHz
-     - 4.03 MHz
+     - 4.04 MHz (4d70215)
      - ff_cold
      - ``model``
      - model
    * - ``jitter``
      - at most 12 ps rms
-     - 2.99 ps (estimate)
+     - 2.98 ps (estimate, 4d70215)
      - tt
      - ``model``
      - model
    * - ``jitter_stretch``
      - at most 9 ps rms
-     - 2.99 ps (estimate)
+     - 2.98 ps (estimate, 4d70215)
      - tt
      - ``model``
      - model
    * - ``ramp_up_slips``
      - none
-     - none (m_ff_cold, m_tt, m_ss_hot)
+     - none (4d70215)
      - every corner and ratio
      - ``model``
      - model
@@ -403,13 +407,13 @@ take the worse of the tracking word clear and set.
      - model
    * - ``ramp_up_peak``
      - under 100 ps
-     - 31.4 ps (m_ff_cold)
-     - ff_cold, ratio 9
+     - 31.5 ps (4d70215)
+     - ff_cold, ratio 10
      - ``model``
      - model
    * - ``ramp_down_peak``
      - under 100 ps
-     - 34.7 ps (m_ff_cold)
+     - 42.8 ps (4d70215)
      - ff_cold, ratio 9
      - ``model``
      - model
@@ -427,25 +431,25 @@ take the worse of the tracking word clear and set.
      - routed layout
    * - ``setup_slow``, ``hold_slow``
      - not negative
-     - 0.10 and 0.18 ns (397bcce)
+     - 0.08 and 0.37 ns (4d70215)
      - ss, 100 C, 1.60 V
      - ``flow``
      - routed layout
    * - ``setup_fast``, ``hold_fast``
      - not negative
-     - 2.53 and 0.12 ns (397bcce)
+     - 2.02 and 0.18 ns (4d70215)
      - ff, -40 C, 1.95 V
      - ``flow``
      - routed layout
    * - ``logic_power``
      - under 20 mW
-     - 5.37 mW (estimate, 397bcce)
+     - 5.50 mW (estimate, 4d70215)
      - tt
      - ``flow``
      - routed layout
    * - ``logic_bench``
      - no failure
-     - none of 21 cases (397bcce)
+     - none of 22 cases (4d70215)
      - none
      - ``logic``
      - RTL
@@ -457,14 +461,14 @@ take the worse of the tracking word clear and set.
      - RTL
    * - Total power (goal)
      - under 20 mW
-     - 13.20 mW (7.83 analog, 5.37 logic of 397bcce)
+     - 13.33 mW (7.83 analog, 5.50 logic of 4d70215)
      - tt
      - ``loop`` and ``flow``
      - schematic and routed layout
 
 The bandwidth rows are judged on f_PLL, the proportional path's unity gain of
 equation 3.16 of the thesis. The closed loop peaks by about 2 dB near 2 MHz
-and falls 3 dB below its DC gain at 7.71 MHz at tt, 6.17 at ss_hot and 8.95 at
+and falls 3 dB below its DC gain at 7.69 MHz at tt, 6.17 at ss_hot and 8.98 at
 ff_cold, so on a -3 dB reading the bandwidth is over 5 MHz at tt and ff_cold.
 
 The slow timing corner is the kit's slowest ``sky130_fd_sc_hd`` Liberty, at
@@ -487,10 +491,10 @@ ones. The oscillator rows also run each corner at -40, 27 and 125 C and at
      - 7.83
      - ``loop`` bench, locked cycles, schematic
    * - Logic, 2000 locked cycles replayed on the routed netlist (estimate)
-     - 5.37
-     - ``flow`` bench, commit 397bcce
+     - 5.50
+     - ``flow`` bench, commit 4d70215
    * - Total (goal 20)
-     - 13.20
+     - 13.33
      -
 
 The logic's figure uses the activity of a locked loop from the bit-exact

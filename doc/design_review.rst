@@ -9,7 +9,8 @@ and gave cases 17 to 26. The landing of the whole controller, the model and
 the transistor loop at every corner gave cases 27 to 40. The landings of the
 quiet bias line, the drawn detector and the hop lag, a trial of the stock flow
 on the controller, a trial of two hitless banks and a review of the tracking
-bank gave cases 41 to 58. Cases found in our own runs are kept in a second
+bank gave cases 41 to 58, and a review of the alignment on the transistor
+divider gave case 59. Cases found in our own runs are kept in a second
 table. The tables keep each failing case, its severity, the fix taken (or
 the reason for none) and the run or test that covers it. "Not built yet"
 marks a test that belongs to a part of the design that does not exist yet; each such part has a
@@ -43,9 +44,9 @@ row in ``signoff/pending``.
        of ``vring``.
      - Latency test in ``tests/test_rtl.py``, the two-sample test in
        ``tests/test_loop_model.py``, and ``latency_cycles`` of the ``model``
-       bench from the detector's measured decision time. Planted fault on
-       the retiming edge: not built yet, because ``phase_margin`` is not
-       given yet (``signoff/pending``).
+       bench from the detector's measured decision time. The planted fault
+       ``bbpd_retime_edge`` swaps the retiming edge and must fail
+       ``phase_margin_typical``.
    * - 3
      - With gains as plain shifts one shift moves the bandwidth 2 to 3 times,
        and a fixed setting spreads 1.7 to 4.4 MHz over temperature.
@@ -661,6 +662,12 @@ row in ``signoff/pending``.
        runs took 27, 26 and 31 minutes (tt, ss_hot, ff_cold) in the CI run
        of f4e7f19, beside a heavier load than the 15, 15 and 19 minutes of
        the run of 6ab9025.
+   * - 59
+     - Alignment moves changed ``ratio`` at the reference's phase for 10 ns,
+       so the cells read them mixed or twice at N = 9 and 10.
+     - Breaks ``cold_start``
+     - The step is taken on ``div_clk`` for exactly one divided period.
+     - ``divider_moves`` bench
 
 Cases from our own runs
 -----------------------

@@ -83,10 +83,16 @@ Constraints
      - ``set_max_delay 3.9 -ignore_clock_latency``, no hold check
      - Any bit within one divided period, so at most one bit moves at a
        capture whatever the phase
-   * - ``ref_clk`` to ``div_clk``
-     - false path
-     - Only the release of the counter's reset crosses, which is harmless at
-       any time
+   * - Move crossing, ``ref_clk`` to ``div_clk``
+     - ``set_max_delay 3.9 -ignore_clock_latency``, no hold check
+     - The toggles of ``align_move`` reach ``move_sync`` within one divided
+       period, so a toggle is taken on the first divided edge after its
+       reference edge, or on the second when a divided edge falls within its
+       delay
+   * - Reset release of the ``div_clk`` flops
+     - false path from ``ref_clk`` through their ``RESET_B`` pins
+     - Harmless at any time, because the count is only checked in increments
+       and ``align_move`` is still at its reset value
    * - First synchroniser stage to the second
      - timed as it is, falling to rising edge
      - The half cycle is the resolution time
@@ -101,9 +107,18 @@ Constraints
      - 2 ns after the rising edge
      - A CPU changes them away from the sampling edge
    * - ``code``, ``band``, ``track``, ``ratio``
-     - 6 ns output delay
+     - 6 ns output delay on ``ref_clk``
      - They settle within 4 ns of the edge, because the DAC's settling counts
-       in the loop's latency and a hop moves the tracking word with the code
+       in the loop's latency and a hop moves the tracking word with the code.
+       For ``ratio`` this times the base program
+   * - Step of ``ratio`` from the ``div_clk`` flops
+     - 0.9 ns output delay on ``div_clk``, so 3.0 ns from the divided edge at
+       the port, and not timed against ``ref_clk``
+     - The divider cells read their program about 6.5 ns after the divided
+       edge at N = 10, and earlier at ss_hot
+   * - Programs registered on ``ref_clk`` to ``ratio``
+     - not timed against ``div_clk``
+     - They change only at a ``CTRL`` write, which starts the loop cold
    * - Other outputs
      - 2 ns output delay, 20 fF load
      -
@@ -128,7 +143,10 @@ is taken from the table of every endpoint, which must agree with
 ``report_worst_slack``, and the derate is read back from ``write_sdc``. The
 route violations are the last count of the detailed router, checked against
 its DRC report, and the antenna violations come from ``check_antennas`` on the
-final design. A missing or unread report stops the bench with no figure.
+final design. The step of a move is also reported alone, as the latest
+arrival at the ``ratio`` ports from ``div_clk`` and its slack at each corner
+(``ratio_step_arrival_slow_ns`` and the like). A missing or unread report
+stops the bench with no figure.
 
 The ``flow`` bench run of commit 6ab729b, on 4 threads (routed layout,
 extracted parasitics):
@@ -181,6 +199,41 @@ The slow corner's margin is small, and its worst path after global routing
 ran from the integral word through the hop's re-centring sum to the integral
 word.
 
+With the divider program's moves on ``div_clk`` and the unit distances of
+the tracker registered (``signoff sim`` of the ``flow`` bench on commit
+39e4390, 4 threads, out folder ``build/sim-flow``, not a CI run) every row
+was met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 0.08
+     - 2.02
+   * - Hold slack (ns)
+     - 0.37
+     - 0.18
+   * - Failing endpoints, setup and hold
+     - 0, 0
+     - 0, 0
+   * - Latest arrival at ``ratio`` from ``div_clk`` (ns)
+     - 2.86
+     - 0.98
+
+Route and antenna violations were 0 and the derate read back was 5 %. The
+worst setup path at slow is now the ``code`` port against its 6 ns output
+delay (``code[2]``). The three ``tracker.reach_up`` bits that missed by 0.10
+ns before the unit distances were registered now keep 0.79 to 1.09 ns, and
+no bit of the reach sums keeps less than 0.50 ns. The step reached
+``ratio`` 0.14 ns inside its 3.0 ns at slow, and at fast it is the worst
+setup path. The routed design holds 9119 cells (74,977 um2). The netlist
+matched the model on every cycle of the locked run and drew 5.500 mW at
+typical. The bench took 1544 s of wall time and 4886 s of CPU on a shared
+machine, 1459 s of it in the flow.
+
 Power
 -----
 
@@ -190,10 +243,12 @@ with 11 % of fine range, ring noise of -99 dBc/Hz at 1 MHz as the ``model``
 bench gives at tt) until ``locked`` rises, and 2000 cycles on in lock. Its
 inputs drive the routed netlist ``6_final.v`` in Icarus with the PDK's
 functional cell models, a 0.1 ns delay on the flip-flops and none on gates, in
-``flow/activity_tb.sv``. The netlist's outputs must equal the model's on every
-cycle of the run, or the bench fails. The VCD of the 2000 locked cycles
-(20 us) is read into OpenROAD with ``read_vcd`` at typical
-(``tt_025C_1v80``, the flow's SPEF).
+``flow/activity_tb.sv``. Each divided edge is placed on the side of its
+reference edge where the model has it, because the divided edges clock the
+divider program. The netlist's outputs, sampled 1 ns after each rising
+edge, must equal the model's on every cycle of the run, or the bench fails.
+The VCD of the 2000 locked cycles (20 us) is read into OpenROAD with
+``read_vcd`` at typical (``tt_025C_1v80``, the flow's SPEF).
 
 .. list-table::
    :header-rows: 1

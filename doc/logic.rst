@@ -3,7 +3,8 @@ Controller logic
 
 The controller ``pll_ctrl`` is synthesisable SystemVerilog in ``rtl/``, one
 module a file, clocked by ``ref_clk`` at 100 MHz. Only the Gray-coded count of
-divided edges runs on ``div_clk``. For the transistor loop the wrapper
+divided edges and the move synchroniser of the divider program run on
+``div_clk``. For the transistor loop the wrapper
 ``pll_ctrl_cosim`` flattens the ports into one input vector and two output
 vectors and is built with Verilator through ngspice's ``vlnggen`` script
 (``make cosim``). The tracking word has an output vector of its own, because
@@ -171,14 +172,26 @@ the sequencer to ``IDLE``.
 The frequency loop locks the divided edge near the falling reference edge,
 up to half a reference period from where the detector works. Before the
 ladder the divided edge is therefore moved by single output periods through
-``ratio``. The filter is held, and ``lead`` is read four edges after each
-move. The decision of the second reference edge after the move arrives on the
-third, and the sequencer reads it from its register on the next. The
-first reading picks the direction. A late edge (``lead`` at 0) is moved
-earlier with modulus N - 1 until ``lead`` reads 1, and an early one later
-with N + 1 until it reads 0. At N = 8 there is no modulus 7, so a late edge
-is moved later round the reference period until it reads early and then
-late. After 15 moves the ladder starts anyway. The ladder then starts at rung
+``ratio``, with the filter held. The divider's three 2/3 cells read their
+program bits late in the divided period, each at its own instant, so a
+program changed at the phase of the reference could be read mixed or twice.
+For each move the sequencer toggles one bit of ``align_move`` (bit 1 later,
+bit 0 earlier), and ``pll_ctrl_program`` takes the toggle on ``div_clk``.
+``move_sync`` samples it on the first divided edge, and on the next one
+``step`` is set for exactly one divided period, which takes N + 1 or N - 1.
+``ratio`` therefore changes a short delay after a divided rising edge and is
+read late in the same period. The base program is registered at the ``CTRL``
+write, which starts the loop cold, and passes straight through.
+
+The sequencer reads ``lead`` five edges after each move (``ALIGN_READ``).
+Because a move takes the divided period that starts on the second divided
+edge after its toggle, the decision of the third reference edge is the first
+to see the moved edge. It arrives as ``lead`` on the fourth edge and is read
+from its register on the fifth. The first reading picks the direction. A
+late edge (``lead`` at 0) is moved earlier with modulus N - 1 until ``lead``
+reads 1, and an early one later with N + 1 until it reads 0. At N = 8 there
+is no modulus 7, so a late edge is moved later round the reference period
+until it reads early and then late. After 15 moves the ladder starts anyway. The ladder then starts at rung
 1.
 
 Step measurement
@@ -405,8 +418,11 @@ one, one of its 4 bits a cycle. It runs after every start, learnt step and
 new word. The predictions for both directions are then registered in two
 stages, the moved step and then the choice between it and the unit's own, and
 a hop waits for them, 22 cycles after a change. No product or wide sum is
-formed in one cycle (Design review, case 50). With the prediction in one
-stage the second flow run missed setup at the slow corner by 0.13 ns after
+formed in one cycle (Design review, case 50). The distances are registered
+as well, because the decode of the word in front of the reach sums missed
+setup at the slow corner. A change of word restarts the scaling, so the
+register delays no result. With the prediction in one stage the second flow
+run missed setup at the slow corner by 0.13 ns after
 global routing, from the distance products through the saturating sum to
 ``step_down``, and it was stopped there.
 
@@ -473,9 +489,11 @@ Cold-start time
 The specification allows 20 us from enable to ``locked`` with two frequency
 loop retries, and we keep 18.4 us (1840 cycles) as the target. The table
 gives the cycles of each phase of a cold start in the time-domain model with
-ring noise and seed 1, on the band tables that the model bench measured on
-the schematic at tt (27 C) and ss_hot (125 C). The band tables were rebuilt
-from the saved table runs of those benches without running ngspice again.
+ring noise and seed 1, on the band and unit tables that the model bench
+measured on the schematic at each corner's temperature, with the divider's
+moves as the bench measured them (``signoff sim`` runs of the ``model`` bench
+on commit 39e4390, one corner at a time). The bench prints these phases as
+the runs of the sequencer's states.
 
 .. list-table::
    :header-rows: 1
@@ -485,7 +503,11 @@ from the saved table runs of those benches without running ngspice again.
      - tt, two retries
      - ss_hot, no retry
      - ss_hot, two retries
+     - ff_cold, no retry
+     - ff_cold, two retries
    * - Bias wait
+     - 64
+     - 64
      - 64
      - 64
      - 64
@@ -495,46 +517,79 @@ from the saved table runs of those benches without running ngspice again.
      - 432
      - 432
      - 432
+     - 432
+     - 432
    * - Frequency loop with its retries
-     - 148
-     - 232 (455 before)
-     - 150
-     - 222 (440 before)
-   * - Alignment and ladder
-     - 280
-     - 280
-     - 344
-     - 344
+     - 152
+     - 220
+     - 152
+     - 224
+     - 154
+     - 228
+   * - Alignment
+     - 36
+     - 36
+     - 36
+     - 36
+     - 36
+     - 36
+   * - Ladder from rung 1
+     - 256
+     - 256
+     - 256
+     - 256
+     - 256
+     - 256
    * - First average
-     - 128
-     - 128
-     - 128
-     - 128
-   * - Frequency loop, alignment and ladder in the neighbour
-     - 374
-     - 502
-     - 382
-     - 510
+     - 129
+     - 129
+     - 129
+     - 129
+     - 129
+     - 129
+   * - Frequency loop in the neighbour
+     - 155
+     - 155
+     - 158
+     - 158
+     - 156
+     - 156
+   * - Alignment in the neighbour
+     - 42
+     - 36
+     - 36
+     - 36
+     - 36
+     - 36
+   * - Ladder from rung 2
+     - 320
+     - 192
+     - 192
+     - 192
+     - 192
+     - 192
    * - Second average and first lock window
-     - 129
-     - 129
-     - 129
-     - 129
+     - 131
+     - 131
+     - 131
+     - 131
+     - 131
+     - 131
    * - Total
-     - 1555
-     - 1767
-     - 1629
-     - 1829
-   * - Total before the change
-     - 1683
-     - 1990
-     - 1757
-     - 2047
+     - 1717
+     - 1651
+     - 1586
+     - 1658
+     - 1586
+     - 1660
 
-Before the change a separate 128-cycle lock window followed the second
-average. The ladder of 344 cycles and the neighbour phases of 502 and 510
-cycles each hold one failed ladder window, which falls by chance in these
-runs.
+The alignment reads ``lead`` every six edges, since its count runs from 0
+to ``ALIGN_READ``, so five moves and the reading that ends it take 36
+cycles. A ladder that passes every window takes 256 cycles from rung 1 and
+192 from rung 2. At tt the start without retries failed one window of the
+second ladder, which falls by chance, and needed one move more in the second
+alignment. The second average ends in ``MEASURE``, and ``locked`` rises on
+the second edge in ``TRACK``.
 
 A forced retry used to cost about 150 cycles, because the first-gear rail
 check came one step before the word could reach the rail, so every railed
@@ -556,22 +611,17 @@ it, and this is what spreads the lock time. Over seeds 1 to 10 at -40, 27 and
 (largest 1928) and 1728 at ss_hot (largest 1871), so the target is met on
 average but not by every seed.
 
-The table was made while the step was measured across a band of the binary
-bank. The unit move that replaced it runs the same phases (frequency loop,
-alignment and ladder from rung 2, then the second average), so we expect the
-same lengths, but the table has not been run again: the corners' band tables
-have no unit table yet, and the model refuses to move the word without one.
 On the synthetic bank of the model tests (units of about 30 codes, and of
 about 54) with -95 dBc/Hz of ring noise, 60 cold starts (seeds 1 to 10 at
--40, 27 and 125 C) locked in at most 1779 and 1776 cycles for the two unit
-sizes (1666 and 1642 on average) with no forced retry, and in at most 1851
-(1761 and 1737 on average) with two. This took 9 s of one core.
+-40, 27 and 125 C) locked in at most 1727 and 1725 cycles for the two unit
+sizes (1593 and 1595 on average) with no forced retry, and in at most 1806
+and 1799 (1679 and 1672 on average) with two. This took 31 s of one core.
 
 The slip and lock rules of Gear ladder and Lock leave an undisturbed cold
 start as it was. On the synthetic bank of the model tests with -95 dBc/Hz of
 ring noise, 60 cold starts (seeds 1 to 10 at -40, 27 and 125 C, with no and
 with two forced retries) gave the same lock cycle, band, code and learnt step
-in the model before and after the change. The table above was not run again.
+in the model before and after the change.
 
 Model
 -----
@@ -580,13 +630,20 @@ Model
 with the RTL (``Controller``), and runs it around an oscillator table with the
 divider, the detector and its offset, a seeded random walk of the ring and the
 DAC settling (``ClosedLoop``). ``cold_start`` and ``ramp`` are its entry
-points. The ring runs at the frequency of the tracking word that the logic
-drives, through the oscillator's unit table, and every word move of the
-running ring is logged beside the band hops with the unit it switched and
-the lag of ``unit_lags`` (none where that is not measured).
+points. The ``Controller`` is clocked on each rising edge of ``ref_clk`` and
+on each divided edge, which clocks the divider program, so the ``ratio`` that
+it traces at a reference edge is the one that the RTL drives there. In the
+closed loop each divided period takes the modulus that the program drives on
+its first edge, and a step period takes the divider's measured net move
+instead when the model bench gives it one (see Loop model, Linear loop). The
+ring runs at the frequency of the tracking word that the logic drives,
+through the oscillator's unit table, and every word move of the running ring
+is logged beside the band hops with the unit it switched and the lag of
+``unit_lags`` (none where that is not measured).
 ``tests/test_sequencer.py`` replays the model's logic inputs through the RTL
-in Icarus and compares every output in every cycle through a cold start with
-its unit move, two forced retries, a start with no band for the target, an
+in Icarus, with each divided edge on the side of its reference edge where the
+model has it, and compares every output in every cycle through a cold start
+with its unit move, two forced retries, a start with no band for the target, an
 end band, a unit too large to measure, a hop that sets a unit and one that
 releases it by its own step, a preset word far from the learnt unit at 12
 and 6 units, a fallback at each end of the word, a loss of lock, a cold start
@@ -594,4 +651,6 @@ written again in each state, a preset relock from the band, code and word
 read back in lock, and a new ratio written in lock. It also replays a slip in
 the averaged half of a hop's rung window, a band lost to an 8 % frequency
 step that fails rung 1 and searches again, and a preset relock that keeps
-the learnt step and reads it in ``STEP``.
+the learnt step and reads it in ``STEP``. The cold start is also replayed
+with every single divided edge 0.5 ns after its reference edge, where each
+step of the alignment then shows in ``ratio`` one reference edge earlier.

@@ -20,16 +20,22 @@ Analog model
 
 The model runs one reference cycle at a time at picosecond resolution
 (timescale 1 ps). On each rising edge of ``ref_clk`` it reads ``band``,
-``code``, ``track``, ``ratio`` and ``bias_en``. The new code reaches the ring after a pure
+``code``, ``track`` and ``bias_en``. The new code reaches the ring after a pure
 delay of 0.3 ns, which is the settling of ``vring``. The ring's frequency comes
 from the oscillator table at the band, code, tracking word and temperature of
-that edge, and the word acts with the code. The
-divider counts N = 8 + ``ratio`` output periods for each divided edge, and the
-divided clock is high for half its period. The divider cells take their
-program late in each divided period, so a new ``ratio`` acts on the period in
-progress only when that period ends more than half a reference period after
-the edge. No edges are made while
+that edge, and the word acts with the code. No edges are made while
 ``bias_en`` is low.
+
+The divider counts N = 8 + ``ratio`` output periods for each divided period,
+and the divided clock is high for half its period. Each period takes N from
+``ratio`` as the logic drives it 1 ps after the period's rising edge, because
+the logic changes the program just after a divided rising edge and the cells
+read it late in the same period (see Controller logic, Cold start). The
+period that starts on the edge where ``step`` registers is therefore the one
+that takes N + 1 or N - 1. The model makes the edges of the coming reference
+cycle with the last N read, and when a reading differs it makes every edge
+not yet driven again from that rising edge. The first period after
+``bias_en`` rises takes ``ratio`` at that reference edge.
 
 A case can also step the ring's frequency by a factor, or make the divider
 drop whole output periods, which moves every divided edge not yet made
@@ -90,6 +96,15 @@ Controller logic (Registers, Operation).
      - ``cal_fail`` after the bias wait and search, in band 0 with the code
        railed (at least 250), ``locked`` never high, the sequencer then waiting
        in ``IDLE``
+   * - ``align_move_is_one_period``
+     - Cold starts without preset at ratio 10 and at ratio 8, where every
+       move is later, target at code 150 of band 14
+     - Each toggle of ``align_move`` gives exactly one divided period of
+       N + 1 (later) or N - 1 (earlier), the second that starts after its
+       reference edge, and no other period leaves N. The moves include one
+       with the divided edge within 1 ns of the reference edge and one within
+       1.5 ns of the falling edge, and both starts lock (Design review, case
+       13)
    * - ``band_step_sweep``
      - Cold starts with hop enable at 1/3, 40 % and 60 % overlap, the target at
        three or five codes across band 32. After lock, ``HOP_MARGIN`` 8 codes
@@ -236,11 +251,10 @@ Results
 -------
 
 These figures come from the ``logic`` bench run by ``signoff sim`` at tt on
-commit 397bcce (the whole controller with drift tracking on the word, Icarus
-around the behavioural model, out folder ``build/logic_run``), which took 177
-s of wall and CPU time. It was not a CI run. The runs on commits e58e305 and
-cf73daf, before the changes for setup timing, gave the same figures in 166
-and 162 s.
+commit d04957c (the divider program with its moves on ``div_clk``, Icarus
+around the behavioural model, out folder ``build/sim-logic``), which took
+390 s of wall and CPU time beside a flow run on 4 threads. It was not a CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -255,13 +269,20 @@ and 162 s.
      - 0
      - 0
 
-All 21 cases pass. The figures of the cases on the word were:
+All 22 cases pass. In ``align_move_is_one_period`` the start at ratio 10
+made 10 moves, five earlier in the first alignment and five later in the
+one after the unit move, and the start at ratio 8 made 9, all later. Each
+move gave exactly one period of N + 1 or N - 1. The moves were issued with
+the divided edge 172 to 4996 ps from the reference edge, the nearest at 172
+ps at ratio 8 and 817 ps at ratio 10.
+
+The figures of the cases on the word were:
 
 - ``band_step_sweep``: the learnt step within 0.44 code of the table's unit
   step at every table and position, including mid-code at 1/3 and 0.4
   overlap, where the band move of the earlier design learnt none, and the
-  hop back within 1.93 code of it (0.92 to 1.93 at 1/3 and 0.4 overlap, 0.75
-  to 1.73 at 0.6), with the cold starts locked in 1567 to 1743 cycles,
+  hop back within 1.69 code of it (0.72 to 1.69 at 1/3 and 0.4 overlap, 0.75
+  to 1.57 at 0.6), with the cold starts locked in 1579 to 1755 cycles,
 - ``hop_margin_third``: a unit step of 31 codes clamps the margin to 100,
   and the hop came with the centre at 156.1 against 155,
 - ``drift_hop_at_rung_2``: re-centring error -1.78 codes,
@@ -280,15 +301,15 @@ The other cases gave:
 - ``relock_clears_the_rung_sum``: slip at cycle 50 of the hop's rung 2
   window, and the relock's first step-down loaded 205.0 codes against a
   window mean of 203.16,
-- ``ratio_change_in_lock``: locked 1707 cycles after the write at ratio 9 and
-  1561 at ratio 8, both with the mean code on the centre of the band and word,
+- ``ratio_change_in_lock``: locked 1719 cycles after the write at ratio 9 and
+  1641 at ratio 8, both with the mean code on the centre of the band and word,
 - ``relock_searches_again``: band search 264 cycles after the 8 % step,
-  locked 1512 cycles later in band 10 (from 13),
+  locked 1524 cycles later in band 10 (from 13),
 - ``preset_relock_keeps_the_step``: ``STEP`` read 34 before and after the
-  preset start, hops to 8 and 7 units with a peak phase error of 30 ps,
+  preset start, hops to 8 and 7 units with a peak phase error of 29 ps,
 - ``phase_step_keeps_the_lock``: the flag held at all five window phases,
 - ``stuck_lead_drops_the_lock``: the flag fell 255 cycles after ``lead``
-  stuck, and ``cal_fail`` rose 1647 cycles after it,
+  stuck, and ``cal_fail`` rose 1663 cycles after it,
 - ``preset_relock_keeps_the_bias``: locked again 209 cycles after the write.
 
 The edge sweep held the divided edge within 3.1 ps of where the offset put
@@ -298,8 +319,7 @@ off-balance rung showed integral multipliers of 4, 8, 18, 37, 33, 33 and 33.
 The re-centring errors are read from the code and ``lead`` of the two cycles
 after a hop, which is within about a code of the integral word, so a
 constant -0.88 code appears wherever the step was exact. None of the cases on
-the word found a fault in the logic, and the model and the RTL agreed in
-every replay of the sequencer tests.
+the word found a fault in the logic.
 
 Before this, on commit e99852c (out folder ``build/ctrl_logic_final``, 232 s),
 the bench ran 17 cases with the step measured across a band of the binary

@@ -404,6 +404,20 @@ take that loop past its limit.
 
 The cold start calls ``loop_model.cold_start`` at the corner's temperature
 and ratio 10, with 0 and 2 forced retries, and takes the worse of the two.
+Its alignment moves the divided edge as the transistor divider does. The
+bench measures the divider's net move of a later and an earlier move at
+ratio 10 with ``model.divider_moves``, at its ten phases of the issuing
+reference edge after a divided rising edge (0.5 to 9.5 ns, 1 ns apart), on
+one simulator while the tracking run goes on. In the model, as in the RTL,
+each divided edge clocks the divider program, and a toggle of ``align_move``
+steps the one divided period that starts on the second divided edge after
+it. That period takes N plus the net move at the phase nearest the toggle's,
+taken round the period, and every other period takes N. Without a table the
+step period takes N + 1 or N - 1. The bench prints the table, one line a
+phase and direction, with ``divider_wrong_moves_ratio_10``, the entries that
+do not move the edge by the wanted period, each alignment's moves with their
+phases and net moves, and the runs of the sequencer's states in each cold
+start.
 
 Detector gain
 -------------
@@ -859,3 +873,65 @@ by source, free running and in the loop (``python -m model.noise_plot`` on
 that run's folder), with the tracking bank held at its middle.
 
 .. image:: figures/phase_noise.png
+
+Cold start with the divider's moves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the program taken on the divided clock, the bench was run at each
+corner, one corner at a time, with two simulators for the moves while other
+work shared the machine (``signoff sim`` runs ``sim-model-tt``,
+``sim-model-ss_hot`` and ``sim-model-ff_cold`` of commit 39e4390, schematic,
+``MODEL_HOP_SIMULATORS=2``). Every entry of the divider's table moved the
+edge by the wanted period at every corner, so the alignments ran on exact
+moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Wrong entries of the table at ratio 10, of 20
+     - 0
+     - 0
+     - 0
+   * - Cold start without and with two forced retries (cycles)
+     - 1717, 1651
+     - 1586, 1658
+     - 1586, 1660
+   * - Moves of the two alignments, without retries
+     - 5 and 6 earlier
+     - 5 and 5 later
+     - 5 and 5 later
+   * - Moves of the two alignments, with two retries
+     - 5 and 5 earlier
+     - 5 earlier, 5 later
+     - 5 earlier, 5 later
+   * - Cold start, worst of the two (us)
+     - 17.17
+     - 16.58
+     - 16.60
+   * - Margin (deg), bandwidth (MHz), jitter (ps)
+     - 54.0, 3.62, 2.98
+     - 54.1, 3.06, 3.81
+     - 53.4, 4.04, 2.70
+   * - Calibrated ramps, worst peak rising and falling (ps), slips
+     - 20.7, 19.4, 0
+     - 28.3, 30.5, 0
+     - 33.9, 40.6, 0
+   * - CPU, wall time (s)
+     - 2168, 1051
+     - 2587, 1180
+     - 5216, 2657
+
+Every move was right. The frequency loop leaves the divided edge about half
+a reference period from the reference edge, and each alignment took five or
+six moves of one output period, 1 ns apart in phase. At tt the start without
+retries failed one window of its second ladder (320 cycles against 192),
+which sets the row there. The cycles of each phase are given in Controller
+logic, Cold-start time. At ff_cold two ramps from the ends of the overlap
+slipped, as under Ramps with hops as met (311 periods rising at 900 MHz from
+band 32, 346 falling at 900 MHz from band 23, in these runs on two hop
+simulators; 314 and 13 in the clean-clone CI run of commit 4d70215 on six, as
+in the runs of 7e29b86).

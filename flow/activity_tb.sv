@@ -9,7 +9,7 @@ module activity_tb;
   localparam int MAX_DIV_EDGES = 3 * MAX_CYCLES;
   localparam int DIV_PULSE = 1000;
   localparam int DIV_SPACING = 2000;
-  localparam int SAMPLE = 2000;       // after the rising edge, past the flops' unit delay
+  localparam int SAMPLE = 1000;       // after the rising edge, past the flops' unit delay
 
   logic       ref_clk = 1'b1;
   logic       div_clk = 1'b0;

@@ -42,6 +42,10 @@ report_checks -path_delay min -fields {slew cap fanout} -digits 3 > $out/hold_pa
 report_worst_slack -max -digits 4 > $out/worst.rpt
 report_worst_slack -min -digits 4 >> $out/worst.rpt
 
+# The step of a move, from the div_clk flops of the program to ratio
+report_checks -path_delay max -from [get_clocks div_clk] -to [get_ports ratio*] -group_path_count 100 \
+  -endpoint_path_count 1 -format end > $out/ratio_step.rpt
+
 # POWER
 if {[info exists ::env(FLOW_VCD)]} {
   read_vcd -scope $::env(FLOW_SCOPE) $::env(FLOW_VCD)

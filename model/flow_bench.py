@@ -33,7 +33,16 @@ START_CYCLES = 4000
 LOCKED_CYCLES = 2000
 RESET_LINES = 4
 RELEASE_LINES = 2           # edges of the reset synchroniser before the logic runs
-EDGES_MAX = 4               # divided edges a line that the testbench can place
+
+# DIVIDED EDGES
+# The testbench places a line's divided edges 2 ns apart from one offset, and
+# traces the outputs 1 ns after the rising edge. An edge that the model has
+# after the rising edge must come after that sample too, since it clocks the
+# divider program, which drives ratio.
+EDGE_SPACING = 2000         # ps
+FIRST_AFTER = 1500          # ps after the rising edge
+BEFORE_MAX = 3              # edges that fit between the falling and the rising edge
+AFTER_MAX = 2
 OUTPUTS = ("code", "band", "ratio", "bias_en", "locked", "cal_fail", "rdata", "track")
 
 # GATE-LEVEL SIMULATION
@@ -119,7 +128,7 @@ def timing(folder):
     stated = reports.worst_slacks(read(folder / "worst.rpt"))
     setup = reports.checked_worst(reports.endpoint_slacks(read(folder / "setup.rpt"), "setup"), stated["max"])
     hold = reports.checked_worst(reports.endpoint_slacks(read(folder / "hold.rpt"), "hold"), stated["min"])
-    return setup, hold
+    return setup, hold, reports.ratio_step(read(folder / "ratio_step.rpt"))
 
 
 # ACTIVITY
@@ -137,17 +146,22 @@ def locked_run():
     return np.concatenate([start, held]), len(start)
 
 
+def edge_offset(edges, before):
+    """Offset (ps) of the first of a line's divided edges from its rising edge, before of them ahead of it."""
+    if not 0 <= before <= edges or before > BEFORE_MAX or edges - before > AFTER_MAX:
+        raise BenchError(f"{edges} divided edges in one cycle, {before} before the rising edge, do not fit "
+                         f"{BEFORE_MAX} before and {AFTER_MAX} after")
+    return FIRST_AFTER - EDGE_SPACING * before
+
+
 def stimulus(rows):
     """Testbench lines: reset, its release, then one line a model row."""
     lines = ["0 0 6 0 0 0 100"] * RESET_LINES + ["1 0 6 0 0 0 100"] * RELEASE_LINES
-    column = {name: lm.TRACE_COLUMNS.index(name) for name in ("lead", "edges", "we", "addr", "wdata")}
+    names = ("lead", "edges", "edges_before", "we", "addr", "wdata")
+    column = {name: lm.TRACE_COLUMNS.index(name) for name in names}
     for row in rows:
-        edges = int(row[column["edges"]])
-        if not 0 <= edges <= EDGES_MAX:
-            raise BenchError(f"{edges} divided edges in one cycle")
-        offset = 100 if edges < 2 else -3000
-        we, addr, wdata, lead = (int(row[column[name]]) for name in ("we", "addr", "wdata", "lead"))
-        lines.append(f"1 {we} {addr} {wdata} {lead} {edges} {offset}")
+        lead, edges, before, we, addr, wdata = (int(row[column[name]]) for name in names)
+        lines.append(f"1 {we} {addr} {wdata} {lead} {edges} {edge_offset(edges, before)}")
     return lines
 
 
@@ -227,11 +241,13 @@ def main():
     print(f"antenna_violations = {nets}")
     print(f"antenna_pins = {pins}")
     print(f"derate_pct = {derate:.2f}")
-    for corner, ((setup, setup_failing), (hold, hold_failing)) in slacks.items():
+    for corner, ((setup, setup_failing), (hold, hold_failing), (arrival, step_slack)) in slacks.items():
         print(f"setup_slack_{corner}_ns = {setup:.3f}")
         print(f"hold_slack_{corner}_ns = {hold:.3f}")
         print(f"setup_failing_{corner} = {setup_failing}")
         print(f"hold_failing_{corner} = {hold_failing}")
+        print(f"ratio_step_arrival_{corner}_ns = {arrival:.3f}")
+        print(f"ratio_step_slack_{corner}_ns = {step_slack:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"activity_cycles = {cycles}")
     print(f"annotated_pins = {pins_read['pins_vcd']:.0f}")

@@ -54,6 +54,11 @@ TABLE_LINES = (re.compile(r"^\s*Required\s+Actual$"), re.compile(r"^Endpoint\s+D
 
 def endpoint_slacks(text, check):
     """(group, endpoint, slack) of every endpoint of report_checks -format end, check being setup or hold."""
+    return [(group, endpoint, slack) for group, endpoint, _, _, _, slack in endpoint_rows(text, check)]
+
+
+def endpoint_rows(text, check):
+    """(group, endpoint, cell or direction, required, actual, slack) of every endpoint of report_checks -format end."""
     kind = {"setup": "max_delay/setup", "hold": "min_delay/hold"}.get(check)
     if kind is None:
         raise ReportError(f"unknown check {check!r}")
@@ -78,7 +83,7 @@ def endpoint_slacks(text, check):
             raise ReportError(f"line {number}: slack {slack} against required {required} and actual {actual}")
         if (m.group(6) == "VIOLATED") != (slack < 0):
             raise ReportError(f"line {number}: slack {slack} marked {m.group(6)}")
-        found.append((group, m.group(1), slack))
+        found.append((group, m.group(1), m.group(2), required, actual, slack))
     if not found:
         raise ReportError(f"the {check} report has no endpoint")
     return found
@@ -90,6 +95,19 @@ def worst(slacks):
         raise ReportError("no endpoint to judge")
     values = [slack for _, _, slack in slacks]
     return min(values), sum(value < 0 for value in values)
+
+
+# A bit of the divider program at the port
+RATIO_PORT = re.compile(r"^ratio(\[\d+\])?$")
+
+
+def ratio_step(text):
+    """(latest arrival, worst slack) in ns of the ratio ports from div_clk, from their setup table."""
+    rows = endpoint_rows(text, "setup")
+    for group, endpoint, kind, _, _, _ in rows:
+        if group != "div_clk" or kind != "output" or not RATIO_PORT.match(endpoint):
+            raise ReportError(f"{endpoint} ({kind}) in group {group} is not a ratio port timed on div_clk")
+    return max(row[4] for row in rows), min(row[5] for row in rows)
 
 
 WORST = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?)$")

@@ -22,6 +22,7 @@ SEED = "1"
 CASE_NAMES = (
     "cold_start_locks",
     "calibration_fails",
+    "align_move_is_one_period",
     "band_step_sweep",
     "hop_margin_third",
     "drift_hop_at_rung_2",

@@ -409,7 +409,7 @@ RETRIES_MAX = 2
 FREQUENCY_STEPS = ((1 << 19, 1 << 14), (1 << 17, 1 << 12), (1 << 15, 1 << 10))   # (proportional, integral) LSBs
 
 # Alignment
-ALIGN_READ = 4                      # edges after a modulus change, lead read from lead_q
+ALIGN_READ = 5                      # edges after a toggle of align_move, lead read from lead_q
 ALIGN_LIMIT = 15
 
 # Drift tracking
@@ -430,7 +430,7 @@ EVEN = 64                           # leads of a window before judging began
 
 (R_CTRL, R_BAND_PRESET, R_CODE_PRESET, R_GAIN_P, R_GAIN_I, R_HOP_MARGIN, R_WAKE, R_STEP_PRESET,
  R_CTRL_WRITTEN, R_STATE, R_BIAS_EN, R_BAND, R_CAL_FAIL, R_COUNT, R_GEAR, R_MISSES, R_COLD, R_BIT, R_EDGES, R_RETRIES,
- R_ENGAGED, R_ERROR, R_ALIGN_STEPS, R_ALIGN_FIRST, R_ALIGN_LATER, R_SEEN_EARLY, R_RATIO_STEP, R_MEASURE_PENDING,
+ R_ENGAGED, R_ERROR, R_ALIGN_STEPS, R_ALIGN_FIRST, R_ALIGN_LATER, R_SEEN_EARLY, R_ALIGN_MOVE, R_MEASURE_PENDING,
  R_LEARN_PENDING, R_HOPPING, R_HOPS, R_LEAD_Q, R_LEADS, R_CHANGES,
  R_INTEGRAL, R_RESIDUE, R_CODE, R_TOTAL,
  R_BLOCK, R_BLOCK_TOTAL, R_MEAN_LAST, R_MEAN_VALID, R_MEAN_BEFORE, R_STEP, R_STEP_VALID, R_BOUNDARY,
@@ -440,7 +440,7 @@ EVEN = 64                           # leads of a window before judging began
  R_RELOCKS, R_HELD_P, R_HELD_I, R_WORD_LAST, R_TAKING, R_SCALE_COUNT, R_FACTOR, R_PARTIAL, R_STEP_UP, R_STEP_DOWN,
  R_SCALED, R_MARGIN, R_MEASURED, R_LEAD_BEFORE, R_LEARN_LAST, R_TRACK,
  R_UNITS, R_UNITS_LAST, R_TRACK_PRESET, R_UNIT_KNOWN, R_REACH_UP, R_REACH_DOWN, R_MOVED_UP, R_MOVED_DOWN, R_SETTLED,
- R_UNIT_STEP) = range(90)
+ R_MOVE_SYNC, R_MOVE_SEEN, R_PROGRAM_STEP, R_UNIT_STEP) = range(93)
 STATE_SIZE = R_UNIT_STEP + UNITS            # R_UNIT_STEP + k holds unit k's own step
 
 
@@ -532,11 +532,20 @@ def _ratio_of(select):
 @njit
 def _ratio(s):
     base = _ratio_of(s[R_CTRL] >> 1 & 3)
-    if s[R_RATIO_STEP] == 2:
+    if s[R_PROGRAM_STEP] == 2:
         return (base + 1) & 7
-    if s[R_RATIO_STEP] == 1:
+    if s[R_PROGRAM_STEP] == 1:
         return (base - 1) & 7
     return base
+
+
+@njit
+def _divided_edge(s):
+    """One rising edge of div_clk in the divider program; returns the step of the period that it starts."""
+    s[R_PROGRAM_STEP] = s[R_MOVE_SYNC] ^ s[R_MOVE_SEEN]
+    s[R_MOVE_SEEN] = s[R_MOVE_SYNC]
+    s[R_MOVE_SYNC] = s[R_ALIGN_MOVE]
+    return s[R_PROGRAM_STEP]
 
 
 @njit
@@ -716,7 +725,6 @@ def _clock(s, we, addr, wdata, lead, capture):
         s[R_LEADS], s[R_CHANGES] = 0, 0
 
     # SEQUENCER
-    s[R_RATIO_STEP] = 0
     if not enable:
         s[R_STATE], s[R_BIAS_EN], s[R_COUNT], s[R_GEAR] = IDLE, 0, 0, 0
         s[R_HOPPING], s[R_MEASURE_PENDING], s[R_LEARN_PENDING], s[R_PROBE] = 0, 0, 0, 0
@@ -783,7 +791,7 @@ def _clock(s, we, addr, wdata, lead, capture):
             if aligned or s[R_ALIGN_STEPS] == ALIGN_LIMIT:
                 s[R_STATE], s[R_GEAR], s[R_MISSES], s[R_PROBE] = LADDER_STATE, s[R_ENTRY_GEAR], 0, 0
             else:
-                s[R_RATIO_STEP] = 2 if later_now else 1
+                s[R_ALIGN_MOVE] ^= 2 if later_now else 1
                 s[R_ALIGN_STEPS] += 1
     elif state == LADDER_STATE:
         s[R_COUNT] = count + 1
@@ -992,13 +1000,16 @@ def _outputs(s, addr, out):
 
 
 class Controller:
-    """The logic alone, clocked from Python with the inputs of each rising edge of ref_clk."""
+    """The logic alone, clocked from Python with the inputs of each rising edge of ref_clk and each of div_clk."""
 
     def __init__(self):
         self.state = controller_reset()
 
     def clock(self, we, addr, wdata, lead, capture):
         _clock(self.state, int(we), int(addr), int(wdata), int(lead), int(capture))
+
+    def divided_edge(self):
+        _divided_edge(self.state)
 
     def outputs(self, addr):
         out = np.zeros(OUTPUTS, dtype=np.int64)
@@ -1009,8 +1020,14 @@ class Controller:
 # CLOSED LOOP
 # Analog state, in seconds and output cycles
 (A_CYCLE, A_SINCE, A_REMAINING, A_FREQUENCY, A_LEAD, A_COUNT, A_CAPTURE, A_CARRY, A_ERROR, A_UNWRAPPED, A_ANCHOR,
- A_OUTPUT_SLIPS, A_REFERENCE_SLIPS, A_PEAK, A_MEASURING, A_UNLOCKED, A_BAND, A_LOGGED, A_TRACK, ANALOG_SIZE) = range(20)
+ A_OUTPUT_SLIPS, A_REFERENCE_SLIPS, A_PEAK, A_MEASURING, A_UNLOCKED, A_BAND, A_LOGGED, A_TRACK, A_MOVES_LOGGED,
+ A_PHASE_EARLIER, A_PHASE_LATER, A_ROW_EARLIER, A_ROW_LATER, ANALOG_SIZE) = range(25)
 FORCED_SHARE = 0.25     # frequency offset that rails the frequency loop in a forced retry
+
+# Divider moves
+MOVE_NET_MAX = 2                    # output periods either way
+MOVE_LOG_ROWS = 256
+(M_CYCLE, M_PHASE, M_LATER, M_NET, M_STEP, MOVE_COLUMNS) = range(6)
 
 # Drift hops as met
 # A hop within NEAREST_SPAN of a measured temperature takes that temperature's
@@ -1024,8 +1041,10 @@ BAND_HOP, WORD_HOP, WORD_SET = range(3)    # word set: a word move that is no dr
 MOVE_KINDS = ("band hop", "word hop", "word set")
 
 # Recorded columns
+# edges counts the divided edges between the falling edges of ref_clk about the
+# row's rising edge, and edges_before those of them up to the rising edge.
 TRACE_COLUMNS = ("lead", "edges", "we", "addr", "wdata", "code", "band", "ratio", "bias_en", "locked", "cal_fail",
-                 "rdata", "track")
+                 "rdata", "track", "edges_before")
 
 
 @njit
@@ -1074,10 +1093,23 @@ def hop_weights(temperatures, temperature):
     return index, index + 1, 1.0 - share
 
 
+@njit
+def _nearest_phase(phases, phase):
+    """Index of the entry of phases nearest phase, round the reference period."""
+    phase %= REF_PERIOD
+    best, distance = 0, np.inf
+    for index in range(phases.size):
+        gap = abs(phase - phases[index])
+        gap = min(gap, REF_PERIOD - gap)
+        if gap < distance:
+            best, distance = index, gap
+    return best
+
+
 @njit(nogil=True)
 def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, slope, settling, sigma, offset, seed,
          forced, lag_released, lag_grounded, scale, hop_temperatures, hop_steps, hop_lags, hop_log, stop_on_lock,
-         trace, errors, unit, has_unit, unit_lags):
+         trace, errors, unit, has_unit, unit_lags, move_ratio, move_phases, move_nets, move_log):
     """Logic and oscillator for up to cycles reference cycles; returns the cycles run.
 
     A rising edge of ref_clk runs the logic with the decision of the reference edge
@@ -1098,6 +1130,14 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
     the unit table unit (has_unit false: none, and any word but the middle one stops the
     run). A word move delays the phase by unit_lags of each unit switched, or not at all
     where that is NaN, and every word move of the running ring is entered in hop_log.
+
+    Each divided edge clocks the divider program. A toggle of align_move gives one step
+    period, the divided period that starts on the second divided edge after it, and that
+    period takes the base modulus plus the net move of move_nets (columns later and
+    earlier) at the entry of move_phases nearest the toggle's phase, the time from the
+    last divided edge to the reference edge that toggled it. With move_ratio 0 there is
+    no table and the step period takes the program's N + 1 or N - 1. Every toggle of the
+    running ring is entered in move_log, and its net move when its step period starts.
     """
     np.random.seed(seed)
     out = np.zeros(OUTPUTS, dtype=np.int64)
@@ -1113,12 +1153,30 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
             next_write += 1
         lead_in = int(a[A_LEAD])
         moves, code_before, integral_before = s[R_MOVES], s[R_CODE], s[R_INTEGRAL]
+        align_before = s[R_ALIGN_MOVE]
         _clock(s, we, addr, wdata, lead_in, int(a[A_CAPTURE]))
         _outputs(s, addr, out)
         now = temperature + slope * cycle
+        f_prev = a[A_FREQUENCY]
+
+        # ALIGNMENT MOVES
+        toggled = s[R_ALIGN_MOVE] ^ align_before
+        for bit in range(2):
+            if toggled >> bit & 1:
+                a[A_PHASE_EARLIER + bit] = a[A_SINCE]
+                a[A_ROW_EARLIER + bit] = -1.0
+                if out[3] == 1 and f_prev > 0:
+                    row = int(a[A_MOVES_LOGGED])
+                    if row < move_log.shape[0]:
+                        move_log[row, M_CYCLE] = cycle
+                        move_log[row, M_PHASE] = a[A_SINCE]
+                        move_log[row, M_LATER] = bit
+                        move_log[row, M_NET] = 0.0
+                        move_log[row, M_STEP] = s[R_ALIGN_STEPS]
+                        a[A_ROW_EARLIER + bit] = row
+                    a[A_MOVES_LOGGED] += 1
 
         # BAND CHANGE
-        f_prev = a[A_FREQUENCY]
         lag = 0.0
         old_band, new_band = int(a[A_BAND]), out[1]
         if f_prev > 0 and out[3] == 1 and new_band != old_band:
@@ -1189,7 +1247,7 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
         a[A_TRACK] = new_track
 
         # OSCILLATOR
-        modulus = 8 + out[2]
+        base = 8 + _ratio_of(s[R_CTRL] >> 1 & 3)
         f_new = 0.0
         if out[3] == 1:
             f_new = _oscillator(temperatures, low, high, new_band, out[0], now) * scale[new_band]
@@ -1222,7 +1280,7 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
                 change += REF_PERIOD
                 a[A_REFERENCE_SLIPS] += 1
             a[A_UNWRAPPED] += change
-            period_out = REF_PERIOD / modulus
+            period_out = REF_PERIOD / base
             while a[A_UNWRAPPED] - a[A_ANCHOR] >= period_out:
                 a[A_ANCHOR] += period_out
                 a[A_OUTPUT_SLIPS] += 1
@@ -1235,7 +1293,11 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
         a[A_ERROR] = error
 
         # DIVIDED EDGES
+        # Each divided edge clocks the divider program, and the period that it
+        # starts takes the modulus that the program then drives, or the
+        # table's net move in a step period.
         edges = int(a[A_CARRY])
+        before = edges
         for piece in range(3):
             if piece == 0:
                 length, f = settling, f_prev
@@ -1248,6 +1310,19 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
             left = length
             while f > 0 and a[A_REMAINING] <= f * left:
                 left -= a[A_REMAINING] / f
+                step = _divided_edge(s)
+                modulus = 8 + _ratio(s)
+                if step == 1 or step == 2:
+                    later = step >> 1
+                    if move_ratio != 0:
+                        if base != move_ratio:
+                            raise ModelError("the divider moves were measured at another ratio than the loop runs")
+                        nearest = _nearest_phase(move_phases, a[A_PHASE_EARLIER + later])
+                        modulus = base + move_nets[nearest, 1 - later]
+                    row = int(a[A_ROW_EARLIER + later])
+                    if row >= 0:
+                        move_log[row, M_NET] = modulus - base
+                        a[A_ROW_EARLIER + later] = -1.0
                 a[A_REMAINING] = modulus
                 a[A_SINCE] = 0.0
                 a[A_COUNT] = (int(a[A_COUNT]) + 1) % 256
@@ -1270,6 +1345,7 @@ def _run(s, a, cycles, writes, read_addr, temperatures, low, high, temperature, 
             trace[k, 4] = wdata
             for column in range(OUTPUTS):
                 trace[k, 5 + column] = out[column]
+            trace[k, 5 + OUTPUTS] = before
         if errors.shape[0] > k:
             errors[k] = error
         a[A_CYCLE] += 1
@@ -1337,6 +1413,86 @@ class HopTable:
         self.lags[old, new, index[0]] = _real("lag", lag, -REF_PERIOD / 2, REF_PERIOD / 2)
 
 
+@dataclass
+class DividerMoves:
+    """Net moves of the divided edge, in output periods, of one alignment move of N + 1 or N - 1.
+
+    A phase is the delay of the reference edge that toggles align_move after a divided
+    rising edge, and a move issued between two phases takes the nearer one's net move.
+    """
+
+    ratio: int              # N of the base program
+    phases: np.ndarray      # s, ascending in [0, REF_PERIOD)
+    later: np.ndarray       # net move at N + 1, wanted +1
+    earlier: np.ndarray     # at N - 1, wanted -1
+
+    def __post_init__(self):
+        if isinstance(self.ratio, bool) or not isinstance(self.ratio, (int, np.integer)) or self.ratio not in RATIOS:
+            raise ModelError(f"divider move ratio {self.ratio!r} is not one of {RATIOS}")
+        self.ratio = int(self.ratio)
+        phases = _array("divider move phases", self.phases)
+        if (phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases))
+                or np.any(np.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= REF_PERIOD):
+            raise ModelError(f"divider move phases {phases.tolist()} are not finite and ascending "
+                             f"in [0, {REF_PERIOD:g}) s")
+        self.phases = phases
+        for name in ("later", "earlier"):
+            value = _array(f"{name} divider moves", getattr(self, name))
+            if (value.shape != phases.shape or not np.all(np.isfinite(value)) or np.any(value != np.round(value))
+                    or np.any(np.abs(value) > MOVE_NET_MAX)):
+                raise ModelError(f"{name} divider moves {value.tolist()} are not {phases.size} whole moves "
+                                 f"within {-MOVE_NET_MAX} .. {MOVE_NET_MAX}")
+            setattr(self, name, value.astype(np.int64))
+
+    @classmethod
+    def exact(cls, ratio, phases):
+        size = len(phases)
+        return cls(ratio, phases, np.ones(size), -np.ones(size))
+
+    def net(self, later, phase):
+        """Net move of a move issued phase seconds after a divided rising edge."""
+        index = _nearest_phase(self.phases, _real("phase", phase))
+        return int((self.later if later else self.earlier)[index])
+
+    def wrong(self):
+        """Entries whose net move is not the wanted one."""
+        return int(np.count_nonzero(self.later != 1) + np.count_nonzero(self.earlier != -1))
+
+    @property
+    def nets(self):
+        return np.ascontiguousarray(np.column_stack([self.later, self.earlier]), dtype=np.int64)
+
+
+def _array(name, value):
+    try:
+        return np.array(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{name} {value!r} are not numbers") from error
+
+
+def move_kind(later, net):
+    """right, lost, reversed or doubled, for a net move of the divided edge against the wanted one."""
+    wanted = 1 if later else -1
+    if net == wanted:
+        return "right"
+    if net == 0:
+        return "lost"
+    return "reversed" if net * wanted < 0 else "doubled"
+
+
+@dataclass(frozen=True)
+class AlignMove:
+    cycle: int              # of the reference edge that toggled align_move
+    phase: float            # s from the last divided rising edge to that reference edge
+    later: bool             # N + 1, else N - 1
+    net: int                # output periods that the divided edge moved later
+    step: int               # of the alignment, from 1
+
+    @property
+    def kind(self):
+        return move_kind(self.later, self.net)
+
+
 @dataclass(frozen=True)
 class HopEvent:
     cycle: int
@@ -1360,10 +1516,13 @@ class ClosedLoop:
     Time runs in reference cycles from the first edge after reset. Ring noise is a random
     walk of parameters.ring_sigma seconds a reference cycle, and the detector reads an edge
     as early when the reference edge minus the divided edge plus parameters.offset is
-    positive. hops, a HopTable, gives drift hops their measured step and lag.
+    positive. hops, a HopTable, gives drift hops their measured step and lag, and moves,
+    a DividerMoves, gives the alignment's moves the divider's net moves, which are exact
+    without it.
     """
 
-    def __init__(self, oscillator, parameters=None, temperature=27.0, seed=1, forced_retries=0, hops=None):
+    def __init__(self, oscillator, parameters=None, temperature=27.0, seed=1, forced_retries=0, hops=None,
+                 moves=None):
         self.parameters = parameters if parameters is not None else Parameters()
         self.oscillator = oscillator
         self.temperatures = np.asarray(oscillator.temperatures, dtype=float)
@@ -1381,6 +1540,7 @@ class ClosedLoop:
         self.analog[A_REMAINING] = rng.uniform(0, self.parameters.ratio)
         self.analog[A_SINCE] = REF_PERIOD
         self.analog[A_TRACK] = TRACK_RESET
+        self.analog[A_ROW_EARLIER] = self.analog[A_ROW_LATER] = -1.0
         self.scale = np.ones(BANDS)
         size = self.temperatures.size
         self.has_unit = oscillator.unit is not None
@@ -1394,6 +1554,13 @@ class ClosedLoop:
             raise ModelError(f"hops {hops!r} is not a HopTable")
         self.hops = hops
         self.hop_log = np.zeros((HOP_LOG_ROWS, LOG_COLUMNS))
+        if moves is not None:
+            if not isinstance(moves, DividerMoves):
+                raise ModelError(f"moves {moves!r} is not a DividerMoves")
+            if moves.ratio != self.parameters.ratio:
+                raise ModelError(f"divider moves measured at ratio {moves.ratio} for a loop at {self.parameters.ratio}")
+        self.moves = moves
+        self.move_log = np.zeros((MOVE_LOG_ROWS, MOVE_COLUMNS))
 
     @property
     def cycle(self):
@@ -1410,12 +1577,25 @@ class ClosedLoop:
         errors = np.zeros(cycles if record else 0)
         temperature = self.temperature - self.slope * self.origin
         self.runs += 1
+        if self.moves is None:
+            move_ratio, move_phases, move_nets = 0, np.zeros(1), np.zeros((1, 2), dtype=np.int64)
+        else:
+            move_ratio, move_phases, move_nets = self.moves.ratio, self.moves.phases, self.moves.nets
         done = _run(self.logic, self.analog, cycles, table, read_addr, self.temperatures, self.low, self.high,
                     temperature, self.slope, self.parameters.settling, self.parameters.ring_sigma,
                     self.parameters.offset, self.seed * 1000 + self.runs, self.forced, *self.parameters.hop_lag,
                     self.scale, self.hops.temperatures, self.hops.steps, self.hops.lags, self.hop_log, stop_on_lock,
-                    trace, errors, self.unit, self.has_unit, self.unit_lags)
+                    trace, errors, self.unit, self.has_unit, self.unit_lags, move_ratio, move_phases, move_nets,
+                    self.move_log)
         return trace[:done], errors[:done]
+
+    def align_moves(self):
+        """Every move of the divided edge that the logic made by its program, in order."""
+        count = int(self.analog[A_MOVES_LOGGED])
+        if count > MOVE_LOG_ROWS:
+            raise ModelError(f"{count} divider moves, more than the {MOVE_LOG_ROWS} that the log holds")
+        return [AlignMove(int(row[M_CYCLE]), float(row[M_PHASE]), bool(row[M_LATER]), int(row[M_NET]), int(row[M_STEP]))
+                for row in self.move_log[:count]]
 
     def hop_events(self):
         """Every drift hop so far, in order."""
@@ -1471,14 +1651,16 @@ class ColdStart:
     errors: np.ndarray      # reference edge minus divided edge, s
 
 
-def cold_start(oscillator, parameters, temperature=27.0, forced_retries=0, seed=1, max_cycles=4000, hops=None):
+def cold_start(oscillator, parameters, temperature=27.0, forced_retries=0, seed=1, max_cycles=4000, hops=None,
+               moves=None):
     """Start without presets at temperature (deg C) until locked, cal_fail or max_cycles reference cycles.
 
     lock_cycle counts reference cycles (10 ns) from the CTRL write that enables the loop.
     forced_retries (0 to 2) offsets the oscillator in the model alone, by +25 % and then
     -25 %, while the frequency loop runs its first attempts, so that they rail the DAC.
+    moves, a DividerMoves, gives the alignment's moves as the divider makes them.
     """
-    loop = ClosedLoop(oscillator, parameters, temperature, seed, forced_retries, hops)
+    loop = ClosedLoop(oscillator, parameters, temperature, seed, forced_retries, hops, moves)
     writes = program(loop.parameters)
     enable = writes[-1][0]
     trace, errors = loop.run(_whole("max_cycles", max_cycles, 1), writes, stop_on_lock=True, record=True)

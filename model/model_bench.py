@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, hops, linear, loop, loop_model, measure, noise, oscillator, ramps, raw
+from . import blocks, divider_moves, hops, linear, loop, loop_model, measure, noise, oscillator, ramps, raw
 from . import corner as corner_run
 from .session import LEDGER, SessionError
 
@@ -25,6 +25,9 @@ PHASE_NOISE_AT = 1e6
 CRYSTAL_FLOOR = -150.0        # dBc/Hz of the 100 MHz reference
 RETRIES = (0, 2)
 COLD_START_CYCLES = 4000
+MOVE_RATIO = 10
+STATE_NAMES = ("IDLE", "WAKE", "LADDER", "TRACK", "SEARCH", "FREQ", "ALIGN", "MEASURE")
+MOVE_PHASES = divider_moves.target_phases()
 SEED = 1
 SOURCES = ("ring", "dac", "bias")
 GAIN_CYCLES = 1 << 18         # reference cycles of the tracking run, about 2.6 ms
@@ -32,7 +35,7 @@ GAIN_WARMUP = 4096
 GAIN_BATCHES = 16
 GAIN_TOLERANCE = 0.10         # rows take the measured gain beyond this share from the solved one
 FAILURES = (blocks.BlockError, SessionError, measure.MeasureError, raw.RawError, oscillator.OscillatorError,
-            linear.LinearError, loop_model.ModelError)
+            linear.LinearError, loop_model.ModelError, divider_moves.MovesError)
 
 
 def environment():
@@ -259,9 +262,67 @@ def tracking_figures(tracking, prefix=""):
     print(f"{prefix}tracking_slips = {tracking.slips}")
 
 
+# DIVIDER MOVES
+def measure_moves(setting, folder):
+    """The divider's net moves at MOVE_RATIO at the corner, on the transistor divider."""
+    table = divider_moves.measure_moves(setting, folder / "divider_moves", MOVE_RATIO, MOVE_PHASES)
+    if table.ratio != MOVE_RATIO:
+        raise loop_model.ModelError(f"divider moves measured at ratio {table.ratio!r}, not {MOVE_RATIO}")
+    moves = loop_model.DividerMoves(table.ratio, table.phases, table.later, table.earlier)
+    if moves.phases.size != MOVE_PHASES.size:
+        raise loop_model.ModelError(f"{moves.phases.size} divider move phases measured of {MOVE_PHASES.size}")
+    return moves
+
+
+def move_figures(moves):
+    for later in (True, False):
+        for phase, net in zip(moves.phases, moves.later if later else moves.earlier):
+            print(f"divider move at ratio {moves.ratio}, {'later' if later else 'earlier'}, {phase * 1e9:.2f} ns "
+                  f"after a divided edge: net {net:+d}, {loop_model.move_kind(later, net)}")
+    print(f"divider_wrong_moves_ratio_{moves.ratio} = {moves.wrong()}")
+
+
+def describe_alignments(moves):
+    """One line for each alignment of a run's moves, with the phase and net move of each."""
+    runs = []
+    for move in moves:
+        if move.step == 1 or not runs:
+            runs.append([])
+        runs[-1].append(move)
+    lines = []
+    for index, run in enumerate(runs, 1):
+        kinds = [move.kind for move in run]
+        counts = ", ".join(f"{kinds.count(kind)} {kind}" for kind in ("right", "lost", "reversed", "doubled"))
+        lines.append(f"alignment {index} from cycle {run[0].cycle}: {len(run)} "
+                     f"{'later' if run[0].later else 'earlier'} moves, {counts}, phase (ns) and net move: "
+                     + " ".join(f"{move.phase * 1e9:.2f} {move.net:+d}" for move in run))
+    return lines
+
+
 # TIME-DOMAIN MODEL
-def model_runs(ring, parameters, temperature):
-    """Cold start with 0 and 2 forced retries through the time-domain model, as far as it offers one."""
+def state_runs(trace, enable):
+    """(state name, cycles) of each run of the sequencer state in STATUS, from the edge after the CTRL write at enable."""
+    trace = np.asarray(trace)
+    if trace.ndim != 2 or trace.shape[1] != len(loop_model.TRACE_COLUMNS):
+        raise loop_model.ModelError(f"a trace of shape {trace.shape} is not one row of "
+                                    f"{len(loop_model.TRACE_COLUMNS)} columns a cycle")
+    column = {name: loop_model.TRACE_COLUMNS.index(name) for name in ("addr", "rdata")}
+    rows = trace[enable + 1:]
+    if rows.shape[0] == 0:
+        raise loop_model.ModelError(f"no traced cycle after the CTRL write at cycle {enable}")
+    if np.any(rows[:, column["addr"]] != loop_model.STATUS):
+        raise loop_model.ModelError("the register port did not read STATUS in every cycle after the CTRL write")
+    found = []
+    for state in rows[:, column["rdata"]] >> 2 & 7:
+        if found and found[-1][0] == STATE_NAMES[state]:
+            found[-1][1] += 1
+        else:
+            found.append([STATE_NAMES[state], 1])
+    return [tuple(run) for run in found]
+
+
+def model_runs(ring, parameters, temperature, moves=None):
+    """Cold start with 0 and 2 forced retries through the time-domain model, with the divider's moves."""
     found = {}
     cold_start = getattr(loop_model, "cold_start", None)
     if cold_start is None:
@@ -269,12 +330,16 @@ def model_runs(ring, parameters, temperature):
         return found
     cycles = []
     for retries in RETRIES:
-        result = cold_start(ring, parameters, temperature, retries, SEED, COLD_START_CYCLES)
+        result = cold_start(ring, parameters, temperature, retries, SEED, COLD_START_CYCLES, moves=moves)
         if result.lock_cycle is None:
             say(f"lock_time_us not given: the model did not lock within {COLD_START_CYCLES} cycles with "
                 f"{retries} forced retries (cal_fail {int(result.cal_fail)})")
             return found
         print(f"cold start with {retries} forced retries: locked after {result.lock_cycle} cycles")
+        runs = state_runs(result.trace, result.trace.shape[0] - 1 - result.lock_cycle)
+        print("  states: " + ", ".join(f"{name} {cycles}" for name, cycles in runs))
+        for line in describe_alignments(result.loop.align_moves()):
+            print(f"  {line}")
         cycles.append(result.lock_cycle)
     found["lock_time_us"] = max(cycles) * loop.REF_PERIOD * 1e6
     return found
@@ -356,6 +421,10 @@ def main():
     clock = time.monotonic()
     corner = float(setting["temp"])
     print("model bench: blocks measured on the schematic at this corner, loop from the linear and time-domain models")
+    # The divider's moves take nothing from the ring's runs, so they run on a
+    # simulator of their own from the start, beside the block runs.
+    mover = ThreadPoolExecutor(1)
+    moving = mover.submit(measure_moves, setting, folder)
     try:
         tables, decision, kicks, currents, simulated = measure_blocks(setting, folder)
         ring, rows = band_tables(tables, corner)
@@ -445,9 +514,17 @@ def main():
     write_results(folder, offsets, spectra, f, closed)
 
     # TIME-DOMAIN MODEL
+    try:
+        moves = moving.result()
+    except FAILURES as error:
+        blocks.close_kept()
+        sys.exit(f"model: divider moves: {error}")
+    finally:
+        mover.shutdown()
+    move_figures(moves)
     used = time.process_time()
     try:
-        runs = model_runs(ring, parameters, corner)
+        runs = model_runs(ring, parameters, corner, moves)
         print(f"cold start: {time.process_time() - used:.0f} s CPU")
         used = time.process_time()
         runs |= ramp_figures(ring, parameters, {t: sorted(table.local) for t, table in tables.items()},

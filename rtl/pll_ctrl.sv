@@ -45,7 +45,7 @@ module pll_ctrl (
   logic        from_presets;
   logic [7:0]  step_code;
 
-  logic [1:0]  ratio_step;
+  logic [1:0]  align_move;
   logic [2:0]  filter_gear;
   logic        decision;
   logic        hold_integral;
@@ -129,16 +129,15 @@ module pll_ctrl (
   );
 
   // DIVIDER PROGRAM
-  // N = 8 + ratio, so one more or one less moves the divided edge by one
-  // output period for one reference cycle. The three programs are registered
-  // at the CTRL write, so that only a multiplexer lies between the flops and
-  // the output, which must settle within 4 ns of the edge.
-  always_comb
-    case (ratio_step)
-      2'b10:   ratio = ratio_later;
-      2'b01:   ratio = ratio_earlier;
-      default: ratio = ratio_base;
-    endcase
+  pll_ctrl_program divider_program (
+      .div_clk      (div_clk),
+      .rst_n        (rst_ref_n),
+      .align_move   (align_move),
+      .ratio_base   (ratio_base),
+      .ratio_later  (ratio_later),
+      .ratio_earlier(ratio_earlier),
+      .ratio        (ratio)
+  );
 
   // SEQUENCER
   pll_ctrl_seq seq (
@@ -176,7 +175,7 @@ module pll_ctrl (
       .cal_fail         (cal_fail),
       .state            (state),
       .hops             (hops),
-      .ratio_step       (ratio_step),
+      .align_move       (align_move),
       .filter_gear      (filter_gear),
       .decision         (decision),
       .hold_integral    (hold_integral),

@@ -13,7 +13,7 @@ module pll_ctrl_regs (
     output logic [2:0] first_rung,
     output logic [1:0] ratio_select,
     output logic [2:0] ratio,
-    output logic [2:0] ratio_later,     // ratio + 1, and ratio - 1, for one cycle of alignment
+    output logic [2:0] ratio_later,     // ratio + 1, and ratio - 1, for an alignment move
     output logic [2:0] ratio_earlier,
     output logic [7:0] band_preset,
     output logic [7:0] code_preset,

@@ -35,7 +35,7 @@ module pll_ctrl_seq (
     output logic       cal_fail,
     output logic [2:0] state,
     output logic [1:0] hops,
-    output logic [1:0] ratio_step,      // {one later, one earlier} for one cycle
+    output logic [1:0] align_move,      // {one later, one earlier}, toggled once for a move
     output logic [2:0] filter_gear,     // 0 to 3 ladder rungs, 4 tracking, 5 to 7 frequency loop
     output logic       decision,        // lead of the filter
     output logic       hold_integral,
@@ -99,7 +99,7 @@ module pll_ctrl_seq (
   localparam logic [1:0] RETRIES_MAX     = 2'd2;
 
   // Alignment
-  localparam logic [7:0] ALIGN_READ  = 8'd4;
+  localparam logic [7:0] ALIGN_READ  = 8'd5;
   localparam logic [3:0] ALIGN_LIMIT = 4'd15;
 
   localparam logic [4:0] UNITS_MIDDLE = 5'd8;
@@ -306,7 +306,7 @@ module pll_ctrl_seq (
       align_first     <= 1'b0;
       align_later     <= 1'b0;
       seen_early      <= 1'b0;
-      ratio_step      <= '0;
+      align_move      <= '0;
       measure_pending <= 1'b0;
       learn_pending   <= 1'b0;
       hopping         <= 1'b0;
@@ -315,7 +315,6 @@ module pll_ctrl_seq (
       entry_gear      <= 1'b0;
       relocking       <= 1'b0;
     end else begin
-      ratio_step <= '0;
       if (!enable) begin
         state           <= IDLE;
         bias_en         <= 1'b0;
@@ -431,9 +430,10 @@ module pll_ctrl_seq (
             end
           end
 
-          // The decision of the second reference edge after a modulus change
-          // arrives as lead on the third edge and is read from lead_q on the
-          // fourth.
+          // A move takes the divided period that starts on the second divided
+          // edge after its toggle, so the decision of the third reference edge
+          // is the first to see the moved edge. It arrives as lead on the
+          // fourth edge and is read from lead_q on the fifth.
           ALIGN: begin
             count <= count + 8'd1;
             if (count == ALIGN_READ) begin
@@ -447,7 +447,7 @@ module pll_ctrl_seq (
                 misses <= '0;
                 probe  <= 1'b0;
               end else begin
-                ratio_step  <= later_now ? 2'b10 : 2'b01;
+                align_move  <= align_move ^ (later_now ? 2'b10 : 2'b01);
                 align_steps <= align_steps + 4'd1;
               end
             end

@@ -224,9 +224,20 @@ module pll_ctrl_track (
   // part.
   assign unit_above    = units == UNITS_MAX ? 4'd15 : units[3:0];
   assign unit_below    = units == 5'd0 ? 4'd0 : 4'(units - 5'd1);
-  assign distance_up   = unit_above > boundary ? unit_above - boundary : boundary - unit_above;
-  assign distance_down = unit_below > boundary ? unit_below - boundary : boundary - unit_below;
   assign correction    = partial[19:SHARE_SHIFT-FACTOR_BITS];
+
+  // The distances are registered to keep the decode of units out of the
+  // reach sums, which missed setup at the slow corner. Any change of units or
+  // boundary restarts the scaling, which reads the distances 16 cycles later
+  // at the earliest, so the register changes no output.
+  always_ff @(posedge scale_clk or negedge rst_n)
+    if (!rst_n) begin
+      distance_up   <= '0;
+      distance_down <= '0;
+    end else begin
+      distance_up   <= unit_above > boundary ? unit_above - boundary : boundary - unit_above;
+      distance_down <= unit_below > boundary ? unit_below - boundary : boundary - unit_below;
+    end
 
   always_ff @(posedge scale_clk or negedge rst_n)
     if (!rst_n) begin

@@ -123,6 +123,38 @@ def test_worst_slack_lines_and_their_agreement_with_the_table():
         fr.worst_slacks("worst slack max 0.2\nworst slack max 0.3\nworst slack min 0.1\n")
 
 
+# MOVE STEP
+STEP = """max_delay/setup group div_clk
+
+                                     Required  Actual
+Endpoint                               Delay   Delay   Slack
+------------------------------------------------------------
+ratio[0] (output)                       3.00    1.34    1.66 (MET)
+ratio[1] (output)                       3.00    2.45    0.55 (MET)
+"""
+
+
+def test_ratio_step_gives_the_latest_arrival_in_either_order():
+    assert fr.ratio_step(STEP) == (2.45, 0.55)
+    lines = STEP.splitlines()
+    assert fr.ratio_step("\n".join(lines[:-2] + lines[-2:][::-1])) == (2.45, 0.55)
+    late = STEP.replace("3.00    2.45    0.55 (MET)", "3.00    3.20   -0.20 (VIOLATED)")
+    assert fr.ratio_step(late) == (3.20, -0.20)
+
+
+def test_ratio_step_of_another_endpoint_clock_or_an_empty_report_fails():
+    with pytest.raises(fr.ReportError, match="code\\[0\\]"):
+        fr.ratio_step(STEP.replace("ratio[0] (output)", "code[0] (output)"))
+    with pytest.raises(fr.ReportError, match="group ref_clk"):
+        fr.ratio_step(STEP.replace("group div_clk", "group ref_clk"))
+    with pytest.raises(fr.ReportError, match="sky130"):
+        fr.ratio_step(STEP.replace("ratio[0] (output)", "ratio[0] (sky130_fd_sc_hd__dfrtp_1)"))
+    with pytest.raises(fr.ReportError, match="line 1"):
+        fr.ratio_step("No paths found.\n")
+    with pytest.raises(fr.ReportError, match="no endpoint"):
+        fr.ratio_step("")
+
+
 # DERATE
 def test_derate_from_the_applied_constraints():
     sdc = "create_clock -name ref_clk -period 10.0000\nset_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n"

@@ -48,18 +48,38 @@ def test_a_code_change_acts_after_the_settling():
     assert rises(analog.cycle(REF_PERIOD, 0, 255, RATIO_10, 1)) == [2 * REF_PERIOD - 96]
 
 
-def test_a_new_ratio_acts_on_the_period_that_ends_after_half_a_reference_period():
-    # Edges 2 ns after the reference: the period ending there keeps N = 10, and the
-    # next one takes 11 output periods, 11 ns at 1 GHz.
-    analog = Analog(flat(1e9), start_error=-2e-9)
-    assert rises(analog.cycle(0, 0, 0, RATIO_10, 1)) == [2000]
-    assert rises(analog.cycle(REF_PERIOD, 0, 0, 0b011, 1)) == [REF_PERIOD + 2000]
-    assert rises(analog.cycle(2 * REF_PERIOD, 0, 0, RATIO_10, 1)) == [2 * REF_PERIOD + 3000]
+def test_a_program_read_at_an_edge_sets_the_period_that_starts_there():
+    # 2.5 GHz over 10 is a 4 ns divided period. The edge at 6 ns reads 11, which
+    # takes back the edge at 10 ns and gives one 4.4 ns period, and the edge at
+    # 10.4 ns reads 10 again.
+    analog = Analog(flat(2.5e9), start_error=4e-9)
+    assert rises(analog.cycle(0, 0, 0, RATIO_10, 1)) == [2000, 6000, 10000]
+    assert analog.program_read(6000, RATIO_10) is None
+    assert analog.program_read(6000, 0b011) == [(8200, 0)]
+    assert rises(analog.cycle(REF_PERIOD, 0, 0, RATIO_10, 1)) == [10400, 14800, 19200]
+    assert analog.program_read(10400, RATIO_10) == [(12400, 0), (14400, 1), (16400, 0), (18400, 1), (20400, 0)]
+    assert rises(analog.cycle(2 * REF_PERIOD, 0, 0, RATIO_10, 1)) == [22400, 26400]
 
-    # Edges 2 ns before the reference: the period in progress takes the new ratio
-    analog = Analog(flat(1e9), start_error=2e-9)
-    assert rises(analog.cycle(0, 0, 0, RATIO_10, 1)) == [REF_PERIOD - 2000]
-    assert rises(analog.cycle(REF_PERIOD, 0, 0, 0b011, 1)) == [2 * REF_PERIOD - 1000]
+
+def test_a_program_read_after_a_code_change_takes_the_new_frequency_on():
+    # Codes 0 and 255 run at 1 GHz and 1.01 GHz. The edge at 10 ns reads 11 after the
+    # edge that loads 255, so its period runs 0.3 output periods at 1 GHz and 10.7 at
+    # 1.01 GHz, 10.894 ns.
+    oscillator = Oscillator((27.0,), np.full((1, 64), 1e9), np.full((1, 64), 1.01e9))
+    analog = Analog(oscillator, settling=0.3e-9)
+    assert rises(analog.cycle(0, 0, 0, RATIO_10, 1)) == [REF_PERIOD]
+    assert rises(analog.cycle(REF_PERIOD, 0, 255, RATIO_10, 1)) == [2 * REF_PERIOD - 96]
+    assert analog.program_read(REF_PERIOD, 0b011) == [(REF_PERIOD + 5500, 0)]
+    assert rises(analog.cycle(2 * REF_PERIOD, 0, 255, RATIO_10, 1)) == [2 * REF_PERIOD + 894]
+
+
+def test_a_program_read_without_its_edge_or_with_a_bad_ratio_fails():
+    analog = Analog(flat(1e9), start_error=0.0)
+    analog.cycle(0, 0, 0, RATIO_10, 1)
+    with pytest.raises(AnalogError, match="no divided edge at 9999"):
+        analog.program_read(REF_PERIOD - 1, RATIO_10)
+    with pytest.raises(AnalogError):
+        analog.program_read(REF_PERIOD, 8)
 
 
 def test_a_swallowed_period_delays_the_edges_after_the_known_ones():
@@ -71,6 +91,14 @@ def test_a_swallowed_period_delays_the_edges_after_the_known_ones():
     assert rises(analog.cycle(2 * REF_PERIOD, 0, 0, RATIO_10, 1)) == [2 * REF_PERIOD + 3000]
     with pytest.raises(AnalogError):
         analog.swallow(0)
+
+    # A program read at an edge before the drop keeps the dropped periods
+    analog = Analog(flat(1e9), start_error=0.0)
+    analog.cycle(0, 0, 0, RATIO_10, 1)
+    analog.swallow(3)
+    analog.program_read(REF_PERIOD, 0b011)
+    assert rises(analog.cycle(REF_PERIOD, 0, 0, RATIO_10, 1)) == []
+    assert rises(analog.cycle(2 * REF_PERIOD, 0, 0, RATIO_10, 1)) == [2 * REF_PERIOD + 4000]
     with pytest.raises(AnalogError):
         Analog(flat(1e9)).swallow(1)
 

@@ -639,3 +639,138 @@ def test_hop_margin_is_clamped_with_twice_the_step_at_an_end_of_the_word():
     assert lm.hop_margin(30, 255) == 100 and lm.hop_margin(30, 255, at_end=True) == 85
     assert lm.hop_margin(30, 64, at_end=True) == 64
     assert lm.hop_margin(116, 255, at_end=True) == 0 and lm.hop_margin(116, 255) == 57
+
+
+# DIVIDER MOVES
+MOVE_PHASES = np.arange(20) * 0.5e-9
+
+
+@pytest.mark.parametrize("toggles, ratios", [((2, 1), [2, 3, 2, 2, 1, 2]), ((1, 2), [2, 1, 2, 2, 3, 2])],
+                         ids=["later first", "earlier first"])
+def test_a_toggle_of_align_move_steps_the_second_divided_period_after_it(toggles, ratios):
+    logic = lm.Controller()
+    logic.clock(1, lm.CTRL, lm.ctrl_register(10), 0, 0)
+    seen = []
+    for toggle in toggles:
+        logic.state[lm.R_ALIGN_MOVE] ^= toggle
+        for _ in range(3):
+            logic.divided_edge()
+            seen.append(logic.outputs(lm.STATUS)[2])
+    assert seen == ratios
+    # Two toggles of one bit between divided edges cancel
+    logic.state[lm.R_ALIGN_MOVE] ^= 3
+    logic.state[lm.R_ALIGN_MOVE] ^= 3
+    for _ in range(3):
+        logic.divided_edge()
+        assert logic.outputs(lm.STATUS)[2] == 2
+
+
+def wrapped(value):
+    return (np.asarray(value) + lm.REF_PERIOD / 2) % lm.REF_PERIOD - lm.REF_PERIOD / 2
+
+
+def moved_run(moves, cycles):
+    """The first cycles of a noiseless cold start, recorded."""
+    loop = lm.ClosedLoop(bank(), lm.Parameters(), moves=moves)
+    _, errors = loop.run(cycles, lm.program(loop.parameters), record=True)
+    return loop, errors
+
+
+@pytest.fixture(scope="module")
+def exact_moves():
+    loop, errors = moved_run(None, 1400)
+    return loop.align_moves(), errors
+
+
+def test_no_table_keeps_exact_moves(exact_moves):
+    moves, errors = exact_moves
+    assert {move.later for move in moves} == {True, False}
+    assert all(move.net == (1 if move.later else -1) and move.kind == "right" for move in moves)
+    assert [move.step for move in moves if move.later] == list(range(1, sum(move.later for move in moves) + 1))
+    loop, same = moved_run(lm.DividerMoves.exact(10, MOVE_PHASES), 1400)
+    assert loop.align_moves() == moves
+    assert np.array_equal(same, errors)
+
+
+def still_table(direction):
+    """Exact moves but for those of direction, which are lost."""
+    size = MOVE_PHASES.size
+    return lm.DividerMoves(10, MOVE_PHASES, np.full(size, 0 if direction else 1), np.full(size, -1 if direction else 0))
+
+
+@pytest.mark.parametrize("later, earlier, direction, net", [
+    (0, -1, True, 0), (1, 0, False, 0), (1, 1, False, 1), (2, -1, True, 2), (1, -2, False, -2), (-1, -1, True, -1),
+], ids=["lost later", "lost earlier", "reversed earlier", "doubled later", "doubled earlier", "reversed later"])
+def test_a_move_takes_the_net_move_of_the_table(exact_moves, later, earlier, direction, net):
+    moves, _ = exact_moves
+    first = next(move for move in moves if move.later == direction)
+    k = first.cycle
+    size = MOVE_PHASES.size
+    loop, errors = moved_run(lm.DividerMoves(10, MOVE_PHASES, np.full(size, later), np.full(size, earlier)), k + 6)
+    assert loop.align_moves()[-1] == lm.AlignMove(k, first.phase, direction, net, first.step)
+    assert loop.align_moves()[-1].kind == lm.move_kind(direction, net)
+
+    # A lost move leaves the edge where it was, but for the drift of a held
+    # code, which dithers by one code in the noise shaper. The moved edge ends
+    # the step period, which starts on the second divided edge after the
+    # toggle, so the reference edge three cycles on is the first sure to see it.
+    _, still = moved_run(still_table(direction), k + 6)
+    assert wrapped(still[k + 3:k + 6] - still[k]) == pytest.approx(np.zeros(3), abs=20e-12)
+    assert wrapped(errors[k + 3:k + 6] - still[k + 3:k + 6]) == pytest.approx(np.full(3, -net * 1e-9), abs=10e-12)
+
+
+def test_move_kinds_of_each_sign():
+    assert [lm.move_kind(True, net) for net in (1, 0, -1, 2, -2)] == ["right", "lost", "reversed", "doubled", "reversed"]
+    assert [lm.move_kind(False, net) for net in (-1, 0, 1, -2, 2)] == ["right", "lost", "reversed", "doubled", "reversed"]
+
+
+def test_phase_lookup_wraps_round_the_period():
+    up = lm.DividerMoves(10, [1.5e-9, 5e-9, 8e-9], [2, 0, -1], [-2, 0, 1])
+    assert [up.net(True, phase) for phase in (9.8e-9, 9.6e-9, 0.1e-9, 6.4e-9, 6.6e-9)] == [2, -1, 2, 0, -1]
+    assert [up.net(False, phase) for phase in (9.8e-9, 9.6e-9, 11.0e-9)] == [-2, 1, -2]
+    down = lm.DividerMoves(10, [2e-9, 5e-9, 8.5e-9], [2, 0, -1], [-2, 0, 1])
+    assert [down.net(True, phase) for phase in (0.1e-9, 0.3e-9)] == [-1, 2]
+
+
+def test_lost_moves_hold_the_alignment_until_its_limit():
+    # Each earlier move adds an output period to the phase, so it walks into the window and stays there
+    lost = np.where((MOVE_PHASES > 6.6e-9) & (MOVE_PHASES < 7.6e-9), 0, -1)
+    table = lm.DividerMoves(10, MOVE_PHASES, np.ones(MOVE_PHASES.size), lost)
+    assert table.wrong() == 2
+    plain = lm.cold_start(bank(), lm.Parameters(), seed=1)
+    start = lm.cold_start(bank(), lm.Parameters(), seed=1, moves=table)
+    earlier = [move for move in start.loop.align_moves() if not move.later]
+    assert earlier[-1].step == lm.ALIGN_LIMIT
+    assert [move.kind for move in earlier[-13:]] == ["lost"] * 13
+    assert all(6.75e-9 < move.phase < 7.75e-9 for move in earlier[-13:])
+    assert start.lock_cycle is not None and start.lock_cycle > plain.lock_cycle
+
+
+@pytest.mark.parametrize("change", [
+    {"ratio": 11}, {"ratio": True}, {"ratio": 10.0}, {"phases": []}, {"phases": [1e-9, 1e-9]}, {"phases": [2e-9, 1e-9]},
+    {"phases": [-1e-9, 1e-9]}, {"phases": [1e-9, 10e-9]}, {"phases": [1e-9, math.nan]}, {"phases": [[1e-9, 2e-9]]},
+    {"phases": ["one", "two"]}, {"later": [1]}, {"later": [1, 0.5]}, {"later": [1, 3]}, {"earlier": [-3, -1]},
+    {"earlier": [-1, math.nan]}, {"earlier": [-1, math.inf]}, {"earlier": None},
+])
+def test_garbled_divider_moves_raise(change):
+    fields = {"ratio": 10, "phases": [1e-9, 2e-9], "later": [1, 1], "earlier": [-1, -1]} | change
+    with pytest.raises(lm.ModelError):
+        lm.DividerMoves(**fields)
+
+
+def test_divider_moves_of_another_ratio_or_type_fail():
+    with pytest.raises(lm.ModelError):
+        lm.ClosedLoop(bank(), lm.Parameters(ratio=9), moves=lm.DividerMoves.exact(10, MOVE_PHASES))
+    with pytest.raises(lm.ModelError):
+        lm.cold_start(bank(), lm.Parameters(), moves=(MOVE_PHASES, np.ones(20), -np.ones(20)))
+    loop = lm.ClosedLoop(bank(), lm.Parameters(), moves=lm.DividerMoves.exact(10, MOVE_PHASES))
+    loop.run(2, [(0, lm.CTRL, lm.ctrl_register(9))])
+    with pytest.raises(lm.ModelError):
+        loop.run(1400)
+
+
+def test_an_overfull_move_log_fails():
+    loop = lm.ClosedLoop(bank())
+    loop.analog[lm.A_MOVES_LOGGED] = lm.MOVE_LOG_ROWS + 1
+    with pytest.raises(lm.ModelError):
+        loop.align_moves()

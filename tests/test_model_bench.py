@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model import blocks, hops, linear, loop, loop_model, model_bench, noise_plot, oscillator
+from model import blocks, divider_moves, hops, linear, loop, loop_model, model_bench, noise_plot, oscillator
 from model.measure import MeasureError
 
 WEIGHTS = np.array([0.035, 0.067, 0.145, 0.29, 0.60, 1.2])
@@ -459,22 +459,136 @@ def ring():
     return oscillator.Oscillator.from_bank(BASE, WEIGHTS, 0.1)
 
 
+def status_trace(states, enable=4):
+    """Rows that read STATUS after the CTRL write at enable, one state a row."""
+    trace = np.zeros((enable + 1 + len(states), len(loop_model.TRACE_COLUMNS)), dtype=np.int64)
+    trace[:enable + 1, loop_model.TRACE_COLUMNS.index("addr")] = loop_model.CTRL
+    trace[enable + 1:, loop_model.TRACE_COLUMNS.index("addr")] = loop_model.STATUS
+    trace[enable + 1:, loop_model.TRACE_COLUMNS.index("rdata")] = 1 << 7 | np.array(states) << 2 | 1
+    return trace
+
+
+def started(cycle, moves=()):
+    states = [loop_model.TRACK] * (cycle or 1)
+    return SimpleNamespace(lock_cycle=cycle, cal_fail=cycle is None, trace=status_trace(states),
+                           loop=SimpleNamespace(align_moves=lambda: list(moves)))
+
+
+def test_state_runs_of_a_cold_start():
+    states = ([loop_model.WAKE] * 3 + [loop_model.SEARCH] * 5 + [loop_model.ALIGN] * 6 + [loop_model.LADDER_STATE] * 2
+              + [loop_model.ALIGN] + [loop_model.TRACK] * 2)
+    assert model_bench.state_runs(status_trace(states), 4) == [("WAKE", 3), ("SEARCH", 5), ("ALIGN", 6),
+                                                                ("LADDER", 2), ("ALIGN", 1), ("TRACK", 2)]
+    assert model_bench.state_runs(status_trace(states, enable=2), 2)[0] == ("WAKE", 3)
+
+
+def test_state_runs_of_a_short_or_garbled_trace_fail():
+    trace = status_trace([loop_model.WAKE] * 4)
+    with pytest.raises(loop_model.ModelError, match="no traced cycle"):
+        model_bench.state_runs(trace, 8)
+    with pytest.raises(loop_model.ModelError, match="not one row"):
+        model_bench.state_runs(trace[:, :-1], 4)
+    trace[6, loop_model.TRACE_COLUMNS.index("addr")] = loop_model.CODE
+    with pytest.raises(loop_model.ModelError, match="did not read STATUS"):
+        model_bench.state_runs(trace, 4)
+
+
 @pytest.mark.parametrize("cycles", [(1500, 1800), (1800, 1500)])
 def test_cold_start_takes_the_worst_retry_in_either_order(monkeypatch, cycles):
     answers = dict(zip(model_bench.RETRIES, cycles))
-    monkeypatch.setattr(loop_model, "cold_start", lambda ring, parameters, temperature, retries, seed, limit:
-                        SimpleNamespace(lock_cycle=answers[retries], cal_fail=False))
-    found = model_bench.model_runs(ring(), loop_model.Parameters(), 27.0)
+    table = loop_model.DividerMoves.exact(10, model_bench.MOVE_PHASES)
+    taken = []
+
+    def cold_start(ring, parameters, temperature, retries, seed, limit, moves):
+        taken.append(moves)
+        return started(answers[retries])
+
+    monkeypatch.setattr(loop_model, "cold_start", cold_start)
+    found = model_bench.model_runs(ring(), loop_model.Parameters(), 27.0, table)
     assert found == {"lock_time_us": pytest.approx(18.0)}
+    assert taken == [table, table]
 
 
 def test_no_figure_without_lock_or_without_the_model(monkeypatch, capsys):
-    monkeypatch.setattr(loop_model, "cold_start", lambda *arguments: SimpleNamespace(lock_cycle=None, cal_fail=True))
+    monkeypatch.setattr(loop_model, "cold_start", lambda *arguments, moves: started(None))
     assert model_bench.model_runs(ring(), loop_model.Parameters(), 27.0) == {}
     assert "did not lock" in capsys.readouterr().err
     monkeypatch.delattr(loop_model, "cold_start")
     assert model_bench.model_runs(ring(), loop_model.Parameters(), 27.0) == {}
     assert "no cold_start" in capsys.readouterr().err
+
+
+# DIVIDER MOVES
+def stand_in(later=None, earlier=None, ratio=10, phases=None):
+    """A measured table at the bench's phases, right but where given."""
+    phases = model_bench.MOVE_PHASES if phases is None else phases
+    size = len(phases)
+    return SimpleNamespace(ratio=ratio, phases=np.array(phases, dtype=float),
+                           later=np.array(later if later is not None else np.ones(size), dtype=float),
+                           earlier=np.array(earlier if earlier is not None else -np.ones(size), dtype=float))
+
+
+def test_divider_moves_are_measured_at_ratio_10_and_printed(monkeypatch, capsys, tmp_path):
+    size = model_bench.MOVE_PHASES.size
+    earlier = -np.ones(size)
+    earlier[[size - 4, size - 3]] = 0, 1
+    later = np.ones(size)
+    later[1] = 2
+    calls = []
+
+    def measure_moves(setting, folder, ratio, phases):
+        calls.append((setting, folder, ratio, phases))
+        return stand_in(later, earlier)
+
+    monkeypatch.setattr(divider_moves, "measure_moves", measure_moves)
+    moves = model_bench.measure_moves({"corner": "tt"}, tmp_path)
+    assert len(calls) == 1
+    setting, folder, ratio, phases = calls[0]
+    assert (setting, folder, ratio) == ({"corner": "tt"}, tmp_path / "divider_moves", 10)
+    assert np.array_equal(phases, model_bench.MOVE_PHASES)
+    assert moves.later.tolist() == later.tolist() and moves.earlier.tolist() == earlier.tolist()
+
+    model_bench.move_figures(moves)
+    out = capsys.readouterr().out.splitlines()
+    rows = [line for line in out if line.startswith("divider move at ratio 10")]
+    assert len(rows) == 2 * size
+    assert sum(", later," in line for line in rows) == size
+    assert sum(line.endswith("right") for line in rows) == 2 * size - 3
+    phase = model_bench.MOVE_PHASES[size - 3] * 1e9
+    assert f"divider move at ratio 10, earlier, {phase:.2f} ns after a divided edge: net +1, reversed" in rows
+    assert out[-1] == "divider_wrong_moves_ratio_10 = 3"
+
+
+@pytest.mark.parametrize("table", [
+    stand_in(ratio=9), stand_in(later=[1, 1]), stand_in(earlier=np.where(model_bench.MOVE_PHASES > 5e-9, math.nan, -1)),
+    stand_in(phases=np.arange(6) * 1e-9), stand_in(phases=model_bench.MOVE_PHASES[::-1]),
+], ids=["ratio 9", "short later", "NaN", "too few phases", "descending"])
+def test_a_garbled_move_table_fails(monkeypatch, tmp_path, table):
+    monkeypatch.setattr(divider_moves, "measure_moves", lambda *arguments: table)
+    with pytest.raises(loop_model.ModelError):
+        model_bench.measure_moves({}, tmp_path)
+
+
+def test_a_failed_move_measurement_fails(monkeypatch, tmp_path):
+    def measure_moves(*arguments):
+        raise divider_moves.MovesError("no divided edge before the move")
+
+    monkeypatch.setattr(divider_moves, "measure_moves", measure_moves)
+    with pytest.raises(model_bench.FAILURES):
+        model_bench.measure_moves({}, tmp_path)
+
+
+def test_alignments_are_described_with_each_move():
+    moves = [loop_model.AlignMove(600 + 5 * k, (4.9 - k) * 1e-9, True, 1, k + 1) for k in range(3)]
+    moves += [loop_model.AlignMove(1200, 6.2e-9, False, -1, 1), loop_model.AlignMove(1205, 7.2e-9, False, 0, 2),
+              loop_model.AlignMove(1210, 7.2e-9, False, 1, 3), loop_model.AlignMove(1215, 7.2e-9, False, -2, 4)]
+    lines = model_bench.describe_alignments(moves)
+    assert lines == [
+        "alignment 1 from cycle 600: 3 later moves, 3 right, 0 lost, 0 reversed, 0 doubled, phase (ns) and net move: "
+        "4.90 +1 3.90 +1 2.90 +1",
+        "alignment 2 from cycle 1200: 4 earlier moves, 1 right, 1 lost, 1 reversed, 1 doubled, phase (ns) and net "
+        "move: 6.20 -1 7.20 +0 7.20 +1 7.20 -2",
+    ]
 
 
 # TRACKING UNITS

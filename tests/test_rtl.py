@@ -20,11 +20,14 @@ RTL_MODULES = [
     "pll_ctrl_gray_count",
     "pll_ctrl_edge_sync",
     "pll_ctrl_reset_sync",
+    "pll_ctrl_program",
     "pll_ctrl_track",
     "pll_ctrl_clock_gate",
 ]
 
 PERIOD = 10000  # ps, as in rtl_tb.sv
+SAMPLE = 1000   # ps after the rising edge, at which rtl_tb.sv traces the outputs
+DIV_SPACING = 2000
 WORD_MAX = (1 << 20) - 1
 IDLE, WAKE, LADDER, TRACK, SEARCH, FREQ, ALIGN, MEASURE = range(8)
 COLD_WAKE = lm.COLD_WAKE_CYCLES
@@ -78,7 +81,10 @@ def gray(value):
 
 
 class Model:
-    """The time-domain model's cycle model of the logic, with the reset release and the edge count around it."""
+    """The time-domain model's cycle model of the logic, with the reset release and the edge count around it.
+
+    A divided edge clocks the edge count and the divider program, which drives ratio.
+    """
 
     def __init__(self):
         self.stages = 0
@@ -102,6 +108,7 @@ class Model:
     def div_edge(self):
         if self.released:
             self.div_count = (self.div_count + 1) % 256
+            self.logic.divided_edge()
 
     def rising_edge(self, rst_n, we, addr, wdata, lead):
         if self.released:
@@ -119,7 +126,9 @@ class Stimulus:
         self.lines = []
 
     def cycle(self, lead=0, we=0, addr=STATUS, wdata=0, rst_n=1, edges=1, offset=100):
-        assert offset != 0 and abs(offset) < 4000, "divided edges must not coincide with ref edges"
+        # Each divided edge lies between the falling edges about its line's rising edge, off that edge and off the sample
+        for time in (offset + DIV_SPACING * j for j in range(edges)):
+            assert -PERIOD // 2 < time < PERIOD // 2 and time not in (0, SAMPLE), f"divided edge at {time} ps"
         self.lines.append((rst_n, we, addr, wdata, lead, edges, offset))
         return len(self.lines) - 1
 
@@ -151,23 +160,26 @@ class Stimulus:
         return self.write(CTRL, ctrl)
 
     def expected(self):
+        falling, divided, rising, sample = range(4)
         events = []
         for k, (rst_n, we, addr, wdata, lead, edges, offset) in enumerate(self.lines):
-            events.append((k * PERIOD, 0, k))
-            events.append((k * PERIOD + PERIOD // 2, 2, k))
+            events.append((k * PERIOD, falling, k))
+            events.append((k * PERIOD + PERIOD // 2, rising, k))
+            events.append((k * PERIOD + PERIOD // 2 + SAMPLE, sample, k))
             for j in range(edges):
-                events.append((k * PERIOD + PERIOD // 2 + offset + 2000 * j, 1, k))
+                events.append((k * PERIOD + PERIOD // 2 + offset + DIV_SPACING * j, divided, k))
         events.sort()
         model = Model()
         trace = []
         for _, kind, k in events:
             rst_n, we, addr, wdata, lead, _, _ = self.lines[k]
-            if kind == 0:
+            if kind == falling:
                 model.falling_edge(rst_n)
-            elif kind == 1:
+            elif kind == divided:
                 model.div_edge()
-            else:
+            elif kind == rising:
                 model.rising_edge(rst_n, we, addr, wdata, lead)
+            else:
                 trace.append(model.outputs(addr))
         return trace
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import loop_model as lm
+from model.flow_bench import edge_offset
 from model.logic.analog import geometric_bank, tuned
 from model.oscillator import Oscillator
 from test_rtl import (ALIGN, BAND_PRESET, CODE_PRESET, CTRL, FREQ, GAIN_I, GAIN_P, HOP_MARGIN, IDLE, LADDER,
@@ -29,12 +30,11 @@ def noisy(**settings):
     return lm.Parameters(ring_sigma=lm.ring_sigma(-95), **settings)
 
 
-def offset(edges):
-    return 100 if edges < 2 else -3000
-
-
 def replay(testbench, trace, name, extra=()):
-    """Run the RTL on the inputs that the closed-loop model gave its logic and compare every output."""
+    """Run the RTL on the inputs that the closed-loop model gave its logic and compare every output.
+
+    Each divided edge keeps the side of its reference edge that it had in the model.
+    """
     stimulus = Stimulus()
     for _ in range(RESET_LINES):
         stimulus.cycle(rst_n=0, edges=0)
@@ -42,9 +42,10 @@ def replay(testbench, trace, name, extra=()):
         stimulus.cycle(edges=0)
     first = len(stimulus.lines)
     for row in trace:
+        edges = int(row[COLUMNS["edges"]])
         stimulus.cycle(lead=int(row[COLUMNS["lead"]]), we=int(row[COLUMNS["we"]]), addr=int(row[COLUMNS["addr"]]),
-                       wdata=int(row[COLUMNS["wdata"]]), edges=int(row[COLUMNS["edges"]]),
-                       offset=offset(row[COLUMNS["edges"]]))
+                       wdata=int(row[COLUMNS["wdata"]]), edges=edges,
+                       offset=edge_offset(edges, int(row[COLUMNS["edges_before"]])))
     rtl = simulate(testbench, stimulus, name)[first:]
     for cycle, (seen, row) in enumerate(zip(rtl, trace)):
         wanted = {field: int(row[COLUMNS[field]]) for field in ("code", "band", "ratio", "bias_en", "locked",
@@ -119,6 +120,40 @@ def test_cold_start_sequence_in_the_model(cold):
 def test_cold_start_matches_the_rtl(testbench, cold):
     _, start = cold
     replay(testbench, start.trace, "cold_start")
+
+
+def test_alignment_steps_follow_the_divided_edges_in_the_rtl(testbench, cold):
+    # The model's alignment has its divided edges ahead of the reference
+    # edges, so each step period shows at the second edge after the toggle.
+    # Here every single edge comes 0.5 ns after its reference edge instead,
+    # ahead of the testbench's sample at 1 ns: the first divided edge after a
+    # toggle comes half a nanosecond after it, and the step shows at the very
+    # next sample. Every other output stays the model's.
+    _, start = cold
+    toggles = [move.cycle for move in start.loop.align_moves()]
+    stimulus = Stimulus()
+    for _ in range(RESET_LINES):
+        stimulus.cycle(rst_n=0, edges=0)
+    for _ in range(RELEASE_LINES):
+        stimulus.cycle(edges=0)
+    first = len(stimulus.lines)
+    for row in start.trace:
+        edges, before = int(row[COLUMNS["edges"]]), int(row[COLUMNS["edges_before"]])
+        stimulus.cycle(lead=int(row[COLUMNS["lead"]]), we=int(row[COLUMNS["we"]]), addr=int(row[COLUMNS["addr"]]),
+                       wdata=int(row[COLUMNS["wdata"]]), edges=edges,
+                       offset=500 if edges == 1 else edge_offset(edges, before))
+    rtl = simulate(testbench, stimulus, "cold_start_late_edges")[first:]
+
+    def stepped(ratios):
+        return [cycle for cycle, ratio in enumerate(ratios) if cycle > ENABLE and ratio != 0b010]
+
+    model = stepped(start.trace[:, COLUMNS["ratio"]])
+    assert len(toggles) == 10 and all(start.trace[cycle + 2, COLUMNS["edges_before"]] == 1 for cycle in toggles)
+    assert set(model) >= {cycle + 2 for cycle in toggles}
+    assert stepped([t["ratio"] for t in rtl]) == [cycle + 1 for cycle in toggles]
+    for cycle, (seen, row) in enumerate(zip(rtl, start.trace)):
+        for field in ("code", "band", "bias_en", "locked", "cal_fail", "rdata", "track"):
+            assert seen[field] == row[COLUMNS[field]], f"{field} at cycle {cycle}"
 
 
 def test_tracking_word_moves_one_unit_at_the_end_of_the_first_block(testbench, cold):

@@ -1,6 +1,7 @@
 import math
 import random
 from collections import deque
+from typing import NamedTuple
 
 import numpy as np
 
@@ -9,10 +10,18 @@ from ..oscillator import TRACK_MIDDLE, UNITS, Oscillator
 REF_PERIOD = 10000          # ps
 PICOSECOND = 1e-12
 HISTORY = 8                 # divided edges kept for the detector
+SEGMENTS = 4                # reference cycles of ring frequency kept for a divider program read late
 
 
 class AnalogError(ValueError):
     pass
+
+
+class Period(NamedTuple):
+    rise: int               # ps, as driven, with jitter
+    start: float            # ps, without jitter
+    modulus: int
+    fall: int               # ps
 
 
 def divider_modulus(ratio):
@@ -62,10 +71,13 @@ class Analog:
     """Ring, DAC, divider and detector around the controller, one reference cycle at a time.
 
     Times are integer picoseconds from the first reference edge of the run. The code
-    loaded on a reference edge reaches the ring after settling, as a pure delay. The
-    detector samples the divided clock's level at the reference edge moved by its offset,
-    so lead = 1 when the divided edge comes first. Jitter moves each divided edge alone and
-    does not accumulate.
+    loaded on a reference edge reaches the ring after settling, as a pure delay. Each
+    divided period takes its modulus from ratio as the logic drives it just after the
+    period's rising edge, which the testbench hands back through program(). Until then
+    a period is assumed to take the last modulus read. The detector samples the divided
+    clock's level at the reference edge moved by its offset, so lead = 1 when the
+    divided edge comes first. Jitter moves each divided edge alone and does not
+    accumulate.
     """
 
     def __init__(self, oscillator, settling=0.3e-9, offset=0.0, jitter=0.0, seed=1, temperature=None,
@@ -84,33 +96,27 @@ class Analog:
         self.temperature = temperature if temperature is not None else (lambda seconds: 27.0)
         self.random = random.Random(seed)
         self.running = False
-        self.frequency = 0.0        # Hz from self.since on
-        self.since = 0.0            # ps
+        self.since = 0.0            # ps, divided edges are known up to here
         self.phase = 0.0            # output cycles since the last divided edge, at self.since
-        self.modulus = 10           # of the divided period in progress
-        self.next_modulus = 10
-        self.horizon = 0            # divided edges are known up to here
-        self.rises = deque(maxlen=HISTORY)
-        self.falls = deque(maxlen=HISTORY)
+        self.modulus = 10           # of the divided period in progress at self.since
+        self.program = 10           # assumed for the periods whose program is not read yet
+        self.horizon = 0
+        self.segments = deque(maxlen=SEGMENTS)     # (ps from, Hz) of the ring
+        self.swallows = deque(maxlen=SEGMENTS)     # (ps at, output periods dropped)
+        self.periods = deque(maxlen=HISTORY)
         self.forced = None          # a lead held by the case in place of the detector
         self.scale = 1.0            # frequency step of the ring set by a case
 
     def cycle(self, edge, band, code, ratio, bias_en, track=TRACK_MIDDLE):
         """Take the controller's outputs loaded on the reference edge at time edge (ps).
 
-        Returns the divided-clock transitions (time, level) up to the next edge plus the
-        settling, which is as far as the frequency is known.
+        ratio sets the modulus of the first divided period when the ring starts. Returns
+        the divided-clock transitions (time, level) up to the next edge plus the settling,
+        which is as far as the frequency is known.
         """
         start = edge + self.settling
         horizon = edge + REF_PERIOD + self.settling
-        self.next_modulus = divider_modulus(ratio)
-        if self.running and self.frequency > 0:
-            # The divider cells take their program late in each divided period, so a
-            # period that ends within half a reference period keeps its modulus.
-            if self.since + (self.modulus - self.phase) / (self.frequency * PICOSECOND) > edge + REF_PERIOD / 2:
-                self.modulus = self.next_modulus
-        else:
-            self.modulus = self.next_modulus
+        modulus = divider_modulus(ratio)
         temperature = self.temperature(edge * PICOSECOND)
         frequency = self.oscillator.frequency(band, code, temperature, track) if bias_en else 0.0
         frequency *= self.scale
@@ -119,46 +125,89 @@ class Analog:
         if bias_en and not self.running:
             # First divided edge at the next reference edge less the start error
             self.running = True
-            self.since = start
+            self.modulus = self.program = modulus
             first = edge + REF_PERIOD - self.start_error
             self.phase = (self.modulus - frequency * (first - start) * PICOSECOND) % self.modulus
         elif self.running:
-            self.advance(start, transitions)
+            self.walk(start, transitions)
             if not bias_en:
                 self.running = False
                 self.phase = 0.0
-        self.frequency = frequency
+        self.segments.append((start, frequency))
         self.since = start
-        if self.running:
-            self.advance(horizon, transitions)
         self.horizon = horizon
+        if self.running:
+            self.walk(horizon, transitions)
+        else:
+            self.since = horizon
         return transitions
 
-    def advance(self, until, transitions):
-        """Run the ring at self.frequency from self.since to until, collecting divided edges."""
-        while self.frequency > 0:
-            remaining = (self.modulus - self.phase) / (self.frequency * PICOSECOND)
+    def frequency_at(self, time):
+        for since, frequency in reversed(self.segments):
+            if since <= time:
+                return frequency
+        raise AnalogError(f"the ring's frequency at {time:.0f} ps is no longer known")
+
+    def walk(self, until, transitions):
+        """Run the divider from self.since to until over the frequency steps and dropped periods."""
+        while self.since < until:
+            frequency = self.frequency_at(self.since)
+            times = [since for since, _ in self.segments] + [at for at, _ in self.swallows]
+            boundary = min([time for time in times if self.since < time < until] + [until])
+            self.advance(frequency, boundary, transitions)
+            self.phase -= sum(periods for at, periods in self.swallows if at == boundary)
+
+    def advance(self, frequency, until, transitions):
+        """Run the ring at frequency from self.since to until, collecting divided edges."""
+        while frequency > 0:
+            remaining = (self.modulus - self.phase) / (frequency * PICOSECOND)
             if self.since + remaining > until:
                 break
             self.since += remaining
             self.phase = 0.0
-            self.modulus = self.next_modulus
+            self.modulus = self.program
             rise = round(self.since + (self.random.gauss(0.0, self.jitter) if self.jitter else 0.0))
-            if self.rises and rise <= self.rises[-1]:
+            if self.periods and rise <= self.periods[-1].rise:
                 raise AnalogError(f"divided edges out of order at {rise} ps")
-            fall = rise + round(self.modulus / (2 * self.frequency * PICOSECOND))
-            self.rises.append(rise)
-            self.falls.append(fall)
+            fall = rise + round(self.modulus / (2 * frequency * PICOSECOND))
+            self.periods.append(Period(rise, self.since, self.modulus, fall))
             transitions.append((rise, 1))
             transitions.append((fall, 0))
-        self.phase += self.frequency * (until - self.since) * PICOSECOND
+        self.phase += frequency * (until - self.since) * PICOSECOND
         self.since = until
+
+    def program_read(self, rise, ratio):
+        """Give the period that starts at the divided edge rise (ps) the modulus of ratio.
+
+        Returns None when the period already had it, else every transition after rise
+        that is known, made again with it.
+        """
+        modulus = divider_modulus(ratio)
+        self.program = modulus
+        index = next((k for k in range(len(self.periods) - 1, -1, -1) if self.periods[k].rise == rise), None)
+        if index is None:
+            raise AnalogError(f"no divided edge at {rise} ps to take a program")
+        period = self.periods[index]
+        if period.modulus == modulus:
+            return None
+
+        earlier = list(self.periods)[:index]
+        frequency = self.frequency_at(period.start)
+        period = period._replace(modulus=modulus, fall=rise + round(modulus / (2 * frequency * PICOSECOND)))
+        self.periods = deque(earlier + [period], maxlen=HISTORY)
+        transitions = [(before.fall, 0) for before in earlier if before.fall > rise] + [(period.fall, 0)]
+        self.since, self.phase, self.modulus = period.start, 0.0, modulus
+        self.walk(self.horizon, transitions)
+        if not self.running:
+            self.phase = 0.0
+        return transitions
 
     def swallow(self, periods):
         """Delay every divided edge not yet known by whole output periods, as a divider that drops them."""
         if not self.running or periods < 1:
             raise AnalogError("only a running divider can drop one or more output periods")
         self.phase -= periods
+        self.swallows.append((self.since, periods))
 
     def move_offset(self, offset):
         """Change the detector offset, s, as a swept case does."""
@@ -174,14 +223,14 @@ class Analog:
         sample = edge + self.offset
         if sample >= self.horizon:
             raise AnalogError(f"decision at {sample:.0f} ps is beyond the known divided edges ({self.horizon} ps)")
-        for rise, fall in zip(reversed(self.rises), reversed(self.falls)):
-            if rise <= sample:
-                return sample < fall
+        for period in reversed(self.periods):
+            if period.rise <= sample:
+                return sample < period.fall
         return False
 
     def error(self, edge):
         """Reference edge minus the nearest divided edge, s, positive when the divided edge is early."""
-        if not self.rises:
+        if not self.periods:
             return math.nan
-        nearest = min(self.rises, key=lambda rise: abs(edge - rise))
+        nearest = min((period.rise for period in self.periods), key=lambda rise: abs(edge - rise))
         return (edge - nearest) * PICOSECOND

@@ -11,6 +11,8 @@ from model.oscillator import Oscillator
 
 TARGET = 1e9                    # ratio 10
 MEASURE_STATE = 7
+NEAR_EDGE = 1000                # ps, a move issued within one output period of the divided edge
+NEAR_FALLING = 3500             # ps, a move issued within 1.5 ns of the falling reference edge
 TYPICAL_WEIGHTS = [0.0455 * 2 ** bit for bit in range(6)]
 TYPICAL_UNIT = 0.02             # about 35 codes, half a bit-0 band step
 UNIT_CODES = 30                 # tracking units of the geometric tables
@@ -205,6 +207,72 @@ async def calibration_fails(dut, verdict):
     after = await loop.run(64)
     verdict.check(all(s.cal_fail and not s.locked for s in after), "cal_fail fell or locked rose afterwards")
     verdict.check(all(s.state == IDLE for s in after), "sequencer not waiting in IDLE after cal_fail")
+
+
+# ALIGNMENT
+def landings(moduli, toggles, modulus):
+    """The periods off modulus, and those that the toggles of align_move call for.
+
+    A toggle is taken by the first divided edge after its reference edge and sets the
+    period that starts on the second, to N + 1 for bit 1 (later) or N - 1 for bit 0.
+    """
+    off = [(rise, taken) for rise, taken in moduli if taken != modulus]
+    wanted = []
+    for time, bits in toggles:
+        after = [rise for rise, _ in moduli if rise > time]
+        if len(after) < 2:
+            raise Miss(f"no second divided edge after the move at {time} ps")
+        wanted.append((after[1], modulus + 1 if bits == 0b10 else modulus - 1))
+    return off, wanted
+
+
+@case
+async def align_move_is_one_period(dut, verdict):
+    """Finding 13: each alignment move is exactly one divided period of N + 1 or N - 1.
+
+    Cold starts at ratio 10 and at ratio 8, where every move is later, so that the
+    divided edge goes round the reference period. Each toggle of align_move must give
+    the second divided period after its reference edge N + 1 (later) or N - 1
+    (earlier), and no other period may leave N. The moves must include one issued with
+    the divided edge within one output period of the reference edge and one with it
+    within 1.5 ns of the falling edge, and each start must lock.
+    """
+    distances = []
+    for field, modulus in ((2, 10), (0, 8)):
+        what = f"ratio {modulus}"
+        loop = Loop(dut, Analog(typical(band=14, code=150)))
+        await loop.start()
+        enable = loop.write(CTRL, ctrl_register(ratio=field))
+        toggles = []
+        previous = 0
+        while not (loop.samples and (loop.samples[-1].locked or loop.samples[-1].cal_fail)):
+            if len(loop.samples) > enable + COLD_START_LIMIT:
+                break
+            sample = (await loop.run(1))[0]
+            value = dut.seq.align_move.value
+            if not value.is_resolvable:
+                raise Miss(f"{what}: align_move is {value.binstr} at cycle {sample.cycle}")
+            if int(value) != previous:
+                toggles.append((sample.time, int(value) ^ previous))
+                previous = int(value)
+        if not loop.samples[-1].locked:
+            verdict.fail(f"{what}: not locked within {COLD_START_LIMIT} cycles, cal_fail {loop.samples[-1].cal_fail}")
+        if not toggles:
+            verdict.fail(f"{what}: no alignment move, so none was tested")
+            continue
+
+        off, wanted = landings(loop.moduli, toggles, modulus)
+        verdict.figures[f"moves_{modulus}"] = len(toggles)
+        verdict.equal(off, wanted, f"{what}: periods off N = {modulus} (edge in ps, modulus)")
+        for time, _ in toggles:
+            nearest = min((rise for rise, _ in loop.moduli), key=lambda rise: abs(time - rise))
+            distances.append(abs(time - nearest))
+        verdict.figures[f"move_distances_ps_{modulus}"] = distances[-len(toggles):]
+
+    verdict.check(distances and min(distances) <= NEAR_EDGE,
+                  f"no move with the divided edge within {NEAR_EDGE} ps of the reference edge")
+    verdict.check(distances and max(distances) >= NEAR_FALLING,
+                  f"no move with the divided edge within {REF_PERIOD // 2 - NEAR_FALLING} ps of the falling edge")
 
 
 # STEP MEASUREMENT

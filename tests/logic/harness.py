@@ -8,7 +8,7 @@ from cocotb.binary import BinaryValue
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
-from model.logic.analog import REF_PERIOD
+from model.logic.analog import REF_PERIOD, divider_modulus
 from model.logic.verdicts import Miss, Verdict, count_unknown
 
 # REGISTERS
@@ -17,6 +17,8 @@ from model.logic.verdicts import Miss, Verdict, count_unknown
 IDLE, WAKE, LADDER, TRACK, SEARCH = range(5)
 OUTPUTS = ("reg_rdata", "band", "code", "ratio", "bias_en", "locked", "cal_fail", "track")
 INPUTS = ("lead", "reg_addr", "reg_wdata", "reg_we")
+PROGRAM_READ = 1            # ps after a divided rising edge, when the divider takes ratio
+READ = 2                    # pending event that reads ratio, beside the levels 0 and 1
 
 
 def ctrl_register(enable=1, ratio=2, preset=0, hop_enable=0, first_rung=0):
@@ -73,6 +75,7 @@ class Loop:
         self.pending = []
         self.lead = 0
         self.next_edge = None
+        self.moduli = []            # (ps of the divided rising edge, modulus of its period)
 
     # CLOCKS
     async def at(self, time):
@@ -86,7 +89,21 @@ class Loop:
         while self.pending and self.pending[0][0] <= time:
             moment, level = heapq.heappop(self.pending)
             await self.at(moment)
+            if level == READ:
+                self.read_program(moment - PROGRAM_READ)
+                continue
             self.dut.div_clk.value = level
+            if level == 1:
+                heapq.heappush(self.pending, (moment + PROGRAM_READ, READ))
+
+    def read_program(self, rise):
+        """Hand ratio, as the logic drives it just after the divided edge rise, to the divider."""
+        ratio = self.output("ratio", len(self.samples))
+        self.moduli.append((rise, divider_modulus(ratio)))
+        redone = self.analog.program_read(rise, ratio)
+        if redone is not None:
+            self.pending = [(moment, level) for moment, level in redone if moment > rise]
+            heapq.heapify(self.pending)
 
     def output(self, name, cycle):
         value = getattr(self.dut, name).value

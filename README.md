@@ -6,8 +6,8 @@ mixed-signal chips. It is an integer-N bang-bang digital PLL that makes an
 1.8 V over -40 to 125 C. A StrongARM detector compares the reference with the
 divided clock once a reference cycle, and a proportional-integral filter in the
 logic sets the fine current of a three-stage ring oscillator through an 8-bit
-DAC. A 6-bit bank of MIM capacitors sets the band, and a unary bank of 16
-identical units beside it is meant for drift tracking.
+DAC. A 6-bit bank of MIM capacitors sets the band, and drift tracking moves
+a unary bank of 16 identical units beside it one unit at a time.
 
 ```
                  +--------+  lead   +-----------+  code[7:0]  +---------+  vring  +----------+ dco_clk +------------+
@@ -44,24 +44,26 @@ noise and jitter are estimates.
 | Lock at every corner (`lock_corners`) | locked | 1 at tt, ss_hot and ff_cold, each in 1.92 us | `loop` bench at tt, ss_hot and ff_cold | met |
 | Analog power (`analog_power`) | under 20 mW | 7.83 mW (6.79 at ss_hot, 9.09 at ff_cold) | `loop` bench, over the locked cycles | met |
 | Model against transistors on a phase step (`model_agreement`) | within 20 % | 14.3 % worst at ss_hot (32 against 28 cycles); 12.9 % at tt, 3.3 % at ff_cold | `loop` bench: 100 ps step, transistors against the noiseless time-domain model from the same presets | met |
-| Cold start (`cold_start`) | within 20 us | 18.45 us at tt, 17.77 at ss_hot, 17.90 at ff_cold | `model` bench: time-domain model, bit-exact with the logic, on band tables measured at each corner, the worse of no and two forced retries | met |
-| Phase margin (`phase_margin`) | at least 50 deg | 53.9 deg at tt, 54.1 at ss_hot, 53.2 at ff_cold | `model` bench, with the measured decision time (latency 2 cycles) | met |
-| Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | 3.63 MHz at tt, 3.06 at ss_hot, 4.03 at ff_cold (f_PLL); the closed loop's -3 dB point is 7.71, 6.17 and 8.95 MHz | `model` bench | met on f_PLL, see below |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (`jitter`) | at most 12 ps rms (stretch 9) | 2.99 ps at tt (3.81 at ss_hot, 2.69 at ff_cold) | `model` bench: impulse sensitivity and `.noise` of ring, DAC and bias | met, stretch met |
-| Ramp slips (`ramp_up_slips`, `ramp_down_slips`) | none | none at any corner and ratio (`signoff sim` runs m_ff_cold and m_tt of commit 7e29b86 and m_ss_hot of b1119c6, each corner alone, not CI) | `model` bench: time-domain model with ring noise through 5 C/ms each way at ratios 8, 9 and 10 from the calibrated lock point, the logic moving the tracking word, each move measured on the schematic as the loop meets it | met (fourth attempt) |
-| Ramp peak error (`ramp_up_peak`, `ramp_down_peak`) | under 100 ps | rising 20.4, 29.3 and 31.4 ps; falling 19.4, 27.2 and 34.7 ps (tt, ss_hot, ff_cold, worst ratio; runs as above) | as above | met (fourth attempt) |
-| Route and antenna violations (`flow_route`, `flow_antenna`) | none | 0 and 0 (`signoff sim`, commit 397bcce, not CI) | `flow` bench: stock OpenROAD flow, `sky130hd`, routed | met |
+| Cold start (`cold_start`) | within 20 us | 17.17 us at tt, 16.58 at ss_hot, 16.60 at ff_cold (clean-clone CI run of commit 4d70215) | `model` bench: time-domain model, bit-exact with the logic, on band tables measured at each corner and the divider's alignment moves measured on the schematic, the worse of no and two forced retries | met |
+| Phase margin (`phase_margin`) | at least 50 deg | 54.0 deg at tt, 54.1 at ss_hot, 53.4 at ff_cold (as above) | `model` bench, with the measured decision time (latency 2 cycles) | met |
+| Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | 3.62 MHz at tt, 3.06 at ss_hot, 4.04 at ff_cold (f_PLL; as above); the closed loop's -3 dB point is 7.69, 6.17 and 8.98 MHz | `model` bench | met on f_PLL, see below |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (`jitter`) | at most 12 ps rms (stretch 9) | 2.98 ps at tt (3.81 at ss_hot, 2.70 at ff_cold; as above) | `model` bench: impulse sensitivity and `.noise` of ring, DAC and bias | met, stretch met |
+| Ramp slips (`ramp_up_slips`, `ramp_down_slips`) | none | none at any corner and ratio (clean-clone CI run of commit 4d70215) | `model` bench: time-domain model with ring noise through 5 C/ms each way at ratios 8, 9 and 10 from the calibrated lock point, the logic moving the tracking word, each move measured on the schematic as the loop meets it | met (fourth attempt) |
+| Ramp peak error (`ramp_up_peak`, `ramp_down_peak`) | under 100 ps | rising 20.7, 28.3 and 31.5 ps; falling 19.4, 30.5 and 42.8 ps (tt, ss_hot, ff_cold, worst ratio; run as above) | as above | met (fourth attempt) |
+| Route and antenna violations (`flow_route`, `flow_antenna`) | none | 0 and 0 (clean-clone CI run of commit 4d70215) | `flow` bench: stock OpenROAD flow, `sky130hd`, routed | met |
 | Derate (`flow_derate`) | at least 5 % | 5 %, read back from the applied constraints | `flow` bench | met |
-| Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.10 and 0.18 ns (`signoff sim`, commit 397bcce, not CI) | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
-| Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.53 and 0.12 ns (as above) | `flow` bench: `ff_n40C_1v95` alone | met |
-| Logic power (`logic_power`) | under 20 mW | 5.37 mW at typical, estimate (as above) | `flow` bench: 2000 locked cycles of the model replayed on the routed netlist | met |
-| Total power (goal) | under 20 mW | 13.20 mW (7.83 analog, 5.37 logic) | `loop` and `flow` benches | met |
-| Logic bench (`logic_bench`) | no failure | none of 21 cases missed (`signoff sim`, commit 397bcce, not CI) | `logic` bench: cocotb and Icarus around a behavioural loop, tracking word included | met |
+| Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.08 and 0.37 ns (clean-clone CI run of commit 4d70215) | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
+| Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.02 and 0.18 ns (as above) | `flow` bench: `ff_n40C_1v95` alone | met |
+| Logic power (`logic_power`) | under 20 mW | 5.50 mW at typical, estimate (as above) | `flow` bench: 2000 locked cycles of the model replayed on the routed netlist | met |
+| Total power (goal) | under 20 mW | 13.33 mW (7.83 analog, 5.50 logic) | `loop` and `flow` benches | met |
+| Logic bench (`logic_bench`) | no failure | none of 22 cases missed (clean-clone CI run of commit 4d70215) | `logic` bench: cocotb and Icarus around a behavioural loop, tracking word included | met |
 | Outputs unknown after reset (`logic_reset`) | none | 0 | `logic` bench, Icarus reset test | met |
 | Bias line error after the wait (`bias_wait_error`, own row) | under 0.5 code | 0.024 code worst (ff_cold) | `bias_line` bench: bias and DAC into a ring stand-in | met |
 | Bias line error after a 64-code change (`bias_hop_error`, own row) | under 0.5 code | 0.025 code worst (ff_cold) | `bias_line` bench | met |
 | Tracking move disturbance (`hop_disturbance`, own row) | at most 10 ps | 4.75 ps worst (ss_hot, 125 C); 1.6 to 4.8 ps over the corners at -40 and 125 C | `track` bench: ring, DAC and bias, the word walked through all 16 units with the code re-centred on the same edge | met |
 | Tracking step misfit (`hop_step_misfit`, own row) | at most 2 codes | 1.00 code worst (tt, -40 C), with a 3-sigma bound for MIM mismatch | `track` bench | met |
+| Alignment moves landing wrong (`divider_wrong_moves`, own row) | none | 0 of 50 at tt, ss_hot and ff_cold (clean-clone CI run of commit 4d70215) | `divider_moves` bench: schematic divider clocked by the ring's restorer, its program driven by the co-simulated logic, each move issued at ten phases of the reference across the divided period at ratios 8, 9 and 10 | met |
+| Phase margin at typical (`phase_margin_typical`, own row) | at least 50 deg | 54.0 deg (clean-clone CI run of commit 03c35e5) | `model` bench at tt, the row that the detector's retiming fault is judged on | met |
 | Tracking step misfit under mismatch (`hop_step_misfit_mismatch`, own row) | at most 2 codes | 2.84 to 7.84 codes over 8 samples (ss_hot, 125 C) | `track` bench with the kit's mismatch on every device | pending |
 | Band step misfit about the top carry (printed, no limit) | 4 codes in the plan | 5.0 to 24.3 codes (24.3 at ff_cold, 125 C, 1.71 V) | `dco` bench: single-band runs of bands 30 to 33 at every condition | the binary bank is not binary, see `doc/oscillator.rst` |
 
@@ -213,39 +215,6 @@ by source at typical. `make crossings` runs each block's shortest bench at the
 range crossings, outside CI (results in `doc/crossings.rst`). `bash .ci/run` is what CI runs: it installs what it needs, runs
 `make check` and prints `signoff/pending`.
 
-One clean-clone run of `.ci/run` of commit f4e7f19 on this 8-core machine,
-with an empty HOME, took 88 minutes of wall time (5250 s), over the project's
-70-minute budget, and ended SIGNOFF PASS for `signoff/bbpd.toml` and SIGNOFF
-OPEN for `signoff/pll.toml`, every failing item pending. The detector's
-configuration took about 5 minutes, the specification's runs of the loop
-configuration 57 minutes and its three planted faults 24 minutes (all three
-caught). The specification's runs keep the 8 cores busy for about 425
-minutes of CPU: 126 for the `dco` bench (18 conditions, each swept with the
-tracking word clear and set), 92 for the `model` bench at three corners, 81
-for the three `loop` runs, 47 for the `track` bench and its 8 mismatch
-samples, 41 for the `flow` bench and 35 for the detector's 93 runs. The
-`model` bench at ff_cold, which measures about 40 hops of its ramps on the
-schematic, was the last run of both parts: 57 minutes beside the other
-benches at a lower priority, and 19 minutes in the fault's run, with few
-runs beside it. It now runs at the normal priority with its hop runs on six
-simulators. A second clean-clone run, of commit c4c5af2 with those two
-changes, took 75 minutes (4511 s), still over the budget, with the same
-verdicts and the same figure in every row but the ramp peaks at ff_cold
-(2003.3 ps rising, 4956.4 ps falling, since splitting the hop runs moves each measured
-lag within the range that the ring's phase at the hop allows). Its
-specification's runs took 49 minutes, the `model` bench at ff_cold 23
-minutes (2440 s of CPU), and the faults 20 minutes, 14.5 of them the
-`model` bench at ff_cold. A test run of the project shared the machine for
-16 minutes of that run. The run of 6ab9025, before the tracking bank and
-the measured hops, took 39 minutes.
-
-A clean-clone run of commit 1a92572, with the logic moving the tracking
-word, took 65 minutes (3917 s): SIGNOFF PASS for `signoff/bbpd.toml`, and
-SIGNOFF OPEN for `signoff/pll.toml` with 32 of 33 rows met in 2521 s (the
-one miss pending) and its three faults caught in 1070 s. There the `model`
-bench took 535, 569 and 1159 s at tt, ss_hot and ff_cold, and the `loop`
-runs 1442, 1375 and 1641 s.
-
 The main job, `make loop`, runs the tt corner alone: about 0.38 us of ring,
 DAC and bias for the presets, then about 3.1 us of the whole core. It took
 27 minutes in the CI run of f4e7f19 beside the other benches, and 15 minutes
@@ -261,12 +230,47 @@ specification allows, with the oscillator and divider fitted to the preset run
 of that corner. Its figures carry the prefix `behavioural_` and no row judges
 them.
 
+### CI time
+
+The whole run is over both the 70-minute budget and CI's 120-minute stop on
+this machine (8 cores of an AMD EPYC of family 23, model 1, at 2.0 GHz). A
+clean-clone run of `.ci/run` of commit 03c35e5 with an empty HOME took 179
+minutes (10725 s), exit 0:
+
+| Stage | Wall time | Verdict |
+|---|---|---|
+| Build, pytest and `signoff/bbpd.toml` | 13 minutes (its specification's runs 538 s) | SIGNOFF PASS |
+| Specification's runs of `signoff/pll.toml` | 151 minutes (9089 s) | 34 of 35 items, the pending miss failing |
+| Its three planted faults | 14 minutes (866 s) | all three caught |
+
+Every figure in the tables above was the same as in the run of 4d70215.
+The specification's stage is bound by the total CPU of its runs, not by its
+longest run, and all 8 of signoff's slots were taken until its last 4
+minutes. Eight copies of one ring transient side by side each ran 1.57 times slower than
+one alone, and four copies 1.26 times, so the 8 cores do about five cores'
+work when full. In that run the `loop` runs took 5529, 5084 and 6232 s of
+wall time (3762, 3343 and 4497 s of CPU; tt, ss_hot, ff_cold), the `model`
+bench 2324, 2392 and 4610 s (3163, 3490 and 7970 s of CPU), the `flow` bench
+3890 s (6688 s of CPU), the `track` bench's 14 runs 9261 s of CPU and each
+`dco` condition 17 to 33 minutes. One `dco` condition (tt, 27 C, 1.89 V)
+took 817 s of CPU when run alone, so the 18 conditions are the largest
+single cost.
+
+The detector's retiming fault is judged on `phase_margin_typical`, so its
+run simulates the `model` bench at tt alone (847 s, 42.9 deg). On
+`phase_margin` the same fault ran the bench at all three corners with two of
+the 8 cores and took 53 minutes in the run of 4d70215. The `dco` and `bbpd`
+decks keep only the nodes that they measure, which left their figures
+unchanged and ran a ring transient about a tenth faster with every core
+busy. The machine did the same work 20 to 30 % slower in this run than in
+the run of 4d70215, where the same `model` run at tt took 2395 s of CPU.
+
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit per block, and the parents `divider.spice` and `pll_core.spice` |
-| `benches/` | ngspice testbenches `dco`, `bias_line`, `bbpd` and `divider` (the `track` bench is `model/track.py`) |
+| `benches/` | ngspice testbenches `dco`, `bias_line`, `bbpd` and `divider`, and the co-simulated wrapper of the `divider_moves` bench (the `track` and `divider_moves` benches are `model/track.py` and `model/divider_moves.py`) |
 | `rtl/` | Controller logic in SystemVerilog and its co-simulation wrapper |
 | `flow/` | The OpenROAD flow's script, configuration and constraints, and the scripts that read its routed design |
 | `model/` | Python: the `loop` bench script, measurements, the time-domain loop model and plots |
