@@ -11,12 +11,12 @@ A StrongARM detector compares the reference with the divided clock once a
 reference cycle and gives one bit, ``lead``. A proportional-integral filter in
 the logic turns the bits into an 8-bit code for a current-steering DAC, which
 starves a three-stage inverter ring. A 6-bit binary bank of MIM capacitors on
-each ring node sets the band. As the die heats or cools, the logic hops one
-band and re-centres the code, so the loop holds lock through temperature
-drift without a new calibration. Beside the binary bank each node carries a
-unary tracking bank of 16 identical units resting at an on-chip level, which
-the logic holds at its middle today and which is meant to take over drift
-tracking one unit at a time.
+each ring node sets the band. Beside it each node carries a unary tracking
+bank of 16 identical units resting at an on-chip level. As the die heats or
+cools, the logic moves the tracking word one unit at a time and re-centres
+the code, so the loop holds lock through temperature drift without a new
+calibration. The binary bank hops one band only at an end of the tracking
+word.
 
 .. code-block:: text
 
@@ -141,8 +141,8 @@ directly.
        of ``div_clk`` that starts the period
    * - ``track[15:0]``
      - out
-     - tracking word, a thermometer code with unit k set while bit k is high;
-       held at units 0 to 7 set
+     - tracking word, a thermometer code with unit k set while bit k is high,
+       moved one unit at a time by drift tracking
    * - ``bias_en``, ``locked``, ``cal_fail``
      - out
      - bias enable and status
@@ -228,7 +228,9 @@ Normal operation is a cold start after reset:
 
 #. Write ``CTRL`` with enable set and the ratio (0, 1, 2 for 800, 900,
    1000 MHz). ``bias_en`` rises, and the logic waits 64 reference cycles for
-   the bias line and the ring.
+   the bias line and the ring. Write ``CTRL`` only once ``vdda`` is within
+   1.71 to 1.89 V, because the bias line settles within the wait only from a
+   settled supply.
 #. A six-step binary search picks the band, counting divided edges over 64
    cycles a step with the DAC at mid-code.
 #. A frequency loop on the count difference sets the code to within the
