@@ -60,10 +60,18 @@ flow: venv
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFF_RUNS)
 
-check: test signoff
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: all
+	signoff run signoff/$*.toml
+
+# The tests and every configuration run side by side, since the detector's
+# configuration and the tests leave most cores idle. Lines are kept whole.
+check: all
+	$(MAKE) -j --output-sync=line test signoff
 
 # The three loop runs take about an hour each and run side by side.
 plots: all

@@ -34,12 +34,13 @@ cwlead lead 0 5f
 
 * BISECTION ON THE DIV DELAY
 * lead = 1 means div was already high at the reference edge, so the
-* balance point lies at a later div. Eight halvings of +-64 ps leave 0.5 ps,
-* within 0.25 ps of the balance point.
-let low = -64
-let high = 64
+* balance point lies at a later div. Seven halvings of +-32 ps leave 0.5 ps,
+* within 0.25 ps of the balance point. An offset beyond the range reads at
+* its end, which is still outside the row's limit.
+let low = -32
+let high = 32
 let step = 0
-while step < 8
+while step < 7
   let middle = (low + high) / 2
   let seconds = middle * 1e-12
   alterparam tdel = $&seconds

@@ -83,6 +83,7 @@ cwire dco_clk 0 10f
 * so that the start couples no step into pbias.
 .ic v(xring.n1)=0 v(vring)={vring0}
 
+.options klu
 .option method=trap
 
 * Only the measured nodes are kept, which runs about a tenth faster with

@@ -199,7 +199,7 @@ set-up:
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the Python environment and the co-simulated logic, then runs the whole transistor loop at typical and prints `locked` |
-| `make check` | The test command: the project's pytest tests, then `signoff run` on each configuration in `signoff/` |
+| `make check` | The test command: the project's pytest tests and `signoff run` on each configuration in `signoff/`, side by side |
 
 The pytest run lists two expected misses (`xfail`, strict) in
 `tests/test_ramps.py`: cases of the hop rounds of the binary bank on a ring
