@@ -65,8 +65,10 @@ SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
 signoff: $(SIGNOFF_RUNS)
 
+# The benches must see what they see when signoff is run by hand, so the
+# flags of this make (-j above all, which breaks the stock flow) are dropped.
 $(SIGNOFF_RUNS): signoff-%: all
-	signoff run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 # The tests and every configuration run side by side, since the detector's
 # configuration and the tests leave most cores idle. Lines are kept whole.
