@@ -287,7 +287,7 @@ loop runs are noiseless, so their phase errors are the bang-bang dither and
 not random jitter. Jitter and phase noise are estimates.
 
 Every row of the specification, at its worst corner, from the clean-clone CI
-run of commit 4d70215. The oscillator rows take the worse of the tracking
+run of commit c7b11cd. The oscillator rows take the worse of the tracking
 word clear and set.
 
 .. list-table::
@@ -325,7 +325,7 @@ word clear and set.
      - extracted
    * - ``detector_offset_3sigma``
      - within 25 ps
-     - +10.35 ps
+     - +11.23 ps
      - ss_hot, 30 samples
      - ``bbpd``
      - extracted
@@ -361,61 +361,61 @@ word clear and set.
      - schematic and model
    * - ``cold_start``
      - within 20 us
-     - 17.17 us (4d70215)
+     - 17.17 us
      - tt
      - ``model``
      - model
    * - ``phase_margin``
      - at least 50 deg
-     - 53.4 deg (4d70215)
+     - 53.4 deg
      - ff_cold
      - ``model``
      - model
    * - ``bandwidth_low``
      - at least 2 MHz
-     - 3.06 MHz (4d70215)
+     - 3.06 MHz
      - ss_hot
      - ``model``
      - model
    * - ``bandwidth_high``
      - at most 5 MHz
-     - 4.04 MHz (4d70215)
+     - 4.04 MHz
      - ff_cold
      - ``model``
      - model
    * - ``jitter``
      - at most 12 ps rms
-     - 2.98 ps (estimate, 4d70215)
+     - 2.98 ps (estimate)
      - tt
      - ``model``
      - model
    * - ``jitter_stretch``
      - at most 9 ps rms
-     - 2.98 ps (estimate, 4d70215)
+     - 2.98 ps (estimate)
      - tt
      - ``model``
      - model
    * - ``ramp_up_slips``
      - none
-     - none (4d70215)
+     - none
      - every corner and ratio
      - ``model``
      - model
    * - ``ramp_down_slips``
      - none
-     - none (as above)
+     - none
      - every corner and ratio
      - ``model``
      - model
    * - ``ramp_up_peak``
      - under 100 ps
-     - 31.5 ps (4d70215)
+     - 31.5 ps
      - ff_cold, ratio 10
      - ``model``
      - model
    * - ``ramp_down_peak``
      - under 100 ps
-     - 42.8 ps (4d70215)
+     - 42.8 ps
      - ff_cold, ratio 9
      - ``model``
      - model
@@ -433,25 +433,25 @@ word clear and set.
      - routed layout
    * - ``setup_slow``, ``hold_slow``
      - not negative
-     - 0.08 and 0.37 ns (4d70215)
+     - 0.08 and 0.37 ns
      - ss, 100 C, 1.60 V
      - ``flow``
      - routed layout
    * - ``setup_fast``, ``hold_fast``
      - not negative
-     - 2.02 and 0.18 ns (4d70215)
+     - 2.02 and 0.18 ns
      - ff, -40 C, 1.95 V
      - ``flow``
      - routed layout
    * - ``logic_power``
      - under 20 mW
-     - 5.50 mW (estimate, 4d70215)
+     - 5.50 mW (estimate)
      - tt
      - ``flow``
      - routed layout
    * - ``logic_bench``
      - no failure
-     - none of 22 cases (4d70215)
+     - none of 22 cases
      - none
      - ``logic``
      - RTL
@@ -463,7 +463,7 @@ word clear and set.
      - RTL
    * - Total power (goal)
      - under 20 mW
-     - 13.33 mW (7.83 analog, 5.50 logic of 4d70215)
+     - 13.33 mW (7.83 analog, 5.50 logic of c7b11cd)
      - tt
      - ``loop`` and ``flow``
      - schematic and routed layout
@@ -494,7 +494,7 @@ ones. The oscillator rows also run each corner at -40, 27 and 125 C and at
      - ``loop`` bench, locked cycles, schematic
    * - Logic, 2000 locked cycles replayed on the routed netlist (estimate)
      - 5.50
-     - ``flow`` bench, commit 4d70215
+     - ``flow`` bench, commit c7b11cd
    * - Total (goal 20)
      - 13.33
      -

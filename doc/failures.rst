@@ -873,8 +873,9 @@ the move issued 5.5 to 7.5 ns after a divided edge was lost, reversed or,
 at ff_cold, came out as three periods. At ratio 9 a program held for a
 reference period was read in two divided periods, since a modulus-8 period
 lasts 8.9 ns, and the move counted twice. Four of 50 moves landed wrong at
-tt and at ss_hot and six at ff_cold. Ratio 8 and the later move at ratio
-10 were right at every phase.
+tt and at ss_hot and six at ff_cold (``signoff sim`` runs of the bench on the
+old program, schematic, from a build that is not kept in the history). Ratio
+8 and the later move at ratio 10 were right at every phase.
 
 The sequencer now toggles a bit of ``align_move`` for each move instead of
 setting ``ratio_step`` for a cycle. ``pll_ctrl_program`` takes the toggle on
@@ -884,15 +885,16 @@ ns of the edge, early in the period and ahead of the cells' readings. The bench 
 the program with that delay and issues its moves four reference periods
 apart, so that each step is over before the next move is placed. All 50
 moves landed right at tt, ss_hot and ff_cold, at every phase from 0.5 to 9.5
-ns after a divided edge (signoff sim runs of commit 6a647f3, schematic).
+ns after a divided edge (clean-clone CI run of commit c7b11cd, schematic).
 
 The model bench had shown the cost in the cold start. With the old program's
 table at tt, whose earlier moves were lost 5.42 and 6.25 ns after a divided
 edge and reversed at 7.08 ns, the frequency loop left the divided edge 5.0 to
 5.2 ns before the reference edge, every move of the four alignments was lost,
 and three alignments spent all 15 moves. The start took 21.23 us with two
-forced retries, against 20 us (commit 825adbc). With the time-domain model's
+forced retries, against 20 us (``model`` bench at tt on the old program,
+from the same build). With the time-domain model's
 divider program also clocked on the divided edges and ``ALIGN_READ`` at 5,
 the table came out right at every corner and the cold start took 17.17,
-16.58 and 16.60 us at tt, ss_hot and ff_cold (model bench runs of commit
-39e4390, schematic).
+16.58 and 16.60 us at tt, ss_hot and ff_cold (clean-clone CI run of commit
+c7b11cd, schematic).

@@ -200,9 +200,8 @@ ran from the integral word through the hop's re-centring sum to the integral
 word.
 
 With the divider program's moves on ``div_clk`` and the unit distances of
-the tracker registered (``signoff sim`` of the ``flow`` bench on commit
-39e4390, 4 threads, out folder ``build/sim-flow``, not a CI run) every row
-was met:
+the tracker registered (``flow`` bench in the clean-clone CI run of commit
+c7b11cd, 4 threads) every row was met:
 
 .. list-table::
    :header-rows: 1
@@ -231,8 +230,8 @@ no bit of the reach sums keeps less than 0.50 ns. The step reached
 ``ratio`` 0.14 ns inside its 3.0 ns at slow, and at fast it is the worst
 setup path. The routed design holds 9119 cells (74,977 um2). The netlist
 matched the model on every cycle of the locked run and drew 5.500 mW at
-typical. The bench took 1544 s of wall time and 4886 s of CPU on a shared
-machine, 1459 s of it in the flow.
+typical. The bench took 2439 s of wall time and 3716 s of CPU beside the
+other benches, 2377 s of it in the flow.
 
 Power
 -----

@@ -491,8 +491,8 @@ loop retries, and we keep 18.4 us (1840 cycles) as the target. The table
 gives the cycles of each phase of a cold start in the time-domain model with
 ring noise and seed 1, on the band and unit tables that the model bench
 measured on the schematic at each corner's temperature, with the divider's
-moves as the bench measured them (``signoff sim`` runs of the ``model`` bench
-on commit 39e4390, one corner at a time). The bench prints these phases as
+moves as the bench measured them (``model`` bench in the clean-clone CI run
+of commit c7b11cd). The bench prints these phases as
 the runs of the sequencer's states.
 
 .. list-table::

@@ -250,11 +250,9 @@ that saw it.
 Results
 -------
 
-These figures come from the ``logic`` bench run by ``signoff sim`` at tt on
-commit d04957c (the divider program with its moves on ``div_clk``, Icarus
-around the behavioural model, out folder ``build/sim-logic``), which took
-390 s of wall and CPU time beside a flow run on 4 threads. It was not a CI
-run.
+These figures come from the ``logic`` bench in the clean-clone CI run of
+commit c7b11cd (Icarus around the behavioural model), which took 856 s of
+wall time beside the other benches.
 
 .. list-table::
    :header-rows: 1

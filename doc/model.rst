@@ -877,13 +877,9 @@ that run's folder), with the tracking bank held at its middle.
 Cold start with the divider's moves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the program taken on the divided clock, the bench was run at each
-corner, one corner at a time, with two simulators for the moves while other
-work shared the machine (``signoff sim`` runs ``sim-model-tt``,
-``sim-model-ss_hot`` and ``sim-model-ff_cold`` of commit 39e4390, schematic,
-``MODEL_HOP_SIMULATORS=2``). Every entry of the divider's table moved the
-edge by the wanted period at every corner, so the alignments ran on exact
-moves.
+With the program taken on the divided clock, every entry of the divider's
+table moved the edge by the wanted period at every corner, so the alignments
+ran on exact moves (clean-clone CI run of commit c7b11cd, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -919,11 +915,11 @@ moves.
    * - Calibrated ramps, worst peak rising and falling (ps), slips
      - 20.7, 19.4, 0
      - 28.3, 30.5, 0
-     - 33.9, 40.6, 0
+     - 31.5, 42.8, 0
    * - CPU, wall time (s)
-     - 2168, 1051
-     - 2587, 1180
-     - 5216, 2657
+     - 1572, 1416
+     - 1781, 1532
+     - 3850, 2556
 
 Every move was right. The frequency loop leaves the divided edge about half
 a reference period from the reference edge, and each alignment took five or
@@ -931,7 +927,5 @@ six moves of one output period, 1 ns apart in phase. At tt the start without
 retries failed one window of its second ladder (320 cycles against 192),
 which sets the row there. The cycles of each phase are given in Controller
 logic, Cold-start time. At ff_cold two ramps from the ends of the overlap
-slipped, as under Ramps with hops as met (311 periods rising at 900 MHz from
-band 32, 346 falling at 900 MHz from band 23, in these runs on two hop
-simulators; 314 and 13 in the clean-clone CI run of commit 4d70215 on six, as
-in the runs of 7e29b86).
+slipped, as under Ramps with hops as met (314 periods rising at 900 MHz from
+band 32 and 13 falling at 900 MHz from band 23, as in the runs of 7e29b86).

@@ -24,7 +24,7 @@ a unary bank of 16 identical units beside it one unit at a time.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` of commit
-f4e7f19 on this 8-core machine, with an empty HOME, unless it names another
+c7b11cd on this 8-core machine, with an empty HOME, unless it names another
 run. The analog blocks are simulated from their schematics. The detector is
 drawn, so every bench of both configurations simulates its extracted netlist
 (Magic, capacitance only). Rows that are not met, and parts not built, are
@@ -38,34 +38,34 @@ noise and jitter are estimates.
 | Highest band frequency (`dco_highest`) | at least 1000 MHz | 1021 MHz worst (ss_hot, -40 C, 1.89 V, word set); 1297 MHz with the word clear | `dco` bench, as above | met, 2 % margin with the word set |
 | Adjacent-band overlap (`dco_overlap`) | at least 0.333 of the fine range | 0.578 worst (ss_hot, 125 C, 1.71 V, word clear) | `dco` bench, as above | met |
 | Detector static phase error (`detector_offset`) | within 25 ps | -1.14 ps at tt, 3.40 at ss_hot, -1.30 at ff_cold | `bbpd` bench of `signoff/pll.toml`, extracted detector | met |
-| Detector error, mean +-3 sigma (`detector_offset_3sigma`) | within 25 ps | -6.22 to +10.35 ps (ss_hot +10.35; 30 samples a corner) | as above, 30 mismatch samples | met |
+| Detector error, mean +-3 sigma (`detector_offset_3sigma`) | within 25 ps | -6.22 to +11.23 ps (ss_hot +11.23; 30 samples a corner) | as above, 30 mismatch samples | met |
 | Extracted detector error, mean +-3 sigma (`detector_offset_extracted`) | within 25 ps | -4.79 to +11.65 ps (ss_hot +11.65) | `signoff/bbpd.toml`: DRC clean, LVS matched, extracted detector | met, SIGNOFF PASS |
 | Lock at typical (`lock_typical`) | locked | 1: locked 1.92 us after the first decision from a 49 ps start error, held within 8.0 ps | `loop` bench at tt: whole transistor loop, logic through `d_cosim`, tracking word driven by the logic | met |
 | Lock at every corner (`lock_corners`) | locked | 1 at tt, ss_hot and ff_cold, each in 1.92 us | `loop` bench at tt, ss_hot and ff_cold | met |
 | Analog power (`analog_power`) | under 20 mW | 7.83 mW (6.79 at ss_hot, 9.09 at ff_cold) | `loop` bench, over the locked cycles | met |
 | Model against transistors on a phase step (`model_agreement`) | within 20 % | 14.3 % worst at ss_hot (32 against 28 cycles); 12.9 % at tt, 3.3 % at ff_cold | `loop` bench: 100 ps step, transistors against the noiseless time-domain model from the same presets | met |
-| Cold start (`cold_start`) | within 20 us | 17.17 us at tt, 16.58 at ss_hot, 16.60 at ff_cold (clean-clone CI run of commit 4d70215) | `model` bench: time-domain model, bit-exact with the logic, on band tables measured at each corner and the divider's alignment moves measured on the schematic, the worse of no and two forced retries | met |
-| Phase margin (`phase_margin`) | at least 50 deg | 54.0 deg at tt, 54.1 at ss_hot, 53.4 at ff_cold (as above) | `model` bench, with the measured decision time (latency 2 cycles) | met |
-| Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | 3.62 MHz at tt, 3.06 at ss_hot, 4.04 at ff_cold (f_PLL; as above); the closed loop's -3 dB point is 7.69, 6.17 and 8.98 MHz | `model` bench | met on f_PLL, see below |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (`jitter`) | at most 12 ps rms (stretch 9) | 2.98 ps at tt (3.81 at ss_hot, 2.70 at ff_cold; as above) | `model` bench: impulse sensitivity and `.noise` of ring, DAC and bias | met, stretch met |
-| Ramp slips (`ramp_up_slips`, `ramp_down_slips`) | none | none at any corner and ratio (clean-clone CI run of commit 4d70215) | `model` bench: time-domain model with ring noise through 5 C/ms each way at ratios 8, 9 and 10 from the calibrated lock point, the logic moving the tracking word, each move measured on the schematic as the loop meets it | met (fourth attempt) |
-| Ramp peak error (`ramp_up_peak`, `ramp_down_peak`) | under 100 ps | rising 20.7, 28.3 and 31.5 ps; falling 19.4, 30.5 and 42.8 ps (tt, ss_hot, ff_cold, worst ratio; run as above) | as above | met (fourth attempt) |
-| Route and antenna violations (`flow_route`, `flow_antenna`) | none | 0 and 0 (clean-clone CI run of commit 4d70215) | `flow` bench: stock OpenROAD flow, `sky130hd`, routed | met |
+| Cold start (`cold_start`) | within 20 us | 17.17 us at tt, 16.58 at ss_hot, 16.60 at ff_cold | `model` bench: time-domain model, bit-exact with the logic, on band tables measured at each corner and the divider's alignment moves measured on the schematic, the worse of no and two forced retries | met |
+| Phase margin (`phase_margin`) | at least 50 deg | 54.0 deg at tt, 54.1 at ss_hot, 53.4 at ff_cold | `model` bench, with the measured decision time (latency 2 cycles) | met |
+| Tracking bandwidth (`bandwidth_low`, `bandwidth_high`) | 2 to 5 MHz | 3.62 MHz at tt, 3.06 at ss_hot, 4.04 at ff_cold (f_PLL); the closed loop's -3 dB point is 7.69, 6.17 and 8.98 MHz | `model` bench | met on f_PLL, see below |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (`jitter`) | at most 12 ps rms (stretch 9) | 2.98 ps at tt (3.81 at ss_hot, 2.70 at ff_cold) | `model` bench: impulse sensitivity and `.noise` of ring, DAC and bias | met, stretch met |
+| Ramp slips (`ramp_up_slips`, `ramp_down_slips`) | none | none at any corner and ratio | `model` bench: time-domain model with ring noise through 5 C/ms each way at ratios 8, 9 and 10 from the calibrated lock point, the logic moving the tracking word, each move measured on the schematic as the loop meets it | met (fourth attempt) |
+| Ramp peak error (`ramp_up_peak`, `ramp_down_peak`) | under 100 ps | rising 20.7, 28.3 and 31.5 ps; falling 19.4, 30.5 and 42.8 ps (tt, ss_hot, ff_cold, worst ratio) | as above | met (fourth attempt) |
+| Route and antenna violations (`flow_route`, `flow_antenna`) | none | 0 and 0 | `flow` bench: stock OpenROAD flow, `sky130hd`, routed | met |
 | Derate (`flow_derate`) | at least 5 % | 5 %, read back from the applied constraints | `flow` bench | met |
-| Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.08 and 0.37 ns (clean-clone CI run of commit 4d70215) | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
-| Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.02 and 0.18 ns (as above) | `flow` bench: `ff_n40C_1v95` alone | met |
-| Logic power (`logic_power`) | under 20 mW | 5.50 mW at typical, estimate (as above) | `flow` bench: 2000 locked cycles of the model replayed on the routed netlist | met |
+| Setup and hold slack at slow (`setup_slow`, `hold_slow`) | not negative | 0.08 and 0.37 ns | `flow` bench: routed design, extracted parasitics, `ss_100C_1v60` alone | met |
+| Setup and hold slack at fast (`setup_fast`, `hold_fast`) | not negative | 2.02 and 0.18 ns | `flow` bench: `ff_n40C_1v95` alone | met |
+| Logic power (`logic_power`) | under 20 mW | 5.50 mW at typical, estimate | `flow` bench: 2000 locked cycles of the model replayed on the routed netlist | met |
 | Total power (goal) | under 20 mW | 13.33 mW (7.83 analog, 5.50 logic) | `loop` and `flow` benches | met |
-| Logic bench (`logic_bench`) | no failure | none of 22 cases missed (clean-clone CI run of commit 4d70215) | `logic` bench: cocotb and Icarus around a behavioural loop, tracking word included | met |
+| Logic bench (`logic_bench`) | no failure | none of 22 cases missed | `logic` bench: cocotb and Icarus around a behavioural loop, tracking word included | met |
 | Outputs unknown after reset (`logic_reset`) | none | 0 | `logic` bench, Icarus reset test | met |
 | Bias line error after the wait (`bias_wait_error`, own row) | under 0.5 code | 0.024 code worst (ff_cold) | `bias_line` bench: bias and DAC into a ring stand-in | met |
 | Bias line error after a 64-code change (`bias_hop_error`, own row) | under 0.5 code | 0.025 code worst (ff_cold) | `bias_line` bench | met |
 | Tracking move disturbance (`hop_disturbance`, own row) | at most 10 ps | 4.75 ps worst (ss_hot, 125 C); 1.6 to 4.8 ps over the corners at -40 and 125 C | `track` bench: ring, DAC and bias, the word walked through all 16 units with the code re-centred on the same edge | met |
 | Tracking step misfit (`hop_step_misfit`, own row) | at most 2 codes | 1.00 code worst (tt, -40 C), with a 3-sigma bound for MIM mismatch | `track` bench | met |
-| Alignment moves landing wrong (`divider_wrong_moves`, own row) | none | 0 of 50 at tt, ss_hot and ff_cold (clean-clone CI run of commit 4d70215) | `divider_moves` bench: schematic divider clocked by the ring's restorer, its program driven by the co-simulated logic, each move issued at ten phases of the reference across the divided period at ratios 8, 9 and 10 | met |
-| Phase margin at typical (`phase_margin_typical`, own row) | at least 50 deg | 54.0 deg (clean-clone CI run of commit 03c35e5) | `model` bench at tt, the row that the detector's retiming fault is judged on | met |
+| Alignment moves landing wrong (`divider_wrong_moves`, own row) | none | 0 of 50 at tt, ss_hot and ff_cold | `divider_moves` bench: schematic divider clocked by the ring's restorer, its program driven by the co-simulated logic, each move issued at ten phases of the reference across the divided period at ratios 8, 9 and 10 | met |
+| Phase margin at typical (`phase_margin_typical`, own row) | at least 50 deg | 54.0 deg | `model` bench at tt, the row that the detector's retiming fault is judged on | met |
 | Tracking step misfit under mismatch (`hop_step_misfit_mismatch`, own row) | at most 2 codes | 2.84 to 7.84 codes over 8 samples (ss_hot, 125 C) | `track` bench with the kit's mismatch on every device | pending |
-| Band step misfit about the top carry (printed, no limit) | 4 codes in the plan | 5.0 to 24.3 codes (24.3 at ff_cold, 125 C, 1.71 V) | `dco` bench: single-band runs of bands 30 to 33 at every condition | the binary bank is not binary, see `doc/oscillator.rst` |
+| Band step misfit about the top carry (printed, no limit) | 4 codes in the plan | 4.6 to 24.3 codes (24.3 at ff_cold, 125 C, 1.71 V) | `dco` bench: single-band runs of bands 30 to 33 at every condition | the binary bank is not binary, see `doc/oscillator.rst` |
 
 The bandwidth rows are judged on f_PLL, the proportional path's unity gain of
 equation 3.16 of the thesis that the method comes from, to which the loop's
@@ -109,7 +109,7 @@ forward-bias their drain junctions by 0.33 to 0.38 V every cycle
 The units, their holders and `vr` slow the simulation little. On one core
 at tt, 200 ns of a ring deck took 39.7 s of CPU against 33.8 s without the
 bank (1.17 times), and 0.5 us of the whole core took 119.0 s against 114.6 s
-(1.04 times). In the CI run the three `loop` runs took 27, 26 and 31 minutes
+(1.04 times). In the CI run of f4e7f19 the three `loop` runs took 27, 26 and 31 minutes
 (tt, ss_hot, ff_cold) beside the other benches, against 15, 15 and 19
 minutes in the run of 6ab9025. Most of that is the heavier load around them,
 since in runs of commit ce4c8f1 at one corner at a time, with fewer
@@ -126,7 +126,7 @@ devices and 5 ports, and its layout fault caught by LVS.
 | Corner | Schematic with estimated wire loads, mean +-3 sigma (ps) | Extracted, `bbpd.toml` (ps) | Extracted in `pll.toml`, nominal and mean +-3 sigma (ps) |
 |---|---|---|---|
 | tt | -5.32 to +3.01 | -4.79 to +4.84 | -1.14; -6.22 to +3.74 |
-| ss_hot | -4.06 to +7.51 | -2.05 to +11.65 | +3.40; -3.44 to +10.35 |
+| ss_hot | -4.06 to +7.51 | -2.05 to +11.65 | +3.40; -4.58 to +11.23 |
 | ff_cold | -1.98 to +4.48 | -3.69 to +3.76 | -1.30; -4.91 to +2.83 |
 
 The schematic column is of the detector before the clock driver was trimmed
@@ -147,18 +147,18 @@ noiseless):
 
 | Corner | Preset band, code | Settling after the enable (ns), fixed-code wander (code rms) | Start error (ps) | Lock after the first decision (us) | Peak error while held (ps) | Analog power (mW) | Step half-recovery, transistors and model (cycles) | Transistor time (us) | Wall time (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 121 | 220, 0.012 | 49.4 | 1.92 | 8.0 | 7.83 | 35, 31 | 3.521 | 27 |
-| ss_hot | 2, 99 | 300, 0.006 | 49.7 | 1.92 | 6.9 | 6.79 | 32, 28 | 3.538 | 26 |
-| ff_cold | 23, 119 | 170, 0.021 | 52.7 | 1.92 | 7.6 | 9.09 | 31, 30 | 3.458 | 31 |
+| tt | 9, 121 | 220, 0.012 | 49.4 | 1.92 | 8.0 | 7.83 | 35, 31 | 3.521 | 49 |
+| ss_hot | 2, 99 | 300, 0.006 | 49.7 | 1.92 | 6.9 | 6.79 | 32, 28 | 3.538 | 47 |
+| ff_cold | 23, 119 | 170, 0.021 | 52.7 | 1.92 | 7.6 | 9.09 | 31, 30 | 3.458 | 55 |
 
 The `model` bench at each corner (schematic blocks; noise figures are
 estimates):
 
 | Corner | Phase noise at 1 MHz: ring, DAC, bias (dBc/Hz) | Bias below the ring (dB) | Detector gain measured, solved (1/ps) | Decision time (ns) | Margin (deg), f_PLL (MHz), jitter (ps) | CPU, wall time (s) |
 |---|---|---|---|---|---|---|
-| tt | -98.6, -103.1, -106.6 | 8.0 | 0.2590, 0.2607 | 5.383 | 53.9, 3.63, 2.99 | 1088, 1623 |
-| ss_hot | -96.8, -100.9, -105.6 | 8.7 | 0.1997, 0.2053 | 5.502 | 54.1, 3.06, 3.81 | 1329, 1789 |
-| ff_cold | -99.3, -104.5, -107.0 | 7.7 | 0.2885, 0.2884 | 5.290 | 53.2, 4.03, 2.69 | 3098, 3405 |
+| tt | -98.7, -103.1, -106.6 | 8.0 | 0.2598, 0.2613 | 5.383 | 54.0, 3.62, 2.98 | 1572, 1416 |
+| ss_hot | -96.8, -100.9, -105.6 | 8.7 | 0.2002, 0.2053 | 5.502 | 54.1, 3.06, 3.81 | 1781, 1532 |
+| ff_cold | -99.3, -104.4, -107.0 | 7.7 | 0.2895, 0.2877 | 5.290 | 53.4, 4.04, 2.70 | 3850, 2556 |
 
 The model bench's CPU grew two to three times with each hop of its ramps
 measured on the schematic, and at ff_cold, where the ramps make the most
@@ -232,38 +232,35 @@ them.
 
 ### CI time
 
-The whole run is over both the 70-minute budget and CI's 120-minute stop on
-this machine (8 cores of an AMD EPYC of family 23, model 1, at 2.0 GHz). A
-clean-clone run of `.ci/run` of commit 03c35e5 with an empty HOME took 179
-minutes (10725 s), exit 0:
+A clean-clone run of `.ci/run` of commit c7b11cd on this machine (8 cores
+of an AMD EPYC of family 25, model 1, at 2.45 GHz) with an empty HOME took
+78 minutes (4676 s), exit 0. That is over the project's 70-minute budget and
+under CI's 120-minute stop. `make check` runs pytest and both configurations
+side by side:
 
-| Stage | Wall time | Verdict |
+| Part | Wall time | Verdict |
 |---|---|---|
-| Build, pytest and `signoff/bbpd.toml` | 13 minutes (its specification's runs 538 s) | SIGNOFF PASS |
-| Specification's runs of `signoff/pll.toml` | 151 minutes (9089 s) | 34 of 35 items, the pending miss failing |
-| Its three planted faults | 14 minutes (866 s) | all three caught |
+| Build | 1 minute | |
+| pytest | 4 minutes | 757 passed, 2 expected misses |
+| `signoff/bbpd.toml` | 14 minutes (its specification's runs 826 s) | SIGNOFF PASS |
+| Specification's runs of `signoff/pll.toml` | 70 minutes (4194 s) | 34 of 35 items, the pending miss failing |
+| Its three planted faults | 7 minutes (438 s) | all three caught |
 
-Every figure in the tables above was the same as in the run of 4d70215.
-The specification's stage is bound by the total CPU of its runs, not by its
-longest run, and all 8 of signoff's slots were taken until its last 4
-minutes. Eight copies of one ring transient side by side each ran 1.57 times slower than
-one alone, and four copies 1.26 times, so the 8 cores do about five cores'
-work when full. In that run the `loop` runs took 5529, 5084 and 6232 s of
-wall time (3762, 3343 and 4497 s of CPU; tt, ss_hot, ff_cold), the `model`
-bench 2324, 2392 and 4610 s (3163, 3490 and 7970 s of CPU), the `flow` bench
-3890 s (6688 s of CPU), the `track` bench's 14 runs 9261 s of CPU and each
-`dco` condition 17 to 33 minutes. One `dco` condition (tt, 27 C, 1.89 V)
-took 817 s of CPU when run alone, so the 18 conditions are the largest
-single cost.
+The specification's runs are bound by the total CPU of their simulations
+and not by the longest run. The `loop` runs took 2952, 2834 and 3277 s of
+wall time (1777, 1629 and 2072 s of CPU; tt, ss_hot, ff_cold), the `model`
+bench 1416, 1532 and 2556 s (1572, 1781 and 3850 s of CPU), the `flow` bench
+2439 s (3716 s of CPU), the 18 `dco` conditions 312 to 846 s each (8351 s in
+all), the `track` bench's 14 runs 3711 s, the 93 `bbpd` runs 2156 s and the
+`logic` bench 856 s. The `dco` deck is solved with KLU. One condition (tt,
+27 C, 1.8 V) took 360 s with it, beside a few short runs, against 420 s
+alone with the default solver, and gave the same band limits within 0.2 MHz. The detector's retiming fault is judged on
+`phase_margin_typical`, so its run simulates the `model` bench at tt alone
+(42.9 deg).
 
-The detector's retiming fault is judged on `phase_margin_typical`, so its
-run simulates the `model` bench at tt alone (847 s, 42.9 deg). On
-`phase_margin` the same fault ran the bench at all three corners with two of
-the 8 cores and took 53 minutes in the run of 4d70215. The `dco` and `bbpd`
-decks keep only the nodes that they measure, which left their figures
-unchanged and ran a ring transient about a tenth faster with every core
-busy. The machine did the same work 20 to 30 % slower in this run than in
-the run of 4d70215, where the same `model` run at tt took 2395 s of CPU.
+Machines of this kind differ in speed. On one with 8 cores of an AMD EPYC of
+family 23 at 2.0 GHz, the benches as they stood before KLU and the shorter
+bisection took about 179 minutes, over CI's stop.
 
 ## Layout
 
