@@ -898,3 +898,24 @@ divider program also clocked on the divided edges and ``ALIGN_READ`` at 5,
 the table came out right at every corner and the cold start took 17.17,
 16.58 and 16.60 us at tt, ss_hot and ff_cold (clean-clone CI run of commit
 c7b11cd, schematic).
+
+The stock flow under a parallel make
+------------------------------------
+
+When ``make check`` began to run pytest and both configurations under
+``make -j``, the flow bench inherited ``-j`` through ``MAKEFLAGS``. The stock
+flow then ran its floorplan steps out of order and stopped with no rule for
+``2_1_floorplan.sdc``, and every flow row went unmeasured (clean-clone CI run
+of commit 7f9722f). The signoff runs
+and ``flow/run.sh`` now drop ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL``, and
+the clean-clone CI run of commit c7b11cd measured every flow row.
+
+A shorter start of the dco sweep
+--------------------------------
+
+Each quarter of the ``dco`` sweep starts 20 ns before its first segment. With
+10 ns, to save about a tenth of the bench, the highest band read 1243.2
+against 1241.6 MHz at tt, 27 C and 1.8 V, and 1024.1 against 1022.1 MHz at
+ss_hot, 125 C and 1.71 V (single ``signoff sim`` runs of the bench with the shorter start, schematic),
+because the ring had not settled from its start. ``dco_highest`` has 2 % of
+margin at ss with the tracking word set, so the start was left at 20 ns.

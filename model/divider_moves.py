@@ -122,15 +122,7 @@ def deck(setting, ratio, delay):
     period = REF_PERIOD / ratio
     # d_cosim takes its vectors most significant bit first
     inputs = ["d_base2", "d_base1", "d_base0", "d_later", "d_move", "d_div", "d_ref"]
-    lines = [
-        f"divider alignment moves at ratio {ratio}",
-        f'.include "{setting["header"]}"',
-        f'.include "{setting["netlist"]}"',
-        f'.include "{ROOT / "cells" / "divider.spice"}"',
-        ".options klu",
-        # XSPICE devices would cut trtol to 1, as in the loop deck
-        ".option method=trap xtrtol=7",
-        f"vdda vdda 0 dc {vdd}",
+    lines = loop.deck_head(f"divider alignment moves at ratio {ratio}", setting) + [
         "",
         "* INPUT CLOCK",
         f"vosc osc 0 pulse(0 {vdd} {period / 2:.6e} {CLOCK_EDGE:.6e} {CLOCK_EDGE:.6e} "

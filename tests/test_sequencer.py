@@ -30,10 +30,10 @@ def noisy(**settings):
     return lm.Parameters(ring_sigma=lm.ring_sigma(-95), **settings)
 
 
-def replay(testbench, trace, name, extra=()):
-    """Run the RTL on the inputs that the closed-loop model gave its logic and compare every output.
+def trace_stimulus(trace, offset=edge_offset):
+    """The RTL's inputs for a model trace after reset and release, and the index of its first cycle.
 
-    Each divided edge keeps the side of its reference edge that it had in the model.
+    offset(edges, edges_before) places the divided edges of each cycle.
     """
     stimulus = Stimulus()
     for _ in range(RESET_LINES):
@@ -42,10 +42,18 @@ def replay(testbench, trace, name, extra=()):
         stimulus.cycle(edges=0)
     first = len(stimulus.lines)
     for row in trace:
-        edges = int(row[COLUMNS["edges"]])
+        edges, before = int(row[COLUMNS["edges"]]), int(row[COLUMNS["edges_before"]])
         stimulus.cycle(lead=int(row[COLUMNS["lead"]]), we=int(row[COLUMNS["we"]]), addr=int(row[COLUMNS["addr"]]),
-                       wdata=int(row[COLUMNS["wdata"]]), edges=edges,
-                       offset=edge_offset(edges, int(row[COLUMNS["edges_before"]])))
+                       wdata=int(row[COLUMNS["wdata"]]), edges=edges, offset=offset(edges, before))
+    return stimulus, first
+
+
+def replay(testbench, trace, name, extra=()):
+    """Run the RTL on the inputs that the closed-loop model gave its logic and compare every output.
+
+    Each divided edge keeps the side of its reference edge that it had in the model.
+    """
+    stimulus, first = trace_stimulus(trace)
     rtl = simulate(testbench, stimulus, name)[first:]
     for cycle, (seen, row) in enumerate(zip(rtl, trace)):
         wanted = {field: int(row[COLUMNS[field]]) for field in ("code", "band", "ratio", "bias_en", "locked",
@@ -131,17 +139,8 @@ def test_alignment_steps_follow_the_divided_edges_in_the_rtl(testbench, cold):
     # next sample. Every other output stays the model's.
     _, start = cold
     toggles = [move.cycle for move in start.loop.align_moves()]
-    stimulus = Stimulus()
-    for _ in range(RESET_LINES):
-        stimulus.cycle(rst_n=0, edges=0)
-    for _ in range(RELEASE_LINES):
-        stimulus.cycle(edges=0)
-    first = len(stimulus.lines)
-    for row in start.trace:
-        edges, before = int(row[COLUMNS["edges"]]), int(row[COLUMNS["edges_before"]])
-        stimulus.cycle(lead=int(row[COLUMNS["lead"]]), we=int(row[COLUMNS["we"]]), addr=int(row[COLUMNS["addr"]]),
-                       wdata=int(row[COLUMNS["wdata"]]), edges=edges,
-                       offset=500 if edges == 1 else edge_offset(edges, before))
+    stimulus, first = trace_stimulus(start.trace,
+                                     lambda edges, before: 500 if edges == 1 else edge_offset(edges, before))
     rtl = simulate(testbench, stimulus, "cold_start_late_edges")[first:]
 
     def stepped(ratios):
